@@ -1,0 +1,170 @@
+# voltdom placement and wiring library: draws cells from Magic's sky130 device generators on the row template.
+# Every procedure takes microns. Bad input stops with an error naming the cell and the parameter,
+# before anything is saved, so no file is written for a broken cell.
+
+source [file join [file dirname [info script]] .. tech rules.tcl]
+
+namespace eval vd {
+    variable cell ""     ;# name of the cell being drawn
+    variable width 0     ;# its width in um
+    variable ndev 0      ;# devices placed, used to name generator instances
+
+    proc rule {name} { variable rules; return [dict get $rules $name] }
+    proc tmpl {name} { variable row;   return [dict get $row $name] }
+
+    # Stop with the cell and parameter named; the build scripts quit Magic without saving.
+    proc fail {param msg} {
+        variable cell
+        error "voltdom: cell $cell: parameter $param: $msg"
+    }
+
+    # A coordinate is on the grid when it is a whole number of manufacturing-grid steps.
+    proc ongrid {param v {step ""}} {
+        if {$step eq ""} { set step [rule grid] }
+        if {![string is double -strict $v]} { fail $param "'$v' is not a number" }
+        set n [expr {$v / $step}]
+        if {abs($n - round($n)) > 1e-6} { fail $param "$v is off the $step um grid" }
+        return $v
+    }
+
+    # Paint one rectangle of a Magic layer (corners in any order).
+    proc rect {layer x1 y1 x2 y2} {
+        foreach p {x1 y1 x2 y2} { ongrid $layer.$p [set $p] }
+        box values [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um \
+                   [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+        paint $layer
+    }
+
+    # A wire of the given width along a path of points {x y x y ...}, Manhattan segments only.
+    proc wire {layer w args} {
+        set pts [concat {*}$args]
+        set h [expr {$w / 2.0}]
+        foreach {x1 y1} [lrange $pts 0 end-2] {x2 y2} [lrange $pts 2 end] {
+            if {$x2 eq ""} break
+            if {$x1 != $x2 && $y1 != $y2} { fail $layer "wire segment $x1,$y1 -> $x2,$y2 is not Manhattan" }
+            rect $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] \
+                        [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+        }
+    }
+    proc li   {args} { wire locali [rule li_width] {*}$args }
+    proc m1   {args} { wire metal1 [rule m1_width] {*}$args }
+
+    # Start a cell of a whole number of sites; everything drawn goes into it.
+    proc begin {name sites} {
+        variable cell $name
+        variable width
+        variable ndev 0
+        if {![string is integer -strict $sites] || $sites < 1} { fail width "$sites is not a whole number of sites" }
+        set width [expr {$sites * [tmpl site_width]}]
+        cellname rename (UNNAMED) $name
+        load $name
+        snap internal
+    }
+
+    # Place one transistor from the kit's generator, then flatten it into the cell.
+    # xc: gate centre; y: lower diffusion edge (nfet) or upper diffusion edge (pfet).
+    proc fet {type xc y w l} {
+        variable ndev
+        foreach {p v} [list w $w l $l] {
+            if {![string is double -strict $v]} { fail $p "'$v' is not a number" }
+        }
+        if {$w < [rule w_min] - 1e-9} { fail w "$w below [rule w_min]" }
+        if {$l < [rule l_min] - 1e-9} { fail l "$l below [rule l_min]" }
+        ongrid x $xc; ongrid y $y
+        # Offsets of the generator's lower-left corner: 0.29 um contact column, 0.13 um gate end cap,
+        # and for the pfet its own 0.18 um nwell enclosure.
+        set half [expr {0.29 + $l / 2.0}]
+        if {$type eq "n"} {
+            set x0 [expr {$xc - $half}]
+            set y0 [expr {$y - 0.13}]
+        } else {
+            set x0 [expr {$xc - $half - 0.18}]
+            set y0 [expr {$y - $w - 0.31}]
+        }
+        set inst d[incr ndev]
+        box values ${x0}um ${y0}um ${x0}um ${y0}um
+        magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $inst w $w l $l nf 1 m 1 \
+            guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0
+        select cell $inst
+        flatten -doinplace
+        select clear
+    }
+    proc nmos {xc y w {l 0.15}} { fet n $xc $y $w $l }
+    proc pmos {xc y w {l 0.15}} { fet p $xc $y $w $l }
+
+    # Gate pitch of two generated transistors that share one diffusion contact column.
+    proc gate_pitch {{l 0.15}} { return [expr {0.29 + $l}] }
+
+    # Poly contact at (x y): licon with its poly pad (0.08 in 'dir', h or v) and li1 pad.
+    proc polycon {x y {dir v}} {
+        set c [expr {[rule licon_size] / 2.0}]
+        set e [rule poly_licon]; set e1 [rule poly_licon_1d]; set l1 [rule li_licon_1d]
+        if {$dir eq "v"} { set ex $e; set ey $e1; set lx 0; set ly $l1 } else { set ex $e1; set ey $e; set lx $l1; set ly 0 }
+        rect poly    [expr {$x-$c-$ex}] [expr {$y-$c-$ey}] [expr {$x+$c+$ex}] [expr {$y+$c+$ey}]
+        rect locali  [expr {$x-$c-$lx}] [expr {$y-$c-$ly}] [expr {$x+$c+$lx}] [expr {$y+$c+$ly}]
+        rect pc      [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    }
+
+    # li1-to-met1 contact with li1 and met1 pads (met1 pad meets m1.6 minimum area).
+    proc mcon {x y {dir v}} {
+        set c [expr {[rule mcon_size] / 2.0}]
+        if {$dir eq "v"} { set lx 0; set ly 0.08 } else { set lx 0.08; set ly 0 }
+        rect locali [expr {$x-$c-$lx}] [expr {$y-$c-$ly}] [expr {$x+$c+$lx}] [expr {$y+$c+$ly}]
+        rect metal1 [expr {$x-0.145}] [expr {$y-0.145}] [expr {$x+0.145}] [expr {$y+0.145}]
+        rect mcon   [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    }
+
+    # Tap contact column (ptap or ntap) of height h centred at (x y), with li1 over it.
+    proc tap {kind x y h} {
+        set c [expr {[rule licon_size] / 2.0}]
+        set sub [expr {$kind eq "n" ? "nsd" : "psd"}]
+        rect $sub    [expr {$x-$c-0.01}] [expr {$y-$h/2.0}] [expr {$x+$c+0.01}] [expr {$y+$h/2.0}]
+        rect locali  [expr {$x-$c}] [expr {$y-$h/2.0+0.04}] [expr {$x+$c}] [expr {$y+$h/2.0-0.04}]
+        rect ${kind}sc [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    }
+
+    # A port: a label on a rectangle of a layer, with LEF direction (class) and use.
+    variable port_classes {input output inout bidirectional}
+    variable port_uses    {signal power ground analog clock}
+    proc pin {name layer x1 y1 x2 y2 class use} {
+        variable port_classes; variable port_uses
+        if {$class ni $port_classes} { fail port.$name "unknown port class '$class' (one of $port_classes)" }
+        if {$use ni $port_uses} { fail port.$name "unknown port use '$use' (one of $port_uses)" }
+        rect $layer $x1 $y1 $x2 $y2
+        label $name c $layer
+        port make
+        port class $class
+        port use $use
+    }
+
+    # The row template every cell shares: met1 and li1 rails on the edges, nwell at its fixed height,
+    # body ports VPB and VNB, then the abstract properties that 'lef write' turns into SIZE/SITE/CLASS.
+    proc finish {{class CORE}} {
+        variable cell; variable width
+        set h [tmpl height]
+        set r [expr {[tmpl rail_m1] / 2.0}]
+        set rl [expr {[tmpl rail_li] / 2.0}]
+        rect locali 0 [expr {-$rl}] $width $rl
+        rect locali 0 [expr {$h-$rl}] $width [expr {$h+$rl}]
+        # one mcon per site joins each li1 rail to its met1 rail, as on every kit cell
+        set c [expr {[rule mcon_size] / 2.0}]
+        for {set x [expr {[tmpl site_width] / 2.0}]} {$x < $width} {set x [expr {$x + [tmpl site_width]}]} {
+            foreach y [list 0 $h] { rect mcon [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}] }
+        }
+        pin VGND metal1 0 [expr {-$r}] $width $r inout ground
+        pin VPWR metal1 0 [expr {$h-$r}] $width [expr {$h+$r}] inout power
+        set e [tmpl nwell_ext]
+        rect nwell [expr {-$e}] [tmpl nwell_y] [expr {$width + $e}] [expr {$h + $e}]
+        box values 0um [expr {[tmpl nwell_y]+0.1}]um 0.1um [expr {[tmpl nwell_y]+0.2}]um
+        label VPB c nwell
+        port make; port class inout; port use power
+        box values 0um 0.05um 0.05um 0.1um
+        label VNB c pwell
+        port make; port class inout; port use ground
+        property FIXED_BBOX "0 0 [format %.3f $width]um ${h}um"
+        property LEFclass $class
+        property LEFsite [tmpl site_name]
+        property LEFsymmetry "X Y"
+        select top cell
+    }
+}

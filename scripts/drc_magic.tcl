@@ -1,0 +1,32 @@
+# Magic full DRC of one cell placed between two well taps (a lone cell has no taps: nwell.4, LU.2, LU.3).
+# env CELL, BUILD; writes build/drc/<cell>.magic.rpt whose last line is "errors N".
+set cellname $env(CELL)
+set build $env(BUILD)
+file mkdir $build/drc
+cd $build/mag
+load $cellname
+set w [magic::i2u [lindex [property FIXED_BBOX] 2]]
+set tap voltdom__tap_1
+load $tap
+set tw [magic::i2u [lindex [property FIXED_BBOX] 2]]
+cellname rename (UNNAMED) drc_$cellname
+load drc_$cellname
+box values 0um 0um 0um 0um
+getcell $tap child 0 0
+box values ${tw}um 0um ${tw}um 0um
+getcell $cellname child 0 0
+set x [expr {$tw + $w}]
+box values ${x}um 0um ${x}um 0um
+getcell $tap child 0 0
+select top cell
+save drc_$cellname
+drc style drc(full)
+drc check
+drc catchup
+set n [drc list count total]
+set fp [open $build/drc/$cellname.magic.rpt w]
+foreach {why boxes} [drc listall why] { puts $fp "$why: [llength $boxes] [lrange $boxes 0 2]" }
+puts $fp "errors $n"
+close $fp
+puts "DRC $cellname: $n"
+quit -noprompt
