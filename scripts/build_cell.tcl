@@ -1,5 +1,6 @@
 # Build one cell from cells/<cell>/layout.tcl: writes its .mag, GDS, LEF and two extracted netlists to build/.
-# Usage: magic -dnull -noconsole -rcfile $MAGICRC scripts/build_cell.tcl  (env CELL, BUILD)
+# Usage: scripts/magic.sh scripts/build_cell.tcl  (env CELL = folder under cells/, BUILD; a layout may
+# draw a variant under another name, e.g. VD_UNTIED=1, and the outputs take the drawn cell's name)
 set cellname $env(CELL)
 set build $env(BUILD)
 set top [file normalize [file join [file dirname [info script]] ..]]
@@ -9,6 +10,7 @@ if {[catch {source $top/cells/$cellname/layout.tcl} msg]} {
     puts stderr "ERROR: $msg"
     exit 1
 }
+set cellname $vd::cell
 foreach d {mag gds lef ext spice} { file mkdir $build/$d }
 cd $build/mag
 save $cellname
