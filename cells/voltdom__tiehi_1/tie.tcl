@@ -19,7 +19,6 @@ proc vd_tie {name out} {
     # HI li: P1 drain down to N1's gate contact
     vd::li 1.10 1.89 1.10 0.905
     # P1 gate (LO): poly strip left of the gate end cap to a contact left of P1's diffusion
-    vd::rect poly 0.805 1.40 0.955 1.55
     vd::rect poly 0.105 1.40 0.955 1.55
     vd::polycon 0.24 1.40 v
     # LO li: N1 drain up to P1's gate contact
