@@ -1,0 +1,242 @@
+# Domino cell benches on extracted netlists: function (16 words through precharge and evaluation, against
+# the Verilog model), charge sharing (worst stack sequence) and keeper hold (longest evaluation phase).
+# Usage: tclsh domino_bench.tcl MODE CORNER VDD TEMP OUTDIR NETLIST...   MODE: func | hold
+# Writes OUTDIR/<mode>_<corner>.sp, runs one ngspice session (models loaded once), writes .res lines.
+
+source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] limits.tcl]
+lassign $argv mode corner vdd temp outdir
+set netlists [lrange $argv 5 end]
+set top [file normalize [file join [file dirname [info script]] .. ..]]
+set pdk $env(PDK_ROOT)/$env(PDK)
+file mkdir $outdir
+
+set T      4e-9   ;# clock period of the function and charge-sharing runs (250 MHz)
+set tr     50e-12 ;# clock and input edge time
+set cload  $lim(cload)
+
+# PWL text of a signal that takes value vals[k] (0/1) during cycle k, switching at the cycle start.
+proc pwl {vals period vdd tr {t0 0}} {
+    set pts "0 [expr {[lindex $vals 0] * $vdd}]"
+    set k 0
+    foreach v $vals {
+        set t [expr {$t0 + $k * $period}]
+        if {$k > 0} { append pts " [expr {$t}] $prev [expr {$t + $tr}] [expr {$v * $vdd}]" }
+        set prev [expr {$v * $vdd}]; incr k
+    }
+    return "PWL($pts)"
+}
+
+# Clock: low (precharge) in the first half of each cycle, high (evaluate) in the second.
+proc clock_pwl {ncyc period vdd tr} {
+    set pts "0 0"
+    for {set k 0} {$k < $ncyc} {incr k} {
+        set t [expr {$k * $period}]
+        append pts " [expr {$t + $period/2}] 0 [expr {$t + $period/2 + $tr}] $vdd"
+        append pts " [expr {$t + $period}] $vdd [expr {$t + $period + $tr}] 0"
+    }
+    return "PWL($pts)"
+}
+
+# Primary inputs of a cell: input ports without the _N of a dual-rail complement.
+proc primaries {c clk outs} {
+    set p {}
+    foreach port [dict get $c ports] {
+        if {$port in [list $clk VPWR VGND VPB VNB {*}$outs] || [string match *_N $port]} continue
+        lappend p $port
+    }
+    return [lsort $p]
+}
+proc value_of {pin word prims} {
+    set base [regsub {_N$} $pin ""]
+    set v [expr {($word >> [lsearch $prims $base]) & 1}]
+    expr {[string match *_N $pin] ? 1 - $v : $v}
+}
+
+# Expected outputs after evaluation, from the cell's Verilog model run in Icarus (one word per line).
+proc verilog_expect {cellname prims outs clk ports} {
+    global top outdir
+    # the cell's own model; hand-made bench cases keep theirs beside them in tests/cases/
+    set v $top/cells/$cellname/$cellname.v
+    if {![file exists $v]} { set v $top/tests/cases/$cellname.v }
+    set tb "`timescale 1ns/1ps\nmodule tb;\n  supply1 VPWR, VPB; supply0 VGND, VNB;\n  reg $clk;\n"
+    foreach p $ports { if {$p ni [list $clk VPWR VGND VPB VNB {*}$outs]} { append tb "  reg $p;\n" } }
+    append tb "  wire [join $outs {, }];\n  $cellname dut([join [lmap p $ports {string cat . $p ( $p )}] {, }]);\n"
+    append tb "  integer k;\n  initial begin\n    for (k = 0; k < [expr {1 << [llength $prims]}]; k = k + 1) begin\n"
+    set i 0
+    foreach p $prims { append tb "      $p = k\[$i\];\n"; incr i }
+    foreach p $ports { if {[string match *_N $p] && $p ni $outs} { append tb "      $p = ~[regsub {_N$} $p {}];\n" } }
+    append tb "      $clk = 0; #5; $clk = 1; #5;\n      \$display(\"%0d[string repeat { %b} [llength $outs]]\", k, [join $outs {, }]);\n"
+    append tb "    end\n  end\nendmodule\n"
+    set f $outdir/tb_$cellname.v
+    set fp [open $f w]; puts $fp $tb; close $fp
+    exec iverilog -o $outdir/tb_$cellname.vvp $f $v
+    set exp {}
+    foreach line [split [exec vvp -n $outdir/tb_$cellname.vvp] \n] {
+        if {[regexp {^(\d+) (.*)$} $line -> k bits]} { dict set exp $k [lmap b [split [string trim $bits] " "] {expr {$b eq "1"}}] }
+    }
+    return $exp
+}
+
+set deck "* voltdom domino bench: $mode at $corner, ${vdd} V, ${temp} C (generated)\n"
+append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n"
+append deck "Vdd vdd 0 $vdd\n"
+set meas {}          ;# list of {name check-kind cell detail}
+set ics {}
+
+foreach file $netlists {
+    set c [nl::read $file]
+    set cell [dict get $c name]
+    set fp [open $outdir/$cell.sp w]; puts $fp [dict get $c text]; close $fp
+    append deck ".include $outdir/$cell.sp\n"
+    set clk CLK
+    set dyn [nl::dynamic_nodes $c $clk]
+    set outs [lmap x $dyn {nl::driven_output $c $x}]
+    set prims [primaries $c $clk $outs]
+    if {![llength $dyn] || "" in $outs} { lappend meas [list none structure $cell "no dynamic node or output found"]; continue }
+
+    # Instance with nets prefixed by tag; power pins on the supply.
+    proc inst {tag c} {
+        set nets [lmap p [dict get $c ports] {
+            expr {$p in {VPWR VPB} ? "vdd" : $p in {VGND VNB} ? "0" : "${tag}_$p"}
+        }]
+        return "X$tag [join $nets] [dict get $c name]\n"
+    }
+    if {$mode eq "func"} {
+        # Function: every input word for one precharge + evaluation cycle each.
+        set exp [verilog_expect $cell $prims $outs $clk [dict get $c ports]]
+        set n [expr {1 << [llength $prims]}]
+        set tag f_$cell
+        append deck [inst $tag $c]
+        append deck "V${tag}_clk ${tag}_$clk 0 [clock_pwl $n $T $vdd $tr]\n"
+        foreach p [dict get $c ports] {
+            if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
+            set vals {}; for {set k 0} {$k < $n} {incr k} { lappend vals [value_of $p $k $prims] }
+            append deck "V${tag}_$p ${tag}_$p 0 [pwl $vals $T $vdd $tr]\n"
+        }
+        foreach o $outs { append deck "C${tag}_$o ${tag}_$o 0 $cload\n" }
+        for {set k 0} {$k < $n} {incr k} {
+            set t0 [expr {$k * $T}]; set te [expr {$t0 + $T/2}]; set t1 [expr {$t0 + $T}]
+            foreach o $outs e [dict get $exp $k] {
+                set m [string tolower "${tag}_${o}_$k"]
+                append deck ".meas tran ${m}_pre FIND v(${tag}_$o) AT=[expr {$te - 2*$tr}]\n"
+                lappend meas [list ${m}_pre pre $cell "word $k $o after precharge"]
+                if {$e} {
+                    append deck ".meas tran ${m}_hi MIN v(${tag}_$o) FROM=[expr {$te + $lim(settle)}] TO=[expr {$t1 - $tr}]\n"
+                    lappend meas [list ${m}_hi hi $cell "word $k $o high through evaluation"]
+                } else {
+                    append deck ".meas tran ${m}_lo MAX v(${tag}_$o) FROM=$te TO=[expr {$t1 - $tr}]\n"
+                    lappend meas [list ${m}_lo lo $cell "word $k $o stays low"]
+                }
+            }
+        }
+        # Charge sharing: per dynamic node with a series stack, discharge the inner nodes in cycle 0
+        # (top device off, the rest on), then connect them to the node in cycle 1 (all on but the bottom).
+        foreach x $dyn o $outs {
+            set lv [nl::stack $c $x $clk]
+            set tag s_${cell}_[llength [lsearch -all $dyn $x]]_$o
+            set on0 {}; set on1 {}
+            set i 0
+            foreach level $lv {
+                foreach g $level {
+                    if {[llength $lv] > 1} {
+                        dict set on0 $g [expr {$i > 0}]
+                        dict set on1 $g [expr {$i < [llength $lv] - 1}]
+                    } else { dict set on0 $g 0; dict set on1 $g 0 }
+                }
+                incr i
+            }
+            # Words that give those gate values (complement pins follow their primaries).
+            set words {}
+            foreach on [list $on0 $on1] {
+                set w 0
+                dict for {g v} $on {
+                    set base [regsub {_N$} $g ""]; set b [lsearch $prims $base]
+                    if {([string match *_N $g] ? 1 - $v : $v)} { set w [expr {$w | (1 << $b)}] }
+                }
+                lappend words $w
+            }
+            append deck [inst $tag $c]
+            append deck "V${tag}_clk ${tag}_$clk 0 [clock_pwl 2 $T $vdd $tr]\n"
+            foreach p [dict get $c ports] {
+                if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
+                append deck "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
+            }
+            foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
+            set m [string tolower $tag]
+            append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {1.5*$T}] TO=[expr {2*$T - $tr}]\n"
+            append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {1.5*$T}] TO=[expr {2*$T - $tr}]\n"
+            lappend meas [list ${m}_xmin share $cell "$x ($o) stack [join $lv /]"] [list ${m}_ymax glitch $cell "$o during charge sharing"]
+        }
+        append deck ".tran 5p [expr {$n * $T}]\n"
+    } else {
+        # Keeper hold: precharge, then one evaluation phase lasting the whole run with no pull-down
+        # path to the node under test (all its gates off; in XC the opposite rail discharges).
+        foreach x $dyn o $outs {
+            set lv [nl::stack $c $x $clk]
+            set w 0
+            foreach g [concat {*}$lv] {
+                set b [lsearch $prims [regsub {_N$} $g ""]]
+                if {[string match *_N $g]} { set w [expr {$w | (1 << $b)}] }
+            }
+            set tag h_${cell}_$o
+            append deck [inst $tag $c]
+            append deck "V${tag}_clk ${tag}_$clk 0 PWL(0 0 $lim(hold_pre) 0 [expr {$lim(hold_pre) + $tr}] $vdd)\n"
+            foreach p [dict get $c ports] {
+                if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
+                append deck "V${tag}_$p ${tag}_$p 0 [expr {[value_of $p $w $prims] * $vdd}]\n"
+            }
+            foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
+            # A gate connected to nothing but gates (a cut wire) floats: start it at its worst value.
+            foreach {node val} [nl::floating_gates $c $vdd] { lappend ics "v(x$tag.$node)=$val" }
+            set m [string tolower $tag]
+            set thr [expr {$lim(hold_thr) * $vdd}]
+            append deck ".meas tran ${m}_tfail WHEN v(x$tag.$x)=$thr FALL=1\n"
+            append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=[expr {$lim(hold_pre) + 1.0/(2*$lim(fmin))}]\n"
+            append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$lim(hold_pre) + $lim(settle)}] TO=[expr {$lim(hold_pre) + 1.0/(2*$lim(fmin))}]\n"
+            lappend meas [list ${m} hold $cell "$x ($o)"]
+        }
+        if {[llength $ics]} { append deck ".ic [join $ics]\n" }
+        append deck ".tran 1n $lim(hold_tstop) 0 2n\n"
+    }
+}
+append deck ".end\n"
+set spfile $outdir/${mode}_$corner.sp
+set fp [open $spfile w]; puts $fp $deck; close $fp
+catch {exec ngspice -b $spfile 2>@1} log
+set fp [open $outdir/${mode}_$corner.log w]; puts $fp $log; close $fp
+
+# Parse ".meas" results: "name = value".
+set val {}
+foreach line [split $log \n] {
+    if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set val [string tolower $k] $v }
+}
+proc get {k} { upvar val val; expr {[dict exists $val $k] ? [dict get $val $k] : ""} }
+set res $outdir/${mode}_$corner.res
+set fp [open $res w]
+proc mv {x} { format %.3f $x }
+set lo [mv [expr {$lim(low) * $vdd}]]; set hi [mv [expr {$lim(high) * $vdd}]]; set gl [mv [expr {$lim(glitch) * $vdd}]]
+set stats {}
+foreach m $meas {
+    lassign $m name kind cell detail
+    set id "$kind-$cell-$corner"
+    switch $kind {
+        structure { puts $fp "FAIL func-$cell-$corner $detail"; continue }
+        pre   { set v [get $name]; set ok [expr {$v ne "" && $v < $lo}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $lo" }
+        lo    { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: max [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
+        hi    { set v [get $name]; set ok [expr {$v ne "" && $v > $hi}]; set why "$detail: min [format %.3f [expr {$v eq {} ? -1 : $v}]] V > $hi" }
+        share { set v [get $name]; set d [expr {$v eq "" ? 99 : $vdd - $v}]; set ok [expr {$d < $lim(droop) * $vdd}]
+                set why "$detail: droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]"; dict lappend stats droop_$cell $d }
+        glitch { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
+        hold {
+            set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]
+            set th [expr {$tf eq "" ? $lim(hold_tstop) : $tf - $lim(hold_pre)}]
+            set fmin [expr {1.0 / (2 * $th)}]
+            set ok [expr {$vx ne "" && $vx > $lim(hold_thr) * $vdd && $ym ne "" && $ym < $gl}]
+            set why "$detail: holds [format %.3g $th] s ([expr {$tf eq {} ? {beyond run, } : {}}]lowest clock [format %.3g $fmin] Hz), at 1/(2*fmin) node [expr {$vx eq {} ? {?} : [format %.3f $vx]}] V > [mv [expr {$lim(hold_thr) * $vdd}]], output max [expr {$ym eq {} ? {?} : [format %.3f $ym]}] V < $gl"
+        }
+    }
+    puts $fp "[expr {$ok ? {PASS} : {FAIL}}] $kind-$cell-$corner $why"
+}
+close $fp
+puts [exec cat $res]

@@ -1,0 +1,25 @@
+# Stated limits of the domino benches, each with its reason (also in reports/cells.md and the cells' cell.md).
+array set lim {
+    cload       5f
+    settle      1.0e-9
+    low         0.1
+    high        0.9
+    glitch      0.1
+    droop       0.25
+    hold_thr    0.8
+    hold_pre    2e-9
+    fmin        1e6
+    hold_tstop  20e-6
+}
+# cload: each output drives 5 fF, about two domino inputs plus a short wire.
+# settle: an evaluating output must be up within 1 ns of the clock edge (a quarter of the 4 ns test period).
+# low/high: a logic 0 is below 10 % of VDD, a logic 1 above 90 %, at the sample points.
+# glitch: an output that must stay low never rises above 10 % of VDD: well under the 0.5 VDD that the
+#   next domino stage's pull-down would start to conduct at, so no false evaluation downstream.
+# droop: a dynamic node may lose at most 25 % of VDD to charge sharing; its inverter then stays below
+#   the glitch limit (checked separately, so the droop limit is not the only guard).
+# hold_thr: during the hold test the dynamic node stays above 80 % of VDD (noise margin kept).
+# fmin: the project's stated lowest clock frequency, 1 MHz: a 500 ns evaluation phase at 50 % duty.
+#   A cell holds when its node is above hold_thr at the end of that phase; the reported lowest clock is
+#   1 / (2 * time to fall below hold_thr), or the run length when it never falls.
+# hold_tstop: 20 us of evaluation, so holds are reported down to 25 kHz.

@@ -1,0 +1,96 @@
+# Read a Magic-extracted subcircuit and find its domino structure: ports, devices, dynamic nodes,
+# the output each dynamic node drives, and the pull-down stack order seen from each dynamic node.
+
+namespace eval nl {
+    # Parse the first .subckt of a file: returns dict {name ports devices lines}; device = {name d g s b model}.
+    # Node names with '#' (Magic's unlabelled nets) are rewritten so ngspice can print them.
+    proc read {file} {
+        set fp [open $file]; set text [::read $fp]; close $fp
+        set text [string map {# _h} [regsub -all {\n\+} $text " "]]
+        set ports {}; set devs {}; set name ""; set lines {}
+        foreach line [split $text \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[string tolower [lindex $w 0]] eq ".subckt" && $name eq ""} {
+                set name [lindex $w 1]; set ports [lrange $w 2 end]
+            } elseif {[regexp {^X} [lindex $w 0]] && [regexp {sky130_fd_pr__[np]fet} [lindex $w 5]]} {
+                lappend devs [lrange $w 0 5]
+            }
+            lappend lines $line
+        }
+        return [dict create name $name ports $ports devices $devs text [join $lines \n]]
+    }
+
+    proc is_p {dev} { string match *pfet* [lindex $dev 5] }
+
+    # Dynamic nodes: the drains of pFETs whose gate is the clock and whose other side is VPWR.
+    proc dynamic_nodes {c clk} {
+        set nodes {}
+        foreach dev [dict get $c devices] {
+            lassign $dev n d g s
+            if {[is_p $dev] && $g eq $clk} {
+                if {$s eq "VPWR"} { lappend nodes $d } elseif {$d eq "VPWR"} { lappend nodes $s }
+            }
+        }
+        return [lsort -unique $nodes]
+    }
+
+    # The port driven by an inverter whose input is node.
+    proc driven_output {c node} {
+        foreach dev [dict get $c devices] {
+            lassign $dev n d g s
+            if {$g eq $node && ![is_p $dev]} {
+                foreach t [list $d $s] { if {$t ni {VGND} && $t in [dict get $c ports]} { return $t } }
+            }
+        }
+        return ""
+    }
+
+    # The nodes where a pull-down network ends: VGND and the drain of the clocked foot nFET.
+    proc stack_ends {c clk} {
+        set ends {VGND}
+        foreach dev [dict get $c devices] {
+            lassign $dev n d g s
+            if {![is_p $dev] && $g eq $clk} { lappend ends $d $s }
+        }
+        return [lsort -unique $ends]
+    }
+
+    # Input gates of the pull-down network seen from node, level by level: a level with one gate is a
+    # series device, with several a parallel group. Walks nFETs whose gate is an input port.
+    proc stack {c node clk} {
+        set ends [stack_ends $c $clk]
+        set levels {}; set seen {}; set front [list $node]
+        while {[llength $front]} {
+            set gates {}; set next {}
+            foreach dev [dict get $c devices] {
+                lassign $dev n d g s
+                if {[is_p $dev] || $n in $seen || $g eq $clk || $g ni [dict get $c ports]} continue
+                if {$d in $front} { set b $s } elseif {$s in $front} { set b $d } else continue
+                lappend gates $g; lappend seen $n
+                if {$b ni $ends} { lappend next $b }
+            }
+            if {![llength $gates]} break
+            lappend levels [lsort -unique $gates]
+            set front [lsort -unique $next]
+        }
+        return $levels
+    }
+
+    # Nodes that touch only transistor gates (a wire cut off its driver): {node worst-value ...}.
+    # A floating pFET gate is worst high (device off), an nFET gate worst low.
+    proc floating_gates {c vdd} {
+        set use {}
+        foreach dev [dict get $c devices] {
+            lassign $dev n d g s b
+            foreach t [list $d $s $b] { dict set use $t other }
+            if {![dict exists $use $g]} { dict set use $g [expr {[is_p $dev] ? "pgate" : "ngate"}] }
+        }
+        foreach dev [dict get $c devices] { lassign $dev n d g s b; foreach t [list $d $s $b] { dict set use $t other } }
+        set out {}
+        dict for {node kind} $use {
+            if {$kind eq "other" || $node in [dict get $c ports]} continue
+            lappend out $node [expr {$kind eq "pgate" ? $vdd : 0}]
+        }
+        return $out
+    }
+}
