@@ -5,6 +5,8 @@ set cellname $env(CELL)
 set build $env(BUILD)
 set top [file normalize [file join [file dirname [info script]] ..]]
 source $top/lib/voltdom.tcl
+# Optional env VD_PATCH: a Tcl file sourced after the library, used only by the damage tests (tests/cases/).
+if {[info exists env(VD_PATCH)] && $env(VD_PATCH) ne ""} { source $env(VD_PATCH) }
 
 if {[catch {source $top/cells/$cellname/layout.tcl} msg]} {
     puts stderr "ERROR: $msg"
@@ -15,14 +17,19 @@ foreach d {mag gds lef ext spice} { file mkdir $build/$d }
 cd $build/mag
 save $cellname
 gds write $build/gds/$cellname.gds
-lef write $build/lef/$cellname.lef -hide
+# Plain LEF: pins on their real shapes and obstructions on the real metal (no -hide blob).
+lef write $build/lef/$cellname.lef
 # Extraction: one LVS netlist (no parasitics) and one with parasitic capacitance for simulation.
 cd $build/ext
 extract path $build/ext
 extract all
+# Ports joined inside the cell (the tap's VPWR/VPB, VGND/VNB) stay separate ports with a 0-ohm
+# resistor between them, as the schematic draws them, instead of being merged into one port.
 ext2spice lvs
+ext2spice short resistor
 ext2spice -p $build/ext -o $build/spice/$cellname.lvs.spice
 ext2spice lvs
+ext2spice short none
 ext2spice cthresh 0
 ext2spice -p $build/ext -o $build/spice/$cellname.pex.spice
 puts "built $cellname"

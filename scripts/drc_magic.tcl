@@ -1,5 +1,6 @@
 # Magic full DRC of one cell placed between two well taps (a lone cell has no taps: nwell.4, LU.2, LU.3).
-# env CELL, BUILD; writes build/drc/<cell>.magic.rpt whose last line is "errors N".
+# env CELL, BUILD; writes build/drc/<cell>.magic.rpt whose last line is "errors N", and the same
+# tap|cell|tap layout as build/drc/<cell>.tap.gds (top cell drc_<cell>) for the KLayout deck.
 set cellname $env(CELL)
 set build $env(BUILD)
 file mkdir $build/drc
@@ -20,6 +21,7 @@ box values ${x}um 0um ${x}um 0um
 getcell $tap child 0 0
 select top cell
 save drc_$cellname
+gds write $build/drc/$cellname.tap.gds
 drc style drc(full)
 drc check
 drc catchup

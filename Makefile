@@ -1,0 +1,103 @@
+# voltdom build and gate: `make` checks the tools and builds every cell and view, `make test` runs every check.
+# Cells are discovered from cells/*/layout.tcl (plus optional cells/<folder>/variants lines "<cell> VAR=value ...").
+# Everything generated goes to build/; every rule writes its own files, so `make -j` is safe.
+
+export PDK_ROOT ?= $(if $(wildcard /opt/pdk),/opt/pdk)
+export PDK ?= sky130A
+TOP   := $(CURDIR)
+B     := $(TOP)/build
+export BUILD := $(B)
+R     := $(B)/results
+MAGIC := scripts/magic.sh
+TOOLS := magic netgen klayout ngspice openroad sta
+
+FOLDERS  := $(sort $(patsubst cells/%/layout.tcl,%,$(wildcard cells/*/layout.tcl)))
+VARLINES := $(foreach f,$(FOLDERS),$(if $(wildcard cells/$(f)/variants),$(shell sed -n 's/^\(voltdom__[^ ]*\)/$(f):\1/p' cells/$(f)/variants | tr ' ' '|')))
+VARIANTS := $(foreach v,$(VARLINES),$(word 2,$(subst :, ,$(firstword $(subst |, ,$(v))))))
+CELLS    := $(FOLDERS) $(VARIANTS)
+LIBSRC   := lib/voltdom.tcl tech/rules.tcl scripts/build_cell.tcl
+STAMP    := $(B)/.tools-ok
+
+.PHONY: all tools cells gds lef lef-update test checks sims damage arrays clean
+.DELETE_ON_ERROR:
+
+all: tools cells gds $(B)/lef/voltdom.lef
+	@echo "built $(words $(CELLS)) cells: $(CELLS)"
+
+tools: $(STAMP)
+$(STAMP): scripts/check_tools.sh
+	@scripts/check_tools.sh $(TOOLS) && mkdir -p $(B) && touch $@
+
+# --- one Magic run per cell writes its .mag, GDS, LEF and both netlists (grouped pattern targets) ---
+$(B)/mag/%.mag $(B)/gds/%.gds $(B)/lef/%.lef $(B)/spice/%.lvs.spice $(B)/spice/%.pex.spice: cells/%/layout.tcl $(LIBSRC) | $(STAMP)
+	@mkdir -p $(B)/log
+	@CELL=$* $(MAGIC) scripts/build_cell.tcl >$(B)/log/build-$*.log 2>&1 || { tail -5 $(B)/log/build-$*.log; exit 1; }
+	@echo "built $*"
+# a variant: same folder, env settings from its variants line, outputs named after the drawn cell
+define variant_rule
+$(B)/mag/$(2).mag $(B)/gds/$(2).gds $(B)/lef/$(2).lef $(B)/spice/$(2).lvs.spice $(B)/spice/$(2).pex.spice: cells/$(1)/layout.tcl cells/$(1)/variants $(LIBSRC) | $(STAMP)
+	@mkdir -p $(B)/log
+	@env $(3) CELL=$(1) $(MAGIC) scripts/build_cell.tcl >$(B)/log/build-$(2).log 2>&1 || { tail -5 $(B)/log/build-$(2).log; exit 1; }
+	@test -f $(B)/mag/$(2).mag || { echo "variant $(2) of $(1) was not drawn"; exit 1; }
+	@echo "built $(2) (variant of $(1))"
+endef
+$(foreach v,$(VARLINES),$(eval $(call variant_rule,$(firstword $(subst :, ,$(v))),$(word 2,$(subst :, ,$(firstword $(subst |, ,$(v))))),$(wordlist 2,99,$(subst |, ,$(v))))))
+folder_of = $(or $(firstword $(foreach v,$(VARLINES),$(if $(filter $(1),$(word 2,$(subst :, ,$(firstword $(subst |, ,$(v)))))),$(firstword $(subst :, ,$(v)))))),$(1))
+
+cells: $(foreach c,$(CELLS),$(B)/mag/$(c).mag)
+
+# --- arrays: every cell beside every cell, both orders, with an MX row sharing VPWR and taps at the ends ---
+ARRAY := $(B)/gds/voltdom_array.gds
+$(ARRAY) $(B)/drc/voltdom_array.magic.rpt: scripts/array.tcl $(foreach c,$(CELLS),$(B)/mag/$(c).mag) | $(STAMP)
+	@mkdir -p $(B)/log
+	@CELLS="$(CELLS)" $(MAGIC) scripts/array.tcl >$(B)/log/array.log 2>&1 || { tail -5 $(B)/log/array.log; exit 1; }
+arrays gds: $(ARRAY) $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
+
+# --- library LEF: site header + Magic's LEF of every library cell (variants are not library cells) ---
+$(B)/lef/voltdom.lef: scripts/lef_assemble.sh tech/rules.tcl $(foreach c,$(FOLDERS),$(B)/lef/$(c).lef)
+	@scripts/lef_assemble.sh $@ $(FOLDERS)
+lef: $(B)/lef/voltdom.lef
+lef-update: $(B)/lef/voltdom.lef
+	cp $< views/voltdom.lef
+
+# --- the gate ---
+$(R)/drc_magic-%.res: $(B)/mag/%.mag $(B)/mag/voltdom__tap_1.mag scripts/drc_magic.tcl scripts/check.sh
+	@scripts/check.sh drc_magic $*
+$(R)/drc_klayout-%.res: $(R)/drc_magic-%.res scripts/drc_klayout.sh
+	@scripts/check.sh drc_klayout $*
+.SECONDEXPANSION:
+$(R)/lvs-%.res: $(B)/spice/%.lvs.spice $$(wildcard cells/$$(call folder_of,$$*)/$$*.spice) scripts/check.sh
+	@scripts/check.sh lvs $* cells/$(call folder_of,$*)/$*.spice
+$(R)/drc_magic-array.res: $(B)/drc/voltdom_array.magic.rpt
+	@scripts/array_res.sh magic
+$(R)/drc_klayout-array.res: $(ARRAY) scripts/drc_klayout.sh
+	@scripts/array_res.sh klayout
+$(R)/lef-views.res: $(B)/lef/voltdom.lef views/voltdom.lef
+	@scripts/lef_check.sh $< views/voltdom.lef >$@
+
+CHECK_RES := $(foreach c,$(CELLS),$(foreach k,drc_magic drc_klayout lvs,$(R)/$(k)-$(c).res)) \
+             $(R)/drc_magic-array.res $(R)/drc_klayout-array.res $(R)/lef-views.res
+DAMAGES   := $(patsubst tests/damage_%.sh,%,$(wildcard tests/damage_*.sh))
+DAMAGE_RES := $(foreach d,$(DAMAGES),$(R)/damage-$(d).res)
+$(R)/damage-%.res: tests/damage_%.sh tests/dmglib.sh $(B)/mag/voltdom__tap_1.mag scripts/check.sh
+	@mkdir -p $(R) $(B)/log; tests/damage_$*.sh >$(B)/log/damage-$*.log 2>&1 || echo "FAIL damage-$* script error (build/log/damage-$*.log)" >$@
+damage: $(DAMAGE_RES)
+
+# benches (bench/run_sims.sh writes build/results/sim*.res) and the library's bad-input tests, run each time
+sims: cells
+	@rm -f $(R)/sim*.res; mkdir -p $(R)
+	@if [ -x bench/run_sims.sh ]; then bench/run_sims.sh >$(B)/log/sims.log 2>&1 || echo "FAIL sim bench/run_sims.sh exited non-zero (build/log/sims.log)" >$(R)/sim-runner.res; \
+	 else echo "FAIL sim no bench/run_sims.sh" >$(R)/sim-runner.res; fi
+$(R)/lib-errors.res: tests/lib/run_lib_cases.sh lib/voltdom.tcl $(wildcard tests/cases/lib_*.tcl) | $(STAMP)
+	@tests/lib/run_lib_cases.sh $(B) >/dev/null 2>&1
+LIB_RES := $(if $(wildcard tests/lib/run_lib_cases.sh),$(R)/lib-errors.res)
+
+checks: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) sims
+
+test: tools
+	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES)
+	-@$(MAKE) --no-print-directory -k checks
+	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) -- $(R)/sim*.res
+
+clean:
+	rm -rf $(B)
