@@ -146,6 +146,27 @@ def pin_to_port(pins, ports, equivs):
     return res
 
 
+def cut_copy(src, dst, net, dev):
+    """Copy a netlist with `net` renamed to `net`_cut on the terminals of devices whose model name
+    contains `dev`; return how many terminals were cut (0 if src is missing)."""
+    if not os.path.exists(src):
+        return 0
+    out, n = [], 0
+    with open(src) as f:
+        for ln in f.read().splitlines():
+            t = ln.split()
+            if t and t[0][0] in "Xx" and any(dev in w for w in t):
+                mi = next(i for i, w in enumerate(t) if dev in w)
+                for i in range(1, mi):
+                    if t[i] == net:
+                        t[i], n = net + "_cut", n + 1
+                ln = " ".join(t)
+            out.append(ln)
+    with open(dst, "w") as f:
+        f.write("\n".join(out) + "\n")
+    return n
+
+
 # ----------------------------------------------------------------------------- Verilog model
 def verilog_truth(vfile, module, fixed_inputs=None):
     """Simulate the Verilog model with iverilog over all input combinations.
@@ -607,7 +628,23 @@ def main():
                  label="case_" + n)
         t.damage = dmg
         ctests[n] = t
-    alltests = tests + list(ctests.values())
+    # Damaged copies of the real extracted netlists (written to $BUILD/sim/): a net is cut from
+    # the devices of one type, e.g. the untied spare's NY output from its nfet pull-down.
+    rtests = []
+    for j, (cell, net, dev, what) in enumerate([
+            ("voltdom__spare_1_untied", "NY", "nfet", "NY cut from its nfet pull-down"),
+            ("voltdom__tiehi_1", "HI", "pfet", "HI cut from its pfet pull-up"),
+            ("voltdom__tielo_1", "LO", "nfet", "LO cut from its nfet pull-down")]):
+        real = next(t for t in tests if t.cell == cell)
+        dst = os.path.join(work, "cut_%s.spice" % cell)
+        n = cut_copy(real.netlist, dst, net, dev)
+        t = Test("r%d" % j, real.kind, cell, dst, real.ext, sites=real.sites, model=real.model,
+                 label="cut_" + cell)
+        t.damage, t.real = "%s (%d device terminals)" % (what, n), real
+        if n == 0:
+            t.error = "could not damage %s: no %s terminal on %s" % (cell, dev, net)
+        rtests.append(t)
+    alltests = tests + list(ctests.values()) + rtests
     for t in alltests:
         if t.kind.startswith("spare") and t.model is None:
             t.error = model_err[t.kind]
@@ -670,6 +707,8 @@ def main():
         if n == "missing":
             good = "tap_good"
         damage(n, jc[good], jc[n], t.damage)
+    for t in rtests:
+        damage(t.label, judge(t.real), judge(t), t.damage)
     # swapped expected values: two rows of the Verilog table exchanged for one output, judged on
     # the same simulated data (real untied spare if present, else the hand-made good twin).
     model = models.get("spare_untied")
