@@ -35,7 +35,7 @@ $(B)/mag/%.mag $(B)/gds/%.gds $(B)/lef/%.lef $(B)/spice/%.lvs.spice $(B)/spice/%
 	@echo "built $*"
 # a variant: same folder, env settings from its variants line, outputs named after the drawn cell
 define variant_rule
-$(B)/mag/$(2).mag $(B)/gds/$(2).gds $(B)/lef/$(2).lef $(B)/spice/$(2).lvs.spice $(B)/spice/$(2).pex.spice: cells/$(1)/layout.tcl cells/$(1)/variants $(LIBSRC) | $(STAMP)
+$(B)/mag/$(2).mag $(B)/gds/$(2).gds $(B)/lef/$(2).lef $(B)/spice/$(2).lvs.spice $(B)/spice/$(2).pex.spice &: cells/$(1)/layout.tcl cells/$(1)/variants $(LIBSRC) | $(STAMP)
 	@mkdir -p $(B)/log
 	@env $(3) CELL=$(1) $(MAGIC) scripts/build_cell.tcl >$(B)/log/build-$(2).log 2>&1 || { tail -5 $(B)/log/build-$(2).log; exit 1; }
 	@test -f $(B)/mag/$(2).mag || { echo "variant $(2) of $(1) was not drawn"; exit 1; }
@@ -48,7 +48,7 @@ cells: $(foreach c,$(CELLS),$(B)/mag/$(c).mag)
 
 # --- arrays: every cell beside every cell, both orders, with an MX row sharing VPWR and taps at the ends ---
 ARRAY := $(B)/gds/voltdom_array.gds
-$(ARRAY) $(B)/drc/voltdom_array.magic.rpt: scripts/array.tcl $(foreach c,$(CELLS),$(B)/mag/$(c).mag) | $(STAMP)
+$(ARRAY) $(B)/drc/voltdom_array.magic.rpt &: scripts/array.tcl $(foreach c,$(CELLS),$(B)/mag/$(c).mag) | $(STAMP)
 	@mkdir -p $(B)/log
 	@CELLS="$(CELLS)" $(MAGIC) scripts/array.tcl >$(B)/log/array.log 2>&1 || { tail -5 $(B)/log/array.log; exit 1; }
 arrays gds: $(ARRAY) $(foreach c,$(CELLS),$(B)/gds/$(c).gds)

@@ -11,7 +11,7 @@ if [ "$kind" = magic ]; then
     n=$(awk '$1=="errors"{print $2}' "$rpt" 2>/dev/null)
     info=$(awk '$1=="instances"{print $2" instances, row "$4" um, "$6" ordered pairs"}' "$rpt" 2>/dev/null)
 else
-    rpt=$BUILD/drc/$name.lyrdb
+    rpt=$BUILD/drc/$name.lyrdb; rm -f "$rpt"
     n=$("$top/scripts/drc_klayout.sh" "$BUILD/gds/$name.gds" "$name" "$rpt")
     [ -s "$rpt" ] || n=""
     info="sky130A_mr.drc feol beol offgrid"
