@@ -1,0 +1,38 @@
+# voltdom__srand4_1: single-rail Domino AND4 (Y = A&B&C&D evaluated while CLK=1, Y=0 while CLK=0); sizes from tech/domino.tcl.
+source [file join [file dirname [info script]] sr_common.tcl]
+sr::setup
+set footed [sr::get footed]
+# pull-down row: VGND | foot(CLK) | n4 | D | n3 | C | n2 | B | n1 | A | X   (footless: VGND | D | ... | A | X)
+set gates [expr {$footed ? {CLK D C B A} : {D C B A}}]
+vd::begin voltdom__srand4_1 [sr::sites [llength $gates]]
+set col0 [sr::front]
+set fw [sr::get foot_w]; set pw [sr::get pd_w]
+set Lm [sr::get Lmid]; set lo [sr::get lo]; set hi [sr::get hi]
+set i 0
+foreach gname $gates {
+    set x [sr::g [expr {$col0 + 0.22 + 0.44 * $i}]]
+    if {$gname eq "CLK"} {
+        vd::nmos $x 0.28 $fw
+        sr::npad $x $fw $Lm
+        vd::li [sr::get px] $Lm $x $Lm
+    } else {
+        vd::nmos $x 0.28 $pw
+        # D (next to the foot pad) high, then alternate so neighbouring pads never sit side by side
+        set k [lsearch {D C B A} $gname]
+        set y [expr {$k % 2 == 0 ? $hi : $lo}]
+        sr::npad $x $pw $y
+        lappend pins $gname $x $y
+    }
+    incr i
+}
+# VGND column to the rail
+set wb [expr {$footed ? $fw : $pw}]
+vd::li $col0 [sr::g [expr {0.28 + $wb / 2.0}]] $col0 0
+# X column (right end) to the X trunk
+set xcol [sr::g [expr {$col0 + 0.44 * [llength $gates]}]]
+set lt [sr::get lowtrack]; set xt [sr::get xtrack]
+vd::mcon $xcol $lt
+vd::m1 [sr::get xc] $xt $xcol $xt $xcol $lt
+foreach {n x y} $pins { sr::padpin $n $x $y input signal }
+sr::pins
+vd::finish "CORE"

@@ -1,0 +1,109 @@
+# Shared part of the single-rail Domino cells (voltdom__srand4_1, voltdom__sror4_1): sizes, pad levels,
+# the output inverter X->Y, the keeper and precharge pFETs, the clock pad and the X met1 trunk.
+# The cell's own layout.tcl draws the pull-down network (with its foot) to the right of what is drawn here.
+source [file join [file dirname [info script]] .. .. tech domino.tcl]
+
+namespace eval sr {
+    # round to the 0.005 um grid
+    proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+    variable d [dict create]
+
+    # Sizes and pad levels (um). Front section geometry, see cell.md for the picture.
+    proc setup {} {
+        variable d
+        set d [dict create]
+        foreach n {keeper_w keeper_l pre_w foot_w pd_w inv_n_w inv_p_w footed} { dict set d $n [vd::dsize $n] }
+        set nmax [expr {max([dict get $d pd_w], [dict get $d foot_w], [dict get $d inv_n_w])}]
+        set pmax [expr {max([dict get $d keeper_w], [dict get $d pre_w], [dict get $d inv_p_w])}]
+        if {0.28 + $nmax > 0.79 + 1e-9} { vd::fail pd_w "nFET width $nmax does not fit below y=0.79 (max 0.51)" }
+        if {2.10 - $pmax < 1.44 - 1e-9} { vd::fail keeper_w "pFET width $pmax does not fit above y=1.44 (max 0.66)" }
+        if {[dict get $d inv_p_w] > 0.635 + 1e-9} { vd::fail inv_p_w "inverter pFET above 0.635 meets its gate pad" }
+        set ntop [expr {0.28 + $nmax}]
+        dict set d ntop $ntop
+        dict set d pbot [expr {2.10 - $pmax}]
+        # pad levels: L1 under the keeper, Lmid for the clock pads, lo/hi above the pull-down stack
+        dict set d L1 0.525
+        dict set d Lmid [g [expr {max(1.065, $ntop + 0.355)}]]
+        dict set d lo 1.385
+        dict set d hi 1.925
+        if {[dict get $d Lmid] + 0.085 > [dict get $d pbot] - 0.19 + 1e-9} { vd::fail pre_w "clock pad meets the precharge pFET" }
+        # met1 tracks: X trunk high, low track on the n contacts
+        dict set d xtrack 1.80
+        dict set d lowtrack 0.53
+        # front section x positions: VPWR c0 | keeper kx | X xc | precharge px | VPWR c2
+        set kl [dict get $d keeper_l]
+        set c0 1.47
+        set kx [g [expr {$c0 + 0.145 + $kl / 2.0}]]
+        set xc [g [expr {$kx + $kl / 2.0 + 0.145}]]
+        set px [g [expr {$xc + 0.22}]]
+        foreach n {c0 kx xc px} { dict set d $n [set $n] }
+        dict set d c2 [g [expr {$px + 0.22}]]
+        # first pull-down column: its diffusion clears the clock pad (licon.14, poly.4)
+        dict set d col0 [g [expr {$px + 0.42}]]
+        return $d
+    }
+    proc get {k} { variable d; return [dict get $d $k] }
+
+    # A gate pad of an nFET at gate x (bottom 0.28, width w, length l) at height y (v pad, poly jog when xp != x).
+    proc npad {x w y {xp ""} {l 0.15}} {
+        if {$xp eq ""} { set xp $x }
+        set h [expr {$l / 2.0}]
+        vd::rect poly [g [expr {$x - $h}]] [g [expr {0.28 + $w}]] [g [expr {$x + $h}]] $y
+        if {$xp != $x} { vd::rect poly [g [expr {min($x,$xp) - $h}]] [g [expr {$y - 0.075}]] [g [expr {max($x,$xp) + $h}]] [g [expr {$y + 0.075}]] }
+        vd::polycon $xp $y v
+    }
+    # li rectangle of a v poly pad, for a pin
+    proc padpin {name x y class use} {
+        vd::pin $name locali [g [expr {$x - 0.085}]] [g [expr {$y - 0.165}]] [g [expr {$x + 0.085}]] [g [expr {$y + 0.165}]] $class $use
+    }
+
+    # Draw the output inverter, keeper and precharge. Returns the x of the first pull-down column (col0)
+    # and records px (precharge gate, where the CLK pad sits) and xc (the pFET X column).
+    proc front {} {
+        variable d
+        set nw [get inv_n_w]; set ipw [get inv_p_w]
+        # output inverter X -> Y: gate 0.69, VGND/VPWR column 0.47, Y column 0.91, gate pad left at (0.47 1.19)
+        vd::nmos 0.69 0.28 $nw
+        vd::pmos 0.69 2.10 $ipw
+        vd::rect poly 0.615 [g [expr {0.28 + $nw}]] 0.765 [g [expr {2.10 - $ipw}]]
+        vd::polycon 0.47 1.19 h
+        vd::rect poly 0.47 1.11 0.69 1.27
+        vd::li 0.47 0.5 0.47 0
+        vd::li 0.47 1.9 0.47 2.38
+        vd::li 0.91 0.5 0.91 1.9
+        # keeper (gate Y) and precharge (gate CLK) share the X column: VPWR | keeper | X | pre | VPWR
+        set kw [get keeper_w]; set kl [get keeper_l]; set pw [get pre_w]
+        foreach n {c0 kx xc px c2} { set $n [get $n] }
+        vd::pmos $kx 2.10 $kw $kl
+        vd::pmos $px 2.10 $pw
+        foreach c [list $c0 $c2] { vd::li $c 1.9 $c 2.38 }
+        # keeper gate pad under the keeper, wired to Y on li at the L1 level
+        set L1 [get L1]
+        vd::rect poly [g [expr {$kx - $kl / 2.0}]] $L1 [g [expr {$kx + $kl / 2.0}]] [g [expr {2.10 - $kw}]]
+        vd::polycon $kx $L1 v
+        vd::li 0.91 $L1 $kx $L1
+        # precharge gate pad (CLK)
+        set Lm [get Lmid]
+        vd::rect poly [g [expr {$px - 0.075}]] $Lm [g [expr {$px + 0.075}]] [g [expr {2.10 - $pw}]]
+        vd::polycon $px $Lm v
+        # X trunk on met1: inverter gate pad -> up -> pFET X column
+        set xt [get xtrack]
+        vd::mcon 0.47 1.19
+        vd::mcon $xc $xt
+        vd::m1 0.47 1.19 0.47 $xt $xc $xt
+        return [get col0]
+    }
+
+    # Sites needed when the pull-down row has ncol contact columns after col0 (right-most column at
+    # col0 + 0.44*ncol); keeps every diffusion 0.135 from the right edge.
+    proc sites {ncol} {
+        set xr [expr {[get col0] + 0.44 * $ncol + 0.145 + 0.135}]
+        return [expr {int(ceil($xr / [vd::tmpl site_width] - 1e-6))}]
+    }
+    # Pins shared by both cells (Y on the inverter's Y column, CLK on the precharge gate pad).
+    proc pins {} {
+        vd::pin Y locali 0.825 0.5 0.995 1.9 output signal
+        padpin CLK [get px] [get Lmid] input clock
+    }
+}

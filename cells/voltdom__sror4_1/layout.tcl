@@ -1,0 +1,54 @@
+# voltdom__sror4_1: single-rail Domino OR4 (Y = A|B|C|D evaluated while CLK=1, Y=0 while CLK=0); sizes from tech/domino.tcl.
+source [file join [file dirname [info script]] .. voltdom__srand4_1 sr_common.tcl]
+sr::setup
+set footed [sr::get footed]
+# pull-down row, parallel fingers sharing columns alternately with the foot node F and X:
+#   VGND | foot(CLK) | F | A | X | B | F | C | X | D | F        (footless: F is VGND and the foot goes)
+set gates [expr {$footed ? {CLK A B C D} : {A B C D}}]
+vd::begin voltdom__sror4_1 [sr::sites [llength $gates]]
+set col0 [sr::front]
+set fw [sr::get foot_w]; set pw [sr::get pd_w]
+set Lm [sr::get Lmid]; set lo [sr::get lo]; set hi [sr::get hi]
+set lt [sr::get lowtrack]; set xt [sr::get xtrack]
+set off [expr {$footed ? 1 : 0}]
+set i 0
+set fcols {}; set xcols {}
+foreach gname $gates {
+    set x [sr::g [expr {$col0 + 0.22 + 0.44 * $i}]]
+    if {$gname eq "CLK"} {
+        vd::nmos $x 0.28 $fw
+        sr::npad $x $fw $Lm
+        vd::li [sr::get px] $Lm $x $Lm
+    } else {
+        vd::nmos $x 0.28 $pw
+        set k [lsearch {A B C D} $gname]
+        set y [expr {$k % 2 == 0 ? $hi : $lo}]
+        sr::npad $x $pw $y
+        lappend pins $gname $x $y
+    }
+    incr i
+}
+# contact columns after the foot alternate F, X, F, X, F
+for {set j 0} {$j <= 4} {incr j} {
+    set c [sr::g [expr {$col0 + 0.44 * ($j + $off)}]]
+    if {$j % 2 == 0} { lappend fcols $c } else { lappend xcols $c }
+}
+set wb [expr {$footed ? $fw : $pw}]
+if {$footed} {
+    vd::li $col0 [sr::g [expr {0.28 + $wb / 2.0}]] $col0 0
+    # foot node F: the three F columns on the low met1 track
+    foreach c $fcols { vd::mcon $c $lt }
+    vd::m1 [lindex $fcols 0] $lt [lindex $fcols end] $lt
+} else {
+    foreach c $fcols { vd::li $c [sr::g [expr {0.28 + $pw / 2.0}]] $c 0 }
+}
+# X columns: li up to an mcon above the F track (clear of the gate pads), met1 up to the X trunk
+set xm 0.885
+foreach c $xcols {
+    vd::mcon $c $xm
+    vd::m1 $c $xm $c $xt
+}
+vd::m1 [sr::get xc] $xt [lindex $xcols end] $xt
+foreach {n x y} $pins { sr::padpin $n $x $y input signal }
+sr::pins
+vd::finish "CORE"
