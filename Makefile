@@ -5,11 +5,11 @@
 export PDK_ROOT ?= $(if $(wildcard /opt/pdk),/opt/pdk)
 export PDK ?= sky130A
 TOP   := $(CURDIR)
-B     := $(TOP)/build
+B     ?= $(TOP)/build
 export BUILD := $(B)
 R     := $(B)/results
 MAGIC := scripts/magic.sh
-TOOLS := magic netgen klayout ngspice openroad sta
+TOOLS := magic netgen klayout ngspice openroad sta $(if $(wildcard bench/run_sims.sh),iverilog python3)
 
 FOLDERS  := $(sort $(patsubst cells/%/layout.tcl,%,$(wildcard cells/*/layout.tcl)))
 VARLINES := $(foreach f,$(FOLDERS),$(if $(wildcard cells/$(f)/variants),$(shell sed -n 's/^\(voltdom__[^ ]*\)/$(f):\1/p' cells/$(f)/variants | tr ' ' '|')))
@@ -18,7 +18,7 @@ CELLS    := $(FOLDERS) $(VARIANTS)
 LIBSRC   := lib/voltdom.tcl tech/rules.tcl scripts/build_cell.tcl
 STAMP    := $(B)/.tools-ok
 
-.PHONY: all tools cells gds lef lef-update test checks sims damage arrays clean
+.PHONY: all tools cells gds lef lef-update test checks gate sims damage arrays clean
 .DELETE_ON_ERROR:
 
 all: tools cells gds $(B)/lef/voltdom.lef
@@ -92,7 +92,8 @@ $(R)/lib-errors.res: tests/lib/run_lib_cases.sh lib/voltdom.tcl $(wildcard tests
 	@tests/lib/run_lib_cases.sh $(B) >/dev/null 2>&1
 LIB_RES := $(if $(wildcard tests/lib/run_lib_cases.sh),$(R)/lib-errors.res)
 
-checks: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) sims
+gate: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES)
+checks: gate sims
 
 test: tools
 	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES)

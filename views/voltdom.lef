@@ -1,0 +1,1126 @@
+# voltdom standard-cell library LEF, assembled by scripts/lef_assemble.sh from Magic's 'lef write'.
+# Do not edit: run 'make lef-update'. Use with the kit's technology LEF (layers, vias).
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE voltdom_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.460 BY 2.380 ;
+END voltdom_site
+
+MACRO voltdom__decap_4
+  CLASS CORE SPACER ;
+  FOREIGN voltdom__decap_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.085 0.365 0.810 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 1.840 2.465 ;
+        RECT 1.475 1.570 1.645 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 1.840 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 2.030 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.195 1.150 0.365 2.120 ;
+        RECT 1.085 1.180 1.645 1.350 ;
+        RECT 0.195 0.980 0.755 1.150 ;
+        RECT 1.475 0.260 1.645 1.180 ;
+  END
+END voltdom__decap_4
+
+MACRO voltdom__decap_8
+  CLASS CORE SPACER ;
+  FOREIGN voltdom__decap_8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.085 0.365 0.810 ;
+        RECT 2.035 0.085 2.205 0.810 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 3.680 2.465 ;
+        RECT 1.475 1.570 1.645 2.295 ;
+        RECT 3.315 1.570 3.485 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 3.680 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 3.870 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.195 1.150 0.365 2.120 ;
+        RECT 1.085 1.180 1.645 1.350 ;
+        RECT 0.195 0.980 0.755 1.150 ;
+        RECT 1.475 0.260 1.645 1.180 ;
+        RECT 2.035 1.150 2.205 2.120 ;
+        RECT 2.925 1.180 3.485 1.350 ;
+        RECT 2.035 0.980 2.595 1.150 ;
+        RECT 3.315 0.260 3.485 1.180 ;
+  END
+END voltdom__decap_8
+
+MACRO voltdom__diode_2
+  CLASS CORE ANTENNACELL ;
+  FOREIGN voltdom__diode_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN DIODE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.331500 ;
+    ANTENNADIFFAREA 0.331500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.370 0.725 2.125 ;
+    END
+  END DIODE
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 0.920 2.465 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 0.920 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 1.110 2.570 ;
+    END
+  END VPB
+END voltdom__diode_2
+
+MACRO voltdom__fill_1
+  CLASS CORE SPACER ;
+  FOREIGN voltdom__fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 0.460 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 0.650 2.570 ;
+    END
+  END VPB
+END voltdom__fill_1
+
+MACRO voltdom__fill_2
+  CLASS CORE SPACER ;
+  FOREIGN voltdom__fill_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 0.920 2.465 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 0.920 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 1.110 2.570 ;
+    END
+  END VPB
+END voltdom__fill_2
+
+MACRO voltdom__spare_1
+  CLASS CORE ;
+  FOREIGN voltdom__spare_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN IA
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.693000 ;
+    ANTENNADIFFAREA 0.121800 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 1.105 0.485 1.275 ;
+        RECT 1.195 1.105 1.525 1.275 ;
+        RECT 2.075 1.270 2.405 1.440 ;
+        RECT 2.675 1.105 3.005 1.275 ;
+        RECT 5.035 1.270 5.365 1.440 ;
+        RECT 3.555 0.895 3.885 1.065 ;
+        RECT 5.115 1.060 5.285 1.270 ;
+        RECT 4.675 0.890 5.285 1.060 ;
+        RECT 4.675 0.260 4.845 0.890 ;
+      LAYER met1 ;
+        RECT 0.250 1.790 5.270 1.930 ;
+        RECT 0.250 1.335 0.390 1.790 ;
+        RECT 1.290 1.335 1.430 1.790 ;
+        RECT 2.170 1.500 2.310 1.790 ;
+        RECT 0.175 1.045 0.465 1.335 ;
+        RECT 1.215 1.045 1.505 1.335 ;
+        RECT 2.095 1.210 2.385 1.500 ;
+        RECT 2.770 1.335 2.910 1.790 ;
+        RECT 2.695 1.045 2.985 1.335 ;
+        RECT 3.650 1.125 3.790 1.790 ;
+        RECT 5.130 1.500 5.270 1.790 ;
+        RECT 5.055 1.210 5.345 1.500 ;
+        RECT 3.575 0.835 3.865 1.125 ;
+    END
+  END IA
+  PIN IY
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.675 0.260 0.845 2.120 ;
+    END
+  END IY
+  PIN NY
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.715 1.060 1.885 2.120 ;
+        RECT 1.715 0.890 2.325 1.060 ;
+        RECT 2.155 0.260 2.325 0.890 ;
+    END
+  END NY
+  PIN OY
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.635 1.485 3.805 2.120 ;
+        RECT 3.195 1.315 3.805 1.485 ;
+        RECT 3.195 0.260 3.365 1.315 ;
+    END
+  END OY
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.235 0.085 0.405 0.720 ;
+        RECT 1.275 0.085 1.445 0.720 ;
+        RECT 2.755 0.085 2.925 0.720 ;
+        RECT 3.635 0.085 3.805 0.720 ;
+        RECT 4.235 0.085 4.405 0.720 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 5.520 2.465 ;
+        RECT 0.235 1.660 0.405 2.295 ;
+        RECT 1.275 1.660 1.445 2.295 ;
+        RECT 2.155 1.660 2.325 2.295 ;
+        RECT 2.755 1.660 2.925 2.295 ;
+        RECT 5.115 1.660 5.285 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 5.520 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 5.710 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 3.195 1.660 3.365 2.120 ;
+        RECT 4.675 1.400 4.845 2.120 ;
+        RECT 4.155 1.230 4.845 1.400 ;
+        RECT 4.155 0.895 4.485 1.230 ;
+        RECT 1.715 0.260 1.885 0.720 ;
+  END
+END voltdom__spare_1
+
+MACRO voltdom__srand4_1
+  CLASS CORE ;
+  FOREIGN voltdom__srand4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.060 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.125 1.760 3.295 2.090 ;
+    END
+  END D
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.565 1.220 3.735 1.550 ;
+    END
+  END C
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.005 1.760 4.175 2.090 ;
+    END
+  END B
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.445 1.220 4.615 1.550 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.825 0.610 0.995 2.120 ;
+        RECT 1.605 0.610 1.775 0.690 ;
+        RECT 0.825 0.440 1.775 0.610 ;
+        RECT 0.825 0.260 0.995 0.440 ;
+        RECT 1.605 0.360 1.775 0.440 ;
+    END
+  END Y
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.045 1.150 2.215 1.230 ;
+        RECT 2.685 1.150 2.855 1.230 ;
+        RECT 2.045 0.980 2.855 1.150 ;
+        RECT 2.045 0.900 2.215 0.980 ;
+        RECT 2.685 0.900 2.855 0.980 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.085 0.555 0.720 ;
+        RECT 2.465 0.085 2.635 0.720 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.385 1.660 0.555 2.295 ;
+        RECT 1.385 1.660 1.555 2.295 ;
+        RECT 2.265 1.660 2.435 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 5.060 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 5.250 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.825 1.635 1.995 2.120 ;
+        RECT 0.385 1.275 0.555 1.355 ;
+        RECT 0.305 1.105 0.635 1.275 ;
+        RECT 0.385 1.025 0.555 1.105 ;
+        RECT 2.905 0.260 3.075 0.720 ;
+        RECT 3.345 0.260 3.515 0.720 ;
+        RECT 3.785 0.260 3.955 0.720 ;
+        RECT 4.225 0.260 4.395 0.720 ;
+        RECT 4.665 0.260 4.835 0.720 ;
+      LAYER met1 ;
+        RECT 1.765 1.870 2.055 1.945 ;
+        RECT 0.400 1.730 4.820 1.870 ;
+        RECT 0.400 1.335 0.540 1.730 ;
+        RECT 1.765 1.655 2.055 1.730 ;
+        RECT 0.325 1.045 0.615 1.335 ;
+        RECT 4.680 0.675 4.820 1.730 ;
+        RECT 4.605 0.385 4.895 0.675 ;
+  END
+END voltdom__srand4_1
+
+MACRO voltdom__sror4_1
+  CLASS CORE ;
+  FOREIGN voltdom__sror4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.060 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.125 1.760 3.295 2.090 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.565 1.220 3.735 1.550 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.005 1.760 4.175 2.090 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.445 1.220 4.615 1.550 ;
+    END
+  END D
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.825 0.610 0.995 2.120 ;
+        RECT 1.605 0.610 1.775 0.690 ;
+        RECT 0.825 0.440 1.775 0.610 ;
+        RECT 0.825 0.260 0.995 0.440 ;
+        RECT 1.605 0.360 1.775 0.440 ;
+    END
+  END Y
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.045 1.150 2.215 1.230 ;
+        RECT 2.685 1.150 2.855 1.230 ;
+        RECT 2.045 0.980 2.855 1.150 ;
+        RECT 2.045 0.900 2.215 0.980 ;
+        RECT 2.685 0.900 2.855 0.980 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.085 0.555 0.720 ;
+        RECT 2.465 0.085 2.635 0.720 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.385 1.660 0.555 2.295 ;
+        RECT 1.385 1.660 1.555 2.295 ;
+        RECT 2.265 1.660 2.435 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 5.060 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 5.250 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.825 1.635 1.995 2.120 ;
+        RECT 0.385 1.275 0.555 1.355 ;
+        RECT 0.305 1.105 0.635 1.275 ;
+        RECT 0.385 1.025 0.555 1.105 ;
+        RECT 2.905 0.260 3.075 0.720 ;
+        RECT 3.345 0.260 3.515 1.050 ;
+        RECT 3.785 0.260 3.955 0.720 ;
+        RECT 4.225 0.260 4.395 1.050 ;
+        RECT 4.665 0.260 4.835 0.720 ;
+      LAYER met1 ;
+        RECT 1.765 1.870 2.055 1.945 ;
+        RECT 0.400 1.730 4.380 1.870 ;
+        RECT 0.400 1.335 0.540 1.730 ;
+        RECT 1.765 1.655 2.055 1.730 ;
+        RECT 0.325 1.045 0.615 1.335 ;
+        RECT 3.360 1.030 3.500 1.730 ;
+        RECT 4.240 1.030 4.380 1.730 ;
+        RECT 3.285 0.740 3.575 1.030 ;
+        RECT 4.165 0.740 4.455 1.030 ;
+        RECT 2.845 0.600 3.135 0.675 ;
+        RECT 3.725 0.600 4.015 0.675 ;
+        RECT 4.605 0.600 4.895 0.675 ;
+        RECT 2.845 0.460 4.895 0.600 ;
+        RECT 2.845 0.385 3.135 0.460 ;
+        RECT 3.725 0.385 4.015 0.460 ;
+        RECT 4.605 0.385 4.895 0.460 ;
+  END
+END voltdom__sror4_1
+
+MACRO voltdom__tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN voltdom__tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 0.085 0.315 0.565 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 0.650 2.570 ;
+      LAYER li1 ;
+        RECT 0.000 2.295 0.460 2.465 ;
+        RECT 0.145 1.815 0.315 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 0.460 2.620 ;
+    END
+  END VPWR
+END voltdom__tap_1
+
+MACRO voltdom__tiehi_1
+  CLASS CORE TIEHIGH ;
+  FOREIGN voltdom__tiehi_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.121800 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.015 1.070 1.185 2.120 ;
+        RECT 1.015 0.740 1.225 1.070 ;
+    END
+  END HI
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 0.720 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.575 1.660 0.745 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 1.570 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.155 1.485 0.325 1.565 ;
+        RECT 0.155 1.235 0.365 1.485 ;
+        RECT 0.195 0.260 0.365 1.235 ;
+  END
+END voltdom__tiehi_1
+
+MACRO voltdom__tielo_1
+  CLASS CORE TIELOW ;
+  FOREIGN voltdom__tielo_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.121800 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 1.485 0.325 1.565 ;
+        RECT 0.155 1.235 0.365 1.485 ;
+        RECT 0.195 0.260 0.365 1.235 ;
+    END
+  END LO
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 0.720 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.575 1.660 0.745 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 1.570 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.015 1.070 1.185 2.120 ;
+        RECT 1.015 0.820 1.225 1.070 ;
+        RECT 1.055 0.740 1.225 0.820 ;
+  END
+END voltdom__tielo_1
+
+MACRO voltdom__xcnand4_1
+  CLASS CORE ;
+  FOREIGN voltdom__xcnand4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.615 1.140 3.785 1.470 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.055 1.680 4.225 2.010 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.495 1.140 4.665 1.470 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.935 1.680 5.105 2.010 ;
+    END
+  END D
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.375 1.140 5.545 1.470 ;
+    END
+  END D_N
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.815 1.680 5.985 2.010 ;
+    END
+  END C_N
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.255 1.140 6.425 1.470 ;
+    END
+  END B_N
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.695 1.680 6.865 2.010 ;
+    END
+  END A_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.315 0.890 1.485 1.220 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.260 0.365 2.120 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.835 0.260 3.005 2.120 ;
+    END
+  END Y_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 0.720 ;
+        RECT 1.075 0.085 1.245 0.720 ;
+        RECT 2.395 0.085 2.565 0.720 ;
+        RECT 0.000 -0.085 7.360 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 7.360 2.465 ;
+        RECT 0.635 1.660 0.805 2.295 ;
+        RECT 1.515 1.660 1.685 2.295 ;
+        RECT 2.395 1.660 2.565 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 7.360 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 7.550 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.075 1.585 1.245 2.120 ;
+        RECT 1.955 1.660 2.125 2.120 ;
+        RECT 0.995 1.415 1.325 1.585 ;
+        RECT 0.835 0.890 1.005 1.220 ;
+        RECT 2.175 0.890 2.345 1.220 ;
+        RECT 1.515 0.260 1.685 0.720 ;
+        RECT 3.395 0.260 3.565 0.970 ;
+        RECT 3.835 0.260 4.005 0.720 ;
+        RECT 4.275 0.260 4.445 0.720 ;
+        RECT 4.715 0.260 4.885 0.720 ;
+        RECT 5.155 0.260 5.325 0.720 ;
+        RECT 5.595 0.260 5.765 0.970 ;
+        RECT 6.035 0.260 6.205 0.720 ;
+        RECT 6.475 0.260 6.645 0.970 ;
+        RECT 6.915 0.260 7.085 0.720 ;
+      LAYER met1 ;
+        RECT 1.895 1.925 2.185 2.000 ;
+        RECT 0.495 1.785 6.630 1.925 ;
+        RECT 0.495 1.125 0.635 1.785 ;
+        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 1.015 1.570 1.305 1.645 ;
+        RECT 1.015 1.430 3.550 1.570 ;
+        RECT 1.015 1.355 1.305 1.430 ;
+        RECT 2.190 1.200 2.330 1.430 ;
+        RECT 0.775 1.125 1.065 1.200 ;
+        RECT 0.495 0.985 1.065 1.125 ;
+        RECT 0.775 0.910 1.065 0.985 ;
+        RECT 2.115 0.910 2.405 1.200 ;
+        RECT 3.410 0.950 3.550 1.430 ;
+        RECT 5.610 0.950 5.750 1.785 ;
+        RECT 6.490 0.950 6.630 1.785 ;
+        RECT 1.455 0.520 1.745 0.670 ;
+        RECT 3.335 0.660 3.625 0.950 ;
+        RECT 5.095 0.520 5.385 0.670 ;
+        RECT 5.535 0.660 5.825 0.950 ;
+        RECT 5.975 0.520 6.265 0.670 ;
+        RECT 6.415 0.660 6.705 0.950 ;
+        RECT 6.855 0.520 7.145 0.670 ;
+        RECT 1.455 0.380 7.145 0.520 ;
+  END
+END voltdom__xcnand4_1
+
+MACRO voltdom__xcnor4_1
+  CLASS CORE ;
+  FOREIGN voltdom__xcnor4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.615 1.140 3.785 1.470 ;
+    END
+  END A_N
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.055 1.680 4.225 2.010 ;
+    END
+  END B_N
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.495 1.140 4.665 1.470 ;
+    END
+  END C_N
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.935 1.680 5.105 2.010 ;
+    END
+  END D_N
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.375 1.140 5.545 1.470 ;
+    END
+  END D
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.815 1.680 5.985 2.010 ;
+    END
+  END C
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.255 1.140 6.425 1.470 ;
+    END
+  END B
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.695 1.680 6.865 2.010 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.315 0.890 1.485 1.220 ;
+    END
+  END CLK
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.260 0.365 2.120 ;
+    END
+  END Y_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.835 0.260 3.005 2.120 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 0.720 ;
+        RECT 1.075 0.085 1.245 0.720 ;
+        RECT 2.395 0.085 2.565 0.720 ;
+        RECT 0.000 -0.085 7.360 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 7.360 2.465 ;
+        RECT 0.635 1.660 0.805 2.295 ;
+        RECT 1.515 1.660 1.685 2.295 ;
+        RECT 2.395 1.660 2.565 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 7.360 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 7.550 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 1.075 1.585 1.245 2.120 ;
+        RECT 1.955 1.660 2.125 2.120 ;
+        RECT 0.995 1.415 1.325 1.585 ;
+        RECT 0.835 0.890 1.005 1.220 ;
+        RECT 2.175 0.890 2.345 1.220 ;
+        RECT 1.515 0.260 1.685 0.720 ;
+        RECT 3.395 0.260 3.565 0.970 ;
+        RECT 3.835 0.260 4.005 0.720 ;
+        RECT 4.275 0.260 4.445 0.720 ;
+        RECT 4.715 0.260 4.885 0.720 ;
+        RECT 5.155 0.260 5.325 0.720 ;
+        RECT 5.595 0.260 5.765 0.970 ;
+        RECT 6.035 0.260 6.205 0.720 ;
+        RECT 6.475 0.260 6.645 0.970 ;
+        RECT 6.915 0.260 7.085 0.720 ;
+      LAYER met1 ;
+        RECT 1.895 1.925 2.185 2.000 ;
+        RECT 0.495 1.785 6.630 1.925 ;
+        RECT 0.495 1.125 0.635 1.785 ;
+        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 1.015 1.570 1.305 1.645 ;
+        RECT 1.015 1.430 3.550 1.570 ;
+        RECT 1.015 1.355 1.305 1.430 ;
+        RECT 2.190 1.200 2.330 1.430 ;
+        RECT 0.775 1.125 1.065 1.200 ;
+        RECT 0.495 0.985 1.065 1.125 ;
+        RECT 0.775 0.910 1.065 0.985 ;
+        RECT 2.115 0.910 2.405 1.200 ;
+        RECT 3.410 0.950 3.550 1.430 ;
+        RECT 5.610 0.950 5.750 1.785 ;
+        RECT 6.490 0.950 6.630 1.785 ;
+        RECT 1.455 0.520 1.745 0.670 ;
+        RECT 3.335 0.660 3.625 0.950 ;
+        RECT 5.095 0.520 5.385 0.670 ;
+        RECT 5.535 0.660 5.825 0.950 ;
+        RECT 5.975 0.520 6.265 0.670 ;
+        RECT 6.415 0.660 6.705 0.950 ;
+        RECT 6.855 0.520 7.145 0.670 ;
+        RECT 1.455 0.380 7.145 0.520 ;
+  END
+END voltdom__xcnor4_1
+
+END LIBRARY

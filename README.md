@@ -1,0 +1,48 @@
+# voltdom
+
+```sh
+make          # check tools and PDK, build every cell (.mag .gds .lef .spice), the abutment array and the library LEF
+make test     # the full gate on every cell; ends with "N passed, N failed"
+```
+
+voltdom is a SKY130 standard-cell library for dynamic logic, drawn in Tcl from Magic's sky130 device
+generators on its own 2.38 um row (site `voltdom_site`, 0.46 x 2.38). Each cell lives in `cells/<cell>/`
+(layout Tcl, hand-written SPICE schematic, Verilog model, description); see `docs/CONVENTIONS.md`.
+Needs magic, netgen, klayout, ngspice, openroad, sta (and iverilog, python3 for the benches) and the
+sky130A PDK (`PDK_ROOT=/opt/pdk PDK=sky130A` by default); `make` names whatever is missing.
+Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` is safe.
+
+## What `make test` checks (each check writes `PASS`/`FAIL` lines to `build/results/*.res`)
+
+| check | on | passes when |
+|---|---|---|
+| `drc_magic-<cell>` | tap\|cell\|tap | Magic `drc(full)` reports 0 errors |
+| `drc_klayout-<cell>` | the same GDS | `sky130A_mr.drc` with feol, beol, offgrid: 0 items |
+| `lvs-<cell>` | extraction vs `cells/<folder>/<cell>.spice` | netgen "Circuits match uniquely", no "property errors", equal port sets (netgen exits 0 on a mismatch, so its report is read) |
+| `drc_*-array` | `build/gds/voltdom_array.gds` | both decks 0: every cell beside every cell in both orders, taps at least every tap pitch, an MX row sharing VPWR and a third row sharing VGND |
+| `lef-views` | `views/voltdom.lef` | equals the LEF regenerated from Magic (`make lef-update` rewrites it) |
+| `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
+| `sim*` | `bench/run_sims.sh` | the bench's own limits (extracted netlists, tt and ss) |
+| `lib-*` | `tests/cases/lib_*.tcl` | the generator library refuses bad input |
+
+Cells are found from `cells/*/layout.tcl`; a folder may add variants with a `variants` file
+(`<cell> VAR=value ...` a line, e.g. `voltdom__spare_1_untied VD_UNTIED=1`), which are gated but are not
+library cells. Cells with shorted ports (the tap: VPWR/VPB, VGND/VNB) are extracted with
+`ext2spice short resistor`, and their schematics draw the shorts as 0-ohm resistors.
+
+Damage tests (`tests/damage_*.sh`) rebuild a real cell with a patch from `tests/cases/dmg_*.tcl`:
+a met1 shape 0.10 um from the VGND rail (m1.2 is 0.14; both decks must flag it, and the same shape at
+0.14 must pass both); the tap's only substrate contact and a tie cell's only gate contact left out (LVS);
+the tie cell's inner node cut and the untied spare's NAND2 inputs swapped (LVS).
+
+## Times here (this machine, nproc = 8)
+
+| command | cores | wall time |
+|---|---|---|
+| `make` (from an empty build/) | `-j8` | 5 s |
+| `make` (from an empty build/) | `-j2` | 6 s |
+| `make test` (after `make`) | `-j8` (`.ci/run`) | 50 s |
+| `make test` (after `make`) | `-j2` | 45 s |
+
+`make test` time is dominated by the ngspice benches, which run as one job; the DRC/LVS gate alone takes
+about 20 s at `-j8` (KLayout costs about 4 s a GDS).
