@@ -17,9 +17,9 @@ foreach gname $gates {
         vd::li [sr::get px] $Lm $x $Lm
     } else {
         vd::nmos $x 0.28 $pw
-        # D (next to the foot pad) high, then alternate so neighbouring pads never sit side by side
+        # first stack gate high beside the foot pad (low beside the precharge pFET when footless), then alternate
         set k [lsearch {D C B A} $gname]
-        set y [expr {$k % 2 == 0 ? $hi : $lo}]
+        set y [expr {($k + !$footed) % 2 == 0 ? $hi : $lo}]
         sr::npad $x $pw $y
         lappend pins $gname $x $y
     }

@@ -19,6 +19,10 @@ namespace eval sr {
         if {0.28 + $nmax > 0.79 + 1e-9} { vd::fail pd_w "nFET width $nmax does not fit below y=0.79 (max 0.51)" }
         if {2.10 - $pmax < 1.44 - 1e-9} { vd::fail keeper_w "pFET width $pmax does not fit above y=1.44 (max 0.66)" }
         if {[dict get $d inv_p_w] > 0.635 + 1e-9} { vd::fail inv_p_w "inverter pFET above 0.635 meets its gate pad" }
+        # devices that share a contact column are drawn at one width: a narrower gate's end cap would sit
+        # against the wider neighbour's diffusion (poly.4)
+        if {[dict get $d footed] && abs([dict get $d foot_w] - [dict get $d pd_w]) > 1e-9} { vd::fail foot_w "must equal pd_w (shared contact column)" }
+        if {abs([dict get $d keeper_w] - [dict get $d pre_w]) > 1e-9} { vd::fail keeper_w "must equal pre_w (shared X contact column)" }
         set ntop [expr {0.28 + $nmax}]
         dict set d ntop $ntop
         dict set d pbot [expr {2.10 - $pmax}]

@@ -22,7 +22,7 @@ foreach gname $gates {
     } else {
         vd::nmos $x 0.28 $pw
         set k [lsearch {A B C D} $gname]
-        set y [expr {$k % 2 == 0 ? $hi : $lo}]
+        set y [expr {($k + !$footed) % 2 == 0 ? $hi : $lo}]
         sr::npad $x $pw $y
         lappend pins $gname $x $y
     }
