@@ -29,9 +29,9 @@ XN9 S CP SN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN10 SN SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP9 S CB SP VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP10 SP SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-* output buffers: Q = !S, Q_N = !SB
+* output buffers: Q = !S, Q_N = !Q
 XN11 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP11 Q S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XN12 Q_N SB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP12 Q_N SB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN12 Q_N Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP12 Q_N Q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
