@@ -146,6 +146,26 @@ def pin_to_port(pins, ports, equivs):
     return res
 
 
+def diode_units(line):
+    """Magic's sky130A tech writes diodes as `X.. sky130_fd_pr__diode_* area=A perim=P` with A in
+    um2 x 1e12 and P in um x 1e6 (its `a=area*1E12 p=perim*1E6`, the kit's sky130_fd_sc_hd netlist
+    convention), but the combined ngspice library's diode subcircuits take area in um2 and perim in
+    um (checked: area=0.3315 perim=2.32 gives 1.9 uA at 0.7 V forward, i.e. Js ~ 1e-17 A/um2,
+    while Magic's area=3.315e11 gives 0.8 MA). Fixed conversion, applied to every diode line of
+    every netlist (hand-made test cases are written in Magic's convention too)."""
+    t = line.split()
+    if not t or t[0][0] not in "Xx" or not any(w.startswith("sky130_fd_pr__diode_") for w in t):
+        return line
+    for i, w in enumerate(t):
+        k, _, v = w.partition("=")
+        if k.lower() in ("area", "perim") and v:
+            try:
+                t[i] = "%s=%.6g" % (k, float(v) * (1e-12 if k.lower() == "area" else 1e-6))
+            except ValueError:
+                pass
+    return " ".join(t)
+
+
 def cut_copy(src, dst, net, dev):
     """Copy a netlist with `net` renamed to `net`_cut on the terminals of devices whose model name
     contains `dev`; return how many terminals were cut (0 if src is missing)."""
@@ -309,7 +329,8 @@ class Test:
     def subckt_text(self):
         out = ["* %s from %s" % (self.uid, os.path.relpath(self.netlist, TOP)),
                ".subckt %s_ckt %s" % (self.uid, " ".join(self.ports))]
-        out += [ln for ln in self.body if ln.split() and ln.split()[0].lower() not in (".end",)]
+        out += [diode_units(ln) for ln in self.body
+                if ln.split() and ln.split()[0].lower() not in (".end",)]
         out += [".ends"]
         return out
 
@@ -634,7 +655,8 @@ def main():
     for j, (cell, net, dev, what) in enumerate([
             ("voltdom__spare_1_untied", "NY", "nfet", "NY cut from its nfet pull-down"),
             ("voltdom__tiehi_1", "HI", "pfet", "HI cut from its pfet pull-up"),
-            ("voltdom__tielo_1", "LO", "nfet", "LO cut from its nfet pull-down")]):
+            ("voltdom__tielo_1", "LO", "nfet", "LO cut from its nfet pull-down"),
+            ("voltdom__diode_2", "DIODE", "sky130_fd_pr__diode", "DIODE cut from the junction")]):
         real = next(t for t in tests if t.cell == cell)
         dst = os.path.join(work, "cut_%s.spice" % cell)
         n = cut_copy(real.netlist, dst, net, dev)
