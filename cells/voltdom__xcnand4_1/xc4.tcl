@@ -13,7 +13,7 @@
 #   right block - the pull-down strip  XS |s1|n1|s2|n2|s3|n3|s4| F |p4| XP |p3| F |p2| XP |p1| F  with no pFET above,
 #                 so its gate contacts stagger on two levels.
 # Wiring: li1 for rails, outputs and the XS drain stub; met1 tracks: F at y=0.45, XS at 1.50, XP at 1.855.
-# Only the default sizes (all 0.42/0.15) are DRC-checked; wider devices move the levels derived below.
+# Checked at the default sizes (all 0.42/0.15), with keeper_l 0.25 and with footed 0; pFET widths must be equal and <= 0.44.
 
 source [file join [file dirname [info script]] .. .. tech domino.tcl]
 
@@ -23,6 +23,7 @@ namespace eval xc4 {
     # cell: name; ser: gates of the series stack from XS down to F; par: gates of the parallel fingers;
     # ys/yp: output pins driven from XS/XP.
     proc draw {cell ser par ys yp} {
+        set vd::cell $cell   ;# so size errors name the cell
         set kw [vd::dsize keeper_w]; set kl [vd::dsize keeper_l]
         set pw [vd::dsize pre_w];    set fw [vd::dsize foot_w]
         set dw [vd::dsize pd_w];     set inw [vd::dsize inv_n_w]; set ipw [vd::dsize inv_p_w]
@@ -31,6 +32,14 @@ namespace eval xc4 {
         set yn [vd::tmpl ndiff_y]; set yp_top [vd::tmpl pdiff_top]; set H [vd::tmpl height]
         set ntop [expr {$yn + max($inw, $fw, $dw)}]          ;# highest ndiff edge
         set pbot [expr {$yp_top - max($kw, $pw, $ipw)}]      ;# lowest pdiff edge
+        # This floor plan shares diffusion columns between pFETs of different roles and fits the poly bars between
+        # the contact row and the pFETs: it needs equal pFET widths (a wider neighbour's contact column sits on the
+        # narrower gate's end cap, poly.4) and pdiff no lower than 1.66 (bar to contact poly.2). Stop rather than
+        # save a cell that fails DRC; keeper_l is free (the strip re-spaces itself).
+        foreach {k v} [list keeper_w $kw pre_w $pw] {
+            if {abs($v - $ipw) > 1e-6} { vd::fail $k "$v differs from inv_p_w $ipw: xc4 floor plan needs equal pFET widths" }
+        }
+        if {$pbot < 1.66 - 1e-6} { vd::fail keeper_w "pFET width [expr {$yp_top - $pbot}] above 0.44: no room for the poly bars" }
         set ypad [r5 [expr {$ntop + 0.355}]]                 ;# poly contacts in the left block (li clear of diff li)
         set ybar1 [r5 [expr {$pbot - 0.08}]]                 ;# poly bars under the pFET strip
         set ybar0 [r5 [expr {$ybar1 - 0.15}]]
