@@ -42,6 +42,7 @@ foreach c $seq {
 lappend row $tap
 
 set fp [open $name.mag w]
+set mp [open $build/drc/$name.map w]   ;# "y0 y1 x0 x1 cell" in um, to name the cells at a violation
 puts $fp "magic\ntech $env(PDK)\ntimestamp 0"
 set k 0
 # rows: {cells mirror y-offset}; MX maps y -> 2h - y so its VPWR (y=h) lands on the first row's VPWR
@@ -49,11 +50,13 @@ foreach {cl sy ty} [list $row 1 0 [lreverse $row] -1 [expr {2*$h}] $row 1 [expr 
     set x 0
     foreach c $cl {
         puts $fp "use $c  ${c}_[incr k]\ntimestamp 0\ntransform 1 0 $x 0 $sy $ty\nbox 0 0 $w($c) $h"
+        set y0 [expr {$sy > 0 ? $ty : $ty - $h}]
+        puts $mp "[expr {$y0/100.0}] [expr {($y0+$h)/100.0}] [expr {$x/100.0}] [expr {($x+$w($c))/100.0}] $c"
         incr x $w($c)
     }
 }
 puts $fp "<< end >>"
-close $fp
+close $fp; close $mp
 load $name
 select top cell
 gds write $build/gds/$name.gds
