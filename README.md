@@ -35,14 +35,14 @@ a met1 shape 0.10 um from the VGND rail (m1.2 is 0.14; both decks must flag it, 
 0.14 must pass both); the tap's only substrate contact and a tie cell's only gate contact left out (LVS);
 the tie cell's inner node cut and the untied spare's NAND2 inputs swapped (LVS).
 
-## Times here (this machine, nproc = 8)
+## Times here (this machine, nproc = 8, 15 cells incl. one variant, other jobs running)
 
 | command | cores | wall time |
 |---|---|---|
-| `make` (from an empty build/) | `-j8` | 5 s |
-| `make` (from an empty build/) | `-j2` | 6 s |
-| `make test` (after `make`) | `-j8` (`.ci/run`) | 50 s |
-| `make test` (after `make`) | `-j2` | 45 s |
+| `make` (from an empty build/) | `-j8` | 15 s |
+| `make` (from an empty build/) | `-j2` | 18 s |
+| `make test` (after `make`) | `-j8` (as `.ci/run`) | 35 s |
+| `make test` (after `make`) | `-j2` | 59 s |
 
-`make test` time is dominated by the ngspice benches, which run as one job; the DRC/LVS gate alone takes
-about 20 s at `-j8` (KLayout costs about 4 s a GDS).
+The longest serial parts of `make test` are the ngspice benches (one job) and KLayout on the array (about
+7 s; KLayout costs about 4 s a GDS). `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
