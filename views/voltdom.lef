@@ -111,6 +111,168 @@ MACRO voltdom__decap_8
   END
 END voltdom__decap_8
 
+MACRO voltdom__dfn_1
+  CLASS CORE ;
+  FOREIGN voltdom__dfn_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.420 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.205 1.105 0.535 1.275 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.665 0.260 2.835 2.120 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 11.045 1.060 11.215 2.120 ;
+        RECT 11.045 0.890 11.855 1.060 ;
+        RECT 11.045 0.260 11.215 0.890 ;
+    END
+  END Q
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 12.045 0.260 12.215 2.120 ;
+    END
+  END Q_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.285 0.085 0.455 0.720 ;
+        RECT 1.285 0.085 1.455 0.720 ;
+        RECT 4.735 0.085 4.905 0.720 ;
+        RECT 5.295 0.085 5.465 0.720 ;
+        RECT 9.185 0.085 9.355 0.720 ;
+        RECT 10.605 0.085 10.775 0.720 ;
+        RECT 11.605 0.085 11.775 0.720 ;
+        RECT 0.000 -0.085 12.420 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 12.420 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 12.420 2.465 ;
+        RECT 0.285 1.660 0.455 2.295 ;
+        RECT 1.285 1.660 1.455 2.295 ;
+        RECT 4.735 1.660 4.905 2.295 ;
+        RECT 5.295 1.660 5.465 2.295 ;
+        RECT 9.185 1.660 9.355 2.295 ;
+        RECT 10.605 1.660 10.775 2.295 ;
+        RECT 11.605 1.660 11.775 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 12.420 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 12.610 2.570 ;
+    END
+  END VPB
+  OBS
+      LAYER li1 ;
+        RECT 0.725 1.445 0.895 2.120 ;
+        RECT 0.725 1.275 1.535 1.445 ;
+        RECT 0.725 0.260 0.895 1.275 ;
+        RECT 1.725 0.260 1.895 2.120 ;
+        RECT 2.195 1.665 2.365 1.995 ;
+        RECT 3.105 1.060 3.275 2.120 ;
+        RECT 3.545 1.975 3.715 2.120 ;
+        RECT 4.295 1.975 4.465 2.120 ;
+        RECT 3.545 1.805 4.465 1.975 ;
+        RECT 3.545 1.660 3.715 1.805 ;
+        RECT 4.295 1.660 4.465 1.805 ;
+        RECT 5.735 1.445 5.905 2.120 ;
+        RECT 3.445 1.275 3.775 1.445 ;
+        RECT 3.985 1.275 4.315 1.445 ;
+        RECT 4.655 1.275 5.905 1.445 ;
+        RECT 6.075 1.275 6.405 1.445 ;
+        RECT 6.615 1.275 6.945 1.445 ;
+        RECT 5.735 1.060 5.905 1.275 ;
+        RECT 7.115 1.060 7.285 2.120 ;
+        RECT 2.115 0.890 2.445 1.060 ;
+        RECT 3.105 0.890 5.545 1.060 ;
+        RECT 5.735 0.890 7.285 1.060 ;
+        RECT 3.105 0.260 3.275 0.890 ;
+        RECT 3.545 0.575 3.715 0.720 ;
+        RECT 4.295 0.575 4.465 0.720 ;
+        RECT 3.545 0.405 4.465 0.575 ;
+        RECT 3.545 0.260 3.715 0.405 ;
+        RECT 4.295 0.260 4.465 0.405 ;
+        RECT 5.735 0.260 5.905 0.890 ;
+        RECT 7.115 0.260 7.285 0.890 ;
+        RECT 7.555 1.060 7.725 2.120 ;
+        RECT 7.995 1.975 8.165 2.120 ;
+        RECT 8.745 1.975 8.915 2.120 ;
+        RECT 7.995 1.805 8.915 1.975 ;
+        RECT 7.995 1.660 8.165 1.805 ;
+        RECT 8.745 1.660 8.915 1.805 ;
+        RECT 10.165 1.445 10.335 2.120 ;
+        RECT 7.895 1.275 8.225 1.445 ;
+        RECT 8.435 1.275 8.765 1.445 ;
+        RECT 9.105 1.275 10.335 1.445 ;
+        RECT 7.555 0.890 9.975 1.060 ;
+        RECT 7.555 0.260 7.725 0.890 ;
+        RECT 7.995 0.575 8.165 0.720 ;
+        RECT 8.745 0.575 8.915 0.720 ;
+        RECT 7.995 0.405 8.915 0.575 ;
+        RECT 7.995 0.260 8.165 0.405 ;
+        RECT 8.745 0.260 8.915 0.405 ;
+        RECT 10.165 0.260 10.335 1.275 ;
+      LAYER met1 ;
+        RECT 0.665 1.900 0.955 1.975 ;
+        RECT 2.135 1.900 2.425 1.975 ;
+        RECT 0.665 1.760 8.130 1.900 ;
+        RECT 0.665 1.685 0.955 1.760 ;
+        RECT 2.135 1.685 2.425 1.760 ;
+        RECT 4.080 1.505 4.220 1.760 ;
+        RECT 6.170 1.505 6.310 1.760 ;
+        RECT 7.990 1.505 8.130 1.760 ;
+        RECT 3.465 1.215 3.755 1.505 ;
+        RECT 4.005 1.215 4.295 1.505 ;
+        RECT 6.095 1.215 6.385 1.505 ;
+        RECT 6.635 1.215 6.925 1.505 ;
+        RECT 7.915 1.215 8.205 1.505 ;
+        RECT 8.455 1.215 8.745 1.505 ;
+        RECT 1.665 1.045 2.425 1.120 ;
+        RECT 3.540 1.045 3.680 1.215 ;
+        RECT 6.710 1.045 6.850 1.215 ;
+        RECT 8.530 1.045 8.670 1.215 ;
+        RECT 1.665 0.905 8.670 1.045 ;
+        RECT 1.665 0.830 2.425 0.905 ;
+  END
+END voltdom__dfn_1
+
 MACRO voltdom__diode_2
   CLASS CORE ANTENNACELL ;
   FOREIGN voltdom__diode_2 ;
