@@ -15,7 +15,8 @@ FOLDERS  := $(sort $(patsubst cells/%/layout.tcl,%,$(wildcard cells/*/layout.tcl
 VARLINES := $(foreach f,$(FOLDERS),$(if $(wildcard cells/$(f)/variants),$(shell sed -n 's/^\(voltdom__[^ ]*\)/$(f):\1/p' cells/$(f)/variants | tr ' ' '|')))
 VARIANTS := $(foreach v,$(VARLINES),$(word 2,$(subst :, ,$(firstword $(subst |, ,$(v))))))
 CELLS    := $(FOLDERS) $(VARIANTS)
-LIBSRC   := lib/voltdom.tcl tech/rules.tcl scripts/build_cell.tcl
+# every cell rebuilds when any drawing source changes (shared procedures live in some cell folders)
+LIBSRC   := lib/voltdom.tcl $(wildcard tech/*.tcl) scripts/build_cell.tcl $(wildcard cells/*/*.tcl)
 STAMP    := $(B)/.tools-ok
 
 .PHONY: all tools cells gds lef lef-update test checks gate sims damage arrays clean

@@ -137,6 +137,20 @@ namespace eval vd {
         port use $use
     }
 
+    # Save the cell as a .mag. Magic 8.3 writes MASKHINTS_* properties with an empty value (and so loses
+    # the implant strips on reload), so the saved file gets its values written back.
+    proc save {dir} {
+        variable cell; variable maskhints
+        cd $dir
+        magic::save $cell
+        set f $cell.mag
+        set fp [open $f]; set text [read $fp]; close $fp
+        dict for {layer r} $maskhints {
+            set text [regsub -line "^string MASKHINTS_$layer\\s*\$" $text "string MASKHINTS_$layer $r"]
+        }
+        set fp [open $f w]; puts -nonewline $fp $text; close $fp
+    }
+
     # The row template every cell shares: met1 and li1 rails on the edges, nwell at its fixed height,
     # body ports VPB and VNB, then the abstract properties that 'lef write' turns into SIZE/SITE/CLASS.
     proc finish {{class CORE}} {
@@ -161,6 +175,16 @@ namespace eval vd {
         box values 0um 0.05um 0.05um 0.1um
         label VNB c pwell
         port make; port class inout; port use ground
+        # Implants: Magic draws nsdm/psdm 0.125 around each diffusion, which leaves facing implants of two
+        # rows sharing a rail 0.31 apart (nsdm.2/psdm.2: 0.38). Mask hints add a strip along each rail that
+        # covers those margins and merges with the flipped row's strip, as the kit's cells do. Every cell,
+        # the tap included, has the same strips, so any two cells meet with equal implants along the rails.
+        set e [tmpl implant_ext]
+        set s [tmpl implant_strip]
+        variable maskhints [dict create \
+            NSDM [lmap v [list 0 [expr {-$e}] $width $s] {expr {round([magic::u2i $v])}}] \
+            PSDM [lmap v [list 0 [expr {$h-$s}] $width [expr {$h+$e}]] {expr {round([magic::u2i $v])}}]]
+        dict for {layer r} $maskhints { property MASKHINTS_$layer $r }
         property FIXED_BBOX "0 0 [format %.3f $width]um ${h}um"
         property LEFclass $class
         property LEFsite [tmpl site_name]

@@ -15,7 +15,7 @@ if {[catch {source $top/cells/$cellname/layout.tcl} msg]} {
 set cellname $vd::cell
 foreach d {mag gds lef ext spice} { file mkdir $build/$d }
 cd $build/mag
-save $cellname
+vd::save $build/mag
 gds write $build/gds/$cellname.gds
 # Plain LEF: pins on their real shapes and obstructions on the real metal (no -hide blob).
 lef write $build/lef/$cellname.lef

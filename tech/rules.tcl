@@ -43,5 +43,8 @@ namespace eval vd {
     dict set row nwell_ext   0.19  ;# nwell extends past the left, right and top edges (as the kit), so neighbours and MX rows merge wells and an end tap keeps diff/tap.10
     dict set row ndiff_y     0.28  ;# ndiff lower edge: its drain li must clear the li1 rail by li.3
     dict set row pdiff_top   2.10  ;# pdiff upper edge, mirror of ndiff_y
+    dict set row implant_ext   0.19  ;# nsdm/psdm strips run 0.19 past the rail edge, so MX rows overlap them
+    dict set row implant_strip 0.405 ;# strip height inside the cell: ndiff_y + 0.125 (nsdm.5a/psdm.5a overhang)
+    dict set row tap_y       0.735 ;# tap centres 0.735 from their rail: the 0.41 tap starts 0.125 (its implant) above the strip
     dict set row tap_pitch   25.76 ;# 56 sites: a tap every 25.76 um keeps each diffusion within 12.9 um of a tap (LU.2/LU.3: 15)
 }

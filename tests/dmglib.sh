@@ -12,7 +12,10 @@ dmg_build() {
     env "$@" VD_PATCH="$top/tests/cases/$patch" CELL=$cell BUILD=$D \
         "$top/scripts/magic.sh" "$top/scripts/build_cell.tcl" >"$D/build.log" 2>&1
     # a copy that did not build would be "rejected" for the wrong reason: mark it so expect() fails
-    grep -q "^built $cell" "$D/build.log" && BUILT=1 || BUILT=0
+    # (the build must also have left both netlists, or a check would reject the copy for a missing file)
+    # (a variant is built under its own name, which the build log names)
+    drawn=$(sed -n 's/^built //p' "$D/build.log")
+    [ -n "$drawn" ] && [ -s "$D/spice/$drawn.lvs.spice" ] && [ -s "$D/spice/$drawn.pex.spice" ] && BUILT=1 || BUILT=0
 }
 # dmg_check <check> <cell> [schematic]: run the real check on the copy; prints its PASS/FAIL line
 dmg_check() { BUILD=$D "$top/scripts/check.sh" "$@"; cat "$D/results/$1-$2.res"; }

@@ -783,7 +783,7 @@ MACRO voltdom__tap_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.085 0.315 0.565 ;
+        RECT 0.145 0.085 0.315 0.900 ;
         RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
@@ -797,7 +797,7 @@ MACRO voltdom__tap_1
         RECT -0.190 1.130 0.650 2.570 ;
       LAYER li1 ;
         RECT 0.000 2.295 0.460 2.465 ;
-        RECT 0.145 1.815 0.315 2.295 ;
+        RECT 0.145 1.480 0.315 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.140 0.460 2.620 ;
     END

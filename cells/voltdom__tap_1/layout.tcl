@@ -1,8 +1,10 @@
 # voltdom__tap_1: well tap, one site; ties the nwell to VPWR and the substrate to VGND (LU.2/LU.3).
 vd::begin voltdom__tap_1 1
 set x 0.23
-vd::tap p $x 0.40 0.41
-vd::li $x 0 $x 0.40
-vd::tap n $x 1.98 0.41
-vd::li $x 1.98 $x 2.38
+set y [vd::tmpl tap_y]
+set ytop [expr {[vd::tmpl height] - $y}]
+vd::tap p $x $y 0.41
+vd::li $x 0 $x $y
+vd::tap n $x $ytop 0.41
+vd::li $x $ytop $x [vd::tmpl height]
 vd::finish "CORE WELLTAP"
