@@ -67,7 +67,7 @@ $(R)/drc_magic-%.res: $(B)/mag/%.mag $(B)/mag/voltdom__tap_1.mag scripts/drc_mag
 $(R)/drc_klayout-%.res: $(R)/drc_magic-%.res scripts/drc_klayout.sh
 	@scripts/check.sh drc_klayout $*
 .SECONDEXPANSION:
-$(R)/lvs-%.res: $(B)/spice/%.lvs.spice $$(wildcard cells/$$(call folder_of,$$*)/$$*.spice) scripts/check.sh
+$(R)/lvs-%.res: $(B)/spice/%.lvs.spice $$(wildcard cells/$$(call folder_of,$$*)/$$*.spice) scripts/check.sh scripts/schematic.tcl tech/domino.tcl
 	@scripts/check.sh lvs $* cells/$(call folder_of,$*)/$*.spice
 $(R)/drc_magic-array.res: $(B)/drc/voltdom_array.magic.rpt
 	@scripts/array_res.sh magic

@@ -38,6 +38,10 @@ lvs)
     lay=$BUILD/spice/$cell.lvs.spice out=$BUILD/lvs/$cell.out log=$BUILD/lvs/$cell.log; rm -f "$out"
     if [ ! -s "$lay" ]; then fail "no extracted netlist $lay"; exit 0; fi
     if [ ! -s "$sch" ]; then fail "no hand-written schematic $sch"; exit 0; fi
+    # sizes written as {keeper_w} in the schematic take their values from tech/domino.tcl
+    filled=$BUILD/lvs/$cell.sch.spice
+    if ! tclsh "$top/scripts/schematic.tcl" "$sch" "$filled" 2>"$log"; then fail "schematic: $(cat "$log")"; exit 0; fi
+    sch=$filled
     netgen -batch lvs "$lay $cell" "$sch $cell" "$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl" "$out" >"$log" 2>&1
     # netgen exits 0 on a mismatch and says "match uniquely" even when W/L differ: read its report.
     pl=$(ports "$lay" "$cell" | tr '\n' ' ') ps=$(ports "$sch" "$cell" | tr '\n' ' ')

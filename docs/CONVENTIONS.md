@@ -27,3 +27,10 @@
   `build/results/<something>.res`; `make test` counts them and ends with `N passed, N failed`.
 - ngspice: `.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt` (fast to load; use $PDK_ROOT in files).
   Load models once per session and run many analyses in it.
+- Sizes in schematics: a hand-written schematic writes each size held in tech/domino.tcl as a placeholder,
+  e.g. `w={keeper_w} l={keeper_l}`; the LVS check fills it in (scripts/schematic.tcl), so a size changed in
+  tech/domino.tcl changes layout and schematic together. SPICE node names are case-insensitive: never name
+  an internal node like a port in another case.
+- Variants: `cells/<folder>/variants` lines `<cell> VAR=value ...` build extra cells from the same layout.tcl
+  (they are gated but not library cells), e.g. the un-tied spare and damaged copies used by tests.
+- KLayout script: pass absolute paths to scripts/drc_klayout.sh.
