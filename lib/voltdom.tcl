@@ -151,6 +151,14 @@ namespace eval vd {
         set fp [open $f w]; puts -nonewline $fp $text; close $fp
     }
 
+    # Name an internal node (no port): a label on a point of a shape of that net, so extracted netlists and
+    # benches call it by name (the domino benches report dynamic nodes this way).
+    proc node {name layer x y} {
+        ongrid node.$name.x $x; ongrid node.$name.y $y
+        box values ${x}um ${y}um ${x}um ${y}um
+        label $name c $layer
+    }
+
     # The row template every cell shares: met1 and li1 rails on the edges, nwell at its fixed height,
     # body ports VPB and VNB, then the abstract properties that 'lef write' turns into SIZE/SITE/CLASS.
     proc finish {{class CORE}} {

@@ -15,14 +15,16 @@ set T      4e-9   ;# clock period of the function and charge-sharing runs (250 M
 set tr     50e-12 ;# clock and input edge time
 set cload  $lim(cload)
 
-# PWL text of a signal that takes value vals[k] (0/1) during cycle k, switching at the cycle start.
-proc pwl {vals period vdd tr {t0 0}} {
-    set pts "0 [expr {[lindex $vals 0] * $vdd}]"
+# PWL text of a domino input: low while the clock precharges (as a domino or dual-rail stage delivers it),
+# rising to vals[k] (0/1) at the evaluating edge of cycle k and falling back at the next precharge.
+proc pwl {vals period vdd tr} {
+    set pts "0 0"
     set k 0
     foreach v $vals {
-        set t [expr {$t0 + $k * $period}]
-        if {$k > 0} { append pts " [expr {$t}] $prev [expr {$t + $tr}] [expr {$v * $vdd}]" }
-        set prev [expr {$v * $vdd}]; incr k
+        set te [expr {$k * $period + $period / 2}]; set t1 [expr {($k + 1) * $period}]
+        set hi [expr {$v * $vdd}]
+        append pts " $te 0 [expr {$te + $tr}] $hi $t1 $hi [expr {$t1 + $tr}] 0"
+        incr k
     }
     return "PWL($pts)"
 }

@@ -9,7 +9,7 @@ array set lim {
     hold_thr    0.8
     hold_pre    2e-9
     fmin        1e6
-    hold_tstop  20e-6
+    hold_tstop  5e-6
 }
 # cload: each output drives 5 fF, about two domino inputs plus a short wire.
 # settle: an evaluating output must be up within 1 ns of the clock edge (a quarter of the 4 ns test period).
@@ -22,4 +22,4 @@ array set lim {
 # fmin: the project's stated lowest clock frequency, 1 MHz: a 500 ns evaluation phase at 50 % duty.
 #   A cell holds when its node is above hold_thr at the end of that phase; the reported lowest clock is
 #   1 / (2 * time to fall below hold_thr), or the run length when it never falls.
-# hold_tstop: 20 us of evaluation, so holds are reported down to 25 kHz.
+# hold_tstop: 5 us of evaluation, so holds are reported down to 100 kHz (ten times below fmin).

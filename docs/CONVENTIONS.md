@@ -11,7 +11,8 @@
   Two devices sharing a contact column sit `vd::gate_pitch` = 0.44 um apart (series stacks, parallel fingers).
   The generator puts li1 (0.17 wide) over each diffusion contact column; wire to it with `vd::li`.
 - Wiring: `vd::rect layer x1 y1 x2 y2`, `vd::li x y x y ...`, `vd::m1 ...`, `vd::polycon x y ?v|h?` (poly+licon+li pad),
-  `vd::mcon x y`, `vd::tap n|p x y h`, `vd::pin NAME layer x1 y1 x2 y2 class use` (class input/output/inout, use signal/power/ground/clock).
+  `vd::mcon x y`, `vd::tap n|p x y h`, `vd::pin NAME layer x1 y1 x2 y2 class use` (class input/output/inout, use signal/power/ground/clock),
+  `vd::node NAME layer x y` (names an internal net, e.g. the dynamic nodes X / X_N, for netlists and benches).
   Signal pins on li1 rectangles as the kit does. Finish with `vd::finish "CORE ..."` (draws rails, nwell, VPB/VNB, LEF props).
   Coordinates must be on the 0.005 grid. Do not edit lib/voltdom.tcl or tech/rules.tcl; if you need a new generic procedure,
   define it in your own file and say so in your final report.
