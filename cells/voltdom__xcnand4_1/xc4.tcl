@@ -2,18 +2,23 @@
 #
 # Circuit (sizes from tech/domino.tcl via vd::dsize):
 #   XS: dynamic node discharged by the SERIES stack s1..s4 (s1 next to XS), XP: node discharged by the PARALLEL p1..p4.
-#   Precharge pFETs (gate CLK) on XS and XP; keeper KS (VPWR->XS) gated by XP, keeper KP (VPWR->XP) gated by XS;
-#   shared clocked foot nFET F->VGND (gate CLK) when `footed` is 1 (otherwise F is VGND);
-#   output inverters XS->ys_pin and XP->yp_pin.
+#   Precharge pFETs (gate CLK, pre_w) on XS and XP; keeper KS (VPWR->XS) gated by XP, keeper KP (VPWR->XP) gated
+#   by XS (xc_keeper_w / xc_keeper_l); shared clocked foot nFET F->VGND (gate CLK) when `footed` is 1 (otherwise F
+#   is VGND); output inverters XS->ys_pin and XP->yp_pin (inv_n_w / inv_p_w).
 # Floor plan (x grows right):
-#   left block  - one pFET strip  YP |invP:XP| VPWR |KS:XP| XS |preS:CLK| VPWR |preP:CLK| XP |KP:XS| VPWR |invS:XS| YS
+#   left block  - pFET strip  YP |invP:XP| VPWR |KS:XP| XS |preS:CLK| VPWR |preP:CLK| XP |KP:XS| VPWR |invS:XS| YS
+#                 Neighbours share a diffusion contact column only when their widths are equal; otherwise the strip
+#                 is split there (two columns of the same net 0.56 apart), so any mix of widths is DRC clean.
+#                 A keeper wider than 0.66 (pdiff bottom 1.44 of the row) is folded into two equal fingers
+#                 (VPWR|K|node|K|VPWR), so xc_keeper_w may be 0.42..0.66 or 0.84..1.32; other pFETs 0.42..0.66.
 #                 nFETs under it: inverter of XP (under invP), foot (under preS), inverter of XS (under invS);
-#                 those three gates run straight from nFET to pFET; the gate pairs XP/XP, CLK/CLK, XS/XS are joined
-#                 by a poly bar under the pFET strip, so each pair needs one poly contact.
+#                 those three gates run straight from nFET to pFET. One row of poly at y=ypad joins the gate pairs
+#                 XP (invP, KS), CLK (preS, preP), XS (KP, invS), with one poly contact each (on KS, preS, KP).
 #   right block - the pull-down strip  XS |s1|n1|s2|n2|s3|n3|s4| F |p4| XP |p3| F |p2| XP |p1| F  with no pFET above,
 #                 so its gate contacts stagger on two levels.
-# Wiring: li1 for rails, outputs and the XS drain stub; met1 tracks: F at y=0.45, XS at 1.50, XP at 1.855.
-# Checked at the default sizes (all 0.42/0.15), with keeper_l 0.25 and with footed 0; pFET widths must be equal and <= 0.44.
+# Wiring: li1 for rails, outputs and XS drain stubs; met1 tracks: F at y=0.45, XS at 1.50, XP at 1.855.
+# Variant VD_CUT_KEEPER=1 (voltdom__xcnand4_1_cutkeeper, a damaged copy for the hold test): the gate of keeper KP
+# (the keeper of XP) is not joined to the XS poly row; it floats.
 
 source [file join [file dirname [info script]] .. .. tech domino.tcl]
 
@@ -23,44 +28,81 @@ namespace eval xc4 {
     # cell: name; ser: gates of the series stack from XS down to F; par: gates of the parallel fingers;
     # ys/yp: output pins driven from XS/XP.
     proc draw {cell ser par ys yp} {
+        set cut [expr {[info exists ::env(VD_CUT_KEEPER)] && $::env(VD_CUT_KEEPER) eq "1"}]
+        if {$cut} { set cell ${cell}_cutkeeper }
         set vd::cell $cell   ;# so size errors name the cell
-        set kw [vd::dsize keeper_w]; set kl [vd::dsize keeper_l]
+        set kw [vd::dsize xc_keeper_w]; set kl [vd::dsize xc_keeper_l]
         set pw [vd::dsize pre_w];    set fw [vd::dsize foot_w]
         set dw [vd::dsize pd_w];     set inw [vd::dsize inv_n_w]; set ipw [vd::dsize inv_p_w]
         set footed [vd::dsize footed]
         set L 0.15
         set yn [vd::tmpl ndiff_y]; set yp_top [vd::tmpl pdiff_top]; set H [vd::tmpl height]
-        set ntop [expr {$yn + max($inw, $fw, $dw)}]          ;# highest ndiff edge
-        set pbot [expr {$yp_top - max($kw, $pw, $ipw)}]      ;# lowest pdiff edge
-        # This floor plan shares diffusion columns between pFETs of different roles and fits the poly bars between
-        # the contact row and the pFETs: it needs equal pFET widths (a wider neighbour's contact column sits on the
-        # narrower gate's end cap, poly.4) and pdiff no lower than 1.66 (bar to contact poly.2). Stop rather than
-        # save a cell that fails DRC; keeper_l is free (the strip re-spaces itself).
-        foreach {k v} [list keeper_w $kw pre_w $pw] {
-            if {abs($v - $ipw) > 1e-6} { vd::fail $k "$v differs from inv_p_w $ipw: xc4 floor plan needs equal pFET widths" }
+        # widest single pFET finger: pdiff bottom no lower than nwell_y + 0.31 (the generator's well, 1.44)
+        set wmax [expr {$yp_top - [vd::tmpl nwell_y] - 0.31}]
+        foreach {k v} [list pre_w $pw inv_p_w $ipw] {
+            if {$v > $wmax + 1e-6} { vd::fail $k "$v above $wmax: one pFET finger must keep pdiff above y 1.44" }
         }
-        if {$pbot < 1.66 - 1e-6} { vd::fail keeper_w "pFET width [expr {$yp_top - $pbot}] above 0.44: no room for the poly bars" }
-        set ypad [r5 [expr {$ntop + 0.355}]]                 ;# poly contacts in the left block (li clear of diff li)
-        set ybar1 [r5 [expr {$pbot - 0.08}]]                 ;# poly bars under the pFET strip
-        set ybar0 [r5 [expr {$ybar1 - 0.15}]]
-        set yC [r5 [expr {$ypad + 0.25}]]                    ;# right block contact levels (above the met1 stubs)
+        set kf 1
+        if {$kw > $wmax + 1e-6} {
+            set kf 2
+            if {$kw / 2.0 < [vd::rule w_min] - 1e-6 || $kw / 2.0 > $wmax + 1e-6} {
+                vd::fail xc_keeper_w "$kw: one finger holds at most $wmax, two fingers need 2 x 0.42 .. 2 x $wmax"
+            }
+            if {abs([r5 [expr {$kw / 2.0}]] * 2 - $kw) > 1e-6} { vd::fail xc_keeper_w "$kw: half width off the grid" }
+        }
+        if {$kl > 0.5 + 1e-6} { vd::fail xc_keeper_l "$kl above 0.5 (floor plan checked to 0.5)" }
+        set kfw [r5 [expr {$kw / $kf}]]
+        set ntop [expr {$yn + max($inw, $fw)}]                ;# highest ndiff edge of the left block
+        if {$ntop > 0.79 + 1e-6} { vd::fail inv_n_w "ndiff top $ntop above 0.79" }
+        set ypad [r5 [expr {$ntop + 0.355}]]                  ;# poly row: contacts and the bars joining gate pairs
+        set yC [r5 [expr {$ypad + 0.25}]]                     ;# right block contact levels (above the met1 stubs)
         set yD [r5 [expr {$yC + 0.54}]]
-        set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525; set ymp 1.855; set ystub 0.805
+        set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525; set ystub 0.805
 
-        # --- left block: pFET strip, contact centres c(i), gate centres g(i) ---
-        set pdev [list [list $ipw $L] [list $kw $kl] [list $pw $L] [list $pw $L] [list $kw $kl] [list $ipw $L]]
+        # --- pFET strip: devices {role w l leftnet rightnet} ---
+        set pdev [list [list invP $ipw $L $yp VPWR]]
+        if {$kf == 1} { lappend pdev [list KS $kw $kl VPWR XS] } else { lappend pdev [list KS $kfw $kl VPWR XS] [list KS $kfw $kl XS VPWR] }
+        lappend pdev [list preS $pw $L XS VPWR] [list preP $pw $L VPWR XP]
+        if {$kf == 1} { lappend pdev [list KP $kw $kl XP VPWR] } else { lappend pdev [list KP $kfw $kl VPWR XP] [list KP $kfw $kl XP VPWR] }
+        lappend pdev [list invS $ipw $L VPWR $ys]
+        # columns: list of {x net pbot}; gates g(i)
+        set cols {}
         set x 0.28
-        set c(0) $x
+        set prev {}
         set i 0
         foreach d $pdev {
-            lassign $d w l
-            set g($i) [r5 [expr {$c($i) + 0.145 + $l / 2.0}]]
-            set lg($i) $l
-            set c([expr {$i+1}]) [r5 [expr {$g($i) + $l / 2.0 + 0.145}]]
+            lassign $d rl w l ln rn
+            if {$prev ne ""} {
+                lassign $prev w0 l0 prn
+                set xr [r5 [expr {$x}]]
+                if {!($prn eq $ln && abs($w0 - $w) < 1e-6)} {
+                    # split: the previous device's right column stays, this one starts 0.56 further
+                    set x [r5 [expr {$x + 0.56}]]
+                    lappend cols [list $x $ln [expr {$yp_top - $w}]]
+                } else {
+                    # shared column: its diffusion bottom is the lower of the two
+                    lset cols end 2 [expr {min([lindex $cols end 2], $yp_top - $w)}]
+                }
+            } else {
+                lappend cols [list $x $ln [expr {$yp_top - $w}]]
+            }
+            set g($i) [r5 [expr {$x + 0.145 + $l / 2.0}]]
+            set role($i) $rl; set pwa($i) $w; set pl($i) $l
+            set x [r5 [expr {$g($i) + $l / 2.0 + 0.145}]]
+            lappend cols [list $x $rn [expr {$yp_top - $w}]]
+            set prev [list $w $l $rn]
             incr i
         }
+        set np $i
+        set xlast $x
+        set idx {}
+        for {set i 0} {$i < $np} {incr i} { dict lappend idx $role($i) $i }
+        set iP [dict get $idx invP]; set iS [dict get $idx invS]; set iPre [lindex [dict get $idx preS] 0]
+        set iPreP [lindex [dict get $idx preP] 0]
+        set iKS [dict get $idx KS]; set iKP [dict get $idx KP]
+
         # right block contact centres r(j) and gates h(j)
-        set r(0) [r5 [expr {$c(6) + 0.56}]]
+        set r(0) [r5 [expr {$xlast + 0.56}]]
         for {set j 0} {$j < 8} {incr j} {
             set h($j) [r5 [expr {$r($j) + 0.22}]]
             set r([expr {$j+1}]) [r5 [expr {$r($j) + 0.44}]]
@@ -68,57 +110,82 @@ namespace eval xc4 {
         set sites [expr {int(ceil(($r(8) + 0.145 + 0.135) / [vd::tmpl site_width] - 1e-6))}]
         vd::begin $cell $sites
 
-        set i 0
-        foreach d $pdev { lassign $d w l; vd::pmos $g($i) $yp_top $w $l; incr i }
-        # nFETs of the left block: inverter of XP under g0, foot under g2, inverter of XS under g5
-        vd::nmos $g(0) $yn $inw
+        for {set i 0} {$i < $np} {incr i} { vd::pmos $g($i) $yp_top $pwa($i) $pl($i) }
+        # nFETs of the left block: inverter of XP under invP, foot under preS, inverter of XS under invS
+        set gP $g($iP); set gF $g($iPre); set gS $g($iS)
+        vd::nmos $gP $yn $inw
         if {$footed} {
-            vd::nmos $g(2) $yn $fw
-            # VGND contact of the XP inverter and of the foot are one diffusion
-            vd::rect ndiff [expr {$c(1)}] $yn [expr {$c(2)}] [expr {$yn + min($inw, $fw)}]
+            vd::nmos $gF $yn $fw
+            # VGND columns of the XP inverter and of the foot: one diffusion when closer than diffusion spacing
+            set a [expr {$gP + 0.22}]; set b [expr {$gF - 0.22}]
+            if {$b - $a < 0.56 - 1e-6} { vd::rect ndiff $a $yn $b [expr {$yn + min($inw, $fw)}] }
         }
-        vd::nmos $g(5) $yn $inw
-        # right block: pull-down strip
-        set gates [concat $ser [lreverse $par]]
-        for {set j 0} {$j < 8} {incr j} { vd::nmos $h($j) $yn $dw }
+        vd::nmos $gS $yn $inw
 
         # --- poly of the left block ---
-        set pb0 [expr {$yp_top - $ipw}]
-        set nt0 [expr {$yn + $inw}]
-        foreach k {0 5} { vd::rect poly [expr {$g($k)-$L/2}] $nt0 [expr {$g($k)+$L/2}] [expr {$yp_top - $ipw}] }
+        set pbot_i [expr {$yp_top - $ipw}]
+        foreach k [list $gP $gS] { vd::rect poly [expr {$k-$L/2}] [expr {$yn+$inw}] [expr {$k+$L/2}] $pbot_i }
+        set pbot_pre [expr {$yp_top - $pw}]
         if {$footed} {
-            vd::rect poly [expr {$g(2)-$L/2}] [expr {$yn+$fw}] [expr {$g(2)+$L/2}] [expr {$yp_top - $pw}]
+            vd::rect poly [expr {$gF-$L/2}] [expr {$yn+$fw}] [expr {$gF+$L/2}] $pbot_pre
         } else {
-            vd::rect poly [expr {$g(2)-$L/2}] $ypad [expr {$g(2)+$L/2}] [expr {$yp_top - $pw}]
+            vd::rect poly [expr {$gF-$L/2}] $ypad [expr {$gF+$L/2}] $pbot_pre
         }
-        # bars joining XP/XP (g0,g1), CLK/CLK (g2,g3), XS/XS (g4,g5)
-        foreach {a b} {0 1 2 3 4 5} {
-            vd::rect poly [expr {$g($a)-$lg($a)/2}] $ybar0 [expr {$g($b)+$lg($b)/2}] $ybar1
+        # preP and keeper gates come down from their pFETs to the poly row
+        set down [concat $iPreP $iKS]
+        if {!$cut} { lappend down {*}$iKP }
+        foreach k $down {
+            vd::rect poly [expr {$g($k)-$pl($k)/2}] [expr {$ypad-0.075}] [expr {$g($k)+$pl($k)/2}] [expr {$yp_top - $pwa($k)}]
         }
-        # poly contacts: XP on the keeper KS column (g1), CLK on the foot column (g2), XS on the keeper KP column (g4);
-        # g1/g2 contacts are pushed 0.02 apart so their 0.27 pads keep poly spacing at 0.44 pitch
-        set xXP [r5 [expr {$g(1) - 0.02}]]; set xCK [r5 [expr {$g(2) + 0.02}]]; set xXSp $g(4)
-        foreach k {1 4} { vd::rect poly [expr {$g($k)-$lg($k)/2}] $ypad [expr {$g($k)+$lg($k)/2}] $ybar0 }
+        # contacts: XP on the first KS gate, CLK on the foot gate, XS on the first KP gate (pushed 0.02 apart
+        # where two contacts sit on gates 0.44 apart, so their 0.27 pads keep poly spacing)
+        set k1 [lindex $iKS 0]; set k2 [lindex $iKP 0]
+        set xXP [r5 [expr {$g($k1) - 0.02}]]; set xCK [r5 [expr {$gF + 0.02}]]; set xXSp $g($k2)
+        # poly row bars: XP invP..last KS, CLK preS..preP, XS first KP..invS
+        vd::rect poly [expr {$gP-$L/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iKS end]) + $pl([lindex $iKS end])/2}] [expr {$ypad+0.075}]
+        vd::rect poly [expr {$gF-$L/2}] [expr {$ypad-0.075}] [expr {$g($iPreP) + $L/2}] [expr {$ypad+0.075}]
+        if {$cut} {
+            # damaged copy: XS reaches invS from a contact of its own; KP's gate ends at its end cap and floats
+            set xXSp [r5 [expr {$gS - 0.44}]]
+            if {$xXSp - 0.135 < $g($iPreP) + $L/2 + 0.21 - 1e-6} { vd::fail VD_CUT_KEEPER "no room for the XS contact" }
+            foreach k $iKP {
+                if {$yp_top - $pwa($k) - 0.13 - ($ypad + 0.165) < 0.21 - 1e-6} { vd::fail VD_CUT_KEEPER "keeper too wide to cut above the poly row" }
+            }
+            vd::rect poly [expr {$xXSp-0.075}] [expr {$ypad-0.075}] [expr {$gS+$L/2}] [expr {$ypad+0.075}]
+        } else {
+            vd::rect poly [expr {$g($k2)-$pl($k2)/2}] [expr {$ypad-0.075}] [expr {$gS+$L/2}] [expr {$ypad+0.075}]
+        }
         vd::polycon $xXP $ypad
         vd::polycon $xCK $ypad
         vd::polycon $xXSp $ypad
 
-        # --- li of the left block ---
-        set ymid [expr {$H / 2.0}]
-        vd::li $c(0) [expr {$yn+0.07}] $c(0) [expr {$yp_top-0.07}]           ;# YP output
-        vd::li $c(6) [expr {$yn+0.07}] $c(6) [expr {$yp_top-0.07}]           ;# YS output
-        vd::li $c(1) 0 $c(1) [expr {$yn+0.2}]                                ;# VGND
-        if {$footed} { vd::li $c(2) 0 $c(2) [expr {$yn+0.2}] }
-        vd::li $c(5) 0 $c(5) [expr {$yn+0.2}]
-        foreach k {1 3 5} { vd::li $c($k) [expr {$yp_top-0.2}] $c($k) $H }    ;# VPWR
-        # XS drain stub under the strip and its met1 contact
-        vd::rect locali [expr {$c(2)-0.085}] [expr {$yXS-0.085}] [expr {$c(2)+0.085}] [expr {$pbot+0.02}]
-        vd::mcon $c(2) $yXS h
+        # --- li and met1 of the left block's columns ---
+        set c0 [lindex $cols 0 0]; set cN [lindex $cols end 0]
+        vd::li $c0 [expr {$yn+0.07}] $c0 [expr {$yp_top-0.07}]           ;# YP output
+        vd::li $cN [expr {$yn+0.07}] $cN [expr {$yp_top-0.07}]           ;# YS output
+        set xsfirst ""
+        foreach col [lrange $cols 1 end-1] {
+            lassign $col cx net pb
+            switch $net {
+                VPWR { vd::li $cx [expr {$yp_top-0.2}] $cx $H }
+                XS {
+                    if {$pb > $yXS} { vd::rect locali [expr {$cx-0.085}] [expr {$yXS-0.085}] [expr {$cx+0.085}] [expr {$pb+0.02}] }
+                    vd::mcon $cx $yXS h
+                    if {$xsfirst eq ""} { set xsfirst $cx }
+                }
+                XP { vd::mcon $cx $yXP }
+            }
+        }
+        # VGND of the nFETs (inverters' right/left columns, foot's left column)
+        vd::li [expr {$gP+0.22}] 0 [expr {$gP+0.22}] [expr {$yn+0.2}]
+        if {$footed} { vd::li [expr {$gF-0.22}] 0 [expr {$gF-0.22}] [expr {$yn+0.2}] }
+        vd::li [expr {$gS-0.22}] 0 [expr {$gS-0.22}] [expr {$yn+0.2}]
         vd::mcon $xXP $ypad
         vd::mcon $xXSp $ypad
-        vd::mcon $c(4) $ymp
 
         # --- right block poly: gate lines and contacts staggered on yC / yD ---
+        set gates [concat $ser [lreverse $par]]
+        for {set j 0} {$j < 8} {incr j} { vd::nmos $h($j) $yn $dw }
         set nt [expr {$yn + $dw}]
         for {set j 0} {$j < 8} {incr j} {
             set yy [expr {$j % 2 ? $yD : $yC}]
@@ -129,26 +196,29 @@ namespace eval xc4 {
         # met1 contacts: XS and XP drains raised on li stubs above the F track; F on the diffusion contacts
         foreach j {0 5 7} { vd::rect locali [expr {$r($j)-0.085}] [expr {$yn+0.3}] [expr {$r($j)+0.085}] $ystub; vd::mcon $r($j) $ystub }
         set fcols [list $r(4) $r(6) $r(8)]
+        set xF [expr {$gF + 0.22}]
         if {$footed} {
-            vd::mcon $c(3) $ymn
+            vd::mcon $xF $ymn
             foreach x $fcols { vd::mcon $x $ymn }
-            vd::m1 $c(3) $yF $r(8) $yF
+            vd::m1 $xF $yF $r(8) $yF
         } else {
             foreach x $fcols { vd::li $x 0 $x [expr {$yn+0.2}] }
         }
 
         # --- met1 ---
         set xv [r5 [expr {$xXP - 0.355}]]
-        vd::m1 $xXP $ypad $xv $ypad $xv $yXP $r(7) $yXP                       ;# XP: contact, pFET drain, pull-down drains
+        vd::m1 $xXP $ypad $xv $ypad $xv $yXP $r(7) $yXP                       ;# XP: contact, pFET drains, pull-down drains
         vd::m1 $r(5) $yXP $r(5) $ystub
         vd::m1 $r(7) $yXP $r(7) $ystub
-        vd::m1 $c(2) $yXS $r(0) $yXS $r(0) $ystub                             ;# XS: pFET drain to series stack top
+        vd::m1 $xsfirst $yXS $r(0) $yXS $r(0) $ystub                          ;# XS: pFET drains to series stack top
         vd::m1 $xXSp $yXS $xXSp $ypad                                         ;#     and to the keeper/inverter gates
+        vd::node XS metal1 $r(0) $yXS
+        vd::node XP metal1 $xv $yXP
 
         # --- pins ---
         vd::pin CLK locali [expr {$xCK-0.085}] [expr {$ypad-0.165}] [expr {$xCK+0.085}] [expr {$ypad+0.165}] input clock
-        vd::pin $yp locali [expr {$c(0)-0.085}] 0.9 [expr {$c(0)+0.085}] 1.5 output signal
-        vd::pin $ys locali [expr {$c(6)-0.085}] 0.9 [expr {$c(6)+0.085}] 1.5 output signal
+        vd::pin $yp locali [expr {$c0-0.085}] 0.9 [expr {$c0+0.085}] 1.5 output signal
+        vd::pin $ys locali [expr {$cN-0.085}] 0.9 [expr {$cN+0.085}] 1.5 output signal
         vd::finish "CORE"
     }
 }
