@@ -42,6 +42,9 @@ namespace eval xc4 {
         foreach {k v} [list pre_w $pw inv_p_w $ipw] {
             if {$v > $wmax + 1e-6} { vd::fail $k "$v above $wmax: one pFET finger must keep pdiff above y 1.44" }
         }
+        # the inverter pFETs sit at the cell ends: their psdm must stay 0.38 (psdm.1) from a tap's ptap implant
+        # (top at y 1.065), so pdiff no lower than 1.57
+        if {$ipw > 0.53 + 1e-6} { vd::fail inv_p_w "$ipw above 0.53: an end pFET's psdm would come within 0.38 of a tap's psdm" }
         set kf 1
         if {$kw > $wmax + 1e-6} {
             set kf 2
@@ -65,6 +68,9 @@ namespace eval xc4 {
         lappend pdev [list preS $pw $L XS VPWR] [list preP $pw $L VPWR XP]
         if {$kf == 1} { lappend pdev [list KP $kw $kl XP VPWR] } else { lappend pdev [list KP $kfw $kl VPWR XP] [list KP $kfw $kl XP VPWR] }
         lappend pdev [list invS $ipw $L VPWR $ys]
+        # damaged copy: the cut keeper's gate must end 0.21 above the XS poly row; when its end cap comes lower
+        # (a single finger wider than about 0.54), the strip splits before invS so the XS contact sits beside it
+        set cutsplit [expr {$cut && $yp_top - $kfw - 0.13 - ($ypad + 0.165) < 0.21 - 1e-6}]
         # columns: list of {x net pbot}; gates g(i)
         set cols {}
         set x 0.28
@@ -74,8 +80,7 @@ namespace eval xc4 {
             lassign $d rl w l ln rn
             if {$prev ne ""} {
                 lassign $prev w0 l0 prn
-                set xr [r5 [expr {$x}]]
-                if {!($prn eq $ln && abs($w0 - $w) < 1e-6)} {
+                if {!($prn eq $ln && abs($w0 - $w) < 1e-6) || ($rl eq "invS" && $cutsplit)} {
                     # split: the previous device's right column stays, this one starts 0.56 further
                     set x [r5 [expr {$x + 0.56}]]
                     lappend cols [list $x $ln [expr {$yp_top - $w}]]
@@ -149,7 +154,7 @@ namespace eval xc4 {
             set xXSp [r5 [expr {$gS - 0.44}]]
             if {$xXSp - 0.135 < $g($iPreP) + $L/2 + 0.21 - 1e-6} { vd::fail VD_CUT_KEEPER "no room for the XS contact" }
             foreach k $iKP {
-                if {$yp_top - $pwa($k) - 0.13 - ($ypad + 0.165) < 0.21 - 1e-6} { vd::fail VD_CUT_KEEPER "keeper too wide to cut above the poly row" }
+                if {$cutsplit && $g($k) + $pl($k)/2 + 0.21 > $xXSp - 0.135 + 1e-6} { vd::fail VD_CUT_KEEPER "cut keeper gate too close to the XS contact" }
             }
             vd::rect poly [expr {$xXSp-0.075}] [expr {$ypad-0.075}] [expr {$gS+$L/2}] [expr {$ypad+0.075}]
         } else {
@@ -220,5 +225,12 @@ namespace eval xc4 {
         vd::pin $yp locali [expr {$c0-0.085}] 0.9 [expr {$c0+0.085}] 1.5 output signal
         vd::pin $ys locali [expr {$cN-0.085}] 0.9 [expr {$cN+0.085}] 1.5 output signal
         vd::finish "CORE"
+        # one psdm mask hint over the whole pFET strip down to its lowest implant edge: pFETs of different widths
+        # would otherwise leave 0.02-high psdm steps (psdm.2 width 0.38)
+        set pmin [tcl::mathfunc::min {*}[lmap col $cols {lindex $col 2}]]
+        set hint [dict get $vd::maskhints PSDM]
+        lappend hint {*}[lmap v [list [expr {$c0 + 0.19}] [expr {$pmin - 0.125}] [expr {$cN - 0.19}] $yp_top] {expr {round([magic::u2i $v])}}]
+        dict set vd::maskhints PSDM $hint
+        property MASKHINTS_PSDM $hint
     }
 }
