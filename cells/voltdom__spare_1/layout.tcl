@@ -1,4 +1,4 @@
-# voltdom__spare_1: spare gates (INV, NAND2, NOR2) with an internal ESD-safe tie-low whose met1 straps tie every input; VD_UNTIED=1 / ::vd_untied 1 builds voltdom__spare_1_untied without the straps.
+# voltdom__spare_1: spare gates (INV, NAND2, NOR2) with an internal ESD-safe tie-low whose met1 straps tie every input (inputs are internal nodes, not pins); VD_UNTIED=1 / ::vd_untied 1 builds voltdom__spare_1_untied without the straps.
 #
 # 12 sites. Blocks left to right, each with its own diffusion (0.60 um breaks):
 #   INV   c0 rails | IA | c1 IY
@@ -32,7 +32,14 @@ proc input {pin x y xg} {
     set y1 [expr {$y-0.135}]; set y2 [expr {$y+0.135}]
     vd::rect poly [expr {min($x,$xg)-0.075}] $y1 [expr {max($x,$xg)+0.075}] $y2
     vd::mcon $x $y h
-    vd::pin $pin locali [expr {$x-0.165}] [expr {$y-0.085}] [expr {$x+0.165}] [expr {$y+0.085}] input signal
+    set x1 [expr {$x-0.165}]; set y1 [expr {$y-0.085}]; set x2 [expr {$x+0.165}]; set y2 [expr {$y+0.085}]
+    if {$::untied} {
+        vd::pin $pin locali $x1 $y1 $x2 $y2 input signal
+    } else {
+        # tied: the input is the internal LO net, not a pin (the LEF shows only the outputs and power)
+        vd::rect locali $x1 $y1 $x2 $y2
+        vd::node $pin locali $x $y
+    }
     lappend ::busx [list $x $y]
 }
 proc output {pin x1 y1 x2 y2} { vd::pin $pin locali $x1 $y1 $x2 $y2 output signal }
@@ -70,6 +77,10 @@ output OY [expr {$c1-0.085}] 0.8 [expr {$c1+0.085}] 1.2
 set c0 4.32; set g1 [expr {$c0+0.22}]; set c1 [expr {$c0+$gp}]; set g2 [expr {$c1+0.22}]; set c2 [expr {$c1+$gp}]
 vd::nmos $g1 $nb $w
 vd::pmos $g2 $pt $w
+# P's drain (HI) diffusion carried left to x c0-0.145, under no poly: its p+ implant then closes onto the
+# NOR2's (0.31 diff gap) instead of leaving a 0.50 um notch below the rail strip, which Magic's hierarchical
+# GDS output filled with a 0.125 um psdm sliver in some abutments (psdm.1, 0.375 < 0.38).
+vd::rect pdiff [expr {$c0-0.145}] [expr {$pt-$w}] [expr {$c1-0.145}] $pt
 gnd $c0; pwr $c2
 # HI: pmos drain (c1 top) -> nmos gate, poly contact low on c0
 vd::polycon $c0 0.98 h
