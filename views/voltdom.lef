@@ -401,38 +401,6 @@ MACRO voltdom__spare_1
   SIZE 5.520 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
-  PIN IA
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.693000 ;
-    ANTENNADIFFAREA 0.121800 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.155 1.105 0.485 1.275 ;
-        RECT 1.195 1.105 1.525 1.275 ;
-        RECT 2.075 1.270 2.405 1.440 ;
-        RECT 2.675 1.105 3.005 1.275 ;
-        RECT 5.035 1.270 5.365 1.440 ;
-        RECT 3.555 0.895 3.885 1.065 ;
-        RECT 5.115 1.060 5.285 1.270 ;
-        RECT 4.675 0.890 5.285 1.060 ;
-        RECT 4.675 0.260 4.845 0.890 ;
-      LAYER met1 ;
-        RECT 0.250 1.790 5.270 1.930 ;
-        RECT 0.250 1.335 0.390 1.790 ;
-        RECT 1.290 1.335 1.430 1.790 ;
-        RECT 2.170 1.500 2.310 1.790 ;
-        RECT 0.175 1.045 0.465 1.335 ;
-        RECT 1.215 1.045 1.505 1.335 ;
-        RECT 2.095 1.210 2.385 1.500 ;
-        RECT 2.770 1.335 2.910 1.790 ;
-        RECT 2.695 1.045 2.985 1.335 ;
-        RECT 3.650 1.125 3.790 1.790 ;
-        RECT 5.130 1.500 5.270 1.790 ;
-        RECT 5.055 1.210 5.345 1.500 ;
-        RECT 3.575 0.835 3.865 1.125 ;
-    END
-  END IA
   PIN IY
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -505,10 +473,33 @@ MACRO voltdom__spare_1
   OBS
       LAYER li1 ;
         RECT 3.195 1.660 3.365 2.120 ;
+        RECT 0.155 1.105 0.485 1.275 ;
+        RECT 1.195 1.105 1.525 1.275 ;
+        RECT 2.075 1.270 2.405 1.440 ;
         RECT 4.675 1.400 4.845 2.120 ;
+        RECT 2.675 1.105 3.005 1.275 ;
         RECT 4.155 1.230 4.845 1.400 ;
+        RECT 5.035 1.270 5.365 1.440 ;
+        RECT 3.555 0.895 3.885 1.065 ;
         RECT 4.155 0.895 4.485 1.230 ;
+        RECT 5.115 1.060 5.285 1.270 ;
+        RECT 4.675 0.890 5.285 1.060 ;
         RECT 1.715 0.260 1.885 0.720 ;
+        RECT 4.675 0.260 4.845 0.890 ;
+      LAYER met1 ;
+        RECT 0.250 1.790 5.270 1.930 ;
+        RECT 0.250 1.335 0.390 1.790 ;
+        RECT 1.290 1.335 1.430 1.790 ;
+        RECT 2.170 1.500 2.310 1.790 ;
+        RECT 0.175 1.045 0.465 1.335 ;
+        RECT 1.215 1.045 1.505 1.335 ;
+        RECT 2.095 1.210 2.385 1.500 ;
+        RECT 2.770 1.335 2.910 1.790 ;
+        RECT 2.695 1.045 2.985 1.335 ;
+        RECT 3.650 1.125 3.790 1.790 ;
+        RECT 5.130 1.500 5.270 1.790 ;
+        RECT 5.055 1.210 5.345 1.500 ;
+        RECT 3.575 0.835 3.865 1.125 ;
   END
 END voltdom__spare_1
 
@@ -808,7 +799,7 @@ MACRO voltdom__tiehi_1
   CLASS CORE TIEHIGH ;
   FOREIGN voltdom__tiehi_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 2.380 ;
+  SIZE 1.840 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
   PIN HI
@@ -828,9 +819,9 @@ MACRO voltdom__tiehi_1
     PORT
       LAYER li1 ;
         RECT 0.635 0.085 0.805 0.720 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -838,10 +829,11 @@ MACRO voltdom__tiehi_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 1.380 2.465 ;
+        RECT 0.000 2.295 1.840 2.465 ;
         RECT 0.575 1.660 0.745 2.295 ;
+        RECT 1.455 1.660 1.625 2.295 ;
       LAYER met1 ;
-        RECT 0.000 2.140 1.380 2.620 ;
+        RECT 0.000 2.140 1.840 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -849,7 +841,7 @@ MACRO voltdom__tiehi_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 1.570 2.570 ;
+        RECT -0.190 1.130 2.030 2.570 ;
     END
   END VPB
   OBS

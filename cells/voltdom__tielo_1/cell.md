@@ -12,8 +12,8 @@
 
 **ESD reasoning:** no gate oxide connects straight to a rail. N1's gate is on internal node HI, which P1 pulls to VPWR. P1's gate is on LO, which N1 pulls to VGND. Because the loop has positive feedback, it settles with LO = VGND and HI = VPWR. A rail transient reaches the gates only through a channel and the drain junctions, as in the kit's conb. The output is a drain, not a gate.
 
-**Layout:** same drawing as voltdom__tiehi_1, from `../voltdom__tiehi_1/tie.tcl` (`vd_tie voltdom__tielo_1 LO`). Only the exposed pin and the LEF class differ.
+**Layout:** same drawing as voltdom__tiehi_1, from `../voltdom__tiehi_1/tie.tcl` (`vd_tie voltdom__tielo_1 LO`), but with a single P1 finger and 3 sites (the tie-high has a second P finger and 4 sites). Only the exposed pin, the width and the LEF class differ.
 
-**DC test limit (stated):** LO stays within **50 mV of VGND with a 2 uA DC load** from VPWR, at VPWR = 1.8 V, tt and ss, -40..125 C.
-- Measured on the extracted pex netlist: 2 uA gives 7 mV (ss, 125 C). 5 uA gives 12 mV (tt) and 18 mV (ss, 125 C). 10 uA gives 23..29 mV (tt).
-- N1 is about 2.4 kOhm. Both tie cells use one limit, set by the weaker tiehi.
+**DC test (the bench's, bench/sims.py LIMITS `tie_load_a`, `tie_max_drop_v`):** a resistor from LO to VPWR that draws **10 uA** with LO on the rail (R = VDD / 10 uA); LO must stay within **100 mV of VGND**, at tt 1.80 V 25 C and ss 1.60 V 100 C, on the extracted netlist with parasitic caps.
+- Measured: tt LO = 23.0 mV, ss LO = 39.2 mV. Both PASS.
+- N1 is about 2.4 kOhm; the tie-low needs no second finger.
