@@ -19,7 +19,7 @@ CELLS    := $(FOLDERS) $(VARIANTS)
 LIBSRC   := lib/voltdom.tcl $(wildcard tech/*.tcl) scripts/build_cell.tcl $(wildcard cells/*/*.tcl)
 STAMP    := $(B)/.tools-ok
 
-.PHONY: all tools cells gds lef lef-update test checks gate sims damage arrays clean
+.PHONY: all tools cells gds lef lef-update test checks gate sims sims-support sims-domino damage arrays clean
 .DELETE_ON_ERROR:
 
 all: tools cells gds $(B)/lef/voltdom.lef
@@ -84,11 +84,17 @@ $(R)/damage-%.res: tests/damage_%.sh tests/dmglib.sh $(B)/mag/voltdom__tap_1.mag
 	@mkdir -p $(R) $(B)/log; tests/damage_$*.sh >$(B)/log/damage-$*.log 2>&1 || echo "FAIL damage-$* script error (build/log/damage-$*.log)" >$@
 damage: $(DAMAGE_RES)
 
-# benches (bench/run_sims.sh writes build/results/sim*.res) and the library's bad-input tests, run each time
-sims: cells
-	@rm -f $(R)/sim*.res; mkdir -p $(R)
+# benches: bench/run_sims.sh (support cells, build/results/sim*.res) and bench/domino/run.sh (dynamic cells,
+# build/results/domino-*.res), run each time, side by side; the library's bad-input tests
+sims: sims-support sims-domino
+DOMINO_RES := $(foreach r,func-tt func-ss hold-ff hold-tt damage,$(R)/domino-$(r).res)
+sims-support: cells
+	@rm -f $(R)/sim*.res; mkdir -p $(R) $(B)/log
 	@if [ -x bench/run_sims.sh ]; then bench/run_sims.sh >$(B)/log/sims.log 2>&1 || echo "FAIL sim bench/run_sims.sh exited non-zero (build/log/sims.log)" >$(R)/sim-runner.res; \
 	 else echo "FAIL sim no bench/run_sims.sh" >$(R)/sim-runner.res; fi
+sims-domino: cells
+	@rm -f $(R)/domino-*.res; mkdir -p $(R) $(B)/log
+	@bench/domino/run.sh >$(B)/log/domino.log 2>&1 || true
 $(R)/lib-errors.res: tests/lib/run_lib_cases.sh lib/voltdom.tcl $(wildcard tests/cases/lib_*.tcl) | $(STAMP)
 	@tests/lib/run_lib_cases.sh $(B) >/dev/null 2>&1
 LIB_RES := $(if $(wildcard tests/lib/run_lib_cases.sh),$(R)/lib-errors.res)
@@ -99,7 +105,8 @@ checks: gate sims
 test: tools
 	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES)
 	-@$(MAKE) --no-print-directory -k checks
-	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) -- $(R)/sim*.res
+	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
+	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(DOMINO_RES) -- $(R)/sim*.res $(R)/domino-runner.res
 
 clean:
 	rm -rf $(B)

@@ -218,17 +218,17 @@ set res $outdir/${mode}_$corner.res
 set fp [open $res w]
 proc mv {x} { format %.3f $x }
 set lo [mv [expr {$lim(low) * $vdd}]]; set hi [mv [expr {$lim(high) * $vdd}]]; set gl [mv [expr {$lim(glitch) * $vdd}]]
-set stats {}
+# Function: one line per cell (every word, every output, through precharge and evaluation).
+set func {}
 foreach m $meas {
     lassign $m name kind cell detail
-    set id "$kind-$cell-$corner"
     switch $kind {
         structure { puts $fp "FAIL func-$cell-$corner $detail"; continue }
         pre   { set v [get $name]; set ok [expr {$v ne "" && $v < $lo}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $lo" }
         lo    { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: max [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
         hi    { set v [get $name]; set ok [expr {$v ne "" && $v > $hi}]; set why "$detail: min [format %.3f [expr {$v eq {} ? -1 : $v}]] V > $hi" }
         share { set v [get $name]; set d [expr {$v eq "" ? 99 : $vdd - $v}]; set ok [expr {$d < $lim(droop) * $vdd}]
-                set why "$detail: droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]"; dict lappend stats droop_$cell $d }
+                set why "$detail: droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]" }
         glitch { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
         hold {
             set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]
@@ -238,7 +238,19 @@ foreach m $meas {
             set why "$detail: holds [format %.3g $th] s ([expr {$tf eq {} ? {beyond run, } : {}}]lowest clock [format %.3g $fmin] Hz), at 1/(2*fmin) node [expr {$vx eq {} ? {?} : [format %.3f $vx]}] V > [mv [expr {$lim(hold_thr) * $vdd}]], output max [expr {$ym eq {} ? {?} : [format %.3f $ym]}] V < $gl"
         }
     }
-    puts $fp "[expr {$ok ? {PASS} : {FAIL}}] $kind-$cell-$corner $why"
+    if {$kind in {pre lo hi}} {
+        dict lappend func $cell [list $ok $why]
+    } else {
+        puts $fp "[expr {$ok ? {PASS} : {FAIL}}] $kind-$cell-$corner $why"
+    }
+}
+dict for {cell checks} $func {
+    set bad [lmap c $checks {expr {[lindex $c 0] ? [continue] : [lindex $c 1]}}]
+    if {[llength $bad]} {
+        puts $fp "FAIL func-$cell-$corner [llength $bad] of [llength $checks] samples wrong: [join [lrange $bad 0 2] {; }]"
+    } else {
+        puts $fp "PASS func-$cell-$corner all [llength $checks] samples right (every word, precharge low, evaluation per the Verilog model)"
+    }
 }
 close $fp
 puts [exec cat $res]
