@@ -13,27 +13,63 @@ the other node has discharged, i.e. after the evaluation is decided — no keepe
 - With no input word yet (all inputs 0) during evaluation both nodes float, held only by their capacitance and
   the still-on keepers of each other; this sets the cell's minimum clock frequency (paper, section 2).
 
-## Devices (17, sizes from tech/domino.tcl, all 0.42/0.15 now)
+## Devices (17, sizes from tech/domino.tcl; committed: all 0.42/0.15)
 | device | count | size key |
 |---|---|---|
 | precharge pFET, gate CLK, on XS and XP | 2 | pre_w |
-| keeper pFET XS (gate XP), XP (gate XS) | 2 | keeper_w, keeper_l |
+| keeper pFET KS on XS (gate XP), KP on XP (gate XS) | 2 | xc_keeper_w, xc_keeper_l |
 | clocked foot nFET F->VGND (omitted when footed=0, then F is VGND) | 1 | foot_w |
 | pull-down nFETs: series A(at XS)-B-C-D(at F); parallel A_N..D_N | 8 | pd_w |
 | output inverters XS->Y_N, XP->Y | 2+2 | inv_n_w, inv_p_w |
 
-## Layout
-16 sites (7.36 x 2.38 um), drawn by `xc4.tcl` (shared with voltdom__xcnor4_1; the NOR is the same circuit with
-the input and output rails swapped). Left block: one pFET strip
-`Y|invP|VPWR|keeper|XS|preS|VPWR|preP|XP|keeper|VPWR|invS|Y_N` with the two inverter nFETs and the foot under it,
-three straight gates (inverters, foot) and three poly bars pairing the gates of equal nets. Right block: the
-pull-down strip `XS|A|B|C|D|F|D_N|XP|C_N|F|B_N|XP|A_N|F` with contacts staggered on two levels. Wiring: li1 for
-outputs and rails, met1 tracks F (y 0.45), XS (1.50), XP (1.855). Pins on li1: inputs on the pull-down gate
-contacts, CLK on the foot gate contact, outputs on the output columns (x 0.28 for Y, 2.92 for Y_N).
+The schematic writes every size as a placeholder (`w={xc_keeper_w} l={xc_keeper_l}` ...), filled from
+tech/domino.tcl for LVS. Keeper choice 0.42/0.15 (the smallest): an XC keeper is gated by the opposite node, so it
+turns on only after the other node has discharged — there is no contention to limit it, but each keeper's gate
+loads the opposite node (slower evaluation, more charge-sharing droop), and the smallest keeper already holds both
+nodes past the 5 us run at ff 100 C. A wider keeper only buys noise margin that the benches do not ask for.
 
-## Checks (default sizes)
-Magic full DRC between taps 0, KLayout sky130A_mr (feol, beol, offgrid) 0, netgen LVS against
-voltdom__xcnand4_1.spice: match uniquely, no property errors. Sanity transient on the parasitic netlist
-(tt, 1.8 V, 10 ns clock): precharge leaves both outputs at 0; ABCD=1111 gives Y_N=1, Y=0 (CLK-rise to Y_N
-0.19 ns through the 4-stack), ABCD=1011 and 0000 give Y=1, Y_N=0 (CLK to Y 0.12 ns).
-Hold, charge-sharing and corner tests of issue 3 are not written yet.
+Size ranges drawn and checked (Magic DRC, KLayout, LVS all clean for the NAND, the NOR and the cut copy):
+xc_keeper_w 0.42 .. 0.66 as one finger and 0.84 .. 1.32 as two equal fingers (widths between 0.66 and 0.84 cannot
+be drawn: one finger must keep pdiff above y 1.44, two fingers need 0.42 each; the layout stops with a message);
+xc_keeper_l 0.15 .. 0.5; pre_w 0.42 .. 0.64 (up to 0.66); inv_p_w 0.42 .. 0.53 (an end pFET wider than 0.53 brings
+its psdm within 0.38 of a tap's ptap implant). Checked combinations (kw/kl/pre_w/inv_p_w): 0.42/0.15/0.42/0.42,
+0.5/0.15, 0.54/0.15, 0.56/0.25/0.64, 0.6/0.5/0.42/0.5, 0.66/0.15, 0.84/0.15, 0.84/0.15/0.64/0.5, 0.84/0.5/0.64,
+1.0/0.35/0.5, 0.42/0.5.
+
+## Layout
+16 sites (7.36 x 2.38 um) at the committed sizes, drawn by `xc4.tcl` (shared with voltdom__xcnor4_1; the NOR is the
+same circuit with the input and output rails swapped). Left block: one pFET strip
+`Y|invP|VPWR|KS|XS|preS|VPWR|preP|XP|KP|VPWR|invS|Y_N`; neighbours share a contact column only when their widths
+are equal, otherwise the strip splits there (two columns of the same net 0.56 apart) and the cell grows; a folded
+keeper is `VPWR|K|node|K|VPWR`. The inverter nFETs and the foot sit under invP, preS and invS with straight gates;
+one poly row (y = ndiff top + 0.355) joins the gate pairs XP (invP, KS), CLK (preS, preP), XS (KP, invS), with a
+contact each. A psdm mask hint covers the pFET strip down to its lowest implant edge (no psdm steps). Right block:
+the pull-down strip `XS|A|B|C|D|F|D_N|XP|C_N|F|B_N|XP|A_N|F` with contacts staggered on two levels. Wiring: li1 for
+outputs and rails, met1 tracks F (y 0.45), XS (1.50), XP (1.855). Dynamic nodes labelled `XS` and `XP`
+(vd::node). Pins on li1: inputs on the pull-down gate contacts, CLK on the foot gate contact, outputs on the
+output columns (x 0.28 for Y, 2.92 for Y_N).
+
+## Damaged copy voltdom__xcnand4_1_cutkeeper (variants: VD_CUT_KEEPER=1)
+Same layout except that keeper KP's gate (the keeper of XP, the node with the four parallel, leakiest pull-downs)
+stops at its end cap above the XS poly row and floats; XS still reaches the Y_N inverter through its own contact.
+Own schematic voltdom__xcnand4_1_cutkeeper.spice (KP gate on node KPG); DRC and LVS clean. When a wide single-finger
+keeper's end cap comes too close to the poly row, the strip splits before invS so the cut still fits.
+**Finding:** the hold bench does not fail this copy. With KP off (its gate started at, or even tied to, VPWR) XP
+still sits at 1.796..1.799 V after 500 ns at ff 1.8 V 100 C (and at fs 100 C): the off precharge and keeper pFETs
+leak more current up than the four off pull-down nFETs leak down, so the node settles near VDD with or without a
+keeper. The keeper-hold test as written cannot tell a cut keeper from a real one in this cell; it needs a
+disturbance the keeper must restore (e.g. a charge-sharing or coupling hit before the long evaluation).
+
+## Checks
+Magic full DRC between taps 0, KLayout sky130A_mr (feol, beol, offgrid) 0, netgen LVS against the filled
+schematic: match uniquely, no property errors. Domino benches (bench/domino, extracted netlist with parasitic caps,
+5 fF on each output), thresholds from bench/domino/limits.tcl:
+- function, all 16 words at tt 1.80 V 25 C and ss 1.60 V 100 C: precharge leaves both outputs below 10 % VDD,
+  an evaluating output above 90 % VDD within 1 ns of CLK and until precharge, the other below the 10 % glitch
+  limit (next stage's pull-down starts near 0.5 VDD). Result: all 64 samples right at both corners.
+- charge sharing (inner stack nodes discharged, then connected to the node): droop limit 25 % VDD (0.45 V tt,
+  0.40 V ss), output glitch < 10 % VDD. Measured: XS (series stack) 0.267 V tt, 0.251 V ss; XP 0.029 V tt,
+  0.023 V ss; output glitch at most 0.007 V.
+- keeper hold (pull-down off, opposite rail discharged, one evaluation phase up to 5 us): node above 80 % VDD
+  (1.44 V) at 500 ns (stated minimum clock 1 MHz, 50 % duty), output below the glitch limit. Measured at ff 1.80 V
+  100 C and tt 1.80 V 25 C: XS and XP stay at 1.80 V past the 5 us run (lowest clock below 100 kHz), outputs 0.0 V.

@@ -5,6 +5,13 @@ Y = NOR4(A,B,C,D), Y_N = OR4(A,B,C,D). The same XC-Domino circuit and layout as 
 the series stack A_N(at XS)-B_N-C_N-D_N(at F) and drives Y; node XP is discharged by the parallel A..D and
 drives Y_N. CLK = 0 precharges (both outputs 0), CLK = 1 evaluates; each keeper is gated by the opposite node.
 
-17 devices, 16 sites (7.36 x 2.38 um), sizes from tech/domino.tcl. Pins on li1: Y at x 2.92, Y_N at x 0.28.
-Checks (default sizes): Magic DRC between taps 0, KLayout 0, LVS match uniquely without property errors;
-sanity transient: ABCD=1111 and 1011 give Y_N=1, Y=0; ABCD=0000 gives Y=1, Y_N=0.
+17 devices, 16 sites (7.36 x 2.38 um) at the committed sizes; sizes from tech/domino.tcl (pre_w, xc_keeper_w,
+xc_keeper_l, foot_w, pd_w, inv_n_w, inv_p_w; committed all 0.42/0.15), written as placeholders in the schematic.
+Size ranges, floor plan and the keeper choice: see ../voltdom__xcnand4_1/cell.md. Dynamic nodes labelled `XS`, `XP`.
+Pins on li1: Y at x 2.92, Y_N at x 0.28.
+
+Checks: Magic DRC between taps 0, KLayout 0, LVS match uniquely without property errors. Benches (limits in
+bench/domino/limits.tcl, same reasons as the NAND): function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V
+100 C; charge-sharing droop (limit 25 % VDD) XS 0.267 V tt / 0.251 V ss, XP 0.029 V tt / 0.023 V ss, output glitch
+<= 0.007 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt: both nodes at 1.80 V past the 5 us run (limit
+80 % VDD at 500 ns = 1 MHz minimum clock).
