@@ -13,7 +13,10 @@ namespace eval vd {
     dict set domino inv_n_w     0.42 ;# output inverter nFET
     dict set domino inv_p_w     0.42 ;# output inverter pFET
     dict set domino footed      1    ;# 1: clocked foot nFET under the pull-down network; 0: footless
-    dict set domino sr_keeper_w 0.42 ;# SR cells (srand4/sror4) keeper pFET width: TBD
-    dict set domino sr_keeper_l 0.15 ;# SR cells keeper length: TBD
+    dict set domino sr_keeper_w 0.42 ;# SR keeper (gated by Y, so on at the start of evaluation and fighting the pull-down):
+    #   narrowest kit width (weakest, least contention; = pre_w shares the X column, other widths get split diffusions)
+    dict set domino sr_keeper_l 0.60 ;# SR keeper length: 0.15 out-drives the srand4 five-high stack (X stops at 1.27 V tt);
+    #   0.30 still fails at ss, 0.40 just evaluates at ss (0.91 ns CLK->Y, limit 1 ns); 0.60 gives 0.70 ns at ss, 0.37 ns at tt
+    #   in 12 sites (up to 0.64 fits 12, 0.8/1.0 cost a 13th site for 0.66/0.65 ns); holds >5 us at ff 100 C at every length
     proc dsize {name} { variable domino; return [dict get $domino $name] }
 }

@@ -13,7 +13,10 @@ namespace eval sr {
     proc setup {} {
         variable d
         set d [dict create]
-        foreach n {keeper_w keeper_l pre_w foot_w pd_w inv_n_w inv_p_w footed} { dict set d $n [vd::dsize $n] }
+        # the SR keeper has its own size (sr_keeper_w / sr_keeper_l); the other sizes are shared with the XC cells
+        foreach n {pre_w foot_w pd_w inv_n_w inv_p_w footed} { dict set d $n [vd::dsize $n] }
+        dict set d keeper_w [vd::dsize sr_keeper_w]
+        dict set d keeper_l [vd::dsize sr_keeper_l]
         set nmax [expr {max([dict get $d pd_w], [dict get $d foot_w], [dict get $d inv_n_w])}]
         set pmax [expr {max([dict get $d keeper_w], [dict get $d pre_w], [dict get $d inv_p_w])}]
         if {0.28 + $nmax > 0.79 + 1e-9} { vd::fail pd_w "nFET width $nmax does not fit below y=0.79 (max 0.51)" }
@@ -22,7 +25,9 @@ namespace eval sr {
         # devices that share a contact column are drawn at one width: a narrower gate's end cap would sit
         # against the wider neighbour's diffusion (poly.4)
         if {[dict get $d footed] && abs([dict get $d foot_w] - [dict get $d pd_w]) > 1e-9} { vd::fail foot_w "must equal pd_w (shared contact column)" }
-        if {abs([dict get $d keeper_w] - [dict get $d pre_w]) > 1e-9} { vd::fail keeper_w "must equal pre_w (shared X contact column)" }
+        # keeper and precharge share the X contact column when they have one width; otherwise each gets its own
+        # diffusion (a narrower gate's end cap may not sit against the wider diffusion, poly.4), 0.27 apart (diff.3)
+        dict set d split [expr {abs([dict get $d keeper_w] - [dict get $d pre_w]) > 1e-9}]
         set ntop [expr {0.28 + $nmax}]
         dict set d ntop $ntop
         dict set d pbot [expr {2.10 - $pmax}]
@@ -36,12 +41,14 @@ namespace eval sr {
         dict set d xtrack 1.80
         dict set d lowtrack 0.53
         # front section x positions: VPWR c0 | keeper kx | X xc | precharge px | VPWR c2
+        # (split: VPWR c0 | keeper kx | X xc ] gap [ X xp | precharge px | VPWR c2)
         set kl [dict get $d keeper_l]
         set c0 1.47
         set kx [g [expr {$c0 + 0.145 + $kl / 2.0}]]
         set xc [g [expr {$kx + $kl / 2.0 + 0.145}]]
-        set px [g [expr {$xc + 0.22}]]
-        foreach n {c0 kx xc px} { dict set d $n [set $n] }
+        set xp [expr {[dict get $d split] ? [g [expr {$xc + 0.29 + 0.27}]] : $xc}]
+        set px [g [expr {$xp + 0.22}]]
+        foreach n {c0 kx xc xp px} { dict set d $n [set $n] }
         dict set d c2 [g [expr {$px + 0.22}]]
         # first pull-down column: its diffusion clears the clock pad (licon.14, poly.4)
         dict set d col0 [g [expr {$px + 0.42}]]
@@ -78,9 +85,14 @@ namespace eval sr {
         vd::li 0.91 0.5 0.91 1.9
         # keeper (gate Y) and precharge (gate CLK) share the X column: VPWR | keeper | X | pre | VPWR
         set kw [get keeper_w]; set kl [get keeper_l]; set pw [get pre_w]
-        foreach n {c0 kx xc px c2} { set $n [get $n] }
+        foreach n {c0 kx xc xp px c2} { set $n [get $n] }
         vd::pmos $kx 2.10 $kw $kl
         vd::pmos $px 2.10 $pw
+        if {$xp != $xc} {
+            # split diffusions: join the two X columns on li across the gap, inside the narrower device's span
+            set yj [g [expr {2.10 - min($kw, $pw) / 2.0}]]
+            vd::li $xc $yj $xp $yj
+        }
         foreach c [list $c0 $c2] { vd::li $c 1.9 $c 2.38 }
         # keeper gate pad under the keeper, wired to Y on li at the L1 level
         set L1 [get L1]
@@ -96,6 +108,8 @@ namespace eval sr {
         vd::mcon 0.47 1.19
         vd::mcon $xc $xt
         vd::m1 0.47 1.19 0.47 $xt $xc $xt
+        # name the dynamic node (netlists and benches see X instead of a generated net name)
+        vd::node X metal1 $xc $xt
         return [get col0]
     }
 
