@@ -113,6 +113,24 @@ def read_netlist(path):
     return name, ports, body
 
 
+def gate_only_nodes(body, ports):
+    """Internal nodes that touch only MOSFET gates (and capacitors): nothing drives them."""
+    use = {}
+    for ln in body:
+        t = ln.split()
+        if not t:
+            continue
+        if t[0][0] in "Xx" and len(t) > 5 and "fet" in t[5]:
+            d, g, s_, b = t[1:5]
+            use.setdefault(g, "gate")
+            for n in (d, s_, b):
+                use[n] = "other"
+        elif t[0][0] not in "Cc*":
+            for n in t[1:3]:
+                use[n] = "other"
+    return sorted(n for n, k in use.items() if k == "gate" and n not in ports)
+
+
 def read_equivs(ext_path):
     """Pairs of names Magic merged into one net (equiv lines of the .ext file)."""
     pairs = []
@@ -215,14 +233,14 @@ def verilog_truth(vfile, module, fixed_inputs=None):
     inputs = [n for n, d in dirs.items() if d == "input" and n not in POWER]
     outputs = [n for n, d in dirs.items() if d == "output"]
     power = [n for n in dirs if n in POWER]
-    if not inputs or not outputs:
-        raise RuntimeError("could not read inputs/outputs of %s" % module)
-    n = len(inputs)
+    if not outputs:
+        raise RuntimeError("could not read the outputs of %s" % module)
+    n = len(inputs)  # 0 for a cell whose inputs are all tied inside: one row
     conns = [".%s(%s)" % (p, "s1" if p in ("VPWR", "VPB") else "s0") for p in power]
     conns += [".%s(v[%d])" % (p, j) for j, p in enumerate(inputs)]
     conns += [".%s(o_%s)" % (p, p) for p in outputs]
     disp = " ".join("%b" for _ in outputs)
-    tb = ["module vd_tb;", "reg [%d:0] v; integer k; supply1 s1; supply0 s0;" % (n - 1)]
+    tb = ["module vd_tb;", "reg [%d:0] v; integer k; supply1 s1; supply0 s0;" % max(n - 1, 0)]
     tb += ["wire o_%s;" % p for p in outputs]
     tb += ["%s dut(%s);" % (module, ", ".join(conns))]
     tb += ["initial begin for (k = 0; k < %d; k = k + 1) begin v = k; #1 "
@@ -331,6 +349,12 @@ class Test:
                ".subckt %s_ckt %s" % (self.uid, " ".join(self.ports))]
         out += [diode_units(ln) for ln in self.body
                 if ln.split() and ln.split()[0].lower() not in (".end",)]
+        if self.kind == "spare_tied":
+            # An input whose tie strap is cut touches nothing but gates and floats; pull such nodes
+            # to VDD (the value opposite the tie) so a cut strap shows in the outputs.
+            for i, node in enumerate(gate_only_nodes(self.body, self.ports)):
+                out += ["Rfloat%d %s %s %g" % (i, node, self.ports[self.ports.index("VPWR")] if "VPWR" in self.ports
+                                               else "VPWR", LIMITS["tied_pull_ohm"])]
         out += [".ends"]
         return out
 

@@ -80,6 +80,32 @@ proc verilog_expect {cellname prims outs clk ports} {
     return $exp
 }
 
+# The two input words of the worst charge-sharing sequence for a node whose pull-down levels are lv:
+# word 0 turns the top device off and the rest on (inner nodes discharge), word 1 all on but the bottom
+# (they share the node's charge). A single parallel level has no inner node: both words turn it off.
+proc share_words {lv prims} {
+    set on0 {}; set on1 {}; set i 0
+    foreach level $lv {
+        foreach g $level {
+            if {[llength $lv] > 1} {
+                dict set on0 $g [expr {$i > 0}]
+                dict set on1 $g [expr {$i < [llength $lv] - 1}]
+            } else { dict set on0 $g 0; dict set on1 $g 0 }
+        }
+        incr i
+    }
+    set words {}
+    foreach on [list $on0 $on1] {
+        set w 0
+        dict for {g v} $on {
+            set b [lsearch $prims [regsub {_N$} $g ""]]
+            if {([string match *_N $g] ? 1 - $v : $v)} { set w [expr {$w | (1 << $b)}] }
+        }
+        lappend words $w
+    }
+    return $words
+}
+
 set deck "* voltdom domino bench: $mode at $corner, ${vdd} V, ${temp} C (generated)\n"
 append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n"
 append deck "Vdd vdd 0 $vdd\n"
@@ -137,27 +163,7 @@ foreach file $netlists {
         foreach x $dyn o $outs {
             set lv [nl::stack $c $x $clk]
             set tag s_${cell}_[llength [lsearch -all $dyn $x]]_$o
-            set on0 {}; set on1 {}
-            set i 0
-            foreach level $lv {
-                foreach g $level {
-                    if {[llength $lv] > 1} {
-                        dict set on0 $g [expr {$i > 0}]
-                        dict set on1 $g [expr {$i < [llength $lv] - 1}]
-                    } else { dict set on0 $g 0; dict set on1 $g 0 }
-                }
-                incr i
-            }
-            # Words that give those gate values (complement pins follow their primaries).
-            set words {}
-            foreach on [list $on0 $on1] {
-                set w 0
-                dict for {g v} $on {
-                    set base [regsub {_N$} $g ""]; set b [lsearch $prims $base]
-                    if {([string match *_N $g] ? 1 - $v : $v)} { set w [expr {$w | (1 << $b)}] }
-                }
-                lappend words $w
-            }
+            set words [share_words $lv $prims]
             append deck [inst $tag $c]
             append deck "V${tag}_clk ${tag}_$clk 0 [clock_pwl 2 $T $vdd $tr]\n"
             foreach p [dict get $c ports] {
@@ -170,32 +176,38 @@ foreach file $netlists {
             append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {1.5*$T}] TO=[expr {2*$T - $tr}]\n"
             lappend meas [list ${m}_xmin share $cell "$x ($o) stack [join $lv /]"] [list ${m}_ymax glitch $cell "$o during charge sharing"]
         }
-        append deck ".tran 5p [expr {$n * $T}]\n"
+        append deck ".tran 20p [expr {$n * $T}]\n"
     } else {
-        # Keeper hold: precharge, then one evaluation phase lasting the whole run with no pull-down
-        # path to the node under test (all its gates off; in XC the opposite rail discharges).
+        # Keeper hold at the lowest clock: one short cycle discharges the node's inner stack nodes, then
+        # the longest evaluation phase starts with the worst charge-sharing word, so no pull-down path
+        # conducts but the node is disturbed at once. Off inputs sit at the glitch limit (the highest
+        # low level the library allows: most leakage). The keeper must hold the node above hold_thr
+        # and restore it to hold_restore of VDD by the end of the phase. In XC the opposite rail
+        # discharges in that phase, which turns the keeper on.
+        set t1 [expr {$T + $T / 2}]   ;# start of the long evaluation
         foreach x $dyn o $outs {
             set lv [nl::stack $c $x $clk]
-            set w 0
-            foreach g [concat {*}$lv] {
-                set b [lsearch $prims [regsub {_N$} $g ""]]
-                if {[string match *_N $g]} { set w [expr {$w | (1 << $b)}] }
-            }
+            set words [share_words $lv $prims]
             set tag h_${cell}_$o
             append deck [inst $tag $c]
-            append deck "V${tag}_clk ${tag}_$clk 0 PWL(0 0 $lim(hold_pre) 0 [expr {$lim(hold_pre) + $tr}] $vdd)\n"
+            append deck "V${tag}_clk ${tag}_$clk 0 PWL(0 0 [expr {$T/2}] 0 [expr {$T/2 + $tr}] $vdd $T $vdd [expr {$T + $tr}] 0 $t1 0 [expr {$t1 + $tr}] $vdd)\n"
             foreach p [dict get $c ports] {
                 if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
-                append deck "V${tag}_$p ${tag}_$p 0 [expr {[value_of $p $w $prims] * $vdd}]\n"
+                set lo [expr {$lim(glitch) * $vdd}]
+                set v0 [expr {[value_of $p [lindex $words 0] $prims] ? $vdd : $lo}]
+                set v1 [expr {[value_of $p [lindex $words 1] $prims] ? $vdd : $lo}]
+                append deck "V${tag}_$p ${tag}_$p 0 PWL(0 $lo [expr {$T/2}] $lo [expr {$T/2 + $tr}] $v0 $T $v0 [expr {$T + $tr}] $lo $t1 $lo [expr {$t1 + $tr}] $v1)\n"
             }
             foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
             # A gate connected to nothing but gates (a cut wire) floats: start it at its worst value.
             foreach {node val} [nl::floating_gates $c $vdd] { lappend ics "v(x$tag.$node)=$val" }
             set m [string tolower $tag]
             set thr [expr {$lim(hold_thr) * $vdd}]
-            append deck ".meas tran ${m}_tfail WHEN v(x$tag.$x)=$thr FALL=1\n"
-            append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=[expr {$lim(hold_pre) + 1.0/(2*$lim(fmin))}]\n"
-            append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$lim(hold_pre) + $lim(settle)}] TO=[expr {$lim(hold_pre) + 1.0/(2*$lim(fmin))}]\n"
+            set tend [expr {$t1 + 1.0 / (2 * $lim(fmin))}]
+            append deck ".meas tran ${m}_tfail WHEN v(x$tag.$x)=$thr FALL=1 TD=$t1\n"
+            append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=$t1 TO=$tend\n"
+            append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=$tend\n"
+            append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=$tend\n"
             lappend meas [list ${m} hold $cell "$x ($o)"]
         }
         if {[llength $ics]} { append deck ".ic [join $ics]\n" }
@@ -231,11 +243,13 @@ foreach m $meas {
                 set why "$detail: droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]" }
         glitch { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
         hold {
-            set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]
-            set th [expr {$tf eq "" ? $lim(hold_tstop) : $tf - $lim(hold_pre)}]
+            set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]; set xm [get ${name}_xmin]
+            set t1 [expr {1.5 * $T}]
+            set th [expr {$tf eq "" ? $lim(hold_tstop) - $t1 : $tf - $t1}]
             set fmin [expr {1.0 / (2 * $th)}]
-            set ok [expr {$vx ne "" && $vx > $lim(hold_thr) * $vdd && $ym ne "" && $ym < $gl}]
-            set why "$detail: holds [format %.3g $th] s ([expr {$tf eq {} ? {beyond run, } : {}}]lowest clock [format %.3g $fmin] Hz), at 1/(2*fmin) node [expr {$vx eq {} ? {?} : [format %.3f $vx]}] V > [mv [expr {$lim(hold_thr) * $vdd}]], output max [expr {$ym eq {} ? {?} : [format %.3f $ym]}] V < $gl"
+            set ok [expr {$xm ne "" && $xm > $lim(hold_thr) * $vdd && $vx ne "" && $vx > $lim(hold_restore) * $vdd && $ym ne "" && $ym < $gl}]
+            set f3 {x {expr {$x eq {} ? {?} : [format %.3f $x]}}}
+            set why "$detail: above [mv [expr {$lim(hold_thr) * $vdd}]] V for [format %.3g $th] s ([expr {$tf eq {} ? {whole run, } : {}}]lowest clock [format %.3g $fmin] Hz); in the [format %g [expr {0.5e9 / $lim(fmin)}]] ns phase min [apply $f3 $xm] V, end [apply $f3 $vx] V > [mv [expr {$lim(hold_restore) * $vdd}]], output max [apply $f3 $ym] V < $gl"
         }
     }
     if {$kind in {pre lo hi}} {

@@ -7,7 +7,7 @@ array set lim {
     glitch      0.1
     droop       0.25
     hold_thr    0.8
-    hold_pre    2e-9
+    hold_restore 0.95
     fmin        1e6
     hold_tstop  5e-6
 }
@@ -22,4 +22,6 @@ array set lim {
 # fmin: the project's stated lowest clock frequency, 1 MHz: a 500 ns evaluation phase at 50 % duty.
 #   A cell holds when its node is above hold_thr at the end of that phase; the reported lowest clock is
 #   1 / (2 * time to fall below hold_thr), or the run length when it never falls.
+# hold_restore: by the end of that phase the keeper has restored the node to 95 % of VDD after the
+#   charge-sharing hit that opens the phase; a node left drooping has lost noise margin for what follows.
 # hold_tstop: 5 us of evaluation, so holds are reported down to 100 kHz (ten times below fmin).

@@ -58,7 +58,7 @@ foreach file $netlists {
         incr k
     }
 }
-append deck ".tran 5p [expr {$n * $T}]\n.end\n"
+append deck ".tran 20p [expr {$n * $T}]\n.end\n"
 set sp $outdir/reg_$corner.sp
 set fp [open $sp w]; puts $fp $deck; close $fp
 catch {exec ngspice -b $sp 2>@1} log

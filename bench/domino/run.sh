@@ -29,7 +29,8 @@ regrun ss 1.60 100 "$out/reg-ss" $regs &
 # a register whose Q and Q_N pins are swapped (copy of the real netlist) must fail its function check
 for f in $regs; do
     n=$(basename "$f" .pex.spice); mkdir -p "$out/swapq"
-    sed '/^\.subckt/{s/ Q / QTMP /;s/ Q_N / Q /;s/ QTMP / Q_N /}' "$f" >"$out/swapq/$n.pex.spice"
+    # swap the two output nets inside the subcircuit body; the port list keeps its names
+    sed '/^\.subckt/!{s/\bQ_N\b/QSWAP/g;s/\bQ\b/Q_N/g;s/\bQSWAP\b/Q/g}' "$f" >"$out/swapq/$n.pex.spice"
 done
 [ -n "$regs" ] && regrun tt 1.80 25 "$out/reg-swapq" "$out"/swapq/*.pex.spice &
 wait
