@@ -128,7 +128,8 @@ def gate_only_nodes(body, ports):
         elif t[0][0] not in "Cc*":
             for n in t[1:3]:
                 use[n] = "other"
-    return sorted(n for n, k in use.items() if k == "gate" and n not in ports)
+    # (a port counts too: a tied cell has no input ports, so one that reaches only gates is cut off)
+    return sorted(n for n, k in use.items() if k == "gate" and n not in POWER)
 
 
 def read_equivs(ext_path):
