@@ -5,23 +5,35 @@ Single-Rail Domino AND4 (SR-Domino, reference paper section 2, fig. 1 b): `Y = A
 - Clock: CLK=0 precharge (dynamic node X pulled to VPWR by the precharge pFET, Y=0);
   CLK=1 evaluate (X falls through the pull-down network and the clocked foot when the function is true;
   Y rises once and stays high until the next precharge). Inputs must be stable (or only rise) during evaluation.
-- Devices (9, default sizes of `tech/domino.tcl`, all W=0.42 L=0.15): precharge pFET (gate CLK), keeper pFET
-  (gate Y, source VPWR, drain X), pull-down series A-B-C-D from X down to the foot (A next to X, D next to the foot), foot nFET (gate CLK; left out when `footed` is 0, 8 devices),
+- Devices (9; sizes of `tech/domino.tcl`: keeper `sr_keeper_w`/`sr_keeper_l` = 0.42/0.60, all others W=0.42 L=0.15):
+  precharge pFET (gate CLK), keeper pFET (gate Y, source VPWR, drain X), pull-down series A-B-C-D from X down to the foot (A next to X, D next to the foot), foot nFET (gate CLK; left out when `footed` is 0, 8 devices),
   output inverter X -> Y.
-- Size: 11 sites, 5.06 x 2.38 um (wider when keeper_l grows; 10 sites footless).
-- Sizes come from `vd::dsize` (keeper_w, keeper_l, pre_w, foot_w, pd_w, inv_n_w, inv_p_w, footed); the layout
-  refuses, with a named parameter, nFETs above 0.51, pFETs above 0.66, foot_w != pd_w and keeper_w != pre_w
-  (devices sharing a contact column are drawn at one width). The hand schematic voltdom__srand4_1.spice is for the default sizes.
+- Size: 12 sites, 5.52 x 2.38 um with the keeper 0.42/0.60 (keeper_l up to 0.64 fits 12 sites, 0.8..1.0 need 13;
+  a keeper wider than pre_w splits the keeper and precharge diffusions and adds a site; one site less footless).
+- Sizes come from `vd::dsize` (sr_keeper_w, sr_keeper_l, pre_w, foot_w, pd_w, inv_n_w, inv_p_w, footed); the layout
+  refuses, with a named parameter, nFETs above 0.51, pFETs above 0.66 and foot_w != pd_w (they share a contact column).
+  When sr_keeper_w != pre_w the keeper and the precharge pFET get separate diffusions 0.27 apart, their X columns joined on li.
+  The hand schematic voltdom__srand4_1.spice writes every size as a placeholder (`w={sr_keeper_w} l={sr_keeper_l}`, `w={pd_w}` ...),
+  filled from tech/domino.tcl for LVS (it is the footed circuit).
 - Layout (left to right): the output inverter (gate pad left, Y column = Y pin), then keeper | X | precharge in one
   pFET diffusion with their gate pads underneath (no nFETs there), then the nFET row VGND | foot | n4 | D | n3 | C | n2 | B | n1 | A | X
   with no pFETs above it, so the input pads alternate between two heights (1.385 / 1.925). The shared part is
-  drawn by `cells/voltdom__srand4_1/sr_common.tcl` (used by both SR cells). X runs on a met1 trunk at y=1.80.
+  drawn by `cells/voltdom__srand4_1/sr_common.tcl` (used by both SR cells). X runs on a met1 trunk at y=1.80 and is labelled `X` there (`vd::node`), so netlists and benches name it.
 - Pins on li1: A B C D (input), CLK (input, use clock) on the precharge gate pad, Y (output).
 - Checks run: Magic full DRC between taps 0, KLayout deck 0, netgen LVS against the hand schematic: match uniquely,
-  no property errors. Also checked DRC-clean for keeper_l 0.30, keeper_w=pre_w=0.60, pd_w=foot_w=0.51, footless.
+  no property errors. Magic DRC, KLayout DRC and LVS also pass (in a scratch copy) for sr_keeper_w/sr_keeper_l
+  0.42/{0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.64 0.8 1.0}, 0.64/0.15, 0.64/1.0, 0.5/0.3, 0.55/0.6 (the last four split).
 
-**Known problem with the default sizes**: in ngspice (tt, 1.8 V, extracted netlist with parasitics, 5 fF load) the
-keeper (0.42/0.15) beats the five-high nFET stack (4 inputs + foot, 0.42 each): with A=B=C=D=1 the dynamic node only
-drops to about 1.27 V and Y stays low, so the AND4 does not evaluate. With keeper_l 0.30 (same layout code, cell
-grows to 12 sites) it evaluates (X falls to 0, Y rises). The keeper sizing in tech/domino.tcl needs to change
-(longer keeper or wider pull-down); the OR4 evaluates with the defaults (about 0.21 ns CLK->Y).
+## Bench results (build/results/domino-*.res, extracted netlist with parasitics)
+Thresholds from bench/domino/limits.tcl:
+- Load: 5 fF.
+- Settling: an output must be up within 1 ns of the clock edge.
+- Logic levels: a 0 is below 0.1 VDD and a 1 is above 0.9 VDD.
+- Glitch: at most 0.1 VDD.
+- Charge-sharing droop: at most 0.25 VDD.
+- Hold: X stays above 0.8 VDD through the 500 ns phase at the 1 MHz minimum clock, and is back above 0.95 VDD at the end of the phase.
+- Function: all 16 words right at tt 1.80 V 25 C and ss 1.60 V 100 C. CLK->Y for word 15 (5 fF load) is 0.37 ns at tt and 0.70 ns at ss; the limit is 1 ns.
+  With keeper_l 0.15 the keeper out-drives the five-high stack (X stops at 1.27 V at tt, Y stays low). 0.30 still fails at ss, and 0.40 takes 0.91 ns at ss.
+- Charge sharing (A/B/C/D stack): droop 0.114 V at tt (limit 0.45), 0.108 V at ss (limit 0.40); Y glitch 0.010 / 0.013 V (limits 0.18 / 0.16).
+- Hold at ff 1.80 V 100 C: X stays above 1.44 V for the whole 5 us run, so the lowest clock is 100 kHz or less (the project minimum is 1 MHz).
+  The lowest X level in the 500 ns phase is 1.79 V, and at the end of the phase it is 1.80 V (limit 1.71). At tt the lowest level is 1.785 V. Y stays at 0.001 V or below (limit 0.18).
