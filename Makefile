@@ -19,11 +19,16 @@ CELLS    := $(FOLDERS) $(VARIANTS)
 LIBSRC   := lib/voltdom.tcl $(wildcard tech/*.tcl) scripts/build_cell.tcl $(wildcard cells/*/*.tcl)
 STAMP    := $(B)/.tools-ok
 
-.PHONY: all tools cells gds lef lef-update test checks gate sims sims-support sims-domino damage arrays clean
+.PHONY: report all tools cells gds lef lef-update test checks gate sims sims-support sims-domino damage arrays clean
 .DELETE_ON_ERROR:
 
-all: tools cells gds $(B)/lef/voltdom.lef
+all: tools cells gds $(B)/lef/voltdom.lef report
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
+
+# the measured numbers of the dynamic cells (hold, charge sharing) into reports/cells.md
+report: sims-domino
+	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
+	@cat reports/cells.md
 
 tools: $(STAMP)
 $(STAMP): scripts/check_tools.sh

@@ -180,7 +180,9 @@ namespace eval vd {
         box values 0um [expr {[tmpl nwell_y]+0.1}]um 0.1um [expr {[tmpl nwell_y]+0.2}]um
         label VPB c nwell
         port make; port class inout; port use power
-        box values 0um 0.05um 0.05um 0.1um
+        # the substrate under the nFETs carries the VNB port, as the kit draws it (pwell up to the nwell)
+        rect pwell 0 0 $width [tmpl nwell_y]
+        box values 0um 0um ${width}um [tmpl nwell_y]um
         label VNB c pwell
         port make; port class inout; port use ground
         # Implants: Magic draws nsdm/psdm 0.125 around each diffusion, which leaves facing implants of two

@@ -1,6 +1,7 @@
 # Write reports/cells.md: one line per cell with its size, device count, the checks it passed, and for
 # the dynamic cells the lowest clock frequency (keeper hold) and the worst charge-sharing droop.
-# Usage: tclsh report_cells.tcl BUILD OUT.md CELL...   (reads BUILD/lef, BUILD/spice, BUILD/results)
+# Usage: tclsh report_cells.tcl BUILD OUT.md CELL...   (reads BUILD/lef, BUILD/spice, BUILD/results;
+# a check with no result yet, e.g. after `make` alone, is left out of both columns)
 lassign $argv build out
 set cells [lrange $argv 2 end]
 source [file join [file dirname [info script]] .. bench domino limits.tcl]
@@ -17,7 +18,7 @@ foreach c $cells {
     set passed {}; set failed {}
     foreach k {drc_magic drc_klayout lvs} {
         set l [lsearch -inline -regexp [split $results \n] "^(PASS|FAIL) $k $c "]
-        if {[string match PASS* $l]} { lappend passed $k } else { lappend failed $k }
+        if {[string match PASS* $l]} { lappend passed $k } elseif {$l ne ""} { lappend failed $k }
     }
     # benches: simulation lines name the cell as a whole word
     foreach l [split $results \n] {

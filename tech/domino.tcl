@@ -2,8 +2,6 @@
 # the cells, their checks and their numbers. Microns. Read by the dynamic cells' layout.tcl and by the benches.
 namespace eval vd {
     variable domino [dict create]
-    dict set domino keeper_w    0.42 ;# keeper pFET width: smallest kit width, weakest keeper = least contention
-    dict set domino keeper_l    0.15 ;# keeper length; longer weakens it further (hold test shows the floor)
     dict set domino xc_keeper_w 0.42 ;# XC keeper pFET width (gated by the opposite node: on only after evaluation, no contention);
     #   xc_keeper_w: xc4.tcl draws 0.42..0.66 as one finger, 0.84..1.32 as two; wider holds better but loads the opposite node
     dict set domino xc_keeper_l 0.15 ;# XC keeper length, 0.15..0.5
