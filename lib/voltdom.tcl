@@ -182,7 +182,8 @@ namespace eval vd {
         port make; port class inout; port use power
         # the substrate under the nFETs carries the VNB port, as the kit draws it (pwell up to the nwell)
         rect pwell 0 0 $width [tmpl nwell_y]
-        box values 0um 0um ${width}um [tmpl nwell_y]um
+        # (a small label in the corner, so that 'port make' finds no other label under the box)
+        box values 0um 0um 0.05um 0.05um
         label VNB c pwell
         port make; port class inout; port use ground
         # Implants: Magic draws nsdm/psdm 0.125 around each diffusion, which leaves facing implants of two
