@@ -54,7 +54,7 @@ cells: $(foreach c,$(CELLS),$(B)/mag/$(c).mag)
 
 # --- arrays: every cell beside every cell, both orders, with an MX row sharing VPWR and taps at the ends ---
 ARRAY := $(B)/gds/voltdom_array.gds
-$(ARRAY) $(B)/drc/voltdom_array.magic.rpt &: scripts/array.tcl $(foreach c,$(CELLS),$(B)/mag/$(c).mag) | $(STAMP)
+$(ARRAY) $(B)/drc/voltdom_array.magic.rpt &: scripts/array.tcl scripts/drc_report.tcl $(foreach c,$(CELLS),$(B)/mag/$(c).mag) | $(STAMP)
 	@mkdir -p $(B)/log
 	@CELLS="$(CELLS)" $(MAGIC) scripts/array.tcl >$(B)/log/array.log 2>&1 || { tail -5 $(B)/log/array.log; exit 1; }
 arrays gds: $(ARRAY) $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
@@ -67,7 +67,7 @@ lef-update: $(B)/lef/voltdom.lef
 	cp $< views/voltdom.lef
 
 # --- the gate ---
-$(R)/drc_magic-%.res: $(B)/mag/%.mag $(B)/mag/voltdom__tap_1.mag scripts/drc_magic.tcl scripts/check.sh
+$(R)/drc_magic-%.res: $(B)/mag/%.mag $(B)/mag/voltdom__tap_1.mag scripts/drc_magic.tcl scripts/drc_report.tcl scripts/check.sh
 	@scripts/check.sh drc_magic $*
 $(R)/drc_klayout-%.res: $(R)/drc_magic-%.res scripts/drc_klayout.sh
 	@scripts/check.sh drc_klayout $*

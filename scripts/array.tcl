@@ -6,7 +6,8 @@
 # Writes $BUILD/mag/<name>.mag, $BUILD/gds/<name>.gds, $BUILD/drc/<name>.magic.rpt ("errors N" last).
 set build $env(BUILD)
 set name [expr {[info exists env(NAME)] ? $env(NAME) : "voltdom_array"}]
-source [file join [file dirname [info script]] .. tech rules.tcl]
+set here [file normalize [file dirname [info script]]]
+source $here/../tech/rules.tcl
 set cells $env(CELLS)
 set tap voltdom__tap_1
 file mkdir $build/drc $build/gds
@@ -60,14 +61,8 @@ close $fp; close $mp
 load $name
 select top cell
 gds write $build/gds/$name.gds
-drc style drc(full)
-drc check
-drc catchup
-set nerr [drc list count total]
-set fp [open $build/drc/$name.magic.rpt w]
-foreach {why boxes} [drc listall why] { puts $fp "$why: [llength $boxes] [lrange $boxes 0 2]" }
-puts $fp "instances $k row_length_um [expr {$x / 100.0}] pairs [expr {$n * $n}]"
-puts $fp "errors $nerr"
-close $fp
+source $here/drc_report.tcl
+set nerr [drc_report $build/drc/$name.magic.rpt \
+    [list "instances $k row_length_um [expr {$x / 100.0}] pairs [expr {$n * $n}]"]]
 puts "array $name: $k instances, DRC $nerr"
 quit -noprompt

@@ -1,6 +1,7 @@
 # Magic full DRC of one cell placed between two well taps (a lone cell has no taps: nwell.4, LU.2, LU.3).
 # env CELL, BUILD; writes build/drc/<cell>.magic.rpt whose last line is "errors N", and the same
 # tap|cell|tap layout as build/drc/<cell>.tap.gds (top cell drc_<cell>) for the KLayout deck.
+set here [file normalize [file dirname [info script]]]
 set cellname $env(CELL)
 set build $env(BUILD)
 file mkdir $build/drc
@@ -22,13 +23,7 @@ getcell $tap child 0 0
 select top cell
 save drc_$cellname
 gds write $build/drc/$cellname.tap.gds
-drc style drc(full)
-drc check
-drc catchup
-set n [drc list count total]
-set fp [open $build/drc/$cellname.magic.rpt w]
-foreach {why boxes} [drc listall why] { puts $fp "$why: [llength $boxes] [lrange $boxes 0 2]" }
-puts $fp "errors $n"
-close $fp
+source $here/drc_report.tcl
+set n [drc_report $build/drc/$cellname.magic.rpt]
 puts "DRC $cellname: $n"
 quit -noprompt
