@@ -17,8 +17,9 @@
 #   right block - the pull-down strip  XS |s1|n1|s2|n2|s3|n3|s4| F |p4| XP |p3| F |p2| XP |p1| F  with no pFET above,
 #                 so its gate contacts stagger on two levels.
 # Wiring: li1 for rails, outputs and XS drain stubs; met1 tracks: F at y=0.45, XS at 1.50, XP at 1.855.
-# Variant VD_CUT_KEEPER=1 (voltdom__xcnand4_1_cutkeeper, a damaged copy for the hold test): the gate of keeper KP
-# (the keeper of XP) is not joined to the XS poly row; it floats.
+# Variant VD_CUT_KEEPER=1 (voltdom__xcnand4_1_cutkeeper, a damaged copy for the hold test): the gate of keeper KS
+# (the keeper of XS, the series-stack node that takes the charge-sharing hit) is not joined to the XP poly row; it
+# floats. XP reaches the invP gate from a contact of its own.
 
 source [file join [file dirname [info script]] .. .. tech domino.tcl]
 
@@ -68,8 +69,8 @@ namespace eval xc4 {
         lappend pdev [list preS $pw $L XS VPWR] [list preP $pw $L VPWR XP]
         if {$kf == 1} { lappend pdev [list KP $kw $kl XP VPWR] } else { lappend pdev [list KP $kfw $kl VPWR XP] [list KP $kfw $kl XP VPWR] }
         lappend pdev [list invS $ipw $L VPWR $ys]
-        # damaged copy: the cut keeper's gate must end 0.21 above the XS poly row; when its end cap comes lower
-        # (a single finger wider than about 0.54), the strip splits before invS so the XS contact sits beside it
+        # damaged copy: the cut keeper's gate must end 0.21 above the XP poly row; when its end cap comes lower
+        # (a single finger wider than about 0.54), the strip splits after invP so the XP contact sits beside it
         set cutsplit [expr {$cut && $yp_top - $kfw - 0.13 - ($ypad + 0.165) < 0.21 - 1e-6}]
         # columns: list of {x net pbot}; gates g(i)
         set cols {}
@@ -80,7 +81,7 @@ namespace eval xc4 {
             lassign $d rl w l ln rn
             if {$prev ne ""} {
                 lassign $prev w0 l0 prn
-                if {!($prn eq $ln && abs($w0 - $w) < 1e-6) || ($rl eq "invS" && $cutsplit)} {
+                if {!($prn eq $ln && abs($w0 - $w) < 1e-6) || ($rl eq "KS" && $prev_rl eq "invP" && $cutsplit)} {
                     # split: the previous device's right column stays, this one starts 0.56 further
                     set x [r5 [expr {$x + 0.56}]]
                     lappend cols [list $x $ln [expr {$yp_top - $w}]]
@@ -95,7 +96,7 @@ namespace eval xc4 {
             set role($i) $rl; set pwa($i) $w; set pl($i) $l
             set x [r5 [expr {$g($i) + $l / 2.0 + 0.145}]]
             lappend cols [list $x $rn [expr {$yp_top - $w}]]
-            set prev [list $w $l $rn]
+            set prev [list $w $l $rn]; set prev_rl $rl
             incr i
         }
         set np $i
@@ -137,8 +138,8 @@ namespace eval xc4 {
             vd::rect poly [expr {$gF-$L/2}] $ypad [expr {$gF+$L/2}] $pbot_pre
         }
         # preP and keeper gates come down from their pFETs to the poly row
-        set down [concat $iPreP $iKS]
-        if {!$cut} { lappend down {*}$iKP }
+        set down [concat $iPreP $iKP]
+        if {!$cut} { lappend down {*}$iKS }
         foreach k $down {
             vd::rect poly [expr {$g($k)-$pl($k)/2}] [expr {$ypad-0.075}] [expr {$g($k)+$pl($k)/2}] [expr {$yp_top - $pwa($k)}]
         }
@@ -147,18 +148,19 @@ namespace eval xc4 {
         set k1 [lindex $iKS 0]; set k2 [lindex $iKP 0]
         set xXP [r5 [expr {$g($k1) - 0.02}]]; set xCK [r5 [expr {$gF + 0.02}]]; set xXSp $g($k2)
         # poly row bars: XP invP..last KS, CLK preS..preP, XS first KP..invS
-        vd::rect poly [expr {$gP-$L/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iKS end]) + $pl([lindex $iKS end])/2}] [expr {$ypad+0.075}]
         vd::rect poly [expr {$gF-$L/2}] [expr {$ypad-0.075}] [expr {$g($iPreP) + $L/2}] [expr {$ypad+0.075}]
+        vd::rect poly [expr {$g($k2)-$pl($k2)/2}] [expr {$ypad-0.075}] [expr {$gS+$L/2}] [expr {$ypad+0.075}]
         if {$cut} {
-            # damaged copy: XS reaches invS from a contact of its own; KP's gate ends at its end cap and floats
-            set xXSp [r5 [expr {$gS - 0.44}]]
-            if {$xXSp - 0.135 < $g($iPreP) + $L/2 + 0.21 - 1e-6} { vd::fail VD_CUT_KEEPER "no room for the XS contact" }
-            foreach k $iKP {
-                if {$cutsplit && $g($k) + $pl($k)/2 + 0.21 > $xXSp - 0.135 + 1e-6} { vd::fail VD_CUT_KEEPER "cut keeper gate too close to the XS contact" }
+            # damaged copy: XP reaches invP from a contact of its own (where the first KS gate would take it,
+            # 0.44 right of invP); KS's gate ends at its end cap and floats
+            set xXP [r5 [expr {$gP + 0.42}]]
+            if {$xXP + 0.135 + 0.21 > $xCK - 0.135 + 1e-6} { vd::fail VD_CUT_KEEPER "no room for the XP contact" }
+            foreach k $iKS {
+                if {$cutsplit && $g($k) - $pl($k)/2 - 0.21 < $xXP + 0.135 - 1e-6} { vd::fail VD_CUT_KEEPER "cut keeper gate too close to the XP contact" }
             }
-            vd::rect poly [expr {$xXSp-0.075}] [expr {$ypad-0.075}] [expr {$gS+$L/2}] [expr {$ypad+0.075}]
+            vd::rect poly [expr {$gP-$L/2}] [expr {$ypad-0.075}] [expr {$xXP+0.075}] [expr {$ypad+0.075}]
         } else {
-            vd::rect poly [expr {$g($k2)-$pl($k2)/2}] [expr {$ypad-0.075}] [expr {$gS+$L/2}] [expr {$ypad+0.075}]
+            vd::rect poly [expr {$gP-$L/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iKS end]) + $pl([lindex $iKS end])/2}] [expr {$ypad+0.075}]
         }
         vd::polycon $xXP $ypad
         vd::polycon $xCK $ypad

@@ -50,15 +50,26 @@ outputs and rails, met1 tracks F (y 0.45), XS (1.50), XP (1.855). Dynamic nodes 
 output columns (x 0.28 for Y, 2.92 for Y_N).
 
 ## Damaged copy voltdom__xcnand4_1_cutkeeper (variants: VD_CUT_KEEPER=1)
-Same layout except that keeper KP's gate (the keeper of XP, the node with the four parallel, leakiest pull-downs)
-stops at its end cap above the XS poly row and floats; XS still reaches the Y_N inverter through its own contact.
-Own schematic voltdom__xcnand4_1_cutkeeper.spice (KP gate on node KPG); DRC and LVS clean. When a wide single-finger
-keeper's end cap comes too close to the poly row, the strip splits before invS so the cut still fits.
-**Finding:** the hold bench does not fail this copy. With KP off (its gate started at, or even tied to, VPWR) XP
-still sits at 1.796..1.799 V after 500 ns at ff 1.8 V 100 C (and at fs 100 C): the off precharge and keeper pFETs
-leak more current up than the four off pull-down nFETs leak down, so the node settles near VDD with or without a
-keeper. The keeper-hold test as written cannot tell a cut keeper from a real one in this cell; it needs a
-disturbance the keeper must restore (e.g. a charge-sharing or coupling hit before the long evaluation).
+Same layout except that keeper KS's gate (the keeper of XS, the series-stack node) is not joined to the XP poly row:
+it stops at its end cap above the row and floats. XP still reaches the Y inverter (invP) through a poly contact of
+its own, placed where the first KS gate used to take it (0.42 right of invP, so its pad keeps 0.21 from the CLK
+pad); when a wide single-finger keeper's end cap comes too close to the poly row, the strip splits after invP so
+the contact sits beside the keeper. Own schematic voltdom__xcnand4_1_cutkeeper.spice (KS gate on node KSG). Magic
+DRC, KLayout and LVS clean at the committed sizes and at every checked size combination listed above.
+**Why KS:** the hold test opens the long evaluation with the worst charge-sharing word. Only XS has inner stack
+nodes to share with (three, between A-B-C-D); XP's four parallel pull-downs go straight to F, so XP is hardly
+disturbed (droop 0.03 V) and its keeper is never needed to restore it — the earlier copy with KP cut held XP at
+1.79..1.80 V like the real cell. XS after the hit depends on KS (turned on when XP discharges) to return to VDD.
+**Measured** (ff 1.80 V 100 C, hold bench as committed, tran max step 2 ns, all cells in one deck): real cell XS
+min 1.792 V, end 1.800 V; cut copy XS min 1.735 V, end 1.794 V (> 1.710) -> both pass, damage not caught. Two
+reasons, checked by re-running the bench's own deck outside the bench: (1) the 2 ns step of the shared deck does
+not resolve the charge-sharing hit (the inner nodes are interpolated, not simulated): with a 10 ps maximum step the
+same deck gives real XS min 1.632 V, end 1.800 V, and cut XS min 1.399 V (below the 1.44 V hold limit from 6.9 ns
+on, so it would fail), end 1.794 V; a single-cell deck at 2 ns also gives 1.401 V. (2) the restore limit alone
+does not catch it: the floating KS gate, started at VPWR, is pulled down to about 1.69..1.73 V by its coupling to
+XP (0.029 fF extracted) and to XS as they fall, so KS conducts weakly and brings XS back to 1.794 V in 500 ns; with
+the KS gate tied to VPWR XS ends at 1.639 V (< 1.71). The bench needs a finer time step over the charge-sharing
+edge to catch this copy (bench/ is not changed here).
 
 ## Checks
 Magic full DRC between taps 0, KLayout sky130A_mr (feol, beol, offgrid) 0, netgen LVS against the filled
@@ -70,6 +81,8 @@ schematic: match uniquely, no property errors. Domino benches (bench/domino, ext
 - charge sharing (inner stack nodes discharged, then connected to the node): droop limit 25 % VDD (0.45 V tt,
   0.40 V ss), output glitch < 10 % VDD. Measured: XS (series stack) 0.267 V tt, 0.251 V ss; XP 0.029 V tt,
   0.023 V ss; output glitch at most 0.007 V.
-- keeper hold (pull-down off, opposite rail discharged, one evaluation phase up to 5 us): node above 80 % VDD
-  (1.44 V) at 500 ns (stated minimum clock 1 MHz, 50 % duty), output below the glitch limit. Measured at ff 1.80 V
-  100 C and tt 1.80 V 25 C: XS and XP stay at 1.80 V past the 5 us run (lowest clock below 100 kHz), outputs 0.0 V.
+- keeper hold (the longest evaluation phase opens with the worst charge-sharing word, off inputs at the glitch
+  limit, opposite rail discharged, up to 5 us): node above 80 % VDD (1.44 V) through the 500 ns phase (stated minimum
+  clock 1 MHz, 50 % duty) and restored to 95 % VDD (1.71 V) by its end, output below the glitch limit. Measured at
+  ff 1.80 V 100 C: XS min 1.792 V, XP min 1.791 V, both 1.800 V at 500 ns and above 1.44 V past the 5 us run
+  (lowest clock below 100 kHz), outputs 0.0 V (with a 10 ps step XS min is 1.632 V; see the damaged copy).
