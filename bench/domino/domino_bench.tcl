@@ -110,6 +110,7 @@ set deck "* voltdom domino bench: $mode at $corner, ${vdd} V, ${temp} C (generat
 append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n"
 append deck "Vdd vdd 0 $vdd\n"
 set meas {}          ;# list of {name check-kind cell detail}
+set tstop 0
 set ics {}
 
 foreach file $netlists {
@@ -176,7 +177,7 @@ foreach file $netlists {
             append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {1.5*$T}] TO=[expr {2*$T - $tr}]\n"
             lappend meas [list ${m}_xmin share $cell "$x ($o) stack [join $lv /]"] [list ${m}_ymax glitch $cell "$o during charge sharing"]
         }
-        append deck ".tran 20p [expr {$n * $T}]\n"
+        set tstop [expr {max($tstop, $n * $T)}]
     } else {
         # Keeper hold at the lowest clock: one short cycle discharges the node's inner stack nodes, then
         # the longest evaluation phase starts with the worst charge-sharing word, so no pull-down path
@@ -210,9 +211,20 @@ foreach file $netlists {
             append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=$tend\n"
             lappend meas [list ${m} hold $cell "$x ($o)"]
         }
-        if {[llength $ics]} { append deck ".ic [join $ics]\n" }
-        append deck ".tran 1n $lim(hold_tstop) 0 2n\n"
+
     }
+}
+# one analysis for every cell in the deck
+if {$mode eq "func"} {
+    append deck ".tran 20p $tstop\n"
+} else {
+    if {[llength $ics]} { append deck ".ic [join $ics]\n" }
+    # The long run takes steps of up to 2 ns, but the short cycle and the charge-sharing hit need
+    # picoseconds: a source with a corner every 10 ps until 10 ns into the long phase holds the step
+    # down there (ngspice stops at every PWL corner).
+    set pts "0 0"
+    for {set i 1} {$i < 100 * (1.5 * $T + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
+    append deck "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n.tran 1n $lim(hold_tstop) 0 2n\n"
 }
 append deck ".end\n"
 set spfile $outdir/${mode}_$corner.sp
