@@ -50,6 +50,14 @@ MACRO voltdom__decap_4
         RECT -0.190 1.130 2.030 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 0.195 1.150 0.365 2.120 ;
@@ -98,6 +106,14 @@ MACRO voltdom__decap_8
         RECT -0.190 1.130 3.870 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 0.195 1.150 0.365 2.120 ;
@@ -199,6 +215,14 @@ MACRO voltdom__dfn_1
         RECT -0.190 1.130 12.610 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 12.420 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 0.725 1.445 0.895 2.120 ;
@@ -318,6 +342,14 @@ MACRO voltdom__diode_2
         RECT -0.190 1.130 1.110 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.130 ;
+    END
+  END VNB
 END voltdom__diode_2
 
 MACRO voltdom__fill_1
@@ -355,6 +387,14 @@ MACRO voltdom__fill_1
         RECT -0.190 1.130 0.650 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.130 ;
+    END
+  END VNB
 END voltdom__fill_1
 
 MACRO voltdom__fill_2
@@ -392,6 +432,14 @@ MACRO voltdom__fill_2
         RECT -0.190 1.130 1.110 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.130 ;
+    END
+  END VNB
 END voltdom__fill_2
 
 MACRO voltdom__spare_1
@@ -470,6 +518,14 @@ MACRO voltdom__spare_1
         RECT -0.190 1.130 5.710 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.520 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 3.195 1.660 3.365 2.120 ;
@@ -507,7 +563,7 @@ MACRO voltdom__srand4_1
   CLASS CORE ;
   FOREIGN voltdom__srand4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.060 BY 2.380 ;
+  SIZE 5.520 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
   PIN D
@@ -516,7 +572,7 @@ MACRO voltdom__srand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.125 1.760 3.295 2.090 ;
+        RECT 3.575 1.760 3.745 2.090 ;
     END
   END D
   PIN C
@@ -525,7 +581,7 @@ MACRO voltdom__srand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.565 1.220 3.735 1.550 ;
+        RECT 4.015 1.220 4.185 1.550 ;
     END
   END C
   PIN B
@@ -534,7 +590,7 @@ MACRO voltdom__srand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.005 1.760 4.175 2.090 ;
+        RECT 4.455 1.760 4.625 2.090 ;
     END
   END B
   PIN A
@@ -543,21 +599,21 @@ MACRO voltdom__srand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.445 1.220 4.615 1.550 ;
+        RECT 4.895 1.220 5.065 1.550 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
+    ANTENNAGATEAREA 0.252000 ;
     ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER li1 ;
         RECT 0.825 0.610 0.995 2.120 ;
-        RECT 1.605 0.610 1.775 0.690 ;
-        RECT 0.825 0.440 1.775 0.610 ;
+        RECT 1.830 0.610 2.000 0.690 ;
+        RECT 0.825 0.440 2.000 0.610 ;
         RECT 0.825 0.260 0.995 0.440 ;
-        RECT 1.605 0.360 1.775 0.440 ;
+        RECT 1.830 0.360 2.000 0.440 ;
     END
   END Y
   PIN CLK
@@ -566,11 +622,11 @@ MACRO voltdom__srand4_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.045 1.150 2.215 1.230 ;
-        RECT 2.685 1.150 2.855 1.230 ;
-        RECT 2.045 0.980 2.855 1.150 ;
-        RECT 2.045 0.900 2.215 0.980 ;
-        RECT 2.685 0.900 2.855 0.980 ;
+        RECT 2.495 1.150 2.665 1.230 ;
+        RECT 3.135 1.150 3.305 1.230 ;
+        RECT 2.495 0.980 3.305 1.150 ;
+        RECT 2.495 0.900 2.665 0.980 ;
+        RECT 3.135 0.900 3.305 0.980 ;
     END
   END CLK
   PIN VGND
@@ -579,10 +635,10 @@ MACRO voltdom__srand4_1
     PORT
       LAYER li1 ;
         RECT 0.385 0.085 0.555 0.720 ;
-        RECT 2.465 0.085 2.635 0.720 ;
-        RECT 0.000 -0.085 5.060 0.085 ;
+        RECT 2.915 0.085 3.085 0.720 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 5.060 0.240 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -590,12 +646,12 @@ MACRO voltdom__srand4_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.000 2.295 5.520 2.465 ;
         RECT 0.385 1.660 0.555 2.295 ;
         RECT 1.385 1.660 1.555 2.295 ;
-        RECT 2.265 1.660 2.435 2.295 ;
+        RECT 2.715 1.660 2.885 2.295 ;
       LAYER met1 ;
-        RECT 0.000 2.140 5.060 2.620 ;
+        RECT 0.000 2.140 5.520 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -603,28 +659,36 @@ MACRO voltdom__srand4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 5.250 2.570 ;
+        RECT -0.190 1.130 5.710 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.520 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
-        RECT 1.825 1.635 1.995 2.120 ;
+        RECT 2.275 1.635 2.445 2.120 ;
         RECT 0.385 1.275 0.555 1.355 ;
         RECT 0.305 1.105 0.635 1.275 ;
         RECT 0.385 1.025 0.555 1.105 ;
-        RECT 2.905 0.260 3.075 0.720 ;
-        RECT 3.345 0.260 3.515 0.720 ;
-        RECT 3.785 0.260 3.955 0.720 ;
-        RECT 4.225 0.260 4.395 0.720 ;
-        RECT 4.665 0.260 4.835 0.720 ;
+        RECT 3.355 0.260 3.525 0.720 ;
+        RECT 3.795 0.260 3.965 0.720 ;
+        RECT 4.235 0.260 4.405 0.720 ;
+        RECT 4.675 0.260 4.845 0.720 ;
+        RECT 5.115 0.260 5.285 0.720 ;
       LAYER met1 ;
-        RECT 1.765 1.870 2.055 1.945 ;
-        RECT 0.400 1.730 4.820 1.870 ;
+        RECT 2.215 1.870 2.505 1.945 ;
+        RECT 0.400 1.730 5.270 1.870 ;
         RECT 0.400 1.335 0.540 1.730 ;
-        RECT 1.765 1.655 2.055 1.730 ;
+        RECT 2.215 1.655 2.505 1.730 ;
         RECT 0.325 1.045 0.615 1.335 ;
-        RECT 4.680 0.675 4.820 1.730 ;
-        RECT 4.605 0.385 4.895 0.675 ;
+        RECT 5.130 0.675 5.270 1.730 ;
+        RECT 5.055 0.385 5.345 0.675 ;
   END
 END voltdom__srand4_1
 
@@ -632,7 +696,7 @@ MACRO voltdom__sror4_1
   CLASS CORE ;
   FOREIGN voltdom__sror4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.060 BY 2.380 ;
+  SIZE 5.520 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
   PIN A
@@ -641,7 +705,7 @@ MACRO voltdom__sror4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.125 1.760 3.295 2.090 ;
+        RECT 3.575 1.760 3.745 2.090 ;
     END
   END A
   PIN B
@@ -650,7 +714,7 @@ MACRO voltdom__sror4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.565 1.220 3.735 1.550 ;
+        RECT 4.015 1.220 4.185 1.550 ;
     END
   END B
   PIN C
@@ -659,7 +723,7 @@ MACRO voltdom__sror4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.005 1.760 4.175 2.090 ;
+        RECT 4.455 1.760 4.625 2.090 ;
     END
   END C
   PIN D
@@ -668,21 +732,21 @@ MACRO voltdom__sror4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.445 1.220 4.615 1.550 ;
+        RECT 4.895 1.220 5.065 1.550 ;
     END
   END D
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
+    ANTENNAGATEAREA 0.252000 ;
     ANTENNADIFFAREA 0.243600 ;
     PORT
       LAYER li1 ;
         RECT 0.825 0.610 0.995 2.120 ;
-        RECT 1.605 0.610 1.775 0.690 ;
-        RECT 0.825 0.440 1.775 0.610 ;
+        RECT 1.830 0.610 2.000 0.690 ;
+        RECT 0.825 0.440 2.000 0.610 ;
         RECT 0.825 0.260 0.995 0.440 ;
-        RECT 1.605 0.360 1.775 0.440 ;
+        RECT 1.830 0.360 2.000 0.440 ;
     END
   END Y
   PIN CLK
@@ -691,11 +755,11 @@ MACRO voltdom__sror4_1
     ANTENNAGATEAREA 0.126000 ;
     PORT
       LAYER li1 ;
-        RECT 2.045 1.150 2.215 1.230 ;
-        RECT 2.685 1.150 2.855 1.230 ;
-        RECT 2.045 0.980 2.855 1.150 ;
-        RECT 2.045 0.900 2.215 0.980 ;
-        RECT 2.685 0.900 2.855 0.980 ;
+        RECT 2.495 1.150 2.665 1.230 ;
+        RECT 3.135 1.150 3.305 1.230 ;
+        RECT 2.495 0.980 3.305 1.150 ;
+        RECT 2.495 0.900 2.665 0.980 ;
+        RECT 3.135 0.900 3.305 0.980 ;
     END
   END CLK
   PIN VGND
@@ -704,10 +768,10 @@ MACRO voltdom__sror4_1
     PORT
       LAYER li1 ;
         RECT 0.385 0.085 0.555 0.720 ;
-        RECT 2.465 0.085 2.635 0.720 ;
-        RECT 0.000 -0.085 5.060 0.085 ;
+        RECT 2.915 0.085 3.085 0.720 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 5.060 0.240 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -715,12 +779,12 @@ MACRO voltdom__sror4_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.000 2.295 5.520 2.465 ;
         RECT 0.385 1.660 0.555 2.295 ;
         RECT 1.385 1.660 1.555 2.295 ;
-        RECT 2.265 1.660 2.435 2.295 ;
+        RECT 2.715 1.660 2.885 2.295 ;
       LAYER met1 ;
-        RECT 0.000 2.140 5.060 2.620 ;
+        RECT 0.000 2.140 5.520 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -728,37 +792,45 @@ MACRO voltdom__sror4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 5.250 2.570 ;
+        RECT -0.190 1.130 5.710 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.520 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
-        RECT 1.825 1.635 1.995 2.120 ;
+        RECT 2.275 1.635 2.445 2.120 ;
         RECT 0.385 1.275 0.555 1.355 ;
         RECT 0.305 1.105 0.635 1.275 ;
         RECT 0.385 1.025 0.555 1.105 ;
-        RECT 2.905 0.260 3.075 0.720 ;
-        RECT 3.345 0.260 3.515 1.050 ;
-        RECT 3.785 0.260 3.955 0.720 ;
-        RECT 4.225 0.260 4.395 1.050 ;
-        RECT 4.665 0.260 4.835 0.720 ;
+        RECT 3.355 0.260 3.525 0.720 ;
+        RECT 3.795 0.260 3.965 1.050 ;
+        RECT 4.235 0.260 4.405 0.720 ;
+        RECT 4.675 0.260 4.845 1.050 ;
+        RECT 5.115 0.260 5.285 0.720 ;
       LAYER met1 ;
-        RECT 1.765 1.870 2.055 1.945 ;
-        RECT 0.400 1.730 4.380 1.870 ;
+        RECT 2.215 1.870 2.505 1.945 ;
+        RECT 0.400 1.730 4.830 1.870 ;
         RECT 0.400 1.335 0.540 1.730 ;
-        RECT 1.765 1.655 2.055 1.730 ;
+        RECT 2.215 1.655 2.505 1.730 ;
         RECT 0.325 1.045 0.615 1.335 ;
-        RECT 3.360 1.030 3.500 1.730 ;
-        RECT 4.240 1.030 4.380 1.730 ;
-        RECT 3.285 0.740 3.575 1.030 ;
-        RECT 4.165 0.740 4.455 1.030 ;
-        RECT 2.845 0.600 3.135 0.675 ;
-        RECT 3.725 0.600 4.015 0.675 ;
-        RECT 4.605 0.600 4.895 0.675 ;
-        RECT 2.845 0.460 4.895 0.600 ;
-        RECT 2.845 0.385 3.135 0.460 ;
-        RECT 3.725 0.385 4.015 0.460 ;
-        RECT 4.605 0.385 4.895 0.460 ;
+        RECT 3.810 1.030 3.950 1.730 ;
+        RECT 4.690 1.030 4.830 1.730 ;
+        RECT 3.735 0.740 4.025 1.030 ;
+        RECT 4.615 0.740 4.905 1.030 ;
+        RECT 3.295 0.600 3.585 0.675 ;
+        RECT 4.175 0.600 4.465 0.675 ;
+        RECT 5.055 0.600 5.345 0.675 ;
+        RECT 3.295 0.460 5.345 0.600 ;
+        RECT 3.295 0.385 3.585 0.460 ;
+        RECT 4.175 0.385 4.465 0.460 ;
+        RECT 5.055 0.385 5.345 0.460 ;
   END
 END voltdom__sror4_1
 
@@ -773,6 +845,8 @@ MACRO voltdom__tap_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.130 ;
       LAYER li1 ;
         RECT 0.145 0.085 0.315 0.900 ;
         RECT 0.000 -0.085 0.460 0.085 ;
@@ -844,6 +918,14 @@ MACRO voltdom__tiehi_1
         RECT -0.190 1.130 2.030 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 0.155 1.485 0.325 1.565 ;
@@ -901,6 +983,14 @@ MACRO voltdom__tielo_1
         RECT -0.190 1.130 1.570 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 1.015 1.070 1.185 2.120 ;
@@ -1049,6 +1139,14 @@ MACRO voltdom__xcnand4_1
         RECT -0.190 1.130 7.550 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 7.360 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 1.075 1.585 1.245 2.120 ;
@@ -1233,6 +1331,14 @@ MACRO voltdom__xcnor4_1
         RECT -0.190 1.130 7.550 2.570 ;
     END
   END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 7.360 1.130 ;
+    END
+  END VNB
   OBS
       LAYER li1 ;
         RECT 1.075 1.585 1.245 2.120 ;
