@@ -21,6 +21,8 @@ STAMP    := $(B)/.tools-ok
 
 .PHONY: report all tools cells gds lef lef-update test checks gate sims sims-support sims-domino damage arrays clean
 .DELETE_ON_ERROR:
+# every generated file is kept (the netlists are inputs of later checks, not throw-away intermediates)
+.SECONDARY:
 
 all: tools cells gds $(B)/lef/voltdom.lef report
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
