@@ -7,24 +7,7 @@ set gates [expr {$footed ? {CLK D C B A} : {D C B A}}]
 vd::begin voltdom__srand4_1 [sr::sites [llength $gates]]
 set col0 [sr::front]
 set fw [sr::get foot_w]; set pw [sr::get pd_w]
-set Lm [sr::get Lmid]; set lo [sr::get lo]; set hi [sr::get hi]
-set i 0
-foreach gname $gates {
-    set x [sr::g [expr {$col0 + 0.22 + 0.44 * $i}]]
-    if {$gname eq "CLK"} {
-        vd::nmos $x 0.28 $fw
-        sr::npad $x $fw $Lm
-        vd::li [sr::get px] $Lm $x $Lm
-    } else {
-        vd::nmos $x 0.28 $pw
-        # first stack gate high beside the foot pad (low beside the precharge pFET when footless), then alternate
-        set k [lsearch {D C B A} $gname]
-        set y [expr {($k + !$footed) % 2 == 0 ? $hi : $lo}]
-        sr::npad $x $pw $y
-        lappend pins $gname $x $y
-    }
-    incr i
-}
+set pins [sr::pulldown_row $col0 $gates {D C B A}]
 # VGND column to the rail
 set wb [expr {$footed ? $fw : $pw}]
 vd::li $col0 [sr::g [expr {0.28 + $wb / 2.0}]] $col0 0

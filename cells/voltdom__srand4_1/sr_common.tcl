@@ -115,6 +115,30 @@ namespace eval sr {
 
     # Sites needed when the pull-down row has ncol contact columns after col0 (right-most column at
     # col0 + 0.44*ncol); keeps every diffusion 0.135 from the right edge.
+    # The pull-down row from column col0: the clocked foot (gate CLK) and the input gates in drawing order,
+    # at 0.44 um pitch sharing contact columns; input pads alternate between two heights, the first beside
+    # the foot pad high (low when footless). order lists the inputs in that alternation. Returns the
+    # input pads as {name x y ...} for sr::padpin.
+    proc pulldown_row {col0 gates order} {
+        set footed [get footed]; set pins {}; set i 0
+        foreach gname $gates {
+            set x [g [expr {$col0 + 0.22 + 0.44 * $i}]]
+            if {$gname eq "CLK"} {
+                vd::nmos $x 0.28 [get foot_w]
+                npad $x [get foot_w] [get Lmid]
+                vd::li [get px] [get Lmid] $x [get Lmid]
+            } else {
+                vd::nmos $x 0.28 [get pd_w]
+                set k [lsearch $order $gname]
+                set y [expr {($k + !$footed) % 2 == 0 ? [get hi] : [get lo]}]
+                npad $x [get pd_w] $y
+                lappend pins $gname $x $y
+            }
+            incr i
+        }
+        return $pins
+    }
+
     proc sites {ncol} {
         set xr [expr {[get col0] + 0.44 * $ncol + 0.145 + 0.135}]
         return [expr {int(ceil($xr / [vd::tmpl site_width] - 1e-6))}]

@@ -8,26 +8,10 @@ set gates [expr {$footed ? {CLK A B C D} : {A B C D}}]
 vd::begin voltdom__sror4_1 [sr::sites [llength $gates]]
 set col0 [sr::front]
 set fw [sr::get foot_w]; set pw [sr::get pd_w]
-set Lm [sr::get Lmid]; set lo [sr::get lo]; set hi [sr::get hi]
 set lt [sr::get lowtrack]; set xt [sr::get xtrack]
 set off [expr {$footed ? 1 : 0}]
-set i 0
 set fcols {}; set xcols {}
-foreach gname $gates {
-    set x [sr::g [expr {$col0 + 0.22 + 0.44 * $i}]]
-    if {$gname eq "CLK"} {
-        vd::nmos $x 0.28 $fw
-        sr::npad $x $fw $Lm
-        vd::li [sr::get px] $Lm $x $Lm
-    } else {
-        vd::nmos $x 0.28 $pw
-        set k [lsearch {A B C D} $gname]
-        set y [expr {($k + !$footed) % 2 == 0 ? $hi : $lo}]
-        sr::npad $x $pw $y
-        lappend pins $gname $x $y
-    }
-    incr i
-}
+set pins [sr::pulldown_row $col0 $gates {A B C D}]
 # contact columns after the foot alternate F, X, F, X, F
 for {set j 0} {$j <= 4} {incr j} {
     set c [sr::g [expr {$col0 + 0.44 * ($j + $off)}]]

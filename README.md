@@ -1,7 +1,8 @@
 # voltdom
 
 ```sh
-make          # check tools and PDK, build every cell (.mag .gds .lef .spice), the abutment array and the library LEF
+make          # check tools and PDK, build every cell (.mag .gds .lef .spice), the abutment array, the library
+              # LEF, and measure the dynamic cells (hold, charge sharing) into reports/cells.md
 make test     # the full gate on every cell; ends with "N passed, N failed"
 ```
 
@@ -22,7 +23,10 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `drc_*-array` | `build/gds/voltdom_array.gds` | both decks 0: every cell beside every cell in both orders, taps at least every tap pitch, an MX row sharing VPWR and a third row sharing VGND |
 | `lef-views` | `views/voltdom.lef` | equals the LEF regenerated from Magic (`make lef-update` rewrites it) |
 | `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
-| `sim*` | `bench/run_sims.sh` | the bench's own limits (extracted netlists, tt and ss) |
+| `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |
+| `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits |
+| `hold-*` | the same | keeper hold at ff 1.80 V 100 C and tt: the longest evaluation phase of the 1 MHz minimum clock opens with the worst charge-sharing hit, off inputs at the glitch limit; the node stays above 80 % VDD and is restored to 95 % |
+| `damage-keeper-*`, `damage-bench-*` | the same | the copy of the XC NAND4 with one keeper gate cut (variant `_cutkeeper`) fails hold while the real cell passes; hand-made broken netlists (`tests/cases/voltdom__case_*`) and a register with Q/Q_N swapped fail |
 | `lib-*` | `tests/cases/lib_*.tcl` | the generator library refuses bad input |
 
 Cells are found from `cells/*/layout.tcl`; a folder may add variants with a `variants` file
@@ -34,6 +38,15 @@ Damage tests (`tests/damage_*.sh`) rebuild a real cell with a patch from `tests/
 a met1 shape 0.10 um from the VGND rail (m1.2 is 0.14; both decks must flag it, and the same shape at
 0.14 must pass both); the tap's only substrate contact and a tie cell's only gate contact left out (LVS);
 the tie cell's inner node cut and the untied spare's NAND2 inputs swapped (LVS).
+
+## Dynamic cells and their sizes
+Cross-coupled Domino NAND4/NOR4 (`voltdom__xcnand4_1`, `voltdom__xcnor4_1`: dual-rail, each keeper gated by
+the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`) and the
+static negative-edge register `voltdom__dfn_1` (launch and capture; clock scheme in `docs/clocking.md`).
+Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters) is held in
+`tech/domino.tcl`; layouts read it and schematics carry it as placeholders (`w={xc_keeper_w}`), so after
+changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.
+`reports/cells.md` lists every cell's size, devices, checks, lowest clock and worst droop.
 
 ## Times here (this machine, nproc = 8, 15 cells incl. one variant, other jobs running)
 
