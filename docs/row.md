@@ -88,12 +88,11 @@ VGND/VPWR met1 pins (`inout`, `ground`/`power`), the nwell rectangle (-0.19, 1.1
 labels VPB (on nwell) and VNB (on pwell), and the abstract properties `FIXED_BBOX` (0 0 w 2.38), `LEFclass`,
 `LEFsite voltdom_site`, `LEFsymmetry "X Y"`, from which `lef write` takes SIZE, CLASS, SITE and SYMMETRY.
 
-## Known gap: implants across a shared rail
-In the picture's MX-flipped pair, the KLayout deck (`sky130A_mr.drc`, feol+beol) reports 3 items on the array
-(`build/gds/voltdom_row_demo.gds`, although each cell alone reports 0): the generator's psdm ends 0.125 above
-pdiff (y = 2.225), so the psdm of two PMOS facing each other across the shared VPWR rail are 0.31 apart
-(< 0.38, psdm.1/.2); the tap's nsdm ends at 2.31 and faces the flipped tap's at 2.45 (0.14 apart, nsdm).
-The VGND side has the same geometry for nsdm (0.155 from the edge). The kit avoids this by running the implants
-of a cell up to the cell edge, so facing implants merge. Fixing it belongs in the template (`vd::finish` or
-the generator wrapper extending psdm/nsdm to the edge), not in single cells: one cell extending its implant
-alone shrinks the gap to a non-extended neighbour.
+## Implant strips along the rails
+Magic draws nsdm/psdm 0.125 around each diffusion, so the implants of two rows facing each other across a
+shared rail would be 0.31 apart (nsdm.2/psdm.2 want 0.38), as the first abutment array showed. `vd::finish`
+therefore adds mask hints (`MASKHINTS_NSDM`, `MASKHINTS_PSDM`) on every cell, the tap included: an nsdm strip
+from y = -0.19 to 0.405 (`implant_ext`, `implant_strip` = ndiff_y + 0.125) and a psdm strip from 1.975 to
+2.57, across the full width. Facing strips of flipped rows overlap, so the implants merge, as the kit's cells
+do. The tap's own taps sit above the strips (`tap_y` = 0.735: the 0.41 tap starts 0.125 above the strip).
+Magic 8.3 saves these properties with empty values, so `vd::save` writes them back into the .mag file.
