@@ -48,14 +48,16 @@ Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters)
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.
 `reports/cells.md` lists every cell's size, devices, checks, lowest clock and worst droop.
 
-## Times here (this machine, nproc = 8, 15 cells incl. one variant, other jobs running)
+## Times here (measured 2026-12-16 on this 8-core machine; 16 cells incl. two variants)
 
-| command | cores | wall time |
+| command | jobs | wall time |
 |---|---|---|
-| `make` (from an empty build/) | `-j8` | 15 s |
-| `make` (from an empty build/) | `-j2` | 18 s |
-| `make test` (after `make`) | `-j8` (as `.ci/run`) | 35 s |
-| `make test` (after `make`) | `-j2` | 59 s |
+| `make` (fresh clone: cells, array, LEF, dynamic-cell measurements) | `-j2` | 28 s |
+| `make test` (after `make`) | `-j2` | 76 s |
+| `.ci/run` (fresh clone, `make -j8 test`, everything) | `-j8` | 72 s |
+| `make` after changing one keeper width in `tech/domino.tcl` | `-j8` | 36 s |
 
-The longest serial parts of `make test` are the ngspice benches (one job) and KLayout on the array (about
+`make -j2` limits make's jobs, but the bench scripts start their ngspice sessions side by side (four for the
+dynamic cells, two for the support cells), so on a real 2-core machine expect about three times these
+figures (CPU time of a full `.ci/run` is about 7 minutes). The longest serial parts of `make test` are the ngspice benches (one job) and KLayout on the array (about
 7 s; KLayout costs about 4 s a GDS). `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
