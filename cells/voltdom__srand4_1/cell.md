@@ -36,4 +36,4 @@ Thresholds from bench/domino/limits.tcl:
   With keeper_l 0.15 the keeper out-drives the five-high stack (X stops at 1.27 V at tt, Y stays low). 0.30 still fails at ss, and 0.40 takes 0.91 ns at ss.
 - Charge sharing (A/B/C/D stack): droop 0.114 V at tt (limit 0.45), 0.108 V at ss (limit 0.40); Y glitch 0.010 / 0.013 V (limits 0.18 / 0.16).
 - Hold at ff 1.80 V 100 C: X stays above 1.44 V for the whole 5 us run, so the lowest clock is 100 kHz or less (the project minimum is 1 MHz).
-  The lowest X level in the 500 ns phase is 1.79 V, and at the end of the phase it is 1.80 V (limit 1.71). At tt the lowest level is 1.785 V. Y stays at 0.001 V or below (limit 0.18).
+  The lowest X level in the 500 ns phase (which opens with the charge-sharing hit) is 1.731 V, and at the end of the phase it is 1.80 V (limit 1.71). Y stays at 0.001 V or below (limit 0.18).

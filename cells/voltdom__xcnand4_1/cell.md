@@ -60,16 +60,13 @@ DRC, KLayout and LVS clean at the committed sizes and at every checked size comb
 nodes to share with (three, between A-B-C-D); XP's four parallel pull-downs go straight to F, so XP is hardly
 disturbed (droop 0.03 V) and its keeper is never needed to restore it — the earlier copy with KP cut held XP at
 1.79..1.80 V like the real cell. XS after the hit depends on KS (turned on when XP discharges) to return to VDD.
-**Measured** (ff 1.80 V 100 C, hold bench as committed, tran max step 2 ns, all cells in one deck): real cell XS
-min 1.792 V, end 1.800 V; cut copy XS min 1.735 V, end 1.794 V (> 1.710) -> both pass, damage not caught. Two
-reasons, checked by re-running the bench's own deck outside the bench: (1) the 2 ns step of the shared deck does
-not resolve the charge-sharing hit (the inner nodes are interpolated, not simulated): with a 10 ps maximum step the
-same deck gives real XS min 1.632 V, end 1.800 V, and cut XS min 1.399 V (below the 1.44 V hold limit from 6.9 ns
-on, so it would fail), end 1.794 V; a single-cell deck at 2 ns also gives 1.401 V. (2) the restore limit alone
-does not catch it: the floating KS gate, started at VPWR, is pulled down to about 1.69..1.73 V by its coupling to
-XP (0.029 fF extracted) and to XS as they fall, so KS conducts weakly and brings XS back to 1.794 V in 500 ns; with
-the KS gate tied to VPWR XS ends at 1.639 V (< 1.71). The bench needs a finer time step over the charge-sharing
-edge to catch this copy (bench/ is not changed here).
+**Measured** (ff 1.80 V 100 C; the hold deck keeps a 10 ps step through the short cycle and the
+charge-sharing hit, then up to 2 ns): real cell XS min 1.631 V, end 1.800 V (pass); cut copy XS min 1.398 V,
+below the 1.44 V hold limit 0.84 ns into the phase (fail), end 1.794 V. `make test` counts this as one passed
+damage test (domino-damage.res) only when the copy fails and the real cell passes. The margin is small
+(1.398 V against 1.44 V): the floating KS gate, started at VPWR, is pulled down to about 1.69..1.73 V by its
+coupling to XP and XS as they fall, so KS still conducts weakly; with the KS gate tied to VPWR XS ends at
+1.639 V, below the 1.71 V restore limit as well.
 
 ## Checks
 Magic full DRC between taps 0, KLayout sky130A_mr (feol, beol, offgrid) 0, netgen LVS against the filled
@@ -84,5 +81,5 @@ schematic: match uniquely, no property errors. Domino benches (bench/domino, ext
 - keeper hold (the longest evaluation phase opens with the worst charge-sharing word, off inputs at the glitch
   limit, opposite rail discharged, up to 5 us): node above 80 % VDD (1.44 V) through the 500 ns phase (stated minimum
   clock 1 MHz, 50 % duty) and restored to 95 % VDD (1.71 V) by its end, output below the glitch limit. Measured at
-  ff 1.80 V 100 C: XS min 1.792 V, XP min 1.791 V, both 1.800 V at 500 ns and above 1.44 V past the 5 us run
-  (lowest clock below 100 kHz), outputs 0.0 V (with a 10 ps step XS min is 1.632 V; see the damaged copy).
+  ff 1.80 V 100 C: XS min 1.631 V, XP min 1.765 V, both 1.800 V at 500 ns and above 1.44 V past the 5 us run
+  (lowest clock below 100 kHz), outputs 0.0 V.

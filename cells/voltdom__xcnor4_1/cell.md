@@ -13,5 +13,6 @@ Pins on li1: Y at x 2.92, Y_N at x 0.28.
 Checks: Magic DRC between taps 0, KLayout 0, LVS match uniquely without property errors. Benches (limits in
 bench/domino/limits.tcl, same reasons as the NAND): function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V
 100 C; charge-sharing droop (limit 25 % VDD) XS 0.267 V tt / 0.251 V ss, XP 0.029 V tt / 0.023 V ss, output glitch
-<= 0.007 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt: both nodes at 1.80 V past the 5 us run (limit
-80 % VDD at 500 ns = 1 MHz minimum clock).
+<= 0.007 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt (the 500 ns phase of the 1 MHz minimum clock
+opens with the charge-sharing hit): XS min 1.631 V, XP min 1.765 V (limit 80 % VDD), both back at 1.80 V by the
+end of the phase (limit 95 % VDD) and above 80 % past the 5 us run.
