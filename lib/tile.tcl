@@ -1,0 +1,282 @@
+# Tiling and wiring of voltdom leaf cells into macros (issue 4, first step). Plain Tcl: builds a model of
+# placed instances and wires, then writes one Magic .mag file (magscale 1 2, units 0.005 um) that Magic
+# loads for DRC, GDS and extraction (scripts/build_macro.tcl). Pin shapes and met1 obstructions are read
+# from the cells' LEF in $BUILD/lef (the cells' own pins), so no coordinate is typed by hand.
+#
+#   tile::init BUILD                 forget everything, read row template + rules
+#   tile::place ROWS                 ROWS: list of rows, each a list of {instname cell} pairs, bottom first.
+#                                    Each row gets a voltdom__tap_1 at its start, another wherever the
+#                                    distance from the last tap would exceed tap_pitch, fill (fill_2/fill_1)
+#                                    to the common row length and a tap at its end. Odd rows are MX-flipped
+#                                    so rows share rails (row 0/1 share VPWR, row 1/2 share VGND, ...).
+#   tile::access INST PIN ?Y?        pin access point {x y} (mcon + met1 pad + via1 + met2 pad legal against
+#                                    every placed met1 shape), nearest to Y if given; error if the pin has none
+#   tile::connect NET {INST PIN ?Y?} ... ?-trunk Y?   met2 wiring: a via stack at each pin, vertical met2 stubs
+#                                    to a horizontal met2 trunk at Y (default: the first pin's access y)
+#   tile::strap X                    vertical met2 strap at X joining every VGND rail and every VPWR rail
+#                                    (two straps side by side, via1 onto each rail)
+#   tile::port NAME ?class? ?use?    label a net drawn by tile::connect as a macro port (on its met2 trunk)
+#   tile::check                      met2 spacing between different nets (>= 0.14), error on a short/near miss
+#   tile::write FILE CELLNAME        the .mag file; returns the size {w h} in um
+namespace eval tile {
+    variable build; variable H; variable pitch; variable insts; variable shapes; variable netshape
+    variable lefcache; variable rowlen; variable nrows; variable ports
+    # met1 pad around a stacked mcon+via1 (0.29 x 0.32: mcon 0.03/0.06, via1 drawn 0.26 + 0.03 on y; m1.6 area)
+    variable padx 0.145 pady 0.16
+    # met2 pad over via1 (drawn 0.26 + 0.03 on two sides), met2 wire width and spacing (m2.1, m2.2)
+    variable m2px 0.13 m2py 0.16 m2w 0.14 m2s 0.14 m1s 0.14
+
+    proc init {b} {
+        variable build $b; variable H; variable pitch; variable insts {}; variable shapes {}; variable netshape
+        variable lefcache; variable ports {}
+        array unset netshape; array unset lefcache
+        source [file join [file dirname [info script]] .. tech rules.tcl]
+        set H [dict get $vd::row height]; set pitch [dict get $vd::row tap_pitch]
+    }
+    proc g {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 grid
+
+    # LEF of one cell -> dict: size {w h}, pin,<name> {rects on li1}, m1 {met1 rects of pins and OBS}
+    proc lef {cell} {
+        variable build; variable lefcache
+        if {[info exists lefcache($cell)]} { return $lefcache($cell) }
+        set f $build/lef/$cell.lef
+        if {![file exists $f]} { error "tile: no LEF $f (build the cell first)" }
+        set fp [open $f]; set d [dict create m1 {}]; set cur ""; set layer ""
+        while {[gets $fp line] >= 0} {
+            set t [string trim $line]
+            if {[regexp {^SIZE ([\d.]+) BY ([\d.]+)} $t -> w h]} { dict set d size [list $w $h] }
+            if {[regexp {^PIN (\S+)} $t -> p]} { set cur $p; continue }
+            if {$t eq "OBS"} { set cur OBS; continue }
+            if {[regexp {^LAYER (\S+)} $t -> layer]} continue
+            if {[regexp {^RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)} $t -> a b c e]} {
+                if {$layer eq "met1"} { dict lappend d m1 [list $a $b $c $e] }
+                if {$layer eq "li1" && $cur ni {OBS VPWR VGND}} { dict lappend d pin,$cur [list $a $b $c $e] }
+            }
+        }
+        close $fp
+        set lefcache($cell) $d
+        return $d
+    }
+    proc width {cell} { return [lindex [dict get [lef $cell] size] 0] }
+
+    # instance transform: cell point -> macro point
+    proc xf {inst x y} {
+        variable insts
+        lassign [dict get $insts $inst] cell ix iy mx
+        return [list [g [expr {$ix + $x}]] [g [expr {$mx ? $iy - $y : $iy + $y}]]]
+    }
+    proc xfr {inst r} {
+        lassign $r a b c d
+        lassign [xf $inst $a $b] x1 y1; lassign [xf $inst $c $d] x2 y2
+        return [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    }
+
+    proc place {rows} {
+        variable insts; variable H; variable pitch; variable rowlen; variable nrows
+        set tap voltdom__tap_1; set tw [width $tap]
+        # first pass: sequence per row with taps, lengths
+        set seqs {}; set lens {}; set k 0
+        foreach row $rows {
+            set seq [list [list tap_[incr k] $tap]]; set since $tw; set len $tw
+            foreach ic $row {
+                lassign $ic name cell; set w [width $cell]
+                if {$since + $w + $tw > $pitch} { lappend seq [list tap_[incr k] $tap]; set since $tw; set len [expr {$len + $tw}] }
+                lappend seq $ic; set since [expr {$since + $w}]; set len [expr {$len + $w}]
+            }
+            lappend seqs $seq; lappend lens [expr {$len + $tw}]
+        }
+        set L [tcl::mathfunc::max {*}$lens]
+        set rowlen $L; set nrows [llength $rows]
+        set r 0; set f 0
+        foreach seq $seqs len $lens {
+            # fill before the closing tap; if the fill would leave the closing tap too far, add taps in it
+            set gap [expr {round(($L - $len) / 0.46)}]
+            set mx [expr {$r % 2}]
+            set iy [expr {$mx ? ($r + 1) * $H : $r * $H}]
+            set x 0.0; set last 0.0
+            foreach ic $seq {
+                lassign $ic name cell
+                if {$cell eq $tap} { set last $x }
+                dict set insts $name [list $cell [g $x] [g $iy] $mx]
+                set x [expr {$x + [width $cell]}]
+            }
+            while {$gap > 0} {
+                if {$x + 0.92 - $last > $pitch} {
+                    # the next tap must not sit farther than tap_pitch from the last: one more inside the fill
+                    set c $tap; set last $x; incr gap -1
+                    dict set insts tap_[incr k] [list $c [g $x] [g $iy] $mx]
+                    set x [expr {$x + $tw}]; continue
+                }
+                if {$gap >= 2} { set c voltdom__fill_2; incr gap -2 } else { set c voltdom__fill_1; incr gap -1 }
+                dict set insts fill_[incr f] [list $c [g $x] [g $iy] $mx]
+                set x [expr {$x + [width $c]}]
+            }
+            dict set insts tap_[incr k] [list $tap [g $x] [g $iy] $mx]
+            incr r
+        }
+        # tap spacing check along each row
+        foreach row [lsort -unique [lmap {n v} $insts {lindex $v 2}]] {
+            set xs [lsort -real [lmap {n v} $insts {expr {[lindex $v 2] == $row && [lindex $v 0] eq $tap ? [lindex $v 1] : [continue]}}]]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a > $pitch} { error "tile: taps $a and $b more than tap_pitch apart" }
+            }
+        }
+        return $L
+    }
+
+    # every met1 rectangle of every placed instance (macro coordinates)
+    proc allm1 {} {
+        variable insts
+        set out {}
+        dict for {n v} $insts { foreach r [dict get [lef [lindex $v 0]] m1] { lappend out [xfr $n $r] } }
+        return $out
+    }
+    proc sep {r s} {
+        lassign $r a b c d; lassign $s e f g h
+        set dx [expr {max(0, max($e - $c, $a - $g))}]; set dy [expr {max(0, max($f - $d, $b - $h))}]
+        return [expr {hypot($dx, $dy)}]
+    }
+    proc overlaps {r s} {
+        lassign $r a b c d; lassign $s e f g h
+        return [expr {$a < $g && $e < $c && $b < $h && $f < $d}]
+    }
+
+    # pin access: mcon centre inside a pin li1 rectangle whose met1 pad clears every placed met1 shape
+    proc access {inst pin {want {}}} {
+        variable insts; variable padx; variable pady; variable m1s; variable shapes
+        set cell [lindex [dict get $insts $inst] 0]
+        set d [lef $cell]
+        if {![dict exists $d pin,$pin]} { error "tile: $cell has no li1 pin $pin" }
+        set obst [allm1]
+        foreach s $shapes { if {[lindex $s 0] eq "metal1"} { lappend obst [lrange $s 1 4] } }
+        set best {}; set bestd 1e9
+        foreach r [dict get $d pin,$pin] {
+            set r [xfr $inst $r]; lassign $r a b c e
+            for {set x [expr {$a + 0.085}]} {$x <= $c - 0.085 + 1e-6} {set x [expr {$x + 0.005}]} {
+                for {set y [expr {$b + 0.085}]} {$y <= $e - 0.085 + 1e-6} {set y [expr {$y + 0.005}]} {
+                    set pad [list [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]]
+                    set ok 1
+                    foreach s $obst { if {[sep $pad $s] < $m1s - 1e-6} { set ok 0; break } }
+                    if {!$ok} continue
+                    set dd [expr {$want eq "" ? 0 : abs($y - $want)}]
+                    if {$dd < $bestd} { set bestd $dd; set best [list [g $x] [g $y]] }
+                    if {$want eq ""} break
+                }
+                if {$want eq "" && $best ne ""} break
+            }
+        }
+        if {$best eq ""} { error "tile: pin $inst/$pin ($cell) has no met1 access (its li1 pin is boxed in by the cell's own met1)" }
+        return $best
+    }
+
+    proc shape {net layer x1 y1 x2 y2} {
+        variable shapes
+        lappend shapes [list $layer [g [expr {min($x1,$x2)}]] [g [expr {min($y1,$y2)}]] [g [expr {max($x1,$x2)}]] [g [expr {max($y1,$y2)}]] $net]
+    }
+    # mcon + met1 pad + via1 + met2 pad at an access point
+    proc stack {net x y} {
+        variable padx; variable pady; variable m2px; variable m2py
+        shape $net viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        shape $net metal1 [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]
+        shape $net via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        shape $net metal2 [expr {$x - $m2px}] [expr {$y - $m2py}] [expr {$x + $m2px}] [expr {$y + $m2py}]
+    }
+    proc m2 {net x1 y1 x2 y2} {
+        variable m2w; set h [expr {$m2w / 2}]
+        shape $net metal2 [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] [expr {max($y1,$y2) + $h}]
+    }
+
+    proc connect {net args} {
+        variable netshape
+        set trunk {}
+        if {[lindex $args end-1] eq "-trunk"} { set trunk [lindex $args end]; set args [lrange $args 0 end-2] }
+        set pts {}
+        foreach p $args {
+            lassign $p inst pin want
+            if {$want eq "" && $trunk ne ""} { set want $trunk }
+            set a [access $inst $pin $want]
+            stack $net {*}$a
+            lappend pts $a
+        }
+        if {$trunk eq ""} { set trunk [lindex $pts 0 1] }
+        set xs [lmap p $pts {lindex $p 0}]
+        foreach p $pts { if {[lindex $p 1] != $trunk} { m2 $net [lindex $p 0] [lindex $p 1] [lindex $p 0] $trunk } }
+        m2 $net [tcl::mathfunc::min {*}$xs] $trunk [tcl::mathfunc::max {*}$xs] $trunk
+        set netshape($net) [list [tcl::mathfunc::min {*}$xs] $trunk]
+        return $pts
+    }
+
+    # two vertical met2 straps (VGND at x, VPWR at x + 0.6) over the rows, via1 onto each rail they own
+    proc strap {x} {
+        variable nrows; variable H
+        variable rowlen
+        set top [expr {$nrows * $H}]
+        if {$x < 0.3 || $x + 0.9 > $rowlen} { error "tile: strap at $x is not over the rails (row length $rowlen)" }
+        foreach {net x0 first} [list VGND $x 0 VPWR [expr {$x + 0.6}] 1] {
+            shape $net metal2 [expr {$x0 - 0.15}] -0.2 [expr {$x0 + 0.15}] [expr {$top + 0.2}]
+            for {set k $first} {$k <= $nrows} {incr k 2} {
+                set y [expr {$k * $H}]
+                shape $net via1 [expr {$x0 - 0.13}] [expr {$y - 0.13}] [expr {$x0 + 0.13}] [expr {$y + 0.13}]
+            }
+        }
+    }
+
+    proc port {name {class input} {use signal}} {
+        variable ports; variable netshape
+        lappend ports [list $name metal2 {*}$netshape($name) $class $use]
+    }
+    proc powerports {} {
+        variable ports; variable H
+        # the body nets VPB/VNB join VPWR/VGND through the taps, so the macro has only the two rail ports
+        lappend ports [list VGND metal1 0.1 0 inout ground] [list VPWR metal1 0.1 $H inout power]
+    }
+
+    proc check {} {
+        variable shapes; variable m2s
+        set m2 [lsearch -all -inline -index 0 $shapes metal2]
+        set n [llength $m2]
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set a [lindex $m2 $i]; set b [lindex $m2 $j]
+                if {[lindex $a 5] eq [lindex $b 5]} continue
+                if {[sep [lrange $a 1 4] [lrange $b 1 4]] < $m2s - 1e-6} {
+                    error "tile: met2 of nets [lindex $a 5] and [lindex $b 5] too close: [lrange $a 1 4] / [lrange $b 1 4]"
+                }
+            }
+        }
+        return $n
+    }
+
+    proc write {file cellname} {
+        variable insts; variable shapes; variable rowlen; variable nrows; variable H; variable ports
+        set u {v {expr {round($v * 200)}}}
+        set fp [open $file w]
+        puts $fp "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0"
+        foreach layer {metal1 viali via1 metal2} {
+            set rs [lsearch -all -inline -index 0 $shapes $layer]
+            if {![llength $rs]} continue
+            puts $fp "<< $layer >>"
+            foreach s $rs { puts $fp "rect [join [lmap v [lrange $s 1 4] {apply $u $v}]]" }
+        }
+        dict for {n v} $insts {
+            lassign $v cell x y mx
+            set w [expr {round([width $cell] * 200)}]; set h [expr {round($H * 200)}]
+            puts $fp "use $cell $n\ntimestamp 0"
+            puts $fp "transform 1 0 [apply $u $x] 0 [expr {$mx ? -1 : 1}] [apply $u $y]\nbox 0 0 $w $h"
+        }
+        puts $fp "<< labels >>"
+        set k 0
+        foreach p $ports {
+            lassign $p name layer x y class use
+            set X [apply $u $x]; set Y [apply $u $y]
+            puts $fp "rlabel $layer $X $Y $X $Y 0 $name"
+            set dir [dict get {input input output output inout bidirectional} $class]
+            puts $fp "port [incr k] nsew $use $dir"
+        }
+        puts $fp "<< properties >>"
+        puts $fp "string FIXED_BBOX 0 0 [apply $u $rowlen] [apply $u [expr {$nrows * $H}]]"
+        puts $fp "<< end >>"
+        close $fp
+        return [list $rowlen [expr {$nrows * $H}]]
+    }
+}
