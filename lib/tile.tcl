@@ -149,14 +149,27 @@ namespace eval tile {
         if {![dict exists $d pin,$pin]} { error "tile: $cell has no li1 pin $pin" }
         set obst [allm1]
         foreach s $shapes { if {[lindex $s 0] eq "metal1"} { lappend obst [lrange $s 1 4] } }
+        set best [spot [lmap r [dict get $d pin,$pin] {xfr $inst $r}] $obst $padx $pady $m1s $want]
+        if {$best eq ""} { error "tile: pin $inst/$pin ($cell) has no met1 access (its li1 pin is boxed in by the cell's own met1)" }
+        return $best
+    }
+    # geometric part of access (also used by scripts/pin_access.tcl): an mcon centre (0.005 steps) inside one
+    # of the li1 RECTS whose met1 pad (half sizes PX PY) keeps >= S from every rect in OBST and, if BOX
+    # {x1 y1 x2 y2} is given, lies inside it; nearest to y WANT if given, else the first found; "" if none
+    proc spot {rects obst px py s {want {}} {box {}}} {
         set best {}; set bestd 1e9
-        foreach r [dict get $d pin,$pin] {
-            set r [xfr $inst $r]; lassign $r a b c e
+        foreach r $rects {
+            lassign $r a b c e
             for {set x [expr {$a + 0.085}]} {$x <= $c - 0.085 + 1e-6} {set x [expr {$x + 0.005}]} {
                 for {set y [expr {$b + 0.085}]} {$y <= $e - 0.085 + 1e-6} {set y [expr {$y + 0.005}]} {
-                    set pad [list [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]]
+                    set pad [list [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]]
+                    if {$box ne ""} {
+                        lassign $box X1 Y1 X2 Y2
+                        if {[lindex $pad 0] < $X1 - 1e-6 || [lindex $pad 1] < $Y1 - 1e-6 ||
+                            [lindex $pad 2] > $X2 + 1e-6 || [lindex $pad 3] > $Y2 + 1e-6} continue
+                    }
                     set ok 1
-                    foreach s $obst { if {[sep $pad $s] < $m1s - 1e-6} { set ok 0; break } }
+                    foreach o $obst { if {[sep $pad $o] < $s - 1e-6} { set ok 0; break } }
                     if {!$ok} continue
                     set dd [expr {$want eq "" ? 0 : abs($y - $want)}]
                     if {$dd < $bestd} { set bestd $dd; set best [list [g $x] [g $y]] }
@@ -165,7 +178,6 @@ namespace eval tile {
                 if {$want eq "" && $best ne ""} break
             }
         }
-        if {$best eq ""} { error "tile: pin $inst/$pin ($cell) has no met1 access (its li1 pin is boxed in by the cell's own met1)" }
         return $best
     }
 
