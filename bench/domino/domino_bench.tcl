@@ -6,6 +6,7 @@
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] limits.tcl]
 lassign $argv mode corner vdd temp outdir
+set outdir [file normalize $outdir]
 set netlists [lrange $argv 5 end]
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set pdk $env(PDK_ROOT)/$env(PDK)
@@ -229,6 +230,8 @@ if {$mode eq "func"} {
 append deck ".end\n"
 set spfile $outdir/${mode}_$corner.sp
 set fp [open $spfile w]; puts $fp $deck; close $fp
+# run in the output folder: ngspice drops files (bsim4v5.out) into its working directory
+cd $outdir
 catch {exec ngspice -b $spfile 2>@1} log
 set fp [open $outdir/${mode}_$corner.log w]; puts $fp $log; close $fp
 

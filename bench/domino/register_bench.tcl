@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] limits.tcl]
 lassign $argv corner vdd temp outdir
+set outdir [file normalize $outdir]
 set netlists [lrange $argv 4 end]
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set pdk $env(PDK_ROOT)/$env(PDK)
@@ -61,6 +62,7 @@ foreach file $netlists {
 append deck ".tran 20p [expr {$n * $T}]\n.end\n"
 set sp $outdir/reg_$corner.sp
 set fp [open $sp w]; puts $fp $deck; close $fp
+cd $outdir
 catch {exec ngspice -b $sp 2>@1} log
 set val {}
 foreach line [split $log \n] { if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set val [string tolower $k] $v } }
