@@ -11,11 +11,12 @@ set pins [sr::pulldown_row $col0 $gates {D C B A}]
 # VGND column to the rail
 set wb [expr {$footed ? $fw : $pw}]
 vd::li $col0 [sr::g [expr {0.28 + $wb / 2.0}]] $col0 0
-# X column (right end) to the X trunk
+# X column (right end) to the X trunk: on the low met1 track from the pFET X column, below the input pads
+# (no met1 above y=0.60 in the pull-down row, so every input pin has router access)
 set xcol [sr::g [expr {$col0 + 0.44 * [llength $gates]}]]
-set lt [sr::get lowtrack]; set xt [sr::get xtrack]
+set lt [sr::get lowtrack]
 vd::mcon $xcol $lt
-vd::m1 [sr::get xc] $xt $xcol $xt $xcol $lt
+sr::xlow $lt $xcol
 foreach {n x y} $pins { sr::padpin $n $x $y input signal }
 sr::pins
 vd::finish "CORE"

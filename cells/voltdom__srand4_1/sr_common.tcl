@@ -64,9 +64,18 @@ namespace eval sr {
         if {$xp != $x} { vd::rect poly [g [expr {min($x,$xp) - $h}]] [g [expr {$y - 0.075}]] [g [expr {max($x,$xp) + $h}]] [g [expr {$y + 0.075}]] }
         vd::polycon $xp $y v
     }
-    # li rectangle of a v poly pad, for a pin
-    proc padpin {name x y class use} {
-        vd::pin $name locali [g [expr {$x - 0.085}]] [g [expr {$y - 0.165}]] [g [expr {$x + 0.085}]] [g [expr {$y + 0.165}]] $class $use
+    # li rectangle of a v poly pad, for a pin. A pad at the high level (hi) gets its li pin extended down by
+    # 0.20 um: the pad itself sits too close to the VPWR rail for a router's mcon + met1 pad (0.29 x 0.32,
+    # 0.14 from the rail), the extension gives it room below (li only; the neighbouring pads are 0.27 away).
+    proc padpin {name x y class use {down ""}} {
+        if {$down eq ""} { set down [expr {abs($y - [get hi]) < 1e-9 ? 0.20 : 0.0}] }
+        vd::pin $name locali [g [expr {$x - 0.085}]] [g [expr {$y - 0.165 - $down}]] [g [expr {$x + 0.085}]] [g [expr {$y + 0.165}]] $class $use
+    }
+    # X from the pFET X column down to met1 track y at the left of the pull-down row and along it to x
+    # (keeps met1 out of the pull-down row's pad area, so every input pin has router access)
+    proc xlow {y x} {
+        set xc [get xc]
+        vd::m1 $xc [get xtrack] $xc $y $x $y
     }
 
     # Draw the output inverter, keeper and precharge. Returns the x of the first pull-down column (col0)
@@ -147,5 +156,8 @@ namespace eval sr {
     proc pins {} {
         vd::pin Y locali 0.825 0.5 0.995 1.9 output signal
         padpin CLK [get px] [get Lmid] input clock
+        # footless (no foot pad bar): a short li stub to the right so the CLK pin has router access clear of
+        # the X met1 that comes down at xc
+        if {![get footed]} { vd::li [get px] [get Lmid] [g [expr {[get px] + 0.17}]] [get Lmid] }
     }
 }

@@ -26,13 +26,19 @@ if {$footed} {
 } else {
     foreach c $fcols { vd::li $c [sr::g [expr {0.28 + $pw / 2.0}]] $c 0 }
 }
-# X columns: li up to an mcon above the F track (clear of the gate pads), met1 up to the X trunk
-set xm 0.885
-foreach c $xcols {
-    vd::mcon $c $xm
-    vd::m1 $c $xm $c $xt
-}
-vd::m1 [sr::get xc] $xt [lindex $xcols end] $xt
+# X columns: li up to an mcon above the F track (clear of the gate pads), joined on a met1 track at that
+# height that runs left to the pFET X column (no met1 above y=1.03 in the pull-down row, so every input
+# pin has router access)
+# (footless: the F columns go to VGND on li, so X takes the low track and stays clear of the CLK pad)
+set xm [expr {$footed ? 0.885 : $lt}]
+foreach c $xcols { vd::mcon $c $xm }
+sr::xlow $xm [lindex $xcols end]
 foreach {n x y} $pins { sr::padpin $n $x $y input signal }
 sr::pins
+# the X track passes under the CLK pin: the foot's gate pad li goes up 0.35 um so the CLK pin keeps room
+# for a router's met1 pad above it
+if {$footed} {
+    set xf [sr::g [expr {$col0 + 0.22}]]; set Lm [sr::get Lmid]
+    vd::li $xf $Lm $xf [sr::g [expr {$Lm + 0.165 + 0.35 - 0.085}]]
+}
 vd::finish "CORE"
