@@ -572,7 +572,7 @@ MACRO voltdom__srand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.575 1.760 3.745 2.090 ;
+        RECT 3.575 1.560 3.745 2.090 ;
     END
   END D
   PIN C
@@ -590,7 +590,7 @@ MACRO voltdom__srand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.455 1.760 4.625 2.090 ;
+        RECT 4.455 1.560 4.625 2.090 ;
     END
   END B
   PIN A
@@ -683,12 +683,14 @@ MACRO voltdom__srand4_1
         RECT 5.115 0.260 5.285 0.720 ;
       LAYER met1 ;
         RECT 2.215 1.870 2.505 1.945 ;
-        RECT 0.400 1.730 5.270 1.870 ;
+        RECT 0.400 1.730 2.505 1.870 ;
         RECT 0.400 1.335 0.540 1.730 ;
         RECT 2.215 1.655 2.505 1.730 ;
         RECT 0.325 1.045 0.615 1.335 ;
-        RECT 5.130 0.675 5.270 1.730 ;
-        RECT 5.055 0.385 5.345 0.675 ;
+        RECT 2.290 0.600 2.430 1.655 ;
+        RECT 5.055 0.600 5.345 0.675 ;
+        RECT 2.290 0.460 5.345 0.600 ;
+        RECT 5.055 0.385 5.345 0.460 ;
   END
 END voltdom__srand4_1
 
@@ -705,7 +707,7 @@ MACRO voltdom__sror4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.575 1.760 3.745 2.090 ;
+        RECT 3.575 1.560 3.745 2.090 ;
     END
   END A
   PIN B
@@ -723,7 +725,7 @@ MACRO voltdom__sror4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.455 1.760 4.625 2.090 ;
+        RECT 4.455 1.560 4.625 2.090 ;
     END
   END C
   PIN D
@@ -756,7 +758,7 @@ MACRO voltdom__sror4_1
     PORT
       LAYER li1 ;
         RECT 2.495 1.150 2.665 1.230 ;
-        RECT 3.135 1.150 3.305 1.230 ;
+        RECT 3.135 1.150 3.305 1.580 ;
         RECT 2.495 0.980 3.305 1.150 ;
         RECT 2.495 0.900 2.665 0.980 ;
         RECT 3.135 0.900 3.305 0.980 ;
@@ -816,14 +818,16 @@ MACRO voltdom__sror4_1
         RECT 5.115 0.260 5.285 0.720 ;
       LAYER met1 ;
         RECT 2.215 1.870 2.505 1.945 ;
-        RECT 0.400 1.730 4.830 1.870 ;
+        RECT 0.400 1.730 2.505 1.870 ;
         RECT 0.400 1.335 0.540 1.730 ;
         RECT 2.215 1.655 2.505 1.730 ;
         RECT 0.325 1.045 0.615 1.335 ;
-        RECT 3.810 1.030 3.950 1.730 ;
-        RECT 4.690 1.030 4.830 1.730 ;
-        RECT 3.735 0.740 4.025 1.030 ;
-        RECT 4.615 0.740 4.905 1.030 ;
+        RECT 2.290 0.955 2.430 1.655 ;
+        RECT 3.735 0.955 4.025 1.030 ;
+        RECT 4.615 0.955 4.905 1.030 ;
+        RECT 2.290 0.815 4.905 0.955 ;
+        RECT 3.735 0.740 4.025 0.815 ;
+        RECT 4.615 0.740 4.905 0.815 ;
         RECT 3.295 0.600 3.585 0.675 ;
         RECT 4.175 0.600 4.465 0.675 ;
         RECT 5.055 0.600 5.345 0.675 ;
