@@ -17,6 +17,8 @@
 #   right block - the pull-down strip  XS |s1|n1|s2|n2|s3|n3|s4| F |p4| XP |p3| F |p2| XP |p1| F  with no pFET above,
 #                 so its gate contacts stagger on two levels.
 # Wiring: li1 for rails, outputs and XS drain stubs; met1 tracks: F at y=0.45, XS at 1.50, XP at 1.855.
+#   Pin access: the pull-down drains meet met1 at y 0.88 (XP via the cell's right end, XS left of the stack), so
+#   no met1 runs beside an input pin below the XP track; upper-level input pins reach down in li1 to the lower level.
 # Variant VD_CUT_KEEPER=1 (voltdom__xcnand4_1_cutkeeper, a damaged copy for the hold test): the gate of keeper KS
 # (the keeper of XS, the series-stack node that takes the charge-sharing hit) is not joined to the XP poly row; it
 # floats. XP reaches the invP gate from a contact of its own.
@@ -61,7 +63,7 @@ namespace eval xc4 {
         set ypad [r5 [expr {$ntop + 0.355}]]                  ;# poly row: contacts and the bars joining gate pairs
         set yC [r5 [expr {$ypad + 0.25}]]                     ;# right block contact levels (above the met1 stubs)
         set yD [r5 [expr {$yC + 0.54}]]
-        set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525; set ystub 0.805
+        set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525; set ystub 0.88
 
         # --- pFET strip: devices {role w l leftnet rightnet} ---
         set pdev [list [list invP $ipw $L $yp VPWR]]
@@ -113,7 +115,7 @@ namespace eval xc4 {
             set h($j) [r5 [expr {$r($j) + 0.22}]]
             set r([expr {$j+1}]) [r5 [expr {$r($j) + 0.44}]]
         }
-        set sites [expr {int(ceil(($r(8) + 0.145 + 0.135) / [vd::tmpl site_width] - 1e-6))}]
+        set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $h(7) + 0.355 + 0.07 + 0.07) / [vd::tmpl site_width] - 1e-6))}]
         vd::begin $cell $sites
 
         for {set i 0} {$i < $np} {incr i} { vd::pmos $g($i) $yp_top $pwa($i) $pl($i) }
@@ -198,10 +200,13 @@ namespace eval xc4 {
             set yy [expr {$j % 2 ? $yD : $yC}]
             vd::rect poly [expr {$h($j)-$L/2}] $nt [expr {$h($j)+$L/2}] $yy
             vd::polycon $h($j) $yy
-            vd::pin [lindex $gates $j] locali [expr {$h($j)-0.085}] [expr {$yy-0.165}] [expr {$h($j)+0.085}] [expr {$yy+0.165}] input signal
+            # pins on the upper level reach down in li1 to the lower level, so every input pin has room for a
+            # router's mcon + met1 pad below the XP track (y 1.785) and clear of the low met1 tracks
+            vd::pin [lindex $gates $j] locali [expr {$h($j)-0.085}] [expr {$yC-0.165}] [expr {$h($j)+0.085}] [expr {$yy+0.165}] input signal
         }
         # met1 contacts: XS and XP drains raised on li stubs above the F track; F on the diffusion contacts
-        foreach j {0 5 7} { vd::rect locali [expr {$r($j)-0.085}] [expr {$yn+0.3}] [expr {$r($j)+0.085}] $ystub; vd::mcon $r($j) $ystub }
+        # (mcon li1 pad horizontal: its top stays 0.175 below the input pins' li1)
+        foreach j {0 5 7} { vd::rect locali [expr {$r($j)-0.085}] [expr {$yn+0.3}] [expr {$r($j)+0.085}] [expr {$ystub+0.085}]; vd::mcon $r($j) $ystub h }
         set fcols [list $r(4) $r(6) $r(8)]
         set xF [expr {$gF + 0.22}]
         if {$footed} {
@@ -213,13 +218,16 @@ namespace eval xc4 {
         }
 
         # --- met1 ---
+        # No met1 runs beside an input pin's lower part: XP reaches the pull-down drains from the right end of
+        # the cell (vertical 0.355 right of the last gate, beyond the pins' pads) on a low track at y ystub;
+        # XS comes down left of the stack (0.39 right of the Y_N column, 0.17 left of r(0)) to the same level.
         set xv [r5 [expr {$xXP - 0.355}]]
-        vd::m1 $xXP $ypad $xv $ypad $xv $yXP $r(7) $yXP                       ;# XP: contact, pFET drains, pull-down drains
-        vd::m1 $r(5) $yXP $r(5) $ystub
-        vd::m1 $r(7) $yXP $r(7) $ystub
-        vd::m1 $xsfirst $yXS $r(0) $yXS $r(0) $ystub                          ;# XS: pFET drains to series stack top
+        set xpe [r5 [expr {$h(7) + 0.355}]]
+        set xsv [r5 [expr {$r(0) - 0.17}]]
+        vd::m1 $xXP $ypad $xv $ypad $xv $yXP $xpe $yXP $xpe $ystub $r(5) $ystub   ;# XP: contact, pFET drains, pull-down drains
+        vd::m1 $xsfirst $yXS $xsv $yXS $xsv $ystub $r(0) $ystub               ;# XS: pFET drains to series stack top
         vd::m1 $xXSp $yXS $xXSp $ypad                                         ;#     and to the keeper/inverter gates
-        vd::node XS metal1 $r(0) $yXS
+        vd::node XS metal1 $xsv $yXS
         vd::node XP metal1 $xv $yXP
 
         # --- pins ---

@@ -48,6 +48,13 @@ the pull-down strip `XS|A|B|C|D|F|D_N|XP|C_N|F|B_N|XP|A_N|F` with contacts stagg
 outputs and rails, met1 tracks F (y 0.45), XS (1.50), XP (1.855). Dynamic nodes labelled `XS` and `XP`
 (vd::node). Pins on li1: inputs on the pull-down gate contacts, CLK on the foot gate contact, outputs on the
 output columns (x 0.28 for Y, 2.92 for Y_N).
+**Pin access:** no met1 runs beside the lower part of an input pin, so a router's mcon + met1 pad (0.29 x 0.32)
+fits on every signal pin 0.14 clear of the cell's met1 (scripts/pin_access.tcl and tile::access, both
+orientations). The pull-down drains are raised on li1 stubs to a low met1 level y 0.88 (above the F contacts);
+XP leaves its track at the right end of the cell (vertical 0.355 right of the last gate) and runs back along
+y 0.88 to its two drain columns; XS comes down 0.17 left of the stack's first column (0.39 right of the Y_N
+column). The upper-level input pins reach down in li1 to the lower level, so every input's pad sits at
+y 1.225..1.31, under the XP track.
 
 ## Damaged copy voltdom__xcnand4_1_cutkeeper (variants: VD_CUT_KEEPER=1)
 Same layout except that keeper KS's gate (the keeper of XS, the series-stack node) is not joined to the XP poly row:
@@ -61,10 +68,10 @@ nodes to share with (three, between A-B-C-D); XP's four parallel pull-downs go s
 disturbed (droop 0.03 V) and its keeper is never needed to restore it — the earlier copy with KP cut held XP at
 1.79..1.80 V like the real cell. XS after the hit depends on KS (turned on when XP discharges) to return to VDD.
 **Measured** (ff 1.80 V 100 C; the hold deck keeps a 10 ps step through the short cycle and the
-charge-sharing hit, then up to 2 ns): real cell XS min 1.631 V, end 1.800 V (pass); cut copy XS min 1.398 V,
+charge-sharing hit, then up to 2 ns): real cell XS min 1.635 V, end 1.800 V (pass); cut copy XS min 1.406 V,
 below the 1.44 V hold limit 0.84 ns into the phase (fail), end 1.794 V. `make test` counts this as one passed
 damage test (domino-damage.res) only when the copy fails and the real cell passes. The margin is small
-(1.398 V against 1.44 V): the floating KS gate, started at VPWR, is pulled down to about 1.69..1.73 V by its
+(1.406 V against 1.44 V): the floating KS gate, started at VPWR, is pulled down to about 1.69..1.73 V by its
 coupling to XP and XS as they fall, so KS still conducts weakly; with the KS gate tied to VPWR XS ends at
 1.639 V, below the 1.71 V restore limit as well.
 
@@ -76,10 +83,10 @@ schematic: match uniquely, no property errors. Domino benches (bench/domino, ext
   an evaluating output above 90 % VDD within 1 ns of CLK and until precharge, the other below the 10 % glitch
   limit (next stage's pull-down starts near 0.5 VDD). Result: all 64 samples right at both corners.
 - charge sharing (inner stack nodes discharged, then connected to the node): droop limit 25 % VDD (0.45 V tt,
-  0.40 V ss), output glitch < 10 % VDD. Measured: XS (series stack) 0.267 V tt, 0.251 V ss; XP 0.029 V tt,
-  0.023 V ss; output glitch at most 0.007 V.
+  0.40 V ss), output glitch < 10 % VDD. Measured: XS (series stack) 0.260 V tt, 0.246 V ss; XP 0.026 V tt,
+  0.020 V ss; output glitch at most 0.008 V.
 - keeper hold (the longest evaluation phase opens with the worst charge-sharing word, off inputs at the glitch
   limit, opposite rail discharged, up to 5 us): node above 80 % VDD (1.44 V) through the 500 ns phase (stated minimum
   clock 1 MHz, 50 % duty) and restored to 95 % VDD (1.71 V) by its end, output below the glitch limit. Measured at
-  ff 1.80 V 100 C: XS min 1.631 V, XP min 1.765 V, both 1.800 V at 500 ns and above 1.44 V past the 5 us run
+  ff 1.80 V 100 C: XS min 1.635 V, XP min 1.768 V, both 1.800 V at 500 ns and above 1.44 V past the 5 us run
   (lowest clock below 100 kHz), outputs 0.0 V.

@@ -8,11 +8,11 @@ drives Y_N. CLK = 0 precharges (both outputs 0), CLK = 1 evaluates; each keeper 
 17 devices, 16 sites (7.36 x 2.38 um) at the committed sizes; sizes from tech/domino.tcl (pre_w, xc_keeper_w,
 xc_keeper_l, foot_w, pd_w, inv_n_w, inv_p_w; committed all 0.42/0.15), written as placeholders in the schematic.
 Size ranges, floor plan and the keeper choice: see ../voltdom__xcnand4_1/cell.md. Dynamic nodes labelled `XS`, `XP`.
-Pins on li1: Y at x 2.92, Y_N at x 0.28.
+Pins on li1: Y at x 2.92, Y_N at x 0.28; every signal pin has a legal met1 access point (see the NAND's cell.md).
 
 Checks: Magic DRC between taps 0, KLayout 0, LVS match uniquely without property errors. Benches (limits in
 bench/domino/limits.tcl, same reasons as the NAND): function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V
-100 C; charge-sharing droop (limit 25 % VDD) XS 0.267 V tt / 0.251 V ss, XP 0.029 V tt / 0.023 V ss, output glitch
-<= 0.007 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt (the 500 ns phase of the 1 MHz minimum clock
-opens with the charge-sharing hit): XS min 1.631 V, XP min 1.765 V (limit 80 % VDD), both back at 1.80 V by the
+100 C; charge-sharing droop (limit 25 % VDD) XS 0.260 V tt / 0.246 V ss, XP 0.026 V tt / 0.020 V ss, output glitch
+<= 0.008 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt (the 500 ns phase of the 1 MHz minimum clock
+opens with the charge-sharing hit): XS min 1.635 V, XP min 1.768 V (limit 80 % VDD), both back at 1.80 V by the
 end of the phase (limit 95 % VDD) and above 80 % past the 5 us run.
