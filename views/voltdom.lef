@@ -1025,7 +1025,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.055 1.680 4.225 2.010 ;
+        RECT 4.055 1.140 4.225 2.010 ;
     END
   END B
   PIN C
@@ -1043,7 +1043,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.935 1.680 5.105 2.010 ;
+        RECT 4.935 1.140 5.105 2.010 ;
     END
   END D
   PIN D_N
@@ -1061,7 +1061,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.815 1.680 5.985 2.010 ;
+        RECT 5.815 1.140 5.985 2.010 ;
     END
   END C_N
   PIN B_N
@@ -1079,7 +1079,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.695 1.680 6.865 2.010 ;
+        RECT 6.695 1.140 6.865 2.010 ;
     END
   END A_N
   PIN CLK
@@ -1158,38 +1158,44 @@ MACRO voltdom__xcnand4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
+        RECT 3.315 0.795 3.645 0.965 ;
+        RECT 5.515 0.795 5.845 0.965 ;
+        RECT 6.395 0.795 6.725 0.965 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.395 0.260 3.565 0.970 ;
+        RECT 3.395 0.260 3.565 0.795 ;
         RECT 3.835 0.260 4.005 0.720 ;
         RECT 4.275 0.260 4.445 0.720 ;
         RECT 4.715 0.260 4.885 0.720 ;
         RECT 5.155 0.260 5.325 0.720 ;
-        RECT 5.595 0.260 5.765 0.970 ;
+        RECT 5.595 0.260 5.765 0.795 ;
         RECT 6.035 0.260 6.205 0.720 ;
-        RECT 6.475 0.260 6.645 0.970 ;
+        RECT 6.475 0.260 6.645 0.795 ;
         RECT 6.915 0.260 7.085 0.720 ;
       LAYER met1 ;
         RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 6.630 1.925 ;
+        RECT 0.495 1.785 7.205 1.925 ;
         RECT 0.495 1.125 0.635 1.785 ;
         RECT 1.895 1.710 2.185 1.785 ;
         RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.550 1.570 ;
+        RECT 1.015 1.430 3.380 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.410 0.950 3.550 1.430 ;
-        RECT 5.610 0.950 5.750 1.785 ;
-        RECT 6.490 0.950 6.630 1.785 ;
+        RECT 3.240 1.025 3.380 1.430 ;
+        RECT 3.240 0.810 3.625 1.025 ;
+        RECT 3.335 0.735 3.625 0.810 ;
+        RECT 5.535 0.950 5.825 1.025 ;
+        RECT 6.415 0.950 6.705 1.025 ;
+        RECT 7.065 0.950 7.205 1.785 ;
+        RECT 5.535 0.810 7.205 0.950 ;
+        RECT 5.535 0.735 5.825 0.810 ;
+        RECT 6.415 0.735 6.705 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
-        RECT 3.335 0.660 3.625 0.950 ;
         RECT 5.095 0.520 5.385 0.670 ;
-        RECT 5.535 0.660 5.825 0.950 ;
         RECT 5.975 0.520 6.265 0.670 ;
-        RECT 6.415 0.660 6.705 0.950 ;
         RECT 6.855 0.520 7.145 0.670 ;
         RECT 1.455 0.380 7.145 0.520 ;
   END
@@ -1217,7 +1223,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.055 1.680 4.225 2.010 ;
+        RECT 4.055 1.140 4.225 2.010 ;
     END
   END B_N
   PIN C_N
@@ -1235,7 +1241,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.935 1.680 5.105 2.010 ;
+        RECT 4.935 1.140 5.105 2.010 ;
     END
   END D_N
   PIN D
@@ -1253,7 +1259,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.815 1.680 5.985 2.010 ;
+        RECT 5.815 1.140 5.985 2.010 ;
     END
   END C
   PIN B
@@ -1271,7 +1277,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.695 1.680 6.865 2.010 ;
+        RECT 6.695 1.140 6.865 2.010 ;
     END
   END A
   PIN CLK
@@ -1350,38 +1356,44 @@ MACRO voltdom__xcnor4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
+        RECT 3.315 0.795 3.645 0.965 ;
+        RECT 5.515 0.795 5.845 0.965 ;
+        RECT 6.395 0.795 6.725 0.965 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.395 0.260 3.565 0.970 ;
+        RECT 3.395 0.260 3.565 0.795 ;
         RECT 3.835 0.260 4.005 0.720 ;
         RECT 4.275 0.260 4.445 0.720 ;
         RECT 4.715 0.260 4.885 0.720 ;
         RECT 5.155 0.260 5.325 0.720 ;
-        RECT 5.595 0.260 5.765 0.970 ;
+        RECT 5.595 0.260 5.765 0.795 ;
         RECT 6.035 0.260 6.205 0.720 ;
-        RECT 6.475 0.260 6.645 0.970 ;
+        RECT 6.475 0.260 6.645 0.795 ;
         RECT 6.915 0.260 7.085 0.720 ;
       LAYER met1 ;
         RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 6.630 1.925 ;
+        RECT 0.495 1.785 7.205 1.925 ;
         RECT 0.495 1.125 0.635 1.785 ;
         RECT 1.895 1.710 2.185 1.785 ;
         RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.550 1.570 ;
+        RECT 1.015 1.430 3.380 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.410 0.950 3.550 1.430 ;
-        RECT 5.610 0.950 5.750 1.785 ;
-        RECT 6.490 0.950 6.630 1.785 ;
+        RECT 3.240 1.025 3.380 1.430 ;
+        RECT 3.240 0.810 3.625 1.025 ;
+        RECT 3.335 0.735 3.625 0.810 ;
+        RECT 5.535 0.950 5.825 1.025 ;
+        RECT 6.415 0.950 6.705 1.025 ;
+        RECT 7.065 0.950 7.205 1.785 ;
+        RECT 5.535 0.810 7.205 0.950 ;
+        RECT 5.535 0.735 5.825 0.810 ;
+        RECT 6.415 0.735 6.705 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
-        RECT 3.335 0.660 3.625 0.950 ;
         RECT 5.095 0.520 5.385 0.670 ;
-        RECT 5.535 0.660 5.825 0.950 ;
         RECT 5.975 0.520 6.265 0.670 ;
-        RECT 6.415 0.660 6.705 0.950 ;
         RECT 6.855 0.520 7.145 0.670 ;
         RECT 1.455 0.380 7.145 0.520 ;
   END
