@@ -28,5 +28,8 @@ $b 8 "$PERIOD" xcbad,srbad,kitbad random bad || echo "session bad failed" >"$out
 wait
 if ls "$out"/*.err >/dev/null 2>&1; then cat "$out"/*.err; fail=1; fi
 tclsh "$top/bench/energy/report.tcl" "$out" "$CORNER" "$VDD" "$TEMP" "$NCYC" "$PERIOD" "$TSTEP" || fail=1
-cp "$out/energy.csv" "$out/energy.md" "$out/energy.res" "$BUILD/energy/" 2>/dev/null
+# the top-level files gather every corner run so far (build/energy/<corner>/)
+{ echo "style,corner,pattern,energy_fJ,delay_ps,fmax_MHz,area_um2"; for d in "$BUILD"/energy/*/energy.csv; do tail -n +2 "$d"; done; } >"$BUILD/energy/energy.csv"
+cat "$BUILD"/energy/*/energy.md >"$BUILD/energy/energy.md"
+cat "$BUILD"/energy/*/energy.res >"$BUILD/energy/energy.res"
 [ $fail = 0 ] && ! grep -q '^FAIL' "$out/energy.res"
