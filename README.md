@@ -48,6 +48,13 @@ Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters)
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.
 `reports/cells.md` lists every cell's size, devices, checks, lowest clock and worst droop.
 
+## Started, not yet in `make test` (issue 4)
+- `lib/tile.tcl`, `scripts/build_macro.tcl`, `macros/`, `tests/macro_check.sh`: rows of tiled cells with taps,
+  fill and met2 wiring by pin name; `macros/reg_pair` (two registers) passes Magic DRC, KLayout and LVS
+  (`tests/macro_check.sh reg_pair`); the XC chain macro (`macros/xc_chain`) is placed but not yet wired.
+- `bench/energy/run.sh`: one ngspice session comparing the XC, SR and kit nand4/nor4 chains built from the
+  cells' extracted netlists (no macro wiring yet); writes `build/energy/energy.{csv,md}`.
+
 ## Times here (measured 2026-12-16 on this 8-core machine; 16 cells incl. two variants)
 
 | command | jobs | wall time |

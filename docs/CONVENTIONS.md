@@ -14,8 +14,8 @@
   `vd::mcon x y`, `vd::tap n|p x y h`, `vd::pin NAME layer x1 y1 x2 y2 class use` (class input/output/inout, use signal/power/ground/clock),
   `vd::node NAME layer x y` (names an internal net, e.g. the dynamic nodes X / X_N, for netlists and benches).
   Signal pins on li1 rectangles as the kit does. Finish with `vd::finish "CORE ..."` (draws rails, nwell, VPB/VNB, LEF props).
-  Coordinates must be on the 0.005 grid. Do not edit lib/voltdom.tcl or tech/rules.tcl; if you need a new generic procedure,
-  define it in your own file and say so in your final report.
+  Coordinates must be on the 0.005 grid. lib/voltdom.tcl and tech/rules.tcl serve every cell: a change there rebuilds all cells, so run
+  `make test` after it.
 - Cell folder `cells/<cell>/`: `layout.tcl` (purpose line first), `<cell>.spice` hand-written schematic (written from the
   circuit, never from the extraction; kit device names sky130_fd_pr__nfet_01v8 / pfet_01v8 with w= l= in um, ports
   VGND VNB VPB VPWR plus signals), `<cell>.v` Verilog model with power pins and `default_nettype none`, `cell.md` description.
