@@ -43,6 +43,35 @@ set w {}; for {set k 0} {$k < $ncyc} {incr k} { lappend w [expr {$k & 1}] }; dic
 dict set pats idle0 [lrepeat $ncyc 0]
 dict set pats idle1 [lrepeat $ncyc 1]
 
+# ---- instances: port order always read from the netlists' .subckt lines, never written here -------
+# Magic's extracted port order changes with the layout, so every instance is built from a name->net map.
+set ports [dict create]
+proc kit_ports {file cells} {
+    set fp [open $file]; set text [regsub -all {\n\+} [read $fp] " "]; close $fp
+    set out [dict create]
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] in $cells} { dict set out [lindex $w 1] [lrange $w 2 end] }
+    }
+    foreach c $cells { if {![dict exists $out $c]} { error "kit cell $c: no .subckt line in $file" } }
+    return $out
+}
+# inst NAME CELL {PORT NET ...}: one instance line, nets in the cell's .subckt port order. Every port
+# must be mapped (and every mapped name must be a port), else the bench stops naming cell and port.
+proc inst {name cell map} {
+    global ports
+    if {![dict exists $ports $cell]} { error "instance $name: no port list for cell $cell" }
+    set nets {}
+    foreach port [dict get $ports $cell] {
+        if {![dict exists $map $port]} { error "instance $name of $cell: port $port not connected (no net in map)" }
+        lappend nets [dict get $map $port]
+    }
+    foreach port [dict keys $map] {
+        if {$port ni [dict get $ports $cell]} { error "instance $name of $cell: $port is not a port of $cell ([dict get $ports $cell])" }
+    }
+    return "$name [join $nets] $cell\n"
+}
+
 # ---- chain builders: return instance text; nets prefixed by tag; power vdd_<tag> ------------------
 # bad: stage number (1-based) whose first tied input is tied to the wrong rail, or 0
 proc tie {tag kind bad stage} {
@@ -52,47 +81,52 @@ proc tie {tag kind bad stage} {
 }
 proc chain_xc {tag bad} {
     set p vdd_$tag
-    set s "Xl_$tag ${tag}_ck ${tag}_d ${tag}_s0 ${tag}_s0n 0 $p $p 0 voltdom__dfn_1\n"
+    set pw [list VGND 0 VPWR $p VPB $p VNB 0]
+    set s [inst Xl_$tag voltdom__dfn_1 [list CLK ${tag}_ck D ${tag}_d Q ${tag}_s0 Q_N ${tag}_s0n {*}$pw]]
     for {set i 1} {$i <= 6} {incr i} {
         set a ${tag}_s[expr {$i-1}]; set an ${a}n; set y ${tag}_s$i; set yn ${y}n
-        if {$i % 2} { ;# NAND4: B..D high, B_N..D_N low.  ports A B C D D_N C_N B_N A_N CLK Y Y_N
-            set h [tie $tag hi $bad $i]; set l [tie $tag lo $bad $i]
-            append s "Xs${i}_$tag $a $h vdd_$tag vdd_$tag 0 0 $l $an ${tag}_ck $y $yn 0 $p $p 0 voltdom__xcnand4_1\n"
-        } else {       ;# NOR4: B..D low, B_N..D_N high.    ports A_N B_N C_N D_N D C B A CLK Y_N Y
-            set h [tie $tag hi $bad $i]; set l [tie $tag lo $bad $i]
-            append s "Xs${i}_$tag $an $h vdd_$tag vdd_$tag 0 0 $l $a ${tag}_ck $yn $y 0 $p $p 0 voltdom__xcnor4_1\n"
+        set h [tie $tag hi $bad $i]; set l [tie $tag lo $bad $i]
+        if {$i % 2} { ;# NAND4: B..D high, B_N..D_N low
+            append s [inst Xs${i}_$tag voltdom__xcnand4_1 [list A $a B $h C $p D $p D_N 0 C_N 0 B_N $l A_N $an \
+                CLK ${tag}_ck Y $y Y_N $yn {*}$pw]]
+        } else {       ;# NOR4: B..D low, B_N..D_N high
+            append s [inst Xs${i}_$tag voltdom__xcnor4_1 [list A_N $an B_N $h C_N $p D_N $p D 0 C 0 B $l A $a \
+                CLK ${tag}_ck Y_N $yn Y $y {*}$pw]]
         }
     }
-    append s "Xc_$tag ${tag}_ck ${tag}_s6 ${tag}_q ${tag}_qn 0 $p $p 0 voltdom__dfn_1\n"
+    append s [inst Xc_$tag voltdom__dfn_1 [list CLK ${tag}_ck D ${tag}_s6 Q ${tag}_q Q_N ${tag}_qn {*}$pw]]
     return $s
 }
 proc chain_sr {tag bad} {
     set p vdd_$tag
-    set s "Xl_$tag ${tag}_ck ${tag}_d ${tag}_s0 ${tag}_s0n 0 $p $p 0 voltdom__dfn_1\n"
+    set pw [list VGND 0 VPWR $p VPB $p VNB 0]
+    set s [inst Xl_$tag voltdom__dfn_1 [list CLK ${tag}_ck D ${tag}_d Q ${tag}_s0 Q_N ${tag}_s0n {*}$pw]]
     for {set i 1} {$i <= 6} {incr i} {
         set a ${tag}_s[expr {$i-1}]; set y ${tag}_s$i
-        if {$i % 2} { ;# srand4 ports D C B A Y CLK
-            append s "Xs${i}_$tag $p $p [tie $tag hi $bad $i] $a $y ${tag}_ck 0 $p $p 0 voltdom__srand4_1\n"
-        } else {       ;# sror4 ports A B C D Y CLK
-            append s "Xs${i}_$tag $a [tie $tag lo $bad $i] 0 0 $y ${tag}_ck 0 $p $p 0 voltdom__sror4_1\n"
+        if {$i % 2} { ;# AND4: B..D high
+            append s [inst Xs${i}_$tag voltdom__srand4_1 [list A $a B [tie $tag hi $bad $i] C $p D $p \
+                Y $y CLK ${tag}_ck {*}$pw]]
+        } else {       ;# OR4: B..D low
+            append s [inst Xs${i}_$tag voltdom__sror4_1 [list A $a B [tie $tag lo $bad $i] C 0 D 0 \
+                Y $y CLK ${tag}_ck {*}$pw]]
         }
     }
-    append s "Xc_$tag ${tag}_ck ${tag}_s6 ${tag}_q ${tag}_qn 0 $p $p 0 voltdom__dfn_1\n"
+    append s [inst Xc_$tag voltdom__dfn_1 [list CLK ${tag}_ck D ${tag}_s6 Q ${tag}_q Q_N ${tag}_qn {*}$pw]]
     return $s
 }
 proc chain_kit {tag bad} {
     set p vdd_$tag
-    # dfrtn_1 ports CLK_N D RESET_B VGND VNB VPB VPWR Q
-    set s "Xl_$tag ${tag}_ck ${tag}_d $p 0 0 $p $p ${tag}_s0 sky130_fd_sc_hd__dfrtn_1\n"
+    set pw [list VGND 0 VNB 0 VPB $p VPWR $p]
+    set s [inst Xl_$tag sky130_fd_sc_hd__dfrtn_1 [list CLK_N ${tag}_ck D ${tag}_d RESET_B $p Q ${tag}_s0 {*}$pw]]
     for {set i 1} {$i <= 6} {incr i} {
         set a ${tag}_s[expr {$i-1}]; set y ${tag}_s$i
         if {$i % 2} {
-            append s "Xs${i}_$tag $a [tie $tag hi $bad $i] $p $p 0 0 $p $p $y sky130_fd_sc_hd__nand4_1\n"
+            append s [inst Xs${i}_$tag sky130_fd_sc_hd__nand4_1 [list A $a B [tie $tag hi $bad $i] C $p D $p Y $y {*}$pw]]
         } else {
-            append s "Xs${i}_$tag $a [tie $tag lo $bad $i] 0 0 0 0 $p $p $y sky130_fd_sc_hd__nor4_1\n"
+            append s [inst Xs${i}_$tag sky130_fd_sc_hd__nor4_1 [list A $a B [tie $tag lo $bad $i] C 0 D 0 Y $y {*}$pw]]
         }
     }
-    append s "Xc_$tag ${tag}_ck ${tag}_s6 $p 0 0 $p $p ${tag}_q sky130_fd_sc_hd__dfrtn_1\n"
+    append s [inst Xc_$tag sky130_fd_sc_hd__dfrtn_1 [list CLK_N ${tag}_ck D ${tag}_s6 RESET_B $p Q ${tag}_q {*}$pw]]
     return $s
 }
 
@@ -100,8 +134,11 @@ proc chain_kit {tag bad} {
 set deck "* voltdom energy bench at $corner, $vdd V, $temp C, T=$T s, $ncyc cycles (generated)\n"
 append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n"
 append deck ".include $kitspice\n"
+set ports [dict merge $ports [kit_ports $kitspice {sky130_fd_sc_hd__dfrtn_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__clkbuf_4}]]
 foreach cell {voltdom__dfn_1 voltdom__xcnand4_1 voltdom__xcnor4_1 voltdom__srand4_1 voltdom__sror4_1} {
     set c [nl::read $build/spice/$cell.pex.spice]
+    if {[dict get $c name] ne $cell} { error "$build/spice/$cell.pex.spice: first .subckt is [dict get $c name], not $cell" }
+    dict set ports $cell [dict get $c ports]
     set fp [open $outdir/$cell.sp w]; puts $fp [dict get $c text]; close $fp
     append deck ".include $outdir/$cell.sp\n"
 }
@@ -122,7 +159,7 @@ foreach ch $chains {
     lassign $ch tag style pat bad
     set bits [dict get $pats $pat]
     append deck "* ---- $tag\nVdd_$tag vdd_$tag 0 $vdd\nVck_$tag vck_$tag 0 $vdd\n"
-    append deck "Xcb_$tag clk_src 0 0 vck_$tag vck_$tag ${tag}_ck sky130_fd_sc_hd__clkbuf_4\n"
+    append deck [inst Xcb_$tag sky130_fd_sc_hd__clkbuf_4 [list A clk_src VGND 0 VNB 0 VPB vck_$tag VPWR vck_$tag X ${tag}_ck]]
     append deck [chain_[string map {bad ""} $style] $tag $bad]
     append deck "Cq_$tag ${tag}_q 0 $cload\n"
     if {![string match kit* $style]} { append deck "Cqn_$tag ${tag}_qn 0 $cload\n" }
