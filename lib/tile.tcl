@@ -13,10 +13,14 @@
 #                                    every placed met1 shape), nearest to Y if given; error if the pin has none
 #   tile::connect NET {INST PIN ?Y?} ... ?-trunk Y?   met2 wiring: a via stack at each pin, vertical met2 stubs
 #                                    to a horizontal met2 trunk at Y (default: the first pin's access y)
+#   tile::route NET {INST PIN} ... ?-ys {Y ...}?  crossing-capable wiring: met2 branches from each pin to a
+#                                    horizontal met3 trunk (via2 at each branch); the trunk y is the
+#                                    candidate (0.17 steps, or -ys) with the least branch length whose
+#                                    shapes keep met2/met3 spacing to every other net already drawn
 #   tile::strap X                    vertical met2 strap at X joining every VGND rail and every VPWR rail
 #                                    (two straps side by side, via1 onto each rail)
 #   tile::port NAME ?class? ?use?    label a net drawn by tile::connect as a macro port (on its met2 trunk)
-#   tile::check                      met2 spacing between different nets (>= 0.14), error on a short/near miss
+#   tile::check                      met2 (>= 0.14) and met3 (>= 0.3) spacing between different nets, error on a short/near miss
 #   tile::write FILE CELLNAME        the .mag file; returns the size {w h} in um
 namespace eval tile {
     variable build; variable H; variable pitch; variable insts; variable shapes; variable netshape
@@ -25,6 +29,9 @@ namespace eval tile {
     variable padx 0.145 pady 0.16
     # met2 pad over via1 (drawn 0.26 + 0.03 on two sides), met2 wire width and spacing (m2.1, m2.2)
     variable m2px 0.13 m2py 0.16 m2w 0.14 m2s 0.14 m1s 0.14
+    # via2 drawn 0.28 (0.2 + 0.04 per side); met2 pad 0.28 x 0.37 (via2.4a 0.085 on y); met3 pad 0.33 and
+    # met3 wire 0.33 wide (met3.1 0.3, met3.4 0.065), met3 spacing 0.3 (met3.2), met3 area 0.24 (met3.6)
+    variable v2m2x 0.14 v2m2y 0.185 m3w 0.33 m3s 0.3 m3len 0.8
 
     proc init {b} {
         variable build $b; variable H; variable pitch; variable insts {}; variable shapes {}; variable netshape
@@ -218,6 +225,121 @@ namespace eval tile {
         return $pts
     }
 
+    # every valid access point of a pin (as access, but all of them): list of {x y}
+    proc spots {inst pin} {
+        variable insts; variable padx; variable pady; variable m1s; variable shapes
+        set cell [lindex [dict get $insts $inst] 0]
+        set d [lef $cell]
+        if {![dict exists $d pin,$pin]} { error "tile: $cell has no li1 pin $pin" }
+        set obst [allm1]
+        foreach s $shapes { if {[lindex $s 0] eq "metal1"} { lappend obst [lrange $s 1 4] } }
+        set out {}
+        foreach r [lmap r [dict get $d pin,$pin] {xfr $inst $r}] {
+            lassign $r a b c e
+            for {set x [expr {$a + 0.085}]} {$x <= $c - 0.085 + 1e-6} {set x [expr {$x + 0.01}]} {
+                for {set y [expr {$b + 0.085}]} {$y <= $e - 0.085 + 1e-6} {set y [expr {$y + 0.01}]} {
+                    set pad [list [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]]
+                    set ok 1
+                    foreach o $obst { if {[sep $pad $o] < $m1s - 1e-6} { set ok 0; break } }
+                    if {$ok} { lappend out [list [g $x] [g $y]] }
+                }
+            }
+        }
+        if {![llength $out]} { error "tile: pin $inst/$pin ($cell) has no met1 access" }
+        return $out
+    }
+    # shapes of one candidate route (list of {layer x1 y1 x2 y2}) for access points PTS and trunk Y
+    proc routeshapes {pts y} {
+        variable padx; variable pady; variable m2px; variable m2py; variable m2w; variable v2m2x; variable v2m2y
+        variable m3w; variable m3len
+        set out {}; set h [expr {$m2w / 2}]
+        foreach p $pts {
+            lassign $p x py
+            lappend out [list viali [expr {$x - 0.085}] [expr {$py - 0.085}] [expr {$x + 0.085}] [expr {$py + 0.085}]]
+            lappend out [list metal1 [expr {$x - $padx}] [expr {$py - $pady}] [expr {$x + $padx}] [expr {$py + $pady}]]
+            lappend out [list via1 [expr {$x - 0.13}] [expr {$py - 0.13}] [expr {$x + 0.13}] [expr {$py + 0.13}]]
+            lappend out [list metal2 [expr {$x - $m2px}] [expr {$py - $m2py}] [expr {$x + $m2px}] [expr {$py + $m2py}]]
+            if {$py != $y} { lappend out [list metal2 [expr {$x - $h}] [expr {min($py,$y) - $h}] [expr {$x + $h}] [expr {max($py,$y) + $h}]] }
+            lappend out [list metal2 [expr {$x - $v2m2x}] [expr {$y - $v2m2y}] [expr {$x + $v2m2x}] [expr {$y + $v2m2y}]]
+            lappend out [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
+        }
+        set xs [lmap p $pts {lindex $p 0}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $m3w / 2}]; set x2 [expr {[tcl::mathfunc::max {*}$xs] + $m3w / 2}]
+        if {$x2 - $x1 < $m3len} { set c [expr {($x1 + $x2) / 2}]; set x1 [expr {$c - $m3len / 2}]; set x2 [expr {$c + $m3len / 2}] }
+        lappend out [list metal3 $x1 [expr {$y - $m3w / 2}] $x2 [expr {$y + $m3w / 2}]]
+        return [lmap s $out {list [lindex $s 0] {*}[lmap v [lrange $s 1 4] {g $v}]}]
+    }
+    proc clear {rs othervar space} {
+        upvar $othervar other
+        foreach r $rs {
+            set l [lindex $r 0]
+            if {![dict exists $space $l]} continue
+            set sp [dict get $space $l]
+            foreach o $other($l) { if {[sep [lrange $r 1 4] $o] < $sp - 1e-6} { return 0 } }
+        }
+        return 1
+    }
+    proc route {net args} {
+        variable shapes; variable netshape; variable nrows; variable H; variable m2s; variable m3s; variable m1s
+        set ys {}
+        if {[lindex $args end-1] eq "-ys"} { set ys [lindex $args end]; set args [lrange $args 0 end-2] }
+        set cand {}
+        foreach p $args { lappend cand [spots {*}$p] }
+        if {![llength $ys]} {
+            for {set y 0.34} {$y <= $nrows * $H - 0.34 + 1e-6} {set y [expr {$y + 0.17}]} { lappend ys [g $y] }
+        }
+        # other nets' shapes per layer
+        foreach l {metal1 metal2 metal3} { set other($l) {} }
+        foreach s $shapes { if {[lindex $s 5] ne $net && [info exists other([lindex $s 0])]} { lappend other([lindex $s 0]) [lrange $s 1 4] } }
+        set space [dict create metal1 $m1s metal2 $m2s metal3 $m3s]
+        # candidate trunks ordered by total branch length (nearest access point of each pin); for each pin the
+        # nearest access point whose branch clears the other nets is taken
+        set tries {}
+        foreach y $ys {
+            set len 0
+            foreach c $cand {
+                set bd 1e9
+                foreach p $c { set bd [expr {min($bd, abs([lindex $p 1] - $y))}] }
+                set len [expr {$len + $bd}]
+            }
+            lappend tries [list $len $y]
+        }
+        foreach t [lsort -real -index 0 $tries] {
+            set y [lindex $t 1]; set pts {}
+            foreach c $cand {
+                set found {}
+                foreach p [lsort -real -index 0 [lmap p $c {list [expr {abs([lindex $p 1] - $y)}] $p}]] {
+                    set p [lindex $p 1]
+                    if {[clear [lrange [routeshapes [list $p] $y] 0 end-1] other $space]} { set found $p; break }
+                }
+                if {$found eq ""} { if {![info exists why]} { set why "pin [lindex $args [llength $pts]] blocked at y $y" }; break }
+                lappend pts $found
+            }
+            if {[llength $pts] < [llength $cand]} continue
+            set rs [routeshapes $pts $y]
+            if {![clear [lrange $rs end end] other $space]} { if {![info exists why]} { set why "trunk blocked at y $y" }; continue }
+            foreach r $rs { lappend shapes [list {*}$r $net] }
+            set netshape($net) [list [lindex $pts 0 0] $y metal3]
+            return $y
+        }
+        error "tile: no trunk y for net $net clears the other nets (first try: $why)"
+    }
+
+    # route a list of {net pin pin ...} nets; when one fails, undo all of them, move it to the front, retry
+    proc routeall {nets {tries 8}} {
+        variable shapes; variable netshape
+        set saved $shapes
+        for {set t 0} {$t < $tries} {incr t} {
+            set shapes $saved; set bad {}
+            foreach n $nets {
+                if {[catch {route {*}$n} err]} { set bad $n; break }
+            }
+            if {$bad eq ""} { return $t }
+            set nets [linsert [lsearch -all -inline -exact -not $nets $bad] 0 $bad]
+        }
+        error "tile: routeall gave up after $tries orders: $err"
+    }
+
     # two vertical met2 straps (VGND at x, VPWR at x + 0.6) over the rows, via1 onto each rail they own
     proc strap {x} {
         variable nrows; variable H
@@ -235,7 +357,9 @@ namespace eval tile {
 
     proc port {name {class input} {use signal}} {
         variable ports; variable netshape
-        lappend ports [list $name metal2 {*}$netshape($name) $class $use]
+        set ns $netshape($name)
+        set layer [expr {[llength $ns] > 2 ? [lindex $ns 2] : "metal2"}]
+        lappend ports [list $name $layer {*}[lrange $ns 0 1] $class $use]
     }
     proc powerports {} {
         variable ports; variable H
@@ -244,7 +368,18 @@ namespace eval tile {
     }
 
     proc check {} {
-        variable shapes; variable m2s
+        variable shapes; variable m2s; variable m3s
+        set m3 [lsearch -all -inline -index 0 $shapes metal3]
+        set n [llength $m3]
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set a [lindex $m3 $i]; set b [lindex $m3 $j]
+                if {[lindex $a 5] eq [lindex $b 5]} continue
+                if {[sep [lrange $a 1 4] [lrange $b 1 4]] < $m3s - 1e-6} {
+                    error "tile: met3 of nets [lindex $a 5] and [lindex $b 5] too close: [lrange $a 1 4] / [lrange $b 1 4]"
+                }
+            }
+        }
         set m2 [lsearch -all -inline -index 0 $shapes metal2]
         set n [llength $m2]
         for {set i 0} {$i < $n} {incr i} {
@@ -264,7 +399,7 @@ namespace eval tile {
         set u {v {expr {round($v * 200)}}}
         set fp [open $file w]
         puts $fp "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0"
-        foreach layer {metal1 viali via1 metal2} {
+        foreach layer {metal1 viali via1 metal2 via2 metal3} {
             set rs [lsearch -all -inline -index 0 $shapes $layer]
             if {![llength $rs]} continue
             puts $fp "<< $layer >>"
