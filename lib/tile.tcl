@@ -269,6 +269,26 @@ namespace eval tile {
         lappend out [list metal3 $x1 [expr {$y - $m3w / 2}] $x2 [expr {$y + $m3w / 2}]]
         return [lmap s $out {list [lindex $s 0] {*}[lmap v [lrange $s 1 4] {g $v}]}]
     }
+    # li1 rectangles of the other signal pins of INST (macro coordinates)
+    proc nearpins {inst pin} {
+        variable insts
+        set d [lef [lindex [dict get $insts $inst] 0]]; set out {}
+        dict for {k v} $d {
+            if {![string match pin,* $k] || $k eq "pin,$pin"} continue
+            foreach r $v { lappend out [xfr $inst $r] }
+        }
+        return $out
+    }
+    # does the met2 branch from P to trunk Y come nearer than a via stack's room (0.4 um in x) to one of RECTS?
+    proc crowds {p y rects} {
+        lassign $p x py
+        set lo [expr {min($py, $y) - 0.2}]; set hi [expr {max($py, $y) + 0.2}]
+        foreach r $rects {
+            lassign $r a b c e
+            if {$hi >= $b && $lo <= $e && $x > $a - 0.3 && $x < $c + 0.3} { return 1 }
+        }
+        return 0
+    }
     proc clear {rs othervar space} {
         upvar $othervar other
         foreach r $rs {
@@ -280,7 +300,7 @@ namespace eval tile {
         return 1
     }
     proc route {net args} {
-        variable shapes; variable netshape; variable nrows; variable H; variable m2s; variable m3s; variable m1s
+        variable insts; variable shapes; variable netshape; variable nrows; variable H; variable m2s; variable m3s; variable m1s
         set ys {}
         if {[lindex $args end-1] eq "-ys"} { set ys [lindex $args end]; set args [lrange $args 0 end-2] }
         set cand {}
@@ -304,15 +324,26 @@ namespace eval tile {
             }
             lappend tries [list $len $y]
         }
-        foreach t [lsort -real -index 0 $tries] {
+        # pins of every placed instance that this net does not use: a branch should not run over them
+        set mine [lmap p $args {join [lrange $p 0 1] /}]
+        set free {}
+        dict for {n v} $insts {
+            dict for {k rs} [lef [lindex $v 0]] {
+                if {![string match pin,* $k] || "$n/[string range $k 4 end]" in $mine} continue
+                foreach r $rs { lappend free [xfr $n $r] }
+            }
+        }
+        foreach pass {0 1} t [list [lsort -real -index 0 $tries] [lsort -real -index 0 $tries]] {
+          foreach t $t {
             set y [lindex $t 1]; set pts {}
             foreach c $cand {
                 set found {}
                 foreach p [lsort -real -index 0 [lmap p $c {list [expr {abs([lindex $p 1] - $y)}] $p}]] {
                     set p [lindex $p 1]
+                    if {!$pass && [crowds $p $y $free]} continue
                     if {[clear [lrange [routeshapes [list $p] $y] 0 end-1] other $space]} { set found $p; break }
                 }
-                if {$found eq ""} { if {![info exists why]} { set why "pin [lindex $args [llength $pts]] blocked at y $y" }; break }
+                if {$found eq ""} { if {$pass && ![info exists why]} { set why "pin [lindex $args [llength $pts]] blocked at y $y" }; break }
                 lappend pts $found
             }
             if {[llength $pts] < [llength $cand]} continue
@@ -321,6 +352,7 @@ namespace eval tile {
             foreach r $rs { lappend shapes [list {*}$r $net] }
             set netshape($net) [list [lindex $pts 0 0] $y metal3]
             return $y
+          }
         }
         error "tile: no trunk y for net $net clears the other nets (first try: $why)"
     }
