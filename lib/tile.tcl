@@ -399,27 +399,20 @@ namespace eval tile {
         lappend ports [list VGND metal1 0.1 0 inout ground] [list VPWR metal1 0.1 $H inout power]
     }
 
+    # Stop when two shapes of different nets on met2 or met3 come closer than that layer's spacing.
+    # Returns the number of met2 shapes.
     proc check {} {
         variable shapes; variable m2s; variable m3s
-        set m3 [lsearch -all -inline -index 0 $shapes metal3]
-        set n [llength $m3]
-        for {set i 0} {$i < $n} {incr i} {
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                set a [lindex $m3 $i]; set b [lindex $m3 $j]
-                if {[lindex $a 5] eq [lindex $b 5]} continue
-                if {[sep [lrange $a 1 4] [lrange $b 1 4]] < $m3s - 1e-6} {
-                    error "tile: met3 of nets [lindex $a 5] and [lindex $b 5] too close: [lrange $a 1 4] / [lrange $b 1 4]"
-                }
-            }
-        }
-        set m2 [lsearch -all -inline -index 0 $shapes metal2]
-        set n [llength $m2]
-        for {set i 0} {$i < $n} {incr i} {
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                set a [lindex $m2 $i]; set b [lindex $m2 $j]
-                if {[lindex $a 5] eq [lindex $b 5]} continue
-                if {[sep [lrange $a 1 4] [lrange $b 1 4]] < $m2s - 1e-6} {
-                    error "tile: met2 of nets [lindex $a 5] and [lindex $b 5] too close: [lrange $a 1 4] / [lrange $b 1 4]"
+        foreach {layer space name} [list metal3 $m3s met3 metal2 $m2s met2] {
+            set sh [lsearch -all -inline -index 0 $shapes $layer]
+            set n [llength $sh]
+            for {set i 0} {$i < $n} {incr i} {
+                for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                    set a [lindex $sh $i]; set b [lindex $sh $j]
+                    if {[lindex $a 5] eq [lindex $b 5]} continue
+                    if {[sep [lrange $a 1 4] [lrange $b 1 4]] < $space - 1e-6} {
+                        error "tile: $name of nets [lindex $a 5] and [lindex $b 5] too close: [lrange $a 1 4] / [lrange $b 1 4]"
+                    }
                 }
             }
         }
