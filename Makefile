@@ -114,14 +114,18 @@ $(R)/lib-errors.res: tests/lib/run_lib_cases.sh lib/voltdom.tcl $(wildcard tests
 	@tests/lib/run_lib_cases.sh $(B) >/dev/null 2>&1
 LIB_RES := $(if $(wildcard tests/lib/run_lib_cases.sh),$(R)/lib-errors.res)
 
-gate: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES)
+# views, block and other checks live in mk/*.mk; each fragment adds its result files to EXTRA_RES
+EXTRA_RES :=
+-include $(sort $(wildcard mk/*.mk))
+
+gate: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
 checks: gate sims
 
 test: tools
-	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES)
+	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
 	-@$(MAKE) --no-print-directory -k checks
 	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
-	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(DOMINO_RES) -- $(R)/sim*.res $(R)/domino-runner.res
+	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES) $(DOMINO_RES) -- $(R)/sim*.res $(R)/domino-runner.res
 
 clean:
 	rm -rf $(B)
