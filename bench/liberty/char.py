@@ -1,0 +1,753 @@
+#!/usr/bin/env python3
+"""Liberty characterization of the voltdom library cells on their extracted netlists.
+
+Usage: char.py CORNER BUILD OUT.lib CELL...      CORNER like tt_025C_1v80 (models, temperature, supply)
+
+One ngspice session per pass (models loaded once per session), two passes per corner:
+  pass 1: every NLDM table point, input capacitance, leakage states, clock-only energy, and a coarse
+          sweep of the data offset for every setup/hold constraint;
+  pass 2: a fine sweep inside the bracket pass 1 found for each constraint.
+Each measurement is an independent instance of the cell in one transient (own supply source, own stimuli).
+The cell's behaviour comes from SPEC below (same functions as the cells' Verilog models); a library cell
+missing from SPEC stops the run, so a new cell cannot be left out silently.
+Output: deterministic (numbers rounded to 4 significant digits, cells sorted, no date in the header).
+"""
+import os, re, subprocess, sys, itertools
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TOP = os.path.normpath(os.path.join(HERE, '..', '..'))
+
+# --- what each library cell is --------------------------------------------------------------------
+# domino: precharge CLK=0, evaluate CLK=1; outputs rise on the rising edge when their function is true,
+#         fall on the falling edge (precharge). dff: negative-edge D flip-flop (Q, Q_N).
+# const: outputs are constants (tie cells, spare gates with strapped inputs). phys: power pins only.
+SPEC = {
+    'voltdom__xcnand4_1': ('domino', {'Y': 'A_N|B_N|C_N|D_N', 'Y_N': 'A&B&C&D'}),
+    'voltdom__xcnor4_1':  ('domino', {'Y': 'A_N&B_N&C_N&D_N', 'Y_N': 'A|B|C|D'}),
+    'voltdom__srand4_1':  ('domino', {'Y': 'A&B&C&D'}),
+    'voltdom__sror4_1':   ('domino', {'Y': 'A|B|C|D'}),
+    'voltdom__dfn_1':     ('dff', {'Q': 'IQ', 'Q_N': 'IQN'}),
+    'voltdom__spare_1':   ('const', {'IY': '1', 'NY': '1', 'OY': '1'}),
+    'voltdom__tiehi_1':   ('const', {'HI': '1'}),
+    'voltdom__tielo_1':   ('const', {'LO': '0'}),
+    'voltdom__tap_1':     ('phys', {}),
+    'voltdom__fill_1':    ('phys', {}),
+    'voltdom__fill_2':    ('phys', {}),
+    'voltdom__decap_4':   ('phys', {}),
+    'voltdom__decap_8':   ('phys', {}),
+    'voltdom__diode_2':   ('phys', {}),
+}
+POWER = {'VPWR': 'primary_power', 'VGND': 'primary_ground', 'VPB': 'nwell', 'VNB': 'pwell'}
+
+# --- characterization grid (ns, pF) and criteria -------------------------------------------------
+SLEWS = [0.02, 0.1, 0.4]          # input transition, 20-80 %, ns
+LOADS = [0.0005, 0.005, 0.02]     # output load, pF
+MID = 1                           # middle index: constraints, capacitance, clock power use it
+DEGRADE = 1.10                    # setup/hold: clock-to-output delay may grow by at most 10 %
+GLITCH = 0.10                     # domino setup of a falling input: wrong output stays below 10 % VDD
+COARSE = [round(-0.8 + 0.2 * k, 3) for k in range(11)]   # offsets of the coarse sweep, ns
+NFINE = 10                        # points inside the bracket in pass 2
+LO_TH, HI_TH = 0.2, 0.8           # slew thresholds (fraction of VDD); delays at 50 %
+
+
+def sig(x, n=4):
+    if x == 0:
+        return '0'
+    s = '%.*g' % (n, x)
+    if 'e' in s:
+        m, e = s.split('e')
+        s = '%se%d' % (m, int(e))
+    return s
+
+
+def corner_of(name):
+    m = re.fullmatch(r'(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)', name)
+    if not m:
+        sys.exit('char.py: corner %s is not like tt_025C_1v80' % name)
+    temp = -int(m.group(3)) if m.group(2) else int(m.group(3))
+    return m.group(1), temp, float('%s.%s' % (m.group(4), m.group(5)))
+
+
+def lexpr(expr, vals):
+    """Evaluate a Liberty boolean expression (& | ! and parentheses) on a dict of 0/1 values."""
+    py = re.sub(r'[A-Za-z_]\w*', lambda m: 'v[%r]' % m.group(0), expr)
+    py = py.replace('&', ' and ').replace('|', ' or ').replace('!', ' not ')
+    return int(bool(eval(py, {}, {'v': vals})))
+
+
+def verilog_pins(cell):
+    txt = open(os.path.join(TOP, 'cells', cell, cell + '.v')).read()
+    order = re.search(r'module\s+\w+\s*\((.*?)\)\s*;', txt, re.S).group(1)
+    names = re.findall(r'(\w+)\s*(?:,|$)', re.sub(r'(input|output|inout|wire|reg)', '', order).strip() + ',')
+    dirs = dict((n, d) for d, n in re.findall(r'\b(input|output|inout)\s+(?:wire\s+|reg\s+)?(\w+)', txt))
+    return [(n, dirs[n]) for n in names if n in dirs]
+
+
+def read_netlist(path):
+    txt = open(path).read().replace('#', '_h')
+    txt = re.sub(r'\n\+', ' ', txt)
+    m = re.search(r'^\.subckt\s+(\S+)\s+(.*)$', txt, re.M | re.I)
+    return m.group(1), m.group(2).split(), txt
+
+
+def lef_area(build, cell):
+    txt = open(os.path.join(build, 'lef', cell + '.lef')).read()
+    w, h = re.search(r'SIZE\s+([\d.]+)\s+BY\s+([\d.]+)', txt).groups()
+    return float(w) * float(h)
+
+
+def fire_word(func, ins, pin=None):
+    """Input word (dict) that makes func true with the fewest inputs at 1; with pin: pin must control it
+    (func false with pin=0 and true with pin=1, the other inputs as in the word)."""
+    best = None
+    for bits in itertools.product([0, 1], repeat=len(ins)):
+        w = dict(zip(ins, bits))
+        if pin is None:
+            if not lexpr(func, w):
+                continue
+        else:
+            if w[pin] != 1 or not lexpr(func, w) or lexpr(func, dict(w, **{pin: 0})):
+                continue
+        key = (sum(bits), [-b for b in bits])
+        if best is None or key < best[0]:
+            best = (key, w)
+    return best[1] if best else None
+
+
+class Deck:
+    """One ngspice session: every cell of a group instantiated once (own VPWR/VPB supply source, a PWL
+    source on every input, a capacitor on every output); each run re-sets all sources and loads with
+    `alter`, runs one transient and measures it, so the models are loaded once per session."""
+    def __init__(self, vdd, cells, info, counter):
+        self.vdd = vdd
+        self.info = info
+        self.prefix = {c: 'u%d' % k for k, c in enumerate(cells)}
+        self.lines = []
+        self.cmds = []
+        self.node = {}
+        self.counter = counter
+        self.n = 0
+        for c in cells:
+            u = self.prefix[c]
+            self.lines.append('Vp_%s %s_vp 0 %s' % (u, u, sig(vdd, 6)))
+            nets = []
+            for port in info[c]['ports']:
+                up = port.upper()
+                nets.append(u + '_vp' if up in ('VPWR', 'VPB') else '0' if up in ('VGND', 'VNB') else '%s_%s' % (u, port))
+            self.lines.append('X%s %s %s' % (u, ' '.join(nets), c))
+            for pin in info[c]['ins']:
+                self.lines.append('V%s_%s %s_%s 0 PWL(0 0 1n 0)' % (u, pin, u, pin))
+            for o in info[c]['outs']:
+                self.lines.append('C%s_%s %s_%s 0 %sp' % (u, o, u, o, sig(LOADS[MID], 6)))
+
+    def wave(self, level0, edges):
+        """Points of a waveform starting at level0 (0/1); edges = list of (t50, slew) each toggling it."""
+        v = level0 * self.vdd
+        pts = [(0.0, v)]
+        for t50, s in edges:
+            tr = s / (HI_TH - LO_TH)
+            pts.append((t50 - tr / 2, v))
+            v = self.vdd - v
+            pts.append((t50 + tr / 2, v))
+        if len(pts) == 1:
+            pts.append((1.0, v))
+        out, last = [], None
+        for t, v in pts:
+            if last is not None and t <= last:
+                t = last + 1e-3
+            out.append('%sn %s' % (sig(t, 8), sig(v, 6)))
+            last = t
+        return ' '.join(out)
+
+    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0):
+        """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name."""
+        p = 'r%d' % self.counter[0]
+        self.counter[0] += 1
+        self.n += 1
+        if self.cmds:
+            self.cmds.append('destroy all')
+        for c, u in self.prefix.items():
+            for pin in self.info[c]['ins']:
+                l0, edges = drive.get(pin, (0, [])) if c == cell else (0, [])
+                self.cmds.append('alter @v%s_%s[pwl] = [ %s ]' % (u, pin, self.wave(l0, edges)))
+            for o in self.info[c]['outs']:
+                cl = loads.get(o, LOADS[MID]) if c == cell else LOADS[MID]
+                self.cmds.append('alter c%s_%s = %sp' % (u, o, sig(cl, 6)))
+        self.cmds.append('tran 10p %sn' % sig(tstop, 6))
+        self.node[p] = self.prefix[cell]
+        return p
+
+    def nd(self, p, pin):
+        return '%s_%s' % (self.node[p], pin)
+
+    def sup(self, p):
+        return 'vp_%s' % self.node[p]
+
+    def src(self, p, pin):
+        return 'v%s_%s' % (self.node[p], pin)
+
+    def m(self, name, text):
+        self.cmds.append('meas tran %s %s' % (name, text))
+
+    def delay(self, name, p, a, adir, b, bdir, td=0.0):
+        h = sig(self.vdd / 2, 6)
+        self.m(name, 'TRIG v(%s) VAL=%s TD=%sn %s=1 TARG v(%s) VAL=%s TD=%sn %s=1'
+               % (self.nd(p, a), h, sig(td, 6), adir, self.nd(p, b), h, sig(td, 6), bdir))
+
+    def slew(self, name, p, b, bdir, td=0.0):
+        lo, hi = sig(self.vdd * LO_TH, 6), sig(self.vdd * HI_TH, 6)
+        a, z = (lo, hi) if bdir == 'RISE' else (hi, lo)
+        self.m(name, 'TRIG v(%s) VAL=%s TD=%sn %s=1 TARG v(%s) VAL=%s TD=%sn %s=1'
+               % (self.nd(p, b), a, sig(td, 6), bdir, self.nd(p, b), z, sig(td, 6), bdir))
+
+    def integ(self, name, src, t0, t1):
+        self.m(name, 'INTEG i(%s) FROM=%sn TO=%sn' % (src, sig(t0, 6), sig(t1, 6)))
+
+    def text(self, header, includes):
+        return '\n'.join([header] + includes + self.lines + ['.option scale=1.0u', '.control'] + self.cmds +
+                         ['.endc', '.end', ''])
+
+
+def run_ngspice(deck_text, path):
+    with open(path, 'w') as f:
+        f.write(deck_text)
+    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=os.path.dirname(path),
+                       env=dict(os.environ, OMP_NUM_THREADS='1'))
+    with open(path + '.log', 'w') as f:
+        f.write(r.stdout + r.stderr)
+    vals = {}
+    for line in r.stdout.splitlines():
+        mm = re.match(r'^\s*(\w+)\s*=\s*([-+0-9.eE]+)', line)
+        if mm:
+            try:
+                vals[mm.group(1).lower()] = float(mm.group(2))
+            except ValueError:
+                pass
+    return vals
+
+
+class Char:
+    def __init__(self, corner, build, cells):
+        self.corner = corner
+        self.model, self.temp, self.vdd = corner_of(corner)
+        self.build = build
+        self.work = os.path.join(build, 'liberty', corner)
+        os.makedirs(self.work, exist_ok=True)
+        self.cells = {}
+        self.includes = []
+        for c in cells:
+            if c not in SPEC:
+                sys.exit('char.py: cell %s is not in SPEC (bench/liberty/char.py): say how to characterize it' % c)
+            name, ports, txt = read_netlist(os.path.join(build, 'spice', c + '.pex.spice'))
+            sp = os.path.join(self.work, c + '.sp')
+            with open(sp, 'w') as f:
+                f.write(txt)
+            self.includes.append('.include %s' % sp)
+            pins = verilog_pins(c)
+            self.cells[c] = dict(ports=ports, pins=pins, kind=SPEC[c][0], funcs=SPEC[c][1],
+                                 ins=[n for n, d in pins if d == 'input' and n not in POWER],
+                                 outs=[n for n, d in pins if d == 'output'], area=lef_area(build, c))
+        self.vals = {}
+        self.todo = []     # (key, callback) evaluated after a pass
+
+    def header(self):
+        pdk = '%s/%s' % (os.environ.get('PDK_ROOT', '/opt/pdk'), os.environ.get('PDK', 'sky130A'))
+        return ('* voltdom liberty characterization %s\n.lib %s/libs.tech/combined/sky130.lib.spice %s\n.temp %d'
+                % (self.corner, pdk, self.model, self.temp))
+
+    # ---------------------------------------------------------------- pass 1
+    def groups(self):
+        """Sessions: one per cell with timing arcs, one for all the others."""
+        act = [c for c in sorted(self.cells) if self.cells[c]['kind'] in ('domino', 'dff')]
+        rest = [c for c in sorted(self.cells) if c not in act]
+        return [[c] for c in act] + ([rest] if rest else [])
+
+    def session(self, cells, tag, build):
+        d = Deck(self.vdd, cells, self.cells, self.counter)
+        for c in cells:
+            build(d, c, self.cells[c])
+        if d.n:
+            inc = [x for x in self.includes if any(x.endswith('/%s.sp' % c) for c in cells)]
+            self.vals.update(run_ngspice(d.text(self.header(), inc), os.path.join(self.work, '%s-%s.sp' % (tag, cells[0]))))
+
+    def pass1(self):
+        self.res = {}
+        self.cons = []     # constraint runs: (key, offset, run, pass)
+        self.counter = [0]
+
+        def build(d, c, info):
+            self.leakage(d, c, info)
+            self.capacitance(d, c, info)
+            if info['kind'] == 'domino':
+                self.domino_tables(d, c, info)
+                self.domino_cons(d, c, info, None)
+            elif info['kind'] == 'dff':
+                self.dff_tables(d, c, info)
+                self.dff_cons(d, c, info, None)
+        for g in self.groups():
+            self.session(g, 'pass1', build)
+
+    def pass2(self):
+        def build(d, c, info):
+            if info['kind'] == 'domino':
+                self.domino_cons(d, c, info, 'fine')
+            elif info['kind'] == 'dff':
+                self.dff_cons(d, c, info, 'fine')
+        for g in self.groups():
+            if len(g) == 1:
+                self.session(g, 'pass2', build)
+
+    def v(self, name):
+        return self.vals.get(name.lower())
+
+    def drive_static(self, info, word, extra=None):
+        drv = {pin: (word.get(pin, 0), []) for pin in info['ins']}
+        if extra:
+            drv.update(extra)
+        return drv
+
+    # leakage: static states, average supply current over the last ns of 6 ns
+    def leakage(self, d, c, info):
+        states = []
+        if info['kind'] == 'domino':
+            ins = [i for i in info['ins'] if i != 'CLK']
+            states.append(({'CLK': 0}, {}))
+            states.append(({'CLK': 1}, {}))
+            for o in sorted(info['funcs']):
+                w = fire_word(info['funcs'][o], ins)
+                states.append((dict(w, CLK=1), {}))
+        elif info['kind'] == 'dff':
+            for q in (0, 1):
+                for ck in (0, 1):
+                    for dv in (0, 1):
+                        states.append(({'CLK': ck, 'D': dv}, {'Q': q}))
+        else:
+            states.append(({}, {}))
+        lk = []
+        for k, (st, internal) in enumerate(states):
+            if info['kind'] == 'dff':
+                # capture q: CLK 1 -> 0 at 0.5 ns with D = q; then CLK to ck at 2 ns, D to dv at 3 ns
+                q = internal['Q']
+                ck_edges = [(0.5, SLEWS[MID])] + ([(2.0, SLEWS[MID])] if st['CLK'] == 1 else [])
+                d_edges = [(3.0, SLEWS[MID])] if st['D'] != q else []
+                drv = {'CLK': (1, ck_edges), 'D': (q, d_edges)}
+            else:
+                drv = {pin: (0, [(0.5, SLEWS[MID])] if st.get(pin, 0) else []) for pin in info['ins']}
+                if info['kind'] == 'domino':
+                    # data first (during precharge), clock rises last
+                    for pin in info['ins']:
+                        if st.get(pin, 0):
+                            drv[pin] = (0, [(0.5 if pin != 'CLK' else 2.0, SLEWS[MID])])
+            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
+            name = 'lk_%s_%d' % (p, k)
+            d.m(name, 'AVG i(%s) FROM=5n TO=6n' % d.sup(p))
+            when = '&'.join((pin if st[pin] else '!' + pin) for pin in sorted(st)) if st else ''
+            if info['kind'] == 'dff':
+                when = '&'.join([when, 'Q' if internal['Q'] else '!Q'])
+            lk.append((name, when))
+        self.res[(c, 'leak')] = lk
+
+    # input capacitance: charge drawn from the pin's source over a rising and a falling ramp
+    def capacitance(self, d, c, info):
+        caps = {}
+        for pin in info['ins']:
+            if info['kind'] == 'dff':
+                rest = {'CLK': (1, [])} if pin == 'D' else {'D': (0, [])}
+            else:
+                rest = {i: (0, []) for i in info['ins'] if i != pin}
+            drv = dict(rest)
+            drv[pin] = (0, [(1.0, SLEWS[MID]), (3.0, SLEWS[MID])])
+            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
+            d.integ('cr_%s' % p, d.src(p, pin), 0.5, 2.5)
+            d.integ('cf_%s' % p, d.src(p, pin), 2.5, 4.5)
+            caps[pin] = ('cr_%s' % p, 'cf_%s' % p)
+        self.res[(c, 'cap')] = caps
+
+    # domino NLDM: CLK rises at 1 ns (output evaluates), falls at 3.5 ns (precharge)
+    def domino_tables(self, d, c, info):
+        ins = [i for i in info['ins'] if i != 'CLK']
+        t_r, t_f, t_mid = 1.0, 3.5, 2.5
+        clk_only = {}
+        for i, s in enumerate(SLEWS):
+            drv = self.drive_static(info, {}, {'CLK': (0, [(t_r, s), (t_f, s)])})
+            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
+            tr = s / (HI_TH - LO_TH)
+            d.integ('er_%s' % p, d.sup(p), t_r - tr, t_mid)
+            d.integ('ef_%s' % p, d.sup(p), t_mid, 6.0)
+            clk_only[i] = p
+        self.res[(c, 'clkonly')] = clk_only
+        arcs = {}
+        for o in sorted(info['funcs']):
+            w = fire_word(info['funcs'][o], ins)
+            tab = {}
+            for i, s in enumerate(SLEWS):
+                for j, cl in enumerate(LOADS):
+                    drv = self.drive_static(info, w, {'CLK': (0, [(t_r, s), (t_f, s)])})
+                    loads = {x: LOADS[MID] for x in info['outs']}
+                    loads[o] = cl
+                    p = d.inst(c, info['ports'], info['pins'], drv, loads)
+                    d.delay('dr_%s' % p, p, 'CLK', 'RISE', o, 'RISE')
+                    d.slew('sr_%s' % p, p, o, 'RISE')
+                    d.delay('df_%s' % p, p, 'CLK', 'FALL', o, 'FALL')
+                    d.slew('sf_%s' % p, p, o, 'FALL')
+                    tr = s / (HI_TH - LO_TH)
+                    d.integ('er_%s' % p, d.sup(p), t_r - tr, t_mid)
+                    d.integ('ef_%s' % p, d.sup(p), t_mid, 6.0)
+                    tab[(i, j)] = p
+            arcs[o] = (w, tab)
+        self.res[(c, 'arcs')] = arcs
+
+    # dff NLDM: CLK 1 -> 0 at 0.5 ns captures !q, rises at 1.5 ns, D -> q at 2 ns, falls at 3 ns (measured)
+    def dff_tables(self, d, c, info):
+        clk_only = {}
+        for i, s in enumerate(SLEWS):
+            drv = {'CLK': (1, [(0.5, s), (1.5, s), (3.0, s), (4.5, s)]), 'D': (1, [])}
+            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
+            tr = s / (HI_TH - LO_TH)
+            d.integ('ef_%s' % p, d.sup(p), 3.0 - tr, 4.2)
+            d.integ('er_%s' % p, d.sup(p), 4.2, 6.0)
+            clk_only[i] = p
+        self.res[(c, 'clkonly')] = clk_only
+        arcs = {}
+        for o in info['outs']:
+            tab = {}
+            for q in (1, 0):
+                for i, s in enumerate(SLEWS):
+                    for j, cl in enumerate(LOADS):
+                        drv = {'CLK': (1, [(0.5, s), (1.5, s), (3.0, s), (4.5, s)]), 'D': (1 - q, [(2.0, SLEWS[MID])])}
+                        loads = {x: LOADS[MID] for x in info['outs']}
+                        loads[o] = cl
+                        p = d.inst(c, info['ports'], info['pins'], drv, loads)
+                        odir = 'RISE' if (q == 1) == (o == 'Q') else 'FALL'
+                        d.delay('dl_%s' % p, p, 'CLK', 'FALL', o, odir, td=2.5)
+                        d.slew('sl_%s' % p, p, o, odir, td=2.5)
+                        tr = s / (HI_TH - LO_TH)
+                        d.integ('e_%s' % p, d.sup(p), 3.0 - tr, 4.2)
+                        tab[(odir, i, j)] = p
+            arcs[o] = tab
+        self.res[(c, 'arcs')] = arcs
+
+    # ---------------------------------------------------------------- constraints
+    # every constraint: a list of offsets, one instance per offset, and a metric that must be <= a limit;
+    # pass 1 sweeps COARSE (plus a far 'nominal' point), pass 2 sweeps NFINE points inside the bracket
+    def offsets(self, key, fine):
+        if not fine:
+            return COARSE
+        lo, hi = self.bracket[key]
+        return [lo + (hi - lo) * (k + 1) / (NFINE + 1) for k in range(NFINE)]
+
+    def domino_cons(self, d, c, info, fine):
+        ins = [i for i in info['ins'] if i != 'CLK']
+        t_r, t_f = 1.5, 4.0
+        s_ck = s_d = SLEWS[MID]
+        for pin in ins:
+            for o in sorted(info['funcs']):
+                w = fire_word(info['funcs'][o], ins, pin)
+                if w:
+                    break
+            for kind in ('setup_rise', 'setup_fall', 'hold_fall'):
+                key = (c, pin, kind)
+                offs = self.offsets(key, fine)
+                if not fine:
+                    offs = [1.3] + offs   # nominal: data long settled
+                for off in offs:
+                    t_d = t_r - off if kind.startswith('setup') else t_r + off
+                    l0 = 0 if kind == 'setup_rise' else 1
+                    drv = self.drive_static(info, w, {'CLK': (0, [(t_r, s_ck), (t_f, s_ck)]), pin: (l0, [(t_d, s_d)])})
+                    p = d.inst(c, info['ports'], info['pins'], drv, {x: LOADS[MID] for x in info['outs']})
+                    if kind == 'setup_fall':
+                        d.m('mx_%s' % p, 'MAX v(%s) FROM=%sn TO=%sn' % (d.nd(p, o), sig(t_r, 6), sig(t_f - 0.2, 6)))
+                    else:
+                        d.delay('dl_%s' % p, p, 'CLK', 'RISE', o, 'RISE')
+                        d.m('fv_%s' % p, 'FIND v(%s) AT=%sn' % (d.nd(p, o), sig(t_f - 0.2, 6)))
+                    self.cons.append((key, off, p, fine))
+                self.res[(c, 'cons', pin)] = (o, w)
+
+    def dff_cons(self, d, c, info, fine):
+        # measured falling edge at 3 ns; earlier falling edge at 0.5 ns sets Q to the opposite value
+        t0 = 3.0
+        s = SLEWS[MID]
+        for kind in ('setup_rise', 'setup_fall', 'hold_rise', 'hold_fall'):
+            key = (c, 'D', kind)
+            offs = self.offsets(key, fine)
+            if not fine:
+                offs = [1.3] + offs
+            for off in offs:
+                rising = kind.endswith('rise')
+                if kind.startswith('setup'):
+                    new = 1 if rising else 0
+                    drv = {'CLK': (1, [(0.5, s), (1.5, s), (t0, s), (4.5, s)]), 'D': (1 - new, [(t0 - off, s)])}
+                else:
+                    # captured value = 1 - (D's final value); D moves to it at 1 ns, leaves it at t0 + off
+                    new = 0 if rising else 1
+                    drv = {'CLK': (1, [(0.5, s), (1.5, s), (t0, s), (4.5, s)]),
+                           'D': (1 - new, [(1.0, s), (t0 + off, s)])}
+                p = d.inst(c, info['ports'], info['pins'], drv, {x: LOADS[MID] for x in info['outs']})
+                d.delay('dl_%s' % p, p, 'CLK', 'FALL', 'Q', 'RISE' if new else 'FALL', td=2.5)
+                d.m('fv_%s' % p, 'FIND v(%s) AT=4.3n' % d.nd(p, 'Q'))
+                self.cons.append((key, off, p, fine))
+                self.res[(c, 'cons', 'D', kind)] = new
+
+    def metric(self, key, p):
+        """(value, limit-ok) of one constraint instance."""
+        c, pin, kind = key
+        if kind == 'setup_fall' and self.cells[c]['kind'] == 'domino':
+            mx = self.v('mx_%s' % p)
+            return (mx if mx is not None else float('inf')), GLITCH * self.vdd
+        dl = self.v('dl_%s' % p)
+        fv = self.v('fv_%s' % p)
+        if self.cells[c]['kind'] == 'dff':
+            new = self.res[(c, 'cons', 'D', kind)]
+            good = fv is not None and (fv > 0.5 * self.vdd) == bool(new)
+        else:
+            good = fv is not None and fv > 0.5 * self.vdd
+        return (dl if (good and dl is not None) else float('inf')), None
+
+    def collect(self, fine):
+        """Add the metric of every instance of this pass to its constraint's samples; in pass 1 the first
+        (far, nominal) point of each constraint sets its limit."""
+        for key, off, p, f in self.cons:
+            if f != fine:
+                continue
+            m, lim = self.metric(key, p)
+            if key not in self.limit:
+                self.limit[key] = lim if lim is not None else DEGRADE * m
+                self.samples[key] = []
+                if m == float('inf'):
+                    sys.exit('char.py: %s fails at its nominal point' % (key,))
+            else:
+                self.samples[key].append((off, m))
+
+    def brackets(self):
+        """Per constraint: the samples just missing and just meeting the limit (larger offset = safer)."""
+        out = {}
+        for key, smp in sorted(self.samples.items()):
+            smp.sort()
+            lim = self.limit[key]
+            k = len(smp)
+            while k > 0 and smp[k - 1][1] <= lim:
+                k -= 1
+            if k == len(smp):
+                sys.exit('char.py: %s never meets its limit (%s); widen COARSE' % (key, lim))
+            if k == 0:
+                sys.exit('char.py: %s meets its limit at every offset; widen COARSE' % (key,))
+            out[key] = (smp[k - 1], smp[k])
+        return out
+
+    def constraints(self):
+        self.limit, self.samples = {}, {}
+        self.collect(None)
+        self.bracket = {k: (a[0], b[0]) for k, (a, b) in self.brackets().items()}
+        self.pass2()
+        self.collect('fine')
+        br = self.brackets()
+        out = {}
+        for key, ((o_f, m_f), (o_p, m_p)) in br.items():
+            lim = self.limit[key]
+            if m_f == float('inf'):
+                val = o_p
+            else:
+                val = o_p + (o_f - o_p) * (lim - m_p) / (m_f - m_p)
+            out[key] = val
+        return out
+
+    # ---------------------------------------------------------------- Liberty
+    def energy(self, name):
+        q = self.v(name)
+        return None if q is None else -q * self.vdd * 1e12   # pJ (charge in C)
+
+    def need(self, x, what):
+        if x is None:
+            sys.exit('char.py: measurement %s missing (see %s/pass*.sp.log)' % (what, self.work))
+        return x
+
+    def write(self, out, cons):
+        V = self.vdd
+        rev = subprocess.run(['git', 'log', '-1', '--format=%h', '--', 'cells', 'lib', 'tech'],
+                             capture_output=True, text=True, cwd=TOP).stdout.strip() or 'unknown'
+        pdk = '$PDK_ROOT/%s' % os.environ.get('PDK', 'sky130A')
+        L = []
+        a = L.append
+        a('/* voltdom standard cells, corner %s (models %s, %g C, %g V)' % (self.corner, self.model, self.temp, V))
+        a('   generated by bench/liberty/char.py (make liberty) from the extracted netlists build/spice/<cell>.pex.spice')
+        a('   model file: %s/libs.tech/combined/sky130.lib.spice, section %s' % (pdk, self.model))
+        a('   cell sources: git revision %s (git log -1 -- cells lib tech)' % rev)
+        a('   delays 50 %% to 50 %%, transitions %d-%d %% of VDD; tables %dx%d over input transition and load */'
+          % (LO_TH * 100, HI_TH * 100, len(SLEWS), len(LOADS)))
+        a('library (voltdom__%s) {' % self.corner)
+        for line in ['delay_model : table_lookup', 'technology (cmos)', 'time_unit : "1ns"',
+                     'voltage_unit : "1V"', 'current_unit : "1mA"', 'pulling_resistance_unit : "1kohm"',
+                     'leakage_power_unit : "1nW"', 'capacitive_load_unit (1, pf)',
+                     'nom_process : 1', 'nom_temperature : %g' % self.temp, 'nom_voltage : %g' % V,
+                     'operating_conditions (%s) { process : 1 ; temperature : %g ; voltage : %g ; }'
+                     % (self.corner, self.temp, V),
+                     'default_operating_conditions : %s' % self.corner,
+                     'voltage_map (VPWR, %g)' % V, 'voltage_map (VGND, 0)', 'voltage_map (VPB, %g)' % V,
+                     'voltage_map (VNB, 0)',
+                     'input_threshold_pct_rise : 50', 'input_threshold_pct_fall : 50',
+                     'output_threshold_pct_rise : 50', 'output_threshold_pct_fall : 50',
+                     'slew_lower_threshold_pct_rise : %g' % (LO_TH * 100), 'slew_lower_threshold_pct_fall : %g' % (LO_TH * 100),
+                     'slew_upper_threshold_pct_rise : %g' % (HI_TH * 100), 'slew_upper_threshold_pct_fall : %g' % (HI_TH * 100),
+                     'slew_derate_from_library : 1', 'default_cell_leakage_power : 0',
+                     'default_fanout_load : 1', 'default_inout_pin_cap : 0', 'default_input_pin_cap : 0',
+                     'default_output_pin_cap : 0', 'default_leakage_power_density : 0', 'default_max_transition : 1.5',
+                     'in_place_swap_mode : match_footprint']:
+            if line.startswith('operating_conditions'):
+                a('  %s' % line)
+            else:
+                a('  %s ;' % line)
+        a('  lu_table_template (vd_delay) { variable_1 : input_net_transition ; variable_2 : total_output_net_capacitance ;')
+        a('    index_1 ("%s") ; index_2 ("%s") ; }' % (', '.join(map(sig, SLEWS)), ', '.join(map(sig, LOADS))))
+        a('  power_lut_template (vd_power) { variable_1 : input_transition_time ; variable_2 : total_output_net_capacitance ;')
+        a('    index_1 ("%s") ; index_2 ("%s") ; }' % (', '.join(map(sig, SLEWS)), ', '.join(map(sig, LOADS))))
+        for c in sorted(self.cells):
+            self.write_cell(a, c, cons)
+        a('}')
+        txt = '\n'.join(L) + '\n'
+        with open(out, 'w') as f:
+            f.write(txt)
+
+    def table(self, a, ind, name, vals):
+        rows = ['"%s"' % ', '.join(sig(vals[(i, j)]) for j in range(len(LOADS))) for i in range(len(SLEWS))]
+        a('%s%s (%s) { values (%s) ; }' % (ind, name, 'vd_power' if 'power' in name else 'vd_delay',
+                                           ' , '.join(rows)))
+
+    def write_cell(self, a, c, cons):
+        info = self.cells[c]
+        V = self.vdd
+        a('  cell (%s) {' % c)
+        a('    area : %s ;' % sig(info['area']))
+        if info['kind'] == 'phys':
+            a('    dont_use : true ;')
+        lk = []
+        for name, when in self.res[(c, 'leak')]:
+            i = self.need(self.v(name), name)
+            lk.append((when, -i * V * 1e9))
+        a('    cell_leakage_power : %s ;' % sig(sum(x for _, x in lk) / len(lk)))
+        if len(lk) > 1:
+            for when, pw in lk:
+                a('    leakage_power () { when : "%s" ; value : %s ; }' % (when, sig(pw)))
+        for pg, typ in POWER.items():
+            if any(n == pg for n, _ in info['pins']):
+                a('    pg_pin (%s) { pg_type : %s ; voltage_name : %s ; }' % (pg, typ, pg))
+        if info['kind'] == 'dff':
+            a('    ff (IQ, IQN) { clocked_on : "!CLK" ; next_state : "D" ; }')
+        caps = self.res[(c, 'cap')]
+        for pin, dirn in info['pins']:
+            if pin in POWER:
+                continue
+            a('    pin (%s) {' % pin)
+            a('      direction : %s ;' % dirn)
+            a('      related_power_pin : VPWR ; related_ground_pin : VGND ;')
+            if dirn == 'input':
+                cr = self.need(self.v(caps[pin][0]), pin) * -1 / V * 1e12
+                cf = self.need(self.v(caps[pin][1]), pin) / V * 1e12
+                a('      capacitance : %s ; rise_capacitance : %s ; fall_capacitance : %s ;'
+                  % (sig(max(cr, cf)), sig(cr), sig(cf)))
+                if pin == 'CLK':
+                    a('      clock : true ;')
+                    co = self.res[(c, 'clkonly')][MID]
+                    er = self.need(self.energy('er_%s' % co), co)
+                    ef = self.need(self.energy('ef_%s' % co), co)
+                    a('      internal_power () { rise_power (scalar) { values ("%s") ; } fall_power (scalar) { values ("%s") ; } }'
+                      % (sig(er), sig(ef)))
+                self.write_cons(a, c, pin, cons)
+            elif dirn == 'output':
+                f = info['funcs'].get(pin)
+                if info['kind'] == 'domino':
+                    a('      function : "CLK&(%s)" ;' % f)
+                elif f is not None:
+                    a('      function : "%s" ;' % f)
+                if info['kind'] in ('domino', 'dff'):
+                    self.write_arcs(a, c, pin)
+            a('    }')
+        a('  }')
+
+    def write_cons(self, a, c, pin, cons):
+        info = self.cells[c]
+        if info['kind'] == 'domino':
+            kinds = [('setup_rising', 'setup_rise', 'setup_fall'), ('hold_rising', None, 'hold_fall')]
+        elif info['kind'] == 'dff':
+            kinds = [('setup_falling', 'setup_rise', 'setup_fall'), ('hold_falling', 'hold_rise', 'hold_fall')]
+        else:
+            return
+        if pin == 'CLK':
+            return
+        for tt, rk, fk in kinds:
+            a('      timing () {')
+            a('        related_pin : "CLK" ; timing_type : %s ;' % tt)
+            if rk:
+                a('        rise_constraint (scalar) { values ("%s") ; }' % sig(cons[(c, pin, rk)]))
+            if fk:
+                a('        fall_constraint (scalar) { values ("%s") ; }' % sig(cons[(c, pin, fk)]))
+            a('      }')
+
+    def write_arcs(self, a, c, o):
+        info = self.cells[c]
+        V = self.vdd
+        arcs = self.res[(c, 'arcs')][o]
+        co = self.res[(c, 'clkonly')]
+        ind = '        '
+        if info['kind'] == 'domino':
+            w, tab = arcs
+            when = '&'.join((p if w[p] else '!' + p) for p in sorted(w))
+            get = lambda pre: {k: self.need(self.v('%s_%s' % (pre, p)), '%s_%s' % (pre, p)) for k, p in tab.items()}
+            er = {k: self.need(self.energy('er_%s' % p), p) - self.energy('er_%s' % co[k[0]]) - LOADS[k[1]] * V * V
+                  for k, p in tab.items()}
+            ef = {k: self.need(self.energy('ef_%s' % p), p) - self.energy('ef_%s' % co[k[0]]) for k, p in tab.items()}
+            for typ, dl, sl, dname, sname, en, pname in (
+                    ('rising_edge', 'dr', 'sr', 'cell_rise', 'rise_transition', er, 'rise_power'),
+                    ('falling_edge', 'df', 'sf', 'cell_fall', 'fall_transition', ef, 'fall_power')):
+                a('      timing () {')
+                a('        related_pin : "CLK" ; timing_type : %s ; when : "%s" ; sdf_cond : "%s" ;'
+                  % (typ, when, when.replace('&', ' & ')))
+                self.table(a, ind, dname, {k: v * 1e9 for k, v in get(dl).items()})
+                self.table(a, ind, sname, {k: v * 1e9 for k, v in get(sl).items()})
+                a('      }')
+            a('      internal_power () {')
+            a('        related_pin : "CLK" ; when : "%s" ;' % when)
+            self.table(a, ind, 'rise_power', er)
+            self.table(a, ind, 'fall_power', ef)
+            a('      }')
+        else:
+            tab = arcs
+            a('      timing () {')
+            a('        related_pin : "CLK" ; timing_type : falling_edge ; timing_sense : non_unate ;')
+            ens = {}
+            for odir, dname, sname in (('RISE', 'cell_rise', 'rise_transition'), ('FALL', 'cell_fall', 'fall_transition')):
+                dd = {(i, j): self.need(self.v('dl_%s' % tab[(odir, i, j)]), tab[(odir, i, j)]) * 1e9
+                      for i in range(len(SLEWS)) for j in range(len(LOADS))}
+                ss = {(i, j): self.need(self.v('sl_%s' % tab[(odir, i, j)]), tab[(odir, i, j)]) * 1e9
+                      for i in range(len(SLEWS)) for j in range(len(LOADS))}
+                self.table(a, ind, dname, dd)
+                self.table(a, ind, sname, ss)
+                # energy of the edge minus the clock-only energy and the loads charged from the supply
+                ens[odir] = {}
+                for i in range(len(SLEWS)):
+                    for j in range(len(LOADS)):
+                        p = tab[(odir, i, j)]
+                        e = self.need(self.energy('e_%s' % p), p) - self.energy('ef_%s' % co[i])
+                        rising = [x for x in info['outs'] if (x == o) == (odir == 'RISE')]
+                        for x in rising:
+                            e -= (LOADS[j] if x == o else LOADS[MID]) * V * V
+                        ens[odir][(i, j)] = e
+            a('      }')
+            a('      internal_power () {')
+            a('        related_pin : "CLK" ;')
+            self.table(a, ind, 'rise_power', ens['RISE'])
+            self.table(a, ind, 'fall_power', ens['FALL'])
+            a('      }')
+
+
+def main():
+    if len(sys.argv) < 5:
+        sys.exit(__doc__)
+    corner, build, out = sys.argv[1:4]
+    ch = Char(corner, os.path.abspath(build), sys.argv[4:])
+    ch.pass1()
+    cons = ch.constraints()
+    ch.write(out, cons)
+
+
+if __name__ == '__main__':
+    main()
