@@ -45,9 +45,12 @@ LOADS = [0.0005, 0.005, 0.02]     # output load, pF
 MID = 1                           # middle index: constraints, capacitance, clock power use it
 DEGRADE = 1.10                    # setup/hold: clock-to-output delay may grow by at most 10 %
 GLITCH = 0.10                     # domino setup of a falling input: wrong output stays below 10 % VDD
-COARSE = [round(-0.8 + 0.2 * k, 3) for k in range(11)]   # offsets of the coarse sweep, ns
-NFINE = 10                        # points inside the bracket in pass 2
+COARSE = [round(-0.8 + 0.25 * k, 3) for k in range(9)]   # offsets of the coarse sweep, ns
+NFINE = 5                         # points inside the bracket in pass 2
 LO_TH, HI_TH = 0.2, 0.8           # slew thresholds (fraction of VDD); delays at 50 %
+STEP_TABLE, STEP_CONS = 0.01, 0.02   # transient step limit (ns): tables, constraint sweeps
+LEAK_T = 1000.0                   # register leakage: transient length (ns), averaged over its last tenth
+LEAK_RES = 1e-6                   # leakage resolution (nW); ngspice's results below it are numerical noise
 
 
 def sig(x, n=4):
@@ -159,7 +162,7 @@ class Deck:
             last = t
         return ' '.join(out)
 
-    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0):
+    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False):
         """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name."""
         p = 'r%d' % self.counter[0]
         self.counter[0] += 1
@@ -173,7 +176,10 @@ class Deck:
             for o in self.info[c]['outs']:
                 cl = loads.get(o, LOADS[MID]) if c == cell else LOADS[MID]
                 self.cmds.append('alter c%s_%s = %sp' % (u, o, sig(cl, 6)))
-        self.cmds.append('tran 10p %sn' % sig(tstop, 6))
+        if op:   # leakage: a gmin far below the currents measured (ngspice's default 1e-12 S is not)
+            self.cmds += ['option gmin=1e-18', 'op', 'option gmin=1e-12']
+        else:
+            self.cmds.append('tran %sn %sn' % (sig(step, 6), sig(tstop, 6)))
         self.node[p] = self.prefix[cell]
         return p
 
@@ -185,6 +191,10 @@ class Deck:
 
     def src(self, p, pin):
         return 'v%s_%s' % (self.node[p], pin)
+
+    def let(self, name, expr):
+        self.cmds.append('let %s = %s' % (name, expr))
+        self.cmds.append('print %s' % name)
 
     def m(self, name, text):
         self.cmds.append('meas tran %s %s' % (name, text))
@@ -308,11 +318,14 @@ class Char:
 
     # leakage: static states, average supply current over the last ns of 6 ns
     def leakage(self, d, c, info):
+        """Power from VPWR/VPB and from every input held at VDD, in static states. Dynamic cells: precharge
+        and each output fired (both have one DC solution: operating point); evaluation with no input word is
+        not static (the dynamic nodes float) and is not listed. Register: every CLK, D, Q (a transient sets
+        the state; the latches' stack nodes settle slowly, so the average is over the last tenth of LEAK_T). Other cells: their one state (operating point)."""
         states = []
         if info['kind'] == 'domino':
             ins = [i for i in info['ins'] if i != 'CLK']
             states.append(({'CLK': 0}, {}))
-            states.append(({'CLK': 1}, {}))
             for o in sorted(info['funcs']):
                 w = fire_word(info['funcs'][o], ins)
                 states.append((dict(w, CLK=1), {}))
@@ -325,22 +338,25 @@ class Char:
             states.append(({}, {}))
         lk = []
         for k, (st, internal) in enumerate(states):
+            highs = [pin for pin in info['ins'] if st.get(pin, 0)]
             if info['kind'] == 'dff':
                 # capture q: CLK 1 -> 0 at 0.5 ns with D = q; then CLK to ck at 2 ns, D to dv at 3 ns
                 q = internal['Q']
                 ck_edges = [(0.5, SLEWS[MID])] + ([(2.0, SLEWS[MID])] if st['CLK'] == 1 else [])
                 d_edges = [(3.0, SLEWS[MID])] if st['D'] != q else []
                 drv = {'CLK': (1, ck_edges), 'D': (q, d_edges)}
+                p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']},
+                           tstop=LEAK_T, step=1.0)
+                name = 'lk_%s_%d' % (p, k)
+                for n, src in [(name, d.sup(p))] + [('%s_%s' % (name, pin.lower()), d.src(p, pin)) for pin in highs]:
+                    d.m(n, 'AVG i(%s) FROM=%sn TO=%sn' % (src, sig(LEAK_T * 0.9), sig(LEAK_T)))
             else:
-                drv = {pin: (0, [(0.5, SLEWS[MID])] if st.get(pin, 0) else []) for pin in info['ins']}
-                if info['kind'] == 'domino':
-                    # data first (during precharge), clock rises last
-                    for pin in info['ins']:
-                        if st.get(pin, 0):
-                            drv[pin] = (0, [(0.5 if pin != 'CLK' else 2.0, SLEWS[MID])])
-            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
-            name = 'lk_%s_%d' % (p, k)
-            d.m(name, 'AVG i(%s) FROM=5n TO=6n' % d.sup(p))
+                drv = {pin: (st.get(pin, 0), []) for pin in info['ins']}
+                p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']}, op=True)
+                name = 'lk_%s_%d' % (p, k)
+                for n, src in [(name, d.sup(p))] + [('%s_%s' % (name, pin.lower()), d.src(p, pin)) for pin in highs]:
+                    d.let(n, 'i(%s)' % src)
+            name = (name, ['%s_%s' % (name, pin.lower()) for pin in highs])
             when = '&'.join((pin if st[pin] else '!' + pin) for pin in sorted(st)) if st else ''
             if info['kind'] == 'dff':
                 when = '&'.join([when, 'Q' if internal['Q'] else '!Q'])
@@ -454,7 +470,7 @@ class Char:
                     t_d = t_r - off if kind.startswith('setup') else t_r + off
                     l0 = 0 if kind == 'setup_rise' else 1
                     drv = self.drive_static(info, w, {'CLK': (0, [(t_r, s_ck), (t_f, s_ck)]), pin: (l0, [(t_d, s_d)])})
-                    p = d.inst(c, info['ports'], info['pins'], drv, {x: LOADS[MID] for x in info['outs']})
+                    p = d.inst(c, info['ports'], info['pins'], drv, {x: LOADS[MID] for x in info['outs']}, step=STEP_CONS)
                     if kind == 'setup_fall':
                         d.m('mx_%s' % p, 'MAX v(%s) FROM=%sn TO=%sn' % (d.nd(p, o), sig(t_r, 6), sig(t_f - 0.2, 6)))
                     else:
@@ -482,7 +498,7 @@ class Char:
                     new = 0 if rising else 1
                     drv = {'CLK': (1, [(0.5, s), (1.5, s), (t0, s), (4.5, s)]),
                            'D': (1 - new, [(1.0, s), (t0 + off, s)])}
-                p = d.inst(c, info['ports'], info['pins'], drv, {x: LOADS[MID] for x in info['outs']})
+                p = d.inst(c, info['ports'], info['pins'], drv, {x: LOADS[MID] for x in info['outs']}, step=STEP_CONS)
                 d.delay('dl_%s' % p, p, 'CLK', 'FALL', 'Q', 'RISE' if new else 'FALL', td=2.5)
                 d.m('fv_%s' % p, 'FIND v(%s) AT=4.3n' % d.nd(p, 'Q'))
                 self.cons.append((key, off, p, fine))
@@ -620,13 +636,15 @@ class Char:
         if info['kind'] == 'phys':
             a('    dont_use : true ;')
         lk = []
-        for name, when in self.res[(c, 'leak')]:
-            i = self.need(self.v(name), name)
+        for (name, extra), when in self.res[(c, 'leak')]:
+            i = self.need(self.v(name), name) + sum(self.need(self.v(x), x) for x in extra)
             lk.append((when, -i * V * 1e9))
-        a('    cell_leakage_power : %s ;' % sig(sum(x for _, x in lk) / len(lk)))
+        res = lambda x: sig(round(x / LEAK_RES) * LEAK_RES)
+        lk = [(w, float(res(x))) for w, x in lk]
+        a('    cell_leakage_power : %s ;' % res(sum(x for _, x in lk) / len(lk)))
         if len(lk) > 1:
             for when, pw in lk:
-                a('    leakage_power () { when : "%s" ; value : %s ; }' % (when, sig(pw)))
+                a('    leakage_power () { when : "%s" ; value : %s ; }' % (when, res(pw)))
         for pg, typ in POWER.items():
             if any(n == pg for n, _ in info['pins']):
                 a('    pg_pin (%s) { pg_type : %s ; voltage_name : %s ; }' % (pg, typ, pg))

@@ -131,7 +131,7 @@ def main():
                       (2 * T + ramp / 2, vdd), (4 * T - ramp / 2, vdd), (4 * T + ramp / 2, 0)]
             d_pts = [(0, (1 - dval) * vdd), (2.5 * T, (1 - dval) * vdd), (2.5 * T + 0.1 * T, dval * vdd)]
             extra = {nxt: d_pts}
-            trig = 'TRIG v(%s_%s) VAL=%g FALL=3' % (name, ck, thr_in * vdd)
+            trig = 'TRIG v(%s_%s) VAL=%g FALL=2' % (name, ck, thr_in * vdd)
             targ_td = 3.5 * T
         else:
             when = t[2].get('when', '')
