@@ -382,14 +382,14 @@ class Char:
     # domino NLDM: CLK rises at 1 ns (output evaluates), falls at 3.5 ns (precharge)
     def domino_tables(self, d, c, info):
         ins = [i for i in info['ins'] if i != 'CLK']
-        t_r, t_f, t_mid = 1.0, 3.5, 2.5
+        t_r, t_f, t_mid, t_end = 1.0, 4.0, 3.0, 6.5
         clk_only = {}
         for i, s in enumerate(SLEWS):
             drv = self.drive_static(info, {}, {'CLK': (0, [(t_r, s), (t_f, s)])})
-            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
+            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']}, tstop=t_end)
             tr = s / (HI_TH - LO_TH)
             d.integ('er_%s' % p, d.sup(p), t_r - tr, t_mid)
-            d.integ('ef_%s' % p, d.sup(p), t_mid, 6.0)
+            d.integ('ef_%s' % p, d.sup(p), t_mid, t_end)
             clk_only[i] = p
         self.res[(c, 'clkonly')] = clk_only
         arcs = {}
@@ -401,27 +401,28 @@ class Char:
                     drv = self.drive_static(info, w, {'CLK': (0, [(t_r, s), (t_f, s)])})
                     loads = {x: LOADS[MID] for x in info['outs']}
                     loads[o] = cl
-                    p = d.inst(c, info['ports'], info['pins'], drv, loads)
+                    p = d.inst(c, info['ports'], info['pins'], drv, loads, tstop=t_end)
                     d.delay('dr_%s' % p, p, 'CLK', 'RISE', o, 'RISE')
                     d.slew('sr_%s' % p, p, o, 'RISE')
                     d.delay('df_%s' % p, p, 'CLK', 'FALL', o, 'FALL')
                     d.slew('sf_%s' % p, p, o, 'FALL')
                     tr = s / (HI_TH - LO_TH)
                     d.integ('er_%s' % p, d.sup(p), t_r - tr, t_mid)
-                    d.integ('ef_%s' % p, d.sup(p), t_mid, 6.0)
+                    d.integ('ef_%s' % p, d.sup(p), t_mid, t_end)
                     tab[(i, j)] = p
             arcs[o] = (w, tab)
         self.res[(c, 'arcs')] = arcs
 
-    # dff NLDM: CLK 1 -> 0 at 0.5 ns captures !q, rises at 1.5 ns, D -> q at 2 ns, falls at 3 ns (measured)
+    # dff NLDM: CLK 1 -> 0 at 0.5 ns captures !q, rises at 1.5 ns, D -> q at 2 ns, falls at 3 ns (measured),
+    # rises at 5.5 ns; energy of the measured edge over 3 ns - ramp .. 5 ns
     def dff_tables(self, d, c, info):
         clk_only = {}
         for i, s in enumerate(SLEWS):
-            drv = {'CLK': (1, [(0.5, s), (1.5, s), (3.0, s), (4.5, s)]), 'D': (1, [])}
-            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
+            drv = {'CLK': (1, [(0.5, s), (1.5, s), (3.0, s), (5.5, s)]), 'D': (1, [])}
+            p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']}, tstop=7.5)
             tr = s / (HI_TH - LO_TH)
-            d.integ('ef_%s' % p, d.sup(p), 3.0 - tr, 4.2)
-            d.integ('er_%s' % p, d.sup(p), 4.2, 6.0)
+            d.integ('ef_%s' % p, d.sup(p), 3.0 - tr, 5.0)
+            d.integ('er_%s' % p, d.sup(p), 5.0, 7.5)
             clk_only[i] = p
         self.res[(c, 'clkonly')] = clk_only
         arcs = {}
@@ -430,15 +431,15 @@ class Char:
             for q in (1, 0):
                 for i, s in enumerate(SLEWS):
                     for j, cl in enumerate(LOADS):
-                        drv = {'CLK': (1, [(0.5, s), (1.5, s), (3.0, s), (4.5, s)]), 'D': (1 - q, [(2.0, SLEWS[MID])])}
+                        drv = {'CLK': (1, [(0.5, s), (1.5, s), (3.0, s), (5.5, s)]), 'D': (1 - q, [(2.0, SLEWS[MID])])}
                         loads = {x: LOADS[MID] for x in info['outs']}
                         loads[o] = cl
-                        p = d.inst(c, info['ports'], info['pins'], drv, loads)
+                        p = d.inst(c, info['ports'], info['pins'], drv, loads, tstop=7.5)
                         odir = 'RISE' if (q == 1) == (o == 'Q') else 'FALL'
                         d.delay('dl_%s' % p, p, 'CLK', 'FALL', o, odir, td=2.5)
                         d.slew('sl_%s' % p, p, o, odir, td=2.5)
                         tr = s / (HI_TH - LO_TH)
-                        d.integ('e_%s' % p, d.sup(p), 3.0 - tr, 4.2)
+                        d.integ('e_%s' % p, d.sup(p), 3.0 - tr, 5.0)
                         tab[(odir, i, j)] = p
             arcs[o] = tab
         self.res[(c, 'arcs')] = arcs

@@ -36,10 +36,16 @@ make liberty-update   # ... and copy them to views/ (commit them)
   output (given as the CLK pin's `internal_power`) minus C_load*VDD^2 for every output that rises.
 - Input capacitance: charge drawn from the pin's source over a rising and a falling ramp (rise/fall
   capacitance; `capacitance` is the larger). Other inputs low (dynamic cells precharging), D with CLK high.
-- Leakage (nW): VPWR/VPB current averaged over 5-6 ns in static states: dynamic cells precharge,
-  evaluate with no input and evaluate with each output's firing word; dfn_1 every CLK, D, Q combination;
-  `cell_leakage_power` is their mean. tie, tap, fill, decap, diode, spare: one state, pins and power only
-  (tie and spare outputs are constant functions; tap/fill/decap/diode are `dont_use`).
+- Leakage (nW): power delivered by VPWR/VPB and by every input held at VDD (gate leakage flows from
+  it). Dynamic cells: precharge (`!CLK`) and evaluation with each output's firing word, each by an
+  operating point (one DC solution) with gmin 1e-18 S (ngspice's default 1e-12 S would swamp pA
+  currents); the evaluation with no input word is not a static state (both dynamic nodes float) and is
+  not listed. dfn_1: every CLK, D, Q combination, set by a transient and averaged over its last 100 ns
+  of 1 us (the latches' stack nodes settle slowly). `cell_leakage_power` is the mean of the states.
+  Values are rounded to 1e-6 nW (below that ngspice gives numerical noise of either sign).
+  tie, tap, fill, decap, diode, spare: one state, pins and power only (tie and spare outputs are
+  constant functions; tap/fill/decap/diode are `dont_use`). spare_1 has no input ports (its Verilog
+  ties them inside), so it has no arcs.
 - The header names the script, corner, model file and the git revision of `cells lib tech`; numbers
   have 4 significant digits and nothing depends on the date, so a rerun on the same inputs is
   byte-identical.
