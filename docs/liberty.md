@@ -46,7 +46,8 @@ make liberty-update   # ... and copy them to views/ (commit them)
   tie, tap, fill, decap, diode, spare: one state, pins and power only (tie and spare outputs are
   constant functions; tap/fill/decap/diode are `dont_use`). spare_1 has no input ports (its Verilog
   ties them inside), so it has no arcs.
-- The header names the script, corner, model file and the git revision of `cells lib tech`; numbers
+- The header names the script, corner, model file and the git revision of the cell sources (`cells tech
+  lib/voltdom.tcl scripts/build_cell.tcl`, as `REV_PATHS` in char.py: a commit there needs `make liberty-update`); numbers
   have 4 significant digits and nothing depends on the date, so a rerun on the same inputs is
   byte-identical.
 
