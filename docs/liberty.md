@@ -59,3 +59,16 @@ make liberty-update   # ... and copy them to views/ (commit them)
 | `liberty-sta-<file>` | OpenSTA reads the file with no error or warning and finds all its cells |
 | `damage-liberty-sta` | the same check rejects `tests/cases/liberty_sta_bad.lib` |
 | `damage-liberty-<cell>` | a copy with that cell's checked delay halved (`tests/liberty_halve.py`, cells in `tests/cases/liberty_damage.txt`) fails the arc check |
+
+## Run time
+Per corner about 1 600 transients in 11 ngspice sessions (6 pass-1, 5 pass-2). Measured here (8 cores,
+shared): `make -j3 liberty` 1 min 45 s wall, 7.5 min CPU for the three corners (each ngspice runs two
+threads); the four liberty checks of `make test` from scratch with `-j2` took 3 min 20 s. On a 2-core
+machine expect about 4 minutes (CPU time / 2). Knobs: `SLEWS`, `LOADS`, `COARSE`, `NFINE` in char.py.
+
+## Notes
+- Negative internal energies are real: a clock edge on a precharged dynamic cell with no evaluation
+  returns charge to VPWR through the precharge devices' overlap capacitance (the CLK driver pays).
+- OpenSTA times a register -> XC NAND4 -> register path with these views: the data setup is checked
+  against the next rising (evaluating) edge, and the hold of the capturing register at the falling edge
+  is met by the precharge (`falling_edge`) arc, as docs/clocking.md reasons.
