@@ -3,11 +3,13 @@
 
 Usage: char.py CORNER BUILD OUT.lib CELL...      CORNER like tt_025C_1v80 (models, temperature, supply)
 
-One ngspice session per pass (models loaded once per session), two passes per corner:
+Two passes per corner; in each, one ngspice session per cell with timing arcs and one for all other
+cells (models loaded once per session):
   pass 1: every NLDM table point, input capacitance, leakage states, clock-only energy, and a coarse
           sweep of the data offset for every setup/hold constraint;
   pass 2: a fine sweep inside the bracket pass 1 found for each constraint.
-Each measurement is an independent instance of the cell in one transient (own supply source, own stimuli).
+A session's circuit holds each of its cells once (own supply source, a source on every input, a load
+on every output); each measurement is its own analysis after `alter` re-sets every source and load.
 The cell's behaviour comes from SPEC below (same functions as the cells' Verilog models); a library cell
 missing from SPEC stops the run, so a new cell cannot be left out silently.
 Output: deterministic (numbers rounded to 4 significant digits, cells sorted, no date in the header).
