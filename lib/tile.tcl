@@ -23,6 +23,7 @@
 #   tile::check                      met2 (>= 0.14) and met3 (>= 0.3) spacing between different nets, error on a short/near miss
 #   tile::write FILE CELLNAME        the .mag file; returns the size {w h} in um
 namespace eval tile {
+    variable here [file dirname [file normalize [info script]]]
     variable build; variable H; variable pitch; variable insts; variable shapes; variable netshape
     variable lefcache; variable rowlen; variable nrows; variable ports
     # met1 pad around a stacked mcon+via1 (0.29 x 0.32: mcon 0.03/0.06, via1 drawn 0.26 + 0.03 on y; m1.6 area)
@@ -36,8 +37,8 @@ namespace eval tile {
     proc init {b} {
         variable build $b; variable H; variable pitch; variable insts {}; variable shapes {}; variable netshape
         variable lefcache; variable ports {}
-        array unset netshape; array unset lefcache
-        source [file join [file dirname [info script]] .. tech rules.tcl]
+        array unset netshape; array unset lefcache; variable spotcache; array unset spotcache
+        variable here; source [file join $here .. tech rules.tcl]
         set H [dict get $vd::row height]; set pitch [dict get $vd::row tap_pitch]
     }
     proc g {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 grid
@@ -86,9 +87,25 @@ namespace eval tile {
         foreach row $rows {
             set seq [list [list tap_[incr k] $tap]]; set since $tw; set len $tw
             foreach ic $row {
-                lassign $ic name cell; set w [width $cell]
+                lassign $ic name cell at
+                # {name cell X}: fill up to x = X first (lines cells up across rows)
+                if {$at ne ""} {
+                    if {$len > $at + 1e-6} { error "tile: $name cannot start at $at, the row is already at $len" }
+                    set n [expr {round(($at - $len) / 0.46)}]
+                    if {abs($len + 0.46 * $n - $at) > 1e-6} { error "tile: $name at $at is off the 0.46 site grid" }
+                    set w [width $cell]
+                    for {set i 0} {$i < $n} {incr i} {
+                        # the last site before the cell becomes a tap if the cell would end too far from the last one
+                        if {$since + 0.46 + $tw > $pitch || ($i == $n - 1 && $since + 0.46 + $w + $tw > $pitch)} {
+                            lappend seq [list tap_[incr k] $tap]; set since $tw; set len [expr {$len + $tw}]; continue
+                        }
+                        lappend seq [list fill_a[incr k] voltdom__fill_1]; set since [expr {$since + 0.46}]; set len [expr {$len + 0.46}]
+                    }
+                }
+                set w [width $cell]
                 if {$since + $w + $tw > $pitch} { lappend seq [list tap_[incr k] $tap]; set since $tw; set len [expr {$len + $tw}] }
-                lappend seq $ic; set since [expr {$since + $w}]; set len [expr {$len + $w}]
+                if {$at ne "" && abs($len - $at) > 1e-6} { error "tile: $name lands at $len, not $at (a tap went in before it)" }
+                lappend seq [lrange $ic 0 1]; set since [expr {$since + $w}]; set len [expr {$len + $w}]
             }
             lappend seqs $seq; lappend lens [expr {$len + $tw}]
         }
@@ -225,14 +242,22 @@ namespace eval tile {
         return $pts
     }
 
-    # every valid access point of a pin (as access, but all of them): list of {x y}
-    proc spots {inst pin} {
-        variable insts; variable padx; variable pady; variable m1s; variable shapes
+    # every valid access point of a pin (mcon + met1 pad clear of the cell met1; other nets' pads are checked
+    # when a route is tried): list of {x y}, cached per instance pin
+    # A pin {@ X Y1 Y2} is a met2 wire drawn before (a spine) at x = X from Y1 to Y2: a branch may join it anywhere.
+    proc spots {inst pin args} {
+        variable insts; variable padx; variable pady; variable m1s; variable spotcache
+        if {$inst eq "@"} {
+            lassign $args y1 y2
+            set out {}
+            for {set y [expr {$y1 + 0.34}]} {$y <= $y2 - 0.34 + 1e-6} {set y [expr {$y + 0.17}]} { lappend out [list $pin [g $y] m2] }
+            return $out
+        }
+        if {[info exists spotcache($inst/$pin)]} { return $spotcache($inst/$pin) }
         set cell [lindex [dict get $insts $inst] 0]
         set d [lef $cell]
         if {![dict exists $d pin,$pin]} { error "tile: $cell has no li1 pin $pin" }
         set obst [allm1]
-        foreach s $shapes { if {[lindex $s 0] eq "metal1"} { lappend obst [lrange $s 1 4] } }
         set out {}
         foreach r [lmap r [dict get $d pin,$pin] {xfr $inst $r}] {
             lassign $r a b c e
@@ -246,15 +271,23 @@ namespace eval tile {
             }
         }
         if {![llength $out]} { error "tile: pin $inst/$pin ($cell) has no met1 access" }
+        set spotcache($inst/$pin) $out
         return $out
     }
     # shapes of one candidate route (list of {layer x1 y1 x2 y2}) for access points PTS and trunk Y
-    proc routeshapes {pts y} {
+    proc routeshapes {pts y {bridged 0}} {
         variable padx; variable pady; variable m2px; variable m2py; variable m2w; variable v2m2x; variable v2m2y
         variable m3w; variable m3len
         set out {}; set h [expr {$m2w / 2}]
         foreach p $pts {
-            lassign $p x py
+            lassign $p x py m2
+            if {$m2 ne ""} {
+                # on a spine: the met2 branch and via2 only
+                if {$py != $y} { lappend out [list metal2 [expr {$x - $h}] [expr {min($py,$y) - $h}] [expr {$x + $h}] [expr {max($py,$y) + $h}]] }
+                lappend out [list metal2 [expr {$x - $v2m2x}] [expr {$y - $v2m2y}] [expr {$x + $v2m2x}] [expr {$y + $v2m2y}]]
+                lappend out [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
+                continue
+            }
             lappend out [list viali [expr {$x - 0.085}] [expr {$py - 0.085}] [expr {$x + 0.085}] [expr {$py + 0.085}]]
             lappend out [list metal1 [expr {$x - $padx}] [expr {$py - $pady}] [expr {$x + $padx}] [expr {$py + $pady}]]
             lappend out [list via1 [expr {$x - 0.13}] [expr {$py - 0.13}] [expr {$x + 0.13}] [expr {$py + 0.13}]]
@@ -266,18 +299,64 @@ namespace eval tile {
         set xs [lmap p $pts {lindex $p 0}]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $m3w / 2}]; set x2 [expr {[tcl::mathfunc::max {*}$xs] + $m3w / 2}]
         if {$x2 - $x1 < $m3len} { set c [expr {($x1 + $x2) / 2}]; set x1 [expr {$c - $m3len / 2}]; set x2 [expr {$c + $m3len / 2}] }
+        if {$bridged} { set out [bridge $out] }
         lappend out [list metal3 $x1 [expr {$y - $m3w / 2}] $x2 [expr {$y + $m3w / 2}]]
         return [lmap s $out {list [lindex $s 0] {*}[lmap v [lrange $s 1 4] {g $v}]}]
     }
-    # li1 rectangles of the other signal pins of INST (macro coordinates)
-    proc nearpins {inst pin} {
-        variable insts
-        set d [lef [lindex [dict get $insts $inst] 0]]; set out {}
-        dict for {k v} $d {
-            if {![string match pin,* $k] || $k eq "pin,$pin"} continue
-            foreach r $v { lappend out [xfr $inst $r] }
+    # shapes of one net that come closer than their layer's spacing without touching (branches of neighbouring
+    # pins) would fail DRC as notches: two vias become one (their bounding box), two metal shapes get the gap
+    # between them filled
+    proc bridge {rs} {
+        set space {metal1 0.14 metal2 0.14 viali 0.19 via1 0.17 via2 0.12}
+        # vias: merge until no two are too close
+        set changed 1
+        while {$changed} {
+            set changed 0; set n [llength $rs]
+            for {set i 0} {$i < $n && !$changed} {incr i} {
+                for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                    lassign [lindex $rs $i] l a b c d; lassign [lindex $rs $j] m e f g h
+                    if {$l ne $m || ![string match via* $l]} continue
+                    if {$a == $e && $b == $f && $c == $g && $d == $h} { set rs [lreplace $rs $j $j]; set changed 1; break }
+                    if {[sep [list $a $b $c $d] [list $e $f $g $h]] < [dict get $space $l] - 1e-6} {
+                        set u [list $l [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+                        set rs [lreplace [lreplace $rs $j $j] $i $i $u]; set changed 1; break
+                    }
+                }
+            }
         }
-        return $out
+        # metals: one filler over the gap of each pair that is too close
+        set n [llength $rs]; set add {}
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $rs $i] l a b c d; lassign [lindex $rs $j] m e f g h
+                if {$l ne $m || ![string match metal* $l]} continue
+                set dx [expr {max($e - $c, $a - $g)}]; set dy [expr {max($f - $d, $b - $h)}]
+                set sp [expr {hypot(max(0, $dx), max(0, $dy))}]
+                if {$sp < 1e-6 || $sp >= [dict get $space $l] - 1e-6} continue
+                if {$dx > 0 && $dy > 0} {
+                    lappend add [list $l [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+                } elseif {$dx > 0} {
+                    lappend add [list $l [expr {min($c,$g)}] [expr {max($b,$f)}] [expr {max($a,$e)}] [expr {min($d,$h)}]]
+                } else {
+                    lappend add [list $l [expr {max($a,$e)}] [expr {min($d,$h)}] [expr {min($c,$g)}] [expr {max($b,$f)}]]
+                }
+            }
+        }
+        return [concat $rs $add]
+    }
+    # li1 rectangles of the pins of every placed instance that net PINS does not use (a branch should not run
+    # over them while another way is open)
+    proc freepins {pins} {
+        variable insts
+        set mine [lmap p $pins {join [lrange $p 0 1] /}]
+        set free {}
+        dict for {n v} $insts {
+            dict for {k rs} [lef [lindex $v 0]] {
+                if {![string match pin,* $k] || "$n/[string range $k 4 end]" in $mine} continue
+                foreach r $rs { lappend free [xfr $n $r] }
+            }
+        }
+        return $free
     }
     # does the met2 branch from P to trunk Y come nearer than a via stack's room (0.4 um in x) to one of RECTS?
     proc crowds {p y rects} {
@@ -299,21 +378,25 @@ namespace eval tile {
         }
         return 1
     }
-    proc route {net args} {
-        variable insts; variable shapes; variable netshape; variable nrows; variable H; variable m2s; variable m3s; variable m1s
-        set ys {}
-        if {[lindex $args end-1] eq "-ys"} { set ys [lindex $args end]; set args [lrange $args 0 end-2] }
-        set cand {}
-        foreach p $args { lappend cand [spots {*}$p] }
+    # the routes of NET (pins PINS) worth trying, best first: {y shapes} for each trunk y that clears every other
+    # net's shapes; a pin takes its access point nearest y whose branch clears them (first without running over
+    # unused pins, then with). At most MAX of them.
+    proc options {net pins {ys {}} {max 1000}} {
+        variable shapes; variable nrows; variable H; variable m1s; variable m2s; variable m3s
         if {![llength $ys]} {
             for {set y 0.34} {$y <= $nrows * $H - 0.34 + 1e-6} {set y [expr {$y + 0.17}]} { lappend ys [g $y] }
         }
-        # other nets' shapes per layer
+        set cand [lmap p $pins {spots {*}$p}]
+        # only shapes within 1 um of the net's x span can come too near
+        set xs [concat {*}[lmap c $cand {lmap p $c {lindex $p 0}}]]
+        set xlo [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]; set xhi [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
         foreach l {metal1 metal2 metal3} { set other($l) {} }
-        foreach s $shapes { if {[lindex $s 5] ne $net && [info exists other([lindex $s 0])]} { lappend other([lindex $s 0]) [lrange $s 1 4] } }
+        foreach s $shapes {
+            lassign $s l a b c e n
+            if {$n ne $net && [info exists other($l)] && $c > $xlo && $a < $xhi} { lappend other($l) [list $a $b $c $e] }
+        }
         set space [dict create metal1 $m1s metal2 $m2s metal3 $m3s]
-        # candidate trunks ordered by total branch length (nearest access point of each pin); for each pin the
-        # nearest access point whose branch clears the other nets is taken
+        set free [lsearch -all -inline -not -exact [lmap r [freepins $pins] {expr {[lindex $r 2] > $xlo && [lindex $r 0] < $xhi ? $r : "-"}}] -]
         set tries {}
         foreach y $ys {
             set len 0
@@ -324,52 +407,81 @@ namespace eval tile {
             }
             lappend tries [list $len $y]
         }
-        # pins of every placed instance that this net does not use: a branch should not run over them
-        set mine [lmap p $args {join [lrange $p 0 1] /}]
-        set free {}
-        dict for {n v} $insts {
-            dict for {k rs} [lef [lindex $v 0]] {
-                if {![string match pin,* $k] || "$n/[string range $k 4 end]" in $mine} continue
-                foreach r $rs { lappend free [xfr $n $r] }
-            }
-        }
-        foreach pass {0 1} t [list [lsort -real -index 0 $tries] [lsort -real -index 0 $tries]] {
-          foreach t $t {
-            set y [lindex $t 1]; set pts {}
-            foreach c $cand {
-                set found {}
-                foreach p [lsort -real -index 0 [lmap p $c {list [expr {abs([lindex $p 1] - $y)}] $p}]] {
-                    set p [lindex $p 1]
-                    if {!$pass && [crowds $p $y $free]} continue
-                    if {[clear [lrange [routeshapes [list $p] $y] 0 end-1] other $space]} { set found $p; break }
+        set out {}
+        foreach pass {0 1} {
+            foreach t [lsort -real -index 0 $tries] {
+                set y [lindex $t 1]
+                if {[lsearch -exact -index 0 $out $y] >= 0} continue
+                set pts {}
+                foreach c $cand {
+                    set found {}
+                    foreach p [lsort -real -index 0 [lmap p $c {list [expr {abs([lindex $p 1] - $y)}] $p}]] {
+                        set p [lindex $p 1]
+                        if {!$pass && [crowds $p $y $free]} continue
+                        if {[clear [lrange [routeshapes [list $p] $y] 0 end-1] other $space]} { set found $p; break }
+                    }
+                    if {$found eq ""} break
+                    lappend pts $found
                 }
-                if {$found eq ""} { if {$pass && ![info exists why]} { set why "pin [lindex $args [llength $pts]] blocked at y $y" }; break }
-                lappend pts $found
+                if {[llength $pts] < [llength $cand]} continue
+                if {![clear [lrange [routeshapes $pts $y] end end] other $space]} continue
+                set rs [routeshapes $pts $y 1]
+                if {![clear $rs other $space]} continue
+                lappend out [list $y $rs [lindex $pts 0 0]]
+                if {[llength $out] >= $max} { return $out }
             }
-            if {[llength $pts] < [llength $cand]} continue
-            set rs [routeshapes $pts $y]
-            if {![clear [lrange $rs end end] other $space]} { if {![info exists why]} { set why "trunk blocked at y $y" }; continue }
-            foreach r $rs { lappend shapes [list {*}$r $net] }
-            set netshape($net) [list [lindex $pts 0 0] $y metal3]
-            return $y
-          }
         }
-        error "tile: no trunk y for net $net clears the other nets (first try: $why)"
+        return $out
+    }
+    proc commit {net opt} {
+        variable shapes; variable netshape
+        lassign $opt y rs x
+        foreach r $rs { lappend shapes [list {*}$r $net] }
+        set netshape($net) [list $x $y metal3]
+        return $y
+    }
+    # one net at its best trunk y (met2 branches from each pin to a horizontal met3 trunk); -ys limits the y
+    proc route {net args} {
+        set ys {}
+        if {[lindex $args end-1] eq "-ys"} { set ys [lindex $args end]; set args [lrange $args 0 end-2] }
+        set o [options $net $args $ys 1]
+        if {![llength $o]} { error "tile: no trunk y for net $net clears the other nets" }
+        return [commit $net [lindex $o 0]]
     }
 
-    # route a list of {net pin pin ...} nets; when one fails, undo all of them, move it to the front, retry
-    proc routeall {nets {tries 8}} {
-        variable shapes; variable netshape
+    # route a list of {net pin pin ...} nets together, longest x span first, each at its best trunk; when a net
+    # finds none, everything is undone, that net moves to the front and the list is routed again (at most
+    # TRIES times). Returns the number of re-orderings.
+    proc routeall {nets {tries 40}} {
+        variable shapes
+        set span {}
+        foreach n $nets {
+            set xs [lmap p [lrange $n 1 end] {lindex [spots {*}$p] 0 0}]
+            lappend span [list [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}] $n]
+        }
+        set order [lmap s [lsort -real -decreasing -index 0 $span] {lindex $s 1}]
         set saved $shapes
         for {set t 0} {$t < $tries} {incr t} {
             set shapes $saved; set bad {}
-            foreach n $nets {
-                if {[catch {route {*}$n} err]} { set bad $n; break }
+            foreach n $order {
+                set o [options [lindex $n 0] [lrange $n 1 end] {} 1]
+                if {![llength $o]} { set bad $n; break }
+                commit [lindex $n 0] [lindex $o 0]
             }
             if {$bad eq ""} { return $t }
-            set nets [linsert [lsearch -all -inline -exact -not $nets $bad] 0 $bad]
+            set order [linsert [lsearch -all -inline -exact -not $order $bad] 0 $bad]
         }
-        error "tile: routeall gave up after $tries orders: $err"
+        set shapes $saved
+        error "tile: routeall gave up after $tries orders (last: no trunk for net [lindex $bad 0])"
+    }
+
+    # a vertical met2 wire of NET at X over the whole macro that routes may join ({@ X Y1 Y2} pins), e.g. to
+    # tie the per-row trunks of a clock together; returns that pin
+    proc spine {net x} {
+        variable nrows; variable H; variable m2w
+        set top [expr {$nrows * $H}]
+        shape $net metal2 [expr {$x - $m2w / 2}] 0.2 [expr {$x + $m2w / 2}] [expr {$top - 0.2}]
+        return [list @ $x 0.2 [expr {$top - 0.2}]]
     }
 
     # two vertical met2 straps (VGND at x, VPWR at x + 0.6) over the rows, via1 onto each rail they own
