@@ -1,5 +1,6 @@
 # Build one macro from macros/<name>/macro.tcl with lib/tile.tcl: writes $BUILD/macros/<cell>.{mag,gds},
-# the Magic full-DRC report <cell>.magic.rpt ("errors N" last) and the flat LVS netlist <cell>.lvs.spice.
+# the Magic full-DRC report <cell>.magic.rpt ("errors N" last), the flat LVS netlist <cell>.lvs.spice and the
+# same with parasitic capacitances <cell>.pex.spice.
 # env MACRO (folder under macros/), BUILD. The macro script sets `cellname` and calls the tile:: procedures.
 set here [file normalize [file dirname [info script]]]
 set build $env(BUILD)
@@ -31,5 +32,8 @@ extract path $out/ext
 extract all
 ext2spice lvs
 ext2spice -p $out/ext -o $out/$cellname.lvs.spice
+# the same with parasitic capacitances, for the benches (ext2spice lvs resets cthresh)
+ext2spice cthresh 0
+ext2spice -p $out/ext -o $out/$cellname.pex.spice
 puts "macro $cellname: size $size, met2 shapes $nm2, Magic DRC $nerr"
 quit -noprompt
