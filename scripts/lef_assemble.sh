@@ -10,7 +10,7 @@ site=$(printf 'source %s/tech/rules.tcl\nputs "[dict get $vd::row site_name] [di
 set -- "$@"
 {
     echo "# voltdom standard-cell library LEF, assembled by scripts/lef_assemble.sh from Magic's 'lef write'."
-    echo "# Do not edit: run 'make lef-update'. Use with the kit's technology LEF (layers, vias)."
+    echo "# Do not edit: run 'make lef-update'. Use with views/voltdom.tlef (site voltdom_site, layers, vias)."
     echo "VERSION 5.7 ;"
     echo "BUSBITCHARS \"[]\" ;"
     echo "DIVIDERCHAR \"/\" ;"

@@ -1,5 +1,5 @@
 # voltdom standard-cell library LEF, assembled by scripts/lef_assemble.sh from Magic's 'lef write'.
-# Do not edit: run 'make lef-update'. Use with the kit's technology LEF (layers, vias).
+# Do not edit: run 'make lef-update'. Use with views/voltdom.tlef (site voltdom_site, layers, vias).
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
