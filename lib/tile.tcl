@@ -40,6 +40,14 @@ namespace eval tile {
         array unset netshape; array unset lefcache; variable spotcache; array unset spotcache
         variable here; source [file join $here .. tech rules.tcl]
         set H [dict get $vd::row height]; set pitch [dict get $vd::row tap_pitch]
+        variable tapcell voltdom__tap_1; variable fills {voltdom__fill_1 voltdom__fill_2}; variable kitlef {}
+    }
+    # tile the kit's sky130_fd_sc_hd cells instead (reference macros in benches): its 2.72 um row, its tap and
+    # fill cells, LEF read from PDK_ROOT; the tap pitch stays ours (the same latch-up rule)
+    proc kit {} {
+        variable H 2.72; variable tapcell sky130_fd_sc_hd__tapvpwrvgnd_1
+        variable fills {sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__fill_2}
+        variable kitlef $::env(PDK_ROOT)/$::env(PDK)/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
     }
     proc g {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 grid
 
@@ -47,18 +55,24 @@ namespace eval tile {
     proc lef {cell} {
         variable build; variable lefcache
         if {[info exists lefcache($cell)]} { return $lefcache($cell) }
+        variable kitlef
         set f $build/lef/$cell.lef
+        if {[string match sky130_fd_sc_hd__* $cell] && $kitlef ne ""} { set f $kitlef }
         if {![file exists $f]} { error "tile: no LEF $f (build the cell first)" }
-        set fp [open $f]; set d [dict create m1 {}]; set cur ""; set layer ""
+        set fp [open $f]; set d [dict create m1 {}]; set cur ""; set layer ""; set on [expr {$f ne $kitlef}]
         while {[gets $fp line] >= 0} {
             set t [string trim $line]
+            if {[regexp {^MACRO (\S+)} $t -> m]} { set on [expr {$m eq $cell}]; continue }
+            if {!$on} continue
+            if {[regexp {^END (\S+)} $t -> m] && $m eq $cell} break
             if {[regexp {^SIZE ([\d.]+) BY ([\d.]+)} $t -> w h]} { dict set d size [list $w $h] }
             if {[regexp {^PIN (\S+)} $t -> p]} { set cur $p; continue }
             if {$t eq "OBS"} { set cur OBS; continue }
             if {[regexp {^LAYER (\S+)} $t -> layer]} continue
             if {[regexp {^RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)} $t -> a b c e]} {
                 if {$layer eq "met1"} { dict lappend d m1 [list $a $b $c $e] }
-                if {$layer eq "li1" && $cur ni {OBS VPWR VGND}} { dict lappend d pin,$cur [list $a $b $c $e] }
+                if {$layer eq "met1" && $cur ni {OBS VPWR VGND VPB VNB}} { dict lappend d pin1,$cur [list $a $b $c $e] }
+                if {$layer eq "li1" && $cur ni {OBS VPWR VGND VPB VNB}} { dict lappend d pin,$cur [list $a $b $c $e] }
             }
         }
         close $fp
@@ -81,7 +95,7 @@ namespace eval tile {
 
     proc place {rows} {
         variable insts; variable H; variable pitch; variable rowlen; variable nrows
-        set tap voltdom__tap_1; set tw [width $tap]
+        variable tapcell; variable fills; set tap $tapcell; set tw [width $tap]
         # first pass: sequence per row with taps, lengths
         set seqs {}; set lens {}; set k 0
         foreach row $rows {
@@ -99,7 +113,7 @@ namespace eval tile {
                         if {$since + 0.46 + $tw > $pitch || ($i == $n - 1 && $since + 0.46 + $w + $tw > $pitch)} {
                             lappend seq [list tap_[incr k] $tap]; set since $tw; set len [expr {$len + $tw}]; continue
                         }
-                        lappend seq [list fill_a[incr k] voltdom__fill_1]; set since [expr {$since + 0.46}]; set len [expr {$len + 0.46}]
+                        lappend seq [list fill_a[incr k] [lindex $fills 0]]; set since [expr {$since + 0.46}]; set len [expr {$len + 0.46}]
                     }
                 }
                 set w [width $cell]
@@ -131,7 +145,7 @@ namespace eval tile {
                     dict set insts tap_[incr k] [list $c [g $x] [g $iy] $mx]
                     set x [expr {$x + $tw}]; continue
                 }
-                if {$gap >= 2} { set c voltdom__fill_2; incr gap -2 } else { set c voltdom__fill_1; incr gap -1 }
+                if {$gap >= 2} { set c [lindex $fills 1]; incr gap -2 } else { set c [lindex $fills 0]; incr gap -1 }
                 dict set insts fill_[incr f] [list $c [g $x] [g $iy] $mx]
                 set x [expr {$x + [width $c]}]
             }
@@ -256,13 +270,14 @@ namespace eval tile {
         if {[info exists spotcache($inst/$pin)]} { return $spotcache($inst/$pin) }
         set cell [lindex [dict get $insts $inst] 0]
         set d [lef $cell]
+        if {![dict exists $d pin,$pin] && [dict exists $d pin1,$pin]} { return [set spotcache($inst/$pin) [spots1 $inst $pin]] }
         if {![dict exists $d pin,$pin]} { error "tile: $cell has no li1 pin $pin" }
         set obst [allm1]
         set out {}
         foreach r [lmap r [dict get $d pin,$pin] {xfr $inst $r}] {
             lassign $r a b c e
-            for {set x [expr {$a + 0.085}]} {$x <= $c - 0.085 + 1e-6} {set x [expr {$x + 0.01}]} {
-                for {set y [expr {$b + 0.085}]} {$y <= $e - 0.085 + 1e-6} {set y [expr {$y + 0.01}]} {
+            for {set x [expr {$a + 0.085}]} {$x <= $c - 0.085 + 1e-6} {set x [expr {$x + 0.02}]} {
+                for {set y [expr {$b + 0.085}]} {$y <= $e - 0.085 + 1e-6} {set y [expr {$y + 0.02}]} {
                     set pad [list [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]]
                     set ok 1
                     foreach o $obst { if {[sep $pad $o] < $m1s - 1e-6} { set ok 0; break } }
@@ -274,6 +289,35 @@ namespace eval tile {
         set spotcache($inst/$pin) $out
         return $out
     }
+    # access points of a pin drawn on met1 (kit cells): via1 inside one of its rectangles, the met1 pad clear of
+    # the cell's other met1; marked m1 (no mcon: it would touch whatever li1 lies under the pin)
+    proc spots1 {inst pin} {
+        variable insts; variable padx; variable pady; variable m1s
+        set d [lef [lindex [dict get $insts $inst] 0]]
+        set mine [lmap r [dict get $d pin1,$pin] {xfr $inst $r}]
+        set obst [lmap r [allm1] {expr {$r in $mine ? [continue] : $r}}]
+        set out {}
+        foreach r $mine {
+            lassign $r a b c e
+            for {set x [expr {$a + 0.13}]} {$x <= $c - 0.13 + 1e-6} {set x [expr {$x + 0.005}]} {
+                for {set y [expr {$b + 0.13}]} {$y <= $e - 0.13 + 1e-6} {set y [expr {$y + 0.01}]} {
+                    set pad [list [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]]
+                    set ok 1
+                    foreach o $obst { if {[sep $pad $o] < $m1s - 1e-6} { set ok 0; break } }
+                    # the pad must lie on the pin (a pad half off it leaves a notch)
+                    foreach {px py} [list [lindex $pad 0] [lindex $pad 1] [lindex $pad 2] [lindex $pad 1] [lindex $pad 0] [lindex $pad 3] [lindex $pad 2] [lindex $pad 3] $x [lindex $pad 1] $x [lindex $pad 3]] {
+                        if {!$ok} break
+                        set in 0
+                        foreach m $mine { lassign $m ma mb mc md; if {$px >= $ma - 1e-6 && $px <= $mc + 1e-6 && $py >= $mb - 1e-6 && $py <= $md + 1e-6} { set in 1; break } }
+                        if {!$in} { set ok 0 }
+                    }
+                    if {$ok} { lappend out [list [g $x] [g $y] m1] }
+                }
+            }
+        }
+        if {![llength $out]} { error "tile: met1 pin $inst/$pin has no via1 access" }
+        return $out
+    }
     # shapes of one candidate route (list of {layer x1 y1 x2 y2}) for access points PTS and trunk Y
     proc routeshapes {pts y {bridged 0}} {
         variable padx; variable pady; variable m2px; variable m2py; variable m2w; variable v2m2x; variable v2m2y
@@ -281,7 +325,14 @@ namespace eval tile {
         set out {}; set h [expr {$m2w / 2}]
         foreach p $pts {
             lassign $p x py m2
-            if {$m2 ne ""} {
+            if {$m2 eq "m1"} {
+                # a met1 pin: pad, via1 and met2 pad, then the branch
+                lappend out [list metal1 [expr {$x - $padx}] [expr {$py - $pady}] [expr {$x + $padx}] [expr {$py + $pady}]]
+                lappend out [list via1 [expr {$x - 0.13}] [expr {$py - 0.13}] [expr {$x + 0.13}] [expr {$py + 0.13}]]
+                lappend out [list metal2 [expr {$x - $m2px}] [expr {$py - $m2py}] [expr {$x + $m2px}] [expr {$py + $m2py}]]
+                set m2 m2
+            }
+            if {$m2 eq "m2"} {
                 # on a spine: the met2 branch and via2 only
                 if {$py != $y} { lappend out [list metal2 [expr {$x - $h}] [expr {min($py,$y) - $h}] [expr {$x + $h}] [expr {max($py,$y) + $h}]] }
                 lappend out [list metal2 [expr {$x - $v2m2x}] [expr {$y - $v2m2y}] [expr {$x + $v2m2x}] [expr {$y + $v2m2y}]]
@@ -299,7 +350,7 @@ namespace eval tile {
         set xs [lmap p $pts {lindex $p 0}]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $m3w / 2}]; set x2 [expr {[tcl::mathfunc::max {*}$xs] + $m3w / 2}]
         if {$x2 - $x1 < $m3len} { set c [expr {($x1 + $x2) / 2}]; set x1 [expr {$c - $m3len / 2}]; set x2 [expr {$c + $m3len / 2}] }
-        if {$bridged} { set out [bridge $out] }
+        if {$bridged} { set out [bridge $out]; if {![llength $out]} { return {} } }
         lappend out [list metal3 $x1 [expr {$y - $m3w / 2}] $x2 [expr {$y + $m3w / 2}]]
         return [lmap s $out {list [lindex $s 0] {*}[lmap v [lrange $s 1 4] {g $v}]}]
     }
@@ -318,22 +369,40 @@ namespace eval tile {
                     if {$l ne $m || ![string match via* $l]} continue
                     if {$a == $e && $b == $f && $c == $g && $d == $h} { set rs [lreplace $rs $j $j]; set changed 1; break }
                     if {[sep [list $a $b $c $d] [list $e $f $g $h]] < [dict get $space $l] - 1e-6} {
+                        # two mcons on different pins must not merge (the li1 between them would be new)
+                        if {$l eq "viali"} { return {} }
                         set u [list $l [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
-                        set rs [lreplace [lreplace $rs $j $j] $i $i $u]; set changed 1; break
+                        set rs [lreplace [lreplace $rs $j $j] $i $i $u]; set changed 1
+                        # the merged via keeps the enclosure of its pads below and above
+                        lassign $u l a b c d
+                        foreach {m ex ey} [dict get {via1 {metal1 0.015 0.03 metal2 0.0 0.03} via2 {metal2 0.0 0.045}} $l] {
+                            lappend rs [list $m [expr {$a - $ex}] [expr {$b - $ey}] [expr {$c + $ex}] [expr {$d + $ey}]]
+                        }
+                        break
                     }
                 }
             }
         }
-        # metals: one filler over the gap of each pair that is too close
-        set n [llength $rs]; set add {}
-        for {set i 0} {$i < $n} {incr i} {
+        # metals: one filler over the gap of each pair that is too close (fillers may leave gaps of their own:
+        # a few passes)
+        for {set pass 0} {$pass < 4} {incr pass} {
+          set n [llength $rs]; set add {}
+          for {set i 0} {$i < $n} {incr i} {
             for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                if {$pass && $j < $n0} continue
                 lassign [lindex $rs $i] l a b c d; lassign [lindex $rs $j] m e f g h
                 if {$l ne $m || ![string match metal* $l]} continue
                 set dx [expr {max($e - $c, $a - $g)}]; set dy [expr {max($f - $d, $b - $h)}]
                 set sp [expr {hypot(max(0, $dx), max(0, $dy))}]
+                # met2 side by side closer than a wire of another net could pass: fill between (no ring, no hole)
+                set slab [expr {$l eq "metal2" && $dy < 0 && $dx > 1e-6 && $dx < 0.42}]
+                if {$slab} {
+                    lappend add [list $l [expr {min($c,$g)}] [expr {max($b,$f)}] [expr {max($a,$e)}] [expr {min($d,$h)}]]
+                    continue
+                }
                 if {$sp < 1e-6 || $sp >= [dict get $space $l] - 1e-6} continue
-                if {$dx > 0 && $dy > 0} {
+                if {($dx > 0 && $dy > 0) || $l eq "metal2"} {
+                    # corners, and met2 always (fillers between branches can close a ring with a hole, met2.7)
                     lappend add [list $l [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
                 } elseif {$dx > 0} {
                     lappend add [list $l [expr {min($c,$g)}] [expr {max($b,$f)}] [expr {max($a,$e)}] [expr {min($d,$h)}]]
@@ -341,8 +410,12 @@ namespace eval tile {
                     lappend add [list $l [expr {max($a,$e)}] [expr {min($d,$h)}] [expr {min($c,$g)}] [expr {max($b,$f)}]]
                 }
             }
+          }
+          set n0 $n
+          set rs [concat $rs [lsort -unique $add]]
+          if {![llength $add]} break
         }
-        return [concat $rs $add]
+        return $rs
     }
     # li1 rectangles of the pins of every placed instance that net PINS does not use (a branch should not run
     # over them while another way is open)
@@ -426,7 +499,7 @@ namespace eval tile {
                 if {[llength $pts] < [llength $cand]} continue
                 if {![clear [lrange [routeshapes $pts $y] end end] other $space]} continue
                 set rs [routeshapes $pts $y 1]
-                if {![clear $rs other $space]} continue
+                if {[llength $rs] < 2 || ![clear $rs other $space]} continue
                 lappend out [list $y $rs [lindex $pts 0 0]]
                 if {[llength $out] >= $max} { return $out }
             }

@@ -18,6 +18,8 @@ file delete -force $out/$env(MACRO).error
 set nm2 [tile::check]
 set size [tile::write $out/$cellname.mag $cellname]
 addpath $build/mag
+# kit cells of the reference macros are read from the kit (never copied)
+addpath $env(PDK_ROOT)/$env(PDK)/libs.ref/sky130_fd_sc_hd/mag
 cd $out
 load $cellname
 select top cell

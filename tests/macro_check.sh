@@ -30,7 +30,14 @@ else
     # schematic: the macro netlist followed by the schematics of the cells it instantiates
     sch=$out/$cell.sch.spice raw=$out/$cell.sch.raw
     cat "$top/macros/$m/$cell.spice" >"$raw"
-    for c in $(cat "$top/macros/$m/cells"); do cat "$top/cells/$c/$c.spice" >>"$raw"; done
+    # our cells from cells/, kit cells (reference macros) from the kit's spice under PDK_ROOT
+    kitsp=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    for c in $(cat "$top/macros/$m/cells"); do
+        case $c in
+        sky130_fd_sc_hd__*) awk -v c="$c" 'tolower($1)==".subckt" && $2==c {on=1} on {print} on && tolower($1)==".ends" {exit}' "$kitsp" >>"$raw" ;;
+        *) cat "$top/cells/$c/$c.spice" >>"$raw" ;;
+        esac
+    done
     lay=$out/$cell.lvs.spice lo=$out/$cell.lvs.out
     if ! tclsh "$top/scripts/schematic.tcl" "$raw" "$sch" 2>"$out/$cell.lvs.log"; then fail "lvs schematic: $(cat "$out/$cell.lvs.log")"
     elif [ ! -s "$lay" ]; then fail "lvs no extracted netlist"
