@@ -1,24 +1,32 @@
-# Energy/delay bench: three six-stage chains in one ngspice session per corner, same clock, same data.
-#   xc  : voltdom__dfn_1 (Q/Q_N) -> xcnand4, xcnor4 alternating (dual rail) -> voltdom__dfn_1
-#   sr  : voltdom__dfn_1 (Q)     -> srand4, sror4 alternating                -> voltdom__dfn_1
-#   kit : sky130_fd_sc_hd__dfrtn_1 -> nand4_1, nor4_1 alternating          -> dfrtn_1 (negative edge, like dfn)
-# Each stage passes the chain signal on its A pin (top of the series stack) through the full stack; the
-# other inputs are tied so the gate inverts A (NAND4/AND4: others high, NOR4/OR4: others low). Six
-# inversions (XC, kit) or six non-inverting stages (SR): the capture register must see the launched bit.
-# Patterns: random (16-bit LFSR, fixed seed, ~50 % toggles), worst (toggle every cycle), idle0 / idle1
-# (data held low / high; a domino chain's energy when idle depends on the held value).
-# Per chain two supplies: vdd_<tag> for the chain cells and registers, vck_<tag> for its clock buffer
-# (sky130_fd_sc_hd__clkbuf_4, identical in all styles), so energy is split into clock tree and the rest.
-# Extra chains with one wrongly tied input (xcbad, srbad, kitbad) run in the same session: each must FAIL
-# its capture check, which shows the check can reject a chain (they report no energy).
-# Usage: tclsh energy_bench.tcl CORNER VDD TEMP OUTDIR NCYC PERIOD STYLES PATTERNS NAME
-#   STYLES: comma list of xc sr kit xcbad srbad kitbad; PATTERNS: comma list of random worst idle0 idle1.
-#   Writes OUTDIR/{deck_NAME.sp, ngspice_NAME.log, results_NAME.txt} (one ngspice session).
+# Energy/delay/fmax bench: the three six-stage chains in ONE ngspice session per corner (models loaded once),
+# same clock, same data sequences.
+#   xc  : voltdom__xc_chain macro   (launch dfn_1 -> xcnand4/xcnor4 x6 dual rail -> capture dfn_1, ties, decap, taps)
+#   sr  : voltdom__sr_chain macro   (srand4/sror4)
+#   kit : voltdom__kit_chain macro  (sky130_fd_sc_hd nand4_1/nor4_1 with dfrtn_1 registers)
+# Each style uses its tiled macro's flat extraction with parasitic caps, $BUILD/macros/<cell>.pex.spice
+# (.subckt <cell>_flat CLK D Q VGND VPWR), when that file exists; otherwise (macro not built yet) the chain is
+# assembled from the cell-level netlists as before (build/spice/<cell>.pex.spice and the kit's spice; tied
+# inputs straight to the rails, no taps/decap/wiring) and the row says so (source "cells").
+# Patterns: random (16-bit LFSR, fixed seed, ~50 % toggles), worst (toggle every cycle), idle0 / idle1.
+# Per chain two supplies: vdd_<tag> for the chain (macro VPWR) and vck_<tag> for its clock driver
+# (sky130_fd_sc_hd__clkbuf_4, identical in all styles): energy = chain + clock driver, clock part = driver.
+# Leakage: after the NCYC cycles the clock is held low (precharge) and data held for LEAKCYC periods; the mean
+# chain supply current over the last period of that tail x VDD x T is the leakage energy per operation.
+# fmax (FMAX=1): after the energy run, the same session re-runs the 'worst' chains (others powered down) at
+# a geometric grid of periods (alter of the clock and data PWL sources; 6 cycles each) and checks each
+# captured bit; fmax = 1 / the shortest grid period at and above which every period passes.
+# Bad chains (xcbad, srbad, kitbad): the macro netlist copied with the gate of every device on stage 3's
+# input net (s3.A) moved to VGND (cell-level fallback: stage 3's first tied input on the wrong rail); each
+# must FAIL its capture check.
+# Usage: tclsh energy_bench.tcl CORNER VDD TEMP OUTDIR NCYC PERIOD STYLES PATTERNS NAME ?FMAX?
+#   Writes OUTDIR/{deck_NAME.sp, ngspice_NAME.log, results_NAME.txt, fmax_NAME.txt}.
 source [file join [file dirname [info script]] .. domino netlist.tcl]
-lassign $argv corner vdd temp outdir ncyc T styles patterns name
+lassign $argv corner vdd temp outdir ncyc T styles patterns name dofmax
+if {$dofmax eq ""} { set dofmax 0 }
 set styles [split $styles ,]; set patterns [split $patterns ,]
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "$top/build"}]
+set usemacro [expr {[info exists env(MACROS)] ? $env(MACROS) : 1}]
 set pdk $env(PDK_ROOT)/$env(PDK)
 set kitspice $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 file mkdir $outdir
@@ -26,6 +34,8 @@ set tr 50e-12
 set tstep [expr {[info exists env(TSTEP)] ? $env(TSTEP) : "25p"}]
 set cload 5f       ;# on the capture register outputs (as bench/domino: about two inputs plus a wire)
 set warm 2         ;# cycles before the energy window (registers start in an unknown state)
+set leakcyc [expr {[info exists env(LEAKCYC)] ? $env(LEAKCYC) : 4}] ;# clock held low this many periods after the last cycle; leakage over the last one
+set qat 0.9        ;# captured bit k is read at (k+2+qat)T (just before the next capture edge)
 
 # ---- data patterns -------------------------------------------------------------------------------
 proc lfsr_bits {n seed} {
@@ -40,8 +50,8 @@ proc lfsr_bits {n seed} {
 set pats [dict create]
 dict set pats random [lfsr_bits $ncyc 0xACE1]
 set w {}; for {set k 0} {$k < $ncyc} {incr k} { lappend w [expr {$k & 1}] }; dict set pats worst $w
-dict set pats idle0 [lrepeat $ncyc 0]
-dict set pats idle1 [lrepeat $ncyc 1]
+dict set pats idle [lrepeat $ncyc 0]
+
 
 # ---- instances: port order always read from the netlists' .subckt lines, never written here -------
 # Magic's extracted port order changes with the layout, so every instance is built from a name->net map.
@@ -130,67 +140,179 @@ proc chain_kit {tag bad} {
     return $s
 }
 
+
+# ---- macros --------------------------------------------------------------------------------------
+proc macro_file {style} { global build; return $build/macros/voltdom__${style}_chain.pex.spice }
+proc have_macro {style} { global usemacro; expr {$usemacro && [file exists [macro_file $style]]} }
+# include the macro (or its damaged copy) once; returns the subckt name. Damage: every device gate on the
+# net s3.A (stage 3's chain input) moved to VGND.
+set macro_d [dict create]
+proc macro_sub {style damaged} {
+    global outdir deck ports macro_d
+    set key $style$damaged
+    if {[dict exists $macro_d $key]} { return [dict get $macro_d $key] }
+    set c [nl::read [macro_file $style]]
+    set sub [dict get $c name]
+    set text [dict get $c text]
+    if {$damaged} {
+        set out {}; set hit 0
+        foreach line [split $text \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[regexp {^X} [lindex $w 0]] && [string tolower [lindex $w 2]] eq "s3.a"} {
+                set line [join [lreplace $w 2 2 VGND]]; incr hit
+            }
+            lappend out $line
+        }
+        if {!$hit} { error "[macro_file $style]: no device gate on net s3.A to damage" }
+        set text [regsub -nocase "(\\.subckt\\s+)$sub\\M" [join $out \n] "\\1${sub}_bad"]
+        append sub _bad
+    }
+    if {[lsort [dict get $c ports]] ne [lsort {CLK D Q VGND VPWR}]} { error "[macro_file $style]: ports [dict get $c ports], expected CLK D Q VGND VPWR" }
+    dict set ports $sub [dict get $c ports]
+    set f $outdir/$sub.sp
+    set fp [open $f w]; puts $fp $text; close $fp
+    append deck ".include $f\n"
+    dict set macro_d $key $sub
+    return $sub
+}
+proc chain_macro {style tag damaged} {
+    set sub [macro_sub $style $damaged]
+    return [inst Xm_$tag $sub [list CLK ${tag}_ck D ${tag}_d Q ${tag}_q VGND 0 VPWR vdd_$tag]]
+}
+# node of the capture register's D (chain output) inside the instance
+proc s6node {tag style} {
+    set base [string map {bad ""} $style]
+    if {[have_macro $base]} { return "xm_$tag.capture.d" }
+    return ${tag}_s6
+}
+
 # ---- deck ------------------------------------------------------------------------------------------
 set deck "* voltdom energy bench at $corner, $vdd V, $temp C, T=$T s, $ncyc cycles (generated)\n"
 append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n"
 append deck ".include $kitspice\n"
 set ports [dict merge $ports [kit_ports $kitspice {sky130_fd_sc_hd__dfrtn_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__clkbuf_4}]]
-foreach cell {voltdom__dfn_1 voltdom__xcnand4_1 voltdom__xcnor4_1 voltdom__srand4_1 voltdom__sror4_1} {
-    set c [nl::read $build/spice/$cell.pex.spice]
-    if {[dict get $c name] ne $cell} { error "$build/spice/$cell.pex.spice: first .subckt is [dict get $c name], not $cell" }
-    dict set ports $cell [dict get $c ports]
-    set fp [open $outdir/$cell.sp w]; puts $fp [dict get $c text]; close $fp
-    append deck ".include $outdir/$cell.sp\n"
+set need_cells 0
+foreach s $styles { if {![have_macro [string map {bad ""} $s]] && ![string match kit* $s]} { set need_cells 1 } }
+if {$need_cells} {
+    foreach cell {voltdom__dfn_1 voltdom__xcnand4_1 voltdom__xcnor4_1 voltdom__srand4_1 voltdom__sror4_1} {
+        set c [nl::read $build/spice/$cell.pex.spice]
+        if {[dict get $c name] ne $cell} { error "$build/spice/$cell.pex.spice: first .subckt is [dict get $c name], not $cell" }
+        dict set ports $cell [dict get $c ports]
+        set fp [open $outdir/$cell.sp w]; puts $fp [dict get $c text]; close $fp
+        append deck ".include $outdir/$cell.sp\n"
+    }
 }
-# clock: low (precharge) in the first half of each cycle, high (evaluate) in the second; falls at k*T
-set ck "0 0"
-for {set k 0} {$k < $ncyc} {incr k} {
-    set t [expr {$k * $T}]
-    append ck " [expr {$t + $T/2}] 0 [expr {$t + $T/2 + $tr}] $vdd [expr {$t + $T}] $vdd [expr {$t + $T + $tr}] 0"
+# clock PWL for ncyc cycles at period P: low (precharge) in the first half, high (evaluate) in the second;
+# falls at k*P; then held low for tail periods
+proc clock_pwl {P n tail} {
+    global tr vdd
+    set ck "0 0"
+    for {set k 0} {$k < $n} {incr k} {
+        set t [expr {$k * $P}]
+        append ck " [expr {$t + $P/2}] 0 [expr {$t + $P/2 + $tr}] $vdd [expr {$t + $P}] $vdd [expr {$t + $P + $tr}] 0"
+    }
+    if {$tail > 0} { append ck " [expr {($n + $tail) * $P}] 0" }
+    return $ck
 }
-append deck "Vclk clk_src 0 PWL($ck)\n"
+# data PWL: bit k applied at k*P + P/2 (mid-cycle: half a period of setup and of hold at the launch register)
+proc data_pwl {bits P} {
+    global tr vdd
+    set d "0 [expr {[lindex $bits 0] * $vdd}]"
+    for {set k 1} {$k < [llength $bits]} {incr k} {
+        set t [expr {$k * $P + $P/2}]
+        append d " $t [expr {[lindex $bits [expr {$k-1}]] * $vdd}] [expr {$t + $tr}] [expr {[lindex $bits $k] * $vdd}]"
+    }
+    return $d
+}
+append deck "Vclk clk_src 0 PWL([clock_pwl $T $ncyc $leakcyc])\n"
 set half [expr {$vdd / 2.0}]; set hi90 [expr {0.9 * $vdd}]; set lo10 [expr {0.1 * $vdd}]
-set chains {}   ;# {tag style pattern bad}
+set chains {}   ;# {tag style pattern bad source}
 foreach style $styles {
-    foreach pat $patterns { lappend chains [list ${style}_$pat $style $pat [expr {[string match *bad $style] ? 3 : 0}]] }
+    set base [string map {bad ""} $style]
+    foreach pat $patterns {
+        lappend chains [list ${style}_$pat $style $pat [expr {[string match *bad $style] ? 3 : 0}] [expr {[have_macro $base] ? "macro" : "cells"}]]
+    }
 }
 set meas {}
 foreach ch $chains {
-    lassign $ch tag style pat bad
+    lassign $ch tag style pat bad src
+    set base [string map {bad ""} $style]
     set bits [dict get $pats $pat]
-    append deck "* ---- $tag\nVdd_$tag vdd_$tag 0 $vdd\nVck_$tag vck_$tag 0 $vdd\n"
-    append deck [inst Xcb_$tag sky130_fd_sc_hd__clkbuf_4 [list A clk_src VGND 0 VNB 0 VPB vck_$tag VPWR vck_$tag X ${tag}_ck]]
-    append deck [chain_[string map {bad ""} $style] $tag $bad]
-    append deck "Cq_$tag ${tag}_q 0 $cload\n"
-    if {![string match kit* $style]} { append deck "Cqn_$tag ${tag}_qn 0 $cload\n" }
-    # launch D: bit k applied at k*T + T/4 (mid precharge, far from the falling edges)
-    set d "0 [expr {[lindex $bits 0] * $vdd}]"
-    for {set k 1} {$k < $ncyc} {incr k} {
-        set t [expr {$k * $T + $T/4}]
-        append d " $t [expr {[lindex $bits [expr {$k-1}]] * $vdd}] [expr {$t + $tr}] [expr {[lindex $bits $k] * $vdd}]"
+    append deck "* ---- $tag ($src)\nVdd_$tag vdd_$tag 0 $vdd\nVck_$tag vck_$tag 0 $vdd\n"
+    set cin clk_src
+    if {$pat eq "worst"} {
+        # own clock: the energy clock (PWL) in series with a pulse source (zero until the fmax search)
+        set cin ${tag}_cin
+        append deck "Vcw_$tag ${tag}_cw 0 PWL([clock_pwl $T $ncyc $leakcyc])\nVcp_[string tolower $tag] $cin ${tag}_cw PULSE(0 0 1n $tr $tr 1n 2n)\n"
     }
-    append deck "Vd_$tag ${tag}_d 0 PWL($d)\n"
+    append deck [inst Xcb_$tag sky130_fd_sc_hd__clkbuf_4 [list A $cin VGND 0 VNB 0 VPB vck_$tag VPWR vck_$tag X ${tag}_ck]]
+    if {$src eq "macro"} { append deck [chain_macro $base $tag [expr {$bad > 0}]] } else { append deck [chain_$base $tag $bad] }
+    append deck "Cq_$tag ${tag}_q 0 $cload\n"
+    if {$src eq "cells" && $base ne "kit"} { append deck "Cqn_$tag ${tag}_qn 0 $cload\n" }
+    if {$pat eq "worst"} {
+        append deck "Vd_$tag ${tag}_dw 0 PWL([data_pwl $bits $T])\nVdp_[string tolower $tag] ${tag}_d ${tag}_dw PULSE(0 0 1n $tr $tr 1n 2n)\n"
+    } else { append deck "Vd_$tag ${tag}_d 0 PWL([data_pwl $bits $T])\n" }
     set m [string tolower $tag]
+    set s6 [s6node $tag $style]
     set t0 [expr {$warm * $T}]; set t1 [expr {$ncyc * $T}]
-    append deck ".meas tran ${m}_qdd INTEG i(vdd_$tag) FROM=$t0 TO=$t1\n"
-    append deck ".meas tran ${m}_qck INTEG i(vck_$tag) FROM=$t0 TO=$t1\n"
-    append deck ".meas tran ${m}_tfall WHEN v(${tag}_ck)=$half FALL=2\n"
-    append deck ".meas tran ${m}_trise WHEN v(${tag}_ck)=$half RISE=2\n"
+    lappend meas "meas tran ${m}_qdd INTEG i(vdd_$tag) FROM=$t0 TO=$t1"
+    lappend meas "meas tran ${m}_qck INTEG i(vck_$tag) FROM=$t0 TO=$t1"
+    lappend meas "meas tran ${m}_ileak AVG i(vdd_$tag) FROM=[expr {($ncyc + $leakcyc - 1) * $T}] TO=[expr {($ncyc + $leakcyc) * $T}]"
+    lappend meas "meas tran ${m}_tfall WHEN v(${tag}_ck)=$half FALL=2"
+    lappend meas "meas tran ${m}_trise WHEN v(${tag}_ck)=$half RISE=2"
     # bit k: launched at edge (k+1)T, on the capture D during cycle k+1, captured at (k+2)T
     for {set k 0} {$k + 2 < $ncyc} {incr k} {
         set b [lindex $bits $k]
-        append deck ".meas tran ${m}_q$k FIND v(${tag}_q) AT=[expr {($k + 2) * $T + 0.6 * $T}]\n"
+        lappend meas "meas tran ${m}_q$k FIND v(${tag}_q) AT=[expr {($k + 2 + $qat) * $T}]"
         set prev [expr {$k ? [lindex $bits [expr {$k-1}]] : -1}]
         set wa [expr {($k + 1) * $T}]; set wb [expr {($k + 2) * $T}]
-        if {$style in {xc sr xcbad srbad}} {
-            if {$b} { append deck ".meas tran ${m}_dset$k WHEN v(${tag}_s6)=$hi90 RISE=LAST FROM=$wa TO=$wb\n" }
+        if {$base in {xc sr}} {
+            if {$b} { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$hi90 RISE=LAST FROM=$wa TO=$wb" }
         } elseif {$k >= $warm && $b != $prev} {
-            if {$b} { append deck ".meas tran ${m}_dset$k WHEN v(${tag}_s6)=$hi90 RISE=LAST FROM=$wa TO=$wb\n" } \
-            else    { append deck ".meas tran ${m}_dset$k WHEN v(${tag}_s6)=$lo10 FALL=LAST FROM=$wa TO=$wb\n" }
+            if {$b} { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$hi90 RISE=LAST FROM=$wa TO=$wb" } \
+            else    { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$lo10 FALL=LAST FROM=$wa TO=$wb" }
         }
     }
 }
-append deck ".tran $tstep [expr {$ncyc * $T}]\n.end\n"
+# ---- control: energy run, then the fmax grid ---------------------------------------------------------
+append deck ".control\nset noaskquit\necho BEGIN-ENERGY\ntran $tstep [expr {($ncyc + $leakcyc) * $T}]\n[join $meas \n]\n"
+set nf 6        ;# cycles per fmax trial (bits 1..nf-3 checked)
+set nbis [expr {[info exists env(FMAX_STEPS)] ? $env(FMAX_STEPS) : 7}]
+set pmin [expr {[info exists env(FMAX_PMIN)] ? $env(FMAX_PMIN) : 0.3e-9}]
+if {$dofmax} {
+    # bisection on the period, per worst-pattern chain (each has its own clock and data pulse sources in series
+    # with the energy run's PWL sources, which are zeroed here); the other chains are powered down.
+    # lo: assumed failing (pmin), hi: known working (the energy run's period T; a chain that failed there gets no fmax)
+    # bisection variables live in the const plot (each tran opens a new plot, which would hide them)
+    append deck "setplot const\n"
+    foreach ch $chains {
+        lassign $ch tag style pat
+        if {$pat ne "worst"} { append deck "alter vdd_$tag = 0\nalter vck_$tag = 0\nalter @vd_$tag\[pwl\] = \[ 0 0 1 0 \]\n"; continue }
+        set m [string tolower $tag]
+        append deck "alter @vcw_$tag\[pwl\] = \[ 0 0 1 0 \]\nalter @vd_$tag\[pwl\] = \[ 0 0 1 0 \]\nlet lo_$m = $pmin\nlet hi_$m = $T\n"
+    }
+    set ws [lmap ch $chains { if {[lindex $ch 2] ne "worst"} continue; string tolower [lindex $ch 0] }]
+    for {set i 0} {$i < $nbis} {incr i} {
+        append deck "setplot const\nlet tstop = 0\n"
+        foreach m $ws {
+            append deck "let p_$m = sqrt(lo_$m * hi_$m)\nlet h_$m = p_$m / 2\nlet pw_$m = p_$m / 2 - $tr\nlet dd_$m = 1.5 * p_$m\nlet dw_$m = p_$m - $tr\nlet d2_$m = 2 * p_$m\n"
+            append deck "alter @vcp_$m\[pulse\] = \[ 0 $vdd \$&h_$m $tr $tr \$&pw_$m \$&p_$m \]\n"
+            append deck "alter @vdp_$m\[pulse\] = \[ 0 $vdd \$&dd_$m $tr $tr \$&dw_$m \$&d2_$m \]\n"
+            append deck "if p_$m gt tstop\nlet tstop = p_$m\nend\n"
+        }
+        append deck "let tstop = $nf * tstop\necho BEGIN-FMAX $i\ntran 20p \$&tstop\n"
+        foreach m $ws {
+            set conds {}
+            for {set k 1} {$k + 2 < $nf} {incr k} {
+                append deck "let at_$m = [expr {$k + 2 + $qat}] * p_$m\nmeas tran f_${m}_q$k FIND v(${m}_q) AT=\$&at_$m\n"
+                lappend conds [expr {$k & 1 ? "(f_${m}_q$k gt $hi90)" : "(f_${m}_q$k lt $lo10)"}]
+            }
+            append deck "let ok_$m = [join $conds { and }]\nif ok_$m\nlet hi_$m = p_$m\nelse\nlet lo_$m = p_$m\nend\n"
+        }
+    }
+    foreach m $ws { append deck "print hi_$m lo_$m\n" }
+}
+append deck "quit\n.endc\n.end\n"
 set f $outdir/deck_$name.sp
 set fp [open $f w]; puts -nonewline $fp $deck; close $fp
 catch {exec ngspice -b $f -o $outdir/ngspice_$name.log} err
@@ -202,20 +324,23 @@ foreach line [split $log \n] {
 if {![dict exists $val [string tolower [lindex $chains 0 0]]_qdd]} { puts stderr "ngspice produced no measurements, see $outdir/ngspice_$name.log"; exit 1 }
 
 # ---- evaluate ---------------------------------------------------------------------------------------
+proc bitok {b v} { global hi90 lo10; expr {$b ? $v >= $hi90 : $v <= $lo10} }
 set fp [open $outdir/results_$name.txt w]
 foreach ch $chains {
-    lassign $ch tag style pat bad
+    lassign $ch tag style pat bad src
+    set base [string map {bad ""} $style]
     set m [string tolower $tag]; set bits [dict get $pats $pat]
     set wrong {}
     for {set k 0} {$k + 2 < $ncyc} {incr k} {
         set b [lindex $bits $k]
         if {![dict exists $val ${m}_q$k]} { lappend wrong "$k:nomeas"; continue }
         set v [dict get $val ${m}_q$k]
-        if {$b ? $v < $hi90 : $v > $lo10} { lappend wrong "$k:exp$b/[format %.2f $v]V" }
+        if {![bitok $b $v]} { lappend wrong "$k:exp$b/[format %.2f $v]V" }
     }
     set n [expr {$ncyc - $warm}]
     set e_dd [expr {-[dict get $val ${m}_qdd] * $vdd / $n * 1e15}]
     set e_ck [expr {-[dict get $val ${m}_qck] * $vdd / $n * 1e15}]
+    set e_lk [expr {-[dict get $val ${m}_ileak] * $vdd * $T * 1e15}]
     set tf [expr {[dict get $val ${m}_tfall] - 2 * $T}]          ;# clock buffer delay, falling
     set trs [expr {[dict get $val ${m}_trise] - 1.5 * $T}]       ;# rising
     set dl {}; set ev {}; set missing 0
@@ -227,8 +352,18 @@ foreach ch $chains {
         } elseif {[regexp "\\m${m}_dset$k WHEN" $deck]} { incr missing }
     }
     set delay [expr {[llength $dl] ? [format %.0f [tcl::mathfunc::max {*}$dl]] : "-"}]
-    set evd   [expr {[llength $ev] && $style ni {kit kitbad} ? [format %.0f [tcl::mathfunc::max {*}$ev]] : "-"}]
+    set evd   [expr {[llength $ev] && $base ne "kit" ? [format %.0f [tcl::mathfunc::max {*}$ev]] : "-"}]
     set status [expr {[llength $wrong] || $missing ? "FAIL" : "PASS"}]
-    puts $fp [list $tag $style $pat $status [format %.2f $e_dd] [format %.2f $e_ck] $delay $evd [join $wrong ,] $missing]
+    # fmax: shortest grid period from which every longer grid period passes
+    set fmax -; set fdetail {}
+    if {$dofmax && $pat eq "worst" && $status eq "PASS"} {
+        if {[regexp "(?:const\\.)?hi_$m\\s+=\\s+(\\S+)" $log -> hi] && [regexp "(?:const\\.)?lo_$m\\s+=\\s+(\\S+)" $log -> lo]} {
+            set fmax [format %.0f [expr {1e-6 / $hi}]]
+            if {$lo == $pmin} { set fmax ">$fmax" }
+            set fdetail "[format %.3g $lo]..[format %.3g $hi]"
+        } else { set fmax "?" }
+    }
+    puts $fp [list $tag $style $pat $status [format %.2f $e_dd] [format %.2f $e_ck] $delay $evd [join $wrong ,] $missing \
+        [format %.3f $e_lk] $src $fmax [join $fdetail " "]]
 }
 close $fp

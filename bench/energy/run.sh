@@ -1,35 +1,51 @@
 #!/bin/sh
-# Energy/delay bench of the three six-stage chains (XC-Domino, SR-Domino, kit nand4/nor4) on the extracted
-# cell netlists (build/spice/<cell>.pex.spice; run `make` first) and the kit's spice netlists from PDK_ROOT.
-# Writes $BUILD/energy/{energy.csv,energy.md,energy.res}. Knobs (environment):
-#   CORNER=tt|ss (tt: 1.80 V 25 C, ss: 1.60 V 100 C)  NCYC=34 (cycles incl. 2 warm-up)  PERIOD=4e-9  TSTEP=25p
-#   SPLIT=1: one ngspice session per style, run in parallel (about 4x faster here);
-#   SPLIT=0: all three styles in one session (the models loaded once, as issue 4 asks; slower).
-# The chains with a wrongly tied stage-3 input (xcbad/srbad/kitbad) always run in their own short session;
-# each must FAIL its capture check (energy.res: PASS energy-check-bites-*).
+# Energy/delay/fmax bench of the three six-stage chains (XC-Domino, SR-Domino, kit nand4/nor4) on the tiled macros'
+# flat extractions with parasitics ($BUILD/macros/voltdom__{xc,sr,kit}_chain.pex.spice); a style whose macro is not
+# built yet falls back to the cell-level netlists (build/spice/<cell>.pex.spice, kit spice). See docs/energy.md.
+# Full run (make measure): per corner one ngspice session for energy and delay (models loaded once; all three chains,
+# same clock and data: random, worst, idle) and one for the fmax bisection (the three worst-pattern chains), plus one
+# short session of damaged copies (bite test); at most JOBS=3 ngspice at once.
+# Writes $BUILD/energy/{energy.csv,energy.md,energy.res} and, with PLOT=file, an energy-vs-delay PNG.
+# Knobs (environment): CORNERS="tt ss"  NCYC=18 (cycles incl. 2 warm-up)  PERIOD=5e-9  TSTEP=25p  FMAX=1
+#   SS_PERIOD (2 x PERIOD)  FMAX_PMIN=0.3e-9 FMAX_STEPS=7 (bisection between FMAX_PMIN and PERIOD)  MACROS=0 forces the cell-level chains.
+# QUICK=1 (make test): tt only, NCYC=8, random data, the three chains and their damaged copies in ONE session,
+#   no fmax; writes the PASS/FAIL lines to $BUILD/energy/quick/energy.res.
 top=$(cd "$(dirname "$0")/../.." && pwd)
-: "${BUILD:=$top/build}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}" "${CORNER:=tt}" "${NCYC:=34}" "${PERIOD:=4e-9}" "${TSTEP:=25p}" "${SPLIT:=1}"
-export BUILD PDK_ROOT PDK TSTEP
-case $CORNER in tt) VDD=1.80 TEMP=25 ;; ss) VDD=1.60 TEMP=100 ;; ff) VDD=1.95 TEMP=-40 ;; *) echo "unknown corner $CORNER"; exit 2 ;; esac
-for c in dfn_1 xcnand4_1 xcnor4_1 srand4_1 sror4_1; do
-    [ -f "$BUILD/spice/voltdom__$c.pex.spice" ] || { echo "missing $BUILD/spice/voltdom__$c.pex.spice: run make first"; exit 1; }
-done
-out=$BUILD/energy/$CORNER
-rm -rf "$out"; mkdir -p "$out"
-b="tclsh $top/bench/energy/energy_bench.tcl $CORNER $VDD $TEMP $out"
-pats=random,worst,idle0,idle1
-fail=0
-if [ "$SPLIT" = 1 ]; then
-    for s in xc sr kit; do $b "$NCYC" "$PERIOD" $s $pats $s || echo "session $s failed" >"$out/$s.err" & done
-else
-    $b "$NCYC" "$PERIOD" xc,sr,kit $pats all || echo "session all failed" >"$out/all.err" &
+: "${BUILD:=$top/build}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}" "${NCYC:=18}" "${PERIOD:=5e-9}" "${TSTEP:=25p}" "${FMAX:=1}"
+: "${CORNERS:=tt ss}" "${FMAX_PMIN:=0.3e-9}" "${FMAX_STEPS:=7}" "${QUICK:=0}"
+export BUILD PDK_ROOT PDK TSTEP FMAX_PMIN FMAX_STEPS
+cond() { case $1 in tt) echo "1.80 25" ;; ss) echo "1.60 100" ;; ff) echo "1.95 -40" ;; *) echo "unknown corner $1" >&2; exit 2 ;; esac; }
+# clock period of a corner: PERIOD, at ss SS_PERIOD (default 2 x PERIOD: the domino chains need about twice the
+# evaluation time at ss 1.60 V 100 C, and every style is measured at the same clock within a corner)
+: "${SS_PERIOD:=$(awk -v p="$PERIOD" 'BEGIN{print 2*p}')}"
+per() { if [ "$1" = ss ]; then echo "$SS_PERIOD"; else echo "$PERIOD"; fi; }
+b="tclsh $top/bench/energy/energy_bench.tcl"
+if [ "$QUICK" = 1 ]; then
+    [ "$NCYC" = 18 ] && NCYC=8; export LEAKCYC=1
+    out=$BUILD/energy/quick; rm -rf "$out"; mkdir -p "$out/tt"
+    set -- $(cond tt)
+    $b tt $1 $2 "$out/tt" "$NCYC" "$PERIOD" xc,sr,kit,xcbad,srbad,kitbad random quick 0 || { echo "FAIL energy-quick session failed ($out/tt/ngspice_quick.log)" >"$out/energy.res"; exit 1; }
+    tclsh "$top/bench/energy/report.tcl" "$out" "$out" "$PERIOD" "$NCYC" "$TSTEP" >/dev/null || exit 1
+    cat "$out/energy.res"
+    ! grep -q '^FAIL' "$out/energy.res"; exit
 fi
-$b 8 "$PERIOD" xcbad,srbad,kitbad random bad || echo "session bad failed" >"$out/bad.err" &
-wait
-if ls "$out"/*.err >/dev/null 2>&1; then cat "$out"/*.err; fail=1; fi
-tclsh "$top/bench/energy/report.tcl" "$out" "$CORNER" "$VDD" "$TEMP" "$NCYC" "$PERIOD" "$TSTEP" || fail=1
-# the top-level files gather every corner run so far (build/energy/<corner>/)
-{ echo "style,corner,pattern,energy_fJ,delay_ps,fmax_MHz,area_um2"; for d in "$BUILD"/energy/*/energy.csv; do tail -n +2 "$d"; done; } >"$BUILD/energy/energy.csv"
-cat "$BUILD"/energy/*/energy.md >"$BUILD/energy/energy.md"
-cat "$BUILD"/energy/*/energy.res >"$BUILD/energy/energy.res"
+out=$BUILD/energy
+rm -rf "$out"; mkdir -p "$out"
+# jobs: per corner the energy session and the fmax session (only the three worst-pattern chains: powered-down
+# chains would still cost solver time), plus the damaged copies; at most JOBS ngspice at once
+jobs=$out/jobs.txt; : >"$jobs"
+for c in $CORNERS; do
+    set -- $(cond $c); mkdir -p "$out/$c"
+    p=$(per $c)
+    echo "$c $1 $2 $out/$c $NCYC $p xc,sr,kit random,worst,idle all 0" >>"$jobs"
+    [ "$FMAX" = 1 ] && echo "$c $1 $2 $out/$c 4 $p xc,sr,kit worst fmax 1" >>"$jobs"
+    echo "$p" >"$out/$c/period"
+done
+set -- $(cond tt); mkdir -p "$out/tt"
+echo "tt $1 $2 $out/tt 8 $PERIOD xcbad,srbad,kitbad random bad 0" >>"$jobs"
+xargs -P "${JOBS:-3}" -L 1 sh -c 'tclsh "$0" "$@" || echo "session $* failed" >"$4/$9.err"' "$top/bench/energy/energy_bench.tcl" <"$jobs"
+fail=0
+if ls "$out"/*/*.err >/dev/null 2>&1; then cat "$out"/*/*.err; fail=1; fi
+tclsh "$top/bench/energy/report.tcl" "$out" "$out" "$PERIOD" "$NCYC" "$TSTEP" >/dev/null || fail=1
+[ -n "$PLOT" ] && { python3 "$top/bench/energy/plot.py" "$out/energy.csv" "$PLOT" random || fail=1; }
 [ $fail = 0 ] && ! grep -q '^FAIL' "$out/energy.res"

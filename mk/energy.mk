@@ -1,0 +1,66 @@
+# Energy bench (issue 4; bench/energy, bench/droop, docs/energy.md).
+#   make measure [XC_KEEPER_W=0.5] [PERIOD=5e-9] [SS_PERIOD=1e-8] [CORNERS="tt ss"] [NCYC=18] [TSTEP=25p] [FMAX=1]
+#     rebuilds what changed (cells -> macros -> bench) and prints the table; copies energy.{md,csv,png} to reports/.
+#   make test adds $(R)/energy-quick.res (tt, 8 cycles, random data: every chain captures the right words and each
+#     damaged copy fails) and, once mk/macros.mk builds the XC macro, $(R)/droop.res.
+# Size knobs (names of tech/domino.tcl's dict, upper case): they are exported as VD_<NAME> to every recipe, and a
+# stamp file that changes with them is made a prerequisite of the dynamic cells, so a changed value rebuilds them.
+# tech/domino.tcl must read those variables (see docs/energy.md); until it does, a size knob changes nothing
+# and `make measure` says so.
+ENERGY_KNOBS := XC_KEEPER_W XC_KEEPER_L PRE_W FOOT_W PD_W INV_N_W INV_P_W FOOTED SR_KEEPER_W SR_KEEPER_L
+ENERGY_SET   := $(strip $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),VD_$(k)=$($(k)))))
+$(foreach k,$(ENERGY_KNOBS),$(if $($(k)),$(eval export VD_$(k) := $($(k)))))
+ENERGY_STAMP := $(B)/energy-knobs.stamp
+ENERGY_BENCHSTAMP := $(B)/energy-bench.stamp
+# rewritten only when its content changes (make compares times, so an unchanged knob set keeps the old stamp)
+ENERGY_KTEXT := $(if $(ENERGY_SET),$(ENERGY_SET),defaults)
+ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),25p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
+# (a first stamp with the default sizes gets an old time: creating it must not rebuild cells built before)
+$(shell mkdir -p $(B); [ -f $(ENERGY_STAMP) ] || { echo defaults >$(ENERGY_STAMP); touch -d @0 $(ENERGY_STAMP); }; \
+        [ "$$(cat $(ENERGY_STAMP) 2>/dev/null)" = "$(ENERGY_KTEXT)" ] || echo "$(ENERGY_KTEXT)" >$(ENERGY_STAMP); \
+        [ "$$(cat $(ENERGY_BENCHSTAMP) 2>/dev/null)" = "$(ENERGY_BTEXT)" ] || echo "$(ENERGY_BTEXT)" >$(ENERGY_BENCHSTAMP))
+ENERGY_DYN   := $(filter voltdom__xc% voltdom__sr%,$(CELLS))
+$(foreach c,$(ENERGY_DYN),$(B)/mag/$(c).mag): $(ENERGY_STAMP)
+
+# the macros: built by mk/macros.mk's rule $(B)/macros/%.pex.spice when that fragment exists (for every chain
+# folder present); otherwise the bench uses whatever $(B)/macros/*.pex.spice exist and the cell-level fallback
+ENERGY_STYLES := xc sr kit
+ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/macro.tcl),$(B)/macros/voltdom__$(s)_chain.pex.spice)))
+ENERGY_CELLS  := $(foreach c,dfn_1 xcnand4_1 xcnor4_1 srand4_1 sror4_1,$(B)/spice/voltdom__$(c).pex.spice)
+ENERGY_SRC    := bench/energy/run.sh bench/energy/energy_bench.tcl bench/energy/report.tcl bench/domino/netlist.tcl
+ENERGY_DEPS   := $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP)
+
+.PHONY: measure droop
+$(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_DEPS) bench/energy/plot.py | $(STAMP)
+	@mkdir -p $(B)/log
+	@echo "energy bench: $(ENERGY_BTEXT) $(ENERGY_SET)"
+	@BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) $(if $(TSTEP),TSTEP=$(TSTEP)) \
+	  $(if $(CORNERS),CORNERS="$(CORNERS)") $(if $(FMAX),FMAX=$(FMAX)) PLOT=$(B)/energy/energy.png \
+	  bench/energy/run.sh >$(B)/log/energy.log 2>&1 || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
+	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png
+measure: $(B)/energy/energy.md
+	@$(if $(ENERGY_SET),grep -q 'VD_' tech/domino.tcl || echo "NOTE: tech/domino.tcl does not read VD_* overrides yet: $(ENERGY_SET) did not change the cells (docs/energy.md)")
+	@mkdir -p reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv reports/; cp $(B)/energy/energy.png reports/ 2>/dev/null || true
+	@sed -n '/^## /,/^Capture checks/p' reports/energy.md | grep -v '^Capture checks'
+
+# make test: the short run (tt, 8 cycles, random data, the three chains and their damaged copies, one session)
+$(R)/energy-quick.res: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS)
+	@mkdir -p $(R) $(B)/log
+	@BUILD=$(B) QUICK=1 bench/energy/run.sh >$(B)/log/energy-quick.log 2>&1; \
+	 if [ -s $(B)/energy/quick/energy.res ]; then cp $(B)/energy/quick/energy.res $@; \
+	 else echo "FAIL energy-quick the bench did not run ($(B)/log/energy-quick.log)" >$@; fi
+EXTRA_RES += $(R)/energy-quick.res
+
+# decap droop of the XC macro (needs the macro: only when mk/macros.mk builds it)
+DROOP_RS ?= 10
+DROOP_LIMIT ?= 0.05
+DROOP_MACRO := $(B)/macros/voltdom__xc_chain.pex.spice
+$(R)/droop.res: bench/droop/droop.tcl bench/domino/netlist.tcl $(DROOP_MACRO)
+	@mkdir -p $(R) $(B)/log
+	@tclsh bench/droop/droop.tcl $(DROOP_MACRO) $(B)/droop $(DROOP_RS) $(DROOP_LIMIT) 4 5e-9 >$(B)/log/droop.log 2>&1; \
+	 if [ -s $(B)/droop/droop.res ]; then cp $(B)/droop/droop.res $@; else echo "FAIL droop the bench did not run ($(B)/log/droop.log)" >$@; fi
+droop: $(R)/droop.res
+	@cat $(B)/droop/droop.md $<
+ifneq ($(wildcard mk/macros.mk),)
+EXTRA_RES += $(R)/droop.res
+endif
