@@ -121,9 +121,27 @@ EXTRA_RES :=
 gate: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
 checks: gate sims
 
+# `make test` runs the checks in stages, one after the other (each stage itself in parallel), and writes each
+# stage's wall time and the core count to reports/ci-times.md
+STAGE_FRAG := $(filter $(R)/liberty-%,$(EXTRA_RES)) $(filter $(R)/kit-xor%,$(EXTRA_RES)) \
+              $(filter $(R)/block-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES)) $(filter $(R)/macro-%,$(EXTRA_RES)) \
+              $(filter $(R)/energy-% $(R)/droop%,$(EXTRA_RES))
+STAGES := build cell-checks damage sims liberty kit-xor block macros energy other
+.PHONY: $(addprefix stage-,$(STAGES))
+stage-build: cells gds $(B)/lef/voltdom.lef $(foreach c,$(CELLS),$(B)/spice/$(c).pex.spice)
+stage-cell-checks: $(CHECK_RES) $(LIB_RES)
+stage-damage: $(DAMAGE_RES)
+stage-sims: sims
+stage-liberty: $(filter $(R)/liberty-%,$(EXTRA_RES))
+stage-kit-xor: $(filter $(R)/kit-xor%,$(EXTRA_RES))
+stage-block: $(filter $(R)/block-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES))
+stage-macros: $(filter $(R)/macro-%,$(EXTRA_RES))
+stage-energy: $(filter $(R)/energy-% $(R)/droop%,$(EXTRA_RES))
+stage-other: $(filter-out $(STAGE_FRAG),$(EXTRA_RES))
+
 test: tools
 	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
-	-@$(MAKE) --no-print-directory -k checks
+	-@scripts/ci_times.sh reports/ci-times.md "$(MAKE) --no-print-directory -k" $(STAGES)
 	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
 	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES) $(DOMINO_RES) -- $(R)/sim*.res $(R)/domino-runner.res
 

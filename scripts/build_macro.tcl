@@ -9,7 +9,7 @@ file mkdir $out $out/ext
 source $here/../lib/tile.tcl
 tile::init $build
 set cellname ""
-if {[catch {source $here/../macros/$env(MACRO)/macro.tcl} err]} {
+if {[catch {source [expr {[info exists env(MACROS_DIR)] ? $env(MACROS_DIR) : "$here/../macros"}]/$env(MACRO)/macro.tcl} err]} {
     puts "build_macro: $env(MACRO): $err"
     set fp [open $out/$env(MACRO).error w]; puts $fp $err; close $fp
     quit -noprompt

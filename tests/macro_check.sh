@@ -2,16 +2,18 @@
 # Build one macro (macros/<folder>/macro.tcl) and check it: Magic full DRC, the KLayout deck on its GDS,
 # netgen LVS of the flat extraction against the hand-written structural netlist plus the cell schematics
 # (size placeholders filled by scripts/schematic.tcl). Writes PASS/FAIL lines to $BUILD/results/macro-<folder>.res.
-# Usage: tests/macro_check.sh <folder>   (env BUILD, PDK_ROOT, PDK; cells built in $BUILD/mag, $BUILD/lef)
+# Usage: tests/macro_check.sh <folder>   (env BUILD, PDK_ROOT, PDK; cells built in $BUILD/mag, $BUILD/lef;
+#        MACROS_DIR: where the folder is, default macros/ — tests/damage_macro.sh points it at damaged copies)
 m=$1
 top=$(cd "$(dirname "$0")/.." && pwd)
+: "${MACROS_DIR:=$top/macros}"; MD=$MACROS_DIR; export MACROS_DIR
 : "${BUILD:=$top/build}"; : "${PDK_ROOT:=/opt/pdk}"; : "${PDK:=sky130A}"; export BUILD PDK_ROOT PDK
 out=$BUILD/macros res=$BUILD/results/macro-$m.res
 mkdir -p "$out" "$BUILD/results"
 : >"$res.tmp"
 pass() { echo "PASS macro-$m $*" >>"$res.tmp"; }
 fail() { echo "FAIL macro-$m $*" >>"$res.tmp"; }
-cell=$(sed -n 's/^set cellname \([^ ]*\).*/\1/p' "$top/macros/$m/macro.tcl")
+cell=$(sed -n 's/^set cellname \([^ ]*\).*/\1/p' "$MD/$m/macro.tcl")
 rm -f "$out/$cell.magic.rpt" "$out/$cell.gds" "$out/$cell.lvs.spice" "$out/$m.error"
 MACRO=$m "$top/scripts/magic.sh" "$top/scripts/build_macro.tcl" >"$out/$m.build.log" 2>&1
 if [ -s "$out/$m.error" ]; then
@@ -29,10 +31,10 @@ else
     else fail "drc_klayout $k violations: $(sed -n "s/.*<category>'\([^']*\)'.*/\1/p" "$rpt" | sort | uniq -c | head -5 | tr -s ' \n' ' ')"; fi
     # schematic: the macro netlist followed by the schematics of the cells it instantiates
     sch=$out/$cell.sch.spice raw=$out/$cell.sch.raw
-    cat "$top/macros/$m/$cell.spice" >"$raw"
+    cat "$MD/$m/$cell.spice" >"$raw"
     # our cells from cells/, kit cells (reference macros) from the kit's spice under PDK_ROOT
     kitsp=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    for c in $(cat "$top/macros/$m/cells"); do
+    for c in $(cat "$MD/$m/cells"); do
         case $c in
         sky130_fd_sc_hd__*) awk -v c="$c" 'tolower($1)==".subckt" && $2==c {on=1} on {print} on && tolower($1)==".ends" {exit}' "$kitsp" >>"$raw" ;;
         *) cat "$top/cells/$c/$c.spice" >>"$raw" ;;
