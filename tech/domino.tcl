@@ -16,5 +16,10 @@ namespace eval vd {
     dict set domino sr_keeper_l 0.60 ;# SR keeper length: 0.15 out-drives the srand4 five-high stack (X stops at 1.27 V tt);
     #   0.30 still fails at ss, 0.40 just evaluates at ss (0.91 ns CLK->Y, limit 1 ns); 0.60 gives 0.70 ns at ss, 0.37 ns at tt
     #   in 12 sites (up to 0.64 fits 12, 0.8/1.0 cost a 13th site for 0.66/0.65 ns); holds >5 us at ff 100 C at every length
+    # overrides from the environment (make measure XC_KEEPER_W=0.5 exports VD_XC_KEEPER_W): layout, schematic
+    # placeholders and benches all read this dict, so they change together
+    dict for {key v} $domino {
+        if {[info exists ::env(VD_[string toupper $key])]} { dict set domino $key $::env(VD_[string toupper $key]) }
+    }
     proc dsize {name} { variable domino; return [dict get $domino $name] }
 }
