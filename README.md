@@ -48,12 +48,38 @@ Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters)
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.
 `reports/cells.md` lists every cell's size, devices, checks, lowest clock and worst droop.
 
-## Started, not yet in `make test` (issue 4)
-- `lib/tile.tcl`, `scripts/build_macro.tcl`, `macros/`, `tests/macro_check.sh`: rows of tiled cells with taps,
-  fill and met2 wiring by pin name; `macros/reg_pair` (two registers) passes Magic DRC, KLayout and LVS
-  (`tests/macro_check.sh reg_pair`); the XC chain macro (`macros/xc_chain`) is placed but not yet wired.
-- `bench/energy/run.sh`: one ngspice session comparing the XC, SR and kit nand4/nor4 chains built from the
-  cells' extracted netlists (no macro wiring yet); writes `build/energy/energy.{csv,md}`.
+## Macros (issue 4): `macros/<m>/`, `lib/tile.tcl`
+Each macro folder holds `macro.tcl` (placement and nets by pin name, no coordinates of wires), a hand-written
+structural netlist `voltdom__<m>.spice` and the list of cells it uses. `lib/tile.tcl` places rows of our
+template (taps at the tap pitch, fill, MX rows sharing rails), finds pin access points from the cells' LEF and
+routes every net with met2 branches and met3 trunks (same-net notches bridged, nets re-ordered when one finds
+no trunk); `scripts/build_macro.tcl` writes the GDS and the flat extraction (`.lvs.spice`, `.pex.spice` with
+parasitic caps). `tests/macro_check.sh <m>` (in `make test` as `macro-<m>`): Magic drc(full), the KLayout deck,
+netgen LVS against the hand netlist.
+
+| macro | what | size |
+|---|---|---|
+| `xc_chain` | launch `dfn_1` -> six XC-Domino stages (NAND4, NOR4, ...) as inverters on A/A_N -> capture `dfn_1` | 49.22 x 7.14 um |
+| `sr_chain` | the same with SR-Domino AND4/OR4 | 45.08 x 7.14 um |
+| `kit_chain` | the reference: kit `nand4_1`/`nor4_1`/`dfrtn_1`/`conb_1` instantiated from PDK_ROOT, the kit's 2.72 um row, same procedures | 30.36 x 8.16 um |
+| `reg_pair` | two registers, the smallest tiling example | 13.34 x 4.76 um |
+
+The chains run right to left (an XC/SR cell has its output at its left edge and A at its right), three rows:
+stages in rows 0 and 2, and the middle row holds each stage's tie cells right over the pins they tie, plus
+decap. `damage-macro` shows the checks bite (stage inputs swapped: LVS fails; a stray met2 square: both DRC
+decks fail). Energy, delay, fmax and droop of the three chains: `make measure`, see `docs/energy.md`.
+
+## Views and block (issue 5)
+- `views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`: NLDM Liberty characterized on the
+  extracted netlists by `bench/liberty/` (`make liberty-update`); `docs/liberty.md`.
+- `views/voltdom.lef` (cells), `views/voltdom.tlef` (site and layers), `views/voltdom.v` (all Verilog models).
+- `blocks/showcase`: a netlist using every cell, placed and routed by OpenROAD on our site, then Magic DRC,
+  KLayout and LVS of the merged GDS; `docs/block.md`.
+- `kit-xor`: no cell of ours equals a kit cell (XOR of diff, tap, poly, li1, met1 against every
+  sky130_fd_sc_hd/hdll cell at two alignments); `docs/kit_xor.md`.
+
+`make test` runs in stages (build, cell checks, damage, sims, liberty, kit-xor, block, macros, energy) and
+writes each stage's wall time to `reports/ci-times.md`.
 
 ## Times here (measured 2026-12-16 on this 8-core machine; 16 cells incl. two variants)
 
