@@ -26,6 +26,10 @@ $(foreach c,$(ENERGY_DYN),$(B)/mag/$(c).mag): $(ENERGY_STAMP)
 # folder present); otherwise the bench uses whatever $(B)/macros/*.pex.spice exist and the cell-level fallback
 ENERGY_STYLES := xc sr kit
 ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/macro.tcl),$(B)/macros/voltdom__$(s)_chain.pex.spice)))
+# the chain macros depend on their cells (mk/macros.mk's pattern rule lists them through $$(filter voltdom__%,...), but
+# make puts the stem in place of that %, so the list comes out empty; added here for the chains the bench uses)
+$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/cells),$(eval $(R)/macro-$(s)_chain.res: \
+    $(foreach c,$(filter voltdom__%,$(shell cat macros/$(s)_chain/cells)),$(B)/mag/$(c).mag $(B)/lef/$(c).lef))))
 ENERGY_CELLS  := $(foreach c,dfn_1 xcnand4_1 xcnor4_1 srand4_1 sror4_1,$(B)/spice/voltdom__$(c).pex.spice)
 ENERGY_SRC    := bench/energy/run.sh bench/energy/energy_bench.tcl bench/energy/report.tcl bench/domino/netlist.tcl
 ENERGY_DEPS   := $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP)

@@ -155,15 +155,18 @@ proc macro_sub {style damaged} {
     set sub [dict get $c name]
     set text [dict get $c text]
     if {$damaged} {
+        # stage 3's chain input carries the label s3.A or s2.Y, whichever Magic kept for the net
+        set net ""
+        foreach alt {s3.a s2.y} { if {[regexp -nocase -line "^X\\S*\\s+\\S+\\s+$alt\\s" $text]} { set net $alt; break } }
         set out {}; set hit 0
         foreach line [split $text \n] {
             set w [regexp -all -inline {\S+} $line]
-            if {[regexp {^X} [lindex $w 0]] && [string tolower [lindex $w 2]] eq "s3.a"} {
+            if {$net ne "" && [regexp {^X} [lindex $w 0]] && [string tolower [lindex $w 2]] eq $net} {
                 set line [join [lreplace $w 2 2 VGND]]; incr hit
             }
             lappend out $line
         }
-        if {!$hit} { error "[macro_file $style]: no device gate on net s3.A to damage" }
+        if {!$hit} { error "[macro_file $style]: no device gate on net s3.A / s2.Y to damage" }
         set text [regsub -nocase "(\\.subckt\\s+)$sub\\M" [join $out \n] "\\1${sub}_bad"]
         append sub _bad
     }
