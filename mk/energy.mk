@@ -31,6 +31,9 @@ ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if
 $(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/cells),$(eval $(R)/macro-$(s)_chain.res: \
     $(foreach c,$(filter voltdom__%,$(shell cat macros/$(s)_chain/cells)),$(B)/mag/$(c).mag $(B)/lef/$(c).lef))))
 ENERGY_CELLS  := $(foreach c,dfn_1 xcnand4_1 xcnor4_1 srand4_1 sror4_1,$(B)/spice/voltdom__$(c).pex.spice)
+ENERGY_MACRO_RES := $(patsubst $(B)/macros/voltdom__%.pex.spice,$(R)/macro-%.res,$(ENERGY_MACROS))
+# a macro whose build or check failed keeps its old .pex.spice: the bench must not measure that stale netlist
+ENERGY_GUARD  = for r in $(ENERGY_MACRO_RES); do if grep -q '^FAIL' $$r; then echo "FAIL energy-macro $$(basename $$r .res) failed its build/check, not measured: $$(grep -m1 '^FAIL' $$r | cut -c1-160)"; fi; done
 ENERGY_SRC    := bench/energy/run.sh bench/energy/energy_bench.tcl bench/energy/report.tcl bench/domino/netlist.tcl
 ENERGY_DEPS   := $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP)
 
@@ -38,6 +41,7 @@ ENERGY_DEPS   := $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_STAMP) 
 $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_DEPS) bench/energy/plot.py | $(STAMP)
 	@mkdir -p $(B)/log
 	@echo "energy bench: $(ENERGY_BTEXT) $(ENERGY_SET)"
+	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad"; exit 1; fi
 	@BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) $(if $(TSTEP),TSTEP=$(TSTEP)) \
 	  $(if $(CORNERS),CORNERS="$(CORNERS)") $(if $(FMAX),FMAX=$(FMAX)) PLOT=$(B)/energy/energy.png \
 	  bench/energy/run.sh >$(B)/log/energy.log 2>&1 || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
@@ -50,7 +54,8 @@ measure: $(B)/energy/energy.md
 # make test: the short run (tt, 8 cycles, random data, the three chains and their damaged copies, one session)
 $(R)/energy-quick.res: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS)
 	@mkdir -p $(R) $(B)/log
-	@BUILD=$(B) QUICK=1 bench/energy/run.sh >$(B)/log/energy-quick.log 2>&1; \
+	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad" >$@; exit 0; fi; \
+	 BUILD=$(B) QUICK=1 bench/energy/run.sh >$(B)/log/energy-quick.log 2>&1; \
 	 if [ -s $(B)/energy/quick/energy.res ]; then cp $(B)/energy/quick/energy.res $@; \
 	 else echo "FAIL energy-quick the bench did not run ($(B)/log/energy-quick.log)" >$@; fi
 EXTRA_RES += $(R)/energy-quick.res

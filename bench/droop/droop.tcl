@@ -6,6 +6,7 @@
 #   once_dc  / once_nodc  : "every stage at once": a netlist copy whose stage 2..6 A/A_N input gates are moved onto
 #                           the launch register's Q/Q_N nets, so at the rising clock edge all six stages evaluate
 #                           together (worst simultaneous evaluation current); with / without decap
+#   hi_dc                 : once_dc behind 20 x RS (information: where decap starts to matter)
 #   bite                  : once_nodc behind 20 x RS: must exceed the limit (shows the check can fail)
 # Decap devices are found structurally in the flat netlist: a pFET (source VPWR) and an nFET (source VGND), each
 # gated by the other's drain, whose two internal nets touch nothing but these two devices (a tie cell's output
@@ -76,6 +77,7 @@ for {set k 2} {$k <= 6} {incr k} {
 }
 set subs [dict create chain_dc [variant chain_dc {} {} {}] chain_nodc [variant chain_nodc $decap $inner {}] \
     once_dc [variant once_dc {} {} $remap] once_nodc [variant once_nodc $decap $inner $remap]]
+dict set subs hi_dc [dict get $subs once_dc]
 dict set subs bite [dict get $subs once_nodc]
 set deck "* voltdom XC chain macro supply droop, RS=$rs ohm (generated)\n"
 append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n.option scale=1.0u\n"
@@ -91,11 +93,13 @@ append deck "Vclk clk_src 0 PWL($ck)\nVd d 0 PWL($d)\nVck vck 0 $vdd\n"
 append deck "Xcb clk_src 0 0 vck vck ck sky130_fd_sc_hd__clkbuf_4\n"
 set meas ""
 dict for {inst s} $subs {
-    set r [expr {$inst eq "bite" ? 20 * $rs : $rs}]
+    set r [expr {$inst in {bite hi_dc} ? 20 * $rs : $rs}]
     append deck "Vs_$inst ext_$inst 0 $vdd\nRp_$inst ext_$inst vp_$inst $r\nRg_$inst vg_$inst 0 $r\n"
     append deck "X$inst ck d q_$inst vg_$inst vp_$inst $s\nCq_$inst q_$inst 0 5f\n"
     append deck "B$inst rail_$inst 0 V=v(vp_$inst)-v(vg_$inst)\n"
     append meas ".meas tran ${inst}_min MIN v(rail_$inst) FROM=[expr {2 * $T}] TO=[expr {$ncyc * $T}]\n"
+    # the last evaluation phase alone (rising clock edge to the falling one)
+    append meas ".meas tran ${inst}_emin MIN v(rail_$inst) FROM=[expr {($ncyc - 1) * $T - $T / 2}] TO=[expr {($ncyc - 1) * $T}]\n"
 }
 append deck $meas ".tran 10p [expr {$ncyc * $T}]\n.end\n"
 set fp [open $outdir/droop.sp w]; puts -nonewline $fp $deck; close $fp
@@ -103,18 +107,21 @@ catch {exec ngspice -b $outdir/droop.sp -o $outdir/droop.log}
 set fp [open $outdir/droop.log]; set log [read $fp]; close $fp
 set val [dict create]
 foreach l [split $log \n] { if {[regexp {^\s*([a-z0-9_]+)\s+=\s+([-+0-9.eE]+)} $l -> n v]} { dict set val $n $v } }
-set res ""; set md "| instance | supply R ohm | decap | min VPWR-VGND V | droop mV | droop % VDD | limit [expr {$limit * 100}] % |\n|---|---|---|---|---|---|---|\n"
+set res ""; set md "| instance | supply R ohm | decap | min VPWR-VGND V | droop mV | droop % VDD | at (ns into the cycle; 0 = falling edge, [expr {$T * 5e8}] = rising) | evaluation-phase droop mV | limit [expr {$limit * 100}] % |\n|---|---|---|---|---|---|---|---|---|\n"
 dict for {inst s} $subs {
     if {![dict exists $val ${inst}_min]} { append res "FAIL droop-$inst no measurement (see $outdir/droop.log)\n"; continue }
     set m [dict get $val ${inst}_min]
     set dr [expr {$vdd - $m}]; set pc [expr {100.0 * $dr / $vdd}]
     set ok [expr {$dr <= $limit * $vdd}]
-    set r [expr {$inst eq "bite" ? 20 * $rs : $rs}]
-    append md "| $inst | $r | [expr {[string match *nodc* $inst] || $inst eq "bite" ? "removed ([llength $decap] devices)" : "as built"}] | [format %.4f $m] | [format %.1f [expr {$dr * 1000}]] | [format %.2f $pc] | [expr {$ok ? "under" : "OVER"}] |\n"
+    set r [expr {$inst in {bite hi_dc} ? 20 * $rs : $rs}]
+    set at [expr {[regexp "${inst}_min\\s+=\\s+\\S+\\s+at=\\s*(\\S+)" $log -> tm] ? [format %.2f [expr {fmod($tm, $T) * 1e9}]] : "-"}]
+    set ed [expr {[dict exists $val ${inst}_emin] ? [format %.1f [expr {($vdd - [dict get $val ${inst}_emin]) * 1000}]] : "-"}]
+    append md "| $inst | $r | [expr {[string match *nodc* $inst] || $inst eq "bite" ? "removed ([llength $decap] devices)" : "as built"}] | [format %.4f $m] | [format %.1f [expr {$dr * 1000}]] | [format %.2f $pc] | $at | $ed | [expr {$ok ? "under" : "OVER"}] |\n"
     set detail "[format %.1f [expr {$dr * 1000}]] mV = [format %.2f $pc] % of VDD with RS=$r ohm"
     switch $inst {
         once_dc - chain_dc { append res "[expr {$ok ? "PASS" : "FAIL"}] droop-xc-$inst macro with its decap: $detail (limit [expr {$limit * 100}] %)\n" }
         bite { append res "[expr {$ok ? "FAIL" : "PASS"}] droop-bite check flags a decap-less macro behind 20x RS: $detail\n" }
+        hi_dc { append res "PASS droop-xc-hi_dc (information, decap as built, 20x RS): $detail\n" }
         default { append res "PASS droop-xc-$inst (information, decap removed): $detail\n" }
     }
 }

@@ -52,20 +52,17 @@ with the standard library, as matplotlib is not installed). `make droop` runs th
 | `make droop [DROOP_RS=10 DROOP_LIMIT=0.05]` | decap droop bench on the XC macro (`bench/droop`) |
 | `make test` | adds `energy-quick.res` (tt, 8 cycles, random data: the three chains must capture every word right and their damaged copies must fail; one session) and, with mk/macros.mk, `droop.res` |
 
-### Size knobs need one change in tech/domino.tcl (not made here)
-`mk/energy.mk` exports `VD_<KEY>` (e.g. `VD_XC_KEEPER_W=0.5`) to every recipe and makes the dynamic cells depend on
-a stamp file `$(B)/energy-knobs.stamp` that changes with the knob set, so the cells, their checks and the macros are
-rebuilt when a knob changes (and again when it is dropped). For the layouts and the schematic placeholders
-(`scripts/schematic.tcl` sources the same file) to see the value, `tech/domino.tcl` needs, just before `proc dsize`:
-
-```tcl
-    # overrides from the environment: make measure XC_KEEPER_W=0.5 exports VD_XC_KEEPER_W
-    foreach key [dict keys $domino] {
-        if {[info exists ::env(VD_[string toupper $key])]} { dict set domino $key $::env(VD_[string toupper $key]) }
-    }
-```
-
-Until then `make measure` prints a NOTE that the knob changed nothing.
+### Size knobs
+`mk/energy.mk` exports `VD_<KEY>` (e.g. `VD_XC_KEEPER_W=0.5`) to every recipe; `tech/domino.tcl` reads those
+overrides (layouts, schematic placeholders and benches alike). The dynamic cells depend on a stamp file
+`$(B)/energy-knobs.stamp` whose content is the knob set (rewritten only when it changes; a first stamp with the default
+sizes gets an old time so creating it rebuilds nothing), so a changed knob rebuilds the cells, then the macros that use
+them (mk/energy.mk adds each chain macro's cells to its `macro-<m>.res` prerequisites: mk/macros.mk's
+`$$(filter voltdom__%,...)` comes out empty, as make replaces that `%` by the stem), then the bench; dropping the knob
+rebuilds them again. A macro whose build or check FAILs keeps its old `.pex.spice`; `make measure` and
+`energy-quick.res` refuse to measure it (`FAIL energy-macro ...`) rather than report numbers of a stale netlist.
+Clock knobs (`PERIOD`, `SS_PERIOD`, `NCYC`, `TSTEP`, `CORNERS`, `FMAX`) go into a second stamp, so changing one re-runs
+only the bench.
 
 ## Decap droop (bench/droop)
 `tclsh bench/droop/droop.tcl <macro.pex.spice> <outdir> RS LIMIT NCYC PERIOD`, one ngspice session at tt 1.80 V 25 C:
@@ -77,7 +74,36 @@ together; each with and without decap. Decap devices are found structurally in t
 and an nFET (source VGND) each gated by the other's drain, whose two internal nets touch no other device (a tie cell's
 output goes on to other gates and is kept); they and the parasitic caps on their inner nets are removed. The check
 passes when the droop with decap is under LIMIT (5 % VDD); `bite` (the decap-less all-at-once copy behind 20 x RS)
-must exceed it. Results: `$(B)/droop/droop.md`, `droop.res`.
+must exceed it; `hi_dc` (the all-at-once copy with its decap behind 20 x RS) is information. The table also gives when in
+the cycle the minimum falls and the droop within the last evaluation phase alone. Results: `$(B)/droop/droop.md`,
+`droop.res`; `make test` runs it (`droop.res`) now that mk/macros.mk builds the macro.
 
-## Run times
-See the report of the session that wrote this (bench times on this 8-core machine) and `reports/energy.md`'s header.
+Measured (tt, RS = 10 ohm, 2026-12-16; see `make droop` for the current figures): about 10 mV (0.5 % VDD) with and
+without the decap alike; the minimum falls about 0.7 ns after the falling clock edge (precharge of every discharged
+dynamic node plus both registers switching), not in evaluation; within the evaluation phase the droop is about 3 mV for
+the chain's ripple and about 7 mV when all six stages evaluate at once. At 10 ohm the macro's decap (8 pairs of
+0.51 x 0.99 um gates, some tens of fF) has an RC time of well under a picosecond against current pulses of a hundred
+picoseconds, so it cannot help; it starts to matter only behind a much higher supply impedance (200 ohm: a few mV
+less droop with it than without). The 5 % limit is met without decap at 10 ohm.
+
+| instance | supply R ohm | decap | min VPWR-VGND V | droop mV | droop % VDD | at (ns into the cycle; 0 = falling edge, 2.5 = rising) | evaluation-phase droop mV | limit 5.0 % |
+|---|---|---|---|---|---|---|---|---|
+| chain_dc | 10 | as built | 1.7905 | 9.5 | 0.53 | 0.72 | 3.3 | under |
+| chain_nodc | 10 | removed (16 devices) | 1.7904 | 9.6 | 0.53 | 0.72 | 3.3 | under |
+| once_dc | 10 | as built | 1.7912 | 8.8 | 0.49 | 0.72 | 7.4 | under |
+| once_nodc | 10 | removed (16 devices) | 1.7911 | 8.9 | 0.49 | 0.72 | 7.4 | under |
+| hi_dc | 200 | as built | 1.6721 | 127.9 | 7.10 | 0.76 | 109.6 | OVER |
+| bite | 200 | removed (16 devices) | 1.6648 | 135.2 | 7.51 | 0.76 | 115.4 | OVER |
+
+
+## Run times (this 8-core machine, 2026-12-16)
+| command | wall | note |
+|---|---|---|
+| `make measure` (macros built, bench only) | 3 min 54 s | 5 ngspice sessions, 3 at a time; 18 min CPU (ngspice's threads), so expect 8 to 10 min on 2 cores |
+| `make measure XC_KEEPER_W=0.5` (cells, macros, bench) | see below | the XC macro's floorplan (fixed stage pitch in macros/xc_chain/macro.tcl) does not fit a wider XC cell: the macro FAILs to build and the bench refuses to measure |
+| energy-quick.res (make test) | 48 s on 2 cores (taskset) | one session, 6 chains x 9 periods |
+| droop.res (make test) | 46 to 73 s | one session, 6 macro copies x 4 periods |
+| macros (xc, sr, kit) from scratch | 4 min 43 s at -j3 | mk/macros.mk, Magic routing |
+
+The issue's target (keeper change to new table in under 3 minutes on 2 cores) is not met: the bench alone costs about
+four minutes here. Cheaper settings: `make measure CORNERS=tt FMAX=0 NCYC=10` (one session).
