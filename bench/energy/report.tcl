@@ -105,6 +105,21 @@ append md "source = cells means the macro was not built yet and the chain was as
 append md "- Ratios to the kit chain as in the reference paper's Table I (pattern worst = its worst-case scenario). EDP = E/op x delay; "
 append md "EDP(T) = E/op x 1/fmax.\n\n"
 set corners [concat [lmap c {tt ss ff} { if {$c ni $corners} continue; set c }] [lmap c $corners { if {$c in {tt ss ff}} continue; set c }]]
+# Table I of the reference paper: worst-case pattern, every figure as a ratio to the static (kit) chain
+append md "## Table I layout: worst case, ratios to the kit chain\n\n| corner | style | area | energy/op | delay | 1/fmax | EDP (E x delay) | E x 1/fmax | area x delay |\n|---|---|---|---|---|---|---|---|---|\n"
+foreach c $corners {
+    set ak [get $c kit worst area]; set ek [get $c kit worst e]; set dk [get $c kit worst d]; set fk [get $c kit worst fmax]
+    foreach st {xc sr kit} {
+        if {[get $c $st worst status] ne "PASS"} { append md "| $c | $st | FAIL | | | | | | |\n"; continue }
+        set a [get $c $st worst area]; set e [get $c $st worst e]; set d [get $c $st worst d]; set f [get $c $st worst fmax]
+        set ra [ratio $a $ak]; set re [ratio $e $ek]; set rd [ratio $d $dk]; set rt [ratio $fk $f]
+        set p1 [expr {[num $re] && [num $rd] ? [format %.2f [expr {$re * $rd}]] : "-"}]
+        set p2 [expr {[num $re] && [num $rt] ? [format %.2f [expr {$re * $rt}]] : "-"}]
+        set p3 [expr {[num $ra] && [num $rd] ? [format %.2f [expr {$ra * $rd}]] : "-"}]
+        append md "| $c | $st | $ra | $re | $rd | $rt | $p1 | $p2 | $p3 |\n"
+    }
+}
+append md "\n(Products from the rounded ratios. The paper's domino delays are evaluation delays; here 'delay' is the launch edge to capture D, which for domino includes the precharge half period, and 1/fmax is the shortest working clock period.)\n\n"
 foreach c $corners {
     set pc [expr {[file exists $edir/$c/period] ? [string trim [exec cat $edir/$c/period]] : $T}]
     append md "## [string toupper $c] [dict get $cond $c], clock period [expr {$pc * 1e9}] ns\n\n"
