@@ -412,8 +412,18 @@ namespace eval tile {
             }
           }
           set n0 $n
-          set rs [concat $rs [lsort -unique $add]]
-          if {![llength $add]} break
+          # keep only fillers not already covered by a shape of their layer
+          set new {}
+          foreach u [lsort -unique $add] {
+              lassign $u l a b c d; set inside 0
+              foreach r [concat $rs $new] {
+                  lassign $r m e f g h
+                  if {$m eq $l && $e <= $a + 1e-6 && $f <= $b + 1e-6 && $g >= $c - 1e-6 && $h >= $d - 1e-6} { set inside 1; break }
+              }
+              if {!$inside} { lappend new $u }
+          }
+          set rs [concat $rs $new]
+          if {![llength $new]} break
         }
         return $rs
     }
