@@ -1,10 +1,11 @@
-# Tiling and wiring of voltdom leaf cells into macros (issue 4, first step). Plain Tcl: builds a model of
+# Tiling and wiring of leaf cells into macros (issue 4): voltdom cells on our row, or kit cells on theirs. Plain Tcl: builds a model of
 # placed instances and wires, then writes one Magic .mag file (magscale 1 2, units 0.005 um) that Magic
 # loads for DRC, GDS and extraction (scripts/build_macro.tcl). Pin shapes and met1 obstructions are read
 # from the cells' LEF in $BUILD/lef (the cells' own pins), so no coordinate is typed by hand.
 #
 #   tile::init BUILD                 forget everything, read row template + rules
-#   tile::place ROWS                 ROWS: list of rows, each a list of {instname cell} pairs, bottom first.
+#   tile::place ROWS                 ROWS: list of rows, each a list of {instname cell ?X?}, bottom first (X:
+#                                    fill up to x = X first, to line cells up across rows).
 #                                    Each row gets a voltdom__tap_1 at its start, another wherever the
 #                                    distance from the last tap would exceed tap_pitch, fill (fill_2/fill_1)
 #                                    to the common row length and a tap at its end. Odd rows are MX-flipped
@@ -17,6 +18,11 @@
 #                                    horizontal met3 trunk (via2 at each branch); the trunk y is the
 #                                    candidate (0.17 steps, or -ys) with the least branch length whose
 #                                    shapes keep met2/met3 spacing to every other net already drawn
+#   tile::routeall {NET PIN...} ...  route many nets, longest first; a net without a trunk moves to the front
+#                                    and all are routed again. A pin {@ X Y1 Y2} is a spine drawn before.
+#   tile::spine NET X                a met2 wire over the macro height that routes of NET may join
+#   tile::kit                        tile the kit's sky130_fd_sc_hd cells (its row height, tap, fill, LEF)
+#   tile::strapover X INST...        tile::strap, checked to run over the given (pinless) cells
 #   tile::strap X                    vertical met2 strap at X joining every VGND rail and every VPWR rail
 #                                    (two straps side by side, via1 onto each rail)
 #   tile::port NAME ?class? ?use?    label a net drawn by tile::connect as a macro port (on its met2 trunk)
@@ -565,6 +571,16 @@ namespace eval tile {
         set top [expr {$nrows * $H}]
         shape $net metal2 [expr {$x - $m2w / 2}] 0.2 [expr {$x + $m2w / 2}] [expr {$top - 0.2}]
         return [list @ $x 0.2 [expr {$top - 0.2}]]
+    }
+
+    # strap at X, checked to run over the given cells (decaps: no pin under it)
+    proc strapover {x args} {
+        variable insts
+        foreach d $args {
+            lassign [dict get $insts $d] cell dx
+            if {$x - 0.15 < $dx || $x + 0.75 > $dx + [width $cell]} { error "tile: strap at $x is not over $d at $dx" }
+        }
+        strap $x
     }
 
     # two vertical met2 straps (VGND at x, VPWR at x + 0.6) over the rows, via1 onto each rail they own

@@ -21,12 +21,7 @@ set row1 [list {dc1 sky130_fd_sc_hd__decap_4} {*}[lsort -real -index 2 $ties]]
 set row2 [list {dc2 sky130_fd_sc_hd__decap_4} {capture sky130_fd_sc_hd__dfrtn_1}]
 foreach k {6 5 4} { lappend row2 [list s$k [stagecell $k] [dict get $xs s$k]] }
 tile::place [list $row0 $row1 $row2]
-set strapx 0.8
-foreach d {dc0 dc1 dc2} {
-    set dx [lindex [dict get $tile::insts $d] 1]
-    if {$strapx - 0.15 < $dx || $strapx + 0.75 > $dx + 1.84} { error "kit_chain: strap at $strapx is not over $d at $dx" }
-}
-tile::strap $strapx
+tile::strapover 0.8 dc0 dc1 dc2
 set spine [tile::spine CLK [expr {[lindex [dict get $tile::insts dcs] 1] + 0.92}]]
 set nets {}
 lappend nets [list CLK {launch CLK_N} $spine]

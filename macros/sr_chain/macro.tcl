@@ -22,12 +22,7 @@ set row1 [list {dc1 voltdom__decap_4} {*}[lsort -real -index 2 $ties]]
 set row2 [list {dc2 voltdom__decap_4} {capture voltdom__dfn_1}]
 foreach k {6 5 4} { lappend row2 [list s$k [stagecell $k] [dict get $xs s$k]] }
 tile::place [list $row0 $row1 $row2]
-set strapx 0.8
-foreach d {dc0 dc1 dc2} {
-    set dx [lindex [dict get $tile::insts $d] 1]
-    if {$strapx - 0.15 < $dx || $strapx + 0.75 > $dx + 1.84} { error "sr_chain: strap at $strapx is not over $d at $dx" }
-}
-tile::strap $strapx
+tile::strapover 0.8 dc0 dc1 dc2
 set spine [tile::spine CLK [expr {[lindex [dict get $tile::insts dcs] 1] + 0.92}]]
 set nets {}
 lappend nets [list CLK {launch CLK} {s1 CLK} {s2 CLK} {s3 CLK} $spine]

@@ -28,13 +28,7 @@ foreach k {6 5 4} { lappend row2 [list s$k [stagecell $k] [dict get $xs s$k]] }
 set row1 [list {dc1 voltdom__decap_4}]
 foreach p [lsort -real -index 0 $pairs] { lappend row1 {*}[lrange $p 1 2] }
 tile::place [list $row0 $row1 $row2]
-# the strap runs over the decap_4 that starts every row: no pin under it
-set strapx 0.8
-foreach d {dc0 dc1 dc2} {
-    set dx [lindex [dict get $tile::insts $d] 1]
-    if {$strapx - 0.15 < $dx || $strapx + 0.75 > $dx + 1.84} { error "xc_chain: strap at $strapx is not over $d at $dx" }
-}
-tile::strap $strapx
+tile::strapover 0.8 dc0 dc1 dc2
 set nets {}
 # CLK: one trunk per logic row, both joined by a met2 spine over the decap after the launch register
 set spine [tile::spine CLK [expr {[lindex [dict get $tile::insts dcs] 1] + 0.92}]]
