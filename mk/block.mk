@@ -32,7 +32,7 @@ $(R)/lef-tlef.res: views/voltdom.tlef tech/rules.tcl
 	 else echo "FAIL lef-tlef views/voltdom.tlef site '$$got', tech/rules.tcl wants '$$want'"; fi >$@
 
 # --- the showcase block: OpenROAD place and route, Magic DRC, KLayout, LVS (one run writes all six) ---
-BLOCK_DEPS := $(wildcard blocks/showcase/*) views/voltdom.tlef $(B)/lef/voltdom.lef $(LIB_GDS) \
+BLOCK_DEPS := $(filter-out %.sdc %/sta.tcl,$(wildcard blocks/showcase/*)) views/voltdom.tlef $(B)/lef/voltdom.lef $(LIB_GDS) \
               $(foreach c,$(FOLDERS),$(B)/mag/$(c).mag cells/$(c)/$(c).spice) tech/rules.tcl tech/domino.tcl \
               scripts/block_run.sh scripts/block_magic.tcl scripts/block_lvs.sh scripts/schematic.tcl scripts/drc_klayout.sh
 $(BLOCK_RES) &: $(BLOCK_DEPS)
@@ -45,3 +45,13 @@ block: $(BLOCK_RES) $(R)/block-damage.res
 	@cat $^ | grep -v '^$$' | grep '^[A-Z]' || true
 
 EXTRA_RES += $(R)/verilog-views.res $(R)/lef-pins.res $(R)/lef-pins-damage.res $(R)/lef-tlef.res $(BLOCK_RES) $(R)/block-damage.res
+
+# --- static timing of the routed block: OpenSTA, every Liberty view, blocks/showcase/showcase.sdc, and a
+#     0.4 ns-period copy of the SDC that must fail (block-sta-damage); scripts/block_sta.sh, docs/block.md ---
+$(R)/block-sta.res: $(R)/block-routed.res blocks/showcase/showcase.sdc blocks/showcase/sta.tcl scripts/block_sta.sh \
+                    views/voltdom__tt_025C_1v80.lib views/voltdom__ss_100C_1v60.lib views/voltdom__ff_n40C_1v95.lib
+	@mkdir -p $(R); BUILD=$(B) scripts/block_sta.sh views/voltdom__tt_025C_1v80.lib views/voltdom__ss_100C_1v60.lib \
+	   views/voltdom__ff_n40C_1v95.lib >$@.tmp 2>$(B)/log/block-sta.log && mv $@.tmp $@ \
+	 || { rm -f $@.tmp; echo "FAIL block-sta scripts/block_sta.sh exited non-zero ($(B)/log/block-sta.log)" >$@; }
+block: $(R)/block-sta.res
+EXTRA_RES += $(R)/block-sta.res

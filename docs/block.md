@@ -37,3 +37,7 @@ the block leaves those two outputs open. With met1 routing allowed or wide-met1 
 | `block-taps`, `block-cells` | every row's tap gaps <= tap_pitch; every library cell is in the routed netlist |
 | `block-drc_magic`, `block-drc_klayout`, `block-lvs` | 0 Magic drc(full) errors, 0 KLayout items, netgen "match uniquely" without property errors |
 | `block-damage` | u_nand moved 0.23 um in the DEF fails both DRC decks; u_and A/B swapped in the netlist fails LVS |
+| `block-sta-<corner>`, `block-sta-damage` | `scripts/block_sta.sh` (OpenSTA, `blocks/showcase/sta.tcl`) on the routed netlist with each Liberty view and `blocks/showcase/showcase.sdc` (clk 10 ns; inputs 1 ns after the falling edge, outputs 1 ns before the rising edge): no read/link error or warning, `check_setup` lists no signal endpoint (VPWR/VGND ports excepted), worst setup and hold slack >= 0; the PASS line gives the setup slack and critical path. Damage: the SDC at 0.4 ns must give negative slack |
+
+Timed (block-sta): pin capacitances only (no parasitics), ideal clock; domino->domino paths are timed as the Liberty models them (CLK-edge arcs, next-cycle setup), the real one-phase wave is not; the open xc outputs (u_nand Y_N, u_nor Y) drive nothing and are no endpoints, output `s` is a spare-cell constant.
+Open finding: `u_or/A` is unconstrained at every corner, so block-sta-<corner> FAILs: the only u_nor CLK->Y_N arc has `when : "A&!A_N&!B&!B_N.."`, false under the block's tie-hi on B_N/C_N/D_N, and OpenSTA disables it (fix belongs in bench/liberty/char.py; not waived here).
