@@ -100,10 +100,11 @@ less droop with it than without). The 5 % limit is met without decap at 10 ohm.
 | command | wall | note |
 |---|---|---|
 | `make measure` (macros built, bench only) | 3 min 54 s | 5 ngspice sessions, 3 at a time; 18 min CPU (ngspice's threads), so expect 8 to 10 min on 2 cores |
-| `make measure XC_KEEPER_W=0.5` (cells, macros, bench) | see below | the XC macro's floorplan (fixed stage pitch in macros/xc_chain/macro.tcl) does not fit a wider XC cell: the macro FAILs to build and the bench refuses to measure |
+| `make measure SR_KEEPER_L=0.5` after a measure with another knob (8 XC/SR cells, xc and sr macros, bench) | 8 min 3 s | 20.5 min CPU; macros 3.5 min, bench 4 min |
+| `make measure XC_KEEPER_W=0.5` | fails after 1 min | the XC cell gets wider and the xc_chain floorplan (fixed stage pitch `P` in macros/xc_chain/macro.tcl) no longer fits: the macro FAILs to build and the bench refuses to measure |
 | energy-quick.res (make test) | 48 s on 2 cores (taskset) | one session, 6 chains x 9 periods |
 | droop.res (make test) | 46 to 73 s | one session, 6 macro copies x 4 periods |
 | macros (xc, sr, kit) from scratch | 4 min 43 s at -j3 | mk/macros.mk, Magic routing |
 
-The issue's target (keeper change to new table in under 3 minutes on 2 cores) is not met: the bench alone costs about
-four minutes here. Cheaper settings: `make measure CORNERS=tt FMAX=0 NCYC=10` (one session).
+The issue's target (keeper change to new table in under 3 minutes on 2 cores) is not met: the loop takes 8 minutes on
+8 cores (the macro routing about 3.5 of them, the bench about 4). Cheaper settings: `make measure CORNERS=tt FMAX=0 NCYC=10` (one session).
