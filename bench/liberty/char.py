@@ -104,11 +104,15 @@ def lef_area(build, cell):
 
 
 def fire_word(func, ins, pin=None):
-    """Input word (dict) that makes func true with the fewest inputs at 1; with pin: pin must control it
+    """Input word (dict) that makes func true with the fewest inputs at 1 (dual-rail pairs complementary); with pin: pin must control it
     (func false with pin=0 and true with pin=1, the other inputs as in the word)."""
     best = None
     for bits in itertools.product([0, 1], repeat=len(ins)):
         w = dict(zip(ins, bits))
+        # dual-rail inputs (X and X_N both pins) come as complements: only such words are real states, and an
+        # arc's `when` made of any other word would never hold in a design (STA would drop the arc)
+        if any(p + '_N' in w and w[p + '_N'] == w[p] for p in ins):
+            continue
         if pin is None:
             if not lexpr(func, w):
                 continue
@@ -119,6 +123,26 @@ def fire_word(func, ins, pin=None):
         if best is None or key < best[0]:
             best = (key, w)
     return best[1] if best else None
+
+
+def arc_word(func, ins):
+    """Input word for a domino output's clock arc: func true, the chain input A (with A_N) controlling it
+    (flipping the A rail pair makes func false, as when the cell passes a chain signal), the fewest true rails
+    at 1; dual-rail pairs complementary. Falls back to fire_word when A controls nothing."""
+    best = None
+    for bits in itertools.product([0, 1], repeat=len(ins)):
+        w = dict(zip(ins, bits))
+        if any(p + '_N' in w and w[p + '_N'] == w[p] for p in ins) or not lexpr(func, w):
+            continue
+        f = dict(w, A=1 - w['A'])
+        if 'A_N' in w:
+            f['A_N'] = 1 - w['A_N']
+        if lexpr(func, f):
+            continue
+        key = (sum(v for p, v in w.items() if not p.endswith('_N')), bits)
+        if best is None or key < best[0]:
+            best = (key, w)
+    return best[1] if best else fire_word(func, ins)
 
 
 class Deck:
@@ -398,7 +422,7 @@ class Char:
         self.res[(c, 'clkonly')] = clk_only
         arcs = {}
         for o in sorted(info['funcs']):
-            w = fire_word(info['funcs'][o], ins)
+            w = arc_word(info['funcs'][o], ins)
             tab = {}
             for i, s in enumerate(SLEWS):
                 for j, cl in enumerate(LOADS):
