@@ -86,6 +86,10 @@ namespace eval tile {
         return $d
     }
     proc width {cell} { return [lindex [dict get [lef $cell] size] 0] }
+    # x of a signal pin's first li1 rectangle centre in cell coordinates (floorplans line cells up on pins)
+    proc pinx {cell pin} { lassign [lindex [dict get [lef $cell] pin,$pin] 0] a b c; return [expr {($a + $c) / 2}] }
+    # the site left of the one holding x (0.46 um sites)
+    proc siteleft {x} { return [g [expr {(floor(($x + 0.23) / 0.46) - 1) * 0.46}]] }
 
     # instance transform: cell point -> macro point
     proc xf {inst x y} {

@@ -26,10 +26,6 @@ $(foreach c,$(ENERGY_DYN),$(B)/mag/$(c).mag): $(ENERGY_STAMP)
 # folder present); otherwise the bench uses whatever $(B)/macros/*.pex.spice exist and the cell-level fallback
 ENERGY_STYLES := xc sr kit
 ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/macro.tcl),$(B)/macros/voltdom__$(s)_chain.pex.spice)))
-# the chain macros depend on their cells (mk/macros.mk's pattern rule lists them through $$(filter voltdom__%,...), but
-# make puts the stem in place of that %, so the list comes out empty; added here for the chains the bench uses)
-$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/cells),$(eval $(R)/macro-$(s)_chain.res: \
-    $(foreach c,$(filter voltdom__%,$(shell cat macros/$(s)_chain/cells)),$(B)/mag/$(c).mag $(B)/lef/$(c).lef))))
 ENERGY_CELLS  := $(foreach c,dfn_1 xcnand4_1 xcnor4_1 srand4_1 sror4_1,$(B)/spice/voltdom__$(c).pex.spice)
 ENERGY_MACRO_RES := $(patsubst $(B)/macros/voltdom__%.pex.spice,$(R)/macro-%.res,$(ENERGY_MACROS))
 # a macro whose build or check failed keeps its old .pex.spice: the bench must not measure that stale netlist

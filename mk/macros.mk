@@ -5,13 +5,15 @@
 MACROS    := $(sort $(patsubst macros/%/macro.tcl,%,$(wildcard macros/*/macro.tcl)))
 MACRO_RES := $(foreach m,$(MACROS),$(R)/macro-$(m).res)
 EXTRA_RES += $(MACRO_RES)
+# a literal % inside a pattern rule's prerequisites would be taken for the stem
+PCT := %
 .PHONY: macros
 macros: $(MACRO_RES)
 	@cat $^
 .SECONDEXPANSION:
 $(R)/macro-%.res: macros/%/macro.tcl macros/%/cells macros/$$*/voltdom__$$*.spice lib/tile.tcl scripts/build_macro.tcl \
                   tests/macro_check.sh scripts/schematic.tcl tech/domino.tcl \
-                  $$(foreach c,$$(filter voltdom__%,$$(shell cat macros/$$*/cells)),$(B)/mag/$$(c).mag $(B)/lef/$$(c).lef) \
+                  $$(foreach c,$$(filter voltdom__$$(PCT),$$(shell cat macros/$$*/cells)),$(B)/mag/$$(c).mag $(B)/lef/$$(c).lef) \
                   $(B)/lef/voltdom__tap_1.lef $(B)/lef/voltdom__fill_1.lef $(B)/lef/voltdom__fill_2.lef | $(STAMP)
 	@mkdir -p $(R); tests/macro_check.sh $* >/dev/null 2>&1 || echo "FAIL macro-$* tests/macro_check.sh exited non-zero" >$@
 $(B)/macros/voltdom__%.pex.spice: $(R)/macro-%.res ;

@@ -14,7 +14,7 @@ mkdir -p "$out" "$BUILD/results"
 pass() { echo "PASS macro-$m $*" >>"$res.tmp"; }
 fail() { echo "FAIL macro-$m $*" >>"$res.tmp"; }
 cell=$(sed -n 's/^set cellname \([^ ]*\).*/\1/p' "$MD/$m/macro.tcl")
-rm -f "$out/$cell.magic.rpt" "$out/$cell.gds" "$out/$cell.lvs.spice" "$out/$m.error"
+rm -f "$out/$cell.magic.rpt" "$out/$cell.gds" "$out/$cell.lvs.spice" "$out/$cell.pex.spice" "$out/$m.error"
 MACRO=$m "$top/scripts/magic.sh" "$top/scripts/build_macro.tcl" >"$out/$m.build.log" 2>&1
 if [ -s "$out/$m.error" ]; then
     fail "build: $(cat "$out/$m.error")"

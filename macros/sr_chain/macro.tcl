@@ -5,15 +5,18 @@
 # inputs at its right); row 0: s3 s2 s1 launch, row 2: capture s6 s5 s4, row 1 (MX) holds each stage's tie
 # cell over its B,C,D pins and decap; CLK per row joined by a met2 spine.
 set cellname voltdom__sr_chain
-set P 5.98        ;# stage pitch: the cell plus one site where a tap may go
-set B0 12.42; set B2 [expr {$B0 + 2.76}]
+# stage pitch, row offset and start from the cells' LEF as in macros/xc_chain/macro.tcl
+set P [expr {max([tile::width voltdom__srand4_1], [tile::width voltdom__sror4_1]) + 0.46}]
+set half [expr {floor($P / 2 / 0.46) * 0.46}]
+set B2 [expr {0.46 + 1.84 + [tile::width voltdom__dfn_1] + 0.46}]; set B0 [expr {$B2 - $half}]
 set xs [dict create s3 $B0 s2 [expr {$B0 + $P}] s1 [expr {$B0 + 2 * $P}] s6 $B2 s5 [expr {$B2 + $P}] s4 [expr {$B2 + 2 * $P}]]
 proc stagecell {k} { return [expr {$k % 2 ? "voltdom__srand4_1" : "voltdom__sror4_1"}] }
-# AND4: B,C,D at x + 3.66 .. 4.54 -> tiehi at x + 3.22 (pin x + 4.32); OR4: B,C,D at x + 4.10 .. 4.98 -> tielo at x + 3.68
+# each tie one site left of the leftmost pin it ties (AND4: D, OR4: B)
 set ties {}
 foreach k {3 2 1 6 5 4} {
     set x [dict get $xs s$k]
-    if {$k % 2} { lappend ties [list t$k voltdom__tiehi_1 [expr {$x + 3.22}]] } else { lappend ties [list t$k voltdom__tielo_1 [expr {$x + 3.68}]] }
+    if {$k % 2} { set t voltdom__tiehi_1; set left [tile::pinx voltdom__srand4_1 D] } else { set t voltdom__tielo_1; set left [tile::pinx voltdom__sror4_1 B] }
+    lappend ties [list t$k $t [expr {$x + [tile::siteleft $left]}]]
 }
 set row0 [list {dc0 voltdom__decap_4} {dc0b voltdom__decap_8} {dc0c voltdom__decap_8}]
 foreach k {3 2 1} { lappend row0 [list s$k [stagecell $k] [dict get $xs s$k]] }

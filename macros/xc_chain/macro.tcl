@@ -7,18 +7,22 @@
 # each stage's tie pair right over (under) the stage's B..D / B_N..D_N pin groups, so a tie net needs no long
 # trunk, and decap in the rest. Row 2 is offset by half a stage so the two rows' ties do not meet in row 1.
 set cellname voltdom__xc_chain
-set P 7.82        ;# stage pitch: the cell plus one site where a tap may go
-set B0 11.04; set B2 [expr {$B0 + 3.68}]
+# stage pitch: the cell plus one site where a tap may go; row 2 offset by half a pitch (whole sites); the
+# stages start where row 2's decap and capture register end (all from the cells' LEF, so sizes may change)
+set P [expr {[tile::width voltdom__xcnand4_1] + 0.46}]
+set half [expr {floor($P / 2 / 0.46) * 0.46}]
+set B2 [expr {0.46 + 1.84 + [tile::width voltdom__dfn_1]}]; set B0 [expr {$B2 - $half}]
+set tieoff [tile::siteleft [tile::pinx voltdom__xcnand4_1 B]]   ;# the tiehi starts one site left of the B..D group
 set xs [dict create s3 $B0 s2 [expr {$B0 + $P}] s1 [expr {$B0 + 2 * $P}] s6 $B2 s5 [expr {$B2 + $P}] s4 [expr {$B2 + 2 * $P}]]
 proc stagecell {k} { return [expr {$k % 2 ? "voltdom__xcnand4_1" : "voltdom__xcnor4_1"}] }
-# the left pin group (x + 4.14 .. 5.02: B,C,D of a NAND4, B_N,C_N,D_N of a NOR4) is tied high in both: the tiehi
-# goes first at x + 3.68, the tielo right after
+# the left pin group (B,C,D of a NAND4, B_N,C_N,D_N of a NOR4, same place) is tied high in both: the tiehi
+# goes first at x + tieoff, the tielo right after
 # it (one site later if a tap has to go between)
 set pairs {}
 foreach k {3 2 1 6 5 4} {
     set x [dict get $xs s$k]
     set first hi; set second lo
-    lappend pairs [list [expr {$x + 3.68}] [list $first$k voltdom__tie${first}_1 [expr {$x + 3.68}]] [list $second$k voltdom__tie${second}_1]]
+    lappend pairs [list [expr {$x + $tieoff}] [list $first$k voltdom__tie${first}_1 [expr {$x + $tieoff}]] [list $second$k voltdom__tie${second}_1]]
 }
 set row0 [list {dc0 voltdom__decap_4} {dc0b voltdom__decap_8} {dc0c voltdom__decap_8}]
 foreach k {3 2 1} { lappend row0 [list s$k [stagecell $k] [dict get $xs s$k]] }
