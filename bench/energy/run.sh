@@ -8,7 +8,8 @@
 # Writes $BUILD/energy/{energy.csv,energy.md,energy.res} and, with PLOT=file, an energy-vs-delay PNG.
 # Knobs (environment): CORNERS="tt ss"  NCYC=18 (cycles incl. 2 warm-up)  PERIOD=5e-9  TSTEP=25p  FMAX=1
 #   SS_PERIOD (2 x PERIOD)  FMAX_PMIN=0.3e-9 FMAX_STEPS=7 (bisection between FMAX_PMIN and PERIOD)  MACROS=0 forces the cell-level chains.
-# QUICK=1 (make test): tt only, NCYC=8, random data, the three chains and their damaged copies in ONE session,
+# QUICK=1 (make test): NCYC=8, random data; tt: the three chains and their damaged copies in ONE session, ss: the
+# three chains in a second session beside it,
 #   no fmax; writes the PASS/FAIL lines to $BUILD/energy/quick/energy.res.
 top=$(cd "$(dirname "$0")/../.." && pwd)
 : "${BUILD:=$top/build}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}" "${NCYC:=18}" "${PERIOD:=5e-9}" "${TSTEP:=25p}" "${FMAX:=1}"
@@ -22,9 +23,15 @@ per() { if [ "$1" = ss ]; then echo "$SS_PERIOD"; else echo "$PERIOD"; fi; }
 b="tclsh $top/bench/energy/energy_bench.tcl"
 if [ "$QUICK" = 1 ]; then
     [ "$NCYC" = 18 ] && NCYC=8; export LEAKCYC=1
-    out=$BUILD/energy/quick; rm -rf "$out"; mkdir -p "$out/tt"
+    out=$BUILD/energy/quick; rm -rf "$out"; mkdir -p "$out/tt" "$out/ss"
+    # tt with the damaged copies and ss (at its own period): every macro must compute the right words at both
     set -- $(cond tt)
-    $b tt $1 $2 "$out/tt" "$NCYC" "$PERIOD" xc,sr,kit,xcbad,srbad,kitbad random quick 0 || { echo "FAIL energy-quick session failed ($out/tt/ngspice_quick.log)" >"$out/energy.res"; exit 1; }
+    $b tt $1 $2 "$out/tt" "$NCYC" "$PERIOD" xc,sr,kit,xcbad,srbad,kitbad random quick 0 || echo tt >"$out/failed" &
+    set -- $(cond ss)
+    $b ss $1 $2 "$out/ss" "$NCYC" "$SS_PERIOD" xc,sr,kit random quick 0 || echo ss >>"$out/failed" &
+    wait
+    [ -s "$out/failed" ] && { echo "FAIL energy-quick session failed: $(cat "$out/failed" | tr '\n' ' ') ($out/*/ngspice_quick.log)" >"$out/energy.res"; exit 1; }
+    echo "$SS_PERIOD" >"$out/ss/period"; echo "$PERIOD" >"$out/tt/period"
     tclsh "$top/bench/energy/report.tcl" "$out" "$out" "$PERIOD" "$NCYC" "$TSTEP" >/dev/null || exit 1
     cat "$out/energy.res"
     ! grep -q '^FAIL' "$out/energy.res"; exit
