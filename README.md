@@ -78,6 +78,16 @@ decks fail). Energy, delay, fmax and droop of the three chains: `make measure`, 
 - `kit-xor`: no cell of ours equals a kit cell (XOR of diff, tap, poly, li1, met1 against every
   sky130_fd_sc_hd/hdll cell at two alignments); `docs/kit_xor.md`.
 
+### What the chains measure (`make measure`, `reports/energy.md`)
+tt 1.80 V, random data, tiled macros with parasitics: the kit chain 261 fJ/op, SR-Domino 384 fJ/op (+47 %),
+XC-Domino 527 fJ/op (+102 %); the kit chain is also faster (515 MHz against 284/317 MHz). On this library the
+static kit chain spends the least energy per operation; the clock and the every-cycle precharge of the dynamic
+nodes are what the domino chains pay. `make measure XC_KEEPER_W=0.5` (any size in `tech/domino.tcl`,
+upper-cased) rebuilds the dynamic cells, the macros and re-measures; that loop took 6 min 22 s with `-j2`
+here (20 min CPU: on a real 2-core machine about 10 min), far over the 3-minute target: most of it is the
+fmax bisection and the ss corner (`make measure CORNERS=tt FMAX=0` is the quick loop). The decap droop bench
+(`make droop`, 10 ohm supply) finds 0.5 % VDD with or without the macro's decap.
+
 `make test` runs in stages (build, cell checks, damage, sims, liberty, kit-xor, block, macros, energy) and
 writes each stage's wall time to `reports/ci-times.md`.
 
