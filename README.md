@@ -85,22 +85,21 @@ static kit chain spends the least energy per operation; the clock and the every-
 nodes are what the domino chains pay. `make measure XC_KEEPER_W=0.5` (any size in `tech/domino.tcl`,
 upper-cased) rebuilds the dynamic cells, the macros and re-measures; that loop took 6 min 22 s with `-j2`
 here (20 min CPU: on a real 2-core machine about 10 min), far over the 3-minute target: most of it is the
-fmax bisection and the ss corner (`make measure CORNERS=tt FMAX=0` is the quick loop). The decap droop bench
+fmax bisection and the ss corner: `make measure CORNERS=tt FMAX=0` after a keeper change took 2 min 30 s
+with `-j2` (5 min CPU), which is the loop that meets the target on 2 cores. The decap droop bench
 (`make droop`, 10 ohm supply) finds 0.5 % VDD with or without the macro's decap.
 
 `make test` runs in stages (build, cell checks, damage, sims, liberty, kit-xor, block, macros, energy) and
 writes each stage's wall time to `reports/ci-times.md`.
 
-## Times here (measured 2026-12-16 on this 8-core machine; 16 cells incl. two variants)
+## Times here (measured 2026-12-16 on this 8-core machine, shared with other jobs)
 
 | command | jobs | wall time |
 |---|---|---|
-| `make` (fresh clone: cells, array, LEF, dynamic-cell measurements) | `-j2` | 28 s |
-| `make test` (after `make`) | `-j2` | 76 s |
-| `.ci/run` (fresh clone, `make -j8 test`, everything) | `-j8` | 72 s |
-| `make` after changing one keeper width in `tech/domino.tcl` | `-j8` | 36 s |
+| `.ci/run` (fresh clone, `make -j8 test`, all stages; `reports/ci-times.md`) | `-j8` | 8 min 41 s |
+| `make measure` (both corners, fmax) after changing one keeper width | `-j2` | 6 min 22 s |
+| `make measure CORNERS=tt FMAX=0` after changing one keeper width | `-j2` | 2 min 30 s |
 
-`make -j2` limits make's jobs, but the bench scripts start their ngspice sessions side by side (four for the
-dynamic cells, two for the support cells), so on a real 2-core machine expect about three times these
-figures (CPU time of a full `.ci/run` is about 7 minutes). The longest serial parts of `make test` are the ngspice benches (one job) and KLayout on the array (about
-7 s; KLayout costs about 4 s a GDS). `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
+The longest stage is the Liberty characterization (about 7.5 min CPU for three corners); the bench scripts
+start their ngspice sessions side by side regardless of make's -j, so on a real 2-core machine expect
+roughly three times the 8-core wall times (about 25 min for `.ci/run`, estimated, not measured). `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
