@@ -24,7 +24,7 @@ STAMP    := $(B)/.tools-ok
 # every generated file is kept (the netlists are inputs of later checks, not throw-away intermediates)
 .SECONDARY:
 
-all: tools cells gds $(B)/lef/voltdom.lef report
+all: tools cells gds $(B)/lef/voltdom.lef report macros measure
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
 
 # the measured numbers of the dynamic cells (hold, charge sharing) into reports/cells.md

@@ -1,8 +1,8 @@
 # voltdom
 
 ```sh
-make          # check tools and PDK, build every cell (.mag .gds .lef .spice), the abutment array, the library
-              # LEF, and measure the dynamic cells (hold, charge sharing) into reports/cells.md
+make          # check tools and PDK, build every cell (.mag .gds .lef .spice), the library LEF, the three chain
+              # macros (checked), and measure: reports/cells.md and the energy/delay table reports/energy.md
 make test     # the full gate on every cell; ends with "N passed, N failed"
 ```
 
