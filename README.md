@@ -96,7 +96,8 @@ writes each stage's wall time to `reports/ci-times.md`.
 
 | command | jobs | wall time |
 |---|---|---|
-| `.ci/run` (fresh clone, `make -j8 test`, all stages; `reports/ci-times.md`) | `-j8` | 8 min 41 s |
+| `.ci/run` (fresh clone, `make -j8 test`, all stages; `reports/ci-times.md`) | `-j8` | 7 min 11 s |
+| `make` (fresh clone: cells, macros, measure) | `-j4` | 5 min 41 s |
 | `make measure` (both corners, fmax) after changing one keeper width | `-j2` | 6 min 22 s |
 | `make measure CORNERS=tt FMAX=0` after changing one keeper width | `-j2` | 2 min 30 s |
 
