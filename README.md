@@ -28,6 +28,13 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `hold-*` | the same | keeper hold at ff 1.80 V 100 C and tt: the longest evaluation phase of the 1 MHz minimum clock opens with the worst charge-sharing hit, off inputs at the glitch limit; the node stays above 80 % VDD and is restored to 95 % |
 | `damage-keeper-*`, `damage-bench-*` | the same | the copy of the XC NAND4 with one keeper gate cut (variant `_cutkeeper`) fails hold while the real cell passes; hand-made broken netlists (`tests/cases/voltdom__case_*`) and a register with Q/Q_N swapped fail |
 | `lib-*` | `tests/cases/lib_*.tcl` | the generator library refuses bad input |
+| `macro-*`, `damage-macro-*` | `macros/<m>` via `tests/macro_check.sh` | Magic drc(full) 0, KLayout 0, LVS against the hand netlist; damaged copies rejected |
+| `energy-*` | `bench/energy` (`mk/energy.mk`) | every chain macro captures the right words at tt and ss; wrongly tied copies fail |
+| `droop` | `bench/droop` | supply droop of the XC macro behind 10 ohm under 5 % VDD, with and without decap reported |
+| `liberty-*` | `bench/liberty` (`mk/liberty.mk`) | views equal the regenerated ones, one arc per cell re-simulated within 10 %, OpenSTA reads them, a halved delay is caught |
+| `lef-pins*`, `lef-tlef`, `verilog-views` | `mk/block.mk` | LEF pins lie on their layout shapes (a moved pin is caught), tech LEF, one-file Verilog compiles |
+| `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, merged GDS clean in both decks, LVS, OpenSTA at three corners |
+| `kit-xor*` | `scripts/kit_xor.py` | no cell equals a sky130_fd_sc_hd/hdll cell; a kit cell and its shifted copy are found equal |
 
 Cells are found from `cells/*/layout.tcl`; a folder may add variants with a `variants` file
 (`<cell> VAR=value ...` a line, e.g. `voltdom__spare_1_untied VD_UNTIED=1`), which are gated but are not
