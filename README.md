@@ -110,4 +110,6 @@ writes each stage's wall time to `reports/ci-times.md`.
 
 The longest stage is the Liberty characterization (about 7.5 min CPU for three corners); the bench scripts
 start their ngspice sessions side by side regardless of make's -j, so on a real 2-core machine expect
-roughly three times the 8-core wall times (about 25 min for `.ci/run`, estimated, not measured). `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
+much more than the 8-core wall times: a fresh-clone `.ci/run` pinned to 2 cores (`taskset -c 0,1`) had
+finished build, cell checks, damage and sims after 9 min, and the Liberty stage was still running 21 min later
+(three corners side by side on 2 cores) when the session ended; expect 40-50 min on 2 cores. `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
