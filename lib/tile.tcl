@@ -334,25 +334,15 @@ namespace eval tile {
         variable m3w; variable m3len
         set out {}; set h [expr {$m2w / 2}]
         foreach p $pts {
-            lassign $p x py m2
-            if {$m2 eq "m1"} {
-                # a met1 pin: pad, via1 and met2 pad, then the branch
+            # kind "" (li1 pin): mcon + met1 pad + via1 + met2 pad; m1 (met1 pin): the same without the mcon;
+            # m2 (on a spine): nothing at the pin. Then the met2 branch to the trunk and via2.
+            lassign $p x py kind
+            if {$kind eq ""} { lappend out [list viali [expr {$x - 0.085}] [expr {$py - 0.085}] [expr {$x + 0.085}] [expr {$py + 0.085}]] }
+            if {$kind ne "m2"} {
                 lappend out [list metal1 [expr {$x - $padx}] [expr {$py - $pady}] [expr {$x + $padx}] [expr {$py + $pady}]]
                 lappend out [list via1 [expr {$x - 0.13}] [expr {$py - 0.13}] [expr {$x + 0.13}] [expr {$py + 0.13}]]
                 lappend out [list metal2 [expr {$x - $m2px}] [expr {$py - $m2py}] [expr {$x + $m2px}] [expr {$py + $m2py}]]
-                set m2 m2
             }
-            if {$m2 eq "m2"} {
-                # on a spine: the met2 branch and via2 only
-                if {$py != $y} { lappend out [list metal2 [expr {$x - $h}] [expr {min($py,$y) - $h}] [expr {$x + $h}] [expr {max($py,$y) + $h}]] }
-                lappend out [list metal2 [expr {$x - $v2m2x}] [expr {$y - $v2m2y}] [expr {$x + $v2m2x}] [expr {$y + $v2m2y}]]
-                lappend out [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
-                continue
-            }
-            lappend out [list viali [expr {$x - 0.085}] [expr {$py - 0.085}] [expr {$x + 0.085}] [expr {$py + 0.085}]]
-            lappend out [list metal1 [expr {$x - $padx}] [expr {$py - $pady}] [expr {$x + $padx}] [expr {$py + $pady}]]
-            lappend out [list via1 [expr {$x - 0.13}] [expr {$py - 0.13}] [expr {$x + 0.13}] [expr {$py + 0.13}]]
-            lappend out [list metal2 [expr {$x - $m2px}] [expr {$py - $m2py}] [expr {$x + $m2px}] [expr {$py + $m2py}]]
             if {$py != $y} { lappend out [list metal2 [expr {$x - $h}] [expr {min($py,$y) - $h}] [expr {$x + $h}] [expr {max($py,$y) + $h}]] }
             lappend out [list metal2 [expr {$x - $v2m2x}] [expr {$y - $v2m2y}] [expr {$x + $v2m2x}] [expr {$y + $v2m2y}]]
             lappend out [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
@@ -365,8 +355,8 @@ namespace eval tile {
         return [lmap s $out {list [lindex $s 0] {*}[lmap v [lrange $s 1 4] {g $v}]}]
     }
     # shapes of one net that come closer than their layer's spacing without touching (branches of neighbouring
-    # pins) would fail DRC as notches: two vias become one (their bounding box), two metal shapes get the gap
-    # between them filled
+    # pins) would fail DRC as notches: two vias become one (their bounding box, pads kept around it), two met1
+    # shapes get the gap between them filled, two met2 shapes their bounding box or a slab between them
     proc bridge {rs} {
         set space {metal1 0.14 metal2 0.14 viali 0.19 via1 0.17 via2 0.12}
         # vias: merge until no two are too close
