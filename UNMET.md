@@ -1,0 +1,28 @@
+# Figures not yet met
+
+The one list of targets named by the open issues that are not yet measured as met. `.ci/run` prints it.
+A row leaves only when the figure is measured as met (quote the command in the commit). No tag or release
+is cut while a row remains. Measured values are from the command in the last column, on the date given.
+
+| figure | target | measured | where / command |
+|---|---|---|---|
+| KLayout-merged all-pairs abutment (issue 9) | 0 kit-deck items | 1,180 items (user report, 2026-12-16) | issue 9; abutment check in `make test` |
+| OpenROAD access points per signal pin (issue 9) | >= 2 on every pin, 0 DRT-0073 | xcnand4_1 Y_N, xcnor4_1 Y: 0 (DRT-0073) | issue 9; `make test` block checks |
+| random block routed met1-met5 (issue 9) | 0 DRT violations at 40 % and 60 % | 402 after 9 iterations (user report) | issue 9 |
+| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 4 min 40 s (`make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.54`, taskset -c 0,1) | issue 10 |
+| keeper loop, both corners with fmax (issue 10) | <= 3 min on 2 cores | 16 min 15 s (`make measure XC_KEEPER_W=0.5`, taskset -c 0,1) | issue 10 |
+| energy figures of the fast settings against a careful run (issue 10) | within 1 % | not measured | issue 10 |
+| `.ci/run` on 2 cores (issue 10) | <= 20 min | 29 min 17 s (taskset -c 0,1, fresh clone) | issue 10; `reports/ci-times.md` |
+| ORFS platform routes the showcase clean (issue 10) | 0 DRT, kit deck 0 | no platform folder | issue 10 |
+| SR-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.0x | 1.47x (384.3 / 260.9 fJ) | `make measure`, reports/energy.md |
+| XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 2.02x (527.4 / 260.9 fJ) | `make measure`, reports/energy.md |
+| fastest style fmax vs kit chain (issue 11) | >= 2.0x | 0.62x (XC 317 MHz / kit 515 MHz) | `make measure`, reports/energy.md |
+| fastest style evaluation delay vs kit propagation (issue 11) | <= 0.5x | 0.81x (XC eval 1726 ps / kit 2135 ps, random, tt) | `make measure`, reports/energy.md |
+| OpenSTA chain delay vs ngspice (issue 11) | within 15 % | no data arcs, not measured | issue 11 |
+| keeper hold to failure, lowest clock as a number (issue 12) | a measured frequency per cell | "< 0.1 MHz" (5 us run) | reports/cells.md |
+| cut-keeper copy fails hold clearly (issue 12) | hold time >= 10x shorter than the real cell | fails by 34 mV only | issue 12 |
+| mismatch: droop and hold limits at 3 sigma, >= 200 samples (issue 12) | limits hold | not measured | issue 12 |
+| decap keeps evaluation droop (issue 12) | < 5 % VDD at ss on the block's own grid model | no grid model (0.5 % behind 10 ohm) | issue 12 |
+| multiplier area vs kit (issue 13) | <= 1.0x | no multiplier | issue 13 |
+| multiplier delay vs kit (issue 13) | <= 0.5x | no multiplier | issue 13 |
+| multiplier energy/multiplication vs kit (issue 13) | <= 1.2x | no multiplier | issue 13 |
