@@ -1,0 +1,19 @@
+# Changelog
+
+voltdom keeps one entry per version; `VERSION` holds the current one. No release or tag is cut while
+`UNMET.md` holds a row, so these are development versions.
+
+## 0.3.0 (in progress)
+- `UNMET.md`: the one list of figures not yet met, printed by `.ci/run`.
+- LICENSE (Apache-2.0, as the SKY130 kit), VERSION, this changelog.
+
+## 0.2.0
+- Chain macros tiled by `lib/tile.tcl`: `xc_chain`, `sr_chain`, `kit_chain` (reference), `reg_pair`.
+- Energy and delay of the three chains (`make measure`, `reports/energy.md`), supply droop bench.
+- Views: Liberty at tt/ss/ff, library and tech LEF, Verilog; OpenROAD showcase block with DRC, LVS, STA.
+- kit-xor: no cell equals a sky130_fd_sc_hd/hdll cell.
+
+## 0.1.0
+- Row template (0.46 x 2.38 um site), placement and wiring procedures over Magic's sky130 device generators.
+- Cells: XC-Domino NAND4/NOR4, SR-Domino AND4/OR4, static negative-edge register, tap, decap, fill,
+  tie-hi/lo, diode, spare; each with DRC (Magic, KLayout), LVS against a hand schematic, and benches.
