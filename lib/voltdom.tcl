@@ -8,6 +8,7 @@ namespace eval vd {
     variable cell ""     ;# name of the cell being drawn
     variable width 0     ;# its width in um
     variable ndev 0      ;# devices placed, used to name generator instances
+    variable polycons {} ;# centres {x y} of the poly licons drawn (finish gives those near an edge an npc stub)
 
     proc rule {name} { variable rules; return [dict get $rules $name] }
     proc tmpl {name} { variable row;   return [dict get $row $name] }
@@ -54,6 +55,7 @@ namespace eval vd {
         variable cell $name
         variable width
         variable ndev 0
+        variable polycons {}
         if {![string is integer -strict $sites] || $sites < 1} { fail width "$sites is not a whole number of sites" }
         set width [expr {$sites * [tmpl site_width]}]
         cellname rename (UNNAMED) $name
@@ -97,6 +99,7 @@ namespace eval vd {
 
     # Poly contact at (x y): licon with its poly pad (0.08 in 'dir', h or v) and li1 pad.
     proc polycon {x y {dir v}} {
+        variable polycons; lappend polycons [list $x $y]
         set c [expr {[rule licon_size] / 2.0}]
         set e [rule poly_licon]; set e1 [rule poly_licon_1d]; set l1 [rule li_licon_1d]
         if {$dir eq "v"} { set ex $e; set ey $e1; set lx 0; set ly $l1 } else { set ex $e1; set ey $e; set lx $l1; set ly 0 }
@@ -159,6 +162,58 @@ namespace eval vd {
         label $name c $layer
     }
 
+    # Implant bands (docs/row.md): mask hints, so Magic adds them to its derived nsdm/psdm/npc in every GDS.
+    # Every cell: nsdm from 0.19 below the VGND rail to nsdm_top, psdm from psdm_bot to 0.19 above VPWR, both
+    # across the full width to the left/right edges. They hold all diffusion implants (ndiff <= 0.79, pdiff
+    # >= 1.44), so two cells meet with one band, and MX rows overlap theirs across the shared rail.
+    # The well tap (class WELLTAP) carries the opposite implant around its taps: nsdm -0.19..0.19 along VGND,
+    # psdm over its ptap up to 0.85, nsdm over its ntap from 1.53, psdm 2.19..2.57 along VPWR; its psdm and
+    # nsdm keep sdm_space from the other cells' bands, and touch a neighbour's opposite band only edge to edge.
+    # npc: a poly licon whose npc comes within npc_space of a left/right edge gets a stub to that edge in
+    # the band npc_lo..npc_hi; any other npc is then at least npc_space from the edges.
+    proc implants {class} {
+        variable width; variable polycons; variable maskhints
+        set h [tmpl height]; set e [tmpl implant_ext]
+        set u [list]
+        if {[string match *WELLTAP* $class]} {
+            set t0 [expr {[tmpl tap_y] - [tmpl tap_h] / 2.0 - [tmpl sdm_encl]}]
+            if {abs($t0 - $e) > 1e-6} { fail tap_y "ptap implant starts at $t0, not at the rail strip edge $e" }
+            set t1 [expr {[tmpl tap_y] + [tmpl tap_h] / 2.0 + [tmpl sdm_encl]}]
+            if {$t1 + [tmpl sdm_space] > [tmpl psdm_bot] + 1e-6} { fail tap_y "tap psdm top $t1 within [tmpl sdm_space] of the psdm band" }
+            set nsdm [list 0 -$e $width $e   0 [expr {$h-$t1}] $width [expr {$h-$e}]]
+            set psdm [list 0 $e $width $t1   0 [expr {$h-$e}] $width [expr {$h+$e}]]
+        } else {
+            set nsdm [list 0 -$e $width [tmpl nsdm_top]]
+            set psdm [list 0 [tmpl psdm_bot] $width [expr {$h+$e}]]
+        }
+        # npc stubs: the band npc_lo..npc_hi from the edge to the far side of every npc box near that edge
+        set npc {}
+        set r [expr {[rule licon_size] / 2.0 + [tmpl npc_licon]}]
+        set sp [tmpl npc_space]
+        set lo [tmpl npc_lo]; set hi [tmpl npc_hi]
+        foreach side {l r} {
+            set near {}
+            foreach p $polycons {
+                lassign $p x y
+                set d [expr {$side eq "l" ? $x - $r : $width - $x - $r}]
+                if {$d >= $sp - 1e-6} continue
+                if {$y - $r < $lo - 1e-6 || $y + $r > $hi + 1e-6} {
+                    fail npc "poly licon at $x $y: its npc ([expr {$y-$r}]..[expr {$y+$r}]) comes within $sp of an edge outside the npc band $lo..$hi"
+                }
+                lappend near $x
+            }
+            if {![llength $near]} continue
+            if {$side eq "l"} { lappend npc 0 $lo [expr {[tcl::mathfunc::max {*}$near] + $r}] $hi
+            } else { lappend npc [expr {[tcl::mathfunc::min {*}$near] - $r}] $lo $width $hi }
+        }
+        set maskhints [dict create]
+        foreach {layer l} [list NSDM $nsdm PSDM $psdm NPC $npc] {
+            if {![llength $l]} continue
+            dict set maskhints $layer [lmap v $l {expr {round([magic::u2i $v])}}]
+        }
+        dict for {layer v} $maskhints { property MASKHINTS_$layer $v }
+    }
+
     # The row template every cell shares: met1 and li1 rails on the edges, nwell at its fixed height,
     # body ports VPB and VNB, then the abstract properties that 'lef write' turns into SIZE/SITE/CLASS.
     proc finish {{class CORE}} {
@@ -186,16 +241,7 @@ namespace eval vd {
         box values 0um 0um 0.05um 0.05um
         label VNB c pwell
         port make; port class inout; port use ground
-        # Implants: Magic draws nsdm/psdm 0.125 around each diffusion, which leaves facing implants of two
-        # rows sharing a rail 0.31 apart (nsdm.2/psdm.2: 0.38). Mask hints add a strip along each rail that
-        # covers those margins and merges with the flipped row's strip, as the kit's cells do. Every cell,
-        # the tap included, has the same strips, so any two cells meet with equal implants along the rails.
-        set e [tmpl implant_ext]
-        set s [tmpl implant_strip]
-        variable maskhints [dict create \
-            NSDM [lmap v [list 0 [expr {-$e}] $width $s] {expr {round([magic::u2i $v])}}] \
-            PSDM [lmap v [list 0 [expr {$h-$s}] $width [expr {$h+$e}]] {expr {round([magic::u2i $v])}}]]
-        dict for {layer r} $maskhints { property MASKHINTS_$layer $r }
+        implants $class
         property FIXED_BBOX "0 0 [format %.3f $width]um ${h}um"
         property LEFclass $class
         property LEFsite [tmpl site_name]

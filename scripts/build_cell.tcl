@@ -16,6 +16,9 @@ set cellname $vd::cell
 foreach d {mag gds lef ext spice} { file mkdir $build/$d }
 cd $build/mag
 vd::save $build/mag
+# Write every view from the saved cell: in the drawing session Magic 8.3 drops some of the mask-hint
+# rectangles (the tap's ntap nsdm came out 0.01 short of both edges); reloaded from disk it writes them all.
+flush $cellname
 gds write $build/gds/$cellname.gds
 # Plain LEF: pins on their real shapes and obstructions on the real metal (no -hide blob).
 lef write $build/lef/$cellname.lef

@@ -43,8 +43,24 @@ namespace eval vd {
     dict set row nwell_ext   0.19  ;# nwell extends past the left, right and top edges (as the kit), so neighbours and MX rows merge wells and an end tap keeps diff/tap.10
     dict set row ndiff_y     0.28  ;# ndiff lower edge: its drain li must clear the li1 rail by li.3
     dict set row pdiff_top   2.10  ;# pdiff upper edge, mirror of ndiff_y
-    dict set row implant_ext   0.19  ;# nsdm/psdm strips run 0.19 past the rail edge, so MX rows overlap them
-    dict set row implant_strip 0.405 ;# strip height inside the cell: ndiff_y + 0.125 (nsdm.5a/psdm.5a overhang)
-    dict set row tap_y       0.735 ;# tap centres 0.735 from their rail: the 0.41 tap starts 0.125 (its implant) above the strip
+    # implant bands (docs/row.md): every cell carries nsdm and psdm across its full width up to its left/right
+    # edges and 0.19 past each rail, so any two cells abut and MX rows overlap, with no shape from a parent
+    dict set row implant_ext   0.19  ;# bands run 0.19 past the rail (cell) edge: the tap's rail strip -0.19..0.19 is 0.38 (nsdm.2/psdm.2 width)
+    dict set row nsdm_top      0.915 ;# nsdm band -0.19..0.915: highest ndiff top (nwell_y - diff_nwell = 0.79) + 0.125 (nsd.5a/psd.5a diff enclosure)
+    dict set row psdm_bot      1.315 ;# psdm band 1.315..2.57: lowest pdiff bottom (1.44) - 0.125 (psd.5a)
+    dict set row sdm_encl      0.125 ;# nsd.5a/psd.5a: nsdm/psdm enclosure of diff and tap (Magic's output grows diff by it)
+    dict set row sdm_space     0.38  ;# nsdm.1/psdm.1 spacing (kit deck names): the tap's opposite implants keep it to the bands
+    # the tap's taps: ptap 0.125 above its 0.19 nsdm rail strip, its psdm 0.19..0.85 keeps 0.465 (>= 0.38, psdm.1)
+    # to the other cells' psdm band at 1.315; the ntap mirrors it (nsdm 1.53..2.19, 0.615 from the nsdm band)
+    dict set row tap_y       0.52  ;# tap centres 0.52 from their rail: the 0.41 tap starts 0.315 = implant_ext + sdm_encl
+    dict set row tap_h       0.41  ;# tap height: licon 0.17 + 2 x 0.12 (licon.7 tap enclosure of licon), as drawn before
+    # npc: Magic's output draws npc 0.10 around a poly licon (licon.6 asks 0.045). A poly licon whose npc comes
+    # within npc_space of a left/right edge gets a stub that covers the whole band npc_lo..npc_hi from that edge
+    # to the far side of its npc: at an edge, npc is either exactly that band or at least npc_space away, so
+    # two cells' npc merge into one rectangle or keep npc.2 (the deck flags the notch two unequal stubs leave).
+    dict set row npc_licon   0.10  ;# npc around a poly licon in Magic's GDS output
+    dict set row npc_space   0.27  ;# npc.2 npc spacing (npc.1 width is also 0.27)
+    dict set row npc_lo      0.72  ;# npc band at the edges 0.72..1.585: it holds the npc of every poly licon near an edge
+    dict set row npc_hi      1.585 ;#   (lowest: tielo's HI contact at 0.905, highest: the tie cells' LO contact at 1.40)
     dict set row tap_pitch   25.76 ;# 56 sites: a tap every 25.76 um keeps each diffusion within 12.9 um of a tap (LU.2/LU.3: 15)
 }
