@@ -9,7 +9,9 @@
 #
 # Pairs: nodes are (cell, orientation); an Euler circuit of the complete directed graph with self-loops on them holds
 # every ordered pair with every orientation pair once. The circuit is cut into tap-bounded stretches (the cell before
-# a cut is repeated after the tap so that no pair is lost), and stretches are packed into rows of about --row-um.
+# a cut is repeated after the tap so that no pair is lost), and stretches are packed into rows of about --row-um;
+# the rows are placed twice, so that each appears once as an N row and once as an MX row. The script counts the
+# pairs it placed and stops if one is missing.
 import argparse, re, sys
 import klayout.db as db
 
@@ -83,8 +85,9 @@ for s in stretches:
         rows.append(row); row, rlen = [], 0
     row += [(a.tap, "N")] + s; rlen += sl
 rows.append(row)
-while len(rows) < 3:            # at least one N row and one MX row on each side of both rails
-    rows.append(list(reversed(rows[len(rows) - 1])))
+# every row's cells once in an N row and once in an MX row: the rows twice, the second time shifted by one row
+# when their number is even, so that row i and its copy have opposite parities (odd rows are MX)
+rows = rows + rows if len(rows) % 2 else rows + [rows[0]] + rows
 
 top = ly.create_cell(top_name)
 mp = open(re.sub(r"\.gds$", "", a.out) + ".map", "w")
@@ -104,5 +107,18 @@ for k, r in enumerate(rows):
         mp.write(f"{k*h/1000} {(k+1)*h/1000} {x/1000} {(x+w)/1000} {c} {'MX' if mx else 'N'}{'+MY' if my else ''}\n")
         x += w; count += 1
 mp.close()
+
+# coverage, counted from what was placed: every (cell,orientation) pair side by side in N rows and in MX rows
+want = {(p, q) for p in nodes for q in nodes}
+seen = {"N": set(), "MX": set()}
+for k, r in enumerate(rows):
+    r = r + [(a.tap, "N")]
+    for p, q in zip(r, r[1:]):
+        seen["MX" if k % 2 else "N"].add((p, q))
+for kind in ("N", "MX"):
+    miss = want - seen[kind]
+    if miss:
+        sys.exit(f"{len(miss)} pairs missing in {kind} rows, e.g. {sorted(miss)[:3]}")
 ly.write(a.out)
-print(f"{top_name}: {count} instances, {len(rows)} rows, {pairs} ordered (cell,orientation) pairs of {len(cells)} cells")
+print(f"{top_name}: {count} instances, {len(rows)} rows (N and MX alternating, sharing VPWR and VGND), "
+      f"all {len(want)} ordered (cell,orientation) pairs of {len(cells)} cells in N rows and in MX rows")
