@@ -2,8 +2,9 @@
 # Abutment checks on GDS merged by KLayout from the cells' own GDS (no Magic parent): the kit deck
 # (sky130A_mr.drc feol beol offgrid, <item>s counted) and Magic drc(full) of the same file read back, side by side.
 # Usage (env BUILD, PDK_ROOT, PDK, CELLS = library cells, PY = python with the klayout module):
-#   abut_check.sh pairs                         every ordered pair, 4 orientations, N/MX rows: abut-klayout.res, abut-magic.res
-#   abut_check.sh damage                        damaged copies must fail: damage-abut-nsdm.res, damage-abut-diff.res
+#   abut_check.sh pairs                         every ordered pair, 4 orientations, N/MX rows: abut-klayout.res, abut-magic.res,
+#                                               abut-npc4.res (npc to gate 0.09, scripts/npc_gate.py)
+#   abut_check.sh damage                        damaged copies must fail: damage-abut-{nsdm,diff,npc4,signoff}.res
 #   abut_check.sh signoff <label> <gds> <top>   a Magic-written macro/block GDS with its library cells replaced by their
 #                                               own GDS and Magic's parent implant patches removed: abut-<label>.res
 top=$(cd "$(dirname "$0")/.." && pwd)
@@ -44,6 +45,8 @@ pairs)
     s=$(awk -v a="$t0" -v b="$(date +%s.%N)" 'BEGIN{printf "%.1f", b-a}')
     line abut-klayout "$K" "$KC" "sky130A_mr.drc feol beol offgrid on the KLayout merge of the cells' own GDS: $info; ${s} s" >"$R/abut-klayout.res"
     line abut-magic "$M" "$MC" "Magic drc(full) on the same GDS read back; ${s} s" >"$R/abut-magic.res"
+    n=$("$PY" "$top/scripts/npc_gate.py" "$W/abut_pairs.gds" abut_pairs 2>"$W/npc4.log")
+    line abut-npc4 "$n" "npc.4" "npc within 0.09 of a gate (npc.4, in neither deck), scripts/npc_gate.py on the same GDS" >"$R/abut-npc4.res"
     ;;
 damage)
     D=$BUILD/damage/abut; rm -rf "$D"; mkdir -p "$D"
@@ -61,7 +64,14 @@ damage)
     decks "$D/abut_diff.gds" abut_diff
     if [ "$real" = "PASS " ] && [ -n "$K" ] && [ "$K" -gt 0 ] && [ -n "$M" ] && [ "$M" -gt 0 ]; then st=PASS; else st=FAIL; fi
     echo "$st damage-abut-diff fill_1 with an n+ diffusion 0.05 um from its left edge: kit deck ${K:-none} ($KC), Magic ${M:-none} ($MC); real cells: $real" >"$R/damage-abut-diff.res"
-    # 3. the sign-off merge of sr_chain with the damaged srand4_1 (Magic's own output of it would be clean)
+    # 3. tielo_1 with its left npc stub grown down to 0.72, 0.02 above N1's gate: npc.4 (scripts/npc_gate.py)
+    "$PY" "$top/tests/abut_damage.py" npc "$BUILD/gds/voltdom__tielo_1.gds" "$D/voltdom__tielo_1.gds" >"$D/npc.log" 2>&1
+    merge "$D/abut_npc.gds" --top abut_npc --subst "voltdom__tielo_1=$D/voltdom__tielo_1.gds" >/dev/null
+    n=$("$PY" "$top/scripts/npc_gate.py" "$D/abut_npc.gds" abut_npc 2>/dev/null)
+    real4=$(awk '{print $1}' "$R/abut-npc4.res" 2>/dev/null)
+    if [ "$real4" = PASS ] && [ -n "$n" ] && [ "$n" -gt 0 ]; then st=PASS; else st=FAIL; fi
+    echo "$st damage-abut-npc4 tielo_1 with its npc stub 0.02 um above N1's gate: npc.4 count ${n:-none}; real cells: ${real4:-none}" >"$R/damage-abut-npc4.res"
+    # 4. the sign-off merge of sr_chain with the damaged srand4_1 (Magic's own output of it would be clean)
     mkdir -p "$D/gds"; cp "$BUILD"/gds/*.gds "$D/gds/"; cp "$D/voltdom__srand4_1.gds" "$D/gds/"
     if [ -s "$BUILD/macros/voltdom__sr_chain.gds" ]; then
         info=$("$PY" "$top/scripts/signoff_merge.py" --gds "$BUILD/macros/voltdom__sr_chain.gds" --top voltdom__sr_chain \

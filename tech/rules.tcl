@@ -60,7 +60,8 @@ namespace eval vd {
     # two cells' npc merge into one rectangle or keep npc.2 (the deck flags the notch two unequal stubs leave).
     dict set row npc_licon   0.10  ;# npc around a poly licon in Magic's GDS output
     dict set row npc_space   0.27  ;# npc.2 npc spacing (npc.1 width is also 0.27)
-    dict set row npc_lo      0.72  ;# npc band at the edges 0.72..1.585: it holds the npc of every poly licon near an edge
-    dict set row npc_hi      1.585 ;#   (lowest: tielo's HI contact at 0.905, highest: the tie cells' LO contact at 1.40)
+    dict set row npc_lo      0.79  ;# npc band at the edges 0.79..1.585: it holds the npc of every poly licon near an edge (lowest:
+    dict set row npc_hi      1.585 ;#   tielo's HI contact at 0.975, highest: the tie cells' LO contact at 1.40). A cell with a stub keeps
+    dict set row npc_gate    0.09  ;#   its gates npc_gate from it (npc.4: nFETs there end at 0.70, pFETs start at 1.68); abut-npc4 measures it
     dict set row tap_pitch   25.76 ;# 56 sites: a tap every 25.76 um keeps each diffusion within 12.9 um of a tap (LU.2/LU.3: 15)
 }

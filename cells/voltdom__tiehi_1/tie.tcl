@@ -20,9 +20,9 @@ proc vd_tie {name out} {
     vd::li 0.66 1.89 0.66 2.38
     # N1 gate (HI): poly strip right of the gate end cap to a contact right of N1's diffusion
     vd::rect poly 0.425 0.83 1.14 0.98
-    vd::polycon 1.14 0.905 v
+    vd::polycon 1.14 0.975 v   ;# npc 0.79..1.16: inside the row's edge npc band (npc_lo 0.79)
     # HI li: P1 drain down to N1's gate contact
-    vd::li 1.10 1.89 1.10 0.905
+    vd::li 1.10 1.89 1.10 0.975
     # P1 gate (LO): poly strip left of the gate end cap to a contact left of P1's diffusion
     vd::rect poly 0.105 1.40 [expr {$two ? 1.395 : 0.955}] 1.55
     vd::polycon 0.24 1.40 v

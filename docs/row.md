@@ -15,15 +15,21 @@ shared VPWR rail (0.19 um overhangs meet), VGND rails are at the bottom and the 
 ## Cross-section of one row (y in um, cell origin at the lower left)
 
     2.62 ┬ VPWR met1 rail top (0.48 wide, centred on 2.38)   nwell top 2.57 (0.19 past the edge)
+    2.57 ┤ psdm band top (0.19 past the edge)
     2.38 ┼ cell top edge = VPWR rail centre, li1 rail 2.295..2.465, one mcon per site
     2.10 ┤ pdiff top (pdiff_top)
          │   PMOS region (pdiff 1.44..2.10 at most: W <= 0.66)
+    1.585┤ npc band top (npc_hi; only where a poly licon sits near a left/right edge)
     1.44 ┤ lowest pdiff bottom (nwell_y + 0.31)
+    1.315┤ psdm band bottom (psdm_bot = 1.44 - 0.125)
     1.13 ┤ nwell bottom (nwell_y)                 gap: gate contacts, poly crossings
+    0.915┤ nsdm band top (nsdm_top = 0.79 + 0.125)
     0.79 ┤ highest ndiff top (nwell_y - 0.34)
+    0.72 ┤ npc band bottom (npc_lo)
          │   NMOS region (ndiff 0.28..0.79 at most: W <= 0.51)
     0.28 ┤ ndiff bottom (ndiff_y)
     0.00 ┼ cell bottom edge = VGND rail centre, li1 rail -0.085..0.085, one mcon per site
+   -0.19 ┤ nsdm band bottom (0.19 past the edge)
    -0.24 ┴ VGND met1 rail bottom
 
 ## Row template values (`vd::row`)
@@ -88,11 +94,73 @@ VGND/VPWR met1 pins (`inout`, `ground`/`power`), the nwell rectangle (-0.19, 1.1
 labels VPB (on nwell) and VNB (on pwell), and the abstract properties `FIXED_BBOX` (0 0 w 2.38), `LEFclass`,
 `LEFsite voltdom_site`, `LEFsymmetry "X Y"`, from which `lef write` takes SIZE, CLASS, SITE and SYMMETRY.
 
-## Implant strips along the rails
-Magic draws nsdm/psdm 0.125 around each diffusion, so the implants of two rows facing each other across a
-shared rail would be 0.31 apart (nsdm.2/psdm.2 want 0.38), as the first abutment array showed. `vd::finish`
-therefore adds mask hints (`MASKHINTS_NSDM`, `MASKHINTS_PSDM`) on every cell, the tap included: an nsdm strip
-from y = -0.19 to 0.405 (`implant_ext`, `implant_strip` = ndiff_y + 0.125) and a psdm strip from 1.975 to
-2.57, across the full width. Facing strips of flipped rows overlap, so the implants merge, as the kit's cells
-do. The tap's own taps sit above the strips (`tap_y` = 0.735: the 0.41 tap starts 0.125 above the strip).
-Magic 8.3 saves these properties with empty values, so `vd::save` writes them back into the .mag file.
+## Implant bands to the cell edges (issue 9)
+A sign-off flow (ORFS `def2stream`, any KLayout merge of a DEF with the library's GDS) places each cell's own GDS and
+adds nothing. Magic's `gds write` of a parent, by contrast, adds nsdm/psdm/npc patches between its subcells, so an
+array or macro written by Magic could be clean while the cells' own GDS, merged, had 1,180 violations (nsdm.1,
+psdm.1, npc.2 at the junctions: Magic draws nsdm/psdm 0.125 around each diffusion, which stopped up to 0.25 short
+of the cell edge). Now every cell's own GDS carries its implants to its left and right edges, as the kit's cells do,
+and two cells abut in any orientation, in N and MX rows, with no shape from a parent. `vd::implants` (called by
+`vd::finish`) draws them as mask hints (`MASKHINTS_NSDM`, `MASKHINTS_PSDM`, `MASKHINTS_NPC`), which Magic adds to
+the implants it derives; Magic 8.3 saves these properties with empty values, so `vd::save` writes them back into the
+.mag file, and `scripts/build_cell.tcl` writes the GDS from the saved cell (in the drawing session Magic dropped
+one of the tap's mask-hint rectangles).
+
+| value (`vd::row`) | um | kit rule served |
+|---|---|---|
+| `implant_ext` | 0.19 | bands run 0.19 past the rail (cell edge), so the bands of MX rows overlap across a shared rail; the tap's rail strips (-0.19..0.19) are then 0.38 wide: nsdm.2/psdm.2 width (kit deck names: nsdm.1/psdm.1 spacing, nsdm.2/psdm.2 width, both 0.38) |
+| `nsdm_top` | 0.915 | nsdm band -0.19..0.915 across the full width: highest ndiff top 0.79 + 0.125 (nsd.5a diff enclosure), so it holds every n+ implant Magic derives |
+| `psdm_bot` | 1.315 | psdm band 1.315..2.57: lowest pdiff bottom 1.44 - 0.125 (psd.5a) |
+| `sdm_encl` | 0.125 | nsd.5a/psd.5a implant enclosure of diff and tap (Magic grows diffusion by it) |
+| `sdm_space` | 0.38 | nsdm.1/psdm.1 spacing: the tap's opposite implants keep it to the other cells' bands |
+| `tap_y` | 0.52 | the tap's ptap (and mirrored ntap) centre: the 0.41 tap starts 0.315 = 0.19 + 0.125 above its rail |
+| `tap_h` | 0.41 | tap height, licon 0.17 + 2 x 0.12 (licon.7) |
+| `npc_licon` | 0.10 | Magic's npc around a poly licon (licon.6 asks 0.045) |
+| `npc_space` | 0.27 | npc.2 spacing (npc.1 width is also 0.27) |
+| `npc_lo`, `npc_hi` | 0.72, 1.585 | the npc band at the edges; it holds the npc of every poly licon that sits near an edge today (tielo's HI contact at 0.905, the tie cells' LO contact at 1.40) |
+
+Cells other than the tap: nsdm from -0.19 to 0.915 and psdm from 1.315 to 2.57, both from x = 0 to the cell width.
+Between 0.915 and 1.315 there is no implant band (nwell edge, gate contacts). Two cells meet with one band; facing
+bands of flipped rows overlap by 0.38 across the shared rail.
+
+The tap (class `WELLTAP`, like the kit's tapvpwrvgnd) has the opposite implant around its taps: nsdm -0.19..0.19 along
+VGND, psdm 0.19..0.85 over the ptap (0.315..0.725), nsdm 1.53..2.19 over the ntap (1.655..2.065), psdm 2.19..2.57 along
+VPWR, all across its full width. Its psdm over the ptap touches a neighbour's nsdm band edge to edge (allowed: only
+overlap is not) and keeps 1.315 - 0.85 = 0.465 >= 0.38 (psdm.1) from the neighbour's psdm band; its ntap nsdm keeps
+1.53 - 0.915 = 0.615 from the nsdm band; its rail strips merge with the neighbours' bands and with the bands of a
+flipped row; two taps side by side merge into the same four bands. `vd::implants` stops with an error if the tap's
+implant edges would move off these.
+
+npc (nitride poly cut) exists only around poly licons. A poly licon whose npc (licon + 0.10) comes within 0.27 of a
+left or right edge gets a stub covering the whole band `npc_lo`..`npc_hi` from that edge to the far side of its npc;
+`vd::implants` stops if such an npc does not lie inside the band. So at an edge npc is either exactly that band or
+at least 0.27 away: two cells' npc merge into one rectangle or keep npc.2, in any orientation (MX rows flip the band
+with the row, and all cells of a row are flipped alike). Stubs today: dfn_1 (left), spare_1 (both), tiehi_1 (left),
+tielo_1 (both). A stub keeps 0.09 from its own cell's gates (npc.4, in neither deck) in these cells: their diffusion
+near the stubs ends at 0.70 and starts at 1.68.
+
+## How abutment is checked (`mk/abut.mk`)
+- `abut-klayout`, `abut-magic`: `scripts/abut_merge.py` (KLayout Python) places every library cell's own
+  `build/gds/<cell>.gds` with no parent shape: nodes (cell, N or MY), an Euler circuit through every ordered pair of
+  nodes (all four orientation combinations, each cell beside itself, tap|tap included), cut into stretches with a tap
+  at least every `tap_pitch` (the cell before a cut repeated after the tap), rows of about 200 um alternately N and
+  MX so that they share VPWR and VGND, and every row placed once as an N row and once as an MX row (42 rows, 2,250
+  instances). The script counts the pairs it placed and stops if one is missing. Then the kit deck
+  (`sky130A_mr.drc`, feol beol offgrid, `<item>`s counted) and Magic `drc(full)` on the same GDS read into Magic
+  (`scripts/drc_gds_magic.tcl`) run side by side; both must be 0.
+- `abut-macro-<m>`, `abut-block`: the Magic-written GDS of each macro and of the showcase block with every library
+  cell's contents replaced by its own GDS (kit cells of `kit_chain` by the kit's GDS) and the nsdm/psdm/npc shapes
+  of parent cells removed (`scripts/signoff_merge.py`; parents draw no diffusion, so any implant there is a Magic
+  patch). This keeps the placement exactly as built and gives the GDS a sign-off stream would give. Both decks 0.
+  The Magic-written GDS themselves stay checked by `macro-<m>` and `block-drc_*`.
+- `damage-abut-nsdm`: srand4_1 with its nsdm pulled 0.1 um back from its left edge: the kit deck finds nsdm.1 at
+  its junctions (Magic rebuilds implants from the diffusion types and cannot see implants); `damage-abut-diff`:
+  fill_1 with an n+ diffusion 0.05 from its left edge: both decks find diff/tap.3; `damage-abut-signoff`: the
+  sign-off merge of sr_chain with that srand4_1 fails in the kit deck, while Magic's own GDS of it is clean.
+  Each passes only if the real cells pass.
+
+Measured here (8 cores shared with two other sessions): the cells' own GDS merged gave 590 kit-deck items before
+this change (361 nsdm.1, 196 psdm.1, 33 npc.2; the same script on the old cells) and 0 after; Magic drc(full) 0
+before and after (it derives implants). xc_chain signed off: 14 before, 0 after; showcase block 32 before, 0 after.
+`abut-klayout`/`abut-magic` take 13.5 s wall; pinned to 2 cores (`taskset -c 0,1`) with the machine's load
+average at 15, 42 s (25 s CPU).
