@@ -21,6 +21,9 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `drc_klayout-<cell>` | the same GDS | `sky130A_mr.drc` with feol, beol, offgrid: 0 items |
 | `lvs-<cell>` | extraction vs `cells/<folder>/<cell>.spice` | netgen "Circuits match uniquely", no "property errors", equal port sets (netgen exits 0 on a mismatch, so its report is read) |
 | `drc_*-array` | `build/gds/voltdom_array.gds` | both decks 0: every cell beside every cell in both orders, taps at least every tap pitch, an MX row sharing VPWR and a third row sharing VGND |
+| `abut-klayout`, `abut-magic`, `abut-npc4` | KLayout merge of the cells' own GDS (`scripts/abut_merge.py`, `mk/abut.mk`), no Magic parent | kit deck 0 items and Magic `drc(full)` 0: every ordered pair of library cells in N\|N, N\|MY, MY\|N, MY\|MY, each row once as an N and once as an MX row sharing VPWR and VGND, taps at the tap pitch; no npc within 0.09 of a gate (npc.4) |
+| `abut-macro-<m>`, `abut-block` | Magic-written macro / showcase GDS, each cell replaced by its own GDS and parent implant shapes removed (`scripts/signoff_merge.py`) | both decks 0 (the sign-off merge; Magic's own GDS stays checked by `macro-*`, `block-*`) |
+| `damage-abut-*` | copies in `build/damage/abut` | srand4_1 with nsdm 0.1 um short of its edge fails the kit deck (also in the sr_chain sign-off merge); fill_1 with a diffusion 0.05 from its edge fails both decks; a tie cell's npc near its gate fails npc.4 |
 | `lef-views` | `views/voltdom.lef` | equals the LEF regenerated from Magic (`make lef-update` rewrites it) |
 | `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
 | `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |

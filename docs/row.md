@@ -24,8 +24,7 @@ shared VPWR rail (0.19 um overhangs meet), VGND rails are at the bottom and the 
     1.315┤ psdm band bottom (psdm_bot = 1.44 - 0.125)
     1.13 ┤ nwell bottom (nwell_y)                 gap: gate contacts, poly crossings
     0.915┤ nsdm band top (nsdm_top = 0.79 + 0.125)
-    0.79 ┤ highest ndiff top (nwell_y - 0.34)
-    0.72 ┤ npc band bottom (npc_lo)
+    0.79 ┤ highest ndiff top (nwell_y - 0.34); npc band bottom (npc_lo)
          │   NMOS region (ndiff 0.28..0.79 at most: W <= 0.51)
     0.28 ┤ ndiff bottom (ndiff_y)
     0.00 ┼ cell bottom edge = VGND rail centre, li1 rail -0.085..0.085, one mcon per site
@@ -117,7 +116,8 @@ one of the tap's mask-hint rectangles).
 | `tap_h` | 0.41 | tap height, licon 0.17 + 2 x 0.12 (licon.7) |
 | `npc_licon` | 0.10 | Magic's npc around a poly licon (licon.6 asks 0.045) |
 | `npc_space` | 0.27 | npc.2 spacing (npc.1 width is also 0.27) |
-| `npc_lo`, `npc_hi` | 0.72, 1.585 | the npc band at the edges; it holds the npc of every poly licon that sits near an edge today (tielo's HI contact at 0.905, the tie cells' LO contact at 1.40) |
+| `npc_lo`, `npc_hi` | 0.79, 1.585 | the npc band at the edges; it holds the npc of every poly licon that sits near an edge today (the tie cells' HI contact at 0.975, their LO contact at 1.40) |
+| `npc_gate` | 0.09 | npc.4 npc to gate spacing: the cells with stubs have nFET diffusion up to 0.70 and pFET diffusion from 1.68 under them (0.09 and 0.095) |
 
 Cells other than the tap: nsdm from -0.19 to 0.915 and psdm from 1.315 to 2.57, both from x = 0 to the cell width.
 Between 0.915 and 1.315 there is no implant band (nwell edge, gate contacts). Two cells meet with one band; facing
@@ -136,8 +136,9 @@ left or right edge gets a stub covering the whole band `npc_lo`..`npc_hi` from t
 `vd::implants` stops if such an npc does not lie inside the band. So at an edge npc is either exactly that band or
 at least 0.27 away: two cells' npc merge into one rectangle or keep npc.2, in any orientation (MX rows flip the band
 with the row, and all cells of a row are flipped alike). Stubs today: dfn_1 (left), spare_1 (both), tiehi_1 (left),
-tielo_1 (both). A stub keeps 0.09 from its own cell's gates (npc.4, in neither deck) in these cells: their diffusion
-near the stubs ends at 0.70 and starts at 1.68.
+tielo_1 (both). A stub keeps 0.09 from its own cell's gates (npc.4, a kit rule that neither deck checks): in these
+cells the diffusion under the stubs ends at 0.70 and starts at 1.68; `abut-npc4` measures it (a first band from 0.72
+came 0.02 from four cells' nFET gates; the tie cells' HI contact moved up 0.07 so that the band could start at 0.79).
 
 ## How abutment is checked (`mk/abut.mk`)
 - `abut-klayout`, `abut-magic`: `scripts/abut_merge.py` (KLayout Python) places every library cell's own
@@ -147,7 +148,8 @@ near the stubs ends at 0.70 and starts at 1.68.
   MX so that they share VPWR and VGND, and every row placed once as an N row and once as an MX row (42 rows, 2,250
   instances). The script counts the pairs it placed and stops if one is missing. Then the kit deck
   (`sky130A_mr.drc`, feol beol offgrid, `<item>`s counted) and Magic `drc(full)` on the same GDS read into Magic
-  (`scripts/drc_gds_magic.tcl`) run side by side; both must be 0.
+  (`scripts/drc_gds_magic.tcl`) run side by side; both must be 0. `abut-npc4`: npc within 0.09 of a gate on the
+  same GDS (`scripts/npc_gate.py`), 0.
 - `abut-macro-<m>`, `abut-block`: the Magic-written GDS of each macro and of the showcase block with every library
   cell's contents replaced by its own GDS (kit cells of `kit_chain` by the kit's GDS) and the nsdm/psdm/npc shapes
   of parent cells removed (`scripts/signoff_merge.py`; parents draw no diffusion, so any implant there is a Magic
@@ -157,7 +159,8 @@ near the stubs ends at 0.70 and starts at 1.68.
   its junctions (Magic rebuilds implants from the diffusion types and cannot see implants); `damage-abut-diff`:
   fill_1 with an n+ diffusion 0.05 from its left edge: both decks find diff/tap.3; `damage-abut-signoff`: the
   sign-off merge of sr_chain with that srand4_1 fails in the kit deck, while Magic's own GDS of it is clean.
-  Each passes only if the real cells pass.
+  `damage-abut-npc4`: tielo_1 with its npc stub grown down to 0.72 fails `npc_gate.py`. Each passes only if the real
+  cells pass.
 
 Measured here (8 cores shared with two other sessions): the cells' own GDS merged gave 590 kit-deck items before
 this change (361 nsdm.1, 196 psdm.1, 33 npc.2; the same script on the old cells) and 0 after; Magic drc(full) 0
