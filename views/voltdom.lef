@@ -852,7 +852,7 @@ MACRO voltdom__tap_1
       LAYER pwell ;
         RECT 0.000 0.000 0.460 1.130 ;
       LAYER li1 ;
-        RECT 0.145 0.085 0.315 0.900 ;
+        RECT 0.145 0.085 0.315 0.685 ;
         RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
@@ -866,7 +866,7 @@ MACRO voltdom__tap_1
         RECT -0.190 1.130 0.650 2.570 ;
       LAYER li1 ;
         RECT 0.000 2.295 0.460 2.465 ;
-        RECT 0.145 1.480 0.315 2.295 ;
+        RECT 0.145 1.695 0.315 2.295 ;
       LAYER met1 ;
         RECT 0.000 2.140 0.460 2.620 ;
     END
@@ -887,8 +887,9 @@ MACRO voltdom__tiehi_1
     ANTENNADIFFAREA 0.121800 ;
     PORT
       LAYER li1 ;
-        RECT 1.015 1.070 1.185 2.120 ;
-        RECT 1.015 0.740 1.225 1.070 ;
+        RECT 1.015 1.140 1.185 2.120 ;
+        RECT 1.015 0.810 1.225 1.140 ;
+        RECT 1.015 0.740 1.185 0.810 ;
     END
   END HI
   PIN VGND
@@ -997,9 +998,9 @@ MACRO voltdom__tielo_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 1.015 1.070 1.185 2.120 ;
-        RECT 1.015 0.820 1.225 1.070 ;
-        RECT 1.055 0.740 1.225 0.820 ;
+        RECT 1.015 1.140 1.185 2.120 ;
+        RECT 1.015 0.890 1.225 1.140 ;
+        RECT 1.055 0.810 1.225 0.890 ;
   END
 END voltdom__tielo_1
 
