@@ -19,6 +19,16 @@ CELLS    := $(FOLDERS) $(VARIANTS)
 LIBSRC   := lib/voltdom.tcl $(wildcard tech/*.tcl) scripts/build_cell.tcl $(wildcard cells/*/*.tcl)
 STAMP    := $(B)/.tools-ok
 
+# Refuse a bad command line and a missing tool or PDK before anything is built, on every run (both take well
+# under a second): an unknown knob, a non-number or a value out of its range (scripts/check_knobs.tcl), a tool
+# not on PATH or an absent PDK (scripts/check_tools.sh). `make clean` needs neither.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+KNOB_ERR  := $(shell tclsh scripts/check_knobs.tcl $(MAKEOVERRIDES) 2>&1 >/dev/null)
+$(if $(KNOB_ERR),$(error $(KNOB_ERR)))
+TOOLS_ERR := $(shell scripts/check_tools.sh $(TOOLS) 2>&1 >/dev/null)
+$(if $(TOOLS_ERR),$(error $(TOOLS_ERR)))
+endif
+
 .PHONY: report all tools cells gds lef lef-update test checks gate sims sims-support sims-domino damage arrays clean
 .DELETE_ON_ERROR:
 # every generated file is kept (the netlists are inputs of later checks, not throw-away intermediates)
@@ -32,9 +42,11 @@ report: sims-domino
 	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
 	@cat reports/cells.md
 
+# (the check itself ran above, when make read this file; the stamp only orders the build after it)
 tools: $(STAMP)
+	@scripts/check_tools.sh $(TOOLS)
 $(STAMP): scripts/check_tools.sh
-	@scripts/check_tools.sh $(TOOLS) && mkdir -p $(B) && touch $@
+	@mkdir -p $(B) && touch $@
 
 # --- one Magic run per cell writes its .mag, GDS, LEF and both netlists (grouped pattern targets) ---
 $(B)/mag/%.mag $(B)/gds/%.gds $(B)/lef/%.lef $(B)/spice/%.lvs.spice $(B)/spice/%.pex.spice: cells/%/layout.tcl $(LIBSRC) | $(STAMP)
@@ -112,7 +124,10 @@ sims-domino: cells
 	@bench/domino/run.sh >$(B)/log/domino.log 2>&1 || true
 $(R)/lib-errors.res: tests/lib/run_lib_cases.sh lib/voltdom.tcl $(wildcard tests/cases/lib_*.tcl) | $(STAMP)
 	@tests/lib/run_lib_cases.sh $(B) >/dev/null 2>&1
-LIB_RES := $(if $(wildcard tests/lib/run_lib_cases.sh),$(R)/lib-errors.res)
+# bad knobs, a missing tool or PDK stop make before it builds anything (tests/knobs.sh)
+$(R)/knobs.res: tests/knobs.sh scripts/check_knobs.tcl scripts/check_tools.sh tech/domino.tcl Makefile
+	@tests/knobs.sh $(B) >/dev/null 2>&1 || echo "FAIL knobs tests/knobs.sh exited non-zero" >>$@
+LIB_RES := $(if $(wildcard tests/lib/run_lib_cases.sh),$(R)/lib-errors.res) $(R)/knobs.res
 
 # views, block and other checks live in mk/*.mk; each fragment adds its result files to EXTRA_RES
 EXTRA_RES :=

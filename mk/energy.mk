@@ -3,24 +3,29 @@
 #     rebuilds what changed (cells -> macros -> bench) and prints the table; copies energy.{md,csv,png} to reports/.
 #   make test adds $(R)/energy-quick.res (tt, 8 cycles, random data: every chain captures the right words and each
 #     damaged copy fails) and, once mk/macros.mk builds the XC macro, $(R)/droop.res.
-# Size knobs (names of tech/domino.tcl's dict, upper case): they are exported as VD_<NAME> to every recipe, and a
-# stamp file that changes with them is made a prerequisite of the dynamic cells, so a changed value rebuilds them.
-# tech/domino.tcl must read those variables (see docs/energy.md); until it does, a size knob changes nothing
-# and `make measure` says so.
-ENERGY_KNOBS := XC_KEEPER_W XC_KEEPER_L PRE_W FOOT_W PD_W INV_N_W INV_P_W FOOTED SR_KEEPER_W SR_KEEPER_L
+# Size knobs (names of tech/domino.tcl's dict, upper case, checked by scripts/check_knobs.tcl before anything is
+# built): they are exported as VD_<NAME> to every recipe. Each family of dynamic cells (xc, sr) has a stamp file
+# holding the values of the knobs it reads (domino_range in tech/domino.tcl), made a prerequisite of its cells,
+# so a changed XC keeper rebuilds the XC cells and their macro, not the SR ones.
+ENERGY_KNOBS := $(shell tclsh scripts/check_knobs.tcl --knobs all)
 ENERGY_SET   := $(strip $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),VD_$(k)=$($(k)))))
 $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),$(eval export VD_$(k) := $($(k)))))
 ENERGY_STAMP := $(B)/energy-knobs.stamp
 ENERGY_BENCHSTAMP := $(B)/energy-bench.stamp
-# rewritten only when its content changes (make compares times, so an unchanged knob set keeps the old stamp)
 ENERGY_KTEXT := $(if $(ENERGY_SET),$(ENERGY_SET),defaults)
 ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),25p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
-# (a first stamp with the default sizes gets an old time: creating it must not rebuild cells built before)
-$(shell mkdir -p $(B); [ -f $(ENERGY_STAMP) ] || { echo defaults >$(ENERGY_STAMP); touch -d @0 $(ENERGY_STAMP); }; \
-        [ "$$(cat $(ENERGY_STAMP) 2>/dev/null)" = "$(ENERGY_KTEXT)" ] || echo "$(ENERGY_KTEXT)" >$(ENERGY_STAMP); \
-        [ "$$(cat $(ENERGY_BENCHSTAMP) 2>/dev/null)" = "$(ENERGY_BTEXT)" ] || echo "$(ENERGY_BTEXT)" >$(ENERGY_BENCHSTAMP))
-ENERGY_DYN   := $(filter voltdom__xc% voltdom__sr%,$(CELLS))
-$(foreach c,$(ENERGY_DYN),$(B)/mag/$(c).mag): $(ENERGY_STAMP)
+# a stamp is rewritten only when its content changes (make compares times); a first stamp with the default
+# sizes gets an old time: creating it must not rebuild cells built before
+knob_stamp = mkdir -p $(B); [ -f $(1) ] || { echo defaults >$(1); touch -d @0 $(1); }; \
+             [ "$$(cat $(1) 2>/dev/null)" = "$(2)" ] || echo "$(2)" >$(1);
+$(shell $(call knob_stamp,$(ENERGY_STAMP),$(ENERGY_KTEXT)) $(call knob_stamp,$(ENERGY_BENCHSTAMP),$(ENERGY_BTEXT)))
+define family_stamp
+KNOBS_$(1) := $$(shell tclsh scripts/check_knobs.tcl --knobs $(1))
+KTEXT_$(1) := $$(or $$(strip $$(foreach k,$$(KNOBS_$(1)),$$(if $$($$(k)),$$(k)=$$($$(k))))),defaults)
+$$(shell $$(call knob_stamp,$(B)/knobs-$(1).stamp,$$(KTEXT_$(1))))
+$$(foreach c,$$(filter voltdom__$(1)%,$$(CELLS)),$(B)/mag/$$(c).mag): $(B)/knobs-$(1).stamp
+endef
+$(foreach f,xc sr,$(eval $(call family_stamp,$(f))))
 
 # the macros: built by mk/macros.mk's rule $(B)/macros/%.pex.spice when that fragment exists (for every chain
 # folder present); otherwise the bench uses whatever $(B)/macros/*.pex.spice exist and the cell-level fallback
@@ -43,7 +48,6 @@ $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_
 	  bench/energy/run.sh >$(B)/log/energy.log 2>&1 || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
 	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png
 measure: $(B)/energy/energy.md
-	@$(if $(ENERGY_SET),grep -q 'VD_' tech/domino.tcl || echo "NOTE: tech/domino.tcl does not read VD_* overrides yet: $(ENERGY_SET) did not change the cells (docs/energy.md)")
 	@mkdir -p reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv reports/; cp $(B)/energy/energy.png reports/ 2>/dev/null || true
 	@sed -n '/^## /,/^Capture checks/p' reports/energy.md | grep -v '^Capture checks'
 

@@ -16,10 +16,37 @@ namespace eval vd {
     dict set domino sr_keeper_l 0.60 ;# SR keeper length: 0.15 out-drives the srand4 five-high stack (X stops at 1.27 V tt);
     #   0.30 still fails at ss, 0.40 just evaluates at ss (0.91 ns CLK->Y, limit 1 ns); 0.60 gives 0.70 ns at ss, 0.37 ns at tt
     #   in 12 sites (up to 0.64 fits 12, 0.8/1.0 cost a 13th site for 0.66/0.65 ns); holds >5 us at ff 100 C at every length
+    # The stated range of every size, its unit and the cells that read it (the families whose layouts and
+    # schematics change with it): min max kind families. kind 'int' takes whole numbers only. The ranges are
+    # what the layouts can draw today (their own guards say why); a value outside is refused before any build.
+    variable domino_range [dict create \
+        xc_keeper_w {0.42 1.32 um {xc}} xc_keeper_l {0.15 0.5 um {xc}} \
+        pre_w  {0.42 0.66 um {xc sr}} foot_w  {0.42 0.51 um {xc sr}} pd_w    {0.42 0.51 um {xc sr}} \
+        inv_n_w {0.42 0.51 um {xc sr}} inv_p_w {0.42 0.53 um {xc sr}} footed {0 1 int {xc sr}} \
+        sr_keeper_w {0.42 0.66 um {sr}} sr_keeper_l {0.15 1.0 um {sr}}]
+
+    # Why a value of a size is refused, or "" when it is in range. Names the make knob (upper case).
+    proc knob_error {key v} {
+        variable domino_range
+        set knob [string toupper $key]
+        if {![dict exists $domino_range $key]} { return "unknown knob $knob" }
+        lassign [dict get $domino_range $key] lo hi kind
+        if {$kind eq "int"} {
+            if {![string is integer -strict $v]} { return "$knob=$v is not a whole number (range $lo..$hi)" }
+        } elseif {![string is double -strict $v]} { return "$knob=$v is not a number (range $lo..$hi $kind)" }
+        if {$v < $lo - 1e-9 || $v > $hi + 1e-9} { return "$knob=$v is out of range $lo..$hi[expr {$kind eq {int} ? {} : " $kind"}]" }
+        return ""
+    }
+
     # overrides from the environment (make measure XC_KEEPER_W=0.5 exports VD_XC_KEEPER_W): layout, schematic
-    # placeholders and benches all read this dict, so they change together
+    # placeholders and benches all read this dict, so they change together. A bad value stops whoever reads it.
     dict for {key v} $domino {
-        if {[info exists ::env(VD_[string toupper $key])]} { dict set domino $key $::env(VD_[string toupper $key]) }
+        set ev VD_[string toupper $key]
+        if {[info exists ::env($ev)]} {
+            set msg [knob_error $key $::env($ev)]
+            if {$msg ne ""} { error "voltdom: $msg" }
+            dict set domino $key $::env($ev)
+        }
     }
     proc dsize {name} { variable domino; return [dict get $domino $name] }
 }
