@@ -38,9 +38,11 @@ all: tools cells gds $(B)/lef/voltdom.lef report macros measure
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
 
 # the measured numbers of the dynamic cells (hold, charge sharing) into reports/cells.md
+# (make writes its reports into $(B)/reports; `make reports-update` copies them to the tracked reports/ after a
+# full `make test` and `make measure`, so a plain make never rewrites a tracked file)
 report: sims-domino
-	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
-	@cat reports/cells.md
+	@mkdir -p $(B)/reports; tclsh scripts/report_cells.tcl $(B) $(B)/reports/cells.md $(CELLS)
+	@cat $(B)/reports/cells.md
 
 # (the check itself ran above, when make read this file; the stamp only orders the build after it)
 tools: $(STAMP)
@@ -137,7 +139,7 @@ gate: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
 checks: gate sims
 
 # `make test` runs the checks in stages, one after the other (each stage itself in parallel), and writes each
-# stage's wall time and the core count to reports/ci-times.md
+# stage's wall time and the core count to $(B)/reports/ci-times.md
 STAGE_FRAG := $(filter $(R)/liberty-%,$(EXTRA_RES)) $(filter $(R)/kit-xor%,$(EXTRA_RES)) \
               $(filter $(R)/block-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES)) $(filter $(R)/macro-%,$(EXTRA_RES)) \
               $(filter $(R)/energy-% $(R)/droop%,$(EXTRA_RES))
@@ -156,9 +158,18 @@ stage-other: $(filter-out $(STAGE_FRAG),$(EXTRA_RES))
 
 test: tools
 	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
-	-@scripts/ci_times.sh reports/ci-times.md "$(MAKE) --no-print-directory -k" $(STAGES)
-	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
+	@mkdir -p $(B)/reports
+	-@scripts/ci_times.sh $(B)/reports/ci-times.md "$(MAKE) --no-print-directory -k" $(STAGES)
+	@tclsh scripts/report_cells.tcl $(B) $(B)/reports/cells.md $(CELLS)
 	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES) $(DOMINO_RES) -- $(R)/sim*.res $(R)/domino-runner.res
+
+# copy the reports of the last full `make test` (cells, CI stage times) and `make measure` (energy) to reports/;
+# refuses when a report is missing, so a partial run cannot overwrite a tracked report
+REPORTS := cells.md ci-times.md energy.md energy.csv energy.png
+.PHONY: reports-update
+reports-update:
+	@for f in $(REPORTS); do [ -s $(B)/reports/$$f ] || { echo "reports-update: $(B)/reports/$$f missing (run make test and make measure first)"; exit 1; }; done
+	@cp $(addprefix $(B)/reports/,$(REPORTS)) reports/ && echo "copied $(REPORTS) to reports/"
 
 clean:
 	rm -rf $(B)

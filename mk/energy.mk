@@ -1,6 +1,7 @@
 # Energy bench (issue 4; bench/energy, bench/droop, docs/energy.md).
 #   make measure [XC_KEEPER_W=0.5] [PERIOD=5e-9] [SS_PERIOD=1e-8] [CORNERS="tt ss"] [NCYC=18] [TSTEP=25p] [FMAX=1]
-#     rebuilds what changed (cells -> macros -> bench) and prints the table; copies energy.{md,csv,png} to reports/.
+#     rebuilds what changed (cells -> macros -> bench) and prints the table; writes energy.{md,csv,png} to $(B)/reports/
+#     (`make reports-update` copies them to reports/).
 #   make test adds $(R)/energy-quick.res (tt, 8 cycles, random data: every chain captures the right words and each
 #     damaged copy fails) and, once mk/macros.mk builds the XC macro, $(R)/droop.res.
 # Size knobs (names of tech/domino.tcl's dict, upper case, checked by scripts/check_knobs.tcl before anything is
@@ -48,8 +49,8 @@ $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_
 	  bench/energy/run.sh >$(B)/log/energy.log 2>&1 || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
 	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png
 measure: $(B)/energy/energy.md
-	@mkdir -p reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv reports/; cp $(B)/energy/energy.png reports/ 2>/dev/null || true
-	@sed -n '/^## /,/^Capture checks/p' reports/energy.md | grep -v '^Capture checks'
+	@mkdir -p $(B)/reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/reports/; cp $(B)/energy/energy.png $(B)/reports/ 2>/dev/null || true
+	@sed -n '/^## /,/^Capture checks/p' $(B)/reports/energy.md | grep -v '^Capture checks'
 
 # make test: the short run (tt, 8 cycles, random data, the three chains and their damaged copies, one session)
 $(R)/energy-quick.res: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS)
