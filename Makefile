@@ -18,6 +18,16 @@ CELLS    := $(FOLDERS) $(VARIANTS)
 # every cell rebuilds when any drawing source changes (shared procedures live in some cell folders)
 LIBSRC   := lib/voltdom.tcl $(wildcard tech/*.tcl) scripts/build_cell.tcl $(wildcard cells/*/*.tcl)
 STAMP    := $(B)/.tools-ok
+# one id per top-level make run (sub-makes inherit it): scripts/progress.sh counts finished units under it
+ifndef VD_RUN
+VD_RUN := $(shell date +%s%N)
+endif
+export VD_RUN
+# one OpenMP thread per ngspice session: make's -j gives each session one core (ngspice's default is two)
+export NGSPICE_THREADS ?= 1
+# outputs of benches that `make test` re-runs every time (not only when their inputs change)
+TEST_RERUN :=
+.PHONY: FORCE
 
 .PHONY: report all tools cells gds lef lef-update test checks gate sims sims-support sims-domino damage arrays clean
 .DELETE_ON_ERROR:
@@ -100,47 +110,63 @@ $(R)/damage-%.res: tests/damage_%.sh tests/dmglib.sh $(B)/mag/voltdom__tap_1.mag
 damage: $(DAMAGE_RES)
 
 # benches: bench/run_sims.sh (support cells, build/results/sim*.res) and bench/domino/run.sh (dynamic cells,
-# build/results/domino-*.res), run each time, side by side; the library's bad-input tests
+# build/results/domino-*.res), run each time; every ngspice session is a target of its own, so make's -j
+# decides how many run at once; then one step judges them. The library's bad-input tests
 sims: sims-support sims-domino
 DOMINO_RES := $(foreach r,func-tt func-ss hold-ff hold-tt damage,$(R)/domino-$(r).res)
-sims-support: cells
+SIM_CORNERS := tt ss
+DOMINO_SESSIONS := $(shell bench/domino/run.sh sessions 2>/dev/null)
+SIMS_N := $(words $(SIM_CORNERS) $(DOMINO_SESSIONS))
+SIM_T := $(addprefix sims-session-,$(SIM_CORNERS))
+DOMINO_T := $(addprefix domino-session-,$(DOMINO_SESSIONS))
+.PHONY: $(SIM_T) $(DOMINO_T)
+$(SIM_T): sims-session-%: | cells
+	@mkdir -p $(B)/log; t=$$(date +%s); rm -f $(B)/sim/result_$*.json; \
+	 BUILD=$(B) bench/run_sims.sh run $* >$(B)/log/sims-$*.log 2>&1; scripts/progress.sh sims $(SIMS_N) $$t sims support $*
+$(DOMINO_T): domino-session-%: | cells
+	@mkdir -p $(B)/log; t=$$(date +%s); BUILD=$(B) bench/domino/run.sh session $*; scripts/progress.sh sims $(SIMS_N) $$t sims domino $*
+sims-support: $(SIM_T)
 	@rm -f $(R)/sim*.res; mkdir -p $(R) $(B)/log
-	@if [ -x bench/run_sims.sh ]; then bench/run_sims.sh >$(B)/log/sims.log 2>&1 || echo "FAIL sim bench/run_sims.sh exited non-zero (build/log/sims.log)" >$(R)/sim-runner.res; \
+	@if [ -x bench/run_sims.sh ]; then BUILD=$(B) bench/run_sims.sh judge >$(B)/log/sims.log 2>&1 || echo "FAIL sim bench/run_sims.sh exited non-zero (build/log/sims.log)" >$(R)/sim-runner.res; \
 	 else echo "FAIL sim no bench/run_sims.sh" >$(R)/sim-runner.res; fi
-sims-domino: cells
+sims-domino: $(DOMINO_T)
 	@rm -f $(R)/domino-*.res; mkdir -p $(R) $(B)/log
-	@bench/domino/run.sh >$(B)/log/domino.log 2>&1 || true
+	@BUILD=$(B) bench/domino/run.sh assemble >$(B)/log/domino.log 2>&1 || true
 $(R)/lib-errors.res: tests/lib/run_lib_cases.sh lib/voltdom.tcl $(wildcard tests/cases/lib_*.tcl) | $(STAMP)
 	@tests/lib/run_lib_cases.sh $(B) >/dev/null 2>&1
 LIB_RES := $(if $(wildcard tests/lib/run_lib_cases.sh),$(R)/lib-errors.res)
 
 # views, block and other checks live in mk/*.mk; each fragment adds its result files to EXTRA_RES
 EXTRA_RES :=
--include $(sort $(wildcard mk/*.mk))
+# each fragment's own results (FRAG_RES_<name>) make a `make test` stage of that name, so a new fragment's checks
+# are timed as a stage of their own without touching this file
+FRAGS := $(patsubst mk/%.mk,%,$(sort $(wildcard mk/*.mk)))
+define include_frag
+FRAG_BEFORE := $$(EXTRA_RES)
+include mk/$(1).mk
+FRAG_RES_$(1) := $$(filter-out $$(FRAG_BEFORE),$$(EXTRA_RES))
+endef
+$(foreach f,$(FRAGS),$(eval $(call include_frag,$(f))))
 
 gate: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
 checks: gate sims
 
 # `make test` runs the checks in stages, one after the other (each stage itself in parallel), and writes each
-# stage's wall time and the core count to reports/ci-times.md
-STAGE_FRAG := $(filter $(R)/liberty-%,$(EXTRA_RES)) $(filter $(R)/kit-xor%,$(EXTRA_RES)) \
-              $(filter $(R)/block-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES)) $(filter $(R)/macro-%,$(EXTRA_RES)) \
-              $(filter $(R)/energy-% $(R)/droop%,$(EXTRA_RES))
-STAGES := build cell-checks damage sims liberty kit-xor block macros energy other
+# stage's wall time and the core count to reports/ci-times.md. A stage per mk/ fragment (its own results), in
+# the order below first (macros before energy, which measures them), then any other fragment by name.
+FRAG_ORDER := macros liberty kit_xor block energy
+FRAG_STAGES := $(filter $(FRAGS),$(FRAG_ORDER)) $(filter-out $(FRAG_ORDER),$(FRAGS))
+STAGES := build cell-checks damage sims $(FRAG_STAGES) other
 .PHONY: $(addprefix stage-,$(STAGES))
 stage-build: cells gds $(B)/lef/voltdom.lef $(foreach c,$(CELLS),$(B)/spice/$(c).pex.spice)
 stage-cell-checks: $(CHECK_RES) $(LIB_RES)
 stage-damage: $(DAMAGE_RES)
 stage-sims: sims
-stage-liberty: $(filter $(R)/liberty-%,$(EXTRA_RES))
-stage-kit-xor: $(filter $(R)/kit-xor%,$(EXTRA_RES))
-stage-block: $(filter $(R)/block-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES))
-stage-macros: $(filter $(R)/macro-%,$(EXTRA_RES))
-stage-energy: $(filter $(R)/energy-% $(R)/droop%,$(EXTRA_RES))
-stage-other: $(filter-out $(STAGE_FRAG),$(EXTRA_RES))
+$(foreach f,$(FRAG_STAGES),$(eval stage-$(f): $$(FRAG_RES_$(f))))
+stage-other: $(filter-out $(foreach f,$(FRAGS),$(FRAG_RES_$(f))),$(EXTRA_RES))
 
 test: tools
-	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
+	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES) $(TEST_RERUN); rm -rf $(B)/progress
 	-@scripts/ci_times.sh reports/ci-times.md "$(MAKE) --no-print-directory -k" $(STAGES)
 	@mkdir -p reports; tclsh scripts/report_cells.tcl $(B) reports/cells.md $(CELLS)
 	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES) $(DOMINO_RES) -- $(R)/sim*.res $(R)/domino-runner.res

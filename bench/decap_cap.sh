@@ -26,6 +26,7 @@ for c in $cells; do
       echo "X$c 0 p_$c p_$c 0 $c"            # ports: VGND VPWR VPB VNB (Magic's order in the .pex.spice)
       echo "V$c p_$c 0 dc 1.8 ac 1"
     }
+    echo ".options num_threads=${NGSPICE_THREADS:-1}"
     echo ".control"
     echo "op"
     echo "ac dec 1 10meg 1g"

@@ -3,8 +3,9 @@
 
 Reads Magic's parasitic netlists build/spice/<cell>.pex.spice (port order taken from the .subckt
 line; ports Magic merged are resolved with the `equiv` lines of build/ext/<cell>.ext), builds one
-ngspice deck per corner holding every test instance, runs both corners in parallel (models loaded
-once per session), and writes build/results/sim-<cell>.res plus sim-damage.res.
+ngspice deck per corner holding every test instance, one session per corner (models loaded once per
+session; `sims.py run tt|ss` runs one, make schedules them under its -j, `sims.py judge` reads both),
+and writes build/results/sim-<cell>.res plus sim-damage.res.
 
 Corners: tt 1.80 V 25 C and ss 1.60 V 100 C.
 Every limit is defined in LIMITS below with its reason.
@@ -17,7 +18,7 @@ import re
 import subprocess
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
+import json
 
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.abspath(os.environ.get("BUILD", os.path.join(TOP, "build")))
@@ -560,7 +561,9 @@ def run_corner(tests, corner, lib, vdd, temp, workdir):
              ".lib %s %s" % (MODELS, lib), ".temp %g" % temp,
              # rshunt: 1e12 Ohm from every node to ground so that a cut (floating) node in a
              # damaged netlist cannot make the whole session singular; 1.8 pA at VDD.
-             ".options rshunt=1e12"]
+             ".options rshunt=1e12",
+             # one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
+             ".options num_threads=%s" % os.environ.get("NGSPICE_THREADS", "1")]
     opm, trv, acm = {}, {}, {}
     for t in tests:
         if t.error:
@@ -611,11 +614,11 @@ def run_corner(tests, corner, lib, vdd, temp, workdir):
 
 
 # ----------------------------------------------------------------------------- main
-def main():
-    resdir = os.path.join(BUILD, "results")
-    work = os.path.join(BUILD, "sim")
-    os.makedirs(resdir, exist_ok=True)
+def setup(work, cutdir):
+    """Every test of both corners: real cells, hand-made cases, damaged copies of real netlists (written to
+    cutdir). Cheap (no ngspice): run by each corner's session and again by the judge."""
     os.makedirs(work, exist_ok=True)
+    os.makedirs(cutdir, exist_ok=True)
     spice = lambda c: os.path.join(BUILD, "spice", c + ".pex.spice")
     ext = lambda c: os.path.join(BUILD, "ext", c + ".ext")
     case = lambda n: os.path.join(CASES, "sim_%s.spice" % n)
@@ -683,7 +686,7 @@ def main():
             ("voltdom__tielo_1", "LO", "nfet", "LO cut from its nfet pull-down"),
             ("voltdom__diode_2", "DIODE", "sky130_fd_pr__diode", "DIODE cut from the junction")]):
         real = next(t for t in tests if t.cell == cell)
-        dst = os.path.join(work, "cut_%s.spice" % cell)
+        dst = os.path.join(cutdir, "cut_%s.spice" % cell)
         n = cut_copy(real.netlist, dst, net, dev)
         t = Test("r%d" % j, real.kind, cell, dst, real.ext, sites=real.sites, model=real.model,
                  label="cut_" + cell)
@@ -702,11 +705,49 @@ def main():
         err = "SPICE models missing: %s" % MODELS
         for t in alltests:
             t.error = t.error or err
+    return tests, ctests, rtests, models, model_err, alltests
+
+
+def corner_json(work, name):
+    return os.path.join(work, "result_%s.json" % name)
+
+
+def run_one(name, work):
+    """One corner's ngspice session (models loaded once); its raw results go to work/result_<corner>.json."""
+    c = next(c for c in CORNERS if c[0] == name)
+    alltests = setup(work, os.path.join(work, "cut-" + name))[5]
+    res, rc = run_corner(alltests, c[0], c[1], c[2], c[3], work)
+    tmp = corner_json(work, name) + ".tmp"
+    with open(tmp, "w") as f:
+        json.dump({"res": res, "rc": rc}, f)
+    os.replace(tmp, corner_json(work, name))
+    return rc
+
+
+def main():
+    """sims.py run CORNER: one corner's session (make runs one per corner, as its -j allows);
+    sims.py judge: read both corners' results, write the .res files; no argument: both corners in turn, then judge."""
+    resdir = os.path.join(BUILD, "results")
+    work = os.path.join(BUILD, "sim")
+    args = sys.argv[1:]
+    if args[:1] == ["run"] and len(args) == 2:
+        run_one(args[1], work)
+        return 0
+    if not args:
+        for c in CORNERS:
+            run_one(c[0], work)
+    elif args != ["judge"]:
+        sys.exit(main.__doc__)
+    os.makedirs(resdir, exist_ok=True)
+    tests, ctests, rtests, models, model_err, alltests = setup(work, os.path.join(work, "cut-judge"))
     results = {}
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {c[0]: ex.submit(run_corner, alltests, c[0], c[1], c[2], c[3], work) for c in CORNERS}
-        for c in futs:
-            results[c] = futs[c].result()
+    for c in CORNERS:
+        try:
+            with open(corner_json(work, c[0])) as f:
+                r = json.load(f)
+            results[c[0]] = (r["res"], r["rc"])
+        except (OSError, ValueError) as e:
+            results[c[0]] = ({}, "no result (%s)" % e)
 
     def judge(t, expected=None):
         out = []
@@ -714,7 +755,7 @@ def main():
             res, rc = results[name]
             lines = t.judge(name, vdd, res, expected)
             if rc and not t.error:
-                lines = [(False, ch, d + " [ngspice rc %d, see %s]" % (rc, os.path.join(work, "sims_%s.log" % name)))
+                lines = [(False, ch, d + " [ngspice rc %s, see %s]" % (rc, os.path.join(work, "sims_%s.log" % name)))
                          for ok, ch, d in lines]
             out += lines
         return out

@@ -34,24 +34,33 @@ ENERGY_SRC    := bench/energy/run.sh bench/energy/energy_bench.tcl bench/energy/
 ENERGY_DEPS   := $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP)
 
 .PHONY: measure droop
+# the full bench runs its sessions itself: at most as many at once as make's -j (1 without -j, 8 with a bare -j)
+ENERGY_JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(if $(filter j -j,$(MAKEFLAGS)),8,1))
 $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_DEPS) bench/energy/plot.py | $(STAMP)
 	@mkdir -p $(B)/log
 	@echo "energy bench: $(ENERGY_BTEXT) $(ENERGY_SET)"
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad"; exit 1; fi
 	@BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) $(if $(TSTEP),TSTEP=$(TSTEP)) \
-	  $(if $(CORNERS),CORNERS="$(CORNERS)") $(if $(FMAX),FMAX=$(FMAX)) PLOT=$(B)/energy/energy.png \
-	  bench/energy/run.sh >$(B)/log/energy.log 2>&1 || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
+	  $(if $(CORNERS),CORNERS="$(CORNERS)") $(if $(FMAX),FMAX=$(FMAX)) PLOT=$(B)/energy/energy.png JOBS=$(ENERGY_JOBS) \
+	  bench/energy/run.sh 2>$(B)/log/energy.log || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
 	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png
 measure: $(B)/energy/energy.md
 	@$(if $(ENERGY_SET),grep -q 'VD_' tech/domino.tcl || echo "NOTE: tech/domino.tcl does not read VD_* overrides yet: $(ENERGY_SET) did not change the cells (docs/energy.md)")
 	@mkdir -p reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv reports/; cp $(B)/energy/energy.png reports/ 2>/dev/null || true
 	@sed -n '/^## /,/^Capture checks/p' reports/energy.md | grep -v '^Capture checks'
 
-# make test: the short run (tt, 8 cycles, random data, the three chains and their damaged copies, one session)
-$(R)/energy-quick.res: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS)
+# make test: the short run (tt, 8 cycles, random data, the three chains and their damaged copies; ss, the three
+# chains): each corner's session a target of its own (make's -j decides), then the report
+ENERGY_QUICK := $(foreach c,tt ss,$(B)/energy/quick/$(c)/results_quick.txt)
+TEST_RERUN += $(ENERGY_QUICK)
+$(B)/energy/quick/%/results_quick.txt: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS)
+	@mkdir -p $(B)/log
+	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "energy quick $* not run: $$bad"; exit 0; fi; \
+	 BUILD=$(B) QUICK=1 bench/energy/run.sh session $* 2>$(B)/log/energy-quick-$*.log
+$(R)/energy-quick.res: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_QUICK)
 	@mkdir -p $(R) $(B)/log
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad" >$@; exit 0; fi; \
-	 BUILD=$(B) QUICK=1 bench/energy/run.sh >$(B)/log/energy-quick.log 2>&1; \
+	 BUILD=$(B) QUICK=1 bench/energy/run.sh assemble >$(B)/log/energy-quick.log 2>&1; \
 	 if [ -s $(B)/energy/quick/energy.res ]; then cp $(B)/energy/quick/energy.res $@; \
 	 else echo "FAIL energy-quick the bench did not run ($(B)/log/energy-quick.log)" >$@; fi
 EXTRA_RES += $(R)/energy-quick.res
@@ -62,8 +71,9 @@ DROOP_LIMIT ?= 0.05
 DROOP_MACRO := $(B)/macros/voltdom__xc_chain.pex.spice
 $(R)/droop.res: bench/droop/droop.tcl bench/domino/netlist.tcl $(DROOP_MACRO)
 	@mkdir -p $(R) $(B)/log
-	@tclsh bench/droop/droop.tcl $(DROOP_MACRO) $(B)/droop $(DROOP_RS) $(DROOP_LIMIT) 4 5e-9 >$(B)/log/droop.log 2>&1; \
-	 if [ -s $(B)/droop/droop.res ]; then cp $(B)/droop/droop.res $@; else echo "FAIL droop the bench did not run ($(B)/log/droop.log)" >$@; fi
+	@t=$$(date +%s); rm -f $(B)/droop/droop.res; tclsh bench/droop/droop.tcl $(DROOP_MACRO) $(B)/droop $(DROOP_RS) $(DROOP_LIMIT) 4 5e-9 >$(B)/log/droop.log 2>&1; \
+	 if [ -s $(B)/droop/droop.res ]; then cp $(B)/droop/droop.res $@; else echo "FAIL droop the bench did not run ($(B)/log/droop.log)" >$@; fi; \
+	 scripts/progress.sh droop 1 $$t droop xc_chain
 droop: $(R)/droop.res
 	@cat $(B)/droop/droop.md $<
 ifneq ($(wildcard mk/macros.mk),)

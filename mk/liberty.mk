@@ -1,5 +1,5 @@
 # Liberty views (issue 5): bench/liberty/char.py characterizes every library cell (FOLDERS, not variants) on
-# its extracted netlist at three corners; `make liberty` writes $(B)/liberty/voltdom__<corner>.lib,
+# its extracted netlist at three corners, one target per unit (cell) and corner; `make liberty` writes $(B)/liberty/voltdom__<corner>.lib,
 # `make liberty-update` copies them to views/. Checks in `make test` (docs/liberty.md):
 #   liberty-views.res   committed views/*.lib equal the regenerated ones
 #   liberty-arcs.res    one arc per cell re-simulated from scratch (bench/liberty/verify.py) within 10 %
@@ -9,13 +9,29 @@ LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIB_GEN     := $(foreach c,$(LIB_CORNERS),$(B)/liberty/voltdom__$(c).lib)
 LIB_VIEWS   := $(foreach c,$(LIB_CORNERS),views/voltdom__$(c).lib)
 LIB_NETS    := $(foreach c,$(FOLDERS),$(B)/spice/$(c).pex.spice)
-LIB_DEPS    := bench/liberty/char.py $(LIB_NETS) $(foreach c,$(FOLDERS),$(B)/lef/$(c).lef cells/$(c)/$(c).v)
+LIB_PY      := bench/liberty/char.py bench/liberty/deck.py
+# units: one per cell with timing arcs and one ("others") for the cells without; each unit x corner is one target
+# and one ngspice session, so make's -j sets how many run at once; the corner's .lib is assembled from its parts
+COMMA := ,
+LIB_UNITLINES := $(shell python3 bench/liberty/char.py units $(FOLDERS) 2>/dev/null)
+lu_name  = $(firstword $(subst :, ,$(1)))
+lu_cells = $(subst $(COMMA), ,$(word 2,$(subst :, ,$(1))))
+LIB_UNITS := $(foreach u,$(LIB_UNITLINES),$(call lu_name,$(u)))
+LIB_NU    := $(words $(foreach c,$(LIB_CORNERS),$(LIB_UNITS)))
+LIB_PARTS  = $(foreach u,$(LIB_UNITS),$(B)/liberty/$(1)/$(u).part)
+define lib_unit
+$(B)/liberty/$(1)/$(call lu_name,$(2)).part: $(LIB_PY) $(foreach c,$(call lu_cells,$(2)),$(B)/spice/$(c).pex.spice $(B)/lef/$(c).lef cells/$(c)/$(c).v) | $(STAMP)
+	@mkdir -p $$(@D) $(B)/log; t=$$$$(date +%s); \
+	 python3 bench/liberty/char.py unit $(1) $(B) $$@ $(call lu_name,$(2)) $(call lu_cells,$(2)) >$(B)/log/liberty-$(1)-$(call lu_name,$(2)).log 2>&1 \
+	   || { tail -5 $(B)/log/liberty-$(1)-$(call lu_name,$(2)).log; rm -f $$@; exit 1; }; \
+	 scripts/progress.sh liberty $(LIB_NU) $$$$t liberty $(firstword $(subst _, ,$(1))) $(call lu_name,$(2))
+endef
+$(foreach c,$(LIB_CORNERS),$(foreach u,$(LIB_UNITLINES),$(eval $(call lib_unit,$(c),$(u)))))
 
 .PHONY: liberty liberty-update
-$(B)/liberty/voltdom__%.lib: $(LIB_DEPS) | $(STAMP)
-	@mkdir -p $(B)/liberty $(B)/log
-	@python3 bench/liberty/char.py $* $(B) $@.tmp $(FOLDERS) >$(B)/log/liberty-$*.log 2>&1 || { tail -5 $(B)/log/liberty-$*.log; rm -f $@.tmp; exit 1; }
-	@mv $@.tmp $@; echo "characterized $*"
+$(B)/liberty/voltdom__%.lib: $(LIB_PY) $$(call LIB_PARTS,$$*) | $(STAMP)
+	@python3 bench/liberty/char.py units $(FOLDERS) >/dev/null   # a library cell char.py cannot characterize stops here
+	@python3 bench/liberty/char.py assemble $* $(B) $@.tmp $(call LIB_PARTS,$*) && mv $@.tmp $@; echo "characterized $*"
 liberty: $(LIB_GEN)
 liberty-update: $(LIB_GEN)
 	cp $(LIB_GEN) views/
@@ -24,18 +40,23 @@ $(R)/liberty-views.res: $(LIB_GEN) $(LIB_VIEWS)
 	@mkdir -p $(R); for c in $(LIB_CORNERS); do g=$(B)/liberty/voltdom__$$c.lib; v=views/voltdom__$$c.lib; \
 	  if cmp -s $$g $$v; then echo "PASS liberty-view-$$c $$v equals the regenerated $$g"; \
 	  else echo "FAIL liberty-view-$$c $$v differs from the regenerated $$g ($$(diff $$g $$v 2>&1 | grep -c '^[<>]') lines; make liberty-update)"; fi; done >$@
-$(R)/liberty-arcs.res: bench/liberty/verify.py $(LIB_VIEWS) $(LIB_NETS)
-	@mkdir -p $(R); rm -f $@.tmp; for c in $(LIB_CORNERS); do \
-	  python3 bench/liberty/verify.py views/voltdom__$$c.lib $(B) $(B)/liberty/arcs-$$c.res >/dev/null 2>&1 || \
-	    echo "FAIL liberty-arc-$$c verify.py did not run ($(B)/liberty/verify-$$c)" >$(B)/liberty/arcs-$$c.res; \
-	  cat $(B)/liberty/arcs-$$c.res >>$@.tmp; done; mv $@.tmp $@
+# one arc per cell re-simulated, one session per corner (each a target, re-run by every make test)
+LIB_ARCS := $(foreach c,$(LIB_CORNERS),$(B)/liberty/arcs-$(c).res)
+TEST_RERUN += $(LIB_ARCS)
+$(B)/liberty/arcs-%.res: bench/liberty/verify.py views/voltdom__%.lib $(LIB_NETS)
+	@mkdir -p $(@D); t=$$(date +%s); rm -f $@; \
+	 python3 bench/liberty/verify.py views/voltdom__$*.lib $(B) $@ >/dev/null 2>&1 || \
+	   echo "FAIL liberty-arc-$* verify.py did not run ($(B)/liberty/verify-$*)" >$@; \
+	 scripts/progress.sh liberty-arcs $(words $(LIB_CORNERS)) $$t liberty arcs $*
+$(R)/liberty-arcs.res: $(LIB_ARCS)
+	@mkdir -p $(R); cat $^ >$@.tmp && mv $@.tmp $@
 $(R)/liberty-sta.res: bench/liberty/sta_check.sh $(LIB_VIEWS) tests/cases/liberty_sta_bad.lib
 	@mkdir -p $(R) $(B)/liberty; bench/liberty/sta_check.sh $(B)/liberty $(LIB_VIEWS) >$@ 2>/dev/null; \
 	 if bench/liberty/sta_check.sh $(B)/liberty tests/cases/liberty_sta_bad.lib 2>/dev/null | grep -q ^FAIL; \
 	 then echo "PASS damage-liberty-sta OpenSTA check rejects tests/cases/liberty_sta_bad.lib"; \
 	 else echo "FAIL damage-liberty-sta OpenSTA check accepted tests/cases/liberty_sta_bad.lib"; fi >>$@
 $(R)/liberty-damage.res: tests/liberty_damage.sh tests/liberty_halve.py tests/cases/liberty_damage.txt bench/liberty/verify.py $(LIB_VIEWS) $(LIB_NETS)
-	@mkdir -p $(R); tests/liberty_damage.sh $(B) views/voltdom__tt_025C_1v80.lib >$@ 2>$(B)/liberty/damage.log || \
-	  echo "FAIL damage-liberty script error ($(B)/liberty/damage.log)" >>$@
+	@mkdir -p $(R) $(B)/liberty; t=$$(date +%s); tests/liberty_damage.sh $(B) views/voltdom__tt_025C_1v80.lib >$@ 2>$(B)/liberty/damage.log || \
+	  echo "FAIL damage-liberty script error ($(B)/liberty/damage.log)" >>$@; scripts/progress.sh liberty-damage 1 $$t liberty damage tests
 
 EXTRA_RES += $(R)/liberty-views.res $(R)/liberty-arcs.res $(R)/liberty-sta.res $(R)/liberty-damage.res

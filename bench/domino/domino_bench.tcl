@@ -227,7 +227,8 @@ if {$mode eq "func"} {
     for {set i 1} {$i < 100 * (1.5 * $T + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
     append deck "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n.tran 1n $lim(hold_tstop) 0 2n\n"
 }
-append deck ".end\n"
+# one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
+append deck ".options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.end\n"
 set spfile $outdir/${mode}_$corner.sp
 set fp [open $spfile w]; puts $fp $deck; close $fp
 # run in the output folder: ngspice drops files (bsim4v5.out) into its working directory

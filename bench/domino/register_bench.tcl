@@ -59,7 +59,8 @@ foreach file $netlists {
         incr k
     }
 }
-append deck ".tran 20p [expr {$n * $T}]\n.end\n"
+# one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
+append deck ".options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.tran 20p [expr {$n * $T}]\n.end\n"
 set sp $outdir/reg_$corner.sp
 set fp [open $sp w]; puts $fp $deck; close $fp
 cd $outdir

@@ -101,7 +101,8 @@ dict for {inst s} $subs {
     # the last evaluation phase alone (rising clock edge to the falling one)
     append meas ".meas tran ${inst}_emin MIN v(rail_$inst) FROM=[expr {($ncyc - 1) * $T - $T / 2}] TO=[expr {($ncyc - 1) * $T}]\n"
 }
-append deck $meas ".tran 10p [expr {$ncyc * $T}]\n.end\n"
+# one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
+append deck $meas ".options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.tran 10p [expr {$ncyc * $T}]\n.end\n"
 set fp [open $outdir/droop.sp w]; puts -nonewline $fp $deck; close $fp
 catch {exec ngspice -b $outdir/droop.sp -o $outdir/droop.log}
 set fp [open $outdir/droop.log]; set log [read $fp]; close $fp

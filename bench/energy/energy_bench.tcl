@@ -278,6 +278,8 @@ foreach ch $chains {
     }
 }
 # ---- control: energy run, then the fmax grid ---------------------------------------------------------
+# one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
+append deck ".options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n"
 append deck ".control\nset noaskquit\necho BEGIN-ENERGY\ntran $tstep [expr {($ncyc + $leakcyc) * $T}]\n[join $meas \n]\n"
 set nf 6        ;# cycles per fmax trial (bits 1..nf-3 checked)
 set nbis [expr {[info exists env(FMAX_STEPS)] ? $env(FMAX_STEPS) : 7}]

@@ -1,20 +1,26 @@
 #!/usr/bin/env python3
 """Liberty characterization of the voltdom library cells on their extracted netlists.
 
-Usage: char.py CORNER BUILD OUT.lib CELL...      CORNER like tt_025C_1v80 (models, temperature, supply)
+Usage: char.py units CELL...                             the make units: "<unit>:<cell>,<cell>..." lines
+       char.py unit CORNER BUILD OUT.part UNIT CELL...     characterize one unit, write its cell groups (JSON)
+       char.py assemble CORNER BUILD OUT.lib PART...       the corner's library from its units' parts
+       char.py CORNER BUILD OUT.lib CELL...                all units in turn, then assemble (no make)
+CORNER like tt_025C_1v80 (models, temperature, supply). mk/liberty.mk makes every cell x corner unit its own
+target, so make's -j decides how many sessions run at once.
 
-Two passes per corner; in each, one ngspice session per cell with timing arcs and one for all other
-cells (models loaded once per session):
-  pass 1: every NLDM table point, input capacitance, leakage states, clock-only energy, and a coarse
-          sweep of the data offset for every setup/hold constraint;
-  pass 2: a fine sweep inside the bracket pass 1 found for each constraint.
+A unit is one cell with timing arcs, or all cells without arcs together; each unit is ONE ngspice session
+(models loaded once, pipe mode, bench/liberty/deck.py):
+  batch 1: every NLDM table point, input capacitance, leakage states, clock-only energy, and a coarse
+           sweep of the data offset for every setup/hold constraint;
+  batches 2..1+NBISECT: one halving of each constraint's bracket per batch.
 A session's circuit holds each of its cells once (own supply source, a source on every input, a load
 on every output); each measurement is its own analysis after `alter` re-sets every source and load.
 The cell's behaviour comes from SPEC below (same functions as the cells' Verilog models); a library cell
 missing from SPEC stops the run, so a new cell cannot be left out silently.
 Output: deterministic (numbers rounded to 4 significant digits, cells sorted, no date in the header).
 """
-import os, re, subprocess, sys, itertools
+import os, re, subprocess, sys, itertools, json, time
+from deck import Deck, Session, sig, SLEWS, LOADS, MID, LO_TH, HI_TH, STEP_TABLE, STEP_CONS
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TOP = os.path.normpath(os.path.join(HERE, '..', '..'))
@@ -39,33 +45,16 @@ SPEC = {
     'voltdom__decap_8':   ('phys', {}),
     'voltdom__diode_2':   ('phys', {}),
 }
-POWER = {'VPWR': 'primary_power', 'VGND': 'primary_ground', 'VPB': 'nwell', 'VNB': 'pwell'}
-
-# --- characterization grid (ns, pF) and criteria -------------------------------------------------
-SLEWS = [0.02, 0.1, 0.4]          # input transition, 20-80 %, ns
-LOADS = [0.0005, 0.005, 0.02]     # output load, pF
-MID = 1                           # middle index: constraints, capacitance, clock power use it
+# --- criteria of the constraints -------------------------------------------------------------------
 DEGRADE = 1.10                    # setup/hold: clock-to-output delay may grow by at most 10 %
 GLITCH = 0.10                     # domino setup of a falling input: wrong output stays below 10 % VDD
 COARSE = [round(-0.8 + 0.25 * k, 3) for k in range(9)]   # offsets of the coarse sweep, ns
-NFINE = 5                         # points inside the bracket in pass 2
-LO_TH, HI_TH = 0.2, 0.8           # slew thresholds (fraction of VDD); delays at 50 %
-STEP_TABLE, STEP_CONS = 0.01, 0.02   # transient step limit (ns): tables, constraint sweeps
+NBISECT = 3                       # halvings of each coarse bracket (0.25 ns -> 31 ps) before interpolating
 # the sources the cells are drawn from (a commit elsewhere, e.g. macros, does not change the views)
 REV_PATHS = ['cells', 'tech', 'lib/voltdom.tcl', 'scripts/build_cell.tcl']
 LEAK_T = 1000.0                   # register leakage: transient length (ns), averaged over its last tenth
 LEAK_RES = 1e-6                   # leakage resolution (nW); ngspice's results below it are numerical noise
-
-
-def sig(x, n=4):
-    if x == 0:
-        return '0'
-    s = '%.*g' % (n, x)
-    if 'e' in s:
-        m, e = s.split('e')
-        s = '%se%d' % (m, int(e))
-    return s
-
+POWER = {'VPWR': 'primary_power', 'VGND': 'primary_ground', 'VPB': 'nwell', 'VNB': 'pwell'}
 
 def corner_of(name):
     m = re.fullmatch(r'(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)', name)
@@ -145,125 +134,6 @@ def arc_word(func, ins):
     return best[1] if best else fire_word(func, ins)
 
 
-class Deck:
-    """One ngspice session: every cell of a group instantiated once (own VPWR/VPB supply source, a PWL
-    source on every input, a capacitor on every output); each run re-sets all sources and loads with
-    `alter`, runs one transient and measures it, so the models are loaded once per session."""
-    def __init__(self, vdd, cells, info, counter):
-        self.vdd = vdd
-        self.info = info
-        self.prefix = {c: 'u%d' % k for k, c in enumerate(cells)}
-        self.lines = []
-        self.cmds = []
-        self.node = {}
-        self.counter = counter
-        self.n = 0
-        for c in cells:
-            u = self.prefix[c]
-            self.lines.append('Vp_%s %s_vp 0 %s' % (u, u, sig(vdd, 6)))
-            nets = []
-            for port in info[c]['ports']:
-                up = port.upper()
-                nets.append(u + '_vp' if up in ('VPWR', 'VPB') else '0' if up in ('VGND', 'VNB') else '%s_%s' % (u, port))
-            self.lines.append('X%s %s %s' % (u, ' '.join(nets), c))
-            for pin in info[c]['ins']:
-                self.lines.append('V%s_%s %s_%s 0 PWL(0 0 1n 0)' % (u, pin, u, pin))
-            for o in info[c]['outs']:
-                self.lines.append('C%s_%s %s_%s 0 %sp' % (u, o, u, o, sig(LOADS[MID], 6)))
-
-    def wave(self, level0, edges):
-        """Points of a waveform starting at level0 (0/1); edges = list of (t50, slew) each toggling it."""
-        v = level0 * self.vdd
-        pts = [(0.0, v)]
-        for t50, s in edges:
-            tr = s / (HI_TH - LO_TH)
-            pts.append((t50 - tr / 2, v))
-            v = self.vdd - v
-            pts.append((t50 + tr / 2, v))
-        if len(pts) == 1:
-            pts.append((1.0, v))
-        out, last = [], None
-        for t, v in pts:
-            if last is not None and t <= last:
-                t = last + 1e-3
-            out.append('%sn %s' % (sig(t, 8), sig(v, 6)))
-            last = t
-        return ' '.join(out)
-
-    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False):
-        """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name."""
-        p = 'r%d' % self.counter[0]
-        self.counter[0] += 1
-        self.n += 1
-        if self.cmds:
-            self.cmds.append('destroy all')
-        for c, u in self.prefix.items():
-            for pin in self.info[c]['ins']:
-                l0, edges = drive.get(pin, (0, [])) if c == cell else (0, [])
-                self.cmds.append('alter @v%s_%s[pwl] = [ %s ]' % (u, pin, self.wave(l0, edges)))
-            for o in self.info[c]['outs']:
-                cl = loads.get(o, LOADS[MID]) if c == cell else LOADS[MID]
-                self.cmds.append('alter c%s_%s = %sp' % (u, o, sig(cl, 6)))
-        if op:   # leakage: a gmin far below the currents measured (ngspice's default 1e-12 S is not)
-            self.cmds += ['option gmin=1e-18', 'op', 'option gmin=1e-12']
-        else:
-            self.cmds.append('tran %sn %sn' % (sig(step, 6), sig(tstop, 6)))
-        self.node[p] = self.prefix[cell]
-        return p
-
-    def nd(self, p, pin):
-        return '%s_%s' % (self.node[p], pin)
-
-    def sup(self, p):
-        return 'vp_%s' % self.node[p]
-
-    def src(self, p, pin):
-        return 'v%s_%s' % (self.node[p], pin)
-
-    def let(self, name, expr):
-        self.cmds.append('let %s = %s' % (name, expr))
-        self.cmds.append('print %s' % name)
-
-    def m(self, name, text):
-        self.cmds.append('meas tran %s %s' % (name, text))
-
-    def delay(self, name, p, a, adir, b, bdir, td=0.0):
-        h = sig(self.vdd / 2, 6)
-        self.m(name, 'TRIG v(%s) VAL=%s TD=%sn %s=1 TARG v(%s) VAL=%s TD=%sn %s=1'
-               % (self.nd(p, a), h, sig(td, 6), adir, self.nd(p, b), h, sig(td, 6), bdir))
-
-    def slew(self, name, p, b, bdir, td=0.0):
-        lo, hi = sig(self.vdd * LO_TH, 6), sig(self.vdd * HI_TH, 6)
-        a, z = (lo, hi) if bdir == 'RISE' else (hi, lo)
-        self.m(name, 'TRIG v(%s) VAL=%s TD=%sn %s=1 TARG v(%s) VAL=%s TD=%sn %s=1'
-               % (self.nd(p, b), a, sig(td, 6), bdir, self.nd(p, b), z, sig(td, 6), bdir))
-
-    def integ(self, name, src, t0, t1):
-        self.m(name, 'INTEG i(%s) FROM=%sn TO=%sn' % (src, sig(t0, 6), sig(t1, 6)))
-
-    def text(self, header, includes):
-        return '\n'.join([header] + includes + self.lines + ['.option scale=1.0u', '.control'] + self.cmds +
-                         ['.endc', '.end', ''])
-
-
-def run_ngspice(deck_text, path):
-    with open(path, 'w') as f:
-        f.write(deck_text)
-    r = subprocess.run(['ngspice', '-b', path], capture_output=True, text=True, cwd=os.path.dirname(path),
-                       env=dict(os.environ, OMP_NUM_THREADS='1'))
-    with open(path + '.log', 'w') as f:
-        f.write(r.stdout + r.stderr)
-    vals = {}
-    for line in r.stdout.splitlines():
-        mm = re.match(r'^\s*(\w+)\s*=\s*([-+0-9.eE]+)', line)
-        if mm:
-            try:
-                vals[mm.group(1).lower()] = float(mm.group(2))
-            except ValueError:
-                pass
-    return vals
-
-
 class Char:
     def __init__(self, corner, build, cells):
         self.corner = corner
@@ -293,27 +163,18 @@ class Char:
         return ('* voltdom liberty characterization %s\n.lib %s/libs.tech/combined/sky130.lib.spice %s\n.temp %d'
                 % (self.corner, pdk, self.model, self.temp))
 
-    # ---------------------------------------------------------------- pass 1
-    def groups(self):
-        """Sessions: one per cell with timing arcs, one for all the others."""
-        act = [c for c in sorted(self.cells) if self.cells[c]['kind'] in ('domino', 'dff')]
-        rest = [c for c in sorted(self.cells) if c not in act]
-        return [[c] for c in act] + ([rest] if rest else [])
-
-    def session(self, cells, tag, build):
+    # ---------------------------------------------------------------- the session of a unit
+    def run(self, unit):
+        """Every measurement of the unit's cells in ONE ngspice session (models loaded once): batch 1 holds
+        every table point, capacitance, leakage state, clock-only energy and the coarse constraint sweep;
+        then NBISECT batches bisect each constraint's bracket. Returns the constraint values."""
+        self.res = {}
+        self.cons = []     # constraint runs: (key, offset, run, batch)
+        self.counter = [0]
+        cells = sorted(self.cells)
         d = Deck(self.vdd, cells, self.cells, self.counter)
         for c in cells:
-            build(d, c, self.cells[c])
-        if d.n:
-            inc = [x for x in self.includes if any(x.endswith('/%s.sp' % c) for c in cells)]
-            self.vals.update(run_ngspice(d.text(self.header(), inc), os.path.join(self.work, '%s-%s.sp' % (tag, cells[0]))))
-
-    def pass1(self):
-        self.res = {}
-        self.cons = []     # constraint runs: (key, offset, run, pass)
-        self.counter = [0]
-
-        def build(d, c, info):
+            info = self.cells[c]
             self.leakage(d, c, info)
             self.capacitance(d, c, info)
             if info['kind'] == 'domino':
@@ -322,18 +183,14 @@ class Char:
             elif info['kind'] == 'dff':
                 self.dff_tables(d, c, info)
                 self.dff_cons(d, c, info, None)
-        for g in self.groups():
-            self.session(g, 'pass1', build)
-
-    def pass2(self):
-        def build(d, c, info):
-            if info['kind'] == 'domino':
-                self.domino_cons(d, c, info, 'fine')
-            elif info['kind'] == 'dff':
-                self.dff_cons(d, c, info, 'fine')
-        for g in self.groups():
-            if len(g) == 1:
-                self.session(g, 'pass2', build)
+        inc = [x for x in self.includes if any(x.endswith('/%s.sp' % c) for c in cells)]
+        s = Session(d.text(self.header(), inc), os.path.join(self.work, 'unit-%s.sp' % unit))
+        try:
+            self.vals.update(s.run(d.take()))
+            cons = self.constraints(d, s)
+        finally:
+            s.close()
+        return cons
 
     def v(self, name):
         return self.vals.get(name.lower())
@@ -475,11 +332,12 @@ class Char:
     # ---------------------------------------------------------------- constraints
     # every constraint: a list of offsets, one instance per offset, and a metric that must be <= a limit;
     # pass 1 sweeps COARSE (plus a far 'nominal' point), pass 2 sweeps NFINE points inside the bracket
-    def offsets(self, key, fine):
-        if not fine:
+    def offsets(self, key, step):
+        """Pass 1 (step None): the coarse sweep; bisection step k: the middle of the key's bracket."""
+        if step is None:
             return COARSE
         lo, hi = self.bracket[key]
-        return [lo + (hi - lo) * (k + 1) / (NFINE + 1) for k in range(NFINE)]
+        return [(lo + hi) / 2]
 
     def domino_cons(self, d, c, info, fine):
         ins = [i for i in info['ins'] if i != 'CLK']
@@ -493,7 +351,7 @@ class Char:
             for kind in ('setup_rise', 'setup_fall', 'hold_fall'):
                 key = (c, pin, kind)
                 offs = self.offsets(key, fine)
-                if not fine:
+                if fine is None:
                     offs = [1.3] + offs   # nominal: data long settled
                 for off in offs:
                     t_d = t_r - off if kind.startswith('setup') else t_r + off
@@ -515,7 +373,7 @@ class Char:
         for kind in ('setup_rise', 'setup_fall', 'hold_rise', 'hold_fall'):
             key = (c, 'D', kind)
             offs = self.offsets(key, fine)
-            if not fine:
+            if fine is None:
                 offs = [1.3] + offs
             for off in offs:
                 rising = kind.endswith('rise')
@@ -579,13 +437,32 @@ class Char:
             out[key] = (smp[k - 1], smp[k])
         return out
 
-    def constraints(self):
+    def constraints(self, d, s):
+        """Limits and brackets from the coarse sweep, then NBISECT halvings of every bracket in the same
+        session (one batch per halving, all constraints of the unit in it), then linear interpolation of the
+        metric between the final failing and passing offsets (the passing one when the failing has no value)."""
         self.limit, self.samples = {}, {}
         self.collect(None)
-        self.bracket = {k: (a[0], b[0]) for k, (a, b) in self.brackets().items()}
-        self.pass2()
-        self.collect('fine')
         br = self.brackets()
+        for k in range(NBISECT):
+            if not br:
+                break
+            self.bracket = {key: (a[0], b[0]) for key, (a, b) in br.items()}
+            for c in sorted(self.cells):
+                info = self.cells[c]
+                if info['kind'] == 'domino':
+                    self.domino_cons(d, c, info, k)
+                elif info['kind'] == 'dff':
+                    self.dff_cons(d, c, info, k)
+            self.vals.update(s.run(d.take()))
+            for key, off, p, f in self.cons:
+                if f != k:
+                    continue
+                m, _ = self.metric(key, p)
+                if m <= self.limit[key]:
+                    br[key] = (br[key][0], (off, m))
+                else:
+                    br[key] = ((off, m), br[key][1])
         out = {}
         for key, ((o_f, m_f), (o_p, m_p)) in br.items():
             lim = self.limit[key]
@@ -606,7 +483,8 @@ class Char:
             sys.exit('char.py: measurement %s missing (see %s/pass*.sp.log)' % (what, self.work))
         return x
 
-    def write(self, out, cons):
+    def library_head(self):
+        """The library group up to its first cell (corner, units, thresholds, templates), as lines."""
         V = self.vdd
         rev = subprocess.run(['git', 'log', '-1', '--format=%h', '--'] + REV_PATHS,
                              capture_output=True, text=True, cwd=TOP).stdout.strip() or 'unknown'
@@ -645,12 +523,16 @@ class Char:
         a('    index_1 ("%s") ; index_2 ("%s") ; }' % (', '.join(map(sig, SLEWS)), ', '.join(map(sig, LOADS))))
         a('  power_lut_template (vd_power) { variable_1 : input_transition_time ; variable_2 : total_output_net_capacitance ;')
         a('    index_1 ("%s") ; index_2 ("%s") ; }' % (', '.join(map(sig, SLEWS)), ', '.join(map(sig, LOADS))))
+        return L
+
+    def cell_texts(self, cons):
+        """{cell: its cell group as text} for the cells of this unit."""
+        out = {}
         for c in sorted(self.cells):
-            self.write_cell(a, c, cons)
-        a('}')
-        txt = '\n'.join(L) + '\n'
-        with open(out, 'w') as f:
-            f.write(txt)
+            L = []
+            self.write_cell(L.append, c, cons)
+            out[c] = '\n'.join(L) + '\n'
+        return out
 
     def table(self, a, ind, name, vals):
         rows = ['"%s"' % ', '.join(sig(vals[(i, j)]) for j in range(len(LOADS))) for i in range(len(SLEWS))]
@@ -786,14 +668,62 @@ class Char:
             a('      }')
 
 
+def units(cells):
+    """The make units: one per cell with timing arcs, one ('others') for all cells without (their session is a
+    few operating points and capacitance ramps, far below the 4 s of model loading a session of its own costs)."""
+    for c in cells:
+        if c not in SPEC:
+            sys.exit('char.py: cell %s is not in SPEC (bench/liberty/char.py): say how to characterize it' % c)
+    act = [c for c in sorted(cells) if SPEC[c][0] in ('domino', 'dff')]
+    rest = [c for c in sorted(cells) if c not in act]
+    return [(c, [c]) for c in act] + ([('others', rest)] if rest else [])
+
+
+def do_unit(corner, build, out, unit, cells):
+    t0 = time.time()
+    ch = Char(corner, build, cells)
+    cons = ch.run(unit)
+    txt = ch.cell_texts(cons)
+    with open(out + '.tmp', 'w') as f:
+        json.dump(txt, f, indent=0, sort_keys=True)
+    os.replace(out + '.tmp', out)
+    return time.time() - t0
+
+
+def do_assemble(corner, build, out, parts):
+    """The corner's library: head, every cell of every part sorted by name, closing brace."""
+    cells = {}
+    for p in parts:
+        with open(p) as f:
+            cells.update(json.load(f))
+    ch = Char(corner, build, [])
+    txt = '\n'.join(ch.library_head()) + '\n' + ''.join(cells[c] for c in sorted(cells)) + '}\n'
+    with open(out, 'w') as f:
+        f.write(txt)
+
+
 def main():
-    if len(sys.argv) < 5:
+    a = sys.argv[1:]
+    if a[:1] == ['units']:                     # units CELL...          -> "unit:cell,cell,..." lines
+        for u, cs in units(a[1:]):
+            print('%s:%s' % (u, ','.join(cs)))
+    elif a[:1] == ['unit'] and len(a) >= 6:    # unit CORNER BUILD OUT.part UNIT CELL...
+        do_unit(a[1], os.path.abspath(a[2]), a[3], a[4], a[5:])
+    elif a[:1] == ['assemble'] and len(a) >= 4:   # assemble CORNER BUILD OUT.lib PART...
+        do_assemble(a[1], os.path.abspath(a[2]), a[3], a[4:])
+    elif len(a) >= 4 and a[0] not in ('units', 'unit', 'assemble'):   # CORNER BUILD OUT.lib CELL...: all units in turn
+        corner, build, out = a[0], os.path.abspath(a[1]), a[2]
+        us = units(a[3:])
+        parts = []
+        for k, (u, cs) in enumerate(us):
+            p = os.path.join(build, 'liberty', corner, u + '.part')
+            os.makedirs(os.path.dirname(p), exist_ok=True)
+            dt = do_unit(corner, build, p, u, cs)
+            print('[%d/%d] liberty %s %s %.0f s' % (k + 1, len(us), corner.split('_')[0], u, dt), flush=True)
+            parts.append(p)
+        do_assemble(corner, build, out, parts)
+    else:
         sys.exit(__doc__)
-    corner, build, out = sys.argv[1:4]
-    ch = Char(corner, os.path.abspath(build), sys.argv[4:])
-    ch.pass1()
-    cons = ch.constraints()
-    ch.write(out, cons)
 
 
 if __name__ == '__main__':

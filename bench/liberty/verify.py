@@ -174,7 +174,9 @@ def main():
     pdk = '%s/%s' % (os.environ.get('PDK_ROOT', '/opt/pdk'), os.environ.get('PDK', 'sky130A'))
     deck = ['* voltdom liberty arc re-simulation %s' % tag,
             '.lib %s/libs.tech/combined/sky130.lib.spice %s' % (pdk, model), '.temp %g' % temp,
-            '.option scale=1.0u', 'Vdd vdd 0 %g' % vdd]
+            '.option scale=1.0u', 'Vdd vdd 0 %g' % vdd,
+            # one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
+            '.options num_threads=%s' % os.environ.get('NGSPICE_THREADS', '1')]
     deck += ['.include %s' % os.path.join(work, c[0] + '.sp') for c in checks]
     # every cell sits in the one circuit with its own sources; one transient with a 2 ps step limit
     for c in checks:
