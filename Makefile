@@ -49,15 +49,15 @@ $(STAMP): scripts/check_tools.sh
 # --- one Magic run per cell writes its .mag, GDS, LEF and both netlists (grouped pattern targets) ---
 $(B)/mag/%.mag $(B)/gds/%.gds $(B)/lef/%.lef $(B)/spice/%.lvs.spice $(B)/spice/%.pex.spice: cells/%/layout.tcl $(LIBSRC) | $(STAMP)
 	@mkdir -p $(B)/log
-	@CELL=$* $(MAGIC) scripts/build_cell.tcl >$(B)/log/build-$*.log 2>&1 || { tail -5 $(B)/log/build-$*.log; exit 1; }
-	@echo "built $*"
+	@t=$$(date +%s); CELL=$* $(MAGIC) scripts/build_cell.tcl >$(B)/log/build-$*.log 2>&1 || { tail -5 $(B)/log/build-$*.log; exit 1; }; \
+	 scripts/progress.sh build $(words $(CELLS)) $$t built $*
 # a variant: same folder, env settings from its variants line, outputs named after the drawn cell
 define variant_rule
 $(B)/mag/$(2).mag $(B)/gds/$(2).gds $(B)/lef/$(2).lef $(B)/spice/$(2).lvs.spice $(B)/spice/$(2).pex.spice &: cells/$(1)/layout.tcl cells/$(1)/variants $(LIBSRC) | $(STAMP)
 	@mkdir -p $(B)/log
-	@env $(3) CELL=$(1) $(MAGIC) scripts/build_cell.tcl >$(B)/log/build-$(2).log 2>&1 || { tail -5 $(B)/log/build-$(2).log; exit 1; }
-	@test -f $(B)/mag/$(2).mag || { echo "variant $(2) of $(1) was not drawn"; exit 1; }
-	@echo "built $(2) (variant of $(1))"
+	@t=$$$$(date +%s); env $(3) CELL=$(1) $(MAGIC) scripts/build_cell.tcl >$(B)/log/build-$(2).log 2>&1 || { tail -5 $(B)/log/build-$(2).log; exit 1; }; \
+	 test -f $(B)/mag/$(2).mag || { echo "variant $(2) of $(1) was not drawn"; exit 1; }; \
+	 scripts/progress.sh build $(words $(CELLS)) $$$$t built $(2) "(variant of $(1))"
 endef
 $(foreach v,$(VARLINES),$(eval $(call variant_rule,$(firstword $(subst :, ,$(v))),$(word 2,$(subst :, ,$(firstword $(subst |, ,$(v))))),$(wordlist 2,99,$(subst |, ,$(v))))))
 folder_of = $(or $(firstword $(foreach v,$(VARLINES),$(if $(filter $(1),$(word 2,$(subst :, ,$(firstword $(subst |, ,$(v)))))),$(firstword $(subst :, ,$(v)))))),$(1))
@@ -80,19 +80,19 @@ lef-update: $(B)/lef/voltdom.lef
 
 # --- the gate ---
 $(R)/drc_magic-%.res: $(B)/mag/%.mag $(B)/mag/voltdom__tap_1.mag scripts/drc_magic.tcl scripts/drc_report.tcl scripts/check.sh
-	@scripts/check.sh drc_magic $*
+	@t=$$(date +%s); scripts/check.sh drc_magic $*; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check drc_magic $*
 $(R)/drc_klayout-%.res: $(R)/drc_magic-%.res scripts/drc_klayout.sh
-	@scripts/check.sh drc_klayout $*
+	@t=$$(date +%s); scripts/check.sh drc_klayout $*; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check drc_klayout $*
 .SECONDEXPANSION:
 $(R)/lvs-%.res: $(B)/spice/%.lvs.spice $$(wildcard cells/$$(call folder_of,$$*)/$$*.spice) scripts/check.sh scripts/schematic.tcl tech/domino.tcl
-	@scripts/check.sh lvs $* cells/$(call folder_of,$*)/$*.spice
+	@t=$$(date +%s); scripts/check.sh lvs $* cells/$(call folder_of,$*)/$*.spice; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check lvs $*
 $(R)/drc_magic-array.res: $(B)/drc/voltdom_array.magic.rpt
-	@scripts/array_res.sh magic
+	@t=$$(date +%s); scripts/array_res.sh magic; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check drc_magic array
 $(R)/drc_klayout-array.res: $(ARRAY) scripts/drc_klayout.sh
-	@scripts/array_res.sh klayout
+	@t=$$(date +%s); scripts/array_res.sh klayout; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check drc_klayout array
 # a router must be able to land on every signal pin (mcon + met1 pad clear of the cell's other met1)
 $(R)/access-%.res: $(B)/lef/%.lef scripts/pin_access.tcl lib/tile.tcl
-	@mkdir -p $(R); tclsh scripts/pin_access.tcl $(B) $*
+	@mkdir -p $(R); t=$$(date +%s); tclsh scripts/pin_access.tcl $(B) $* >/dev/null; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check access $*
 $(R)/access-cases.res: scripts/pin_access.tcl lib/tile.tcl tests/cases/access_blocked.lef tests/cases/access_open.lef
 	@mkdir -p $(B)/acc/lef $(R); cp tests/cases/access_*.lef $(B)/acc/lef/; \
 	 tclsh scripts/pin_access.tcl $(B)/acc access_blocked >/dev/null; tclsh scripts/pin_access.tcl $(B)/acc access_open >/dev/null; \
@@ -106,7 +106,8 @@ CHECK_RES := $(foreach c,$(CELLS),$(foreach k,drc_magic drc_klayout lvs access,$
 DAMAGES   := $(patsubst tests/damage_%.sh,%,$(wildcard tests/damage_*.sh))
 DAMAGE_RES := $(foreach d,$(DAMAGES),$(R)/damage-$(d).res)
 $(R)/damage-%.res: tests/damage_%.sh tests/dmglib.sh $(B)/mag/voltdom__tap_1.mag scripts/check.sh
-	@mkdir -p $(R) $(B)/log; tests/damage_$*.sh >$(B)/log/damage-$*.log 2>&1 || echo "FAIL damage-$* script error (build/log/damage-$*.log)" >$@
+	@mkdir -p $(R) $(B)/log; t=$$(date +%s); tests/damage_$*.sh >$(B)/log/damage-$*.log 2>&1 || echo "FAIL damage-$* script error (build/log/damage-$*.log)" >$@; \
+	 scripts/progress.sh damage $(words $(DAMAGE_RES)) $$t damage $*
 damage: $(DAMAGE_RES)
 
 # benches: bench/run_sims.sh (support cells, build/results/sim*.res) and bench/domino/run.sh (dynamic cells,

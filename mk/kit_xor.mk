@@ -8,12 +8,14 @@ EXTRA_RES += $(R)/kit-xor.res $(R)/kit-xor-bite.res
 
 $(R)/kit-xor.res: scripts/kit_xor.py $(foreach c,$(FOLDERS),$(B)/gds/$(c).gds)
 	@mkdir -p $(R) $(B)/log
-	@$(KIT_XOR_PY) scripts/kit_xor.py check --out $@.tmp $(foreach c,$(FOLDERS),$(B)/gds/$(c).gds) >$(B)/log/kit-xor.log 2>&1 \
-	 && mv $@.tmp $@ || { rm -f $@.tmp; echo "FAIL kit-xor script error ($(B)/log/kit-xor.log)" >$@; }
+	@t=$$(date +%s); $(KIT_XOR_PY) scripts/kit_xor.py check --out $@.tmp $(foreach c,$(FOLDERS),$(B)/gds/$(c).gds) >$(B)/log/kit-xor.log 2>&1 \
+	 && mv $@.tmp $@ || { rm -f $@.tmp; echo "FAIL kit-xor script error ($(B)/log/kit-xor.log)" >$@; }; \
+	 scripts/progress.sh kit-xor 2 $$t kit-xor check
 $(R)/kit-xor-bite.res: scripts/kit_xor.py $(KIT_XOR_BITE)
 	@mkdir -p $(R) $(B)/log; rm -rf $(B)/kit_xor
-	@$(KIT_XOR_PY) scripts/kit_xor.py bite --work $(B)/kit_xor --out $@.tmp $(addprefix --ours ,$(KIT_XOR_BITE)) >$(B)/log/kit-xor-bite.log 2>&1 \
-	 && mv $@.tmp $@ || { rm -f $@.tmp; echo "FAIL kit-xor-bite script error ($(B)/log/kit-xor-bite.log)" >$@; }
+	@t=$$(date +%s); $(KIT_XOR_PY) scripts/kit_xor.py bite --work $(B)/kit_xor --out $@.tmp $(addprefix --ours ,$(KIT_XOR_BITE)) >$(B)/log/kit-xor-bite.log 2>&1 \
+	 && mv $@.tmp $@ || { rm -f $@.tmp; echo "FAIL kit-xor-bite script error ($(B)/log/kit-xor-bite.log)" >$@; }; \
+	 scripts/progress.sh kit-xor 2 $$t kit-xor bite
 kit-xor: $(R)/kit-xor.res $(R)/kit-xor-bite.res
 	@cat $^
 .PHONY: kit-xor

@@ -15,5 +15,6 @@ $(R)/macro-%.res: macros/%/macro.tcl macros/%/cells macros/$$*/voltdom__$$*.spic
                   tests/macro_check.sh scripts/schematic.tcl tech/domino.tcl \
                   $$(foreach c,$$(filter voltdom__$$(PCT),$$(shell cat macros/$$*/cells)),$(B)/mag/$$(c).mag $(B)/lef/$$(c).lef) \
                   $(B)/lef/voltdom__tap_1.lef $(B)/lef/voltdom__fill_1.lef $(B)/lef/voltdom__fill_2.lef | $(STAMP)
-	@mkdir -p $(R); tests/macro_check.sh $* >/dev/null 2>&1 || echo "FAIL macro-$* tests/macro_check.sh exited non-zero" >$@
+	@mkdir -p $(R); t=$$(date +%s); tests/macro_check.sh $* >/dev/null 2>&1 || echo "FAIL macro-$* tests/macro_check.sh exited non-zero" >$@; \
+	 scripts/progress.sh macros $(words $(MACROS)) $$t macro $*
 $(B)/macros/voltdom__%.pex.spice: $(R)/macro-%.res ;

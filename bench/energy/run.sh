@@ -26,7 +26,8 @@ QUICK_TT=xc,sr,kit,xcbad,srbad,kitbad QUICK_SS=xc,sr,kit
 chain_progress() { # corner results-file total start-epoch
     if [ -s "$2" ]; then
         while read -r tag style pat status edd rest; do
-            "$top/scripts/progress.sh" energy "$3" "$4" "energy $1 $tag $pat $status $edd fJ/op, session"
+            case $tag in *bad*) status="capture $status (damaged copy: must fail)" ;; *) status="capture $status" ;; esac
+            "$top/scripts/progress.sh" energy "$3" "$4" "energy $1 $tag $status, $edd fJ/op; session"
         done <"$2"
     else "$top/scripts/progress.sh" energy "$3" "$4" "energy $1 session failed ($(dirname "$2"))"; fi
 }
@@ -78,7 +79,7 @@ echo "tt $1 $2 $out/tt 8 $PERIOD xcbad,srbad,kitbad random bad 0" >>"$jobs"
 TOTAL=$(awk '{n += split($7, a, ",") * split($8, b, ",")} END {print n}' "$jobs"); export TOTAL TOP="$top"
 xargs -P "${JOBS:-1}" -L 1 sh -c 't0=$(date +%s); tclsh "$0" "$@" >"$4/bench_$9.log" 2>&1 || echo "session $* failed" >"$4/$9.err"
     [ -s "$4/results_$9.txt" ] && while read -r tag style pat status edd rest; do
-        "$TOP/scripts/progress.sh" energy "$TOTAL" "$t0" "energy $1 $tag $pat $status $edd fJ/op, session $9"; done <"$4/results_$9.txt"' \
+        "$TOP/scripts/progress.sh" energy "$TOTAL" "$t0" "energy $1 $tag capture $status, $edd fJ/op; session $9"; done <"$4/results_$9.txt"' \
     "$top/bench/energy/energy_bench.tcl" <"$jobs"
 fail=0
 if ls "$out"/*/*.err >/dev/null 2>&1; then cat "$out"/*/*.err; fail=1; fi
