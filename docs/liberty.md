@@ -11,9 +11,17 @@ make liberty-update   # ... and copy them to views/ (commit them)
 ```
 
 ## How it is characterized
-- One ngspice session per cell with timing arcs and one for all other cells, per corner and pass (models
-  loaded once per session). The circuit holds each cell once with its own supply source; every measurement
-  is one transient in that session after `alter` re-sets every source and load.
+- One ngspice session per unit and corner: a unit is a cell with timing arcs, or all the cells without arcs
+  together (a few operating points; a session of their own would cost more model loading than they run).
+  Each unit x corner is a make target (`build/liberty/<corner>/<unit>.part`, the unit's cell groups), so
+  make's -j decides how many sessions run at once; `build/liberty/voltdom__<corner>.lib` is assembled from
+  the corner's parts (cells sorted by name). The session covers every arc, table point and constraint of
+  the unit, models loaded once: ngspice runs in pipe mode (`bench/liberty/deck.py`), so the constraint
+  bisection's later batches, which depend on earlier results, go to the same session. The circuit holds
+  each cell once with its own supply source; every measurement is one transient after `alter` re-sets every
+  source and load. One OpenMP thread per session (`NGSPICE_THREADS`, default 1): ngspice's default of two
+  threads gave no speed on these small cells (srand4_1 tt pass: 8.05 s wall and 11.1 s CPU with two, 7.6 s
+  and 7.4 s with one, same numbers) and two sessions of two threads on two cores slowed each other many-fold.
 - Delays 50 % to 50 %, transitions 20-80 % of VDD. NLDM tables 3x3: input transition 0.02, 0.1, 0.4 ns
   (of the clock pin) by load 0.5, 5, 20 fF (`SLEWS`, `LOADS` in char.py).
 - Dynamic cells (xcnand4_1, xcnor4_1, srand4_1, sror4_1): CLK is the clock pin. Each output has a
@@ -29,9 +37,15 @@ make liberty-update   # ... and copy them to views/ (commit them)
 - Register dfn_1: `ff` group clocked on `!CLK`; CLK->Q and CLK->Q_N `falling_edge` arcs (rise and
   fall tables, the other output at 5 fF); `setup_falling` / `hold_falling` on D with the 10 % clock-to-Q
   degradation criterion and a correct captured value.
-- Constraint search: a coarse sweep of the data offset (-0.8 .. 1.2 ns, 0.2 ns steps, plus a far
-  nominal point that sets the limit), then 10 points inside the bracket, then linear interpolation
-  of the metric (conservative: the passing point when the failing one has no value).
+- Constraint search: a coarse sweep of the data offset (-0.8 .. 1.2 ns, 0.25 ns steps, plus a far
+  nominal point that sets the limit), then `NBISECT` = 3 halvings of the bracket the sweep found (0.25 ns
+  to 31 ps; one batch per halving, every constraint of the unit in it), then linear interpolation of the
+  metric between the last failing and passing offsets (conservative: the passing point when the failing one
+  has no value). Until 2026-12-16 the fine pass was 5 evenly spaced points in the bracket (42 ps apart):
+  the bisection runs 3 transients per constraint instead of 5 and ends in a narrower bracket, so the values
+  changed in the 3rd-4th digit (only constraint lines changed; the views were regenerated). Against a
+  reference with 9 halvings (0.5 ps), srand4_1 at tt, the 12 constraints: old 5-point pass off by up to
+  0.013 ns (4.3 %), new 3-halving pass off by up to 0.0066 ns (2.1 %); closer on 10 of 12, equal on 1, 0.0004 ns further on 1.
 - Internal power (pJ): supply energy of the edge minus the energy of a clock edge that switches no
   output (given as the CLK pin's `internal_power`) minus C_load*VDD^2 for every output that rises.
 - Input capacitance: charge drawn from the pin's source over a rising and a falling ramp (rise/fall
@@ -61,10 +75,11 @@ make liberty-update   # ... and copy them to views/ (commit them)
 | `damage-liberty-<cell>` | a copy with that cell's checked delay halved (`tests/liberty_halve.py`, cells in `tests/cases/liberty_damage.txt`) fails the arc check |
 
 ## Run time
-Per corner about 1 600 transients in 11 ngspice sessions (6 pass-1, 5 pass-2). Measured here (8 cores,
-shared): `make -j3 liberty` 1 min 45 s wall, 7.5 min CPU for the three corners (each ngspice runs two
-threads); the four liberty checks of `make test` from scratch with `-j2` took 3 min 20 s. On a 2-core
-machine expect about 4 minutes (CPU time / 2). Knobs: `SLEWS`, `LOADS`, `COARSE`, `NFINE` in char.py.
+Per corner 5 + 1 units (sessions). `make -j4 liberty` here (8 cores shared with other jobs): 1 min 32 s
+wall, 4 min 21 s CPU for the three corners (units 5 s to 33 s each; before: 7.5 min CPU in 33 sessions of
+two threads). Each unit prints `[k/18] liberty <corner> <unit> <s> s` when it finishes. Knobs: `SLEWS`,
+`LOADS` (bench/liberty/deck.py), `COARSE`, `NBISECT` in char.py. `python3 bench/liberty/char.py CORNER BUILD
+OUT.lib CELL...` still runs a whole corner without make (units one after the other).
 
 ## Notes
 - Negative internal energies are real: a clock edge on a precharged dynamic cell with no evaluation
