@@ -63,7 +63,6 @@ $(R)/energy-quick.res: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_Q
 	 BUILD=$(B) QUICK=1 bench/energy/run.sh assemble >$(B)/log/energy-quick.log 2>&1; \
 	 if [ -s $(B)/energy/quick/energy.res ]; then cp $(B)/energy/quick/energy.res $@; \
 	 else echo "FAIL energy-quick the bench did not run ($(B)/log/energy-quick.log)" >$@; fi
-EXTRA_RES += $(R)/energy-quick.res
 
 # decap droop of the XC macro (needs the macro: only when mk/macros.mk builds it)
 DROOP_RS ?= 10
@@ -76,6 +75,8 @@ $(R)/droop.res: bench/droop/droop.tcl bench/domino/netlist.tcl $(DROOP_MACRO)
 	 scripts/progress.sh droop 1 $$t droop xc_chain
 droop: $(R)/droop.res
 	@cat $(B)/droop/droop.md $<
+# (droop first: the longest session, so make starts it before the two short ones)
 ifneq ($(wildcard mk/macros.mk),)
 EXTRA_RES += $(R)/droop.res
 endif
+EXTRA_RES += $(R)/energy-quick.res

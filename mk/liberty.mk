@@ -36,7 +36,9 @@ liberty: $(LIB_GEN)
 liberty-update: $(LIB_GEN)
 	cp $(LIB_GEN) views/
 
-$(R)/liberty-views.res: $(LIB_GEN) $(LIB_VIEWS)
+# every part listed first, longest units first over all corners: make starts them in this order
+LIB_ORDERED := $(foreach u,$(LIB_UNITS),$(foreach c,$(LIB_CORNERS),$(B)/liberty/$(c)/$(u).part))
+$(R)/liberty-views.res: $(LIB_ORDERED) $(LIB_GEN) $(LIB_VIEWS)
 	@mkdir -p $(R); for c in $(LIB_CORNERS); do g=$(B)/liberty/voltdom__$$c.lib; v=views/voltdom__$$c.lib; \
 	  if cmp -s $$g $$v; then echo "PASS liberty-view-$$c $$v equals the regenerated $$g"; \
 	  else echo "FAIL liberty-view-$$c $$v differs from the regenerated $$g ($$(diff $$g $$v 2>&1 | grep -c '^[<>]') lines; make liberty-update)"; fi; done >$@

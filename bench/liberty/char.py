@@ -676,6 +676,13 @@ def units(cells):
             sys.exit('char.py: cell %s is not in SPEC (bench/liberty/char.py): say how to characterize it' % c)
     act = [c for c in sorted(cells) if SPEC[c][0] in ('domino', 'dff')]
     rest = [c for c in sorted(cells) if c not in act]
+    # longest first (make starts them in this order, so the short ones fill the gaps at the end): a rough count
+    # of transients, a data pin of a domino cell costing its 3 constraints x (1 + COARSE + NBISECT) runs, the
+    # register its 4 constraints, 36 table runs and 8 leakage transients of 1 us (about 10 short runs each)
+    def cost(c):
+        n = len([p for p, d in verilog_pins(c) if d == 'input' and p not in POWER])
+        return 3 * (n - 1) * (1 + len(COARSE) + NBISECT) if SPEC[c][0] == 'domino' else 4 * (1 + len(COARSE) + NBISECT) + 36 + 80
+    act.sort(key=lambda c: (-cost(c), c))
     return [(c, [c]) for c in act] + ([('others', rest)] if rest else [])
 
 
