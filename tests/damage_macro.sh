@@ -17,7 +17,8 @@ copy swap
 sed -i 's/^puts "sr_chain: routed/set nets [lmap n $nets {string map {{s3 A} {s3 @} {s3 B} {s3 A}} $n}]; set nets [lmap n $nets {string map {{s3 @} {s3 B}} $n}]\n&/' "$D/sr_swap/macro.tcl"
 copy drc
 sed -i 's/^tile::powerports$/&\ntile::shape CLK metal2 2.2 3.0 2.3 3.1/' "$D/sr_drc/macro.tcl"
-for c in swap drc; do MACROS_DIR=$D "$top/tests/macro_check.sh" sr_$c >"$D/$c.log" 2>&1 & done; wait
+# one after the other: this test is one make job, so it runs one tool at a time (make's -j decides the rest)
+for c in swap drc; do MACROS_DIR=$D "$top/tests/macro_check.sh" sr_$c >"$D/$c.log" 2>&1; done
 lvs=$(grep ' lvs ' "$BUILD/results/macro-sr_swap.res"); drc=$(grep ' drc_magic ' "$BUILD/results/macro-sr_swap.res")
 case "$drc" in PASS*) ;; *) lvs="(copy did not build clean: $drc)";; esac
 case "$lvs" in FAIL*lvs*) echo "PASS damage-macro-swap stage 3 A/B swapped: $lvs" ;; *) echo "FAIL damage-macro-swap LVS did not reject the swap: $lvs" ;; esac >>"$res.tmp"
