@@ -96,20 +96,31 @@ fmax bisection and the ss corner: `make measure CORNERS=tt FMAX=0` after a keepe
 with `-j2` (5 min CPU), which is the loop that meets the target on 2 cores. The decap droop bench
 (`make droop`, 10 ohm supply) finds 0.5 % VDD with or without the macro's decap.
 
-`make test` runs in stages (build, cell checks, damage, sims, liberty, kit-xor, block, macros, energy) and
-writes each stage's wall time to `reports/ci-times.md`.
+`make test` runs in stages, one after the other, each with make's own -j: build, cell-checks, damage, sims, then
+one stage per `mk/*.mk` fragment holding that fragment's results (macros, liberty, kit_xor, block, energy, then any
+new fragment by name), then `other`; it writes each stage's wall and CPU time to `reports/ci-times.md`.
+Every ngspice session is a make target of its own (Liberty: one per cell and corner; sims: one per corner; domino:
+seven; energy: tt, ss, droop), with one OpenMP thread (`NGSPICE_THREADS`, default 1), so `make -jN` never runs more
+than N sessions. Every unit of a long step prints a line with a count as it finishes, e.g.
+`[7/18] liberty ss voltdom__xcnand4_1 41 s`, `[4/9] energy tt xcbad_random capture FAIL (damaged copy: must fail),
+300.13 fJ/op; session 101 s`, and a line per finished stage (`[6/10] stage liberty 204 s (CPU 351 s)`).
+`.ci/run` first prints `UNMET.md` when the root holds one; its last line stays "N passed, N failed".
 
 ## Times here (measured 2026-12-16 on this 8-core machine, shared with other jobs)
 
 | command | jobs | wall time |
 |---|---|---|
-| `.ci/run` (fresh clone, `make -j8 test`, all stages; `reports/ci-times.md`) | `-j8` | 7 min 11 s |
+| `.ci/run` on a fresh clone pinned to 2 cores (`git clone`, `taskset -c 0,1 .ci/run`; `reports/ci-times.md`) | `-j2` | 10 min 33 s (282 passed, 0 failed) |
+| the same before this change (`ci` at 1062da4) | `-j2` | stopped after 36 min 54 s, Liberty stage still running |
+| `.ci/run` (fresh clone, `make -j8 test`, all stages), before this change | `-j8` | 7 min 11 s |
 | `make` (fresh clone: cells, macros, measure) | `-j4` | 5 min 41 s |
 | `make measure` (both corners, fmax) after changing one keeper width | `-j2` | 6 min 22 s |
 | `make measure CORNERS=tt FMAX=0` after changing one keeper width | `-j2` | 2 min 30 s |
 
-The longest stage is the Liberty characterization (about 7.5 min CPU for three corners); the bench scripts
-start their ngspice sessions side by side regardless of make's -j, so on a real 2-core machine expect
-much more than the 8-core wall times: a fresh-clone `.ci/run` pinned to 2 cores (`taskset -c 0,1`) had
-finished build, cell checks, damage and sims after 9 min, and the Liberty stage was still running 21 min later
-(three corners side by side on 2 cores) when the session ended; expect 40-50 min on 2 cores. `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
+What made the 2-core run slow was ngspice's default of two OpenMP threads per session (it ignores
+`OMP_NUM_THREADS`; `.options num_threads=1` sets it) with the benches starting their sessions side by side:
+on 2 cores, two sessions of two spinning threads each slowed every session 10 to 20 times (the Liberty pass of
+srand4_1, 6 s alone, took over 100 s; the sims stage 579 s, against 60 s now). Before (1062da4, `taskset -c 0,1
+.ci/run`): build 25 s, cell-checks 90 s, damage 30 s, sims 579 s, liberty still running after 1 490 s (two of three
+corners at their third cell) when stopped. After: see `reports/ci-times.md` (980 s CPU in 632 s wall on 2 cores).
+`make gate` runs the DRC/LVS/LEF/damage checks without the benches.
