@@ -16,7 +16,8 @@ with the standard library, as matplotlib is not installed). `make droop` runs th
   `source` column says which (`macro` or `cells`), so a comparison of a macro against a cell-level chain is visible.
   `MACROS=0 bench/energy/run.sh` forces the cell-level chains.
 - **Sessions** (`bench/energy/run.sh`, at most `JOBS` ngspice at once: `make measure` passes make's `-j`, 1 without a
-  `-j`; one OpenMP thread each, `NGSPICE_THREADS`; a line per chain and corner as each session ends): per corner (tt 1.80 V 25 C, ss 1.60 V 100 C)
+  `-j`; one OpenMP thread each, `NGSPICE_THREADS`: the tt energy session took 223 s wall and 201 s CPU with one
+  thread, 211 s and 302 s with two, the same 242 measurements; a line per chain and corner as each session ends): per corner (tt 1.80 V 25 C, ss 1.60 V 100 C)
   one session loads the models once and runs all three chains with the same clock and the same data: `random`
   (16-bit LFSR, fixed seed, about 50 % activity), `worst` (the bit toggles every cycle) and `idle` (data held low).
   A second session per corner does the fmax bisection with only the three worst-pattern chains (a powered-down chain
