@@ -103,14 +103,14 @@ Every ngspice session is a make target of its own (Liberty: one per cell and cor
 seven; energy: tt, ss, droop), with one OpenMP thread (`NGSPICE_THREADS`, default 1), so `make -jN` never runs more
 than N sessions. Every unit of a long step prints a line with a count as it finishes, e.g.
 `[7/18] liberty ss voltdom__xcnand4_1 41 s`, `[4/9] energy tt xcbad_random capture FAIL (damaged copy: must fail),
-300.13 fJ/op; session 101 s`, and a line per finished stage (`[6/10] stage liberty 204 s (CPU 351 s)`).
+300.13 fJ/op; session 101 s`, and a line per finished stage (`[6/10] stage liberty 178 s (CPU 297 s)`).
 `.ci/run` first prints `UNMET.md` when the root holds one; its last line stays "N passed, N failed".
 
 ## Times here (measured 2026-12-16 on this 8-core machine, shared with other jobs)
 
 | command | jobs | wall time |
 |---|---|---|
-| `.ci/run` on a fresh clone pinned to 2 cores (`git clone`, `taskset -c 0,1 .ci/run`; `reports/ci-times.md`) | `-j2` | 10 min 33 s (282 passed, 0 failed) |
+| `.ci/run` on a fresh clone pinned to 2 cores (`git clone /work/wt-ci /tmp/ci-clone3; cd /tmp/ci-clone3; taskset -c 0,1 .ci/run`; `reports/ci-times.md`) | `-j2` | 8 min 42 s (282 passed, 0 failed; two earlier runs of this branch: 10 min 36 s, 10 min 33 s) |
 | the same before this change (`ci` at 1062da4) | `-j2` | stopped after 36 min 54 s, Liberty stage still running |
 | `.ci/run` (fresh clone, `make -j8 test`, all stages), before this change | `-j8` | 7 min 11 s |
 | `make` (fresh clone: cells, macros, measure) | `-j4` | 5 min 41 s |
@@ -122,5 +122,5 @@ What made the 2-core run slow was ngspice's default of two OpenMP threads per se
 on 2 cores, two sessions of two spinning threads each slowed every session 10 to 20 times (the Liberty pass of
 srand4_1, 6 s alone, took over 100 s; the sims stage 579 s, against 60 s now). Before (1062da4, `taskset -c 0,1
 .ci/run`): build 25 s, cell-checks 90 s, damage 30 s, sims 579 s, liberty still running after 1 490 s (two of three
-corners at their third cell) when stopped. After: see `reports/ci-times.md` (980 s CPU in 632 s wall on 2 cores).
+corners at their third cell) when stopped. After: see `reports/ci-times.md` (854 s CPU in 521 s wall on 2 cores; Liberty 178 s).
 `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
