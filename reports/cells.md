@@ -2,20 +2,20 @@
 
 | cell | size (um) | devices | checks passed | checks failed | lowest clock (hold, ff 1.8 V 100 C) | worst charge-sharing droop |
 |---|---|---|---|---|---|---|
-| voltdom__decap_4 | 1.840 x 2.380 | 2 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__decap_8 | 3.680 x 2.380 | 4 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__dfn_1 | 12.420 x 2.380 | 24 | damage, drc_klayout, drc_magic, func, kit, liberty, lvs | - | - | - |
-| voltdom__diode_2 | 0.920 x 2.380 | 0 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__fill_1 | 0.460 x 2.380 | 0 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__fill_2 | 0.920 x 2.380 | 0 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__spare_1 | 5.520 x 2.380 | 12 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__srand4_1 | 5.520 x 2.380 | 9 | drc_klayout, drc_magic, func, glitch, hold, kit, liberty, lvs, share | - | < 0.1 MHz | 0.114 V |
-| voltdom__sror4_1 | 5.520 x 2.380 | 9 | drc_klayout, drc_magic, func, glitch, hold, kit, liberty, lvs, share | - | < 0.1 MHz | 0.000 V |
-| voltdom__tap_1 | 0.460 x 2.380 | 0 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__tiehi_1 | 1.840 x 2.380 | 3 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__tielo_1 | 1.380 x 2.380 | 2 | drc_klayout, drc_magic, kit, lvs, sim | - | - | - |
-| voltdom__xcnand4_1 | 7.360 x 2.380 | 17 | damage, drc_klayout, drc_magic, func, glitch, hold, kit, liberty, lvs, share | - | < 0.1 MHz | 0.260 V |
-| voltdom__xcnor4_1 | 7.360 x 2.380 | 17 | drc_klayout, drc_magic, func, glitch, hold, kit, liberty, lvs, share | - | < 0.1 MHz | 0.260 V |
+| voltdom__decap_4 | 1.840 x 2.380 | 2 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__decap_8 | 3.680 x 2.380 | 4 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__dfn_1 | 12.420 x 2.380 | 24 | drc_klayout, drc_magic, func, lvs | - | - | - |
+| voltdom__diode_2 | 0.920 x 2.380 | 0 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__fill_1 | 0.460 x 2.380 | 0 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__fill_2 | 0.920 x 2.380 | 0 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__spare_1 | 5.520 x 2.380 | 12 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__srand4_1 | 5.520 x 2.380 | 9 | drc_klayout, drc_magic, func, glitch, hold, lvs, share | - | < 0.1 MHz | 0.114 V |
+| voltdom__sror4_1 | 5.520 x 2.380 | 9 | drc_klayout, drc_magic, func, glitch, hold, lvs, share | - | < 0.1 MHz | 0.000 V |
+| voltdom__tap_1 | 0.460 x 2.380 | 0 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__tiehi_1 | 1.840 x 2.380 | 3 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__tielo_1 | 1.380 x 2.380 | 2 | drc_klayout, drc_magic, lvs, sim | - | - | - |
+| voltdom__xcnand4_1 | 7.360 x 2.380 | 17 | damage, drc_klayout, drc_magic, func, glitch, hold, lvs, share | - | < 0.1 MHz | 0.260 V |
+| voltdom__xcnor4_1 | 7.360 x 2.380 | 17 | drc_klayout, drc_magic, func, glitch, hold, lvs, share | - | < 0.1 MHz | 0.260 V |
 | voltdom__spare_1_untied | 5.520 x 2.380 | 12 | drc_klayout, drc_magic, lvs, sim | - | - | - |
 | voltdom__xcnand4_1_cutkeeper | 7.360 x 2.380 | 17 | drc_klayout, drc_magic, lvs | - | - | - |
 
