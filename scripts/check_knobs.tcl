@@ -13,7 +13,7 @@ set settings [dict create \
     PERIOD      {num 1e-10 1e-6}   SS_PERIOD {num 1e-10 1e-6}  TSTEP {num 1e-13 1e-10} \
     NCYC        {int 4 200}        FMAX      {int 0 1}          FMAX_STEPS {int 1 20} \
     FMAX_PMIN   {num 1e-11 1e-6}   DROOP_RS  {num 0 1000}       DROOP_LIMIT {num 0.001 0.5} \
-    CORNERS     {word tt ss} \
+    CORNERS     {word tt ss}      NGSPICE_THREADS {int 1 64} \
     B {path} PDK_ROOT {path} PDK {path} PYTHON_EXE {path} ABUT_PY {path} KIT_XOR_PY {path}]
 
 # a number as ngspice writes it: 25p, 5e-9, 1n
