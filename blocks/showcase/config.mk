@@ -1,0 +1,18 @@
+# ORFS design config of the showcase block on the voltdom platform (platform/voltdom): the same netlist,
+# constraints and floorplan as blocks/showcase/flow.tcl, run by OpenROAD-flow-scripts instead of plain Tcl.
+# Run: make -f $FLOW_HOME/Makefile PLATFORM_DIR=$PWD/platform/voltdom DESIGN_CONFIG=$PWD/blocks/showcase/config.mk
+#      WORK_HOME=$PWD/build/orfs   (mk/orfs.mk does this in `make test`)
+export DESIGN_NAME = voltdom_showcase
+export DESIGN_NICKNAME = showcase
+export PLATFORM    = voltdom
+
+VOLTDOM_SHOWCASE := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+# a gate-level netlist of voltdom cells: no synthesis (see platform/voltdom/config.mk)
+export SYNTH_NETLIST_FILES ?= $(VOLTDOM_SHOWCASE)showcase.v
+export SDC_FILE = $(VOLTDOM_SHOWCASE)showcase.sdc
+export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
+
+# 5 rows of 66 sites (30.36 x 11.90 um core), a one-row margin above and below and 6 sites left and right
+# for the IO pins: as blocks/showcase/flow.tcl
+export DIE_AREA  = 0 0 35.88 16.66
+export CORE_AREA = 2.76 2.38 33.12 14.28
