@@ -88,3 +88,9 @@ export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/voltdom.lyt
 export PWR_NETS_VOLTAGES ?= VPWR 1.8
 export GND_NETS_VOLTAGES ?= VGND 0.0
 export IR_DROP_LAYER ?= met1
+
+#-----------------------------------------------------
+# Threads: OpenMP threads that spin while waiting made global placement of the 14-cell showcase take 20..40 s
+# instead of under 1 s with NUM_CORES=8 on a busy shared machine; passive waiting removes that
+#-----------------------------------------------------
+export OMP_WAIT_POLICY ?= PASSIVE
