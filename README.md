@@ -37,6 +37,9 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `liberty-*` | `bench/liberty` (`mk/liberty.mk`) | views equal the regenerated ones, one arc per cell re-simulated within 10 %, OpenSTA reads them, a halved delay is caught |
 | `lef-pins*`, `lef-tlef`, `verilog-views` | `mk/block.mk` | LEF pins lie on their layout shapes (a moved pin is caught), tech LEF, one-file Verilog compiles |
 | `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, merged GDS clean in both decks, LVS, OpenSTA at three corners |
+| `orfs-route`, `orfs-drc_klayout`, `orfs-drc_magic`, `orfs-lvs` | `platform/voltdom` with `blocks/showcase/config.mk`, run by OpenROAD-flow-scripts (`$FLOW_HOME`) floorplan to detailed route and GDS merge (`scripts/orfs_run.sh`, `mk/orfs.mk`, `docs/orfs.md`) | 0 router violations and no DRT-0073; ORFS's merged GDS: kit deck 0 items, Magic drc(full) 0; netgen LVS of its extraction against the routed netlist matches |
+| `orfs-damage` | copies in `build/orfs/check/damage` | a cell moved 0.23 um fails both decks, swapped inputs fail LVS, route logs with DRT-0073 or violations fail |
+| `datasheets-views`, `datasheets-damage` | `docs/cells/<cell>.md` and `.png` (`make datasheets-update`, `scripts/datasheet/`, `mk/datasheets.mk`) | the committed datasheets equal the regenerated ones above their "Checks" heading, PNGs byte for byte; a changed figure, a missing and a stray datasheet are caught |
 | `kit-xor*` | `scripts/kit_xor.py` | no cell equals a sky130_fd_sc_hd/hdll cell; a kit cell and its shifted copy are found equal |
 
 Cells are found from `cells/*/layout.tcl`; a folder may add variants with a `variants` file
