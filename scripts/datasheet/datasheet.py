@@ -122,7 +122,9 @@ def template_note(lib):
 
 def checks(cell, resdir):
     """Result lines naming this cell, and the library-wide checks, from <resdir>/*.res; with the results' date."""
-    files = sorted(glob.glob(os.path.join(resdir, "*.res")))
+    # the datasheet checks themselves are left out: they judge these files, not the cell
+    files = sorted(f for f in glob.glob(os.path.join(resdir, "*.res"))
+                   if not os.path.basename(f).startswith("datasheets-"))
     if not files:
         return None, [], []
     newest = max(os.path.getmtime(f) for f in files)
