@@ -16,7 +16,9 @@ filler, ORFS's finish and its KLayout GDS merge of the cells' own GDS), `NUM_COR
 | `orfs-lvs` | Magic's flat extraction of that GDS against the routed netlist (`write_verilog -include_pwr_gnd` from `6_final.odb`) with the cell schematics: netgen "match uniquely", no property errors (`scripts/block_lvs.sh`; ORFS's `make lvs` fails as installed) |
 | `orfs-damage` | the GDS with `voltdom__xcnand4_1` moved 0.23 um fails both decks; the netlist with u_and A/B swapped fails LVS; copies of the route log with a DRT-0073 line and with violations left fail the route check |
 
-Measured here (2026-12-16): with `taskset -c 0,1` (NUM_CORES=2) ORFS took 65..77 s and the whole script 90..95 s;
+Measured here (2026-12-16): with `taskset -c 0,1` (NUM_CORES=2) ORFS took 65..77 s and `make orfs` 95..105 s
+(the rest: both decks and Magic on the GDS and its damaged copy, LVS twice); ORFS's own stages take about 15 s of
+that, the remainder is its per-step start-up (a sub-make, Python and an OpenROAD start per step);
 unpinned on the shared 8-core machine 45..54 s for ORFS. Result: 0 violations, 73 instances (the netlist's 14 with its
 two tie cells replaced by ORFS's tie-fanout repair with one per load, 4 tiehi and 4 tielo; 17 taps; 36 decap/fill
 fillers), kit deck 0, Magic 0, LVS 199 devices.
