@@ -18,7 +18,7 @@ filler, ORFS's finish and its KLayout GDS merge of the cells' own GDS), `NUM_COR
 
 Measured here (2026-12-16): with `taskset -c 0,1` (NUM_CORES=2) ORFS took 65..77 s and `make orfs` 95..105 s
 (the rest: both decks and Magic on the GDS and its damaged copy, LVS twice); ORFS's own stages take about 15 s of
-that, the remainder is its per-step start-up (a sub-make, Python and an OpenROAD start per step);
+that (its per-step elapsed table), the rest is start-up between steps (sub-make, Python, OpenROAD start; not profiled);
 unpinned on the shared 8-core machine 45..54 s for ORFS. Result: 0 violations, 73 instances (the netlist's 14 with its
 two tie cells replaced by ORFS's tie-fanout repair with one per load, 4 tiehi and 4 tielo; 17 taps; 36 decap/fill
 fillers), kit deck 0, Magic 0, LVS 199 devices.
