@@ -5,7 +5,6 @@
 # the regenerated ones above their "## Checks" heading and their PNGs; datasheets-damage shows a changed figure,
 # a missing datasheet and a stray one are caught.
 DS_DIR  := $(B)/datasheets
-DS_PY   ?= python3
 DS_SRC  := scripts/datasheet/datasheet.py scripts/datasheet/liberty.py scripts/datasheet/lef.py scripts/datasheet/render.py \
            views/voltdom.lef $(wildcard views/voltdom__*.lib) $(foreach c,$(FOLDERS),cells/$(c)/cell.md cells/$(c)/$(c).v $(B)/gds/$(c).gds)
 .PHONY: datasheets datasheets-update
@@ -14,7 +13,7 @@ datasheets: $(DS_SRC)
 	@mkdir -p $(DS_DIR)/png
 	@klayout -zz -r scripts/datasheet/render.py -rd gds=$(B)/gds -rd out=$(DS_DIR)/png -rd cells="$(FOLDERS)" >$(DS_DIR)/render.log 2>&1 \
 	 || { tail -3 $(DS_DIR)/render.log; exit 1; }
-	@$(DS_PY) scripts/datasheet/datasheet.py $(DS_DIR) $(R) $(FOLDERS)
+	@python3 scripts/datasheet/datasheet.py $(DS_DIR) $(R) $(FOLDERS)
 datasheets-update: datasheets
 	@mkdir -p docs/cells; for c in $(FOLDERS); do cp $(DS_DIR)/$$c.md $(DS_DIR)/png/$$c.png docs/cells/; done
 	@echo "docs/cells: $(words $(FOLDERS)) datasheets updated"
