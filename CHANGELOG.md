@@ -6,6 +6,9 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 ## 0.3.0 (in progress)
 - `UNMET.md`: the one list of figures not yet met, printed by `.ci/run`.
 - LICENSE (Apache-2.0, as the SKY130 kit), VERSION, this changelog.
+- `platform/voltdom`: an OpenROAD-flow-scripts platform; `make orfs` (in `make test`) routes the showcase with it
+  and checks the merged GDS (kit deck, Magic, LVS); `docs/orfs.md`.
+- `docs/cells/<cell>.md`: one datasheet per cell with a layout picture (`make datasheets-update`).
 
 ## 0.2.0
 - Chain macros tiled by `lib/tile.tcl`: `xc_chain`, `sr_chain`, `kit_chain` (reference), `reg_pair`.

@@ -13,7 +13,6 @@ is cut while a row remains. Measured values are from the command in the last col
 | keeper loop, both corners with fmax (issue 10) | <= 3 min on 2 cores | 16 min 15 s (`make measure XC_KEEPER_W=0.5`, taskset -c 0,1) | issue 10 |
 | energy figures of the fast settings against a careful run (issue 10) | within 1 % | not measured | issue 10 |
 | `.ci/run` on 2 cores (issue 10) | <= 20 min | 29 min 17 s (taskset -c 0,1, fresh clone) | issue 10; `reports/ci-times.md` |
-| ORFS platform routes the showcase clean (issue 10) | 0 DRT, kit deck 0 | no platform folder | issue 10 |
 | SR-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.0x | 1.47x (384.3 / 260.9 fJ) | `make measure`, reports/energy.md |
 | XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 2.02x (527.4 / 260.9 fJ) | `make measure`, reports/energy.md |
 | fastest style fmax vs kit chain (issue 11) | >= 2.0x | 0.62x (XC 317 MHz / kit 515 MHz) | `make measure`, reports/energy.md |
