@@ -5,6 +5,10 @@
 #   liberty-arcs.res    one arc per cell re-simulated from scratch (bench/liberty/verify.py) within 10 %
 #   liberty-sta.res     OpenSTA reads every view without error or warning (and rejects tests/cases/liberty_sta_bad.lib)
 #   liberty-damage.res  copies of a view with one delay halved (tests/cases/liberty_damage.txt) fail the arc check
+#   liberty-leak.res    no leakage value at ff -40 C above tt 25 C (bench/liberty/leak_check.py), and a copy with the
+#                       pre-fix XC precharge value fails it
+#   liberty-op.res      a leakage op that ngspice solves only by its transient fallback is flagged, and the bench's
+#                       Newton limit gives the DC solution (tests/liberty_op.py)
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIB_GEN     := $(foreach c,$(LIB_CORNERS),$(B)/liberty/voltdom__$(c).lib)
 LIB_VIEWS   := $(foreach c,$(LIB_CORNERS),views/voltdom__$(c).lib)
@@ -61,4 +65,19 @@ $(R)/liberty-damage.res: tests/liberty_damage.sh tests/liberty_halve.py tests/ca
 	@mkdir -p $(R) $(B)/liberty; t=$$(date +%s); tests/liberty_damage.sh $(B) views/voltdom__tt_025C_1v80.lib >$@ 2>$(B)/liberty/damage.log || \
 	  echo "FAIL damage-liberty script error ($(B)/liberty/damage.log)" >>$@; scripts/progress.sh liberty-damage 1 $$t liberty damage tests
 
+# cold corner against tt; the damaged copy has xcnand4_1's precharge leakage as the transient fallback gave it
+LIB_COLD := views/voltdom__ff_n40C_1v95.lib
+LIB_TT   := views/voltdom__tt_025C_1v80.lib
+$(R)/liberty-leak.res: bench/liberty/leak_check.py $(LIB_COLD) $(LIB_TT)
+	@mkdir -p $(R) $(B)/liberty; python3 bench/liberty/leak_check.py $(LIB_COLD) $(LIB_TT) >$@.tmp; \
+	 sed '/cell (voltdom__xcnand4_1)/,/^  }/ s/\(when : "!CLK" ; value : \)[^ ]*/\1643.8/' $(LIB_COLD) >$(B)/liberty/leak-dmg.lib; \
+	 if python3 bench/liberty/leak_check.py $(B)/liberty/leak-dmg.lib $(LIB_TT) dmg | grep -q '^FAIL liberty-leak-dmg-voltdom__xcnand4_1 '; \
+	 then echo "PASS damage-liberty-leak a copy of $(LIB_COLD) with xcnand4_1 !CLK at 643.8 nW (the fallback value) fails"; \
+	 else echo "FAIL damage-liberty-leak a copy of $(LIB_COLD) with xcnand4_1 !CLK at 643.8 nW passed the leakage check"; fi >>$@.tmp; \
+	 mv $@.tmp $@
+$(R)/liberty-op.res: tests/liberty_op.py bench/liberty/leak_check.py $(LIB_PY) $(LIB_TT) $(B)/spice/voltdom__xcnand4_1.pex.spice
+	@mkdir -p $(R) $(B)/liberty; python3 tests/liberty_op.py $(B) $(LIB_TT) >$@.tmp 2>$(B)/liberty/optest.log || \
+	  echo "FAIL liberty-op script error ($(B)/liberty/optest.log)" >>$@.tmp; mv $@.tmp $@
+
 EXTRA_RES += $(R)/liberty-views.res $(R)/liberty-arcs.res $(R)/liberty-sta.res $(R)/liberty-damage.res
+EXTRA_RES += $(R)/liberty-leak.res $(R)/liberty-op.res

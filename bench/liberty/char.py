@@ -170,6 +170,7 @@ class Char:
         then NBISECT batches bisect each constraint's bracket. Returns the constraint values."""
         self.res = {}
         self.cons = []     # constraint runs: (key, offset, run, batch)
+        self.leak_ops = {}  # leakage operating-point runs: run -> (cell, state)
         self.counter = [0]
         cells = sorted(self.cells)
         d = Deck(self.vdd, cells, self.cells, self.counter)
@@ -187,10 +188,22 @@ class Char:
         s = Session(d.text(self.header(), inc), os.path.join(self.work, 'unit-%s.sp' % unit))
         try:
             self.vals.update(s.run(d.take()))
+            self.check_ops(s)
             cons = self.constraints(d, s)
         finally:
             s.close()
         return cons
+
+    def check_ops(self, s):
+        """Refuse a leakage state whose operating point is not a DC solution: when ngspice's Newton iteration,
+        gmin and source stepping all fail, `op` silently returns the end of a 10 us transient from zero, and the
+        supply current then includes the charging of nodes that only leakage holds (at ff -40 C this read
+        643.8 nW for the XC cells' precharge state, whose DC leakage is 0.009 nW; docs/liberty.md)."""
+        bad = sorted(self.leak_ops[p] for p in s.fallback if p in self.leak_ops)
+        if bad:   # (the caller's finally closes the session)
+            sys.exit('char.py: %s: leakage operating point not converged (ngspice fell back to a transient op), '
+                     'refusing to measure it: %s (see %s)' % (self.corner, ', '.join('%s %s' % b for b in bad),
+                                                               self.work))
 
     def v(self, name):
         return self.vals.get(name.lower())
@@ -245,6 +258,8 @@ class Char:
             when = '&'.join((pin if st[pin] else '!' + pin) for pin in sorted(st)) if st else ''
             if info['kind'] == 'dff':
                 when = '&'.join([when, 'Q' if internal['Q'] else '!Q'])
+            else:
+                self.leak_ops[p] = (c, when or '(the one state)')
             lk.append((name, when))
         self.res[(c, 'leak')] = lk
 

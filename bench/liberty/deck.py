@@ -12,6 +12,13 @@ LOADS = [0.0005, 0.005, 0.02]     # output load, pF
 MID = 1                           # middle index: constraints, capacitance, clock power use it
 LO_TH, HI_TH = 0.2, 0.8           # slew thresholds (fraction of VDD); delays at 50 %
 STEP_TABLE, STEP_CONS = 0.01, 0.02   # transient step limit (ns): tables, constraint sweeps
+# leakage operating points: a gmin far below the currents measured (ngspice's default 1e-12 S is not), and a
+# Newton iteration limit (itl1, default 100) that lets the plain DC iteration converge at that gmin: at ff -40 C
+# the nodes a static state leaves floating (the foot and stack nodes of a precharged XC cell) are held by fA
+# currents, and the xcnand4_1 precharge state needs between 800 and 1000 iterations (docs/liberty.md). A state
+# that still does not converge is refused (Session.fallback), never measured.
+OP_GMIN, OP_ITL1 = 1e-18, 5000
+FALLBACK = 'Transient op started'   # ngspice's note when op falls back to a 10 us transient (not a DC solution)
 
 
 def sig(x, n=4):
@@ -69,8 +76,9 @@ class Deck:
             last = t
         return ' '.join(out)
 
-    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False):
-        """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name."""
+    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False, itl1=OP_ITL1):
+        """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name.
+        op: an operating point (itl1: its Newton iteration limit; tests/liberty_op.py sets ngspice's default)."""
         p = 'r%d' % self.counter[0]
         self.counter[0] += 1
         if self.n:   # free the vectors of the runs before (they were measured already)
@@ -83,8 +91,9 @@ class Deck:
             for o in self.info[c]['outs']:
                 cl = loads.get(o, LOADS[MID]) if c == cell else LOADS[MID]
                 self.cmds.append('alter c%s_%s = %sp' % (u, o, sig(cl, 6)))
-        if op:   # leakage: a gmin far below the currents measured (ngspice's default 1e-12 S is not)
-            self.cmds += ['option gmin=1e-18', 'op', 'option gmin=1e-12']
+        if op:   # leakage: OP_GMIN, OP_ITL1; the markers let the Session tell which op fell back to a transient
+            self.cmds += ['echo @@op %s' % p, 'option gmin=%s itl1=%d' % (sig(OP_GMIN), itl1), 'op',
+                          'option gmin=1e-12 itl1=100', 'echo @@op-end']
         else:
             self.cmds.append('tran %sn %sn' % (sig(step, 6), sig(tstop, 6)))
         self.node[p] = self.prefix[cell]
@@ -142,6 +151,7 @@ class Session:
             f.write(deck_text.replace('\n.end\n', '\n.options num_threads=%s\n.end\n' % threads, 1))
         self.log = open(path + '.log', 'w')
         self.k = 0
+        self.fallback = set()   # runs (Deck.inst names) whose op ngspice solved only by its transient fallback
         # cwd: ngspice drops bsim4v5.out into its working directory
         self.p = subprocess.Popen(['ngspice', '-p', path], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=os.path.dirname(path))
@@ -159,10 +169,19 @@ class Session:
         w = threading.Thread(target=feed)
         w.start()
         vals = {}
+        cur = None   # the op run between its @@op / @@op-end markers
         for line in self.p.stdout:
             if line.strip() == tag:
                 break
             self.log.write(line)
+            if line.startswith('@@op '):
+                cur = line.split()[1]
+            elif line.startswith('@@op-end'):
+                cur = None
+            elif cur and FALLBACK in line:
+                # the op did not converge (plain Newton, gmin and source stepping failed): ngspice hands back the
+                # end of a 10 us transient from zero, where nodes with slow leakage paths are still charging
+                self.fallback.add(cur)
             mm = re.match(r'^\s*(\w+)\s*=\s*([-+0-9.eE]+)', line)
             if mm:
                 try:

@@ -9,6 +9,8 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 - `platform/voltdom`: an OpenROAD-flow-scripts platform; `make orfs` (in `make test`) routes the showcase with it
   and checks the merged GDS (kit deck, Magic, LVS); `docs/orfs.md`.
 - `docs/cells/<cell>.md`: one datasheet per cell with a layout picture (`make datasheets-update`).
+- Liberty ff -40 C: the XC cells' precharge leakage was an unconverged operating point (643.8 nW, now 0.009352 nW);
+  leakage ops converge (itl1 5000) or are refused; checks `liberty-leak` and `liberty-op` (`docs/liberty.md`).
 
 ## 0.2.0
 - Chain macros tiled by `lib/tile.tcl`: `xc_chain`, `sr_chain`, `kit_chain` (reference), `reg_pair`.

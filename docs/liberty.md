@@ -53,8 +53,9 @@ make liberty-update   # ... and copy them to views/ (commit them)
 - Leakage (nW): power delivered by VPWR/VPB and by every input held at VDD (gate leakage flows from
   it). Dynamic cells: precharge (`!CLK`) and evaluation with each output's firing word, each by an
   operating point (one DC solution) with gmin 1e-18 S (ngspice's default 1e-12 S would swamp pA
-  currents); the evaluation with no input word is not a static state (both dynamic nodes float) and is
-  not listed. dfn_1: every CLK, D, Q combination, set by a transient and averaged over its last 100 ns
+  currents) and a Newton limit of `OP_ITL1` = 5000 iterations (ngspice's default is 100); an operating
+  point that does not converge is refused (see "Leakage operating points" below); the evaluation with no
+  input word is not a static state (both dynamic nodes float) and is not listed. dfn_1: every CLK, D, Q combination, set by a transient and averaged over its last 100 ns
   of 1 us (the latches' stack nodes settle slowly). `cell_leakage_power` is the mean of the states.
   Values are rounded to 1e-6 nW (below that ngspice gives numerical noise of either sign).
   tie, tap, fill, decap, diode, spare: one state, pins and power only (tie and spare outputs are
@@ -73,6 +74,10 @@ make liberty-update   # ... and copy them to views/ (commit them)
 | `liberty-sta-<file>` | OpenSTA reads the file with no error or warning and finds all its cells |
 | `damage-liberty-sta` | the same check rejects `tests/cases/liberty_sta_bad.lib` |
 | `damage-liberty-<cell>` | a copy with that cell's checked delay halved (`tests/liberty_halve.py`, cells in `tests/cases/liberty_damage.txt`) fails the arc check |
+| `liberty-leak-<cell>` | no leakage value of the cell (`cell_leakage_power` and every `when` state) in the ff -40 C view is above the tt 25 C view (`bench/liberty/leak_check.py`) |
+| `damage-liberty-leak` | the same check fails a copy of the ff view with xcnand4_1's `!CLK` leakage at 643.8 nW (the value of the unconverged operating point) |
+| `liberty-op-fallback-flagged` | `tests/liberty_op.py`: the xcnand4_1 precharge op at ff -40 C with ngspice's default itl1 100 falls back to a transient op and the session flags it |
+| `liberty-op-converged` | the same op with `OP_ITL1` is a DC solution, its leakage between 0 and the tt view's value |
 
 ## Run time
 Per corner 5 + 1 units (sessions). `make -j4 liberty` here (8 cores shared with other jobs): 1 min 32 s
@@ -80,6 +85,34 @@ wall, 4 min 21 s CPU for the three corners (units 5 s to 33 s each; before: 7.5 
 two threads). Each unit prints `[k/18] liberty <corner> <unit> <s> s` when it finishes. Knobs: `SLEWS`,
 `LOADS` (bench/liberty/deck.py), `COARSE`, `NBISECT` in char.py. `python3 bench/liberty/char.py CORNER BUILD
 OUT.lib CELL...` still runs a whole corner without make (units one after the other).
+
+## Leakage operating points (fixed 2026-12-16)
+Until 2026-12-16 the ff -40 C view gave xcnand4_1 and xcnor4_1 a `!CLK` (precharge) leakage of 643.8 nW and a
+`cell_leakage_power` of 214.6 nW, against 0.045 nW and 0.061 nW at tt 25 C. Not physical: the operating point
+had not converged. In the precharge state (CLK and every input 0) the foot node F and the stack nodes between
+A-B-C-D float, held only by the off devices' leakage, which at ff -40 C is fA. At gmin 1e-18 S ngspice's
+Newton iteration (itl1 100), dynamic and true gmin stepping and source stepping all failed, and `op` then
+silently returned the end of its transient fallback ("Note: Transient op started": a 10 us transient from
+zero, README.optran), where those nodes are still charging: F 0.349 V, the stack nodes 0.07..0.17 V, XS 1.9483 V
+and XP 1.9479 V (1.7 and 2.1 mV below VPWR: the displacement current through the precharge pFETs), 330 nA from
+VPWR = 643.8 nW. Measured on `build/spice/voltdom__xcnand4_1.pex.spice`, ff, 1.95 V, -40 C, all inputs 0:
+
+| op setting | converged | F (V) | I(VPWR) |
+|---|---|---|---|
+| gmin 1e-18, itl1 100..800 (old) | no, transient fallback | 0.349 | 330 nA |
+| gmin 1e-18, itl1 1000 | yes, Newton | 0.109 | 4.796 pA |
+| gmin 1e-17 / 1e-16 / 1e-15 / 1e-14, itl1 100 | yes | 0.106 / 0.091 / 0.059 / 0.027 | 4.796 / 4.797 / 4.810 / 4.934 pA |
+| gmin 1e-12 (ngspice default) | yes | 0.0008 | 18.45 pA (gmin-dominated) |
+
+The converged DC leakage is 4.796 pA x 1.95 V = 0.009352 nW, 4.9x below tt (0.04545 nW), as for srand4_1
+(0.004676 against 0.02272). The same state at 25 C converges at itl1 100 (no fallback), which is why tt and ss
+were right. Raising gmin to converge would change the measurement; more gminsteps, a smaller gminfactor,
+itl2 500, pivtol 1e-22 or abstol 1e-15 did not help. The fix: `OP_ITL1` = 5000 (bench/liberty/deck.py), and
+every leakage op is bracketed by `@@op` markers so the Session sees ngspice's fallback note for that run and
+char.py refuses the state (`leakage operating point not converged`) instead of measuring it. With itl1 100 the
+bench now stops at xcnand4_1 `!CLK` ff -40 C; with 5000 no unit at any corner logs a fallback (tables and
+transients included), and only the two `!CLK` values and the two `cell_leakage_power` values of the ff view
+changed (0.009352 and 0.01247 nW).
 
 ## Notes
 - Negative internal energies are real: a clock edge on a precharged dynamic cell with no evaluation
