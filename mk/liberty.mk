@@ -8,7 +8,8 @@
 #   liberty-leak.res    no leakage value at ff -40 C above tt 25 C (bench/liberty/leak_check.py), and a copy with the
 #                       pre-fix XC precharge value fails it
 #   liberty-op.res      a leakage op that ngspice solves only by its transient fallback is flagged, and the bench's
-#                       Newton limit gives the DC solution (tests/liberty_op.py)
+#                       Newton limit gives the DC solution; the register's old 1 us leakage transient is flagged
+#                       unsettled and LEAK_T passes (tests/liberty_op.py)
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIB_GEN     := $(foreach c,$(LIB_CORNERS),$(B)/liberty/voltdom__$(c).lib)
 LIB_VIEWS   := $(foreach c,$(LIB_CORNERS),views/voltdom__$(c).lib)
@@ -75,7 +76,7 @@ $(R)/liberty-leak.res: bench/liberty/leak_check.py $(LIB_COLD) $(LIB_TT)
 	 then echo "PASS damage-liberty-leak a copy of $(LIB_COLD) with xcnand4_1 !CLK at 643.8 nW (the fallback value) fails"; \
 	 else echo "FAIL damage-liberty-leak a copy of $(LIB_COLD) with xcnand4_1 !CLK at 643.8 nW passed the leakage check"; fi >>$@.tmp; \
 	 mv $@.tmp $@
-$(R)/liberty-op.res: tests/liberty_op.py bench/liberty/leak_check.py $(LIB_PY) $(LIB_TT) $(B)/spice/voltdom__xcnand4_1.pex.spice
+$(R)/liberty-op.res: tests/liberty_op.py bench/liberty/leak_check.py $(LIB_PY) $(LIB_TT) $(B)/spice/voltdom__xcnand4_1.pex.spice $(B)/spice/voltdom__dfn_1.pex.spice
 	@mkdir -p $(R) $(B)/liberty; python3 tests/liberty_op.py $(B) $(LIB_TT) >$@.tmp 2>$(B)/liberty/optest.log || \
 	  echo "FAIL liberty-op script error ($(B)/liberty/optest.log)" >>$@.tmp; mv $@.tmp $@
 

@@ -20,7 +20,7 @@ missing from SPEC stops the run, so a new cell cannot be left out silently.
 Output: deterministic (numbers rounded to 4 significant digits, cells sorted, no date in the header).
 """
 import os, re, subprocess, sys, itertools, json, time
-from deck import Deck, Session, sig, SLEWS, LOADS, MID, LO_TH, HI_TH, STEP_TABLE, STEP_CONS
+from deck import Deck, Session, sig, plain, OP_GMIN, SLEWS, LOADS, MID, LO_TH, HI_TH, STEP_TABLE, STEP_CONS
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TOP = os.path.normpath(os.path.join(HERE, '..', '..'))
@@ -52,9 +52,16 @@ COARSE = [round(-0.8 + 0.25 * k, 3) for k in range(9)]   # offsets of the coarse
 NBISECT = 3                       # halvings of each coarse bracket (0.25 ns -> 31 ps) before interpolating
 # the sources the cells are drawn from (a commit elsewhere, e.g. macros, does not change the views)
 REV_PATHS = ['cells', 'tech', 'lib/voltdom.tcl', 'scripts/build_cell.tcl']
-LEAK_T = 1000.0                   # register leakage: transient length (ns), averaged over its last tenth
+LEAK_T = 1e6                      # register leakage: transient length (ns, 1 ms), averaged over its last tenth
+LEAK_SETTLE = 0.05                # ... which must agree with the average over 0.5..0.6 LEAK_T within 5 % (settled)
 LEAK_RES = 1e-6                   # leakage resolution (nW); ngspice's results below it are numerical noise
 POWER = {'VPWR': 'primary_power', 'VGND': 'primary_ground', 'VPB': 'nwell', 'VNB': 'pwell'}
+
+def settled(i, e, vdd):
+    """A leakage transient's current i (A, last tenth) agrees with e (A, 0.5..0.6 of the run) within LEAK_SETTLE
+    (or within the leakage resolution LEAK_RES)."""
+    return abs(i - e) <= LEAK_SETTLE * max(abs(i), abs(e)) or abs(i - e) * vdd * 1e9 <= LEAK_RES
+
 
 def corner_of(name):
     m = re.fullmatch(r'(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)', name)
@@ -171,6 +178,7 @@ class Char:
         self.res = {}
         self.cons = []     # constraint runs: (key, offset, run, batch)
         self.leak_ops = {}  # leakage operating-point runs: run -> (cell, state)
+        self.leak_tran = {}  # register leakage transients: measurement name -> (Q held, inputs at VDD)
         self.counter = [0]
         cells = sorted(self.cells)
         d = Deck(self.vdd, cells, self.cells, self.counter)
@@ -204,6 +212,21 @@ class Char:
             sys.exit('char.py: %s: leakage operating point not converged (ngspice fell back to a transient op), '
                      'refusing to measure it: %s (see %s)' % (self.corner, ', '.join('%s %s' % b for b in bad),
                                                                self.work))
+
+    def check_leak_tran(self, c, when, name, extra, i):
+        """A register leakage state must be the state asked for (Q at its rail at the end) and settled (the last
+        tenth's average within LEAK_SETTLE of the average over 0.5..0.6 LEAK_T): until 2026-12-16 the average was
+        over 0.9..1 us at ngspice's gmin 1e-12 and still held the latches' charging current and gmin's (ff -40 C
+        !CLK&!D&!Q 0.1234 nW; settled at gmin 1e-18: 0.0216 nW, docs/liberty.md)."""
+        q, _ = self.leak_tran[name]
+        vq = self.need(self.v(name + '_q'), name + '_q')
+        if abs(vq - q * self.vdd) > 0.1 * self.vdd:
+            sys.exit('char.py: %s %s leakage state %s: Q ends at %.3f V, not %s (the state was not set)'
+                     % (self.corner, c, when, vq, 'VDD' if q else '0'))
+        e = self.need(self.v(name + '_e'), name + '_e') + sum(self.need(self.v(x + '_e'), x + '_e') for x in extra)
+        if not settled(i, e, self.vdd):
+            sys.exit('char.py: %s %s leakage state %s not settled: %.4g nW over 0.5..0.6 of %g ns, %.4g nW over '
+                     'its last tenth' % (self.corner, c, when, -e * self.vdd * 1e9, LEAK_T, -i * self.vdd * 1e9))
 
     def v(self, name):
         return self.vals.get(name.lower())
@@ -244,10 +267,13 @@ class Char:
                 d_edges = [(3.0, SLEWS[MID])] if st['D'] != q else []
                 drv = {'CLK': (1, ck_edges), 'D': (q, d_edges)}
                 p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']},
-                           tstop=LEAK_T, step=1.0)
+                           tstop=LEAK_T, step=LEAK_T / 1000, gmin=OP_GMIN)
                 name = 'lk_%s_%d' % (p, k)
                 for n, src in [(name, d.sup(p))] + [('%s_%s' % (name, pin.lower()), d.src(p, pin)) for pin in highs]:
-                    d.m(n, 'AVG i(%s) FROM=%sn TO=%sn' % (src, sig(LEAK_T * 0.9), sig(LEAK_T)))
+                    d.m(n, 'AVG i(%s) FROM=%sn TO=%sn' % (src, plain(LEAK_T * 0.9), plain(LEAK_T)))
+                    d.m(n + '_e', 'AVG i(%s) FROM=%sn TO=%sn' % (src, plain(LEAK_T * 0.5), plain(LEAK_T * 0.6)))
+                d.m(name + '_q', 'FIND v(%s) AT=%sn' % (d.nd(p, 'Q'), plain(LEAK_T)))
+                self.leak_tran[name] = (q, highs)
             else:
                 drv = {pin: (st.get(pin, 0), []) for pin in info['ins']}
                 p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']}, op=True)
@@ -564,6 +590,8 @@ class Char:
         lk = []
         for (name, extra), when in self.res[(c, 'leak')]:
             i = self.need(self.v(name), name) + sum(self.need(self.v(x), x) for x in extra)
+            if name in self.leak_tran:
+                self.check_leak_tran(c, when, name, extra, i)
             lk.append((when, -i * V * 1e9))
         res = lambda x: sig(round(x / LEAK_RES) * LEAK_RES)
         lk = [(w, float(res(x))) for w, x in lk]

@@ -5,6 +5,7 @@ in pipe mode so that one session (models loaded once) can run several batches of
 on earlier results (the constraint bisection). Used by bench/liberty/char.py.
 """
 import os, re, subprocess, threading
+from decimal import Decimal
 
 # --- characterization grid (ns, pF) and criteria -------------------------------------------------
 SLEWS = [0.02, 0.1, 0.4]          # input transition, 20-80 %, ns
@@ -29,6 +30,15 @@ def sig(x, n=4):
         m, e = s.split('e')
         s = '%se%d' % (m, int(e))
     return s
+
+
+def plain(x, n=6):
+    """sig(x, n) without an exponent, for a number followed by a unit suffix: ngspice reads FROM=9e4n as
+    9e4 s (measured: `meas ... FROM=9e4n` printed from= 9.000000e+04), so 9e4n must be written 90000n."""
+    s = sig(x, n)
+    if 'e' not in s:
+        return s
+    return format(Decimal(s), 'f')
 
 
 class Deck:
@@ -76,9 +86,10 @@ class Deck:
             last = t
         return ' '.join(out)
 
-    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False, itl1=OP_ITL1):
+    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False, itl1=OP_ITL1, gmin=None):
         """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name.
-        op: an operating point (itl1: its Newton iteration limit; tests/liberty_op.py sets ngspice's default)."""
+        op: an operating point (itl1: its Newton iteration limit; tests/liberty_op.py sets ngspice's default).
+        gmin: the transient's gmin (S) instead of ngspice's default 1e-12 (the register's leakage states)."""
         p = 'r%d' % self.counter[0]
         self.counter[0] += 1
         if self.n:   # free the vectors of the runs before (they were measured already)
@@ -94,8 +105,10 @@ class Deck:
         if op:   # leakage: OP_GMIN, OP_ITL1; the markers let the Session tell which op fell back to a transient
             self.cmds += ['echo @@op %s' % p, 'option gmin=%s itl1=%d' % (sig(OP_GMIN), itl1), 'op',
                           'option gmin=1e-12 itl1=100', 'echo @@op-end']
+        elif gmin:
+            self.cmds += ['option gmin=%s' % sig(gmin), 'tran %sn %sn' % (plain(step), plain(tstop)), 'option gmin=1e-12']
         else:
-            self.cmds.append('tran %sn %sn' % (sig(step, 6), sig(tstop, 6)))
+            self.cmds.append('tran %sn %sn' % (plain(step), plain(tstop)))
         self.node[p] = self.prefix[cell]
         return p
 

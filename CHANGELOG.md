@@ -11,6 +11,8 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 - `docs/cells/<cell>.md`: one datasheet per cell with a layout picture (`make datasheets-update`).
 - Liberty ff -40 C: the XC cells' precharge leakage was an unconverged operating point (643.8 nW, now 0.009352 nW);
   leakage ops converge (itl1 5000) or are refused; checks `liberty-leak` and `liberty-op` (`docs/liberty.md`).
+- Liberty dfn_1 leakage: states by a 1 ms transient at gmin 1e-18 (was 1 us at 1e-12, not settled: ff -40 C
+  0.1577 -> 0.02022 nW, tt 0.2153 -> 0.0913 nW); a state not settled or not holding Q is refused.
 
 ## 0.2.0
 - Chain macros tiled by `lib/tile.tcl`: `xc_chain`, `sr_chain`, `kit_chain` (reference), `reg_pair`.

@@ -55,8 +55,10 @@ make liberty-update   # ... and copy them to views/ (commit them)
   operating point (one DC solution) with gmin 1e-18 S (ngspice's default 1e-12 S would swamp pA
   currents) and a Newton limit of `OP_ITL1` = 5000 iterations (ngspice's default is 100); an operating
   point that does not converge is refused (see "Leakage operating points" below); the evaluation with no
-  input word is not a static state (both dynamic nodes float) and is not listed. dfn_1: every CLK, D, Q combination, set by a transient and averaged over its last 100 ns
-  of 1 us (the latches' stack nodes settle slowly). `cell_leakage_power` is the mean of the states.
+  input word is not a static state (both dynamic nodes float) and is not listed. dfn_1: every CLK, D, Q combination, set by a transient of `LEAK_T` = 1 ms at gmin 1e-18 S
+  and averaged over its last tenth; the state is refused unless Q ends at its rail and that average agrees
+  within `LEAK_SETTLE` = 5 % with the average over 0.5..0.6 ms (the latches' internal nodes settle slowly,
+  see "Leakage operating points"). `cell_leakage_power` is the mean of the states.
   Values are rounded to 1e-6 nW (below that ngspice gives numerical noise of either sign).
   tie, tap, fill, decap, diode, spare: one state, pins and power only (tie and spare outputs are
   constant functions; tap/fill/decap/diode are `dont_use`). spare_1 has no input ports (its Verilog
@@ -78,6 +80,8 @@ make liberty-update   # ... and copy them to views/ (commit them)
 | `damage-liberty-leak` | the same check fails a copy of the ff view with xcnand4_1's `!CLK` leakage at 643.8 nW (the value of the unconverged operating point) |
 | `liberty-op-fallback-flagged` | `tests/liberty_op.py`: the xcnand4_1 precharge op at ff -40 C with ngspice's default itl1 100 falls back to a transient op and the session flags it |
 | `liberty-op-converged` | the same op with `OP_ITL1` is a DC solution, its leakage between 0 and the tt view's value |
+| `liberty-op-register-unsettled-flagged` | dfn_1 `!CLK&!D&!Q` at ff -40 C by the old 1 us transient at gmin 1e-12 fails `char.settled` |
+| `liberty-op-register-settled` | the same state by `LEAK_T` at gmin 1e-18 passes it |
 
 ## Run time
 Per corner 5 + 1 units (sessions). `make -j4 liberty` here (8 cores shared with other jobs): 1 min 32 s
@@ -113,6 +117,28 @@ char.py refuses the state (`leakage operating point not converged`) instead of m
 bench now stops at xcnand4_1 `!CLK` ff -40 C; with 5000 no unit at any corner logs a fallback (tables and
 transients included), and only the two `!CLK` values and the two `cell_leakage_power` values of the ff view
 changed (0.009352 and 0.01247 nW).
+
+The register's leakage had a second flaw, found on the way (same date): each state was a transient of 1 us at
+ngspice's default gmin 1e-12 S, averaged over its last 100 ns. The latches' internal nodes were still charging
+at 1 us, and gmin's conductances carried a current of their own. dfn_1 `!CLK&!D&!Q`, supply current only
+(nW, average over the last tenth / over 0.5..0.6 of the run):
+
+| run | ff -40 C | tt 25 C |
+|---|---|---|
+| 1 us, gmin 1e-12 (old) | 0.1234 / 0.1639 | 0.2116 / 0.2706 |
+| 10 us, gmin 1e-12 | 0.0770 / 0.0804 | 0.1465 / 0.1556 |
+| 1 ms, gmin 1e-12 | 0.0732 / 0.0732 | 0.1330 / 0.1330 |
+| 1 us, gmin 1e-18 | 0.0742 / 0.1146 | 0.1696 / 0.2287 |
+| 100 us, gmin 1e-18 | 0.0220 / 0.0221 | 0.0922 / 0.0926 |
+| 1 ms, gmin 1e-18 (now) | 0.02156 / 0.02154 | 0.08885 / 0.0889 |
+
+So the register views overstated leakage, state by state, 1.7-3.1x at tt (`cell_leakage_power` 0.2153 -> 0.0913
+nW), 4.5-11.7x at ff -40 C (0.1577 -> 0.02022 nW; the cold corner was only 1.4x below tt, now 4.5x, as for the
+domino cells) and 3-12 % at ss 100 C (0.8566 -> 0.8005 nW); only the dfn_1 leakage lines changed. The fix:
+`LEAK_T` 1 ms at gmin `OP_GMIN` (step `LEAK_T`/1000; the dfn_1 units took 16-33 s, before 18-36 s), plus the Q and settling checks above; with `LEAK_T` = 1 us the bench now
+stops (`leakage state !CLK&!D&!Q not settled: 0.1146 nW over 0.5..0.6 of 1000 ns, 0.07421 nW over its last
+tenth`). Also: ngspice reads a number with an exponent before a unit suffix as seconds (`FROM=9e4n` printed
+`from= 9.000000e+04`), so times with a suffix are written without exponent (`plain` in bench/liberty/deck.py).
 
 ## Notes
 - Negative internal energies are real: a clock edge on a precharged dynamic cell with no evaluation
