@@ -192,7 +192,7 @@ test: tools
 
 # copy the reports of the last full `make test` (cells, CI stage times) and `make measure` (energy) to reports/;
 # refuses when a report is missing, so a partial run cannot overwrite a tracked report
-REPORTS := cells.md ci-times.md energy.md energy.csv energy.png
+REPORTS := cells.md ci-times.md energy.md energy.csv energy.svg
 .PHONY: reports-update
 reports-update:
 	@for f in $(REPORTS); do [ -s $(B)/reports/$$f ] || { echo "reports-update: $(B)/reports/$$f missing (run make test and make measure first)"; exit 1; }; done

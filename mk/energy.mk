@@ -42,16 +42,16 @@ ENERGY_DEPS   := $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_STAMP) 
 .PHONY: measure droop
 # the full bench runs its sessions itself: at most as many at once as make's -j (1 without -j, 8 with a bare -j)
 ENERGY_JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(if $(filter j -j,$(MAKEFLAGS)),8,1))
-$(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_DEPS) bench/energy/plot.py | $(STAMP)
+$(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg &: $(ENERGY_DEPS) bench/energy/plot.py | $(STAMP)
 	@mkdir -p $(B)/log
 	@echo "energy bench: $(ENERGY_BTEXT) $(ENERGY_SET)"
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad"; exit 1; fi
 	@BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) $(if $(TSTEP),TSTEP=$(TSTEP)) \
-	  $(if $(CORNERS),CORNERS="$(CORNERS)") $(if $(FMAX),FMAX=$(FMAX)) PLOT=$(B)/energy/energy.png JOBS=$(ENERGY_JOBS) \
+	  $(if $(CORNERS),CORNERS="$(CORNERS)") $(if $(FMAX),FMAX=$(FMAX)) PLOT=$(B)/energy/energy.svg JOBS=$(ENERGY_JOBS) \
 	  bench/energy/run.sh 2>$(B)/log/energy.log || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
-	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png
+	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg
 measure: $(B)/energy/energy.md
-	@mkdir -p $(B)/reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/reports/; cp $(B)/energy/energy.png $(B)/reports/ 2>/dev/null || true
+	@mkdir -p $(B)/reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/reports/; cp $(B)/energy/energy.svg $(B)/reports/ 2>/dev/null || true
 	@sed -n '/^## /,/^Capture checks/p' $(B)/reports/energy.md | grep -v '^Capture checks'
 
 # make test: the short run (tt, 8 cycles, random data, the three chains and their damaged copies; ss, the three

@@ -3,9 +3,10 @@
 `make measure` measures the XC-Domino, SR-Domino and kit (sky130_fd_sc_hd nand4_1/nor4_1 with dfrtn_1 registers)
 six-stage chains on the **tiled macros' flat extractions with parasitic caps** and writes `reports/energy.md`
 (the table, laid out like Table I of the reference paper: every figure also as a ratio to the kit chain),
-`reports/energy.csv` (`style,corner,pattern,energy_fJ,delay_ps,fmax_MHz,area_um2`) and `reports/energy.png`
-(energy vs delay, random data; xc red, sr blue, kit black; tt filled, ss hollow; drawn by `bench/energy/plot.py`
-with the standard library, as matplotlib is not installed). `make droop` runs the decap droop bench.
+`reports/energy.csv` (`style,corner,pattern,energy_fJ,delay_ps,fmax_MHz,area_um2`) and `reports/energy.svg`
+(energy per operation against delay, random data, with title, axis units and legend: xc red, sr blue, kit black;
+tt filled, ss hollow; written as SVG by `bench/energy/plot.py` with the standard library, as matplotlib is not
+installed). `make droop` runs the decap droop bench.
 
 ## What is simulated
 
