@@ -194,6 +194,13 @@ VIA VD_L1M1_V DEFAULT
   LAYER mcon ;  RECT -0.085 -0.085 0.085 0.085 ;
   LAYER met1 ;  RECT -0.115 -0.145 0.115 0.145 ;
 END VD_L1M1_V
+# the same mcon with its met1 stretched along met1's direction (as the kit's L1M1_PR): a pin whose li1 sits
+# between met1 above and below still gets landings at more heights
+VIA VD_L1M1_H DEFAULT
+  LAYER li1 ;   RECT -0.085 -0.085 0.085 0.085 ;
+  LAYER mcon ;  RECT -0.085 -0.085 0.085 0.085 ;
+  LAYER met1 ;  RECT -0.145 -0.115 0.145 0.115 ;
+END VD_L1M1_H
 VIA VD_M1M2_V DEFAULT
   LAYER met1 ;  RECT -0.13 -0.16 0.13 0.16 ;
   LAYER via ;   RECT -0.075 -0.075 0.075 0.075 ;

@@ -234,6 +234,13 @@ namespace eval xc4 {
         vd::pin CLK locali [expr {$xCK-0.085}] [expr {$ypad-0.165}] [expr {$xCK+0.085}] [expr {$ypad+0.165}] input clock
         vd::pin $yp locali [expr {$c0-0.085}] 0.9 [expr {$c0+0.085}] 1.5 output signal
         vd::pin $ys locali [expr {$cN-0.085}] 0.9 [expr {$cN+0.085}] 1.5 output signal
+        # The ys column sits where the F, XS and XP met1 tracks cross from the pFET strip to the pull-down
+        # block, so its li1 lies in a met1 pocket; OpenROAD's pin access finds no mcon landing there
+        # ([DRT-0073]). The pin is offered on met1 too: an mcon and a met1 pad filling the pocket (0.17 from
+        # the F and XS tracks, 0.175 from the XS drop at x 3.24), which Magic's LEF writer adds to the pin.
+        set yb [expr {$yF + 0.07 + 0.17}]; set yt [expr {$yXS - 0.07 - 0.17}]
+        vd::mcon $cN [r5 [expr {($yb + $yt) / 2.0}]]
+        vd::rect metal1 [expr {$cN-0.145}] $yb [expr {$cN+0.145}] $yt
         vd::finish "CORE"
         # one psdm mask hint over the whole pFET strip down to its lowest implant edge: pFETs of different widths
         # would otherwise leave 0.02-high psdm steps (psdm.2 width 0.38)

@@ -1,0 +1,85 @@
+# Place and route one structural-Verilog netlist on voltdom rows with OpenROAD (plain Tcl, no ORFS): the
+# generic flow of the routing tests (random blocks, chain netlists); blocks/showcase/flow.tcl is the same flow
+# with the showcase's fixed floorplan.
+# Usage: openroad -exit -no_init scripts/block_flow.tcl
+#   env TLEF, LEF, OUT (result folder), TAP_PITCH (um, tech/rules.tcl), NETLIST, TOP (module),
+#   UTIL (core utilization in %, e.g. 40), SIGNAL_LAYERS (default met1-met5, as a standard flow routes),
+#   DRT_ITER (default 64), SEED (placement seed, default 1)
+set out $env(OUT)
+set top $env(TOP)
+set util [expr {$env(UTIL) / 100.0}]
+set layers [expr {[info exists env(SIGNAL_LAYERS)] ? $env(SIGNAL_LAYERS) : "met1-met5"}]
+file mkdir $out
+set t0 [clock milliseconds]
+read_lef -tech $env(TLEF)
+read_lef -library $env(LEF)
+read_verilog $env(NETLIST)
+link_design $top
+
+# --- floorplan: square core at the asked utilization, a row height and 6 sites around it for the IO pins ---
+initialize_floorplan -site voltdom_site -utilization [expr {$util * 100}] -aspect_ratio 1 -core_space {2.38 2.38 2.76 2.76}
+make_tracks
+tapcell -tapcell_master voltdom__tap_1 -endcap_master voltdom__tap_1 -distance [expr {$env(TAP_PITCH) / 2.0}]
+
+# --- power: met1 follow-pin rails, met4 straps ---
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core -pins met4
+add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met4 -width 1.2 -pitch 14.72 -offset 5.52 -extend_to_boundary
+add_pdn_connect -grid core -layers {met1 met4}
+pdngen
+place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1
+
+# --- placement ---
+global_placement -density [expr {min(0.95, $util + 0.1)}] -skip_initial_place
+detailed_placement
+filler_placement {voltdom__decap_8 voltdom__decap_4 voltdom__fill_2 voltdom__fill_1}
+global_connect
+check_placement -verbose
+optimize_mirroring
+set t1 [clock milliseconds]
+
+# --- routing ---
+set_routing_layers -signal $layers
+global_route -allow_congestion -verbose
+set t2 [clock milliseconds]
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter [expr {[info exists env(DRT_ITER)] ? $env(DRT_ITER) : 64}] -verbose 0
+set t3 [clock milliseconds]
+
+# utilization as placed (cells without fill over the core) and times, for the result line and docs/block.md
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set area 0; set n 0
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    if {[string match voltdom__fill_* [$m getName]] || [string match voltdom__decap_* [$m getName]] && [$inst getSourceType] eq "DIST"} continue
+    set area [expr {$area + double([$m getWidth]) * [$m getHeight]}]; incr n
+}
+set f [open $out/stats.txt w]
+puts $f "util [format %.1f [expr {100.0 * $area / ([$core dx] * double([$core dy]))}]]"
+puts $f "core [format %.2fx%.2f [ord::dbu_to_microns [$core dx]] [ord::dbu_to_microns [$core dy]]]"
+puts $f "place_s [format %.1f [expr {($t1 - $t0) / 1000.0}]]"
+puts $f "groute_s [format %.1f [expr {($t2 - $t1) / 1000.0}]]"
+puts $f "droute_s [format %.1f [expr {($t3 - $t2) / 1000.0}]]"
+close $f
+set f [open $out/taps.txt w]
+foreach row [$block getRows] {
+    set bb [$row getBBox]
+    puts $f "row [$row getName] [ord::dbu_to_microns [$bb xMin]] [ord::dbu_to_microns [$bb xMax]] [ord::dbu_to_microns [$bb yMin]]"
+}
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq "voltdom__tap_1"} {
+        set bb [$inst getBBox]
+        puts $f "tap [ord::dbu_to_microns [$bb xMin]] [ord::dbu_to_microns [$bb yMin]]"
+    }
+}
+close $f
+write_def $out/$top.def
+write_verilog -include_pwr_gnd $out/$top.v
+write_db $out/$top.odb
+puts "flow done"
