@@ -80,19 +80,19 @@ $(R)/drc_magic-array.res: $(B)/drc/voltdom_array.magic.rpt
 	@scripts/array_res.sh magic
 $(R)/drc_klayout-array.res: $(ARRAY) scripts/drc_klayout.sh
 	@scripts/array_res.sh klayout
-# a router must be able to land on every signal pin (mcon + met1 pad clear of the cell's other met1)
-$(R)/access-%.res: $(B)/lef/%.lef scripts/pin_access.tcl lib/tile.tcl
-	@mkdir -p $(R); tclsh scripts/pin_access.tcl $(B) $*
-$(R)/access-cases.res: scripts/pin_access.tcl lib/tile.tcl tests/cases/access_blocked.lef tests/cases/access_open.lef
-	@mkdir -p $(B)/acc/lef $(R); cp tests/cases/access_*.lef $(B)/acc/lef/; \
-	 tclsh scripts/pin_access.tcl $(B)/acc access_blocked >/dev/null; tclsh scripts/pin_access.tcl $(B)/acc access_open >/dev/null; \
-	 if grep -q ^FAIL $(B)/acc/results/access-access_blocked.res && grep -q ^PASS $(B)/acc/results/access-access_open.res; \
-	 then echo "PASS access-cases a fenced pin fails, the same pin cleared passes"; else echo "FAIL access-cases the check does not tell a fenced pin from a clear one"; fi >$@
+# pin access as OpenROAD's router judges it (its pin_access step): every signal pin of the cell alone on a row
+# needs at least two access points; the per-pin counts go to $(B)/access/<cell>.md (copied into cell.md)
+$(R)/access-%.res: $(B)/lef/%.lef scripts/pin_access_drt.tcl views/voltdom.tlef
+	@mkdir -p $(R) $(B)/access; TLEF=$(TOP)/views/voltdom.tlef LEF=$< CELL=$* OUT=$@ TABLE=$(B)/access/$*.md \
+	   openroad -exit -no_init scripts/pin_access_drt.tcl >$(B)/access/$*.log 2>&1 || echo "FAIL access $* openroad exited non-zero ($(B)/access/$*.log)" >$@
+# damage: the same check on a copy of srand4's LEF with a met1 obstruction over its output Y must fail
+$(R)/access-damage.res: $(B)/lef/voltdom__srand4_1.lef scripts/pin_access_drt.tcl tests/access_damage.sh views/voltdom.tlef
+	@mkdir -p $(R); tests/access_damage.sh $(B) voltdom__srand4_1 Y >$@
 $(R)/lef-views.res: $(B)/lef/voltdom.lef views/voltdom.lef
 	@scripts/lef_check.sh $< views/voltdom.lef >$@
 
 CHECK_RES := $(foreach c,$(CELLS),$(foreach k,drc_magic drc_klayout lvs access,$(R)/$(k)-$(c).res)) \
-             $(R)/drc_magic-array.res $(R)/drc_klayout-array.res $(R)/lef-views.res $(R)/access-cases.res
+             $(R)/drc_magic-array.res $(R)/drc_klayout-array.res $(R)/lef-views.res $(R)/access-damage.res
 DAMAGES   := $(patsubst tests/damage_%.sh,%,$(wildcard tests/damage_*.sh))
 DAMAGE_RES := $(foreach d,$(DAMAGES),$(R)/damage-$(d).res)
 $(R)/damage-%.res: tests/damage_%.sh tests/dmglib.sh $(B)/mag/voltdom__tap_1.mag scripts/check.sh

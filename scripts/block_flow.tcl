@@ -47,8 +47,9 @@ set t1 [clock milliseconds]
 # --- routing ---
 set_routing_layers -signal $layers
 global_route -allow_congestion -verbose
+write_db $out/$top.groute.odb
 set t2 [clock milliseconds]
-detailed_route -output_drc $out/route_drc.rpt -droute_end_iter [expr {[info exists env(DRT_ITER)] ? $env(DRT_ITER) : 64}] -verbose 0
+detailed_route -output_drc $out/route_drc.rpt -droute_end_iter [expr {[info exists env(DRT_ITER)] ? $env(DRT_ITER) : 64}] -verbose 1
 set t3 [clock milliseconds]
 
 # utilization as placed (cells without fill over the core) and times, for the result line and docs/block.md

@@ -15,7 +15,7 @@ proc result {line} {
     set f [open $out.tmp w]; puts $f $line; close $f; file rename -force $out.tmp $out
     puts $line; exit 0
 }
-read_lef -tech $env(TLEF)
+read_lef $env(TLEF)   ;# tech and site (a per-cell LEF has no SITE of its own)
 read_lef -library $env(LEF)
 set master [[ord::get_db] findMaster $cell]
 if {$master eq "NULL"} { result "FAIL access $cell not in $env(LEF)" }

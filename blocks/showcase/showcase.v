@@ -3,25 +3,24 @@
 // domino stage of each kind, single-rail domino AND4/OR4, two negative-edge registers, tie cells, a spare
 // cell, an antenna diode and explicit fill/decap cells. The flow adds well taps and more fill.
 // Power pins are left to the flow (global connection: VPWR/VPB -> VPWR, VGND/VNB -> VGND).
-module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s);
+module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy);
     input  clk, a, b, c, d, a_n, b_n, c_n, d_n, e;
-    output q0, q1, q0_n, q1_n, y, s;
-    wire hi, lo, nor_y_n, and_y, or_y, ny, oy;
+    output q0, q1, q0_n, q1_n, y, s, ny, oy;
+    wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y;
 
     voltdom__tiehi_1   u_hi   (.HI(hi));
     voltdom__tielo_1   u_lo   (.LO(lo));
     voltdom__diode_2   u_dio  (.DIODE(e));
 
-    // dual-rail domino: NAND4 on the input word, NOR4 on (NAND4 result, e, constants).
-    // xcnand4 Y_N and xcnor4 Y stay unconnected: OpenROAD's detailed router finds no access point on
-    // them (li1 pin in a met1 pocket closed on all four sides by the cell's own met1); see docs/block.md.
+    // dual-rail domino: NAND4 on the input word, NOR4 on the NAND4's dual-rail result (A = Y, A_N = Y_N)
+    // and constants. Every output of every cell drives an input or a block port.
     voltdom__xcnand4_1 u_nand (.CLK(clk), .A(a), .B(b), .C(c), .D(d), .A_N(a_n), .B_N(b_n), .C_N(c_n), .D_N(d_n),
-                               .Y(y), .Y_N());
-    voltdom__xcnor4_1  u_nor  (.CLK(clk), .A(e), .B(lo), .C(lo), .D(lo), .A_N(y), .B_N(hi), .C_N(hi), .D_N(hi),
-                               .Y(), .Y_N(nor_y_n));
+                               .Y(y), .Y_N(nand_y_n));
+    voltdom__xcnor4_1  u_nor  (.CLK(clk), .A(y), .B(lo), .C(lo), .D(lo), .A_N(nand_y_n), .B_N(hi), .C_N(hi), .D_N(hi),
+                               .Y(nor_y), .Y_N(nor_y_n));
     // single-rail domino gates fed by the dual-rail outputs
     voltdom__srand4_1  u_and  (.CLK(clk), .A(y), .B(hi), .C(a), .D(b), .Y(and_y));
-    voltdom__sror4_1   u_or   (.CLK(clk), .A(nor_y_n), .B(lo), .C(c), .D(d), .Y(or_y));
+    voltdom__sror4_1   u_or   (.CLK(clk), .A(nor_y_n), .B(nor_y), .C(c), .D(d), .Y(or_y));
     // capture on the falling clock edge (end of evaluation)
     voltdom__dfn_1     u_q0   (.CLK(clk), .D(and_y), .Q(q0), .Q_N(q0_n));
     voltdom__dfn_1     u_q1   (.CLK(clk), .D(or_y), .Q(q1), .Q_N(q1_n));
