@@ -124,7 +124,7 @@ checks: gate sims
 # `make test` runs the checks in stages, one after the other (each stage itself in parallel), and writes each
 # stage's wall time and the core count to reports/ci-times.md
 STAGE_FRAG := $(filter $(R)/liberty-%,$(EXTRA_RES)) $(filter $(R)/kit-xor%,$(EXTRA_RES)) \
-              $(filter $(R)/block-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES)) $(filter $(R)/macro-%,$(EXTRA_RES)) \
+              $(filter $(R)/block-% $(R)/route-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES)) $(filter $(R)/macro-%,$(EXTRA_RES)) \
               $(filter $(R)/energy-% $(R)/droop%,$(EXTRA_RES))
 STAGES := build cell-checks damage sims liberty kit-xor block macros energy other
 .PHONY: $(addprefix stage-,$(STAGES))
@@ -134,7 +134,7 @@ stage-damage: $(DAMAGE_RES)
 stage-sims: sims
 stage-liberty: $(filter $(R)/liberty-%,$(EXTRA_RES))
 stage-kit-xor: $(filter $(R)/kit-xor%,$(EXTRA_RES))
-stage-block: $(filter $(R)/block-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES))
+stage-block: $(filter $(R)/block-% $(R)/route-% $(R)/lef-% $(R)/verilog-%,$(EXTRA_RES))
 stage-macros: $(filter $(R)/macro-%,$(EXTRA_RES))
 stage-energy: $(filter $(R)/energy-% $(R)/droop%,$(EXTRA_RES))
 stage-other: $(filter-out $(STAGE_FRAG),$(EXTRA_RES))
@@ -147,3 +147,8 @@ test: tools
 
 clean:
 	rm -rf $(B)
+
+# the per-pin access point counts of the access checks into each cell's cell.md
+.PHONY: access-update
+access-update: $(foreach c,$(FOLDERS),$(R)/access-$(c).res)
+	@scripts/access_md.sh $(B) $(FOLDERS)

@@ -52,34 +52,8 @@ set t2 [clock milliseconds]
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter [expr {[info exists env(DRT_ITER)] ? $env(DRT_ITER) : 64}] -verbose 1
 set t3 [clock milliseconds]
 
-# utilization as placed (cells without fill over the core) and times, for the result line and docs/block.md
-set block [ord::get_db_block]
-set core [$block getCoreArea]
-set area 0; set n 0
-foreach inst [$block getInsts] {
-    set m [$inst getMaster]
-    if {[string match voltdom__fill_* [$m getName]] || [string match voltdom__decap_* [$m getName]] && [$inst getSourceType] eq "DIST"} continue
-    set area [expr {$area + double([$m getWidth]) * [$m getHeight]}]; incr n
-}
-set f [open $out/stats.txt w]
-puts $f "util [format %.1f [expr {100.0 * $area / ([$core dx] * double([$core dy]))}]]"
-puts $f "core [format %.2fx%.2f [ord::dbu_to_microns [$core dx]] [ord::dbu_to_microns [$core dy]]]"
-puts $f "place_s [format %.1f [expr {($t1 - $t0) / 1000.0}]]"
-puts $f "groute_s [format %.1f [expr {($t2 - $t1) / 1000.0}]]"
-puts $f "droute_s [format %.1f [expr {($t3 - $t2) / 1000.0}]]"
-close $f
-set f [open $out/taps.txt w]
-foreach row [$block getRows] {
-    set bb [$row getBBox]
-    puts $f "row [$row getName] [ord::dbu_to_microns [$bb xMin]] [ord::dbu_to_microns [$bb xMax]] [ord::dbu_to_microns [$bb yMin]]"
-}
-foreach inst [$block getInsts] {
-    if {[[$inst getMaster] getName] eq "voltdom__tap_1"} {
-        set bb [$inst getBBox]
-        puts $f "tap [ord::dbu_to_microns [$bb xMin]] [ord::dbu_to_microns [$bb yMin]]"
-    }
-}
-close $f
+source [file join [file dirname [info script]] block_stats.tcl]
+block_stats $out [list $t0 $t1 $t2 $t3]
 write_def $out/$top.def
 write_verilog -include_pwr_gnd $out/$top.v
 write_db $out/$top.odb

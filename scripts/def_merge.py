@@ -7,14 +7,13 @@
 import os, sys, tempfile
 import klayout.db as db
 
-g = globals()
+g = dict(globals())   # the -rd values, read before any name below shadows them
 # DEF/LEF layer -> sky130 GDS layer/datatype (drawing); IO pin shapes are drawn metal too
 MAP = {"li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
        "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20)}
 with tempfile.NamedTemporaryFile("w", suffix=".map", delete=False) as f:
     for l, (n, d) in MAP.items():
         f.write(f"{l} NET,SPNET,VIA,PIN {n} {d}\n")
-        f.write(f"NAME {l}/NET,SPNET,PIN {n} 5\n")    # net and pin names as labels (not used by the deck)
     mapfile = f.name
 opt = db.LoadLayoutOptions()
 cfg = opt.lefdef_config
@@ -33,12 +32,12 @@ for c in ly.each_cell():
         c.clear()
 for f in g["gds"].split():
     ly.read(f)
-out = db.Layout(); out.dbu = ly.dbu
-t = out.create_cell(g["top"])
+res = db.Layout(); res.dbu = ly.dbu
+t = res.create_cell(g["top"])
 t.copy_tree(top)
-empty = [c.name for c in out.each_cell() if c.is_empty() and c.name != g["top"]]
+empty = [c.name for c in res.each_cell() if c.is_empty() and c.name != g["top"]]
 if empty:
     print("cells without GDS: " + " ".join(sorted(empty))); sys.exit(1)
-out.write(g["out"])
+res.write(g["out"])
 os.unlink(mapfile)
-print(f"merged {sum(1 for _ in out.each_cell())} cells")
+print(f"merged {sum(1 for _ in res.each_cell())} cells")

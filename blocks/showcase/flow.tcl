@@ -9,6 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set tap_pitch $env(TAP_PITCH)
 set drt_iter [expr {[info exists env(DRT_ITER)] ? $env(DRT_ITER) : 64}]
 file mkdir $out
+set t0 [clock milliseconds]
 
 read_lef -tech $tlef
 read_lef -library $lef
@@ -59,27 +60,19 @@ global_connect   ;# the fillers placed just now get their power pins too
 check_placement -verbose
 if {![info exists env(NO_MIRROR)]} { optimize_mirroring }
 
+set t1 [clock milliseconds]
 # --- routing: signals on met2..met4 (met1 only for the pin landing pads, li1 only inside the cells).
 # Settings found against the xc cells' dense li1 inputs (0.44 um apart, met2 tracks 0.46): with met1
 # routing allowed or with wide-met1 via1 shapes the router left 11..26 spacing violations there. ---
 set_routing_layers -signal [expr {[info exists env(SIGNAL_LAYERS)] ? $env(SIGNAL_LAYERS) : "met2-met4"}]
 global_route -allow_congestion -verbose
 write_db $out/voltdom_showcase.groute.odb
+set t2 [clock milliseconds]
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter $drt_iter {*}[expr {[info exists env(DRT_OPTS)] ? $env(DRT_OPTS) : "-via_in_pin_bottom_layer li1 -via_in_pin_top_layer met1"}] -verbose 0
 
-# taps per row for the tap-spacing check: "row <name> <x0> <x1> <y>" and "tap <x> <y>" (um)
-set f [open $out/taps.txt w]
-foreach row [[ord::get_db_block] getRows] {
-    set bb [$row getBBox]
-    puts $f "row [$row getName] [ord::dbu_to_microns [$bb xMin]] [ord::dbu_to_microns [$bb xMax]] [ord::dbu_to_microns [$bb yMin]]"
-}
-foreach inst [[ord::get_db_block] getInsts] {
-    if {[[$inst getMaster] getName] eq "voltdom__tap_1"} {
-        set bb [$inst getBBox]
-        puts $f "tap [ord::dbu_to_microns [$bb xMin]] [ord::dbu_to_microns [$bb yMin]]"
-    }
-}
-close $f
+# stats.txt (utilization, unwired multi-pin nets, times) and taps.txt (tap-spacing check)
+source [file join $here .. .. scripts block_stats.tcl]
+block_stats $out [list $t0 $t1 $t2 [clock milliseconds]]
 write_def $out/voltdom_showcase.def
 write_verilog -include_pwr_gnd $out/voltdom_showcase.v
 write_db $out/voltdom_showcase.odb
