@@ -211,6 +211,13 @@ VIA VD_M1M2_X DEFAULT
   LAYER via ;   RECT -0.075 -0.075 0.075 0.075 ;
   LAYER met2 ;  RECT -0.16 -0.13 0.16 0.13 ;
 END VD_M1M2_X
+# met1 stretched along met1's (horizontal) direction: the router's default via1 when met1 is a routing layer
+# (without it OpenROAD generates an equal via_FR of its own, written into the DEF as RECTs)
+VIA VD_M1M2_H DEFAULT
+  LAYER met1 ;  RECT -0.16 -0.13 0.16 0.13 ;
+  LAYER via ;   RECT -0.075 -0.075 0.075 0.075 ;
+  LAYER met2 ;  RECT -0.13 -0.16 0.13 0.16 ;
+END VD_M1M2_H
 VIA VD_M2M3 DEFAULT
   LAYER met2 ;  RECT -0.14 -0.185 0.14 0.185 ;
   LAYER via2 ;  RECT -0.1 -0.1 0.1 0.1 ;

@@ -61,7 +61,7 @@ namespace eval xc4 {
         set ntop [expr {$yn + max($inw, $fw)}]                ;# highest ndiff edge of the left block
         if {$ntop > 0.79 + 1e-6} { vd::fail inv_n_w "ndiff top $ntop above 0.79" }
         set ypad [r5 [expr {$ntop + 0.355}]]                  ;# poly row: contacts and the bars joining gate pairs
-        set yC [r5 [expr {$ypad + 0.25}]]                     ;# right block contact levels (above the met1 stubs)
+        set yC [r5 [expr {$ypad + 0.30}]]                     ;# right block contact levels (above the met1 stubs; pads 0.21 above the poly jogs)
         set yD [r5 [expr {$yC + 0.54}]]
         set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525; set ystub 0.88
 
@@ -110,12 +110,20 @@ namespace eval xc4 {
         set iKS [dict get $idx KS]; set iKP [dict get $idx KP]
 
         # right block contact centres r(j) and gates h(j)
-        set r(0) [r5 [expr {$xlast + 0.56}]]
+        # Input pins on the router's vertical tracks (met2/li1, x = 0.23 + 0.46 k in the cell): the gates are
+        # 0.44 apart (shared contacts), so each gate's poly jogs above the diffusion to its contact on track t(j);
+        # the offsets t(j) - h(j) run from -0.07 to +0.07 (0.02 a gate) so a jog keeps 0.22 from the next gate
+        # line (poly.2 0.21). Off-track pins 0.44 apart blocked two met2 tracks each and left the router shorts
+        # over the cell. The block starts at the first track t0 that leaves r(0) 0.56 from the last column.
+        set pitch [vd::tmpl site_width]
+        set t0 [expr {ceil(($xlast + 0.56 + 0.15 - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
+        set r(0) [r5 [expr {$t0 - 0.15}]]
         for {set j 0} {$j < 8} {incr j} {
             set h($j) [r5 [expr {$r($j) + 0.22}]]
             set r([expr {$j+1}]) [r5 [expr {$r($j) + 0.44}]]
+            set t($j) [r5 [expr {$t0 + $j * $pitch}]]
         }
-        set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $h(7) + 0.355 + 0.07 + 0.07) / [vd::tmpl site_width] - 1e-6))}]
+        set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $t(7) + 0.355 + 0.07 + 0.07) / [vd::tmpl site_width] - 1e-6))}]
         vd::begin $cell $sites
 
         for {set i 0} {$i < $np} {incr i} { vd::pmos $g($i) $yp_top $pwa($i) $pl($i) }
@@ -198,11 +206,15 @@ namespace eval xc4 {
         set nt [expr {$yn + $dw}]
         for {set j 0} {$j < 8} {incr j} {
             set yy [expr {$j % 2 ? $yD : $yC}]
-            vd::rect poly [expr {$h($j)-$L/2}] $nt [expr {$h($j)+$L/2}] $yy
-            vd::polycon $h($j) $yy
+            # gate line up to a jog 0.13 above the diffusion (poly end cap), the jog to t(j), then up to the contact
+            set yj [expr {$nt + 0.13}]
+            vd::rect poly [expr {$h($j)-$L/2}] $nt [expr {$h($j)+$L/2}] [expr {$yj+$L}]
+            vd::rect poly [expr {$h($j)-$L/2}] $yj [expr {$t($j)+$L/2}] [expr {$yj+$L}]
+            vd::rect poly [expr {$t($j)-$L/2}] $yj [expr {$t($j)+$L/2}] $yy
+            vd::polycon $t($j) $yy
             # pins on the upper level reach down in li1 to the lower level, so every input pin has room for a
             # router's mcon + met1 pad below the XP track (y 1.785) and clear of the low met1 tracks
-            vd::pin [lindex $gates $j] locali [expr {$h($j)-0.085}] [expr {$yC-0.165}] [expr {$h($j)+0.085}] [expr {$yy+0.165}] input signal
+            vd::pin [lindex $gates $j] locali [expr {$t($j)-0.085}] [expr {$yC-0.165}] [expr {$t($j)+0.085}] [expr {$yy+0.165}] input signal
         }
         # met1 contacts: XS and XP drains raised on li stubs above the F track; F on the diffusion contacts
         # (mcon li1 pad horizontal: its top stays 0.175 below the input pins' li1)
@@ -222,8 +234,9 @@ namespace eval xc4 {
         # the cell (vertical 0.355 right of the last gate, beyond the pins' pads) on a low track at y ystub;
         # XS comes down left of the stack (0.39 right of the Y_N column, 0.17 left of r(0)) to the same level.
         set xv [r5 [expr {$xXP - 0.355}]]
-        set xpe [r5 [expr {$h(7) + 0.355}]]
-        set xsv [r5 [expr {$r(0) - 0.17}]]
+        set xpe [r5 [expr {$t(7) + 0.355}]]
+        # XS comes down as far left as the ys met1 pad allows (m1.2), which keeps pin A's landings clear of it
+        set xsv [r5 [expr {$cN + 0.145 + 0.14 + 0.07}]]
         vd::m1 $xXP $ypad $xv $ypad $xv $yXP $xpe $yXP $xpe $ystub $r(5) $ystub   ;# XP: contact, pFET drains, pull-down drains
         vd::m1 $xsfirst $yXS $xsv $yXS $xsv $ystub $r(0) $ystub               ;# XS: pFET drains to series stack top
         vd::m1 $xXSp $yXS $xXSp $ypad                                         ;#     and to the keeper/inverter gates
