@@ -123,7 +123,7 @@ namespace eval xc4 {
             set r([expr {$j+1}]) [r5 [expr {$r($j) + 0.44}]]
             set t($j) [r5 [expr {$t0 + $j * $pitch}]]
         }
-        set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $t(7) + 0.355 + 0.07 + 0.07) / [vd::tmpl site_width] - 1e-6))}]
+        set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $t(7) + 0.49 + 0.085 + 0.085) / [vd::tmpl site_width] - 1e-6))}]
         vd::begin $cell $sites
 
         for {set i 0} {$i < $np} {incr i} { vd::pmos $g($i) $yp_top $pwa($i) $pl($i) }
@@ -234,10 +234,23 @@ namespace eval xc4 {
         # the cell (vertical 0.355 right of the last gate, beyond the pins' pads) on a low track at y ystub;
         # XS comes down left of the stack (0.39 right of the Y_N column, 0.17 left of r(0)) to the same level.
         set xv [r5 [expr {$xXP - 0.355}]]
-        set xpe [r5 [expr {$t(7) + 0.355}]]
+        # XP's drop at the right end is li1 (0.17 from the last F column), not met1: a met1 drop there closed
+        # the pins' met1 band (y 1.17..1.64) at the cell edge, and the router shorted the last pin's exits into it.
+        # Its mcon pads are 0.23 wide (m1.4 0.03 each side in x; the met1 wires meet m1.6) so they keep 0.07
+        # from the cell edge.
+        set xpe [r5 [expr {$t(7) + 0.49}]]
         # XS comes down as far left as the ys met1 pad allows (m1.2), which keeps pin A's landings clear of it
         set xsv [r5 [expr {$cN + 0.145 + 0.14 + 0.07}]]
-        vd::m1 $xXP $ypad $xv $ypad $xv $yXP $xpe $yXP $xpe $ystub $r(5) $ystub   ;# XP: contact, pFET drains, pull-down drains
+        vd::m1 $xXP $ypad $xv $ypad $xv $yXP $xpe $yXP                       ;# XP: contact, pFET drains,
+        # (the lower contact 0.07 above the stub: its pad keeps m1.2 from the F pad on the last column)
+        set ydl [expr {$ystub + 0.07}]
+        vd::li $xpe $ydl $xpe $yXP                                            ;#     li1 drop at the right end,
+        vd::m1 $xpe $ystub $r(5) $ystub                                       ;#     pull-down drains
+        foreach y [list $ydl $yXP] {
+            vd::rect locali [expr {$xpe-0.085}] [expr {$y-0.165}] [expr {$xpe+0.085}] [expr {$y+0.165}]
+            vd::rect mcon   [expr {$xpe-0.085}] [expr {$y-0.085}] [expr {$xpe+0.085}] [expr {$y+0.085}]
+            vd::rect metal1 [expr {$xpe-0.115}] [expr {$y-0.145}] [expr {$xpe+0.115}] [expr {$y+0.145}]
+        }
         vd::m1 $xsfirst $yXS $xsv $yXS $xsv $ystub $r(0) $ystub               ;# XS: pFET drains to series stack top
         vd::m1 $xXSp $yXS $xXSp $ypad                                         ;#     and to the keeper/inverter gates
         vd::node XS metal1 $xsv $yXS
