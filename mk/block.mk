@@ -2,7 +2,7 @@
 # the OpenROAD-routed block with Magic DRC, KLayout, LVS and its damage test. See docs/block.md.
 LIB_V      := $(foreach c,$(FOLDERS),cells/$(c)/$(c).v)
 LIB_GDS    := $(foreach c,$(FOLDERS),$(B)/gds/$(c).gds)
-BLOCK_RES  := $(foreach k,routed taps cells drc_magic drc_klayout lvs,$(R)/block-$(k).res)
+BLOCK_RES  := $(foreach k,routed taps cells drc_magic drc_klayout lvs drc_merge,$(R)/block-$(k).res)
 
 .PHONY: verilog verilog-update block
 # --- Verilog view: every library cell's model in one file ---
@@ -34,11 +34,12 @@ $(R)/lef-tlef.res: views/voltdom.tlef tech/rules.tcl
 # --- the showcase block: OpenROAD place and route, Magic DRC, KLayout, LVS (one run writes all six) ---
 BLOCK_DEPS := $(filter-out %.sdc %/sta.tcl,$(wildcard blocks/showcase/*)) views/voltdom.tlef $(B)/lef/voltdom.lef $(LIB_GDS) \
               $(foreach c,$(FOLDERS),$(B)/mag/$(c).mag cells/$(c)/$(c).spice) tech/rules.tcl tech/domino.tcl \
-              scripts/block_run.sh scripts/block_magic.tcl scripts/block_lvs.sh scripts/schematic.tcl scripts/drc_klayout.sh
+              scripts/block_run.sh scripts/block_magic.tcl scripts/block_lvs.sh scripts/schematic.tcl scripts/drc_klayout.sh \
+              scripts/block_stats.tcl scripts/def_merge.py
 $(BLOCK_RES) &: $(BLOCK_DEPS)
 	@mkdir -p $(R) $(B)/log; scripts/block_run.sh showcase >$(B)/log/block-showcase.log 2>&1 \
 	 || echo "FAIL block-routed scripts/block_run.sh exited non-zero ($(B)/log/block-showcase.log)" >$(R)/block-routed.res
-$(R)/block-damage.res: $(BLOCK_RES) scripts/block_damage.sh
+$(R)/block-damage.res: $(BLOCK_RES) scripts/block_damage.sh scripts/def_merge.py
 	@scripts/block_damage.sh showcase >$(B)/log/block-damage.log 2>&1 \
 	 || echo "FAIL block-damage scripts/block_damage.sh exited non-zero" >$@
 block: $(BLOCK_RES) $(R)/block-damage.res

@@ -1,7 +1,8 @@
 #!/bin/sh
 # Damage tests of the block checks, on copies of the routed block made by scripts/block_run.sh:
 #  (1) the DEF with u_nand moved half a site (0.23 um) right, into its neighbour: Magic DRC and the KLayout
-#      deck must report errors; (2) the routed netlist with u_and's A and B inputs swapped: LVS must fail.
+#      deck must report errors, on Magic's merge and on the KLayout merge of the DEF with the cells' GDS
+#      (there: a rule the real block's KLayout merge does not break); (2) the routed netlist with u_and's A and B inputs swapped: LVS must fail.
 # Writes one PASS/FAIL line to $BUILD/results/block-damage.res.  Usage: scripts/block_damage.sh <name>
 name=$1
 top=$(cd "$(dirname "$0")/.." && pwd)
@@ -19,7 +20,14 @@ BUILD=$BUILD TLEF=$top/views/voltdom.tlef DEF=$out/$d.def OUT=$out/magic TOP=$d 
     "$top/scripts/magic.sh" "$top/scripts/block_magic.tcl" >"$out/magic/magic.log" 2>&1
 nm=$(awk '$1=="errors"{print $2}' "$out/magic/$d.magic.rpt" 2>/dev/null)
 nk=$("$top/scripts/drc_klayout.sh" "$out/magic/$d.gds" "$d" "$out/magic/$d.lyrdb")
+mkdir -p "$out/merge"
+gds=$(for c in $(awk '$1=="MACRO"{print $2}' "$BUILD/lef/voltdom.lef"); do printf '%s ' "$BUILD/gds/$c.gds"; done)
+klayout -b -r "$top/scripts/def_merge.py" -rd def="$out/$d.def" -rd tlef="$top/views/voltdom.tlef" -rd lef="$BUILD/lef/voltdom.lef" \
+    -rd gds="$gds" -rd top="$d" -rd out="$out/merge/$d.gds" >"$out/merge/merge.log" 2>&1
+"$top/scripts/drc_klayout.sh" "$out/merge/$d.gds" "$d" "$out/merge/$d.lyrdb" >/dev/null
+cats() { sed -n "s/.*<category>'\([^']*\)'.*/\1/p" "$1" 2>/dev/null | sort -u; }
+newcats=$(cats "$out/merge/$d.lyrdb" | grep -vxF "$(cats "$src/merge/$d.lyrdb")" | tr '\n' ' ')
 l=$("$top/scripts/block_lvs.sh" "$src/magic/$d.lvs.spice" "$out/$d.v" "$d" "$out/lvs")
-if [ "${nm:-0}" -gt 0 ] && [ "${nk:-0}" -gt 0 ] && [ "${l%% *}" != match ]; then
-    res PASS "u_nand moved 0.23 um: Magic $nm errors, KLayout $nk; u_and A/B swapped: LVS $l"
-else res FAIL "damage not caught: Magic ${nm:-none}, KLayout ${nk:-none}, LVS '$l' (see $out)"; fi
+if [ "${nm:-0}" -gt 0 ] && [ "${nk:-0}" -gt 0 ] && [ -n "$newcats" ] && [ "${l%% *}" != match ]; then
+    res PASS "u_nand moved 0.23 um: Magic $nm errors, KLayout $nk, KLayout merge breaks $newcats; u_and A/B swapped: LVS $l"
+else res FAIL "damage not caught: Magic ${nm:-none}, KLayout ${nk:-none}, KLayout merge new rules '${newcats}', LVS '$l' (see $out)"; fi

@@ -1007,7 +1007,7 @@ MACRO voltdom__xcnand4_1
   CLASS CORE ;
   FOREIGN voltdom__xcnand4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.360 BY 2.380 ;
+  SIZE 7.820 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
   PIN A
@@ -1016,7 +1016,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.140 3.785 1.470 ;
+        RECT 3.825 1.190 3.995 1.520 ;
     END
   END A
   PIN B
@@ -1025,7 +1025,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.055 1.140 4.225 2.010 ;
+        RECT 4.285 1.190 4.455 2.060 ;
     END
   END B
   PIN C
@@ -1034,7 +1034,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.495 1.140 4.665 1.470 ;
+        RECT 4.745 1.190 4.915 1.520 ;
     END
   END C
   PIN D
@@ -1043,7 +1043,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.935 1.140 5.105 2.010 ;
+        RECT 5.205 1.190 5.375 2.060 ;
     END
   END D
   PIN D_N
@@ -1052,7 +1052,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.375 1.140 5.545 1.470 ;
+        RECT 5.665 1.190 5.835 1.520 ;
     END
   END D_N
   PIN C_N
@@ -1061,7 +1061,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.815 1.140 5.985 2.010 ;
+        RECT 6.125 1.190 6.295 2.060 ;
     END
   END C_N
   PIN B_N
@@ -1070,7 +1070,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.255 1.140 6.425 1.470 ;
+        RECT 6.585 1.190 6.755 1.520 ;
     END
   END B_N
   PIN A_N
@@ -1079,7 +1079,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.695 1.140 6.865 2.010 ;
+        RECT 7.045 1.190 7.215 2.060 ;
     END
   END A_N
   PIN CLK
@@ -1107,6 +1107,8 @@ MACRO voltdom__xcnand4_1
     PORT
       LAYER li1 ;
         RECT 2.835 0.260 3.005 2.120 ;
+      LAYER met1 ;
+        RECT 2.775 0.690 3.065 1.260 ;
     END
   END Y_N
   PIN VGND
@@ -1117,9 +1119,9 @@ MACRO voltdom__xcnand4_1
         RECT 0.635 0.085 0.805 0.720 ;
         RECT 1.075 0.085 1.245 0.720 ;
         RECT 2.395 0.085 2.565 0.720 ;
-        RECT 0.000 -0.085 7.360 0.085 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 7.360 0.240 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -1127,12 +1129,12 @@ MACRO voltdom__xcnand4_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 7.360 2.465 ;
+        RECT 0.000 2.295 7.820 2.465 ;
         RECT 0.635 1.660 0.805 2.295 ;
         RECT 1.515 1.660 1.685 2.295 ;
         RECT 2.395 1.660 2.565 2.295 ;
       LAYER met1 ;
-        RECT 0.000 2.140 7.360 2.620 ;
+        RECT 0.000 2.140 7.820 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -1140,7 +1142,7 @@ MACRO voltdom__xcnand4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 7.550 2.570 ;
+        RECT -0.190 1.130 8.010 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1148,7 +1150,7 @@ MACRO voltdom__xcnand4_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 7.360 1.130 ;
+        RECT 0.000 0.000 7.820 1.130 ;
     END
   END VNB
   OBS
@@ -1158,46 +1160,47 @@ MACRO voltdom__xcnand4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
-        RECT 3.315 0.795 3.645 0.965 ;
-        RECT 5.515 0.795 5.845 0.965 ;
-        RECT 6.395 0.795 6.725 0.965 ;
+        RECT 3.595 0.795 3.925 0.965 ;
+        RECT 5.795 0.795 6.125 0.965 ;
+        RECT 6.675 0.795 7.005 0.965 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.395 0.260 3.565 0.795 ;
-        RECT 3.835 0.260 4.005 0.720 ;
-        RECT 4.275 0.260 4.445 0.720 ;
-        RECT 4.715 0.260 4.885 0.720 ;
-        RECT 5.155 0.260 5.325 0.720 ;
-        RECT 5.595 0.260 5.765 0.795 ;
-        RECT 6.035 0.260 6.205 0.720 ;
-        RECT 6.475 0.260 6.645 0.795 ;
-        RECT 6.915 0.260 7.085 0.720 ;
+        RECT 3.675 0.260 3.845 0.795 ;
+        RECT 4.115 0.260 4.285 0.720 ;
+        RECT 4.555 0.260 4.725 0.720 ;
+        RECT 4.995 0.260 5.165 0.720 ;
+        RECT 5.435 0.260 5.605 0.720 ;
+        RECT 5.875 0.260 6.045 0.795 ;
+        RECT 6.315 0.260 6.485 0.720 ;
+        RECT 6.755 0.260 6.925 0.795 ;
+        RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
         RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 7.205 1.925 ;
+        RECT 0.495 1.785 7.555 1.925 ;
         RECT 0.495 1.125 0.635 1.785 ;
         RECT 1.895 1.710 2.185 1.785 ;
         RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.380 1.570 ;
+        RECT 1.015 1.430 3.345 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.240 1.025 3.380 1.430 ;
-        RECT 3.240 0.810 3.625 1.025 ;
-        RECT 3.335 0.735 3.625 0.810 ;
-        RECT 5.535 0.950 5.825 1.025 ;
-        RECT 6.415 0.950 6.705 1.025 ;
-        RECT 7.065 0.950 7.205 1.785 ;
-        RECT 5.535 0.810 7.205 0.950 ;
-        RECT 5.535 0.735 5.825 0.810 ;
-        RECT 6.415 0.735 6.705 0.810 ;
+        RECT 3.205 0.950 3.345 1.430 ;
+        RECT 3.615 0.950 3.905 1.025 ;
+        RECT 3.205 0.810 3.905 0.950 ;
+        RECT 3.615 0.735 3.905 0.810 ;
+        RECT 5.815 0.950 6.105 1.025 ;
+        RECT 6.695 0.950 6.985 1.025 ;
+        RECT 7.415 0.950 7.555 1.785 ;
+        RECT 5.815 0.810 7.555 0.950 ;
+        RECT 5.815 0.735 6.105 0.810 ;
+        RECT 6.695 0.735 6.985 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
-        RECT 5.095 0.520 5.385 0.670 ;
-        RECT 5.975 0.520 6.265 0.670 ;
-        RECT 6.855 0.520 7.145 0.670 ;
-        RECT 1.455 0.380 7.145 0.520 ;
+        RECT 5.375 0.520 5.665 0.670 ;
+        RECT 6.255 0.520 6.545 0.670 ;
+        RECT 7.135 0.520 7.425 0.670 ;
+        RECT 1.455 0.380 7.425 0.520 ;
   END
 END voltdom__xcnand4_1
 
@@ -1205,7 +1208,7 @@ MACRO voltdom__xcnor4_1
   CLASS CORE ;
   FOREIGN voltdom__xcnor4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.360 BY 2.380 ;
+  SIZE 7.820 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
   PIN A_N
@@ -1214,7 +1217,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.140 3.785 1.470 ;
+        RECT 3.825 1.190 3.995 1.520 ;
     END
   END A_N
   PIN B_N
@@ -1223,7 +1226,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.055 1.140 4.225 2.010 ;
+        RECT 4.285 1.190 4.455 2.060 ;
     END
   END B_N
   PIN C_N
@@ -1232,7 +1235,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.495 1.140 4.665 1.470 ;
+        RECT 4.745 1.190 4.915 1.520 ;
     END
   END C_N
   PIN D_N
@@ -1241,7 +1244,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.935 1.140 5.105 2.010 ;
+        RECT 5.205 1.190 5.375 2.060 ;
     END
   END D_N
   PIN D
@@ -1250,7 +1253,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.375 1.140 5.545 1.470 ;
+        RECT 5.665 1.190 5.835 1.520 ;
     END
   END D
   PIN C
@@ -1259,7 +1262,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.815 1.140 5.985 2.010 ;
+        RECT 6.125 1.190 6.295 2.060 ;
     END
   END C
   PIN B
@@ -1268,7 +1271,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.255 1.140 6.425 1.470 ;
+        RECT 6.585 1.190 6.755 1.520 ;
     END
   END B
   PIN A
@@ -1277,7 +1280,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.695 1.140 6.865 2.010 ;
+        RECT 7.045 1.190 7.215 2.060 ;
     END
   END A
   PIN CLK
@@ -1305,6 +1308,8 @@ MACRO voltdom__xcnor4_1
     PORT
       LAYER li1 ;
         RECT 2.835 0.260 3.005 2.120 ;
+      LAYER met1 ;
+        RECT 2.775 0.690 3.065 1.260 ;
     END
   END Y
   PIN VGND
@@ -1315,9 +1320,9 @@ MACRO voltdom__xcnor4_1
         RECT 0.635 0.085 0.805 0.720 ;
         RECT 1.075 0.085 1.245 0.720 ;
         RECT 2.395 0.085 2.565 0.720 ;
-        RECT 0.000 -0.085 7.360 0.085 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 7.360 0.240 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -1325,12 +1330,12 @@ MACRO voltdom__xcnor4_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 7.360 2.465 ;
+        RECT 0.000 2.295 7.820 2.465 ;
         RECT 0.635 1.660 0.805 2.295 ;
         RECT 1.515 1.660 1.685 2.295 ;
         RECT 2.395 1.660 2.565 2.295 ;
       LAYER met1 ;
-        RECT 0.000 2.140 7.360 2.620 ;
+        RECT 0.000 2.140 7.820 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -1338,7 +1343,7 @@ MACRO voltdom__xcnor4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 7.550 2.570 ;
+        RECT -0.190 1.130 8.010 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1346,7 +1351,7 @@ MACRO voltdom__xcnor4_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 7.360 1.130 ;
+        RECT 0.000 0.000 7.820 1.130 ;
     END
   END VNB
   OBS
@@ -1356,46 +1361,47 @@ MACRO voltdom__xcnor4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
-        RECT 3.315 0.795 3.645 0.965 ;
-        RECT 5.515 0.795 5.845 0.965 ;
-        RECT 6.395 0.795 6.725 0.965 ;
+        RECT 3.595 0.795 3.925 0.965 ;
+        RECT 5.795 0.795 6.125 0.965 ;
+        RECT 6.675 0.795 7.005 0.965 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.395 0.260 3.565 0.795 ;
-        RECT 3.835 0.260 4.005 0.720 ;
-        RECT 4.275 0.260 4.445 0.720 ;
-        RECT 4.715 0.260 4.885 0.720 ;
-        RECT 5.155 0.260 5.325 0.720 ;
-        RECT 5.595 0.260 5.765 0.795 ;
-        RECT 6.035 0.260 6.205 0.720 ;
-        RECT 6.475 0.260 6.645 0.795 ;
-        RECT 6.915 0.260 7.085 0.720 ;
+        RECT 3.675 0.260 3.845 0.795 ;
+        RECT 4.115 0.260 4.285 0.720 ;
+        RECT 4.555 0.260 4.725 0.720 ;
+        RECT 4.995 0.260 5.165 0.720 ;
+        RECT 5.435 0.260 5.605 0.720 ;
+        RECT 5.875 0.260 6.045 0.795 ;
+        RECT 6.315 0.260 6.485 0.720 ;
+        RECT 6.755 0.260 6.925 0.795 ;
+        RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
         RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 7.205 1.925 ;
+        RECT 0.495 1.785 7.555 1.925 ;
         RECT 0.495 1.125 0.635 1.785 ;
         RECT 1.895 1.710 2.185 1.785 ;
         RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.380 1.570 ;
+        RECT 1.015 1.430 3.345 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.240 1.025 3.380 1.430 ;
-        RECT 3.240 0.810 3.625 1.025 ;
-        RECT 3.335 0.735 3.625 0.810 ;
-        RECT 5.535 0.950 5.825 1.025 ;
-        RECT 6.415 0.950 6.705 1.025 ;
-        RECT 7.065 0.950 7.205 1.785 ;
-        RECT 5.535 0.810 7.205 0.950 ;
-        RECT 5.535 0.735 5.825 0.810 ;
-        RECT 6.415 0.735 6.705 0.810 ;
+        RECT 3.205 0.950 3.345 1.430 ;
+        RECT 3.615 0.950 3.905 1.025 ;
+        RECT 3.205 0.810 3.905 0.950 ;
+        RECT 3.615 0.735 3.905 0.810 ;
+        RECT 5.815 0.950 6.105 1.025 ;
+        RECT 6.695 0.950 6.985 1.025 ;
+        RECT 7.415 0.950 7.555 1.785 ;
+        RECT 5.815 0.810 7.555 0.950 ;
+        RECT 5.815 0.735 6.105 0.810 ;
+        RECT 6.695 0.735 6.985 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
-        RECT 5.095 0.520 5.385 0.670 ;
-        RECT 5.975 0.520 6.265 0.670 ;
-        RECT 6.855 0.520 7.145 0.670 ;
-        RECT 1.455 0.380 7.145 0.520 ;
+        RECT 5.375 0.520 5.665 0.670 ;
+        RECT 6.255 0.520 6.545 0.670 ;
+        RECT 7.135 0.520 7.425 0.670 ;
+        RECT 1.455 0.380 7.425 0.520 ;
   END
 END voltdom__xcnor4_1
 

@@ -22,6 +22,7 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `lvs-<cell>` | extraction vs `cells/<folder>/<cell>.spice` | netgen "Circuits match uniquely", no "property errors", equal port sets (netgen exits 0 on a mismatch, so its report is read) |
 | `drc_*-array` | `build/gds/voltdom_array.gds` | both decks 0: every cell beside every cell in both orders, taps at least every tap pitch, an MX row sharing VPWR and a third row sharing VGND |
 | `lef-views` | `views/voltdom.lef` | equals the LEF regenerated from Magic (`make lef-update` rewrites it) |
+| `access-<cell>`, `access-damage` | each cell alone on a row in OpenROAD | the router's own pin access (`pin_access`, `scripts/pin_access_drt.tcl`, signals met1-met5) finds at least 2 access points on every signal pin (counts per pin in each `cell.md`, `make access-update`); a copy of srand4 with met1 OBS over Y fails |
 | `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
 | `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |
 | `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits |
@@ -33,7 +34,8 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `droop` | `bench/droop` | supply droop of the XC macro behind 10 ohm under 5 % VDD, with and without decap reported |
 | `liberty-*` | `bench/liberty` (`mk/liberty.mk`) | views equal the regenerated ones, one arc per cell re-simulated within 10 %, OpenSTA reads them, a halved delay is caught |
 | `lef-pins*`, `lef-tlef`, `verilog-views` | `mk/block.mk` | LEF pins lie on their layout shapes (a moved pin is caught), tech LEF, one-file Verilog compiles |
-| `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, merged GDS clean in both decks, LVS, OpenSTA at three corners |
+| `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, 0 DRT-0073, every cell output and multi-pin net wired, Magic-merged GDS clean in both decks, LVS, OpenSTA at three corners; `block-drc_merge`: the routed DEF merged by KLayout with the cells' own GDS (`scripts/def_merge.py`) 0 in the kit deck |
+| `route-<block>-*` | `mk/route.mk`: xc_chain, sr_chain (hand netlists via `scripts/spice2v.py`), random netlists (`scripts/gen_random_block.py`, seeds 1 and 2, 40 % and 60 % utilization) | the same checks as the showcase on `scripts/block_flow.tcl` (signals met1-met5): routed with 0 violations and 0 DRT-0073, all multi-pin nets wired, taps, Magic DRC, KLayout, LVS, KLayout merge (`drc_merge`) |
 | `kit-xor*` | `scripts/kit_xor.py` | no cell equals a sky130_fd_sc_hd/hdll cell; a kit cell and its shifted copy are found equal |
 
 Cells are found from `cells/*/layout.tcl`; a folder may add variants with a `variants` file
