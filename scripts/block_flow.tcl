@@ -36,7 +36,12 @@ pdngen
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1
 
 # --- placement ---
-global_placement -density [expr {min(0.95, $util + 0.1)}] -skip_initial_place
+# density target close to the utilization spreads the cells evenly (a denser target packs the xc cells,
+# eight inputs each, into clusters the router cannot untangle); PAD sites kept free beside each xc cell
+set dens [expr {[info exists env(GPL_DENSITY)] ? $env(GPL_DENSITY) : min(0.95, $util + 0.05)}]
+set pad [expr {[info exists env(XC_PAD)] ? $env(XC_PAD) : 1}]
+if {$pad > 0} { set_placement_padding -masters {voltdom__xcnand4_1 voltdom__xcnor4_1} -left $pad -right $pad }
+global_placement -density $dens -skip_initial_place
 detailed_placement
 filler_placement {voltdom__decap_8 voltdom__decap_4 voltdom__fill_2 voltdom__fill_1}
 global_connect

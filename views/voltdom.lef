@@ -1172,12 +1172,13 @@ MACRO voltdom__xcnand4_1
         RECT 5.875 0.260 6.045 0.795 ;
         RECT 6.315 0.260 6.485 0.720 ;
         RECT 6.755 0.260 6.925 0.795 ;
+        RECT 7.535 0.785 7.705 2.020 ;
         RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
-        RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 7.555 1.925 ;
-        RECT 0.495 1.125 0.635 1.785 ;
-        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 0.495 1.860 7.735 2.000 ;
+        RECT 0.495 1.125 0.635 1.860 ;
+        RECT 1.895 1.710 2.185 1.860 ;
+        RECT 7.505 1.710 7.735 1.860 ;
         RECT 1.015 1.570 1.305 1.645 ;
         RECT 1.015 1.430 3.345 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
@@ -1192,10 +1193,11 @@ MACRO voltdom__xcnand4_1
         RECT 3.615 0.735 3.905 0.810 ;
         RECT 5.815 0.950 6.105 1.025 ;
         RECT 6.695 0.950 6.985 1.025 ;
-        RECT 7.415 0.950 7.555 1.785 ;
-        RECT 5.815 0.810 7.555 0.950 ;
+        RECT 7.505 0.950 7.735 1.095 ;
+        RECT 5.815 0.810 7.735 0.950 ;
         RECT 5.815 0.735 6.105 0.810 ;
         RECT 6.695 0.735 6.985 0.810 ;
+        RECT 7.505 0.805 7.735 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
         RECT 5.375 0.520 5.665 0.670 ;
         RECT 6.255 0.520 6.545 0.670 ;
@@ -1373,12 +1375,13 @@ MACRO voltdom__xcnor4_1
         RECT 5.875 0.260 6.045 0.795 ;
         RECT 6.315 0.260 6.485 0.720 ;
         RECT 6.755 0.260 6.925 0.795 ;
+        RECT 7.535 0.785 7.705 2.020 ;
         RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
-        RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 7.555 1.925 ;
-        RECT 0.495 1.125 0.635 1.785 ;
-        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 0.495 1.860 7.735 2.000 ;
+        RECT 0.495 1.125 0.635 1.860 ;
+        RECT 1.895 1.710 2.185 1.860 ;
+        RECT 7.505 1.710 7.735 1.860 ;
         RECT 1.015 1.570 1.305 1.645 ;
         RECT 1.015 1.430 3.345 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
@@ -1393,10 +1396,11 @@ MACRO voltdom__xcnor4_1
         RECT 3.615 0.735 3.905 0.810 ;
         RECT 5.815 0.950 6.105 1.025 ;
         RECT 6.695 0.950 6.985 1.025 ;
-        RECT 7.415 0.950 7.555 1.785 ;
-        RECT 5.815 0.810 7.555 0.950 ;
+        RECT 7.505 0.950 7.735 1.095 ;
+        RECT 5.815 0.810 7.735 0.950 ;
         RECT 5.815 0.735 6.105 0.810 ;
         RECT 6.695 0.735 6.985 0.810 ;
+        RECT 7.505 0.805 7.735 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
         RECT 5.375 0.520 5.665 0.670 ;
         RECT 6.255 0.520 6.545 0.670 ;

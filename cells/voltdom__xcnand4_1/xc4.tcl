@@ -241,12 +241,15 @@ namespace eval xc4 {
         set xpe [r5 [expr {$t(7) + 0.49}]]
         # XS comes down as far left as the ys met1 pad allows (m1.2), which keeps pin A's landings clear of it
         set xsv [r5 [expr {$cN + 0.145 + 0.14 + 0.07}]]
-        vd::m1 $xXP $ypad $xv $ypad $xv $yXP $xpe $yXP                       ;# XP: contact, pFET drains,
+        # the XP track runs 0.14 under the VPWR rail (its mcon pads at yXP overlap it): the upper input pins
+        # keep landings up to y 1.72 below it
+        set yXT [expr {[vd::tmpl height] - 0.24 - 0.14 - 0.07}]
+        vd::m1 $xXP $ypad $xv $ypad $xv $yXT $xpe $yXT                       ;# XP: contact, pFET drains,
         # (the lower contact 0.07 above the stub: its pad keeps m1.2 from the F pad on the last column)
         set ydl [expr {$ystub + 0.07}]
-        vd::li $xpe $ydl $xpe $yXP                                            ;#     li1 drop at the right end,
+        vd::li $xpe $ydl $xpe $yXT                                            ;#     li1 drop at the right end,
         vd::m1 $xpe $ystub $r(5) $ystub                                       ;#     pull-down drains
-        foreach y [list $ydl $yXP] {
+        foreach y [list $ydl [expr {$yXT - 0.075}]] {
             vd::rect locali [expr {$xpe-0.085}] [expr {$y-0.165}] [expr {$xpe+0.085}] [expr {$y+0.165}]
             vd::rect mcon   [expr {$xpe-0.085}] [expr {$y-0.085}] [expr {$xpe+0.085}] [expr {$y+0.085}]
             vd::rect metal1 [expr {$xpe-0.115}] [expr {$y-0.145}] [expr {$xpe+0.115}] [expr {$y+0.145}]
