@@ -51,6 +51,8 @@ set t1 [clock milliseconds]
 
 # --- routing ---
 set_routing_layers -signal $layers
+# the global router leaves a share of every layer's tracks free for the detailed router (ORFS sky130hd: 0.2)
+set_global_routing_layer_adjustment $layers [expr {[info exists env(GRT_ADJ)] ? $env(GRT_ADJ) : 0.2}]
 global_route -allow_congestion -verbose
 write_db $out/$top.groute.odb
 set t2 [clock milliseconds]
