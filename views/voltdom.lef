@@ -1017,7 +1017,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.825 1.190 3.995 1.520 ;
+        RECT 3.825 1.190 3.995 2.060 ;
     END
   END A
   PIN B
@@ -1035,7 +1035,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.745 1.190 4.915 1.520 ;
+        RECT 4.745 1.190 4.915 2.060 ;
     END
   END C
   PIN D
@@ -1053,7 +1053,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.190 5.835 1.520 ;
+        RECT 5.665 1.190 5.835 2.060 ;
     END
   END D_N
   PIN C_N
@@ -1071,7 +1071,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.585 1.190 6.755 1.520 ;
+        RECT 6.585 1.190 6.755 2.060 ;
     END
   END B_N
   PIN A_N
@@ -1220,7 +1220,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.825 1.190 3.995 1.520 ;
+        RECT 3.825 1.190 3.995 2.060 ;
     END
   END A_N
   PIN B_N
@@ -1238,7 +1238,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.745 1.190 4.915 1.520 ;
+        RECT 4.745 1.190 4.915 2.060 ;
     END
   END C_N
   PIN D_N
@@ -1256,7 +1256,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.190 5.835 1.520 ;
+        RECT 5.665 1.190 5.835 2.060 ;
     END
   END D
   PIN C
@@ -1274,7 +1274,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.585 1.190 6.755 1.520 ;
+        RECT 6.585 1.190 6.755 2.060 ;
     END
   END B
   PIN A

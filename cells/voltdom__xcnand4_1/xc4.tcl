@@ -214,7 +214,9 @@ namespace eval xc4 {
             vd::polycon $t($j) $yy
             # pins on the upper level reach down in li1 to the lower level, so every input pin has room for a
             # router's mcon + met1 pad below the XP track (y 1.785) and clear of the low met1 tracks
-            vd::pin [lindex $gates $j] locali [expr {$t($j)-0.085}] [expr {$yC-0.165}] [expr {$t($j)+0.085}] [expr {$yy+0.165}] input signal
+            # every pin spans both contact levels (the lower-level pins reach up past their contact too), so
+            # neighbouring pins can land at different heights: the router's pads and via1s then stagger
+            vd::pin [lindex $gates $j] locali [expr {$t($j)-0.085}] [expr {$yC-0.165}] [expr {$t($j)+0.085}] [expr {$yD+0.165}] input signal
         }
         # met1 contacts: XS and XP drains raised on li stubs above the F track; F on the diffusion contacts
         # (mcon li1 pad horizontal: its top stays 0.175 below the input pins' li1)
