@@ -21,10 +21,61 @@ DEF with the cells' `.mag` in Magic (`scripts/block_magic.tcl`: GDS, full DRC, f
 KLayout deck on that GDS and netgen LVS against OpenROAD's `write_verilog -include_pwr_gnd` netlist plus
 the cell schematics (`scripts/block_lvs.sh`). About 25 s on this machine (router 14 s).
 
-Known limit (cell issue, reported, not fixed here): the router finds no access point on `voltdom__xcnand4_1`
-Y_N and `voltdom__xcnor4_1` Y (li1 pin in a met1 pocket closed on four sides by the cell's own met1), so
-the block leaves those two outputs open. With met1 routing allowed or wide-met1 via1 shapes the router left
-11..26 spacing violations at the xc cells' inputs (li1 pins 0.44 apart against the 0.46 met2 pitch).
+Every cell output is connected (xcnand4 Y_N and xcnor4 Y drive the NOR4's dual-rail input, the NOR4's Y drives
+the OR4, the spare's NY/OY are block outputs). The block's results also carry the sign-off stream: the routed
+DEF merged by KLayout with each cell's own GDS (`scripts/def_merge.py`, as ORFS `def2stream`: every cell
+emptied and refilled from its GDS, routing and vias on the sky130 GDS layers), through the kit deck
+(`block-drc_merge`). It is clean once the cells carry their implants to their edges (branch `abut`, merged).
+
+## Pin access judged by the router (issue 9, item 3)
+`access-<cell>` (`Makefile`, `scripts/pin_access_drt.tcl`): the cell alone on a voltdom row in OpenROAD, every
+signal and clock pin on a net of its own, signals met1-met5 as a standard flow routes; the router's own
+`pin_access` (the FlexPA step `detailed_route` starts with) is run and the distinct access points it stores
+per pin (`dbBlock getAccessPoints`: layer, x, y) are counted. A pin passes with at least 2; DRT-0073 fails the
+cell. The counts per pin go to each cell's `cell.md` (`make access-update`). `access-damage`
+(`tests/access_damage.sh`): a copy of srand4's LEF with a met1 OBS over its output Y (its li1 RECTs grown by
+0.1) must fail, the real LEF must pass. The home-made `scripts/pin_access.tcl` (mcon pad clear of the cell's
+met1, which passed the xc outputs the router could not reach) and its cases are gone.
+
+What the router needed from the cells (xc4.tcl, both xc cells):
+- ys (xcnand4 Y_N, xcnor4 Y): its li1 column sits where the F, XS and XP met1 tracks cross from the pFET strip
+  to the pull-down; FlexPA found no mcon landing in the pocket. The pin is also offered on met1: an mcon and a
+  0.29 x 0.57 met1 pad filling the pocket (Magic's LEF writer adds it to the pin). 4 access points.
+- The eight inputs were li1 strips 0.44 apart (the shared-contact gate pitch) against the 0.46 met2/li1 track
+  pitch: each off-track pin blocked two met2 tracks, and the random blocks left hundreds of met1/met2
+  shorts over the xc cells. Each gate's poly now jogs above the diffusion to a contact on a track (offsets
+  -0.07..+0.07, poly.2 kept at 0.22; contacts 0.05 higher so a pad keeps 0.21 from the jogs); every input
+  pin spans both contact levels so neighbours can land at different heights (access points at y 1.19, 1.36,
+  1.53 on met1 tracks).
+- XP dropped to the pull-down drains through a met1 vertical at the right end that closed the pins' only met1
+  band at the cell edge (the router shorted the last pin's exits into it); the drop is li1 now, and the XP
+  track runs 0.14 under the VPWR rail. XS comes down as far left as the ys pad allows.
+- The cell grew from 16 to 17 sites (7.82 um). Magic DRC, KLayout and LVS unchanged (same devices).
+- Tech LEF: `VD_L1M1_H` (mcon with met1 along met1's direction, as the kit's L1M1_PR) and `VD_M1M2_H`: without
+  a via1 along met1 the router generated its own `via_FR`, written into the DEF as `+ RECT` vias that Magic's
+  DEF reader merged into shorts (LVS failed on the routed chain).
+
+## Routing tests (issue 9, item 4; `mk/route.mk`, `make route`)
+`scripts/block_flow.tcl`: the showcase's flow with a floorplan from a utilization (square core, a row and six
+sites of margin), signals on met1-met5 as the standard flow routes, global-route layer adjustment 0.2 (ORFS
+sky130hd), placement density target utilization + 0.05 and one free site beside each xc cell (a denser target
+packed the xc cells, eight inputs each, into clusters the router could not untangle). `scripts/block_stats.tcl`
+writes the utilization (netlist cells without taps and fillers over the core), the multi-pin nets without a
+wire, and stage times. `scripts/block_run.sh <name>` runs it and the same checks as the showcase into
+`build/results/route-<name>-*.res`:
+
+| check | passes when |
+|---|---|
+| `route-<b>-routed` | flow finished, 0 detailed-route violations, 0 DRT-0073 in the log, every net with two or more pins has a routed wire |
+| `route-<b>-taps` | tap gaps <= tap_pitch in every row |
+| `route-<b>-drc_magic`, `-drc_klayout`, `-lvs` | the Magic merge of the routed DEF: 0 drc(full) errors, 0 kit-deck items, netgen match against the routed netlist |
+| `route-<b>-drc_merge` | the KLayout merge of the routed DEF with the cells' own GDS: 0 kit-deck items |
+
+Blocks: `xc_chain` and `sr_chain` (the macros' hand netlists, `scripts/spice2v.py` writes them as Verilog with
+the cells' port names, power by global connection) at 40 %; `random_s{1,2}_u{40,60}`: `scripts/gen_random_block.py`
+(seeded; reads the library LEF: every cell with an output or input used 5 times, each output drives at least one
+input of another instance, every clock pin on `clk`, remaining inputs from random outputs or block inputs,
+four outputs leave the block; 45 instances) at 40 % and 60 %. Netlists are generated into `build/route/`.
 
 ## Checks (`make test`, `mk/block.mk`; `make block` runs only the block)
 | result | passes when |
@@ -33,11 +84,15 @@ the block leaves those two outputs open. With met1 routing allowed or wide-met1 
 | `lef-pins` | `scripts/lef_pins.py` (KLayout): each LEF pin RECT lies on drawn shapes of its layer in the cell's GDS, those shapes carry that pin's label and no other pin's, every layout pin label is covered by its LEF pin |
 | `lef-pins-damage` | copies with xcnand4 pin A moved 0.6 um off its shape and onto pin B's shape both fail, the real LEF passes |
 | `lef-tlef` | the tech LEF's site equals `vd::row` (name, width, height) |
-| `block-routed` | the flow finished with 0 detailed-route violations |
+| `block-routed` | the flow finished with 0 detailed-route violations, 0 DRT-0073, every multi-pin net wired |
+| `block-drc_merge` | the routed DEF merged by KLayout with the cells' own GDS: 0 kit-deck items |
 | `block-taps`, `block-cells` | every row's tap gaps <= tap_pitch; every library cell is in the routed netlist |
 | `block-drc_magic`, `block-drc_klayout`, `block-lvs` | 0 Magic drc(full) errors, 0 KLayout items, netgen "match uniquely" without property errors |
-| `block-damage` | u_nand moved 0.23 um in the DEF fails both DRC decks; u_and A/B swapped in the netlist fails LVS |
+| `block-damage` | u_nand moved 0.23 um in the DEF fails both DRC decks on Magic's merge and breaks a rule the real block's KLayout merge does not; u_and A/B swapped in the netlist fails LVS |
 | `block-sta-<corner>`, `block-sta-damage` | `scripts/block_sta.sh` (OpenSTA, `blocks/showcase/sta.tcl`) on the routed netlist with each Liberty view and `blocks/showcase/showcase.sdc` (clk 10 ns; inputs 1 ns after the falling edge, outputs 1 ns before the rising edge): no read/link error or warning, `check_setup` lists no signal endpoint (VPWR/VGND ports excepted), worst setup and hold slack >= 0; the PASS line gives the setup slack and critical path. Damage: the SDC at 0.4 ns must give negative slack |
 
-Timed (block-sta): pin capacitances only (no parasitics), ideal clock; domino->domino paths are timed as the Liberty models them (CLK-edge arcs, next-cycle setup), the real one-phase wave is not; the open xc outputs (u_nand Y_N, u_nor Y) drive nothing and are no endpoints, output `s` is a spare-cell constant.
-Open finding: `u_or/A` is unconstrained at every corner, so block-sta-<corner> FAILs: the only u_nor CLK->Y_N arc has `when : "A&!A_N&!B&!B_N.."`, false under the block's tie-hi on B_N/C_N/D_N, and OpenSTA disables it (fix belongs in bench/liberty/char.py; not waived here).
+Timed (block-sta): pin capacitances only (no parasitics), ideal clock; domino->domino paths are timed as the Liberty models them (CLK-edge arcs, next-cycle setup), the real one-phase wave is not; output `s` is a spare-cell constant.
+Earlier finding: `u_or/A` was unconstrained (the only u_nor CLK->Y_N arc has `when : "A&!A_N&!B&!B_N.."`, false
+under the block's old tie-hi on B_N/C_N/D_N with A on `e`). With every output connected (u_nor now takes the
+NAND4's dual-rail result) block-sta passes at the three corners on the committed Liberty views (2026-12-16);
+the `when` condition in bench/liberty/char.py was not changed, so other tie patterns can still hide arcs.
