@@ -33,3 +33,6 @@ upper right; each pad keeps poly.2 (0.21) to the other device's gate end cap. Th
 Accepted range: 2.0 .. 3.0 fF per site at 10 MHz (the bench reports PASS/FAIL on it).
 For scale, the kit's decap_4 (plain gate-to-rail, W 0.55 + 0.87, L 1.05, 2.72 um row, PMOS hvt) has 1.49 um2 of
 gate over 4 sites; this cell has 1.01 um2 over 4 sites of the lower 2.38 um row (gate-contact gap, see above).
+
+## Pin access (OpenROAD)
+No signal pins (no access check needed).

@@ -9,3 +9,6 @@ internal nodes na/nb. Circuit, layout rules and the choice of cross-coupled over
 ## Capacitance (bench/decap_cap.sh, extracted .pex.spice, tt, 1.8 V)
 10 MHz: 18.61 fF (2.33 fF per site); 100 MHz: 18.31 fF; 1 GHz: 8.73 fF (ESR 8.9 kOhm).
 Accepted range: 2.0 .. 3.0 fF per site at 10 MHz.
+
+## Pin access (OpenROAD)
+No signal pins (no access check needed).

@@ -33,3 +33,14 @@ gate sit 0.54 um apart.
   A D change while CLK is low is not taken until the next falling edge.
 - Static hold, ss 1.6 V 100 C: clock stopped 2 us low and 2 us high with D toggling: state held,
   next falling edge captures correctly.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__dfn_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| CLK | CLOCK | 3 | li1 0.230,1.190; li1 0.370,1.190; li1 0.460,1.190 |
+| D | SIGNAL | 4 | li1 2.750,1.360; li1 2.750,0.510; li1 2.760,1.360; li1 2.760,0.510 |
+| Q | SIGNAL | 5 | li1 11.130,1.190; li1 11.130,1.530; li1 11.130,1.870; li1 11.130,0.510; li1 11.130,0.850 |
+| Q_N | SIGNAL | 5 | li1 12.190,1.190; li1 12.190,1.530; li1 12.190,1.870; li1 12.190,0.510; li1 12.190,0.850 |

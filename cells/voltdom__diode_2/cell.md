@@ -15,3 +15,11 @@ substrate during plasma etch, so the gates on the net see less charge.
   kit's diode_2 LEF also lists both).
 - Schematic area/perim use the kit netlist's units (area=3.315e+11, perim=2.32e+06), which is what Magic extracts
   and what netgen compares against.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__diode_2: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| DIODE | SIGNAL | 10 | li1 0.230,1.190; li1 0.230,1.530; li1 0.230,1.870; li1 0.230,0.510; li1 0.230,0.850; li1 0.690,1.190 ... |

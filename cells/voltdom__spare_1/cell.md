@@ -44,3 +44,13 @@ for both variants.
 - An ECO that cuts straps must also swap the instance to the untied abstract (input pins appear).
 - bench/sims.py reads the tied cell's inputs from its Verilog model, which now has none: the bench
   reports "could not read inputs/outputs" for the tied cell until it accepts a model without inputs.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__spare_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| IY | SIGNAL | 5 | li1 0.690,0.510; li1 0.760,1.190; li1 0.760,1.530; li1 0.760,0.510; li1 0.760,0.850 |
+| NY | SIGNAL | 6 | li1 1.800,1.190; li1 1.800,1.530; li1 2.240,0.510; li1 2.240,0.850; li1 2.300,0.510; li1 2.300,0.850 |
+| OY | SIGNAL | 4 | li1 3.220,0.510; li1 3.280,1.190; li1 3.280,0.510; li1 3.280,0.850 |

@@ -39,3 +39,16 @@ Thresholds from bench/domino/limits.tcl:
 - Charge sharing (A/B/C/D stack): droop 0.114 V at tt (limit 0.45), 0.108 V at ss (limit 0.40); Y glitch 0.010 / 0.013 V (limits 0.18 / 0.16).
 - Hold at ff 1.80 V 100 C: X stays above 1.44 V for the whole 5 us run, so the lowest clock is 100 kHz or less (the project minimum is 1 MHz).
   The lowest X level in the 500 ns phase (which opens with the charge-sharing hit) is 1.731 V, and at the end of the phase it is 1.80 V (limit 1.71). Y stays at 0.001 V or below (limit 0.18).
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__srand4_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| D | SIGNAL | 7 | li1 3.660,1.645; li1 3.660,1.700; li1 3.660,1.825; li1 3.660,1.870; li1 3.680,1.700; li1 3.680,1.825 ... |
+| C | SIGNAL | 7 | li1 4.100,1.305; li1 4.100,1.360; li1 4.100,1.385; li1 4.100,1.465; li1 4.100,1.530; li1 4.140,1.360 ... |
+| B | SIGNAL | 7 | li1 4.540,1.645; li1 4.540,1.700; li1 4.540,1.825; li1 4.540,1.870; li1 4.600,1.700; li1 4.600,1.825 ... |
+| A | SIGNAL | 7 | li1 4.980,1.305; li1 4.980,1.360; li1 4.980,1.385; li1 4.980,1.465; li1 4.980,1.530; li1 5.060,1.360 ... |
+| Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
+| CLK | CLOCK | 3 | li1 2.990,1.065; li1 3.220,1.020; li1 3.220,1.190 |

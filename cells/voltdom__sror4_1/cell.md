@@ -37,3 +37,16 @@ Thresholds from bench/domino/limits.tcl:
 - Function: all 16 words right at tt 1.80 V 25 C and ss 1.60 V 100 C.
 - Charge sharing (parallel A B C D): droop 0.000 V at tt and ss (limits 0.45 / 0.40); Y glitch 0.009 / 0.012 V (limits 0.18 / 0.16).
 - Hold at ff 1.80 V 100 C: X stays above 1.44 V for the whole 5 us run, so the lowest clock is 100 kHz or less. The lowest X level in the 500 ns phase is 1.798 V (tt 1.798 V), and at the end of the phase it is 1.80 V (limit 1.71). Y stays at 0.001 V or below.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__sror4_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| A | SIGNAL | 7 | li1 3.660,1.645; li1 3.660,1.700; li1 3.660,1.825; li1 3.660,1.870; li1 3.680,1.700; li1 3.680,1.825 ... |
+| B | SIGNAL | 7 | li1 4.100,1.305; li1 4.100,1.360; li1 4.100,1.385; li1 4.100,1.465; li1 4.100,1.530; li1 4.140,1.360 ... |
+| C | SIGNAL | 7 | li1 4.540,1.645; li1 4.540,1.700; li1 4.540,1.825; li1 4.540,1.870; li1 4.600,1.700; li1 4.600,1.825 ... |
+| D | SIGNAL | 7 | li1 4.980,1.305; li1 4.980,1.360; li1 4.980,1.385; li1 4.980,1.465; li1 4.980,1.530; li1 5.060,1.360 ... |
+| Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
+| CLK | CLOCK | 3 | li1 3.220,1.240; li1 3.220,1.360; li1 3.220,1.530 |

@@ -7,3 +7,6 @@ and a p+ tap (psc contact) in the substrate under the VGND rail, each tied by li
 - Spacing: one tap every `tap_pitch` = 25.76 um (56 sites) in a row, so no point is further than 12.9 um
   from a tap; the row ends start with a tap (tech/rules.tcl, docs/row.md).
 - Devices: none. Test: continuity VPWR-VPB and VGND-VNB on the extracted netlist (bench/).
+
+## Pin access (OpenROAD)
+No signal pins (no access check needed).

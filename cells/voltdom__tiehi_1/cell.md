@@ -19,3 +19,11 @@
 - Measured: tt HI = 1.7548 V (45.2 mV below VPWR), ss HI = 1.5394 V (60.6 mV below VPWR). Both PASS.
 - With the former single 0.42 um P1 (3 sites) ss gave 120.2 mV and failed; the second finger halves the pull-up resistance.
 - The cell is meant to drive gate inputs (pA of leakage); 10 uA covers many fan-outs.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__tiehi_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| HI | SIGNAL | 4 | li1 1.150,1.190; li1 1.150,1.530; li1 1.150,1.870; li1 1.150,0.850 |

@@ -17,3 +17,11 @@
 **DC test (the bench's, bench/sims.py LIMITS `tie_load_a`, `tie_max_drop_v`):** a resistor from LO to VPWR that draws **10 uA** with LO on the rail (R = VDD / 10 uA); LO must stay within **100 mV of VGND**, at tt 1.80 V 25 C and ss 1.60 V 100 C, on the extracted netlist with parasitic caps.
 - Measured: tt LO = 23.0 mV, ss LO = 39.2 mV. Both PASS.
 - N1 is about 2.4 kOhm; the tie-low needs no second finger.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__tielo_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| LO | SIGNAL | 4 | li1 0.230,1.190; li1 0.230,1.530; li1 0.230,0.510; li1 0.230,0.850 |

@@ -37,7 +37,7 @@ its psdm within 0.38 of a tap's ptap implant). Checked combinations (kw/kl/pre_w
 1.0/0.35/0.5, 0.42/0.5.
 
 ## Layout
-16 sites (7.36 x 2.38 um) at the committed sizes, drawn by `xc4.tcl` (shared with voltdom__xcnor4_1; the NOR is the
+17 sites (7.82 x 2.38 um; 16 before the inputs moved onto the router's tracks, docs/block.md) at the committed sizes, drawn by `xc4.tcl` (shared with voltdom__xcnor4_1; the NOR is the
 same circuit with the input and output rails swapped). Left block: one pFET strip
 `Y|invP|VPWR|KS|XS|preS|VPWR|preP|XP|KP|VPWR|invS|Y_N`; neighbours share a contact column only when their widths
 are equal, otherwise the strip splits there (two columns of the same net 0.56 apart) and the cell grows; a folded
@@ -45,16 +45,16 @@ keeper is `VPWR|K|node|K|VPWR`. The inverter nFETs and the foot sit under invP, 
 one poly row (y = ndiff top + 0.355) joins the gate pairs XP (invP, KS), CLK (preS, preP), XS (KP, invS), with a
 contact each. A psdm mask hint covers the pFET strip down to its lowest implant edge (no psdm steps). Right block:
 the pull-down strip `XS|A|B|C|D|F|D_N|XP|C_N|F|B_N|XP|A_N|F` with contacts staggered on two levels. Wiring: li1 for
-outputs and rails, met1 tracks F (y 0.45), XS (1.50), XP (1.855). Dynamic nodes labelled `XS` and `XP`
+outputs and rails, met1 tracks F (y 0.45), XS (1.50), XP (1.93; its mcons on the pFET drains at 1.855). Dynamic nodes labelled `XS` and `XP`
 (vd::node). Pins on li1: inputs on the pull-down gate contacts, CLK on the foot gate contact, outputs on the
 output columns (x 0.28 for Y, 2.92 for Y_N).
-**Pin access:** no met1 runs beside the lower part of an input pin, so a router's mcon + met1 pad (0.29 x 0.32)
-fits on every signal pin 0.14 clear of the cell's met1 (scripts/pin_access.tcl and tile::access, both
-orientations). The pull-down drains are raised on li1 stubs to a low met1 level y 0.88 (above the F contacts);
-XP leaves its track at the right end of the cell (vertical 0.355 right of the last gate) and runs back along
-y 0.88 to its two drain columns; XS comes down 0.17 left of the stack's first column (0.39 right of the Y_N
-column). The upper-level input pins reach down in li1 to the lower level, so every input's pad sits at
-y 1.225..1.31, under the XP track.
+**Pin access** (judged by OpenROAD's router, counts below): the input contacts sit on the router's vertical
+tracks (x = 0.23 + 0.46 k): each gate's poly jogs above the diffusion by -0.07..+0.07 to its contact, and every
+input pin spans both contact levels (y 1.19..2.06), so neighbours can land at different heights. Y_N sits where
+the F, XS and XP met1 tracks cross to the pull-down; it is offered on a met1 pad too (mcon + 0.29 x 0.57 met1
+in the pocket). The pull-down drains are raised on li1 stubs to a low met1 level y 0.88; XP reaches them through
+a li1 drop at the right end (no met1 there closing the pins' met1 band) and its track runs at y 1.93, 0.14 under
+the VPWR rail; XS comes down as far left as the Y_N pad allows.
 
 ## Damaged copy voltdom__xcnand4_1_cutkeeper (variants: VD_CUT_KEEPER=1)
 Same layout except that keeper KS's gate (the keeper of XS, the series-stack node) is not joined to the XP poly row:
@@ -90,3 +90,21 @@ schematic: match uniquely, no property errors. Domino benches (bench/domino, ext
   clock 1 MHz, 50 % duty) and restored to 95 % VDD (1.71 V) by its end, output below the glitch limit. Measured at
   ff 1.80 V 100 C: XS min 1.635 V, XP min 1.768 V, both 1.800 V at 500 ns and above 1.44 V past the 5 us run
   (lowest clock below 100 kHz), outputs 0.0 V.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__xcnand4_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| A | SIGNAL | 2 | li1 3.910,1.360; li1 3.910,1.530 |
+| B | SIGNAL | 3 | li1 4.370,1.190; li1 4.370,1.360; li1 4.370,1.530 |
+| C | SIGNAL | 3 | li1 4.830,1.190; li1 4.830,1.360; li1 4.830,1.530 |
+| D | SIGNAL | 3 | li1 5.290,1.190; li1 5.290,1.360; li1 5.290,1.530 |
+| D_N | SIGNAL | 2 | li1 5.750,1.360; li1 5.750,1.530 |
+| C_N | SIGNAL | 2 | li1 6.210,1.360; li1 6.210,1.530 |
+| B_N | SIGNAL | 2 | li1 6.670,1.360; li1 6.670,1.530 |
+| A_N | SIGNAL | 2 | li1 7.130,1.360; li1 7.130,1.530 |
+| CLK | CLOCK | 5 | li1 1.380,1.020; li1 1.380,1.055; li1 1.400,1.020; li1 1.400,1.055; li1 1.400,0.975 |
+| Y | SIGNAL | 4 | li1 0.230,1.190; li1 0.230,1.530; li1 0.230,0.510; li1 0.230,0.850 |
+| Y_N | SIGNAL | 4 | met1 2.920,1.020; met1 2.920,1.100; met1 2.920,0.850; met1 2.920,0.975 |

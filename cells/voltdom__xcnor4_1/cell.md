@@ -5,7 +5,7 @@ Y = NOR4(A,B,C,D), Y_N = OR4(A,B,C,D). The same XC-Domino circuit and layout as 
 the series stack A_N(at XS)-B_N-C_N-D_N(at F) and drives Y; node XP is discharged by the parallel A..D and
 drives Y_N. CLK = 0 precharges (both outputs 0), CLK = 1 evaluates; each keeper is gated by the opposite node.
 
-17 devices, 16 sites (7.36 x 2.38 um) at the committed sizes; sizes from tech/domino.tcl (pre_w, xc_keeper_w,
+17 devices, 17 sites (7.82 x 2.38 um; 16 before the inputs moved onto the router's tracks, docs/block.md) at the committed sizes; sizes from tech/domino.tcl (pre_w, xc_keeper_w,
 xc_keeper_l, foot_w, pd_w, inv_n_w, inv_p_w; committed all 0.42/0.15), written as placeholders in the schematic.
 Size ranges, floor plan and the keeper choice: see ../voltdom__xcnand4_1/cell.md. Dynamic nodes labelled `XS`, `XP`.
 Pins on li1: Y at x 2.92, Y_N at x 0.28; every signal pin has a legal met1 access point (see the NAND's cell.md).
@@ -16,3 +16,21 @@ bench/domino/limits.tcl, same reasons as the NAND): function all 64 samples righ
 <= 0.008 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt (the 500 ns phase of the 1 MHz minimum clock
 opens with the charge-sharing hit): XS min 1.635 V, XP min 1.768 V (limit 80 % VDD), both back at 1.80 V by the
 end of the phase (limit 95 % VDD) and above 80 % past the 5 us run.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__xcnor4_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| A_N | SIGNAL | 2 | li1 3.910,1.360; li1 3.910,1.530 |
+| B_N | SIGNAL | 3 | li1 4.370,1.190; li1 4.370,1.360; li1 4.370,1.530 |
+| C_N | SIGNAL | 3 | li1 4.830,1.190; li1 4.830,1.360; li1 4.830,1.530 |
+| D_N | SIGNAL | 3 | li1 5.290,1.190; li1 5.290,1.360; li1 5.290,1.530 |
+| D | SIGNAL | 2 | li1 5.750,1.360; li1 5.750,1.530 |
+| C | SIGNAL | 2 | li1 6.210,1.360; li1 6.210,1.530 |
+| B | SIGNAL | 2 | li1 6.670,1.360; li1 6.670,1.530 |
+| A | SIGNAL | 2 | li1 7.130,1.360; li1 7.130,1.530 |
+| CLK | CLOCK | 5 | li1 1.380,1.020; li1 1.380,1.055; li1 1.400,1.020; li1 1.400,1.055; li1 1.400,0.975 |
+| Y_N | SIGNAL | 4 | li1 0.230,1.190; li1 0.230,1.530; li1 0.230,0.510; li1 0.230,0.850 |
+| Y | SIGNAL | 4 | met1 2.920,1.020; met1 2.920,1.100; met1 2.920,0.850; met1 2.920,0.975 |
