@@ -280,7 +280,8 @@ namespace eval tile {
         if {[info exists spotcache($inst/$pin)]} { return $spotcache($inst/$pin) }
         set cell [lindex [dict get $insts $inst] 0]
         set d [lef $cell]
-        if {![dict exists $d pin,$pin] && [dict exists $d pin1,$pin]} { return [set spotcache($inst/$pin) [spots1 $inst $pin]] }
+        # a pin drawn on met1 too (kit cells; the xc cells' ys pad, whose li1 the cell's met1 boxes in) is reached on met1
+        if {[dict exists $d pin1,$pin]} { return [set spotcache($inst/$pin) [spots1 $inst $pin]] }
         if {![dict exists $d pin,$pin]} { error "tile: $cell has no li1 pin $pin" }
         set obst [allm1]
         set out {}

@@ -71,7 +71,7 @@ netgen LVS against the hand netlist.
 
 | macro | what | size |
 |---|---|---|
-| `xc_chain` | launch `dfn_1` -> six XC-Domino stages (NAND4, NOR4, ...) as inverters on A/A_N -> capture `dfn_1` | 49.22 x 7.14 um |
+| `xc_chain` | launch `dfn_1` -> six XC-Domino stages (NAND4, NOR4, ...) as inverters on A/A_N -> capture `dfn_1` | 50.14 x 7.14 um |
 | `sr_chain` | the same with SR-Domino AND4/OR4 | 45.08 x 7.14 um |
 | `kit_chain` | the reference: kit `nand4_1`/`nor4_1`/`dfrtn_1`/`conb_1` instantiated from PDK_ROOT, the kit's 2.72 um row, same procedures | 30.36 x 8.16 um |
 | `reg_pair` | two registers, the smallest tiling example | 13.34 x 4.76 um |
