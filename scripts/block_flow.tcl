@@ -4,7 +4,7 @@
 # Usage: openroad -exit -no_init scripts/block_flow.tcl
 #   env TLEF, LEF, OUT (result folder), TAP_PITCH (um, tech/rules.tcl), NETLIST, TOP (module),
 #   UTIL (core utilization in %, e.g. 40), SIGNAL_LAYERS (default met1-met5, as a standard flow routes),
-#   DRT_ITER (default 64), SEED (placement seed, default 1)
+#   DRT_ITER (default 64); experiments: GPL_DENSITY, GPL_OPTS (default -routability_driven), XC_PAD (sites, 1), GRT_ADJ (0.2)
 set out $env(OUT)
 set top $env(TOP)
 set util [expr {$env(UTIL) / 100.0}]
@@ -41,7 +41,9 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1
 set dens [expr {[info exists env(GPL_DENSITY)] ? $env(GPL_DENSITY) : min(0.95, $util + 0.05)}]
 set pad [expr {[info exists env(XC_PAD)] ? $env(XC_PAD) : 1}]
 if {$pad > 0} { set_placement_padding -masters {voltdom__xcnand4_1 voltdom__xcnor4_1} -left $pad -right $pad }
-global_placement -density $dens -skip_initial_place
+# routability-driven (ORFS's default too): cells in the global router's congested spots are inflated; without it
+# random_s1 at 60 % stacked xc cells in neighbouring rows and the router stalled at 26 violations
+global_placement -density $dens -skip_initial_place {*}[expr {[info exists env(GPL_OPTS)] ? $env(GPL_OPTS) : "-routability_driven"}]
 detailed_placement
 filler_placement {voltdom__decap_8 voltdom__decap_4 voltdom__fill_2 voltdom__fill_1}
 global_connect
