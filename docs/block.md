@@ -77,6 +77,29 @@ the cells' port names, power by global connection) at 40 %; `random_s{1,2}_u{40,
 input of another instance, every clock pin on `clk`, remaining inputs from random outputs or block inputs,
 four outputs leave the block; 45 instances) at 40 % and 60 %. Netlists are generated into `build/route/`.
 
+Measured 2026-12-16 on this 8-core machine shared with two other sessions (load 8..12), `make -j3 route`
+(each OpenROAD run with 2 threads), after `git merge abut` (cells with implants to their edges); every
+check of every block PASS except where noted:
+
+| block | instances (with taps, fill) | utilization | core um | detailed-route iterations to 0 | OpenROAD flow | detailed route |
+|---|---|---|---|---|---|---|
+| showcase (`make block`, met2-met4) | 66 | 44.8 % | 30.36 x 11.90 | - | 21 s | 20 s |
+| xc_chain | 124 | 42.6 % | 24.84 x 23.80 | 4 | 6 s | 6.3 s |
+| sr_chain | 96 | 41.4 % | 22.08 x 21.42 | 4 | 6 s | 5.7 s |
+| random_s1_u40 | 240 | 40.4 % | 37.72 x 38.08 | 9 | 298 s | 297 s |
+| random_s2_u40 | 254 | 40.4 % | 37.72 x 38.08 | 7 | 161 s | 160 s |
+| random_s2_u60 | 172 | 60.8 % | 30.82 x 30.94 | 6 | 95 s | 95 s |
+| random_s1_u60 | see below | 60.8 % | 30.82 x 30.94 | | | |
+
+Pinned to two cores (`taskset -c 0,1 scripts/block_run.sh <b>`, whole check: flow, Magic merge, DRC, KLayout,
+LVS, KLayout merge): xc_chain 37 s wall (flow 22 s), sr_chain 20 s. `make -j3 route` for all six blocks: 5 min 16 s
+wall (14 min CPU) here.
+
+Not reached: the random blocks are far from "well under a minute" of OpenROAD each; nearly all of it is the
+detailed router working off shorts at the xc cells' inputs (eight li1 pins in 3.2 um, one or two free met1
+tracks between the cell's F/XP met1). Before the cell changes the same netlists stopped on DRT-0073, and with
+the xc outputs left out 402 violations remained after 9 iterations (met1-met5).
+
 ## Checks (`make test`, `mk/block.mk`; `make block` runs only the block)
 | result | passes when |
 |---|---|
