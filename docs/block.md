@@ -86,14 +86,14 @@ check of every block PASS except where noted:
 | showcase (`make block`, met2-met4) | 66 | 44.8 % | 30.36 x 11.90 | - | 21 s | 20 s |
 | xc_chain | 124 | 42.6 % | 24.84 x 23.80 | 4 | 6 s | 6.3 s |
 | sr_chain | 96 | 41.4 % | 22.08 x 21.42 | 4 | 6 s | 5.7 s |
-| random_s1_u40 | 240 | 40.4 % | 37.72 x 38.08 | 9 | 298 s | 297 s |
-| random_s2_u40 | 254 | 40.4 % | 37.72 x 38.08 | 7 | 161 s | 160 s |
-| random_s2_u60 | 172 | 60.8 % | 30.82 x 30.94 | 6 | 95 s | 95 s |
-| random_s1_u60 | see below | 60.8 % | 30.82 x 30.94 | | | |
+| random_s1_u40 | 238 | 40.4 % | 37.72 x 38.08 | 9 | 298 s | 297 s |
+| random_s2_u40 | 249 | 40.4 % | 37.72 x 38.08 | 7 | 161 s | 160 s |
+| random_s2_u60 | 170 | 60.8 % | 30.82 x 30.94 | 6 | 95 s | 95 s |
+| random_s1_u60 | 171 | 60.8 % | 30.82 x 30.94 | 9 | 448 s | 447 s |
 
 Pinned to two cores (`taskset -c 0,1 scripts/block_run.sh <b>`, whole check: flow, Magic merge, DRC, KLayout,
-LVS, KLayout merge): xc_chain 37 s wall (flow 22 s), sr_chain 20 s. `make -j3 route` for all six blocks: 5 min 16 s
-wall (14 min CPU) here.
+LVS, KLayout merge): xc_chain 37 s wall (flow 22 s), sr_chain 20 s. `make -j3 route` for the other five blocks:
+5 min 16 s wall (14 min CPU) here; random_s1_u60 alone 7.5 min (it decides the stage's length).
 
 Not reached: the random blocks are far from "well under a minute" of OpenROAD each; nearly all of it is the
 detailed router working off shorts at the xc cells' inputs (eight li1 pins in 3.2 um, one or two free met1
