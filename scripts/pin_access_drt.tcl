@@ -15,7 +15,9 @@ proc result {line} {
     set f [open $out.tmp w]; puts $f $line; close $f; file rename -force $out.tmp $out
     puts $line; exit 0
 }
-read_lef $env(TLEF)   ;# tech and site (a per-cell LEF has no SITE of its own)
+# the site comes from the tech LEF when the cell LEF has none (Magic's per-cell LEFs); the library LEF has it
+set f [open $env(LEF)]; set has_site [regexp -line {^SITE } [read $f]]; close $f
+if {$has_site} { read_lef -tech $env(TLEF) } else { read_lef $env(TLEF) }
 read_lef -library $env(LEF)
 set master [[ord::get_db] findMaster $cell]
 if {$master eq "NULL"} { result "FAIL access $cell not in $env(LEF)" }
