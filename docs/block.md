@@ -7,7 +7,8 @@
   on inputs and `ANTENNADIFFAREA` on outputs; the tap has only VPWR/VGND (its wells are joined inside).
 - `views/voltdom.tlef`: our technology LEF, written for voltdom: `SITE voltdom_site` 0.46 x 2.38, the
   SKY130 layers nwell..met5 with rule values (rule names in comments), one-cut vias and via-array rules.
-  The via1 shapes keep met1 0.26 wide in x (the xc cells' li1 inputs are only 0.44 um apart).
+  One-cut vias in both orientations for mcon (`VD_L1M1_V`, `VD_L1M1_H`) and via1 (`VD_M1M2_V`, `VD_M1M2_H`): the
+  router then needs no via of its own (its generated `via_FR` was misread by Magic's DEF reader).
 - `views/voltdom.v`: every library cell's model (`cells/<cell>/<cell>.v`, variants excluded) in one file,
   `scripts/block_verilog.sh` (`make verilog-update`).
 
