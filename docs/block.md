@@ -100,6 +100,11 @@ Not reached: the random blocks are far from "well under a minute" of OpenROAD ea
 detailed router working off shorts at the xc cells' inputs (eight li1 pins in 3.2 um, one or two free met1
 tracks between the cell's F/XP met1). Before the cell changes the same netlists stopped on DRT-0073, and with
 the xc outputs left out 402 violations remained after 9 iterations (met1-met5).
+Flow settings tried on the same netlists (one run each, same shared machine, so only rough): without
+routability-driven placement random_s1_u60 stalled at 26 violations after 8 iterations (with it: 0 after 9);
+two free sites beside each xc cell instead of one: random_s1_u40 0 after 6 iterations (227 s) but random_s2_u60
+249 s (95 s with one) and random_s1_u60 still 93 after 7; global-route adjustment 0.3 instead of 0.2: random_s1_u40
+4 left after 7 iterations. The committed settings are one site, 0.2, routability-driven.
 
 ## Checks (`make test`, `mk/block.mk`; `make block` runs only the block)
 | result | passes when |
