@@ -1008,7 +1008,7 @@ MACRO voltdom__xcnand4_1
   CLASS CORE ;
   FOREIGN voltdom__xcnand4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.360 BY 2.380 ;
+  SIZE 7.820 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
   PIN A
@@ -1017,7 +1017,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.140 3.785 1.470 ;
+        RECT 3.825 1.190 3.995 2.060 ;
     END
   END A
   PIN B
@@ -1026,7 +1026,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.055 1.140 4.225 2.010 ;
+        RECT 4.285 1.190 4.455 2.060 ;
     END
   END B
   PIN C
@@ -1035,7 +1035,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.495 1.140 4.665 1.470 ;
+        RECT 4.745 1.190 4.915 2.060 ;
     END
   END C
   PIN D
@@ -1044,7 +1044,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.935 1.140 5.105 2.010 ;
+        RECT 5.205 1.190 5.375 2.060 ;
     END
   END D
   PIN D_N
@@ -1053,7 +1053,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.375 1.140 5.545 1.470 ;
+        RECT 5.665 1.190 5.835 2.060 ;
     END
   END D_N
   PIN C_N
@@ -1062,7 +1062,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.815 1.140 5.985 2.010 ;
+        RECT 6.125 1.190 6.295 2.060 ;
     END
   END C_N
   PIN B_N
@@ -1071,7 +1071,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.255 1.140 6.425 1.470 ;
+        RECT 6.585 1.190 6.755 2.060 ;
     END
   END B_N
   PIN A_N
@@ -1080,7 +1080,7 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.695 1.140 6.865 2.010 ;
+        RECT 7.045 1.190 7.215 2.060 ;
     END
   END A_N
   PIN CLK
@@ -1108,6 +1108,8 @@ MACRO voltdom__xcnand4_1
     PORT
       LAYER li1 ;
         RECT 2.835 0.260 3.005 2.120 ;
+      LAYER met1 ;
+        RECT 2.775 0.690 3.065 1.260 ;
     END
   END Y_N
   PIN VGND
@@ -1118,9 +1120,9 @@ MACRO voltdom__xcnand4_1
         RECT 0.635 0.085 0.805 0.720 ;
         RECT 1.075 0.085 1.245 0.720 ;
         RECT 2.395 0.085 2.565 0.720 ;
-        RECT 0.000 -0.085 7.360 0.085 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 7.360 0.240 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -1128,12 +1130,12 @@ MACRO voltdom__xcnand4_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 7.360 2.465 ;
+        RECT 0.000 2.295 7.820 2.465 ;
         RECT 0.635 1.660 0.805 2.295 ;
         RECT 1.515 1.660 1.685 2.295 ;
         RECT 2.395 1.660 2.565 2.295 ;
       LAYER met1 ;
-        RECT 0.000 2.140 7.360 2.620 ;
+        RECT 0.000 2.140 7.820 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -1141,7 +1143,7 @@ MACRO voltdom__xcnand4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 7.550 2.570 ;
+        RECT -0.190 1.130 8.010 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1149,7 +1151,7 @@ MACRO voltdom__xcnand4_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 7.360 1.130 ;
+        RECT 0.000 0.000 7.820 1.130 ;
     END
   END VNB
   OBS
@@ -1159,46 +1161,49 @@ MACRO voltdom__xcnand4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
-        RECT 3.315 0.795 3.645 0.965 ;
-        RECT 5.515 0.795 5.845 0.965 ;
-        RECT 6.395 0.795 6.725 0.965 ;
+        RECT 3.595 0.795 3.925 0.965 ;
+        RECT 5.795 0.795 6.125 0.965 ;
+        RECT 6.675 0.795 7.005 0.965 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.395 0.260 3.565 0.795 ;
-        RECT 3.835 0.260 4.005 0.720 ;
-        RECT 4.275 0.260 4.445 0.720 ;
-        RECT 4.715 0.260 4.885 0.720 ;
-        RECT 5.155 0.260 5.325 0.720 ;
-        RECT 5.595 0.260 5.765 0.795 ;
-        RECT 6.035 0.260 6.205 0.720 ;
-        RECT 6.475 0.260 6.645 0.795 ;
-        RECT 6.915 0.260 7.085 0.720 ;
+        RECT 3.675 0.260 3.845 0.795 ;
+        RECT 4.115 0.260 4.285 0.720 ;
+        RECT 4.555 0.260 4.725 0.720 ;
+        RECT 4.995 0.260 5.165 0.720 ;
+        RECT 5.435 0.260 5.605 0.720 ;
+        RECT 5.875 0.260 6.045 0.795 ;
+        RECT 6.315 0.260 6.485 0.720 ;
+        RECT 6.755 0.260 6.925 0.795 ;
+        RECT 7.535 0.785 7.705 2.020 ;
+        RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
-        RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 7.205 1.925 ;
-        RECT 0.495 1.125 0.635 1.785 ;
-        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 0.495 1.860 7.735 2.000 ;
+        RECT 0.495 1.125 0.635 1.860 ;
+        RECT 1.895 1.710 2.185 1.860 ;
+        RECT 7.505 1.710 7.735 1.860 ;
         RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.380 1.570 ;
+        RECT 1.015 1.430 3.345 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.240 1.025 3.380 1.430 ;
-        RECT 3.240 0.810 3.625 1.025 ;
-        RECT 3.335 0.735 3.625 0.810 ;
-        RECT 5.535 0.950 5.825 1.025 ;
-        RECT 6.415 0.950 6.705 1.025 ;
-        RECT 7.065 0.950 7.205 1.785 ;
-        RECT 5.535 0.810 7.205 0.950 ;
-        RECT 5.535 0.735 5.825 0.810 ;
-        RECT 6.415 0.735 6.705 0.810 ;
+        RECT 3.205 0.950 3.345 1.430 ;
+        RECT 3.615 0.950 3.905 1.025 ;
+        RECT 3.205 0.810 3.905 0.950 ;
+        RECT 3.615 0.735 3.905 0.810 ;
+        RECT 5.815 0.950 6.105 1.025 ;
+        RECT 6.695 0.950 6.985 1.025 ;
+        RECT 7.505 0.950 7.735 1.095 ;
+        RECT 5.815 0.810 7.735 0.950 ;
+        RECT 5.815 0.735 6.105 0.810 ;
+        RECT 6.695 0.735 6.985 0.810 ;
+        RECT 7.505 0.805 7.735 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
-        RECT 5.095 0.520 5.385 0.670 ;
-        RECT 5.975 0.520 6.265 0.670 ;
-        RECT 6.855 0.520 7.145 0.670 ;
-        RECT 1.455 0.380 7.145 0.520 ;
+        RECT 5.375 0.520 5.665 0.670 ;
+        RECT 6.255 0.520 6.545 0.670 ;
+        RECT 7.135 0.520 7.425 0.670 ;
+        RECT 1.455 0.380 7.425 0.520 ;
   END
 END voltdom__xcnand4_1
 
@@ -1206,7 +1211,7 @@ MACRO voltdom__xcnor4_1
   CLASS CORE ;
   FOREIGN voltdom__xcnor4_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.360 BY 2.380 ;
+  SIZE 7.820 BY 2.380 ;
   SYMMETRY X Y ;
   SITE voltdom_site ;
   PIN A_N
@@ -1215,7 +1220,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.615 1.140 3.785 1.470 ;
+        RECT 3.825 1.190 3.995 2.060 ;
     END
   END A_N
   PIN B_N
@@ -1224,7 +1229,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.055 1.140 4.225 2.010 ;
+        RECT 4.285 1.190 4.455 2.060 ;
     END
   END B_N
   PIN C_N
@@ -1233,7 +1238,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.495 1.140 4.665 1.470 ;
+        RECT 4.745 1.190 4.915 2.060 ;
     END
   END C_N
   PIN D_N
@@ -1242,7 +1247,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.935 1.140 5.105 2.010 ;
+        RECT 5.205 1.190 5.375 2.060 ;
     END
   END D_N
   PIN D
@@ -1251,7 +1256,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.375 1.140 5.545 1.470 ;
+        RECT 5.665 1.190 5.835 2.060 ;
     END
   END D
   PIN C
@@ -1260,7 +1265,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.815 1.140 5.985 2.010 ;
+        RECT 6.125 1.190 6.295 2.060 ;
     END
   END C
   PIN B
@@ -1269,7 +1274,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.255 1.140 6.425 1.470 ;
+        RECT 6.585 1.190 6.755 2.060 ;
     END
   END B
   PIN A
@@ -1278,7 +1283,7 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.695 1.140 6.865 2.010 ;
+        RECT 7.045 1.190 7.215 2.060 ;
     END
   END A
   PIN CLK
@@ -1306,6 +1311,8 @@ MACRO voltdom__xcnor4_1
     PORT
       LAYER li1 ;
         RECT 2.835 0.260 3.005 2.120 ;
+      LAYER met1 ;
+        RECT 2.775 0.690 3.065 1.260 ;
     END
   END Y
   PIN VGND
@@ -1316,9 +1323,9 @@ MACRO voltdom__xcnor4_1
         RECT 0.635 0.085 0.805 0.720 ;
         RECT 1.075 0.085 1.245 0.720 ;
         RECT 2.395 0.085 2.565 0.720 ;
-        RECT 0.000 -0.085 7.360 0.085 ;
+        RECT 0.000 -0.085 7.820 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 7.360 0.240 ;
+        RECT 0.000 -0.240 7.820 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -1326,12 +1333,12 @@ MACRO voltdom__xcnor4_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 2.295 7.360 2.465 ;
+        RECT 0.000 2.295 7.820 2.465 ;
         RECT 0.635 1.660 0.805 2.295 ;
         RECT 1.515 1.660 1.685 2.295 ;
         RECT 2.395 1.660 2.565 2.295 ;
       LAYER met1 ;
-        RECT 0.000 2.140 7.360 2.620 ;
+        RECT 0.000 2.140 7.820 2.620 ;
     END
   END VPWR
   PIN VPB
@@ -1339,7 +1346,7 @@ MACRO voltdom__xcnor4_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.130 7.550 2.570 ;
+        RECT -0.190 1.130 8.010 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1347,7 +1354,7 @@ MACRO voltdom__xcnor4_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 7.360 1.130 ;
+        RECT 0.000 0.000 7.820 1.130 ;
     END
   END VNB
   OBS
@@ -1357,46 +1364,49 @@ MACRO voltdom__xcnor4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
-        RECT 3.315 0.795 3.645 0.965 ;
-        RECT 5.515 0.795 5.845 0.965 ;
-        RECT 6.395 0.795 6.725 0.965 ;
+        RECT 3.595 0.795 3.925 0.965 ;
+        RECT 5.795 0.795 6.125 0.965 ;
+        RECT 6.675 0.795 7.005 0.965 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.395 0.260 3.565 0.795 ;
-        RECT 3.835 0.260 4.005 0.720 ;
-        RECT 4.275 0.260 4.445 0.720 ;
-        RECT 4.715 0.260 4.885 0.720 ;
-        RECT 5.155 0.260 5.325 0.720 ;
-        RECT 5.595 0.260 5.765 0.795 ;
-        RECT 6.035 0.260 6.205 0.720 ;
-        RECT 6.475 0.260 6.645 0.795 ;
-        RECT 6.915 0.260 7.085 0.720 ;
+        RECT 3.675 0.260 3.845 0.795 ;
+        RECT 4.115 0.260 4.285 0.720 ;
+        RECT 4.555 0.260 4.725 0.720 ;
+        RECT 4.995 0.260 5.165 0.720 ;
+        RECT 5.435 0.260 5.605 0.720 ;
+        RECT 5.875 0.260 6.045 0.795 ;
+        RECT 6.315 0.260 6.485 0.720 ;
+        RECT 6.755 0.260 6.925 0.795 ;
+        RECT 7.535 0.785 7.705 2.020 ;
+        RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
-        RECT 1.895 1.925 2.185 2.000 ;
-        RECT 0.495 1.785 7.205 1.925 ;
-        RECT 0.495 1.125 0.635 1.785 ;
-        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 0.495 1.860 7.735 2.000 ;
+        RECT 0.495 1.125 0.635 1.860 ;
+        RECT 1.895 1.710 2.185 1.860 ;
+        RECT 7.505 1.710 7.735 1.860 ;
         RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.380 1.570 ;
+        RECT 1.015 1.430 3.345 1.570 ;
         RECT 1.015 1.355 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.240 1.025 3.380 1.430 ;
-        RECT 3.240 0.810 3.625 1.025 ;
-        RECT 3.335 0.735 3.625 0.810 ;
-        RECT 5.535 0.950 5.825 1.025 ;
-        RECT 6.415 0.950 6.705 1.025 ;
-        RECT 7.065 0.950 7.205 1.785 ;
-        RECT 5.535 0.810 7.205 0.950 ;
-        RECT 5.535 0.735 5.825 0.810 ;
-        RECT 6.415 0.735 6.705 0.810 ;
+        RECT 3.205 0.950 3.345 1.430 ;
+        RECT 3.615 0.950 3.905 1.025 ;
+        RECT 3.205 0.810 3.905 0.950 ;
+        RECT 3.615 0.735 3.905 0.810 ;
+        RECT 5.815 0.950 6.105 1.025 ;
+        RECT 6.695 0.950 6.985 1.025 ;
+        RECT 7.505 0.950 7.735 1.095 ;
+        RECT 5.815 0.810 7.735 0.950 ;
+        RECT 5.815 0.735 6.105 0.810 ;
+        RECT 6.695 0.735 6.985 0.810 ;
+        RECT 7.505 0.805 7.735 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
-        RECT 5.095 0.520 5.385 0.670 ;
-        RECT 5.975 0.520 6.265 0.670 ;
-        RECT 6.855 0.520 7.145 0.670 ;
-        RECT 1.455 0.380 7.145 0.520 ;
+        RECT 5.375 0.520 5.665 0.670 ;
+        RECT 6.255 0.520 6.545 0.670 ;
+        RECT 7.135 0.520 7.425 0.670 ;
+        RECT 1.455 0.380 7.425 0.520 ;
   END
 END voltdom__xcnor4_1
 

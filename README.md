@@ -25,6 +25,7 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `abut-macro-<m>`, `abut-block` | Magic-written macro / showcase GDS, each cell replaced by its own GDS and parent implant shapes removed (`scripts/signoff_merge.py`) | both decks 0 (the sign-off merge; Magic's own GDS stays checked by `macro-*`, `block-*`) |
 | `damage-abut-*` | copies in `build/damage/abut` | srand4_1 with nsdm 0.1 um short of its edge fails the kit deck (also in the sr_chain sign-off merge); fill_1 with a diffusion 0.05 from its edge fails both decks; a tie cell's npc near its gate fails npc.4 |
 | `lef-views` | `views/voltdom.lef` | equals the LEF regenerated from Magic (`make lef-update` rewrites it) |
+| `access-<cell>`, `access-damage` | each cell alone on a row in OpenROAD | the router's own pin access (`pin_access`, `scripts/pin_access_drt.tcl`, signals met1-met5) finds at least 2 access points on every signal pin (counts per pin in each `cell.md`, `make access-update`); a copy of srand4 with met1 OBS over Y fails |
 | `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
 | `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |
 | `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits |
@@ -36,7 +37,8 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `droop` | `bench/droop` | supply droop of the XC macro behind 10 ohm under 5 % VDD, with and without decap reported |
 | `liberty-*` | `bench/liberty` (`mk/liberty.mk`) | views equal the regenerated ones, one arc per cell re-simulated within 10 %, OpenSTA reads them, a halved delay is caught |
 | `lef-pins*`, `lef-tlef`, `verilog-views` | `mk/block.mk` | LEF pins lie on their layout shapes (a moved pin is caught), tech LEF, one-file Verilog compiles |
-| `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, merged GDS clean in both decks, LVS, OpenSTA at three corners |
+| `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, 0 DRT-0073, every cell output and multi-pin net wired, Magic-merged GDS clean in both decks, LVS, OpenSTA at three corners; `block-drc_merge`: the routed DEF merged by KLayout with the cells' own GDS (`scripts/def_merge.py`) 0 in the kit deck |
+| `route-<block>-*` | `mk/route.mk`: xc_chain, sr_chain (hand netlists via `scripts/spice2v.py`), random netlists (`scripts/gen_random_block.py`, seeds 1 and 2, 40 % and 60 % utilization) | the same checks as the showcase on `scripts/block_flow.tcl` (signals met1-met5): routed with 0 violations and 0 DRT-0073, all multi-pin nets wired, taps, Magic DRC, KLayout, LVS, KLayout merge (`drc_merge`) |
 | `orfs-route`, `orfs-drc_klayout`, `orfs-drc_magic`, `orfs-lvs` | `platform/voltdom` with `blocks/showcase/config.mk`, run by OpenROAD-flow-scripts (`$FLOW_HOME`) floorplan to detailed route and GDS merge (`scripts/orfs_run.sh`, `mk/orfs.mk`, `docs/orfs.md`) | 0 router violations and no DRT-0073; ORFS's merged GDS: kit deck 0 items, Magic drc(full) 0; netgen LVS of its extraction against the routed netlist matches |
 | `orfs-damage` | copies in `build/orfs/check/damage` | a cell moved 0.23 um fails both decks, swapped inputs fail LVS, route logs with DRT-0073 or violations fail |
 | `datasheets-views`, `datasheets-damage` | `docs/cells/<cell>.md` and `.png` (`make datasheets-update`, `scripts/datasheet/`, `mk/datasheets.mk`) | the committed datasheets equal the regenerated ones above their "Checks" heading, PNGs byte for byte; a changed figure, a missing and a stray datasheet are caught |
@@ -72,7 +74,7 @@ netgen LVS against the hand netlist.
 
 | macro | what | size |
 |---|---|---|
-| `xc_chain` | launch `dfn_1` -> six XC-Domino stages (NAND4, NOR4, ...) as inverters on A/A_N -> capture `dfn_1` | 49.22 x 7.14 um |
+| `xc_chain` | launch `dfn_1` -> six XC-Domino stages (NAND4, NOR4, ...) as inverters on A/A_N -> capture `dfn_1` | 50.14 x 7.14 um |
 | `sr_chain` | the same with SR-Domino AND4/OR4 | 45.08 x 7.14 um |
 | `kit_chain` | the reference: kit `nand4_1`/`nor4_1`/`dfrtn_1`/`conb_1` instantiated from PDK_ROOT, the kit's 2.72 um row, same procedures | 30.36 x 8.16 um |
 | `reg_pair` | two registers, the smallest tiling example | 13.34 x 4.76 um |
