@@ -17,8 +17,11 @@ STEP_TABLE, STEP_CONS = 0.01, 0.02   # transient step limit (ns): tables, constr
 # Newton iteration limit (itl1, default 100) that lets the plain DC iteration converge at that gmin: at ff -40 C
 # the nodes a static state leaves floating (the foot and stack nodes of a precharged XC cell) are held by fA
 # currents, and the xcnand4_1 precharge state needs between 800 and 1000 iterations (docs/liberty.md). A state
-# that still does not converge is refused (Session.fallback), never measured.
-OP_GMIN, OP_ITL1 = 1e-18, 5000
+# that still does not converge is refused (Session.fallback), never measured. gmin 1e-17 S: with the xc cells'
+# inputs on the router's tracks (17 sites) their ff -40 C precharge op no longer converged at 1e-18 even with
+# itl1 5000, and does at 1e-17 (4.796 pA, the value 1e-18 gave on the 16-site layout; 1e-16: 4.797, 1e-15:
+# 4.810): gmin x VDD = 0.02 fA per node, far below the pA measured.
+OP_GMIN, OP_ITL1 = 1e-17, 5000
 FALLBACK = 'Transient op started'   # ngspice's note when op falls back to a 10 us transient (not a DC solution)
 
 
