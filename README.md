@@ -1,17 +1,42 @@
-# voltdom
+# voltdom — dynamic-logic standard cells for SKY130
 
 ```sh
-make          # check tools and PDK, build every cell (.mag .gds .lef .spice), the library LEF, the three chain
-              # macros (checked), and measure: reports/cells.md and the energy/delay table reports/energy.md
-make test     # the full gate on every cell; ends with "N passed, N failed"
+make          # check tools and PDK, build every cell (.mag .gds .lef .spice) and the library views, the chain
+              # macros (checked), and measure them: build/reports/cells.md and the energy table build/reports/energy.md
+make test     # every check on every cell, macro and block; ends with "N passed, N failed"
 ```
 
-voltdom is a SKY130 standard-cell library for dynamic logic, drawn in Tcl from Magic's sky130 device
-generators on its own 2.38 um row (site `voltdom_site`, 0.46 x 2.38). Each cell lives in `cells/<cell>/`
-(layout Tcl, hand-written SPICE schematic, Verilog model, description); see `docs/CONVENTIONS.md`.
-Needs magic, netgen, klayout, ngspice, openroad, sta (and iverilog, python3 for the benches) and the
-sky130A PDK (`PDK_ROOT=/opt/pdk PDK=sky130A` by default); `make` names whatever is missing.
-Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` is safe.
+voltdom is an open library of dynamic-logic (Domino) standard cells for the SkyWater SKY130 process at 1.8 V:
+cross-coupled dual-rail Domino NAND4/NOR4, single-rail Domino AND4/OR4, a static register, and the support
+cells a row needs (tap, decap, fill, tie-hi/lo, diode, spare). Every transistor comes from Magic's sky130
+device generators, placed and wired by Tcl procedures on the library's own 2.38 um row (site `voltdom_site`,
+0.46 x 2.38, seven 0.34 um met1 pitches). Each cell is clean in Magic `drc(full)` and the kit's KLayout deck,
+alone and abutted with every other cell in every orientation, matches LVS against a hand-written schematic,
+works on its extracted netlist, and routes in OpenROAD. Chains of the cells are tiled into macros by Tcl and
+measured against the same chain built from the kit's `sky130_fd_sc_hd` cells.
+
+**Headline (tt 1.80 V 25 C, random data, tiled macros with parasitics): the static kit chain spends the least
+energy per operation: SR-Domino 1.47x and XC-Domino 2.02x of it, and neither domino chain is faster yet**
+(`reports/energy.md`; the targets still open are in `UNMET.md`).
+
+![energy per operation against delay](reports/energy.svg)
+
+## Using the cells
+- Views: `views/voltdom.lef` (cells), `views/voltdom.tlef` (site, layers, vias), Liberty at three corners
+  `views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`, Verilog models `views/voltdom.v`; the GDS of
+  each cell is built by `make gds` into `build/gds/` (never committed). One datasheet per cell: `docs/cells/`.
+- OpenROAD-flow-scripts: `platform/voltdom/` is a platform folder (`PLATFORM_DIR=<voltdom>/platform/voltdom`);
+  `blocks/showcase/config.mk` is a design config to start from (`docs/orfs.md`).
+- Plain OpenROAD: `scripts/block_flow.tcl` places and routes any netlist of voltdom cells (`docs/block.md`).
+- Change a size (keeper, precharge, foot, pull-down, inverter; `tech/domino.tcl`) and re-measure:
+  `make measure XC_KEEPER_W=0.5` (a name or value out of its range is refused before anything is built).
+- Needs magic, netgen, klayout, ngspice, openroad, sta, iverilog, python3 and the sky130A PDK
+  (`PDK_ROOT=/opt/pdk PDK=sky130A` by default); `make` names whatever is missing. Everything generated goes to
+  `build/` (`make B=/other/dir` moves it); `make -j` is safe. `make reports-update` copies the reports of a full
+  `make test` and `make measure` to `reports/`. Apache-2.0 (`LICENSE`), version in `VERSION`, `CHANGELOG.md`.
+
+Each cell lives in `cells/<cell>/` (layout Tcl, hand-written SPICE schematic, Verilog model, description); see
+`docs/CONVENTIONS.md` and `docs/row.md`.
 
 ## What `make test` checks (each check writes `PASS`/`FAIL` lines to `build/results/*.res`)
 
@@ -63,7 +88,7 @@ Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters)
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.
 `reports/cells.md` lists every cell's size, devices, checks, lowest clock and worst droop.
 
-## Macros (issue 4): `macros/<m>/`, `lib/tile.tcl`
+## Macros: `macros/<m>/`, `lib/tile.tcl`
 Each macro folder holds `macro.tcl` (placement and nets by pin name, no coordinates of wires), a hand-written
 structural netlist `voltdom__<m>.spice` and the list of cells it uses. `lib/tile.tcl` places rows of our
 template (taps at the tap pitch, fill, MX rows sharing rails), finds pin access points from the cells' LEF and
@@ -84,7 +109,7 @@ stages in rows 0 and 2, and the middle row holds each stage's tie cells right ov
 decap. `damage-macro` shows the checks bite (stage inputs swapped: LVS fails; a stray met2 square: both DRC
 decks fail). Energy, delay, fmax and droop of the three chains: `make measure`, see `docs/energy.md`.
 
-## Views and block (issue 5)
+## Views and blocks
 - `views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`: NLDM Liberty characterized on the
   extracted netlists by `bench/liberty/` (`make liberty-update`); `docs/liberty.md`.
 - `views/voltdom.lef` (cells), `views/voltdom.tlef` (site and layers), `views/voltdom.v` (all Verilog models).
