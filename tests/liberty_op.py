@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Test of the leakage operating points of bench/liberty (Session.fallback, deck.OP_ITL1): the XC NAND4's precharge
 state (CLK and every input 0) at ff -40 C 1.95 V, where the foot and stack nodes float, held only by fA leakage.
-With ngspice's default Newton limit (itl1 100) the op does not converge and ngspice silently hands back the end of
-a 10 us transient (the views before 2026-12-16 read 643.8 nW there): the session must flag that run. With the
-bench's OP_ITL1 it must converge (no flag) to a DC leakage below the tt value of the same state in the views.
+At gmin 1e-18 (the bench's value until the xc inputs moved onto the router's tracks) the op does not converge even
+with OP_ITL1, and ngspice silently hands back the end of a 10 us transient (the views before 2026-12-16 read 643.8 nW
+there): the session must flag that run. With the bench's OP_GMIN and OP_ITL1 it must converge (no flag) to a DC
+leakage below the tt value of the same state in the views.
 And the register's leakage transient (dfn_1, !CLK&!D&!Q, same corner): the 1 us run at gmin 1e-12 the bench
 used before 2026-12-16 must fail char.settled (still charging), the bench's LEAK_T at OP_GMIN must pass it.
 Usage: liberty_op.py BUILD TT.lib   prints PASS/FAIL liberty-op-* lines (two ngspice sessions)."""
@@ -67,33 +68,34 @@ def main():
     register(build, work)
     vdd, ports, pins, info, d, head, sp = setup(build, CELL, work)
     runs = {}
-    for itl1 in (100, OP_ITL1):
+    BAD_GMIN = 1e-18
+    for g in (BAD_GMIN, OP_GMIN):
         drv = {pin: (0, []) for pin in info[CELL]['ins']}
-        p = d.inst(CELL, ports, pins, drv, {o: LOADS[MID] for o in info[CELL]['outs']}, op=True, itl1=itl1)
+        p = d.inst(CELL, ports, pins, drv, {o: LOADS[MID] for o in info[CELL]['outs']}, op=True, op_gmin=g)
         d.let('lk_%s' % p, 'i(%s)' % d.sup(p))
-        runs[itl1] = p
+        runs[g] = p
     s = Session(d.text(head, ['.include %s' % sp]), os.path.join(work, 'optest.sp'))
     try:
         vals = s.run(d.take())
     finally:
         s.close()
     nw = {k: None if vals.get('lk_%s' % p) is None else -vals['lk_%s' % p] * vdd * 1e9 for k, p in runs.items()}
-    p0, p1 = runs[100], runs[OP_ITL1]
+    p0, p1 = runs[BAD_GMIN], runs[OP_GMIN]
     if p0 in s.fallback:
-        print('PASS liberty-op-fallback-flagged %s %s %s with itl1 100: ngspice fell back to a transient op, the '
-              'session flags it (it read %.4g nW)' % (CELL, CORNER, STATE, nw[100]))
+        print('PASS liberty-op-fallback-flagged %s %s %s at gmin %g: ngspice fell back to a transient op, the '
+              'session flags it (it read %.4g nW)' % (CELL, CORNER, STATE, BAD_GMIN, nw[BAD_GMIN]))
     else:
-        print('FAIL liberty-op-fallback-flagged %s %s %s with itl1 100 not flagged (%s nW): either the op converges '
-              'now (pick another non-converging case) or the detection is broken' % (CELL, CORNER, STATE, nw[100]))
+        print('FAIL liberty-op-fallback-flagged %s %s %s at gmin %g not flagged (%s nW): either the op converges '
+              'now (pick another non-converging case) or the detection is broken' % (CELL, CORNER, STATE, BAD_GMIN, nw[BAD_GMIN]))
     ref = leakages(tt).get(CELL, {}).get(STATE)
-    if p1 in s.fallback or nw[OP_ITL1] is None:
-        print('FAIL liberty-op-converged %s %s %s with itl1 %d: no DC solution' % (CELL, CORNER, STATE, OP_ITL1))
-    elif ref is None or not 0 <= nw[OP_ITL1] <= ref:
+    if p1 in s.fallback or nw[OP_GMIN] is None:
+        print('FAIL liberty-op-converged %s %s %s at gmin %g itl1 %d: no DC solution' % (CELL, CORNER, STATE, OP_GMIN, OP_ITL1))
+    elif ref is None or not 0 <= nw[OP_GMIN] <= ref:
         print('FAIL liberty-op-converged %s %s %s: %.4g nW, not between 0 and the tt value %s nW (%s)'
-              % (CELL, CORNER, STATE, nw[OP_ITL1], ref, tt))
+              % (CELL, CORNER, STATE, nw[OP_GMIN], ref, tt))
     else:
-        print('PASS liberty-op-converged %s %s %s with itl1 %d: DC solution, %.4g nW <= tt %g nW'
-              % (CELL, CORNER, STATE, OP_ITL1, nw[OP_ITL1], ref))
+        print('PASS liberty-op-converged %s %s %s at gmin %g itl1 %d: DC solution, %.4g nW <= tt %g nW'
+              % (CELL, CORNER, STATE, OP_GMIN, OP_ITL1, nw[OP_GMIN], ref))
 
 
 if __name__ == '__main__':

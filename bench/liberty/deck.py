@@ -89,9 +89,10 @@ class Deck:
             last = t
         return ' '.join(out)
 
-    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False, itl1=OP_ITL1, gmin=None):
+    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False, itl1=OP_ITL1, gmin=None, op_gmin=OP_GMIN):
         """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name.
-        op: an operating point (itl1: its Newton iteration limit; tests/liberty_op.py sets ngspice's default).
+        op: an operating point (itl1: its Newton iteration limit, op_gmin its gmin; tests/liberty_op.py sets a
+        combination that does not converge).
         gmin: the transient's gmin (S) instead of ngspice's default 1e-12 (the register's leakage states)."""
         p = 'r%d' % self.counter[0]
         self.counter[0] += 1
@@ -106,7 +107,7 @@ class Deck:
                 cl = loads.get(o, LOADS[MID]) if c == cell else LOADS[MID]
                 self.cmds.append('alter c%s_%s = %sp' % (u, o, sig(cl, 6)))
         if op:   # leakage: OP_GMIN, OP_ITL1; the markers let the Session tell which op fell back to a transient
-            self.cmds += ['echo @@op %s' % p, 'option gmin=%s itl1=%d' % (sig(OP_GMIN), itl1), 'op',
+            self.cmds += ['echo @@op %s' % p, 'option gmin=%s itl1=%d' % (sig(op_gmin), itl1), 'op',
                           'option gmin=1e-12 itl1=100', 'echo @@op-end']
         elif gmin:
             self.cmds += ['option gmin=%s' % sig(gmin), 'tran %sn %sn' % (plain(step), plain(tstop)), 'option gmin=1e-12']
