@@ -1,5 +1,5 @@
 # Energy bench (issue 4; bench/energy, bench/droop, docs/energy.md).
-#   make measure [XC_KEEPER_W=0.5] [PERIOD=5e-9] [SS_PERIOD=1e-8] [CORNERS="tt ss"] [NCYC=18] [TSTEP=25p] [FMAX=1]
+#   make measure [XC_KEEPER_W=0.5] [PERIOD=5e-9] [SS_PERIOD=1e-8] [CORNERS="tt ss"] [NCYC=18] [TSTEP=50p] [FMAX=1]
 #     rebuilds what changed (cells -> macros -> bench) and prints the table; writes energy.{md,csv,png} to $(B)/reports/
 #     (`make reports-update` copies them to reports/).
 #   make test adds $(R)/energy-quick.res (tt, 8 cycles, random data: every chain captures the right words and each
@@ -14,7 +14,7 @@ $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),$(eval export VD_$(k) := $($(k)))))
 ENERGY_STAMP := $(B)/energy-knobs.stamp
 ENERGY_BENCHSTAMP := $(B)/energy-bench.stamp
 ENERGY_KTEXT := $(if $(ENERGY_SET),$(ENERGY_SET),defaults)
-ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),25p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
+ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),50p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
 # a stamp is rewritten only when its content changes (make compares times); a first stamp with the default
 # sizes gets an old time: creating it must not rebuild cells built before
 knob_stamp = mkdir -p $(B); [ -f $(1) ] || { echo defaults >$(1); touch -d @0 $(1); }; \
@@ -37,22 +37,98 @@ ENERGY_MACRO_RES := $(patsubst $(B)/macros/voltdom__%.pex.spice,$(R)/macro-%.res
 # a macro whose build or check failed keeps its old .pex.spice: the bench must not measure that stale netlist
 ENERGY_GUARD  = for r in $(ENERGY_MACRO_RES); do if grep -q '^FAIL' $$r; then echo "FAIL energy-macro $$(basename $$r .res) failed its build/check, not measured: $$(grep -m1 '^FAIL' $$r | cut -c1-160)"; fi; done
 ENERGY_SRC    := bench/energy/run.sh bench/energy/energy_bench.tcl bench/energy/report.tcl bench/domino/netlist.tcl
-ENERGY_DEPS   := $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP)
+# what a session's numbers depend on (not the report: a changed table layout re-runs no simulation)
+ENERGY_SESS_SRC := bench/energy/run.sh bench/energy/energy_bench.tcl bench/domino/netlist.tcl
 
-.PHONY: measure droop
-# the full bench runs its sessions itself: at most as many at once as make's -j (1 without -j, 8 with a bare -j)
-ENERGY_JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(if $(filter j -j,$(MAKEFLAGS)),8,1))
-$(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_DEPS) bench/energy/plot.py | $(STAMP)
+# ngspice settings of make measure and energy-quick (docs/energy.md, "Simulator settings": chosen for speed and
+# checked against a careful run by `make measure-accuracy`, cheaply by accuracy-quick.res in make test)
+# TSTEP is ngspice's step and its largest internal step; TRTOL=1 (default 7) makes its truncation-error control 7 times
+# stricter, so it takes small steps on the clock and data edges and long ones between them. Tried on 2026-12-16
+# (docs/energy.md): TSTEP 25p with defaults is slower and its clock-driver energy was 1.9 % off on the kit chain;
+# 50p with defaults was 2 % off on the kit chain; KLU, gear or a looser reltol were no faster or not within 1 %.
+ENERGY_FAST  := TSTEP=$(or $(TSTEP),50p) SPICE_TRTOL=1
+# the careful run: small step, every ngspice setting at its default (Sparse solver, trap, reltol 1e-3, trtol 7)
+ENERGY_CAREFUL := TSTEP=5p SPICE_TRTOL=
+# the deliberately coarse run that the accuracy check must catch (make test shows the check can fail)
+ENERGY_COARSE  := TSTEP=200p SPICE_TRTOL=
+
+.PHONY: measure measure-accuracy droop
+# One session per chain and corner (mk: a target each, under make's -j): $(B)/energy/s/<corner>/results_<style>-fmax<0|1>.txt,
+# the three patterns and (FMAX=1) the fmax search on one chain in one ngspice session; the damaged copies at tt.
+# A session depends only on its own chain's netlists and the bench settings, so a changed XC keeper re-runs the
+# xc sessions only. An energy-only request (FMAX=0) takes an up-to-date session with fmax instead of running one.
+ENERGY_CORNERS := $(or $(CORNERS),tt ss)
+ENERGY_FMAX    := $(or $(FMAX),1)
+ENERGY_SESS_STAMP := $(B)/energy-session.stamp
+ENERGY_STEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) $(ENERGY_FAST) FMAX_PMIN=$(FMAX_PMIN) FMAX_STEPS=$(FMAX_STEPS)
+$(shell $(call knob_stamp,$(ENERGY_SESS_STAMP),$(ENERGY_STEXT)))
+energy_chain_deps = $(filter %/voltdom__$(1)_chain.pex.spice,$(ENERGY_MACROS)) \
+                    $(if $(filter kit,$(1)),,$(filter %dfn_1.pex.spice $(if $(filter xc,$(1)),%xcnand4_1.pex.spice %xcnor4_1.pex.spice,%srand4_1.pex.spice %sror4_1.pex.spice),$(ENERGY_CELLS)))
+ENERGY_SESSIONS := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(B)/energy/s/$(c)/results_$(s)-fmax$(ENERGY_FMAX).txt)) \
+                   $(foreach s,$(ENERGY_STYLES),$(B)/energy/s/tt/results_$(s)bad-fmax0.txt)
+ENERGY_ENV = BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) \
+             $(if $(FMAX_PMIN),FMAX_PMIN=$(FMAX_PMIN)) $(if $(FMAX_STEPS),FMAX_STEPS=$(FMAX_STEPS)) $(ENERGY_FAST)
+define energy_session
+$(B)/energy/s/$(1)/results_$(2)-fmax$(3).txt: $(ENERGY_SESS_SRC) $(ENERGY_SESS_STAMP) $(call energy_chain_deps,$(patsubst %bad,%,$(2))) | $(STAMP)
+	@mkdir -p $(B)/log; bad=$$$$($$(ENERGY_GUARD)); if [ -n "$$$$bad" ]; then echo "$$$$bad"; exit 1; fi; t=$$$$(date +%s); f=$(B)/energy/s/$(1)/results_$(2)-fmax1.txt; \
+	 if [ $(3) = 0 ] && [ -s $$$$f ] && [ -z "$$$$(for p in $$^; do [ $$$$p -nt $$$$f ] && echo $$$$p; done)" ]; then \
+	   cp $$$$f $$@; how="taken from the up-to-date fmax session"; \
+	 else $(ENERGY_ENV) bench/energy/run.sh session $(1) $(2) $(3) 2>>$(B)/log/energy.log; how="($$$$(sed -n 's/^session .*: //p' $(B)/energy/s/$(1)/bench_$(2)-fmax$(3).log))"; fi; \
+	 if [ -s $$@ ]; then st=$$$$(awk '{print $$$$4}' $$@ | sort -u | tr '\n' ' '); else st="failed ($(B)/energy/s/$(1)/ngspice_$(2)-fmax$(3).log)"; fi; \
+	 case $(2) in *bad) st="capture $$$$st(a damaged copy: must FAIL)" ;; *) st="capture $$$$st" ;; esac; \
+	 scripts/progress.sh energy $(words $(ENERGY_SESSIONS)) $$$$t energy $(1) $(2)$(if $(filter 1,$(3)), with fmax) $$$$st $$$$how;
+endef
+$(foreach c,tt ss,$(foreach s,$(ENERGY_STYLES) $(addsuffix bad,$(ENERGY_STYLES)),$(foreach f,0 1,$(eval $(call energy_session,$(c),$(s),$(f))))))
+$(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_SESSIONS) bench/energy/report.tcl bench/energy/plot.py $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP) | $(STAMP)
 	@mkdir -p $(B)/log
-	@echo "energy bench: $(ENERGY_BTEXT) $(ENERGY_SET)"
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad"; exit 1; fi
-	@BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) $(if $(TSTEP),TSTEP=$(TSTEP)) \
-	  $(if $(CORNERS),CORNERS="$(CORNERS)") $(if $(FMAX),FMAX=$(FMAX)) PLOT=$(B)/energy/energy.png JOBS=$(ENERGY_JOBS) \
-	  bench/energy/run.sh 2>$(B)/log/energy.log || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
+	@echo "energy report: $(ENERGY_BTEXT) $(ENERGY_SET)"
+	@$(ENERGY_ENV) CORNERS="$(ENERGY_CORNERS)" FMAX=$(ENERGY_FMAX) PLOT=$(B)/energy/energy.png \
+	  bench/energy/run.sh report 2>>$(B)/log/energy.log || { echo "energy bench reported failures ($(B)/energy/energy.res, $(B)/log/energy.log)"; grep ^FAIL $(B)/energy/energy.res; }
 	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png
 measure: $(B)/energy/energy.md
 	@mkdir -p $(B)/reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/reports/; cp $(B)/energy/energy.png $(B)/reports/ 2>/dev/null || true
 	@sed -n '/^## /,/^Capture checks/p' $(B)/reports/energy.md | grep -v '^Capture checks'
+
+# make measure-accuracy [CORNERS=..]: the careful run of every chain (TSTEP=5p, ngspice defaults; about 4 min CPU per
+# chain at tt) against the sessions of make measure with fmax; every figure within 1 % (bench/energy/accuracy.tcl).
+# Writes $(B)/energy/accuracy/accuracy.{res,md}. `make measure-accuracy TSTEP=200p` shows it failing.
+ACC_DIR := $(B)/energy/careful
+ACC_CAREFUL := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(ACC_DIR)/s/$(c)/results_$(s)-fmax1.txt))
+ACC_FAST    := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(B)/energy/s/$(c)/results_$(s)-fmax1.txt))
+define energy_careful
+$(ACC_DIR)/s/$(1)/results_$(2)-fmax1.txt: $(ENERGY_SESS_SRC) $(ENERGY_SESS_STAMP) $(call energy_chain_deps,$(2)) | $(STAMP)
+	@mkdir -p $(B)/log; t=$$$$(date +%s); $(ENERGY_ENV) $(ENERGY_CAREFUL) ENERGY_OUT=$(ACC_DIR) bench/energy/run.sh session $(1) $(2) 1 2>>$(B)/log/energy.log; \
+	 scripts/progress.sh accuracy $(words $(ACC_CAREFUL)) $$$$t careful $(1) $(2) "$$$$(sed -n 's/^session .*: //p' $(ACC_DIR)/s/$(1)/bench_$(2)-fmax1.log)"
+endef
+$(foreach c,tt ss,$(foreach s,$(ENERGY_STYLES),$(eval $(call energy_careful,$(c),$(s)))))
+.PHONY: measure-accuracy
+measure-accuracy: $(ACC_FAST) $(ACC_CAREFUL) bench/energy/accuracy.tcl
+	@rm -rf $(B)/energy/accuracy; for f in $(ACC_FAST); do c=$$(basename $$(dirname $$f)); mkdir -p $(B)/energy/accuracy/fast/$$c; cp $$f $(B)/energy/accuracy/fast/$$c/; done
+	@tclsh bench/energy/accuracy.tcl $(ACC_DIR)/s $(B)/energy/accuracy/fast 1 "energy-accuracy $(ENERGY_FAST) against $(ENERGY_CAREFUL), corners $(ENERGY_CORNERS)" \
+	  $(B)/energy/accuracy/accuracy.res $(B)/energy/accuracy/accuracy.md; cat $(B)/energy/accuracy/accuracy.md $(B)/energy/accuracy/accuracy.res
+
+# make test's cheap form ($(R)/energy-accuracy.res): the XC chain (the largest netlist) at tt, 8 cycles of random data,
+# no fmax, at the fast, careful and coarse settings (three sessions, make's -j); the fast run must be within 1 % of
+# the careful one and the coarse run must not be (the check can fail)
+ACCQ := $(B)/energy/accq
+ACCQ_RUNS := fast careful coarse
+ACCQ_SETS_fast := $(ENERGY_FAST)
+ACCQ_SETS_careful := $(ENERGY_CAREFUL)
+ACCQ_SETS_coarse := $(ENERGY_COARSE)
+ACCQ_RES := $(foreach r,$(ACCQ_RUNS),$(ACCQ)/$(r)/s/tt/results_xc-fmax0.txt)
+TEST_RERUN += $(ACCQ_RES)
+$(ACCQ)/%/s/tt/results_xc-fmax0.txt: $(ENERGY_SRC) $(call energy_chain_deps,xc)
+	@mkdir -p $(B)/log; t=$$(date +%s); bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "accuracy $* not run: $$bad"; exit 0; fi; \
+	 BUILD=$(B) NCYC=8 PATTERNS=random $(ACCQ_SETS_$*) ENERGY_OUT=$(ACCQ)/$* bench/energy/run.sh session tt xc 0 2>>$(B)/log/energy-accq.log; \
+	 scripts/progress.sh accuracy 3 $$t accuracy-quick $* "$(ACCQ_SETS_$*)"
+$(R)/energy-accuracy.res: $(ACCQ_RES) bench/energy/accuracy.tcl
+	@mkdir -p $(R); bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad" >$@; exit 0; fi; \
+	 tclsh bench/energy/accuracy.tcl $(ACCQ)/careful/s $(ACCQ)/fast/s 1 "energy-accuracy-quick $(ENERGY_FAST) against $(ENERGY_CAREFUL), xc tt 8 cycles" $(ACCQ)/fast.res $(ACCQ)/fast.md; \
+	 tclsh bench/energy/accuracy.tcl $(ACCQ)/careful/s $(ACCQ)/coarse/s 1 coarse $(ACCQ)/coarse.res $(ACCQ)/coarse.md; \
+	 { cat $(ACCQ)/fast.res; if grep -q ^FAIL $(ACCQ)/coarse.res; then echo "PASS energy-accuracy-bites the coarse run ($(ENERGY_COARSE)) is caught: $$(cut -d' ' -f3- $(ACCQ)/coarse.res)"; \
+	   else echo "FAIL energy-accuracy-bites the coarse run ($(ENERGY_COARSE)) passed the comparison: $$(cut -d' ' -f3- $(ACCQ)/coarse.res)"; fi; } >$@
+EXTRA_RES += $(R)/energy-accuracy.res
 
 # make test: the short run (tt, 8 cycles, random data, the three chains and their damaged copies; ss, the three
 # chains): each corner's session a target of its own (make's -j decides), then the report
@@ -61,11 +137,11 @@ TEST_RERUN += $(ENERGY_QUICK)
 $(B)/energy/quick/%/results_quick.txt: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS)
 	@mkdir -p $(B)/log
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "energy quick $* not run: $$bad"; exit 0; fi; \
-	 BUILD=$(B) QUICK=1 bench/energy/run.sh session $* 2>$(B)/log/energy-quick-$*.log
+	 BUILD=$(B) $(ENERGY_FAST) QUICK=1 bench/energy/run.sh session $* 2>$(B)/log/energy-quick-$*.log
 $(R)/energy-quick.res: $(ENERGY_SRC) $(ENERGY_CELLS) $(ENERGY_MACROS) $(ENERGY_QUICK)
 	@mkdir -p $(R) $(B)/log
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad" >$@; exit 0; fi; \
-	 BUILD=$(B) QUICK=1 bench/energy/run.sh assemble >$(B)/log/energy-quick.log 2>&1; \
+	 BUILD=$(B) $(ENERGY_FAST) QUICK=1 bench/energy/run.sh assemble >$(B)/log/energy-quick.log 2>&1; \
 	 if [ -s $(B)/energy/quick/energy.res ]; then cp $(B)/energy/quick/energy.res $@; \
 	 else echo "FAIL energy-quick the bench did not run ($(B)/log/energy-quick.log)" >$@; fi
 

@@ -31,7 +31,7 @@ set pdk $env(PDK_ROOT)/$env(PDK)
 set kitspice $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 file mkdir $outdir
 set tr 50e-12
-set tstep [expr {[info exists env(TSTEP)] ? $env(TSTEP) : "25p"}]
+set tstep [expr {[info exists env(TSTEP)] ? $env(TSTEP) : "50p"}]
 set cload 5f       ;# on the capture register outputs (as bench/domino: about two inputs plus a wire)
 set warm 2         ;# cycles before the energy window (registers start in an unknown state)
 set leakcyc [expr {[info exists env(LEAKCYC)] ? $env(LEAKCYC) : 4}] ;# clock held low this many periods after the last cycle; leakage over the last one
@@ -227,37 +227,37 @@ proc data_pwl {bits P} {
     }
     return $d
 }
-append deck "Vclk clk_src 0 PWL([clock_pwl $T $ncyc $leakcyc])\n"
 set half [expr {$vdd / 2.0}]; set hi90 [expr {0.9 * $vdd}]; set lo10 [expr {0.1 * $vdd}]
-set chains {}   ;# {tag style pattern bad source}
+# One instance per style (a session normally holds one style: make measure runs a session per style and corner,
+# so a changed keeper re-simulates only its own chain). The patterns run one after another on that instance
+# (alter of its data source between transients), not as parallel copies: the matrix stays one chain big.
+set chains {}   ;# {tag style bad source}
 foreach style $styles {
     set base [string map {bad ""} $style]
-    foreach pat $patterns {
-        lappend chains [list ${style}_$pat $style $pat [expr {[string match *bad $style] ? 3 : 0}] [expr {[have_macro $base] ? "macro" : "cells"}]]
-    }
+    lappend chains [list $style $style [expr {[string match *bad $style] ? 3 : 0}] [expr {[have_macro $base] ? "macro" : "cells"}]]
 }
-set meas {}
+set stop [expr {($ncyc + $leakcyc) * $T}]
 foreach ch $chains {
-    lassign $ch tag style pat bad src
+    lassign $ch tag style bad src
     set base [string map {bad ""} $style]
-    set bits [dict get $pats $pat]
     append deck "* ---- $tag ($src)\nVdd_$tag vdd_$tag 0 $vdd\nVck_$tag vck_$tag 0 $vdd\n"
-    set cin clk_src
-    if {$pat eq "worst"} {
-        # own clock: the energy clock (PWL) in series with a pulse source (zero until the fmax search)
-        set cin ${tag}_cin
-        append deck "Vcw_$tag ${tag}_cw 0 PWL([clock_pwl $T $ncyc $leakcyc])\nVcp_[string tolower $tag] $cin ${tag}_cw PULSE(0 0 1n $tr $tr 1n 2n)\n"
-    }
-    append deck [inst Xcb_$tag sky130_fd_sc_hd__clkbuf_4 [list A $cin VGND 0 VNB 0 VPB vck_$tag VPWR vck_$tag X ${tag}_ck]]
+    # clock and data: a PWL source (the energy runs) in series with a pulse source (zero until the fmax search)
+    append deck "Vcw_$tag ${tag}_cw 0 PWL([clock_pwl $T $ncyc $leakcyc])\nVcp_$tag ${tag}_cin ${tag}_cw PULSE(0 0 1n $tr $tr 1n 2n)\n"
+    append deck [inst Xcb_$tag sky130_fd_sc_hd__clkbuf_4 [list A ${tag}_cin VGND 0 VNB 0 VPB vck_$tag VPWR vck_$tag X ${tag}_ck]]
     if {$src eq "macro"} { append deck [chain_macro $base $tag [expr {$bad > 0}]] } else { append deck [chain_$base $tag $bad] }
     append deck "Cq_$tag ${tag}_q 0 $cload\n"
     if {$src eq "cells" && $base ne "kit"} { append deck "Cqn_$tag ${tag}_qn 0 $cload\n" }
-    if {$pat eq "worst"} {
-        append deck "Vd_$tag ${tag}_dw 0 PWL([data_pwl $bits $T])\nVdp_[string tolower $tag] ${tag}_d ${tag}_dw PULSE(0 0 1n $tr $tr 1n 2n)\n"
-    } else { append deck "Vd_$tag ${tag}_d 0 PWL([data_pwl $bits $T])\n" }
-    set m [string tolower $tag]
+    append deck "Vd_$tag ${tag}_dw 0 PWL([data_pwl [dict get $pats [lindex $patterns 0]] $T])\nVdp_$tag ${tag}_d ${tag}_dw PULSE(0 0 1n $tr $tr 1n 2n)\n"
+}
+# measurements of one pattern's run on one chain (names <tag>_<pattern>_*)
+proc pattern_meas {tag style pat} {
+    global pats ncyc leakcyc T warm qat hi90 lo10 half
+    set base [string map {bad ""} $style]
+    set bits [dict get $pats $pat]
+    set m [string tolower ${tag}_$pat]
     set s6 [s6node $tag $style]
     set t0 [expr {$warm * $T}]; set t1 [expr {$ncyc * $T}]
+    set meas {}
     lappend meas "meas tran ${m}_qdd INTEG i(vdd_$tag) FROM=$t0 TO=$t1"
     lappend meas "meas tran ${m}_qck INTEG i(vck_$tag) FROM=$t0 TO=$t1"
     lappend meas "meas tran ${m}_ileak AVG i(vdd_$tag) FROM=[expr {($ncyc + $leakcyc - 1) * $T}] TO=[expr {($ncyc + $leakcyc) * $T}]"
@@ -276,27 +276,50 @@ foreach ch $chains {
             else    { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$lo10 FALL=LAST FROM=$wa TO=$wb" }
         }
     }
+    return [join $meas \n]
 }
-# ---- control: energy run, then the fmax grid ---------------------------------------------------------
-# one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
-append deck ".options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n"
-append deck ".control\nset noaskquit\necho BEGIN-ENERGY\ntran $tstep [expr {($ncyc + $leakcyc) * $T}]\n[join $meas \n]\n"
+# ---- simulator settings -------------------------------------------------------------------------------
+# TSTEP: the transient step (ngspice also caps its internal step at it); RELTOL, ABSTOL, VNTOL, CHGTOL, TRTOL,
+# METHOD (trap|gear): ngspice options, unset = ngspice's own default. mk/energy.mk sets the fast values chosen
+# in docs/energy.md; `make measure-accuracy` compares them with a careful run (small step, every default).
+set opts "num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]"
+foreach o {RELTOL ABSTOL VNTOL CHGTOL TRTOL METHOD} {
+    if {[info exists env(SPICE_$o)] && $env(SPICE_$o) ne ""} { append opts " [string tolower $o]=$env(SPICE_$o)" }
+}
+# SPICE_SOLVER=klu: KLU instead of ngspice's default Sparse 1.3 solver
+if {[info exists env(SPICE_SOLVER)] && $env(SPICE_SOLVER) eq "klu"} { append opts " klu" }
+append deck ".options $opts\n"
+# keep only the measured vectors (a flat macro with every node and device current saved grew to 1.7 GB)
+set save {}
+foreach ch $chains {
+    lassign $ch tag style
+    lappend save "i(vdd_$tag)" "i(vck_$tag)" "v(${tag}_ck)" "v(${tag}_q)" "v([s6node $tag $style])"
+}
+append deck ".save [join [lsort -unique $save]]\n"
+# ---- control: one transient per pattern (energy), then the fmax bisection, one session ------------------
+append deck ".control\nset noaskquit\n"
+foreach pat $patterns {
+    if {$pat ne [lindex $patterns 0]} {
+        foreach ch $chains { lassign $ch tag; append deck "alter @vd_$tag\[pwl\] = \[ [data_pwl [dict get $pats $pat] $T] \]\n" }
+    }
+    append deck "echo BEGIN-ENERGY $pat\ntran $tstep $stop\n"
+    foreach ch $chains { lassign $ch tag style; append deck [pattern_meas $tag $style $pat]\n }
+    append deck "destroy all\n"
+}
 set nf 6        ;# cycles per fmax trial (bits 1..nf-3 checked)
 set nbis [expr {[info exists env(FMAX_STEPS)] ? $env(FMAX_STEPS) : 7}]
 set pmin [expr {[info exists env(FMAX_PMIN)] ? $env(FMAX_PMIN) : 0.3e-9}]
 if {$dofmax} {
-    # bisection on the period, per worst-pattern chain (each has its own clock and data pulse sources in series
-    # with the energy run's PWL sources, which are zeroed here); the other chains are powered down.
-    # lo: assumed failing (pmin), hi: known working (the energy run's period T; a chain that failed there gets no fmax)
-    # bisection variables live in the const plot (each tran opens a new plot, which would hide them)
+    # bisection on the period, per chain, on the toggling word: each chain's clock and data pulse sources (in
+    # series with the energy runs' PWL sources, zeroed here). lo: assumed failing (pmin), hi: known working (the
+    # energy run's period T; a chain whose worst-pattern run failed gets no fmax). The bisection variables live in
+    # the const plot (each tran opens a new plot, which would hide them).
     append deck "setplot const\n"
     foreach ch $chains {
-        lassign $ch tag style pat
-        if {$pat ne "worst"} { append deck "alter vdd_$tag = 0\nalter vck_$tag = 0\nalter @vd_$tag\[pwl\] = \[ 0 0 1 0 \]\n"; continue }
-        set m [string tolower $tag]
-        append deck "alter @vcw_$tag\[pwl\] = \[ 0 0 1 0 \]\nalter @vd_$tag\[pwl\] = \[ 0 0 1 0 \]\nlet lo_$m = $pmin\nlet hi_$m = $T\n"
+        lassign $ch tag
+        append deck "alter @vcw_$tag\[pwl\] = \[ 0 0 1 0 \]\nalter @vd_$tag\[pwl\] = \[ 0 0 1 0 \]\nlet lo_$tag = $pmin\nlet hi_$tag = $T\n"
     }
-    set ws [lmap ch $chains { if {[lindex $ch 2] ne "worst"} continue; string tolower [lindex $ch 0] }]
+    set ws [lmap ch $chains { lindex $ch 0 }]
     for {set i 0} {$i < $nbis} {incr i} {
         append deck "setplot const\nlet tstop = 0\n"
         foreach m $ws {
@@ -305,7 +328,7 @@ if {$dofmax} {
             append deck "alter @vdp_$m\[pulse\] = \[ 0 $vdd \$&dd_$m $tr $tr \$&dw_$m \$&d2_$m \]\n"
             append deck "if p_$m gt tstop\nlet tstop = p_$m\nend\n"
         }
-        append deck "let tstop = $nf * tstop\necho BEGIN-FMAX $i\ntran 20p \$&tstop\n"
+        append deck "let tstop = $nf * tstop\necho BEGIN-FMAX $i\ntran $tstep \$&tstop\n"
         foreach m $ws {
             set conds {}
             for {set k 1} {$k + 2 < $nf} {incr k} {
@@ -314,25 +337,30 @@ if {$dofmax} {
             }
             append deck "let ok_$m = [join $conds { and }]\nif ok_$m\nlet hi_$m = p_$m\nelse\nlet lo_$m = p_$m\nend\n"
         }
+        append deck "destroy all\n"
     }
     foreach m $ws { append deck "print hi_$m lo_$m\n" }
 }
 append deck "quit\n.endc\n.end\n"
 set f $outdir/deck_$name.sp
 set fp [open $f w]; puts -nonewline $fp $deck; close $fp
+set t0 [clock milliseconds]
 catch {exec ngspice -b $f -o $outdir/ngspice_$name.log} err
+set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set fp [open $outdir/ngspice_$name.log]; set log [read $fp]; close $fp
 set val [dict create]
 foreach line [split $log \n] {
     if {[regexp {^\s*([a-z0-9_]+)\s+=\s+([-+0-9.eE]+)} $line -> n v]} { dict set val $n $v }
 }
-if {![dict exists $val [string tolower [lindex $chains 0 0]]_qdd]} { puts stderr "ngspice produced no measurements, see $outdir/ngspice_$name.log"; exit 1 }
+if {![dict exists $val [string tolower [lindex $chains 0 0]_[lindex $patterns 0]]_qdd]} { puts stderr "ngspice produced no measurements, see $outdir/ngspice_$name.log"; exit 1 }
 
 # ---- evaluate ---------------------------------------------------------------------------------------
 proc bitok {b v} { global hi90 lo10; expr {$b ? $v >= $hi90 : $v <= $lo10} }
 set fp [open $outdir/results_$name.txt w]
 foreach ch $chains {
-    lassign $ch tag style pat bad src
+  lassign $ch ctag style bad src
+  foreach pat $patterns {
+    set tag ${ctag}_$pat
     set base [string map {bad ""} $style]
     set m [string tolower $tag]; set bits [dict get $pats $pat]
     set wrong {}
@@ -359,16 +387,19 @@ foreach ch $chains {
     set delay [expr {[llength $dl] ? [format %.0f [tcl::mathfunc::max {*}$dl]] : "-"}]
     set evd   [expr {[llength $ev] && $base ne "kit" ? [format %.0f [tcl::mathfunc::max {*}$ev]] : "-"}]
     set status [expr {[llength $wrong] || $missing ? "FAIL" : "PASS"}]
-    # fmax: shortest grid period from which every longer grid period passes
+    # fmax (on the worst-pattern row): shortest grid period from which every longer grid period passes
     set fmax -; set fdetail {}
     if {$dofmax && $pat eq "worst" && $status eq "PASS"} {
-        if {[regexp "(?:const\\.)?hi_$m\\s+=\\s+(\\S+)" $log -> hi] && [regexp "(?:const\\.)?lo_$m\\s+=\\s+(\\S+)" $log -> lo]} {
+        set mc [string tolower $ctag]
+        if {[regexp "(?:const\\.)?hi_$mc\\s+=\\s+(\\S+)" $log -> hi] && [regexp "(?:const\\.)?lo_$mc\\s+=\\s+(\\S+)" $log -> lo]} {
             set fmax [format %.0f [expr {1e-6 / $hi}]]
             if {$lo == $pmin} { set fmax ">$fmax" }
             set fdetail "[format %.3g $lo]..[format %.3g $hi]"
         } else { set fmax "?" }
     }
     puts $fp [list $tag $style $pat $status [format %.2f $e_dd] [format %.2f $e_ck] $delay $evd [join $wrong ,] $missing \
-        [format %.3f $e_lk] $src $fmax [join $fdetail " "]]
+        [format %.4g $e_lk] $src $fmax [join $fdetail " "]]
+  }
 }
 close $fp
+puts "session $name: ngspice [format %.1f $secs] s"

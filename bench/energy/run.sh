@@ -2,17 +2,20 @@
 # Energy/delay/fmax bench of the three six-stage chains (XC-Domino, SR-Domino, kit nand4/nor4) on the tiled macros'
 # flat extractions with parasitics ($BUILD/macros/voltdom__{xc,sr,kit}_chain.pex.spice); a style whose macro is not
 # built yet falls back to the cell-level netlists (build/spice/<cell>.pex.spice, kit spice). See docs/energy.md.
-# Full run (make measure): per corner one ngspice session for energy and delay (models loaded once; all three chains,
-# same clock and data: random, worst, idle) and one for the fmax bisection (the three worst-pattern chains), plus one
-# short session of damaged copies (bite test); at most JOBS ngspice at once (make measure: make's -j; default 1).
+# Full run (make measure): one ngspice session per chain and corner (models loaded once; the random, worst and
+# idle runs one after another on that chain, then the fmax bisection in the same session), plus a short session per
+# damaged copy (bite test); mk/energy.mk runs each as a make target (`run.sh session CORNER STYLE FMAX`) and then
+# `run.sh report`; run.sh alone runs them all, at most JOBS at once (default 1).
 # Writes $BUILD/energy/{energy.csv,energy.md,energy.res} and, with PLOT=file, an energy-vs-delay PNG.
-# Knobs (environment): CORNERS="tt ss"  NCYC=18 (cycles incl. 2 warm-up)  PERIOD=5e-9  TSTEP=25p  FMAX=1
+# Knobs (environment): CORNERS="tt ss"  NCYC=18 (cycles incl. 2 warm-up)  PERIOD=5e-9  TSTEP=50p  FMAX=1
 #   SS_PERIOD (2 x PERIOD)  FMAX_PMIN=0.3e-9 FMAX_STEPS=7 (bisection between FMAX_PMIN and PERIOD)  MACROS=0 forces the cell-level chains.
+#   PATTERNS=random,worst,idle (of a session), ENERGY_OUT=$BUILD/energy (where sessions and tables go),
+#   SPICE_SOLVER, SPICE_RELTOL ... (ngspice options, energy_bench.tcl; mk/energy.mk sets the chosen ones).
 # QUICK=1 (make test): NCYC=8, random data; tt: the three chains and their damaged copies in ONE session, ss: the
 # three chains in a second session (make runs the two as separate targets: `run.sh session tt|ss`, `run.sh assemble`),
 #   no fmax; writes the PASS/FAIL lines to $BUILD/energy/quick/energy.res.
 top=$(cd "$(dirname "$0")/../.." && pwd)
-: "${BUILD:=$top/build}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}" "${NCYC:=18}" "${PERIOD:=5e-9}" "${TSTEP:=25p}" "${FMAX:=1}"
+: "${BUILD:=$top/build}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}" "${NCYC:=18}" "${PERIOD:=5e-9}" "${TSTEP:=50p}" "${FMAX:=1}"
 : "${CORNERS:=tt ss}" "${FMAX_PMIN:=0.3e-9}" "${FMAX_STEPS:=7}" "${QUICK:=0}"
 export BUILD PDK_ROOT PDK TSTEP FMAX_PMIN FMAX_STEPS
 cond() { case $1 in tt) echo "1.80 25" ;; ss) echo "1.60 100" ;; ff) echo "1.95 -40" ;; *) echo "unknown corner $1" >&2; exit 2 ;; esac; }
@@ -61,28 +64,47 @@ if [ "$QUICK" = 1 ]; then
         *) rm -rf "$out"; mkdir -p "$out"; quick_session tt; quick_session ss; quick_assemble ;;
     esac
 fi
-out=$BUILD/energy
-rm -rf "$out"; mkdir -p "$out"
-# jobs: per corner the energy session and the fmax session (only the three worst-pattern chains: powered-down
-# chains would still cost solver time), plus the damaged copies; at most JOBS ngspice at once
-jobs=$out/jobs.txt; : >"$jobs"
-for c in $CORNERS; do
-    set -- $(cond $c); mkdir -p "$out/$c"
-    p=$(per $c)
-    echo "$c $1 $2 $out/$c $NCYC $p xc,sr,kit random,worst,idle all 0" >>"$jobs"
-    [ "$FMAX" = 1 ] && echo "$c $1 $2 $out/$c 4 $p xc,sr,kit worst fmax 1" >>"$jobs"
-    echo "$p" >"$out/$c/period"
-done
-set -- $(cond tt); mkdir -p "$out/tt"
-echo "tt $1 $2 $out/tt 8 $PERIOD xcbad,srbad,kitbad random bad 0" >>"$jobs"
-# JOBS: at most that many sessions at once (make measure passes make's -j; 1 without make)
-TOTAL=$(awk '{n += split($7, a, ",") * split($8, b, ",")} END {print n}' "$jobs"); export TOTAL TOP="$top"
-xargs -P "${JOBS:-1}" -L 1 sh -c 't0=$(date +%s); tclsh "$0" "$@" >"$4/bench_$9.log" 2>&1 || echo "session $* failed" >"$4/$9.err"
-    [ -s "$4/results_$9.txt" ] && while read -r tag style pat status edd rest; do
-        "$TOP/scripts/progress.sh" energy "$TOTAL" "$t0" "energy $1 $tag capture $status, $edd fJ/op; session $9"; done <"$4/results_$9.txt"' \
-    "$top/bench/energy/energy_bench.tcl" <"$jobs"
-fail=0
-if ls "$out"/*/*.err >/dev/null 2>&1; then cat "$out"/*/*.err; fail=1; fi
-tclsh "$top/bench/energy/report.tcl" "$out" "$out" "$PERIOD" "$NCYC" "$TSTEP" >/dev/null || fail=1
-[ -n "$PLOT" ] && { python3 "$top/bench/energy/plot.py" "$out/energy.csv" "$PLOT" random || fail=1; }
-[ $fail = 0 ] && ! grep -q '^FAIL' "$out/energy.res"
+# Full run (make measure): one ngspice session per chain and corner ($out/s/<corner>/results_<style>.txt; models
+# loaded once, the random, worst and idle runs one after another on the one chain, then with FMAX=1 the fmax
+# bisection in the same session), and the damaged copies at tt (results_<style>bad.txt). mk/energy.mk runs every
+# session as a target of its own, so a changed keeper re-simulates only its own chain; `run.sh report` then picks
+# each corner's results into $out/sel and writes the tables.
+out=${ENERGY_OUT:-$BUILD/energy}
+sess=$out/s
+# one session: run.sh session CORNER STYLE FMAX (STYLE xc|sr|kit, or xcbad|srbad|kitbad: tt, 8 cycles, random)
+session() {
+    c=$1 st=$2 fm=$3
+    d=$sess/$c; mkdir -p "$d"; rm -f "$d/results_$st-fmax$fm.txt" "$d/$st-fmax$fm.err"
+    set -- $(cond "$c")
+    case $st in
+    *bad) tclsh "$top/bench/energy/energy_bench.tcl" "$c" $1 $2 "$d" 8 "$(per "$c")" "$st" random "$st-fmax$fm" 0 ;;
+    *)    tclsh "$top/bench/energy/energy_bench.tcl" "$c" $1 $2 "$d" "$NCYC" "$(per "$c")" "$st" "${PATTERNS:-random,worst,idle}" "$st-fmax$fm" "$fm" ;;
+    esac >"$d/bench_$st-fmax$fm.log" 2>&1 || { echo "session $c $st failed ($d/ngspice_$st-fmax$fm.log)" >"$d/$st-fmax$fm.err"; return 1; }
+}
+# the report over the sessions of CORNERS (FMAX: which sessions, those with the fmax search or those without)
+report() {
+    rm -rf "$out/sel"; fail=0
+    for c in $CORNERS; do
+        mkdir -p "$out/sel/$c"; per "$c" >"$out/sel/$c/period"
+        for st in xc sr kit $( [ "$c" = tt ] && echo xcbad srbad kitbad ); do
+            f=$sess/$c/results_$st-fmax$FMAX.txt
+            case $st in *bad) f=$sess/$c/results_$st-fmax0.txt ;; esac
+            if [ -s "$f" ]; then cp "$f" "$out/sel/$c/results_$st.txt"
+            else echo "FAIL energy-session-$st-$c no results ($(cat "$sess/$c/$st"-fmax*.err 2>/dev/null | head -1))"; fail=1; fi
+        done
+    done >"$out/missing.res"
+    tclsh "$top/bench/energy/report.tcl" "$out/sel" "$out" "$PERIOD" "$NCYC" "$TSTEP" >/dev/null || fail=1
+    cat "$out/missing.res" >>"$out/sel/energy.res"; cp "$out/sel/energy.res" "$out/energy.res"
+    [ -n "$PLOT" ] && { python3 "$top/bench/energy/plot.py" "$out/energy.csv" "$PLOT" random || fail=1; }
+    [ $fail = 0 ] && ! grep -q '^FAIL' "$out/energy.res"
+}
+case $1 in
+    session) session "$2" "$3" "${4:-$FMAX}"; exit ;;
+    report) report; exit ;;
+esac
+# standalone (no make): every session, at most JOBS at once, then the report
+mkdir -p "$out"
+for c in $CORNERS; do for st in xc sr kit; do echo "session $c $st $FMAX"; done; done >"$out/jobs.txt"
+for st in xcbad srbad kitbad; do echo "session tt $st 0"; done >>"$out/jobs.txt"
+xargs -P "${JOBS:-1}" -L 1 "$0" <"$out/jobs.txt"
+report
