@@ -53,10 +53,11 @@ ENERGY_CAREFUL := TSTEP=5p SPICE_TRTOL=
 ENERGY_COARSE  := TSTEP=200p SPICE_TRTOL=
 
 .PHONY: measure measure-accuracy droop
-# One session per chain and corner (mk: a target each, under make's -j): $(B)/energy/s/<corner>/results_<style>-fmax<0|1>.txt,
-# the three patterns and (FMAX=1) the fmax search on one chain in one ngspice session; the damaged copies at tt.
-# A session depends only on its own chain's netlists and the bench settings, so a changed XC keeper re-runs the
-# xc sessions only. An energy-only request (FMAX=0) takes an up-to-date session with fmax instead of running one.
+# One session per chain, corner and pattern (each a make target, under make's -j): $(B)/energy/s/<corner>/results_<name>.txt
+# (names from `run.sh name`: <style>-random, <style>-idle, <style>-worst-fmax<0|1>; the fmax search runs in the worst
+# pattern's session), and the damaged copies at tt. A session depends only on its own chain's netlists and the bench
+# settings, so a changed XC keeper re-runs the xc sessions only. An energy-only request (FMAX=0) takes an up-to-date
+# worst session with fmax instead of running one.
 ENERGY_CORNERS := $(or $(CORNERS),tt ss)
 ENERGY_FMAX    := $(or $(FMAX),1)
 ENERGY_SESS_STAMP := $(B)/energy-session.stamp
@@ -64,21 +65,26 @@ ENERGY_STEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(N
 $(shell $(call knob_stamp,$(ENERGY_SESS_STAMP),$(ENERGY_STEXT)))
 energy_chain_deps = $(filter %/voltdom__$(1)_chain.pex.spice,$(ENERGY_MACROS)) \
                     $(if $(filter kit,$(1)),,$(filter %dfn_1.pex.spice $(if $(filter xc,$(1)),%xcnand4_1.pex.spice %xcnor4_1.pex.spice,%srand4_1.pex.spice %sror4_1.pex.spice),$(ENERGY_CELLS)))
-ENERGY_SESSIONS := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(B)/energy/s/$(c)/results_$(s)-fmax$(ENERGY_FMAX).txt)) \
-                   $(foreach s,$(ENERGY_STYLES),$(B)/energy/s/tt/results_$(s)bad-fmax0.txt)
+energy_name = $(if $(filter worst,$(2)),$(1)-worst-fmax$(3),$(1)-$(2))
+# (worst first: the longest session, started first)
+ENERGY_SESSIONS := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(foreach p,worst random idle,$(B)/energy/s/$(c)/results_$(call energy_name,$(s),$(p),$(ENERGY_FMAX)).txt))) \
+                   $(foreach s,$(ENERGY_STYLES),$(B)/energy/s/tt/results_$(s)bad-random.txt)
 ENERGY_ENV = BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) \
              $(if $(FMAX_PMIN),FMAX_PMIN=$(FMAX_PMIN)) $(if $(FMAX_STEPS),FMAX_STEPS=$(FMAX_STEPS)) $(ENERGY_FAST)
+# energy_session corner style pattern fmax
 define energy_session
-$(B)/energy/s/$(1)/results_$(2)-fmax$(3).txt: $(ENERGY_SESS_SRC) $(ENERGY_SESS_STAMP) $(call energy_chain_deps,$(patsubst %bad,%,$(2))) | $(STAMP)
-	@mkdir -p $(B)/log; bad=$$$$($$(ENERGY_GUARD)); if [ -n "$$$$bad" ]; then echo "$$$$bad"; exit 1; fi; t=$$$$(date +%s); f=$(B)/energy/s/$(1)/results_$(2)-fmax1.txt; \
-	 if [ $(3) = 0 ] && [ -s $$$$f ] && [ -z "$$$$(for p in $$^; do [ $$$$p -nt $$$$f ] && echo $$$$p; done)" ]; then \
-	   cp $$$$f $$@; how="taken from the up-to-date fmax session"; \
-	 else $(ENERGY_ENV) bench/energy/run.sh session $(1) $(2) $(3) 2>>$(B)/log/energy.log; how="($$$$(sed -n 's/^session .*: //p' $(B)/energy/s/$(1)/bench_$(2)-fmax$(3).log))"; fi; \
-	 if [ -s $$@ ]; then st=$$$$(awk '{print $$$$4}' $$@ | sort -u | tr '\n' ' '); else st="failed ($(B)/energy/s/$(1)/ngspice_$(2)-fmax$(3).log)"; fi; \
+$(B)/energy/s/$(1)/results_$(call energy_name,$(2),$(3),$(4)).txt: $(ENERGY_SESS_SRC) $(ENERGY_SESS_STAMP) $(call energy_chain_deps,$(patsubst %bad,%,$(2))) | $(STAMP)
+	@mkdir -p $(B)/log; bad=$$$$($$(ENERGY_GUARD)); if [ -n "$$$$bad" ]; then echo "$$$$bad"; exit 1; fi; t=$$$$(date +%s); f=$(B)/energy/s/$(1)/results_$(2)-worst-fmax1.txt; \
+	 if [ $(3)$(4) = worst0 ] && [ -s $$$$f ] && [ -z "$$$$(for p in $$^; do [ $$$$p -nt $$$$f ] && echo $$$$p; done)" ]; then \
+	   cp $$$$f $$@; how="(taken from the up-to-date session with fmax)"; \
+	 else $(ENERGY_ENV) bench/energy/run.sh session $(1) $(2) $(3) $(4) 2>>$(B)/log/energy.log; how="($$$$(sed -n 's/^session .*: //p' $(B)/energy/s/$(1)/bench_$(call energy_name,$(2),$(3),$(4)).log))"; fi; \
+	 if [ -s $$@ ]; then st=$$$$(awk '{print $$$$4}' $$@ | sort -u | tr '\n' ' '); else st="failed ($(B)/energy/s/$(1)/ngspice_$(call energy_name,$(2),$(3),$(4)).log)"; fi; \
 	 case $(2) in *bad) st="capture $$$$st(a damaged copy: must FAIL)" ;; *) st="capture $$$$st" ;; esac; \
-	 scripts/progress.sh energy $(words $(ENERGY_SESSIONS)) $$$$t energy $(1) $(2)$(if $(filter 1,$(3)), with fmax) $$$$st $$$$how;
+	 scripts/progress.sh energy $(words $(ENERGY_SESSIONS)) $$$$t energy $(1) $(2) $(3)$(if $(filter worst1,$(3)$(4)), with fmax) $$$$st $$$$how;
 endef
-$(foreach c,tt ss,$(foreach s,$(ENERGY_STYLES) $(addsuffix bad,$(ENERGY_STYLES)),$(foreach f,0 1,$(eval $(call energy_session,$(c),$(s),$(f))))))
+$(foreach c,tt ss,$(foreach s,$(ENERGY_STYLES),$(foreach p,random idle,$(eval $(call energy_session,$(c),$(s),$(p),0))) \
+  $(foreach f,0 1,$(eval $(call energy_session,$(c),$(s),worst,$(f))))))
+$(foreach s,$(ENERGY_STYLES),$(eval $(call energy_session,tt,$(s)bad,random,0)))
 $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.png &: $(ENERGY_SESSIONS) bench/energy/report.tcl bench/energy/plot.py $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP) | $(STAMP)
 	@mkdir -p $(B)/log
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad"; exit 1; fi
@@ -90,18 +96,19 @@ measure: $(B)/energy/energy.md
 	@mkdir -p $(B)/reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/reports/; cp $(B)/energy/energy.png $(B)/reports/ 2>/dev/null || true
 	@sed -n '/^## /,/^Capture checks/p' $(B)/reports/energy.md | grep -v '^Capture checks'
 
-# make measure-accuracy [CORNERS=..]: the careful run of every chain (TSTEP=5p, ngspice defaults; about 4 min CPU per
-# chain at tt) against the sessions of make measure with fmax; every figure within 1 % (bench/energy/accuracy.tcl).
-# Writes $(B)/energy/accuracy/accuracy.{res,md}. `make measure-accuracy TSTEP=200p` shows it failing.
+# make measure-accuracy [CORNERS=..]: the careful run of every chain and pattern (TSTEP=5p, ngspice defaults; about
+# 4 min CPU for the xc chain at tt) against the sessions of make measure with fmax; every figure within 1 %
+# (bench/energy/accuracy.tcl). Writes $(B)/energy/accuracy/accuracy.{res,md}. `make measure-accuracy TSTEP=200p` fails.
 ACC_DIR := $(B)/energy/careful
-ACC_CAREFUL := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(ACC_DIR)/s/$(c)/results_$(s)-fmax1.txt))
-ACC_FAST    := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(B)/energy/s/$(c)/results_$(s)-fmax1.txt))
+ACC_NAMES := $(foreach s,$(ENERGY_STYLES),$(call energy_name,$(s),worst,1) $(s)-random $(s)-idle)
+ACC_CAREFUL := $(foreach c,$(ENERGY_CORNERS),$(foreach n,$(ACC_NAMES),$(ACC_DIR)/s/$(c)/results_$(n).txt))
+ACC_FAST    := $(foreach c,$(ENERGY_CORNERS),$(foreach n,$(ACC_NAMES),$(B)/energy/s/$(c)/results_$(n).txt))
 define energy_careful
-$(ACC_DIR)/s/$(1)/results_$(2)-fmax1.txt: $(ENERGY_SESS_SRC) $(ENERGY_SESS_STAMP) $(call energy_chain_deps,$(2)) | $(STAMP)
-	@mkdir -p $(B)/log; t=$$$$(date +%s); $(ENERGY_ENV) $(ENERGY_CAREFUL) ENERGY_OUT=$(ACC_DIR) bench/energy/run.sh session $(1) $(2) 1 2>>$(B)/log/energy.log; \
-	 scripts/progress.sh accuracy $(words $(ACC_CAREFUL)) $$$$t careful $(1) $(2) "$$$$(sed -n 's/^session .*: //p' $(ACC_DIR)/s/$(1)/bench_$(2)-fmax1.log)"
+$(ACC_DIR)/s/$(1)/results_$(call energy_name,$(2),$(3),1).txt: $(ENERGY_SESS_SRC) $(ENERGY_SESS_STAMP) $(call energy_chain_deps,$(2)) | $(STAMP)
+	@mkdir -p $(B)/log; t=$$$$(date +%s); $(ENERGY_ENV) $(ENERGY_CAREFUL) ENERGY_OUT=$(ACC_DIR) bench/energy/run.sh session $(1) $(2) $(3) 1 2>>$(B)/log/energy.log; \
+	 scripts/progress.sh accuracy $(words $(ACC_CAREFUL)) $$$$t careful $(1) $(2) $(3) "$$$$(sed -n 's/^session .*: //p' $(ACC_DIR)/s/$(1)/bench_$(call energy_name,$(2),$(3),1).log)"
 endef
-$(foreach c,tt ss,$(foreach s,$(ENERGY_STYLES),$(eval $(call energy_careful,$(c),$(s)))))
+$(foreach c,tt ss,$(foreach s,$(ENERGY_STYLES),$(foreach p,worst random idle,$(eval $(call energy_careful,$(c),$(s),$(p))))))
 .PHONY: measure-accuracy
 measure-accuracy: $(ACC_FAST) $(ACC_CAREFUL) bench/energy/accuracy.tcl
 	@rm -rf $(B)/energy/accuracy; for f in $(ACC_FAST); do c=$$(basename $$(dirname $$f)); mkdir -p $(B)/energy/accuracy/fast/$$c; cp $$f $(B)/energy/accuracy/fast/$$c/; done
@@ -116,11 +123,11 @@ ACCQ_RUNS := fast careful coarse
 ACCQ_SETS_fast := $(ENERGY_FAST)
 ACCQ_SETS_careful := $(ENERGY_CAREFUL)
 ACCQ_SETS_coarse := $(ENERGY_COARSE)
-ACCQ_RES := $(foreach r,$(ACCQ_RUNS),$(ACCQ)/$(r)/s/tt/results_xc-fmax0.txt)
+ACCQ_RES := $(foreach r,$(ACCQ_RUNS),$(ACCQ)/$(r)/s/tt/results_xc-random.txt)
 TEST_RERUN += $(ACCQ_RES)
-$(ACCQ)/%/s/tt/results_xc-fmax0.txt: $(ENERGY_SRC) $(call energy_chain_deps,xc)
+$(ACCQ)/%/s/tt/results_xc-random.txt: $(ENERGY_SESS_SRC) $(call energy_chain_deps,xc)
 	@mkdir -p $(B)/log; t=$$(date +%s); bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "accuracy $* not run: $$bad"; exit 0; fi; \
-	 BUILD=$(B) NCYC=8 PATTERNS=random $(ACCQ_SETS_$*) ENERGY_OUT=$(ACCQ)/$* bench/energy/run.sh session tt xc 0 2>>$(B)/log/energy-accq.log; \
+	 BUILD=$(B) NCYC=8 $(ACCQ_SETS_$*) ENERGY_OUT=$(ACCQ)/$* bench/energy/run.sh session tt xc random 0 2>>$(B)/log/energy-accq.log; \
 	 scripts/progress.sh accuracy 3 $$t accuracy-quick $* "$(ACCQ_SETS_$*)"
 $(R)/energy-accuracy.res: $(ACCQ_RES) bench/energy/accuracy.tcl
 	@mkdir -p $(R); bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad" >$@; exit 0; fi; \

@@ -2,14 +2,14 @@
 # Energy/delay/fmax bench of the three six-stage chains (XC-Domino, SR-Domino, kit nand4/nor4) on the tiled macros'
 # flat extractions with parasitics ($BUILD/macros/voltdom__{xc,sr,kit}_chain.pex.spice); a style whose macro is not
 # built yet falls back to the cell-level netlists (build/spice/<cell>.pex.spice, kit spice). See docs/energy.md.
-# Full run (make measure): one ngspice session per chain and corner (models loaded once; the random, worst and
-# idle runs one after another on that chain, then the fmax bisection in the same session), plus a short session per
-# damaged copy (bite test); mk/energy.mk runs each as a make target (`run.sh session CORNER STYLE FMAX`) and then
-# `run.sh report`; run.sh alone runs them all, at most JOBS at once (default 1).
+# Full run (make measure): one ngspice session per chain, corner and pattern (models loaded once a session; the
+# worst pattern's session also runs the fmax bisection), plus a short session per damaged copy (bite test);
+# mk/energy.mk runs each as a make target (`run.sh session CORNER STYLE PATTERN FMAX`) and then `run.sh report`;
+# run.sh alone runs them all, at most JOBS at once (default 1).
 # Writes $BUILD/energy/{energy.csv,energy.md,energy.res} and, with PLOT=file, an energy-vs-delay PNG.
 # Knobs (environment): CORNERS="tt ss"  NCYC=18 (cycles incl. 2 warm-up)  PERIOD=5e-9  TSTEP=50p  FMAX=1
 #   SS_PERIOD (2 x PERIOD)  FMAX_PMIN=0.3e-9 FMAX_STEPS=7 (bisection between FMAX_PMIN and PERIOD)  MACROS=0 forces the cell-level chains.
-#   PATTERNS=random,worst,idle (of a session), ENERGY_OUT=$BUILD/energy (where sessions and tables go),
+#   ENERGY_OUT=$BUILD/energy (where sessions and tables go),
 #   SPICE_SOLVER, SPICE_RELTOL ... (ngspice options, energy_bench.tcl; mk/energy.mk sets the chosen ones).
 # QUICK=1 (make test): NCYC=8, random data; tt: the three chains and their damaged copies in ONE session, ss: the
 # three chains in a second session (make runs the two as separate targets: `run.sh session tt|ss`, `run.sh assemble`),
@@ -64,47 +64,51 @@ if [ "$QUICK" = 1 ]; then
         *) rm -rf "$out"; mkdir -p "$out"; quick_session tt; quick_session ss; quick_assemble ;;
     esac
 fi
-# Full run (make measure): one ngspice session per chain and corner ($out/s/<corner>/results_<style>.txt; models
-# loaded once, the random, worst and idle runs one after another on the one chain, then with FMAX=1 the fmax
-# bisection in the same session), and the damaged copies at tt (results_<style>bad.txt). mk/energy.mk runs every
-# session as a target of its own, so a changed keeper re-simulates only its own chain; `run.sh report` then picks
-# each corner's results into $out/sel and writes the tables.
+# Full run (make measure): one ngspice session per chain, corner and pattern ($out/s/<corner>/results_<name>.txt,
+# name <style>-random, <style>-idle, <style>-worst-fmax<0|1>: the fmax search runs in the worst pattern's session, on
+# the toggling word it measures), and the damaged copies at tt (<style>bad-random, 8 cycles). mk/energy.mk runs every
+# session as a target of its own, so a changed keeper re-simulates only its own chain, and make's -j spreads one
+# chain's patterns over the cores; `run.sh report` then gathers each corner's results into $out/sel and writes the tables.
 out=${ENERGY_OUT:-$BUILD/energy}
 sess=$out/s
-# one session: run.sh session CORNER STYLE FMAX (STYLE xc|sr|kit, or xcbad|srbad|kitbad: tt, 8 cycles, random)
+# the session's name (file names): run.sh name STYLE PATTERN FMAX
+name() { case $2 in worst) echo "$1-worst-fmax$3" ;; *) echo "$1-$2" ;; esac; }
+# one session: run.sh session CORNER STYLE PATTERN FMAX (STYLE xc|sr|kit; xcbad|srbad|kitbad: 8 cycles, random)
 session() {
-    c=$1 st=$2 fm=$3
-    d=$sess/$c; mkdir -p "$d"; rm -f "$d/results_$st-fmax$fm.txt" "$d/$st-fmax$fm.err"
+    c=$1 st=$2 pat=$3 fm=$4; [ "$pat" = worst ] || fm=0
+    n=$(name "$st" "$pat" "$fm")
+    d=$sess/$c; mkdir -p "$d"; rm -f "$d/results_$n.txt" "$d/$n.err"
     set -- $(cond "$c")
-    case $st in
-    *bad) tclsh "$top/bench/energy/energy_bench.tcl" "$c" $1 $2 "$d" 8 "$(per "$c")" "$st" random "$st-fmax$fm" 0 ;;
-    *)    tclsh "$top/bench/energy/energy_bench.tcl" "$c" $1 $2 "$d" "$NCYC" "$(per "$c")" "$st" "${PATTERNS:-random,worst,idle}" "$st-fmax$fm" "$fm" ;;
-    esac >"$d/bench_$st-fmax$fm.log" 2>&1 || { echo "session $c $st failed ($d/ngspice_$st-fmax$fm.log)" >"$d/$st-fmax$fm.err"; return 1; }
+    nc=$NCYC; case $st in *bad) nc=8 ;; esac
+    tclsh "$top/bench/energy/energy_bench.tcl" "$c" $1 $2 "$d" "$nc" "$(per "$c")" "$st" "$pat" "$n" "$fm" >"$d/bench_$n.log" 2>&1 ||
+        { echo "session $c $n failed ($d/ngspice_$n.log)" >"$d/$n.err"; return 1; }
 }
-# the report over the sessions of CORNERS (FMAX: which sessions, those with the fmax search or those without)
+# the report over the sessions of CORNERS (FMAX: the worst pattern's session with the fmax search or without)
 report() {
     rm -rf "$out/sel"; fail=0
     for c in $CORNERS; do
         mkdir -p "$out/sel/$c"; per "$c" >"$out/sel/$c/period"
-        for st in xc sr kit $( [ "$c" = tt ] && echo xcbad srbad kitbad ); do
-            f=$sess/$c/results_$st-fmax$FMAX.txt
-            case $st in *bad) f=$sess/$c/results_$st-fmax0.txt ;; esac
-            if [ -s "$f" ]; then cp "$f" "$out/sel/$c/results_$st.txt"
-            else echo "FAIL energy-session-$st-$c no results ($(cat "$sess/$c/$st"-fmax*.err 2>/dev/null | head -1))"; fail=1; fi
+        for st in xc sr kit; do
+            for n in $(name $st random) $(name $st worst "$FMAX") $(name $st idle) $( [ "$c" = tt ] && name ${st}bad random ); do
+                f=$sess/$c/results_$n.txt
+                if [ -s "$f" ]; then cat "$f" >>"$out/sel/$c/results_$st.txt"
+                else echo "FAIL energy-session-$c-$n no results ($(cat "$sess/$c/$n.err" 2>/dev/null))"; fail=1; fi
+            done
         done
     done >"$out/missing.res"
     tclsh "$top/bench/energy/report.tcl" "$out/sel" "$out" "$PERIOD" "$NCYC" "$TSTEP" >/dev/null || fail=1
-    cat "$out/missing.res" >>"$out/sel/energy.res"; cp "$out/sel/energy.res" "$out/energy.res"
+    cat "$out/sel/energy.res" "$out/missing.res" >"$out/energy.res" 2>/dev/null
     [ -n "$PLOT" ] && { python3 "$top/bench/energy/plot.py" "$out/energy.csv" "$PLOT" random || fail=1; }
     [ $fail = 0 ] && ! grep -q '^FAIL' "$out/energy.res"
 }
 case $1 in
-    session) session "$2" "$3" "${4:-$FMAX}"; exit ;;
+    name) shift; name "$@"; exit ;;
+    session) session "$2" "$3" "$4" "${5:-$FMAX}"; exit ;;
     report) report; exit ;;
 esac
 # standalone (no make): every session, at most JOBS at once, then the report
 mkdir -p "$out"
-for c in $CORNERS; do for st in xc sr kit; do echo "session $c $st $FMAX"; done; done >"$out/jobs.txt"
-for st in xcbad srbad kitbad; do echo "session tt $st 0"; done >>"$out/jobs.txt"
+for c in $CORNERS; do for st in xc sr kit; do for p in worst random idle; do echo "session $c $st $p $FMAX"; done; done; done >"$out/jobs.txt"
+for st in xcbad srbad kitbad; do echo "session tt $st random 0"; done >>"$out/jobs.txt"
 xargs -P "${JOBS:-1}" -L 1 "$0" <"$out/jobs.txt"
 report
