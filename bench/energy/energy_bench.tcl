@@ -148,7 +148,7 @@ proc have_macro {style} { global usemacro; expr {$usemacro && [file exists [macr
 # net s3.A (stage 3's chain input) moved to VGND.
 set macro_d [dict create]
 proc macro_sub {style damaged} {
-    global outdir deck ports macro_d
+    global outdir deck ports macro_d name
     set key $style$damaged
     if {[dict exists $macro_d $key]} { return [dict get $macro_d $key] }
     set c [nl::read [macro_file $style]]
@@ -172,7 +172,7 @@ proc macro_sub {style damaged} {
     }
     if {[lsort [dict get $c ports]] ne [lsort {CLK D Q VGND VPWR}]} { error "[macro_file $style]: ports [dict get $c ports], expected CLK D Q VGND VPWR" }
     dict set ports $sub [dict get $c ports]
-    set f $outdir/$sub.sp
+    set f $outdir/${name}_$sub.sp   ;# per session: sessions of one corner run at once in the same folder
     set fp [open $f w]; puts $fp $text; close $fp
     append deck ".include $f\n"
     dict set macro_d $key $sub
@@ -201,8 +201,8 @@ if {$need_cells} {
         set c [nl::read $build/spice/$cell.pex.spice]
         if {[dict get $c name] ne $cell} { error "$build/spice/$cell.pex.spice: first .subckt is [dict get $c name], not $cell" }
         dict set ports $cell [dict get $c ports]
-        set fp [open $outdir/$cell.sp w]; puts $fp [dict get $c text]; close $fp
-        append deck ".include $outdir/$cell.sp\n"
+        set fp [open $outdir/${name}_$cell.sp w]; puts $fp [dict get $c text]; close $fp
+        append deck ".include $outdir/${name}_$cell.sp\n"
     }
 }
 # clock PWL for ncyc cycles at period P: low (precharge) in the first half, high (evaluate) in the second;
