@@ -43,14 +43,15 @@ ENERGY_SESS_SRC := bench/energy/run.sh bench/energy/energy_bench.tcl bench/domin
 # ngspice settings of make measure and energy-quick (docs/energy.md, "Simulator settings": chosen for speed and
 # checked against a careful run by `make measure-accuracy`, cheaply by accuracy-quick.res in make test)
 # TSTEP is ngspice's step and its largest internal step; TRTOL=1 (default 7) makes its truncation-error control 7 times
-# stricter, so it takes small steps on the clock and data edges and long ones between them. Tried on 2026-12-16
-# (docs/energy.md): TSTEP 25p with defaults is slower and its clock-driver energy was 1.9 % off on the kit chain;
-# 50p with defaults was 2 % off on the kit chain; KLU, gear or a looser reltol were no faster or not within 1 %.
-ENERGY_FAST  := TSTEP=$(or $(TSTEP),50p) SPICE_TRTOL=1
+# stricter (small steps on the clock and data edges, long ones between), RELTOL=3e-4 (default 1e-3) its Newton
+# tolerance, which the integrated supply charge and the leakage need. Measured on 2026-12-16 (docs/energy.md): 50p with
+# the defaults was 2 % off on the kit chain's energy, with TRTOL=1 alone 1.6 % off on the leakage; KLU, gear, a looser
+# reltol or trtol were no faster or not within 1 %.
+ENERGY_FAST  := TSTEP=$(or $(TSTEP),50p) SPICE_TRTOL=1 SPICE_RELTOL=3e-4
 # the careful run: small step, every ngspice setting at its default (Sparse solver, trap, reltol 1e-3, trtol 7)
-ENERGY_CAREFUL := TSTEP=5p SPICE_TRTOL=
+ENERGY_CAREFUL := TSTEP=5p SPICE_TRTOL= SPICE_RELTOL=
 # the deliberately coarse run that the accuracy check must catch (make test shows the check can fail)
-ENERGY_COARSE  := TSTEP=200p SPICE_TRTOL=
+ENERGY_COARSE  := TSTEP=200p SPICE_TRTOL= SPICE_RELTOL=
 
 .PHONY: measure measure-accuracy droop
 # One session per chain, corner and pattern (each a make target, under make's -j): $(B)/energy/s/<corner>/results_<name>.txt

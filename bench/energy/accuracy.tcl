@@ -3,7 +3,7 @@
 # Usage: tclsh accuracy.tcl CAREFULDIR FASTDIR LIMIT_PCT NAME OUT.res OUT.md
 #   DIRs hold <corner>/results_<style>-fmax<0|1>.txt (energy_bench.tcl rows); every careful row must have a fast row.
 #   Figures: E/op (chain + clock driver), clk, leak, delay, eval, fmax (a bisection grid point: equal or off by one
-#   grid step, about 2 % with the default 7 steps, which the 1 % limit counts as a difference).
+#   grid step: 0.55 % at tt and 0.7 % at ss with the default 9 steps; a flip at a boundary counts as a difference).
 # Writes one PASS/FAIL line (NAME) to OUT.res and the table of relative differences to OUT.md; exits 1 on FAIL.
 lassign $argv cdir fdir limit name outres outmd
 proc rows {dir} {

@@ -307,7 +307,7 @@ foreach pat $patterns {
     append deck "destroy all\n"
 }
 set nf 6        ;# cycles per fmax trial (bits 1..nf-3 checked)
-set nbis [expr {[info exists env(FMAX_STEPS)] ? $env(FMAX_STEPS) : 7}]
+set nbis [expr {[info exists env(FMAX_STEPS)] ? $env(FMAX_STEPS) : 9}]  ;# 9 steps: a grid of 0.55 % between 0.3 and 5 ns (7 gave 2.2 %, coarser than the 1 % accuracy target)
 set pmin [expr {[info exists env(FMAX_PMIN)] ? $env(FMAX_PMIN) : 0.3e-9}]
 if {$dofmax} {
     # bisection on the period, per chain, on the toggling word: each chain's clock and data pulse sources (in
