@@ -67,8 +67,9 @@ $(shell $(call knob_stamp,$(ENERGY_SESS_STAMP),$(ENERGY_STEXT)))
 energy_chain_deps = $(filter %/voltdom__$(1)_chain.pex.spice,$(ENERGY_MACROS)) \
                     $(if $(filter kit,$(1)),,$(filter %dfn_1.pex.spice $(if $(filter xc,$(1)),%xcnand4_1.pex.spice %xcnor4_1.pex.spice,%srand4_1.pex.spice %sror4_1.pex.spice),$(ENERGY_CELLS)))
 energy_name = $(if $(filter worst,$(2)),$(1)-worst-fmax$(3),$(1)-$(2))
-# (worst first: the longest session, started first)
-ENERGY_SESSIONS := $(foreach c,$(ENERGY_CORNERS),$(foreach s,$(ENERGY_STYLES),$(foreach p,worst random idle,$(B)/energy/s/$(c)/results_$(call energy_name,$(s),$(p),$(ENERGY_FMAX)).txt))) \
+# (make -j starts them in this order: the longest first, so the two cores finish together: every worst session
+# (with fmax), ss before tt, then random and idle, the short damaged copies last)
+ENERGY_SESSIONS := $(foreach p,worst random idle,$(foreach c,$(filter ss,$(ENERGY_CORNERS)) $(filter-out ss,$(ENERGY_CORNERS)),$(foreach s,$(ENERGY_STYLES),$(B)/energy/s/$(c)/results_$(call energy_name,$(s),$(p),$(ENERGY_FMAX)).txt))) \
                    $(foreach s,$(ENERGY_STYLES),$(B)/energy/s/tt/results_$(s)bad-random.txt)
 ENERGY_ENV = BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) \
              $(if $(FMAX_PMIN),FMAX_PMIN=$(FMAX_PMIN)) $(if $(FMAX_STEPS),FMAX_STEPS=$(FMAX_STEPS)) $(ENERGY_FAST)

@@ -15,14 +15,18 @@ with the standard library, as matplotlib is not installed). `make droop` runs th
   the kit's spice for the kit chain; tied inputs straight to the rails; no wiring, taps or decap); the table's
   `source` column says which (`macro` or `cells`), so a comparison of a macro against a cell-level chain is visible.
   `MACROS=0 bench/energy/run.sh` forces the cell-level chains.
-- **Sessions** (`bench/energy/run.sh`, at most `JOBS` ngspice at once: `make measure` passes make's `-j`, 1 without a
-  `-j`; one OpenMP thread each, `NGSPICE_THREADS`: the tt energy session took 223 s wall and 201 s CPU with one
-  thread, 211 s and 302 s with two, the same 242 measurements; a line per chain and corner as each session ends): per corner (tt 1.80 V 25 C, ss 1.60 V 100 C)
-  one session loads the models once and runs all three chains with the same clock and the same data: `random`
-  (16-bit LFSR, fixed seed, about 50 % activity), `worst` (the bit toggles every cycle) and `idle` (data held low).
-  A second session per corner does the fmax bisection with only the three worst-pattern chains (a powered-down chain
-  in the first session still costs solver time: doing it there took twice as long). A third, short session runs the
-  damaged copies.
+- **Sessions** (`bench/energy/run.sh session CORNER STYLE PATTERN FMAX`, each a target of `mk/energy.mk`, so make's
+  `-j` decides how many run at once; one OpenMP thread each, `NGSPICE_THREADS`; a progress line as each ends): one
+  ngspice session per chain, corner (tt 1.80 V 25 C, ss 1.60 V 100 C) and data pattern: `random` (16-bit LFSR, fixed
+  seed, about 50 % activity), `worst` (the bit toggles every cycle) and `idle` (data held low). A session loads the
+  models once (about 5 s of its time) and simulates one chain only; the `worst` session then runs the fmax bisection
+  on the same chain (its clock and data sources altered), so fmax comes from the session that measures that pattern's
+  energy. Three short sessions run the damaged copies at tt. Results: `$(B)/energy/s/<corner>/results_<name>.txt`.
+  Each session depends only on its own chain's netlists (the macro, and for the cell-level fallback its cells) and
+  the bench settings, so after a keeper change make re-runs the sessions of that chain only and keeps the others;
+  `FMAX=0` takes an up-to-date `worst` session with fmax instead of running one. Only the measured vectors are kept
+  (`.save` of the chain's supply and clock-driver currents, its clock, Q and the capture register's D): a session of
+  the XC macro stays at about 245 MB (one session holding every vector of the flat macros grew to 1.7 GB).
 - **Clock**: one PWL source, low (precharge) in the first half of each period, high (evaluate) in the second, 50 ps
   edges, through a kit `clkbuf_4` per chain on its own supply `vck_<chain>`; D changes at mid-cycle (half a period of
   setup and hold at the launch register); Q loaded with 5 fF.
@@ -34,25 +38,26 @@ with the standard library, as matplotlib is not installed). `make droop` runs th
 - **Delay** = buffered launch clock edge (falling) to the capture register's D (net `capture.D` of the macro) settled at
   90 %/10 % VDD, worst word. For domino that includes the precharge half period, so `eval` (rising clock edge to D
   settled) is given as well; EDP is reported both as E x delay and as E x 1/fmax.
-- **fmax**: per chain, bisection (`FMAX_STEPS`=7) on the clock period between `FMAX_PMIN`=0.3 ns (assumed failing)
+- **fmax**: per chain, bisection (`FMAX_STEPS`=9: a geometric grid of 0.55 % at tt, 0.7 % at ss) on the clock period between `FMAX_PMIN`=0.3 ns (assumed failing)
   and the energy run's period (known working), each trial 6 cycles of the toggling word with bits 1..3 checked at
   the capture register's Q just before the next capture edge; the bracket is printed in the capture checks.
 - **Area**: the macro's box (`size_um W H` of `$(B)/macros/<cell>.magic.rpt`); cell-level fallback: the 8 cells' LEF boxes.
 - **Correctness**: every captured word is compared with the launched one (Q at 90 %/10 % VDD); a chain with one wrong
   word is `FAIL` and gets no energy, delay or fmax (the csv row says FAIL). Bite tests: `xcbad`, `srbad`, `kitbad` are
   the same macros with every device gate on stage 3's chain input (net `s3.A`, or `s2.Y` if that is the label Magic
-  kept) moved to VGND, written at run time into `$(B)/energy/tt/<cell>_flat_bad.sp` (cell-level fallback: stage 3's
+  kept) moved to VGND, written at run time into `$(B)/energy/s/tt/<session>_<cell>_flat_bad.sp` (cell-level fallback: stage 3's
   first tied input on the wrong rail); each must FAIL (`PASS energy-bites-*`).
 
 ## Make targets
 
 | command | does |
 |---|---|
-| `make measure` | rebuilds what changed (cells -> macros via mk/macros.mk -> bench), runs the full bench, copies energy.{md,csv,png} to `reports/`, prints the tables |
-| `make measure PERIOD=4e-9 NCYC=34 TSTEP=25p CORNERS=tt FMAX=0` | clock period, cycles, step, corners, fmax search on/off (a changed value re-runs the bench only) |
+| `make measure` | rebuilds what changed (cells -> macros via mk/macros.mk -> the sessions of the changed chains), writes the tables, copies energy.{md,csv,png} to `$(B)/reports/` (`make reports-update` copies them to `reports/`), prints the tables |
+| `make measure PERIOD=4e-9 NCYC=34 TSTEP=25p CORNERS=tt FMAX=0` | clock period, cycles, step, corners, fmax search on/off (a changed period, cycle count or step re-runs every session; `CORNERS` and `FMAX` only choose which sessions the table needs) |
+| `make measure-accuracy [CORNERS=tt]` | every session again at the careful settings (5 ps, ngspice defaults) and each figure compared with `make measure`'s: all within 1 % (`$(B)/energy/accuracy/accuracy.{md,res}`; see "Simulator settings") |
 | `make measure XC_KEEPER_W=0.5` (any `tech/domino.tcl` key in upper case) | rebuilds the dynamic cells with that size (see below), then the macros and the bench |
 | `make droop [DROOP_RS=10 DROOP_LIMIT=0.05]` | decap droop bench on the XC macro (`bench/droop`) |
-| `make test` | adds `energy-quick.res` (tt, 8 cycles, random data: the three chains must capture every word right and their damaged copies must fail; one session) and, with mk/macros.mk, `droop.res` |
+| `make test` | adds `energy-quick.res` (tt, 8 cycles, random data: the three chains must capture every word right and their damaged copies must fail; one session per corner), `energy-accuracy.res` (the cheap accuracy check, below) and, with mk/macros.mk, `droop.res` |
 
 ### Size knobs
 `mk/energy.mk` exports `VD_<KEY>` (e.g. `VD_XC_KEEPER_W=0.5`) to every recipe; `tech/domino.tcl` reads those
