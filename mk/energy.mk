@@ -64,6 +64,9 @@ ENERGY_FMAX    := $(or $(FMAX),1)
 ENERGY_SESS_STAMP := $(B)/energy-session.stamp
 ENERGY_STEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) $(ENERGY_FAST) FMAX_PMIN=$(FMAX_PMIN) FMAX_STEPS=$(FMAX_STEPS)
 $(shell $(call knob_stamp,$(ENERGY_SESS_STAMP),$(ENERGY_STEXT)))
+# the careful sessions (make measure-accuracy) depend on the same settings but not on the fast ones
+ENERGY_CAREFUL_STAMP := $(B)/energy-careful.stamp
+$(shell $(call knob_stamp,$(ENERGY_CAREFUL_STAMP),$(filter-out $(ENERGY_FAST),$(ENERGY_STEXT))))
 energy_chain_deps = $(filter %/voltdom__$(1)_chain.pex.spice,$(ENERGY_MACROS)) \
                     $(if $(filter kit,$(1)),,$(filter %dfn_1.pex.spice $(if $(filter xc,$(1)),%xcnand4_1.pex.spice %xcnor4_1.pex.spice,%srand4_1.pex.spice %sror4_1.pex.spice),$(ENERGY_CELLS)))
 energy_name = $(if $(filter worst,$(2)),$(1)-worst-fmax$(3),$(1)-$(2))
@@ -106,7 +109,7 @@ ACC_NAMES := $(foreach s,$(ENERGY_STYLES),$(call energy_name,$(s),worst,1) $(s)-
 ACC_CAREFUL := $(foreach c,$(ENERGY_CORNERS),$(foreach n,$(ACC_NAMES),$(ACC_DIR)/s/$(c)/results_$(n).txt))
 ACC_FAST    := $(foreach c,$(ENERGY_CORNERS),$(foreach n,$(ACC_NAMES),$(B)/energy/s/$(c)/results_$(n).txt))
 define energy_careful
-$(ACC_DIR)/s/$(1)/results_$(call energy_name,$(2),$(3),1).txt: $(ENERGY_SESS_SRC) $(ENERGY_SESS_STAMP) $(call energy_chain_deps,$(2)) | $(STAMP)
+$(ACC_DIR)/s/$(1)/results_$(call energy_name,$(2),$(3),1).txt: $(ENERGY_SESS_SRC) $(ENERGY_CAREFUL_STAMP) $(call energy_chain_deps,$(2)) | $(STAMP)
 	@mkdir -p $(B)/log; t=$$$$(date +%s); $(ENERGY_ENV) $(ENERGY_CAREFUL) ENERGY_OUT=$(ACC_DIR) bench/energy/run.sh session $(1) $(2) $(3) 1 2>>$(B)/log/energy.log; \
 	 scripts/progress.sh accuracy $(words $(ACC_CAREFUL)) $$$$t careful $(1) $(2) $(3) "$$$$(sed -n 's/^session .*: //p' $(ACC_DIR)/s/$(1)/bench_$(call energy_name,$(2),$(3),1).log)"
 endef
