@@ -1,5 +1,5 @@
 # Energy bench (issue 4; bench/energy, bench/droop, docs/energy.md).
-#   make measure [XC_KEEPER_W=0.5] [PERIOD=5e-9] [SS_PERIOD=1e-8] [CORNERS="tt ss"] [NCYC=18] [TSTEP=50p] [FMAX=1]
+#   make measure [XC_KEEPER_W=0.5] [PERIOD=5e-9] [SS_PERIOD=1e-8] [CORNERS="tt ss"] [NCYC=18] [TSTEP=100p] [FMAX=1]
 #     rebuilds what changed (cells -> macros -> bench) and prints the table; writes energy.{md,csv,png} to $(B)/reports/
 #     (`make reports-update` copies them to reports/).
 #   make test adds $(R)/energy-quick.res (tt, 8 cycles, random data: every chain captures the right words and each
@@ -14,7 +14,7 @@ $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),$(eval export VD_$(k) := $($(k)))))
 ENERGY_STAMP := $(B)/energy-knobs.stamp
 ENERGY_BENCHSTAMP := $(B)/energy-bench.stamp
 ENERGY_KTEXT := $(if $(ENERGY_SET),$(ENERGY_SET),defaults)
-ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),50p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
+ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),100p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
 # a stamp is rewritten only when its content changes (make compares times); a first stamp with the default
 # sizes gets an old time: creating it must not rebuild cells built before
 knob_stamp = mkdir -p $(B); [ -f $(1) ] || { echo defaults >$(1); touch -d @0 $(1); }; \
@@ -44,10 +44,11 @@ ENERGY_SESS_SRC := bench/energy/run.sh bench/energy/energy_bench.tcl bench/domin
 # checked against a careful run by `make measure-accuracy`, cheaply by accuracy-quick.res in make test)
 # TSTEP is ngspice's step and its largest internal step; TRTOL=1 (default 7) makes its truncation-error control 7 times
 # stricter (small steps on the clock and data edges, long ones between), RELTOL=3e-4 (default 1e-3) its Newton
-# tolerance, which the integrated supply charge and the leakage need. Measured on 2026-12-16 (docs/energy.md): 50p with
-# the defaults was 2 % off on the kit chain's energy, with TRTOL=1 alone 1.6 % off on the leakage; KLU, gear, a looser
-# reltol or trtol were no faster or not within 1 %.
-ENERGY_FAST  := TSTEP=$(or $(TSTEP),50p) SPICE_TRTOL=1 SPICE_RELTOL=3e-4
+# tolerance, which the integrated supply charge and the leakage need. Measured on 2026-12-16 (docs/energy.md): with
+# these, 100p and 50p both keep every figure of both corners within 0.7 % of the 5 ps run (100p takes 25 % less CPU);
+# 50p with the defaults was 2 % off on the kit chain's energy, with TRTOL=1 alone 1.6 % off on the leakage; KLU, gear,
+# a looser reltol or trtol were no faster or not within 1 %.
+ENERGY_FAST  := TSTEP=$(or $(TSTEP),100p) SPICE_TRTOL=1 SPICE_RELTOL=3e-4
 # the careful run: small step, every ngspice setting at its default (Sparse solver, trap, reltol 1e-3, trtol 7)
 ENERGY_CAREFUL := TSTEP=5p SPICE_TRTOL= SPICE_RELTOL=
 # the deliberately coarse run that the accuracy check must catch (make test shows the check can fail)

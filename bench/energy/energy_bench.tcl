@@ -31,7 +31,7 @@ set pdk $env(PDK_ROOT)/$env(PDK)
 set kitspice $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 file mkdir $outdir
 set tr 50e-12
-set tstep [expr {[info exists env(TSTEP)] ? $env(TSTEP) : "50p"}]
+set tstep [expr {[info exists env(TSTEP)] ? $env(TSTEP) : "100p"}]
 set cload 5f       ;# on the capture register outputs (as bench/domino: about two inputs plus a wire)
 set warm 2         ;# cycles before the energy window (registers start in an unknown state)
 set leakcyc [expr {[info exists env(LEAKCYC)] ? $env(LEAKCYC) : 4}] ;# clock held low this many periods after the last cycle; leakage over the last one

@@ -7,7 +7,7 @@
 # mk/energy.mk runs each as a make target (`run.sh session CORNER STYLE PATTERN FMAX`) and then `run.sh report`;
 # run.sh alone runs them all, at most JOBS at once (default 1).
 # Writes $BUILD/energy/{energy.csv,energy.md,energy.res} and, with PLOT=file, an energy-vs-delay PNG.
-# Knobs (environment): CORNERS="tt ss"  NCYC=18 (cycles incl. 2 warm-up)  PERIOD=5e-9  TSTEP=50p  FMAX=1
+# Knobs (environment): CORNERS="tt ss"  NCYC=18 (cycles incl. 2 warm-up)  PERIOD=5e-9  TSTEP=100p  FMAX=1
 #   SS_PERIOD (2 x PERIOD)  FMAX_PMIN=0.3e-9 FMAX_STEPS=9 (bisection between FMAX_PMIN and PERIOD)  MACROS=0 forces the cell-level chains.
 #   ENERGY_OUT=$BUILD/energy (where sessions and tables go),
 #   SPICE_SOLVER, SPICE_RELTOL ... (ngspice options, energy_bench.tcl; mk/energy.mk sets the chosen ones).
@@ -15,7 +15,7 @@
 # three chains in a second session (make runs the two as separate targets: `run.sh session tt|ss`, `run.sh assemble`),
 #   no fmax; writes the PASS/FAIL lines to $BUILD/energy/quick/energy.res.
 top=$(cd "$(dirname "$0")/../.." && pwd)
-: "${BUILD:=$top/build}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}" "${NCYC:=18}" "${PERIOD:=5e-9}" "${TSTEP:=50p}" "${FMAX:=1}"
+: "${BUILD:=$top/build}" "${PDK_ROOT:=/opt/pdk}" "${PDK:=sky130A}" "${NCYC:=18}" "${PERIOD:=5e-9}" "${TSTEP:=100p}" "${FMAX:=1}"
 : "${CORNERS:=tt ss}" "${FMAX_PMIN:=0.3e-9}" "${FMAX_STEPS:=9}" "${QUICK:=0}"
 export BUILD PDK_ROOT PDK TSTEP FMAX_PMIN FMAX_STEPS
 cond() { case $1 in tt) echo "1.80 25" ;; ss) echo "1.60 100" ;; ff) echo "1.95 -40" ;; *) echo "unknown corner $1" >&2; exit 2 ;; esac; }
