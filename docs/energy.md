@@ -26,7 +26,7 @@ with the standard library, as matplotlib is not installed). `make droop` runs th
   the bench settings, so after a keeper change make re-runs the sessions of that chain only and keeps the others;
   `FMAX=0` takes an up-to-date `worst` session with fmax instead of running one. Only the measured vectors are kept
   (`.save` of the chain's supply and clock-driver currents, its clock, Q and the capture register's D): a session of
-  the XC macro stays at about 245 MB (one session holding every vector of the flat macros grew to 1.7 GB).
+  the XC macro stayed under 245 MB (one session holding every vector of the flat macros grew to 1.7 GB).
 - **Clock**: one PWL source, low (precharge) in the first half of each period, high (evaluate) in the second, 50 ps
   edges, through a kit `clkbuf_4` per chain on its own supply `vck_<chain>`; D changes at mid-cycle (half a period of
   setup and hold at the launch register); Q loaded with 5 fF.
@@ -103,15 +103,69 @@ less droop with it than without). The 5 % limit is met without decap at 10 ohm.
 | bite | 200 | removed (16 devices) | 1.6648 | 135.2 | 7.51 | 0.76 | 115.4 | OVER |
 
 
-## Run times (this 8-core machine, 2026-12-16)
-| command | wall | note |
-|---|---|---|
-| `make measure` (macros built, bench only) | 3 min 54 s | 5 ngspice sessions, 3 at a time; 18 min CPU (ngspice's threads), so expect 8 to 10 min on 2 cores |
-| `make measure SR_KEEPER_L=0.5` after a measure with another knob (8 XC/SR cells, xc and sr macros, bench) | 8 min 3 s | 20.5 min CPU; macros 3.5 min, bench 4 min |
-| `make measure XC_KEEPER_W=0.5` | fails after 1 min | the XC cell gets wider and the xc_chain floorplan (fixed stage pitch `P` in macros/xc_chain/macro.tcl) no longer fits: the macro FAILs to build and the bench refuses to measure |
-| energy-quick.res (make test) | 48 s on 2 cores (taskset) | one session, 6 chains x 9 periods |
-| droop.res (make test) | 46 to 73 s | one session, 6 macro copies x 4 periods |
-| macros (xc, sr, kit) from scratch | 4 min 43 s at -j3 | mk/macros.mk, Magic routing |
+## Simulator settings and accuracy
+`make measure` runs ngspice with `TSTEP=100p` (the step, and ngspice's largest internal step), `trtol=1` (default 7:
+seven times stricter truncation-error control, so small steps on the clock and data edges and long ones between) and
+`reltol=3e-4` (default 1e-3; the integrated supply charge and the leakage need it), one thread, the Sparse solver,
+trapezoidal integration (`ENERGY_FAST` in `mk/energy.mk`; `TSTEP` can still be given on the command line). The careful
+reference is `TSTEP=5p` with every other setting at ngspice's default. Tried on the XC chain at tt (one session,
+18 cycles, random data; CPU seconds on a loaded machine, figures against the 5 ps run):
 
-The issue's target (keeper change to new table in under 3 minutes on 2 cores) is not met: the loop takes 8 minutes on
-8 cores (the macro routing about 3.5 of them, the bench about 4). Cheaper settings: `make measure CORNERS=tt FMAX=0 NCYC=10` (one session).
+| settings | CPU s | worst figure off the 5 ps run |
+|---|---|---|
+| 5 ps, defaults (careful) | 39 (8 cycles) to 250 (all three patterns and fmax) | - |
+| 25 ps, defaults | 58 (with fmax) | kit chain clock-driver energy +1.9 % |
+| 50 ps, defaults | 50 (with fmax) | kit chain energy +2.1 %, clock driver -1.9 %; fmax one grid step (2 %) |
+| 50 ps, KLU solver | 40 (with fmax) | XC energy +0.9 %, XC idle leakage -14 % |
+| 50 ps, gear | 73 (with fmax) | XC energy +1.1 %, fmax -2.2 % |
+| 50 ps, reltol 2e-3 or 5e-3, or trtol 14 | 50 to 71 | no faster |
+| 50 ps, trtol 1 | 17.5 (random only) | XC leakage -1.6 % |
+| 50 ps, trtol 1, reltol 3e-4 | 21.5 (random only) | every tt figure of the three chains within 0.5 % |
+| 100 ps, trtol 1, reltol 3e-4 (chosen) | about 25 % less than 50 ps | every figure, both corners, within 0.7 % (below) |
+| 200 ps, defaults (the coarse case) | 11.5 (8 cycles) | XC delay +2.7 %, evaluation delay +6.3 %: caught |
+
+The fmax bisection has 9 steps (a geometric grid of 0.55 % at tt, 0.7 % at ss; with 7 steps the 2.2 % grid alone
+was coarser than the 1 % target), so a flip at the pass/fail edge moves fmax by one grid step, which the check counts.
+
+**The check.** `make measure-accuracy` re-runs every session of `make measure` (three chains x three patterns x
+`CORNERS`, fmax included) at the careful settings and compares each figure of each row: E/op, clock-driver energy,
+leakage, delay, evaluation delay, fmax; any figure more than 1 % off, a row missing or a capture verdict that differs
+is a FAIL (`bench/energy/accuracy.tcl`, writes `$(B)/energy/accuracy/accuracy.{md,res}`). Measured 2026-12-16
+(`make -j3 measure-accuracy`, default sizes; the careful sessions took 2006 s CPU, 14 min on 3 loaded cores):
+
+`PASS energy-accuracy TSTEP=100p SPICE_TRTOL=1 SPICE_RELTOL=3e-4 against TSTEP=5p ..., corners tt ss every figure
+within 1 % of the careful run (largest -0.70 % at tt sr_worst fmax; 18 rows)`. Largest difference per figure:
+
+| corner | E/op | clk | leak | delay | eval | fmax |
+|---|---|---|---|---|---|---|
+| tt | 0.10 % | 0.14 % | 0.37 % | 0.52 % | 0.58 % | 0.70 % (one grid step) |
+| ss | 0.09 % | 0.13 % | 0.33 % | 0.44 % | 0.52 % | 0.63 % (one grid step) |
+
+(At TSTEP=50p with the same trtol and reltol: largest 0.70 % too.) In `make test`, `energy-accuracy.res` is the cheap
+form: the XC chain (the largest netlist) at tt, 8 cycles of random data, no fmax, at the fast, careful and coarse
+(`TSTEP=200p`, defaults) settings, three sessions under make's `-j` (about 40 s CPU for the careful one): the fast run
+must be within 1 % of the careful one (measured: largest +0.52 %, evaluation delay) and the coarse run must fail the
+same comparison (measured: delay +2.66 %, evaluation delay +6.33 %: `PASS energy-accuracy-bites`).
+
+## Run times on 2 cores (`taskset -c 0,1 make -j2 ...`, 2026-12-16)
+The machine (8 cores) was shared: load average 7 to 15 during these runs, and another helper's CI was pinned to the
+same two cores (`taskset -c 0,1`), so these are upper bounds; CPU is user time of all processes.
+
+| command (after the previous line) | wall | CPU | what ran |
+|---|---|---|---|
+| `make measure` (cells and macros built; every session new) | 7 min 38 s (load 8 to 15, a `make -j4 test` running at the same time) | 417 s | 21 sessions; earlier at `TSTEP=50p`, trtol 1, 7 fmax steps: 4 min 1 s, 400 s CPU (load 6 to 8) |
+| `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.54` | **55 s** (load 13); 74 s in an earlier run at load 11 to 14 | 71 s | 2 XC cells, the xc_chain macro (13 s) and its check, 4 sessions (xc random, worst, idle, xcbad); sr and kit worst taken from their fmax sessions |
+| `make measure XC_KEEPER_W=0.5` (both corners, fmax) | **2 min 1 s** (load 11 to 13) | 166 s | 2 XC cells, xc_chain (14 s), 7 sessions (xc at tt and ss, xcbad) |
+
+Only the cells that read the knob are rebuilt (the xc family's stamp: `voltdom__xcnand4_1`, `voltdom__xcnor4_1`), and
+only the macro that uses them (`macro xc_chain`; sr_chain, kit_chain and reg_pair are not rebuilt), then only the
+sessions of that chain. Targets (issue 10): tt table at most 60 s, met at 55 s but not in every run on the loaded
+machine (74 s once); both corners with fmax at most 3 minutes, met (2 min 1 s).
+
+Before this change (one session per corner with all nine chains, every vector kept, fmax in a second session,
+`TSTEP=25p` with defaults): `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.54` 4 min 40 s and `make measure
+XC_KEEPER_W=0.5` 16 min 15 s on 2 cores (issue 10, two ngspice threads); with one thread, the tt energy session alone
+took 223 s wall and 201 s CPU (above). I did not re-measure the old loop with one thread before changing it.
+
+Other times: `energy-quick.res` and `energy-accuracy.res` together, the `energy` stage of `make -j4 test`: 107 s wall,
+197 s CPU. The droop bench is unchanged (46 to 73 s). The macros from scratch: 45 s at `-j4`.
