@@ -61,15 +61,16 @@ with the standard library, as matplotlib is not installed). `make droop` runs th
 
 ### Size knobs
 `mk/energy.mk` exports `VD_<KEY>` (e.g. `VD_XC_KEEPER_W=0.5`) to every recipe; `tech/domino.tcl` reads those
-overrides (layouts, schematic placeholders and benches alike). The dynamic cells depend on a stamp file
-`$(B)/energy-knobs.stamp` whose content is the knob set (rewritten only when it changes; a first stamp with the default
-sizes gets an old time so creating it rebuilds nothing), so a changed knob rebuilds the cells, then the macros that use
-them (mk/energy.mk adds each chain macro's cells to its `macro-<m>.res` prerequisites: mk/macros.mk's
-`$$(filter voltdom__%,...)` comes out empty, as make replaces that `%` by the stem), then the bench; dropping the knob
-rebuilds them again. A macro whose build or check FAILs keeps its old `.pex.spice`; `make measure` and
-`energy-quick.res` refuse to measure it (`FAIL energy-macro ...`) rather than report numbers of a stale netlist.
-Clock knobs (`PERIOD`, `SS_PERIOD`, `NCYC`, `TSTEP`, `CORNERS`, `FMAX`) go into a second stamp, so changing one re-runs
-only the bench.
+overrides (layouts, schematic placeholders and benches alike). Each family of dynamic cells (xc, sr) depends on a stamp
+file `$(B)/knobs-<family>.stamp` holding the values of the knobs it reads (`domino_range` in `tech/domino.tcl`; rewritten
+only when its content changes; a first stamp with the default sizes gets an old time so creating it rebuilds nothing),
+so a changed XC keeper rebuilds the two XC cells, then only the macro that uses them (mk/macros.mk's prerequisites are
+the cells listed in `macros/<m>/cells`: xc_chain, not sr_chain, kit_chain or reg_pair), then only that chain's
+sessions; dropping the knob rebuilds them again. A macro whose build or check FAILs keeps its old `.pex.spice`;
+`make measure` and `energy-quick.res` refuse to measure it (`FAIL energy-macro ...`) rather than report numbers of a
+stale netlist. The bench settings that change a session's numbers (`PERIOD`, `SS_PERIOD`, `NCYC`, `TSTEP`, `FMAX_PMIN`,
+`FMAX_STEPS`, and the ngspice options) go into `$(B)/energy-session.stamp`, so changing one re-runs every session;
+`CORNERS` and `FMAX` only choose which sessions the table is made of.
 
 ## Decap droop (bench/droop)
 `tclsh bench/droop/droop.tcl <macro.pex.spice> <outdir> RS LIMIT NCYC PERIOD`, one ngspice session at tt 1.80 V 25 C:
