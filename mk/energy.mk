@@ -2,8 +2,10 @@
 #   make measure [XC_KEEPER_W=0.5] [PERIOD=5e-9] [SS_PERIOD=1e-8] [CORNERS="tt ss"] [NCYC=18] [TSTEP=100p] [FMAX=1]
 #     rebuilds what changed (cells -> macros -> bench) and prints the table; writes energy.{md,csv,png} to $(B)/reports/
 #     (`make reports-update` copies them to reports/).
+#   make measure-accuracy: every session again at careful settings; each figure within 1 % (docs/energy.md).
 #   make test adds $(R)/energy-quick.res (tt, 8 cycles, random data: every chain captures the right words and each
-#     damaged copy fails) and, once mk/macros.mk builds the XC macro, $(R)/droop.res.
+#     damaged copy fails), $(R)/energy-accuracy.res (the cheap accuracy check) and, once mk/macros.mk builds the XC
+#     macro, $(R)/droop.res.
 # Size knobs (names of tech/domino.tcl's dict, upper case, checked by scripts/check_knobs.tcl before anything is
 # built): they are exported as VD_<NAME> to every recipe. Each family of dynamic cells (xc, sr) has a stamp file
 # holding the values of the knobs it reads (domino_range in tech/domino.tcl), made a prerequisite of its cells,
