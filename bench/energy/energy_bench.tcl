@@ -1,5 +1,6 @@
-# Energy/delay/fmax bench: the three six-stage chains in ONE ngspice session per corner (models loaded once),
-# same clock, same data sequences.
+# Energy/delay/fmax bench of the six-stage chains: one ngspice session (models loaded once) runs the STYLES given,
+# one instance each, through the PATTERNS given one after another (same clock, same data sequences);
+# make measure gives one style and one pattern per session (bench/energy/run.sh), energy-quick six styles at once.
 #   xc  : voltdom__xc_chain macro   (launch dfn_1 -> xcnand4/xcnor4 x6 dual rail -> capture dfn_1, ties, decap, taps)
 #   sr  : voltdom__sr_chain macro   (srand4/sror4)
 #   kit : voltdom__kit_chain macro  (sky130_fd_sc_hd nand4_1/nor4_1 with dfrtn_1 registers)
@@ -12,14 +13,15 @@
 # (sky130_fd_sc_hd__clkbuf_4, identical in all styles): energy = chain + clock driver, clock part = driver.
 # Leakage: after the NCYC cycles the clock is held low (precharge) and data held for LEAKCYC periods; the mean
 # chain supply current over the last period of that tail x VDD x T is the leakage energy per operation.
-# fmax (FMAX=1): after the energy run, the same session re-runs the 'worst' chains (others powered down) at
-# a geometric grid of periods (alter of the clock and data PWL sources; 6 cycles each) and checks each
-# captured bit; fmax = 1 / the shortest grid period at and above which every period passes.
+# fmax (FMAX=1): after the energy runs, the same session re-runs each chain with the toggling word at a geometric
+# bisection grid of periods (alter of its clock and data pulse sources; 6 cycles each) and checks each captured
+# bit; fmax = 1 / the shortest grid period at and above which every period passes (on the 'worst' row).
+# Only the measured vectors are saved (.save); ngspice options from the environment (SPICE_*, TSTEP), see below.
 # Bad chains (xcbad, srbad, kitbad): the macro netlist copied with the gate of every device on stage 3's
 # input net (s3.A) moved to VGND (cell-level fallback: stage 3's first tied input on the wrong rail); each
 # must FAIL its capture check.
 # Usage: tclsh energy_bench.tcl CORNER VDD TEMP OUTDIR NCYC PERIOD STYLES PATTERNS NAME ?FMAX?
-#   Writes OUTDIR/{deck_NAME.sp, ngspice_NAME.log, results_NAME.txt, fmax_NAME.txt}.
+#   Writes OUTDIR/{deck_NAME.sp, ngspice_NAME.log, results_NAME.txt} and prints the session's ngspice time.
 source [file join [file dirname [info script]] .. domino netlist.tcl]
 lassign $argv corner vdd temp outdir ncyc T styles patterns name dofmax
 if {$dofmax eq ""} { set dofmax 0 }
