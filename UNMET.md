@@ -9,7 +9,7 @@ is cut while a row remains. Measured values are from the command in the last col
 | KLayout-merged all-pairs abutment (issue 9) | 0 kit-deck items | 1,180 items (user report, 2026-12-16) | issue 9; abutment check in `make test` |
 | OpenROAD access points per signal pin (issue 9) | >= 2 on every pin, 0 DRT-0073 | xcnand4_1 Y_N, xcnor4_1 Y: 0 (DRT-0073) | issue 9; `make test` block checks |
 | random block routed met1-met5 (issue 9) | 0 DRT violations at 40 % and 60 % | 402 after 9 iterations (user report) | issue 9 |
-| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 55 s and 74 s in two runs on a shared machine (load 11 to 14; `taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.54` after a full `make measure`, 2026-12-16) | issue 10; docs/energy.md |
+| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 45 s (load 6 to 7), 55 s (load 13), 74 s (load 11 to 14) on a shared machine (`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, 2026-12-16); not met in every run | issue 10; docs/energy.md |
 | `.ci/run` on 2 cores (issue 10) | <= 20 min | 29 min 17 s (taskset -c 0,1, fresh clone) | issue 10; `reports/ci-times.md` |
 | ORFS platform routes the showcase clean (issue 10) | 0 DRT, kit deck 0 | no platform folder | issue 10 |
 | SR-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.0x | 1.47x (384.3 / 260.9 fJ) | `make measure`, reports/energy.md |

@@ -154,14 +154,19 @@ same two cores (`taskset -c 0,1`), so these are upper bounds; CPU is user time o
 
 | command (after the previous line) | wall | CPU | what ran |
 |---|---|---|---|
-| `make measure` (cells and macros built; every session new) | 7 min 38 s (load 8 to 15, a `make -j4 test` running at the same time) | 417 s | 21 sessions; earlier at `TSTEP=50p`, trtol 1, 7 fmax steps: 4 min 1 s, 400 s CPU (load 6 to 8) |
-| `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.54` | **55 s** (load 13); 74 s in an earlier run at load 11 to 14 | 71 s | 2 XC cells, the xc_chain macro (13 s) and its check, 4 sessions (xc random, worst, idle, xcbad); sr and kit worst taken from their fmax sessions |
-| `make measure XC_KEEPER_W=0.5` (both corners, fmax) | **2 min 1 s** (load 11 to 13) | 166 s | 2 XC cells, xc_chain (14 s), 7 sessions (xc at tt and ss, xcbad) |
+| `make measure` (cells and macros built; every session new) | 3 min 8 s (load 7 to 9) | 317 s | 21 sessions |
+| `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` | **45 s** (load 6 to 7) | 69 s | 2 XC cells, the xc_chain macro (11 s) and its check, 4 sessions (xc random, worst, idle, xcbad); sr and kit worst taken from their fmax sessions |
+| `make measure XC_KEEPER_W=0.54` (both corners, fmax) | **1 min 38 s** (load 5 to 6) | 173 s | 2 XC cells, xc_chain (12 s), 7 sessions (xc at tt and ss, xcbad) |
+
+Earlier runs of the same loop with the same code and settings, at higher load: the tt loop 55 s (load 13) and 74 s
+(load 11 to 14, right after a `make test`), both corners 2 min 1 s (load 11 to 13); a fresh full bench 7 min 38 s while
+a `make -j4 test` ran at the same time.
 
 Only the cells that read the knob are rebuilt (the xc family's stamp: `voltdom__xcnand4_1`, `voltdom__xcnor4_1`), and
 only the macro that uses them (`macro xc_chain`; sr_chain, kit_chain and reg_pair are not rebuilt), then only the
-sessions of that chain. Targets (issue 10): tt table at most 60 s, met at 55 s but not in every run on the loaded
-machine (74 s once); both corners with fmax at most 3 minutes, met (2 min 1 s).
+sessions of that chain. Targets (issue 10): tt table at most 60 s: 45 s, but 74 s in one run at load 11 to 14, so on
+this shared machine it is met only when the load is moderate; both corners with fmax at most 3 minutes: met (1 min 38 s,
+2 min 1 s at load 11 to 13).
 
 Before this change (one session per corner with all nine chains, every vector kept, fmax in a second session,
 `TSTEP=25p` with defaults): `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.54` 4 min 40 s and `make measure
