@@ -6,9 +6,7 @@ is cut while a row remains. Measured values are from the command in the last col
 
 | figure | target | measured | where / command |
 |---|---|---|---|
-| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 4 min 40 s (`make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.54`, taskset -c 0,1) | issue 10 |
-| keeper loop, both corners with fmax (issue 10) | <= 3 min on 2 cores | 16 min 15 s (`make measure XC_KEEPER_W=0.5`, taskset -c 0,1) | issue 10 |
-| energy figures of the fast settings against a careful run (issue 10) | within 1 % | not measured | issue 10 |
+| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 45 s (load 6 to 7), 55 s (load 13), 74 s (load 11 to 14) on a shared machine (`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, 2026-12-16); not met in every run | issue 10; docs/energy.md |
 | `.ci/run` on 2 cores (issue 10) | <= 20 min | 39 min 49 s, 370 passed (fresh clone, `taskset -c 0,1 .ci/run`, 2026-12-16, cores shared with other jobs); the four random routing blocks took 401-904 s each, the stages before them 19.5 min | issue 10; `reports/ci-times.md` |
 | SR-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.0x | 1.47x (384.3 / 260.9 fJ) | `make measure`, reports/energy.md |
 | XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 2.02x (527.4 / 260.9 fJ) | `make measure`, reports/energy.md |
