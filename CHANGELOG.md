@@ -11,6 +11,20 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 - `docs/cells/<cell>.md`: one datasheet per cell with a layout picture (`make datasheets-update`).
 - Liberty ff -40 C: the XC cells' precharge leakage was an unconverged operating point (643.8 nW, now 0.009352 nW);
   leakage ops converge (itl1 5000) or are refused; checks `liberty-leak` and `liberty-op` (`docs/liberty.md`).
+- Row template: nsdm/psdm bands and npc stubs to every cell's edges, so any two cells abut in any orientation on a
+  KLayout merge of their own GDS (no Magic parent patches); `abut-*` checks all ordered pairs in both decks.
+- Pin access judged by OpenROAD (`access-<cell>`: >= 2 access points per signal pin); the xc cells' inputs sit on
+  the router's 0.46 um tracks (17 sites, was 16) and Y_N/Y are offered on met1; the home-made access check is gone.
+- Routing tests: the showcase with every output connected, the xc/sr chain netlists and four seeded random blocks
+  placed and routed by OpenROAD (met1-met5), each with Magic and KLayout DRC, LVS and a KLayout DEF merge.
+- Strict knobs: an unknown make variable, a non-number or a value out of its range is refused before anything is
+  built; tools and PDK are checked on every run; a size rebuilds only the cell family that reads it.
+- `make` writes its reports into `build/reports/`; `make reports-update` copies them to `reports/`.
+- CI on 2 cores: one ngspice thread and one session per make job; Liberty one session per cell and corner; energy one
+  session per chain, corner and pattern with fmax in it, `.save`d vectors, fast settings checked within 1 % of a
+  careful run; progress lines per finished unit.
+- Energy plot as SVG with title, axis units and legend (`reports/energy.svg`).
+- Liberty leakage operating points at gmin 1e-17 (the 17-site xc precharge state at ff -40 C converges there).
 - Liberty dfn_1 leakage: states by a 1 ms transient at gmin 1e-18 (was 1 us at 1e-12, not settled: ff -40 C
   0.1577 -> 0.02022 nW, tt 0.2153 -> 0.0913 nW); a state not settled or not holding Q is refused.
 
