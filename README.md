@@ -16,7 +16,7 @@ works on its extracted netlist, and routes in OpenROAD. Chains of the cells are 
 measured against the same chain built from the kit's `sky130_fd_sc_hd` cells.
 
 **Headline (tt 1.80 V 25 C, random data, tiled macros with parasitics): the static kit chain spends the least
-energy per operation: SR-Domino 1.47x and XC-Domino 2.02x of it, and neither domino chain is faster yet**
+energy per operation: SR-Domino 1.47x and XC-Domino 2.05x of its 260 fJ, and neither domino chain is faster yet**
 (`reports/energy.md`; the targets still open are in `UNMET.md`).
 
 ![energy per operation against delay](reports/energy.svg)
@@ -119,15 +119,15 @@ decks fail). Energy, delay, fmax and droop of the three chains: `make measure`, 
   sky130_fd_sc_hd/hdll cell at two alignments); `docs/kit_xor.md`.
 
 ### What the chains measure (`make measure`, `reports/energy.md`)
-tt 1.80 V, random data, tiled macros with parasitics: the kit chain 261 fJ/op, SR-Domino 384 fJ/op (+47 %),
-XC-Domino 527 fJ/op (+102 %); the kit chain is also faster (515 MHz against 284/317 MHz). On this library the
-static kit chain spends the least energy per operation; the clock and the every-cycle precharge of the dynamic
-nodes are what the domino chains pay. `make measure XC_KEEPER_W=0.5` (any size in `tech/domino.tcl`,
-upper-cased) rebuilds the dynamic cells, the macros and re-measures; that loop took 6 min 22 s with `-j2`
-here (20 min CPU: on a real 2-core machine about 10 min), far over the 3-minute target: most of it is the
-fmax bisection and the ss corner: `make measure CORNERS=tt FMAX=0` after a keeper change took 2 min 30 s
-with `-j2` (5 min CPU), which is the loop that meets the target on 2 cores. The decap droop bench
-(`make droop`, 10 ohm supply) finds 0.5 % VDD with or without the macro's decap.
+tt 1.80 V, random data, tiled macros with parasitics (`make -j8 measure`, 2026-12-16): the kit chain 260 fJ/op,
+SR-Domino 384 fJ/op (1.47x), XC-Domino 534 fJ/op (2.05x); the kit chain is also faster (523 MHz against 284/314
+MHz). On this library the static kit chain spends the least energy per operation; the clock and the every-cycle
+precharge of the dynamic nodes are what the domino chains pay. `make measure XC_KEEPER_W=0.5` (any size in
+`tech/domino.tcl`, upper-cased; refused before anything is built when unknown or out of range) rebuilds only the
+cells that read it, their macro, and re-runs only that chain's ngspice sessions (one per chain, corner and
+pattern, fmax in the worst pattern's session, fast settings checked within 1 % of a careful run by
+`make measure-accuracy`; `docs/energy.md`). The decap droop bench (`make droop`, 10 ohm supply) finds 0.5 % VDD
+with or without the macro's decap.
 
 `make test` runs in stages, one after the other, each with make's own -j: build, cell-checks, damage, sims, then
 one stage per `mk/*.mk` fragment holding that fragment's results (macros, liberty, kit_xor, block, energy, then any
@@ -139,21 +139,19 @@ than N sessions. Every unit of a long step prints a line with a count as it fini
 300.13 fJ/op; session 101 s`, and a line per finished stage (`[6/10] stage liberty 178 s (CPU 297 s)`).
 `.ci/run` first prints `UNMET.md` when the root holds one; its last line stays "N passed, N failed".
 
-## Times here (measured 2026-12-16 on this 8-core machine, shared with other jobs)
+## Times (measured 2026-12-16 on an 8-core machine shared with other jobs; 2 cores by `taskset -c 0,1`)
 
-| command | jobs | wall time |
+| command | cores | wall time |
 |---|---|---|
-| `.ci/run` on a fresh clone pinned to 2 cores (`git clone /work/wt-ci /tmp/ci-clone3; cd /tmp/ci-clone3; taskset -c 0,1 .ci/run`; `reports/ci-times.md`) | `-j2` | 8 min 42 s (282 passed, 0 failed; two earlier runs of this branch: 10 min 36 s, 10 min 33 s) |
-| the same before this change (`ci` at 1062da4) | `-j2` | stopped after 36 min 54 s, Liberty stage still running |
-| `.ci/run` (fresh clone, `make -j8 test`, all stages), before this change | `-j8` | 7 min 11 s |
-| `make` (fresh clone: cells, macros, measure) | `-j4` | 5 min 41 s |
-| `make measure` (both corners, fmax) after changing one keeper width | `-j2` | 6 min 22 s |
-| `make measure CORNERS=tt FMAX=0` after changing one keeper width | `-j2` | 2 min 30 s |
+| `.ci/run` on a fresh clone (`git clone /work/main /tmp/ci-A; cd /tmp/ci-A; taskset -c 0,1 .ci/run`; `reports/ci-times.md`) | 2 | 39 min 49 s (370 passed, 2 failed, both fixed after); the four random routing blocks 1 417 s of it |
+| `.ci/run` in the working tree (cells built, `make -j8 test`) | 8 | 11 min 36 s (373 passed, 1 failed: the datasheets, regenerated after) |
+| `make` (fresh clone: cells, macros, measure) | 2 | MAKE2 |
+| `make measure` after a full `make measure` | 8 | 1 min 50 s |
+| `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure` (the keeper loop, tt table) | 2 | 45 s (load 6 to 7), 55 s and 74 s under load 11 to 14 |
+| `make measure XC_KEEPER_W=0.54` (both corners, fmax) | 2 | 1 min 38 s |
 
-What made the 2-core run slow was ngspice's default of two OpenMP threads per session (it ignores
-`OMP_NUM_THREADS`; `.options num_threads=1` sets it) with the benches starting their sessions side by side:
-on 2 cores, two sessions of two spinning threads each slowed every session 10 to 20 times (the Liberty pass of
-srand4_1, 6 s alone, took over 100 s; the sims stage 579 s, against 60 s now). Before (1062da4, `taskset -c 0,1
-.ci/run`): build 25 s, cell-checks 90 s, damage 30 s, sims 579 s, liberty still running after 1 490 s (two of three
-corners at their third cell) when stopped. After: see `reports/ci-times.md` (854 s CPU in 521 s wall on 2 cores; Liberty 178 s).
+On 2 cores every stage but one fits the 20-minute target (together 19.5 min on the shared cores): the four random
+blocks of the routing check take 401 to 904 s each, nearly all of it the detailed router clearing shorts at the xc
+cells' eight inputs (`docs/block.md`; `UNMET.md`). ngspice runs one OpenMP thread per session (its default of two,
+with sessions side by side, slowed the 2-core run 10 to 20 times before).
 `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
