@@ -145,7 +145,7 @@ than N sessions. Every unit of a long step prints a line with a count as it fini
 |---|---|---|
 | `.ci/run` on a fresh clone (`git clone /work/main /tmp/ci-A; cd /tmp/ci-A; taskset -c 0,1 .ci/run`; `reports/ci-times.md`) | 2 | 39 min 49 s (370 passed, 2 failed, both fixed after); the four random routing blocks 1 417 s of it |
 | `.ci/run` in the working tree (cells built, `make -j8 test`) | 8 | 11 min 36 s (373 passed, 1 failed: the datasheets, regenerated after) |
-| `make` (fresh clone: cells, macros, measure) | 2 | MAKE2 |
+| `make` (fresh clone: cells, macros, measure) | 2 | 4 min 45 s (`git clone /work/main /tmp/mk2; cd /tmp/mk2; taskset -c 0,1 make -j2`) |
 | `make measure` after a full `make measure` | 8 | 1 min 50 s |
 | `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure` (the keeper loop, tt table) | 2 | 45 s (load 6 to 7), 55 s and 74 s under load 11 to 14 |
 | `make measure XC_KEEPER_W=0.54` (both corners, fmax) | 2 | 1 min 38 s |
