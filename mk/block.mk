@@ -34,7 +34,7 @@ $(R)/lef-tlef.res: views/voltdom.tlef tech/rules.tcl
 # --- the showcase block: OpenROAD place and route, Magic DRC, KLayout, LVS (one run writes all six) ---
 BLOCK_DEPS := $(filter-out %.sdc %/sta.tcl,$(wildcard blocks/showcase/*)) views/voltdom.tlef $(B)/lef/voltdom.lef $(LIB_GDS) \
               $(foreach c,$(FOLDERS),$(B)/mag/$(c).mag cells/$(c)/$(c).spice) tech/rules.tcl tech/domino.tcl \
-              scripts/block_run.sh scripts/block_magic.tcl scripts/block_lvs.sh scripts/schematic.tcl scripts/drc_klayout.sh \
+              scripts/block_run.sh scripts/block_power.tcl scripts/block_magic.tcl scripts/block_lvs.sh scripts/schematic.tcl scripts/drc_klayout.sh \
               scripts/block_stats.tcl scripts/def_merge.py
 $(BLOCK_RES) &: $(BLOCK_DEPS)
 	@mkdir -p $(R) $(B)/log; scripts/block_run.sh showcase >$(B)/log/block-showcase.log 2>&1 \

@@ -11,7 +11,7 @@ ROUTE_CHAINS := xc_chain sr_chain
 ROUTE_RANDOM := $(foreach s,$(ROUTE_SEEDS),$(foreach u,$(ROUTE_UTILS),random_s$(s)_u$(u)))
 ROUTE_BLOCKS := $(ROUTE_CHAINS) $(ROUTE_RANDOM)
 ROUTE_CHECKS := routed taps drc_magic drc_klayout lvs drc_merge
-ROUTE_DEPS := scripts/block_run.sh scripts/block_flow.tcl scripts/block_stats.tcl scripts/block_magic.tcl scripts/block_lvs.sh \
+ROUTE_DEPS := scripts/block_run.sh scripts/block_flow.tcl scripts/block_power.tcl scripts/block_stats.tcl scripts/block_magic.tcl scripts/block_lvs.sh \
               scripts/def_merge.py scripts/drc_klayout.sh scripts/schematic.tcl views/voltdom.tlef $(B)/lef/voltdom.lef $(LIB_GDS) \
               $(foreach c,$(FOLDERS),$(B)/mag/$(c).mag cells/$(c)/$(c).spice) tech/rules.tcl tech/domino.tcl
 

@@ -22,17 +22,7 @@ make_tracks
 tapcell -tapcell_master voltdom__tap_1 -endcap_master voltdom__tap_1 -distance [expr {$env(TAP_PITCH) / 2.0}]
 
 # --- power: met1 follow-pin rails, met4 straps ---
-add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-add_global_connection -net VPWR -pin_pattern {^VPB$}
-add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-add_global_connection -net VGND -pin_pattern {^VNB$}
-global_connect
-set_voltage_domain -power VPWR -ground VGND
-define_pdn_grid -name core -pins met4
-add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
-add_pdn_stripe -grid core -layer met4 -width 1.2 -pitch 14.72 -offset 5.52 -extend_to_boundary
-add_pdn_connect -grid core -layers {met1 met4}
-pdngen
+source [file join [file dirname [info script]] block_power.tcl]
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1
 
 # --- placement ---

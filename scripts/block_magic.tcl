@@ -3,7 +3,6 @@
 # env: BUILD (cells in $BUILD/mag), TLEF (via definitions), DEF, OUT (folder), TOP (block name).
 set here [file normalize [file dirname [info script]]]
 set build $env(BUILD); set out $env(OUT); set top $env(TOP)
-file mkdir $out/ext
 addpath $build/mag
 # cells first (their real layout, not LEF abstracts), then the tech LEF for the router's vias, then the DEF
 foreach f [lsort [glob $build/mag/voltdom__*.mag]] { load [file rootname [file tail $f]] -silent }
@@ -14,12 +13,6 @@ select top cell
 gds write $out/$top.gds
 source $here/drc_report.tcl
 set nerr [drc_report $out/$top.magic.rpt]
-flatten ${top}_flat
-load ${top}_flat
-cd $out/ext
-extract path $out/ext
-extract all
-ext2spice lvs
-ext2spice -p $out/ext -o $out/$top.lvs.spice
+flat_lvs_netlist $top $out
 puts "block $top: Magic DRC $nerr"
 quit -noprompt

@@ -13,3 +13,16 @@ proc drc_report {rpt {extra {}}} {
     close $fp
     return $n
 }
+
+# Flatten the loaded top cell and write its flat LVS netlist $out/$top.lvs.spice (extraction files in $out/ext):
+# flat, the cells' ports become plain nets, so shorted well/rail ports inside a cell need no special case.
+proc flat_lvs_netlist {top out} {
+    file mkdir $out/ext
+    flatten ${top}_flat
+    load ${top}_flat
+    cd $out/ext
+    extract path $out/ext
+    extract all
+    ext2spice lvs
+    ext2spice -p $out/ext -o $out/$top.lvs.spice
+}

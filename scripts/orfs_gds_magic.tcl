@@ -4,18 +4,10 @@
 # directory so no .mag file of the same name is picked up.
 set here [file normalize [file dirname [info script]]]
 set out $env(OUT); set top $env(TOP)
-file mkdir $out/ext
 gds read $env(GDS)
 load $top
 source $here/drc_report.tcl
 set nerr [drc_report $out/$top.magic.rpt]
-# flat: the cells' ports become plain nets, so shorted well/rail ports inside a cell need no special case
-flatten ${top}_flat
-load ${top}_flat
-cd $out/ext
-extract path $out/ext
-extract all
-ext2spice lvs
-ext2spice -p $out/ext -o $out/$top.lvs.spice
+flat_lvs_netlist $top $out
 puts "orfs $top: Magic DRC $nerr"
 quit -noprompt
