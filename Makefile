@@ -16,7 +16,7 @@ VARLINES := $(foreach f,$(FOLDERS),$(if $(wildcard cells/$(f)/variants),$(shell 
 VARIANTS := $(foreach v,$(VARLINES),$(word 2,$(subst :, ,$(firstword $(subst |, ,$(v))))))
 CELLS    := $(FOLDERS) $(VARIANTS)
 # every cell rebuilds when any drawing source changes (shared procedures live in some cell folders)
-LIBSRC   := lib/voltdom.tcl $(wildcard tech/*.tcl) scripts/build_cell.tcl $(wildcard cells/*/*.tcl)
+LIBSRC   := lib/voltdom.tcl $(wildcard lib/domino/*.tcl) $(wildcard tech/*.tcl) scripts/build_cell.tcl $(wildcard cells/*/*.tcl)
 STAMP    := $(B)/.tools-ok
 # one id per top-level make run (sub-makes inherit it): scripts/progress.sh counts finished units under it
 ifndef VD_RUN

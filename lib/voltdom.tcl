@@ -9,6 +9,7 @@ namespace eval vd {
     variable width 0     ;# its width in um
     variable ndev 0      ;# devices placed, used to name generator instances
     variable polycons {} ;# centres {x y} of the poly licons drawn (finish gives those near an edge an npc stub)
+    variable xf {0 1}    ;# x transform of what is drawn: x -> ox + sx * x (sx 1 or -1); {0 1} draws as given
 
     proc rule {name} { variable rules; return [dict get $rules $name] }
     proc tmpl {name} { variable row;   return [dict get $row $name] }
@@ -28,9 +29,27 @@ namespace eval vd {
         return $v
     }
 
+    # Draw the next shapes shifted by ox and, with sx = -1, mirrored (x -> ox - x): a cell made of two
+    # copies of one drawing (a dual-rail pair) draws the second one in the same coordinates. ox on the grid.
+    # transform {0 1} (what begin and finish set) leaves every coordinate exactly as given.
+    proc transform {ox sx} {
+        variable xf
+        ongrid transform.ox $ox
+        if {$sx ni {1 -1}} { fail transform.sx "$sx is not 1 or -1" }
+        set xf [list $ox $sx]
+    }
+    # x after the transform, rounded to the grid (a mirrored coordinate is a difference of two grid values)
+    proc tx {x} {
+        variable xf
+        if {$xf eq {0 1}} { return $x }
+        lassign $xf ox sx
+        return [expr {round(($ox + $sx * $x) * 200.0) / 200.0}]
+    }
+
     # Paint one rectangle of a Magic layer (corners in any order).
     proc rect {layer x1 y1 x2 y2} {
         foreach p {x1 y1 x2 y2} { ongrid $layer.$p [set $p] }
+        set x1 [tx $x1]; set x2 [tx $x2]
         box values [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um \
                    [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
         paint $layer
@@ -56,6 +75,7 @@ namespace eval vd {
         variable width
         variable ndev 0
         variable polycons {}
+        variable xf {0 1}
         if {![string is integer -strict $sites] || $sites < 1} { fail width "$sites is not a whole number of sites" }
         set width [expr {$sites * [tmpl site_width]}]
         cellname rename (UNNAMED) $name
@@ -73,6 +93,7 @@ namespace eval vd {
         if {$w < [rule w_min] - 1e-9} { fail w "$w below [rule w_min]" }
         if {$l < [rule l_min] - 1e-9} { fail l "$l below [rule l_min]" }
         ongrid x $xc; ongrid y $y
+        set xc [tx $xc]
         # Offsets of the generator's lower-left corner: 0.29 um contact column, 0.13 um gate end cap,
         # and for the pfet its own 0.18 um nwell enclosure.
         set half [expr {0.29 + $l / 2.0}]
@@ -99,7 +120,7 @@ namespace eval vd {
 
     # Poly contact at (x y): licon with its poly pad (0.08 in 'dir', h or v) and li1 pad.
     proc polycon {x y {dir v}} {
-        variable polycons; lappend polycons [list $x $y]
+        variable polycons; lappend polycons [list [tx $x] $y]
         set c [expr {[rule licon_size] / 2.0}]
         set e [rule poly_licon]; set e1 [rule poly_licon_1d]; set l1 [rule li_licon_1d]
         if {$dir eq "v"} { set ex $e; set ey $e1; set lx 0; set ly $l1 } else { set ex $e1; set ey $e; set lx $l1; set ly 0 }
@@ -158,6 +179,7 @@ namespace eval vd {
     # benches call it by name (the domino benches report dynamic nodes this way).
     proc node {name layer x y} {
         ongrid node.$name.x $x; ongrid node.$name.y $y
+        set x [tx $x]
         box values ${x}um ${y}um ${x}um ${y}um
         label $name c $layer
     }
@@ -218,6 +240,7 @@ namespace eval vd {
     # body ports VPB and VNB, then the abstract properties that 'lef write' turns into SIZE/SITE/CLASS.
     proc finish {{class CORE}} {
         variable cell; variable width
+        variable xf {0 1}
         set h [tmpl height]
         set r [expr {[tmpl rail_m1] / 2.0}]
         set rl [expr {[tmpl rail_li] / 2.0}]

@@ -1,5 +1,5 @@
 # voltdom__srand4_1: single-rail Domino AND4 (Y = A&B&C&D evaluated while CLK=1, Y=0 while CLK=0); sizes from tech/domino.tcl.
-source [file join [file dirname [info script]] sr_common.tcl]
+source [file join [file dirname [info script]] .. .. lib domino sr.tcl]
 sr::setup
 set footed [sr::get footed]
 # pull-down row: VGND | foot(CLK) | n4 | D | n3 | C | n2 | B | n1 | A | X   (footless: VGND | D | ... | A | X)

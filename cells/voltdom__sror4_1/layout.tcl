@@ -1,5 +1,5 @@
 # voltdom__sror4_1: single-rail Domino OR4 (Y = A|B|C|D evaluated while CLK=1, Y=0 while CLK=0); sizes from tech/domino.tcl.
-source [file join [file dirname [info script]] .. voltdom__srand4_1 sr_common.tcl]
+source [file join [file dirname [info script]] .. .. lib domino sr.tcl]
 sr::setup
 set footed [sr::get footed]
 # pull-down row, parallel fingers sharing columns alternately with the foot node F and X:

@@ -1,6 +1,8 @@
-# Shared part of the single-rail Domino cells (voltdom__srand4_1, voltdom__sror4_1): sizes, pad levels,
-# the output inverter X->Y, the keeper and precharge pFETs, the clock pad and the X met1 trunk.
-# The cell's own layout.tcl draws the pull-down network (with its foot) to the right of what is drawn here.
+# SR-Domino drawing procedures shared by every single-rail domino cell and by the dual-rail pairs made of two
+# of them (cells/voltdom__sr*, cells/voltdom__srd*): sizes, pad levels, the output inverter X->Y, the keeper and
+# precharge pFETs, the clock pad, the X met1 trunk, the pull-down row, and met2 links joining gate pads.
+# The cell's own layout.tcl draws the pull-down network (with its foot) to the right of what is drawn here;
+# a dual-rail cell draws its second rail mirrored (vd::transform) from the right edge.
 source [file join [file dirname [info script]] .. .. tech domino.tcl]
 
 namespace eval sr {
@@ -80,7 +82,7 @@ namespace eval sr {
 
     # Draw the output inverter, keeper and precharge. Returns the x of the first pull-down column (col0)
     # and records px (precharge gate, where the CLK pad sits) and xc (the pFET X column).
-    proc front {} {
+    proc front {{xname X}} {
         variable d
         set nw [get inv_n_w]; set ipw [get inv_p_w]
         # output inverter X -> Y: gate 0.69, VGND/VPWR column 0.47, Y column 0.91, gate pad left at (0.47 1.19)
@@ -118,7 +120,7 @@ namespace eval sr {
         vd::mcon $xc $xt
         vd::m1 0.47 1.19 0.47 $xt $xc $xt
         # name the dynamic node (netlists and benches see X instead of a generated net name)
-        vd::node X metal1 $xc $xt
+        vd::node $xname metal1 $xc $xt
         return [get col0]
     }
 
@@ -153,8 +155,8 @@ namespace eval sr {
         return [expr {int(ceil($xr / [vd::tmpl site_width] - 1e-6))}]
     }
     # Pins shared by both cells (Y on the inverter's Y column, CLK on the precharge gate pad).
-    proc pins {} {
-        vd::pin Y locali 0.825 0.5 0.995 1.9 output signal
+    proc pins {{out Y}} {
+        vd::pin $out locali 0.825 0.5 0.995 1.9 output signal
         padpin CLK [get px] [get Lmid] input clock
         # footless (no foot pad bar): a short li stub to the right so the CLK pin has router access clear of
         # the X met1 that comes down at xc

@@ -18,7 +18,7 @@ Single-Rail Domino AND4 (SR-Domino, reference paper section 2, fig. 1 b): `Y = A
 - Layout (left to right): the output inverter (gate pad left, Y column = Y pin), then keeper | X | precharge in one
   pFET diffusion with their gate pads underneath (no nFETs there), then the nFET row VGND | foot | n4 | D | n3 | C | n2 | B | n1 | A | X
   with no pFETs above it, so the input pads alternate between two heights (1.385 / 1.925). The shared part is
-  drawn by `cells/voltdom__srand4_1/sr_common.tcl` (used by both SR cells). X runs on met1 from the inverter gate up to y=1.80 over the front section (labelled `X` there, `vd::node`, so netlists and benches name it), down the pFET X column and along the low track y=0.53 to the X column at the right end of the nFET row: no met1 above y=0.60 in the pull-down row.
+  drawn by `lib/domino/sr.tcl` (shared by every SR cell). X runs on met1 from the inverter gate up to y=1.80 over the front section (labelled `X` there, `vd::node`, so netlists and benches name it), down the pFET X column and along the low track y=0.53 to the X column at the right end of the nFET row: no met1 above y=0.60 in the pull-down row.
 - Pins on li1: A B C D (input), CLK (input, use clock) on the precharge gate pad, Y (output).
   Router access (tile::access: mcon + 0.29 x 0.32 met1 pad 0.14 from every other met1): every signal pin has one;
   the input pads at the high level (1.925) carry their li pin 0.20 um further down, clear of the VPWR rail.
