@@ -5,6 +5,7 @@
 
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] limits.tcl]
+source [file join [file dirname [info script]] share_search.tcl]
 lassign $argv mode corner vdd temp outdir
 set outdir [file normalize $outdir]
 set netlists [lrange $argv 5 end]
@@ -107,11 +108,38 @@ proc share_words {lv prims} {
     return $words
 }
 
+# A plain stack: every level's gates are distinct inputs, each input (counting both rails as one) at one level
+# only. Its worst sequence is share_words'; any other network is searched (share_search.tcl).
+proc simple_stack {lv} {
+    set all [concat {*}$lv]
+    expr {[llength [lsort -unique [lmap g $all {regsub {_N$} $g ""}]]] == [llength $all]}
+}
+# The charge-sharing sequences of node x driving output o: {how {words ...} ...}, the first the stated worst one.
+# A plain stack has share_words' two words. Any other network: the switch-level search's sequence, and (func mode)
+# every pair of words whose second leaves o low, each simulated, so the search is checked against the circuit.
+proc share_seqs {c x o clk prims outs exp lv {all 0}} {
+    if {[simple_stack $lv]} { return [list "stack [join $lv /]" [share_words $lv $prims]] }
+    set i [lsearch $outs $o]
+    set low {}
+    dict for {k e} $exp { if {![lindex $e $i]} { lappend low $k } }
+    lassign [share::search $c $x $clk $prims $low] score words
+    set out [list "switch-level worst ($score inner terminals)" $words]
+    if {$all} {
+        foreach w0 [lsort -integer [dict keys $exp]] { foreach w1 $low {
+            if {[list $w0 $w1] ne $words} { lappend out "pair" [list $w0 $w1] }
+        } }
+    }
+    return $out
+}
+# A word as its inputs: "A=1 B=0"
+proc word_text {w prims} { join [lmap p $prims {string cat $p = [value_of $p $w $prims]}] " " }
+
 set deck "* voltdom domino bench: $mode at $corner, ${vdd} V, ${temp} C (generated)\n"
 append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n"
 append deck "Vdd vdd 0 $vdd\n"
 set meas {}          ;# list of {name check-kind cell detail}
 set tstop 0
+set tlong 0          ;# hold: the latest start of a long evaluation phase
 set ics {}
 
 foreach file $netlists {
@@ -162,21 +190,34 @@ foreach file $netlists {
         }
         # Charge sharing: per dynamic node with a series stack, discharge the inner nodes in cycle 0
         # (top device off, the rest on), then connect them to the node in cycle 1 (all on but the bottom).
+        # Other networks: the searched sequence and every pair of words (share_seqs); the worst one is reported.
         foreach x $dyn o $outs {
             set lv [nl::stack $c $x $clk]
-            set tag s_${cell}_[llength [lsearch -all $dyn $x]]_$o
-            set words [share_words $lv $prims]
-            append deck [inst $tag $c]
-            append deck "V${tag}_clk ${tag}_$clk 0 [clock_pwl 2 $T $vdd $tr]\n"
-            foreach p [dict get $c ports] {
-                if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
-                append deck "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
+            set j 0; set group {}
+            foreach {how words} [share_seqs $c $x $o $clk $prims $outs $exp $lv 1] {
+                set tag s_${cell}_[llength [lsearch -all $dyn $x]]_$o[expr {$j ? "_$j" : ""}]
+                set L [llength $words]
+                append deck [inst $tag $c]
+                append deck "V${tag}_clk ${tag}_$clk 0 [clock_pwl $L $T $vdd $tr]\n"
+                foreach p [dict get $c ports] {
+                    if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
+                    append deck "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
+                }
+                foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
+                set m [string tolower $tag]
+                append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
+                append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
+                set seq [join [lmap w $words {word_text $w $prims}] " -> "]
+                lappend group [list $m $how $seq]
+                set tstop [expr {max($tstop, $L * $T)}]
+                incr j
             }
-            foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
-            set m [string tolower $tag]
-            append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {1.5*$T}] TO=[expr {2*$T - $tr}]\n"
-            append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {1.5*$T}] TO=[expr {2*$T - $tr}]\n"
-            lappend meas [list ${m}_xmin share $cell "$x ($o) stack [join $lv /]"] [list ${m}_ymax glitch $cell "$o during charge sharing"]
+            if {[llength $group] == 1} {
+                lassign [lindex $group 0] m
+                lappend meas [list ${m}_xmin share $cell "$x ($o) stack [join $lv /]"] [list ${m}_ymax glitch $cell "$o during charge sharing"]
+            } else {
+                lappend meas [list $group sharegroup $cell "$x ($o)"]
+            }
         }
         set tstop [expr {max($tstop, $n * $T)}]
     } else {
@@ -186,19 +227,34 @@ foreach file $netlists {
         # low level the library allows: most leakage). The keeper must hold the node above hold_thr
         # and restore it to hold_restore of VDD by the end of the phase. In XC the opposite rail
         # discharges in that phase, which turns the keeper on.
-        set t1 [expr {$T + $T / 2}]   ;# start of the long evaluation
         foreach x $dyn o $outs {
             set lv [nl::stack $c $x $clk]
-            set words [share_words $lv $prims]
+            # (the model's outputs are read only for a searched network: damaged copies have no model)
+            set exp [expr {[simple_stack $lv] ? {} : [verilog_expect $cell $prims $outs $clk [dict get $c ports]]}]
+            set words [lindex [share_seqs $c $x $o $clk $prims $outs $exp $lv] 1]
+            # the short cycles of the sequence (one for a plain stack), then the long evaluation from t1
+            set L [llength $words]
+            set t1 [expr {($L - 1) * $T + $T / 2}]   ;# start of the long evaluation
+            set tlong [expr {max($tlong, $t1)}]
             set tag h_${cell}_$o
             append deck [inst $tag $c]
-            append deck "V${tag}_clk ${tag}_$clk 0 PWL(0 0 [expr {$T/2}] 0 [expr {$T/2 + $tr}] $vdd $T $vdd [expr {$T + $tr}] 0 $t1 0 [expr {$t1 + $tr}] $vdd)\n"
+            set ck "0 0"
+            for {set k 0} {$k < $L - 1} {incr k} {
+                set t0 [expr {$k * $T}]
+                append ck " [expr {$t0 + $T/2}] 0 [expr {$t0 + $T/2 + $tr}] $vdd [expr {$t0 + $T}] $vdd [expr {$t0 + $T + $tr}] 0"
+            }
+            append deck "V${tag}_clk ${tag}_$clk 0 PWL($ck $t1 0 [expr {$t1 + $tr}] $vdd)\n"
             foreach p [dict get $c ports] {
                 if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
                 set lo [expr {$lim(glitch) * $vdd}]
-                set v0 [expr {[value_of $p [lindex $words 0] $prims] ? $vdd : $lo}]
-                set v1 [expr {[value_of $p [lindex $words 1] $prims] ? $vdd : $lo}]
-                append deck "V${tag}_$p ${tag}_$p 0 PWL(0 $lo [expr {$T/2}] $lo [expr {$T/2 + $tr}] $v0 $T $v0 [expr {$T + $tr}] $lo $t1 $lo [expr {$t1 + $tr}] $v1)\n"
+                set pts "0 $lo"
+                for {set k 0} {$k < $L - 1} {incr k} {
+                    set t0 [expr {$k * $T}]
+                    set v [expr {[value_of $p [lindex $words $k] $prims] ? $vdd : $lo}]
+                    append pts " [expr {$t0 + $T/2}] $lo [expr {$t0 + $T/2 + $tr}] $v [expr {$t0 + $T}] $v [expr {$t0 + $T + $tr}] $lo"
+                }
+                set v1 [expr {[value_of $p [lindex $words end] $prims] ? $vdd : $lo}]
+                append deck "V${tag}_$p ${tag}_$p 0 PWL($pts $t1 $lo [expr {$t1 + $tr}] $v1)\n"
             }
             foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
             # A gate connected to nothing but gates (a cut wire) floats: start it at its worst value.
@@ -210,7 +266,7 @@ foreach file $netlists {
             append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=$t1 TO=$tend\n"
             append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=$tend\n"
             append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=$tend\n"
-            lappend meas [list ${m} hold $cell "$x ($o)"]
+            lappend meas [list ${m} hold $cell "$x ($o)[expr {$L > 2 ? " after [join [lmap w $words {word_text $w $prims}] { -> }]" : ""}]" $t1]
         }
 
     }
@@ -224,7 +280,7 @@ if {$mode eq "func"} {
     # picoseconds: a source with a corner every 10 ps until 10 ns into the long phase holds the step
     # down there (ngspice stops at every PWL corner).
     set pts "0 0"
-    for {set i 1} {$i < 100 * (1.5 * $T + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
+    for {set i 1} {$i < 100 * ($tlong + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
     append deck "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n.tran 1n $lim(hold_tstop) 0 2n\n"
 }
 # one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
@@ -249,7 +305,7 @@ set lo [mv [expr {$lim(low) * $vdd}]]; set hi [mv [expr {$lim(high) * $vdd}]]; s
 # Function: one line per cell (every word, every output, through precharge and evaluation).
 set func {}
 foreach m $meas {
-    lassign $m name kind cell detail
+    lassign $m name kind cell detail t1
     switch $kind {
         structure { puts $fp "FAIL func-$cell-$corner $detail"; continue }
         pre   { set v [get $name]; set ok [expr {$v ne "" && $v < $lo}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $lo" }
@@ -257,10 +313,28 @@ foreach m $meas {
         hi    { set v [get $name]; set ok [expr {$v ne "" && $v > $hi}]; set why "$detail: min [format %.3f [expr {$v eq {} ? -1 : $v}]] V > $hi" }
         share { set v [get $name]; set d [expr {$v eq "" ? 99 : $vdd - $v}]; set ok [expr {$d < $lim(droop) * $vdd}]
                 set why "$detail: droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]" }
+        sharegroup {
+            # the worst droop and the worst glitch over the searched sequence and every pair of words
+            set worst ""; set wy ""
+            foreach g $name {
+                lassign $g m how seq
+                set v [get ${m}_xmin]; set y [get ${m}_ymax]
+                set d [expr {$v eq "" ? 99 : $vdd - $v}]
+                if {$worst eq "" || $d > [lindex $worst 0]} { set worst [list $d $how $seq] }
+                if {$wy eq "" || $y eq "" || $y > [lindex $wy 0]} { set wy [list [expr {$y eq "" ? 99 : $y}] $seq] }
+            }
+            lassign [lindex $name 0] m0 how0 seq0
+            lassign $worst d how seq
+            set ok [expr {$d < $lim(droop) * $vdd}]
+            puts $fp "[expr {$ok ? {PASS} : {FAIL}}] share-$cell-$corner $detail worst of [llength $name] sequences: $seq ($how): droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]; searched sequence $seq0: droop [format %.3f [expr {[get ${m0}_xmin] eq {} ? 99 : $vdd - [get ${m0}_xmin]}]] V"
+            lassign $wy y seq
+            set ok [expr {$y < $gl}]
+            puts $fp "[expr {$ok ? {PASS} : {FAIL}}] glitch-$cell-$corner [regsub { \(} $detail { (}] output during charge sharing, worst of [llength $name] sequences ($seq): [format %.3f $y] V < $gl"
+            continue
+        }
         glitch { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
         hold {
             set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]; set xm [get ${name}_xmin]
-            set t1 [expr {1.5 * $T}]
             set th [expr {$tf eq "" ? $lim(hold_tstop) - $t1 : $tf - $t1}]
             set fmin [expr {1.0 / (2 * $th)}]
             set ok [expr {$xm ne "" && $xm > $lim(hold_thr) * $vdd && $vx ne "" && $vx > $lim(hold_restore) * $vdd && $ym ne "" && $ym < $gl}]

@@ -34,6 +34,7 @@ SPEC = {
     'voltdom__xcnor4_1':  ('domino', {'Y': 'A_N&B_N&C_N&D_N', 'Y_N': 'A|B|C|D'}),
     'voltdom__srand4_1':  ('domino', {'Y': 'A&B&C&D'}),
     'voltdom__sror4_1':   ('domino', {'Y': 'A|B|C|D'}),
+    'voltdom__srdand2_1': ('domino', {'Y': 'A&B', 'Y_N': 'A_N|B_N'}),
     'voltdom__dfn_1':     ('dff', {'Q': 'IQ', 'Q_N': 'IQN'}),
     'voltdom__spare_1':   ('const', {'IY': '1', 'NY': '1', 'OY': '1'}),
     'voltdom__tiehi_1':   ('const', {'HI': '1'}),

@@ -163,3 +163,49 @@ namespace eval sr {
         if {![get footed]} { vd::li [get px] [get Lmid] [g [expr {[get px] + 0.17}]] [get Lmid] }
     }
 }
+
+# --- dual-rail pairs (cells/voltdom__srd*): two single-rail gates in one cell, the second drawn mirrored ---
+namespace eval sr {
+    # Sites of a dual-rail cell whose two pull-down rows have ncol contact columns after col0 each: the
+    # second rail is the first mirrored about the cell's middle, their last diffusions 0.27 apart (diff/tap.3)
+    # or more.
+    proc pair_sites {ncol} {
+        set xr [expr {[get col0] + 0.44 * $ncol + 0.145}]
+        return [expr {int(ceil((2 * $xr + 0.27) / [vd::tmpl site_width] - 1e-6))}]
+    }
+    # Draw what follows as the second rail: mirrored about the cell's middle (x -> width - x).
+    proc mirror {} { vd::transform $vd::width -1 }
+    proc unmirror {} { vd::transform 0 1 }
+    # x of a drawn coordinate in the cell (after the transform): for links between the rails
+    proc cx {x} { return [vd::tx $x] }
+
+    # A stack from a li1 pad up to met2 at (x y): mcon, a 0.26 x 0.32 met1 pad (m1.4/m1.5 around the mcon,
+    # via.4a/via.5a around via1, m1.6 area 0.083), via1 and the same met2 pad (m2.4/m2.5). 0.26 wide, so stacks
+    # on neighbouring gate pads (0.44 apart) keep 0.18 between their met1 and met2 pads. Coordinates as drawn
+    # (the transform applies).
+    proc stack {x y} {
+        set mc [expr {[vd::rule mcon_size] / 2.0}]; set vc [expr {[vd::rule via1_size] / 2.0}]
+        vd::rect mcon   [g [expr {$x-$mc}]] [g [expr {$y-$mc}]] [g [expr {$x+$mc}]] [g [expr {$y+$mc}]]
+        vd::rect metal1 [g [expr {$x-0.13}]] [g [expr {$y-0.16}]] [g [expr {$x+0.13}]] [g [expr {$y+0.16}]]
+        # (Magic draws via1 with its 0.055 metal enclosure: 0.26 square, written as the 0.15 cut in GDS)
+        vd::rect via1   [g [expr {$x-$vc-0.055}]] [g [expr {$y-$vc-0.055}]] [g [expr {$x+$vc+0.055}]] [g [expr {$y+$vc+0.055}]]
+        vd::rect metal2 [g [expr {$x-0.13}]] [g [expr {$y-0.16}]] [g [expr {$x+0.13}]] [g [expr {$y+0.16}]]
+    }
+    proc m2 {args} { vd::wire metal2 0.14 {*}$args }
+
+    # Join gate pads of one input net on met2: pads {x ypad ...} in cell coordinates (no transform), each
+    # pad's li1 taken to its stack (a lo pad's stack on the pad, a hi pad's 0.225 lower, clear of the VPWR
+    # rail), met2 from each stack straight up or down to the track at y, and along the track.
+    proc link {pads y} {
+        vd::transform 0 1
+        set xs {}
+        foreach {x yp} $pads {
+            set ys [expr {abs($yp - [get hi]) < 1e-9 ? [g [expr {$yp - 0.225}]] : $yp}]
+            if {$ys != $yp} { vd::li $x $yp $x $ys }
+            stack $x $ys
+            m2 $x $ys $x $y
+            lappend xs $x
+        }
+        m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    }
+}
