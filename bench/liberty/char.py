@@ -35,6 +35,7 @@ SPEC = {
     'voltdom__srand4_1':  ('domino', {'Y': 'A&B&C&D'}),
     'voltdom__sror4_1':   ('domino', {'Y': 'A|B|C|D'}),
     'voltdom__srdand2_1': ('domino', {'Y': 'A&B', 'Y_N': 'A_N|B_N'}),
+    'voltdom__srdxor2_1': ('domino', {'Y': 'A&B_N|A_N&B', 'Y_N': 'A&B|A_N&B_N'}),
     'voltdom__dfn_1':     ('dff', {'Q': 'IQ', 'Q_N': 'IQN'}),
     'voltdom__spare_1':   ('const', {'IY': '1', 'NY': '1', 'OY': '1'}),
     'voltdom__tiehi_1':   ('const', {'HI': '1'}),
