@@ -115,18 +115,20 @@ proc simple_stack {lv} {
     expr {[llength [lsort -unique [lmap g $all {regsub {_N$} $g ""}]]] == [llength $all]}
 }
 # The charge-sharing sequences of node x driving output o: {how {words ...} ...}, the first the stated worst one.
-# A plain stack has share_words' two words. Any other network: the switch-level search's sequence, and (func mode)
-# every pair of words whose second leaves o low, each simulated, so the search is checked against the circuit.
+# A plain stack has share_words' two words. Any other network: the switch-level search's sequences (every one
+# with its highest score), and (func mode, all=1) every pair of words whose second leaves o low, each simulated,
+# so the search is checked against the circuit.
 proc share_seqs {c x o clk prims outs exp lv {all 0}} {
     if {[simple_stack $lv]} { return [list "stack [join $lv /]" [share_words $lv $prims]] }
     set i [lsearch $outs $o]
     set low {}
     dict for {k e} $exp { if {![lindex $e $i]} { lappend low $k } }
-    lassign [share::search $c $x $clk $prims $low] score words
-    set out [list "switch-level worst ($score inner terminals)" $words]
+    lassign [share::search $c $x $clk $prims $low] score seqs
+    set out {}
+    foreach words $seqs { lappend out "switch-level worst, $score inner terminals" $words }
     if {$all} {
         foreach w0 [lsort -integer [dict keys $exp]] { foreach w1 $low {
-            if {[list $w0 $w1] ne $words} { lappend out "pair" [list $w0 $w1] }
+            if {[list $w0 $w1] ni $seqs} { lappend out "pair" [list $w0 $w1] }
         } }
     }
     return $out
@@ -231,42 +233,47 @@ foreach file $netlists {
             set lv [nl::stack $c $x $clk]
             # (the model's outputs are read only for a searched network: damaged copies have no model)
             set exp [expr {[simple_stack $lv] ? {} : [verilog_expect $cell $prims $outs $clk [dict get $c ports]]}]
-            set words [lindex [share_seqs $c $x $o $clk $prims $outs $exp $lv] 1]
-            # the short cycles of the sequence (one for a plain stack), then the long evaluation from t1
-            set L [llength $words]
-            set t1 [expr {($L - 1) * $T + $T / 2}]   ;# start of the long evaluation
-            set tlong [expr {max($tlong, $t1)}]
-            set tag h_${cell}_$o
-            append deck [inst $tag $c]
-            set ck "0 0"
-            for {set k 0} {$k < $L - 1} {incr k} {
-                set t0 [expr {$k * $T}]
-                append ck " [expr {$t0 + $T/2}] 0 [expr {$t0 + $T/2 + $tr}] $vdd [expr {$t0 + $T}] $vdd [expr {$t0 + $T + $tr}] 0"
-            }
-            append deck "V${tag}_clk ${tag}_$clk 0 PWL($ck $t1 0 [expr {$t1 + $tr}] $vdd)\n"
-            foreach p [dict get $c ports] {
-                if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
-                set lo [expr {$lim(glitch) * $vdd}]
-                set pts "0 $lo"
+            set group {}; set j 0
+            foreach {how words} [share_seqs $c $x $o $clk $prims $outs $exp $lv] {
+                # the short cycles of the sequence (one for a plain stack), then the long evaluation from t1
+                set L [llength $words]
+                set t1 [expr {($L - 1) * $T + $T / 2}]   ;# start of the long evaluation
+                set tlong [expr {max($tlong, $t1)}]
+                set tag h_${cell}_$o[expr {$j ? "_$j" : ""}]
+                append deck [inst $tag $c]
+                set ck "0 0"
                 for {set k 0} {$k < $L - 1} {incr k} {
                     set t0 [expr {$k * $T}]
-                    set v [expr {[value_of $p [lindex $words $k] $prims] ? $vdd : $lo}]
-                    append pts " [expr {$t0 + $T/2}] $lo [expr {$t0 + $T/2 + $tr}] $v [expr {$t0 + $T}] $v [expr {$t0 + $T + $tr}] $lo"
+                    append ck " [expr {$t0 + $T/2}] 0 [expr {$t0 + $T/2 + $tr}] $vdd [expr {$t0 + $T}] $vdd [expr {$t0 + $T + $tr}] 0"
                 }
-                set v1 [expr {[value_of $p [lindex $words end] $prims] ? $vdd : $lo}]
-                append deck "V${tag}_$p ${tag}_$p 0 PWL($pts $t1 $lo [expr {$t1 + $tr}] $v1)\n"
+                append deck "V${tag}_clk ${tag}_$clk 0 PWL($ck $t1 0 [expr {$t1 + $tr}] $vdd)\n"
+                foreach p [dict get $c ports] {
+                    if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
+                    set lo [expr {$lim(glitch) * $vdd}]
+                    set pts "0 $lo"
+                    for {set k 0} {$k < $L - 1} {incr k} {
+                        set t0 [expr {$k * $T}]
+                        set v [expr {[value_of $p [lindex $words $k] $prims] ? $vdd : $lo}]
+                        append pts " [expr {$t0 + $T/2}] $lo [expr {$t0 + $T/2 + $tr}] $v [expr {$t0 + $T}] $v [expr {$t0 + $T + $tr}] $lo"
+                    }
+                    set v1 [expr {[value_of $p [lindex $words end] $prims] ? $vdd : $lo}]
+                    append deck "V${tag}_$p ${tag}_$p 0 PWL($pts $t1 $lo [expr {$t1 + $tr}] $v1)\n"
+                }
+                foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
+                # A gate connected to nothing but gates (a cut wire) floats: start it at its worst value.
+                foreach {node val} [nl::floating_gates $c $vdd] { lappend ics "v(x$tag.$node)=$val" }
+                set m [string tolower $tag]
+                set thr [expr {$lim(hold_thr) * $vdd}]
+                set tend [expr {$t1 + 1.0 / (2 * $lim(fmin))}]
+                append deck ".meas tran ${m}_tfail WHEN v(x$tag.$x)=$thr FALL=1 TD=$t1\n"
+                append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=$t1 TO=$tend\n"
+                append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=$tend\n"
+                append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=$tend\n"
+                lappend group [list ${m} hold $cell "$x ($o)[expr {[simple_stack $lv] ? "" : " after [join [lmap w $words {word_text $w $prims}] { -> }]"}]" $t1]
+                incr j
             }
-            foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
-            # A gate connected to nothing but gates (a cut wire) floats: start it at its worst value.
-            foreach {node val} [nl::floating_gates $c $vdd] { lappend ics "v(x$tag.$node)=$val" }
-            set m [string tolower $tag]
-            set thr [expr {$lim(hold_thr) * $vdd}]
-            set tend [expr {$t1 + 1.0 / (2 * $lim(fmin))}]
-            append deck ".meas tran ${m}_tfail WHEN v(x$tag.$x)=$thr FALL=1 TD=$t1\n"
-            append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=$t1 TO=$tend\n"
-            append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=$tend\n"
-            append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=$tend\n"
-            lappend meas [list ${m} hold $cell "$x ($o)[expr {$L > 2 ? " after [join [lmap w $words {word_text $w $prims}] { -> }]" : ""}]" $t1]
+            # one line per node: the sequence that leaves it lowest (a searched network may have several)
+            lappend meas [expr {[llength $group] == 1 ? [lindex $group 0] : [list $group holdgroup $cell "$x ($o)"]}]
         }
 
     }
@@ -323,16 +330,35 @@ foreach m $meas {
                 if {$worst eq "" || $d > [lindex $worst 0]} { set worst [list $d $how $seq] }
                 if {$wy eq "" || $y eq "" || $y > [lindex $wy 0]} { set wy [list [expr {$y eq "" ? 99 : $y}] $seq] }
             }
-            lassign [lindex $name 0] m0 how0 seq0
+            # the switch-level search's own sequences: the worst of them, to show what the search alone finds
+            set sw ""; set nsw 0
+            foreach g $name {
+                lassign $g m how seq
+                if {![string match switch-level* $how]} continue
+                incr nsw
+                set v [get ${m}_xmin]; set d [expr {$v eq "" ? 99 : $vdd - $v}]
+                if {$sw eq "" || $d > [lindex $sw 0]} { set sw [list $d $seq] }
+            }
             lassign $worst d how seq
             set ok [expr {$d < $lim(droop) * $vdd}]
-            puts $fp "[expr {$ok ? {PASS} : {FAIL}}] share-$cell-$corner $detail worst of [llength $name] sequences: $seq ($how): droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]; searched sequence $seq0: droop [format %.3f [expr {[get ${m0}_xmin] eq {} ? 99 : $vdd - [get ${m0}_xmin]}]] V"
+            puts $fp "[expr {$ok ? {PASS} : {FAIL}}] share-$cell-$corner $detail worst of [llength $name] sequences: $seq ($how): droop [format %.3f $d] V < [mv [expr {$lim(droop) * $vdd}]]; the search's $nsw sequence(s): worst droop [format %.3f [lindex $sw 0]] V ([lindex $sw 1])"
             lassign $wy y seq
             set ok [expr {$y < $gl}]
             puts $fp "[expr {$ok ? {PASS} : {FAIL}}] glitch-$cell-$corner [regsub { \(} $detail { (}] output during charge sharing, worst of [llength $name] sequences ($seq): [format %.3f $y] V < $gl"
             continue
         }
         glitch { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
+        holdgroup {
+            set worst ""; set ng [llength $name]
+            foreach g $name {
+                set xm [get [lindex $g 0]_xmin]
+                if {$worst eq "" || $xm eq "" || ($wx ne "" && $xm < $wx)} { set worst $g; set wx $xm }
+            }
+            lassign $worst name kind cell detail t1
+            set detail "$detail (the lowest of $ng sequences of equal switch-level score)"
+        }
+    }
+    switch $kind {
         hold {
             set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]; set xm [get ${name}_xmin]
             set th [expr {$tf eq "" ? $lim(hold_tstop) - $t1 : $tf - $t1}]

@@ -8,7 +8,9 @@
 # of diffusion terminals (a measure of capacitance) of the inner nodes that are low and joined to the dynamic node
 # in its last word, whose word must leave the node high (the output stays 0). Every sequence of 2 and of 3 words
 # is scored from a state with every inner node high (unknown history counts as harmless); the highest score
-# wins, the shorter and then the lower words on a tie. Returns {score words}.
+# wins; a 3-word sequence only when it scores higher than every 2-word one. Returns {score {words ...}}: every
+# sequence of that length with the highest score (the terminal count ranks capacitance only roughly, so the
+# benches simulate all of them and report the worst).
 
 namespace eval share {
     # the pull-down devices of node x: {d g s} of nFETs whose gate is an input port, reachable from x
@@ -77,7 +79,11 @@ namespace eval share {
                     set hi [reach $devs $on [list $x]]
                     set score 0
                     foreach v $inner { if {$v in $hi && ![dict get $state $v]} { incr score [dict get $wt $v] } }
-                    if {$score > [lindex $best 0]} { set best [list $score [concat $s $wl]] }
+                    if {$score > [lindex $best 0]} {
+                        set best [list $score [list [concat $s $wl]]]
+                    } elseif {$score == [lindex $best 0] && [llength [lindex $best 1 0]] == $len} {
+                        lset best 1 end+1 [concat $s $wl]
+                    }
                 }
             }
         }

@@ -36,6 +36,7 @@ SPEC = {
     'voltdom__sror4_1':   ('domino', {'Y': 'A|B|C|D'}),
     'voltdom__srdand2_1': ('domino', {'Y': 'A&B', 'Y_N': 'A_N|B_N'}),
     'voltdom__srdxor2_1': ('domino', {'Y': 'A&B_N|A_N&B', 'Y_N': 'A&B|A_N&B_N'}),
+    'voltdom__srdmaj3_1': ('domino', {'Y': 'A&B|B&C|C&A', 'Y_N': 'A_N&B_N|B_N&C_N|C_N&A_N'}),
     'voltdom__dfn_1':     ('dff', {'Q': 'IQ', 'Q_N': 'IQN'}),
     'voltdom__spare_1':   ('const', {'IY': '1', 'NY': '1', 'OY': '1'}),
     'voltdom__tiehi_1':   ('const', {'HI': '1'}),
@@ -53,7 +54,7 @@ GLITCH = 0.10                     # domino setup of a falling input: wrong outpu
 COARSE = [round(-0.8 + 0.25 * k, 3) for k in range(9)]   # offsets of the coarse sweep, ns
 NBISECT = 3                       # halvings of each coarse bracket (0.25 ns -> 31 ps) before interpolating
 # the sources the cells are drawn from (a commit elsewhere, e.g. macros, does not change the views)
-REV_PATHS = ['cells', 'tech', 'lib/voltdom.tcl', 'scripts/build_cell.tcl']
+REV_PATHS = ['cells', 'tech', 'lib/voltdom.tcl', 'lib/domino', 'scripts/build_cell.tcl']
 LEAK_T = 1000.0                   # register leakage: transient length (ns), averaged over its last tenth
 LEAK_RES = 1e-6                   # leakage resolution (nW); ngspice's results below it are numerical noise
 POWER = {'VPWR': 'primary_power', 'VGND': 'primary_ground', 'VPB': 'nwell', 'VNB': 'pwell'}
