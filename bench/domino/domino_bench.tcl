@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] share_search.tcl]
 lassign $argv mode corner vdd temp outdir
 set outdir [file normalize $outdir]
 set netlists [lrange $argv 5 end]
+if {[info exists env(VD_MODEL_DIR)]} { set model_dir $env(VD_MODEL_DIR) }
 set top [file normalize [file join [file dirname [info script]] .. ..]]
 set pdk $env(PDK_ROOT)/$env(PDK)
 file mkdir $outdir
@@ -63,6 +64,8 @@ proc verilog_expect {cellname prims outs clk ports} {
     # the cell's own model; hand-made bench cases keep theirs beside them in tests/cases/
     set v $top/cells/$cellname/$cellname.v
     if {![file exists $v]} { set v $top/tests/cases/$cellname.v }
+    # (a work-in-progress cell outside cells/ brings its model beside its netlist: wip/<cell>/share.sh)
+    if {![file exists $v] && [info exists ::model_dir]} { set v $::model_dir/$cellname.v }
     set tb "`timescale 1ns/1ps\nmodule tb;\n  supply1 VPWR, VPB; supply0 VGND, VNB;\n  reg $clk;\n"
     foreach p $ports { if {$p ni [list $clk VPWR VGND VPB VNB {*}$outs]} { append tb "  reg $p;\n" } }
     append tb "  wire [join $outs {, }];\n  $cellname dut([join [lmap p $ports {string cat . $p ( $p )}] {, }]);\n"
