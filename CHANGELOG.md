@@ -9,6 +9,10 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 - `platform/voltdom`: an OpenROAD-flow-scripts platform; `make orfs` (in `make test`) routes the showcase with it
   and checks the merged GDS (kit deck, Magic, LVS); `docs/orfs.md`.
 - `docs/cells/<cell>.md`: one datasheet per cell with a layout picture (`make datasheets-update`).
+- Dual-rail SR-Domino cells for the Wallace tree (issue 13): `voltdom__srdand2_1`, `voltdom__srdxor2_1`,
+  `voltdom__srdmaj3_1`; SR drawing procedures moved to `lib/domino/sr.tcl` (srand4/sror4 unchanged), `vd::transform`
+  draws a mirrored copy; the domino bench searches the worst charge-sharing sequence of non-stack pull-downs.
+  `wip/voltdom__srdxor3_1`: the XOR3's circuit and worst charge sharing (no layout yet).
 
 ## 0.2.0
 - Chain macros tiled by `lib/tile.tcl`: `xc_chain`, `sr_chain`, `kit_chain` (reference), `reg_pair`.

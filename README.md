@@ -27,9 +27,9 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `lef-views` | `views/voltdom.lef` | equals the LEF regenerated from Magic (`make lef-update` rewrites it) |
 | `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
 | `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |
-| `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits |
+| `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits (a pull-down that is not a plain stack, e.g. dual-rail XOR/MAJ: the sequences of the best switch-level score over every 2- and 3-word sequence, `bench/domino/share_search.tcl`, and every pair of words, all simulated, the worst reported) |
 | `hold-*` | the same | keeper hold at ff 1.80 V 100 C and tt: the longest evaluation phase of the 1 MHz minimum clock opens with the worst charge-sharing hit, off inputs at the glitch limit; the node stays above 80 % VDD and is restored to 95 % |
-| `damage-keeper-*`, `damage-bench-*` | the same | the copy of the XC NAND4 with one keeper gate cut (variant `_cutkeeper`) fails hold while the real cell passes; hand-made broken netlists (`tests/cases/voltdom__case_*`) and a register with Q/Q_N swapped fail |
+| `damage-keeper-*`, `damage-bench-*` | the same | the copy of the XC NAND4 with one keeper gate cut (variant `_cutkeeper`) fails hold while the real cell passes; hand-made broken netlists (`tests/cases/voltdom__case_*`, among them a MAJ3 rail with 15 fF on its inner node, found by the searched sequence) and a register with Q/Q_N swapped fail |
 | `lib-*` | `tests/cases/lib_*.tcl` | the generator library refuses bad input |
 | `macro-*`, `damage-macro-*` | `macros/<m>` via `tests/macro_check.sh` | Magic drc(full) 0, KLayout 0, LVS against the hand netlist; damaged copies rejected |
 | `energy-*` | `bench/energy` (`mk/energy.mk`) | every chain macro captures the right words at tt and ss; wrongly tied copies fail |
@@ -54,8 +54,13 @@ the tie cell's inner node cut and the untied spare's NAND2 inputs swapped (LVS).
 
 ## Dynamic cells and their sizes
 Cross-coupled Domino NAND4/NOR4 (`voltdom__xcnand4_1`, `voltdom__xcnor4_1`: dual-rail, each keeper gated by
-the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`) and the
+the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`), the
+dual-rail SR-Domino gates of the Wallace tree (issue 13; two single-rail gates per rail pair, the second drawn
+mirrored, inputs joined on met2): AND2 `voltdom__srdand2_1` (Y = A&B, Y_N = A_N|B_N), XOR2/XNOR2
+`voltdom__srdxor2_1`, MAJ3 `voltdom__srdmaj3_1` (the three-input XOR is in `wip/voltdom__srdxor3_1`: circuit and
+worst charge sharing, no layout yet), and the
 static negative-edge register `voltdom__dfn_1` (launch and capture; clock scheme in `docs/clocking.md`).
+The SR drawing procedures are `lib/domino/sr.tcl`.
 Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters) is held in
 `tech/domino.tcl`; layouts read it and schematics carry it as placeholders (`w={xc_keeper_w}`), so after
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.

@@ -13,7 +13,9 @@
 - Wiring: `vd::rect layer x1 y1 x2 y2`, `vd::li x y x y ...`, `vd::m1 ...`, `vd::polycon x y ?v|h?` (poly+licon+li pad),
   `vd::mcon x y`, `vd::tap n|p x y h`, `vd::pin NAME layer x1 y1 x2 y2 class use` (class input/output/inout, use signal/power/ground/clock),
   `vd::node NAME layer x y` (names an internal net, e.g. the dynamic nodes X / X_N, for netlists and benches).
-  Signal pins on li1 rectangles as the kit does. Finish with `vd::finish "CORE ..."` (draws rails, nwell, VPB/VNB, LEF props).
+  `vd::transform ox sx` draws what follows shifted and/or mirrored (a dual-rail pair draws its second rail with the
+  first rail's code, mirrored from the right edge); families of cells share their drawing code in `lib/domino/`
+  (`sr.tcl`: every SR-Domino cell). Signal pins on li1 rectangles as the kit does. Finish with `vd::finish "CORE ..."` (draws rails, nwell, VPB/VNB, LEF props).
   Coordinates must be on the 0.005 grid. lib/voltdom.tcl and tech/rules.tcl serve every cell: a change there rebuilds all cells, so run
   `make test` after it.
 - Cell folder `cells/<cell>/`: `layout.tcl` (purpose line first), `<cell>.spice` hand-written schematic (written from the
