@@ -123,6 +123,98 @@ module voltdom__srand4_1 (
 endmodule
 `default_nettype wire
 
+// voltdom__srdand2_1: dual-rail SR-Domino AND2. Precharge while CLK=0 (Y = Y_N = 0); evaluate while CLK=1:
+// Y rises once when (A & B), Y_N rises once when (A_N | B_N); held by their keepers until CLK falls.
+// With dual-rail inputs (A_N = !A, B_N = !B, both rails low in precharge) exactly one of Y, Y_N rises.
+`default_nettype none
+module voltdom__srdand2_1 (
+    input  wire A,
+    input  wire A_N,
+    input  wire B,
+    input  wire B_N,
+    input  wire CLK,
+    output reg  Y,
+    output reg  Y_N,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: each output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK) begin
+            Y = 1'b0;
+            Y_N = 1'b0;
+        end else begin
+            if (A & B) Y = 1'b1;
+            if (A_N | B_N) Y_N = 1'b1;
+        end
+    end
+endmodule
+`default_nettype wire
+
+// voltdom__srdmaj3_1: dual-rail SR-Domino MAJ3 (carry). Precharge while CLK=0 (Y = Y_N = 0); evaluate while CLK=1:
+// Y rises once when (A&B | B&C | C&A), Y_N rises once when (A_N&B_N | B_N&C_N | C_N&A_N); held until CLK falls.
+// With dual-rail inputs (X_N = !X, both rails low in precharge): Y = MAJ(A,B,C), Y_N = !MAJ(A,B,C).
+`default_nettype none
+module voltdom__srdmaj3_1 (
+    input  wire A,
+    input  wire A_N,
+    input  wire B,
+    input  wire B_N,
+    input  wire C,
+    input  wire C_N,
+    input  wire CLK,
+    output reg  Y,
+    output reg  Y_N,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: each output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK) begin
+            Y = 1'b0;
+            Y_N = 1'b0;
+        end else begin
+            if (A & B | B & C | C & A) Y = 1'b1;
+            if (A_N & B_N | B_N & C_N | C_N & A_N) Y_N = 1'b1;
+        end
+    end
+endmodule
+`default_nettype wire
+
+// voltdom__srdxor2_1: dual-rail SR-Domino XOR2. Precharge while CLK=0 (Y = Y_N = 0); evaluate while CLK=1:
+// Y rises once when (A & B_N | A_N & B), Y_N rises once when (A & B | A_N & B_N); held by their keepers until CLK falls.
+// With dual-rail inputs (A_N = !A, B_N = !B, both rails low in precharge): Y = A ^ B, Y_N = !(A ^ B).
+`default_nettype none
+module voltdom__srdxor2_1 (
+    input  wire A,
+    input  wire A_N,
+    input  wire B,
+    input  wire B_N,
+    input  wire CLK,
+    output reg  Y,
+    output reg  Y_N,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: each output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK) begin
+            Y = 1'b0;
+            Y_N = 1'b0;
+        end else begin
+            if (A & B_N | A_N & B) Y = 1'b1;
+            if (A & B | A_N & B_N) Y_N = 1'b1;
+        end
+    end
+endmodule
+`default_nettype wire
+
 // voltdom__sror4_1: single-rail Domino OR4. Precharge while CLK=0 (output Y = 0); evaluate while CLK=1:
 // Y rises once when (A | B | C | D) becomes true and, held by the keeper, stays high until CLK falls.
 `default_nettype none

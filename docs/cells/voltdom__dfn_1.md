@@ -40,14 +40,14 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | leakage, cell_leakage_power (nW) | 0.2153 | 0.8566 | 0.1577 |
 | CLK input capacitance (fF) | 1.511 | 1.475 | 1.542 |
 | D input capacitance (fF) | 4.4 | 4.466 | 4.323 |
-| D setup_falling to CLK: rise_constraint / fall_constraint (ns) | -0.003327 / -0.09167 | 0.02317 / -0.1333 | -0.008333 / -0.05 |
-| D hold_falling to CLK: rise_constraint / fall_constraint (ns) | 0.075 / 0.1583 | 0.03333 / 0.2353 | 0.1026 / 0.1167 |
+| D setup_falling to CLK: rise_constraint / fall_constraint (ns) | 0.002166 / -0.09069 | 0.0125 / -0.1437 | -0.01267 / -0.06002 |
+| D hold_falling to CLK: rise_constraint / fall_constraint (ns) | 0.075 / 0.1611 | 0.04375 / 0.2273 | 0.09607 / 0.1195 |
 | CLK -> Q falling_edge: cell_rise / cell_fall / rise_transition / fall_transition (ns) | 0.3733 / 0.4368 / 0.1507 / 0.09403 | 0.5567 / 0.671 / 0.2116 / 0.1473 | 0.2751 / 0.3123 / 0.1156 / 0.06828 |
 | CLK -> Q_N falling_edge: cell_rise / cell_fall / rise_transition / fall_transition (ns) | 0.5603 / 0.4594 / 0.1171 / 0.06847 | 0.8562 / 0.7096 / 0.1656 / 0.107 | 0.4022 / 0.3282 / 0.08916 / 0.0499 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47 UTC): 12 result lines name this cell, 12 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 12 result lines name this cell, 12 PASS, 0 FAIL.
 
 - `PASS access voltdom__dfn_1 all 4 pins reachable (CLK@0.29,1.19 D@2.75,0.525 Q@11.13,1.145 Q_N@12.13,0.525)`
 - `PASS damage-bench-swapq func-voltdom__dfn_1-tt with Q and Q_N swapped is rejected`
@@ -62,4 +62,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47
 - `PASS damage-liberty-voltdom__dfn_1 copy with voltdom__dfn_1 cell_rise[1][1] 0.3733 -> 0.18665 is caught: liberty-arc-dmg-voltdom__dfn_1-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load...`
 - `PASS lvs voltdom__dfn_1 match uniquely, no property errors, pins [CLK D Q Q_N VGND VNB VPB VPWR ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).

@@ -45,20 +45,20 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | C input capacitance (fF) | 0.6409 | 0.641 | 0.6382 |
 | D input capacitance (fF) | 0.7403 | 0.7403 | 0.7376 |
 | CLK input capacitance (fF) | 1.44 | 1.408 | 1.466 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.06934 / -0.2612 | -0.1437 / -0.5086 | -0.0342 / -0.1676 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.325 | 0.6237 | 0.2105 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05056 / -0.2434 | -0.1007 / -0.4805 | -0.02367 / -0.1462 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.325 | 0.6102 | 0.2 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03742 / -0.2279 | -0.07364 / -0.4588 | -0.01853 / -0.1368 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.3129 | 0.593 | 0.2 |
-| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03505 / -0.2177 | -0.0742 / -0.4378 | -0.01719 / -0.1348 |
-| D hold_rising to CLK: fall_constraint (ns) | 0.3018 | 0.5733 | 0.1975 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.06946 / -0.2641 | -0.1437 / -0.5071 | -0.03448 / -0.1694 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.325 | 0.6256 | 0.2081 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05057 / -0.246 | -0.1008 / -0.4827 | -0.02438 / -0.1526 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.3182 | 0.6051 | 0.2 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03784 / -0.2327 | -0.07382 / -0.4598 | -0.0197 / -0.145 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.3077 | 0.5909 | 0.1982 |
+| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03578 / -0.2173 | -0.07454 / -0.4389 | -0.01864 / -0.1324 |
+| D hold_rising to CLK: fall_constraint (ns) | 0.2947 | 0.5729 | 0.1916 |
 | CLK -> Y rising_edge when `A&B&C&D`: cell_rise / rise_transition (ns) | 0.3915 / 0.1785 | 0.7288 / 0.2716 | 0.2516 / 0.13 |
 | CLK -> Y falling_edge when `A&B&C&D`: cell_fall / fall_transition (ns) | 0.2079 / 0.07167 | 0.2941 / 0.1161 | 0.1584 / 0.05137 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47 UTC): 16 result lines name this cell, 16 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 16 result lines name this cell, 16 PASS, 0 FAIL.
 
 - `PASS access voltdom__srand4_1 all 6 pins reachable (D@3.66,1.645 C@4.1,1.305 B@4.54,1.645 A@4.98,1.305 Y@0.91,0.695 CLK@2.715,1.065)`
 - `PASS share-voltdom__srand4_1-ss X (Y) stack A/B/C/D: droop 0.108 V < 0.400`
@@ -77,4 +77,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47
 - `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2516 ns, re-simulated 0.2514 ns (+0.1 %, limit 10 %)`
 - `PASS lvs voltdom__srand4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).

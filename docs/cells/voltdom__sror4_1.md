@@ -45,20 +45,20 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | C input capacitance (fF) | 0.7147 | 0.7154 | 0.7198 |
 | D input capacitance (fF) | 0.5852 | 0.5859 | 0.5902 |
 | CLK input capacitance (fF) | 1.499 | 1.466 | 1.524 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02699 / -0.1372 | -0.05443 / -0.2216 | -0.01371 / -0.09565 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.2 | 0.3034 | 0.1583 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02699 / -0.1372 | -0.05444 / -0.2216 | -0.01371 / -0.09565 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.2 | 0.3034 | 0.1583 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.027 / -0.1372 | -0.05445 / -0.2216 | -0.01372 / -0.09565 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.2 | 0.3035 | 0.1583 |
-| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02709 / -0.1372 | -0.05463 / -0.2219 | -0.01377 / -0.09564 |
-| D hold_rising to CLK: fall_constraint (ns) | 0.2 | 0.3041 | 0.1583 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02775 / -0.146 | -0.05446 / -0.2297 | -0.01324 / -0.107 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.1944 | 0.2948 | 0.1375 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02775 / -0.146 | -0.05446 / -0.2297 | -0.01324 / -0.107 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.1944 | 0.2948 | 0.1375 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02776 / -0.146 | -0.05448 / -0.2298 | -0.01325 / -0.107 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.1945 | 0.2949 | 0.1375 |
+| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02785 / -0.146 | -0.05466 / -0.2301 | -0.01332 / -0.1074 |
+| D hold_rising to CLK: fall_constraint (ns) | 0.1946 | 0.2957 | 0.1375 |
 | CLK -> Y rising_edge when `A&!B&!C&!D`: cell_rise / rise_transition (ns) | 0.2472 / 0.1528 | 0.3911 / 0.2177 | 0.1748 / 0.1153 |
 | CLK -> Y falling_edge when `A&!B&!C&!D`: cell_fall / fall_transition (ns) | 0.2014 / 0.06994 | 0.2912 / 0.1136 | 0.1515 / 0.04988 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47 UTC): 16 result lines name this cell, 16 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 16 result lines name this cell, 16 PASS, 0 FAIL.
 
 - `PASS access voltdom__sror4_1 all 6 pins reachable (A@3.66,1.645 B@4.1,1.315 C@4.54,1.645 D@4.98,1.315 Y@0.91,0.695 CLK@3.22,1.24)`
 - `PASS share-voltdom__sror4_1-ss X (Y) stack A B C D: droop 0.000 V < 0.400`
@@ -77,4 +77,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47
 - `PASS liberty-arc-ff_n40C_1v95-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1748 ns, re-simulated 0.1747 ns (+0.0 %, limit 10 %)`
 - `PASS lvs voltdom__sror4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).

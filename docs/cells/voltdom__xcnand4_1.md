@@ -58,26 +58,26 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | CLK -> Y falling_edge when `!A&A_N&B&!B_N&C&!C_N&D&!D_N`: cell_fall / fall_transition (ns) | 0.2595 / 0.06587 | 0.3696 / 0.1022 | 0.1943 / 0.04866 |
 | CLK -> Y_N rising_edge when `A&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.3053 / 0.1354 | 0.5152 / 0.2008 | 0.2036 / 0.0998 |
 | CLK -> Y_N falling_edge when `A&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_fall / fall_transition (ns) | 0.2191 / 0.06152 | 0.3039 / 0.09754 | 0.168 / 0.04534 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.07185 / -0.1792 | -0.1275 / -0.3048 | -0.04262 / -0.134 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.2417 | 0.4069 | 0.1801 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05463 / -0.1779 | -0.09017 / -0.2703 | -0.03238 / -0.09763 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.2397 | 0.4019 | 0.1632 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04198 / -0.1399 | -0.06309 / -0.2584 | -0.02665 / -0.0959 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.2353 | 0.3912 | 0.1583 |
-| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03235 / -0.1371 | -0.04541 / -0.2218 | -0.02208 / -0.09558 |
-| D hold_rising to CLK: fall_constraint (ns) | 0.2291 | 0.3773 | 0.1552 |
-| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04705 / -0.1375 | -0.08067 / -0.2185 | -0.02985 / -0.09583 |
-| A_N hold_rising to CLK: fall_constraint (ns) | 0.1986 | 0.2997 | 0.1566 |
-| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04329 / -0.1374 | -0.07495 / -0.2031 | -0.0268 / -0.09582 |
-| B_N hold_rising to CLK: fall_constraint (ns) | 0.1975 | 0.2896 | 0.1551 |
-| C_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03777 / -0.1373 | -0.06703 / -0.1831 | -0.02236 / -0.09578 |
-| C_N hold_rising to CLK: fall_constraint (ns) | 0.1954 | 0.2815 | 0.1528 |
-| D_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03146 / -0.1365 | -0.05892 / -0.1796 | -0.01737 / -0.09555 |
-| D_N hold_rising to CLK: fall_constraint (ns) | 0.1922 | 0.2779 | 0.1496 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.07194 / -0.1795 | -0.1275 / -0.3055 | -0.0427 / -0.1165 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.2484 | 0.4093 | 0.1688 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05466 / -0.1773 | -0.09019 / -0.2773 | -0.03278 / -0.1156 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.2384 | 0.4009 | 0.1658 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04216 / -0.1485 | -0.06311 / -0.2474 | -0.02726 / -0.1139 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.2296 | 0.3863 | 0.1604 |
+| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03302 / -0.1451 | -0.0456 / -0.2179 | -0.02299 / -0.0855 |
+| D hold_rising to CLK: fall_constraint (ns) | 0.2248 | 0.3767 | 0.1528 |
+| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04713 / -0.1465 | -0.08077 / -0.2094 | -0.03033 / -0.09613 |
+| A_N hold_rising to CLK: fall_constraint (ns) | 0.1966 | 0.2928 | 0.1496 |
+| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04348 / -0.1462 | -0.07505 / -0.2091 | -0.0274 / -0.08737 |
+| B_N hold_rising to CLK: fall_constraint (ns) | 0.195 | 0.29 | 0.1432 |
+| C_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03814 / -0.1276 | -0.0671 / -0.2075 | -0.02313 / -0.08468 |
+| C_N hold_rising to CLK: fall_constraint (ns) | 0.1914 | 0.2841 | 0.1375 |
+| D_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.0321 / -0.1165 | -0.05897 / -0.1824 | -0.01827 / -0.0844 |
+| D_N hold_rising to CLK: fall_constraint (ns) | 0.1855 | 0.275 | 0.1365 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcnand4_1 all 11 pins reachable (A@3.7,1.31 B@4.14,1.225 C@4.58,1.225 D@5.02,1.225 D_N@5.46,1.31 C_N@5.9,1.31 B_N@6.34,1.31 A_N@6.78,1.31 CLK@1.4,0.975 Y@0.28,0.525 Y_N@2.92,0....`
 - `PASS damage-keeper-voltdom__xcnand4_1 copy with a keeper gate cut fails hold, real cell holds: XS (Y_N): above 1.440 V for 1.12e-09 s (lowest clock 4.46e+08 Hz); in the 500 ns phase min 1.406 V, en...`
@@ -110,4 +110,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 09:47
 - `PASS damage-liberty-voltdom__xcnand4_1 copy with voltdom__xcnand4_1 cell_rise[1][1] 0.2356 -> 0.1178 is caught: liberty-arc-dmg-voltdom__xcnand4_1-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at...`
 - `PASS lvs voltdom__xcnand4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
