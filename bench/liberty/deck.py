@@ -5,6 +5,7 @@ in pipe mode so that one session (models loaded once) can run several batches of
 on earlier results (the constraint bisection). Used by bench/liberty/char.py.
 """
 import os, re, subprocess, threading
+from decimal import Decimal
 
 # --- characterization grid (ns, pF) and criteria -------------------------------------------------
 SLEWS = [0.02, 0.1, 0.4]          # input transition, 20-80 %, ns
@@ -12,6 +13,16 @@ LOADS = [0.0005, 0.005, 0.02]     # output load, pF
 MID = 1                           # middle index: constraints, capacitance, clock power use it
 LO_TH, HI_TH = 0.2, 0.8           # slew thresholds (fraction of VDD); delays at 50 %
 STEP_TABLE, STEP_CONS = 0.01, 0.02   # transient step limit (ns): tables, constraint sweeps
+# leakage operating points: a gmin far below the currents measured (ngspice's default 1e-12 S is not), and a
+# Newton iteration limit (itl1, default 100) that lets the plain DC iteration converge at that gmin: at ff -40 C
+# the nodes a static state leaves floating (the foot and stack nodes of a precharged XC cell) are held by fA
+# currents, and the xcnand4_1 precharge state needs between 800 and 1000 iterations (docs/liberty.md). A state
+# that still does not converge is refused (Session.fallback), never measured. gmin 1e-17 S: with the xc cells'
+# inputs on the router's tracks (17 sites) their ff -40 C precharge op no longer converged at 1e-18 even with
+# itl1 5000, and does at 1e-17 (4.796 pA, the value 1e-18 gave on the 16-site layout; 1e-16: 4.797, 1e-15:
+# 4.810): gmin x VDD = 0.02 fA per node, far below the pA measured.
+OP_GMIN, OP_ITL1 = 1e-17, 5000
+FALLBACK = 'Transient op started'   # ngspice's note when op falls back to a 10 us transient (not a DC solution)
 
 
 def sig(x, n=4):
@@ -22,6 +33,15 @@ def sig(x, n=4):
         m, e = s.split('e')
         s = '%se%d' % (m, int(e))
     return s
+
+
+def plain(x, n=6):
+    """sig(x, n) without an exponent, for a number followed by a unit suffix: ngspice reads FROM=9e4n as
+    9e4 s (measured: `meas ... FROM=9e4n` printed from= 9.000000e+04), so 9e4n must be written 90000n."""
+    s = sig(x, n)
+    if 'e' not in s:
+        return s
+    return format(Decimal(s), 'f')
 
 
 class Deck:
@@ -69,8 +89,10 @@ class Deck:
             last = t
         return ' '.join(out)
 
-    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False):
-        """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name."""
+    def inst(self, cell, ports, dirs, drive, loads, tstop=6.0, step=STEP_TABLE, op=False, itl1=OP_ITL1, gmin=None):
+        """One run of cell: drive: pin -> (level0, [(t50, slew)...]); loads: output -> pF. Returns its name.
+        op: an operating point (itl1: its Newton iteration limit; tests/liberty_op.py sets ngspice's default).
+        gmin: the transient's gmin (S) instead of ngspice's default 1e-12 (the register's leakage states)."""
         p = 'r%d' % self.counter[0]
         self.counter[0] += 1
         if self.n:   # free the vectors of the runs before (they were measured already)
@@ -83,10 +105,13 @@ class Deck:
             for o in self.info[c]['outs']:
                 cl = loads.get(o, LOADS[MID]) if c == cell else LOADS[MID]
                 self.cmds.append('alter c%s_%s = %sp' % (u, o, sig(cl, 6)))
-        if op:   # leakage: a gmin far below the currents measured (ngspice's default 1e-12 S is not)
-            self.cmds += ['option gmin=1e-18', 'op', 'option gmin=1e-12']
+        if op:   # leakage: OP_GMIN, OP_ITL1; the markers let the Session tell which op fell back to a transient
+            self.cmds += ['echo @@op %s' % p, 'option gmin=%s itl1=%d' % (sig(OP_GMIN), itl1), 'op',
+                          'option gmin=1e-12 itl1=100', 'echo @@op-end']
+        elif gmin:
+            self.cmds += ['option gmin=%s' % sig(gmin), 'tran %sn %sn' % (plain(step), plain(tstop)), 'option gmin=1e-12']
         else:
-            self.cmds.append('tran %sn %sn' % (sig(step, 6), sig(tstop, 6)))
+            self.cmds.append('tran %sn %sn' % (plain(step), plain(tstop)))
         self.node[p] = self.prefix[cell]
         return p
 
@@ -142,6 +167,7 @@ class Session:
             f.write(deck_text.replace('\n.end\n', '\n.options num_threads=%s\n.end\n' % threads, 1))
         self.log = open(path + '.log', 'w')
         self.k = 0
+        self.fallback = set()   # runs (Deck.inst names) whose op ngspice solved only by its transient fallback
         # cwd: ngspice drops bsim4v5.out into its working directory
         self.p = subprocess.Popen(['ngspice', '-p', path], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=os.path.dirname(path))
@@ -159,10 +185,19 @@ class Session:
         w = threading.Thread(target=feed)
         w.start()
         vals = {}
+        cur = None   # the op run between its @@op / @@op-end markers
         for line in self.p.stdout:
             if line.strip() == tag:
                 break
             self.log.write(line)
+            if line.startswith('@@op '):
+                cur = line.split()[1]
+            elif line.startswith('@@op-end'):
+                cur = None
+            elif cur and FALLBACK in line:
+                # the op did not converge (plain Newton, gmin and source stepping failed): ngspice hands back the
+                # end of a 10 us transient from zero, where nodes with slow leakage paths are still charging
+                self.fallback.add(cur)
             mm = re.match(r'^\s*(\w+)\s*=\s*([-+0-9.eE]+)', line)
             if mm:
                 try:

@@ -13,6 +13,10 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
   `voltdom__srdmaj3_1`; SR drawing procedures moved to `lib/domino/sr.tcl` (srand4/sror4 unchanged), `vd::transform`
   draws a mirrored copy; the domino bench searches the worst charge-sharing sequence of non-stack pull-downs.
   `wip/voltdom__srdxor3_1`: the XOR3's circuit and worst charge sharing (no layout yet).
+- Liberty ff -40 C: the XC cells' precharge leakage was an unconverged operating point (643.8 nW, now 0.009352 nW);
+  leakage ops converge (itl1 5000) or are refused; checks `liberty-leak` and `liberty-op` (`docs/liberty.md`).
+- Liberty dfn_1 leakage: states by a 1 ms transient at gmin 1e-18 (was 1 us at 1e-12, not settled: ff -40 C
+  0.1577 -> 0.02022 nW, tt 0.2153 -> 0.0913 nW); a state not settled or not holding Q is refused.
 
 ## 0.2.0
 - Chain macros tiled by `lib/tile.tcl`: `xc_chain`, `sr_chain`, `kit_chain` (reference), `reg_pair`.

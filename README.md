@@ -1,17 +1,42 @@
-# voltdom
+# voltdom — dynamic-logic standard cells for SKY130
 
 ```sh
-make          # check tools and PDK, build every cell (.mag .gds .lef .spice), the library LEF, the three chain
-              # macros (checked), and measure: reports/cells.md and the energy/delay table reports/energy.md
-make test     # the full gate on every cell; ends with "N passed, N failed"
+make          # check tools and PDK, build every cell (.mag .gds .lef .spice) and the library views, the chain
+              # macros (checked), and measure them: build/reports/cells.md and the energy table build/reports/energy.md
+make test     # every check on every cell, macro and block; ends with "N passed, N failed"
 ```
 
-voltdom is a SKY130 standard-cell library for dynamic logic, drawn in Tcl from Magic's sky130 device
-generators on its own 2.38 um row (site `voltdom_site`, 0.46 x 2.38). Each cell lives in `cells/<cell>/`
-(layout Tcl, hand-written SPICE schematic, Verilog model, description); see `docs/CONVENTIONS.md`.
-Needs magic, netgen, klayout, ngspice, openroad, sta (and iverilog, python3 for the benches) and the
-sky130A PDK (`PDK_ROOT=/opt/pdk PDK=sky130A` by default); `make` names whatever is missing.
-Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` is safe.
+voltdom is an open library of dynamic-logic (Domino) standard cells for the SkyWater SKY130 process at 1.8 V:
+cross-coupled dual-rail Domino NAND4/NOR4, single-rail Domino AND4/OR4, a static register, and the support
+cells a row needs (tap, decap, fill, tie-hi/lo, diode, spare). Every transistor comes from Magic's sky130
+device generators, placed and wired by Tcl procedures on the library's own 2.38 um row (site `voltdom_site`,
+0.46 x 2.38, seven 0.34 um met1 pitches). Each cell is clean in Magic `drc(full)` and the kit's KLayout deck,
+alone and abutted with every other cell in every orientation, matches LVS against a hand-written schematic,
+works on its extracted netlist, and routes in OpenROAD. Chains of the cells are tiled into macros by Tcl and
+measured against the same chain built from the kit's `sky130_fd_sc_hd` cells.
+
+**Headline (tt 1.80 V 25 C, random data, tiled macros with parasitics): the static kit chain spends the least
+energy per operation: SR-Domino 1.47x and XC-Domino 2.02x of it, and neither domino chain is faster yet**
+(`reports/energy.md`; the targets still open are in `UNMET.md`).
+
+![energy per operation against delay](reports/energy.svg)
+
+## Using the cells
+- Views: `views/voltdom.lef` (cells), `views/voltdom.tlef` (site, layers, vias), Liberty at three corners
+  `views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`, Verilog models `views/voltdom.v`; the GDS of
+  each cell is built by `make gds` into `build/gds/` (never committed). One datasheet per cell: `docs/cells/`.
+- OpenROAD-flow-scripts: `platform/voltdom/` is a platform folder (`PLATFORM_DIR=<voltdom>/platform/voltdom`);
+  `blocks/showcase/config.mk` is a design config to start from (`docs/orfs.md`).
+- Plain OpenROAD: `scripts/block_flow.tcl` places and routes any netlist of voltdom cells (`docs/block.md`).
+- Change a size (keeper, precharge, foot, pull-down, inverter; `tech/domino.tcl`) and re-measure:
+  `make measure XC_KEEPER_W=0.5` (a name or value out of its range is refused before anything is built).
+- Needs magic, netgen, klayout, ngspice, openroad, sta, iverilog, python3 and the sky130A PDK
+  (`PDK_ROOT=/opt/pdk PDK=sky130A` by default); `make` names whatever is missing. Everything generated goes to
+  `build/` (`make B=/other/dir` moves it); `make -j` is safe. `make reports-update` copies the reports of a full
+  `make test` and `make measure` to `reports/`. Apache-2.0 (`LICENSE`), version in `VERSION`, `CHANGELOG.md`.
+
+Each cell lives in `cells/<cell>/` (layout Tcl, hand-written SPICE schematic, Verilog model, description); see
+`docs/CONVENTIONS.md` and `docs/row.md`.
 
 ## What `make test` checks (each check writes `PASS`/`FAIL` lines to `build/results/*.res`)
 
@@ -25,6 +50,7 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `abut-macro-<m>`, `abut-block` | Magic-written macro / showcase GDS, each cell replaced by its own GDS and parent implant shapes removed (`scripts/signoff_merge.py`) | both decks 0 (the sign-off merge; Magic's own GDS stays checked by `macro-*`, `block-*`) |
 | `damage-abut-*` | copies in `build/damage/abut` | srand4_1 with nsdm 0.1 um short of its edge fails the kit deck (also in the sr_chain sign-off merge); fill_1 with a diffusion 0.05 from its edge fails both decks; a tie cell's npc near its gate fails npc.4 |
 | `lef-views` | `views/voltdom.lef` | equals the LEF regenerated from Magic (`make lef-update` rewrites it) |
+| `access-<cell>`, `access-damage` | each cell alone on a row in OpenROAD | the router's own pin access (`pin_access`, `scripts/pin_access_drt.tcl`, signals met1-met5) finds at least 2 access points on every signal pin (counts per pin in each `cell.md`, `make access-update`); a copy of srand4 with met1 OBS over Y fails |
 | `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
 | `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |
 | `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits (a pull-down that is not a plain stack, e.g. dual-rail XOR/MAJ: the sequences of the best switch-level score over every 2- and 3-word sequence, `bench/domino/share_search.tcl`, and every pair of words, all simulated, the worst reported) |
@@ -36,7 +62,8 @@ Everything generated goes to `build/` (`make B=/other/dir` moves it); `make -j` 
 | `droop` | `bench/droop` | supply droop of the XC macro behind 10 ohm under 5 % VDD, with and without decap reported |
 | `liberty-*` | `bench/liberty` (`mk/liberty.mk`) | views equal the regenerated ones, one arc per cell re-simulated within 10 %, OpenSTA reads them, a halved delay is caught |
 | `lef-pins*`, `lef-tlef`, `verilog-views` | `mk/block.mk` | LEF pins lie on their layout shapes (a moved pin is caught), tech LEF, one-file Verilog compiles |
-| `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, merged GDS clean in both decks, LVS, OpenSTA at three corners |
+| `block-*` | `blocks/showcase` | OpenROAD place and route with 0 router DRC, 0 DRT-0073, every cell output and multi-pin net wired, Magic-merged GDS clean in both decks, LVS, OpenSTA at three corners; `block-drc_merge`: the routed DEF merged by KLayout with the cells' own GDS (`scripts/def_merge.py`) 0 in the kit deck |
+| `route-<block>-*` | `mk/route.mk`: xc_chain, sr_chain (hand netlists via `scripts/spice2v.py`), random netlists (`scripts/gen_random_block.py`, seeds 1 and 2, 40 % and 60 % utilization) | the same checks as the showcase on `scripts/block_flow.tcl` (signals met1-met5): routed with 0 violations and 0 DRT-0073, all multi-pin nets wired, taps, Magic DRC, KLayout, LVS, KLayout merge (`drc_merge`) |
 | `orfs-route`, `orfs-drc_klayout`, `orfs-drc_magic`, `orfs-lvs` | `platform/voltdom` with `blocks/showcase/config.mk`, run by OpenROAD-flow-scripts (`$FLOW_HOME`) floorplan to detailed route and GDS merge (`scripts/orfs_run.sh`, `mk/orfs.mk`, `docs/orfs.md`) | 0 router violations and no DRT-0073; ORFS's merged GDS: kit deck 0 items, Magic drc(full) 0; netgen LVS of its extraction against the routed netlist matches |
 | `orfs-damage` | copies in `build/orfs/check/damage` | a cell moved 0.23 um fails both decks, swapped inputs fail LVS, route logs with DRT-0073 or violations fail |
 | `datasheets-views`, `datasheets-damage` | `docs/cells/<cell>.md` and `.png` (`make datasheets-update`, `scripts/datasheet/`, `mk/datasheets.mk`) | the committed datasheets equal the regenerated ones above their "Checks" heading, PNGs byte for byte; a changed figure, a missing and a stray datasheet are caught |
@@ -66,7 +93,7 @@ Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters)
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.
 `reports/cells.md` lists every cell's size, devices, checks, lowest clock and worst droop.
 
-## Macros (issue 4): `macros/<m>/`, `lib/tile.tcl`
+## Macros: `macros/<m>/`, `lib/tile.tcl`
 Each macro folder holds `macro.tcl` (placement and nets by pin name, no coordinates of wires), a hand-written
 structural netlist `voltdom__<m>.spice` and the list of cells it uses. `lib/tile.tcl` places rows of our
 template (taps at the tap pitch, fill, MX rows sharing rails), finds pin access points from the cells' LEF and
@@ -77,7 +104,7 @@ netgen LVS against the hand netlist.
 
 | macro | what | size |
 |---|---|---|
-| `xc_chain` | launch `dfn_1` -> six XC-Domino stages (NAND4, NOR4, ...) as inverters on A/A_N -> capture `dfn_1` | 49.22 x 7.14 um |
+| `xc_chain` | launch `dfn_1` -> six XC-Domino stages (NAND4, NOR4, ...) as inverters on A/A_N -> capture `dfn_1` | 50.14 x 7.14 um |
 | `sr_chain` | the same with SR-Domino AND4/OR4 | 45.08 x 7.14 um |
 | `kit_chain` | the reference: kit `nand4_1`/`nor4_1`/`dfrtn_1`/`conb_1` instantiated from PDK_ROOT, the kit's 2.72 um row, same procedures | 30.36 x 8.16 um |
 | `reg_pair` | two registers, the smallest tiling example | 13.34 x 4.76 um |
@@ -87,7 +114,7 @@ stages in rows 0 and 2, and the middle row holds each stage's tie cells right ov
 decap. `damage-macro` shows the checks bite (stage inputs swapped: LVS fails; a stray met2 square: both DRC
 decks fail). Energy, delay, fmax and droop of the three chains: `make measure`, see `docs/energy.md`.
 
-## Views and block (issue 5)
+## Views and blocks
 - `views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`: NLDM Liberty characterized on the
   extracted netlists by `bench/liberty/` (`make liberty-update`); `docs/liberty.md`.
 - `views/voltdom.lef` (cells), `views/voltdom.tlef` (site and layers), `views/voltdom.v` (all Verilog models).
