@@ -27,8 +27,7 @@ Wallace tree (issue 13).
   `voltdom__srdand2_1.v`.
 - Checks run: Magic full DRC between taps 0, KLayout deck 0, netgen LVS against the hand schematic: match uniquely,
   no property errors; abutment with every library cell (mk/abut.mk) in make test.
-- Pin access, OpenROAD's detailed router (the pin_access step, cell alone on a row, signals met1-met5, scripts of
-  the routing branch, /work/wt-route/scripts/pin_access_drt.tcl): B 7, A 7, Y 4, CLK 6, A_N 7, B_N 7, Y_N 4 access points.
+- Pin access: OpenROAD's router finds at least 4 access points on every pin (table below, `make access-update`).
 
 ## Bench results (build/results/domino-*.res, extracted netlist with parasitics, limits in bench/domino/limits.tcl)
 - Function: all 4 words (16 samples: both outputs, precharge and evaluation) right at tt 1.80 V 25 C and ss 1.60 V 100 C.
@@ -36,3 +35,17 @@ Wallace tree (issue 13).
   (limit 0.40); Y glitch 0.010 / 0.013 V (limits 0.18 / 0.16). X_N (parallel A_N B_N): droop 0.000 V; Y_N glitch 0.012 / 0.015 V.
 - Hold at ff 1.80 V 100 C and tt: both nodes above 1.44 V for the whole 5 us run (lowest clock 100 kHz or less);
   lowest X in the 500 ns phase 1.794 V at ff (1.788 V at tt), X_N 1.80 V; both back at 1.80 V at the end (limit 1.71).
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__srdand2_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| B | SIGNAL | 7 | li1 3.660,1.645; li1 3.660,1.700; li1 3.660,1.825; li1 3.660,1.870; li1 3.680,1.700; li1 3.680,1.825 ... |
+| A | SIGNAL | 7 | li1 4.100,1.305; li1 4.100,1.360; li1 4.100,1.385; li1 4.100,1.465; li1 4.100,1.530; li1 4.140,1.360 ... |
+| Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
+| CLK | CLOCK | 6 | met2 3.450,1.360; met2 3.910,1.360; met2 4.370,1.360; met2 4.830,1.360; met2 5.290,1.360; met2 5.750,1.360 |
+| A_N | SIGNAL | 7 | li1 5.520,1.700; li1 5.520,1.825; li1 5.520,1.870; li1 5.540,1.645; li1 5.540,1.700; li1 5.540,1.825 ... |
+| B_N | SIGNAL | 7 | li1 5.060,1.360; li1 5.060,1.385; li1 5.100,1.305; li1 5.100,1.360; li1 5.100,1.385; li1 5.100,1.465 ... |
+| Y_N | SIGNAL | 4 | li1 7.360,0.510; li1 7.820,0.510; li1 8.280,1.190; li1 8.280,0.510 |

@@ -20,8 +20,7 @@ complements). The full adder's carry (issue 13).
   CLK (use clock), Y, Y_N. Hand schematic `voltdom__srdmaj3_1.spice` (placeholders), model `voltdom__srdmaj3_1.v`.
 - Checks run: Magic full DRC between taps 0, KLayout deck 0, netgen LVS against the hand schematic: match uniquely,
   no property errors; abutment with every library cell (mk/abut.mk) in make test.
-- Pin access, OpenROAD's detailed router (pin_access, cell alone on a row, signals met1-met5,
-  /work/wt-route/scripts/pin_access_drt.tcl): Y 4, B 4, C 6, A 5, CLK 4, Y_N 4, B_N 4, C_N 6, A_N 5 access points.
+- Pin access: OpenROAD's router finds at least 4 access points on every pin (table below, `make access-update`).
 
 ## Bench results (build/results/domino-*.res, extracted netlist with parasitics, limits in bench/domino/limits.tcl)
 - Function: all 8 words (32 samples) right at tt 1.80 V 25 C and ss 1.60 V 100 C.
@@ -33,3 +32,19 @@ complements). The full adder's carry (issue 13).
   Damage: `tests/cases/voltdom__case_maj3_sharing.spice` (this network with 15 fF on m) fails the check (droop 1.62 V).
 - Hold at ff 1.80 V 100 C and tt after the worst sequence: above 1.44 V for the whole 5 us run; lowest in the 500 ns
   phase 1.701 V at ff, 1.679 V at tt, back at 1.80 V at the end (limit 1.71).
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__srdmaj3_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
+| B | SIGNAL | 4 | met2 3.910,2.040; met2 4.370,2.040; met2 4.830,2.040; met2 5.290,2.040 |
+| C | SIGNAL | 6 | li1 4.100,1.530; li1 4.980,1.530; met2 4.100,1.360; met2 4.140,1.360; met2 4.980,1.360; met2 5.060,1.360 |
+| A | SIGNAL | 5 | li1 4.540,1.700; li1 4.540,1.825; li1 4.540,1.870; li1 4.600,1.825; li1 4.600,1.870 |
+| CLK | CLOCK | 4 | met2 3.220,1.360; met2 3.220,0.680; met2 8.740,1.360; met2 8.740,0.680 |
+| Y_N | SIGNAL | 4 | li1 10.120,0.510; li1 10.580,0.510; li1 11.040,1.190; li1 11.040,0.510 |
+| B_N | SIGNAL | 4 | met2 6.670,2.040; met2 7.130,2.040; met2 7.590,2.040; met2 8.050,2.040 |
+| C_N | SIGNAL | 6 | li1 6.980,1.530; li1 7.860,1.530; met2 6.900,1.360; met2 6.980,1.360; met2 7.820,1.360; met2 7.860,1.360 |
+| A_N | SIGNAL | 5 | li1 7.360,1.825; li1 7.360,1.870; li1 7.420,1.700; li1 7.420,1.825; li1 7.420,1.870 |

@@ -23,8 +23,7 @@ Dual-rail SR-Domino XOR2/XNOR2 (two single-rail domino gates): `Y = A&B_N | A_N&
   Y, Y_N (output). Hand schematic `voltdom__srdxor2_1.spice` (placeholders), model `voltdom__srdxor2_1.v`.
 - Checks run: Magic full DRC between taps 0, KLayout deck 0, netgen LVS against the hand schematic: match uniquely,
   no property errors; abutment with every library cell (mk/abut.mk) in make test.
-- Pin access, OpenROAD's detailed router (pin_access, cell alone on a row, signals met1-met5,
-  /work/wt-route/scripts/pin_access_drt.tcl): Y 4, B 6, A_N 9, A 5, B_N 7, CLK 4, Y_N 4 access points.
+- Pin access: OpenROAD's router finds at least 4 access points on every pin (table below, `make access-update`).
 
 ## Bench results (build/results/domino-*.res, extracted netlist with parasitics, limits in bench/domino/limits.tcl)
 - Function: all 4 words (16 samples) right at tt 1.80 V 25 C and ss 1.60 V 100 C.
@@ -35,3 +34,17 @@ Dual-rail SR-Domino XOR2/XNOR2 (two single-rail domino gates): `Y = A&B_N | A_N&
   0.023 V ss (clock feed-through; limits 0.18 / 0.16).
 - Hold at ff 1.80 V 100 C and tt after the worst searched sequence: both nodes above 1.44 V for the whole 5 us run;
   lowest in the 500 ns phase 1.797 V (ff), 1.795 V (tt), back at 1.80 V at the end.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__srdxor2_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
+| B | SIGNAL | 6 | li1 3.680,1.870; li1 7.360,1.870; met2 3.680,1.360; met2 3.680,0.680; met2 7.360,1.360; met2 7.360,0.680 |
+| A_N | SIGNAL | 9 | li1 6.440,1.870; li1 6.500,1.870; met1 4.140,1.530; met2 4.100,1.360; met2 4.140,1.360; met2 4.830,1.020 ... |
+| A | SIGNAL | 5 | met2 4.830,2.040; met2 5.290,2.040; met2 5.750,2.040; met2 6.210,2.040; met2 6.670,2.040 |
+| B_N | SIGNAL | 7 | li1 4.980,1.530; li1 5.060,1.360; li1 5.060,1.530; li1 5.520,1.360; li1 5.980,1.360; li1 5.980,1.530 ... |
+| CLK | CLOCK | 4 | met2 3.220,1.360; met2 3.220,0.680; met2 7.820,1.360; met2 7.820,0.680 |
+| Y_N | SIGNAL | 4 | li1 10.120,1.190; li1 10.120,0.510; li1 9.200,0.510; li1 9.660,0.510 |
