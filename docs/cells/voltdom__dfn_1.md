@@ -37,7 +37,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | area (um2) | 29.56 | 29.56 | 29.56 |
-| leakage, cell_leakage_power (nW) | 0.2153 | 0.8566 | 0.1577 |
+| leakage, cell_leakage_power (nW) | 0.0913 | 0.8005 | 0.02022 |
 | CLK input capacitance (fF) | 1.511 | 1.475 | 1.542 |
 | D input capacitance (fF) | 4.4 | 4.466 | 4.323 |
 | D setup_falling to CLK: rise_constraint / fall_constraint (ns) | 0.002166 / -0.09069 | 0.0125 / -0.1437 | -0.01267 / -0.06002 |
@@ -47,19 +47,13 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 12 result lines name this cell, 12 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 6 result lines name this cell, 6 PASS, 0 FAIL.
 
-- `PASS access voltdom__dfn_1 all 4 pins reachable (CLK@0.29,1.19 D@2.75,0.525 Q@11.13,1.145 Q_N@12.13,0.525)`
+- `PASS access voltdom__dfn_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=3 D=4 Q=5 Q_N=5`
 - `PASS damage-bench-swapq func-voltdom__dfn_1-tt with Q and Q_N swapped is rejected`
 - `PASS func-voltdom__dfn_1-ss all 48 samples of Q and Q_N after 24 falling edges match the Verilog model`
 - `PASS func-voltdom__dfn_1-tt all 48 samples of Q and Q_N after 24 falling edges match the Verilog model`
-- `PASS drc_klayout voltdom__dfn_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__dfn_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__dfn_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 27.0373 um2`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load 0.005: table 0.3733 ns, re-simulated 0.3733 ns (-0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load 0.005: table 0.5567 ns, re-simulated 0.5568 ns (-0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load 0.005: table 0.2751 ns, re-simulated 0.275 ns (+0.0 %, limit 10 %)`
-- `PASS damage-liberty-voltdom__dfn_1 copy with voltdom__dfn_1 cell_rise[1][1] 0.3733 -> 0.18665 is caught: liberty-arc-dmg-voltdom__dfn_1-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load...`
 - `PASS lvs voltdom__dfn_1 match uniquely, no property errors, pins [CLK D Q Q_N VGND VNB VPB VPWR ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.

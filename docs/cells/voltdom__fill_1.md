@@ -35,14 +35,12 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 7 result lines name this cell, 7 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 5 result lines name this cell, 5 PASS, 0 FAIL.
 
-- `PASS access voltdom__fill_1 all 0 pins reachable ()`
-- `PASS drc_klayout voltdom__fill_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
+- `PASS access voltdom__fill_1 no signal pins`
 - `PASS drc_magic voltdom__fill_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__fill_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (ll+vgnd@0), XO...`
 - `PASS lvs voltdom__fill_1 no devices in layout or schematic, pins [VGND VNB VPB VPWR ]`
 - `PASS sim.voltdom__fill_1.leak.tt I(VPWR)=1.8pA, limit < 1nA (1 sites)`
 - `PASS sim.voltdom__fill_1.leak.ss I(VPWR)=1.6pA, limit < 1nA (1 sites)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.

@@ -40,14 +40,12 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 7 result lines name this cell, 7 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 5 result lines name this cell, 5 PASS, 0 FAIL.
 
-- `PASS access voltdom__spare_1 all 3 pins reachable (IY@0.76,0.525 NY@1.8,1.145 OY@3.28,1.4)`
-- `PASS drc_klayout voltdom__spare_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
+- `PASS access voltdom__spare_1 OpenROAD pin_access (met1-met5), access points per pin: IY=5 NY=6 OY=4`
 - `PASS drc_magic voltdom__spare_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__spare_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@5...`
 - `PASS lvs voltdom__spare_1 match uniquely, no property errors, pins [IY NY OY VGND VNB VPB VPWR ]`
 - `PASS sim.voltdom__spare_1.tied.tt inputs tied low inside, pulled to VDD by 1GOhm outside; IY=1.800V(exp 1) NY=1.800V(exp 1) OY=1.800V(exp 1)`
 - `PASS sim.voltdom__spare_1.tied.ss inputs tied low inside, pulled to VDD by 1GOhm outside; IY=1.600V(exp 1) NY=1.600V(exp 1) OY=1.600V(exp 1)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.

@@ -58,9 +58,9 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 16 result lines name this cell, 16 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 11 result lines name this cell, 11 PASS, 0 FAIL.
 
-- `PASS access voltdom__srand4_1 all 6 pins reachable (D@3.66,1.645 C@4.1,1.305 B@4.54,1.645 A@4.98,1.305 Y@0.91,0.695 CLK@2.715,1.065)`
+- `PASS access voltdom__srand4_1 OpenROAD pin_access (met1-met5), access points per pin: D=7 C=7 B=7 A=7 Y=4 CLK=3`
 - `PASS share-voltdom__srand4_1-ss X (Y) stack A/B/C/D: droop 0.108 V < 0.400`
 - `PASS glitch-voltdom__srand4_1-ss Y during charge sharing: 0.013 V < 0.160`
 - `PASS func-voltdom__srand4_1-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -69,12 +69,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58
 - `PASS func-voltdom__srand4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS hold-voltdom__srand4_1-ff X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.731 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS hold-voltdom__srand4_1-tt X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.699 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS drc_klayout voltdom__srand4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__srand4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__srand4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3915 ns, re-simulated 0.3913 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.7288 ns, re-simulated 0.7287 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2516 ns, re-simulated 0.2514 ns (+0.1 %, limit 10 %)`
 - `PASS lvs voltdom__srand4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.

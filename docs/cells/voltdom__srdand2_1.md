@@ -61,10 +61,9 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 20 result lines name this cell, 19 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
 
-- `PASS access voltdom__srdand2_1 all 7 pins reachable (B@3.66,1.645 A@4.1,1.305 Y@0.91,0.695 CLK:met1 A_N@5.54,1.645 B_N@5.1,1.315 Y_N@8.29,0.695)`
-- `FAIL block-cells library cells missing from the block: voltdom__srdand2_1 voltdom__srdmaj3_1 voltdom__srdxor2_1`
+- `PASS access voltdom__srdand2_1 OpenROAD pin_access (met1-met5), access points per pin: B=7 A=7 Y=4 CLK=6 A_N=7 B_N=7 Y_N=4`
 - `PASS share-voltdom__srdand2_1-ss X (Y) stack A/B: droop 0.017 V < 0.400`
 - `PASS glitch-voltdom__srdand2_1-ss Y during charge sharing: 0.013 V < 0.160`
 - `PASS share-voltdom__srdand2_1-ss X_N (Y_N) stack A_N B_N: droop 0.000 V < 0.400`
@@ -79,9 +78,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58
 - `PASS hold-voltdom__srdand2_1-ff X_N (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.8 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS hold-voltdom__srdand2_1-tt X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.788 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS hold-voltdom__srdand2_1-tt X_N (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.8 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS drc_klayout voltdom__srdand2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__srdand2_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__srdand2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 17.8785...`
 - `PASS lvs voltdom__srdand2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.

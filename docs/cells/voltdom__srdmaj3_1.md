@@ -69,10 +69,9 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 20 result lines name this cell, 19 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
 
-- `PASS access voltdom__srdmaj3_1 all 9 pins reachable (Y@0.91,0.695 B:met1 C:met1 A@4.54,1.645 CLK:met1 Y_N@11.05,0.695 B_N:met1 C_N:met1 A_N@7.42,1.645)`
-- `FAIL block-cells library cells missing from the block: voltdom__srdand2_1 voltdom__srdmaj3_1 voltdom__srdxor2_1`
+- `PASS access voltdom__srdmaj3_1 OpenROAD pin_access (met1-met5), access points per pin: Y=4 B=4 C=6 A=5 CLK=4 Y_N=4 B_N=4 C_N=6 A_N=5`
 - `PASS share-voltdom__srdmaj3_1-ss X (Y) worst of 32 sequences: A=0 B=1 C=1 -> A=1 B=0 C=0 (switch-level worst, 3 inner terminals): droop 0.128 V < 0.400; the search's 6 sequence(s): worst droop 0.12...`
 - `PASS glitch-voltdom__srdmaj3_1-ss X (Y) output during charge sharing, worst of 32 sequences (A=0 B=0 C=1 -> A=0 B=0 C=1): 0.022 V < 0.160`
 - `PASS share-voltdom__srdmaj3_1-ss X_N (Y_N) worst of 32 sequences: A=1 B=0 C=0 -> A=0 B=1 C=1 (switch-level worst, 3 inner terminals): droop 0.128 V < 0.400; the search's 6 sequence(s): worst droop ...`
@@ -87,9 +86,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58
 - `PASS hold-voltdom__srdmaj3_1-ff X_N (Y_N) after A=1 B=0 C=0 -> A=0 B=1 C=1 (the lowest of 6 sequences of equal switch-level score): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); ...`
 - `PASS hold-voltdom__srdmaj3_1-tt X (Y) after A=0 B=1 C=1 -> A=1 B=0 C=0 (the lowest of 6 sequences of equal switch-level score): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in t...`
 - `PASS hold-voltdom__srdmaj3_1-tt X_N (Y_N) after A=1 B=0 C=0 -> A=0 B=1 C=1 (the lowest of 6 sequences of equal switch-level score): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); ...`
-- `PASS drc_klayout voltdom__srdmaj3_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__srdmaj3_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__srdmaj3_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 24.5858...`
 - `PASS lvs voltdom__srdmaj3_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.

@@ -61,10 +61,9 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 20 result lines name this cell, 19 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
 
-- `PASS access voltdom__srdxor2_1 all 7 pins reachable (Y@0.91,0.695 B:met1 A_N:met1 A:met1 B_N@4.98,1.385 CLK:met1 Y_N@10.13,0.695)`
-- `FAIL block-cells library cells missing from the block: voltdom__srdand2_1 voltdom__srdmaj3_1 voltdom__srdxor2_1`
+- `PASS access voltdom__srdxor2_1 OpenROAD pin_access (met1-met5), access points per pin: Y=4 B=6 A_N=9 A=5 B_N=7 CLK=4 Y_N=4`
 - `PASS share-voltdom__srdxor2_1-ss X (Y) worst of 8 sequences: A=0 B=1 -> A=0 B=0 (switch-level worst, 2 inner terminals): droop 0.006 V < 0.400; the search's 4 sequence(s): worst droop 0.006 V (A=0 ...`
 - `PASS glitch-voltdom__srdxor2_1-ss X (Y) output during charge sharing, worst of 8 sequences (A=1 B=1 -> A=1 B=1): 0.023 V < 0.160`
 - `PASS share-voltdom__srdxor2_1-ss X_N (Y_N) worst of 8 sequences: A=1 B=1 -> A=1 B=0 (switch-level worst, 2 inner terminals): droop 0.008 V < 0.400; the search's 4 sequence(s): worst droop 0.008 V (...`
@@ -79,9 +78,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58
 - `PASS hold-voltdom__srdxor2_1-ff X_N (Y_N) after A=0 B=1 -> A=1 B=0 (the lowest of 4 sequences of equal switch-level score): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 5...`
 - `PASS hold-voltdom__srdxor2_1-tt X (Y) after A=1 B=1 -> A=0 B=0 (the lowest of 4 sequences of equal switch-level score): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 n...`
 - `PASS hold-voltdom__srdxor2_1-tt X_N (Y_N) after A=0 B=1 -> A=1 B=0 (the lowest of 4 sequences of equal switch-level score): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 5...`
-- `PASS drc_klayout voltdom__srdxor2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__srdxor2_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__srdxor2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 22.1817...`
 - `PASS lvs voltdom__srdxor2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.

@@ -17,7 +17,7 @@ Full description: [cells/voltdom__xcnor4_1/cell.md](../../cells/voltdom__xcnor4_
 
 ## Size and pins
 
-7.360 x 2.380 um (16 sites of `voltdom_site`), 17.517 um2; LEF class `CORE`, symmetry `X Y`.
+7.820 x 2.380 um (17 sites of `voltdom_site`), 18.612 um2; LEF class `CORE`, symmetry `X Y`.
 
 | pin | direction | use | layers (LEF) | antenna (LEF) |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Full description: [cells/voltdom__xcnor4_1/cell.md](../../cells/voltdom__xcnor4_
 | A | input | signal | li1 | ANTENNAGATEAREA 0.063000 |
 | CLK | input | clock | li1 | ANTENNAGATEAREA 0.189000 |
 | Y_N | output | signal | li1 | ANTENNADIFFAREA 0.243600 |
-| Y | output | signal | li1 | ANTENNADIFFAREA 0.243600 |
+| Y | output | signal | li1, met1 | ANTENNADIFFAREA 0.243600 |
 | VGND | inout | ground | li1, met1 | - |
 | VPWR | inout | power | li1, met1 | - |
 | VPB | inout | power | nwell | - |
@@ -43,43 +43,43 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| area (um2) | 17.52 | 17.52 | 17.52 |
-| leakage, cell_leakage_power (nW) | 0.0607 | 0.5185 | 214.6 |
-| A input capacitance (fF) | 0.7394 | 0.7401 | 0.7445 |
-| B input capacitance (fF) | 0.6249 | 0.6256 | 0.63 |
-| C input capacitance (fF) | 0.7652 | 0.7659 | 0.7704 |
-| D input capacitance (fF) | 0.6185 | 0.6192 | 0.6236 |
-| A_N input capacitance (fF) | 0.5797 | 0.5818 | 0.5831 |
-| B_N input capacitance (fF) | 0.7869 | 0.7873 | 0.7847 |
-| C_N input capacitance (fF) | 0.6459 | 0.646 | 0.6432 |
-| D_N input capacitance (fF) | 0.8839 | 0.8712 | 0.8969 |
-| CLK input capacitance (fF) | 1.884 | 1.839 | 1.918 |
-| CLK -> Y rising_edge when `!A&A_N&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.3053 / 0.1354 | 0.5152 / 0.2008 | 0.2036 / 0.0998 |
-| CLK -> Y falling_edge when `!A&A_N&!B&B_N&!C&C_N&!D&D_N`: cell_fall / fall_transition (ns) | 0.2191 / 0.06152 | 0.3039 / 0.09754 | 0.168 / 0.04534 |
-| CLK -> Y_N rising_edge when `A&!A_N&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.2356 / 0.1223 | 0.3731 / 0.1763 | 0.1663 / 0.09169 |
-| CLK -> Y_N falling_edge when `A&!A_N&!B&B_N&!C&C_N&!D&D_N`: cell_fall / fall_transition (ns) | 0.2595 / 0.06587 | 0.3696 / 0.1022 | 0.1943 / 0.04866 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04713 / -0.1465 | -0.08077 / -0.2094 | -0.03033 / -0.09613 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.1966 | 0.2928 | 0.1496 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04348 / -0.1462 | -0.07505 / -0.2091 | -0.0274 / -0.08737 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.195 | 0.29 | 0.1432 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03814 / -0.1276 | -0.0671 / -0.2075 | -0.02313 / -0.08468 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.1914 | 0.2841 | 0.1375 |
-| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.0321 / -0.1165 | -0.05897 / -0.1824 | -0.01827 / -0.0844 |
-| D hold_rising to CLK: fall_constraint (ns) | 0.1855 | 0.275 | 0.1365 |
-| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.07194 / -0.1795 | -0.1275 / -0.3055 | -0.0427 / -0.1165 |
-| A_N hold_rising to CLK: fall_constraint (ns) | 0.2484 | 0.4093 | 0.1688 |
-| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05466 / -0.1773 | -0.09019 / -0.2773 | -0.03278 / -0.1156 |
-| B_N hold_rising to CLK: fall_constraint (ns) | 0.2384 | 0.4009 | 0.1658 |
-| C_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04216 / -0.1485 | -0.06311 / -0.2474 | -0.02726 / -0.1139 |
-| C_N hold_rising to CLK: fall_constraint (ns) | 0.2296 | 0.3863 | 0.1604 |
-| D_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03302 / -0.1451 | -0.0456 / -0.2179 | -0.02299 / -0.0855 |
-| D_N hold_rising to CLK: fall_constraint (ns) | 0.2248 | 0.3767 | 0.1528 |
+| area (um2) | 18.61 | 18.61 | 18.61 |
+| leakage, cell_leakage_power (nW) | 0.0607 | 0.5185 | 0.01247 |
+| A input capacitance (fF) | 0.7808 | 0.7816 | 0.786 |
+| B input capacitance (fF) | 0.7311 | 0.7318 | 0.7363 |
+| C input capacitance (fF) | 0.7956 | 0.7964 | 0.8008 |
+| D input capacitance (fF) | 0.7184 | 0.7191 | 0.7235 |
+| A_N input capacitance (fF) | 0.6758 | 0.6778 | 0.6791 |
+| B_N input capacitance (fF) | 0.823 | 0.8235 | 0.8209 |
+| C_N input capacitance (fF) | 0.7477 | 0.7478 | 0.745 |
+| D_N input capacitance (fF) | 0.9139 | 0.9011 | 0.9272 |
+| CLK input capacitance (fF) | 1.885 | 1.84 | 1.919 |
+| CLK -> Y rising_edge when `!A&A_N&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.3129 / 0.1391 | 0.528 / 0.2066 | 0.2087 / 0.1028 |
+| CLK -> Y falling_edge when `!A&A_N&!B&B_N&!C&C_N&!D&D_N`: cell_fall / fall_transition (ns) | 0.2237 / 0.06384 | 0.3112 / 0.1007 | 0.1713 / 0.04697 |
+| CLK -> Y_N rising_edge when `A&!A_N&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.2406 / 0.1228 | 0.3821 / 0.1773 | 0.1697 / 0.09218 |
+| CLK -> Y_N falling_edge when `A&!A_N&!B&B_N&!C&C_N&!D&D_N`: cell_fall / fall_transition (ns) | 0.2661 / 0.06698 | 0.3797 / 0.104 | 0.199 / 0.0501 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04737 / -0.1467 | -0.08123 / -0.2105 | -0.03064 / -0.1139 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.1982 | 0.3023 | 0.1547 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04415 / -0.1465 | -0.07619 / -0.2097 | -0.02797 / -0.09476 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.1971 | 0.2942 | 0.1508 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03924 / -0.1458 | -0.06869 / -0.2089 | -0.02391 / -0.08593 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.1948 | 0.2901 | 0.142 |
+| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03299 / -0.1197 | -0.06012 / -0.1935 | -0.019 / -0.08451 |
+| D hold_rising to CLK: fall_constraint (ns) | 0.1905 | 0.2838 | 0.1374 |
+| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.07277 / -0.1815 | -0.1284 / -0.3081 | -0.04332 / -0.118 |
+| A_N hold_rising to CLK: fall_constraint (ns) | 0.2529 | 0.4155 | 0.1688 |
+| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05574 / -0.1777 | -0.0916 / -0.2822 | -0.03357 / -0.1157 |
+| B_N hold_rising to CLK: fall_constraint (ns) | 0.2447 | 0.4088 | 0.1671 |
+| C_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04314 / -0.1504 | -0.06432 / -0.2528 | -0.02805 / -0.1145 |
+| C_N hold_rising to CLK: fall_constraint (ns) | 0.2328 | 0.3958 | 0.1625 |
+| D_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03412 / -0.1458 | -0.04703 / -0.2246 | -0.02391 / -0.08684 |
+| D_N hold_rising to CLK: fall_constraint (ns) | 0.2278 | 0.3836 | 0.1561 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58 UTC): 22 result lines name this cell, 22 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
 
-- `PASS access voltdom__xcnor4_1 all 11 pins reachable (A_N@3.7,1.31 B_N@4.14,1.225 C_N@4.58,1.225 D_N@5.02,1.225 D@5.46,1.31 C@5.9,1.31 B@6.34,1.31 A@6.78,1.31 CLK@1.4,0.975 Y_N@0.28,0.525 Y@2.92,0.805)`
+- `PASS access voltdom__xcnor4_1 OpenROAD pin_access (met1-met5), access points per pin: A_N=2 B_N=3 C_N=3 D_N=3 D=2 C=2 B=2 A=2 CLK=5 Y_N=4 Y=4`
 - `PASS share-voltdom__xcnor4_1-ss XP (Y_N) stack A B C D: droop 0.020 V < 0.400`
 - `PASS glitch-voltdom__xcnor4_1-ss Y_N during charge sharing: 0.003 V < 0.160`
 - `PASS share-voltdom__xcnor4_1-ss XS (Y) stack A_N/B_N/C_N/D_N: droop 0.246 V < 0.400`
@@ -94,12 +94,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 10:58
 - `PASS hold-voltdom__xcnor4_1-ff XS (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.635 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS hold-voltdom__xcnor4_1-tt XP (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.772 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS hold-voltdom__xcnor4_1-tt XS (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.575 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS drc_klayout voltdom__xcnor4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__xcnor4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__xcnor4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 (vgnd@...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__xcnor4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3053 ns, re-simulated 0.3051 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__xcnor4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.5152 ns, re-simulated 0.5152 ns (-0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__xcnor4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2036 ns, re-simulated 0.2033 ns (+0.1 %, limit 10 %)`
 - `PASS lvs voltdom__xcnor4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` FAIL (1), `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` FAIL (1).
+Library-wide checks that include this cell: `lef-views` PASS.
