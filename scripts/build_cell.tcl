@@ -8,7 +8,9 @@ source $top/lib/voltdom.tcl
 # Optional env VD_PATCH: a Tcl file sourced after the library, used only by the damage tests (tests/cases/).
 if {[info exists env(VD_PATCH)] && $env(VD_PATCH) ne ""} { source $env(VD_PATCH) }
 
-if {[catch {source $top/cells/$cellname/layout.tcl} msg]} {
+# (env CELL_DIR: a folder outside cells/, for the work-in-progress cells of wip/, see wip/check.sh)
+set celldir [expr {[info exists env(CELL_DIR)] ? $env(CELL_DIR) : "$top/cells/$cellname"}]
+if {[catch {source $celldir/layout.tcl} msg]} {
     puts stderr "ERROR: $msg"
     exit 1
 }

@@ -1,12 +1,12 @@
 // voltdom_showcase: a small block that uses every voltdom library cell at least once, for the
 // place-and-route check (blocks/showcase/flow.tcl, docs/block.md). Not a useful circuit: one dual-rail
-// domino stage of each kind, single-rail domino AND4/OR4, the dual-rail AND2/XOR2/MAJ3, two negative-edge registers, tie cells, a spare
+// domino stage of each kind, single-rail domino AND4/OR4, two negative-edge registers, tie cells, a spare
 // cell, an antenna diode and explicit fill/decap cells. The flow adds well taps and more fill.
 // Power pins are left to the flow (global connection: VPWR/VPB -> VPWR, VGND/VNB -> VGND).
-module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy, sum, sum_n, cy, cy_n);
+module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy);
     input  clk, a, b, c, d, a_n, b_n, c_n, d_n, e;
-    output q0, q1, q0_n, q1_n, y, s, ny, oy, sum, sum_n, cy, cy_n;
-    wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y, pp, pp_n;
+    output q0, q1, q0_n, q1_n, y, s, ny, oy;
+    wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y;
 
     voltdom__tiehi_1   u_hi   (.HI(hi));
     voltdom__tielo_1   u_lo   (.LO(lo));
@@ -21,10 +21,6 @@ module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q
     // single-rail domino gates fed by the dual-rail outputs
     voltdom__srand4_1  u_and  (.CLK(clk), .A(y), .B(hi), .C(a), .D(b), .Y(and_y));
     voltdom__sror4_1   u_or   (.CLK(clk), .A(nor_y_n), .B(nor_y), .C(c), .D(d), .Y(or_y));
-    // the Wallace tree's dual-rail gates: a partial product a&b, then the sum and carry of (a&b, c, d)
-    voltdom__srdand2_1 u_pp   (.CLK(clk), .A(a), .A_N(a_n), .B(b), .B_N(b_n), .Y(pp), .Y_N(pp_n));
-    voltdom__srdxor2_1 u_sum  (.CLK(clk), .A(pp), .A_N(pp_n), .B(c), .B_N(c_n), .Y(sum), .Y_N(sum_n));
-    voltdom__srdmaj3_1 u_cy   (.CLK(clk), .A(pp), .A_N(pp_n), .B(c), .B_N(c_n), .C(d), .C_N(d_n), .Y(cy), .Y_N(cy_n));
     // capture on the falling clock edge (end of evaluation)
     voltdom__dfn_1     u_q0   (.CLK(clk), .D(and_y), .Q(q0), .Q_N(q0_n));
     voltdom__dfn_1     u_q1   (.CLK(clk), .D(or_y), .Q(q1), .Q_N(q1_n));

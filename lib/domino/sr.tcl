@@ -179,6 +179,8 @@ namespace eval sr {
     # x of a drawn coordinate in the cell (after the transform): for links between the rails
     proc cx {x} { return [vd::tx $x] }
 
+    # (stack and link join pads on met2; used by the work-in-progress cells in wip/ only: in the showcase block the
+    # met2 of those joins walled in pins and OpenROAD's router left 24 met2 shorts, so library cells keep off met2)
     # A stack from a li1 pad up to met2 at (x y): mcon, a 0.26 x 0.32 met1 pad (m1.4/m1.5 around the mcon,
     # via.4a/via.5a around via1, m1.6 area 0.083), via1 and the same met2 pad (m2.4/m2.5). 0.26 wide, so stacks
     # on neighbouring gate pads (0.44 apart) keep 0.18 between their met1 and met2 pads. Coordinates as drawn
@@ -192,6 +194,23 @@ namespace eval sr {
         vd::rect metal2 [g [expr {$x-0.13}]] [g [expr {$y-0.16}]] [g [expr {$x+0.13}]] [g [expr {$y+0.16}]]
     }
     proc m2 {args} { vd::wire metal2 0.14 {*}$args }
+
+    # The clock of a rail brought to met1 for the link to the other rail's clock: an mcon at height y over the
+    # foot's gate pad, its li1 lifted from the pad (footless: on a li1 stub right of the precharge pad, at the
+    # pad's height; higher, its li1 would come within li.3 of the precharge's VPWR column). Returns the mcon's
+    # {x y} as drawn; the caller joins the two rails' mcons on met1 at that y.
+    proc clklink {y} {
+        set px [get px]; set Lm [get Lmid]
+        if {[get footed]} {
+            set x [g [expr {[get col0] + 0.22}]]
+            vd::li $x $Lm $x $y
+        } else {
+            set x [g [expr {$px + 0.22}]]; set y $Lm
+            vd::li $px $Lm $x $Lm
+        }
+        vd::mcon $x $y
+        return [list $x $y]
+    }
 
     # Join gate pads of one input net on met2: pads {x ypad ...} in cell coordinates (no transform), each
     # pad's li1 taken to its stack (a lo pad's stack on the pad, a hi pad's 0.225 lower, clear of the VPWR

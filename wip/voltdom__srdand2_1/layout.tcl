@@ -12,18 +12,9 @@ vd::begin voltdom__srdand2_1 [sr::pair_sites [llength $g1]]
 set off [expr {$footed ? 1 : 0}]
 set pw [sr::get pd_w]; set fw [sr::get foot_w]
 set wb [expr {$footed ? $fw : $pw}]
-# the clock link: a stack above the foot's gate pad (footless: on a li stub right of the precharge pad),
-# 1.40 high, clear of the X tracks; the two stacks are joined on met2
-set ylk 1.40
-proc clklink {} {
-    global footed ylk
-    set px [sr::get px]; set Lm [sr::get Lmid]
-    set x [expr {$footed ? [sr::g [expr {[sr::get col0] + 0.22}]] : [sr::g [expr {$px + 0.22}]]}]
-    if {!$footed} { vd::li $px $Lm $x $Lm }
-    vd::li $x $Lm $x $ylk
-    sr::stack $x $ylk
-    return $x
-}
+# the clock link (sr::clklink): an mcon over each foot's gate pad at y 1.30 (footless: on a li1 stub right of the
+# precharge pad, at its height), clear of the X tracks; the two joined on met1 across the middle
+set ylk 1.30
 
 # --- rail Y: AND2, as srand4_1 with two inputs ---
 set col0 [sr::front X]
@@ -32,9 +23,15 @@ vd::li $col0 [sr::g [expr {0.28 + $wb / 2.0}]] $col0 0
 set xcol [sr::g [expr {$col0 + 0.44 * [llength $g1]}]]
 vd::mcon $xcol $lt
 sr::xlow $lt $xcol
-foreach {n x y} $pins1 { sr::padpin $n $x $y input signal }
+# the pins of low pads (under the clock's met1) reach up 0.35 in li1, so a router's mcon and met1 pad land above it
+proc inpin {n x y} {
+    if {abs($y - [sr::get lo]) < 1e-9} {
+        vd::pin $n locali [sr::g [expr {$x - 0.085}]] [sr::g [expr {$y - 0.165}]] [sr::g [expr {$x + 0.085}]] [sr::g [expr {$y + 0.165 + 0.35}]] input signal
+    } else { sr::padpin $n $x $y input signal }
+}
+foreach {n x y} $pins1 { inpin $n $x $y }
 sr::pins Y
-set k1 [sr::cx [clklink]]
+lassign [sr::clklink $ylk] k1 yk; set k1 [sr::cx $k1]
 
 # --- rail Y_N: OR2 of the complements, as sror4_1 with two inputs, mirrored ---
 sr::mirror
@@ -56,10 +53,10 @@ if {$footed} {
 }
 vd::mcon $xc2 $xm
 sr::xlow $xm $xc2
-foreach {n x y} $pins2 { sr::padpin $n $x $y input signal }
+foreach {n x y} $pins2 { inpin $n $x $y }
 vd::pin Y_N locali 0.825 0.5 0.995 1.9 output signal
-set k2 [sr::cx [clklink]]
+lassign [sr::clklink $ylk] k2 yk; set k2 [sr::cx $k2]
 sr::unmirror
-# (CLK pin on the Y rail's precharge pad, drawn by sr::pins); the Y_N rail's clock joins it on met2
-sr::m2 $k1 $ylk $k2 $ylk
+# (CLK pin on the Y rail's precharge pad, drawn by sr::pins); the Y_N rail's clock joins it on met1
+vd::m1 $k1 $yk $k2 $yk
 vd::finish "CORE"

@@ -9,10 +9,10 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 - `platform/voltdom`: an OpenROAD-flow-scripts platform; `make orfs` (in `make test`) routes the showcase with it
   and checks the merged GDS (kit deck, Magic, LVS); `docs/orfs.md`.
 - `docs/cells/<cell>.md`: one datasheet per cell with a layout picture (`make datasheets-update`).
-- Dual-rail SR-Domino cells for the Wallace tree (issue 13): `voltdom__srdand2_1`, `voltdom__srdxor2_1`,
-  `voltdom__srdmaj3_1`; SR drawing procedures moved to `lib/domino/sr.tcl` (srand4/sror4 unchanged), `vd::transform`
-  draws a mirrored copy; the domino bench searches the worst charge-sharing sequence of non-stack pull-downs.
-  `wip/voltdom__srdxor3_1`: the XOR3's circuit and worst charge sharing (no layout yet).
+- SR drawing procedures moved to `lib/domino/sr.tcl` (srand4/sror4 unchanged), `vd::transform` draws a shifted or
+  mirrored copy; the domino bench searches the worst charge-sharing sequence of pull-downs that are not plain stacks
+  (damage case `voltdom__case_maj3_sharing`). Work in progress, not library cells: the dual-rail SR-Domino AND2,
+  XOR2, MAJ3 and XOR3 of issue 13 in `wip/` (`wip/README.md`, `wip/check.sh`).
 - Liberty ff -40 C: the XC cells' precharge leakage was an unconverged operating point (643.8 nW, now 0.009352 nW);
   leakage ops converge (itl1 5000) or are refused; checks `liberty-leak` and `liberty-op` (`docs/liberty.md`).
 - Liberty dfn_1 leakage: states by a 1 ms transient at gmin 1e-18 (was 1 us at 1e-12, not settled: ff -40 C

@@ -81,13 +81,10 @@ the tie cell's inner node cut and the untied spare's NAND2 inputs swapped (LVS).
 
 ## Dynamic cells and their sizes
 Cross-coupled Domino NAND4/NOR4 (`voltdom__xcnand4_1`, `voltdom__xcnor4_1`: dual-rail, each keeper gated by
-the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`), the
-dual-rail SR-Domino gates of the Wallace tree (issue 13; two single-rail gates per rail pair, the second drawn
-mirrored, inputs joined on met2): AND2 `voltdom__srdand2_1` (Y = A&B, Y_N = A_N|B_N), XOR2/XNOR2
-`voltdom__srdxor2_1`, MAJ3 `voltdom__srdmaj3_1` (the three-input XOR is in `wip/voltdom__srdxor3_1`: circuit and
-worst charge sharing, no layout yet), and the
+the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`) and the
 static negative-edge register `voltdom__dfn_1` (launch and capture; clock scheme in `docs/clocking.md`).
-The SR drawing procedures are `lib/domino/sr.tcl`.
+The SR drawing procedures are `lib/domino/sr.tcl`. The dual-rail SR-Domino gates of the Wallace tree (issue 13:
+AND2, XOR2/XNOR2, MAJ3, XOR3) are work in progress in `wip/` (`wip/README.md`): not library cells yet.
 Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters) is held in
 `tech/domino.tcl`; layouts read it and schematics carry it as placeholders (`w={xc_keeper_w}`), so after
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.

@@ -14,7 +14,7 @@
 
 ## Block `blocks/showcase`
 `showcase.v` uses every library cell (xc NAND4/NOR4, SR AND4/OR4, two dfn, tie hi/lo, spare, diode, fill,
-decap); `flow.tcl` is a plain OpenROAD script: 7 rows of 66 sites (5 before the dual-rail AND2/XOR2/MAJ3 joined), taps (`tapcell`, taps at both row ends,
+decap); `flow.tcl` is a plain OpenROAD script: 5 rows of 66 sites, taps (`tapcell`, taps at both row ends,
 gaps measured against `tap_pitch` 25.76), met1 follow-pin rails + met4 straps, IO pins, global/detailed
 placement, filler (decap_8, decap_4, fill_2, fill_1), global and detailed routing (signals met2..met4, met1
 only for pin pads). `scripts/block_run.sh showcase` runs it into `build/block/showcase/`, merges the routed
@@ -125,3 +125,18 @@ Earlier finding: `u_or/A` was unconstrained (the only u_nor CLK->Y_N arc has `wh
 under the block's old tie-hi on B_N/C_N/D_N with A on `e`). With every output connected (u_nor now takes the
 NAND4's dual-rail result) block-sta passes at the three corners on the committed Liberty views (2026-12-16);
 the `when` condition in bench/liberty/char.py was not changed, so other tie patterns can still hide arcs.
+
+## Router settings tried against the random blocks' run time (2026-12-16)
+The four random blocks dominate `make test` on 2 cores (401..904 s each in a fresh-clone `taskset -c 0,1 .ci/run`).
+Single-thread runs of `scripts/block_flow.tcl` (one core each, shared 8-core machine; seconds to 0 violations):
+
+| block | default (1 free site beside xc, adjustment 0.2) | 2 free sites | met1 adjustment 0.5 | 2 sites + met1 0.5 | met1 0.8 |
+|---|---|---|---|---|---|
+| random_s1 40 % | 537 | 228 | 1248 | 155 | 283 |
+| random_s1 60 % | 704 | > 1100 (stopped at 27 violations) | 240 | > 1100 (stopped at 36) | - |
+| random_s2 40 % | 335 | - | - | 126 | - |
+| random_s2 60 % | 144 | 286 | - | 217 | - |
+
+No setting is faster on every block: the router's time goes to the first iterations' 150..370 shorts at the xc
+cells' eight inputs (3.2 um, one or two free met1 tracks between the cell's own met1), and which block suffers moves
+with the setting. The defaults stay; the fix belongs in the xc layout (less met1 over the input band).

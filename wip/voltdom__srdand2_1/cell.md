@@ -1,5 +1,7 @@
 # voltdom__srdand2_1
 
+**Work in progress, not a library cell** (`wip/README.md`): every check of wip/check.sh passes, but the showcase block does not route clean with it yet.
+
 Dual-rail SR-Domino AND2 (two single-rail domino gates, reference paper section 2, fig. 1 b, in dual-rail form):
 `Y = A&B` and `Y_N = A_N|B_N` (= `!(A&B)` for dual-rail inputs) during evaluation. The partial products of the 4x4
 Wallace tree (issue 13).

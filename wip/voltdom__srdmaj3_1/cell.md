@@ -1,5 +1,7 @@
 # voltdom__srdmaj3_1
 
+**Work in progress, not a library cell** (`wip/README.md`): every check of wip/check.sh passes, but the showcase block does not route clean with it yet.
+
 Dual-rail SR-Domino MAJ3 (two single-rail domino gates): `Y = A&B | B&C | C&A` and `Y_N = A_N&B_N | B_N&C_N | C_N&A_N`
 (= `!MAJ(A,B,C)` for dual-rail inputs: majority is self-dual, so the complement rail is the same network on the
 complements). The full adder's carry (issue 13).

@@ -1,5 +1,7 @@
 # voltdom__srdxor2_1
 
+**Work in progress, not a library cell** (`wip/README.md`): every check of wip/check.sh passes, but the showcase block does not route clean with it yet.
+
 Dual-rail SR-Domino XOR2/XNOR2 (two single-rail domino gates): `Y = A&B_N | A_N&B` (= `A^B`) and
 `Y_N = A&B | A_N&B_N` (= `!(A^B)`) during evaluation, for dual-rail inputs. The half adder's sum (issue 13).
 
