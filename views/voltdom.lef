@@ -694,689 +694,6 @@ MACRO voltdom__srand4_1
   END
 END voltdom__srand4_1
 
-MACRO voltdom__srdand2_1
-  CLASS CORE ;
-  FOREIGN voltdom__srdand2_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 9.200 BY 2.380 ;
-  SYMMETRY X Y ;
-  SITE voltdom_site ;
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    PORT
-      LAYER li1 ;
-        RECT 3.575 1.560 3.745 2.090 ;
-    END
-  END B
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.015 1.220 4.185 1.550 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
-    ANTENNADIFFAREA 0.243600 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.825 0.610 0.995 2.120 ;
-        RECT 1.830 0.610 2.000 0.690 ;
-        RECT 0.825 0.440 2.000 0.610 ;
-        RECT 0.825 0.260 0.995 0.440 ;
-        RECT 1.830 0.360 2.000 0.440 ;
-    END
-  END Y
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNAGATEAREA 0.252000 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.495 1.150 2.665 1.230 ;
-        RECT 3.135 1.150 3.305 1.485 ;
-        RECT 2.495 0.980 3.305 1.150 ;
-        RECT 2.495 0.900 2.665 0.980 ;
-        RECT 3.135 0.900 3.305 0.980 ;
-        RECT 5.895 1.150 6.065 1.485 ;
-        RECT 6.535 1.150 6.705 1.230 ;
-        RECT 5.895 0.980 6.705 1.150 ;
-        RECT 5.895 0.900 6.065 0.980 ;
-        RECT 6.535 0.900 6.705 0.980 ;
-      LAYER met1 ;
-        RECT 3.090 1.240 3.350 1.560 ;
-        RECT 5.850 1.240 6.110 1.560 ;
-      LAYER met2 ;
-        RECT 3.090 1.470 3.350 1.560 ;
-        RECT 5.850 1.470 6.110 1.560 ;
-        RECT 3.090 1.330 6.110 1.470 ;
-        RECT 3.090 1.240 3.350 1.330 ;
-        RECT 5.850 1.240 6.110 1.330 ;
-    END
-  END CLK
-  PIN A_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    PORT
-      LAYER li1 ;
-        RECT 5.455 1.560 5.625 2.090 ;
-    END
-  END A_N
-  PIN B_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    PORT
-      LAYER li1 ;
-        RECT 5.015 1.220 5.185 1.550 ;
-    END
-  END B_N
-  PIN Y_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
-    ANTENNADIFFAREA 0.243600 ;
-    PORT
-      LAYER li1 ;
-        RECT 7.200 0.610 7.370 0.690 ;
-        RECT 8.205 0.610 8.375 2.120 ;
-        RECT 7.200 0.440 8.375 0.610 ;
-        RECT 7.200 0.360 7.370 0.440 ;
-        RECT 8.205 0.260 8.375 0.440 ;
-    END
-  END Y_N
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.385 0.085 0.555 0.720 ;
-        RECT 2.915 0.085 3.085 0.720 ;
-        RECT 6.115 0.085 6.285 0.720 ;
-        RECT 8.645 0.085 8.815 0.720 ;
-        RECT 0.000 -0.085 9.200 0.085 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 9.200 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 9.200 2.465 ;
-        RECT 0.385 1.660 0.555 2.295 ;
-        RECT 1.385 1.660 1.555 2.295 ;
-        RECT 2.715 1.660 2.885 2.295 ;
-        RECT 6.315 1.660 6.485 2.295 ;
-        RECT 7.645 1.660 7.815 2.295 ;
-        RECT 8.645 1.660 8.815 2.295 ;
-      LAYER met1 ;
-        RECT 0.000 2.140 9.200 2.620 ;
-    END
-  END VPWR
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.130 9.390 2.570 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 9.200 1.130 ;
-    END
-  END VNB
-  OBS
-      LAYER li1 ;
-        RECT 2.275 1.635 2.445 2.120 ;
-        RECT 6.755 1.635 6.925 2.120 ;
-        RECT 0.385 1.275 0.555 1.355 ;
-        RECT 8.645 1.275 8.815 1.355 ;
-        RECT 0.305 1.105 0.635 1.275 ;
-        RECT 8.565 1.105 8.895 1.275 ;
-        RECT 0.385 1.025 0.555 1.105 ;
-        RECT 3.355 0.260 3.525 0.720 ;
-        RECT 3.795 0.260 3.965 0.720 ;
-        RECT 4.235 0.260 4.405 0.720 ;
-        RECT 4.795 0.260 4.965 0.720 ;
-        RECT 5.235 0.260 5.405 1.050 ;
-        RECT 8.645 1.025 8.815 1.105 ;
-        RECT 5.675 0.260 5.845 0.720 ;
-      LAYER met1 ;
-        RECT 2.215 1.870 2.505 1.945 ;
-        RECT 0.400 1.730 2.505 1.870 ;
-        RECT 0.400 1.335 0.540 1.730 ;
-        RECT 2.215 1.655 2.505 1.730 ;
-        RECT 6.695 1.870 6.985 1.945 ;
-        RECT 6.695 1.730 8.800 1.870 ;
-        RECT 6.695 1.655 6.985 1.730 ;
-        RECT 0.325 1.045 0.615 1.335 ;
-        RECT 2.290 0.600 2.430 1.655 ;
-        RECT 5.175 0.955 5.465 1.030 ;
-        RECT 6.770 0.955 6.910 1.655 ;
-        RECT 8.660 1.335 8.800 1.730 ;
-        RECT 8.585 1.045 8.875 1.335 ;
-        RECT 5.175 0.815 6.910 0.955 ;
-        RECT 5.175 0.740 5.465 0.815 ;
-        RECT 4.175 0.600 4.465 0.675 ;
-        RECT 2.290 0.460 4.465 0.600 ;
-        RECT 4.175 0.385 4.465 0.460 ;
-        RECT 4.735 0.600 5.025 0.675 ;
-        RECT 5.615 0.600 5.905 0.675 ;
-        RECT 4.735 0.460 5.905 0.600 ;
-        RECT 4.735 0.385 5.025 0.460 ;
-        RECT 5.615 0.385 5.905 0.460 ;
-  END
-END voltdom__srdand2_1
-
-MACRO voltdom__srdmaj3_1
-  CLASS CORE ;
-  FOREIGN voltdom__srdmaj3_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 11.960 BY 2.380 ;
-  SYMMETRY X Y ;
-  SITE voltdom_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
-    ANTENNADIFFAREA 0.243600 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.825 0.610 0.995 2.120 ;
-        RECT 1.830 0.610 2.000 0.690 ;
-        RECT 0.825 0.440 2.000 0.610 ;
-        RECT 0.825 0.260 0.995 0.440 ;
-        RECT 1.830 0.360 2.000 0.440 ;
-    END
-  END Y
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 3.575 1.560 3.745 2.090 ;
-        RECT 5.335 1.615 5.505 2.090 ;
-      LAYER met1 ;
-        RECT 3.530 1.540 3.790 1.860 ;
-        RECT 5.290 1.540 5.550 1.860 ;
-      LAYER met2 ;
-        RECT 3.590 2.000 5.490 2.140 ;
-        RECT 3.590 1.860 3.730 2.000 ;
-        RECT 5.350 1.860 5.490 2.000 ;
-        RECT 3.530 1.540 3.790 1.860 ;
-        RECT 5.290 1.540 5.550 1.860 ;
-    END
-  END B
-  PIN C
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.015 1.220 4.185 1.550 ;
-        RECT 4.895 1.220 5.065 1.550 ;
-      LAYER met1 ;
-        RECT 3.970 1.225 4.230 1.545 ;
-        RECT 4.850 1.225 5.110 1.545 ;
-      LAYER met2 ;
-        RECT 3.970 1.225 4.230 1.545 ;
-        RECT 4.850 1.225 5.110 1.545 ;
-        RECT 4.030 1.070 4.170 1.225 ;
-        RECT 4.910 1.070 5.050 1.225 ;
-        RECT 4.030 0.930 5.050 1.070 ;
-    END
-  END C
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.455 1.560 4.625 2.090 ;
-    END
-  END A
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNAGATEAREA 0.252000 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.495 1.150 2.665 1.230 ;
-        RECT 3.135 1.150 3.305 1.485 ;
-        RECT 2.495 0.980 3.305 1.150 ;
-        RECT 2.495 0.900 2.665 0.980 ;
-        RECT 3.135 0.900 3.305 0.980 ;
-        RECT 8.655 1.150 8.825 1.485 ;
-        RECT 9.295 1.150 9.465 1.230 ;
-        RECT 8.655 0.980 9.465 1.150 ;
-        RECT 8.655 0.900 8.825 0.980 ;
-        RECT 9.295 0.900 9.465 0.980 ;
-      LAYER met1 ;
-        RECT 3.090 1.240 3.350 1.560 ;
-        RECT 8.610 1.240 8.870 1.560 ;
-      LAYER met2 ;
-        RECT 3.090 1.240 3.350 1.560 ;
-        RECT 8.610 1.240 8.870 1.560 ;
-        RECT 3.150 0.370 3.290 1.240 ;
-        RECT 8.670 0.370 8.810 1.240 ;
-        RECT 3.150 0.230 8.810 0.370 ;
-    END
-  END CLK
-  PIN Y_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
-    ANTENNADIFFAREA 0.243600 ;
-    PORT
-      LAYER li1 ;
-        RECT 9.960 0.610 10.130 0.690 ;
-        RECT 10.965 0.610 11.135 2.120 ;
-        RECT 9.960 0.440 11.135 0.610 ;
-        RECT 9.960 0.360 10.130 0.440 ;
-        RECT 10.965 0.260 11.135 0.440 ;
-    END
-  END Y_N
-  PIN B_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.455 1.615 6.625 2.090 ;
-        RECT 8.215 1.560 8.385 2.090 ;
-      LAYER met1 ;
-        RECT 6.410 1.540 6.670 1.860 ;
-        RECT 8.170 1.540 8.430 1.860 ;
-      LAYER met2 ;
-        RECT 6.470 2.000 8.370 2.140 ;
-        RECT 6.470 1.860 6.610 2.000 ;
-        RECT 8.230 1.860 8.370 2.000 ;
-        RECT 6.410 1.540 6.670 1.860 ;
-        RECT 8.170 1.540 8.430 1.860 ;
-    END
-  END B_N
-  PIN C_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.895 1.220 7.065 1.550 ;
-        RECT 7.775 1.220 7.945 1.550 ;
-      LAYER met1 ;
-        RECT 6.850 1.225 7.110 1.545 ;
-        RECT 7.730 1.225 7.990 1.545 ;
-      LAYER met2 ;
-        RECT 6.850 1.225 7.110 1.545 ;
-        RECT 7.730 1.225 7.990 1.545 ;
-        RECT 6.910 1.070 7.050 1.225 ;
-        RECT 7.790 1.070 7.930 1.225 ;
-        RECT 6.910 0.930 7.930 1.070 ;
-    END
-  END C_N
-  PIN A_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.063000 ;
-    PORT
-      LAYER li1 ;
-        RECT 7.335 1.560 7.505 2.090 ;
-    END
-  END A_N
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.385 0.085 0.555 0.720 ;
-        RECT 2.915 0.085 3.085 0.720 ;
-        RECT 8.875 0.085 9.045 0.720 ;
-        RECT 11.405 0.085 11.575 0.720 ;
-        RECT 0.000 -0.085 11.960 0.085 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 11.960 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 11.960 2.465 ;
-        RECT 0.385 1.660 0.555 2.295 ;
-        RECT 1.385 1.660 1.555 2.295 ;
-        RECT 2.715 1.660 2.885 2.295 ;
-        RECT 9.075 1.660 9.245 2.295 ;
-        RECT 10.405 1.660 10.575 2.295 ;
-        RECT 11.405 1.660 11.575 2.295 ;
-      LAYER met1 ;
-        RECT 0.000 2.140 11.960 2.620 ;
-    END
-  END VPWR
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.130 12.150 2.570 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 11.960 1.130 ;
-    END
-  END VNB
-  OBS
-      LAYER li1 ;
-        RECT 2.275 1.635 2.445 2.120 ;
-        RECT 9.515 1.635 9.685 2.120 ;
-        RECT 0.385 1.275 0.555 1.355 ;
-        RECT 11.405 1.275 11.575 1.355 ;
-        RECT 0.305 1.105 0.635 1.275 ;
-        RECT 11.325 1.105 11.655 1.275 ;
-        RECT 0.385 1.025 0.555 1.105 ;
-        RECT 3.355 0.260 3.525 0.720 ;
-        RECT 3.795 0.260 3.965 0.720 ;
-        RECT 4.235 0.260 4.405 1.050 ;
-        RECT 4.675 0.260 4.845 1.050 ;
-        RECT 5.115 0.260 5.285 0.720 ;
-        RECT 5.555 0.260 5.725 1.050 ;
-        RECT 6.235 0.260 6.405 1.050 ;
-        RECT 6.675 0.260 6.845 0.720 ;
-        RECT 7.115 0.260 7.285 1.050 ;
-        RECT 7.555 0.260 7.725 1.050 ;
-        RECT 11.405 1.025 11.575 1.105 ;
-        RECT 7.995 0.260 8.165 0.720 ;
-        RECT 8.435 0.260 8.605 0.720 ;
-      LAYER met1 ;
-        RECT 2.215 1.870 2.505 1.945 ;
-        RECT 0.400 1.730 2.505 1.870 ;
-        RECT 0.400 1.335 0.540 1.730 ;
-        RECT 2.215 1.655 2.505 1.730 ;
-        RECT 9.455 1.870 9.745 1.945 ;
-        RECT 9.455 1.730 11.560 1.870 ;
-        RECT 9.455 1.655 9.745 1.730 ;
-        RECT 0.325 1.045 0.615 1.335 ;
-        RECT 2.290 0.955 2.430 1.655 ;
-        RECT 4.175 0.955 4.465 1.030 ;
-        RECT 2.290 0.815 4.465 0.955 ;
-        RECT 4.175 0.740 4.465 0.815 ;
-        RECT 4.615 0.955 4.905 1.030 ;
-        RECT 5.495 0.955 5.785 1.030 ;
-        RECT 4.615 0.815 5.785 0.955 ;
-        RECT 4.615 0.740 4.905 0.815 ;
-        RECT 5.495 0.740 5.785 0.815 ;
-        RECT 6.175 0.955 6.465 1.030 ;
-        RECT 7.055 0.955 7.345 1.030 ;
-        RECT 6.175 0.815 7.345 0.955 ;
-        RECT 6.175 0.740 6.465 0.815 ;
-        RECT 7.055 0.740 7.345 0.815 ;
-        RECT 7.495 0.955 7.785 1.030 ;
-        RECT 9.530 0.955 9.670 1.655 ;
-        RECT 11.420 1.335 11.560 1.730 ;
-        RECT 11.345 1.045 11.635 1.335 ;
-        RECT 7.495 0.815 9.670 0.955 ;
-        RECT 7.495 0.740 7.785 0.815 ;
-        RECT 3.295 0.600 3.585 0.675 ;
-        RECT 5.055 0.600 5.345 0.675 ;
-        RECT 3.295 0.460 5.345 0.600 ;
-        RECT 3.295 0.385 3.585 0.460 ;
-        RECT 5.055 0.385 5.345 0.460 ;
-        RECT 6.615 0.600 6.905 0.675 ;
-        RECT 8.375 0.600 8.665 0.675 ;
-        RECT 6.615 0.460 8.665 0.600 ;
-        RECT 6.615 0.385 6.905 0.460 ;
-        RECT 8.375 0.385 8.665 0.460 ;
-  END
-END voltdom__srdmaj3_1
-
-MACRO voltdom__srdxor2_1
-  CLASS CORE ;
-  FOREIGN voltdom__srdxor2_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 11.040 BY 2.380 ;
-  SYMMETRY X Y ;
-  SITE voltdom_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
-    ANTENNADIFFAREA 0.243600 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.825 0.610 0.995 2.120 ;
-        RECT 1.830 0.610 2.000 0.690 ;
-        RECT 0.825 0.440 2.000 0.610 ;
-        RECT 0.825 0.260 0.995 0.440 ;
-        RECT 1.830 0.360 2.000 0.440 ;
-    END
-  END Y
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 3.575 1.560 3.745 2.090 ;
-        RECT 7.295 1.615 7.465 2.090 ;
-      LAYER met1 ;
-        RECT 3.530 1.540 3.790 1.860 ;
-        RECT 7.250 1.540 7.510 1.860 ;
-      LAYER met2 ;
-        RECT 3.530 1.540 3.790 1.860 ;
-        RECT 7.250 1.540 7.510 1.860 ;
-        RECT 3.590 0.670 3.730 1.540 ;
-        RECT 7.310 0.670 7.450 1.540 ;
-        RECT 3.590 0.530 7.450 0.670 ;
-    END
-  END B
-  PIN A_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 6.415 1.615 6.585 2.090 ;
-        RECT 4.015 1.220 4.185 1.550 ;
-      LAYER met1 ;
-        RECT 3.970 1.225 4.230 1.545 ;
-        RECT 6.370 1.540 6.630 1.860 ;
-      LAYER met2 ;
-        RECT 3.970 1.225 4.230 1.545 ;
-        RECT 6.370 1.540 6.630 1.860 ;
-        RECT 4.030 1.070 4.170 1.225 ;
-        RECT 6.430 1.070 6.570 1.540 ;
-        RECT 4.030 0.930 6.570 1.070 ;
-    END
-  END A_N
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.455 1.560 4.625 2.090 ;
-        RECT 6.855 1.220 7.025 1.550 ;
-      LAYER met1 ;
-        RECT 4.410 1.540 4.670 1.860 ;
-        RECT 6.810 1.225 7.070 1.545 ;
-      LAYER met2 ;
-        RECT 4.470 2.000 7.010 2.140 ;
-        RECT 4.470 1.860 4.610 2.000 ;
-        RECT 4.410 1.540 4.670 1.860 ;
-        RECT 6.870 1.545 7.010 2.000 ;
-        RECT 6.810 1.225 7.070 1.545 ;
-    END
-  END A
-  PIN B_N
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.126000 ;
-    PORT
-      LAYER li1 ;
-        RECT 4.895 1.470 5.065 1.550 ;
-        RECT 5.975 1.470 6.145 1.550 ;
-        RECT 4.895 1.300 6.145 1.470 ;
-        RECT 4.895 1.220 5.065 1.300 ;
-        RECT 5.975 1.220 6.145 1.300 ;
-    END
-  END B_N
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    ANTENNAGATEAREA 0.252000 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.495 1.150 2.665 1.230 ;
-        RECT 3.135 1.150 3.305 1.485 ;
-        RECT 2.495 0.980 3.305 1.150 ;
-        RECT 2.495 0.900 2.665 0.980 ;
-        RECT 3.135 0.900 3.305 0.980 ;
-        RECT 7.735 1.150 7.905 1.485 ;
-        RECT 8.375 1.150 8.545 1.230 ;
-        RECT 7.735 0.980 8.545 1.150 ;
-        RECT 7.735 0.900 7.905 0.980 ;
-        RECT 8.375 0.900 8.545 0.980 ;
-      LAYER met1 ;
-        RECT 3.090 1.240 3.350 1.560 ;
-        RECT 7.690 1.240 7.950 1.560 ;
-      LAYER met2 ;
-        RECT 3.090 1.240 3.350 1.560 ;
-        RECT 7.690 1.240 7.950 1.560 ;
-        RECT 3.150 0.370 3.290 1.240 ;
-        RECT 7.750 0.370 7.890 1.240 ;
-        RECT 3.150 0.230 7.890 0.370 ;
-    END
-  END CLK
-  PIN Y_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.252000 ;
-    ANTENNADIFFAREA 0.243600 ;
-    PORT
-      LAYER li1 ;
-        RECT 9.040 0.610 9.210 0.690 ;
-        RECT 10.045 0.610 10.215 2.120 ;
-        RECT 9.040 0.440 10.215 0.610 ;
-        RECT 9.040 0.360 9.210 0.440 ;
-        RECT 10.045 0.260 10.215 0.440 ;
-    END
-  END Y_N
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.385 0.085 0.555 0.720 ;
-        RECT 2.915 0.085 3.085 0.720 ;
-        RECT 7.955 0.085 8.125 0.720 ;
-        RECT 10.485 0.085 10.655 0.720 ;
-        RECT 0.000 -0.085 11.040 0.085 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 11.040 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 2.295 11.040 2.465 ;
-        RECT 0.385 1.660 0.555 2.295 ;
-        RECT 1.385 1.660 1.555 2.295 ;
-        RECT 2.715 1.660 2.885 2.295 ;
-        RECT 8.155 1.660 8.325 2.295 ;
-        RECT 9.485 1.660 9.655 2.295 ;
-        RECT 10.485 1.660 10.655 2.295 ;
-      LAYER met1 ;
-        RECT 0.000 2.140 11.040 2.620 ;
-    END
-  END VPWR
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.130 11.230 2.570 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 11.040 1.130 ;
-    END
-  END VNB
-  OBS
-      LAYER li1 ;
-        RECT 2.275 1.635 2.445 2.120 ;
-        RECT 8.595 1.635 8.765 2.120 ;
-        RECT 0.385 1.275 0.555 1.355 ;
-        RECT 10.485 1.275 10.655 1.355 ;
-        RECT 0.305 1.105 0.635 1.275 ;
-        RECT 10.405 1.105 10.735 1.275 ;
-        RECT 0.385 1.025 0.555 1.105 ;
-        RECT 3.355 0.260 3.525 0.720 ;
-        RECT 3.795 0.260 3.965 0.720 ;
-        RECT 4.235 0.260 4.405 1.050 ;
-        RECT 4.675 0.260 4.845 0.720 ;
-        RECT 5.115 0.260 5.285 0.720 ;
-        RECT 5.755 0.260 5.925 0.720 ;
-        RECT 6.195 0.260 6.365 0.720 ;
-        RECT 6.635 0.260 6.805 1.050 ;
-        RECT 10.485 1.025 10.655 1.105 ;
-        RECT 7.075 0.260 7.245 0.720 ;
-        RECT 7.515 0.260 7.685 0.720 ;
-      LAYER met1 ;
-        RECT 2.215 1.870 2.505 1.945 ;
-        RECT 0.400 1.730 2.505 1.870 ;
-        RECT 0.400 1.335 0.540 1.730 ;
-        RECT 2.215 1.655 2.505 1.730 ;
-        RECT 8.535 1.870 8.825 1.945 ;
-        RECT 8.535 1.730 10.640 1.870 ;
-        RECT 8.535 1.655 8.825 1.730 ;
-        RECT 0.325 1.045 0.615 1.335 ;
-        RECT 2.290 0.955 2.430 1.655 ;
-        RECT 4.175 0.955 4.465 1.030 ;
-        RECT 2.290 0.815 4.465 0.955 ;
-        RECT 4.175 0.740 4.465 0.815 ;
-        RECT 6.575 0.955 6.865 1.030 ;
-        RECT 8.610 0.955 8.750 1.655 ;
-        RECT 10.500 1.335 10.640 1.730 ;
-        RECT 10.425 1.045 10.715 1.335 ;
-        RECT 6.575 0.815 8.750 0.955 ;
-        RECT 6.575 0.740 6.865 0.815 ;
-        RECT 3.295 0.600 3.585 0.675 ;
-        RECT 5.055 0.600 5.345 0.675 ;
-        RECT 3.295 0.460 5.345 0.600 ;
-        RECT 3.295 0.385 3.585 0.460 ;
-        RECT 5.055 0.385 5.345 0.460 ;
-        RECT 5.695 0.600 5.985 0.675 ;
-        RECT 7.455 0.600 7.745 0.675 ;
-        RECT 5.695 0.460 7.745 0.600 ;
-        RECT 5.695 0.385 5.985 0.460 ;
-        RECT 7.455 0.385 7.745 0.460 ;
-  END
-END voltdom__srdxor2_1
-
 MACRO voltdom__sror4_1
   CLASS CORE ;
   FOREIGN voltdom__sror4_1 ;

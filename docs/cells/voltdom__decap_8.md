@@ -35,14 +35,17 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 7 result lines name this cell, 7 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 10 result lines name this cell, 10 PASS, 0 FAIL.
 
 - `PASS access voltdom__decap_8 no signal pins`
+- `PASS drc_klayout voltdom__decap_8 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__decap_8 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-voltdom__decap_8 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__clkdlybuf4s50_1 (ll+vgnd@0), XOR 8.0114 um2`
+- `PASS liberty-leak-voltdom__decap_8 1 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0 nW <= 0 nW)`
 - `PASS lvs voltdom__decap_8 match uniquely, no property errors, pins [VGND VNB VPB VPWR ]`
 - `PASS sim.voltdom__decap_8.leak.tt I(VPWR)=23.4pA, limit < 8nA (8 sites)`
 - `PASS sim.voltdom__decap_8.cap.tt C(VPWR-VGND)=18.6fF = 2.33fF/site over 8 sites, range 1..12 fF/site`
 - `PASS sim.voltdom__decap_8.leak.ss I(VPWR)=20.8pA, limit < 8nA (8 sites)`
 - `PASS sim.voltdom__decap_8.cap.ss C(VPWR-VGND)=18.4fF = 2.3fF/site over 8 sites, range 1..12 fF/site`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.

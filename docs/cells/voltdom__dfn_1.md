@@ -47,13 +47,22 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 6 result lines name this cell, 6 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
 
 - `PASS access voltdom__dfn_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=3 D=4 Q=5 Q_N=5`
 - `PASS damage-bench-swapq func-voltdom__dfn_1-tt with Q and Q_N swapped is rejected`
 - `PASS func-voltdom__dfn_1-ss all 48 samples of Q and Q_N after 24 falling edges match the Verilog model`
 - `PASS func-voltdom__dfn_1-tt all 48 samples of Q and Q_N after 24 falling edges match the Verilog model`
+- `PASS drc_klayout voltdom__dfn_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__dfn_1 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-voltdom__dfn_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 27.0373 um2`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load 0.005: table 0.3733 ns, re-simulated 0.3733 ns (-0.0 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load 0.005: table 0.5567 ns, re-simulated 0.5568 ns (-0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load 0.005: table 0.2751 ns, re-simulated 0.275 ns (+0.0 %, limit 10 %)`
+- `PASS damage-liberty-voltdom__dfn_1 copy with voltdom__dfn_1 cell_rise[1][1] 0.3733 -> 0.18665 is caught: liberty-arc-dmg-voltdom__dfn_1-voltdom__dfn_1 CLK->Q falling_edge cell_rise at slew 0.1 load...`
+- `PASS liberty-leak-voltdom__dfn_1 9 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.02022 nW <= 0.0913 nW)`
+- `PASS liberty-op-register-unsettled-flagged voltdom__dfn_1 !CLK&!D&!Q 1000 ns (gmin 1e-12): 0.1639 nW over 0.5..0.6, 0.1234 nW over the last tenth: not settled`
+- `PASS liberty-op-register-settled voltdom__dfn_1 !CLK&!D&!Q 1e+06 ns (gmin 1e-17): 0.02154 nW over 0.5..0.6, 0.02156 nW over the last tenth: settled`
 - `PASS lvs voltdom__dfn_1 match uniquely, no property errors, pins [CLK D Q Q_N VGND VNB VPB VPWR ]`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.

@@ -37,14 +37,17 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 7 result lines name this cell, 7 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 10 result lines name this cell, 10 PASS, 0 FAIL.
 
 - `PASS access voltdom__diode_2 OpenROAD pin_access (met1-met5), access points per pin: DIODE=10`
+- `PASS drc_klayout voltdom__diode_2 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__diode_2 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-voltdom__diode_2 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__diode_2 (ll+vgnd@0), XOR 0.9587 um2`
+- `PASS liberty-leak-voltdom__diode_2 1 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0 nW <= 0 nW)`
 - `PASS lvs voltdom__diode_2 match uniquely, no property errors, pins [DIODE VGND VNB VPB VPWR ]`
 - `PASS sim.voltdom__diode_2.diode_fwd.tt I(DIODE=-0.70V)=1.72uA, limit > 100nA`
 - `PASS sim.voltdom__diode_2.diode_rev.tt I(DIODE=+1.80V)=3.6pA, limit < 1nA`
 - `PASS sim.voltdom__diode_2.diode_fwd.ss I(DIODE=-0.70V)=90.4uA, limit > 100nA`
 - `PASS sim.voltdom__diode_2.diode_rev.ss I(DIODE=+1.80V)=8pA, limit < 1nA`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.

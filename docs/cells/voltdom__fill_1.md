@@ -35,12 +35,15 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 5 result lines name this cell, 5 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 8 result lines name this cell, 8 PASS, 0 FAIL.
 
 - `PASS access voltdom__fill_1 no signal pins`
+- `PASS drc_klayout voltdom__fill_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__fill_1 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-voltdom__fill_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (ll+vgnd@0), XO...`
+- `PASS liberty-leak-voltdom__fill_1 1 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0 nW <= 0 nW)`
 - `PASS lvs voltdom__fill_1 no devices in layout or schematic, pins [VGND VNB VPB VPWR ]`
 - `PASS sim.voltdom__fill_1.leak.tt I(VPWR)=1.8pA, limit < 1nA (1 sites)`
 - `PASS sim.voltdom__fill_1.leak.ss I(VPWR)=1.6pA, limit < 1nA (1 sites)`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.

@@ -33,14 +33,22 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 7 result lines name this cell, 7 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
 
 - `PASS access voltdom__tap_1 no signal pins`
+- `PASS damage-contact-tap tap without its substrate contact: FAIL lvs voltdom__tap_1 netlists differ (see /work/wt-mult/build/damage/contact_tap/lvs/voltdom__tap_1.out) | `
+- `PASS damage-spacing-control m1 at 0.14 from the rail is legal: PASS drc_magic voltdom__tap_1 0 errors, drc(full), tap|cell|tap | PASS drc_klayout voltdom__tap_1 0 violations, sky130A_mr.drc feol be...`
+- `PASS damage-spacing-magic m1 at 0.10 from the rail: FAIL drc_magic voltdom__tap_1 2 errors: Metal1 spacing < 0.14um (met1.2): 2 {0 40 276 48} {0 68 276 76};errors 2; | `
+- `PASS damage-spacing-klayout m1 at 0.10 from the rail: FAIL drc_klayout voltdom__tap_1 1 violations in /work/wt-mult/build/damage/spacing/drc/voltdom__tap_1.lyrdb:  1 m1.2  | `
+- `PASS drc_klayout voltdom__tap_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__tap_1 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-bite-changed-tap voltdom__tap_1 with one tap shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom__tap_...`
+- `PASS kit-xor-voltdom__tap_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (ll+vgnd@...`
+- `PASS liberty-leak-voltdom__tap_1 1 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0 nW <= 0 nW)`
 - `PASS lvs voltdom__tap_1 match uniquely, no property errors, pins [VGND VNB VPB VPWR ]`
 - `PASS sim.voltdom__tap_1.tap_VPWR-VPB.tt |dV|=0V, limit 1mV with 1MOhm load`
 - `PASS sim.voltdom__tap_1.tap_VGND-VNB.tt |dV|=0V, limit 1mV with 1MOhm load`
 - `PASS sim.voltdom__tap_1.tap_VPWR-VPB.ss |dV|=0V, limit 1mV with 1MOhm load`
 - `PASS sim.voltdom__tap_1.tap_VGND-VNB.ss |dV|=0V, limit 1mV with 1MOhm load`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.

@@ -38,13 +38,18 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 6 result lines name this cell, 6 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 11 result lines name this cell, 11 PASS, 0 FAIL.
 
 - `PASS access voltdom__tiehi_1 OpenROAD pin_access (met1-met5), access points per pin: HI=4`
+- `PASS damage-contact-tiehi tiehi without N1's poly contact: FAIL lvs voltdom__tiehi_1 netlists differ (see /work/wt-mult/build/damage/contact_tiehi/lvs/voltdom__tiehi_1.out) | `
+- `PASS damage-inner-tiehi tiehi with inner node LO cut: FAIL lvs voltdom__tiehi_1 netlists differ (see /work/wt-mult/build/damage/inner_tiehi/lvs/voltdom__tiehi_1.out) | `
+- `PASS drc_klayout voltdom__tiehi_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__tiehi_1 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-voltdom__tiehi_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (ll+vgnd@0), X...`
+- `PASS liberty-leak-voltdom__tiehi_1 1 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0 nW <= 0 nW)`
 - `PASS lvs voltdom__tiehi_1 match uniquely, no property errors, pins [HI VGND VNB VPB VPWR ]`
 - `PASS sim.damage.tiehi_expected_rail_swapped(voltdom__tiehi_1) rejected expected rail VGND instead of VPWR: HI=1.7548V, rail 0.00V, limit 100mV, load 10uA, off rail by 1754.8mV`
 - `PASS sim.voltdom__tiehi_1.tie.tt HI=1.7548V, rail 1.80V, limit 100mV, load 10uA, off rail by 45.2mV`
 - `PASS sim.voltdom__tiehi_1.tie.ss HI=1.5394V, rail 1.60V, limit 100mV, load 10uA, off rail by 60.6mV`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.

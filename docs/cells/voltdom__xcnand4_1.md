@@ -77,25 +77,40 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 18 result lines name this cell, 18 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 33 result lines name this cell, 32 PASS, 1 FAIL.
 
 - `PASS access voltdom__xcnand4_1 OpenROAD pin_access (met1-met5), access points per pin: A=2 B=3 C=3 D=3 D_N=2 C_N=2 B_N=2 A_N=2 CLK=5 Y=4 Y_N=4`
-- `PASS damage-keeper-voltdom__xcnand4_1 copy with a keeper gate cut fails hold, real cell holds: XS (Y_N): above 1.440 V for 1.12e-09 s (lowest clock 4.46e+08 Hz); in the 500 ns phase min 1.406 V, en...`
-- `PASS share-voltdom__xcnand4_1-ss XP (Y) stack A_N B_N C_N D_N: droop 0.020 V < 0.400`
+- `PASS damage-keeper-voltdom__xcnand4_1 copy with a keeper gate cut fails hold, real cell holds: XS (Y_N): above 1.440 V for 3.77e-09 s (lowest clock 1.33e+08 Hz); in the 500 ns phase min 1.433 V, en...`
+- `PASS share-voltdom__xcnand4_1-ss XP (Y) stack A_N B_N C_N D_N: droop 0.016 V < 0.400`
 - `PASS glitch-voltdom__xcnand4_1-ss Y during charge sharing: 0.003 V < 0.160`
-- `PASS share-voltdom__xcnand4_1-ss XS (Y_N) stack A/B/C/D: droop 0.246 V < 0.400`
-- `PASS glitch-voltdom__xcnand4_1-ss Y_N during charge sharing: 0.008 V < 0.160`
+- `PASS share-voltdom__xcnand4_1-ss XS (Y_N) stack A/B/C/D: droop 0.233 V < 0.400`
+- `PASS glitch-voltdom__xcnand4_1-ss Y_N during charge sharing: 0.009 V < 0.160`
 - `PASS func-voltdom__xcnand4_1-ss all 64 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS share-voltdom__xcnand4_1-tt XP (Y) stack A_N B_N C_N D_N: droop 0.026 V < 0.450`
+- `PASS share-voltdom__xcnand4_1-tt XP (Y) stack A_N B_N C_N D_N: droop 0.020 V < 0.450`
 - `PASS glitch-voltdom__xcnand4_1-tt Y during charge sharing: 0.003 V < 0.180`
-- `PASS share-voltdom__xcnand4_1-tt XS (Y_N) stack A/B/C/D: droop 0.260 V < 0.450`
-- `PASS glitch-voltdom__xcnand4_1-tt Y_N during charge sharing: 0.005 V < 0.180`
+- `PASS share-voltdom__xcnand4_1-tt XS (Y_N) stack A/B/C/D: droop 0.239 V < 0.450`
+- `PASS glitch-voltdom__xcnand4_1-tt Y_N during charge sharing: 0.006 V < 0.180`
 - `PASS func-voltdom__xcnand4_1-tt all 64 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS hold-voltdom__xcnand4_1-ff XP (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.768 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS hold-voltdom__xcnand4_1-ff XS (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.635 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS hold-voltdom__xcnand4_1-tt XP (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.772 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS hold-voltdom__xcnand4_1-tt XS (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.575 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnand4_1-ff XP (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.774 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnand4_1-ff XS (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.648 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnand4_1-tt XP (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.778 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnand4_1-tt XS (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.591 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS drc_klayout voltdom__xcnand4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__xcnand4_1 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-bite-ours-self voltdom__xcnand4_1 vs itself: want equal to voltdom__xcnand4_1, got: equal to voltdom__xcnand4_1 (ll+vgnd@0)`
+- `PASS kit-xor-bite-outside voltdom__xcnand4_1 with met1 added outside its area (still equal): want equal to voltdom__xcnand4_1, got: equal to voltdom__xcnand4_1 (ll+vgnd@0)`
+- `PASS kit-xor-bite-changed-diff voltdom__xcnand4_1 with one diff shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom...`
+- `PASS kit-xor-bite-changed-poly voltdom__xcnand4_1 with one poly shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom...`
+- `PASS kit-xor-bite-changed-li1 voltdom__xcnand4_1 with one li1 shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom__...`
+- `PASS kit-xor-bite-changed-met1 voltdom__xcnand4_1 with one met1 shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom...`
+- `PASS kit-xor-voltdom__xcnand4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 18.0630...`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2406 ns, re-simulated 0.2405 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3821 ns, re-simulated 0.382 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1697 ns, re-simulated 0.1695 ns (+0.1 %, limit 10 %)`
+- `PASS damage-liberty-voltdom__xcnand4_1 copy with voltdom__xcnand4_1 cell_rise[1][1] 0.2406 -> 0.1203 is caught: liberty-arc-dmg-voltdom__xcnand4_1-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at...`
+- `PASS liberty-leak-voltdom__xcnand4_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06072 nW)`
+- `FAIL liberty-op-fallback-flagged voltdom__xcnand4_1 ff_n40C_1v95 !CLK with itl1 100 not flagged (0.0093522 nW): either the op converges now (pick another non-converging case) or the detection is br...`
+- `PASS liberty-op-converged voltdom__xcnand4_1 ff_n40C_1v95 !CLK with itl1 5000: DC solution, 0.009352 nW <= tt 0.04545 nW`
 - `PASS lvs voltdom__xcnand4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.

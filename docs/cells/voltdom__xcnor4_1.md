@@ -77,24 +77,30 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:01 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 23 result lines name this cell, 23 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcnor4_1 OpenROAD pin_access (met1-met5), access points per pin: A_N=2 B_N=3 C_N=3 D_N=3 D=2 C=2 B=2 A=2 CLK=5 Y_N=4 Y=4`
-- `PASS share-voltdom__xcnor4_1-ss XP (Y_N) stack A B C D: droop 0.020 V < 0.400`
+- `PASS share-voltdom__xcnor4_1-ss XP (Y_N) stack A B C D: droop 0.016 V < 0.400`
 - `PASS glitch-voltdom__xcnor4_1-ss Y_N during charge sharing: 0.003 V < 0.160`
-- `PASS share-voltdom__xcnor4_1-ss XS (Y) stack A_N/B_N/C_N/D_N: droop 0.246 V < 0.400`
-- `PASS glitch-voltdom__xcnor4_1-ss Y during charge sharing: 0.008 V < 0.160`
+- `PASS share-voltdom__xcnor4_1-ss XS (Y) stack A_N/B_N/C_N/D_N: droop 0.233 V < 0.400`
+- `PASS glitch-voltdom__xcnor4_1-ss Y during charge sharing: 0.009 V < 0.160`
 - `PASS func-voltdom__xcnor4_1-ss all 64 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS share-voltdom__xcnor4_1-tt XP (Y_N) stack A B C D: droop 0.026 V < 0.450`
+- `PASS share-voltdom__xcnor4_1-tt XP (Y_N) stack A B C D: droop 0.020 V < 0.450`
 - `PASS glitch-voltdom__xcnor4_1-tt Y_N during charge sharing: 0.003 V < 0.180`
-- `PASS share-voltdom__xcnor4_1-tt XS (Y) stack A_N/B_N/C_N/D_N: droop 0.260 V < 0.450`
-- `PASS glitch-voltdom__xcnor4_1-tt Y during charge sharing: 0.005 V < 0.180`
+- `PASS share-voltdom__xcnor4_1-tt XS (Y) stack A_N/B_N/C_N/D_N: droop 0.239 V < 0.450`
+- `PASS glitch-voltdom__xcnor4_1-tt Y during charge sharing: 0.006 V < 0.180`
 - `PASS func-voltdom__xcnor4_1-tt all 64 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS hold-voltdom__xcnor4_1-ff XP (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.768 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS hold-voltdom__xcnor4_1-ff XS (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.635 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS hold-voltdom__xcnor4_1-tt XP (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.772 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
-- `PASS hold-voltdom__xcnor4_1-tt XS (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.575 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnor4_1-ff XP (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.774 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnor4_1-ff XS (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.648 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnor4_1-tt XP (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.778 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnor4_1-tt XS (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.591 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS drc_klayout voltdom__xcnor4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__xcnor4_1 0 errors, drc(full), tap|cell|tap`
+- `PASS kit-xor-voltdom__xcnor4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 18.0630 um2`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__xcnor4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3129 ns, re-simulated 0.3127 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__xcnor4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.528 ns, re-simulated 0.5279 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__xcnor4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2087 ns, re-simulated 0.2085 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-leak-voltdom__xcnor4_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.0607 nW)`
 - `PASS lvs voltdom__xcnor4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `lef-views` PASS.
+Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.
