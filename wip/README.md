@@ -20,9 +20,15 @@ the KLayout deck between taps, netgen LVS, OpenROAD pin access, the domino bench
 - The AND2 with its clock link moved to met1 (y 1.30, across the two rails) and its low input pins reaching up
   0.35 um in li1 past it: 2 met1 spacing violations remain (iteration 36, not converging): the router lands the
   low pin A (and B_N) and the neighbouring high pin B (and A_N) at the same height, 0.44 um apart.
-- What to try next: inputs joined and the clock linked without crossing the pad rows (e.g. both rails' pads on the
-  router's vertical tracks as the xc cells now do, the clock on a met1 track below the pads with the X_N contact
-  moved off it, or the two rails' fronts next to each other so one clock pad serves both), then the block again.
+- What to try next: inputs joined and the clock linked without crossing the pad rows, then the block again. For the
+  AND2: the clock on a met1 track at y 1.09, under the pads (the low pins keep landings from 1.30 up, staggered
+  from the high pins); that needs the OR rail's 0.885 met1 (X_N) gone: a second foot at the far F column
+  (VGND | foot | F | A_N | X_N | B_N | F | foot | VGND, no F join) lets X_N take the low track, the second foot's
+  pad at the high level joined to the clock track in li1. For the XOR2/MAJ3 the input joins too (both rails'
+  pads on the router's vertical tracks as the xc cells now do, or met1 tracks between pad levels).
+- Footless (FOOTED=0): the drawings here do not all support it yet (the XOR2/MAJ3 stop on footed=0, naming it);
+  a version with footless rails was drawn and passed both DRC decks and the tt function/charge-sharing bench
+  before the move (not kept: it used the met2 clock link).
 
 ## Charge-sharing search (in make test, bench/domino/share_search.tcl)
 A pull-down that is not a plain stack (one input at two levels, both rails of an input on one level) gets its
