@@ -58,7 +58,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:58 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
 
 - `PASS access voltdom__sror4_1 OpenROAD pin_access (met1-met5), access points per pin: A=7 B=7 C=7 D=7 Y=4 CLK=3`
 - `PASS share-voltdom__sror4_1-ss X (Y) stack A B C D: droop 0.000 V < 0.400`
@@ -78,4 +78,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10
 - `PASS liberty-leak-voltdom__sror4_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.005738 nW <= 0.02326 nW)`
 - `PASS lvs voltdom__sror4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 
-Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

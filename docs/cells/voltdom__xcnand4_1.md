@@ -77,7 +77,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10 UTC): 33 result lines name this cell, 32 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:58 UTC): 33 result lines name this cell, 33 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcnand4_1 OpenROAD pin_access (met1-met5), access points per pin: A=2 B=3 C=3 D=3 D_N=2 C_N=2 B_N=2 A_N=2 CLK=5 Y=4 Y_N=4`
 - `PASS damage-keeper-voltdom__xcnand4_1 copy with a keeper gate cut fails hold, real cell holds: XS (Y_N): above 1.440 V for 3.77e-09 s (lowest clock 1.33e+08 Hz); in the 500 ns phase min 1.433 V, en...`
@@ -109,8 +109,8 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 11:10
 - `PASS liberty-arc-ff_n40C_1v95-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1697 ns, re-simulated 0.1695 ns (+0.1 %, limit 10 %)`
 - `PASS damage-liberty-voltdom__xcnand4_1 copy with voltdom__xcnand4_1 cell_rise[1][1] 0.2406 -> 0.1203 is caught: liberty-arc-dmg-voltdom__xcnand4_1-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at...`
 - `PASS liberty-leak-voltdom__xcnand4_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06072 nW)`
-- `FAIL liberty-op-fallback-flagged voltdom__xcnand4_1 ff_n40C_1v95 !CLK with itl1 100 not flagged (0.0093522 nW): either the op converges now (pick another non-converging case) or the detection is br...`
-- `PASS liberty-op-converged voltdom__xcnand4_1 ff_n40C_1v95 !CLK with itl1 5000: DC solution, 0.009352 nW <= tt 0.04545 nW`
+- `PASS liberty-op-fallback-flagged voltdom__xcnand4_1 ff_n40C_1v95 !CLK at gmin 1e-18: ngspice fell back to a transient op, the session flags it (it read 647.4 nW)`
+- `PASS liberty-op-converged voltdom__xcnand4_1 ff_n40C_1v95 !CLK at gmin 1e-17 itl1 5000: DC solution, 0.009352 nW <= tt 0.04545 nW`
 - `PASS lvs voltdom__xcnand4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
 
-Library-wide checks that include this cell: `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` FAIL (20), `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` FAIL (1), `liberty-sta` PASS, `liberty-views` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
