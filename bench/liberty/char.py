@@ -51,7 +51,7 @@ GLITCH = 0.10                     # domino setup of a falling input: wrong outpu
 COARSE = [round(-0.8 + 0.25 * k, 3) for k in range(9)]   # offsets of the coarse sweep, ns
 NBISECT = 3                       # halvings of each coarse bracket (0.25 ns -> 31 ps) before interpolating
 # the sources the cells are drawn from (a commit elsewhere, e.g. macros, does not change the views)
-REV_PATHS = ['cells', 'tech', 'lib/voltdom.tcl', 'scripts/build_cell.tcl']
+REV_PATHS = ['cells', 'tech', 'lib/voltdom.tcl', 'lib/domino', 'scripts/build_cell.tcl']
 LEAK_T = 1e6                      # register leakage: transient length (ns, 1 ms), averaged over its last tenth
 LEAK_SETTLE = 0.05                # ... which must agree with the average over 0.5..0.6 LEAK_T within 5 % (settled)
 LEAK_RES = 1e-6                   # leakage resolution (nW); ngspice's results below it are numerical noise

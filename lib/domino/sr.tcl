@@ -1,6 +1,8 @@
-# Shared part of the single-rail Domino cells (voltdom__srand4_1, voltdom__sror4_1): sizes, pad levels,
-# the output inverter X->Y, the keeper and precharge pFETs, the clock pad and the X met1 trunk.
-# The cell's own layout.tcl draws the pull-down network (with its foot) to the right of what is drawn here.
+# SR-Domino drawing procedures shared by every single-rail domino cell and by the dual-rail pairs made of two
+# of them (cells/voltdom__sr*, cells/voltdom__srd*): sizes, pad levels, the output inverter X->Y, the keeper and
+# precharge pFETs, the clock pad, the X met1 trunk, the pull-down row, and met2 links joining gate pads.
+# The cell's own layout.tcl draws the pull-down network (with its foot) to the right of what is drawn here;
+# a dual-rail cell draws its second rail mirrored (vd::transform) from the right edge.
 source [file join [file dirname [info script]] .. .. tech domino.tcl]
 
 namespace eval sr {
@@ -80,7 +82,7 @@ namespace eval sr {
 
     # Draw the output inverter, keeper and precharge. Returns the x of the first pull-down column (col0)
     # and records px (precharge gate, where the CLK pad sits) and xc (the pFET X column).
-    proc front {} {
+    proc front {{xname X}} {
         variable d
         set nw [get inv_n_w]; set ipw [get inv_p_w]
         # output inverter X -> Y: gate 0.69, VGND/VPWR column 0.47, Y column 0.91, gate pad left at (0.47 1.19)
@@ -118,7 +120,7 @@ namespace eval sr {
         vd::mcon $xc $xt
         vd::m1 0.47 1.19 0.47 $xt $xc $xt
         # name the dynamic node (netlists and benches see X instead of a generated net name)
-        vd::node X metal1 $xc $xt
+        vd::node $xname metal1 $xc $xt
         return [get col0]
     }
 
@@ -153,11 +155,76 @@ namespace eval sr {
         return [expr {int(ceil($xr / [vd::tmpl site_width] - 1e-6))}]
     }
     # Pins shared by both cells (Y on the inverter's Y column, CLK on the precharge gate pad).
-    proc pins {} {
-        vd::pin Y locali 0.825 0.5 0.995 1.9 output signal
+    proc pins {{out Y}} {
+        vd::pin $out locali 0.825 0.5 0.995 1.9 output signal
         padpin CLK [get px] [get Lmid] input clock
         # footless (no foot pad bar): a short li stub to the right so the CLK pin has router access clear of
         # the X met1 that comes down at xc
         if {![get footed]} { vd::li [get px] [get Lmid] [g [expr {[get px] + 0.17}]] [get Lmid] }
+    }
+}
+
+# --- dual-rail pairs (cells/voltdom__srd*): two single-rail gates in one cell, the second drawn mirrored ---
+namespace eval sr {
+    # Sites of a dual-rail cell whose two pull-down rows have ncol contact columns after col0 each: the
+    # second rail is the first mirrored about the cell's middle, their last diffusions 0.27 apart (diff/tap.3)
+    # or more.
+    proc pair_sites {ncol} {
+        set xr [expr {[get col0] + 0.44 * $ncol + 0.145}]
+        return [expr {int(ceil((2 * $xr + 0.27) / [vd::tmpl site_width] - 1e-6))}]
+    }
+    # Draw what follows as the second rail: mirrored about the cell's middle (x -> width - x).
+    proc mirror {} { vd::transform $vd::width -1 }
+    proc unmirror {} { vd::transform 0 1 }
+    # x of a drawn coordinate in the cell (after the transform): for links between the rails
+    proc cx {x} { return [vd::tx $x] }
+
+    # (stack and link join pads on met2; used by the work-in-progress cells in wip/ only: in the showcase block the
+    # met2 of those joins walled in pins and OpenROAD's router left 24 met2 shorts, so library cells keep off met2)
+    # A stack from a li1 pad up to met2 at (x y): mcon, a 0.26 x 0.32 met1 pad (m1.4/m1.5 around the mcon,
+    # via.4a/via.5a around via1, m1.6 area 0.083), via1 and the same met2 pad (m2.4/m2.5). 0.26 wide, so stacks
+    # on neighbouring gate pads (0.44 apart) keep 0.18 between their met1 and met2 pads. Coordinates as drawn
+    # (the transform applies).
+    proc stack {x y} {
+        set mc [expr {[vd::rule mcon_size] / 2.0}]; set vc [expr {[vd::rule via1_size] / 2.0}]
+        vd::rect mcon   [g [expr {$x-$mc}]] [g [expr {$y-$mc}]] [g [expr {$x+$mc}]] [g [expr {$y+$mc}]]
+        vd::rect metal1 [g [expr {$x-0.13}]] [g [expr {$y-0.16}]] [g [expr {$x+0.13}]] [g [expr {$y+0.16}]]
+        # (Magic draws via1 with its 0.055 metal enclosure: 0.26 square, written as the 0.15 cut in GDS)
+        vd::rect via1   [g [expr {$x-$vc-0.055}]] [g [expr {$y-$vc-0.055}]] [g [expr {$x+$vc+0.055}]] [g [expr {$y+$vc+0.055}]]
+        vd::rect metal2 [g [expr {$x-0.13}]] [g [expr {$y-0.16}]] [g [expr {$x+0.13}]] [g [expr {$y+0.16}]]
+    }
+    proc m2 {args} { vd::wire metal2 0.14 {*}$args }
+
+    # The clock of a rail brought to met1 for the link to the other rail's clock: an mcon at height y over the
+    # foot's gate pad, its li1 lifted from the pad (footless: on a li1 stub right of the precharge pad, at the
+    # pad's height; higher, its li1 would come within li.3 of the precharge's VPWR column). Returns the mcon's
+    # {x y} as drawn; the caller joins the two rails' mcons on met1 at that y.
+    proc clklink {y} {
+        set px [get px]; set Lm [get Lmid]
+        if {[get footed]} {
+            set x [g [expr {[get col0] + 0.22}]]
+            vd::li $x $Lm $x $y
+        } else {
+            set x [g [expr {$px + 0.22}]]; set y $Lm
+            vd::li $px $Lm $x $Lm
+        }
+        vd::mcon $x $y
+        return [list $x $y]
+    }
+
+    # Join gate pads of one input net on met2: pads {x ypad ...} in cell coordinates (no transform), each
+    # pad's li1 taken to its stack (a lo pad's stack on the pad, a hi pad's 0.225 lower, clear of the VPWR
+    # rail), met2 from each stack straight up or down to the track at y, and along the track.
+    proc link {pads y} {
+        vd::transform 0 1
+        set xs {}
+        foreach {x yp} $pads {
+            set ys [expr {abs($yp - [get hi]) < 1e-9 ? [g [expr {$yp - 0.225}]] : $yp}]
+            if {$ys != $yp} { vd::li $x $yp $x $ys }
+            stack $x $ys
+            m2 $x $ys $x $y
+            lappend xs $x
+        }
+        m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
     }
 }

@@ -9,6 +9,10 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 - `platform/voltdom`: an OpenROAD-flow-scripts platform; `make orfs` (in `make test`) routes the showcase with it
   and checks the merged GDS (kit deck, Magic, LVS); `docs/orfs.md`.
 - `docs/cells/<cell>.md`: one datasheet per cell with a layout picture (`make datasheets-update`).
+- SR drawing procedures moved to `lib/domino/sr.tcl` (srand4/sror4 unchanged), `vd::transform` draws a shifted or
+  mirrored copy; the domino bench searches the worst charge-sharing sequence of pull-downs that are not plain stacks
+  (damage case `voltdom__case_maj3_sharing`). Work in progress, not library cells: the dual-rail SR-Domino AND2,
+  XOR2, MAJ3 and XOR3 of issue 13 in `wip/` (`wip/README.md`, `wip/check.sh`).
 - Liberty ff -40 C: the XC cells' precharge leakage was an unconverged operating point (643.8 nW, now 0.009352 nW);
   leakage ops converge (itl1 5000) or are refused; checks `liberty-leak` and `liberty-op` (`docs/liberty.md`).
 - Row template: nsdm/psdm bands and npc stubs to every cell's edges, so any two cells abut in any orientation on a
