@@ -7,24 +7,24 @@ a DC solution (ngspice's transient fallback, 643.8 nW for the XC cells' precharg
 0.045 nW at tt) breaks it.
 Usage: leak_check.py COLD.lib REF.lib [TAG]   prints one PASS/FAIL liberty-leak-[TAG-]<cell> line per cell of COLD.lib
 """
-import re, sys
+import os, sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from verify import parse_groups  # noqa: E402  (the package's one Liberty reader)
 
 
 def leakages(path):
-    """{cell: {'cell': value, when: value, ...}} from a Liberty file written by bench/liberty/char.py."""
-    out, cell = {}, None
-    for line in open(path):
-        m = re.match(r'\s*cell \((\w+)\) \{', line)
-        if m:
-            cell = m.group(1)
-            out[cell] = {}
-            continue
-        m = re.match(r'\s*cell_leakage_power : ([-+0-9.eE]+) ;', line)
-        if m and cell:
-            out[cell]['cell'] = float(m.group(1))
-        m = re.match(r'\s*leakage_power \(\) \{ when : "([^"]*)" ; value : ([-+0-9.eE]+) ; \}', line)
-        if m and cell:
-            out[cell][m.group(1)] = float(m.group(2))
+    """{cell: {'cell': value, when: value, ...}} of a Liberty file: cell_leakage_power and each leakage_power state."""
+    out = {}
+    for lib in parse_groups(open(path).read())[3]:
+        for kind, name, attrs, groups in lib[3]:
+            if kind != 'cell':
+                continue
+            d = out[name] = {}
+            if 'cell_leakage_power' in attrs:
+                d['cell'] = float(attrs['cell_leakage_power'])
+            for k, _, a, _ in groups:
+                if k == 'leakage_power' and 'value' in a:
+                    d[a.get('when', '')] = float(a['value'])
     return out
 
 
