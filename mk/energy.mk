@@ -10,25 +10,24 @@
 # built): they are exported as VD_<NAME> to every recipe. Each family of dynamic cells (xc, sr) has a stamp file
 # holding the values of the knobs it reads (domino_range in tech/domino.tcl), made a prerequisite of its cells,
 # so a changed XC keeper rebuilds the XC cells and their macro, not the SR ones.
-ENERGY_KNOBS := $(shell tclsh scripts/check_knobs.tcl --knobs all)
+ENERGY_FAMILIES := xc sr
+$(foreach f,$(ENERGY_FAMILIES),$(eval KNOBS_$(f) := $$(shell tclsh scripts/check_knobs.tcl --knobs $(f))))
+ENERGY_KNOBS := $(sort $(foreach f,$(ENERGY_FAMILIES),$(KNOBS_$(f))))
 ENERGY_SET   := $(strip $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),VD_$(k)=$($(k)))))
 $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),$(eval export VD_$(k) := $($(k)))))
-ENERGY_STAMP := $(B)/energy-knobs.stamp
 ENERGY_BENCHSTAMP := $(B)/energy-bench.stamp
-ENERGY_KTEXT := $(if $(ENERGY_SET),$(ENERGY_SET),defaults)
 ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),100p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
 # a stamp is rewritten only when its content changes (make compares times); a first stamp with the default
 # sizes gets an old time: creating it must not rebuild cells built before
 knob_stamp = mkdir -p $(B); [ -f $(1) ] || { echo defaults >$(1); touch -d @0 $(1); }; \
              [ "$$(cat $(1) 2>/dev/null)" = "$(2)" ] || echo "$(2)" >$(1);
-$(shell $(call knob_stamp,$(ENERGY_STAMP),$(ENERGY_KTEXT)) $(call knob_stamp,$(ENERGY_BENCHSTAMP),$(ENERGY_BTEXT)))
+$(shell $(call knob_stamp,$(ENERGY_BENCHSTAMP),$(ENERGY_BTEXT)))
 define family_stamp
-KNOBS_$(1) := $$(shell tclsh scripts/check_knobs.tcl --knobs $(1))
 KTEXT_$(1) := $$(or $$(strip $$(foreach k,$$(KNOBS_$(1)),$$(if $$($$(k)),$$(k)=$$($$(k))))),defaults)
 $$(shell $$(call knob_stamp,$(B)/knobs-$(1).stamp,$$(KTEXT_$(1))))
 $$(foreach c,$$(filter voltdom__$(1)%,$$(CELLS)),$(B)/mag/$$(c).mag): $(B)/knobs-$(1).stamp
 endef
-$(foreach f,xc sr,$(eval $(call family_stamp,$(f))))
+$(foreach f,$(ENERGY_FAMILIES),$(eval $(call family_stamp,$(f))))
 
 # the macros: built by mk/macros.mk's rule $(B)/macros/%.pex.spice when that fragment exists (for every chain
 # folder present); otherwise the bench uses whatever $(B)/macros/*.pex.spice exist and the cell-level fallback
@@ -93,7 +92,7 @@ endef
 $(foreach c,tt ss,$(foreach s,$(ENERGY_STYLES),$(foreach p,random idle,$(eval $(call energy_session,$(c),$(s),$(p),0))) \
   $(foreach f,0 1,$(eval $(call energy_session,$(c),$(s),worst,$(f))))))
 $(foreach s,$(ENERGY_STYLES),$(eval $(call energy_session,tt,$(s)bad,random,0)))
-$(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg &: $(ENERGY_SESSIONS) bench/energy/report.tcl bench/energy/plot.py $(ENERGY_STAMP) $(ENERGY_BENCHSTAMP) | $(STAMP)
+$(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg &: $(ENERGY_SESSIONS) bench/energy/report.tcl bench/energy/plot.py $(ENERGY_BENCHSTAMP) | $(STAMP)
 	@mkdir -p $(B)/log
 	@bad=$$($(ENERGY_GUARD)); if [ -n "$$bad" ]; then echo "$$bad"; exit 1; fi
 	@echo "energy report: $(ENERGY_BTEXT) $(ENERGY_SET)"
