@@ -48,5 +48,13 @@ namespace eval vd {
             dict set domino $key $::env($ev)
         }
     }
-    proc dsize {name} { variable domino; return [dict get $domino $name] }
+    # A size for drive k (cells _1/_2/_4): widths scale with the drive (the paper's rule: evaluation devices
+    # scaled, clock devices matched to the pull-down, keeper ratio kept); lengths and `footed` do not.
+    # The knobs and their ranges are the _1 values.
+    proc dsize {name {drive 1}} {
+        variable domino
+        set v [dict get $domino $name]
+        if {$drive != 1 && [string match *_w $name]} { set v [expr {round($v * $drive * 200.0) / 200.0}] }
+        return $v
+    }
 }
