@@ -11,10 +11,13 @@ namespace eval sr {
 
     variable d [dict create]
 
-    # Sizes and pad levels (um). Front section geometry, see cell.md for the picture.
-    proc setup {} {
+    # Sizes and pad levels (um). Front section geometry, see cell.md for the picture. drive: 1 draws the _1 cell;
+    # 2, 4 fold every device into that many fingers of the _1 width (sr_fold.tcl).
+    proc setup {{drive 1}} {
         variable d
         set d [dict create]
+        if {![string is integer -strict $drive] || $drive < 1} { vd::fail drive "'$drive' is not a drive (1, 2, 4 ...)" }
+        dict set d drive $drive
         # the SR keeper has its own size (sr_keeper_w / sr_keeper_l); the other sizes are shared with the XC cells
         foreach n {pre_w foot_w pd_w inv_n_w inv_p_w footed} { dict set d $n [vd::dsize $n] }
         dict set d keeper_w [vd::dsize sr_keeper_w]
@@ -54,6 +57,7 @@ namespace eval sr {
         dict set d c2 [g [expr {$px + 0.22}]]
         # first pull-down column: its diffusion clears the clock pad (licon.14, poly.4)
         dict set d col0 [g [expr {$px + 0.42}]]
+        if {$drive > 1} { fold_setup }
         return $d
     }
     proc get {k} { variable d; return [dict get $d $k] }
@@ -84,6 +88,7 @@ namespace eval sr {
     # and records px (precharge gate, where the CLK pad sits) and xc (the pFET X column).
     proc front {{xname X}} {
         variable d
+        if {[get drive] > 1} { return [front_fold $xname] }
         set nw [get inv_n_w]; set ipw [get inv_p_w]
         # output inverter X -> Y: gate 0.69, VGND/VPWR column 0.47, Y column 0.91, gate pad left at (0.47 1.19)
         vd::nmos 0.69 0.28 $nw
@@ -160,7 +165,7 @@ namespace eval sr {
         padpin CLK [get px] [get Lmid] input clock
         # footless (no foot pad bar): a short li stub to the right so the CLK pin has router access clear of
         # the X met1 that comes down at xc
-        if {![get footed]} { vd::li [get px] [get Lmid] [g [expr {[get px] + 0.17}]] [get Lmid] }
+        if {![get footed] && [get drive] == 1} { vd::li [get px] [get Lmid] [g [expr {[get px] + 0.17}]] [get Lmid] }
     }
 }
 
@@ -228,3 +233,5 @@ namespace eval sr {
         m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
     }
 }
+
+source [file join [file dirname [info script]] sr_fold.tcl]
