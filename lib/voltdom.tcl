@@ -9,6 +9,7 @@ namespace eval vd {
     variable width 0     ;# its width in um
     variable ndev 0      ;# devices placed, used to name generator instances
     variable polycons {} ;# centres {x y} of the poly licons drawn (finish gives those near an edge an npc stub)
+    variable welltaps {} ;# left edges of well taps drawn inside the cell (welltap): the implants leave their site to them
     variable xf {0 1}    ;# x transform of what is drawn: x -> ox + sx * x (sx 1 or -1); {0 1} draws as given
 
     proc rule {name} { variable rules; return [dict get $rules $name] }
@@ -75,6 +76,7 @@ namespace eval vd {
         variable width
         variable ndev 0
         variable polycons {}
+        variable welltaps {}
         variable xf {0 1}
         if {![string is integer -strict $sites] || $sites < 1} { fail width "$sites is not a whole number of sites" }
         set width [expr {$sites * [tmpl site_width]}]
@@ -147,6 +149,22 @@ namespace eval vd {
         rect ${kind}sc [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
     }
 
+    # A well tap inside a cell wider than half the tap pitch (LU.2/LU.3 hold next to any neighbour): the tap cell's
+    # taps and implants in the 0.46 um from x (its left edge; the cell's diffusions keep 0.135 from it, as from an
+    # edge). Its ptap ties the substrate to VGND and its ntap the nwell to VPWR, so the cell's schematic draws those
+    # shorts (0-ohm resistors, like voltdom__tap_1).
+    proc welltap {x} {
+        variable welltaps
+        ongrid welltap.x $x
+        set xc [expr {[tx $x] + [tmpl site_width] / 2.0}]
+        set y [tmpl tap_y]; set ytop [expr {[tmpl height] - $y}]
+        tap p $xc $y [tmpl tap_h]
+        li $xc 0 $xc $y
+        tap n $xc $ytop [tmpl tap_h]
+        li $xc $ytop $xc [tmpl height]
+        lappend welltaps [expr {$xc - [tmpl site_width] / 2.0}]
+    }
+
     # A port: a label on a rectangle of a layer, with LEF direction (class) and use.
     variable port_classes {input output inout bidirectional}
     variable port_uses    {signal power ground analog clock}
@@ -194,16 +212,25 @@ namespace eval vd {
     # npc: a poly licon whose npc comes within npc_space of a left/right edge gets a stub to that edge in
     # the band npc_lo..npc_hi; any other npc is then at least npc_space from the edges.
     proc implants {class} {
-        variable width; variable polycons; variable maskhints
+        variable width; variable polycons; variable maskhints; variable welltaps
         set h [tmpl height]; set e [tmpl implant_ext]
         set u [list]
-        if {[string match *WELLTAP* $class]} {
+        if {[string match *WELLTAP* $class]} { set spans [list 0 $width] } else { set spans {} }
+        foreach x0 [lsort -real $welltaps] { lappend spans $x0 [expr {$x0 + [tmpl site_width]}] }
+        if {[llength $spans]} {
             set t0 [expr {[tmpl tap_y] - [tmpl tap_h] / 2.0 - [tmpl sdm_encl]}]
             if {abs($t0 - $e) > 1e-6} { fail tap_y "ptap implant starts at $t0, not at the rail strip edge $e" }
             set t1 [expr {[tmpl tap_y] + [tmpl tap_h] / 2.0 + [tmpl sdm_encl]}]
             if {$t1 + [tmpl sdm_space] > [tmpl psdm_bot] + 1e-6} { fail tap_y "tap psdm top $t1 within [tmpl sdm_space] of the psdm band" }
-            set nsdm [list 0 -$e $width $e   0 [expr {$h-$t1}] $width [expr {$h-$e}]]
-            set psdm [list 0 $e $width $t1   0 [expr {$h-$e}] $width [expr {$h+$e}]]
+            # the tap's pattern over each tap span, the bands of the other cells between the spans
+            set nsdm {}; set psdm {}; set xa 0
+            foreach {x0 x1} $spans {
+                lappend nsdm $x0 -$e $x1 $e   $x0 [expr {$h-$t1}] $x1 [expr {$h-$e}]
+                lappend psdm $x0 $e $x1 $t1   $x0 [expr {$h-$e}] $x1 [expr {$h+$e}]
+                if {$x0 > $xa + 1e-6} { lappend nsdm $xa -$e $x0 [tmpl nsdm_top]; lappend psdm $xa [tmpl psdm_bot] $x0 [expr {$h+$e}] }
+                set xa $x1
+            }
+            if {$width > $xa + 1e-6} { lappend nsdm $xa -$e $width [tmpl nsdm_top]; lappend psdm $xa [tmpl psdm_bot] $width [expr {$h+$e}] }
         } else {
             set nsdm [list 0 -$e $width [tmpl nsdm_top]]
             set psdm [list 0 [tmpl psdm_bot] $width [expr {$h+$e}]]

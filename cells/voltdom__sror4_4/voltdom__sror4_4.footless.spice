@@ -3,14 +3,18 @@
 * precharge while CLK=0 (X high, Y low), evaluate while CLK=1: X falls when A|B|C|D (inputs must be low during precharge: no foot), Y = !X.
 .subckt voltdom__sror4_4 A B C D CLK Y VGND VNB VPB VPWR
 * precharge pFET and keeper pFET (gated by the output) on the dynamic node X
-XMPRE X CLK VPWR VPB sky130_fd_pr__pfet_01v8 w={pre_w*4} l=0.15
-XMKEEP X Y VPWR VPB sky130_fd_pr__pfet_01v8 w={sr_keeper_w*4} l={sr_keeper_l}
+XMPRE X CLK VPB VPB sky130_fd_pr__pfet_01v8 w={pre_w*4} l=0.15
+XMKEEP X Y VPB VPB sky130_fd_pr__pfet_01v8 w={sr_keeper_w*4} l={sr_keeper_l}
 * pull-down network: A B C D in parallel from X straight to VGND (no clocked foot)
-XMNA X A VGND VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
-XMNB X B VGND VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
-XMNC X C VGND VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
-XMND X D VGND VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
+XMNA X A VNB VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
+XMNB X B VNB VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
+XMNC X C VNB VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
+XMND X D VNB VNB sky130_fd_pr__nfet_01v8 w={pd_w*4} l=0.15
 * output inverter X -> Y
-XMINVP Y X VPWR VPB sky130_fd_pr__pfet_01v8 w={inv_p_w*4} l=0.15
-XMINVN Y X VGND VNB sky130_fd_pr__nfet_01v8 w={inv_n_w*4} l=0.15
+XMINVP Y X VPB VPB sky130_fd_pr__pfet_01v8 w={inv_p_w*4} l=0.15
+XMINVN Y X VNB VNB sky130_fd_pr__nfet_01v8 w={inv_n_w*4} l=0.15
+* the cell's own well tap (it is wider than half a tap stretch) joins VNB to VGND and VPB to VPWR: the devices
+* tie to the joined nets, which the extraction names VPB and VNB (the rails VPWR, VGND hang on by the 0-ohm shorts)
+Rvnb VGND VNB 0
+Rvpb VPWR VPB 0
 .ends

@@ -109,6 +109,12 @@ namespace eval sr {
         set n [get drive]; set pw [get pd_w]; set fw [get foot_w]
         set cols {}; set pads {}; set x $x0
         foreach seg $segs {
+            if {$seg eq "TAP"} {
+                # a well tap 0.28 from the diffusions on either side (0.135 each side of its site edge + 0.145)
+                vd::welltap [g [expr {$x - 0.28}]]
+                set x [g [expr {$x + 0.46}]]
+                continue
+            }
             set prev ""
             foreach grp $seg {
                 lassign $grp gname outer inner
@@ -185,8 +191,32 @@ namespace eval sr {
     # x of the last column of fold_row's segments from x0
     proc fold_end {x0 segs} {
         set x $x0
-        foreach seg $segs { set x [expr {$x + [llength $seg] * [get drive] * 0.44 + 0.56}] }
+        foreach seg $segs { set x [expr {$x + ($seg eq "TAP" ? 0.46 : [llength $seg] * [get drive] * 0.44 + 0.56)}] }
         return [g [expr {$x - 0.56}]]
+    }
+    # A cell wider than half a tap stretch (tap_pitch less the tap) could stand between two taps beside another
+    # such cell, its far diffusions out of LU.2/LU.3 reach: it gets a well tap of its own, between the two groups
+    # nearest its middle (a cut inside a segment repeats the groups' shared outer column). Returns segs, with "TAP".
+    proc fold_tap {x0 segs} {
+        set half [expr {([vd::tmpl tap_pitch] - [vd::tmpl site_width]) / 2.0}]
+        set xe [fold_end $x0 $segs]
+        if {$xe + 0.28 <= $half} { return $segs }
+        set best ""; set x $x0
+        for {set i 0} {$i < [llength $segs]} {incr i} {
+            set seg [lindex $segs $i]
+            for {set j 1} {$j <= [llength $seg]} {incr j} {
+                set xc [expr {$x + $j * [get drive] * 0.44}]
+                if {$i == [llength $segs] - 1 && $j == [llength $seg]} break
+                set dist [expr {abs($xc - ($xe + 0.28) / 2.0)}]
+                if {$best eq "" || $dist < [lindex $best 0]} { set best [list $dist $i $j] }
+            }
+            set x [expr {$x + [llength $seg] * [get drive] * 0.44 + 0.56}]
+        }
+        lassign $best dist i j
+        set seg [lindex $segs $i]
+        set parts [list [lrange $seg 0 $j-1] TAP]
+        if {$j < [llength $seg]} { lappend parts [lrange $seg $j end] }
+        return [lreplace $segs $i $i {*}$parts]
     }
 
     # The folded AND4 and OR4 (cells voltdom__srand4_<drive>, voltdom__sror4_<drive>): Y = A&B&C&D / A|B|C|D.
@@ -198,6 +228,7 @@ namespace eval sr {
         set segs [list [list [list D n3 $n4]] [list {C n2 n3} {B n2 n1}] [list {A X n1}]]
         if {$footed} { set segs [linsert $segs 0 [list {CLK VGND n4}]] }
         set x0 [expr {$footed ? [get col0] : [g [expr {[get col0] + 0.56}]]}]
+        set segs [fold_tap $x0 $segs]
         vd::begin $name [fold_sites [fold_end $x0 $segs]]
         front
         if {!$footed} { fold_clkstub }
@@ -223,10 +254,11 @@ namespace eval sr {
         if {$footed} { lappend seg [list CLK F VGND] }
         foreach i {A B C D} { lappend seg [list $i $f X] }
         set x0 [expr {$footed ? [get col0] : [g [expr {[get col0] + 0.56}]]}]
-        vd::begin $name [fold_sites [fold_end $x0 [list $seg]]]
+        set segs [fold_tap $x0 [list $seg]]
+        vd::begin $name [fold_sites [fold_end $x0 $segs]]
         front
         if {!$footed} { fold_clkstub }
-        lassign [fold_row $x0 [list $seg]] cols pads
+        lassign [fold_row $x0 $segs] cols pads
         fnode [fcols $cols VGND] down
         if {$footed} { fnode [fcols $cols F] low }
         fnode [fcols $cols X] high
