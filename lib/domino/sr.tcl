@@ -41,7 +41,9 @@ namespace eval sr {
         dict set d Lmid [g [expr {max(1.065, $ntop + 0.355)}]]
         dict set d lo 1.385
         dict set d hi 1.925
-        if {[dict get $d Lmid] + 0.085 > [dict get $d pbot] - 0.19 + 1e-9} { vd::fail pre_w "clock pad meets the precharge pFET" }
+        # the clock pad's li keeps 0.17 from the pFET columns' li (0.02 below their diffusion), its licon 0.235 from
+        # their diffusion (licon.9): a wide pull-down (high Lmid) and a wide pFET do not fit together
+        if {[dict get $d Lmid] + 0.355 > [dict get $d pbot] + 1e-9} { vd::fail pre_w "clock pad meets the pFETs (pull-down width [dict get $d pd_w] with pFET width $pmax)" }
         # met1 tracks: X trunk high, low track on the n contacts
         dict set d xtrack 1.80
         dict set d lowtrack 0.53
