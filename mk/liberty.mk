@@ -14,7 +14,7 @@ LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIB_GEN     := $(foreach c,$(LIB_CORNERS),$(B)/liberty/voltdom__$(c).lib)
 LIB_VIEWS   := $(foreach c,$(LIB_CORNERS),views/voltdom__$(c).lib)
 LIB_NETS    := $(foreach c,$(FOLDERS),$(B)/spice/$(c).pex.spice)
-LIB_PY      := bench/liberty/char.py bench/liberty/deck.py
+LIB_PY      := bench/liberty/char.py bench/liberty/deck.py bench/liberty/model.py
 # units: one per cell with timing arcs and one ("others") for the cells without; each unit x corner is one target
 # and one ngspice session, so make's -j sets how many run at once; the corner's .lib is assembled from its parts
 COMMA := ,

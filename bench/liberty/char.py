@@ -15,25 +15,24 @@ A unit is one cell with timing arcs, or all cells without arcs together; each un
   batches 2..1+NBISECT: one halving of each constraint's bracket per batch.
 A session's circuit holds each of its cells once (own supply source, a source on every input, a load
 on every output); each measurement is its own analysis after `alter` re-sets every source and load.
-The cell's behaviour comes from SPEC below (same functions as the cells' Verilog models); a library cell
-missing from SPEC stops the run, so a new cell cannot be left out silently.
+The cell's behaviour: dynamic cells from their Verilog models (bench/liberty/model.py), the others from SPEC below;
+a library cell that is neither stops the run, so a new cell cannot be left out silently.
 Output: deterministic (numbers rounded to 4 significant digits, cells sorted, no date in the header).
 """
 import os, re, subprocess, sys, itertools, json, time
 from deck import Deck, Session, sig, plain, OP_GMIN, SLEWS, LOADS, MID, LO_TH, HI_TH, STEP_TABLE, STEP_CONS
+from model import dynamic_specs, verilog_pins
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TOP = os.path.normpath(os.path.join(HERE, '..', '..'))
 
 # --- what each library cell is --------------------------------------------------------------------
 # domino: precharge CLK=0, evaluate CLK=1; outputs rise on the rising edge when their function is true,
-#         fall on the falling edge (precharge). dff: negative-edge D flip-flop (Q, Q_N).
-# const: outputs are constants (tie cells, spare gates with strapped inputs). phys: power pins only.
+#         fall on the falling edge (precharge). Every dynamic cell is found and its functions read from its
+#         Verilog model by bench/liberty/model.py (any drive or new gate in cells/, no list to keep up to date).
+# dff: negative-edge D flip-flop (Q, Q_N). const: outputs are constants (tie cells, spare gates with strapped
+# inputs). phys: power pins only. These are named here.
 SPEC = {
-    'voltdom__xcnand4_1': ('domino', {'Y': 'A_N|B_N|C_N|D_N', 'Y_N': 'A&B&C&D'}),
-    'voltdom__xcnor4_1':  ('domino', {'Y': 'A_N&B_N&C_N&D_N', 'Y_N': 'A|B|C|D'}),
-    'voltdom__srand4_1':  ('domino', {'Y': 'A&B&C&D'}),
-    'voltdom__sror4_1':   ('domino', {'Y': 'A|B|C|D'}),
     'voltdom__dfn_1':     ('dff', {'Q': 'IQ', 'Q_N': 'IQN'}),
     'voltdom__spare_1':   ('const', {'IY': '1', 'NY': '1', 'OY': '1'}),
     'voltdom__tiehi_1':   ('const', {'HI': '1'}),
@@ -45,6 +44,21 @@ SPEC = {
     'voltdom__decap_8':   ('phys', {}),
     'voltdom__diode_2':   ('phys', {}),
 }
+
+
+def specs(cells):
+    """{cell: (kind, {output: function})}: the dynamic cells from their models, the others from SPEC; a cell that is
+    neither stops the run, so a new cell cannot be left out silently."""
+    out = {c: ('domino', f) for c, f in dynamic_specs([c for c in cells if c not in SPEC]).items()}
+    for c in cells:
+        if c in SPEC:
+            out[c] = SPEC[c]
+        elif c not in out:
+            sys.exit('char.py: cell %s is neither dynamic by its Verilog model (bench/liberty/model.py) nor in SPEC '
+                     '(bench/liberty/char.py): say how to characterize it' % c)
+    return out
+
+
 # --- criteria of the constraints -------------------------------------------------------------------
 DEGRADE = 1.10                    # setup/hold: clock-to-output delay may grow by at most 10 %
 GLITCH = 0.10                     # domino setup of a falling input: wrong output stays below 10 % VDD
@@ -76,14 +90,6 @@ def lexpr(expr, vals):
     py = re.sub(r'[A-Za-z_]\w*', lambda m: 'v[%r]' % m.group(0), expr)
     py = py.replace('&', ' and ').replace('|', ' or ').replace('!', ' not ')
     return int(bool(eval(py, {}, {'v': vals})))
-
-
-def verilog_pins(cell):
-    txt = open(os.path.join(TOP, 'cells', cell, cell + '.v')).read()
-    order = re.search(r'module\s+\w+\s*\((.*?)\)\s*;', txt, re.S).group(1)
-    names = re.findall(r'(\w+)\s*(?:,|$)', re.sub(r'(input|output|inout|wire|reg)', '', order).strip() + ',')
-    dirs = dict((n, d) for d, n in re.findall(r'\b(input|output|inout)\s+(?:wire\s+|reg\s+)?(\w+)', txt))
-    return [(n, dirs[n]) for n in names if n in dirs]
 
 
 def read_netlist(path):
@@ -130,6 +136,8 @@ def arc_word(func, ins):
         w = dict(zip(ins, bits))
         if any(p + '_N' in w and w[p + '_N'] == w[p] for p in ins) or not lexpr(func, w):
             continue
+        if 'A' not in w:
+            break
         f = dict(w, A=1 - w['A'])
         if 'A_N' in w:
             f['A_N'] = 1 - w['A_N']
@@ -138,7 +146,7 @@ def arc_word(func, ins):
         key = (sum(v for p, v in w.items() if not p.endswith('_N')), bits)
         if best is None or key < best[0]:
             best = (key, w)
-    return best[1] if best else fire_word(func, ins)
+    return best[1] if best else fire_word(func, ins)   # (also when the cell has no pin A)
 
 
 class Char:
@@ -150,16 +158,15 @@ class Char:
         os.makedirs(self.work, exist_ok=True)
         self.cells = {}
         self.includes = []
+        spec = specs(cells)
         for c in cells:
-            if c not in SPEC:
-                sys.exit('char.py: cell %s is not in SPEC (bench/liberty/char.py): say how to characterize it' % c)
             name, ports, txt = read_netlist(os.path.join(build, 'spice', c + '.pex.spice'))
             sp = os.path.join(self.work, c + '.sp')
             with open(sp, 'w') as f:
                 f.write(txt)
             self.includes.append('.include %s' % sp)
             pins = verilog_pins(c)
-            self.cells[c] = dict(ports=ports, pins=pins, kind=SPEC[c][0], funcs=SPEC[c][1],
+            self.cells[c] = dict(ports=ports, pins=pins, kind=spec[c][0], funcs=spec[c][1],
                                  ins=[n for n, d in pins if d == 'input' and n not in POWER],
                                  outs=[n for n, d in pins if d == 'output'], area=lef_area(build, c))
         self.vals = {}
@@ -303,6 +310,17 @@ class Char:
             d.integ('cr_%s' % p, d.src(p, pin), 0.5, 2.5)
             d.integ('cf_%s' % p, d.src(p, pin), 2.5, 4.5)
             caps[pin] = ('cr_%s' % p, 'cf_%s' % p)
+            if info['kind'] == 'domino' and pin != 'CLK':
+                # a domino data input rises only in evaluation (docs/clocking.md), where it turns its stack on and
+                # pulls the dynamic node down (Miller): its rise capacitance is measured there, CLK high (from 0.3 ns) and the
+                # other inputs at the word that lets it fire an output; in precharge (above) it measured 10-15 %
+                # low and OpenSTA's chain delay with it 7 % short of ngspice's (docs/liberty.md)
+                ins = [i for i in info['ins'] if i != 'CLK']
+                w = next(w for w in (fire_word(info['funcs'][o], ins, pin) for o in sorted(info['funcs'])) if w)
+                drv = self.drive_static(info, dict(w, **{pin: 0}), {'CLK': (0, [(0.3, SLEWS[MID])]), pin: (0, [(1.0, SLEWS[MID])])})
+                p = d.inst(c, info['ports'], info['pins'], drv, {o: LOADS[MID] for o in info['outs']})
+                d.integ('cr_%s' % p, d.src(p, pin), 0.5, 2.5)
+                caps[pin] = ('cr_%s' % p, 'cf_%s' % caps[pin][1][3:])
         self.res[(c, 'cap')] = caps
 
     # domino NLDM: CLK rises at 1 ns (output evaluates), falls at 3.5 ns (precharge)
@@ -338,6 +356,33 @@ class Char:
                     tab[(i, j)] = p
             arcs[o] = (w, tab)
         self.res[(c, 'arcs')] = arcs
+        self.domino_data(d, c, info, ins)
+
+    # domino data arcs, valid in evaluation: CLK high since 1 ns (the cell evaluated nothing: the pin and, for a
+    # dual-rail pin, its complement are 0, as a precharged driving stage leaves them), the pin rises at 2 ns with the
+    # other inputs at the word that lets it fire the output (their values in the chain); the output rises. The
+    # output falls only at precharge (the CLK falling_edge arc), so a data arc has rise tables only.
+    def domino_data(self, d, c, info, ins):
+        t_ck, t_d, t_f, t_end = 1.0, 2.0, 4.0, 4.5
+        data = {}
+        for o in sorted(info['funcs']):
+            for pin in ins:
+                w = fire_word(info['funcs'][o], ins, pin)
+                if not w:
+                    continue      # the output does not depend on this pin
+                tab = {}
+                for i, s in enumerate(SLEWS):
+                    for j, cl in enumerate(LOADS):
+                        drv = self.drive_static(info, dict(w, **{pin: 0}),
+                                                {'CLK': (0, [(t_ck, SLEWS[MID]), (t_f, SLEWS[MID])]), pin: (0, [(t_d, s)])})
+                        loads = {x: LOADS[MID] for x in info['outs']}
+                        loads[o] = cl
+                        p = d.inst(c, info['ports'], info['pins'], drv, loads, tstop=t_end)
+                        d.delay('dd_%s' % p, p, pin, 'RISE', o, 'RISE')
+                        d.slew('sd_%s' % p, p, o, 'RISE')
+                        tab[(i, j)] = p
+                data[(o, pin)] = (w, tab)
+        self.res[(c, 'data')] = data
 
     # dff NLDM: CLK 1 -> 0 at 0.5 ns captures !q, rises at 1.5 ns, D -> q at 2 ns, falls at 3 ns (measured),
     # rises at 5.5 ns; energy of the measured edge over 3 ns - ramp .. 5 ns
@@ -681,6 +726,17 @@ class Char:
             self.table(a, ind, 'rise_power', er)
             self.table(a, ind, 'fall_power', ef)
             a('      }')
+            for (oo, pin), (w, tab) in sorted(self.res[(c, 'data')].items(), key=lambda x: info['ins'].index(x[0][1])):
+                if oo != o:
+                    continue
+                when = '&'.join(['CLK'] + [(p if w[p] else '!' + p) for p in sorted(w) if p != pin])
+                get = lambda pre: {k: self.need(self.v('%s_%s' % (pre, p)), '%s_%s' % (pre, p)) * 1e9 for k, p in tab.items()}
+                a('      timing () {')
+                a('        related_pin : "%s" ; timing_sense : positive_unate ; timing_type : combinational ; '
+                  'when : "%s" ; sdf_cond : "%s" ;' % (pin, when, when.replace('&', ' & ')))
+                self.table(a, ind, 'cell_rise', get('dd'))
+                self.table(a, ind, 'rise_transition', get('sd'))
+                a('      }')
         else:
             tab = arcs
             a('      timing () {')
@@ -714,17 +770,15 @@ class Char:
 def units(cells):
     """The make units: one per cell with timing arcs, one ('others') for all cells without (their session is a
     few operating points and capacitance ramps, far below the 4 s of model loading a session of its own costs)."""
-    for c in cells:
-        if c not in SPEC:
-            sys.exit('char.py: cell %s is not in SPEC (bench/liberty/char.py): say how to characterize it' % c)
-    act = [c for c in sorted(cells) if SPEC[c][0] in ('domino', 'dff')]
+    spec = specs(cells)
+    act = [c for c in sorted(cells) if spec[c][0] in ('domino', 'dff')]
     rest = [c for c in sorted(cells) if c not in act]
     # longest first (make starts them in this order, so the short ones fill the gaps at the end): a rough count
-    # of transients, a data pin of a domino cell costing its 3 constraints x (1 + COARSE + NBISECT) runs, the
+    # of transients, a data pin of a domino cell costing its 3 constraints x (1 + COARSE + NBISECT) runs and a data arc, the
     # register its 4 constraints, 36 table runs and 8 leakage transients of 1 us (about 10 short runs each)
     def cost(c):
         n = len([p for p, d in verilog_pins(c) if d == 'input' and p not in POWER])
-        return 3 * (n - 1) * (1 + len(COARSE) + NBISECT) if SPEC[c][0] == 'domino' else 4 * (1 + len(COARSE) + NBISECT) + 36 + 80
+        return (3 * (1 + len(COARSE) + NBISECT) + 9) * (n - 1) if spec[c][0] == 'domino' else 4 * (1 + len(COARSE) + NBISECT) + 36 + 80
     act.sort(key=lambda c: (-cost(c), c))
     return [(c, [c]) for c in act] + ([('others', rest)] if rest else [])
 
