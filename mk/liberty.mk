@@ -7,6 +7,9 @@
 #   liberty-damage.res  copies of a view with one delay halved (tests/cases/liberty_damage.txt) fail the arc check
 #   liberty-leak.res    no leakage value at ff -40 C above tt 25 C (bench/liberty/leak_check.py), and a copy with the
 #                       pre-fix XC precharge value fails it
+#   sta-<chain>.res     OpenSTA's evaluation delay of each domino chain macro (hand netlist as Verilog, wire caps from
+#                       the extraction) within 15 % of ngspice's on the extraction (the energy bench's quick run, tt
+#                       and ss), and a view with the path's most used data arc halved fails it (bench/liberty/sta_chain.py)
 #   liberty-op.res      a leakage op that ngspice solves only by its transient fallback is flagged, and the bench's
 #                       Newton limit gives the DC solution; the register's old 1 us leakage transient is flagged
 #                       unsettled and LEAK_T passes (tests/liberty_op.py)
@@ -80,5 +83,16 @@ $(R)/liberty-op.res: tests/liberty_op.py bench/liberty/leak_check.py $(LIB_PY) $
 	@mkdir -p $(R) $(B)/liberty; python3 tests/liberty_op.py $(B) $(LIB_TT) >$@.tmp 2>$(B)/liberty/optest.log || \
 	  echo "FAIL liberty-op script error ($(B)/liberty/optest.log)" >>$@.tmp; mv $@.tmp $@
 
+# OpenSTA times the domino chains (issue 11): every chain macro with dynamic cells (kit_chain has none), at the
+# corners of the energy bench's quick run (its `eval` column is the ngspice side; those sessions re-run in every make test)
+STA_CHAINS  := $(filter-out kit_chain,$(notdir $(wildcard macros/*_chain)))
+STA_RUNS    := tt_025C_1v80:views/voltdom__tt_025C_1v80.lib:$(B)/energy/quick/tt/results_quick.txt \
+               ss_100C_1v60:views/voltdom__ss_100C_1v60.lib:$(B)/energy/quick/ss/results_quick.txt
+$(R)/sta-%.res: bench/liberty/sta_chain.py bench/liberty/verify.py tests/liberty_halve.py scripts/spice2v.py $(LIB_VIEWS) \
+                macros/$$*/voltdom__$$*.spice $(B)/macros/voltdom__$$*.pex.spice $(LIB_NETS) \
+                $(B)/energy/quick/tt/results_quick.txt $(B)/energy/quick/ss/results_quick.txt
+	@mkdir -p $(R) $(B)/log; python3 bench/liberty/sta_chain.py $* $(B) $(STA_RUNS) >$@.tmp 2>$(B)/log/sta-$*.log || \
+	  echo "FAIL sta-$* bench/liberty/sta_chain.py error ($(B)/log/sta-$*.log)" >>$@.tmp; mv $@.tmp $@
+EXTRA_RES += $(foreach c,$(STA_CHAINS),$(R)/sta-$(c).res)
 EXTRA_RES += $(R)/liberty-views.res $(R)/liberty-arcs.res $(R)/liberty-sta.res $(R)/liberty-damage.res
 EXTRA_RES += $(R)/liberty-leak.res $(R)/liberty-op.res

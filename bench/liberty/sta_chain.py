@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """OpenSTA's evaluation delay of a domino chain macro against ngspice's on the extraction (issue 11 item 5).
 
-Usage: sta_chain.py CHAIN CORNER LIB BUILD RESULTS [TAG]   prints one PASS/FAIL line `sta-<TAG or CHAIN>-<corner>`
-  CHAIN    xc_chain, sr_chain (macros/<CHAIN>/voltdom__<CHAIN>.spice, its hand netlist)
+Usage: sta_chain.py CHAIN BUILD CORNER:LIB:RESULTS...
+  CHAIN    xc_chain, sr_chain (macros/<CHAIN>/voltdom__<CHAIN>.spice, its hand netlist; BUILD/macros/ its extraction)
   CORNER   tt_025C_1v80 (the kit's Liberty of the same corner times the clock buffer)
-  LIB      the voltdom Liberty view to time it with (a damaged copy must fail)
+  LIB      the voltdom Liberty view of that corner
   RESULTS  the energy bench's session results ($(B)/energy/quick/<corner>/results_quick.txt): the column `eval`
            of the chain's random-data row is ngspice's evaluation delay on the extracted macro
+Prints PASS/FAIL `sta-<CHAIN>-<corner>` per corner, then `damage-sta-<CHAIN>`: a copy of the first corner's view with
+the data arc that its evaluation path uses most halved (tests/liberty_halve.py) must fail.
 
 Like with like, as bench/energy measures it (docs/energy.md): the bench drives the macro's CLK from a kit clkbuf_4
 whose input ramps 0-100 % in 50 ps, and `eval` is the buffered clock's rising edge (50 %, the macro's CLK pin) to
@@ -105,12 +107,12 @@ def thresholds(lib):
         float(la['output_threshold_pct_rise']) / 100
 
 
-def main():
-    chain, corner, lib, build, results = sys.argv[1:6]
-    tag = sys.argv[6] if len(sys.argv) > 6 else chain
+def run(chain, corner, lib, build, results, tag):
+    """OpenSTA on the chain with LIB at CORNER against RESULTS: (PASS/FAIL line, [(cell, input, output)] of the
+    data arcs on the evaluation path)."""
+    name = 'sta-%s-%s' % (tag, corner.split('_')[0])
     work = os.path.join(build, 'sta', '%s-%s' % (tag, corner))
     os.makedirs(work, exist_ok=True)
-    name = 'sta-%s-%s' % (tag, corner.split('_')[0])
     ver = os.path.join(work, chain + '.v')
     subprocess.run([sys.executable, os.path.join(TOP, 'scripts', 'spice2v.py'),
                     os.path.join(TOP, 'macros', chain, 'voltdom__%s.spice' % chain), ver], check=True)
@@ -128,7 +130,7 @@ def main():
              'set_input_transition %g [get_ports CKIN]' % CLK_TRAN, 'set_propagated_clock [all_clocks]']
     lines += ['set_load %.6f [get_nets {u/%s}]' % (max(c, 0.0) / 1000.0, n) for n, c in sorted(wires.items())]
     lines += ['report_checks -rise_from [get_clocks ck] -rise_to [get_pins u/capture/D] -path_delay max '
-              '-fields {slew} -digits 5 -format full']
+              '-fields {slew input_pin} -digits 5 -format full']
     tcl = os.path.join(work, 'sta.tcl')
     with open(tcl, 'w') as f:
         f.write('\n'.join(lines) + '\n')
@@ -137,22 +139,57 @@ def main():
     with open(os.path.join(work, 'sta.log'), 'w') as f:
         f.write(log)
     # path points: "<slew> <delay> <time> <^|v> <pin> (<cell>)"
-    pts = re.findall(r'^\s*([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([\^v])\s+(\S+)\s', log, re.M)
+    pts = re.findall(r'^\s*([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([\^v])\s+(\S+)\s+\((\w+)\)', log, re.M)
     start = [p for p in pts if re.fullmatch(r'u/\w+/CLK', p[4])]
     end = [p for p in pts if p[4] == 'u/capture/D' and p[3] == '^']
     if r.returncode or not start or not end or re.search(r'(?i)^(error|warning)', log, re.M):
-        print('FAIL %s OpenSTA found no evaluation path to u/capture/D (%s/sta.log)' % (name, work))
-        return
+        return 'FAIL %s OpenSTA found no evaluation path to u/capture/D (%s/sta.log)' % (name, work), []
+    arcs = []
+    for a, b in zip(pts, pts[1:]):
+        ia, pa = a[4].rsplit('/', 1)
+        ib, pb = b[4].rsplit('/', 1)
+        if ia == ib and ia != 'u/capture' and pa != 'CLK':
+            arcs.append((a[5], pa, pb))
     lo, hi, mid = thresholds(lib)
     slew = float(end[0][0])
     sta = (float(end[0][2]) - float(start[0][2]) + (0.9 - mid) / (hi - lo) * slew) * 1000
     sim = bench_eval(results, chain.split('_')[0])
     dev = (sta - sim) / sim
-    stages = ' '.join(p[4].split('/')[1] for p in pts if re.fullmatch(r'u/s\d+/Y(_N)?', p[4]))
-    print('%s %s OpenSTA %.0f ps (CLK at %s, %s, capture/D 50 %% + %.3f x its %.1f ps transition), ngspice %.0f ps '
-          '(%s): %+.1f %% (limit %g %%); wire caps from the extraction, CLK %.1f fF'
-          % ('PASS' if abs(dev) <= TOL else 'FAIL', name, sta, start[0][4], stages or 'no stage output', (0.9 - mid) / (hi - lo),
-             slew * 1000, sim, results, dev * 100, TOL * 100, wires.get('CLK', 0.0)))
+    return ('%s %s OpenSTA %.0f ps (%s rising, %d stages, %d by data arcs; capture/D at 50 %% + %.3f x its %.1f ps '
+            'transition), ngspice %.0f ps (eval, %s): %+.1f %% (limit %g %%); wire caps from the extraction, CLK %.1f fF'
+            % ('PASS' if abs(dev) <= TOL else 'FAIL', name, sta, start[0][4], len(arcs) + 1, len(arcs),
+               (0.9 - mid) / (hi - lo), slew * 1000, sim, results, dev * 100, TOL * 100, wires.get('CLK', 0.0))), arcs
+
+
+def main():
+    if len(sys.argv) < 4:
+        sys.exit(__doc__)
+    chain, build = sys.argv[1:3]
+    runs = [a.split(':') for a in sys.argv[3:]]
+    path = None
+    for corner, lib, results in runs:
+        try:
+            line, arcs = run(chain, corner, lib, build, results, chain)
+        except SystemExit as e:
+            line, arcs = 'FAIL sta-%s-%s %s' % (chain, corner.split('_')[0], e), []
+        print(line, flush=True)
+        path = path if path is not None else arcs
+    # damage: the data arc the first corner's evaluation path uses most, halved in a copy of that corner's view
+    corner, lib, results = runs[0]
+    if not path:
+        print('FAIL damage-sta-%s no data arc on the evaluation path to halve' % chain)
+        return
+    cell, pin, out = max(sorted(set(path)), key=path.count)
+    copy = os.path.join(build, 'sta', 'dmg-%s.lib' % chain)
+    subprocess.run([sys.executable, os.path.join(TOP, 'tests', 'liberty_halve.py'), cell, lib, copy, pin, out],
+                   check=True, capture_output=True)
+    try:
+        line, _ = run(chain, corner, copy, build, results, 'dmg-' + chain)
+    except SystemExit as e:
+        line = 'ERROR %s' % e
+    what = 'a copy of %s with %s %s -> %s halved (%d of the path\'s %d data arcs)' % (lib, cell, pin, out, path.count((cell, pin, out)), len(path))
+    print('%s damage-sta-%s %s: %s' % ('PASS' if line.startswith('FAIL') else 'FAIL', chain, what,
+                                       'caught: ' + line[5:] if line.startswith('FAIL') else 'passed: ' + line))
 
 
 if __name__ == '__main__':

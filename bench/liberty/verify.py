@@ -16,8 +16,11 @@ import os, re, subprocess, sys
 TOL = 0.10
 
 
-def parse_groups(text):
-    """Tiny Liberty reader: returns a tree of (kind, arg, attrs, children) with attrs {name: raw value}."""
+def parse_groups(text, split_complex=False):
+    """The project's Liberty reader (also bench/liberty/leak_check.py, sta_chain.py, scripts/datasheet/liberty.py):
+    returns a tree of (kind, arg, attrs, children) with attrs {name: raw value}; simple attributes lose their
+    quotes. split_complex: a complex attribute (`values ("1, 2", "3, 4")`) becomes the list of its unquoted
+    arguments instead of the raw text."""
     text = re.sub(r'/\*.*?\*/', '', text, flags=re.S)
     text = text.replace('\\\n', ' ')
     pos = 0
@@ -38,7 +41,10 @@ def parse_groups(text):
         elif m.group(3):
             stack[-1][2][m.group(3)] = m.group(4).strip().strip('"')
         elif m.group(5):
-            stack[-1][2][m.group(5)] = m.group(6).strip()
+            raw = m.group(6).strip()
+            if split_complex:
+                raw = re.findall(r'"([^"]*)"', raw) if '"' in raw else [a.strip() for a in raw.split(',')]
+            stack[-1][2][m.group(5)] = raw
         elif m.group(7):
             stack.pop()
     return root

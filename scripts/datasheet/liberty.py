@@ -1,17 +1,20 @@
-# Minimal Liberty reader for the datasheets: groups "name (args) { ... }", attributes "name : value ;" and
-# complex attributes "name (v, ...) ;" into nested dicts. Enough for voltdom's generated views, not a full parser.
-import re
+# Liberty for the datasheets, read by the project's one Liberty reader (bench/liberty/verify.parse_groups) and
+# wrapped as nested groups with attribute look-up: kind ("cell", "pin", "timing", ...), name argument, attributes
+# (a complex attribute as the list of its unquoted arguments) and subgroups in file order.
+import os
+import sys
 
-_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[A-Za-z0-9_.!&|^+\-*/\[\]\']+|[(){};:,]')
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench", "liberty"))
+from verify import parse_groups  # noqa: E402
 
 
 class Group:
-    """One Liberty group: kind ("cell", "pin", "timing", ...), its name argument, attributes and subgroups."""
+    """One Liberty group: kind, its name argument, attributes and subgroups."""
 
-    def __init__(self, kind, name):
-        self.kind, self.name = kind, name
-        self.attrs = {}       # simple and complex attributes, value as a string or a list of strings
-        self.groups = []      # subgroups in file order
+    def __init__(self, node):
+        self.kind, arg, self.attrs, kids = node
+        self.name = arg.split(",")[0].strip()     # the first argument (ff (IQ, IQN) is "IQ")
+        self.groups = [Group(k) for k in kids]
 
     def sub(self, kind):
         return [g for g in self.groups if g.kind == kind]
@@ -20,64 +23,13 @@ class Group:
         return self.attrs.get(key, default)
 
 
-def _tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)   # comments
-    text = text.replace("\\\n", " ")                    # line continuations
-    return _TOKEN.findall(text)
-
-
 def parse(path):
     """Return the top group (the library) of a Liberty file."""
     with open(path) as f:
-        toks = _tokens(f.read())
-    pos = 0
-
-    def unq(t):
-        return t[1:-1] if t.startswith('"') else t
-
-    def group_body(g):
-        nonlocal pos
-        while toks[pos] != "}":
-            key = toks[pos]
-            pos += 1
-            if toks[pos] == ":":                          # simple attribute
-                pos += 1
-                vals = []
-                while toks[pos] != ";":
-                    vals.append(unq(toks[pos]))
-                    pos += 1
-                pos += 1
-                g.attrs[key] = " ".join(vals)
-            elif toks[pos] == "(":                        # group or complex attribute
-                pos += 1
-                args = []
-                while toks[pos] != ")":
-                    if toks[pos] != ",":
-                        args.append(unq(toks[pos]))
-                    pos += 1
-                pos += 1
-                if toks[pos] == "{":
-                    pos += 1
-                    sub = Group(key, args[0] if args else "")
-                    group_body(sub)
-                    g.groups.append(sub)
-                else:
-                    if toks[pos] == ";":
-                        pos += 1
-                    g.attrs[key] = args
-            else:
-                raise ValueError("liberty %s: unexpected token %r after %r" % (path, toks[pos], key))
-        pos += 1
-
-    if toks[0] != "library":
+        libs = [g for g in parse_groups(f.read(), split_complex=True)[3] if g[0] == "library"]
+    if not libs:
         raise ValueError("liberty %s: no library group" % path)
-    pos = 1
-    while toks[pos] != "{":
-        pos += 1
-    lib = Group("library", toks[2] if len(toks) > 2 else "")
-    pos += 1
-    group_body(lib)
-    return lib
+    return Group(libs[0])
 
 
 def table(g):
