@@ -313,8 +313,8 @@ class Char:
             if info['kind'] == 'domino' and pin != 'CLK':
                 # a domino data input rises only in evaluation (docs/clocking.md), where it turns its stack on and
                 # pulls the dynamic node down (Miller): its rise capacitance is measured there, CLK high (from 0.3 ns) and the
-                # other inputs at the word that lets it fire an output; in precharge (above) it measured 10-15 %
-                # low and OpenSTA's chain delay with it 7 % short of ngspice's (docs/liberty.md)
+                # other inputs at the word that lets it fire an output; in precharge (above) it measured 14-42 %
+                # lower, and OpenSTA's data-arc stages of the xc chain 8-11 % short of ngspice (docs/liberty.md)
                 ins = [i for i in info['ins'] if i != 'CLK']
                 w = next(w for w in (fire_word(info['funcs'][o], ins, pin) for o in sorted(info['funcs'])) if w)
                 drv = self.drive_static(info, dict(w, **{pin: 0}), {'CLK': (0, [(0.3, SLEWS[MID])]), pin: (0, [(1.0, SLEWS[MID])])})

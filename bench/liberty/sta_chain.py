@@ -92,6 +92,8 @@ def wire_caps(chain, build):
 
 def bench_eval(results, style):
     """ngspice's evaluation delay (ps) of the style's random-data row in an energy bench results file."""
+    if not os.path.isfile(results):
+        sys.exit('no energy bench results %s' % results)
     for line in open(results):
         t = line.split()
         if len(t) > 7 and t[1] == style and t[2] == 'random':   # tag style pattern status E_chain E_clock delay eval ...

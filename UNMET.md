@@ -12,7 +12,6 @@ is cut while a row remains. Measured values are from the command in the last col
 | XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 2.05x (534.0 / 260.3 fJ, `make -j8 measure`, 2026-12-16) | `make measure`, reports/energy.md |
 | fastest style fmax vs kit chain (issue 11) | >= 2.0x | 0.60x (XC 314 MHz / kit 523 MHz) | `make measure`, reports/energy.md |
 | fastest style evaluation delay vs kit propagation (issue 11) | <= 0.5x | 0.82x (XC eval 1761 ps / kit 2143 ps, random, tt) | `make measure`, reports/energy.md |
-| OpenSTA chain delay vs ngspice (issue 11) | within 15 % | no data arcs, not measured | issue 11 |
 | keeper hold to failure, lowest clock as a number (issue 12) | a measured frequency per cell | "< 0.1 MHz" (5 us run) | reports/cells.md |
 | cut-keeper copy fails hold clearly (issue 12) | hold time >= 10x shorter than the real cell | fails by 34 mV only | issue 12 |
 | mismatch: droop and hold limits at 3 sigma, >= 200 samples (issue 12) | limits hold | not measured | issue 12 |

@@ -24,16 +24,29 @@ make liberty-update   # ... and copy them to views/ (commit them)
   and 7.4 s with one, same numbers) and two sessions of two threads on two cores slowed each other many-fold.
 - Delays 50 % to 50 %, transitions 20-80 % of VDD. NLDM tables 3x3: input transition 0.02, 0.1, 0.4 ns
   (of the clock pin) by load 0.5, 5, 20 fF (`SLEWS`, `LOADS` in char.py).
-- Dynamic cells (xcnand4_1, xcnor4_1, srand4_1, sror4_1): CLK is the clock pin. Each output has a
-  `rising_edge` arc (evaluation, output rises) and a `falling_edge` arc (precharge, output falls), both
-  measured with the data word (`when`) that makes the output fire with the fewest inputs at 1 (one
-  discharge path). `function` is `CLK&(<evaluated function>)`.
+- Dynamic cells: every cell of `cells/` whose Verilog model is domino, found by `bench/liberty/model.py` (no list:
+  drives `_2`/`_4` and new gates are picked up). It simulates every candidate model (a CLK input and an output) with
+  iverilog, all in one testbench (0.2 s): for every input word, precharge (CLK=0) then evaluate (CLK=1). A cell is
+  dynamic when every output is 0 in precharge and, in evaluation, a non-constant positive function of the data
+  inputs; the function is written as its minimal true words (for a positive function, its prime implicants), e.g.
+  `A_N|B_N|C_N|D_N`. The register, tie, spare and physical cells stay named in `SPEC` (char.py); a cell that is
+  neither stops the run. `python3 bench/liberty/model.py CELL...` prints what it found.
+  CLK is the clock pin. Each output has a `rising_edge` arc (evaluation, output rises) and a `falling_edge` arc
+  (precharge, output falls), both measured with the data word (`when`) that makes the output fire with the fewest
+  inputs at 1 (one discharge path). `function` is `CLK&(<evaluated function>)`.
+  Data arcs (issue 11): for every output and every input it depends on, a `combinational`, `positive_unate` arc with
+  `cell_rise` / `rise_transition` tables only and `when` / `sdf_cond` = `CLK&<the other inputs' word>` (the word that
+  lets this input fire the output, dual-rail pairs complementary, the input's own complement 0). Measured with CLK
+  high since 1 ns, the input and its complement at 0 (as a precharged driving stage leaves them), the input rising
+  at 2 ns with the table's slew. Inputs rise only in evaluation and outputs fall only at precharge (docs/clocking.md),
+  so a data arc has no fall tables: a falling input changes nothing, and the output's fall is the CLK `falling_edge`
+  arc. See "Timing a domino chain" below for why this model and what OpenSTA makes of it.
   Data pins: `setup_rising` and `hold_rising` to the evaluating edge, clock and data slew 0.1 ns, 5 fF:
   setup rise = earliest a firing input may rise before CLK so that CLK->output grows by at most 10 %;
   setup fall = how far before CLK an input that must not fire may fall so that the output stays below
   10 % VDD; hold fall = how long after CLK a firing input must stay high so that the output still rises
   within the 10 % and stays high. A hold for a rising input is not given: by docs/clocking.md inputs
-  do not rise during evaluation except through the domino wave (not modelled as a data->output arc).
+  do not rise during evaluation except through the domino wave (the data arcs).
 - Register dfn_1: `ff` group clocked on `!CLK`; CLK->Q and CLK->Q_N `falling_edge` arcs (rise and
   fall tables, the other output at 5 fF); `setup_falling` / `hold_falling` on D with the 10 % clock-to-Q
   degradation criterion and a correct captured value.
@@ -50,6 +63,11 @@ make liberty-update   # ... and copy them to views/ (commit them)
   output (given as the CLK pin's `internal_power`) minus C_load*VDD^2 for every output that rises.
 - Input capacitance: charge drawn from the pin's source over a rising and a falling ramp (rise/fall
   capacitance; `capacitance` is the larger). Other inputs low (dynamic cells precharging), D with CLK high.
+  A domino data pin's rise capacitance is measured in evaluation (CLK high, the other inputs at the word that lets
+  it fire, so its rise turns the stack on and pulls the dynamic node down): that is when such an input rises. In
+  precharge its gate sees an off stack. At tt: xcnand4_1 A..D_N 0.63-0.91 fF in precharge, 0.99-1.18 fF in
+  evaluation; srand4_1 A..D 0.52-0.74 fF against 0.89-0.99 fF. With the precharge values OpenSTA put the data-arc
+  stages of the xc chain 8-11 % short of ngspice (3-8 % with the evaluation values, below).
 - Leakage (nW): power delivered by VPWR/VPB and by every input held at VDD (gate leakage flows from
   it). Dynamic cells: precharge (`!CLK`) and evaluation with each output's firing word, each by an
   operating point (one DC solution) with gmin 1e-18 S (ngspice's default 1e-12 S would swamp pA
@@ -79,6 +97,8 @@ make liberty-update   # ... and copy them to views/ (commit them)
 | `liberty-leak-<cell>` | no leakage value of the cell (`cell_leakage_power` and every `when` state) in the ff -40 C view is above the tt 25 C view (`bench/liberty/leak_check.py`) |
 | `damage-liberty-leak` | the same check fails a copy of the ff view with xcnand4_1's `!CLK` leakage at 643.8 nW (the value of the unconverged operating point) |
 | `liberty-op-fallback-flagged` | `tests/liberty_op.py`: the xcnand4_1 precharge op at ff -40 C with ngspice's default itl1 100 falls back to a transient op and the session flags it |
+| `sta-<chain>-<corner>` | OpenSTA's evaluation delay of the chain macro (xc_chain, sr_chain: every `macros/*_chain` but kit_chain) with the view is within 15 % of ngspice's on the extraction, tt and ss (`bench/liberty/sta_chain.py`, `sta-<chain>.res`; below) |
+| `damage-sta-<chain>` | a copy of the tt view with the data arc that the chain's path uses most halved (every table entry, `tests/liberty_halve.py CELL LIB OUT PIN OUTPUT`) fails the same check |
 | `liberty-op-converged` | the same op with `OP_ITL1` is a DC solution, its leakage between 0 and the tt view's value |
 | `liberty-op-register-unsettled-flagged` | dfn_1 `!CLK&!D&!Q` at ff -40 C by the old 1 us transient at gmin 1e-12 fails `char.settled` |
 | `liberty-op-register-settled` | the same state by `LEAK_T` at gmin 1e-18 passes it |
@@ -146,3 +166,53 @@ tenth`). Also: ngspice reads a number with an exponent before a unit suffix as s
 - OpenSTA times a register -> XC NAND4 -> register path with these views: the data setup is checked
   against the next rising (evaluating) edge, and the hold of the capturing register at the falling edge
   is met by the precharge (`falling_edge`) arc, as docs/clocking.md reasons.
+- `scripts/datasheet/liberty.py` (the datasheets) reads the views with `verify.parse_groups` too
+  (`split_complex=True` gives a complex attribute as its list of arguments); on the three views it builds the same
+  tree as its own tokenizer did before (compared group by group, 2026-12-16).
+
+## Timing a domino chain (issue 11)
+**The model.** A domino output rises at max(CLK rise + clock arc, last firing input's rise + data arc) and falls at
+CLK fall + precharge arc. Liberty has no "combinational only while CLK=1" arc, so the views give both kinds of arc
+and let the arrival times pick: the `rising_edge` / `falling_edge` arcs from CLK (the stage launches on the clock
+when its inputs were there first, as the first stage after a register), and `combinational` `positive_unate` data
+arcs with rise tables only (a later input rising during evaluation carries the wave: stages 2..6 of a chain).
+`when`/`sdf_cond` state `CLK&...` for SDF and power tools; OpenSTA does not use `when` to enable timing arcs (all are
+timed), so the data arcs are always there. Considered and not taken: only clock arcs (today's views: OpenSTA then
+sees every stage launch at the clock edge, 461 ps for the xc chain against 1757 ps, the wave is lost), and
+non-unate clock arcs with the data as "clock" (OpenSTA would need a generated clock per stage). What the
+combinational arcs also create, and why it is harmless: data launched by the falling edge (the launch register,
+during precharge) propagates through the data arcs as if the stages were static, to the capture register's next
+falling edge; that path exists in the timing graph but not in the circuit (the output waits for CLK). It is shorter
+than a full period whenever the rising-edge path is (t_cq < T/2 in practice), so it never hides a violation; it can
+only report a pessimistic one. The data pins keep their `setup_rising`/`hold_rising` checks against the stage's own
+clock (for stages 2..6 they compare the wave with the next cycle's edge and are met with a period's margin).
+
+**The check (`bench/liberty/sta_chain.py`, `make .../build/results/sta-<chain>.res`).** The ngspice side is the
+energy bench's `eval` on the extracted macro (build/energy/quick/<corner>/results_quick.txt, the quick sessions of
+make test: random data, 8 cycles): the buffered clock's rising edge at 50 % (the macro's CLK pin, driven by a kit
+clkbuf_4 whose input ramps in 50 ps) to the capture register's D at 90 % VDD, the worst word. Like with like, OpenSTA
+gets: the macro's hand netlist as Verilog (`scripts/spice2v.py`) behind the same clkbuf_4 (the kit's Liberty of the
+corner, input transition 30 ps = 20-80 % of the ramp, propagated clock); on every net the wire capacitance of the
+extraction (`set_load`: the net's capacitance in the flat extracted macro minus the capacitance the cells' own
+extracted netlists hold on those pins, which the tables and pin capacitances already include; CLK 18.0 fF xc,
+12.7 fF sr; stage nets 0.9-6.1 fF); the path launched by the clock's rising edge to capture/D rising. Its evaluation
+delay is D's arrival minus the clock's arrival at the first stage's CLK, plus (0.9-0.5)/(0.8-0.2) = 0.667 of D's
+20-80 % transition (Liberty knows 50 % times and 20-80 % transitions; on a ramp 90 % is that much after 50 %).
+
+| 2026-12-16, views of this commit | OpenSTA ps | ngspice eval ps | difference |
+|---|---|---|---|
+| xc_chain tt | 1620 | 1757 | -7.8 % |
+| xc_chain ss | 2760 | 2982 | -7.4 % |
+| sr_chain tt | 1779 | 1925 | -7.6 % |
+| sr_chain ss | 3182 | 3418 | -6.9 % |
+| damaged tt view, xcnor4_1 A_N -> Y halved (s2, s4, s6) | 1255 | 1757 | -28.6 %: caught |
+| damaged tt view, sror4_1 A -> Y halved (s2, s4, s6) | 1439 | 1925 | -25.2 %: caught |
+| today's views before this change (clock arcs only), xc tt | 461 | 1757 | -73.7 % |
+
+Where the remaining 8 % goes, stage by stage (xc_chain tt, word 0 of the quick run, each stage output's 50 % crossing
+measured in a copy of the bench's deck; OpenSTA / ngspice ps): s1 (clock arc) 277 / 273, s2 216 / 229,
+s3 281 / 296, s4 234 / 254, s5 214 / 228, s6 281 / 283, D 50 % -> 90 % 118 / 193. The data arcs are short
+(3-8 %: their tables are measured with a linear input ramp; in the chain the input is an inverter's output, slower at
+its top), and most of the rest is the 50 -> 90 % step: the output's rise ends in a tail (193 ps, 1.09 of its 20-80 %
+transition, not the ramp's 0.667). Before the data pins' rise capacitance was measured in evaluation, OpenSTA was
+-10.3 % (xc) and -9.9 % (sr) at tt.
