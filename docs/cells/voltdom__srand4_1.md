@@ -40,10 +40,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 13.14 | 13.14 | 13.14 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1949 | 0.005738 |
-| A input capacitance (fF) | 0.5626 | 0.5646 | 0.5659 |
-| B input capacitance (fF) | 0.7406 | 0.741 | 0.7386 |
-| C input capacitance (fF) | 0.6409 | 0.641 | 0.6382 |
-| D input capacitance (fF) | 0.7403 | 0.7403 | 0.7376 |
+| A input capacitance (fF) | 0.8945 | 0.8678 | 0.9166 |
+| B input capacitance (fF) | 0.9931 | 0.9665 | 1.013 |
+| C input capacitance (fF) | 0.8871 | 0.8593 | 0.9079 |
+| D input capacitance (fF) | 0.9889 | 0.9625 | 1.009 |
 | CLK input capacitance (fF) | 1.44 | 1.408 | 1.466 |
 | A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.06946 / -0.2641 | -0.1437 / -0.5071 | -0.03448 / -0.1694 |
 | A hold_rising to CLK: fall_constraint (ns) | 0.325 | 0.6256 | 0.2081 |
@@ -55,6 +55,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | D hold_rising to CLK: fall_constraint (ns) | 0.2947 | 0.5729 | 0.1916 |
 | CLK -> Y rising_edge when `A&B&C&D`: cell_rise / rise_transition (ns) | 0.3915 / 0.1785 | 0.7288 / 0.2716 | 0.2516 / 0.13 |
 | CLK -> Y falling_edge when `A&B&C&D`: cell_fall / fall_transition (ns) | 0.2079 / 0.07167 | 0.2941 / 0.1161 | 0.1584 / 0.05137 |
+| A -> Y combinational when `CLK&B&C&D`: cell_rise / rise_transition (ns) | 0.3486 / 0.1784 | 0.6304 / 0.2716 | 0.235 / 0.1302 |
+| B -> Y combinational when `CLK&A&C&D`: cell_rise / rise_transition (ns) | 0.3671 / 0.1784 | 0.6726 / 0.2717 | 0.2441 / 0.1302 |
+| C -> Y combinational when `CLK&A&B&D`: cell_rise / rise_transition (ns) | 0.3787 / 0.1784 | 0.6998 / 0.2716 | 0.2479 / 0.1303 |
+| D -> Y combinational when `CLK&A&B&C`: cell_rise / rise_transition (ns) | 0.3862 / 0.1785 | 0.7166 / 0.2716 | 0.2501 / 0.1301 |
 
 ## Checks
 

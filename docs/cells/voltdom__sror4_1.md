@@ -40,10 +40,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 13.14 | 13.14 | 13.14 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1956 | 0.005738 |
-| A input capacitance (fF) | 0.7149 | 0.7156 | 0.72 |
-| B input capacitance (fF) | 0.6164 | 0.617 | 0.6214 |
-| C input capacitance (fF) | 0.7147 | 0.7154 | 0.7198 |
-| D input capacitance (fF) | 0.5852 | 0.5859 | 0.5902 |
+| A input capacitance (fF) | 1.039 | 1.012 | 1.058 |
+| B input capacitance (fF) | 0.9403 | 0.9136 | 0.9595 |
+| C input capacitance (fF) | 1.038 | 1.011 | 1.057 |
+| D input capacitance (fF) | 0.9008 | 0.8741 | 0.9201 |
 | CLK input capacitance (fF) | 1.499 | 1.466 | 1.524 |
 | A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02775 / -0.146 | -0.05446 / -0.2297 | -0.01324 / -0.107 |
 | A hold_rising to CLK: fall_constraint (ns) | 0.1944 | 0.2948 | 0.1375 |
@@ -55,6 +55,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | D hold_rising to CLK: fall_constraint (ns) | 0.1946 | 0.2957 | 0.1375 |
 | CLK -> Y rising_edge when `A&!B&!C&!D`: cell_rise / rise_transition (ns) | 0.2472 / 0.1528 | 0.3911 / 0.2177 | 0.1748 / 0.1153 |
 | CLK -> Y falling_edge when `A&!B&!C&!D`: cell_fall / fall_transition (ns) | 0.2014 / 0.06994 | 0.2912 / 0.1136 | 0.1515 / 0.04988 |
+| A -> Y combinational when `CLK&!B&!C&!D`: cell_rise / rise_transition (ns) | 0.2366 / 0.1528 | 0.3644 / 0.2178 | 0.1713 / 0.1155 |
+| B -> Y combinational when `CLK&!A&!C&!D`: cell_rise / rise_transition (ns) | 0.2366 / 0.1528 | 0.3644 / 0.2178 | 0.1713 / 0.1155 |
+| C -> Y combinational when `CLK&!A&!B&!D`: cell_rise / rise_transition (ns) | 0.2366 / 0.1528 | 0.3644 / 0.2178 | 0.1713 / 0.1155 |
+| D -> Y combinational when `CLK&!A&!B&!C`: cell_rise / rise_transition (ns) | 0.2365 / 0.1528 | 0.3643 / 0.2178 | 0.1712 / 0.1155 |
 
 ## Checks
 

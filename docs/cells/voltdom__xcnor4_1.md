@@ -45,19 +45,27 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 18.61 | 18.61 | 18.61 |
 | leakage, cell_leakage_power (nW) | 0.0607 | 0.5185 | 0.01247 |
-| A input capacitance (fF) | 0.7808 | 0.7816 | 0.786 |
-| B input capacitance (fF) | 0.7311 | 0.7318 | 0.7363 |
-| C input capacitance (fF) | 0.7956 | 0.7964 | 0.8008 |
-| D input capacitance (fF) | 0.7184 | 0.7191 | 0.7235 |
-| A_N input capacitance (fF) | 0.6758 | 0.6778 | 0.6791 |
-| B_N input capacitance (fF) | 0.823 | 0.8235 | 0.8209 |
-| C_N input capacitance (fF) | 0.7477 | 0.7478 | 0.745 |
-| D_N input capacitance (fF) | 0.9139 | 0.9011 | 0.9272 |
+| A input capacitance (fF) | 1.181 | 1.154 | 1.201 |
+| B input capacitance (fF) | 1.083 | 1.055 | 1.103 |
+| C input capacitance (fF) | 1.14 | 1.113 | 1.16 |
+| D input capacitance (fF) | 1.057 | 1.029 | 1.077 |
+| A_N input capacitance (fF) | 1.024 | 0.9973 | 1.045 |
+| B_N input capacitance (fF) | 1.076 | 1.049 | 1.096 |
+| C_N input capacitance (fF) | 0.993 | 0.9659 | 1.015 |
+| D_N input capacitance (fF) | 1.057 | 1.032 | 1.078 |
 | CLK input capacitance (fF) | 1.885 | 1.84 | 1.919 |
 | CLK -> Y rising_edge when `!A&A_N&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.3129 / 0.1391 | 0.528 / 0.2066 | 0.2087 / 0.1028 |
 | CLK -> Y falling_edge when `!A&A_N&!B&B_N&!C&C_N&!D&D_N`: cell_fall / fall_transition (ns) | 0.2237 / 0.06384 | 0.3112 / 0.1007 | 0.1713 / 0.04697 |
+| A_N -> Y combinational when `CLK&!A&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.253 / 0.1386 | 0.4121 / 0.2057 | 0.1763 / 0.1025 |
+| B_N -> Y combinational when `CLK&!A&A_N&!B&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.2696 / 0.1388 | 0.4483 / 0.2058 | 0.1852 / 0.1025 |
+| C_N -> Y combinational when `CLK&!A&A_N&!B&B_N&!C&!D&D_N`: cell_rise / rise_transition (ns) | 0.2814 / 0.1388 | 0.4751 / 0.2058 | 0.1898 / 0.1025 |
+| D_N -> Y combinational when `CLK&!A&A_N&!B&B_N&!C&C_N&!D`: cell_rise / rise_transition (ns) | 0.2893 / 0.1388 | 0.4922 / 0.2058 | 0.1927 / 0.1024 |
 | CLK -> Y_N rising_edge when `A&!A_N&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.2406 / 0.1228 | 0.3821 / 0.1773 | 0.1697 / 0.09218 |
 | CLK -> Y_N falling_edge when `A&!A_N&!B&B_N&!C&C_N&!D&D_N`: cell_fall / fall_transition (ns) | 0.2661 / 0.06698 | 0.3797 / 0.104 | 0.199 / 0.0501 |
+| A -> Y_N combinational when `CLK&!A_N&!B&B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.2072 / 0.1221 | 0.3183 / 0.1759 | 0.1491 / 0.09178 |
+| B -> Y_N combinational when `CLK&!A&A_N&!B_N&!C&C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.2069 / 0.1217 | 0.3184 / 0.1751 | 0.1489 / 0.09149 |
+| C -> Y_N combinational when `CLK&!A&A_N&!B&B_N&!C_N&!D&D_N`: cell_rise / rise_transition (ns) | 0.2072 / 0.1211 | 0.3194 / 0.1741 | 0.149 / 0.0912 |
+| D -> Y_N combinational when `CLK&!A&A_N&!B&B_N&!C&C_N&!D_N`: cell_rise / rise_transition (ns) | 0.2074 / 0.1206 | 0.3201 / 0.1732 | 0.1491 / 0.09093 |
 | A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04737 / -0.1467 | -0.08123 / -0.2105 | -0.03064 / -0.1139 |
 | A hold_rising to CLK: fall_constraint (ns) | 0.1982 | 0.3023 | 0.1547 |
 | B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04415 / -0.1465 | -0.07619 / -0.2097 | -0.02797 / -0.09476 |
