@@ -91,9 +91,11 @@ make liberty-update   # ... and copy them to views/ (commit them)
 |---|---|
 | `liberty-view-<corner>` | `views/voltdom__<corner>.lib` equals the regenerated file |
 | `liberty-arc-<corner>-<cell>` | `bench/liberty/verify.py` re-simulates the cell's first delay table entry (middle slew and load) from scratch, reading only the Liberty file and the netlist, and agrees within 10 % |
+| `liberty-arc-<corner>-<cell>_data` | the same for a clocked cell's first `combinational` arc (a domino data arc: CLK rises at 1 ns, the pin at 3 ns, the other pins at its `when`) |
 | `liberty-sta-<file>` | OpenSTA reads the file with no error or warning and finds all its cells |
 | `damage-liberty-sta` | the same check rejects `tests/cases/liberty_sta_bad.lib` |
-| `damage-liberty-<cell>` | a copy with that cell's checked delay halved (`tests/liberty_halve.py`, cells in `tests/cases/liberty_damage.txt`) fails the arc check |
+| `damage-liberty-<cell>` | a copy with that cell's checked delay halved (`tests/liberty_halve.py`, cells in `tests/cases/liberty_damage.txt`) fails the arc check (the damaged cell alone is re-simulated) |
+| `damage-liberty-<cell>_data` | a copy with the cell's data arc (pin and output in `tests/cases/liberty_damage.txt`) halved fails its `_data` check |
 | `liberty-leak-<cell>` | no leakage value of the cell (`cell_leakage_power` and every `when` state) in the ff -40 C view is above the tt 25 C view (`bench/liberty/leak_check.py`) |
 | `damage-liberty-leak` | the same check fails a copy of the ff view with xcnand4_1's `!CLK` leakage at 643.8 nW (the value of the unconverged operating point) |
 | `liberty-op-fallback-flagged` | `tests/liberty_op.py`: the xcnand4_1 precharge op at ff -40 C with ngspice's default itl1 100 falls back to a transient op and the session flags it |
