@@ -108,7 +108,13 @@ make liberty-update   # ... and copy them to views/ (commit them)
 ## Run time
 Per corner 5 + 1 units (sessions). `make -j4 liberty` here (8 cores shared with other jobs): 1 min 32 s
 wall, 4 min 21 s CPU for the three corners (units 5 s to 33 s each; before: 7.5 min CPU in 33 sessions of
-two threads). Each unit prints `[k/18] liberty <corner> <unit> <s> s` when it finishes. Knobs: `SLEWS`,
+two threads). The data arcs (2026-12-16) add 9 transients per data arc and one capacitance ramp per data pin:
+xcnand4_1 at tt 19.6 -> 24.1 s CPU (+23 %, two runs each, `taskset -c 0,1`); the 12 domino units of the three
+corners 237 -> 250 s CPU in one noisy pass on a shared machine, +55 s at the +23 % the single unit shows. In make
+test, besides: the arc re-simulation +1.7 s CPU per corner (6.6 -> 8.2 s at tt), the damage copies 13.7 -> 16.1 s
+(three copies, each re-simulating its damaged cell only, against two whole views), the OpenSTA chain checks 3.3 s
+for both chains (two corners and the damaged copy each): about 66 s CPU added, 33-66 s wall on 2 cores.
+`bench/liberty/model.py` runs at every make parse (`char.py units`): 0.2 s. Each unit prints `[k/18] liberty <corner> <unit> <s> s` when it finishes. Knobs: `SLEWS`,
 `LOADS` (bench/liberty/deck.py), `COARSE`, `NBISECT` in char.py. `python3 bench/liberty/char.py CORNER BUILD
 OUT.lib CELL...` still runs a whole corner without make (units one after the other).
 
