@@ -17,6 +17,13 @@ namespace eval nl {
             }
             lappend lines $line
         }
+        # a cell with its own well tap (vd::welltap) has VPWR joined to VPB and VGND to VNB: the extraction names
+        # the joined nets after the body ports and drops VPWR/VGND, so its devices are read with the rail names
+        set map {}
+        foreach {rail body} {VPWR VPB VGND VNB} { if {$rail ni $ports && $body in $ports} { lappend map $body $rail } }
+        if {[llength $map]} {
+            set devs [lmap dv $devs {concat [lindex $dv 0] [lmap t [lrange $dv 1 4] {expr {[dict exists $map $t] ? [dict get $map $t] : $t}}] [lindex $dv 5]}]
+        }
         return [dict create name $name ports $ports devices $devs text [join $lines \n]]
     }
 
