@@ -19,6 +19,9 @@ namespace eval vd {
     # The stated range of every size, its unit and the cells that read it (the families whose layouts and
     # schematics change with it): min max kind families. kind 'int' takes whole numbers only. The ranges are
     # what the layouts can draw today (their own guards say why); a value outside is refused before any build.
+    # Drives _2/_4 (vd::dsize name drive) draw each device as `drive` fingers of the _1 width (SR: lib/domino/sr_fold.tcl),
+    # so they take the same ranges. Folding does not widen a _1 range: one finger holds at most 0.51 (nFET) / 0.66
+    # (pFET), two fingers at least 0.84 (two of the 0.42 minimum), and a range here is one interval.
     variable domino_range [dict create \
         xc_keeper_w {0.42 1.32 um {xc}} xc_keeper_l {0.15 0.5 um {xc}} \
         pre_w  {0.42 0.66 um {xc sr}} foot_w  {0.42 0.51 um {xc sr}} pd_w    {0.42 0.51 um {xc sr}} \

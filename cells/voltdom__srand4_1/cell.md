@@ -15,6 +15,8 @@ Single-Rail Domino AND4 (SR-Domino, reference paper section 2, fig. 1 b): `Y = A
   When sr_keeper_w != pre_w the keeper and the precharge pFET get separate diffusions 0.27 apart, their X columns joined on li.
   The hand schematic voltdom__srand4_1.spice writes every size as a placeholder (`w={sr_keeper_w} l={sr_keeper_l}`, `w={pd_w}` ...),
   filled from tech/domino.tcl for LVS (it is the footed circuit).
+  `voltdom__srand4_1.footless.spice` is the FOOTED=0 circuit (no foot: the pull-down ends on VGND); LVS clean against a FOOTED=0 build.
+  Drives: voltdom__srand4_2 and _4 are this circuit folded into 2 and 4 fingers (lib/domino/sr_fold.tcl).
 - Layout (left to right): the output inverter (gate pad left, Y column = Y pin), then keeper | X | precharge in one
   pFET diffusion with their gate pads underneath (no nFETs there), then the nFET row VGND | foot | n4 | D | n3 | C | n2 | B | n1 | A | X
   with no pFETs above it, so the input pads alternate between two heights (1.385 / 1.925). The shared part is
