@@ -4,6 +4,10 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 `UNMET.md` holds a row, so these are development versions.
 
 ## 0.3.0 (in progress)
+- SR-Domino drives: `voltdom__srand4_2/_4`, `voltdom__sror4_2/_4` (sizes `vd::dsize key drive`), every device folded into
+  `drive` fingers of the _1 width sharing contact columns, each input's fingers on one poly bar and pad
+  (`lib/domino/sr_fold.tcl`, `sr::setup drive`); the _4 cells carry their own well tap (`vd::welltap`). Footless
+  schematics `cells/<cell>/<cell>.footless.spice` for every SR cell (LVS clean against FOOTED=0 builds).
 - `UNMET.md`: the one list of figures not yet met, printed by `.ci/run`.
 - LICENSE (Apache-2.0, as the SKY130 kit), VERSION, this changelog.
 - `platform/voltdom`: an OpenROAD-flow-scripts platform; `make orfs` (in `make test`) routes the showcase with it

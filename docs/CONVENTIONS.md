@@ -13,6 +13,8 @@
 - Wiring: `vd::rect layer x1 y1 x2 y2`, `vd::li x y x y ...`, `vd::m1 ...`, `vd::polycon x y ?v|h?` (poly+licon+li pad),
   `vd::mcon x y`, `vd::tap n|p x y h`, `vd::pin NAME layer x1 y1 x2 y2 class use` (class input/output/inout, use signal/power/ground/clock),
   `vd::node NAME layer x y` (names an internal net, e.g. the dynamic nodes X / X_N, for netlists and benches).
+  `vd::welltap x` draws a well tap (the tap cell's taps and implant pattern) in the site from x inside a cell wider than
+  half a tap stretch; its schematic then draws the VPWR/VPB and VGND/VNB shorts as 0-ohm resistors, like voltdom__tap_1.
   `vd::transform ox sx` draws what follows shifted and/or mirrored (a dual-rail pair draws its second rail with the
   first rail's code, mirrored from the right edge); families of cells share their drawing code in `lib/domino/`
   (`sr.tcl`: every SR-Domino cell). Signal pins on li1 rectangles as the kit does. Finish with `vd::finish "CORE ..."` (draws rails, nwell, VPB/VNB, LEF props).
