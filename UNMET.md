@@ -19,3 +19,4 @@ is cut while a row remains. Measured values are from the command in the last col
 | multiplier area vs kit (issue 13) | <= 1.0x | no multiplier | issue 13 |
 | multiplier delay vs kit (issue 13) | <= 0.5x | no multiplier | issue 13 |
 | multiplier energy/multiplication vs kit (issue 13) | <= 1.2x | no multiplier | issue 13 |
+| CI cost of the SR drive cells srand4/sror4 _2/_4 (issue 11, helper budget) | < 3 min added to `make test` on 2 cores | about 9 min: Liberty units +295 s, domino benches +104 s, abutment pairs +50 s, arrays +54 s, cell checks +35 s, kit-xor +3 s (`taskset -c 0,1 make -j2`, with and without the four cells, shared machine, 2026-12-16) | srdrive report; mk/liberty.mk, bench/domino |
