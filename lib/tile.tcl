@@ -21,6 +21,9 @@
 #   tile::routeall {NET PIN...} ...  route many nets, longest first; a net without a trunk moves to the front
 #                                    and all are routed again. A pin {@ X Y1 Y2} is a spine drawn before.
 #   tile::spine NET X                a met2 wire over the macro height that routes of NET may join
+#   tile::column NET X {INST PIN} ...  a vertical met2 wire at X from the lowest to the highest pin, each pin joined
+#                                    by its via stack and a short met2 jog: the shortest wire for pins stacked
+#                                    in a column (the chains' CLK: one stage per row, CLK pins lined up)
 #   tile::kit                        tile the kit's sky130_fd_sc_hd cells (its row height, tap, fill, LEF)
 #   tile::strapover X INST...        tile::strap, checked to run over the given (pinless) cells
 #   tile::strap X                    vertical met2 strap at X joining every VGND rail and every VPWR rail
@@ -536,7 +539,9 @@ namespace eval tile {
     # route a list of {net pin pin ...} nets together, longest x span first, each at its best trunk; when a net
     # finds none, everything is undone, that net moves to the front and the list is routed again (at most
     # TRIES times). Returns the number of re-orderings.
-    proc routeall {nets {tries 40}} {
+    # ORDERFILE (optional): the net order that routed last time (names, one line), tried first: a rebuild after a size
+    # change that moves no pin then routes in one pass (a re-ordering re-routes every net: seconds each)
+    proc routeall {nets {tries 40} {orderfile {}}} {
         variable shapes
         set span {}
         foreach n $nets {
@@ -544,15 +549,27 @@ namespace eval tile {
             lappend span [list [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}] $n]
         }
         set order [lmap s [lsort -real -decreasing -index 0 $span] {lindex $s 1}]
+        if {$orderfile ne "" && [file exists $orderfile]} {
+            set fp [open $orderfile]; set names [split [string trim [read $fp]]]; close $fp
+            set known [lmap n $names {set i [lsearch -exact -index 0 $order $n]; expr {$i < 0 ? [continue] : [lindex $order $i]}}]
+            set order [concat $known [lmap n $order {expr {[lindex $n 0] in $names ? [continue] : $n}}]]
+        }
         set saved $shapes
         for {set t 0} {$t < $tries} {incr t} {
             set shapes $saved; set bad {}
             foreach n $order {
-                set o [options [lindex $n 0] [lrange $n 1 end] {} 1]
+                # a trunk near the net's own pins first (rows of its pins and one either side), the whole height only
+                # when none of those clears: a net with no way out is found without trying every y of the macro
+                set o [options [lindex $n 0] [lrange $n 1 end] [nearys [lrange $n 1 end]] 1]
+                if {![llength $o]} { set o [options [lindex $n 0] [lrange $n 1 end] {} 1] }
                 if {![llength $o]} { set bad $n; break }
                 commit [lindex $n 0] [lindex $o 0]
             }
-            if {$bad eq ""} { return $t }
+            if {$bad eq ""} {
+                if {$orderfile ne ""} { set fp [open $orderfile w]; puts $fp [lmap n $order {lindex $n 0}]; close $fp }
+                return $t
+            }
+            puts "tile: routeall: no trunk for [lindex $bad 0], it moves to the front"
             set order [linsert [lsearch -all -inline -exact -not $order $bad] 0 $bad]
         }
         set shapes $saved
@@ -566,6 +583,44 @@ namespace eval tile {
         set top [expr {$nrows * $H}]
         shape $net metal2 [expr {$x - $m2w / 2}] 0.2 [expr {$x + $m2w / 2}] [expr {$top - 0.2}]
         return [list @ $x 0.2 [expr {$top - 0.2}]]
+    }
+
+    # trunk candidates (0.17 steps) from one row below the lowest pin to one row above the highest
+    proc nearys {pins} {
+        variable nrows; variable H
+        set ys [concat {*}[lmap p $pins {lmap s [spots {*}$p] {lindex $s 1}}]]
+        set lo [expr {max(0.34, floor([tcl::mathfunc::min {*}$ys] / $H) * $H - $H)}]
+        set hi [expr {min($nrows * $H - 0.34, (floor([tcl::mathfunc::max {*}$ys] / $H) + 1) * $H + $H)}]
+        set out {}
+        for {set y 0.34} {$y <= $nrows * $H - 0.34 + 1e-6} {set y [expr {$y + 0.17}]} {
+            if {$y >= $lo - 1e-6 && $y <= $hi + 1e-6} { lappend out [g $y] }
+        }
+        return $out
+    }
+    # a vertical met2 wire of NET at X joining pins that lie (nearly) above one another: at each pin its access
+    # point nearest X (a via stack), a horizontal met2 jog to X if the point is off it, and one vertical wire
+    # from the lowest to the highest point. Other nets route around it afterwards (it is in the shapes).
+    proc column {net x args} {
+        variable netshape; variable insts
+        set pts {}
+        foreach p $args {
+            lassign $p inst pin
+            # the access point nearest x: try the spots in order of distance, take the first the pad fits
+            set best {}; set bd 1e9
+            foreach s [spots $inst $pin] {
+                lassign $s sx sy kind
+                if {$kind ne ""} continue
+                if {abs($sx - $x) < $bd - 1e-6} { set bd [expr {abs($sx - $x)}]; set best [list $sx $sy] }
+            }
+            if {$best eq ""} { error "tile: column $net: pin $inst/$pin has no access point" }
+            stack $net {*}$best
+            if {abs([lindex $best 0] - $x) > 1e-6} { m2 $net [lindex $best 0] [lindex $best 1] $x [lindex $best 1] }
+            lappend pts $best
+        }
+        set ys [lmap p $pts {lindex $p 1}]
+        m2 $net $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+        set netshape($net) [list $x [lindex $pts 0 1]]
+        return $pts
     }
 
     # strap at X, checked to run over the given cells (decaps: no pin under it)

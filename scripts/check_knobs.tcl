@@ -8,12 +8,17 @@
 source [file join [file dirname [info script]] .. tech domino.tcl]
 
 # Settings of the benches and the build: name -> kind and range. Kinds: num (a number, SI suffix allowed as
-# ngspice reads it), int, word (one of the listed words, several allowed), path (any text).
+# ngspice reads it), int, word (one of the listed words, several allowed), one (exactly one of the listed words),
+# path (any text). DUTY: the precharge (CLK low) share of the period, for the chains and their registers (docs/clocking.md);
+# CLOCK: common (one CLK) or delayed (stage k clocked through k-1 voltdom__clkdly_1 cells); DRIVE: the drive of the
+# chain macros' dynamic cells (voltdom__xcnand4_<DRIVE> ...; mk/macros.mk refuses a drive whose cells are missing).
 set settings [dict create \
     PERIOD      {num 1e-10 1e-6}   SS_PERIOD {num 1e-10 1e-6}  TSTEP {num 1e-13 1e-10} \
     NCYC        {int 4 200}        FMAX      {int 0 1}          FMAX_STEPS {int 1 20} \
     FMAX_PMIN   {num 1e-11 1e-6}   DROOP_RS  {num 0 1000}       DROOP_LIMIT {num 0.001 0.5} \
     CORNERS     {word tt ss}      NGSPICE_THREADS {int 1 64} \
+    DUTY        {num 0.3 0.7}      CLOCK     {one common delayed} DRIVE {one 1 2 4} \
+    SWEEP_JOBS  {int 1 64} \
     B {path} PDK_ROOT {path} PDK {path} PYTHON_EXE {path} ABUT_PY {path} KIT_XOR_PY {path}]
 
 # a number as ngspice writes it: 25p, 5e-9, 1n
@@ -30,6 +35,11 @@ proc setting_error {name v} {
     lassign [dict get $settings $name] kind lo hi
     switch $kind {
         path { return "" }
+        one {
+            set words [lrange [dict get $settings $name] 1 end]
+            if {$v ni $words} { return "$name=$v is not one of: $words" }
+            return ""
+        }
         word {
             set words [lrange [dict get $settings $name] 1 end]
             if {[llength $v] == 0} { return "$name is empty (one or more of: $words)" }

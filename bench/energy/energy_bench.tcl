@@ -37,7 +37,9 @@ set tstep [expr {[info exists env(TSTEP)] ? $env(TSTEP) : "100p"}]
 set cload 5f       ;# on the capture register outputs (as bench/domino: about two inputs plus a wire)
 set warm 2         ;# cycles before the energy window (registers start in an unknown state)
 set leakcyc [expr {[info exists env(LEAKCYC)] ? $env(LEAKCYC) : 4}] ;# clock held low this many periods after the last cycle; leakage over the last one
-set qat 0.9        ;# captured bit k is read at (k+2+qat)T (just before the next capture edge)
+set qat 0.9        ;# captured bit k is read at (k+2+qat)T + the capture clock's lag (just before the next capture edge)
+# DUTY: the precharge share of the period (CLK low from each falling edge for DUTY x T, then high: evaluation)
+set duty [expr {[info exists env(DUTY)] && $env(DUTY) ne "" ? $env(DUTY) : 0.5}]
 
 # ---- data patterns -------------------------------------------------------------------------------
 proc lfsr_bits {n seed} {
@@ -144,11 +146,18 @@ proc chain_kit {tag bad} {
 
 
 # ---- macros --------------------------------------------------------------------------------------
-proc macro_file {style} { global build; return $build/macros/voltdom__${style}_chain.pex.spice }
+# CLOCK=delayed: the domino chains in the delayed-clock scheme (macros xc_chain_dly, sr_chain_dly); the kit chain is static
+set clocking [expr {[info exists env(CLOCK)] && $env(CLOCK) ne "" ? $env(CLOCK) : "common"}]
+proc macro_file {style} {
+    global build clocking
+    set sfx [expr {$clocking eq "delayed" && $style ne "kit" ? "_dly" : ""}]
+    return $build/macros/voltdom__${style}_chain$sfx.pex.spice
+}
 proc have_macro {style} { global usemacro; expr {$usemacro && [file exists [macro_file $style]]} }
 # include the macro (or its damaged copy) once; returns the subckt name. Damage: every device gate on the
 # net s3.A (stage 3's chain input) moved to VGND.
 set macro_d [dict create]
+set s6name [dict create]; set capckname [dict create]
 proc macro_sub {style damaged} {
     global outdir deck ports macro_d name
     set key $style$damaged
@@ -172,6 +181,12 @@ proc macro_sub {style damaged} {
         set text [regsub -nocase "(\\.subckt\\s+)$sub\\M" [join $out \n] "\\1${sub}_bad"]
         append sub _bad
     }
+    # the chain output (capture register's D) carries the label capture.D or s6.Y, whichever Magic kept; the capture
+    # register's clock (CLK, or in the delayed scheme CK5) capture.CLK, s6.CLK or d5.X
+    global s6name capckname
+    foreach alt {capture.d s6.y} { if {[regexp -nocase -line "^X\\S*\\s.*\\s$alt\\s" $text]} { dict set s6name $style $alt; break } }
+    foreach alt {capture.clk s6.clk d5.x clk} { if {[regexp -nocase -line "^X\\S*\\s+\\S+\\s+$alt\\s" $text]} { dict set capckname $style $alt; break } }
+    if {![dict exists $s6name $style]} { error "[macro_file $style]: no net capture.D or s6.Y (the chain output)" }
     if {[lsort [dict get $c ports]] ne [lsort {CLK D Q VGND VPWR}]} { error "[macro_file $style]: ports [dict get $c ports], expected CLK D Q VGND VPWR" }
     dict set ports $sub [dict get $c ports]
     set f $outdir/${name}_$sub.sp   ;# per session: sessions of one corner run at once in the same folder
@@ -186,9 +201,18 @@ proc chain_macro {style tag damaged} {
 }
 # node of the capture register's D (chain output) inside the instance
 proc s6node {tag style} {
+    global s6name
     set base [string map {bad ""} $style]
-    if {[have_macro $base]} { return "xm_$tag.capture.d" }
+    if {[have_macro $base]} { return "xm_$tag.[dict get $s6name $base]" }
     return ${tag}_s6
+}
+# the capture register's clock node (its falling edge captures): the lag of that edge behind the chain's CLK is
+# added to the times Q is read at (0 in the common scheme, about 5 clock-delay cells in the delayed one)
+proc capcknode {tag style} {
+    global capckname
+    set base [string map {bad ""} $style]
+    if {[have_macro $base] && [dict exists $capckname $base] && [dict get $capckname $base] ne "clk"} { return "xm_$tag.[dict get $capckname $base]" }
+    return ${tag}_ck
 }
 
 # ---- deck ------------------------------------------------------------------------------------------
@@ -207,14 +231,14 @@ if {$need_cells} {
         append deck ".include $outdir/${name}_$cell.sp\n"
     }
 }
-# clock PWL for ncyc cycles at period P: low (precharge) in the first half, high (evaluate) in the second;
+# clock PWL for ncyc cycles at period P: low (precharge) for DUTY x P, high (evaluate) for the rest;
 # falls at k*P; then held low for tail periods
 proc clock_pwl {P n tail} {
-    global tr vdd
+    global tr vdd duty
     set ck "0 0"
     for {set k 0} {$k < $n} {incr k} {
         set t [expr {$k * $P}]
-        append ck " [expr {$t + $P/2}] 0 [expr {$t + $P/2 + $tr}] $vdd [expr {$t + $P}] $vdd [expr {$t + $P + $tr}] 0"
+        append ck " [expr {$t + $duty*$P}] 0 [expr {$t + $duty*$P + $tr}] $vdd [expr {$t + $P}] $vdd [expr {$t + $P + $tr}] 0"
     }
     if {$tail > 0} { append ck " [expr {($n + $tail) * $P}] 0" }
     return $ck
@@ -295,7 +319,7 @@ append deck ".options $opts\n"
 set save {}
 foreach ch $chains {
     lassign $ch tag style
-    lappend save "i(vdd_$tag)" "i(vck_$tag)" "v(${tag}_ck)" "v(${tag}_q)" "v([s6node $tag $style])"
+    lappend save "i(vdd_$tag)" "i(vck_$tag)" "v(${tag}_ck)" "v(${tag}_q)" "v([s6node $tag $style])" "v([capcknode $tag $style])"
 }
 append deck ".save [join [lsort -unique $save]]\n"
 # ---- control: one transient per pattern (energy), then the fmax bisection, one session ------------------
@@ -325,16 +349,24 @@ if {$dofmax} {
     for {set i 0} {$i < $nbis} {incr i} {
         append deck "setplot const\nlet tstop = 0\n"
         foreach m $ws {
-            append deck "let p_$m = sqrt(lo_$m * hi_$m)\nlet h_$m = p_$m / 2\nlet pw_$m = p_$m / 2 - $tr\nlet dd_$m = 1.5 * p_$m\nlet dw_$m = p_$m - $tr\nlet d2_$m = 2 * p_$m\n"
+            append deck "let p_$m = sqrt(lo_$m * hi_$m)\nlet h_$m = $duty * p_$m\nlet pw_$m = [expr {1 - $duty}] * p_$m - $tr\nlet dd_$m = 1.5 * p_$m\nlet dw_$m = p_$m - $tr\nlet d2_$m = 2 * p_$m\n"
             append deck "alter @vcp_$m\[pulse\] = \[ 0 $vdd \$&h_$m $tr $tr \$&pw_$m \$&p_$m \]\n"
             append deck "alter @vdp_$m\[pulse\] = \[ 0 $vdd \$&dd_$m $tr $tr \$&dw_$m \$&d2_$m \]\n"
             append deck "if p_$m gt tstop\nlet tstop = p_$m\nend\n"
         }
-        append deck "let tstop = $nf * tstop\necho BEGIN-FMAX $i\ntran $tstep \$&tstop\n"
-        foreach m $ws {
+        # (a chain whose capture clock lags CLK, the delayed scheme, gets two more cycles: its last word is read later)
+        set extra [expr {[llength [lmap ch $chains {expr {[capcknode [lindex $ch 0] [lindex $ch 1]] ne "[lindex $ch 0]_ck" ? 1 : [continue]}}]] ? 2 : 0}]
+        append deck "let tstop = [expr {$nf + $extra}] * tstop\necho BEGIN-FMAX $i\ntran $tstep \$&tstop\n"
+        foreach ch $chains {
+            lassign $ch m style
             set conds {}
+            # the capture edge's lag behind CLK in this trial (0 when the capture register is on CLK)
+            set cap [capcknode $m $style]
+            if {$cap ne "${m}_ck"} {
+                append deck "meas tran f_${m}_tc WHEN v($cap)=$half FALL=2\nmeas tran f_${m}_t0 WHEN v(${m}_ck)=$half FALL=2\nlet lag_$m = f_${m}_tc - f_${m}_t0\n"
+            } else { append deck "let lag_$m = 0\n" }
             for {set k 1} {$k + 2 < $nf} {incr k} {
-                append deck "let at_$m = [expr {$k + 2 + $qat}] * p_$m\nmeas tran f_${m}_q$k FIND v(${m}_q) AT=\$&at_$m\n"
+                append deck "let at_$m = [expr {$k + 2 + $qat}] * p_$m + lag_$m\nmeas tran f_${m}_q$k FIND v(${m}_q) AT=\$&at_$m\n"
                 lappend conds [expr {$k & 1 ? "(f_${m}_q$k gt $hi90)" : "(f_${m}_q$k lt $lo10)"}]
             }
             append deck "let ok_$m = [join $conds { and }]\nif ok_$m\nlet hi_$m = p_$m\nelse\nlet lo_$m = p_$m\nend\n"
@@ -377,13 +409,13 @@ foreach ch $chains {
     set e_ck [expr {-[dict get $val ${m}_qck] * $vdd / $n * 1e15}]
     set e_lk [expr {-[dict get $val ${m}_ileak] * $vdd * $T * 1e15}]
     set tf [expr {[dict get $val ${m}_tfall] - 2 * $T}]          ;# clock buffer delay, falling
-    set trs [expr {[dict get $val ${m}_trise] - 1.5 * $T}]       ;# rising
+    set trs [expr {[dict get $val ${m}_trise] - (1 + $duty) * $T}] ;# rising
     set dl {}; set ev {}; set missing 0
     for {set k 0} {$k + 2 < $ncyc} {incr k} {
         if {[dict exists $val ${m}_dset$k]} {
             set t [dict get $val ${m}_dset$k]
             lappend dl [expr {($t - (($k + 1) * $T + $tf)) * 1e12}]
-            lappend ev [expr {($t - (($k + 1) * $T + $T/2 + $trs)) * 1e12}]
+            lappend ev [expr {($t - (($k + 1) * $T + $duty * $T + $trs)) * 1e12}]
         } elseif {[regexp "\\m${m}_dset$k WHEN" $deck]} { incr missing }
     }
     set delay [expr {[llength $dl] ? [format %.0f [tcl::mathfunc::max {*}$dl]] : "-"}]

@@ -1,7 +1,7 @@
 * voltdom__xc_chain: hand-written structural netlist (from the intended circuit, not the layout).
 * launch dfn_1 -> X0/X0_N -> six XC stages (NAND4, NOR4, NAND4, NOR4, NAND4, NOR4) each inverting the chain
 * signal on A/A_N, the other inputs tied so the gate switches through its full stack -> capture dfn_1 on X6.
-* Stage k+1 takes Y of stage k on A and Y_N on A_N. One tiehi/tielo pair per stage k (HIk/LOk).
+* Stage k+1 takes Y of stage k on A and Y_N on A_N. One tiehi/tielo pair (HIk/LOk) per stage, a decap_4 per row.
 * Bodies: VNB on VGND, VPB on VPWR (joined by the well taps). Cell subcircuits come from cells/*/<cell>.spice.
 .subckt voltdom__xc_chain CLK D Q VGND VPWR
 Xlaunch  CLK D  X0 X0_N VGND VGND VPWR VPWR voltdom__dfn_1
@@ -25,10 +25,12 @@ Xhi5 HI5 VGND VGND VPWR VPWR voltdom__tiehi_1
 Xlo5 LO5 VGND VGND VPWR VPWR voltdom__tielo_1
 Xhi6 HI6 VGND VGND VPWR VPWR voltdom__tiehi_1
 Xlo6 LO6 VGND VGND VPWR VPWR voltdom__tielo_1
-Xdc0 VGND VGND VPWR VPWR voltdom__decap_4
-Xdc0b VGND VGND VPWR VPWR voltdom__decap_8
-Xdc0c VGND VGND VPWR VPWR voltdom__decap_8
 Xdc1 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc2 VGND VGND VPWR VPWR voltdom__decap_4
-Xdcs VGND VGND VPWR VPWR voltdom__decap_4
+Xdc3 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc4 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc0 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
 .ends
