@@ -1,35 +1,41 @@
-# voltdom__sr_chain (issue 4): launch voltdom__dfn_1 (Q = X0), six single-rail domino stages alternating
-# srand4_1 / sror4_1 passing the chain signal on A (AND4: B,C,D tied high; OR4: B,C,D tied low, one tie cell
-# per stage), stage k drives stage k+1 (Y -> A), capture voltdom__dfn_1 on s6/Y. Same floorplan as
-# voltdom__xc_chain (see macros/xc_chain/macro.tcl): the chain runs right to left (Y at a cell's left edge,
-# inputs at its right); row 0: s3 s2 s1 launch, row 2: capture s6 s5 s4, row 1 (MX) holds each stage's tie
-# cell over its B,C,D pins and decap; CLK per row joined by a met2 spine.
+# voltdom__sr_chain (issue 4, floorplan of issue 11): launch voltdom__dfn_1 (Q = X0), six single-rail domino stages
+# alternating srand4 / sror4 passing the chain signal on A (AND4: B,C,D tied high; OR4: B,C,D tied low, one tie cell
+# per stage), stage k drives stage k+1 (Y -> A), capture voltdom__dfn_1 on s6/Y. Drive from VD_DRIVE (make DRIVE=..),
+# clock scheme from chain_clock (macros/sr_chain_dly/macro.tcl sets it to delayed).
+# Floorplan as macros/xc_chain/macro.tcl (why there): one stage per row at one x so the CLK pins line up and CLK is one
+# vertical met2 column; row 0 launch, rows 1..6 the stages (tie cell to the right), row 7 capture, a decap_4 at the
+# start of every row under the VGND/VPWR strap. Delayed scheme: clock-delay cell d(k-1) left of stage k (k >= 2).
 set cellname voltdom__sr_chain
-# stage pitch, row offset and start from the cells' LEF as in macros/xc_chain/macro.tcl
-set P [expr {max([tile::width voltdom__srand4_1], [tile::width voltdom__sror4_1]) + 0.46}]
-set half [expr {floor($P / 2 / 0.46) * 0.46}]
-set B2 [expr {0.46 + 1.84 + [tile::width voltdom__dfn_1] + 0.46}]; set B0 [expr {$B2 - $half}]
-set xs [dict create s3 $B0 s2 [expr {$B0 + $P}] s1 [expr {$B0 + 2 * $P}] s6 $B2 s5 [expr {$B2 + $P}] s4 [expr {$B2 + 2 * $P}]]
-proc stagecell {k} { return [expr {$k % 2 ? "voltdom__srand4_1" : "voltdom__sror4_1"}] }
-# each tie one site left of the leftmost pin it ties (AND4: D, OR4: B)
-set ties {}
-foreach k {3 2 1 6 5 4} {
-    set x [dict get $xs s$k]
-    if {$k % 2} { set t voltdom__tiehi_1; set left [tile::pinx voltdom__srand4_1 D] } else { set t voltdom__tielo_1; set left [tile::pinx voltdom__sror4_1 B] }
-    lappend ties [list t$k $t [expr {$x + [tile::siteleft $left]}]]
+if {[info exists chain_cell]} { set cellname $chain_cell }
+if {![info exists chain_clock]} { set chain_clock common }
+set drive [expr {[info exists env(VD_DRIVE)] && $env(VD_DRIVE) ne "" ? $env(VD_DRIVE) : 1}]
+set and voltdom__srand4_$drive; set or voltdom__sror4_$drive
+proc stagecell {k} { global and or; return [expr {$k % 2 ? $and : $or}] }
+set dly [expr {$chain_clock eq "delayed"}]
+set xs [expr {0.46 + 1.84 + ($dly ? [tile::width voltdom__clkdly_1] : 0)}]
+set X [expr {$xs + [tile::pinx $and CLK]}]
+set xd [expr {max(2.30, round(($X - [tile::pinx voltdom__dfn_1 CLK]) / 0.46) * 0.46)}]
+set rows [list [list {dc0 voltdom__decap_4} [list launch voltdom__dfn_1 $xd]]]
+for {set k 1} {$k <= 6} {incr k} {
+    set row [list [list dc$k voltdom__decap_4]]
+    if {$dly && $k >= 2} { lappend row [list d[expr {$k - 1}] voltdom__clkdly_1] }
+    lappend row [list s$k [stagecell $k] $xs] [list t$k [expr {$k % 2 ? "voltdom__tiehi_1" : "voltdom__tielo_1"}]]
+    lappend rows $row
 }
-set row0 [list {dc0 voltdom__decap_4} {dc0b voltdom__decap_8} {dc0c voltdom__decap_8}]
-foreach k {3 2 1} { lappend row0 [list s$k [stagecell $k] [dict get $xs s$k]] }
-lappend row0 [list launch voltdom__dfn_1 [expr {$B0 + 3 * $P}]] {dcs voltdom__decap_4}
-set row1 [list {dc1 voltdom__decap_4} {*}[lsort -real -index 2 $ties]]
-set row2 [list {dc2 voltdom__decap_4} {capture voltdom__dfn_1}]
-foreach k {6 5 4} { lappend row2 [list s$k [stagecell $k] [dict get $xs s$k]] }
-tile::place [list $row0 $row1 $row2]
-tile::strapover 0.8 dc0 dc1 dc2
-set spine [tile::spine CLK [expr {[lindex [dict get $tile::insts dcs] 1] + 0.92}]]
+lappend rows [list {dc7 voltdom__decap_4} [list capture voltdom__dfn_1 $xd]]
+tile::place $rows
+tile::strapover 0.8 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 set nets {}
-lappend nets [list CLK {launch CLK} {s1 CLK} {s2 CLK} {s3 CLK} $spine]
-lappend nets [list CLK {s4 CLK} {s5 CLK} {s6 CLK} {capture CLK} $spine]
+if {!$dly} {
+    tile::column CLK $X {launch CLK} {s1 CLK} {s2 CLK} {s3 CLK} {s4 CLK} {s5 CLK} {s6 CLK} {capture CLK}
+} else {
+    tile::column CLK $X {launch CLK} {s1 CLK}
+    lappend nets [list CLK {s1 CLK} {d1 A}]
+    for {set k 1} {$k <= 5} {incr k} {
+        set to [expr {$k < 5 ? [list [list d[expr {$k + 1}] A]] : [list {capture CLK}]}]
+        lappend nets [list CK$k [list d$k X] [list s[expr {$k + 1}] CLK] {*}$to]
+    }
+}
 lappend nets [list X0 {launch Q} {s1 A}]
 foreach k {1 2 3 4 5} { lappend nets [list X$k [list s$k Y] [list s[expr {$k + 1}] A]] }
 lappend nets [list X6 {s6 Y} {capture D}]
@@ -39,7 +45,11 @@ foreach k {1 2 3 4 5 6} {
 }
 lappend nets [list D {launch D}]
 lappend nets [list Q {capture Q}]
-puts "sr_chain: routed after [tile::routeall $nets] re-orderings"
+# the net order that routed last time ($BUILD/macros/<cell>.order), first from the order committed beside this file
+set of $tile::build/macros/$cellname.order
+set seed [file join [file dirname [info script]] $cellname.order]
+if {![file exists $of] && [file exists $seed]} { file copy $seed $of }
+puts "sr_chain: routed after [tile::routeall $nets 40 $of] re-orderings"
 tile::port CLK input clock
 tile::port D input signal
 tile::port Q output signal

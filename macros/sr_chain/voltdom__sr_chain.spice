@@ -1,6 +1,6 @@
 * voltdom__sr_chain: hand-written structural netlist (from the intended circuit, not the layout).
 * launch dfn_1 -> X0 -> six SR-Domino stages (AND4, OR4, AND4, OR4, AND4, OR4) passing the chain signal on A,
-* B C D tied (AND4 high, OR4 low: the gate follows A) -> capture dfn_1 on X6. One tie cell per stage (Tk).
+* B C D tied (AND4 high, OR4 low: the gate follows A) -> capture dfn_1 on X6. One tie cell per stage (Tk), a decap_4 per row.
 * Bodies: VNB on VGND, VPB on VPWR (joined by the well taps). Cell subcircuits come from cells/*/<cell>.spice.
 .subckt voltdom__sr_chain CLK D Q VGND VPWR
 Xlaunch  CLK D X0 LQ_N VGND VGND VPWR VPWR voltdom__dfn_1
@@ -19,9 +19,11 @@ Xt4 T4 VGND VGND VPWR VPWR voltdom__tielo_1
 Xt5 T5 VGND VGND VPWR VPWR voltdom__tiehi_1
 Xt6 T6 VGND VGND VPWR VPWR voltdom__tielo_1
 Xdc0 VGND VGND VPWR VPWR voltdom__decap_4
-Xdc0b VGND VGND VPWR VPWR voltdom__decap_8
-Xdc0c VGND VGND VPWR VPWR voltdom__decap_8
 Xdc1 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc2 VGND VGND VPWR VPWR voltdom__decap_4
-Xdcs VGND VGND VPWR VPWR voltdom__decap_4
+Xdc3 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc4 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
 .ends

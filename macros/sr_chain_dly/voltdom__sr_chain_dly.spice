@@ -1,0 +1,37 @@
+* voltdom__sr_chain_dly: hand-written structural netlist (from the intended circuit, not the layout). Delayed-clock scheme:
+* CLK clocks the launch register, s1 and d1; clock-delay cell dk (voltdom__clkdly_1) makes CKk from CK(k-1) and clocks
+* s(k+1); CK5 also clocks the capture register (docs/clocking.md).
+* launch dfn_1 -> X0 -> six SR-Domino stages (AND4, OR4, AND4, OR4, AND4, OR4) passing the chain signal on A,
+* B C D tied (AND4 high, OR4 low: the gate follows A) -> capture dfn_1 on X6. One tie cell per stage (Tk), a decap_4 per row.
+* Bodies: VNB on VGND, VPB on VPWR (joined by the well taps). Cell subcircuits come from cells/*/<cell>.spice.
+.subckt voltdom__sr_chain_dly CLK D Q VGND VPWR
+Xlaunch  CLK D X0 LQ_N VGND VGND VPWR VPWR voltdom__dfn_1
+* srand4/sror4 pins: A B C D CLK Y VGND VNB VPB VPWR
+Xs1 X0 T1 T1 T1 CLK X1 VGND VGND VPWR VPWR voltdom__srand4_1
+Xs2 X1 T2 T2 T2 CK1 X2 VGND VGND VPWR VPWR voltdom__sror4_1
+Xs3 X2 T3 T3 T3 CK2 X3 VGND VGND VPWR VPWR voltdom__srand4_1
+Xs4 X3 T4 T4 T4 CK3 X4 VGND VGND VPWR VPWR voltdom__sror4_1
+Xs5 X4 T5 T5 T5 CK4 X5 VGND VGND VPWR VPWR voltdom__srand4_1
+Xs6 X5 T6 T6 T6 CK5 X6 VGND VGND VPWR VPWR voltdom__sror4_1
+Xcapture CK5 X6 Q CQ_N VGND VGND VPWR VPWR voltdom__dfn_1
+Xt1 T1 VGND VGND VPWR VPWR voltdom__tiehi_1
+Xt2 T2 VGND VGND VPWR VPWR voltdom__tielo_1
+Xt3 T3 VGND VGND VPWR VPWR voltdom__tiehi_1
+Xt4 T4 VGND VGND VPWR VPWR voltdom__tielo_1
+Xt5 T5 VGND VGND VPWR VPWR voltdom__tiehi_1
+Xt6 T6 VGND VGND VPWR VPWR voltdom__tielo_1
+Xdc0 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc1 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc2 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc3 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc4 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
+Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
+* voltdom__clkdly_1 pins: A X VGND VNB VPB VPWR
+Xd1 CLK CK1 VGND VGND VPWR VPWR voltdom__clkdly_1
+Xd2 CK1 CK2 VGND VGND VPWR VPWR voltdom__clkdly_1
+Xd3 CK2 CK3 VGND VGND VPWR VPWR voltdom__clkdly_1
+Xd4 CK3 CK4 VGND VGND VPWR VPWR voltdom__clkdly_1
+Xd5 CK4 CK5 VGND VGND VPWR VPWR voltdom__clkdly_1
+.ends
