@@ -16,7 +16,7 @@ ENERGY_KNOBS := $(sort $(foreach f,$(ENERGY_FAMILIES),$(KNOBS_$(f))))
 ENERGY_SET   := $(strip $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),VD_$(k)=$($(k)))))
 $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),$(eval export VD_$(k) := $($(k)))))
 ENERGY_BENCHSTAMP := $(B)/energy-bench.stamp
-ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),100p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
+ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),100p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1) DUTY=$(or $(DUTY),0.5) CLOCK=$(or $(CLOCK),common) DRIVE=$(or $(DRIVE),1)
 # a stamp is rewritten only when its content changes (make compares times); a first stamp with the default
 # sizes gets an old time: creating it must not rebuild cells built before
 knob_stamp = mkdir -p $(B); [ -f $(1) ] || { echo defaults >$(1); touch -d @0 $(1); }; \
@@ -32,11 +32,14 @@ $(foreach f,$(ENERGY_FAMILIES),$(eval $(call family_stamp,$(f))))
 # the macros: built by mk/macros.mk's rule $(B)/macros/%.pex.spice when that fragment exists (for every chain
 # folder present); otherwise the bench uses whatever $(B)/macros/*.pex.spice exist and the cell-level fallback
 ENERGY_STYLES := xc sr kit
-ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/macro.tcl),$(B)/macros/voltdom__$(s)_chain.pex.spice)))
+# CLOCK=delayed: the domino chains' delayed-clock macros (macros/<style>_chain_dly); the kit chain is static, one clock
+ENERGY_CLOCK  := $(or $(CLOCK),common)
+energy_macro   = $(1)_chain$(if $(and $(filter delayed,$(ENERGY_CLOCK)),$(filter-out kit,$(1))),_dly)
+ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(call energy_macro,$(s))/macro.tcl),$(B)/macros/voltdom__$(call energy_macro,$(s)).pex.spice)))
 ENERGY_CELLS  := $(foreach c,dfn_1 xcnand4_1 xcnor4_1 srand4_1 sror4_1,$(B)/spice/voltdom__$(c).pex.spice)
 ENERGY_MACRO_RES := $(patsubst $(B)/macros/voltdom__%.pex.spice,$(R)/macro-%.res,$(ENERGY_MACROS))
 # a macro whose build or check failed keeps its old .pex.spice: the bench must not measure that stale netlist
-ENERGY_GUARD  = for r in $(ENERGY_MACRO_RES); do if grep -q '^FAIL' $$r; then echo "FAIL energy-macro $$(basename $$r .res) failed its build/check, not measured: $$(grep -m1 '^FAIL' $$r | cut -c1-160)"; fi; done
+ENERGY_GUARD  = for r in $(ENERGY_MACRO_RES); do if grep -q '^FAIL' $$r 2>/dev/null; then echo "FAIL energy-macro $$(basename $$r .res) failed its build/check, not measured: $$(grep -m1 '^FAIL' $$r | cut -c1-160)"; fi; done
 ENERGY_SRC    := bench/energy/run.sh bench/energy/energy_bench.tcl bench/energy/report.tcl bench/domino/netlist.tcl
 # what a session's numbers depend on (not the report: a changed table layout re-runs no simulation)
 ENERGY_SESS_SRC := bench/energy/run.sh bench/energy/energy_bench.tcl bench/domino/netlist.tcl
@@ -64,19 +67,22 @@ ENERGY_COARSE  := TSTEP=200p SPICE_TRTOL= SPICE_RELTOL=
 ENERGY_CORNERS := $(or $(CORNERS),tt ss)
 ENERGY_FMAX    := $(or $(FMAX),1)
 ENERGY_SESS_STAMP := $(B)/energy-session.stamp
-ENERGY_STEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) $(ENERGY_FAST) FMAX_PMIN=$(FMAX_PMIN) FMAX_STEPS=$(FMAX_STEPS)
+ENERGY_STEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) $(ENERGY_FAST) FMAX_PMIN=$(FMAX_PMIN) FMAX_STEPS=$(FMAX_STEPS) DUTY=$(or $(DUTY),0.5)
 $(shell $(call knob_stamp,$(ENERGY_SESS_STAMP),$(ENERGY_STEXT)))
+# the clock scheme changes the domino chains' sessions only (their macros), not the kit chain's
+ENERGY_CLOCK_STAMP := $(B)/energy-clock.stamp
+$(shell $(call knob_stamp,$(ENERGY_CLOCK_STAMP),$(if $(filter delayed,$(ENERGY_CLOCK)),CLOCK=delayed,defaults)))
 # the careful sessions (make measure-accuracy) depend on the same settings but not on the fast ones
 ENERGY_CAREFUL_STAMP := $(B)/energy-careful.stamp
 $(shell $(call knob_stamp,$(ENERGY_CAREFUL_STAMP),$(filter-out $(ENERGY_FAST),$(ENERGY_STEXT))))
-energy_chain_deps = $(filter %/voltdom__$(1)_chain.pex.spice,$(ENERGY_MACROS)) \
+energy_chain_deps = $(filter %/voltdom__$(call energy_macro,$(1)).pex.spice,$(ENERGY_MACROS)) $(if $(filter-out kit,$(1)),$(ENERGY_CLOCK_STAMP)) \
                     $(if $(filter kit,$(1)),,$(filter %dfn_1.pex.spice $(if $(filter xc,$(1)),%xcnand4_1.pex.spice %xcnor4_1.pex.spice,%srand4_1.pex.spice %sror4_1.pex.spice),$(ENERGY_CELLS)))
 energy_name = $(if $(filter worst,$(2)),$(1)-worst-fmax$(3),$(1)-$(2))
 # (make -j starts them in this order: the longest first, so the two cores finish together: every worst session
 # (with fmax), ss before tt, then random and idle, the short damaged copies last)
 ENERGY_SESSIONS := $(foreach p,worst random idle,$(foreach c,$(filter ss,$(ENERGY_CORNERS)) $(filter-out ss,$(ENERGY_CORNERS)),$(foreach s,$(ENERGY_STYLES),$(B)/energy/s/$(c)/results_$(call energy_name,$(s),$(p),$(ENERGY_FMAX)).txt))) \
                    $(foreach s,$(ENERGY_STYLES),$(B)/energy/s/tt/results_$(s)bad-random.txt)
-ENERGY_ENV = BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) \
+ENERGY_ENV = BUILD=$(B) DUTY=$(or $(DUTY),0.5) CLOCK=$(ENERGY_CLOCK) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) \
              $(if $(FMAX_PMIN),FMAX_PMIN=$(FMAX_PMIN)) $(if $(FMAX_STEPS),FMAX_STEPS=$(FMAX_STEPS)) $(ENERGY_FAST)
 # energy_session corner style pattern fmax
 define energy_session
@@ -175,3 +181,38 @@ ifneq ($(wildcard mk/macros.mk),)
 EXTRA_RES += $(R)/droop.res
 endif
 EXTRA_RES += $(R)/energy-quick.res
+
+# Hold checks of both clock schemes at ss and ff (bench/energy/hold.tcl, docs/clocking.md): the capture register's hold
+# against its Liberty hold time, the launch register against stage 1's precharge, and in the delayed scheme each stage
+# against the next stage's clock. One ngspice session per corner and scheme (make's -j), each at a period the scheme
+# works at (common: twice the delayed scheme's), and one with the clock-delay cells made slow (HOLD_DAMAGE=slowdly),
+# which must fail. $(R)/hold.res in make test; the margins table $(B)/energy/hold/hold.md.
+HOLD_DIR := $(B)/energy/hold
+HOLD_RUNS := ff-delayed ss-delayed ff-common ss-common ff-damage
+HOLD_COND_ff := ff 1.95 -40 ff_n40C_1v95
+HOLD_COND_ss := ss 1.60 100 ss_100C_1v60
+HOLD_PER_ff-delayed := 1.5e-9
+HOLD_PER_ff-damage  := 1.5e-9
+HOLD_PER_ff-common  := 3e-9
+HOLD_PER_ss-delayed := 4e-9
+HOLD_PER_ss-common  := 8e-9
+HOLD_MACROS_common  := $(B)/macros/voltdom__xc_chain.pex.spice $(B)/macros/voltdom__sr_chain.pex.spice
+HOLD_MACROS_delayed := $(B)/macros/voltdom__xc_chain_dly.pex.spice $(B)/macros/voltdom__sr_chain_dly.pex.spice
+HOLD_MACROS_damage  := $(B)/macros/voltdom__xc_chain_dly.pex.spice
+hold_corner = $(firstword $(subst -, ,$(1)))
+hold_kind   = $(word 2,$(subst -, ,$(1)))
+$(HOLD_DIR)/%/hold.res: bench/energy/hold.tcl views/voltdom__ff_n40C_1v95.lib views/voltdom__ss_100C_1v60.lib $$(HOLD_MACROS_$$(call hold_kind,$$*)) | $(STAMP)
+	@mkdir -p $(@D); t=$$(date +%s); rm -f $@; \
+	 $(if $(filter damage,$(call hold_kind,$*)),HOLD_DAMAGE=slowdly) SPICE_TRTOL=1 tclsh bench/energy/hold.tcl $(HOLD_COND_$(call hold_corner,$*)) $(@D) $(HOLD_PER_$*) 0.5 \
+	   $(HOLD_MACROS_$(call hold_kind,$*)) >$(@D)/hold.log 2>&1 && cp $(@D)/hold_$(call hold_corner,$*).res $@ || echo "FAIL hold-$* the bench did not run ($(@D)/hold.log)" >$@; \
+	 scripts/progress.sh hold $(words $(HOLD_RUNS)) $$t hold $*
+$(R)/hold.res: $(foreach r,$(HOLD_RUNS),$(HOLD_DIR)/$(r)/hold.res)
+	@mkdir -p $(R); for r in $(filter-out ff-damage,$(HOLD_RUNS)); do cat $(HOLD_DIR)/$$r/hold.res; done >$@.tmp; \
+	 if grep -q '^FAIL hold-ff-xc_chain_dly-stage.*slowdly' $(HOLD_DIR)/ff-damage/hold.res; then \
+	   echo "PASS hold-bites clock-delay cells 4x slower fail the stage check: $$(grep -m1 '^FAIL hold-ff-xc_chain_dly-stage' $(HOLD_DIR)/ff-damage/hold.res | cut -c1-120)"; \
+	 else echo "FAIL hold-bites clock-delay cells 4x slower passed the stage check"; fi >>$@.tmp; mv $@.tmp $@; \
+	 for r in $(filter-out ff-damage,$(HOLD_RUNS)); do c=$${r%-*}; cat $(HOLD_DIR)/$$r/hold_$$c.md; done >$(HOLD_DIR)/hold.md
+.PHONY: hold
+hold: $(R)/hold.res
+	@cat $(HOLD_DIR)/hold.md $<
+EXTRA_RES += $(R)/hold.res

@@ -31,13 +31,16 @@ else
     else fail "drc_klayout $k violations: $(sed -n "s/.*<category>'\([^']*\)'.*/\1/p" "$rpt" | sort | uniq -c | head -5 | tr -s ' \n' ' ')"; fi
     # schematic: the macro netlist followed by the schematics of the cells it instantiates
     sch=$out/$cell.sch.spice raw=$out/$cell.sch.raw
-    cat "$MD/$m/$cell.spice" >"$raw"
+    # (VD_DRIVE, make DRIVE=2|4: the chain's dynamic cells at that drive, in the netlist and in the cell list)
+    drv=${VD_DRIVE:-1}
+    dsub="s/\\b\\(voltdom__\\(xcnand4\\|xcnor4\\|srand4\\|sror4\\)\\)_1\\b/\\1_$drv/g"
+    sed "$dsub" "$MD/$m/$cell.spice" >"$raw"
     # our cells from cells/, kit cells (reference macros) from the kit's spice under PDK_ROOT
     kitsp=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    for c in $(cat "$MD/$m/cells"); do
+    for c in $(sed "$dsub" "$MD/$m/cells"); do
         case $c in
         sky130_fd_sc_hd__*) awk -v c="$c" 'tolower($1)==".subckt" && $2==c {on=1} on {print} on && tolower($1)==".ends" {exit}' "$kitsp" >>"$raw" ;;
-        *) cat "$top/cells/$c/$c.spice" >>"$raw" ;;
+        *) f=$(ls "$top"/cells/*/"$c.spice" 2>/dev/null | head -1); cat "${f:-$top/cells/$c/$c.spice}" >>"$raw" ;;
         esac
     done
     lay=$out/$cell.lvs.spice lo=$out/$cell.lvs.out

@@ -181,10 +181,10 @@ proc macro_sub {style damaged} {
         set text [regsub -nocase "(\\.subckt\\s+)$sub\\M" [join $out \n] "\\1${sub}_bad"]
         append sub _bad
     }
-    # the chain output (capture register's D) carries the label capture.D or s6.Y, whichever Magic kept; the capture
-    # register's clock (CLK, or in the delayed scheme CK5) capture.CLK, s6.CLK or d5.X
+    # the chain output (capture register's D) carries the label capture.D, hb.X (the hold buffer's output, common scheme)
+    # or s6.Y, whichever Magic kept; the capture register's clock (CLK, or in the delayed scheme CK5) capture.CLK, s6.CLK or d5.X
     global s6name capckname
-    foreach alt {capture.d s6.y} { if {[regexp -nocase -line "^X\\S*\\s.*\\s$alt\\s" $text]} { dict set s6name $style $alt; break } }
+    foreach alt {capture.d hb.x s6.y} { if {[regexp -nocase -line "^X\\S*\\s.*\\s$alt\\s" $text]} { dict set s6name $style $alt; break } }
     foreach alt {capture.clk s6.clk d5.x clk} { if {[regexp -nocase -line "^X\\S*\\s+\\S+\\s+$alt\\s" $text]} { dict set capckname $style $alt; break } }
     if {![dict exists $s6name $style]} { error "[macro_file $style]: no net capture.D or s6.Y (the chain output)" }
     if {[lsort [dict get $c ports]] ne [lsort {CLK D Q VGND VPWR}]} { error "[macro_file $style]: ports [dict get $c ports], expected CLK D Q VGND VPWR" }

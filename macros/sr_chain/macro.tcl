@@ -22,7 +22,11 @@ for {set k 1} {$k <= 6} {incr k} {
     lappend row [list s$k [stagecell $k] $xs] [list t$k [expr {$k % 2 ? "voltdom__tiehi_1" : "voltdom__tielo_1"}]]
     lappend rows $row
 }
-lappend rows [list {dc7 voltdom__decap_4} [list capture voltdom__dfn_1 $xd]]
+# hold (docs/clocking.md): the chain output falls (stage 6's precharge) about 100 ps after stage 6's clock falls at ff,
+# sooner than the capture register's hold time; a hold buffer (voltdom__clkdly_1, hb) between stage 6 and the capture
+# register's D delays that fall by its delay (both schemes; clocking the capture register one delay cell earlier in
+# the delayed scheme did not route: CK4 would cross stage 6's CLK pin)
+lappend rows [list {dc7 voltdom__decap_4} {hb voltdom__clkdly_1} [list capture voltdom__dfn_1 [expr {max($xd, 2.30 + [tile::width voltdom__clkdly_1])}]]]
 tile::place $rows
 tile::strapover 0.8 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 set nets {}
@@ -38,7 +42,7 @@ if {!$dly} {
 }
 lappend nets [list X0 {launch Q} {s1 A}]
 foreach k {1 2 3 4 5} { lappend nets [list X$k [list s$k Y] [list s[expr {$k + 1}] A]] }
-lappend nets [list X6 {s6 Y} {capture D}]
+lappend nets [list X6 {s6 Y} {hb A}] [list X6D {hb X} {capture D}]
 foreach k {1 2 3 4 5 6} {
     set pin [expr {$k % 2 ? "HI" : "LO"}]
     lappend nets [list T$k [list t$k $pin] [list s$k B] [list s$k C] [list s$k D]]

@@ -11,7 +11,7 @@ Xs3 X2 T3 T3 T3 CLK X3 VGND VGND VPWR VPWR voltdom__srand4_1
 Xs4 X3 T4 T4 T4 CLK X4 VGND VGND VPWR VPWR voltdom__sror4_1
 Xs5 X4 T5 T5 T5 CLK X5 VGND VGND VPWR VPWR voltdom__srand4_1
 Xs6 X5 T6 T6 T6 CLK X6 VGND VGND VPWR VPWR voltdom__sror4_1
-Xcapture CLK X6 Q CQ_N VGND VGND VPWR VPWR voltdom__dfn_1
+Xcapture CLK X6D Q CQ_N VGND VGND VPWR VPWR voltdom__dfn_1
 Xt1 T1 VGND VGND VPWR VPWR voltdom__tiehi_1
 Xt2 T2 VGND VGND VPWR VPWR voltdom__tielo_1
 Xt3 T3 VGND VGND VPWR VPWR voltdom__tiehi_1
@@ -26,4 +26,6 @@ Xdc4 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
+* hold buffer between stage 6 and the capture register (voltdom__clkdly_1 pins: A X VGND VNB VPB VPWR)
+Xhb X6 X6D VGND VGND VPWR VPWR voltdom__clkdly_1
 .ends

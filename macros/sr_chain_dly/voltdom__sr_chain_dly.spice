@@ -13,7 +13,7 @@ Xs3 X2 T3 T3 T3 CK2 X3 VGND VGND VPWR VPWR voltdom__srand4_1
 Xs4 X3 T4 T4 T4 CK3 X4 VGND VGND VPWR VPWR voltdom__sror4_1
 Xs5 X4 T5 T5 T5 CK4 X5 VGND VGND VPWR VPWR voltdom__srand4_1
 Xs6 X5 T6 T6 T6 CK5 X6 VGND VGND VPWR VPWR voltdom__sror4_1
-Xcapture CK5 X6 Q CQ_N VGND VGND VPWR VPWR voltdom__dfn_1
+Xcapture CK5 X6D Q CQ_N VGND VGND VPWR VPWR voltdom__dfn_1
 Xt1 T1 VGND VGND VPWR VPWR voltdom__tiehi_1
 Xt2 T2 VGND VGND VPWR VPWR voltdom__tielo_1
 Xt3 T3 VGND VGND VPWR VPWR voltdom__tiehi_1
@@ -34,4 +34,6 @@ Xd2 CK1 CK2 VGND VGND VPWR VPWR voltdom__clkdly_1
 Xd3 CK2 CK3 VGND VGND VPWR VPWR voltdom__clkdly_1
 Xd4 CK3 CK4 VGND VGND VPWR VPWR voltdom__clkdly_1
 Xd5 CK4 CK5 VGND VGND VPWR VPWR voltdom__clkdly_1
+* hold buffer between stage 6 and the capture register (voltdom__clkdly_1 pins: A X VGND VNB VPB VPWR)
+Xhb X6 X6D VGND VGND VPWR VPWR voltdom__clkdly_1
 .ends

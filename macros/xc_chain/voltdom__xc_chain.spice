@@ -12,7 +12,7 @@ Xs3 X2 HI3 HI3 HI3 X2_N LO3 LO3 LO3 CLK X3 X3_N VGND VGND VPWR VPWR voltdom__xcn
 Xs4 X3 LO4 LO4 LO4 X3_N HI4 HI4 HI4 CLK X4 X4_N VGND VGND VPWR VPWR voltdom__xcnor4_1
 Xs5 X4 HI5 HI5 HI5 X4_N LO5 LO5 LO5 CLK X5 X5_N VGND VGND VPWR VPWR voltdom__xcnand4_1
 Xs6 X5 LO6 LO6 LO6 X5_N HI6 HI6 HI6 CLK X6 X6_N VGND VGND VPWR VPWR voltdom__xcnor4_1
-Xcapture CLK X6 Q CQ_N VGND VGND VPWR VPWR voltdom__dfn_1
+Xcapture CLK X6D Q CQ_N VGND VGND VPWR VPWR voltdom__dfn_1
 Xhi1 HI1 VGND VGND VPWR VPWR voltdom__tiehi_1
 Xlo1 LO1 VGND VGND VPWR VPWR voltdom__tielo_1
 Xhi2 HI2 VGND VGND VPWR VPWR voltdom__tiehi_1
@@ -33,4 +33,6 @@ Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc0 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
+* hold buffer between stage 6 and the capture register (voltdom__clkdly_1 pins: A X VGND VNB VPB VPWR)
+Xhb X6 X6D VGND VGND VPWR VPWR voltdom__clkdly_1
 .ends
