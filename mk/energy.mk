@@ -216,3 +216,54 @@ $(R)/hold.res: $(foreach r,$(HOLD_RUNS),$(HOLD_DIR)/$(r)/hold.res)
 hold: $(R)/hold.res
 	@cat $(HOLD_DIR)/hold.md $<
 EXTRA_RES += $(R)/hold.res
+
+# make sweep (issue 11): energy per operation, delay, fmax and area of each style over drive, keeper width and length,
+# duty and clock scheme, on the extracted macros, at tt and ss. Each size point (family, drive, keeper W/L) builds its
+# cells and both chain macros (common, delayed; built and checked: DRC both decks, LVS) in a build folder of its own by a
+# sub-make, $(B)/sweep/b/<point>; each sweep point is then one ngspice session (bench/energy/sweep.sh: 8 cycles of
+# random data, then the toggling word with a 7-step fmax bisection), a make target under make's -j. Plus the kit chain
+# and the registers alone (reg_pair) per corner and duty. bench/energy/sweep_report.py writes $(B)/reports/sweep.csv,
+# sweep.md (Table I layout, also appended to $(B)/reports/energy.md) and sweep.svg.
+# Grids (make sweep SWEEP_DUTY="0.4 0.5" ...; keeper points W/L in um):
+SWEEP_DRIVES    ?= $(foreach d,1 2 4,$(if $(filter voltdom__xcnand4_$(d) voltdom__srand4_$(d),$(CELLS)),$(d)))
+SWEEP_XC_KEEPER ?= 0.42/0.15 0.84/0.15
+SWEEP_SR_KEEPER ?= 0.42/0.6 0.42/0.4
+SWEEP_DUTY      ?= 0.4 0.5
+SWEEP_CLOCKS    ?= common delayed
+SWEEP_CORNERS   ?= tt ss
+SW := $(B)/sweep
+SWEEP_SETS := NCYC=8 FMAX_STEPS=7 $(ENERGY_FAST)
+sw_bname = $(1)-d$(2)-kw$(word 1,$(subst /, ,$(3)))-kl$(word 2,$(subst /, ,$(3)))
+sw_fam   = $(if $(filter xc,$(1)),XC,SR)
+SWEEP_BUILDS :=
+SWEEP_POINTS :=
+# one size point: its cells and both chain macros, by a sub-make in its own build folder
+define sweep_build
+SWEEP_BUILDS += $(SW)/b/$(1)/built
+$(SW)/b/$(1)/built: $(ENERGY_SESS_SRC) lib/tile.tcl macros/$(2)_chain/macro.tcl | $(STAMP)
+	@mkdir -p $$(@D); t=$$$$(date +%s); \
+	 $$(MAKE) --no-print-directory B=$(SW)/b/$(1) DRIVE=$(3) $(4)_KEEPER_W=$(5) $(4)_KEEPER_L=$(6) CLOCK=common DUTY=0.5 \
+	   $(SW)/b/$(1)/macros/voltdom__$(2)_chain.pex.spice $(SW)/b/$(1)/macros/voltdom__$(2)_chain_dly.pex.spice >$(SW)/b/$(1).log 2>&1; \
+	 if grep -qs '^FAIL' $(SW)/b/$(1)/results/macro-$(2)_chain.res $(SW)/b/$(1)/results/macro-$(2)_chain_dly.res; then echo "FAIL $(1)" >$$@; else echo ok >$$@; fi; \
+	 scripts/progress.sh sweep-build $$(words $$(SWEEP_BUILDS)) $$$$t sweep build $(1) "$$$$(cat $$@)"
+endef
+# one sweep point: style, build folder, clock, duty, corner
+define sweep_point
+SWEEP_POINTS += $(SW)/p/$(1)/results.txt
+$(SW)/p/$(1)/results.txt: $(ENERGY_SESS_SRC) bench/energy/sweep.sh $(3)
+	@mkdir -p $$(@D); t=$$$$(date +%s); \
+	 $(SWEEP_SETS) bench/energy/sweep.sh $(SW)/p/$(1) $(4) $(2) $(7) $(5) $(6) || echo "sweep point $(1) failed ($(SW)/p/$(1)/bench.log)" >&2; touch $$@; \
+	 scripts/progress.sh sweep $$(words $$(SWEEP_POINTS)) $$$$t sweep $(1) "$$$$(awk '{print $$$$3, $$$$4}' $$@ | tr '\n' ' ')"
+endef
+sw_b = $(call sw_bname,$(1),$(2),$(3))
+sw_one_build = $(eval $(call sweep_build,$(call sw_b,$(1),$(2),$(3)),$(1),$(2),$(call sw_fam,$(1)),$(word 1,$(subst /, ,$(3))),$(word 2,$(subst /, ,$(3)))))
+sw_one_point = $(eval $(call sweep_point,$(call sw_b,$(1),$(2),$(3))-$(4)-$(5)-$(6),$(1),$(SW)/b/$(call sw_b,$(1),$(2),$(3))/built,$(SW)/b/$(call sw_b,$(1),$(2),$(3)),$(4),$(5),$(6)))
+$(foreach st,xc sr,$(foreach d,$(SWEEP_DRIVES),$(foreach k,$(SWEEP_$(call sw_fam,$(st))_KEEPER),$(call sw_one_build,$(st),$(d),$(k))$(foreach c,$(SWEEP_CLOCKS),$(foreach u,$(SWEEP_DUTY),$(foreach co,$(SWEEP_CORNERS),$(call sw_one_point,$(st),$(d),$(k),$(c),$(u),$(co))))))))
+# the kit chain (static: one point per corner) and the registers alone (per corner and duty), on this build's macros
+$(foreach co,$(SWEEP_CORNERS),$(eval $(call sweep_point,kit-$(co),kit,$(B)/macros/voltdom__kit_chain.pex.spice,$(B),common,0.5,$(co)))$(foreach u,$(SWEEP_DUTY),$(eval $(call sweep_point,reg-$(u)-$(co),reg,$(B)/macros/voltdom__reg_pair.pex.spice,$(B),common,$(u),$(co)))))
+.PHONY: sweep
+$(B)/reports/sweep.csv $(B)/reports/sweep.md $(B)/reports/sweep.svg &: $(SWEEP_POINTS) bench/energy/sweep_report.py
+	@mkdir -p $(B)/reports; python3 bench/energy/sweep_report.py $(SW) $(B)/reports/sweep.csv $(B)/reports/sweep.md $(B)/reports/sweep.svg
+sweep: $(B)/reports/sweep.md
+	@if [ -s $(B)/reports/energy.md ]; then sed -i '/^## Sweep: /,$$d' $(B)/reports/energy.md; cat $(B)/reports/sweep.md >>$(B)/reports/energy.md; fi
+	@cat $(B)/reports/sweep.md

@@ -18,7 +18,7 @@ set settings [dict create \
     FMAX_PMIN   {num 1e-11 1e-6}   DROOP_RS  {num 0 1000}       DROOP_LIMIT {num 0.001 0.5} \
     CORNERS     {word tt ss}      NGSPICE_THREADS {int 1 64} \
     DUTY        {num 0.3 0.7}      CLOCK     {one common delayed} DRIVE {one 1 2 4} \
-    SWEEP_JOBS  {int 1 64} \
+    SWEEP_DUTY  {path} SWEEP_CLOCKS {path} SWEEP_CORNERS {path} SWEEP_DRIVES {path} SWEEP_XC_KEEPER {path} SWEEP_SR_KEEPER {path} \
     B {path} PDK_ROOT {path} PDK {path} PYTHON_EXE {path} ABUT_PY {path} KIT_XOR_PY {path}]
 
 # a number as ngspice writes it: 25p, 5e-9, 1n

@@ -150,6 +150,8 @@ proc chain_kit {tag bad} {
 set clocking [expr {[info exists env(CLOCK)] && $env(CLOCK) ne "" ? $env(CLOCK) : "common"}]
 proc macro_file {style} {
     global build clocking
+    # reg: the two registers alone (macro reg_pair: launch -> capture), their share of a chain's energy
+    if {$style eq "reg"} { return $build/macros/voltdom__reg_pair.pex.spice }
     set sfx [expr {$clocking eq "delayed" && $style ne "kit" ? "_dly" : ""}]
     return $build/macros/voltdom__${style}_chain$sfx.pex.spice
 }
@@ -184,7 +186,7 @@ proc macro_sub {style damaged} {
     # the chain output (capture register's D) carries the label capture.D, hb.X (the hold buffer's output, common scheme)
     # or s6.Y, whichever Magic kept; the capture register's clock (CLK, or in the delayed scheme CK5) capture.CLK, s6.CLK or d5.X
     global s6name capckname
-    foreach alt {capture.d hb.x s6.y} { if {[regexp -nocase -line "^X\\S*\\s.*\\s$alt\\s" $text]} { dict set s6name $style $alt; break } }
+    foreach alt {capture.d hb.x s6.y launch.q n1} { if {[regexp -nocase -line "^X\\S*\\s.*\\s$alt\\s" $text]} { dict set s6name $style $alt; break } }
     foreach alt {capture.clk s6.clk d5.x clk} { if {[regexp -nocase -line "^X\\S*\\s+\\S+\\s+$alt\\s" $text]} { dict set capckname $style $alt; break } }
     if {![dict exists $s6name $style]} { error "[macro_file $style]: no net capture.D or s6.Y (the chain output)" }
     if {[lsort [dict get $c ports]] ne [lsort {CLK D Q VGND VPWR}]} { error "[macro_file $style]: ports [dict get $c ports], expected CLK D Q VGND VPWR" }
@@ -295,7 +297,7 @@ proc pattern_meas {tag style pat} {
         lappend meas "meas tran ${m}_q$k FIND v(${tag}_q) AT=[expr {($k + 2 + $qat) * $T}]"
         set prev [expr {$k ? [lindex $bits [expr {$k-1}]] : -1}]
         set wa [expr {($k + 1) * $T}]; set wb [expr {($k + 2) * $T}]
-        if {$base in {xc sr}} {
+        if {$base in {xc sr reg}} {
             if {$b} { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$hi90 RISE=LAST FROM=$wa TO=$wb" }
         } elseif {$k >= $warm && $b != $prev} {
             if {$b} { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$hi90 RISE=LAST FROM=$wa TO=$wb" } \

@@ -182,6 +182,6 @@ foreach r $res {
 }
 close $fp
 set fp [open $outdir/hold_$corner.md w]
-puts $fp "| corner | macro | check | margin ps | required (hold) ps |\n|---|---|---|---|---|"
+puts $fp "| corner | macro | check | slack ps (>= 0 passes) | hold time of the register ps |\n|---|---|---|---|---|"
 foreach r $md { lassign $r m c mg h; puts $fp "| $corner | $m | $c | [expr {abs($mg) < 1e6 ? [format %.0f $mg] : "not measurable"}] | [format %.0f $h] |" }
 close $fp
