@@ -10,6 +10,11 @@
 # built): they are exported as VD_<NAME> to every recipe. Each family of dynamic cells (xc, sr) has a stamp file
 # holding the values of the knobs it reads (domino_range in tech/domino.tcl), made a prerequisite of its cells,
 # so a changed XC keeper rebuilds the XC cells and their macro, not the SR ones.
+# DRIVE (mk/macros.mk): a drive whose dynamic cells are not in the library stops make here, before any stamp is written
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+DRIVE_MISSING := $(filter-out $(CELLS),$(foreach c,voltdom__xcnand4 voltdom__xcnor4 voltdom__srand4 voltdom__sror4,$(c)_$(or $(DRIVE),1)))
+$(if $(DRIVE_MISSING),$(error voltdom: DRIVE=$(DRIVE): the library has no $(DRIVE_MISSING) (dynamic cells present: $(filter voltdom__xcnand4_% voltdom__xcnor4_% voltdom__srand4_% voltdom__sror4_%,$(CELLS)))))
+endif
 ENERGY_FAMILIES := xc sr
 $(foreach f,$(ENERGY_FAMILIES),$(eval KNOBS_$(f) := $$(shell tclsh scripts/check_knobs.tcl --knobs $(f))))
 ENERGY_KNOBS := $(sort $(foreach f,$(ENERGY_FAMILIES),$(KNOBS_$(f))))

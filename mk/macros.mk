@@ -8,10 +8,7 @@ MACROS    := $(sort $(patsubst macros/%/macro.tcl,%,$(wildcard macros/*/macro.tc
 # as VD_DRIVE and into a stamp, so a changed drive rebuilds the chain macros.
 MACRO_DRIVE := $(or $(DRIVE),1)
 DYN_CELLS   := voltdom__xcnand4 voltdom__xcnor4 voltdom__srand4 voltdom__sror4
-ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
-DRIVE_MISSING := $(filter-out $(CELLS),$(foreach c,$(DYN_CELLS),$(c)_$(MACRO_DRIVE)))
-$(if $(DRIVE_MISSING),$(error voltdom: DRIVE=$(MACRO_DRIVE): the library has no $(DRIVE_MISSING) (cells present: $(filter $(addsuffix _%,$(DYN_CELLS)),$(CELLS)))))
-endif
+# (the check that the drive's cells exist is in mk/energy.mk, the first fragment that writes a file when make reads it)
 export VD_DRIVE := $(MACRO_DRIVE)
 DRIVE_STAMP := $(B)/drive.stamp
 $(shell mkdir -p $(B); [ -f $(DRIVE_STAMP) ] || { echo 1 >$(DRIVE_STAMP); touch -d @0 $(DRIVE_STAMP); }; [ "$$(cat $(DRIVE_STAMP))" = "$(MACRO_DRIVE)" ] || echo $(MACRO_DRIVE) >$(DRIVE_STAMP))

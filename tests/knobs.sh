@@ -30,6 +30,14 @@ case_bad range    'PD_W=0.1 is out of range 0.42'  -- cells PD_W=0.1
 case_bad footed   'FOOTED=2 is out of range 0..1'  -- cells FOOTED=2
 case_bad setting  'NCYC=2 is out of range'         -- measure NCYC=2
 case_bad corner   "'ff' is not one of"             -- measure CORNERS='tt ff'
+case_bad duty     'DUTY=0.9 is out of range 0.3..0.7' -- measure DUTY=0.9
+case_bad clock    'CLOCK=fast is not one of: common delayed' -- measure CLOCK=fast
+# a drive whose dynamic cells are not (yet) in the library stops make, naming the missing cells
+for d in 2 4; do
+    if ! ls "$top"/cells/*/voltdom__xcnand4_$d.spice >/dev/null 2>&1; then
+        case_bad drive$d "DRIVE=$d: the library has no voltdom__xcnand4_$d" -- measure DRIVE=$d; break
+    fi
+done
 case_bad nopdk    'PDK not found: /nonexistent'    PDK_ROOT=/nonexistent -- cells
 # a PATH holding every tool but ngspice (links to the real ones)
 bin=$work/bin; mkdir -p "$bin"

@@ -79,7 +79,10 @@ session() {
     n=$(name "$st" "$pat" "$fm")
     d=$sess/$c; mkdir -p "$d"; rm -f "$d/results_$n.txt" "$d/$n.err"
     set -- $(cond "$c")
+    # the periodic words (idle: all zeros, worst: toggling) reach their steady state after the 2 warm-up cycles, so 6
+    # measured cycles give their energy per operation (NCYC_PERIODIC, default 8); the random word keeps NCYC
     nc=$NCYC; case $st in *bad) nc=8 ;; esac
+    case $pat in idle|worst) [ "$nc" -gt "${NCYC_PERIODIC:-8}" ] && nc=${NCYC_PERIODIC:-8} ;; esac
     tclsh "$top/bench/energy/energy_bench.tcl" "$c" $1 $2 "$d" "$nc" "$(per "$c")" "$st" "$pat" "$n" "$fm" >"$d/bench_$n.log" 2>&1 ||
         { echo "session $c $n failed ($d/ngspice_$n.log)" >"$d/$n.err"; return 1; }
 }
