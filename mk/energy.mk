@@ -112,6 +112,10 @@ $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg &: $(ENERGY_
 	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg
 measure: $(B)/energy/energy.md
 	@mkdir -p $(B)/reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/reports/; cp $(B)/energy/energy.svg $(B)/reports/ 2>/dev/null || true
+	@{ echo; echo "## Clock and dynamic-node capacitance per stage (extraction)"; echo; \
+	   echo "Parasitic capacitance of each net in the macros' extraction (bench/energy/netcaps.py; device gate and junction capacitance are in the models). Clock nets: CLK and, delayed, CK1..CK5 (driven by the delay cells from the chain supply)."; echo; \
+	   python3 bench/energy/netcaps.py $(B) $(patsubst $(B)/macros/voltdom__%.pex.spice,%,$(wildcard $(B)/macros/voltdom__*_chain*.pex.spice)); } >>$(B)/reports/energy.md
+	@if [ -s $(B)/reports/sweep.md ]; then echo >>$(B)/reports/energy.md; cat $(B)/reports/sweep.md >>$(B)/reports/energy.md; fi
 	@sed -n '/^## /,/^Capture checks/p' $(B)/reports/energy.md | grep -v '^Capture checks'
 
 # make measure-accuracy [CORNERS=..]: the careful run of every chain and pattern (TSTEP=5p, ngspice defaults; about
