@@ -176,10 +176,24 @@ namespace eval tile {
     }
 
     # every met1 rectangle of every placed instance (macro coordinates)
+    # (cached until the next place: spots asks for it for every pin)
     proc allm1 {} {
-        variable insts
+        variable insts; variable m1cache
+        if {[info exists m1cache] && [lindex $m1cache 0] eq $insts} { return [lindex $m1cache 1] }
         set out {}
         dict for {n v} $insts { foreach r [dict get [lef [lindex $v 0]] m1] { lappend out [xfr $n $r] } }
+        set m1cache [list $insts $out]
+        return $out
+    }
+    # the rectangles of RS within D of rectangle R (the only ones a pad inside R can come near)
+    proc near {rs r d} {
+        lassign $r a b c e
+        set out {}
+        foreach o $rs {
+            lassign $o oa ob oc oe
+            if {$oc < $a - $d || $oa > $c + $d || $oe < $b - $d || $ob > $e + $d} continue
+            lappend out $o
+        }
         return $out
     }
     proc sep {r s} {
@@ -286,10 +300,11 @@ namespace eval tile {
         # a pin drawn on met1 too (kit cells; the xc cells' ys pad, whose li1 the cell's met1 boxes in) is reached on met1
         if {[dict exists $d pin1,$pin]} { return [set spotcache($inst/$pin) [spots1 $inst $pin]] }
         if {![dict exists $d pin,$pin]} { error "tile: $cell has no li1 pin $pin" }
-        set obst [allm1]
+        set all [allm1]
         set out {}
         foreach r [lmap r [dict get $d pin,$pin] {xfr $inst $r}] {
             lassign $r a b c e
+            set obst [near $all $r [expr {max($padx, $pady) + $m1s + 0.01}]]
             for {set x [expr {$a + 0.085}]} {$x <= $c - 0.085 + 1e-6} {set x [expr {$x + 0.02}]} {
                 for {set y [expr {$b + 0.085}]} {$y <= $e - 0.085 + 1e-6} {set y [expr {$y + 0.02}]} {
                     set pad [list [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]]
@@ -309,10 +324,11 @@ namespace eval tile {
         variable insts; variable padx; variable pady; variable m1s
         set d [lef [lindex [dict get $insts $inst] 0]]
         set mine [lmap r [dict get $d pin1,$pin] {xfr $inst $r}]
-        set obst [lmap r [allm1] {expr {$r in $mine ? [continue] : $r}}]
+        set all [lmap r [allm1] {expr {$r in $mine ? [continue] : $r}}]
         set out {}
         foreach r $mine {
             lassign $r a b c e
+            set obst [near $all $r [expr {max($padx, $pady) + $m1s + 0.01}]]
             for {set x [expr {$a + 0.13}]} {$x <= $c - 0.13 + 1e-6} {set x [expr {$x + 0.005}]} {
                 for {set y [expr {$b + 0.13}]} {$y <= $e - 0.13 + 1e-6} {set y [expr {$y + 0.01}]} {
                     set pad [list [expr {$x - $padx}] [expr {$y - $pady}] [expr {$x + $padx}] [expr {$y + $pady}]]
@@ -455,13 +471,19 @@ namespace eval tile {
         }
         return 0
     }
+    # do the shapes RS keep their layer's spacing from the other nets' shapes? OTHERVAR names an array layer -> rects
+    # and, per layer and 1 um band of y, "layer,band" -> the rects reaching into that band (only those are compared)
     proc clear {rs othervar space} {
         upvar $othervar other
         foreach r $rs {
             set l [lindex $r 0]
             if {![dict exists $space $l]} continue
             set sp [dict get $space $l]
-            foreach o $other($l) { if {[sep [lrange $r 1 4] $o] < $sp - 1e-6} { return 0 } }
+            set rr [lrange $r 1 4]
+            for {set k [expr {int(floor([lindex $r 2] - $sp))}]} {$k <= int(floor([lindex $r 4] + $sp))} {incr k} {
+                if {![info exists other($l,$k)]} continue
+                foreach o $other($l,$k) { if {[sep $rr $o] < $sp - 1e-6} { return 0 } }
+            }
         }
         return 1
     }
@@ -480,7 +502,10 @@ namespace eval tile {
         foreach l {metal1 metal2 metal3} { set other($l) {} }
         foreach s $shapes {
             lassign $s l a b c e n
-            if {$n ne $net && [info exists other($l)] && $c > $xlo && $a < $xhi} { lappend other($l) [list $a $b $c $e] }
+            if {$n ne $net && [info exists other($l)] && $c > $xlo && $a < $xhi} {
+                lappend other($l) [list $a $b $c $e]
+                for {set k [expr {int(floor($b))}]} {$k <= int(floor($e))} {incr k} { lappend other($l,$k) [list $a $b $c $e] }
+            }
         }
         set space [dict create metal1 $m1s metal2 $m2s metal3 $m3s]
         set free [lsearch -all -inline -not -exact [lmap r [freepins $pins] {expr {[lindex $r 2] > $xlo && [lindex $r 0] < $xhi ? $r : "-"}}] -]
