@@ -235,7 +235,7 @@ EXTRA_RES += $(R)/hold.res
 # sweep.md (Table I layout, also appended to $(B)/reports/energy.md) and sweep.svg.
 # Grids (make sweep SWEEP_DUTY="0.4 0.5" ...; keeper points W/L in um):
 SWEEP_DRIVES    ?= $(foreach d,1 2 4,$(if $(filter voltdom__xcnand4_$(d) voltdom__srand4_$(d),$(CELLS)),$(d)))
-SWEEP_XC_KEEPER ?= 0.42/0.15 0.84/0.15
+SWEEP_XC_KEEPER ?= 0.42/0.15 0.66/0.15 0.42/0.3
 SWEEP_SR_KEEPER ?= 0.42/0.6 0.42/0.4
 SWEEP_DUTY      ?= 0.4 0.5
 SWEEP_CLOCKS    ?= common delayed
@@ -253,7 +253,8 @@ $(SW)/b/$(1)/built: $(ENERGY_SESS_SRC) lib/tile.tcl macros/$(2)_chain/macro.tcl 
 	@mkdir -p $$(@D); t=$$$$(date +%s); \
 	 $$(MAKE) --no-print-directory B=$(SW)/b/$(1) DRIVE=$(3) $(4)_KEEPER_W=$(5) $(4)_KEEPER_L=$(6) CLOCK=common DUTY=0.5 \
 	   $(SW)/b/$(1)/macros/voltdom__$(2)_chain.pex.spice $(SW)/b/$(1)/macros/voltdom__$(2)_chain_dly.pex.spice >$(SW)/b/$(1).log 2>&1; \
-	 if grep -qs '^FAIL' $(SW)/b/$(1)/results/macro-$(2)_chain.res $(SW)/b/$(1)/results/macro-$(2)_chain_dly.res; then echo "FAIL $(1)" >$$@; else echo ok >$$@; fi; \
+	 r="$(SW)/b/$(1)/results/macro-$(2)_chain.res $(SW)/b/$(1)/results/macro-$(2)_chain_dly.res"; \
+	 if ls $$$$r >/dev/null 2>&1 && ! grep -qs '^FAIL' $$$$r; then echo ok >$$@; else echo "FAIL $(1) ($(SW)/b/$(1).log)" >$$@; fi; \
 	 scripts/progress.sh sweep-build $$(words $$(SWEEP_BUILDS)) $$$$t sweep build $(1) "$$$$(cat $$@)"
 endef
 # one sweep point: style, build folder, clock, duty, corner
@@ -261,7 +262,8 @@ define sweep_point
 SWEEP_POINTS += $(SW)/p/$(1)/results.txt
 $(SW)/p/$(1)/results.txt: $(ENERGY_SESS_SRC) bench/energy/sweep.sh $(3)
 	@mkdir -p $$(@D); t=$$$$(date +%s); \
-	 $(SWEEP_SETS) bench/energy/sweep.sh $(SW)/p/$(1) $(4) $(2) $(7) $(5) $(6) || echo "sweep point $(1) failed ($(SW)/p/$(1)/bench.log)" >&2; touch $$@; \
+	 if grep -qs '^FAIL' $(3); then mkdir -p $(SW)/p/$(1); echo "$(2) $(4) $(5) $(6) $(7)" >$(SW)/p/$(1)/point.txt; echo "$$$$(cat $(3)): its cells or macros fail their checks, not measured" >$(SW)/p/$(1)/skipped; : >$$@; \
+	 else rm -f $(SW)/p/$(1)/skipped; $(SWEEP_SETS) bench/energy/sweep.sh $(SW)/p/$(1) $(4) $(2) $(7) $(5) $(6) || echo "sweep point $(1) failed ($(SW)/p/$(1)/bench.log)" >&2; touch $$@; fi; \
 	 scripts/progress.sh sweep $$(words $$(SWEEP_POINTS)) $$$$t sweep $(1) "$$$$(awk '{print $$$$3, $$$$4}' $$@ | tr '\n' ' ')"
 endef
 sw_b = $(call sw_bname,$(1),$(2),$(3))

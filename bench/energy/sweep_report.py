@@ -10,7 +10,7 @@ import csv, glob, math, os, re, sys
 from xml.sax.saxutils import escape
 
 sweep, out_csv, out_md, out_svg = sys.argv[1:5]
-rows, regs = [], {}
+rows, regs, skipped = [], {}, []
 for pt in sorted(glob.glob(os.path.join(sweep, 'p', '*', 'point.txt'))):
     d = os.path.dirname(pt)
     style, build, clock, duty, corner = open(pt).read().split()
@@ -24,6 +24,8 @@ for pt in sorted(glob.glob(os.path.join(sweep, 'p', '*', 'point.txt'))):
         if 'random' in rec and rec['random'][3] == 'PASS':
             regs[(corner, duty)] = float(rec['random'][4])
         continue
+    if os.path.exists(os.path.join(d, 'skipped')):
+        skipped.append((name, open(os.path.join(d, 'skipped')).read().strip()))
     r, w = rec.get('random'), rec.get('worst')
     ok = r is not None and w is not None and r[3] == 'PASS' and w[3] == 'PASS'
     cell = {'xc': 'voltdom__xc_chain', 'sr': 'voltdom__sr_chain', 'kit': 'voltdom__kit_chain'}[style] + ('_dly' if clock == 'delayed' and style != 'kit' else '')
@@ -81,6 +83,8 @@ for corner in ('tt', 'ss'):
                 '%.1f' % logic if logic is not None else '-', dl, fm, r['area_um2'],
                 rat(e, num(k['energy_fJ'])) if k else '-', rat(dl, logic_delay(k)) if k else '-',
                 rat(e * dl, num(k['energy_fJ']) * logic_delay(k)) if k else '-', rat(fm, num(k['fmax_MHz'])) if k else '-'))
+if skipped:
+    md += ['', 'Not measured (the size point\'s cells or macros fail their checks): ' + '; '.join(sorted(set('%s (%s)' % (n.rsplit('-', 3)[0], t.split(':')[0]) for n, t in skipped))) + '.']
 open(out_md, 'w').write('\n'.join(md) + '\n')
 
 # ---- plot: energy vs delay, tt points, each style's Pareto front, the kit chain point ----

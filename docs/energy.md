@@ -49,6 +49,54 @@ installed). `make droop` runs the decap droop bench.
   kept) moved to VGND, written at run time into `$(B)/energy/s/tt/<session>_<cell>_flat_bad.sp` (cell-level fallback: stage 3's
   first tied input on the wrong rail); each must FAIL (`PASS energy-bites-*`).
 
+## Floorplan of the chain macros (issue 11: chains that waste less)
+The clock switches every cycle, twice; in the first macros (two logic rows of three stages, side by side, a met3 CLK
+trunk per row joined by a spine) the CLK net carried 21.6 fF of wire in the XC chain and 16.4 fF in the SR chain,
+against the kit chain's 8.0 fF. The chains are now stacked one stage per row (macros/xc_chain/macro.tcl): every stage at
+the same x, so the CLK pins line up and CLK is one vertical met2 wire (`tile::column`) with a via stack per pin; row 0
+the launch register, rows 1..6 the stages with their ties, row 7 the hold buffer and the capture register, a decap_4 at
+the start of each row under the VGND/VPWR strap. Extracted (bench/energy/netcaps.py, appended to reports/energy.md):
+
+| macro | CLK wire fF before | now | per stage now | dynamic node per stage now (cell alone) |
+|---|---|---|---|---|
+| xc_chain | 21.57 | 7.02 | 1.17 | XP 3.39 (2.81), XS 1.58 (1.40) |
+| sr_chain | 16.39 | 7.03 | 1.17 | X 1.88 (1.57) |
+| kit_chain | 8.00 | 8.00 | 1.33 | - |
+
+(The cells' own CLK wiring is 0.48 fF per XC/SR stage and 0.34 fF per register of these totals.) The dynamic nodes are
+drawn inside the cells; the macro adds 0.2-0.6 fF of coupling from routes over them (before: XP 3.43, XS 1.57, SR X
+1.9: no change). The stacked macros are 18.40 x 19.04 um (350 um2, before 358 um2 for XC); the `_dly` macros 19.32 and
+20.70 um wide. Net order: `tile::routeall` keeps the order that routed last time ($(B)/macros/<cell>.order, first from
+macros/<m>/<cell>.order), so a rebuild after a size change routes in one pass; with the met1 obstructions filtered to a
+pin's neighbourhood and the spacing checks to shapes in the same 1 um band of y, the XC macro routes in about 1.2 s
+(was 14 s; the same shapes, .mag identical).
+
+## Clock-scheme knobs (issue 11; docs/clocking.md)
+- `DUTY=0.3..0.7` (default 0.5): the precharge (CLK low) share of the period, for the chains and their registers (the
+  bench's clock PWL and the fmax trials' pulse). A changed duty re-runs every session (it is in the session stamp).
+- `CLOCK=common|delayed`: the domino chains measured on their delayed-clock macros (`<style>_chain_dly`: stage k >= 2
+  clocked through k-1 voltdom__clkdly_1 cells; the capture register on stage 6's clock). The kit chain is the same in
+  both. Only the domino chains' sessions re-run (their own stamp). The fmax trials read each captured bit a capture-clock
+  lag later (measured in each trial from the capture register's clock net).
+- `DRIVE=1|2|4`: the chain macros built from the dynamic cells of that drive (voltdom__xcnand4_<DRIVE> ...; the hand
+  netlists and cell lists are rewritten by tests/macro_check.sh); a drive whose cells are missing stops make at once
+  (`voltdom: DRIVE=2: the library has no voltdom__xcnand4_2 ...`).
+- `make hold`: the hold checks of both schemes at ss and ff (docs/clocking.md).
+
+## Sweep (`make sweep`)
+Energy per operation, delay, fmax and area of each style over drive (`SWEEP_DRIVES`, default: the drives whose cells
+exist), keeper width and length (`SWEEP_XC_KEEPER="0.42/0.15 0.84/0.15"`, `SWEEP_SR_KEEPER="0.42/0.6 0.42/0.4"`, W/L in
+um), duty (`SWEEP_DUTY="0.4 0.5"`) and clock scheme (`SWEEP_CLOCKS="common delayed"`), at `SWEEP_CORNERS="tt ss"`, on the
+extracted macros. Each size point builds its cells and both chain macros (checked: DRC both decks, LVS) in
+`$(B)/sweep/b/<point>` by a sub-make; each sweep point is one ngspice session (bench/energy/sweep.sh: 8 cycles of random
+data, then the toggling word with a 7-step fmax bisection) and a make target, so `make -j2 sweep` runs two at a time;
+plus the kit chain per corner and the two registers alone (macro reg_pair) per corner and duty, for the registers' share.
+bench/energy/sweep_report.py writes `$(B)/reports/sweep.csv` (one row per point), `sweep.md` (Table I layout: each style
+at its least energy, least energy-delay product and fastest working point against the kit chain at tt and ss, with the
+registers' and the clock driver's energy apart and the rest, the style's own logic) and `sweep.svg` (energy per
+operation against delay at tt, each style's Pareto front, the kit chain's point; delay = evaluation delay for domino,
+propagation delay for the kit chain). `make measure` appends sweep.md to the energy report when it exists.
+
 ## Make targets
 
 | command | does |
