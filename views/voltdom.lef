@@ -13,6 +13,81 @@ SITE voltdom_site
   SIZE 0.460 BY 2.380 ;
 END voltdom_site
 
+MACRO voltdom__clkdly_1
+  CLASS CORE ;
+  FOREIGN voltdom__clkdly_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.504000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.410 1.065 0.740 1.235 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE CLOCK ;
+    ANTENNADIFFAREA 0.313200 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.485 0.260 2.655 2.120 ;
+    END
+  END X
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.085 0.365 0.720 ;
+        RECT 2.045 0.085 2.215 0.720 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 3.220 2.465 ;
+        RECT 0.595 1.660 0.765 2.295 ;
+        RECT 2.045 1.420 2.215 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 3.220 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 3.410 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 1.085 1.445 1.255 2.120 ;
+        RECT 1.085 1.275 1.655 1.445 ;
+        RECT 1.485 1.185 1.655 1.275 ;
+        RECT 1.485 1.015 2.295 1.185 ;
+        RECT 1.485 0.260 1.655 1.015 ;
+  END
+END voltdom__clkdly_1
+
 MACRO voltdom__decap_4
   CLASS CORE SPACER ;
   FOREIGN voltdom__decap_4 ;

@@ -1,6 +1,20 @@
 // voltdom standard-cell library: functional Verilog models of every library cell, one file.
 // Do not edit: gathered by scripts/block_verilog.sh from cells/<cell>/<cell>.v; run 'make verilog-update'.
 
+// voltdom__clkdly_1: clock-delay buffer, X follows A after the cell's delay (a buffer to logic; the delay is in Liberty).
+`default_nettype none
+module voltdom__clkdly_1 (
+    input  wire A,
+    output wire X,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    assign X = A;
+endmodule
+`default_nettype wire
+
 // voltdom__decap_4: decoupling capacitor between VPWR and VGND, 4 sites; no logic, power pins only.
 `default_nettype none
 module voltdom__decap_4 (
