@@ -297,7 +297,7 @@ proc pattern_meas {tag style pat} {
         lappend meas "meas tran ${m}_q$k FIND v(${tag}_q) AT=[expr {($k + 2 + $qat) * $T}]"
         set prev [expr {$k ? [lindex $bits [expr {$k-1}]] : -1}]
         set wa [expr {($k + 1) * $T}]; set wb [expr {($k + 2) * $T}]
-        if {$base in {xc sr reg}} {
+        if {$base in {xc sr}} {
             if {$b} { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$hi90 RISE=LAST FROM=$wa TO=$wb" }
         } elseif {$k >= $warm && $b != $prev} {
             if {$b} { lappend meas "meas tran ${m}_dset$k WHEN v($s6)=$hi90 RISE=LAST FROM=$wa TO=$wb" } \
