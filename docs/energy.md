@@ -197,6 +197,16 @@ form: the XC chain (the largest netlist) at tt, 8 cycles of random data, no fmax
 must be within 1 % of the careful one (measured: largest +0.52 %, evaluation delay) and the coarse run must fail the
 same comparison (measured: delay +2.66 %, evaluation delay +6.33 %: `PASS energy-accuracy-bites`).
 
+## The keeper loop after issue 11's changes (2026-12-16, afternoon)
+`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, on the stacked macros:
+**1 min 24 s wall, 76 s CPU** at load average 22 on 8 cores, with about ten other processes pinned to the same two
+cores (before the changes below: 2 min 22 s wall, 77 s CPU, at the same load). What it runs and what each costs in CPU
+(measured one at a time): the two XC cells 1 s each; the xc_chain macro 8 s (build, Magic DRC, KLayout, LVS; was 16 s:
+routing took 14 s of it, now 1.2 s, see "Floorplan"); the sessions xc random 18 s (18 cycles), xc idle 10 s and xc
+worst 12 s (the periodic words over 8 cycles: their steady state; 18 cycles before) and xcbad 8 s; make itself under a
+second. On two free cores this is about 9 s of cells and macro, then 48 s of sessions over two cores, about 35 s; the
+figure above is what this machine gave under that load, over the 60 s target (UNMET.md).
+
 ## Run times on 2 cores (`taskset -c 0,1 make -j2 ...`, 2026-12-16)
 The machine (8 cores) was shared: load average 7 to 15 during these runs, and another helper's CI was pinned to the
 same two cores (`taskset -c 0,1`), so these are upper bounds; CPU is user time of all processes.
