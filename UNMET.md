@@ -6,13 +6,15 @@ is cut while a row remains. Measured values are from the command in the last col
 
 | figure | target | measured | where / command |
 |---|---|---|---|
-| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 45 s (load 6 to 7), 55 s (load 13), 74 s (load 11 to 14) on a shared machine (`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, 2026-12-16); not met in every run | issue 10; docs/energy.md |
+| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 84 s wall, 76 s CPU, at load 22 with about ten other processes pinned to the same two cores (`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, 2026-12-16 14:38; before the routing and periodic-word changes of that afternoon 2 min 22 s, 77 s CPU at the same load); CPU parts: cells 2 s, macro 8 s, sessions 48 s, so about 35 s on two free cores, not measured on free cores | issue 10; docs/energy.md "The keeper loop after issue 11's changes" |
 | `.ci/run` on 2 cores (issue 10) | <= 20 min | 39 min 49 s, 370 passed (fresh clone, `taskset -c 0,1 .ci/run`, 2026-12-16, cores shared with other jobs); the four random routing blocks took 401-904 s each, the stages before them 19.5 min | issue 10; `reports/ci-times.md` |
-| SR-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.0x | 1.47x (383.7 / 260.3 fJ, `make -j8 measure`, 2026-12-16) | `make measure`, reports/energy.md |
-| XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 2.05x (534.0 / 260.3 fJ, `make -j8 measure`, 2026-12-16) | `make measure`, reports/energy.md |
-| fastest style fmax vs kit chain (issue 11) | >= 2.0x | 0.60x (XC 314 MHz / kit 523 MHz) | `make measure`, reports/energy.md |
-| fastest style evaluation delay vs kit propagation (issue 11) | <= 0.5x | 0.82x (XC eval 1761 ps / kit 2143 ps, random, tt) | `make measure`, reports/energy.md |
+| SR-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.0x | 1.38x (358.5 / 260.3 fJ, `make -j2 measure`, stacked floorplan, 2026-12-16; was 1.47x); best sweep point 1.34x (299.3 / 223.4 fJ, DUTY 0.4, common clock, 6 random words, `make -j2 sweep`); of the 299 fJ the two registers take 114.5 and the clock driver 84.5, the stages 100 | `make measure`, `make sweep`, reports/energy.md |
+| XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 1.86x (484.9 / 260.3 fJ, `make -j2 measure`, 2026-12-16; was 2.05x); best sweep point 2.09x (468.0 / 223.4 fJ, DUTY 0.4, common; the sweep's 6 random words give the kit chain less); registers 114.5, clock driver 97.0, stages 256.5 fJ | `make measure`, `make sweep`, reports/energy.md |
+| fastest style fmax vs kit chain (issue 11) | >= 2.0x | 1.85x (XC, delayed clocks, DUTY 0.4: 952 / 515 MHz, tt, `make -j2 sweep`, 2026-12-16; common clock 0.77x, 395 MHz); footless XC delayed also 952 MHz | `make sweep`, reports/energy.md |
+| fastest style evaluation delay vs kit propagation (issue 11) | <= 0.5x | 0.77x (XC eval 1642 ps / kit 2143 ps, random, tt, `make sweep`; the delayed scheme's evaluation waits for the delayed clocks: 0.79x) | `make measure`, `make sweep`, reports/energy.md |
 | OpenSTA chain delay vs ngspice (issue 11) | within 15 % | no data arcs, not measured | issue 11 |
+| clock-delay cell voltdom__clkdly_1 Liberty view (issue 11) | characterized at three corners like every library cell | not characterized: bench/liberty/char.py has no kind for a buffer (SPEC: domino, dff, const, phys); until its SPEC lists the cell, `make liberty` stops at it | bench/liberty/char.py, cells/voltdom__clkdly_1/cell.md |
+| footless chains in the delayed scheme (issue 11) | LVS clean, measured | measured on macros that fail LVS (the hand schematics keep the foot): tt, DUTY 0.5: SR delayed 522.8 fJ/op, 872 MHz; XC delayed 1818 fJ/op, 952 MHz; stage 1, fed by the static launch register, conducts through precharge (about 500 fJ a cycle of static current); a footed first stage is needed | docs/energy.md, `bench/energy/sweep.sh` on `make B=build/footless FOOTED=0` macros |
 | keeper hold to failure, lowest clock as a number (issue 12) | a measured frequency per cell | "< 0.1 MHz" (5 us run) | reports/cells.md |
 | cut-keeper copy fails hold clearly (issue 12) | hold time >= 10x shorter than the real cell | fails by 34 mV only | issue 12 |
 | mismatch: droop and hold limits at 3 sigma, >= 200 samples (issue 12) | limits hold | not measured | issue 12 |
