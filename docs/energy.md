@@ -97,6 +97,22 @@ registers' and the clock driver's energy apart and the rest, the style's own log
 operation against delay at tt, each style's Pareto front, the kit chain's point; delay = evaluation delay for domino,
 propagation delay for the kit chain). `make measure` appends sweep.md to the energy report when it exists.
 
+Measured 2026-12-16 (`make -j2 sweep`: 42 points, 30 min wall, 30 min CPU at load about 20; table in reports/energy.md,
+points in reports/sweep.csv, plot reports/sweep.svg): at tt the XC chain spends least at DUTY 0.4 with the common clock
+(468 fJ: registers 114.5, clock driver 97.0, its stages 256.5; 2.09x the sweep's kit chain) and is fastest with delayed
+clocks (952 MHz, 1.85x the kit chain's 515 MHz, 596 fJ); the SR chain spends least at DUTY 0.4, common clock (299 fJ:
+registers 114.5, clock 84.5, stages 100; 1.34x) and is fastest delayed (655 MHz, 1.27x). A shorter precharge (DUTY 0.4)
+raises the common-clock fmax by about 20 % (XC 324 -> 395 MHz) for the same energy. XC keeper 0.84 um fails the XC cells'
+own DRC (met1.2 in xc4.tcl's drawing), so the sweep's XC widths stop at 0.66. The sweep's random word is 6 bits (8
+cycles), so its kit chain reads 223 fJ against make measure's 260 fJ over 16 bits; ratios are within one table.
+
+**Footless (FOOTED=0) in the delayed scheme** (tt, DUTY 0.5, default keepers; `make B=build/footless FOOTED=0` builds the
+macros, whose LVS fails because the hand schematics keep the foot; bench/energy/sweep.sh on them): SR 522.8 fJ/op and
+872 MHz delayed (409.6 fJ, 346 MHz common); XC 1818 fJ and 952 MHz delayed (1652 fJ, 395 MHz common). Stage 1 is fed by
+the static launch register, so with no foot it conducts from VPWR to VGND through the whole precharge whenever its input
+is high (about 500 fJ a cycle of static current, the `leak` column); a footless chain needs a footed first stage, which
+one FOOTED knob for every cell cannot build.
+
 ## Make targets
 
 | command | does |
