@@ -36,7 +36,8 @@ li branch at y 1.10 runs to INV2's gate pad over INV2's source column (2.13, 1.1
 0.235 um, from the 0.66 pFET that starts at y 1.44); INV2's gate 2.35, drain X at 2.57.
 
 **Checks:** Magic DRC (full) and the kit's KLayout deck between taps, LVS against `voltdom__clkdly_1.spice`, OpenROAD pin
-access, and (as every library cell) the abutment pairs. Liberty: bench/liberty/char.py has no kind for a buffer yet (its
+access: all pass (2026-12-16). In the four chain macros (hold buffer, delay cells) their sign-off merges pass both decks
+(abut-macro-*). The all-pairs abutment stage of make test includes it as every library cell (not run on this branch). Liberty: bench/liberty/char.py has no kind for a buffer yet (its
 SPEC lists domino, dff, const and phys cells); see docs/clocking.md.
 
 ## Pin access (OpenROAD)
