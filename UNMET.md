@@ -6,7 +6,7 @@ is cut while a row remains. Measured values are from the command in the last col
 
 | figure | target | measured | where / command |
 |---|---|---|---|
-| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 84 s wall, 76 s CPU, at load 22 with about ten other processes pinned to the same two cores (`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, 2026-12-16 14:38; before the routing and periodic-word changes of that afternoon 2 min 22 s, 77 s CPU at the same load); CPU parts: cells 2 s, macro 8 s, sessions 48 s, so about 35 s on two free cores, not measured on free cores | issue 10; docs/energy.md "The keeper loop after issue 11's changes" |
+| keeper loop, tt table after one knob change (issue 10) | <= 60 s on 2 cores | 84 s wall, 76 s CPU, at load 22 (14:38) and 94 s wall, 87 s CPU, at load 18 (15:42), with about ten other processes pinned to the same two cores (`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, 2026-12-16; before the routing and periodic-word changes of that afternoon 2 min 22 s, 77 s CPU at the same load); CPU parts: cells 2 s, macro 8 s, sessions 48 s, so about 35 s on two free cores, not measured on free cores | issue 10; docs/energy.md "The keeper loop after issue 11's changes" |
 | `.ci/run` on 2 cores (issue 10) | <= 20 min | 39 min 49 s, 370 passed (fresh clone, `taskset -c 0,1 .ci/run`, 2026-12-16, cores shared with other jobs); the four random routing blocks took 401-904 s each, the stages before them 19.5 min | issue 10; `reports/ci-times.md` |
 | SR-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.0x | 1.38x (358.5 / 260.3 fJ, `make -j2 measure`, stacked floorplan, 2026-12-16; was 1.47x); best sweep point 1.34x (299.3 / 223.4 fJ, DUTY 0.4, common clock, 6 random words, `make -j2 sweep`); of the 299 fJ the two registers take 114.5 and the clock driver 84.5, the stages 100 | `make measure`, `make sweep`, reports/energy.md |
 | XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 1.86x (484.9 / 260.3 fJ, `make -j2 measure`, 2026-12-16; was 2.05x); best sweep point 2.09x (468.0 / 223.4 fJ, DUTY 0.4, common; the sweep's 6 random words give the kit chain less); registers 114.5, clock driver 97.0, stages 256.5 fJ | `make measure`, `make sweep`, reports/energy.md |

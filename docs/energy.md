@@ -215,7 +215,7 @@ same comparison (measured: delay +2.66 %, evaluation delay +6.33 %: `PASS energy
 
 ## The keeper loop after issue 11's changes (2026-12-16, afternoon)
 `taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, on the stacked macros:
-**1 min 24 s wall, 76 s CPU** at load average 22 on 8 cores, with about ten other processes pinned to the same two
+**1 min 24 s wall, 76 s CPU** at load average 22 on 8 cores (again at 15:42: 1 min 34 s, 87 s CPU, load 18), with about ten other processes pinned to the same two
 cores (before the changes below: 2 min 22 s wall, 77 s CPU, at the same load). What it runs and what each costs in CPU
 (measured one at a time): the two XC cells 1 s each; the xc_chain macro 8 s (build, Magic DRC, KLayout, LVS; was 16 s:
 routing took 14 s of it, now 1.2 s, see "Floorplan"); the sessions xc random 18 s (18 cycles), xc idle 10 s and xc
