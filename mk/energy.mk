@@ -10,13 +10,18 @@
 # built): they are exported as VD_<NAME> to every recipe. Each family of dynamic cells (xc, sr) has a stamp file
 # holding the values of the knobs it reads (domino_range in tech/domino.tcl), made a prerequisite of its cells,
 # so a changed XC keeper rebuilds the XC cells and their macro, not the SR ones.
+# DRIVE (mk/macros.mk): a drive whose dynamic cells are not in the library stops make here, before any stamp is written
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+DRIVE_MISSING := $(filter-out $(CELLS),$(foreach c,voltdom__xcnand4 voltdom__xcnor4 voltdom__srand4 voltdom__sror4,$(c)_$(or $(DRIVE),1)))
+$(if $(DRIVE_MISSING),$(error voltdom: DRIVE=$(DRIVE): the library has no $(DRIVE_MISSING) (dynamic cells present: $(filter voltdom__xcnand4_% voltdom__xcnor4_% voltdom__srand4_% voltdom__sror4_%,$(CELLS)))))
+endif
 ENERGY_FAMILIES := xc sr
 $(foreach f,$(ENERGY_FAMILIES),$(eval KNOBS_$(f) := $$(shell tclsh scripts/check_knobs.tcl --knobs $(f))))
 ENERGY_KNOBS := $(sort $(foreach f,$(ENERGY_FAMILIES),$(KNOBS_$(f))))
 ENERGY_SET   := $(strip $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),VD_$(k)=$($(k)))))
 $(foreach k,$(ENERGY_KNOBS),$(if $($(k)),$(eval export VD_$(k) := $($(k)))))
 ENERGY_BENCHSTAMP := $(B)/energy-bench.stamp
-ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),100p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1)
+ENERGY_BTEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) TSTEP=$(or $(TSTEP),100p) CORNERS=$(or $(CORNERS),tt ss) FMAX=$(or $(FMAX),1) DUTY=$(or $(DUTY),0.5) CLOCK=$(or $(CLOCK),common) DRIVE=$(or $(DRIVE),1)
 # a stamp is rewritten only when its content changes (make compares times); a first stamp with the default
 # sizes gets an old time: creating it must not rebuild cells built before
 knob_stamp = mkdir -p $(B); [ -f $(1) ] || { echo defaults >$(1); touch -d @0 $(1); }; \
@@ -32,11 +37,14 @@ $(foreach f,$(ENERGY_FAMILIES),$(eval $(call family_stamp,$(f))))
 # the macros: built by mk/macros.mk's rule $(B)/macros/%.pex.spice when that fragment exists (for every chain
 # folder present); otherwise the bench uses whatever $(B)/macros/*.pex.spice exist and the cell-level fallback
 ENERGY_STYLES := xc sr kit
-ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(s)_chain/macro.tcl),$(B)/macros/voltdom__$(s)_chain.pex.spice)))
+# CLOCK=delayed: the domino chains' delayed-clock macros (macros/<style>_chain_dly); the kit chain is static, one clock
+ENERGY_CLOCK  := $(or $(CLOCK),common)
+energy_macro   = $(1)_chain$(if $(and $(filter delayed,$(ENERGY_CLOCK)),$(filter-out kit,$(1))),_dly)
+ENERGY_MACROS := $(if $(wildcard mk/macros.mk),$(foreach s,$(ENERGY_STYLES),$(if $(wildcard macros/$(call energy_macro,$(s))/macro.tcl),$(B)/macros/voltdom__$(call energy_macro,$(s)).pex.spice)))
 ENERGY_CELLS  := $(foreach c,dfn_1 xcnand4_1 xcnor4_1 srand4_1 sror4_1,$(B)/spice/voltdom__$(c).pex.spice)
 ENERGY_MACRO_RES := $(patsubst $(B)/macros/voltdom__%.pex.spice,$(R)/macro-%.res,$(ENERGY_MACROS))
 # a macro whose build or check failed keeps its old .pex.spice: the bench must not measure that stale netlist
-ENERGY_GUARD  = for r in $(ENERGY_MACRO_RES); do if grep -q '^FAIL' $$r; then echo "FAIL energy-macro $$(basename $$r .res) failed its build/check, not measured: $$(grep -m1 '^FAIL' $$r | cut -c1-160)"; fi; done
+ENERGY_GUARD  = for r in $(ENERGY_MACRO_RES); do if grep -q '^FAIL' $$r 2>/dev/null; then echo "FAIL energy-macro $$(basename $$r .res) failed its build/check, not measured: $$(grep -m1 '^FAIL' $$r | cut -c1-160)"; fi; done
 ENERGY_SRC    := bench/energy/run.sh bench/energy/energy_bench.tcl bench/energy/report.tcl bench/domino/netlist.tcl
 # what a session's numbers depend on (not the report: a changed table layout re-runs no simulation)
 ENERGY_SESS_SRC := bench/energy/run.sh bench/energy/energy_bench.tcl bench/domino/netlist.tcl
@@ -64,19 +72,22 @@ ENERGY_COARSE  := TSTEP=200p SPICE_TRTOL= SPICE_RELTOL=
 ENERGY_CORNERS := $(or $(CORNERS),tt ss)
 ENERGY_FMAX    := $(or $(FMAX),1)
 ENERGY_SESS_STAMP := $(B)/energy-session.stamp
-ENERGY_STEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) $(ENERGY_FAST) FMAX_PMIN=$(FMAX_PMIN) FMAX_STEPS=$(FMAX_STEPS)
+ENERGY_STEXT := PERIOD=$(or $(PERIOD),5e-9) SS_PERIOD=$(SS_PERIOD) NCYC=$(or $(NCYC),18) $(ENERGY_FAST) FMAX_PMIN=$(FMAX_PMIN) FMAX_STEPS=$(FMAX_STEPS) DUTY=$(or $(DUTY),0.5)
 $(shell $(call knob_stamp,$(ENERGY_SESS_STAMP),$(ENERGY_STEXT)))
+# the clock scheme changes the domino chains' sessions only (their macros), not the kit chain's
+ENERGY_CLOCK_STAMP := $(B)/energy-clock.stamp
+$(shell $(call knob_stamp,$(ENERGY_CLOCK_STAMP),$(if $(filter delayed,$(ENERGY_CLOCK)),CLOCK=delayed,defaults)))
 # the careful sessions (make measure-accuracy) depend on the same settings but not on the fast ones
 ENERGY_CAREFUL_STAMP := $(B)/energy-careful.stamp
 $(shell $(call knob_stamp,$(ENERGY_CAREFUL_STAMP),$(filter-out $(ENERGY_FAST),$(ENERGY_STEXT))))
-energy_chain_deps = $(filter %/voltdom__$(1)_chain.pex.spice,$(ENERGY_MACROS)) \
+energy_chain_deps = $(filter %/voltdom__$(call energy_macro,$(1)).pex.spice,$(ENERGY_MACROS)) $(if $(filter-out kit,$(1)),$(ENERGY_CLOCK_STAMP)) \
                     $(if $(filter kit,$(1)),,$(filter %dfn_1.pex.spice $(if $(filter xc,$(1)),%xcnand4_1.pex.spice %xcnor4_1.pex.spice,%srand4_1.pex.spice %sror4_1.pex.spice),$(ENERGY_CELLS)))
 energy_name = $(if $(filter worst,$(2)),$(1)-worst-fmax$(3),$(1)-$(2))
 # (make -j starts them in this order: the longest first, so the two cores finish together: every worst session
 # (with fmax), ss before tt, then random and idle, the short damaged copies last)
 ENERGY_SESSIONS := $(foreach p,worst random idle,$(foreach c,$(filter ss,$(ENERGY_CORNERS)) $(filter-out ss,$(ENERGY_CORNERS)),$(foreach s,$(ENERGY_STYLES),$(B)/energy/s/$(c)/results_$(call energy_name,$(s),$(p),$(ENERGY_FMAX)).txt))) \
                    $(foreach s,$(ENERGY_STYLES),$(B)/energy/s/tt/results_$(s)bad-random.txt)
-ENERGY_ENV = BUILD=$(B) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) \
+ENERGY_ENV = BUILD=$(B) DUTY=$(or $(DUTY),0.5) CLOCK=$(ENERGY_CLOCK) $(if $(PERIOD),PERIOD=$(PERIOD)) $(if $(SS_PERIOD),SS_PERIOD=$(SS_PERIOD)) $(if $(NCYC),NCYC=$(NCYC)) \
              $(if $(FMAX_PMIN),FMAX_PMIN=$(FMAX_PMIN)) $(if $(FMAX_STEPS),FMAX_STEPS=$(FMAX_STEPS)) $(ENERGY_FAST)
 # energy_session corner style pattern fmax
 define energy_session
@@ -101,6 +112,10 @@ $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg &: $(ENERGY_
 	@test -s $(B)/energy/energy.md && touch $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/energy/energy.svg
 measure: $(B)/energy/energy.md
 	@mkdir -p $(B)/reports; cp $(B)/energy/energy.md $(B)/energy/energy.csv $(B)/reports/; cp $(B)/energy/energy.svg $(B)/reports/ 2>/dev/null || true
+	@{ echo; echo "## Clock and dynamic-node capacitance per stage (extraction)"; echo; \
+	   echo "Parasitic capacitance of each net in the macros' extraction (bench/energy/netcaps.py; device gate and junction capacitance are in the models). Clock nets: CLK and, delayed, CK1..CK5 (driven by the delay cells from the chain supply)."; echo; \
+	   python3 bench/energy/netcaps.py $(B) $(patsubst $(B)/macros/voltdom__%.pex.spice,%,$(wildcard $(B)/macros/voltdom__*_chain*.pex.spice)); } >>$(B)/reports/energy.md
+	@if [ -s $(B)/reports/sweep.md ]; then echo >>$(B)/reports/energy.md; cat $(B)/reports/sweep.md >>$(B)/reports/energy.md; fi
 	@sed -n '/^## /,/^Capture checks/p' $(B)/reports/energy.md | grep -v '^Capture checks'
 
 # make measure-accuracy [CORNERS=..]: the careful run of every chain and pattern (TSTEP=5p, ngspice defaults; about
@@ -175,3 +190,91 @@ ifneq ($(wildcard mk/macros.mk),)
 EXTRA_RES += $(R)/droop.res
 endif
 EXTRA_RES += $(R)/energy-quick.res
+
+# Hold checks of both clock schemes at ss and ff (bench/energy/hold.tcl, docs/clocking.md): the capture register's hold
+# against its Liberty hold time, the launch register against stage 1's precharge, and in the delayed scheme each stage
+# against the next stage's clock. One ngspice session per corner and scheme (make's -j), each at a period the scheme
+# works at (common: twice the delayed scheme's), and one with the clock-delay cells made slow (HOLD_DAMAGE=slowdly),
+# which must fail. $(R)/hold.res in make test; the margins table $(B)/energy/hold/hold.md.
+HOLD_DIR := $(B)/energy/hold
+HOLD_RUNS := ff-delayed ss-delayed ff-common ss-common ff-damage
+HOLD_COND_ff := ff 1.95 -40 ff_n40C_1v95
+HOLD_COND_ss := ss 1.60 100 ss_100C_1v60
+HOLD_PER_ff-delayed := 1.5e-9
+HOLD_PER_ff-damage  := 1.5e-9
+HOLD_PER_ff-common  := 3e-9
+HOLD_PER_ss-delayed := 4e-9
+HOLD_PER_ss-common  := 8e-9
+HOLD_MACROS_common  := $(B)/macros/voltdom__xc_chain.pex.spice $(B)/macros/voltdom__sr_chain.pex.spice
+HOLD_MACROS_delayed := $(B)/macros/voltdom__xc_chain_dly.pex.spice $(B)/macros/voltdom__sr_chain_dly.pex.spice
+HOLD_MACROS_damage  := $(B)/macros/voltdom__xc_chain_dly.pex.spice
+hold_corner = $(firstword $(subst -, ,$(1)))
+hold_kind   = $(word 2,$(subst -, ,$(1)))
+$(HOLD_DIR)/%/hold.res: bench/energy/hold.tcl views/voltdom__ff_n40C_1v95.lib views/voltdom__ss_100C_1v60.lib $$(HOLD_MACROS_$$(call hold_kind,$$*)) | $(STAMP)
+	@mkdir -p $(@D); t=$$(date +%s); rm -f $@; \
+	 $(if $(filter damage,$(call hold_kind,$*)),HOLD_DAMAGE=slowdly) SPICE_TRTOL=1 tclsh bench/energy/hold.tcl $(HOLD_COND_$(call hold_corner,$*)) $(@D) $(HOLD_PER_$*) 0.5 \
+	   $(HOLD_MACROS_$(call hold_kind,$*)) >$(@D)/hold.log 2>&1 && cp $(@D)/hold_$(call hold_corner,$*).res $@ || echo "FAIL hold-$* the bench did not run ($(@D)/hold.log)" >$@; \
+	 scripts/progress.sh hold $(words $(HOLD_RUNS)) $$t hold $*
+$(R)/hold.res: $(foreach r,$(HOLD_RUNS),$(HOLD_DIR)/$(r)/hold.res)
+	@mkdir -p $(R); for r in $(filter-out ff-damage,$(HOLD_RUNS)); do cat $(HOLD_DIR)/$$r/hold.res; done >$@.tmp; \
+	 if grep -q '^FAIL hold-ff-xc_chain_dly-stage.*slowdly' $(HOLD_DIR)/ff-damage/hold.res; then \
+	   echo "PASS hold-bites clock-delay cells 4x slower fail the stage check: $$(grep -m1 '^FAIL hold-ff-xc_chain_dly-stage' $(HOLD_DIR)/ff-damage/hold.res | cut -c1-120)"; \
+	 else echo "FAIL hold-bites clock-delay cells 4x slower passed the stage check"; fi >>$@.tmp; mv $@.tmp $@; \
+	 for r in $(filter-out ff-damage,$(HOLD_RUNS)); do c=$${r%-*}; cat $(HOLD_DIR)/$$r/hold_$$c.md; done >$(HOLD_DIR)/hold.md
+.PHONY: hold
+hold: $(R)/hold.res
+	@cat $(HOLD_DIR)/hold.md $<
+EXTRA_RES += $(R)/hold.res
+
+# make sweep (issue 11): energy per operation, delay, fmax and area of each style over drive, keeper width and length,
+# duty and clock scheme, on the extracted macros, at tt and ss. Each size point (family, drive, keeper W/L) builds its
+# cells and both chain macros (common, delayed; built and checked: DRC both decks, LVS) in a build folder of its own by a
+# sub-make, $(B)/sweep/b/<point>; each sweep point is then one ngspice session (bench/energy/sweep.sh: 8 cycles of
+# random data, then the toggling word with a 7-step fmax bisection), a make target under make's -j. Plus the kit chain
+# and the registers alone (reg_pair) per corner and duty. bench/energy/sweep_report.py writes $(B)/reports/sweep.csv,
+# sweep.md (Table I layout, also appended to $(B)/reports/energy.md) and sweep.svg.
+# Grids (make sweep SWEEP_DUTY="0.4 0.5" ...; keeper points W/L in um):
+SWEEP_DRIVES    ?= $(foreach d,1 2 4,$(if $(filter voltdom__xcnand4_$(d) voltdom__srand4_$(d),$(CELLS)),$(d)))
+SWEEP_XC_KEEPER ?= 0.42/0.15 0.66/0.15 0.42/0.3
+SWEEP_SR_KEEPER ?= 0.42/0.6 0.42/0.4
+SWEEP_DUTY      ?= 0.4 0.5
+SWEEP_CLOCKS    ?= common delayed
+SWEEP_CORNERS   ?= tt ss
+SW := $(B)/sweep
+SWEEP_SETS := NCYC=8 FMAX_STEPS=7 $(ENERGY_FAST)
+sw_bname = $(1)-d$(2)-kw$(word 1,$(subst /, ,$(3)))-kl$(word 2,$(subst /, ,$(3)))
+sw_fam   = $(if $(filter xc,$(1)),XC,SR)
+SWEEP_BUILDS :=
+SWEEP_POINTS :=
+# one size point: its cells and both chain macros, by a sub-make in its own build folder
+define sweep_build
+SWEEP_BUILDS += $(SW)/b/$(1)/built
+$(SW)/b/$(1)/built: $(ENERGY_SESS_SRC) lib/tile.tcl macros/$(2)_chain/macro.tcl | $(STAMP)
+	@mkdir -p $$(@D); t=$$$$(date +%s); \
+	 $$(MAKE) --no-print-directory B=$(SW)/b/$(1) DRIVE=$(3) $(4)_KEEPER_W=$(5) $(4)_KEEPER_L=$(6) CLOCK=common DUTY=0.5 \
+	   $(SW)/b/$(1)/macros/voltdom__$(2)_chain.pex.spice $(SW)/b/$(1)/macros/voltdom__$(2)_chain_dly.pex.spice >$(SW)/b/$(1).log 2>&1; \
+	 r="$(SW)/b/$(1)/results/macro-$(2)_chain.res $(SW)/b/$(1)/results/macro-$(2)_chain_dly.res"; \
+	 if ls $$$$r >/dev/null 2>&1 && ! grep -qs '^FAIL' $$$$r; then echo ok >$$@; else echo "FAIL $(1) ($(SW)/b/$(1).log)" >$$@; fi; \
+	 scripts/progress.sh sweep-build $$(words $$(SWEEP_BUILDS)) $$$$t sweep build $(1) "$$$$(cat $$@)"
+endef
+# one sweep point: style, build folder, clock, duty, corner
+define sweep_point
+SWEEP_POINTS += $(SW)/p/$(1)/results.txt
+$(SW)/p/$(1)/results.txt: $(ENERGY_SESS_SRC) bench/energy/sweep.sh $(3)
+	@mkdir -p $$(@D); t=$$$$(date +%s); \
+	 if grep -qs '^FAIL' $(3); then mkdir -p $(SW)/p/$(1); echo "$(2) $(4) $(5) $(6) $(7)" >$(SW)/p/$(1)/point.txt; echo "$$$$(cat $(3)): its cells or macros fail their checks, not measured" >$(SW)/p/$(1)/skipped; : >$$@; \
+	 else rm -f $(SW)/p/$(1)/skipped; $(SWEEP_SETS) bench/energy/sweep.sh $(SW)/p/$(1) $(4) $(2) $(7) $(5) $(6) || echo "sweep point $(1) failed ($(SW)/p/$(1)/bench.log)" >&2; touch $$@; fi; \
+	 scripts/progress.sh sweep $$(words $$(SWEEP_POINTS)) $$$$t sweep $(1) "$$$$(awk '{print $$$$3, $$$$4}' $$@ | tr '\n' ' ')"
+endef
+sw_b = $(call sw_bname,$(1),$(2),$(3))
+sw_one_build = $(eval $(call sweep_build,$(call sw_b,$(1),$(2),$(3)),$(1),$(2),$(call sw_fam,$(1)),$(word 1,$(subst /, ,$(3))),$(word 2,$(subst /, ,$(3)))))
+sw_one_point = $(eval $(call sweep_point,$(call sw_b,$(1),$(2),$(3))-$(4)-$(5)-$(6),$(1),$(SW)/b/$(call sw_b,$(1),$(2),$(3))/built,$(SW)/b/$(call sw_b,$(1),$(2),$(3)),$(4),$(5),$(6)))
+$(foreach st,xc sr,$(foreach d,$(SWEEP_DRIVES),$(foreach k,$(SWEEP_$(call sw_fam,$(st))_KEEPER),$(call sw_one_build,$(st),$(d),$(k))$(foreach c,$(SWEEP_CLOCKS),$(foreach u,$(SWEEP_DUTY),$(foreach co,$(SWEEP_CORNERS),$(call sw_one_point,$(st),$(d),$(k),$(c),$(u),$(co))))))))
+# the kit chain (static: one point per corner) and the registers alone (per corner and duty), on this build's macros
+$(foreach co,$(SWEEP_CORNERS),$(eval $(call sweep_point,kit-$(co),kit,$(B)/macros/voltdom__kit_chain.pex.spice,$(B),common,0.5,$(co)))$(foreach u,$(SWEEP_DUTY),$(eval $(call sweep_point,reg-$(u)-$(co),reg,$(B)/macros/voltdom__reg_pair.pex.spice,$(B),common,$(u),$(co)))))
+.PHONY: sweep
+$(B)/reports/sweep.csv $(B)/reports/sweep.md $(B)/reports/sweep.svg &: $(SWEEP_POINTS) bench/energy/sweep_report.py
+	@mkdir -p $(B)/reports; python3 bench/energy/sweep_report.py $(SW) $(B)/reports/sweep.csv $(B)/reports/sweep.md $(B)/reports/sweep.svg
+sweep: $(B)/reports/sweep.md
+	@if [ -s $(B)/reports/energy.md ]; then sed -i '/^## Sweep: /,$$d' $(B)/reports/energy.md; cat $(B)/reports/sweep.md >>$(B)/reports/energy.md; fi
+	@cat $(B)/reports/sweep.md

@@ -49,6 +49,70 @@ installed). `make droop` runs the decap droop bench.
   kept) moved to VGND, written at run time into `$(B)/energy/s/tt/<session>_<cell>_flat_bad.sp` (cell-level fallback: stage 3's
   first tied input on the wrong rail); each must FAIL (`PASS energy-bites-*`).
 
+## Floorplan of the chain macros (issue 11: chains that waste less)
+The clock switches every cycle, twice; in the first macros (two logic rows of three stages, side by side, a met3 CLK
+trunk per row joined by a spine) the CLK net carried 21.6 fF of wire in the XC chain and 16.4 fF in the SR chain,
+against the kit chain's 8.0 fF. The chains are now stacked one stage per row (macros/xc_chain/macro.tcl): every stage at
+the same x, so the CLK pins line up and CLK is one vertical met2 wire (`tile::column`) with a via stack per pin; row 0
+the launch register, rows 1..6 the stages with their ties, row 7 the hold buffer and the capture register, a decap_4 at
+the start of each row under the VGND/VPWR strap. Extracted (bench/energy/netcaps.py, appended to reports/energy.md):
+
+| macro | CLK wire fF before | now | per stage now | dynamic node per stage now (cell alone) |
+|---|---|---|---|---|
+| xc_chain | 21.57 | 7.02 | 1.17 | XP 3.39 (2.81), XS 1.58 (1.40) |
+| sr_chain | 16.39 | 7.03 | 1.17 | X 1.88 (1.57) |
+| kit_chain | 8.00 | 8.00 | 1.33 | - |
+
+(The cells' own CLK wiring is 0.48 fF per XC/SR stage and 0.34 fF per register of these totals.) The dynamic nodes are
+drawn inside the cells; the macro adds 0.2-0.6 fF of coupling from routes over them (before: XP 3.43, XS 1.57, SR X
+1.9: no change). The stacked macros are 18.40 x 19.04 um (350 um2, before 358 um2 for XC); the `_dly` macros 19.32 and
+20.70 um wide. Net order: `tile::routeall` keeps the order that routed last time ($(B)/macros/<cell>.order, first from
+macros/<m>/<cell>.order), so a rebuild after a size change routes in one pass; with the met1 obstructions filtered to a
+pin's neighbourhood and the spacing checks to shapes in the same 1 um band of y, the XC macro routes in about 1.2 s
+(was 14 s; the same shapes, .mag identical).
+
+## Clock-scheme knobs (issue 11; docs/clocking.md)
+- `DUTY=0.3..0.7` (default 0.5): the precharge (CLK low) share of the period, for the chains and their registers (the
+  bench's clock PWL and the fmax trials' pulse). A changed duty re-runs every session (it is in the session stamp).
+- `CLOCK=common|delayed`: the domino chains measured on their delayed-clock macros (`<style>_chain_dly`: stage k >= 2
+  clocked through k-1 voltdom__clkdly_1 cells; the capture register on stage 6's clock). The kit chain is the same in
+  both. Only the domino chains' sessions re-run (their own stamp). The fmax trials read each captured bit a capture-clock
+  lag later (measured in each trial from the capture register's clock net).
+- `DRIVE=1|2|4`: the chain macros built from the dynamic cells of that drive (voltdom__xcnand4_<DRIVE> ...; the hand
+  netlists and cell lists are rewritten by tests/macro_check.sh); a drive whose cells are missing stops make at once
+  (`voltdom: DRIVE=2: the library has no voltdom__xcnand4_2 ...`).
+- `make hold`: the hold checks of both schemes at ss and ff (docs/clocking.md).
+
+## Sweep (`make sweep`)
+Energy per operation, delay, fmax and area of each style over drive (`SWEEP_DRIVES`, default: the drives whose cells
+exist), keeper width and length (`SWEEP_XC_KEEPER="0.42/0.15 0.84/0.15"`, `SWEEP_SR_KEEPER="0.42/0.6 0.42/0.4"`, W/L in
+um), duty (`SWEEP_DUTY="0.4 0.5"`) and clock scheme (`SWEEP_CLOCKS="common delayed"`), at `SWEEP_CORNERS="tt ss"`, on the
+extracted macros. Each size point builds its cells and both chain macros (checked: DRC both decks, LVS) in
+`$(B)/sweep/b/<point>` by a sub-make; each sweep point is one ngspice session (bench/energy/sweep.sh: 8 cycles of random
+data, then the toggling word with a 7-step fmax bisection) and a make target, so `make -j2 sweep` runs two at a time;
+plus the kit chain per corner and the two registers alone (macro reg_pair) per corner and duty, for the registers' share.
+bench/energy/sweep_report.py writes `$(B)/reports/sweep.csv` (one row per point), `sweep.md` (Table I layout: each style
+at its least energy, least energy-delay product and fastest working point against the kit chain at tt and ss, with the
+registers' and the clock driver's energy apart and the rest, the style's own logic) and `sweep.svg` (energy per
+operation against delay at tt, each style's Pareto front, the kit chain's point; delay = evaluation delay for domino,
+propagation delay for the kit chain). `make measure` appends sweep.md to the energy report when it exists.
+
+Measured 2026-12-16 (`make -j2 sweep`: 42 points, 30 min wall, 30 min CPU at load about 20; table in reports/energy.md,
+points in reports/sweep.csv, plot reports/sweep.svg): at tt the XC chain spends least at DUTY 0.4 with the common clock
+(468 fJ: registers 114.5, clock driver 97.0, its stages 256.5; 2.09x the sweep's kit chain) and is fastest with delayed
+clocks (952 MHz, 1.85x the kit chain's 515 MHz, 596 fJ); the SR chain spends least at DUTY 0.4, common clock (299 fJ:
+registers 114.5, clock 84.5, stages 100; 1.34x) and is fastest delayed (655 MHz, 1.27x). A shorter precharge (DUTY 0.4)
+raises the common-clock fmax by about 20 % (XC 324 -> 395 MHz) for the same energy. XC keeper 0.84 um fails the XC cells'
+own DRC (met1.2 in xc4.tcl's drawing), so the sweep's XC widths stop at 0.66. The sweep's random word is 6 bits (8
+cycles), so its kit chain reads 223 fJ against make measure's 260 fJ over 16 bits; ratios are within one table.
+
+**Footless (FOOTED=0) in the delayed scheme** (tt, DUTY 0.5, default keepers; `make B=build/footless FOOTED=0` builds the
+macros, whose LVS fails because the hand schematics keep the foot; bench/energy/sweep.sh on them): SR 522.8 fJ/op and
+872 MHz delayed (409.6 fJ, 346 MHz common); XC 1818 fJ and 952 MHz delayed (1652 fJ, 395 MHz common). Stage 1 is fed by
+the static launch register, so with no foot it conducts from VPWR to VGND through the whole precharge whenever its input
+is high (about 500 fJ a cycle of static current, the `leak` column); a footless chain needs a footed first stage, which
+one FOOTED knob for every cell cannot build.
+
 ## Make targets
 
 | command | does |
@@ -148,6 +212,16 @@ form: the XC chain (the largest netlist) at tt, 8 cycles of random data, no fmax
 (`TSTEP=200p`, defaults) settings, three sessions under make's `-j` (about 40 s CPU for the careful one): the fast run
 must be within 1 % of the careful one (measured: largest +0.52 %, evaluation delay) and the coarse run must fail the
 same comparison (measured: delay +2.66 %, evaluation delay +6.33 %: `PASS energy-accuracy-bites`).
+
+## The keeper loop after issue 11's changes (2026-12-16, afternoon)
+`taskset -c 0,1 make -j2 measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure`, on the stacked macros:
+**1 min 24 s wall, 76 s CPU** at load average 22 on 8 cores (again at 15:42: 1 min 34 s, 87 s CPU, load 18), with about ten other processes pinned to the same two
+cores (before the changes below: 2 min 22 s wall, 77 s CPU, at the same load). What it runs and what each costs in CPU
+(measured one at a time): the two XC cells 1 s each; the xc_chain macro 8 s (build, Magic DRC, KLayout, LVS; was 16 s:
+routing took 14 s of it, now 1.2 s, see "Floorplan"); the sessions xc random 18 s (18 cycles), xc idle 10 s and xc
+worst 12 s (the periodic words over 8 cycles: their steady state; 18 cycles before) and xcbad 8 s; make itself under a
+second. On two free cores this is about 9 s of cells and macro, then 48 s of sessions over two cores, about 35 s; the
+figure above is what this machine gave under that load, over the 60 s target (UNMET.md).
 
 ## Run times on 2 cores (`taskset -c 0,1 make -j2 ...`, 2026-12-16)
 The machine (8 cores) was shared: load average 7 to 15 during these runs, and another helper's CI was pinned to the
