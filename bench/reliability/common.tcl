@@ -1,0 +1,77 @@
+# Shared parts of the reliability benches (hold, mismatch, noise): the dynamic cells among the netlists given,
+# instances, one ngspice session that loads the models once and repeats the analysis RUNS times with `reset`
+# (which draws new mismatch samples from the kit's AGAUSS parameters), and the parsed .meas values per run.
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. domino netlist.tcl]
+source [file join $here .. domino limits.tcl]
+source [file join $here .. domino share_search.tcl]
+set top [file normalize [file join $here .. ..]]
+set pdk $env(PDK_ROOT)/$env(PDK)
+set tr 50e-12
+source [file join $here .. domino seq.tcl]
+
+namespace eval rel {
+    # The dynamic cells among the netlists: every node precharged by a CLK pFET drives an output port through an
+    # inverter and has a pull-down network of input gates (a register or a decap has no such node). Returns a
+    # list of {file c dyn outs prims}; so new cells and drives in cells/ are covered without a list to keep.
+    proc dynamic_cells {files} {
+        set out {}
+        foreach f $files {
+            set c [nl::read $f]
+            set dyn [nl::dynamic_nodes $c CLK]
+            if {![llength $dyn]} continue
+            set outs [lmap x $dyn {nl::driven_output $c $x}]
+            if {"" in $outs} continue
+            if {[lsearch -exact [lmap x $dyn {llength [nl::stack $c $x CLK]}] 0] >= 0} continue
+            lappend out [list $f $c $dyn $outs [primaries $c CLK $outs]]
+        }
+        return $out
+    }
+    # an instance of cell c with its nets prefixed by tag, on the supply nets vp / 0
+    proc inst {tag c {vp vdd}} {
+        set nets [lmap p [dict get $c ports] { expr {$p in {VPWR VPB} ? $vp : $p in {VGND VNB} ? "0" : "${tag}_$p"} }]
+        return "X$tag [join $nets] [dict get $c name]\n"
+    }
+    # input pins of c (no clock, supply or output)
+    proc inputs {c outs} { lmap p [dict get $c ports] { expr {$p in [list CLK VPWR VGND VPB VNB {*}$outs] ? [continue] : $p} } }
+    # Run one session: models of `corner` loaded once, the body (instances, sources, .meas), then `runs` times
+    # the analysis `an` (a reset between runs draws new mismatch samples). Returns a list (one per run) of dicts
+    # meas-name -> value; a failed measurement is absent. Deck and log go to outdir/name.{sp,log}.
+    proc session {outdir name corner temp body an {runs 1} {save {}}} {
+        global pdk env
+        set deck "* voltdom reliability bench $name: $corner, $temp C (generated)\n"
+        append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n$body"
+        # one thread: make's -j gives each session one core
+        set th [expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]
+        append deck ".options num_threads=$th\n.control\nset noaskquit\n"
+        if {[llength $save]} { append deck "save [join $save]\n" }
+        for {set k 0} {$k < $runs} {incr k} {
+            if {$k} { append deck "destroy all\nreset\n" }
+            append deck "echo @@run $k\n$an\n"
+        }
+        append deck ".endc\n.end\n"
+        set fp [open $outdir/$name.sp w]; puts -nonewline $fp $deck; close $fp
+        set cwd [pwd]; cd $outdir
+        catch {exec ngspice -b $outdir/$name.sp >$outdir/$name.log 2>@1}
+        cd $cwd
+        set fp [open $outdir/$name.log]; set log [read $fp]; close $fp
+        set res {}; set cur {}; set started 0
+        foreach line [split $log \n] {
+            if {[regexp {^@@run (\d+)} $line]} { if {$started} { lappend res $cur }; set cur {}; set started 1; continue }
+            if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set cur [string tolower $k] $v }
+        }
+        if {$started} { lappend res $cur }
+        return $res
+    }
+    proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : ""} }
+    # mean, sigma (sample), min, max of a list of numbers
+    proc stats {xs} {
+        set n [llength $xs]
+        if {!$n} { return {"" "" "" ""} }
+        set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+        set s 0.0; foreach x $xs { set s [expr {$s + ($x - $m) ** 2}] }
+        set s [expr {$n > 1 ? sqrt($s / ($n - 1)) : 0.0}]
+        return [list $m $s [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    proc fmt {x} { expr {$x eq "" ? "-" : [format %.4g $x]} }
+}

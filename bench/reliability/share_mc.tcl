@@ -1,0 +1,51 @@
+# Charge-sharing droop under the kit's mismatch models (issue 12): every dynamic node of every dynamic cell runs
+# its stated worst charge-sharing sequence (bench/domino's share_seqs: the stack words, or the searched ones),
+# COPIES instances per session run, RUNS runs (a reset draws new AGAUSS samples), models loaded once.
+# Usage: tclsh share_mc.tcl CORNER VDD TEMP OUTDIR COPIES RUNS NETLIST...
+# Writes OUTDIR/share.tsv, one line per sample: cell node output sequence# droop_V glitch_V.
+source [file join [file dirname [info script]] common.tcl]
+lassign $argv corner vdd temp outdir copies runs
+set outdir [file normalize $outdir]; file mkdir $outdir
+set files [lrange $argv 6 end]
+set T 4e-9
+set body "Vdd vdd 0 $vdd\n"; set cases {}; set j 0; set tstop 0; set save {}
+foreach cell [rel::dynamic_cells $files] {
+    lassign $cell f c dyn outs prims
+    set name [dict get $c name]
+    set sp $outdir/$name.sp; set fp [open $sp w]; puts $fp [dict get $c text]; close $fp
+    append body ".include $sp\n"
+    foreach x $dyn o $outs {
+        set lv [nl::stack $c $x CLK]
+        set exp [expr {[simple_stack $lv] ? {} : [verilog_expect $name $prims $outs CLK [dict get $c ports]]}]
+        set s 0
+        foreach {how words} [share_seqs $c $x $o CLK $prims $outs $exp $lv] {
+            incr j; incr s
+            set L [llength $words]; set tstop [expr {max($tstop, $L * $T)}]
+            for {set k 0} {$k < $copies} {incr k} {
+                set tag s${j}_$k
+                append body [rel::inst $tag $c]
+                append body "V${tag}_clk ${tag}_CLK 0 [clock_pwl $L $T $vdd $tr]\n"
+                foreach p [rel::inputs $c $outs] {
+                    append body "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
+                }
+                foreach oo $outs { append body "C${tag}_$oo ${tag}_$oo 0 $lim(cload)\n" }
+                set m [string tolower $tag]
+                lappend save "v(x$tag.$x)" "v(${tag}_$o)"
+                append body ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {($L - 0.5) * $T}] TO=[expr {$L * $T - $tr}]\n"
+                append body ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {($L - 0.5) * $T}] TO=[expr {$L * $T - $tr}]\n"
+                lappend cases [list $name $x $o $s $m]
+            }
+        }
+    }
+}
+set runs_out [rel::session $outdir share $corner $temp $body "tran 20p $tstop" $runs [lsort -unique $save]]
+set fp [open $outdir/share.tsv w]
+puts $fp "# cell node output sequence droop_V glitch_V ($corner $vdd V $temp C, $copies copies x $runs runs)"
+foreach r $runs_out {
+    foreach cs $cases {
+        lassign $cs name x o s m
+        set v [rel::get $r ${m}_xmin]; set y [rel::get $r ${m}_ymax]
+        puts $fp "$name $x $o $s [expr {$v eq "" ? "-" : [format %.4f [expr {$vdd - $v}]]}] [expr {$y eq "" ? "-" : [format %.4f $y]}]"
+    }
+}
+close $fp
