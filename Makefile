@@ -129,7 +129,7 @@ damage: $(DAMAGE_RES)
 # build/results/domino-*.res), run each time; every ngspice session is a target of its own, so make's -j
 # decides how many run at once; then one step judges them. The library's bad-input tests
 sims: sims-support sims-domino
-DOMINO_RES := $(foreach r,func-tt func-ss hold-ff hold-tt damage,$(R)/domino-$(r).res)
+DOMINO_RES := $(foreach r,func-tt func-ss damage,$(R)/domino-$(r).res)
 SIM_CORNERS := tt ss
 DOMINO_SESSIONS := $(shell bench/domino/run.sh sessions 2>/dev/null)
 SIMS_N := $(words $(SIM_CORNERS) $(DOMINO_SESSIONS))

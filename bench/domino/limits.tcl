@@ -10,6 +10,9 @@ array set lim {
     hold_restore 0.95
     fmin        1e6
     hold_tstop  5e-6
+    fmin_margin 2
+    noise_h     0.45
+    noise_w     1e-9
 }
 # cload: each output drives 5 fF, about two domino inputs plus a short wire.
 # settle: an evaluating output must be up within 1 ns of the clock edge (a quarter of the 4 ns test period).
@@ -25,3 +28,8 @@ array set lim {
 # hold_restore: by the end of that phase the keeper has restored the node to 95 % of VDD after the
 #   charge-sharing hit that opens the phase; a node left drooping has lost noise margin for what follows.
 # hold_tstop: 5 us of evaluation, so holds are reported down to 100 kHz (ten times below fmin).
+# fmin_margin: every nominal hold run (bench/reliability/hold.tcl, ff/tt/ss/sf/fs 1.80 V 100 C) must hold at least
+#   this many times the evaluation phase at fmin, and the mismatch samples must hold that phase at 3 sigma.
+# noise_h, noise_w: the input noise each dynamic cell guarantees: a glitch on one off input during evaluation, up to
+#   noise_h of VDD high and up to noise_w wide (edges of 50 ps), leaves the output below the glitch limit, at tt
+#   1.80 V 25 C and ss 1.60 V 100 C (bench/reliability/noise.tcl; the kit's nand4_1 beside it in docs/reliability.md).

@@ -1,8 +1,7 @@
 #!/bin/sh
 # Domino cell benches on the extracted netlists (build/spice/<cell>.pex.spice): function and charge sharing
-# at tt 1.80 V 25 C and ss 1.60 V 100 C, keeper hold at ff 1.80 V 100 C (worst leakage, hot) and tt 1.80 V
-# 25 C. One ngspice session per corner, all cells in it. Damaged copies (variants named *_cutkeeper) must
-# fail the hold test while their real cell passes. Writes $BUILD/results/domino-*.res.
+# at tt 1.80 V 25 C and ss 1.60 V 100 C (keeper hold and its cut-keeper copy: bench/reliability). One ngspice
+# session per corner, all cells in it. Writes $BUILD/results/domino-*.res.
 # Usage: run.sh                 every session one after the other, then assemble (no make needed)
 #        run.sh sessions        the session names, one a line (make makes each its own target, under its -j)
 #        run.sh session NAME    one session; a failure to run leaves $BUILD/bench/domino/NAME.fail
@@ -10,9 +9,8 @@
 top=$(cd "$(dirname "$0")/../.." && pwd)
 : "${BUILD:=$top/build}"
 out=$BUILD/bench/domino; res=$BUILD/results
-SESSIONS="func-tt func-ss hold-ff hold-tt reg-tt reg-ss reg-swapq"
+SESSIONS="func-tt func-ss reg-tt reg-ss reg-swapq"
 cells() { ls "$BUILD"/spice/voltdom__xc*.pex.spice "$BUILD"/spice/voltdom__sr*.pex.spice 2>/dev/null | grep -v _cutkeeper; }
-damaged() { ls "$BUILD"/spice/*_cutkeeper.pex.spice 2>/dev/null; }
 regs() { ls "$BUILD"/spice/voltdom__dfn*.pex.spice 2>/dev/null; }
 # hand-made broken cells (tests/cases/voltdom__case_*.spice) ride in the tt session; each must fail
 cases() { ls "$top"/tests/cases/voltdom__case_*.spice 2>/dev/null; }
@@ -23,8 +21,6 @@ session() {
     case $name in
         func-tt)   tclsh "$top/bench/domino/domino_bench.tcl" func tt 1.80 25  "$out/func-tt"  $(cells) $(cases) ;;
         func-ss)   tclsh "$top/bench/domino/domino_bench.tcl" func ss 1.60 100 "$out/func-ss"  $(cells) ;;
-        hold-ff)   tclsh "$top/bench/domino/domino_bench.tcl" hold ff 1.80 100 "$out/hold-ff"  $(cells) $(damaged) ;;
-        hold-tt)   tclsh "$top/bench/domino/domino_bench.tcl" hold tt 1.80 25  "$out/hold-tt"  $(cells) ;;
         reg-tt)    tclsh "$top/bench/domino/register_bench.tcl" tt 1.80 25 "$out/reg-tt" $(regs) ;;
         reg-ss)    tclsh "$top/bench/domino/register_bench.tcl" ss 1.60 100 "$out/reg-ss" $(regs) ;;
         reg-swapq)
@@ -53,22 +49,10 @@ assemble() {
     [ -s "$res/domino-runner.res" ] || rm -f "$res/domino-runner.res"
     cat "$out/reg-tt/reg_tt.res" >>"$res/domino-func-tt.res" 2>/dev/null
     cat "$out/reg-ss/reg_ss.res" >>"$res/domino-func-ss.res" 2>/dev/null
-    for d in func-ss hold-tt; do cat "$out/$d/"*.res >>"$res/domino-$d.res" 2>/dev/null; done
+    for d in func-ss; do cat "$out/$d/"*.res >>"$res/domino-$d.res" 2>/dev/null; done
     grep -hv 'voltdom__case_' "$out/func-tt/"*.res >>"$res/domino-func-tt.res" 2>/dev/null
-    # hold at ff: real cells as they are; a damaged copy counts as one passed test only when it fails and
-    # its real cell passes
-    damaged=$(damaged)
-    grep -v _cutkeeper "$out/hold-ff/"*.res >"$res/domino-hold-ff.res" 2>/dev/null
-    for f in $damaged; do
-        d=$(basename "$f" .pex.spice); real=${d%_cutkeeper}
-        dl=$(grep " hold-$d-" "$out/hold-ff/"*.res); rl=$(grep " hold-$real-" "$out/hold-ff/"*.res)
-        if echo "$dl" | grep -q '^FAIL' && [ -n "$rl" ] && ! echo "$rl" | grep -q '^FAIL'; then
-            echo "PASS damage-keeper-$real copy with a keeper gate cut fails hold, real cell holds: $(echo "$dl" | grep '^FAIL' | head -1 | cut -d' ' -f3-)"
-        else
-            echo "FAIL damage-keeper-$real the hold test did not tell the cut-keeper copy from the real cell: [$dl] [$rl]"
-        fi
-    done >"$res/domino-damage.res"
-    [ -n "$damaged" ] || echo "FAIL damage-keeper no cut-keeper copy (variant *_cutkeeper) was built" >>"$res/domino-damage.res"
+    # (keeper hold and its cut-keeper copy: bench/reliability, mk/reliability.mk)
+    : >"$res/domino-damage.res"
     # strongkeeper must fail its function, sharing its charge-sharing check
     for c in $(cases); do
         n=$(basename "$c" .spice); kind=func; case $n in *sharing) kind=share ;; esac

@@ -9,7 +9,7 @@
 #   TSTOP: run length of the long phase; TMAX: largest time step; COPIES x RUNS: samples (mismatch corners
 #   *_mm draw new values per instance and per run; 1 1 at a plain corner). Writes OUTDIR/hold.tsv, one line per
 #   sample: cell case node hold_s held(0/1: never failed) xmin_phase vx_end ymax_phase v_end_of_run,
-#   then the node's minimum over each evaluation phase of a list (comma-separated).
+#   then the node's minimum over each evaluation phase of a list (comma-separated), and the sample (run.copy).
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv corner vdd temp outdir tstop tmax copies runs
 set outdir [file normalize $outdir]; file mkdir $outdir
@@ -77,7 +77,7 @@ foreach cell [rel::dynamic_cells $files] {
                 set ip 0
                 append body ".meas tran ${m}_vend FIND v(x$tag.$x) AT=[expr {$t1 + $tstop}]\n"
                 append body ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=[expr {$t1 + $phase}]\n"
-                lappend cases [list $name $kind $x $o $m $t1]
+                lappend cases [list $name $kind $x $o $m $t1 $k]
             }
         }
     }
@@ -93,16 +93,18 @@ append body "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n"
 }
 set runs_out [rel::session $outdir hold $corner $temp $body "tran 1n [expr {$t1max + $tstop}] 0 $tmax" $runs [lsort -unique $save]]
 set fp [open $outdir/hold.tsv w]
-puts $fp "# cell case node output hold_s held xmin_phase vx_end ymax_phase v_end_of_run xmin_over:[join $phases ,] ($corner $vdd V $temp C, run [format %g $tstop] s, tmax [format %g $tmax] s)"
+puts $fp "# cell case node output hold_s held xmin_phase vx_end ymax_phase v_end_of_run xmin_over:[join $phases ,] sample ($corner $vdd V $temp C, run [format %g $tstop] s, tmax [format %g $tmax] s)"
+set nrun 0
 foreach r $runs_out {
+    incr nrun
     foreach cs $cases {
-        lassign $cs name kind x o m t1
+        lassign $cs name kind x o m t1 k
         set tx [rel::get $r ${m}_tx]; set ty [rel::get $r ${m}_ty]
         set tf [lsort -real [lmap t [list $tx $ty] {expr {$t eq "" ? [continue] : $t}}]]
-        if {![dict exists $r ${m}_xmin]} { puts $fp "$name $kind $x $o - - - - - -"; continue }
+        if {![dict exists $r ${m}_xmin]} { puts $fp "$name $kind $x $o - - - - - - - $nrun.$k"; continue }
         set held [expr {![llength $tf]}]
         set h [expr {$held ? $tstop : [lindex $tf 0] - $t1}]
-        puts $fp "$name $kind $x $o [format %.4g $h] $held [rel::fmt [rel::get $r ${m}_xmin]] [rel::fmt [rel::get $r ${m}_vx]] [rel::fmt [rel::get $r ${m}_ymax]] [rel::fmt [rel::get $r ${m}_vend]] [join [lmap i [lsearch -all $phases *] {rel::fmt [rel::get $r ${m}_p[incr i]]}] ,]"
+        puts $fp "$name $kind $x $o [format %.4g $h] $held [rel::fmt [rel::get $r ${m}_xmin]] [rel::fmt [rel::get $r ${m}_vx]] [rel::fmt [rel::get $r ${m}_ymax]] [rel::fmt [rel::get $r ${m}_vend]] [join [lmap i [lsearch -all $phases *] {rel::fmt [rel::get $r ${m}_p[incr i]]}] ,] $nrun.$k"
     }
 }
 close $fp
