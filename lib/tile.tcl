@@ -655,6 +655,25 @@ namespace eval tile {
         puts $fp "string FIXED_BBOX 0 0 [apply $u $rowlen] [apply $u [expr {$nrows * $H}]]"
         puts $fp "<< end >>"
         close $fp
+        decap_report [file rootname $file].decap
         return [list $rowlen [expr {$nrows * $H}]]
+    }
+
+    # --- decap against tech/decap.tcl (issue 12, docs/droop.md): clocked voltdom cells (a CLK pin), decap placed (cells
+    # named *decap*, counted in units of the stated decap cell by width) and the decap the figure asks for; written
+    # beside the .mag for bench/droop's check (a separate report: the macros' own rows decide where decap goes)
+    proc decap_report {file} {
+        variable insts; variable here
+        source [file join $here .. tech decap.tcl]
+        set unit [dict get $vd::decap cell]
+        set clocked 0; set dc 0.0
+        dict for {n v} $insts {
+            set cell [lindex $v 0]
+            if {[dict exists [lef $cell] pin,CLK] && ![string match sky130_* $cell]} { incr clocked }
+            if {[string match *decap* $cell]} { set dc [expr {$dc + [width $cell] / [width $unit]}] }
+        }
+        set fp [open $file w]
+        puts $fp "clocked $clocked decap [format %.2f $dc] need [expr {$clocked * [dict get $vd::decap per_stage]}] unit $unit"
+        close $fp
     }
 }

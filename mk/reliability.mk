@@ -4,7 +4,7 @@
 # port; the benches keep those with a precharged node) and the damaged copies (*_cutkeeper variants).
 # `make test`: reduced length ($(R)/rel-*.res); `make` (target reliability): full length ($(R)/relfull-*.res and
 # $(B)/reports/reliability.md). Each ngspice session is a target of its own, so make's -j spreads them.
-REL_CLK   := $(patsubst %.spice,%,$(notdir $(shell grep -lE '^\.subckt \S+ .*CLK( |$$)' $(wildcard cells/*/voltdom__*.spice) /dev/null)))
+REL_CLK   := $(shell tclsh bench/reliability/dyn_cells.tcl $(wildcard cells/*/voltdom__*.spice) 2>/dev/null)
 REL_CELLS := $(filter $(REL_CLK) $(addsuffix _cutkeeper,$(REL_CLK)),$(CELLS))
 REL_DYN   := $(filter-out %_cutkeeper,$(REL_CELLS))
 REL_PEX    = $(foreach c,$(1),$(B)/spice/$(c).pex.spice)
@@ -28,7 +28,8 @@ define rel_judge
 	 || echo "FAIL $(notdir $(2:.res=)) judge error or missing bench output ($(B)/log/rel-judge-$(notdir $(2)).log)" >>$(2)
 endef
 
-# --- make test: reduced length (100 us hold at ff with two step sizes, 10 mismatch samples, 2-round noise at tt) ---
+# --- make test: reduced length (100 us hold at ff with two step sizes, 3 mismatch samples of hold and 10 of droop,
+# the noise limit tried at ss) ---
 REL_Q := $(RD)/q-hold $(RD)/q-hold-fine $(RD)/q-mc-hold $(RD)/q-mc-share $(RD)/q-noise
 REL_N := $(words $(REL_Q))
 $(RD)/q-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
@@ -36,11 +37,11 @@ $(RD)/q-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(RE
 $(RD)/q-hold-fine/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
 	$(call rel_run,$(RD)/q-hold-fine,hold ff 100 us fine steps,tclsh $< ff 1.80 100 $(RD)/q-hold-fine 100e-6 1e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
 $(RD)/q-mc-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_DYN))
-	$(call rel_run,$(RD)/q-mc-hold,mismatch hold 10 samples,tclsh $< ff_mm 1.80 100 $(RD)/q-mc-hold 20e-6 10e-6 5 2 $(call REL_PEX,$(REL_DYN)))
+	$(call rel_run,$(RD)/q-mc-hold,mismatch hold 3 samples,tclsh $< ff_mm 1.80 100 $(RD)/q-mc-hold 20e-6 10e-6 3 1 $(call REL_PEX,$(REL_DYN)))
 $(RD)/q-mc-share/share.tsv: bench/reliability/share_mc.tcl $(REL_SRC) $(call REL_PEX,$(REL_DYN))
 	$(call rel_run,$(RD)/q-mc-share,mismatch charge sharing 10 samples,tclsh $< ss_mm 1.60 100 $(RD)/q-mc-share 10 1 $(call REL_PEX,$(REL_DYN)))
 $(RD)/q-noise/noise.tsv: bench/reliability/noise.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-noise,noise tt 2 rounds,tclsh $< tt 1.80 25 $(RD)/q-noise 2 $(call REL_PEX,$(REL_CELLS)))
+	$(call rel_run,$(RD)/q-noise,noise ss at the stated limit,tclsh $< ss 1.60 100 $(RD)/q-noise 0 $(call REL_PEX,$(REL_CELLS)))
 $(R)/rel-hold.res: bench/reliability/judge.tcl $(RD)/q-hold/hold.tsv
 	$(call rel_judge,hold,$@,$(RD)/q-hold)
 $(R)/rel-steps.res: bench/reliability/judge.tcl $(RD)/q-hold/hold.tsv $(RD)/q-hold-fine/hold.tsv
@@ -92,3 +93,29 @@ reliability: $(REL_FULL)
 reliability-quick: $(R)/rel-hold.res $(R)/rel-steps.res $(R)/rel-mc.res $(R)/rel-noise.res
 	@cat $^
 all: reliability
+
+# --- decap against the block's own grid (bench/droop/row.tcl, docs/droop.md, tech/decap.tcl): a row of N stages of
+# each macro's dynamic cells (macros/<m>/cells that are dynamic cells), all evaluating at once at ss 1.60 V 100 C,
+# swept over decap cells per stage; make test: the stated figure and no decap only, on the first such macro ---
+REL_ROW_N ?= 6
+REL_ROWS  := $(foreach m,$(MACROS),$(if $(filter $(REL_DYN),$(shell cat macros/$(m)/cells 2>/dev/null)),$(m)))
+REL_PER   := $(shell sed -n 's/.*dict set decap per_stage *\([0-9.]*\).*/\1/p' tech/decap.tcl)
+REL_DCELL := $(shell sed -n 's/.*dict set decap cell *\([^ ]*\).*/\1/p' tech/decap.tcl)
+# the stage list of macro $(1): pex:width per dynamic cell of the macro
+rel_stages = $(foreach c,$(filter $(REL_DYN),$(shell cat macros/$(1)/cells)),$(B)/spice/$(c).pex.spice:$$(awk '/SIZE/{print $$2; exit}' $(B)/lef/$(c).lef))
+rel_row = tclsh bench/droop/row.tcl ss 1.60 100 $(RD)/$(2) $(REL_ROW_N) $$(sed -n 's/.*dict set decap limit *\([0-9.]*\).*/\1/p' tech/decap.tcl) "$(3)" \
+	$(B)/spice/$(REL_DCELL).pex.spice $$(awk '/SIZE/{print $$2; exit}' $(B)/lef/$(REL_DCELL).lef) $$(tclsh bench/droop/grid.tcl 2>/dev/null) $(call rel_stages,$(1))
+REL_ROW_SRC := bench/droop/row.tcl bench/droop/grid.tcl tech/decap.tcl tech/rules.tcl scripts/block_power.tcl bench/domino/netlist.tcl $(B)/spice/$(REL_DCELL).pex.spice
+$(RD)/q-row/row.tsv: $(REL_ROW_SRC) $(call REL_PEX,$(REL_DYN))
+	$(call rel_run,$(RD)/q-row,row droop $(firstword $(REL_ROWS)),$(call rel_row,$(firstword $(REL_ROWS)),q-row,0 $(REL_PER)))
+$(RD)/f-row-%/row.tsv: $(REL_ROW_SRC) $(call REL_PEX,$(REL_DYN)) macros/%/cells
+	$(call rel_run,$(RD)/f-row-$*,row droop $*,$(call rel_row,$*,f-row-$*,0 1 2 3 4 6 8))
+$(R)/rel-droop.res: bench/reliability/judge.tcl $(RD)/q-row/row.tsv
+	$(call rel_judge,droop,$@,$(RD)/q-row/row.tsv --)
+$(R)/relfull-droop.res: bench/reliability/judge.tcl $(foreach m,$(REL_ROWS),$(RD)/f-row-$(m)/row.tsv) $(foreach m,$(REL_ROWS),$(R)/macro-$(m).res)
+	$(call rel_judge,droop,$@,$(foreach m,$(REL_ROWS),$(RD)/f-row-$(m)/row.tsv) -- $(wildcard $(B)/macros/*.decap))
+EXTRA_RES += $(R)/rel-droop.res
+REL_FULL += $(R)/relfull-droop.res
+.PHONY: droop-row
+droop-row: $(R)/rel-droop.res $(R)/relfull-droop.res
+	@cat $^

@@ -61,7 +61,7 @@ foreach k [concat ideal $klist] {
         }
         set tag r${k}_$i
         set nets [lmap q [dict get $c ports] {
-            expr {$q in {VPWR VPB} ? $vp : $q in {VGND VNB} ? $vg : $q eq "CLK" ? "clk" : [string match *_N $q] ? "lo" : [regexp {^Y} $q] ? "${tag}_$q" : "hi"}
+            expr {$q in {VPWR VPB} ? $vp : $q in {VGND VNB} ? $vg : $q eq "CLK" ? "clk" : [regexp {^Y} $q] ? "${tag}_$q" : [string match *_N $q] ? "lo" : "hi"}
         }]
         append body "X$tag [join $nets] [dict get $c name]\n"
         foreach q [dict get $c ports] { if {[regexp {^Y} $q]} { append body "C${tag}_$q ${tag}_$q $vg $lim(cload)\n" } }
@@ -71,7 +71,11 @@ foreach k [concat ideal $klist] {
         append meas ".meas tran ${m}_min MIN v(rail$tag) FROM=[expr {$T/2}] TO=$T\n"
         # delay: clock edge to the first output that rises (the evaluating rail)
         foreach q [dict get $c ports] {
-            if {[regexp {^Y} $q]} { append meas ".meas tran ${m}_[string tolower $q]_d TRIG v(clk) VAL=[expr {$vdd/2}] RISE=1 TARG v(${tag}_$q) VAL=[expr {$vdd/2}] RISE=1\n" }
+            # the output against its own local ground (the rail bounce is not a delay)
+            if {[regexp {^Y} $q]} {
+                append body "B${tag}_$q o${tag}_$q 0 V=v(${tag}_$q)-v($vg)\n"
+                append meas ".meas tran ${m}_[string tolower $q]_d TRIG v(clk) VAL=[expr {$vdd/2}] RISE=1 TARG v(o${tag}_$q) VAL=[expr {$vdd/2}] RISE=1\n"
+            }
         }
         set x [expr {$x + $w + ($k eq "ideal" ? 0 : $k) * $dw}]; set xprev $xc; set prev $i
     }

@@ -5,6 +5,8 @@
 #   steps   COARSE FINE   the same hold run at TMAX and TMAX/10: hold times and end voltages must agree
 #   mc      HOLD SHARE    hold.tsv of a mismatch corner, share.tsv (one or more, comma-separated): mean, sigma, worst
 #   noise   DIR...        noise.tsv per corner: each cell's curve against the stated noise limit, cut copy must fail
+#   droop   ROW.tsv... -- MACRO.decap...   bench/droop/row.tcl sweeps against tech/decap.tcl's figure; each macro's
+#                         decap (lib/tile.tcl's report) against that figure
 source [file join [file dirname [info script]] .. domino limits.tcl]
 lassign $argv part outres outmd
 set args [lrange $argv 3 end]
@@ -176,6 +178,37 @@ switch $part {
                     append res "[expr {$ok ? "PASS" : "FAIL"}] noise-$cell-$corner $x glitch on $p up to [format %g [expr {$lim(noise_w) * 1e12}]] ps wide: largest passing [format %.3f $worst] V >= stated [format %.3f $hl] V ([format %g [expr {$lim(noise_h) * 100}]] % of VDD)\n"
                 }
             }
+        }
+    }
+    droop {
+        source [file join [file dirname [info script]] .. .. tech decap.tcl]
+        set per [dict get $vd::decap per_stage]; set limit [dict get $vd::decap limit]
+        set sep [lsearch $args --]
+        set rowsf [lrange $args 0 [expr {$sep - 1}]]; set macs [lrange $args [expr {$sep + 1}] end]
+        append md "| row | decap cells per stage | droop mV | droop % VDD | worst stage delay ps | on an ideal supply ps | energy per evaluation fJ | ideal fJ |\n|---|---|---|---|---|---|---|---|\n"
+        foreach f $rowsf {
+            lassign [rows $f] hdr rs
+            set row [file tail [file dirname $f]]
+            set need ""; set at ""; set zero ""
+            foreach r $rs {
+                lassign $r k dv pc d di e ei
+                if {$dv eq "-"} continue
+                append md "| $row | $k | [format %.1f [expr {$dv * 1e3}]] | $pc | [expr {$d eq "" ? "-" : [format %.1f [expr {$d * 1e12}]]}] | [expr {$di eq "" ? "-" : [format %.1f [expr {$di * 1e12}]]}] | [format %.1f [expr {$e * 1e15}]] | [format %.1f [expr {$ei * 1e15}]] |\n"
+                if {$pc < 100 * $limit && ($need eq "" || $k < $need)} { set need $k }
+                if {$k == $per} { set at $pc }
+                if {$k == 0} { set zero $pc }
+            }
+            set ok [expr {$at ne "" && $at < 100 * $limit}]
+            append res "[expr {$ok ? "PASS" : "FAIL"}] droop-row-$row all stages evaluating at once, [lindex [corner_of $hdr] 0]: with the stated $per decap cells per stage [expr {$at eq "" ? "not simulated" : "$at % of VDD"}] < [expr {100 * $limit}] %; the sweep needs [expr {$need eq "" ? "more than tried" : $need}] per stage\n"
+            append res "[expr {$zero ne "" && $zero >= 100 * $limit ? "PASS" : "FAIL"}] droop-bite-$row the same row without decap [expr {$zero eq "" ? "not simulated" : "droops $zero % of VDD"}], over the limit (the check can fail)\n"
+        }
+        foreach f $macs {
+            set fp [open $f]; set t [read $fp]; close $fp
+            regexp {clocked (\d+) decap (\S+) need (\d+) unit (\S+)} $t -> ck dc nd unit
+            if {$ck == 0} continue
+            set m [file rootname [file tail $f]]
+            append md "\n$m: $ck clocked cells, [format %.2f $dc] x $unit placed, $nd needed ($per per clocked cell).\n"
+            append res "[expr {$dc >= $nd ? "PASS" : "FAIL"}] decap-$m places [format %.2f $dc] x $unit for $ck clocked cells; tech/decap.tcl asks $per per clocked cell = $nd\n"
         }
     }
 }

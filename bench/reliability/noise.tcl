@@ -6,7 +6,7 @@
 # and in which that one pin completes a path to the foot (switch level on the extracted netlist), so the whole
 # stack below is already conducting: the worst place. The glitch starts 0.5 ns into the evaluation phase, edges
 # of 50 ps, flat for its width. Search: ROUNDS sessions, each trying 3 heights inside every curve's interval.
-# Usage: tclsh noise.tcl CORNER VDD TEMP OUTDIR ROUNDS NETLIST...  -> OUTDIR/noise.tsv:
+# Usage: tclsh noise.tcl CORNER VDD TEMP OUTDIR ROUNDS NETLIST...   (ROUNDS 0: try the stated limit only)  -> OUTDIR/noise.tsv:
 #   cell node pin width_s largest_passing_height_V first_failing_height_V
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv corner vdd temp outdir rounds
@@ -56,6 +56,9 @@ proc glitch {h wd} {
 # interval per curve and width: lo passes, hi fails (hi = VDD + 1 mV counts as "never fails")
 set iv {}
 foreach cv $curves { foreach wd $widths { dict set iv [lindex $cv 0],[lindex $cv 1],$wd [list 0.0 [expr {$vdd + 0.001}]] } }
+# ROUNDS 0: one session trying only the stated limit, lim(noise_h) of VDD, at every width (the check of make test)
+set check [expr {$rounds == 0}]
+if {$check} { set rounds 1 }
 for {set r 0} {$r < $rounds} {incr r} {
     set body "Vdd vdd 0 $vdd\n$incs"; set tests {}; set n 0
     foreach cv $curves {
@@ -63,9 +66,9 @@ for {set r 0} {$r < $rounds} {incr r} {
         foreach wd $widths {
             lassign [dict get $iv $name,$x,$wd] a b
             set b1 [expr {min($b, $vdd)}]
-            foreach i {1 2 3} {
-                set h [expr {$a + ($b1 - $a) * $i / 4.0}]
-                if {$r == 0 && $i == 3} { set h $vdd }   ;# the first round also tries a full-swing glitch
+            foreach i [expr {$check ? 1 : {1 2 3}}] {
+                set h [expr {$check ? $lim(noise_h) * $vdd : $a + ($b1 - $a) * $i / 4.0}]
+                if {$r == 0 && $i == 3 && !$check} { set h $vdd }   ;# the first round also tries a full-swing glitch
                 set tag n[incr n]
                 if {$c eq ""} {
                     # kit nand4_1: A B C D VGND VNB VPB VPWR Y
