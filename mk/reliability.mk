@@ -15,12 +15,17 @@ REL_TSTOP ?= 10e-3
 REL_TMAX  ?= 10e-6
 REL_MC_TSTOP ?= 1e-4
 REL_HOLD_CORNERS := ff tt ss sf fs
+# mismatch corner of the hold samples: the nominal corner with the shortest hold (sf: XC's floating case)
+REL_MC_HOLD ?= sf_mm
+# corner of the reduced hold run of make test: the same worst corner
+REL_Q_HOLD ?= sf
 RD := $(B)/rel
 
-# one session: $(call rel_run,DIR,LABEL,COMMAND); a failed run leaves no tab file, so the judge reports it
+# one session: $(call rel_run,DIR,LABEL,COMMAND); a failed run leaves no tab file, so the judge reports it.
+# Progress counts the reduced sessions (q-*) and the full ones (f-*) apart.
 define rel_run
 	@rm -rf $(1); mkdir -p $(1) $(B)/log; t=$$(date +%s); $(3) >$(B)/log/rel-$(notdir $(1)).log 2>&1 || true; \
-	 scripts/progress.sh reliability $(REL_N) $$t reliability $(2)
+	 $(if $(filter q-%,$(notdir $(1))),scripts/progress.sh reliability $(REL_NQ) $$t reliability,scripts/progress.sh reliability-full $(REL_NF) $$t reliability full) $(2)
 endef
 # judge: $(call rel_judge,PART,OUT.res,ARGS); a judge error becomes a FAIL line
 define rel_judge
@@ -28,16 +33,16 @@ define rel_judge
 	 || echo "FAIL $(notdir $(2:.res=)) judge error or missing bench output ($(B)/log/rel-judge-$(notdir $(2)).log)" >>$(2)
 endef
 
-# --- make test: reduced length (100 us hold at ff with two step sizes, 3 mismatch samples of hold and 10 of droop,
+# --- make test: reduced length (100 us hold at sf with two step sizes, 3 mismatch samples of hold and 10 of droop,
 # the noise limit tried at ss) ---
-REL_Q := $(RD)/q-hold $(RD)/q-hold-fine $(RD)/q-mc-hold $(RD)/q-mc-share $(RD)/q-noise
-REL_N := $(words $(REL_Q))
+REL_NQ = 6
+REL_NF = $(words $(REL_HOLD_CORNERS) fine $(REL_DYN) $(REL_DYN) tt ss $(REL_ROWS))
 $(RD)/q-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-hold,hold ff 100 us,tclsh $< ff 1.80 100 $(RD)/q-hold 100e-6 10e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
+	$(call rel_run,$(RD)/q-hold,hold $(REL_Q_HOLD) 100 us,tclsh $< $(REL_Q_HOLD) 1.80 100 $(RD)/q-hold 100e-6 10e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
 $(RD)/q-hold-fine/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-hold-fine,hold ff 100 us fine steps,tclsh $< ff 1.80 100 $(RD)/q-hold-fine 100e-6 1e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
+	$(call rel_run,$(RD)/q-hold-fine,hold $(REL_Q_HOLD) 100 us fine steps,tclsh $< $(REL_Q_HOLD) 1.80 100 $(RD)/q-hold-fine 100e-6 1e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
 $(RD)/q-mc-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_DYN))
-	$(call rel_run,$(RD)/q-mc-hold,mismatch hold 3 samples,tclsh $< ff_mm 1.80 100 $(RD)/q-mc-hold 20e-6 10e-6 3 1 $(call REL_PEX,$(REL_DYN)))
+	$(call rel_run,$(RD)/q-mc-hold,mismatch hold 3 samples,tclsh $< $(REL_MC_HOLD) 1.80 100 $(RD)/q-mc-hold 20e-6 10e-6 3 1 $(call REL_PEX,$(REL_DYN)))
 $(RD)/q-mc-share/share.tsv: bench/reliability/share_mc.tcl $(REL_SRC) $(call REL_PEX,$(REL_DYN))
 	$(call rel_run,$(RD)/q-mc-share,mismatch charge sharing 10 samples,tclsh $< ss_mm 1.60 100 $(RD)/q-mc-share 10 1 $(call REL_PEX,$(REL_DYN)))
 $(RD)/q-noise/noise.tsv: bench/reliability/noise.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
@@ -53,7 +58,7 @@ $(R)/rel-noise.res: bench/reliability/judge.tcl $(RD)/q-noise/noise.tsv
 EXTRA_RES += $(R)/rel-hold.res $(R)/rel-steps.res $(R)/rel-mc.res $(R)/rel-noise.res
 
 # --- make (all): full length. Hold 10 ms at the hot corner of every model corner and once at a tenth of the step;
-# 200 mismatch samples per cell (hold at ff_mm 1.80 V 100 C over REL_MC_TSTOP, droop at ss_mm 1.60 V 100 C); noise
+# 200 mismatch samples per cell (hold at REL_MC_HOLD 1.80 V 100 C over REL_MC_TSTOP, droop at ss_mm 1.60 V 100 C); noise
 # curves at tt and ss, 4 rounds (about 1.8 V / 4^4 = 7 mV resolution) ---
 REL_F_HOLD := $(foreach c,$(REL_HOLD_CORNERS),$(RD)/f-hold-$(c)/hold.tsv)
 REL_F_MCH  := $(foreach c,$(REL_DYN),$(RD)/f-mch-$(c)/hold.tsv)
@@ -63,7 +68,7 @@ $(RD)/f-hold-%/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(
 $(RD)/f-hold-fine/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
 	$(call rel_run,$(RD)/f-hold-fine,hold ff 10 ms fine steps,tclsh $< ff 1.80 100 $(RD)/f-hold-fine $(REL_TSTOP) 1e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
 $(RD)/f-mch-%/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(B)/spice/%.pex.spice
-	$(call rel_run,$(RD)/f-mch-$*,mismatch hold $*,tclsh $< ff_mm 1.80 100 $(RD)/f-mch-$* $(REL_MC_TSTOP) $(REL_TMAX) 20 10 $(B)/spice/$*.pex.spice)
+	$(call rel_run,$(RD)/f-mch-$*,mismatch hold $*,tclsh $< $(REL_MC_HOLD) 1.80 100 $(RD)/f-mch-$* $(REL_MC_TSTOP) $(REL_TMAX) 20 10 $(B)/spice/$*.pex.spice)
 $(RD)/f-mcs-%/share.tsv: bench/reliability/share_mc.tcl $(REL_SRC) $(B)/spice/%.pex.spice
 	$(call rel_run,$(RD)/f-mcs-$*,mismatch droop $*,tclsh $< ss_mm 1.60 100 $(RD)/f-mcs-$* 50 4 $(B)/spice/$*.pex.spice)
 $(RD)/f-noise-tt/noise.tsv: bench/reliability/noise.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
@@ -90,7 +95,7 @@ reliability: $(REL_FULL)
 	 for f in $(REL_FULL:.res=.md); do echo; echo "## $$(basename $$f .md)"; echo; cat $$f; done; \
 	 echo; echo '```'; cat $(REL_FULL); echo '```'; } >$(B)/reports/reliability.md
 	@cat $(REL_FULL)
-reliability-quick: $(R)/rel-hold.res $(R)/rel-steps.res $(R)/rel-mc.res $(R)/rel-noise.res
+reliability-quick: $(R)/rel-hold.res $(R)/rel-steps.res $(R)/rel-mc.res $(R)/rel-noise.res $(R)/rel-droop.res
 	@cat $^
 all: reliability
 
@@ -116,6 +121,7 @@ $(R)/relfull-droop.res: bench/reliability/judge.tcl $(foreach m,$(REL_ROWS),$(RD
 	$(call rel_judge,droop,$@,$(foreach m,$(REL_ROWS),$(RD)/f-row-$(m)/row.tsv) -- $(wildcard $(B)/macros/*.decap))
 EXTRA_RES += $(R)/rel-droop.res
 REL_FULL += $(R)/relfull-droop.res
+reliability: $(R)/relfull-droop.res
 .PHONY: droop-row
 droop-row: $(R)/rel-droop.res $(R)/relfull-droop.res
 	@cat $^

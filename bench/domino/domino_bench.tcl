@@ -1,6 +1,6 @@
 # Domino cell benches on extracted netlists: function (16 words through precharge and evaluation, against
-# the Verilog model), charge sharing (worst stack sequence) and keeper hold (longest evaluation phase).
-# Usage: tclsh domino_bench.tcl MODE CORNER VDD TEMP OUTDIR NETLIST...   MODE: func | hold
+# the Verilog model) and charge sharing (worst stack sequence).
+# Usage: tclsh domino_bench.tcl MODE CORNER VDD TEMP OUTDIR NETLIST...   MODE: func (keeper hold: bench/reliability)
 # Writes OUTDIR/<mode>_<corner>.sp, runs one ngspice session (models loaded once), writes .res lines.
 
 source [file join [file dirname [info script]] netlist.tcl]
@@ -25,8 +25,6 @@ append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\
 append deck "Vdd vdd 0 $vdd\n"
 set meas {}          ;# list of {name check-kind cell detail}
 set tstop 0
-set tlong 0          ;# hold: the latest start of a long evaluation phase
-set ics {}
 
 foreach file $netlists {
     set c [nl::read $file]
@@ -106,74 +104,10 @@ foreach file $netlists {
             }
         }
         set tstop [expr {max($tstop, $n * $T)}]
-    } else {
-        # Keeper hold at the lowest clock: one short cycle discharges the node's inner stack nodes, then
-        # the longest evaluation phase starts with the worst charge-sharing word, so no pull-down path
-        # conducts but the node is disturbed at once. Off inputs sit at the glitch limit (the highest
-        # low level the library allows: most leakage). The keeper must hold the node above hold_thr
-        # and restore it to hold_restore of VDD by the end of the phase. In XC the opposite rail
-        # discharges in that phase, which turns the keeper on.
-        foreach x $dyn o $outs {
-            set lv [nl::stack $c $x $clk]
-            # (the model's outputs are read only for a searched network: damaged copies have no model)
-            set exp [expr {[simple_stack $lv] ? {} : [verilog_expect $cell $prims $outs $clk [dict get $c ports]]}]
-            set group {}; set j 0
-            foreach {how words} [share_seqs $c $x $o $clk $prims $outs $exp $lv] {
-                # the short cycles of the sequence (one for a plain stack), then the long evaluation from t1
-                set L [llength $words]
-                set t1 [expr {($L - 1) * $T + $T / 2}]   ;# start of the long evaluation
-                set tlong [expr {max($tlong, $t1)}]
-                set tag h_${cell}_$o[expr {$j ? "_$j" : ""}]
-                append deck [inst $tag $c]
-                set ck "0 0"
-                for {set k 0} {$k < $L - 1} {incr k} {
-                    set t0 [expr {$k * $T}]
-                    append ck " [expr {$t0 + $T/2}] 0 [expr {$t0 + $T/2 + $tr}] $vdd [expr {$t0 + $T}] $vdd [expr {$t0 + $T + $tr}] 0"
-                }
-                append deck "V${tag}_clk ${tag}_$clk 0 PWL($ck $t1 0 [expr {$t1 + $tr}] $vdd)\n"
-                foreach p [dict get $c ports] {
-                    if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
-                    set lo [expr {$lim(glitch) * $vdd}]
-                    set pts "0 $lo"
-                    for {set k 0} {$k < $L - 1} {incr k} {
-                        set t0 [expr {$k * $T}]
-                        set v [expr {[value_of $p [lindex $words $k] $prims] ? $vdd : $lo}]
-                        append pts " [expr {$t0 + $T/2}] $lo [expr {$t0 + $T/2 + $tr}] $v [expr {$t0 + $T}] $v [expr {$t0 + $T + $tr}] $lo"
-                    }
-                    set v1 [expr {[value_of $p [lindex $words end] $prims] ? $vdd : $lo}]
-                    append deck "V${tag}_$p ${tag}_$p 0 PWL($pts $t1 $lo [expr {$t1 + $tr}] $v1)\n"
-                }
-                foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
-                # A gate connected to nothing but gates (a cut wire) floats: start it at its worst value.
-                foreach {node val} [nl::floating_gates $c $vdd] { lappend ics "v(x$tag.$node)=$val" }
-                set m [string tolower $tag]
-                set thr [expr {$lim(hold_thr) * $vdd}]
-                set tend [expr {$t1 + 1.0 / (2 * $lim(fmin))}]
-                append deck ".meas tran ${m}_tfail WHEN v(x$tag.$x)=$thr FALL=1 TD=$t1\n"
-                append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=$t1 TO=$tend\n"
-                append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=$tend\n"
-                append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=$tend\n"
-                lappend group [list ${m} hold $cell "$x ($o)[expr {[simple_stack $lv] ? "" : " after [join [lmap w $words {word_text $w $prims}] { -> }]"}]" $t1]
-                incr j
-            }
-            # one line per node: the sequence that leaves it lowest (a searched network may have several)
-            lappend meas [expr {[llength $group] == 1 ? [lindex $group 0] : [list $group holdgroup $cell "$x ($o)"]}]
-        }
-
     }
 }
 # one analysis for every cell in the deck
-if {$mode eq "func"} {
-    append deck ".tran 20p $tstop\n"
-} else {
-    if {[llength $ics]} { append deck ".ic [join $ics]\n" }
-    # The long run takes steps of up to 2 ns, but the short cycle and the charge-sharing hit need
-    # picoseconds: a source with a corner every 10 ps until 10 ns into the long phase holds the step
-    # down there (ngspice stops at every PWL corner).
-    set pts "0 0"
-    for {set i 1} {$i < 100 * ($tlong + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
-    append deck "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n.tran 1n $lim(hold_tstop) 0 2n\n"
-}
+append deck ".tran 20p $tstop\n"
 # one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
 append deck ".options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.end\n"
 set spfile $outdir/${mode}_$corner.sp
@@ -232,25 +166,6 @@ foreach m $meas {
             continue
         }
         glitch { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
-        holdgroup {
-            set worst ""; set ng [llength $name]
-            foreach g $name {
-                set xm [get [lindex $g 0]_xmin]
-                if {$worst eq "" || $xm eq "" || ($wx ne "" && $xm < $wx)} { set worst $g; set wx $xm }
-            }
-            lassign $worst name kind cell detail t1
-            set detail "$detail (the lowest of $ng sequences of equal switch-level score)"
-        }
-    }
-    switch $kind {
-        hold {
-            set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]; set xm [get ${name}_xmin]
-            set th [expr {$tf eq "" ? $lim(hold_tstop) - $t1 : $tf - $t1}]
-            set fmin [expr {1.0 / (2 * $th)}]
-            set ok [expr {$xm ne "" && $xm > $lim(hold_thr) * $vdd && $vx ne "" && $vx > $lim(hold_restore) * $vdd && $ym ne "" && $ym < $gl}]
-            set f3 {x {expr {$x eq {} ? {?} : [format %.3f $x]}}}
-            set why "$detail: above [mv [expr {$lim(hold_thr) * $vdd}]] V for [format %.3g $th] s ([expr {$tf eq {} ? {whole run, } : {}}]lowest clock [format %.3g $fmin] Hz); in the [format %g [expr {0.5e9 / $lim(fmin)}]] ns phase min [apply $f3 $xm] V, end [apply $f3 $vx] V > [mv [expr {$lim(hold_restore) * $vdd}]], output max [apply $f3 $ym] V < $gl"
-        }
     }
     if {$kind in {pre lo hi}} {
         dict lappend func $cell [list $ok $why]

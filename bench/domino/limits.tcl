@@ -9,7 +9,6 @@ array set lim {
     hold_thr    0.8
     hold_restore 0.95
     fmin        1e6
-    hold_tstop  5e-6
     fmin_margin 2
     noise_h     0.45
     noise_w     1e-9
@@ -22,12 +21,11 @@ array set lim {
 # droop: a dynamic node may lose at most 25 % of VDD to charge sharing; its inverter then stays below
 #   the glitch limit (checked separately, so the droop limit is not the only guard).
 # hold_thr: during the hold test the dynamic node stays above 80 % of VDD (noise margin kept).
-# fmin: the project's stated lowest clock frequency, 1 MHz: a 500 ns evaluation phase at 50 % duty.
-#   A cell holds when its node is above hold_thr at the end of that phase; the reported lowest clock is
-#   1 / (2 * time to fall below hold_thr), or the run length when it never falls.
+# fmin: the project's stated lowest clock frequency (50 % duty: an evaluation phase of 1 / (2 fmin)). A cell holds
+#   when its node stays above hold_thr through that phase; the reported lowest clock is 1 / (2 * time to fall below
+#   hold_thr or the output to rise over the glitch limit), or "<" 1 / (2 * run length) when it never falls.
 # hold_restore: by the end of that phase the keeper has restored the node to 95 % of VDD after the
 #   charge-sharing hit that opens the phase; a node left drooping has lost noise margin for what follows.
-# hold_tstop: 5 us of evaluation, so holds are reported down to 100 kHz (ten times below fmin).
 # fmin_margin: every nominal hold run (bench/reliability/hold.tcl, ff/tt/ss/sf/fs 1.80 V 100 C) must hold at least
 #   this many times the evaluation phase at fmin, and the mismatch samples must hold that phase at 3 sigma.
 # noise_h, noise_w: the input noise each dynamic cell guarantees: a glitch on one off input during evaluation, up to

@@ -54,8 +54,9 @@ Each cell lives in `cells/<cell>/` (layout Tcl, hand-written SPICE schematic, Ve
 | `damage-*` | damaged copies in `build/damage/` | the check rejects the copy (see below) |
 | `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |
 | `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits (a pull-down that is not a plain stack, e.g. dual-rail XOR/MAJ: the sequences of the best switch-level score over every 2- and 3-word sequence, `bench/domino/share_search.tcl`, and every pair of words, all simulated, the worst reported) |
-| `hold-*` | the same | keeper hold at ff 1.80 V 100 C and tt: the longest evaluation phase of the 1 MHz minimum clock opens with the worst charge-sharing hit, off inputs at the glitch limit; the node stays above 80 % VDD and is restored to 95 % |
-| `damage-keeper-*`, `damage-bench-*` | the same | the copy of the XC NAND4 with one keeper gate cut (variant `_cutkeeper`) fails hold while the real cell passes; hand-made broken netlists (`tests/cases/voltdom__case_*`, among them a MAJ3 rail with 15 fF on its inner node, found by the searched sequence) and a register with Q/Q_N swapped fail |
+| `hold-*`, `hold-steps`, `damage-hold-*` | `bench/reliability` (`mk/reliability.mk`, docs/reliability.md) | keeper hold run to failure on every dynamic cell (`make test`: sf 1.80 V 100 C, 100 us; `make`: ff/tt/ss/sf/fs at 100 C, 10 ms), rail case and XC's both-rails-floating case, off inputs at the glitch limit: hold time and lowest clock as numbers; the minimum clock's phase held with a 2x margin; the same run at a tenth of the step agrees; the cut-keeper copy holds at least 10x shorter |
+| `mc-hold-*`, `mc-share-*`, `noise-*`, `damage-noise-*`, `droop-row-*`, `droop-bite-*` | the same, docs/droop.md | the kit's mismatch corners (`*_mm`): hold at 3 sigma above the stated minimum clock, charge-sharing droop and glitch mean + 3 sigma within limits; a glitch up to the stated limit on an off input leaves every dynamic cell's output correct (the cut copy fails); a row of stages all evaluating on the block's grid model stays under 5 % droop with the stated decap per stage, and over it without |
+| `damage-bench-*` | `bench/domino/run.sh` | hand-made broken netlists (`tests/cases/voltdom__case_*`, among them a MAJ3 rail with 15 fF on its inner node, found by the searched sequence) and a register with Q/Q_N swapped fail |
 | `lib-*` | `tests/cases/lib_*.tcl` | the generator library refuses bad input |
 | `macro-*`, `damage-macro-*` | `macros/<m>` via `tests/macro_check.sh` | Magic drc(full) 0, KLayout 0, LVS against the hand netlist; damaged copies rejected |
 | `energy-*` | `bench/energy` (`mk/energy.mk`) | every chain macro captures the right words at tt and ss; wrongly tied copies fail |

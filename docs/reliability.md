@@ -9,7 +9,7 @@ Decap and supply droop: docs/droop.md.
 
 | target | `make test` (reduced) | `make` (full, target `reliability`) |
 |---|---|---|
-| hold run to failure | ff 1.80 V 100 C, 100 us, largest step 10 us and 1 us | ff, tt, ss, sf, fs at 1.80 V 100 C, 10 ms, step 10 us; ff again at 1 us |
+| hold run to failure | sf 1.80 V 100 C (the worst corner), 100 us, largest step 10 us and 1 us | ff, tt, ss, sf, fs at 1.80 V 100 C, 10 ms, step 10 us; ff again at 1 us |
 | mismatch, hold | 3 samples per case, sf_mm, 20 us | 200 samples per case (20 copies x 10 runs), sf_mm 1.80 V 100 C, 100 us |
 | mismatch, charge-sharing droop | 10 samples, ss_mm 1.60 V 100 C | 200 samples per sequence (50 x 4), ss_mm 1.60 V 100 C |
 | input noise | the stated limit tried at ss 1.60 V 100 C | curves at tt 1.80 V 25 C and ss 1.60 V 100 C, 4 search rounds |
