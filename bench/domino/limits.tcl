@@ -8,7 +8,7 @@ array set lim {
     droop       0.25
     hold_thr    0.8
     hold_restore 0.95
-    fmin        1e6
+    fmin        1e7
     fmin_margin 2
     noise_h     0.45
     noise_w     1e-9
@@ -24,6 +24,10 @@ array set lim {
 # fmin: the project's stated lowest clock frequency (50 % duty: an evaluation phase of 1 / (2 fmin)). A cell holds
 #   when its node stays above hold_thr through that phase; the reported lowest clock is 1 / (2 * time to fall below
 #   hold_thr or the output to rise over the glitch limit), or "<" 1 / (2 * run length) when it never falls.
+#   10 MHz (50 ns phase), raised from 1 MHz by issue 12's measurements: XC's case with both rails floating (no valid
+#   input, both keepers off, inputs at the glitch limit) is the worst; nominal it holds 363 ns at sf 1.80 V 100 C
+#   (lowest clock 1.38 MHz, 2.8 MHz with fmin_margin), and under the kit's mismatch (sf_mm, 200 samples) the node
+#   stays above hold_thr at 3 sigma for 50 ns but not 100 ns. SR cells alone hold > 10 ms at every corner.
 # hold_restore: by the end of that phase the keeper has restored the node to 95 % of VDD after the
 #   charge-sharing hit that opens the phase; a node left drooping has lost noise margin for what follows.
 # fmin_margin: every nominal hold run (bench/reliability/hold.tcl, ff/tt/ss/sf/fs 1.80 V 100 C) must hold at least

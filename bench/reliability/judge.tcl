@@ -131,6 +131,10 @@ switch $part {
             set f3 [expr {$best eq "" ? "" : 0.5 / $best}]
             set ok [expr {$best ne "" && $f3 <= $lim(fmin) && ($at_phase eq "" || $at_phase > $thr)}]
             append md "| $cell | $ns | [format %.3g $hm] s | [format %.3g $hsd] s | [format %.3g $hmin] s | [expr {$best eq "" ? "none" : "[format %g $best] s"}] | [expr {$best eq "" ? "-" : "[format %.3g $f3] Hz"}] | [expr {$at_phase eq "" ? "-" : [format %.3f $at_phase]}] V |\n"
+            if {[string match *_cutkeeper $cell]} {
+                append res "[expr {$ok ? "FAIL" : "PASS"}] damage-mc-hold-$cell-$corner the copy with a keeper gate cut [expr {$ok ? "passes" : "fails"}] the mismatch hold check ($ns samples, worst hold [format %.3g $hmin] s)\n"
+                continue
+            }
             append res "[expr {$ok ? "PASS" : "FAIL"}] mc-hold-$cell-$corner $ns mismatch samples: hold mean [format %.3g $hm] s, sigma [format %.3g $hsd] s, worst [format %.3g $hmin] s; at 3 sigma the node stays above [format %.3f $thr] V for [expr {$best eq "" ? "no phase" : "[format %g $best] s (lowest clock [format %.3g $f3] Hz)"}], stated minimum clock [format %g [expr {$lim(fmin) / 1e6}]] MHz\n"
         }
         # charge sharing: droop and output glitch, mean + 3 sigma against the stated limits
