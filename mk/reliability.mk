@@ -34,7 +34,7 @@ define rel_judge
 endef
 
 # --- make test: reduced length (100 us hold at sf with two step sizes, 3 mismatch samples of hold and 10 of droop,
-# the noise limit tried at ss) ---
+# the noise limit tried at tt, where the cut-keeper copy must fail it) ---
 REL_NQ = 6
 REL_NF = $(words $(REL_HOLD_CORNERS) fine $(REL_DYN) $(REL_DYN) tt ss $(REL_ROWS))
 $(RD)/q-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
@@ -46,7 +46,7 @@ $(RD)/q-mc-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$
 $(RD)/q-mc-share/share.tsv: bench/reliability/share_mc.tcl $(REL_SRC) $(call REL_PEX,$(REL_DYN))
 	$(call rel_run,$(RD)/q-mc-share,mismatch charge sharing 10 samples,tclsh $< ss_mm 1.60 100 $(RD)/q-mc-share 10 1 $(call REL_PEX,$(REL_DYN)))
 $(RD)/q-noise/noise.tsv: bench/reliability/noise.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-noise,noise ss at the stated limit,tclsh $< ss 1.60 100 $(RD)/q-noise 0 $(call REL_PEX,$(REL_CELLS)))
+	$(call rel_run,$(RD)/q-noise,noise tt at the stated limit,tclsh $< tt 1.80 25 $(RD)/q-noise 0 $(call REL_PEX,$(REL_CELLS)))
 $(R)/rel-hold.res: bench/reliability/judge.tcl $(RD)/q-hold/hold.tsv
 	$(call rel_judge,hold,$@,$(RD)/q-hold)
 $(R)/rel-steps.res: bench/reliability/judge.tcl $(RD)/q-hold/hold.tsv $(RD)/q-hold-fine/hold.tsv

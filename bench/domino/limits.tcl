@@ -10,7 +10,7 @@ array set lim {
     hold_restore 0.95
     fmin        1e7
     fmin_margin 2
-    noise_h     0.45
+    noise_h     0.5
     noise_w     1e-9
 }
 # cload: each output drives 5 fF, about two domino inputs plus a short wire.
@@ -35,3 +35,5 @@ array set lim {
 # noise_h, noise_w: the input noise each dynamic cell guarantees: a glitch on one off input during evaluation, up to
 #   noise_h of VDD high and up to noise_w wide (edges of 50 ps), leaves the output below the glitch limit, at tt
 #   1.80 V 25 C and ss 1.60 V 100 C (bench/reliability/noise.tcl; the kit's nand4_1 beside it in docs/reliability.md).
+#   Measured (4-round curves, 2026-12-16): the least immune node, sror4_1's X with a 1 ns glitch on A, survives 0.998 V
+#   (55 % of VDD) at tt and 1.025 V (64 %) at ss; the cut-keeper copy's XS 0.78 V (43 %) at tt, 0.825 V (52 %) at ss.
