@@ -42,7 +42,7 @@ foreach c $cells {
                 set h [expr {$hw ne "" ? $hw : $hh}]
                 if {$hold eq "" || $h < [lindex $hold 0]} { set hold [list $h [expr {$hw ne ""}] $cn]; set fmin "$lt[format %.3g $f] Hz" }
             }
-            if {[regexp "^\\S+ mc-hold-$c-\\S+ .*lowest clock (\\S+) Hz" $l -> f]} { set f3 "[format %.3g $f] Hz" }
+            if {[regexp "^\\S+ mc-hold-$c-\\S+ .*lowest clock (< )?(\\S+) Hz" $l -> lt f]} { set f3 "$lt[format %.3g $f] Hz" }
             if {[regexp "^\\S+ mc-hold-$c-\\S+ .* for no phase" $l]} { set f3 "fails every phase" }
             if {[regexp "^\\S+ mc-share-$c-\\S+ .* (\\d+) mismatch samples: .*worst (\[0-9.\]+) V, mean \\+ 3 sigma" $l -> n d] && ($mcd eq "" || $d > [lindex $mcd 0])} { set mcd [list $d $n] }
         }
@@ -57,7 +57,7 @@ foreach c $cells {
 
 set fp [open $out w]
 puts $fp "# voltdom cells (made by \`make test\` or \`make report\`, scripts/report_cells.tcl; the check columns come from the results of the last \`make test\` in the same build folder; \`make reports-update\` copies it to reports/)\n"
-puts $fp "| cell | size (um) | devices | checks passed | checks failed | hold time (shortest, hot corners 1.8 V 100 C) | lowest clock (nominal) | lowest clock (3 sigma mismatch, ff 100 C) | worst charge-sharing droop | mismatch-worst droop (ss 1.6 V 100 C) |"
+puts $fp "| cell | size (um) | devices | checks passed | checks failed | hold time (shortest, hot corners 1.8 V 100 C) | lowest clock (nominal) | lowest clock (3 sigma mismatch, sf_mm 1.8 V 100 C) | worst charge-sharing droop | mismatch-worst droop (ss 1.6 V 100 C) |"
 puts $fp "|---|---|---|---|---|---|---|---|---|---|"
 foreach r $rows { puts $fp $r }
 puts $fp "

@@ -135,7 +135,7 @@ switch $part {
                 append res "[expr {$ok ? "FAIL" : "PASS"}] damage-mc-hold-$cell-$corner the copy with a keeper gate cut [expr {$ok ? "passes" : "fails"}] the mismatch hold check ($ns samples, worst hold [format %.3g $hmin] s)\n"
                 continue
             }
-            append res "[expr {$ok ? "PASS" : "FAIL"}] mc-hold-$cell-$corner $ns mismatch samples: hold mean [format %.3g $hm] s, sigma [format %.3g $hsd] s, worst [format %.3g $hmin] s; at 3 sigma the node stays above [format %.3f $thr] V for [expr {$best eq "" ? "no phase" : "[format %g $best] s (lowest clock [format %.3g $f3] Hz)"}], stated minimum clock [format %g [expr {$lim(fmin) / 1e6}]] MHz\n"
+            append res "[expr {$ok ? "PASS" : "FAIL"}] mc-hold-$cell-$corner $ns mismatch samples: hold mean [format %.3g $hm] s, sigma [format %.3g $hsd] s, worst [format %.3g $hmin] s; at 3 sigma the node stays above [format %.3f $thr] V for [expr {$best eq "" ? "no phase" : "[format %g $best] s (lowest clock [expr {$best == [lindex $ph end] ? "< " : ""}][format %.3g $f3] Hz)"}], stated minimum clock [format %g [expr {$lim(fmin) / 1e6}]] MHz\n"
         }
         # charge sharing: droop and output glitch, mean + 3 sigma against the stated limits
         append md "\n### Charge-sharing droop under mismatch\n\n| cell | node | corner | samples | droop mean V | sigma V | worst V | mean + 3 sigma V | limit V | glitch mean + 3 sigma V | limit V |\n|---|---|---|---|---|---|---|---|---|---|---|\n"

@@ -59,8 +59,38 @@ trip point). How the figure moves with the package assumption (same row, 0 / 2 /
 | 8 | 18.46 | 9.75 | 4.03 | - | 8 |
 | 16 | 28.96 | 14.10 | 5.54 | 3.07 | 16 |
 
-The full runs of `make` (`$(B)/reports/reliability.md`, section relfull-droop) give the same table for every macro's
-row and the macros' decap against the figure.
+The full runs of `make` (`make -j2 reliability`, 2026-12-16) for every macro's row (xc_chain: xcnand4_1/xcnor4_1; sr_chain:
+srand4_1/sror4_1):
+
+| row | decap cells per stage | droop mV | droop % VDD | worst stage delay ps | on an ideal supply ps | energy per evaluation fJ | ideal fJ |
+|---|---|---|---|---|---|---|---|
+| f-row-sr_chain | 0 | 91.9 | 5.75 | 304.1 | 306.9 | 127.5 | 127.1 |
+| f-row-sr_chain | 1 | 60.2 | 3.76 | 303.4 | 306.9 | 127.0 | 127.1 |
+| f-row-sr_chain | 2 | 47.5 | 2.97 | 302.8 | 306.9 | 126.7 | 127.1 |
+| f-row-sr_chain | 3 | 46.4 | 2.90 | 302.4 | 306.9 | 126.7 | 127.1 |
+| f-row-sr_chain | 4 | 43.8 | 2.74 | 302.5 | 306.9 | 126.7 | 127.1 |
+| f-row-sr_chain | 6 | 37.7 | 2.36 | 302.7 | 306.9 | 126.8 | 127.1 |
+| f-row-sr_chain | 8 | 32.5 | 2.03 | 302.9 | 306.9 | 126.9 | 127.1 |
+| f-row-xc_chain | 0 | 124.0 | 7.75 | 263.2 | 265.1 | 110.5 | 110.3 |
+| f-row-xc_chain | 1 | 96.6 | 6.03 | 262.1 | 265.1 | 110.4 | 110.3 |
+| f-row-xc_chain | 2 | 78.1 | 4.88 | 262.4 | 265.1 | 110.4 | 110.3 |
+| f-row-xc_chain | 3 | 66.1 | 4.13 | 262.5 | 265.1 | 110.4 | 110.3 |
+| f-row-xc_chain | 4 | 57.1 | 3.57 | 262.3 | 265.1 | 110.4 | 110.3 |
+| f-row-xc_chain | 6 | 44.8 | 2.80 | 262.2 | 265.1 | 110.5 | 110.3 |
+| f-row-xc_chain | 8 | 37.2 | 2.32 | 262.5 | 265.1 | 110.5 | 110.3 |
+
+voltdom__sr_chain: 8 clocked cells, 4.00 x voltdom__decap_8 placed, 16 needed (2 per clocked cell).
+
+voltdom__xc_chain: 8 clocked cells, 4.00 x voltdom__decap_8 placed, 16 needed (2 per clocked cell).
+
+```
+PASS droop-row-f-row-sr_chain all stages evaluating at once, ss: with the stated 2 decap cells per stage 2.97 % of VDD < 5.0 %; the sweep needs 1 per stage
+PASS droop-bite-f-row-sr_chain the same row without decap droops 5.75 % of VDD, over the limit (the check can fail)
+PASS droop-row-f-row-xc_chain all stages evaluating at once, ss: with the stated 2 decap cells per stage 4.88 % of VDD < 5.0 %; the sweep needs 2 per stage
+PASS droop-bite-f-row-xc_chain the same row without decap droops 7.75 % of VDD, over the limit (the check can fail)
+FAIL decap-voltdom__sr_chain places 4.00 x voltdom__decap_8 for 8 clocked cells; tech/decap.tcl asks 2 per clocked cell = 16
+FAIL decap-voltdom__xc_chain places 4.00 x voltdom__decap_8 for 8 clocked cells; tech/decap.tcl asks 2 per clocked cell = 16
+```
 
 ## The macros
 

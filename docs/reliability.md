@@ -60,6 +60,74 @@ glitched with B, C, D high, its output must stay within the same 10 % of VDD of 
 `noise_h`, `noise_w`): a glitch up to 50 % of VDD and up to 1 ns wide on one off input leaves every dynamic cell's
 output correct at tt and ss; `make test` tries exactly that at tt; the cut-keeper copy must fail it on XS at one corner at least (it does at tt: 0.78 V; at ss it survives 0.825 V, 52 %).
 
-## Measured (full run, 2026-12-16)
+## Measured (full run, `make -j2 reliability`, 2026-12-16; 68 min at -j2 on a shared 8-core machine, load 20+)
 
-See the sections below (copied from `$(B)/reports/reliability.md` after `make reliability`).
+### Hold run to failure (10 ms, hot corners, nominal)
+
+| cell | ff | tt | ss | sf | fs |
+|---|---|---|---|---|---|
+| voltdom__srand4_1 | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) |
+| voltdom__sror4_1 | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) |
+| voltdom__xcnand4_1 | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | 363 ns, float XP (1.38 MHz) | >= 10 ms (< 50 Hz) |
+| voltdom__xcnor4_1 | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | >= 10 ms (< 50 Hz) | 363 ns, float XP (1.38 MHz) | >= 10 ms (< 50 Hz) |
+
+Cut-keeper copy (rail case, XS: the cut keeper's node) against the real cell (>= 10 ms):
+
+- ff: 3.77 ns (ratio >= 2.7e+06)
+- tt: 0.49 ns (ratio >= 2e+07)
+- ss: 0.25 ns (ratio >= 4e+07)
+- sf: 7.41 ns (ratio >= 1.3e+06)
+- fs: 0.20 ns (ratio >= 4.9e+07)
+
+Step size (`hold-steps`): PASS hold-steps ff 14 hold samples at largest step 1e-05 s agree with the run at 1e-06 s: hold times within 10 %, node voltages within 0.0010 V (<= 0.02 V)
+
+The project minimum clock moved from 1 MHz to **10 MHz** (bench/domino/limits.tcl `fmin`, with the reason there): XC's both-rails-floating case holds only 363 ns at sf 1.80 V 100 C (nominal lowest clock 1.38 MHz, 2.8 MHz with the 2x margin) and, under mismatch, 50 ns at 3 sigma in xcnor4_1 (10 MHz). SR cells hold every case past 10 ms at every corner (< 50 Hz); a design of SR cells only could run far slower.
+
+### Mismatch (200 samples per case)
+
+#### Hold under mismatch, sf_mm 1.80 V 100 C
+
+| cell | samples | hold time mean | sigma | worst | longest phase held at 3 sigma | lowest clock at 3 sigma | node min over the 50 ns phase: mean - 3 sigma |
+|---|---|---|---|---|---|---|---|
+| voltdom__srand4_1 | 200 | 0.0001 s | 3.4e-19 s | 0.0001 s | 0.0001 s | 5e+03 Hz | 1.728 V |
+| voltdom__sror4_1 | 200 | 0.0001 s | 3.4e-19 s | 0.0001 s | 0.0001 s | 5e+03 Hz | 1.798 V |
+| voltdom__xcnand4_1 | 200 | 2.88e-07 s | 2.18e-07 s | 4.48e-08 s | 1e-07 s | 5e+06 Hz | 1.583 V |
+| voltdom__xcnor4_1 | 200 | 2.92e-07 s | 1.98e-07 s | 3.2e-08 s | 5e-08 s | 1e+07 Hz | 1.537 V |
+
+#### Charge-sharing droop under mismatch
+
+| cell | node | corner | samples | droop mean V | sigma V | worst V | mean + 3 sigma V | limit V | glitch mean + 3 sigma V | limit V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| voltdom__srand4_1 | X | ss_mm 1.60 V 100 C | 200 | 0.1055 | 0.0076 | 0.1219 | 0.1283 | 0.400 | 0.0150 | 0.160 |
+| voltdom__sror4_1 | X | ss_mm 1.60 V 100 C | 200 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.400 | 0.0154 | 0.160 |
+| voltdom__xcnand4_1 | XP | ss_mm 1.60 V 100 C | 200 | 0.0157 | 0.0005 | 0.0169 | 0.0172 | 0.400 | 0.0037 | 0.160 |
+| voltdom__xcnand4_1 | XS | ss_mm 1.60 V 100 C | 200 | 0.2272 | 0.0173 | 0.2612 | 0.2791 | 0.400 | 0.0099 | 0.160 |
+| voltdom__xcnor4_1 | XP | ss_mm 1.60 V 100 C | 200 | 0.0157 | 0.0005 | 0.0171 | 0.0171 | 0.400 | 0.0038 | 0.160 |
+| voltdom__xcnor4_1 | XS | ss_mm 1.60 V 100 C | 200 | 0.2275 | 0.0178 | 0.2773 | 0.2810 | 0.400 | 0.0100 | 0.160 |
+
+
+### Input noise: largest glitch (V) on one off input that leaves the output correct, by glitch width
+
+| cell | node (pin) | corner | 50 ps | 100 ps | 200 ps | 500 ps | 1000 ps | limit |
+|---|---|---|---|---|---|---|---|---|
+| voltdom__srand4_1 | X (A) | tt 1.80 V 25 C | 1.800 | 1.800 | 1.491 | 1.252 | 1.181 | 0.900 V |
+| voltdom__sror4_1 | X (A) | tt 1.80 V 25 C | 1.631 | 1.364 | 1.167 | 1.041 | 0.998 | 0.900 V |
+| voltdom__xcnand4_1 | XP (A_N) | tt 1.80 V 25 C | 1.800 | 1.688 | 1.477 | 1.350 | 1.322 | 0.900 V |
+| voltdom__xcnand4_1 | XS (A) | tt 1.80 V 25 C | 1.800 | 1.800 | 1.800 | 1.800 | 1.800 | 0.900 V |
+| voltdom__xcnor4_1 | XP (A) | tt 1.80 V 25 C | 1.800 | 1.688 | 1.477 | 1.350 | 1.322 | 0.900 V |
+| voltdom__xcnor4_1 | XS (A_N) | tt 1.80 V 25 C | 1.800 | 1.800 | 1.800 | 1.800 | 1.800 | 0.900 V |
+| voltdom__xcnand4_1_cutkeeper | XP (A_N) | tt 1.80 V 25 C | 1.800 | 1.673 | 1.477 | 1.364 | 1.336 | 0.900 V |
+| voltdom__xcnand4_1_cutkeeper | XS (A) | tt 1.80 V 25 C | 1.505 | 1.238 | 1.027 | 0.865 | 0.780 | 0.900 V |
+| sky130_fd_sc_hd__nand4_1 | Y (A) | tt 1.80 V 25 C | 0.998 | 0.893 | 0.823 | 0.773 | 0.766 | 0.900 V |
+| voltdom__srand4_1 | X (A) | ss 1.60 V 100 C | 1.600 | 1.600 | 1.600 | 1.375 | 1.238 | 0.800 V |
+| voltdom__sror4_1 | X (A) | ss 1.60 V 100 C | 1.600 | 1.562 | 1.288 | 1.087 | 1.025 | 0.800 V |
+| voltdom__xcnand4_1 | XP (A_N) | ss 1.60 V 100 C | 1.600 | 1.600 | 1.575 | 1.375 | 1.325 | 0.800 V |
+| voltdom__xcnand4_1 | XS (A) | ss 1.60 V 100 C | 1.600 | 1.600 | 1.600 | 1.600 | 1.600 | 0.800 V |
+| voltdom__xcnor4_1 | XP (A) | ss 1.60 V 100 C | 1.600 | 1.600 | 1.575 | 1.375 | 1.325 | 0.800 V |
+| voltdom__xcnor4_1 | XS (A_N) | ss 1.60 V 100 C | 1.600 | 1.600 | 1.600 | 1.600 | 1.600 | 0.800 V |
+| voltdom__xcnand4_1_cutkeeper | XP (A_N) | ss 1.60 V 100 C | 1.600 | 1.600 | 1.575 | 1.375 | 1.337 | 0.800 V |
+| voltdom__xcnand4_1_cutkeeper | XS (A) | ss 1.60 V 100 C | 1.600 | 1.413 | 1.150 | 0.925 | 0.825 | 0.800 V |
+| sky130_fd_sc_hd__nand4_1 | Y (A) | ss 1.60 V 100 C | 1.075 | 0.938 | 0.825 | 0.744 | 0.719 | 0.800 V |
+
+
+Stated limit: 50 % of VDD up to 1 ns on every dynamic cell (least immune: sror4_1 X, 0.998 V = 55 % at tt, 64 % at ss). The kit's nand4_1 keeps its output within 10 % of VDD only up to 0.77 V (tt) / 0.72 V (ss) at 1 ns: by this measure the domino cells are the more immune, because their pull-down needs the glitch to discharge a held node through a keeper; the static gate passes any glitch on to its output at once.
