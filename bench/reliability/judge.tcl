@@ -109,7 +109,6 @@ switch $part {
         set byc {}
         foreach r $rs { if {[lindex $r 4] ne "-"} { dict lappend byc [lindex $r 0] $r } }
         dict for {cell lines} $byc {
-            if {[string match *_cutkeeper $cell]} continue
             # a sample of the cell: its worst node/case (the lowest minimum per phase, the shortest hold)
             set bys {}
             foreach r $lines { dict lappend bys [lindex $r 11] $r }

@@ -4,6 +4,11 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 `UNMET.md` holds a row, so these are development versions.
 
 ## 0.3.0 (in progress)
+- Reliability that measures (issue 12, `mk/reliability.mk`, `bench/reliability`, docs/reliability.md, docs/droop.md):
+  keeper hold run to failure (10 ms, five hot corners, XC's both-rails-floating case), 200-sample mismatch runs on
+  the kit's `*_mm` corners for hold and charge-sharing droop, input-noise curves beside the kit nand4_1, decap sized
+  on the block's grid model (`tech/decap.tcl`, `bench/droop/row.tcl`). The stated minimum clock is now 10 MHz (XC's
+  floating case); the noise limit 50 % of VDD up to 1 ns. Keeper hold left bench/domino.
 - `UNMET.md`: the one list of figures not yet met, printed by `.ci/run`.
 - LICENSE (Apache-2.0, as the SKY130 kit), VERSION, this changelog.
 - `platform/voltdom`: an OpenROAD-flow-scripts platform; `make orfs` (in `make test`) routes the showcase with it

@@ -15,7 +15,9 @@ Decap and supply droop: docs/droop.md.
 | input noise | the stated limit tried at tt 1.80 V 25 C | curves at tt 1.80 V 25 C and ss 1.60 V 100 C, 4 search rounds |
 | decap (docs/droop.md) | the figure and no decap, one row | sweep 0..8 per stage, every macro's row; each macro's decap |
 
-Results: `$(B)/results/rel-*.res` (test), `$(B)/results/relfull-*.res` and `$(B)/reports/reliability.md` (full);
+Cost (2026-12-16, shared machine, load 20+): the reduced checks take 162 s on 2 cores (`taskset -c 0,1 make -j2
+reliability-quick` from clean bench folders); the full run 68 min at -j2 (`make -j2 reliability`; the XC mismatch
+hold sessions, 33 min each, dominate). Results: `$(B)/results/rel-*.res` (test), `$(B)/results/relfull-*.res` and `$(B)/reports/reliability.md` (full);
 `reports/cells.md` carries each cell's hold time, lowest clock and mismatch-worst droop.
 
 ## Hold run to failure (`hold.tcl`)
