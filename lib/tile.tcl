@@ -667,11 +667,9 @@ namespace eval tile {
         source [file join $here .. tech decap.tcl]
         set unit [dict get $vd::decap cell]
         set clocked 0; set dc 0.0
-        dict for {n v} $insts {
-            set cell [lindex $v 0]
-            if {[dict exists [lef $cell] pin,CLK] && ![string match sky130_* $cell]} { incr clocked }
-            if {[string match *decap* $cell]} { set dc [expr {$dc + [width $cell] / [width $unit]}] }
-        }
+        dict for {n v} $insts { set cell [lindex $v 0]; if {![string match sky130_* $cell] && [dict exists [lef $cell] pin,CLK]} { incr clocked } }
+        # (a macro of kit cells has no clocked voltdom cell: the unit's LEF is not read, it may not be built)
+        if {$clocked} { dict for {n v} $insts { set cell [lindex $v 0]; if {[string match *decap* $cell]} { set dc [expr {$dc + [width $cell] / [width $unit]}] } } }
         set fp [open $file w]
         puts $fp "clocked $clocked decap [format %.2f $dc] need [expr {$clocked * [dict get $vd::decap per_stage]}] unit $unit"
         close $fp
