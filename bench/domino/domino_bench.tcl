@@ -1,6 +1,6 @@
 # Domino cell benches on extracted netlists: function (16 words through precharge and evaluation, against
-# the Verilog model), charge sharing (worst stack sequence) and keeper hold (longest evaluation phase).
-# Usage: tclsh domino_bench.tcl MODE CORNER VDD TEMP OUTDIR NETLIST...   MODE: func | hold
+# the Verilog model) and charge sharing (worst stack sequence).
+# Usage: tclsh domino_bench.tcl MODE CORNER VDD TEMP OUTDIR NETLIST...   MODE: func (keeper hold: bench/reliability)
 # Writes OUTDIR/<mode>_<corner>.sp, runs one ngspice session (models loaded once), writes .res lines.
 
 source [file join [file dirname [info script]] netlist.tcl]
@@ -18,134 +18,13 @@ set T      4e-9   ;# clock period of the function and charge-sharing runs (250 M
 set tr     50e-12 ;# clock and input edge time
 set cload  $lim(cload)
 
-# PWL text of a domino input: low while the clock precharges (as a domino or dual-rail stage delivers it),
-# rising to vals[k] (0/1) at the evaluating edge of cycle k and falling back at the next precharge.
-proc pwl {vals period vdd tr} {
-    set pts "0 0"
-    set k 0
-    foreach v $vals {
-        set te [expr {$k * $period + $period / 2}]; set t1 [expr {($k + 1) * $period}]
-        set hi [expr {$v * $vdd}]
-        append pts " $te 0 [expr {$te + $tr}] $hi $t1 $hi [expr {$t1 + $tr}] 0"
-        incr k
-    }
-    return "PWL($pts)"
-}
-
-# Clock: low (precharge) in the first half of each cycle, high (evaluate) in the second.
-proc clock_pwl {ncyc period vdd tr} {
-    set pts "0 0"
-    for {set k 0} {$k < $ncyc} {incr k} {
-        set t [expr {$k * $period}]
-        append pts " [expr {$t + $period/2}] 0 [expr {$t + $period/2 + $tr}] $vdd"
-        append pts " [expr {$t + $period}] $vdd [expr {$t + $period + $tr}] 0"
-    }
-    return "PWL($pts)"
-}
-
-# Primary inputs of a cell: input ports without the _N of a dual-rail complement.
-proc primaries {c clk outs} {
-    set p {}
-    foreach port [dict get $c ports] {
-        if {$port in [list $clk VPWR VGND VPB VNB {*}$outs] || [string match *_N $port]} continue
-        lappend p $port
-    }
-    return [lsort $p]
-}
-proc value_of {pin word prims} {
-    set base [regsub {_N$} $pin ""]
-    set v [expr {($word >> [lsearch $prims $base]) & 1}]
-    expr {[string match *_N $pin] ? 1 - $v : $v}
-}
-
-# Expected outputs after evaluation, from the cell's Verilog model run in Icarus (one word per line).
-proc verilog_expect {cellname prims outs clk ports} {
-    global top outdir
-    # the cell's own model; hand-made bench cases keep theirs beside them in tests/cases/
-    set v $top/cells/$cellname/$cellname.v
-    if {![file exists $v]} { set v $top/tests/cases/$cellname.v }
-    # (a work-in-progress cell outside cells/ brings its model beside its netlist: wip/<cell>/share.sh)
-    if {![file exists $v] && [info exists ::model_dir]} { set v $::model_dir/$cellname.v }
-    set tb "`timescale 1ns/1ps\nmodule tb;\n  supply1 VPWR, VPB; supply0 VGND, VNB;\n  reg $clk;\n"
-    foreach p $ports { if {$p ni [list $clk VPWR VGND VPB VNB {*}$outs]} { append tb "  reg $p;\n" } }
-    append tb "  wire [join $outs {, }];\n  $cellname dut([join [lmap p $ports {string cat . $p ( $p )}] {, }]);\n"
-    append tb "  integer k;\n  initial begin\n    for (k = 0; k < [expr {1 << [llength $prims]}]; k = k + 1) begin\n"
-    set i 0
-    foreach p $prims { append tb "      $p = k\[$i\];\n"; incr i }
-    foreach p $ports { if {[string match *_N $p] && $p ni $outs} { append tb "      $p = ~[regsub {_N$} $p {}];\n" } }
-    append tb "      $clk = 0; #5; $clk = 1; #5;\n      \$display(\"%0d[string repeat { %b} [llength $outs]]\", k, [join $outs {, }]);\n"
-    append tb "    end\n  end\nendmodule\n"
-    set f $outdir/tb_$cellname.v
-    set fp [open $f w]; puts $fp $tb; close $fp
-    exec iverilog -o $outdir/tb_$cellname.vvp $f $v
-    set exp {}
-    foreach line [split [exec vvp -n $outdir/tb_$cellname.vvp] \n] {
-        if {[regexp {^(\d+) (.*)$} $line -> k bits]} { dict set exp $k [lmap b [split [string trim $bits] " "] {expr {$b eq "1"}}] }
-    }
-    return $exp
-}
-
-# The two input words of the worst charge-sharing sequence for a node whose pull-down levels are lv:
-# word 0 turns the top device off and the rest on (inner nodes discharge), word 1 all on but the bottom
-# (they share the node's charge). A single parallel level has no inner node: both words turn it off.
-proc share_words {lv prims} {
-    set on0 {}; set on1 {}; set i 0
-    foreach level $lv {
-        foreach g $level {
-            if {[llength $lv] > 1} {
-                dict set on0 $g [expr {$i > 0}]
-                dict set on1 $g [expr {$i < [llength $lv] - 1}]
-            } else { dict set on0 $g 0; dict set on1 $g 0 }
-        }
-        incr i
-    }
-    set words {}
-    foreach on [list $on0 $on1] {
-        set w 0
-        dict for {g v} $on {
-            set b [lsearch $prims [regsub {_N$} $g ""]]
-            if {([string match *_N $g] ? 1 - $v : $v)} { set w [expr {$w | (1 << $b)}] }
-        }
-        lappend words $w
-    }
-    return $words
-}
-
-# A plain stack: every level's gates are distinct inputs, each input (counting both rails as one) at one level
-# only. Its worst sequence is share_words'; any other network is searched (share_search.tcl).
-proc simple_stack {lv} {
-    set all [concat {*}$lv]
-    expr {[llength [lsort -unique [lmap g $all {regsub {_N$} $g ""}]]] == [llength $all]}
-}
-# The charge-sharing sequences of node x driving output o: {how {words ...} ...}, the first the stated worst one.
-# A plain stack has share_words' two words. Any other network: the switch-level search's sequences (every one
-# with its highest score), and (func mode, all=1) every pair of words whose second leaves o low, each simulated,
-# so the search is checked against the circuit.
-proc share_seqs {c x o clk prims outs exp lv {all 0}} {
-    if {[simple_stack $lv]} { return [list "stack [join $lv /]" [share_words $lv $prims]] }
-    set i [lsearch $outs $o]
-    set low {}
-    dict for {k e} $exp { if {![lindex $e $i]} { lappend low $k } }
-    lassign [share::search $c $x $clk $prims $low] score seqs
-    set out {}
-    foreach words $seqs { lappend out "switch-level worst, $score inner terminals" $words }
-    if {$all} {
-        foreach w0 [lsort -integer [dict keys $exp]] { foreach w1 $low {
-            if {[list $w0 $w1] ni $seqs} { lappend out "pair" [list $w0 $w1] }
-        } }
-    }
-    return $out
-}
-# A word as its inputs: "A=1 B=0"
-proc word_text {w prims} { join [lmap p $prims {string cat $p = [value_of $p $w $prims]}] " " }
+source [file join [file dirname [info script]] seq.tcl]
 
 set deck "* voltdom domino bench: $mode at $corner, ${vdd} V, ${temp} C (generated)\n"
 append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n"
 append deck "Vdd vdd 0 $vdd\n"
 set meas {}          ;# list of {name check-kind cell detail}
 set tstop 0
-set tlong 0          ;# hold: the latest start of a long evaluation phase
-set ics {}
 
 foreach file $netlists {
     set c [nl::read $file]
@@ -225,74 +104,10 @@ foreach file $netlists {
             }
         }
         set tstop [expr {max($tstop, $n * $T)}]
-    } else {
-        # Keeper hold at the lowest clock: one short cycle discharges the node's inner stack nodes, then
-        # the longest evaluation phase starts with the worst charge-sharing word, so no pull-down path
-        # conducts but the node is disturbed at once. Off inputs sit at the glitch limit (the highest
-        # low level the library allows: most leakage). The keeper must hold the node above hold_thr
-        # and restore it to hold_restore of VDD by the end of the phase. In XC the opposite rail
-        # discharges in that phase, which turns the keeper on.
-        foreach x $dyn o $outs {
-            set lv [nl::stack $c $x $clk]
-            # (the model's outputs are read only for a searched network: damaged copies have no model)
-            set exp [expr {[simple_stack $lv] ? {} : [verilog_expect $cell $prims $outs $clk [dict get $c ports]]}]
-            set group {}; set j 0
-            foreach {how words} [share_seqs $c $x $o $clk $prims $outs $exp $lv] {
-                # the short cycles of the sequence (one for a plain stack), then the long evaluation from t1
-                set L [llength $words]
-                set t1 [expr {($L - 1) * $T + $T / 2}]   ;# start of the long evaluation
-                set tlong [expr {max($tlong, $t1)}]
-                set tag h_${cell}_$o[expr {$j ? "_$j" : ""}]
-                append deck [inst $tag $c]
-                set ck "0 0"
-                for {set k 0} {$k < $L - 1} {incr k} {
-                    set t0 [expr {$k * $T}]
-                    append ck " [expr {$t0 + $T/2}] 0 [expr {$t0 + $T/2 + $tr}] $vdd [expr {$t0 + $T}] $vdd [expr {$t0 + $T + $tr}] 0"
-                }
-                append deck "V${tag}_clk ${tag}_$clk 0 PWL($ck $t1 0 [expr {$t1 + $tr}] $vdd)\n"
-                foreach p [dict get $c ports] {
-                    if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
-                    set lo [expr {$lim(glitch) * $vdd}]
-                    set pts "0 $lo"
-                    for {set k 0} {$k < $L - 1} {incr k} {
-                        set t0 [expr {$k * $T}]
-                        set v [expr {[value_of $p [lindex $words $k] $prims] ? $vdd : $lo}]
-                        append pts " [expr {$t0 + $T/2}] $lo [expr {$t0 + $T/2 + $tr}] $v [expr {$t0 + $T}] $v [expr {$t0 + $T + $tr}] $lo"
-                    }
-                    set v1 [expr {[value_of $p [lindex $words end] $prims] ? $vdd : $lo}]
-                    append deck "V${tag}_$p ${tag}_$p 0 PWL($pts $t1 $lo [expr {$t1 + $tr}] $v1)\n"
-                }
-                foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
-                # A gate connected to nothing but gates (a cut wire) floats: start it at its worst value.
-                foreach {node val} [nl::floating_gates $c $vdd] { lappend ics "v(x$tag.$node)=$val" }
-                set m [string tolower $tag]
-                set thr [expr {$lim(hold_thr) * $vdd}]
-                set tend [expr {$t1 + 1.0 / (2 * $lim(fmin))}]
-                append deck ".meas tran ${m}_tfail WHEN v(x$tag.$x)=$thr FALL=1 TD=$t1\n"
-                append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=$t1 TO=$tend\n"
-                append deck ".meas tran ${m}_vx FIND v(x$tag.$x) AT=$tend\n"
-                append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=$tend\n"
-                lappend group [list ${m} hold $cell "$x ($o)[expr {[simple_stack $lv] ? "" : " after [join [lmap w $words {word_text $w $prims}] { -> }]"}]" $t1]
-                incr j
-            }
-            # one line per node: the sequence that leaves it lowest (a searched network may have several)
-            lappend meas [expr {[llength $group] == 1 ? [lindex $group 0] : [list $group holdgroup $cell "$x ($o)"]}]
-        }
-
     }
 }
 # one analysis for every cell in the deck
-if {$mode eq "func"} {
-    append deck ".tran 20p $tstop\n"
-} else {
-    if {[llength $ics]} { append deck ".ic [join $ics]\n" }
-    # The long run takes steps of up to 2 ns, but the short cycle and the charge-sharing hit need
-    # picoseconds: a source with a corner every 10 ps until 10 ns into the long phase holds the step
-    # down there (ngspice stops at every PWL corner).
-    set pts "0 0"
-    for {set i 1} {$i < 100 * ($tlong + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
-    append deck "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n.tran 1n $lim(hold_tstop) 0 2n\n"
-}
+append deck ".tran 20p $tstop\n"
 # one thread: make's -j gives each session one core (ngspice's default is two OpenMP threads)
 append deck ".options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.end\n"
 set spfile $outdir/${mode}_$corner.sp
@@ -351,25 +166,6 @@ foreach m $meas {
             continue
         }
         glitch { set v [get $name]; set ok [expr {$v ne "" && $v < $gl}]; set why "$detail: [format %.3f [expr {$v eq {} ? -1 : $v}]] V < $gl" }
-        holdgroup {
-            set worst ""; set ng [llength $name]
-            foreach g $name {
-                set xm [get [lindex $g 0]_xmin]
-                if {$worst eq "" || $xm eq "" || ($wx ne "" && $xm < $wx)} { set worst $g; set wx $xm }
-            }
-            lassign $worst name kind cell detail t1
-            set detail "$detail (the lowest of $ng sequences of equal switch-level score)"
-        }
-    }
-    switch $kind {
-        hold {
-            set tf [get ${name}_tfail]; set vx [get ${name}_vx]; set ym [get ${name}_ymax]; set xm [get ${name}_xmin]
-            set th [expr {$tf eq "" ? $lim(hold_tstop) - $t1 : $tf - $t1}]
-            set fmin [expr {1.0 / (2 * $th)}]
-            set ok [expr {$xm ne "" && $xm > $lim(hold_thr) * $vdd && $vx ne "" && $vx > $lim(hold_restore) * $vdd && $ym ne "" && $ym < $gl}]
-            set f3 {x {expr {$x eq {} ? {?} : [format %.3f $x]}}}
-            set why "$detail: above [mv [expr {$lim(hold_thr) * $vdd}]] V for [format %.3g $th] s ([expr {$tf eq {} ? {whole run, } : {}}]lowest clock [format %.3g $fmin] Hz); in the [format %g [expr {0.5e9 / $lim(fmin)}]] ns phase min [apply $f3 $xm] V, end [apply $f3 $vx] V > [mv [expr {$lim(hold_restore) * $vdd}]], output max [apply $f3 $ym] V < $gl"
-        }
     }
     if {$kind in {pre lo hi}} {
         dict lappend func $cell [list $ok $why]
