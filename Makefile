@@ -97,9 +97,14 @@ $(R)/drc_magic-%.res: $(B)/mag/%.mag $(B)/mag/voltdom__tap_1.mag scripts/drc_mag
 	@t=$$(date +%s); scripts/check.sh drc_magic $*; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check drc_magic $*
 $(R)/drc_klayout-%.res: $(R)/drc_magic-%.res scripts/drc_klayout.sh
 	@t=$$(date +%s); scripts/check.sh drc_klayout $*; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check drc_klayout $*
+# The schematic LVS compares with: cells/<folder>/<cell>.spice, or <cell>.footless.spice when the cells are built
+# footless (FOOTED=0 on make's command line or VD_FOOTED=0 in the environment) and the cell has one (a dynamic
+# cell without it is compared with its footed schematic, and fails)
+FOOTLESS := $(filter 0,$(or $(FOOTED),$(VD_FOOTED)))
+lvs_sch = cells/$(call folder_of,$(1))/$(1)$(if $(and $(FOOTLESS),$(wildcard cells/$(call folder_of,$(1))/$(1).footless.spice)),.footless).spice
 .SECONDEXPANSION:
-$(R)/lvs-%.res: $(B)/spice/%.lvs.spice $$(wildcard cells/$$(call folder_of,$$*)/$$*.spice) scripts/check.sh scripts/schematic.tcl tech/domino.tcl
-	@t=$$(date +%s); scripts/check.sh lvs $* cells/$(call folder_of,$*)/$*.spice; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check lvs $*
+$(R)/lvs-%.res: $(B)/spice/%.lvs.spice $$(wildcard $$(call lvs_sch,$$*)) scripts/check.sh scripts/schematic.tcl tech/domino.tcl
+	@t=$$(date +%s); scripts/check.sh lvs $* $(call lvs_sch,$*); scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check lvs $*
 $(R)/drc_magic-array.res: $(B)/drc/voltdom_array.magic.rpt
 	@t=$$(date +%s); scripts/array_res.sh magic; scripts/progress.sh cell-checks $(words $(CHECK_RES)) $$t check drc_magic array
 $(R)/drc_klayout-array.res: $(ARRAY) scripts/drc_klayout.sh

@@ -61,9 +61,13 @@ namespace eval xc4 {
         set ntop [expr {$yn + max($inw, $fw)}]                ;# highest ndiff edge of the left block
         if {$ntop > 0.79 + 1e-6} { vd::fail inv_n_w "ndiff top $ntop above 0.79" }
         set ypad [r5 [expr {$ntop + 0.355}]]                  ;# poly row: contacts and the bars joining gate pairs
-        set yC [r5 [expr {$ypad + 0.30}]]                     ;# right block contact levels (above the met1 stubs; pads 0.21 above the poly jogs)
+        # li1 bus of the pull-down drains: 0.17 above the li1 of their diffusion contacts (0.02 above the diffusion)
+        set ybus [r5 [expr {$yn + $dw + 0.02 + 0.17 + 0.085}]]
+        # right block contact levels: pads 0.21 above the poly jogs, and the pins' li1 (0.165 below the lower
+        # contact) 0.17 above the drain bus
+        set yC [r5 [expr {max($ypad + 0.30, $ybus + 0.085 + 0.17 + 0.165)}]]
         set yD [r5 [expr {$yC + 0.54}]]
-        set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525; set ystub 0.88
+        set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525
 
         # --- pFET strip: devices {role w l leftnet rightnet} ---
         set pdev [list [list invP $ipw $L $yp VPWR]]
@@ -220,7 +224,6 @@ namespace eval xc4 {
         }
         # met1 contacts: XS and XP drains raised on li stubs above the F track; F on the diffusion contacts
         # (mcon li1 pad horizontal: its top stays 0.175 below the input pins' li1)
-        foreach j {0 5 7} { vd::rect locali [expr {$r($j)-0.085}] [expr {$yn+0.3}] [expr {$r($j)+0.085}] [expr {$ystub+0.085}]; vd::mcon $r($j) $ystub h }
         set fcols [list $r(4) $r(6) $r(8)]
         set xF [expr {$gF + 0.22}]
         if {$footed} {
@@ -248,15 +251,23 @@ namespace eval xc4 {
         set yXT [expr {[vd::tmpl height] - 0.24 - 0.14 - 0.07}]
         vd::m1 $xXP $ypad $xv $ypad $xv $yXT $xpe $yXT                       ;# XP: contact, pFET drains,
         # (the lower contact 0.07 above the stub: its pad keeps m1.2 from the F pad on the last column)
-        set ydl [expr {$ystub + 0.07}]
-        vd::li $xpe $ydl $xpe $yXT                                            ;#     li1 drop at the right end,
-        vd::m1 $xpe $ystub $r(5) $ystub                                       ;#     pull-down drains
-        foreach y [list $ydl [expr {$yXT - 0.075}]] {
-            vd::rect locali [expr {$xpe-0.085}] [expr {$y-0.165}] [expr {$xpe+0.085}] [expr {$y+0.165}]
-            vd::rect mcon   [expr {$xpe-0.085}] [expr {$y-0.085}] [expr {$xpe+0.085}] [expr {$y+0.085}]
-            vd::rect metal1 [expr {$xpe-0.115}] [expr {$y-0.145}] [expr {$xpe+0.115}] [expr {$y+0.145}]
-        }
-        vd::m1 $xsfirst $yXS $xsv $yXS $xsv $ystub $r(0) $ystub               ;# XS: pFET drains to series stack top
+        # The pull-down drains join their nodes in li1 on a bus at ybus, between the diffusion contacts' li1 and
+        # the input pins: no cell met1 in the input band (y 0.52..1.86) over the pull-down, so the router has
+        # the met1 tracks there for the pins' landings and jogs (docs/block.md)
+        vd::li $r(5) $ybus $xpe $ybus                                         ;#     pull-down drains (li1 bus),
+        foreach j {5 7} { vd::li $r($j) [expr {$yn + 0.2}] $r($j) $ybus }
+        vd::li $xpe $ybus $xpe $yXT                                           ;#     li1 drop at the right end
+        set y [expr {$yXT - 0.075}]
+        vd::rect locali [expr {$xpe-0.085}] [expr {$y-0.165}] [expr {$xpe+0.085}] [expr {$y+0.165}]
+        vd::rect mcon   [expr {$xpe-0.085}] [expr {$y-0.085}] [expr {$xpe+0.085}] [expr {$y+0.085}]
+        vd::rect metal1 [expr {$xpe-0.115}] [expr {$y-0.145}] [expr {$xpe+0.115}] [expr {$y+0.145}]
+        vd::m1 $xsfirst $yXS $xsv $yXS                                        ;# XS: pFET drains, then li1 down
+        # (mcon pad 0.23 high: it keeps 0.14 from the ys pin's met1 pocket pad below)
+        vd::rect locali [expr {$xsv-0.085}] [expr {$yXS-0.085}] [expr {$xsv+0.085}] [expr {$yXS+0.085}]
+        vd::rect mcon   [expr {$xsv-0.085}] [expr {$yXS-0.085}] [expr {$xsv+0.085}] [expr {$yXS+0.085}]
+        vd::rect metal1 [expr {$xsv-0.145}] [expr {$yXS-0.115}] [expr {$xsv+0.145}] [expr {$yXS+0.115}]
+        vd::li $xsv $yXS $xsv $ybus $r(0) $ybus                               ;#     to the series stack top
+        vd::li $r(0) [expr {$yn + 0.2}] $r(0) $ybus
         vd::m1 $xXSp $yXS $xXSp $ypad                                         ;#     and to the keeper/inverter gates
         vd::node XS metal1 $xsv $yXS
         vd::node XP metal1 $xv $yXP
@@ -269,7 +280,7 @@ namespace eval xc4 {
         # block, so its li1 lies in a met1 pocket; OpenROAD's pin access finds no mcon landing there
         # ([DRT-0073]). The pin is offered on met1 too: an mcon and a met1 pad filling the pocket (0.17 from
         # the F and XS tracks, 0.175 from the XS drop at x 3.24), which Magic's LEF writer adds to the pin.
-        set yb [expr {$yF + 0.07 + 0.17}]; set yt [expr {$yXS - 0.07 - 0.17}]
+        set yb [expr {$yF + 0.07 + 0.17}]; set yt [expr {$yXS - 0.115 - 0.14}]
         vd::mcon $cN [r5 [expr {($yb + $yt) / 2.0}]]
         vd::rect metal1 [expr {$cN-0.145}] $yb [expr {$cN+0.145}] $yt
         vd::finish "CORE"
