@@ -28,38 +28,57 @@ source [file join [file dirname [info script]] .. .. tech domino.tcl]
 namespace eval xc4 {
     proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }   ;# snap to the 0.005 grid
 
+    # Fingers of one device of width W: the fewest n with W/n on the grid and within 0.42..wmax.
+    proc nfold {key W wmax} {
+        for {set n 1} {$n <= 8} {incr n} {
+            set f [expr {$W / double($n)}]
+            if {$f > $wmax + 1e-6} continue
+            if {$f < [vd::rule w_min] - 1e-6} break
+            if {abs([r5 $f] * $n - $W) > 1e-6} continue
+            return $n
+        }
+        vd::fail $key "$W cannot be drawn as equal fingers of 0.42..$wmax on the 0.005 grid"
+    }
+
     # cell: name; ser: gates of the series stack from XS down to F; par: gates of the parallel fingers;
-    # ys/yp: output pins driven from XS/XP.
-    proc draw {cell ser par ys yp} {
+    # ys/yp: output pins driven from XS/XP; drive: 1, 2 (widths vd::dsize <key> drive).
+    proc draw {cell ser par ys yp {drive 1}} {
         set cut [expr {[info exists ::env(VD_CUT_KEEPER)] && $::env(VD_CUT_KEEPER) eq "1"}]
         if {$cut} { set cell ${cell}_cutkeeper }
         set vd::cell $cell   ;# so size errors name the cell
-        set kw [vd::dsize xc_keeper_w]; set kl [vd::dsize xc_keeper_l]
-        set pw [vd::dsize pre_w];    set fw [vd::dsize foot_w]
-        set dw [vd::dsize pd_w];     set inw [vd::dsize inv_n_w]; set ipw [vd::dsize inv_p_w]
+        set d $drive
+        set kw [vd::dsize xc_keeper_w $d]; set kl [vd::dsize xc_keeper_l $d]
+        set pw [vd::dsize pre_w $d];    set fw [vd::dsize foot_w $d]
+        set dw [vd::dsize pd_w $d];     set inw [vd::dsize inv_n_w $d]; set ipw [vd::dsize inv_p_w $d]
         set footed [vd::dsize footed]
         set L 0.15
         set yn [vd::tmpl ndiff_y]; set yp_top [vd::tmpl pdiff_top]; set H [vd::tmpl height]
         # widest single pFET finger: pdiff bottom no lower than nwell_y + 0.31 (the generator's well, 1.44)
         set wmax [expr {$yp_top - [vd::tmpl nwell_y] - 0.31}]
-        foreach {k v} [list pre_w $pw inv_p_w $ipw] {
-            if {$v > $wmax + 1e-6} { vd::fail $k "$v above $wmax: one pFET finger must keep pdiff above y 1.44" }
-        }
-        # the inverter pFETs sit at the cell ends: their psdm must stay 0.38 (psdm.1) from a tap's ptap implant
-        # (top at y 1.065), so pdiff no lower than 1.57
-        if {$ipw > 0.53 + 1e-6} { vd::fail inv_p_w "$ipw above 0.53: an end pFET's psdm would come within 0.38 of a tap's psdm" }
-        set kf 1
-        if {$kw > $wmax + 1e-6} {
-            set kf 2
-            if {$kw / 2.0 < [vd::rule w_min] - 1e-6 || $kw / 2.0 > $wmax + 1e-6} {
-                vd::fail xc_keeper_w "$kw: one finger holds at most $wmax, two fingers need 2 x 0.42 .. 2 x $wmax"
+        # widest nFET finger of the left block: ndiff top 0.34 below the nwell (0.79)
+        set nmax [expr {[vd::tmpl nwell_y] - [vd::rule diff_nwell] - $yn}]
+        # Every device is folded into equal fingers that fit the row (nfold). The inverter pFETs sit at the cell
+        # ends: their psdm must stay 0.38 (psdm.1) from a tap's ptap implant (top at y 1.065), so pdiff no lower
+        # than 1.57 (a finger at most 0.53); each inverter's nFET fingers sit under its pFET fingers (same count).
+        set ni 0
+        for {set n 1} {$n <= 8} {incr n} {
+            set ok 1
+            foreach {W m} [list $ipw 0.53 $inw $nmax] {
+                set f [expr {$W / double($n)}]
+                if {$f > $m + 1e-6 || $f < [vd::rule w_min] - 1e-6 || abs([r5 $f] * $n - $W) > 1e-6} { set ok 0 }
             }
-            if {abs([r5 [expr {$kw / 2.0}]] * 2 - $kw) > 1e-6} { vd::fail xc_keeper_w "$kw: half width off the grid" }
+            if {$ok} { set ni $n; break }
         }
+        if {!$ni} { vd::fail inv_p_w "inverter $ipw/$inw: no finger count gives equal fingers (pFET <= 0.53, nFET <= $nmax)" }
+        if {$ni > 2} { vd::fail inv_p_w "inverter in $ni fingers: the floor plan joins at most two (one output column)" }
+        set kf [nfold xc_keeper_w $kw $wmax]
+        set pf [nfold pre_w $pw $wmax]
+        set ff [nfold foot_w $fw $nmax]
+        if {$ff > $pf} { vd::fail foot_w "$fw needs $ff fingers, more than the $pf precharge fingers it sits under" }
         if {$kl > 0.5 + 1e-6} { vd::fail xc_keeper_l "$kl above 0.5 (floor plan checked to 0.5)" }
-        set kfw [r5 [expr {$kw / $kf}]]
-        set ntop [expr {$yn + max($inw, $fw)}]                ;# highest ndiff edge of the left block
-        if {$ntop > 0.79 + 1e-6} { vd::fail inv_n_w "ndiff top $ntop above 0.79" }
+        set kfw [r5 [expr {$kw / $kf}]]; set pfw [r5 [expr {$pw / $pf}]]; set ffw [r5 [expr {$fw / $ff}]]
+        set ipf [r5 [expr {$ipw / $ni}]]; set inf [r5 [expr {$inw / $ni}]]
+        set ntop [expr {$yn + max($inf, $ffw)}]                ;# highest ndiff edge of the left block
         set ypad [r5 [expr {$ntop + 0.355}]]                  ;# poly row: contacts and the bars joining gate pairs
         # li1 bus of the pull-down drains: 0.17 above the li1 of their diffusion contacts (0.02 above the diffusion)
         set ybus [r5 [expr {$yn + $dw + 0.02 + 0.17 + 0.085}]]
@@ -69,12 +88,35 @@ namespace eval xc4 {
         set yD [r5 [expr {$yC + 0.54}]]
         set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525
 
-        # --- pFET strip: devices {role w l leftnet rightnet} ---
-        set pdev [list [list invP $ipw $L $yp VPWR]]
-        if {$kf == 1} { lappend pdev [list KS $kw $kl VPWR XS] } else { lappend pdev [list KS $kfw $kl VPWR XS] [list KS $kfw $kl XS VPWR] }
-        lappend pdev [list preS $pw $L XS VPWR] [list preP $pw $L VPWR XP]
-        if {$kf == 1} { lappend pdev [list KP $kw $kl XP VPWR] } else { lappend pdev [list KP $kfw $kl VPWR XP] [list KP $kfw $kl XP VPWR] }
-        lappend pdev [list invS $ipw $L VPWR $ys]
+        # --- pFET strip: devices {role w l leftnet rightnet}, each folded into its fingers; a device starts on
+        # the net that lets it share a column with its neighbours (fewest splits, looking one device ahead) ---
+        set roles [list invP $ni $ipf $L [list $yp VPWR] KS $kf $kfw $kl {VPWR XS} preS $pf $pfw $L {XS VPWR} \
+                        preP $pf $pfw $L {VPWR XP} KP $kf $kfw $kl {XP VPWR} invS $ni $ipf $L [list VPWR $ys]]
+        set pdev {}
+        set pend ""
+        set nr [expr {[llength $roles] / 5}]
+        for {set k 0} {$k < $nr} {incr k} {
+            lassign [lrange $roles [expr {5*$k}] [expr {5*$k+4}]] rl n w l nets
+            set nxt [expr {$k + 1 < $nr ? [lindex $roles [expr {5*$k+9}]] : {}}]
+            if {$rl eq "invP"} {
+                set s [expr {$n % 2 ? $yp : "VPWR"}]   ;# an even inverter has its output column in the middle
+            } else {
+                set best ""
+                foreach c [list $pend {*}$nets] {
+                    if {$c ni $nets} continue
+                    set o [lindex $nets [expr {1 - [lsearch $nets $c]}]]
+                    set e [expr {$n % 2 ? $o : $c}]
+                    set cost [expr {($c ne $pend) + ($nxt ne "" && $e ni $nxt)}]
+                    if {$best eq "" || $cost < $bc} { set best $c; set bc $cost }
+                }
+                set s $best
+            }
+            set o [lindex $nets [expr {1 - [lsearch $nets $s]}]]
+            for {set f 0} {$f < $n} {incr f} {
+                if {$f % 2} { lappend pdev [list $rl $w $l $o $s] } else { lappend pdev [list $rl $w $l $s $o] }
+            }
+            set pend [expr {$n % 2 ? $o : $s}]
+        }
         # damaged copy: the cut keeper's gate must end 0.21 above the XP poly row; when its end cap comes lower
         # (a single finger wider than about 0.54), the strip splits after invP so the XP contact sits beside it
         set cutsplit [expr {$cut && $yp_top - $kfw - 0.13 - ($ypad + 0.165) < 0.21 - 1e-6}]
@@ -83,8 +125,8 @@ namespace eval xc4 {
         set x 0.28
         set prev {}
         set i 0
-        foreach d $pdev {
-            lassign $d rl w l ln rn
+        foreach dv $pdev {
+            lassign $dv rl w l ln rn
             if {$prev ne ""} {
                 lassign $prev w0 l0 prn
                 if {!($prn eq $ln && abs($w0 - $w) < 1e-6) || ($rl eq "KS" && $prev_rl eq "invP" && $cutsplit)} {
@@ -99,7 +141,7 @@ namespace eval xc4 {
                 lappend cols [list $x $ln [expr {$yp_top - $w}]]
             }
             set g($i) [r5 [expr {$x + 0.145 + $l / 2.0}]]
-            set role($i) $rl; set pwa($i) $w; set pl($i) $l
+            set role($i) $rl; set pwa($i) $w; set pl($i) $l; set lnet($i) $ln; set rnet($i) $rn
             set x [r5 [expr {$g($i) + $l / 2.0 + 0.145}]]
             lappend cols [list $x $rn [expr {$yp_top - $w}]]
             set prev [list $w $l $rn]; set prev_rl $rl
@@ -109,51 +151,88 @@ namespace eval xc4 {
         set xlast $x
         set idx {}
         for {set i 0} {$i < $np} {incr i} { dict lappend idx $role($i) $i }
-        set iP [dict get $idx invP]; set iS [dict get $idx invS]; set iPre [lindex [dict get $idx preS] 0]
-        set iPreP [lindex [dict get $idx preP] 0]
+        set iP [dict get $idx invP]; set iS [dict get $idx invS]; set iPreS [dict get $idx preS]
+        set iPreP [dict get $idx preP]
         set iKS [dict get $idx KS]; set iKP [dict get $idx KP]
+        set iF [lrange $iPreS 0 [expr {$ff - 1}]]             ;# the foot's fingers sit under these precharge gates
 
         # right block contact centres r(j) and gates h(j)
-        # Input pins on the router's vertical tracks (met2/li1, x = 0.23 + 0.46 k in the cell): the gates are
-        # 0.44 apart (shared contacts), so each gate's poly jogs above the diffusion to its contact on track t(j);
-        # the offsets t(j) - h(j) run from -0.07 to +0.07 (0.02 a gate) so a jog keeps 0.22 from the next gate
-        # line (poly.2 0.21). Off-track pins 0.44 apart blocked two met2 tracks each and left the router shorts
-        # over the cell. The block starts at the first track t0 that leaves r(0) 0.56 from the last column.
+        # Input pins on the router's vertical tracks (met2/li1, x = 0.23 + 0.46 k in the cell).
+        # Drive 1: the gates are 0.44 apart (shared contacts), so each gate's poly jogs above the diffusion to its
+        # contact on track t(j); the offsets t(j) - h(j) run from -0.07 to +0.07 (0.02 a gate) so a jog keeps 0.22
+        # from the next gate line (poly.2 0.21). Off-track pins 0.44 apart blocked two met2 tracks each and left the
+        # router shorts over the cell. The block starts at the first track t0 that leaves r(0) 0.56 from the last
+        # column.
+        # Drive 2 and up: one finger per gate, as wide as the drive asks (the nwell is cut away above the
+        # pull-down, which has no pFET over it), gates straight on the tracks (0.46 apart, no jog), so the block
+        # starts where its nwell notch keeps 0.18 around the last pFET column.
         set pitch [vd::tmpl site_width]
-        set t0 [expr {ceil(($xlast + 0.56 + 0.15 - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
-        set r(0) [r5 [expr {$t0 - 0.15}]]
-        for {set j 0} {$j < 8} {incr j} {
-            set h($j) [r5 [expr {$r($j) + 0.22}]]
-            set r([expr {$j+1}]) [r5 [expr {$r($j) + 0.44}]]
-            set t($j) [r5 [expr {$t0 + $j * $pitch}]]
+        if {$d == 1} {
+            set t0 [expr {ceil(($xlast + 0.56 + 0.15 - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
+            set r(0) [r5 [expr {$t0 - 0.15}]]
+            for {set j 0} {$j < 8} {incr j} {
+                set h($j) [r5 [expr {$r($j) + 0.22}]]
+                set r([expr {$j+1}]) [r5 [expr {$r($j) + 0.44}]]
+                set t($j) [r5 [expr {$t0 + $j * $pitch}]]
+            }
+            set xpe [r5 [expr {$t(7) + 0.49}]]
+            set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $xpe + 0.085 + 0.085) / $pitch - 1e-6))}]
+        } else {
+            set t0 [expr {ceil(($xlast + 0.145 + 0.18 + 0.34 + 0.145 + 0.23 - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
+            for {set j 0} {$j < 8} {incr j} {
+                set t($j) [r5 [expr {$t0 + $j * $pitch}]]
+                set h($j) $t($j)
+                set r($j) [r5 [expr {$t($j) - 0.23}]]
+            }
+            set r(8) [r5 [expr {$t(7) + 0.23}]]
+            set xpe [r5 [expr {$r(8) + 0.34}]]
+            # the right neighbour's nwell (0.19 into this cell from y 1.13) keeps 0.34 from the last diffusion
+            set sites [expr {int(ceil(max($r(8) + 0.145 + 0.34 + 0.19, $xpe + 0.085 + 0.085) / $pitch - 1e-6))}]
         }
-        set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $t(7) + 0.49 + 0.085 + 0.085) / [vd::tmpl site_width] - 1e-6))}]
         vd::begin $cell $sites
 
         for {set i 0} {$i < $np} {incr i} { vd::pmos $g($i) $yp_top $pwa($i) $pl($i) }
-        # nFETs of the left block: inverter of XP under invP, foot under preS, inverter of XS under invS
-        set gP $g($iP); set gF $g($iPre); set gS $g($iS)
-        vd::nmos $gP $yn $inw
-        if {$footed} {
-            vd::nmos $gF $yn $fw
-            # VGND columns of the XP inverter and of the foot: one diffusion when closer than diffusion spacing
-            set a [expr {$gP + 0.22}]; set b [expr {$gF - 0.22}]
-            if {$b - $a < 0.56 - 1e-6} { vd::rect ndiff $a $yn $b [expr {$yn + min($inw, $fw)}] }
+        # nFETs of the left block: the inverters' fingers under their pFET fingers (output columns shared, VPWR
+        # columns above VGND columns), the foot's fingers under the first precharge fingers of XS
+        set gP $g([lindex $iP 0]); set gF $g([lindex $iPreS 0]); set gS $g([lindex $iS 0])
+        set ncols {}   ;# nFET columns {x net}
+        foreach i [concat $iP $iS] {
+            vd::nmos $g($i) $yn $inf
+            foreach {cx net} [list [expr {$g($i) - 0.22}] $lnet($i) [expr {$g($i) + 0.22}] $rnet($i)] {
+                lappend ncols [list [r5 $cx] [expr {$net eq "VPWR" ? "VGND" : $net}]]
+            }
         }
-        vd::nmos $gS $yn $inw
+        if {$footed} {
+            set k 0
+            foreach i $iF {
+                vd::nmos $g($i) $yn $ffw
+                # the foot's columns: VGND first (beside the XP inverter), then F, VGND, ...
+                lappend ncols [list [r5 [expr {$g($i) - 0.22}]] [expr {$k % 2 ? "F" : "VGND"}]] \
+                              [list [r5 [expr {$g($i) + 0.22}]] [expr {$k % 2 ? "VGND" : "F"}]]
+                incr k
+            }
+            if {$ni == 1 && $ff == 1} {
+                # VGND columns of the XP inverter and of the foot: one diffusion when closer than diffusion spacing
+                set a [expr {$gP + 0.22}]; set b [expr {$gF - 0.22}]
+                if {$b - $a < 0.56 - 1e-6} { vd::rect ndiff $a $yn $b [expr {$yn + min($inf, $ffw)}] }
+            } else {
+                foreach {ia ib} [list [lindex $iP end] [lindex $iF 0] [lindex $iF end] [lindex $iS 0]] {
+                    if {$g($ib) - $g($ia) - 0.73 < 0.27 - 1e-6} { vd::fail foot_w "foot and inverter nFETs closer than diffusion spacing" }
+                }
+            }
+        }
+        set ncols [lsort -unique -real -index 0 $ncols]
 
         # --- poly of the left block ---
-        set pbot_i [expr {$yp_top - $ipw}]
-        foreach k [list $gP $gS] { vd::rect poly [expr {$k-$L/2}] [expr {$yn+$inw}] [expr {$k+$L/2}] $pbot_i }
-        set pbot_pre [expr {$yp_top - $pw}]
-        if {$footed} {
-            vd::rect poly [expr {$gF-$L/2}] [expr {$yn+$fw}] [expr {$gF+$L/2}] $pbot_pre
-        } else {
-            vd::rect poly [expr {$gF-$L/2}] $ypad [expr {$gF+$L/2}] $pbot_pre
-        }
-        # preP and keeper gates come down from their pFETs to the poly row
+        foreach i [concat $iP $iS] { vd::rect poly [expr {$g($i)-$L/2}] [expr {$yn+$inf}] [expr {$g($i)+$L/2}] [expr {$yp_top - $pwa($i)}] }
         set down [concat $iPreP $iKP]
         if {!$cut} { lappend down {*}$iKS }
+        foreach i $iPreS {
+            if {$footed && $i in $iF} {
+                vd::rect poly [expr {$g($i)-$L/2}] [expr {$yn+$ffw}] [expr {$g($i)+$L/2}] [expr {$yp_top - $pwa($i)}]
+            } else { lappend down $i }
+        }
+        # precharge and keeper gates come down from their pFETs to the poly row
         foreach k $down {
             vd::rect poly [expr {$g($k)-$pl($k)/2}] [expr {$ypad-0.075}] [expr {$g($k)+$pl($k)/2}] [expr {$yp_top - $pwa($k)}]
         }
@@ -162,12 +241,12 @@ namespace eval xc4 {
         set k1 [lindex $iKS 0]; set k2 [lindex $iKP 0]
         set xXP [r5 [expr {$g($k1) - 0.02}]]; set xCK [r5 [expr {$gF + 0.02}]]; set xXSp $g($k2)
         # poly row bars: XP invP..last KS, CLK preS..preP, XS first KP..invS
-        vd::rect poly [expr {$gF-$L/2}] [expr {$ypad-0.075}] [expr {$g($iPreP) + $L/2}] [expr {$ypad+0.075}]
-        vd::rect poly [expr {$g($k2)-$pl($k2)/2}] [expr {$ypad-0.075}] [expr {$gS+$L/2}] [expr {$ypad+0.075}]
+        vd::rect poly [expr {$gF-$L/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iPreP end]) + $L/2}] [expr {$ypad+0.075}]
+        vd::rect poly [expr {$g($k2)-$pl($k2)/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iS end])+$L/2}] [expr {$ypad+0.075}]
         if {$cut} {
             # damaged copy: XP reaches invP from a contact of its own (where the first KS gate would take it,
             # 0.44 right of invP); KS's gate ends at its end cap and floats
-            set xXP [r5 [expr {$gP + 0.42}]]
+            set xXP [r5 [expr {$g([lindex $iP end]) + 0.42}]]
             if {$xXP + 0.135 + 0.21 > $xCK - 0.135 + 1e-6} { vd::fail VD_CUT_KEEPER "no room for the XP contact" }
             foreach k $iKS {
                 if {$cutsplit && $g($k) - $pl($k)/2 - 0.21 < $xXP + 0.135 - 1e-6} { vd::fail VD_CUT_KEEPER "cut keeper gate too close to the XP contact" }
@@ -182,12 +261,11 @@ namespace eval xc4 {
 
         # --- li and met1 of the left block's columns ---
         set c0 [lindex $cols 0 0]; set cN [lindex $cols end 0]
-        vd::li $c0 [expr {$yn+0.07}] $c0 [expr {$yp_top-0.07}]           ;# YP output
-        vd::li $cN [expr {$yn+0.07}] $cN [expr {$yp_top-0.07}]           ;# YS output
+        set cyp {}; set cys {}
         set xsfirst ""
-        foreach col [lrange $cols 1 end-1] {
+        foreach col $cols {
             lassign $col cx net pb
-            switch $net {
+            switch -- $net {
                 VPWR { vd::li $cx [expr {$yp_top-0.2}] $cx $H }
                 XS {
                     if {$pb > $yXS} { vd::rect locali [expr {$cx-0.085}] [expr {$yXS-0.085}] [expr {$cx+0.085}] [expr {$pb+0.02}] }
@@ -195,68 +273,96 @@ namespace eval xc4 {
                     if {$xsfirst eq ""} { set xsfirst $cx }
                 }
                 XP { vd::mcon $cx $yXP }
+                default {
+                    # an inverter output: one li1 column from its nFET to its pFET
+                    vd::li $cx [expr {$yn+0.07}] $cx [expr {$yp_top-0.07}]
+                    if {$net eq $yp} { lappend cyp $cx } else { lappend cys $cx }
+                }
             }
         }
-        # VGND of the nFETs (inverters' right/left columns, foot's left column)
-        vd::li [expr {$gP+0.22}] 0 [expr {$gP+0.22}] [expr {$yn+0.2}]
-        if {$footed} { vd::li [expr {$gF-0.22}] 0 [expr {$gF-0.22}] [expr {$yn+0.2}] }
-        vd::li [expr {$gS-0.22}] 0 [expr {$gS-0.22}] [expr {$yn+0.2}]
+        if {[llength $cyp] != 1 || [llength $cys] != 1} { vd::fail inv_p_w "inverters drawn with [llength $cyp]/[llength $cys] output columns, not one" }
+        # VGND columns of the nFETs down to the rail; the foot's F columns on the F track
+        set fleft {}
+        foreach col $ncols {
+            lassign $col cx net
+            if {$net eq "VGND"} { vd::li $cx 0 $cx [expr {$yn+0.2}] }
+            if {$net eq "F"} { vd::mcon $cx $ymn; if {$fleft eq ""} { set fleft $cx } }
+        }
         vd::mcon $xXP $ypad
         vd::mcon $xXSp $ypad
 
-        # --- right block poly: gate lines and contacts staggered on yC / yD ---
+        # --- right block: pull-down nFETs, gate lines, contacts staggered on yC / yD ---
         set gates [concat $ser [lreverse $par]]
         for {set j 0} {$j < 8} {incr j} { vd::nmos $h($j) $yn $dw }
         set nt [expr {$yn + $dw}]
+        if {$d > 1} {
+            # contacts 0.19 above the diffusion (licon to diff) and their li1 pads 0.17 above the columns' li1;
+            # poly pads horizontal (0.27 high), so the two levels need only 0.48; the pins' li1 ends 0.085 past the
+            # contacts (the pad gives li.5 its 0.08 sideways) and must stay 0.17 below the VPWR li1 rail
+            set yC [r5 [expr {$nt + 0.02 + 0.17 + 0.085}]]
+            set yD [r5 [expr {$yC + 0.48}]]
+            set ylim [expr {$H - [vd::tmpl rail_li] / 2.0 - 0.17 - 0.085}]
+            if {$yD > $ylim + 1e-6} { vd::fail pd_w "$dw at drive $d: the pull-down diffusion leaves no room for the input contacts (top $nt)" }
+        }
         for {set j 0} {$j < 8} {incr j} {
             set yy [expr {$j % 2 ? $yD : $yC}]
-            # gate line up to a jog 0.13 above the diffusion (poly end cap), the jog to t(j), then up to the contact
-            set yj [expr {$nt + 0.13}]
-            vd::rect poly [expr {$h($j)-$L/2}] $nt [expr {$h($j)+$L/2}] [expr {$yj+$L}]
-            vd::rect poly [expr {$h($j)-$L/2}] $yj [expr {$t($j)+$L/2}] [expr {$yj+$L}]
-            vd::rect poly [expr {$t($j)-$L/2}] $yj [expr {$t($j)+$L/2}] $yy
-            vd::polycon $t($j) $yy
-            # pins on the upper level reach down in li1 to the lower level, so every input pin has room for a
-            # router's mcon + met1 pad below the XP track (y 1.785) and clear of the low met1 tracks
-            # every pin spans both contact levels (the lower-level pins reach up past their contact too), so
+            if {$d == 1} {
+                # gate line up to a jog 0.13 above the diffusion (poly end cap), the jog to t(j), then up to the contact
+                set yj [expr {$nt + 0.13}]
+                vd::rect poly [expr {$h($j)-$L/2}] $nt [expr {$h($j)+$L/2}] [expr {$yj+$L}]
+                vd::rect poly [expr {$h($j)-$L/2}] $yj [expr {$t($j)+$L/2}] [expr {$yj+$L}]
+                vd::rect poly [expr {$t($j)-$L/2}] $yj [expr {$t($j)+$L/2}] $yy
+                vd::polycon $t($j) $yy
+                set pb [expr {$yC-0.165}]; set pt [expr {$yD+0.165}]
+            } else {
+                vd::rect poly [expr {$t($j)-$L/2}] $nt [expr {$t($j)+$L/2}] $yy
+                vd::polycon $t($j) $yy h
+                set pb [expr {$yC-0.085}]; set pt [expr {$yD+0.085}]
+            }
+            # every pin spans both contact levels (the upper-level pins reach down, the lower-level pins up), so
             # neighbouring pins can land at different heights: the router's pads and via1s then stagger
-            vd::pin [lindex $gates $j] locali [expr {$t($j)-0.085}] [expr {$yC-0.165}] [expr {$t($j)+0.085}] [expr {$yD+0.165}] input signal
+            vd::pin [lindex $gates $j] locali [expr {$t($j)-0.085}] $pb [expr {$t($j)+0.085}] $pt input signal
         }
-        # met1 contacts: XS and XP drains raised on li stubs above the F track; F on the diffusion contacts
-        # (mcon li1 pad horizontal: its top stays 0.175 below the input pins' li1)
+        # F: the foot's and the pull-down's F columns on the F track at the VGND rail edge (mcon li1 pads
+        # horizontal); footless, the pull-down's F columns go to the VGND rail in li1
         set fcols [list $r(4) $r(6) $r(8)]
-        set xF [expr {$gF + 0.22}]
         if {$footed} {
-            vd::mcon $xF $ymn
             foreach x $fcols { vd::mcon $x $ymn }
-            vd::m1 $xF $yF $r(8) $yF
+            vd::m1 $fleft $yF $r(8) $yF
         } else {
             foreach x $fcols { vd::li $x 0 $x [expr {$yn+0.2}] }
         }
 
         # --- met1 ---
-        # No met1 runs beside an input pin's lower part: XP reaches the pull-down drains from the right end of
-        # the cell (vertical 0.355 right of the last gate, beyond the pins' pads) on a low track at y ystub;
-        # XS comes down left of the stack (0.39 right of the Y_N column, 0.17 left of r(0)) to the same level.
+        # No cell met1 in the input band over the pull-down (y 0.52..1.86 at drive 1): the router has the met1
+        # tracks there for the pins' landings and jogs (docs/block.md). XP runs on a track 0.14 under the VPWR rail
+        # to the right end of the cell and comes down there in li1; XS comes down in li1 left of the stack.
         set xv [r5 [expr {$xXP - 0.355}]]
-        # XP's drop at the right end is li1 (0.17 from the last F column), not met1: a met1 drop there closed
-        # the pins' met1 band (y 1.17..1.64) at the cell edge, and the router shorted the last pin's exits into it.
-        # Its mcon pads are 0.23 wide (m1.4 0.03 each side in x; the met1 wires meet m1.6) so they keep 0.07
-        # from the cell edge.
-        set xpe [r5 [expr {$t(7) + 0.49}]]
         # XS comes down as far left as the ys met1 pad allows (m1.2), which keeps pin A's landings clear of it
         set xsv [r5 [expr {$cN + 0.145 + 0.14 + 0.07}]]
-        # the XP track runs 0.14 under the VPWR rail (its mcon pads at yXP overlap it): the upper input pins
-        # keep landings up to y 1.72 below it
-        set yXT [expr {[vd::tmpl height] - 0.24 - 0.14 - 0.07}]
+        # the XP track runs 0.14 under the VPWR rail (its mcon pads at yXP overlap it)
+        set yXT [expr {$H - 0.24 - 0.14 - 0.07}]
         vd::m1 $xXP $ypad $xv $ypad $xv $yXT $xpe $yXT                       ;# XP: contact, pFET drains,
-        # (the lower contact 0.07 above the stub: its pad keeps m1.2 from the F pad on the last column)
-        # The pull-down drains join their nodes in li1 on a bus at ybus, between the diffusion contacts' li1 and
-        # the input pins: no cell met1 in the input band (y 0.52..1.86) over the pull-down, so the router has
-        # the met1 tracks there for the pins' landings and jogs (docs/block.md)
-        vd::li $r(5) $ybus $xpe $ybus                                         ;#     pull-down drains (li1 bus),
-        foreach j {5 7} { vd::li $r($j) [expr {$yn + 0.2}] $r($j) $ybus }
-        vd::li $xpe $ybus $xpe $yXT                                           ;#     li1 drop at the right end
+        if {$d == 1} {
+            # the pull-down drains join in li1 on a bus at ybus, between the diffusion contacts' li1 and the pins
+            set yxs $ybus
+            vd::li $r(5) $ybus $xpe $ybus                                     ;#     pull-down drains (li1 bus),
+            foreach j {5 7} { vd::li $r($j) [expr {$yn + 0.2}] $r($j) $ybus }
+            set ydrop $ybus
+        } else {
+            # the pull-down drains on a met1 track over the diffusion, 0.14 above the F track's pads and below
+            # the pins (mcon pads 0.23 high), to the right end
+            set ydrop [r5 [expr {$ymn + 0.145 + 0.14 + 0.115}]]
+            if {$ydrop + 0.085 > $nt + 0.02 + 1e-6} { vd::fail pd_w "$dw at drive $d: no room for the XP track over the pull-down" }
+            foreach x [list $r(5) $r(7) $xpe] {
+                vd::rect locali [expr {$x-0.085}] [expr {$ydrop-0.085}] [expr {$x+0.085}] [expr {$ydrop+0.085}]
+                vd::rect mcon   [expr {$x-0.085}] [expr {$ydrop-0.085}] [expr {$x+0.085}] [expr {$ydrop+0.085}]
+                vd::rect metal1 [expr {$x-0.145}] [expr {$ydrop-0.115}] [expr {$x+0.145}] [expr {$ydrop+0.115}]
+            }
+            vd::m1 $r(5) $ydrop $xpe $ydrop
+            set yxs [r5 [expr {$ydrop}]]
+        }
+        vd::li $xpe $ydrop $xpe $yXT                                          ;#     li1 drop at the right end
         set y [expr {$yXT - 0.075}]
         vd::rect locali [expr {$xpe-0.085}] [expr {$y-0.165}] [expr {$xpe+0.085}] [expr {$y+0.165}]
         vd::rect mcon   [expr {$xpe-0.085}] [expr {$y-0.085}] [expr {$xpe+0.085}] [expr {$y+0.085}]
@@ -266,23 +372,23 @@ namespace eval xc4 {
         vd::rect locali [expr {$xsv-0.085}] [expr {$yXS-0.085}] [expr {$xsv+0.085}] [expr {$yXS+0.085}]
         vd::rect mcon   [expr {$xsv-0.085}] [expr {$yXS-0.085}] [expr {$xsv+0.085}] [expr {$yXS+0.085}]
         vd::rect metal1 [expr {$xsv-0.145}] [expr {$yXS-0.115}] [expr {$xsv+0.145}] [expr {$yXS+0.115}]
-        vd::li $xsv $yXS $xsv $ybus $r(0) $ybus                               ;#     to the series stack top
-        vd::li $r(0) [expr {$yn + 0.2}] $r(0) $ybus
+        vd::li $xsv $yXS $xsv $yxs $r(0) $yxs                                 ;#     to the series stack top
+        vd::li $r(0) [expr {$yn + 0.2}] $r(0) $yxs
         vd::m1 $xXSp $yXS $xXSp $ypad                                         ;#     and to the keeper/inverter gates
         vd::node XS metal1 $xsv $yXS
         vd::node XP metal1 $xv $yXP
 
         # --- pins ---
         vd::pin CLK locali [expr {$xCK-0.085}] [expr {$ypad-0.165}] [expr {$xCK+0.085}] [expr {$ypad+0.165}] input clock
-        vd::pin $yp locali [expr {$c0-0.085}] 0.9 [expr {$c0+0.085}] 1.5 output signal
-        vd::pin $ys locali [expr {$cN-0.085}] 0.9 [expr {$cN+0.085}] 1.5 output signal
+        vd::pin $yp locali [expr {$cyp-0.085}] 0.9 [expr {$cyp+0.085}] 1.5 output signal
+        vd::pin $ys locali [expr {$cys-0.085}] 0.9 [expr {$cys+0.085}] 1.5 output signal
         # The ys column sits where the F, XS and XP met1 tracks cross from the pFET strip to the pull-down
         # block, so its li1 lies in a met1 pocket; OpenROAD's pin access finds no mcon landing there
         # ([DRT-0073]). The pin is offered on met1 too: an mcon and a met1 pad filling the pocket (0.17 from
-        # the F and XS tracks, 0.175 from the XS drop at x 3.24), which Magic's LEF writer adds to the pin.
+        # the F and XS tracks), which Magic's LEF writer adds to the pin.
         set yb [expr {$yF + 0.07 + 0.17}]; set yt [expr {$yXS - 0.115 - 0.14}]
-        vd::mcon $cN [r5 [expr {($yb + $yt) / 2.0}]]
-        vd::rect metal1 [expr {$cN-0.145}] $yb [expr {$cN+0.145}] $yt
+        vd::mcon $cys [r5 [expr {($yb + $yt) / 2.0}]]
+        vd::rect metal1 [expr {$cys-0.145}] $yb [expr {$cys+0.145}] $yt
         vd::finish "CORE"
         # one psdm mask hint over the whole pFET strip down to its lowest implant edge: pFETs of different widths
         # would otherwise leave 0.02-high psdm steps (psdm.2 width 0.38)
@@ -291,5 +397,23 @@ namespace eval xc4 {
         lappend hint {*}[lmap v [list [expr {$c0 + 0.19}] [expr {$pmin - 0.125}] [expr {$cN - 0.19}] $yp_top] {expr {round([magic::u2i $v])}}]
         dict set vd::maskhints PSDM $hint
         property MASKHINTS_PSDM $hint
+        if {$d > 1} {
+            # the pull-down rises above the row's nwell edge: the nwell is cut away over it (0.34 above the
+            # diffusion, diff/tap.9) to the cell's right edge, the substrate (pwell) fills the cut, and nsdm
+            # covers the diffusion (0.125, nsd.5a) up to below the psdm band
+            set xl [r5 [expr {$r(0) - 0.145 - 0.34}]]; set W [expr {$sites * $pitch}]
+            set ytop [r5 [expr {$nt + 0.34}]]
+            box values ${xl}um [vd::tmpl nwell_y]um [expr {$W + [vd::tmpl nwell_ext]}]um ${ytop}um
+            erase nwell
+            # (pwell stops where a right neighbour's nwell, 0.19 into this cell, may start)
+            box values ${xl}um [vd::tmpl nwell_y]um [expr {$W - [vd::tmpl nwell_ext]}]um ${ytop}um
+            paint pwell
+            set ns [r5 [expr {$nt + 0.125}]]
+            if {$ns > [vd::tmpl psdm_bot] + 1e-6} { vd::fail pd_w "nsdm over the pull-down ($ns) meets the psdm band" }
+            set hint [dict get $vd::maskhints NSDM]
+            lappend hint {*}[lmap v [list [expr {$r(0) - 0.145 - 0.125}] 0 [expr {$r(8) + 0.145 + 0.125}] $ns] {expr {round([magic::u2i $v])}}]
+            dict set vd::maskhints NSDM $hint
+            property MASKHINTS_NSDM $hint
+        }
     }
 }
