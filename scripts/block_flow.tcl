@@ -30,7 +30,10 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1
 # eight inputs each, into clusters the router cannot untangle); PAD sites kept free beside each xc cell
 set dens [expr {[info exists env(GPL_DENSITY)] ? $env(GPL_DENSITY) : min(0.95, $util + 0.05)}]
 set pad [expr {[info exists env(XC_PAD)] ? $env(XC_PAD) : 1}]
-if {$pad > 0} { set_placement_padding -masters {voltdom__xcnand4_1 voltdom__xcnor4_1} -left $pad -right $pad }
+# (every drive of the xc cells: the masters named voltdom__xc* in the loaded LEF)
+set xcm {}
+foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] { if {[string match voltdom__xc* [$m getName]]} { lappend xcm [$m getName] } } }
+if {$pad > 0 && [llength $xcm]} { set_placement_padding -masters $xcm -left $pad -right $pad }
 # routability-driven (ORFS's default too): cells in the global router's congested spots are inflated; without it
 # random_s1 at 60 % stacked xc cells in neighbouring rows and the router stalled at 26 violations
 global_placement -density $dens -skip_initial_place {*}[expr {[info exists env(GPL_OPTS)] ? $env(GPL_OPTS) : "-routability_driven"}]

@@ -82,10 +82,12 @@ namespace eval xc4 {
         set ypad [r5 [expr {$ntop + 0.355}]]                  ;# poly row: contacts and the bars joining gate pairs
         # li1 bus of the pull-down drains: 0.17 above the li1 of their diffusion contacts (0.02 above the diffusion)
         set ybus [r5 [expr {$yn + $dw + 0.02 + 0.17 + 0.085}]]
-        # right block contact levels: pads 0.21 above the poly jogs, and the pins' li1 (0.165 below the lower
-        # contact) 0.17 above the drain bus
-        set yC [r5 [expr {max($ypad + 0.30, $ybus + 0.085 + 0.17 + 0.165)}]]
-        set yD [r5 [expr {$yC + 0.54}]]
+        # right block contact levels (drive 1): horizontal poly pads (0.27 high) 0.21 above the poly jogs (top
+        # 0.28 above the diffusion), the pins' li1 (0.085 below the lower contact) 0.17 above the drain bus; the
+        # two levels 0.48 apart (pad, poly.2)
+        set nt [expr {$yn + $dw}]
+        set yC [r5 [expr {max($nt + 0.28 + 0.21 + 0.135, $ybus + 0.085 + 0.17 + 0.085)}]]
+        set yD [r5 [expr {$yC + 0.48}]]
         set yF 0.45; set yXS 1.50; set yXP 1.855; set ymn 0.525
 
         # --- pFET strip: devices {role w l leftnet rightnet}, each folded into its fingers; a device starts on
@@ -295,15 +297,15 @@ namespace eval xc4 {
         set gates [concat $ser [lreverse $par]]
         for {set j 0} {$j < 8} {incr j} { vd::nmos $h($j) $yn $dw }
         set nt [expr {$yn + $dw}]
+        set ylim [expr {$H - [vd::tmpl rail_li] / 2.0 - 0.17 - 0.085}]
         if {$d > 1} {
             # contacts 0.19 above the diffusion (licon to diff) and their li1 pads 0.17 above the columns' li1;
             # poly pads horizontal (0.27 high), so the two levels need only 0.48; the pins' li1 ends 0.085 past the
             # contacts (the pad gives li.5 its 0.08 sideways) and must stay 0.17 below the VPWR li1 rail
             set yC [r5 [expr {$nt + 0.02 + 0.17 + 0.085}]]
             set yD [r5 [expr {$yC + 0.48}]]
-            set ylim [expr {$H - [vd::tmpl rail_li] / 2.0 - 0.17 - 0.085}]
-            if {$yD > $ylim + 1e-6} { vd::fail pd_w "$dw at drive $d: the pull-down diffusion leaves no room for the input contacts (top $nt)" }
         }
+        if {$yD > $ylim + 1e-6} { vd::fail pd_w "$dw at drive $d: the pull-down diffusion leaves no room for the input contacts (top $nt)" }
         for {set j 0} {$j < 8} {incr j} {
             set yy [expr {$j % 2 ? $yD : $yC}]
             if {$d == 1} {
@@ -312,13 +314,11 @@ namespace eval xc4 {
                 vd::rect poly [expr {$h($j)-$L/2}] $nt [expr {$h($j)+$L/2}] [expr {$yj+$L}]
                 vd::rect poly [expr {$h($j)-$L/2}] $yj [expr {$t($j)+$L/2}] [expr {$yj+$L}]
                 vd::rect poly [expr {$t($j)-$L/2}] $yj [expr {$t($j)+$L/2}] $yy
-                vd::polycon $t($j) $yy
-                set pb [expr {$yC-0.165}]; set pt [expr {$yD+0.165}]
             } else {
                 vd::rect poly [expr {$t($j)-$L/2}] $nt [expr {$t($j)+$L/2}] $yy
-                vd::polycon $t($j) $yy h
-                set pb [expr {$yC-0.085}]; set pt [expr {$yD+0.085}]
             }
+            vd::polycon $t($j) $yy h
+            set pb [expr {$yC-0.085}]; set pt [expr {$yD+0.085}]
             # every pin spans both contact levels (the upper-level pins reach down, the lower-level pins up), so
             # neighbouring pins can land at different heights: the router's pads and via1s then stagger
             vd::pin [lindex $gates $j] locali [expr {$t($j)-0.085}] $pb [expr {$t($j)+0.085}] $pt input signal
@@ -409,11 +409,19 @@ namespace eval xc4 {
             box values ${xl}um [vd::tmpl nwell_y]um [expr {$W - [vd::tmpl nwell_ext]}]um ${ytop}um
             paint pwell
             set ns [r5 [expr {$nt + 0.125}]]
-            if {$ns > [vd::tmpl psdm_bot] + 1e-6} { vd::fail pd_w "nsdm over the pull-down ($ns) meets the psdm band" }
+            set xa [r5 [expr {$r(0) - 0.145 - 0.125}]]; set xb [r5 [expr {$r(8) + 0.145 + 0.125}]]
             set hint [dict get $vd::maskhints NSDM]
-            lappend hint {*}[lmap v [list [expr {$r(0) - 0.145 - 0.125}] 0 [expr {$r(8) + 0.145 + 0.125}] $ns] {expr {round([magic::u2i $v])}}]
+            lappend hint {*}[lmap v [list $xa 0 $xb $ns] {expr {round([magic::u2i $v])}}]
             dict set vd::maskhints NSDM $hint
             property MASKHINTS_NSDM $hint
+            # the psdm band (its first rectangle, vd::implants) starts above that nsdm over the pull-down
+            set pb [vd::tmpl psdm_bot]; set ptop [expr {$H + [vd::tmpl implant_ext]}]
+            set hint [lrange [dict get $vd::maskhints PSDM] 4 end]
+            foreach {x1 y1 x2 y2} [list 0 $pb $xa $ptop  $xa [expr {max($pb, $ns)}] $xb $ptop  $xb $pb $W $ptop] {
+                lappend hint {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round([magic::u2i $v])}}]
+            }
+            dict set vd::maskhints PSDM $hint
+            property MASKHINTS_PSDM $hint
         }
     }
 }
