@@ -21,8 +21,8 @@ namespace eval vd {
     # what the layouts can draw today (their own guards say why); a value outside is refused before any build.
     variable domino_range [dict create \
         xc_keeper_w {0.42 1.32 um {xc}} xc_keeper_l {0.15 0.5 um {xc}} \
-        pre_w  {0.42 0.66 um {xc sr}} foot_w  {0.42 0.51 um {xc sr}} pd_w    {0.42 0.50 um {xc sr}} \
-        inv_n_w {0.42 0.51 um {xc sr}} inv_p_w {0.42 0.53 um {xc sr}} footed {0 1 int {xc sr}} \
+        pre_w  {0.42 0.66 um {xc sr}} foot_w  {0.42 0.44 um {xc sr}} pd_w    {0.42 0.50 um {xc sr}} \
+        inv_n_w {0.42 0.44 um {xc sr}} inv_p_w {0.42 0.53 um {xc sr}} footed {0 1 int {xc sr}} \
         sr_keeper_w {0.42 0.66 um {sr}} sr_keeper_l {0.15 1.0 um {sr}}]
 
     # Why a value of a size is refused, or "" when it is in range. Names the make knob (upper case).

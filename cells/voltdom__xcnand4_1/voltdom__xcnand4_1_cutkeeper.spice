@@ -1,6 +1,6 @@
 * voltdom__xcnand4_1_cutkeeper: DAMAGED copy of voltdom__xcnand4_1 for the keeper-hold test (issue 3), hand-written.
-* Same circuit except: the gate of keeper KS (VPWR->XS, keeper of the series-stack node) is cut from XP and
-* floats on its own node KSG.
+* Same circuit except: the drain of keeper KS (VPWR->XS, keeper of the series-stack node) is cut from XS and
+* floats on its own node KSD, so XS has no keeper.
 * Y = NAND4(A,B,C,D), Y_N = AND4(A,B,C,D); A_N..D_N are the complements. CLK=0 precharges XS and XP high
 * (both outputs low); CLK=1 evaluates. XS: series stack A-B-C-D, XP: parallel A_N..D_N, both over the
 * clocked foot F. Each keeper is gated by the opposite dynamic node. Sizes: placeholders filled from tech/domino.tcl.
@@ -9,7 +9,7 @@
 XPS XS CLK VPWR VPB sky130_fd_pr__pfet_01v8 w={pre_w} l=0.15
 XPP XP CLK VPWR VPB sky130_fd_pr__pfet_01v8 w={pre_w} l=0.15
 * cross-coupled keepers
-XKS XS KSG VPWR VPB sky130_fd_pr__pfet_01v8 w={xc_keeper_w} l={xc_keeper_l}
+XKS KSD XP VPWR VPB sky130_fd_pr__pfet_01v8 w={xc_keeper_w} l={xc_keeper_l}
 XKP XP XS VPWR VPB sky130_fd_pr__pfet_01v8 w={xc_keeper_w} l={xc_keeper_l}
 * clocked foot
 XF F CLK VGND VNB sky130_fd_pr__nfet_01v8 w={foot_w} l=0.15

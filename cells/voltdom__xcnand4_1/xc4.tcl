@@ -79,7 +79,10 @@ namespace eval xc4 {
         set kfw [r5 [expr {$kw / $kf}]]; set pfw [r5 [expr {$pw / $pf}]]; set ffw [r5 [expr {$fw / $ff}]]
         set ipf [r5 [expr {$ipw / $ni}]]; set inf [r5 [expr {$inw / $ni}]]
         set ntop [expr {$yn + max($inf, $ffw)}]                ;# highest ndiff edge of the left block
-        set ypad [r5 [expr {$ntop + 0.355}]]                  ;# poly row: contacts and the bars joining gate pairs
+        # poly row: contacts and the bars joining gate pairs (their li1 pads 0.17 above the nFET columns' li1)
+        set ypad [r5 [expr {$ntop + 0.355}]]
+        # its contacts' li1 keeps 0.17 from the XS mcons' li1 (y 1.415) and their met1 0.14 from the XS pads
+        if {$ypad + 0.165 > 1.415 - 0.17 + 1e-6} { vd::fail [expr {$ffw > $inf ? "foot_w" : "inv_n_w"}] "nFET finger [expr {max($ffw, $inf)}] above 0.445: the poly row comes too close to the XS track" }
         # li1 bus of the pull-down drains: 0.17 above the li1 of their diffusion contacts (0.02 above the diffusion)
         set ybus [r5 [expr {$yn + $dw + 0.02 + 0.17 + 0.085}]]
         # right block contact levels (drive 1): horizontal poly pads (0.27 high) 0.21 above the poly jogs (top
@@ -92,7 +95,9 @@ namespace eval xc4 {
 
         # --- pFET strip: devices {role w l leftnet rightnet}, each folded into its fingers; a device starts on
         # the net that lets it share a column with its neighbours (fewest splits, looking one device ahead) ---
-        set roles [list invP $ni $ipf $L [list $yp VPWR] KS $kf $kfw $kl {VPWR XS} preS $pf $pfw $L {XS VPWR} \
+        # (damaged copy: the keeper KS's drain is its own node KSD, cut from XS)
+        set ksn [expr {$cut ? "KSD" : "XS"}]
+        set roles [list invP $ni $ipf $L [list $yp VPWR] KS $kf $kfw $kl [list VPWR $ksn] preS $pf $pfw $L {XS VPWR} \
                         preP $pf $pfw $L {VPWR XP} KP $kf $kfw $kl {XP VPWR} invS $ni $ipf $L [list VPWR $ys]]
         set pdev {}
         set pend ""
@@ -119,9 +124,6 @@ namespace eval xc4 {
             }
             set pend [expr {$n % 2 ? $o : $s}]
         }
-        # damaged copy: the cut keeper's gate must end 0.21 above the XP poly row; when its end cap comes lower
-        # (a single finger wider than about 0.54), the strip splits after invP so the XP contact sits beside it
-        set cutsplit [expr {$cut && $yp_top - $kfw - 0.13 - ($ypad + 0.165) < 0.21 - 1e-6}]
         # columns: list of {x net pbot}; gates g(i)
         set cols {}
         set x 0.28
@@ -131,7 +133,7 @@ namespace eval xc4 {
             lassign $dv rl w l ln rn
             if {$prev ne ""} {
                 lassign $prev w0 l0 prn
-                if {!($prn eq $ln && abs($w0 - $w) < 1e-6) || ($rl eq "KS" && $prev_rl eq "invP" && $cutsplit)} {
+                if {!($prn eq $ln && abs($w0 - $w) < 1e-6)} {
                     # split: the previous device's right column stays, this one starts 0.56 further
                     set x [r5 [expr {$x + 0.56}]]
                     lappend cols [list $x $ln [expr {$yp_top - $w}]]
@@ -227,8 +229,7 @@ namespace eval xc4 {
 
         # --- poly of the left block ---
         foreach i [concat $iP $iS] { vd::rect poly [expr {$g($i)-$L/2}] [expr {$yn+$inf}] [expr {$g($i)+$L/2}] [expr {$yp_top - $pwa($i)}] }
-        set down [concat $iPreP $iKP]
-        if {!$cut} { lappend down {*}$iKS }
+        set down [concat $iPreP $iKP $iKS]
         foreach i $iPreS {
             if {$footed && $i in $iF} {
                 vd::rect poly [expr {$g($i)-$L/2}] [expr {$yn+$ffw}] [expr {$g($i)+$L/2}] [expr {$yp_top - $pwa($i)}]
@@ -245,18 +246,7 @@ namespace eval xc4 {
         # poly row bars: XP invP..last KS, CLK preS..preP, XS first KP..invS
         vd::rect poly [expr {$gF-$L/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iPreP end]) + $L/2}] [expr {$ypad+0.075}]
         vd::rect poly [expr {$g($k2)-$pl($k2)/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iS end])+$L/2}] [expr {$ypad+0.075}]
-        if {$cut} {
-            # damaged copy: XP reaches invP from a contact of its own (where the first KS gate would take it,
-            # 0.44 right of invP); KS's gate ends at its end cap and floats
-            set xXP [r5 [expr {$g([lindex $iP end]) + 0.42}]]
-            if {$xXP + 0.135 + 0.21 > $xCK - 0.135 + 1e-6} { vd::fail VD_CUT_KEEPER "no room for the XP contact" }
-            foreach k $iKS {
-                if {$cutsplit && $g($k) - $pl($k)/2 - 0.21 < $xXP + 0.135 - 1e-6} { vd::fail VD_CUT_KEEPER "cut keeper gate too close to the XP contact" }
-            }
-            vd::rect poly [expr {$gP-$L/2}] [expr {$ypad-0.075}] [expr {$xXP+0.075}] [expr {$ypad+0.075}]
-        } else {
-            vd::rect poly [expr {$gP-$L/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iKS end]) + $pl([lindex $iKS end])/2}] [expr {$ypad+0.075}]
-        }
+        vd::rect poly [expr {$gP-$L/2}] [expr {$ypad-0.075}] [expr {$g([lindex $iKS end]) + $pl([lindex $iKS end])/2}] [expr {$ypad+0.075}]
         vd::polycon $xXP $ypad
         vd::polycon $xCK $ypad
         vd::polycon $xXSp $ypad
@@ -271,10 +261,14 @@ namespace eval xc4 {
                 VPWR { vd::li $cx [expr {$yp_top-0.2}] $cx $H }
                 XS {
                     if {$pb > $yXS} { vd::rect locali [expr {$cx-0.085}] [expr {$yXS-0.085}] [expr {$cx+0.085}] [expr {$pb+0.02}] }
-                    vd::mcon $cx $yXS h
+                    # (mcon met1 pad 0.23 high: 0.14 from the poly row's contact pads below)
+                    vd::rect locali [expr {$cx-0.165}] [expr {$yXS-0.085}] [expr {$cx+0.165}] [expr {$yXS+0.085}]
+                    vd::rect mcon   [expr {$cx-0.085}] [expr {$yXS-0.085}] [expr {$cx+0.085}] [expr {$yXS+0.085}]
+                    vd::rect metal1 [expr {$cx-0.145}] [expr {$yXS-0.115}] [expr {$cx+0.145}] [expr {$yXS+0.115}]
                     if {$xsfirst eq ""} { set xsfirst $cx }
                 }
                 XP { vd::mcon $cx $yXP }
+                KSD {}
                 default {
                     # an inverter output: one li1 column from its nFET to its pFET
                     vd::li $cx [expr {$yn+0.07}] $cx [expr {$yp_top-0.07}]
