@@ -63,7 +63,7 @@ assemble() {
         d=$(basename "$f" .pex.spice); real=${d%_cutkeeper}
         dl=$(grep " hold-$d-" "$out/hold-ff/"*.res); rl=$(grep " hold-$real-" "$out/hold-ff/"*.res)
         if echo "$dl" | grep -q '^FAIL' && [ -n "$rl" ] && ! echo "$rl" | grep -q '^FAIL'; then
-            echo "PASS damage-keeper-$real copy with a keeper gate cut fails hold, real cell holds: $(echo "$dl" | grep '^FAIL' | head -1 | cut -d' ' -f3-)"
+            echo "PASS damage-keeper-$real copy with its XS keeper cut fails hold, real cell holds: $(echo "$dl" | grep '^FAIL' | head -1 | cut -d' ' -f3-)"
         else
             echo "FAIL damage-keeper-$real the hold test did not tell the cut-keeper copy from the real cell: [$dl] [$rl]"
         fi

@@ -5,16 +5,18 @@ Y = NOR4(A,B,C,D), Y_N = OR4(A,B,C,D). The same XC-Domino circuit and layout as 
 the series stack A_N(at XS)-B_N-C_N-D_N(at F) and drives Y; node XP is discharged by the parallel A..D and
 drives Y_N. CLK = 0 precharges (both outputs 0), CLK = 1 evaluates; each keeper is gated by the opposite node.
 
-17 devices, 17 sites (7.82 x 2.38 um; 16 before the inputs moved onto the router's tracks, docs/block.md) at the committed sizes; sizes from tech/domino.tcl (pre_w, xc_keeper_w,
+17 devices, 17 sites (7.82 x 2.38 um) at the committed sizes (drive 2: voltdom__xcnor4_2; footless schematic
+voltdom__xcnor4_1.footless.spice); sizes from tech/domino.tcl (pre_w, xc_keeper_w,
 xc_keeper_l, foot_w, pd_w, inv_n_w, inv_p_w; committed all 0.42/0.15), written as placeholders in the schematic.
-Size ranges, floor plan and the keeper choice: see ../voltdom__xcnand4_1/cell.md. Dynamic nodes labelled `XS`, `XP`.
+Size ranges, floor plan (no cell met1 in the input band over the pull-down) and the keeper choice: see
+../voltdom__xcnand4_1/cell.md. Dynamic nodes labelled `XS`, `XP`.
 Pins on li1: Y at x 2.92, Y_N at x 0.28; every signal pin has a legal met1 access point (see the NAND's cell.md).
 
 Checks: Magic DRC between taps 0, KLayout 0, LVS match uniquely without property errors. Benches (limits in
 bench/domino/limits.tcl, same reasons as the NAND): function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V
-100 C; charge-sharing droop (limit 25 % VDD) XS 0.260 V tt / 0.246 V ss, XP 0.026 V tt / 0.020 V ss, output glitch
+100 C; charge-sharing droop (limit 25 % VDD) XS 0.227 V ss, XP 0.016 V ss (2026-12-16), output glitch
 <= 0.008 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt (the 500 ns phase of the 1 MHz minimum clock
-opens with the charge-sharing hit): XS min 1.635 V, XP min 1.768 V (limit 80 % VDD), both back at 1.80 V by the
+opens with the charge-sharing hit): XS min 1.653 V, XP min 1.774 V (limit 80 % VDD), both back at 1.80 V by the
 end of the phase (limit 95 % VDD) and above 80 % past the 5 us run.
 
 ## Pin access (OpenROAD)
