@@ -1017,7 +1017,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.825 1.190 3.995 2.060 ;
+        RECT 3.825 1.410 3.995 1.890 ;
+        RECT 3.745 1.240 4.075 1.410 ;
     END
   END A
   PIN B
@@ -1026,7 +1027,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 1.190 4.455 2.060 ;
+        RECT 4.205 1.720 4.535 1.890 ;
+        RECT 4.285 1.240 4.455 1.720 ;
     END
   END B
   PIN C
@@ -1035,7 +1037,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.745 1.190 4.915 2.060 ;
+        RECT 4.745 1.410 4.915 1.890 ;
+        RECT 4.665 1.240 4.995 1.410 ;
     END
   END C
   PIN D
@@ -1044,7 +1047,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.205 1.190 5.375 2.060 ;
+        RECT 5.125 1.720 5.455 1.890 ;
+        RECT 5.205 1.240 5.375 1.720 ;
     END
   END D
   PIN D_N
@@ -1053,7 +1057,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.190 5.835 2.060 ;
+        RECT 5.665 1.410 5.835 1.890 ;
+        RECT 5.585 1.240 5.915 1.410 ;
     END
   END D_N
   PIN C_N
@@ -1062,7 +1067,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.125 1.190 6.295 2.060 ;
+        RECT 6.045 1.720 6.375 1.890 ;
+        RECT 6.125 1.240 6.295 1.720 ;
     END
   END C_N
   PIN B_N
@@ -1071,7 +1077,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.585 1.190 6.755 2.060 ;
+        RECT 6.585 1.410 6.755 1.890 ;
+        RECT 6.505 1.240 6.835 1.410 ;
     END
   END B_N
   PIN A_N
@@ -1080,7 +1087,8 @@ MACRO voltdom__xcnand4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 7.045 1.190 7.215 2.060 ;
+        RECT 6.965 1.720 7.295 1.890 ;
+        RECT 7.045 1.240 7.215 1.720 ;
     END
   END A_N
   PIN CLK
@@ -1109,7 +1117,7 @@ MACRO voltdom__xcnand4_1
       LAYER li1 ;
         RECT 2.835 0.260 3.005 2.120 ;
       LAYER met1 ;
-        RECT 2.775 0.690 3.065 1.260 ;
+        RECT 2.775 0.690 3.065 1.245 ;
     END
   END Y_N
   PIN VGND
@@ -1161,44 +1169,35 @@ MACRO voltdom__xcnand4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
-        RECT 3.595 0.795 3.925 0.965 ;
-        RECT 5.795 0.795 6.125 0.965 ;
-        RECT 6.675 0.795 7.005 0.965 ;
+        RECT 3.190 1.060 3.360 1.585 ;
+        RECT 7.535 1.060 7.705 2.020 ;
+        RECT 3.190 0.890 3.845 1.060 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.675 0.260 3.845 0.795 ;
+        RECT 3.675 0.260 3.845 0.890 ;
+        RECT 5.875 0.890 7.705 1.060 ;
         RECT 4.115 0.260 4.285 0.720 ;
         RECT 4.555 0.260 4.725 0.720 ;
         RECT 4.995 0.260 5.165 0.720 ;
         RECT 5.435 0.260 5.605 0.720 ;
-        RECT 5.875 0.260 6.045 0.795 ;
+        RECT 5.875 0.260 6.045 0.890 ;
         RECT 6.315 0.260 6.485 0.720 ;
-        RECT 6.755 0.260 6.925 0.795 ;
-        RECT 7.535 0.785 7.705 2.020 ;
+        RECT 6.755 0.260 6.925 0.890 ;
         RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
         RECT 0.495 1.860 7.735 2.000 ;
         RECT 0.495 1.125 0.635 1.860 ;
         RECT 1.895 1.710 2.185 1.860 ;
         RECT 7.505 1.710 7.735 1.860 ;
-        RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.345 1.570 ;
-        RECT 1.015 1.355 1.305 1.430 ;
+        RECT 1.015 1.570 1.305 1.615 ;
+        RECT 3.130 1.570 3.420 1.615 ;
+        RECT 1.015 1.430 3.420 1.570 ;
+        RECT 1.015 1.385 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
+        RECT 3.130 1.385 3.420 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.205 0.950 3.345 1.430 ;
-        RECT 3.615 0.950 3.905 1.025 ;
-        RECT 3.205 0.810 3.905 0.950 ;
-        RECT 3.615 0.735 3.905 0.810 ;
-        RECT 5.815 0.950 6.105 1.025 ;
-        RECT 6.695 0.950 6.985 1.025 ;
-        RECT 7.505 0.950 7.735 1.095 ;
-        RECT 5.815 0.810 7.735 0.950 ;
-        RECT 5.815 0.735 6.105 0.810 ;
-        RECT 6.695 0.735 6.985 0.810 ;
-        RECT 7.505 0.805 7.735 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
         RECT 5.375 0.520 5.665 0.670 ;
         RECT 6.255 0.520 6.545 0.670 ;
@@ -1206,6 +1205,233 @@ MACRO voltdom__xcnand4_1
         RECT 1.455 0.380 7.425 0.520 ;
   END
 END voltdom__xcnand4_1
+
+MACRO voltdom__xcnand4_2
+  CLASS CORE ;
+  FOREIGN voltdom__xcnand4_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.585 1.480 6.755 1.960 ;
+        RECT 6.505 1.310 6.835 1.480 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.965 1.790 7.295 1.960 ;
+        RECT 7.045 1.310 7.215 1.790 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.505 1.480 7.675 1.960 ;
+        RECT 7.425 1.310 7.755 1.480 ;
+    END
+  END C
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.885 1.790 8.215 1.960 ;
+        RECT 7.965 1.310 8.135 1.790 ;
+    END
+  END D
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.425 1.480 8.595 1.960 ;
+        RECT 8.345 1.310 8.675 1.480 ;
+    END
+  END D_N
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.805 1.790 9.135 1.960 ;
+        RECT 8.885 1.310 9.055 1.790 ;
+    END
+  END C_N
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 9.345 1.480 9.515 1.960 ;
+        RECT 9.265 1.310 9.595 1.480 ;
+    END
+  END B_N
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 9.725 1.790 10.055 1.960 ;
+        RECT 9.805 1.310 9.975 1.790 ;
+    END
+  END A_N
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.378000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.195 0.890 2.365 1.220 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.260 0.805 2.120 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.035 0.260 5.205 2.120 ;
+      LAYER met1 ;
+        RECT 4.975 0.690 5.265 1.245 ;
+    END
+  END Y_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.085 0.365 0.720 ;
+        RECT 1.075 0.085 1.245 0.720 ;
+        RECT 1.955 0.085 2.125 0.720 ;
+        RECT 2.835 0.085 3.005 0.720 ;
+        RECT 4.595 0.085 4.765 0.720 ;
+        RECT 5.475 0.085 5.645 0.720 ;
+        RECT 0.000 -0.085 11.040 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 11.040 2.465 ;
+        RECT 0.195 1.660 0.365 2.295 ;
+        RECT 1.075 1.660 1.245 2.295 ;
+        RECT 1.955 1.660 2.125 2.295 ;
+        RECT 2.835 1.660 3.005 2.295 ;
+        RECT 3.715 1.660 3.885 2.295 ;
+        RECT 4.595 1.660 4.765 2.295 ;
+        RECT 5.475 1.660 5.645 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 11.040 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.460 11.230 2.570 ;
+        RECT -0.190 1.130 5.955 1.460 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 5.955 1.130 10.850 1.460 ;
+        RECT 0.000 0.000 11.040 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 1.515 1.585 1.685 2.120 ;
+        RECT 2.395 1.585 2.565 2.120 ;
+        RECT 3.275 1.660 3.445 2.120 ;
+        RECT 4.155 1.660 4.325 2.120 ;
+        RECT 1.435 1.415 1.765 1.585 ;
+        RECT 2.315 1.415 2.645 1.585 ;
+        RECT 1.275 0.890 1.445 1.220 ;
+        RECT 3.935 0.890 4.105 1.220 ;
+        RECT 5.830 1.010 6.000 1.585 ;
+        RECT 6.365 1.010 6.535 1.140 ;
+        RECT 5.830 0.840 6.535 1.010 ;
+        RECT 2.395 0.260 2.565 0.720 ;
+        RECT 6.355 0.395 6.535 0.840 ;
+        RECT 6.365 0.260 6.535 0.395 ;
+        RECT 6.805 0.260 6.995 1.140 ;
+        RECT 7.265 0.260 7.455 1.140 ;
+        RECT 7.725 0.260 7.915 1.140 ;
+        RECT 8.185 0.260 8.375 1.140 ;
+        RECT 8.645 0.260 8.835 1.140 ;
+        RECT 9.105 0.260 9.295 1.140 ;
+        RECT 9.565 0.260 9.755 1.140 ;
+        RECT 10.025 0.690 10.195 1.140 ;
+        RECT 10.375 0.840 10.545 2.020 ;
+        RECT 10.025 0.360 10.205 0.690 ;
+        RECT 10.025 0.260 10.195 0.360 ;
+      LAYER met1 ;
+        RECT 0.935 1.860 10.575 2.000 ;
+        RECT 0.935 1.125 1.075 1.860 ;
+        RECT 3.215 1.710 3.505 1.860 ;
+        RECT 4.095 1.710 4.385 1.860 ;
+        RECT 10.345 1.710 10.575 1.860 ;
+        RECT 1.455 1.570 1.745 1.615 ;
+        RECT 2.335 1.570 2.625 1.615 ;
+        RECT 5.770 1.570 6.060 1.615 ;
+        RECT 1.455 1.430 6.060 1.570 ;
+        RECT 1.455 1.385 1.745 1.430 ;
+        RECT 2.335 1.385 2.625 1.430 ;
+        RECT 3.950 1.200 4.090 1.430 ;
+        RECT 5.770 1.385 6.060 1.430 ;
+        RECT 1.215 1.125 1.505 1.200 ;
+        RECT 0.935 0.985 1.505 1.125 ;
+        RECT 1.215 0.910 1.505 0.985 ;
+        RECT 3.875 0.910 4.165 1.200 ;
+        RECT 8.595 0.995 8.885 1.040 ;
+        RECT 9.515 0.995 9.805 1.040 ;
+        RECT 10.315 0.995 10.605 1.040 ;
+        RECT 8.595 0.855 10.605 0.995 ;
+        RECT 8.595 0.810 8.885 0.855 ;
+        RECT 9.515 0.810 9.805 0.855 ;
+        RECT 10.315 0.810 10.605 0.855 ;
+        RECT 2.335 0.520 2.625 0.670 ;
+        RECT 8.135 0.520 8.425 0.670 ;
+        RECT 9.055 0.520 9.345 0.670 ;
+        RECT 9.975 0.520 10.265 0.670 ;
+        RECT 2.335 0.380 10.265 0.520 ;
+  END
+END voltdom__xcnand4_2
 
 MACRO voltdom__xcnor4_1
   CLASS CORE ;
@@ -1220,7 +1446,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 3.825 1.190 3.995 2.060 ;
+        RECT 3.825 1.410 3.995 1.890 ;
+        RECT 3.745 1.240 4.075 1.410 ;
     END
   END A_N
   PIN B_N
@@ -1229,7 +1456,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 1.190 4.455 2.060 ;
+        RECT 4.205 1.720 4.535 1.890 ;
+        RECT 4.285 1.240 4.455 1.720 ;
     END
   END B_N
   PIN C_N
@@ -1238,7 +1466,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 4.745 1.190 4.915 2.060 ;
+        RECT 4.745 1.410 4.915 1.890 ;
+        RECT 4.665 1.240 4.995 1.410 ;
     END
   END C_N
   PIN D_N
@@ -1247,7 +1476,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.205 1.190 5.375 2.060 ;
+        RECT 5.125 1.720 5.455 1.890 ;
+        RECT 5.205 1.240 5.375 1.720 ;
     END
   END D_N
   PIN D
@@ -1256,7 +1486,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 5.665 1.190 5.835 2.060 ;
+        RECT 5.665 1.410 5.835 1.890 ;
+        RECT 5.585 1.240 5.915 1.410 ;
     END
   END D
   PIN C
@@ -1265,7 +1496,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.125 1.190 6.295 2.060 ;
+        RECT 6.045 1.720 6.375 1.890 ;
+        RECT 6.125 1.240 6.295 1.720 ;
     END
   END C
   PIN B
@@ -1274,7 +1506,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 6.585 1.190 6.755 2.060 ;
+        RECT 6.585 1.410 6.755 1.890 ;
+        RECT 6.505 1.240 6.835 1.410 ;
     END
   END B
   PIN A
@@ -1283,7 +1516,8 @@ MACRO voltdom__xcnor4_1
     ANTENNAGATEAREA 0.063000 ;
     PORT
       LAYER li1 ;
-        RECT 7.045 1.190 7.215 2.060 ;
+        RECT 6.965 1.720 7.295 1.890 ;
+        RECT 7.045 1.240 7.215 1.720 ;
     END
   END A
   PIN CLK
@@ -1312,7 +1546,7 @@ MACRO voltdom__xcnor4_1
       LAYER li1 ;
         RECT 2.835 0.260 3.005 2.120 ;
       LAYER met1 ;
-        RECT 2.775 0.690 3.065 1.260 ;
+        RECT 2.775 0.690 3.065 1.245 ;
     END
   END Y
   PIN VGND
@@ -1364,44 +1598,35 @@ MACRO voltdom__xcnor4_1
         RECT 0.995 1.415 1.325 1.585 ;
         RECT 0.835 0.890 1.005 1.220 ;
         RECT 2.175 0.890 2.345 1.220 ;
-        RECT 3.595 0.795 3.925 0.965 ;
-        RECT 5.795 0.795 6.125 0.965 ;
-        RECT 6.675 0.795 7.005 0.965 ;
+        RECT 3.190 1.060 3.360 1.585 ;
+        RECT 7.535 1.060 7.705 2.020 ;
+        RECT 3.190 0.890 3.845 1.060 ;
         RECT 1.515 0.260 1.685 0.720 ;
-        RECT 3.675 0.260 3.845 0.795 ;
+        RECT 3.675 0.260 3.845 0.890 ;
+        RECT 5.875 0.890 7.705 1.060 ;
         RECT 4.115 0.260 4.285 0.720 ;
         RECT 4.555 0.260 4.725 0.720 ;
         RECT 4.995 0.260 5.165 0.720 ;
         RECT 5.435 0.260 5.605 0.720 ;
-        RECT 5.875 0.260 6.045 0.795 ;
+        RECT 5.875 0.260 6.045 0.890 ;
         RECT 6.315 0.260 6.485 0.720 ;
-        RECT 6.755 0.260 6.925 0.795 ;
-        RECT 7.535 0.785 7.705 2.020 ;
+        RECT 6.755 0.260 6.925 0.890 ;
         RECT 7.195 0.260 7.365 0.720 ;
       LAYER met1 ;
         RECT 0.495 1.860 7.735 2.000 ;
         RECT 0.495 1.125 0.635 1.860 ;
         RECT 1.895 1.710 2.185 1.860 ;
         RECT 7.505 1.710 7.735 1.860 ;
-        RECT 1.015 1.570 1.305 1.645 ;
-        RECT 1.015 1.430 3.345 1.570 ;
-        RECT 1.015 1.355 1.305 1.430 ;
+        RECT 1.015 1.570 1.305 1.615 ;
+        RECT 3.130 1.570 3.420 1.615 ;
+        RECT 1.015 1.430 3.420 1.570 ;
+        RECT 1.015 1.385 1.305 1.430 ;
         RECT 2.190 1.200 2.330 1.430 ;
+        RECT 3.130 1.385 3.420 1.430 ;
         RECT 0.775 1.125 1.065 1.200 ;
         RECT 0.495 0.985 1.065 1.125 ;
         RECT 0.775 0.910 1.065 0.985 ;
         RECT 2.115 0.910 2.405 1.200 ;
-        RECT 3.205 0.950 3.345 1.430 ;
-        RECT 3.615 0.950 3.905 1.025 ;
-        RECT 3.205 0.810 3.905 0.950 ;
-        RECT 3.615 0.735 3.905 0.810 ;
-        RECT 5.815 0.950 6.105 1.025 ;
-        RECT 6.695 0.950 6.985 1.025 ;
-        RECT 7.505 0.950 7.735 1.095 ;
-        RECT 5.815 0.810 7.735 0.950 ;
-        RECT 5.815 0.735 6.105 0.810 ;
-        RECT 6.695 0.735 6.985 0.810 ;
-        RECT 7.505 0.805 7.735 0.810 ;
         RECT 1.455 0.520 1.745 0.670 ;
         RECT 5.375 0.520 5.665 0.670 ;
         RECT 6.255 0.520 6.545 0.670 ;
@@ -1409,5 +1634,232 @@ MACRO voltdom__xcnor4_1
         RECT 1.455 0.380 7.425 0.520 ;
   END
 END voltdom__xcnor4_1
+
+MACRO voltdom__xcnor4_2
+  CLASS CORE ;
+  FOREIGN voltdom__xcnor4_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.585 1.480 6.755 1.960 ;
+        RECT 6.505 1.310 6.835 1.480 ;
+    END
+  END A_N
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 6.965 1.790 7.295 1.960 ;
+        RECT 7.045 1.310 7.215 1.790 ;
+    END
+  END B_N
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.505 1.480 7.675 1.960 ;
+        RECT 7.425 1.310 7.755 1.480 ;
+    END
+  END C_N
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.885 1.790 8.215 1.960 ;
+        RECT 7.965 1.310 8.135 1.790 ;
+    END
+  END D_N
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.425 1.480 8.595 1.960 ;
+        RECT 8.345 1.310 8.675 1.480 ;
+    END
+  END D
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.805 1.790 9.135 1.960 ;
+        RECT 8.885 1.310 9.055 1.790 ;
+    END
+  END C
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 9.345 1.480 9.515 1.960 ;
+        RECT 9.265 1.310 9.595 1.480 ;
+    END
+  END B
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 9.725 1.790 10.055 1.960 ;
+        RECT 9.805 1.310 9.975 1.790 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.378000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.195 0.890 2.365 1.220 ;
+    END
+  END CLK
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.260 0.805 2.120 ;
+    END
+  END Y_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.035 0.260 5.205 2.120 ;
+      LAYER met1 ;
+        RECT 4.975 0.690 5.265 1.245 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.085 0.365 0.720 ;
+        RECT 1.075 0.085 1.245 0.720 ;
+        RECT 1.955 0.085 2.125 0.720 ;
+        RECT 2.835 0.085 3.005 0.720 ;
+        RECT 4.595 0.085 4.765 0.720 ;
+        RECT 5.475 0.085 5.645 0.720 ;
+        RECT 0.000 -0.085 11.040 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 11.040 2.465 ;
+        RECT 0.195 1.660 0.365 2.295 ;
+        RECT 1.075 1.660 1.245 2.295 ;
+        RECT 1.955 1.660 2.125 2.295 ;
+        RECT 2.835 1.660 3.005 2.295 ;
+        RECT 3.715 1.660 3.885 2.295 ;
+        RECT 4.595 1.660 4.765 2.295 ;
+        RECT 5.475 1.660 5.645 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 11.040 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.460 11.230 2.570 ;
+        RECT -0.190 1.130 5.955 1.460 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 5.955 1.130 10.850 1.460 ;
+        RECT 0.000 0.000 11.040 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 1.515 1.585 1.685 2.120 ;
+        RECT 2.395 1.585 2.565 2.120 ;
+        RECT 3.275 1.660 3.445 2.120 ;
+        RECT 4.155 1.660 4.325 2.120 ;
+        RECT 1.435 1.415 1.765 1.585 ;
+        RECT 2.315 1.415 2.645 1.585 ;
+        RECT 1.275 0.890 1.445 1.220 ;
+        RECT 3.935 0.890 4.105 1.220 ;
+        RECT 5.830 1.010 6.000 1.585 ;
+        RECT 6.365 1.010 6.535 1.140 ;
+        RECT 5.830 0.840 6.535 1.010 ;
+        RECT 2.395 0.260 2.565 0.720 ;
+        RECT 6.355 0.395 6.535 0.840 ;
+        RECT 6.365 0.260 6.535 0.395 ;
+        RECT 6.805 0.260 6.995 1.140 ;
+        RECT 7.265 0.260 7.455 1.140 ;
+        RECT 7.725 0.260 7.915 1.140 ;
+        RECT 8.185 0.260 8.375 1.140 ;
+        RECT 8.645 0.260 8.835 1.140 ;
+        RECT 9.105 0.260 9.295 1.140 ;
+        RECT 9.565 0.260 9.755 1.140 ;
+        RECT 10.025 0.690 10.195 1.140 ;
+        RECT 10.375 0.840 10.545 2.020 ;
+        RECT 10.025 0.360 10.205 0.690 ;
+        RECT 10.025 0.260 10.195 0.360 ;
+      LAYER met1 ;
+        RECT 0.935 1.860 10.575 2.000 ;
+        RECT 0.935 1.125 1.075 1.860 ;
+        RECT 3.215 1.710 3.505 1.860 ;
+        RECT 4.095 1.710 4.385 1.860 ;
+        RECT 10.345 1.710 10.575 1.860 ;
+        RECT 1.455 1.570 1.745 1.615 ;
+        RECT 2.335 1.570 2.625 1.615 ;
+        RECT 5.770 1.570 6.060 1.615 ;
+        RECT 1.455 1.430 6.060 1.570 ;
+        RECT 1.455 1.385 1.745 1.430 ;
+        RECT 2.335 1.385 2.625 1.430 ;
+        RECT 3.950 1.200 4.090 1.430 ;
+        RECT 5.770 1.385 6.060 1.430 ;
+        RECT 1.215 1.125 1.505 1.200 ;
+        RECT 0.935 0.985 1.505 1.125 ;
+        RECT 1.215 0.910 1.505 0.985 ;
+        RECT 3.875 0.910 4.165 1.200 ;
+        RECT 8.595 0.995 8.885 1.040 ;
+        RECT 9.515 0.995 9.805 1.040 ;
+        RECT 10.315 0.995 10.605 1.040 ;
+        RECT 8.595 0.855 10.605 0.995 ;
+        RECT 8.595 0.810 8.885 0.855 ;
+        RECT 9.515 0.810 9.805 0.855 ;
+        RECT 10.315 0.810 10.605 0.855 ;
+        RECT 2.335 0.520 2.625 0.670 ;
+        RECT 8.135 0.520 8.425 0.670 ;
+        RECT 9.055 0.520 9.345 0.670 ;
+        RECT 9.975 0.520 10.265 0.670 ;
+        RECT 2.335 0.380 10.265 0.520 ;
+  END
+END voltdom__xcnor4_2
 
 END LIBRARY
