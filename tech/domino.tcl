@@ -3,7 +3,8 @@
 namespace eval vd {
     variable domino [dict create]
     dict set domino xc_keeper_w 0.42 ;# XC keeper pFET width (gated by the opposite node: on only after evaluation, no contention);
-    #   xc_keeper_w: xc4.tcl draws 0.42..0.66 as one finger, 0.84..1.32 as two; wider holds better but loads the opposite node
+    #   xc_keeper_w: xc4.tcl folds every device into equal fingers of 0.42..0.66: 0.42..0.66 as one finger, 0.84 up as
+    #   several (0.665..0.835 cannot be drawn); checked to 1.32. Wider holds better but loads the opposite node
     dict set domino xc_keeper_l 0.15 ;# XC keeper length, 0.15..0.5
     dict set domino pre_w       0.42 ;# precharge pFET (clock) width
     dict set domino foot_w      0.42 ;# evaluation foot nFET (clock) width
@@ -19,6 +20,9 @@ namespace eval vd {
     # The stated range of every size, its unit and the cells that read it (the families whose layouts and
     # schematics change with it): min max kind families. kind 'int' takes whole numbers only. The ranges are
     # what the layouts can draw today (their own guards say why); a value outside is refused before any build.
+    # A range holds for every drive built (_1 and _2: the knob times the drive): pd_w 0.50 (the XC _2 pull-down,
+    # one 1.00 finger, leaves its contacts room under the VPWR rail up to there), foot_w and inv_n_w 0.44 (the XC
+    # left block's poly row keeps 0.17 from the XS track's li1 up to a 0.445 nFET finger).
     variable domino_range [dict create \
         xc_keeper_w {0.42 1.32 um {xc}} xc_keeper_l {0.15 0.5 um {xc}} \
         pre_w  {0.42 0.66 um {xc sr}} foot_w  {0.42 0.44 um {xc sr}} pd_w    {0.42 0.50 um {xc sr}} \
