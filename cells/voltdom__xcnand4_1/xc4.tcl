@@ -172,7 +172,8 @@ namespace eval xc4 {
         # starts where its nwell notch keeps 0.18 around the last pFET column.
         set pitch [vd::tmpl site_width]
         if {$d == 1} {
-            set t0 [expr {ceil(($xlast + 0.56 + 0.15 - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
+            # (and pin A's horizontal contact pad keeps 0.17 from the XS li1 drop 0.355 right of the last column)
+            set t0 [expr {ceil(($xlast + max(0.56 + 0.15, 0.355 + 0.085 + 0.17 + 0.165) - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
             set r(0) [r5 [expr {$t0 - 0.15}]]
             for {set j 0} {$j < 8} {incr j} {
                 set h($j) [r5 [expr {$r($j) + 0.22}]]
