@@ -52,6 +52,15 @@ What the router needed from the cells (xc4.tcl, both xc cells):
   band at the cell edge (the router shorted the last pin's exits into it); the drop is li1 now, and the XP
   track runs 0.14 under the VPWR rail. XS comes down as far left as the ys pad allows.
 - The cell grew from 16 to 17 sites (7.82 um). Magic DRC, KLayout and LVS unchanged (same devices).
+- Issue 11, item 3 (branch xcdrive): the input band over the pull-down is free of cell met1. The pull-down drains
+  met the cell's nets on a met1 level at y 0.81..0.95 (XS from the left, XP from the right end), leaving the router
+  one or two met1 tracks below the XP track (y 1.86..2.00) for eight pins. They now join in li1 on a bus 0.17 above
+  their contacts' li1 (y 0.89..1.06): XP to the li1 drop at the right end, XS to a li1 drop under the XS track's
+  last mcon. Over the pull-down only the F track (VGND rail edge, top 0.52) and the XP track (VPWR rail edge) remain.
+  The contacts moved onto horizontal poly pads (two levels 0.48 apart instead of 0.54), the pins span y 1.24..1.89;
+  OpenROAD's pin access finds 4 to 6 points per input (2 to 3 before). The drive-2 cells (voltdom__xcnand4_2,
+  voltdom__xcnor4_2, 24 sites) keep the same band free above y 1.04 (their XP drains run on met1 over the
+  0.84 diffusion, below the pins). `scripts/block_flow.tcl` pads every voltdom__xc* master (all drives).
 - Tech LEF: `VD_L1M1_H` (mcon with met1 along met1's direction, as the kit's L1M1_PR) and `VD_M1M2_H`: without
   a via1 along met1 the router generated its own `via_FR`, written into the DEF as `+ RECT` vias that Magic's
   DEF reader merged into shorts (LVS failed on the routed chain).
