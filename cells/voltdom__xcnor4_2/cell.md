@@ -43,3 +43,21 @@ function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V 100 C; charge-shar
 ss, XP 0.030 V tt / 0.023 V ss, output glitch <= 0.006 V; keeper hold at ff 1.80 V 100 C: XS min 1.628 V, XP min
 1.766 V, both back at 1.80 V by the end of the 500 ns phase and above 1.44 V past the 5 us run (tt: XS min 1.558 V).
 Footless (FOOTED=0, voltdom__xcnor4_2.footless.spice): checked by mk/footless.mk like the _1.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__xcnor4_2: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| A_N | SIGNAL | 4 | li1 6.590,1.395; li1 6.670,1.395; li1 6.670,1.530; li1 6.750,1.395 |
+| B_N | SIGNAL | 2 | li1 7.130,1.395; li1 7.130,1.530 |
+| C_N | SIGNAL | 4 | li1 7.510,1.395; li1 7.590,1.395; li1 7.590,1.530; li1 7.670,1.395 |
+| D_N | SIGNAL | 2 | li1 8.050,1.395; li1 8.050,1.530 |
+| D | SIGNAL | 4 | li1 8.430,1.395; li1 8.510,1.395; li1 8.510,1.530; li1 8.590,1.395 |
+| C | SIGNAL | 2 | li1 8.970,1.395; li1 8.970,1.530 |
+| B | SIGNAL | 4 | li1 9.350,1.395; li1 9.430,1.395; li1 9.430,1.530; li1 9.510,1.395 |
+| A | SIGNAL | 2 | li1 9.890,1.395; li1 9.890,1.530 |
+| CLK | CLOCK | 5 | li1 2.280,1.020; li1 2.280,1.055; li1 2.280,0.975; li1 2.300,1.020; li1 2.300,1.055 |
+| Y_N | SIGNAL | 4 | li1 0.690,0.510; li1 0.690,0.680; li1 0.720,0.510; li1 0.720,0.680 |
+| Y | SIGNAL | 4 | li1 5.060,0.850; li1 5.120,0.850; met1 5.060,1.190; met1 5.060,0.850 |
