@@ -44,7 +44,8 @@ Each cell lives in `cells/<cell>/` (layout Tcl, hand-written SPICE schematic, Ve
 |---|---|---|
 | `drc_magic-<cell>` | tap\|cell\|tap | Magic `drc(full)` reports 0 errors |
 | `drc_klayout-<cell>` | the same GDS | `sky130A_mr.drc` with feol, beol, offgrid: 0 items |
-| `lvs-<cell>` | extraction vs `cells/<folder>/<cell>.spice` | netgen "Circuits match uniquely", no "property errors", equal port sets (netgen exits 0 on a mismatch, so its report is read) |
+| `lvs-<cell>` | extraction vs `cells/<folder>/<cell>.spice` (built with `FOOTED=0`: `<cell>.footless.spice` when the cell has one) | netgen "Circuits match uniquely", no "property errors", equal port sets (netgen exits 0 on a mismatch, so its report is read) |
+| `footless-<cell>`, `damage-footless-lvs` | every dynamic cell built with `FOOTED=0` into `build/variants/footless/` by a sub-make (`mk/footless.mk`) | Magic drc(full) and the kit deck 0, LVS against `cells/<cell>/<cell>.footless.spice`, the tt function bench right; the footless layout against the footed schematic fails LVS |
 | `drc_*-array` | `build/gds/voltdom_array.gds` | both decks 0: every cell beside every cell in both orders, taps at least every tap pitch, an MX row sharing VPWR and a third row sharing VGND |
 | `abut-klayout`, `abut-magic`, `abut-npc4` | KLayout merge of the cells' own GDS (`scripts/abut_merge.py`, `mk/abut.mk`), no Magic parent | kit deck 0 items and Magic `drc(full)` 0: every ordered pair of library cells in N\|N, N\|MY, MY\|N, MY\|MY, each row once as an N and once as an MX row sharing VPWR and VGND, taps at the tap pitch; no npc within 0.09 of a gate (npc.4) |
 | `abut-macro-<m>`, `abut-block` | Magic-written macro / showcase GDS, each cell replaced by its own GDS and parent implant shapes removed (`scripts/signoff_merge.py`) | both decks 0 (the sign-off merge; Magic's own GDS stays checked by `macro-*`, `block-*`) |
@@ -55,7 +56,7 @@ Each cell lives in `cells/<cell>/` (layout Tcl, hand-written SPICE schematic, Ve
 | `sim*` | `bench/run_sims.sh` | support cells on their extracted netlists at tt 1.80 V 25 C and ss 1.60 V 100 C: spare gates against their Verilog model, tie output under load, diode, decap capacitance, tap continuity |
 | `func-*`, `share-*`, `glitch-*` | `bench/domino/run.sh` | dynamic cells and the register on their extracted netlists at tt and ss: every input word through precharge and evaluation against the Verilog model (Icarus); worst charge-sharing sequence: droop and output glitch within limits (a pull-down that is not a plain stack, e.g. dual-rail XOR/MAJ: the sequences of the best switch-level score over every 2- and 3-word sequence, `bench/domino/share_search.tcl`, and every pair of words, all simulated, the worst reported) |
 | `hold-*` | the same | keeper hold at ff 1.80 V 100 C and tt: the longest evaluation phase of the 1 MHz minimum clock opens with the worst charge-sharing hit, off inputs at the glitch limit; the node stays above 80 % VDD and is restored to 95 % |
-| `damage-keeper-*`, `damage-bench-*` | the same | the copy of the XC NAND4 with one keeper gate cut (variant `_cutkeeper`) fails hold while the real cell passes; hand-made broken netlists (`tests/cases/voltdom__case_*`, among them a MAJ3 rail with 15 fF on its inner node, found by the searched sequence) and a register with Q/Q_N swapped fail |
+| `damage-keeper-*`, `damage-bench-*` | the same | the copy of the XC NAND4 with keeper KS's drain cut from XS (variant `_cutkeeper`) fails hold while the real cell passes; hand-made broken netlists (`tests/cases/voltdom__case_*`, among them a MAJ3 rail with 15 fF on its inner node, found by the searched sequence) and a register with Q/Q_N swapped fail |
 | `lib-*` | `tests/cases/lib_*.tcl` | the generator library refuses bad input |
 | `macro-*`, `damage-macro-*` | `macros/<m>` via `tests/macro_check.sh` | Magic drc(full) 0, KLayout 0, LVS against the hand netlist; damaged copies rejected |
 | `energy-*` | `bench/energy` (`mk/energy.mk`) | every chain macro captures the right words at tt and ss; wrongly tied copies fail |
@@ -80,8 +81,9 @@ a met1 shape 0.10 um from the VGND rail (m1.2 is 0.14; both decks must flag it, 
 the tie cell's inner node cut and the untied spare's NAND2 inputs swapped (LVS).
 
 ## Dynamic cells and their sizes
-Cross-coupled Domino NAND4/NOR4 (`voltdom__xcnand4_1`, `voltdom__xcnor4_1`: dual-rail, each keeper gated by
-the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`) and the
+Cross-coupled Domino NAND4/NOR4 (`voltdom__xcnand4_1`, `voltdom__xcnor4_1` and drive 2 `voltdom__xcnand4_2`,
+`voltdom__xcnor4_2`: dual-rail, each keeper gated by the opposite dynamic node; every device folded into fingers,
+widths `vd::dsize <key> <drive>`; drive 4 is not drawn, see UNMET.md), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`) and the
 static negative-edge register `voltdom__dfn_1` (launch and capture; clock scheme in `docs/clocking.md`).
 The SR drawing procedures are `lib/domino/sr.tcl`. The dual-rail SR-Domino gates of the Wallace tree (issue 13:
 AND2, XOR2/XNOR2, MAJ3, XOR3) are work in progress in `wip/` (`wip/README.md`): not library cells yet.
