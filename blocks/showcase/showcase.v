@@ -3,10 +3,10 @@
 // domino stage of each kind, single-rail domino AND4/OR4, two negative-edge registers, tie cells, a spare
 // cell, an antenna diode and explicit fill/decap cells. The flow adds well taps and more fill.
 // Power pins are left to the flow (global connection: VPWR/VPB -> VPWR, VGND/VNB -> VGND).
-module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy);
+module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy, z, z_n);
     input  clk, a, b, c, d, a_n, b_n, c_n, d_n, e;
-    output q0, q1, q0_n, q1_n, y, s, ny, oy;
-    wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y;
+    output q0, q1, q0_n, q1_n, y, s, ny, oy, z, z_n;
+    wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y, y2, nand2_y_n;
 
     voltdom__tiehi_1   u_hi   (.HI(hi));
     voltdom__tielo_1   u_lo   (.LO(lo));
@@ -18,6 +18,11 @@ module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q
                                .Y(y), .Y_N(nand_y_n));
     voltdom__xcnor4_1  u_nor  (.CLK(clk), .A(y), .B(lo), .C(lo), .D(lo), .A_N(nand_y_n), .B_N(hi), .C_N(hi), .D_N(hi),
                                .Y(nor_y), .Y_N(nor_y_n));
+    // the same pair at drive 2, its NOR4's outputs leave the block
+    voltdom__xcnand4_2 u_nand2 (.CLK(clk), .A(a), .B(b), .C(c), .D(d), .A_N(a_n), .B_N(b_n), .C_N(c_n), .D_N(d_n),
+                                .Y(y2), .Y_N(nand2_y_n));
+    voltdom__xcnor4_2  u_nor2  (.CLK(clk), .A(y2), .B(lo), .C(lo), .D(lo), .A_N(nand2_y_n), .B_N(hi), .C_N(hi), .D_N(hi),
+                                .Y(z), .Y_N(z_n));
     // single-rail domino gates fed by the dual-rail outputs
     voltdom__srand4_1  u_and  (.CLK(clk), .A(y), .B(hi), .C(a), .D(b), .Y(and_y));
     voltdom__sror4_1   u_or   (.CLK(clk), .A(nor_y_n), .B(nor_y), .C(c), .D(d), .Y(or_y));
