@@ -19,7 +19,7 @@ link_design voltdom_showcase
 # --- floorplan: 5 rows of voltdom_site (2.38 um), alternate rows flipped to share rails ---
 set site_w 0.46
 set row_h 2.38
-set nsites 66
+set nsites 80
 set nrows 5
 set mx 2.76   ;# core margin: 6 sites left and right, one row height below and above (room for IO pins)
 set my [expr {$row_h}]

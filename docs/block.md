@@ -14,7 +14,7 @@
 
 ## Block `blocks/showcase`
 `showcase.v` uses every library cell (xc NAND4/NOR4, SR AND4/OR4, two dfn, tie hi/lo, spare, diode, fill,
-decap); `flow.tcl` is a plain OpenROAD script: 5 rows of 66 sites, taps (`tapcell`, taps at both row ends,
+decap); `flow.tcl` is a plain OpenROAD script: 5 rows of 80 sites (66 before the xc _2 pair joined), taps (`tapcell`, taps at both row ends,
 gaps measured against `tap_pitch` 25.76), met1 follow-pin rails + met4 straps, IO pins, global/detailed
 placement, filler (decap_8, decap_4, fill_2, fill_1), global and detailed routing (signals met2..met4, met1
 only for pin pads). `scripts/block_run.sh showcase` runs it into `build/block/showcase/`, merges the routed
