@@ -1397,15 +1397,13 @@ MACRO voltdom__xcnand4_2
         RECT 9.105 0.260 9.295 1.140 ;
         RECT 9.565 0.260 9.755 1.140 ;
         RECT 10.025 0.690 10.195 1.140 ;
-        RECT 10.375 0.840 10.545 2.020 ;
         RECT 10.025 0.360 10.205 0.690 ;
         RECT 10.025 0.260 10.195 0.360 ;
       LAYER met1 ;
-        RECT 0.935 1.860 10.575 2.000 ;
+        RECT 0.935 1.860 6.340 2.000 ;
         RECT 0.935 1.125 1.075 1.860 ;
         RECT 3.215 1.710 3.505 1.860 ;
         RECT 4.095 1.710 4.385 1.860 ;
-        RECT 10.345 1.710 10.575 1.860 ;
         RECT 1.455 1.570 1.745 1.615 ;
         RECT 2.335 1.570 2.625 1.615 ;
         RECT 5.770 1.570 6.060 1.615 ;
@@ -1418,13 +1416,12 @@ MACRO voltdom__xcnand4_2
         RECT 0.935 0.985 1.505 1.125 ;
         RECT 1.215 0.910 1.505 0.985 ;
         RECT 3.875 0.910 4.165 1.200 ;
+        RECT 6.200 0.995 6.340 1.860 ;
         RECT 8.595 0.995 8.885 1.040 ;
         RECT 9.515 0.995 9.805 1.040 ;
-        RECT 10.315 0.995 10.605 1.040 ;
-        RECT 8.595 0.855 10.605 0.995 ;
+        RECT 6.200 0.855 9.805 0.995 ;
         RECT 8.595 0.810 8.885 0.855 ;
         RECT 9.515 0.810 9.805 0.855 ;
-        RECT 10.315 0.810 10.605 0.855 ;
         RECT 2.335 0.520 2.625 0.670 ;
         RECT 8.135 0.520 8.425 0.670 ;
         RECT 9.055 0.520 9.345 0.670 ;
@@ -1826,15 +1823,13 @@ MACRO voltdom__xcnor4_2
         RECT 9.105 0.260 9.295 1.140 ;
         RECT 9.565 0.260 9.755 1.140 ;
         RECT 10.025 0.690 10.195 1.140 ;
-        RECT 10.375 0.840 10.545 2.020 ;
         RECT 10.025 0.360 10.205 0.690 ;
         RECT 10.025 0.260 10.195 0.360 ;
       LAYER met1 ;
-        RECT 0.935 1.860 10.575 2.000 ;
+        RECT 0.935 1.860 6.340 2.000 ;
         RECT 0.935 1.125 1.075 1.860 ;
         RECT 3.215 1.710 3.505 1.860 ;
         RECT 4.095 1.710 4.385 1.860 ;
-        RECT 10.345 1.710 10.575 1.860 ;
         RECT 1.455 1.570 1.745 1.615 ;
         RECT 2.335 1.570 2.625 1.615 ;
         RECT 5.770 1.570 6.060 1.615 ;
@@ -1847,13 +1842,12 @@ MACRO voltdom__xcnor4_2
         RECT 0.935 0.985 1.505 1.125 ;
         RECT 1.215 0.910 1.505 0.985 ;
         RECT 3.875 0.910 4.165 1.200 ;
+        RECT 6.200 0.995 6.340 1.860 ;
         RECT 8.595 0.995 8.885 1.040 ;
         RECT 9.515 0.995 9.805 1.040 ;
-        RECT 10.315 0.995 10.605 1.040 ;
-        RECT 8.595 0.855 10.605 0.995 ;
+        RECT 6.200 0.855 9.805 0.995 ;
         RECT 8.595 0.810 8.885 0.855 ;
         RECT 9.515 0.810 9.805 0.855 ;
-        RECT 10.315 0.810 10.605 0.855 ;
         RECT 2.335 0.520 2.625 0.670 ;
         RECT 8.135 0.520 8.425 0.670 ;
         RECT 9.055 0.520 9.345 0.670 ;

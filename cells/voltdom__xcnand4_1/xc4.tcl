@@ -183,16 +183,16 @@ namespace eval xc4 {
             set xpe [r5 [expr {$t(7) + 0.49}]]
             set sites [expr {int(ceil(max($r(8) + 0.145 + 0.135, $xpe + 0.085 + 0.085) / $pitch - 1e-6))}]
         } else {
-            set t0 [expr {ceil(($xlast + 0.145 + 0.18 + 0.34 + 0.145 + 0.23 - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
+            # (and leaves room for XP's met1 riser 0.355 right of the XS drop and 0.355 left of pin A)
+            set t0 [expr {ceil(($xlast + max(0.145 + 0.18 + 0.34 + 0.145 + 0.23, 0.355 + 0.355 + 0.355) - $pitch / 2.0) / $pitch - 1e-6) * $pitch + $pitch / 2.0}]
             for {set j 0} {$j < 8} {incr j} {
                 set t($j) [r5 [expr {$t0 + $j * $pitch}]]
                 set h($j) $t($j)
                 set r($j) [r5 [expr {$t($j) - 0.23}]]
             }
             set r(8) [r5 [expr {$t(7) + 0.23}]]
-            set xpe [r5 [expr {$r(8) + 0.34}]]
             # the right neighbour's nwell (0.19 into this cell from y 1.13) keeps 0.34 from the last diffusion
-            set sites [expr {int(ceil(max($r(8) + 0.145 + 0.34 + 0.19, $xpe + 0.085 + 0.085) / $pitch - 1e-6))}]
+            set sites [expr {int(ceil(($r(8) + 0.145 + 0.34 + 0.19) / $pitch - 1e-6))}]
         }
         vd::begin $cell $sites
 
@@ -337,8 +337,8 @@ namespace eval xc4 {
         set xsv [r5 [expr {$cN + 0.145 + 0.14 + 0.07}]]
         # the XP track runs 0.14 under the VPWR rail (its mcon pads at yXP overlap it)
         set yXT [expr {$H - 0.24 - 0.14 - 0.07}]
-        vd::m1 $xXP $ypad $xv $ypad $xv $yXT $xpe $yXT                       ;# XP: contact, pFET drains,
         if {$d == 1} {
+            vd::m1 $xXP $ypad $xv $ypad $xv $yXT $xpe $yXT                   ;# XP: contact, pFET drains,
             # the pull-down drains join in li1 on a bus at ybus, between the diffusion contacts' li1 and the pins
             set yxs $ybus
             vd::li $r(5) $ybus $xpe $ybus                                     ;#     pull-down drains (li1 bus),
@@ -349,19 +349,24 @@ namespace eval xc4 {
             # the pins (mcon pads 0.23 high), to the right end
             set ydrop [r5 [expr {$ymn + 0.145 + 0.14 + 0.115}]]
             if {$ydrop + 0.085 > $nt + 0.02 + 1e-6} { vd::fail pd_w "$dw at drive $d: no room for the XP track over the pull-down" }
-            foreach x [list $r(5) $r(7) $xpe] {
+            # XP rises left of pin A (0.355 right of the XS drop) to its track under the VPWR rail, which then
+            # ends there: over the pull-down the upper pins keep their landings up to y 1.87
+            set xup [r5 [expr {$cN + 0.355 + 0.355}]]
+            vd::m1 $xXP $ypad $xv $ypad $xv $yXT $xup $yXT $xup $ydrop $r(7) $ydrop
+            foreach x [list $r(5) $r(7)] {
                 vd::rect locali [expr {$x-0.085}] [expr {$ydrop-0.085}] [expr {$x+0.085}] [expr {$ydrop+0.085}]
                 vd::rect mcon   [expr {$x-0.085}] [expr {$ydrop-0.085}] [expr {$x+0.085}] [expr {$ydrop+0.085}]
                 vd::rect metal1 [expr {$x-0.145}] [expr {$ydrop-0.115}] [expr {$x+0.145}] [expr {$ydrop+0.115}]
             }
-            vd::m1 $r(5) $ydrop $xpe $ydrop
             set yxs [r5 [expr {$ydrop}]]
         }
-        vd::li $xpe $ydrop $xpe $yXT                                          ;#     li1 drop at the right end
-        set y [expr {$yXT - 0.075}]
-        vd::rect locali [expr {$xpe-0.085}] [expr {$y-0.165}] [expr {$xpe+0.085}] [expr {$y+0.165}]
-        vd::rect mcon   [expr {$xpe-0.085}] [expr {$y-0.085}] [expr {$xpe+0.085}] [expr {$y+0.085}]
-        vd::rect metal1 [expr {$xpe-0.115}] [expr {$y-0.145}] [expr {$xpe+0.115}] [expr {$y+0.145}]
+        if {$d == 1} {
+            vd::li $xpe $ydrop $xpe $yXT                                      ;#     li1 drop at the right end
+            set y [expr {$yXT - 0.075}]
+            vd::rect locali [expr {$xpe-0.085}] [expr {$y-0.165}] [expr {$xpe+0.085}] [expr {$y+0.165}]
+            vd::rect mcon   [expr {$xpe-0.085}] [expr {$y-0.085}] [expr {$xpe+0.085}] [expr {$y+0.085}]
+            vd::rect metal1 [expr {$xpe-0.115}] [expr {$y-0.145}] [expr {$xpe+0.115}] [expr {$y+0.145}]
+        }
         vd::m1 $xsfirst $yXS $xsv $yXS                                        ;# XS: pFET drains, then li1 down
         # (mcon pad 0.23 high: it keeps 0.14 from the ys pin's met1 pocket pad below)
         vd::rect locali [expr {$xsv-0.085}] [expr {$yXS-0.085}] [expr {$xsv+0.085}] [expr {$yXS+0.085}]

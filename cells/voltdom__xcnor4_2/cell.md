@@ -28,9 +28,10 @@ diffusion, diff/tap.9; the nwell keeps a strip of at least 0.95 along VPWR, so t
 substrate fills the cut and an nsdm mask hint covers the diffusion (psdm band starts above it there). The gates
 stand straight on the router's tracks (0.46 apart, no jog), contacts on two levels 0.48 apart (horizontal poly
 pads), every input pin spanning both levels (y 1.31..1.96). Wiring over the pull-down: F on a met1 track at the
-VGND rail edge (y 0.45), the XP drains on a met1 track over the diffusion (y 0.925) to the right end, a li1 drop
-there to the XP track under the VPWR rail (y 1.93); XS leaves the series stack left in li1. No cell met1 between
-y 1.04 and 1.86 over the pull-down: the pins' landings at y 1.395 and 1.53 are free.
+VGND rail edge (y 0.45), the XP drains on a met1 track over the diffusion (y 0.925) leftwards to a met1 riser left
+of pin A, up to the XP track under the VPWR rail (y 1.93), which ends there; XS leaves the series stack left in li1.
+No cell met1 above y 1.04 over the pull-down: every input pin has landings at y 1.395, 1.53 and 1.87 (3 access
+points each).
 
 Widths the layout draws at drive 2 (knob x 2): pd_w up to 0.50 (1.00: the contacts above a taller diffusion would
 reach the VPWR rail's li1), foot_w and inv_n_w up to 0.44 (as _1), pre_w and inv_p_w to their ranges,
@@ -50,14 +51,14 @@ Access points OpenROAD's router finds on each pin, the cell alone on a row, sign
 
 | pin | use | access points | first points (layer x,y, um) |
 |---|---|---|---|
-| A_N | SIGNAL | 4 | li1 6.590,1.395; li1 6.670,1.395; li1 6.670,1.530; li1 6.750,1.395 |
-| B_N | SIGNAL | 2 | li1 7.130,1.395; li1 7.130,1.530 |
-| C_N | SIGNAL | 4 | li1 7.510,1.395; li1 7.590,1.395; li1 7.590,1.530; li1 7.670,1.395 |
-| D_N | SIGNAL | 2 | li1 8.050,1.395; li1 8.050,1.530 |
-| D | SIGNAL | 4 | li1 8.430,1.395; li1 8.510,1.395; li1 8.510,1.530; li1 8.590,1.395 |
-| C | SIGNAL | 2 | li1 8.970,1.395; li1 8.970,1.530 |
-| B | SIGNAL | 4 | li1 9.350,1.395; li1 9.430,1.395; li1 9.430,1.530; li1 9.510,1.395 |
-| A | SIGNAL | 2 | li1 9.890,1.395; li1 9.890,1.530 |
+| A_N | SIGNAL | 3 | li1 6.670,1.530; li1 6.670,1.700; li1 6.670,1.870 |
+| B_N | SIGNAL | 3 | li1 7.130,1.530; li1 7.130,1.700; li1 7.130,1.870 |
+| C_N | SIGNAL | 3 | li1 7.590,1.530; li1 7.590,1.700; li1 7.590,1.870 |
+| D_N | SIGNAL | 3 | li1 8.050,1.530; li1 8.050,1.700; li1 8.050,1.870 |
+| D | SIGNAL | 3 | li1 8.510,1.530; li1 8.510,1.700; li1 8.510,1.870 |
+| C | SIGNAL | 3 | li1 8.970,1.530; li1 8.970,1.700; li1 8.970,1.870 |
+| B | SIGNAL | 3 | li1 9.430,1.530; li1 9.430,1.700; li1 9.430,1.870 |
+| A | SIGNAL | 3 | li1 9.890,1.530; li1 9.890,1.700; li1 9.890,1.870 |
 | CLK | CLOCK | 5 | li1 2.280,1.020; li1 2.280,1.055; li1 2.280,0.975; li1 2.300,1.020; li1 2.300,1.055 |
 | Y_N | SIGNAL | 4 | li1 0.690,0.510; li1 0.690,0.680; li1 0.720,0.510; li1 0.720,0.680 |
 | Y | SIGNAL | 4 | li1 5.060,0.850; li1 5.120,0.850; met1 5.060,1.190; met1 5.060,0.850 |
