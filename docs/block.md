@@ -105,6 +105,28 @@ Pinned to two cores (`taskset -c 0,1 scripts/block_run.sh <b>`, whole check: flo
 LVS, KLayout merge): xc_chain 37 s wall (flow 22 s), sr_chain 20 s. `make -j3 route` for the other five blocks:
 5 min 16 s wall (14 min CPU) here; random_s1_u60 alone 7.5 min (it decides the stage's length).
 
+Issue 11, item 3 (branch xcdrive, 2026-12-16): the same four random netlists (views without the _2 drives) before
+and after the xc input band was freed, `taskset -c <2 cores> make -j2 route` on the 8-core machine at load 19..25
+(eight sessions' jobs; before on cores 0,1, after on 2,3), every one of the 36 route checks PASS in both runs.
+The wall times are inflated by the load; the detailed router's own CPU time (sum of its DRT-0267 lines) and its
+iterations are the steadier figures:
+
+| block | violations per iteration, before | after | DRT CPU s before | after | droute wall s before | after |
+|---|---|---|---|---|---|---|
+| random_s1_u40 | 259 263 286 68 57 19 11 11 0 | 188 270 272 66 21 0 | 941 | 197 | 2982 | 258 |
+| random_s1_u60 | 289 244 368 57 39 34 3 3 0 | 279 225 233 99 28 22 9 4 4 0 | 1359 | 1094 | 3533 | 1470 |
+| random_s2_u40 | 137 143 206 19 3 3 0 | 157 163 145 37 6 6 0 | 596 | 706 | 1400 | 947 |
+| random_s2_u60 | 248 272 232 50 16 0 | 221 208 234 84 21 13 1 0 | 267 | 323 | 944 | 915 |
+| route stage (wall) | | | 3163 | 2320 | 4850 | 2629 |
+
+So the band alone takes about a quarter off the router's CPU, not the 5x the target needs: after the first
+iteration of random_s1_u60 (225 violations left) the violations lie over sror4 (81), xcnand4 (54), xcnor4 (47),
+srand4 (33) and spare (8) instances, mostly met1 spacing and shorts between two signal nets (no cell shape
+involved), i.e. the landings and jogs of neighbouring pins 0.46 apart, and 55 of them on the clock net. The
+stubborn last iterations (a few violations for several iterations) decide the time. With the _2 drives in the
+views the random netlists grow by ten xc _2 instances (gen_random_block.py takes every library cell) and start
+at 346 (s1_u40) and 430 (s1_u60) violations instead of 188 and 279.
+
 Not reached: the random blocks are far from "well under a minute" of OpenROAD each; nearly all of it is the
 detailed router working off shorts at the xc cells' inputs (eight li1 pins in 3.2 um, one or two free met1
 tracks between the cell's F/XP met1). Before the cell changes the same netlists stopped on DRT-0073, and with
