@@ -1,27 +1,30 @@
-# xc4: layout of a 4-input Cross-Coupled Domino (XC-Domino) cell, shared by voltdom__xcnand4_1 and voltdom__xcnor4_1.
+# xc4: layout of a 4-input Cross-Coupled Domino (XC-Domino) cell in drive 1 or 2, shared by voltdom__xcnand4_{1,2}
+# and voltdom__xcnor4_{1,2} (xc4::draw cell ser par ys yp drive).
 #
-# Circuit (sizes from tech/domino.tcl via vd::dsize):
+# Circuit (sizes from tech/domino.tcl via vd::dsize <key> <drive>):
 #   XS: dynamic node discharged by the SERIES stack s1..s4 (s1 next to XS), XP: node discharged by the PARALLEL p1..p4.
 #   Precharge pFETs (gate CLK, pre_w) on XS and XP; keeper KS (VPWR->XS) gated by XP, keeper KP (VPWR->XP) gated
 #   by XS (xc_keeper_w / xc_keeper_l); shared clocked foot nFET F->VGND (gate CLK) when `footed` is 1 (otherwise F
 #   is VGND); output inverters XS->ys_pin and XP->yp_pin (inv_n_w / inv_p_w).
 # Floor plan (x grows right):
 #   left block  - pFET strip  YP |invP:XP| VPWR |KS:XP| XS |preS:CLK| VPWR |preP:CLK| XP |KP:XS| VPWR |invS:XS| YS
-#                 Neighbours share a diffusion contact column only when their widths are equal; otherwise the strip
-#                 is split there (two columns of the same net 0.56 apart), so any mix of widths is DRC clean.
-#                 A keeper wider than 0.66 (pdiff bottom 1.44 of the row) is folded into two equal fingers
-#                 (VPWR|K|node|K|VPWR), so xc_keeper_w may be 0.42..0.66 or 0.84..1.32; other pFETs 0.42..0.66.
-#                 nFETs under it: inverter of XP (under invP), foot (under preS), inverter of XS (under invS);
-#                 those three gates run straight from nFET to pFET. One row of poly at y=ypad joins the gate pairs
-#                 XP (invP, KS), CLK (preS, preP), XS (KP, invS), with one poly contact each (on KS, preS, KP).
+#                 Every device is folded into equal fingers (nfold: the fewest of 0.42..0.66, on the grid); each
+#                 device starts on the net that shares a column with its neighbours. Neighbours share a contact
+#                 column only when nets and widths agree; otherwise the strip splits (two columns 0.56 apart).
+#                 nFETs under it: the inverters' fingers under their pFET fingers (an even inverter has its output
+#                 column in the middle), the foot's fingers under the first XS precharge fingers; those gates run
+#                 straight from nFET to pFET. One row of poly at y=ypad joins the gate groups XP (invP, KS), CLK
+#                 (preS, preP), XS (KP, invS), with one poly contact each (on KS, preS, KP).
 #   right block - the pull-down strip  XS |s1|n1|s2|n2|s3|n3|s4| F |p4| XP |p3| F |p2| XP |p1| F  with no pFET above,
-#                 so its gate contacts stagger on two levels.
-# Wiring: li1 for rails, outputs and XS drain stubs; met1 tracks: F at y=0.45, XS at 1.50, XP at 1.855.
-#   Pin access: the pull-down drains meet met1 at y 0.88 (XP via the cell's right end, XS left of the stack), so
-#   no met1 runs beside an input pin below the XP track; upper-level input pins reach down in li1 to the lower level.
-# Variant VD_CUT_KEEPER=1 (voltdom__xcnand4_1_cutkeeper, a damaged copy for the hold test): the gate of keeper KS
-# (the keeper of XS, the series-stack node that takes the charge-sharing hit) is not joined to the XP poly row; it
-# floats. XP reaches the invP gate from a contact of its own.
+#                 its gate contacts on two levels (horizontal poly pads, 0.48 apart). Drive 1: gates 0.44 apart,
+#                 each jogging to its contact on a router track; the drains join XS/XP on a li1 bus above the
+#                 diffusion. Drive 2: one finger per gate (2 x pd_w) under a cut in the nwell, gates on the tracks,
+#                 the XP drains on a met1 track over the diffusion.
+# Wiring: li1 for rails and outputs; met1 tracks F at y=0.45 (VGND rail edge), XS at 1.50 over the pFET strip, XP
+#   at 1.93 (VPWR rail edge). No cell met1 in the input band over the pull-down (docs/block.md, issue 11 item 3).
+# Variant VD_CUT_KEEPER=1 (voltdom__xcnand4_1_cutkeeper, a damaged copy for the hold test): the drain of keeper KS
+# (the keeper of XS, the series-stack node that takes the charge-sharing hit) is a node of its own (KSD), so XS
+# has no keeper.
 
 source [file join [file dirname [info script]] .. .. tech domino.tcl]
 
