@@ -40,9 +40,11 @@ xc_keeper_w to 1.32 (2.64, four fingers).
 ## Checks
 Magic DRC between taps 0, KLayout sky130A_mr 0, LVS match uniquely (pins A A_N B B_N C CLK C_N D D_N VGND VNB VPB
 VPWR Y Y_N), OpenROAD pin access >= 2 points on every pin. Domino benches (bench/domino, same limits as _1):
-function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V 100 C; charge-sharing droop XS 0.282 V tt / 0.272 V
-ss, XP 0.030 V tt / 0.023 V ss, output glitch <= 0.006 V; keeper hold at ff 1.80 V 100 C: XS min 1.628 V, XP min
-1.766 V, both back at 1.80 V by the end of the 500 ns phase and above 1.44 V past the 5 us run (tt: XS min 1.558 V).
+function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V 100 C; charge-sharing droop XS 0.298 V tt / 0.289 V
+ss, XP 0.034 V tt / 0.026 V ss, output glitch <= 0.006 V; keeper hold at ff 1.80 V 100 C: XS min 1.613 V, XP min
+1.761 V, both back at 1.80 V by the end of the 500 ns phase and above 1.44 V past the 5 us run (tt: XS min 1.54 V).
+Liberty: bench/liberty/char.py characterizes it once SPEC names it (the liberty helper's file; a trial with the
+two SPEC lines added gave CLK->Y rise 113 ps at the smallest load, tt).
 Footless (FOOTED=0, voltdom__xcnand4_2.footless.spice): checked by mk/footless.mk like the _1.
 
 ## Pin access (OpenROAD)
