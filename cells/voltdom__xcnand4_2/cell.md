@@ -30,7 +30,7 @@ stand straight on the router's tracks (0.46 apart, no jog), contacts on two leve
 pads), every input pin spanning both levels (y 1.31..1.96). Wiring over the pull-down: F on a met1 track at the
 VGND rail edge (y 0.45), the XP drains on a met1 track over the diffusion (y 0.925) leftwards to a met1 riser left
 of pin A, up to the XP track under the VPWR rail (y 1.93), which ends there; XS leaves the series stack left in li1.
-No cell met1 above y 1.04 over the pull-down: every input pin has landings at y 1.395, 1.53 and 1.87 (3 access
+No cell met1 above y 1.04 over the pull-down: every input pin has landings at y 1.53, 1.70 and 1.87 (3 access
 points each).
 
 Widths the layout draws at drive 2 (knob x 2): pd_w up to 0.50 (1.00: the contacts above a taller diffusion would
