@@ -125,7 +125,11 @@ srand4 (33) and spare (8) instances, mostly met1 spacing and shorts between two 
 involved), i.e. the landings and jogs of neighbouring pins 0.46 apart, and 55 of them on the clock net. The
 stubborn last iterations (a few violations for several iterations) decide the time. With the _2 drives in the
 views the random netlists grow by ten xc _2 instances (gen_random_block.py takes every library cell) and start
-at 346 (s1_u40) and 430 (s1_u60) violations instead of 188 and 279.
+at 346 (s1_u40) and 430 (s1_u60) violations instead of 188 and 279; after 87 min (load 25) neither had finished
+(57 violations left after 7 iterations, 936 s router CPU; 4 left after 13 iterations, 1566 s) and the run was
+stopped. So the drives, once in the library LEF the random netlists are drawn from, make the route stage several
+times longer (the SR drives will add more): the random blocks need a cell choice of their own (e.g. one drive per
+function, the drives routed in a block of their own) before the stage can meet any budget.
 
 Not reached: the random blocks are far from "well under a minute" of OpenROAD each; nearly all of it is the
 detailed router working off shorts at the xc cells' inputs (eight li1 pins in 3.2 um, one or two free met1
