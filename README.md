@@ -44,7 +44,8 @@ Each cell lives in `cells/<cell>/` (layout Tcl, hand-written SPICE schematic, Ve
 |---|---|---|
 | `drc_magic-<cell>` | tap\|cell\|tap | Magic `drc(full)` reports 0 errors |
 | `drc_klayout-<cell>` | the same GDS | `sky130A_mr.drc` with feol, beol, offgrid: 0 items |
-| `lvs-<cell>` | extraction vs `cells/<folder>/<cell>.spice` | netgen "Circuits match uniquely", no "property errors", equal port sets (netgen exits 0 on a mismatch, so its report is read) |
+| `lvs-<cell>` | extraction vs `cells/<folder>/<cell>.spice` (built with `FOOTED=0`: `<cell>.footless.spice` when the cell has one) | netgen "Circuits match uniquely", no "property errors", equal port sets (netgen exits 0 on a mismatch, so its report is read) |
+| `footless-<cell>`, `damage-footless-lvs` | every dynamic cell built with `FOOTED=0` into `build/variants/footless/` by a sub-make (`mk/footless.mk`) | Magic drc(full) and the kit deck 0, LVS against `cells/<cell>/<cell>.footless.spice`, the tt function bench right; the footless layout against the footed schematic fails LVS |
 | `drc_*-array` | `build/gds/voltdom_array.gds` | both decks 0: every cell beside every cell in both orders, taps at least every tap pitch, an MX row sharing VPWR and a third row sharing VGND |
 | `abut-klayout`, `abut-magic`, `abut-npc4` | KLayout merge of the cells' own GDS (`scripts/abut_merge.py`, `mk/abut.mk`), no Magic parent | kit deck 0 items and Magic `drc(full)` 0: every ordered pair of library cells in N\|N, N\|MY, MY\|N, MY\|MY, each row once as an N and once as an MX row sharing VPWR and VGND, taps at the tap pitch; no npc within 0.09 of a gate (npc.4) |
 | `abut-macro-<m>`, `abut-block` | Magic-written macro / showcase GDS, each cell replaced by its own GDS and parent implant shapes removed (`scripts/signoff_merge.py`) | both decks 0 (the sign-off merge; Magic's own GDS stays checked by `macro-*`, `block-*`) |
@@ -81,8 +82,9 @@ a met1 shape 0.10 um from the VGND rail (m1.2 is 0.14; both decks must flag it, 
 the tie cell's inner node cut and the untied spare's NAND2 inputs swapped (LVS).
 
 ## Dynamic cells and their sizes
-Cross-coupled Domino NAND4/NOR4 (`voltdom__xcnand4_1`, `voltdom__xcnor4_1`: dual-rail, each keeper gated by
-the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`) and the
+Cross-coupled Domino NAND4/NOR4 (`voltdom__xcnand4_1`, `voltdom__xcnor4_1` and drive 2 `voltdom__xcnand4_2`,
+`voltdom__xcnor4_2`: dual-rail, each keeper gated by the opposite dynamic node; every device folded into fingers,
+widths `vd::dsize <key> <drive>`; drive 4 is not drawn, see UNMET.md), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `voltdom__sror4_1`) and the
 static negative-edge register `voltdom__dfn_1` (launch and capture; clock scheme in `docs/clocking.md`).
 The SR drawing procedures are `lib/domino/sr.tcl`. The dual-rail SR-Domino gates of the Wallace tree (issue 13:
 AND2, XOR2/XNOR2, MAJ3, XOR3) are work in progress in `wip/` (`wip/README.md`): not library cells yet.

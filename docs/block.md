@@ -14,7 +14,7 @@
 
 ## Block `blocks/showcase`
 `showcase.v` uses every library cell (xc NAND4/NOR4, SR AND4/OR4, two dfn, tie hi/lo, spare, diode, fill,
-decap); `flow.tcl` is a plain OpenROAD script: 5 rows of 66 sites, taps (`tapcell`, taps at both row ends,
+decap); `flow.tcl` is a plain OpenROAD script: 5 rows of 80 sites (66 before the xc _2 pair joined), taps (`tapcell`, taps at both row ends,
 gaps measured against `tap_pitch` 25.76), met1 follow-pin rails + met4 straps, IO pins, global/detailed
 placement, filler (decap_8, decap_4, fill_2, fill_1), global and detailed routing (signals met2..met4, met1
 only for pin pads). `scripts/block_run.sh showcase` runs it into `build/block/showcase/`, merges the routed
@@ -52,6 +52,15 @@ What the router needed from the cells (xc4.tcl, both xc cells):
   band at the cell edge (the router shorted the last pin's exits into it); the drop is li1 now, and the XP
   track runs 0.14 under the VPWR rail. XS comes down as far left as the ys pad allows.
 - The cell grew from 16 to 17 sites (7.82 um). Magic DRC, KLayout and LVS unchanged (same devices).
+- Issue 11, item 3 (branch xcdrive): the input band over the pull-down is free of cell met1. The pull-down drains
+  met the cell's nets on a met1 level at y 0.81..0.95 (XS from the left, XP from the right end), leaving the router
+  one or two met1 tracks below the XP track (y 1.86..2.00) for eight pins. They now join in li1 on a bus 0.17 above
+  their contacts' li1 (y 0.89..1.06): XP to the li1 drop at the right end, XS to a li1 drop under the XS track's
+  last mcon. Over the pull-down only the F track (VGND rail edge, top 0.52) and the XP track (VPWR rail edge) remain.
+  The contacts moved onto horizontal poly pads (two levels 0.48 apart instead of 0.54), the pins span y 1.24..1.89;
+  OpenROAD's pin access finds 4 to 6 points per input (2 to 3 before). The drive-2 cells (voltdom__xcnand4_2,
+  voltdom__xcnor4_2, 24 sites) keep the same band free above y 1.04 (their XP drains run on met1 over the
+  0.84 diffusion, below the pins). `scripts/block_flow.tcl` pads every voltdom__xc* master (all drives).
 - Tech LEF: `VD_L1M1_H` (mcon with met1 along met1's direction, as the kit's L1M1_PR) and `VD_M1M2_H`: without
   a via1 along met1 the router generated its own `via_FR`, written into the DEF as `+ RECT` vias that Magic's
   DEF reader merged into shorts (LVS failed on the routed chain).
@@ -95,6 +104,32 @@ check of every block PASS except where noted:
 Pinned to two cores (`taskset -c 0,1 scripts/block_run.sh <b>`, whole check: flow, Magic merge, DRC, KLayout,
 LVS, KLayout merge): xc_chain 37 s wall (flow 22 s), sr_chain 20 s. `make -j3 route` for the other five blocks:
 5 min 16 s wall (14 min CPU) here; random_s1_u60 alone 7.5 min (it decides the stage's length).
+
+Issue 11, item 3 (branch xcdrive, 2026-12-16): the same four random netlists (views without the _2 drives) before
+and after the xc input band was freed, `taskset -c <2 cores> make -j2 route` on the 8-core machine at load 19..25
+(eight sessions' jobs; before on cores 0,1, after on 2,3), every one of the 36 route checks PASS in both runs.
+The wall times are inflated by the load; the detailed router's own CPU time (sum of its DRT-0267 lines) and its
+iterations are the steadier figures:
+
+| block | violations per iteration, before | after | DRT CPU s before | after | droute wall s before | after |
+|---|---|---|---|---|---|---|
+| random_s1_u40 | 259 263 286 68 57 19 11 11 0 | 188 270 272 66 21 0 | 941 | 197 | 2982 | 258 |
+| random_s1_u60 | 289 244 368 57 39 34 3 3 0 | 279 225 233 99 28 22 9 4 4 0 | 1359 | 1094 | 3533 | 1470 |
+| random_s2_u40 | 137 143 206 19 3 3 0 | 157 163 145 37 6 6 0 | 596 | 706 | 1400 | 947 |
+| random_s2_u60 | 248 272 232 50 16 0 | 221 208 234 84 21 13 1 0 | 267 | 323 | 944 | 915 |
+| route stage (wall) | | | 3163 | 2320 | 4850 | 2629 |
+
+So the band alone takes about a quarter off the router's CPU, not the 5x the target needs: after the first
+iteration of random_s1_u60 (225 violations left) the violations lie over sror4 (81), xcnand4 (54), xcnor4 (47),
+srand4 (33) and spare (8) instances, mostly met1 spacing and shorts between two signal nets (no cell shape
+involved), i.e. the landings and jogs of neighbouring pins 0.46 apart, and 55 of them on the clock net. The
+stubborn last iterations (a few violations for several iterations) decide the time. With the _2 drives in the
+views the random netlists grow by ten xc _2 instances (gen_random_block.py takes every library cell) and start
+at 346 (s1_u40) and 430 (s1_u60) violations instead of 188 and 279; after 87 min (load 25) neither had finished
+(57 violations left after 7 iterations, 936 s router CPU; 4 left after 13 iterations, 1566 s) and the run was
+stopped. So the drives, once in the library LEF the random netlists are drawn from, make the route stage several
+times longer (the SR drives will add more): the random blocks need a cell choice of their own (e.g. one drive per
+function, the drives routed in a block of their own) before the stage can meet any budget.
 
 Not reached: the random blocks are far from "well under a minute" of OpenROAD each; nearly all of it is the
 detailed router working off shorts at the xc cells' inputs (eight li1 pins in 3.2 um, one or two free met1
