@@ -59,18 +59,22 @@ namespace eval nl {
     # series device, with several a parallel group. Walks nFETs whose gate is an input port.
     proc stack {c node clk} {
         set ends [stack_ends $c $clk]
-        set levels {}; set seen {}; set front [list $node]
+        set levels {}; set seen {}; set front [list $node]; set span {}
         while {[llength $front]} {
-            set gates {}; set next {}
+            set gates $span; set next {}
             foreach dev [dict get $c devices] {
                 lassign $dev n d g s
                 if {[is_p $dev] || $n in $seen || $g eq $clk || $g ni [dict get $c ports]} continue
                 if {$d in $front} { set b $s } elseif {$s in $front} { set b $d } else continue
                 lappend gates $g; lappend seen $n
-                if {$b ni $ends} { lappend next $b }
+                if {$b ni $ends} { lappend next $b } else { lappend ends_now $g }
             }
-            if {![llength $gates]} break
+            if {[llength $gates] == [llength $span]} break
             lappend levels [lsort -unique $gates]
+            # a device that reaches the foot while other branches go deeper (AO21: C beside A-B) spans the deeper
+            # levels too: it is listed in each, so the network is not taken for a plain stack (simple_stack)
+            if {[info exists ends_now] && [llength $next]} { lappend span {*}$ends_now }
+            unset -nocomplain ends_now
             set front [lsort -unique $next]
         }
         return $levels
