@@ -12,7 +12,7 @@ export SYNTH_NETLIST_FILES ?= $(VOLTDOM_SHOWCASE)showcase.v
 export SDC_FILE = $(VOLTDOM_SHOWCASE)showcase.sdc
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 
-# 5 rows of 66 sites (30.36 x 11.90 um core), a one-row margin above and below and 6 sites left and right
+# 7 rows of 66 sites (30.36 x 16.66 um core), a one-row margin above and below and 6 sites left and right
 # for the IO pins: as blocks/showcase/flow.tcl
-export DIE_AREA  = 0 0 35.88 16.66
-export CORE_AREA = 2.76 2.38 33.12 14.28
+export DIE_AREA  = 0 0 35.88 21.42
+export CORE_AREA = 2.76 2.38 33.12 19.04

@@ -3,10 +3,10 @@
 // domino stage of each kind, single-rail domino AND4/OR4, two negative-edge registers, tie cells, a spare
 // cell, an antenna diode and explicit fill/decap cells. The flow adds well taps and more fill.
 // Power pins are left to the flow (global connection: VPWR/VPB -> VPWR, VGND/VNB -> VGND).
-module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy);
+module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy, co, co_n);
     input  clk, a, b, c, d, a_n, b_n, c_n, d_n, e;
-    output q0, q1, q0_n, q1_n, y, s, ny, oy;
-    wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y;
+    output q0, q1, q0_n, q1_n, y, s, ny, oy, co, co_n;
+    wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y, g, g_n, p, p_n;
 
     voltdom__tiehi_1   u_hi   (.HI(hi));
     voltdom__tielo_1   u_lo   (.LO(lo));
@@ -25,6 +25,15 @@ module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q
     voltdom__dfn_1     u_q0   (.CLK(clk), .D(and_y), .Q(q0), .Q_N(q0_n));
     voltdom__dfn_1     u_q1   (.CLK(clk), .D(or_y), .Q(q1), .Q_N(q1_n));
     voltdom__spare_1   u_spr  (.IY(s), .NY(ny), .OY(oy));
+
+    // the multiplier's SR-Domino rails (docs/multiplier.md): the carry of a full adder on dual-rail a, b, c,
+    // each dual-rail signal two single-rail gates (generate g = a&b, propagate p = a^b, carry = g | p&c)
+    voltdom__srdand2_1 u_g    (.CLK(clk), .A(a), .B(b), .Y(g));
+    voltdom__srdor2_1  u_gn   (.CLK(clk), .A(a_n), .B(b_n), .Y(g_n));
+    voltdom__srdxor2_1 u_p    (.CLK(clk), .A(a), .A_N(a_n), .B(b), .B_N(b_n), .Y(p));
+    voltdom__srdxor2_1 u_pn   (.CLK(clk), .A(a_n), .A_N(a), .B(b), .B_N(b_n), .Y(p_n));
+    voltdom__srdao21_1 u_co   (.CLK(clk), .A(p), .B(c), .C(g), .Y(co));
+    voltdom__srdoa21_1 u_con  (.CLK(clk), .A(p_n), .B(c_n), .C(g_n), .Y(co_n));
 
 
     // physical-only cells, placed like any other cell
