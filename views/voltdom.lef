@@ -694,6 +694,641 @@ MACRO voltdom__srand4_1
   END
 END voltdom__srand4_1
 
+MACRO voltdom__srdand2_1
+  CLASS CORE ;
+  FOREIGN voltdom__srdand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.600 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.575 1.560 3.745 2.090 ;
+    END
+  END B
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.015 1.220 4.185 1.550 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.825 0.610 0.995 2.120 ;
+        RECT 1.830 0.610 2.000 0.690 ;
+        RECT 0.825 0.440 2.000 0.610 ;
+        RECT 0.825 0.260 0.995 0.440 ;
+        RECT 1.830 0.360 2.000 0.440 ;
+    END
+  END Y
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.495 1.150 2.665 1.230 ;
+        RECT 3.135 1.150 3.305 1.230 ;
+        RECT 2.495 0.980 3.305 1.150 ;
+        RECT 2.495 0.900 2.665 0.980 ;
+        RECT 3.135 0.900 3.305 0.980 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.085 0.555 0.720 ;
+        RECT 2.915 0.085 3.085 0.720 ;
+        RECT 0.000 -0.085 4.600 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 4.600 2.465 ;
+        RECT 0.385 1.660 0.555 2.295 ;
+        RECT 1.385 1.660 1.555 2.295 ;
+        RECT 2.715 1.660 2.885 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 4.600 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 4.790 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.600 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 2.275 1.635 2.445 2.120 ;
+        RECT 0.385 1.275 0.555 1.355 ;
+        RECT 0.305 1.105 0.635 1.275 ;
+        RECT 0.385 1.025 0.555 1.105 ;
+        RECT 3.355 0.260 3.525 0.720 ;
+        RECT 3.795 0.260 3.965 0.720 ;
+        RECT 4.235 0.260 4.405 0.720 ;
+      LAYER met1 ;
+        RECT 2.215 1.870 2.505 1.945 ;
+        RECT 0.400 1.730 2.505 1.870 ;
+        RECT 0.400 1.335 0.540 1.730 ;
+        RECT 2.215 1.655 2.505 1.730 ;
+        RECT 0.325 1.045 0.615 1.335 ;
+        RECT 2.290 0.600 2.430 1.655 ;
+        RECT 4.175 0.600 4.465 0.675 ;
+        RECT 2.290 0.460 4.465 0.600 ;
+        RECT 4.175 0.385 4.465 0.460 ;
+  END
+END voltdom__srdand2_1
+
+MACRO voltdom__srdao21_1
+  CLASS CORE ;
+  FOREIGN voltdom__srdao21_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.060 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.575 1.560 3.745 2.090 ;
+    END
+  END C
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.015 1.220 4.185 1.550 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.455 1.560 4.625 2.090 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.825 0.610 0.995 2.120 ;
+        RECT 1.830 0.610 2.000 0.690 ;
+        RECT 0.825 0.440 2.000 0.610 ;
+        RECT 0.825 0.260 0.995 0.440 ;
+        RECT 1.830 0.360 2.000 0.440 ;
+    END
+  END Y
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.495 1.150 2.665 1.230 ;
+        RECT 3.135 1.150 3.305 1.580 ;
+        RECT 2.495 0.980 3.305 1.150 ;
+        RECT 2.495 0.900 2.665 0.980 ;
+        RECT 3.135 0.900 3.305 0.980 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.085 0.555 0.720 ;
+        RECT 2.915 0.085 3.085 0.720 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.385 1.660 0.555 2.295 ;
+        RECT 1.385 1.660 1.555 2.295 ;
+        RECT 2.715 1.660 2.885 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 5.060 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 5.250 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.060 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 2.275 1.635 2.445 2.120 ;
+        RECT 0.385 1.275 0.555 1.355 ;
+        RECT 0.305 1.105 0.635 1.275 ;
+        RECT 0.385 1.025 0.555 1.105 ;
+        RECT 3.355 0.260 3.525 0.720 ;
+        RECT 3.795 0.260 3.965 1.050 ;
+        RECT 4.235 0.260 4.405 0.720 ;
+        RECT 4.675 0.260 4.845 0.720 ;
+      LAYER met1 ;
+        RECT 2.215 1.870 2.505 1.945 ;
+        RECT 0.400 1.730 2.505 1.870 ;
+        RECT 0.400 1.335 0.540 1.730 ;
+        RECT 2.215 1.655 2.505 1.730 ;
+        RECT 0.325 1.045 0.615 1.335 ;
+        RECT 2.290 0.955 2.430 1.655 ;
+        RECT 3.735 0.955 4.025 1.030 ;
+        RECT 2.290 0.815 4.025 0.955 ;
+        RECT 3.735 0.740 4.025 0.815 ;
+        RECT 3.295 0.600 3.585 0.675 ;
+        RECT 4.615 0.600 4.905 0.675 ;
+        RECT 3.295 0.460 4.905 0.600 ;
+        RECT 3.295 0.385 3.585 0.460 ;
+        RECT 4.615 0.385 4.905 0.460 ;
+  END
+END voltdom__srdao21_1
+
+MACRO voltdom__srdoa21_1
+  CLASS CORE ;
+  FOREIGN voltdom__srdoa21_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.060 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.575 1.560 3.745 2.090 ;
+    END
+  END C
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.015 1.220 4.185 1.550 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.455 1.560 4.625 2.090 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.825 0.610 0.995 2.120 ;
+        RECT 1.830 0.610 2.000 0.690 ;
+        RECT 0.825 0.440 2.000 0.610 ;
+        RECT 0.825 0.260 0.995 0.440 ;
+        RECT 1.830 0.360 2.000 0.440 ;
+    END
+  END Y
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.495 1.150 2.665 1.230 ;
+        RECT 3.135 1.150 3.305 1.580 ;
+        RECT 2.495 0.980 3.305 1.150 ;
+        RECT 2.495 0.900 2.665 0.980 ;
+        RECT 3.135 0.900 3.305 0.980 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.085 0.555 0.720 ;
+        RECT 2.915 0.085 3.085 0.720 ;
+        RECT 0.000 -0.085 5.060 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 5.060 2.465 ;
+        RECT 0.385 1.660 0.555 2.295 ;
+        RECT 1.385 1.660 1.555 2.295 ;
+        RECT 2.715 1.660 2.885 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 5.060 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 5.250 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.060 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 2.275 1.635 2.445 2.120 ;
+        RECT 0.385 1.275 0.555 1.355 ;
+        RECT 0.305 1.105 0.635 1.275 ;
+        RECT 0.385 1.025 0.555 1.105 ;
+        RECT 3.355 0.260 3.525 0.720 ;
+        RECT 3.795 0.260 3.965 0.720 ;
+        RECT 4.235 0.260 4.405 1.050 ;
+        RECT 4.675 0.260 4.845 0.720 ;
+      LAYER met1 ;
+        RECT 2.215 1.870 2.505 1.945 ;
+        RECT 0.400 1.730 2.505 1.870 ;
+        RECT 0.400 1.335 0.540 1.730 ;
+        RECT 2.215 1.655 2.505 1.730 ;
+        RECT 0.325 1.045 0.615 1.335 ;
+        RECT 2.290 0.955 2.430 1.655 ;
+        RECT 4.175 0.955 4.465 1.030 ;
+        RECT 2.290 0.815 4.465 0.955 ;
+        RECT 4.175 0.740 4.465 0.815 ;
+        RECT 3.735 0.600 4.025 0.675 ;
+        RECT 4.615 0.600 4.905 0.675 ;
+        RECT 3.735 0.460 4.905 0.600 ;
+        RECT 3.735 0.385 4.025 0.460 ;
+        RECT 4.615 0.385 4.905 0.460 ;
+  END
+END voltdom__srdoa21_1
+
+MACRO voltdom__srdor2_1
+  CLASS CORE ;
+  FOREIGN voltdom__srdor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.600 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.575 1.560 3.745 2.090 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.015 1.220 4.185 1.550 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.825 0.610 0.995 2.120 ;
+        RECT 1.830 0.610 2.000 0.690 ;
+        RECT 0.825 0.440 2.000 0.610 ;
+        RECT 0.825 0.260 0.995 0.440 ;
+        RECT 1.830 0.360 2.000 0.440 ;
+    END
+  END Y
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.495 1.150 2.665 1.230 ;
+        RECT 3.135 1.150 3.305 1.580 ;
+        RECT 2.495 0.980 3.305 1.150 ;
+        RECT 2.495 0.900 2.665 0.980 ;
+        RECT 3.135 0.900 3.305 0.980 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.085 0.555 0.720 ;
+        RECT 2.915 0.085 3.085 0.720 ;
+        RECT 0.000 -0.085 4.600 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.600 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 4.600 2.465 ;
+        RECT 0.385 1.660 0.555 2.295 ;
+        RECT 1.385 1.660 1.555 2.295 ;
+        RECT 2.715 1.660 2.885 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 4.600 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 4.790 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.600 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 2.275 1.635 2.445 2.120 ;
+        RECT 0.385 1.275 0.555 1.355 ;
+        RECT 0.305 1.105 0.635 1.275 ;
+        RECT 0.385 1.025 0.555 1.105 ;
+        RECT 3.355 0.260 3.525 0.720 ;
+        RECT 3.795 0.260 3.965 1.050 ;
+        RECT 4.235 0.260 4.405 0.720 ;
+      LAYER met1 ;
+        RECT 2.215 1.870 2.505 1.945 ;
+        RECT 0.400 1.730 2.505 1.870 ;
+        RECT 0.400 1.335 0.540 1.730 ;
+        RECT 2.215 1.655 2.505 1.730 ;
+        RECT 0.325 1.045 0.615 1.335 ;
+        RECT 2.290 0.955 2.430 1.655 ;
+        RECT 3.735 0.955 4.025 1.030 ;
+        RECT 2.290 0.815 4.025 0.955 ;
+        RECT 3.735 0.740 4.025 0.815 ;
+        RECT 3.295 0.600 3.585 0.675 ;
+        RECT 4.175 0.600 4.465 0.675 ;
+        RECT 3.295 0.460 4.465 0.600 ;
+        RECT 3.295 0.385 3.585 0.460 ;
+        RECT 4.175 0.385 4.465 0.460 ;
+  END
+END voltdom__srdor2_1
+
+MACRO voltdom__srdxor2_1
+  CLASS CORE ;
+  FOREIGN voltdom__srdxor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.575 1.560 3.745 2.090 ;
+    END
+  END B
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.015 1.220 4.185 1.550 ;
+    END
+  END A_N
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.455 1.560 4.625 2.090 ;
+    END
+  END A
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.895 1.220 5.065 1.550 ;
+    END
+  END B_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.825 0.610 0.995 2.120 ;
+        RECT 1.830 0.610 2.000 0.690 ;
+        RECT 0.825 0.440 2.000 0.610 ;
+        RECT 0.825 0.260 0.995 0.440 ;
+        RECT 1.830 0.360 2.000 0.440 ;
+    END
+  END Y
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.495 1.150 2.665 1.230 ;
+        RECT 3.135 1.150 3.305 1.580 ;
+        RECT 2.495 0.980 3.305 1.150 ;
+        RECT 2.495 0.900 2.665 0.980 ;
+        RECT 3.135 0.900 3.305 0.980 ;
+    END
+  END CLK
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.385 0.085 0.555 0.720 ;
+        RECT 2.915 0.085 3.085 0.720 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 5.520 2.465 ;
+        RECT 0.385 1.660 0.555 2.295 ;
+        RECT 1.385 1.660 1.555 2.295 ;
+        RECT 2.715 1.660 2.885 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 5.520 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 5.710 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 5.520 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 2.275 1.635 2.445 2.120 ;
+        RECT 0.385 1.275 0.555 1.355 ;
+        RECT 0.305 1.105 0.635 1.275 ;
+        RECT 0.385 1.025 0.555 1.105 ;
+        RECT 3.355 0.260 3.525 0.720 ;
+        RECT 3.795 0.260 3.965 0.720 ;
+        RECT 4.235 0.260 4.405 1.050 ;
+        RECT 4.675 0.260 4.845 0.720 ;
+        RECT 5.115 0.260 5.285 0.720 ;
+      LAYER met1 ;
+        RECT 2.215 1.870 2.505 1.945 ;
+        RECT 0.400 1.730 2.505 1.870 ;
+        RECT 0.400 1.335 0.540 1.730 ;
+        RECT 2.215 1.655 2.505 1.730 ;
+        RECT 0.325 1.045 0.615 1.335 ;
+        RECT 2.290 0.955 2.430 1.655 ;
+        RECT 4.175 0.955 4.465 1.030 ;
+        RECT 2.290 0.815 4.465 0.955 ;
+        RECT 4.175 0.740 4.465 0.815 ;
+        RECT 3.295 0.600 3.585 0.675 ;
+        RECT 5.055 0.600 5.345 0.675 ;
+        RECT 3.295 0.460 5.345 0.600 ;
+        RECT 3.295 0.385 3.585 0.460 ;
+        RECT 5.055 0.385 5.345 0.460 ;
+  END
+END voltdom__srdxor2_1
+
 MACRO voltdom__sror4_1
   CLASS CORE ;
   FOREIGN voltdom__sror4_1 ;
