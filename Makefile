@@ -173,7 +173,7 @@ checks: gate sims
 # `make test` runs the checks in stages, one after the other (each stage itself in parallel), and writes each
 # stage's wall time and the core count to $(B)/reports/ci-times.md. A stage per mk/ fragment (its own results), in
 # the order below first (macros before energy, which measures them), then any other fragment by name.
-FRAG_ORDER := macros liberty kit_xor block energy
+FRAG_ORDER := macros liberty kit_xor block mult energy
 FRAG_STAGES := $(filter $(FRAGS),$(FRAG_ORDER)) $(filter-out $(FRAG_ORDER),$(FRAGS))
 STAGES := build cell-checks damage sims $(FRAG_STAGES) other
 .PHONY: $(addprefix stage-,$(STAGES))

@@ -8,11 +8,12 @@ import json, os, re, subprocess, sys, tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TOP = os.path.normpath(os.path.join(HERE, '..', '..'))
-CELL = 'voltdom__wallace4'
 PORTS = ['CLK'] + ['A%d' % i for i in range(4)] + ['B%d' % i for i in range(4)] + ['P%d' % i for i in range(8)]
 
 def main():
     style, outv, outsp = sys.argv[1:4]
+    CELL = 'voltdom__wallace4'           # the hand-written module; the flat netlist is named per style
+    NAME = CELL + '_' + style
     swap = sys.argv[4].split(',') if len(sys.argv) > 4 else None
     cellv = sorted(os.path.join(TOP, 'cells', c, c + '.v') for c in os.listdir(os.path.join(TOP, 'cells'))
                    if os.path.exists(os.path.join(TOP, 'cells', c, c + '.v')))
@@ -47,8 +48,8 @@ def main():
         for pin, n in list(conn.items()):
             used[n] = used.get(n, 0) + 1
     with open(outv, 'w') as f:
-        f.write('// %s (%s): flattened by macros/wallace4/flat.py from the hand-written wallace4.v and %s.v\n' % (CELL, style, style))
-        f.write('module %s (%s);\n' % (CELL, ', '.join(PORTS)))
+        f.write('// %s (%s): flattened by macros/wallace4/flat.py from the hand-written wallace4.v and %s.v\n' % (NAME, style, style))
+        f.write('module %s (%s);\n' % (NAME, ', '.join(PORTS)))
         f.write('    input %s;\n    output %s;\n' % (', '.join(PORTS[:9]), ', '.join(PORTS[9:])))
         nets = sorted(set(n for _, _, c in insts for n in c.values()) - set(PORTS))
         for n in nets: f.write('    wire %s;\n' % n)
@@ -57,8 +58,8 @@ def main():
         f.write('endmodule\n')
     order = {}
     with open(outsp, 'w') as f:
-        f.write('* %s (%s): flattened by macros/wallace4/flat.py from the hand-written structural Verilog\n' % (CELL, style))
-        f.write('.subckt %s %s VPWR VGND\n' % (CELL, ' '.join(PORTS)))
+        f.write('* %s (%s): flattened by macros/wallace4/flat.py from the hand-written structural Verilog\n' % (NAME, style))
+        f.write('.subckt %s %s VPWR VGND\n' % (NAME, ' '.join(PORTS)))
         for nm, typ, conn in insts:
             if typ not in order:
                 sp = open(os.path.join(TOP, 'cells', typ, typ + '.spice')).read()

@@ -1,0 +1,91 @@
+# The 4x4 Wallace multiplier (issue 13, macros/wallace4/README.md): the hand-written structure flattened per style
+# (macros/wallace4/flat.py), then two implementations, each checked:
+#   tile: tiled by Tcl (macros/wallace4/wallace4.tcl, lib/tile_mult.tcl) -> tests/macro_check.sh (Magic drc(full), the
+#         kit deck, netgen LVS against the flat hand netlist) and the KLayout sign-off merge of the cells' own GDS
+#         (scripts/abut_check.sh signoff): mult-tile-<s>.res, abut-mult-tile-<s>.res
+#   or:   placed and routed by OpenROAD on our rows (scripts/block_run.sh, scripts/block_flow.tcl) with the route checks:
+#         route-wallace4_<s>-{routed,taps,drc_magic,drc_klayout,lvs,drc_merge}.res
+# and on each one's extraction with parasitics all 256 products at tt 1.80 V 25 C and ss 1.60 V 100 C at the measuring
+# clock (PERIOD, SS_PERIOD of make measure; one ngspice session per corner): mult-products-<impl>-<s>-<corner>.res.
+# Damage (mult-damage-<s>.res): the sum rails of f2 (f2s, f2s_n) exchanged at the gates they feed must fail LVS (the
+# routed netlist) and the 256-product check (the extracted netlist, tt).
+# Styles: sr; xc once macros/wallace4/xc.v and the cross-coupled cells are in (branch xcmult).
+MULT_STYLES := sr $(if $(and $(wildcard macros/wallace4/xc.v),$(wildcard cells/voltdom__xcd*/layout.tcl)),xc)
+MULT_T      := $(or $(PERIOD),5e-9)
+MULT_TSS    := $(or $(SS_PERIOD),$(MULT_T))
+MULT_SWAP   := f2s f2s_n
+MULT_CELLS_V = $(foreach c,$(FOLDERS),cells/$(c)/$(c).v)
+MULT_SRC    := macros/wallace4/flat.py macros/wallace4/wallace4.v
+MULT_ENV    := BUILD=$(B) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
+# what a routed block depends on (as ROUTE_DEPS of mk/route.mk, which is read after this file)
+MULT_OR_DEPS := scripts/block_run.sh scripts/block_flow.tcl scripts/block_power.tcl scripts/block_stats.tcl scripts/block_magic.tcl \
+                scripts/block_lvs.sh scripts/def_merge.py scripts/drc_klayout.sh scripts/schematic.tcl views/voltdom.tlef $(B)/lef/voltdom.lef \
+                $(foreach c,$(FOLDERS),$(B)/gds/$(c).gds $(B)/mag/$(c).mag cells/$(c)/$(c).spice) tech/rules.tcl tech/domino.tcl
+
+# flat netlists of the hand-written structure
+$(B)/mult/wallace4_%.v $(B)/mult/wallace4_%.spice &: $(MULT_SRC) macros/wallace4/%.v $$(MULT_CELLS_V)
+	@mkdir -p $(B)/mult; macros/wallace4/flat.py $* $(B)/mult/wallace4_$*.v $(B)/mult/wallace4_$*.spice >/dev/null
+
+# --- tile: the Tcl tiling, checked by tests/macro_check.sh from a folder of its own under $(B)/mult/tile ---
+$(R)/mult-tile-%.res: $(B)/mult/wallace4_%.spice macros/wallace4/wallace4.tcl lib/tile_mult.tcl lib/tile.tcl scripts/build_macro.tcl \
+                      tests/macro_check.sh $(foreach c,$(FOLDERS),$(B)/mag/$(c).mag $(B)/lef/$(c).lef) | $(STAMP)
+	@mkdir -p $(R) $(B)/mult/tile/wallace4_$*; d=$(B)/mult/tile/wallace4_$*; t=$$(date +%s); \
+	 printf 'set cellname voltdom__wallace4_$*\nset style $*\nsource $(TOP)/macros/wallace4/wallace4.tcl\n' >$$d/macro.tcl; \
+	 cp $< $$d/voltdom__wallace4_$*.spice; awk '/^X/{print $$NF}' $< | sort -u >$$d/cells; \
+	 $(MULT_ENV) MACROS_DIR=$(B)/mult/tile tests/macro_check.sh wallace4_$* >/dev/null 2>&1 || true; \
+	 if [ -s $(R)/macro-wallace4_$*.res ]; then sed 's/macro-wallace4_$*/mult-tile-$*/' $(R)/macro-wallace4_$*.res >$@; rm -f $(R)/macro-wallace4_$*.res; \
+	 else echo "FAIL mult-tile-$* tests/macro_check.sh gave no result" >$@; fi; \
+	 scripts/progress.sh mult 1 $$t mult tile $*
+$(R)/abut-mult-tile-%.res: $(R)/mult-tile-%.res scripts/signoff_merge.py scripts/abut_check.sh
+	@$(MULT_ENV) CELLS="$(FOLDERS)" scripts/abut_check.sh signoff mult-tile-$* $(B)/macros/voltdom__wallace4_$*.gds voltdom__wallace4_$*
+$(B)/macros/voltdom__wallace4_%.pex.spice: $(R)/mult-tile-%.res ;
+
+# --- or: OpenROAD on our rows (the route checks of mk/route.mk), then the extraction with parasitics ---
+MULT_OR_CHECKS := routed taps drc_magic drc_klayout lvs drc_merge
+define mult_or_rule
+$(foreach k,$(MULT_OR_CHECKS),$(R)/route-wallace4_$(1)-$(k).res) $(B)/block/wallace4_$(1)/magic/voltdom__wallace4_$(1).pex.spice &: \
+        $(B)/mult/wallace4_$(1).v macros/wallace4/pex_block.tcl $(MULT_OR_DEPS)
+	@mkdir -p $(R) $(B)/log; t=$$$$(date +%s); \
+	 NETLIST=$(B)/mult/wallace4_$(1).v TOP=voltdom__wallace4_$(1) UTIL=50 scripts/block_run.sh wallace4_$(1) >$(B)/log/route-wallace4_$(1).log 2>&1 \
+	 || echo "FAIL route-wallace4_$(1)-routed scripts/block_run.sh exited non-zero ($(B)/log/route-wallace4_$(1).log)" >$(R)/route-wallace4_$(1)-routed.res; \
+	 OUT=$(B)/block/wallace4_$(1)/magic TOP=voltdom__wallace4_$(1) $(MAGIC) macros/wallace4/pex_block.tcl >$(B)/log/pex-wallace4_$(1).log 2>&1; \
+	 touch $(B)/block/wallace4_$(1)/magic/voltdom__wallace4_$(1).pex.spice; scripts/progress.sh mult 1 $$$$t mult openroad $(1)
+endef
+$(foreach s,$(MULT_STYLES),$(eval $(call mult_or_rule,$(s))))
+
+# --- 256 products: impl tile|or, corner tt|ss ---
+mult_net = $(if $(filter tile,$(1)),$(B)/macros/voltdom__wallace4_$(2).pex.spice,$(B)/block/wallace4_$(2)/magic/voltdom__wallace4_$(2).pex.spice)
+define mult_prod_rule
+$(R)/mult-products-$(1)-$(2)-tt.res: $(call mult_net,$(1),$(2)) macros/wallace4/products.tcl
+	@mkdir -p $(R); t=$$$$(date +%s); tclsh macros/wallace4/products.tcl tt 1.80 25 $(MULT_T) $(B)/mult/prod-$(1)-$(2)-tt $$< $(1)-$(2)-tt >/dev/null 2>&1; \
+	 cat $(B)/mult/prod-$(1)-$(2)-tt/products.res >$$@ 2>/dev/null || echo "FAIL products-$(1)-$(2)-tt bench did not run" >$$@; scripts/progress.sh mult 1 $$$$t mult products $(1) $(2) tt
+$(R)/mult-products-$(1)-$(2)-ss.res: $(call mult_net,$(1),$(2)) macros/wallace4/products.tcl
+	@mkdir -p $(R); t=$$$$(date +%s); tclsh macros/wallace4/products.tcl ss 1.60 100 $(MULT_TSS) $(B)/mult/prod-$(1)-$(2)-ss $$< $(1)-$(2)-ss >/dev/null 2>&1; \
+	 cat $(B)/mult/prod-$(1)-$(2)-ss/products.res >$$@ 2>/dev/null || echo "FAIL products-$(1)-$(2)-ss bench did not run" >$$@; scripts/progress.sh mult 1 $$$$t mult products $(1) $(2) ss
+endef
+$(foreach i,tile or,$(foreach s,$(MULT_STYLES),$(eval $(call mult_prod_rule,$(i),$(s)))))
+
+# --- damage: the f2 sum rails exchanged at the gates they feed ---
+$(R)/mult-damage-%.res: $(R)/route-wallace4_%-lvs.res $(B)/block/wallace4_%/magic/voltdom__wallace4_%.pex.spice $(B)/mult/wallace4_%.spice \
+                        macros/wallace4/swap.py macros/wallace4/products.tcl scripts/block_lvs.sh
+	@mkdir -p $(R) $(B)/mult/damage-$*; d=$(B)/mult/damage-$*; b=$(B)/block/wallace4_$*; t=$$(date +%s); \
+	 python3 macros/wallace4/swap.py --verilog $$b/voltdom__wallace4_$*.v $(MULT_SWAP) $$d/routed.v >$$d/swap.log 2>&1; \
+	 l=$$(scripts/block_lvs.sh $$b/magic/voltdom__wallace4_$*.lvs.spice $$d/routed.v voltdom__wallace4_$* $$d/lvs 2>&1); \
+	 python3 macros/wallace4/swap.py $(B)/mult/wallace4_$*.spice $$b/magic/voltdom__wallace4_$*.pex.spice $(MULT_SWAP) $$d/pex.spice >>$$d/swap.log 2>&1; \
+	 tclsh macros/wallace4/products.tcl tt 1.80 25 $(MULT_T) $$d/prod $$d/pex.spice damage-$*-tt >/dev/null 2>&1; \
+	 p=$$(cat $$d/prod/products.res 2>/dev/null); \
+	 case "$$l" in match*) lv=0;; "netlists differ"*) lv=1;; *) lv=2;; esac; \
+	 case "$$p" in "FAIL products-damage-$*-tt "*of*) pv=1;; PASS*) pv=0;; *) pv=2;; esac; \
+	 if [ $$lv = 1 ] && [ $$pv = 1 ] && grep -q '^PASS' $(R)/route-wallace4_$*-lvs.res; then \
+	   echo "PASS mult-damage-$* $(MULT_SWAP) exchanged at the gates they feed ($$(tr '\n' ' ' <$$d/swap.log)): LVS $$l; products: $${p#FAIL }"; \
+	 else echo "FAIL mult-damage-$* the copy with $(MULT_SWAP) exchanged was not caught by both checks (LVS: $$l; products: $$p)"; fi >$@; \
+	 scripts/progress.sh mult 1 $$t mult damage $*
+
+MULT_RES := $(foreach s,$(MULT_STYLES),$(R)/mult-tile-$(s).res $(R)/abut-mult-tile-$(s).res \
+              $(foreach k,$(MULT_OR_CHECKS),$(R)/route-wallace4_$(s)-$(k).res) \
+              $(foreach i,tile or,$(foreach c,tt ss,$(R)/mult-products-$(i)-$(s)-$(c).res)) $(R)/mult-damage-$(s).res)
+EXTRA_RES += $(MULT_RES)
+.PHONY: mult
+mult: $(MULT_RES)
+	@cat $^
+all: mult
