@@ -1,0 +1,19 @@
+# voltdom__srdao21_1
+
+One SR-Domino rail, AO21: `Y = (A&B)|C` during evaluation; the carry rail of a full adder: A = propagate, B = carry in, C = generate. A dual-rail signal of the multiplier is two such
+single-rail cells (docs/multiplier.md: why the two rails are two cells and not one).
+
+- Clock: CLK=0 precharge (dynamic node X high, Y=0); CLK=1 evaluate (X falls through the pull-down and the clocked foot
+  when the function is true; Y rises once and stays high until the next precharge). Inputs must be low in precharge and
+  only rise during evaluation (outputs of other domino gates or of static registers launched on the falling edge).
+- Devices (8 with the foot): precharge pFET (CLK), keeper pFET (gate Y, `sr_keeper_w`/`sr_keeper_l`), pull-down: C from X to the foot node F, beside A-B in series;
+  foot nFET (CLK; left out when `footed` is 0), output inverter X -> Y. Sizes from tech/domino.tcl (`vd::dsize`).
+- Size: 11 sites, 5.06 x 2.38 um (footed, keeper 0.42/0.60).
+- Layout: `lib/domino/srd.tcl` (`srd::rail`): the front of lib/domino/sr.tcl (inverter, keeper, precharge) and one
+  pull-down strip VGND | foot | F | C | X | A | n | B | F (F on the low met1 track); X on met1 from the pFET X column along the low track (0.53) or, when that holds a joined node,
+  along 0.885, as voltdom__sror4_1. No met1 above y 1.03 in the pull-down row and no met2: every input pad is the
+  router's (input pads alternate between 1.385 and 1.925).
+- Pins on li1: inputs, CLK (clock) on the precharge gate pad, Y.
+- Hand schematic `voltdom__srdao21_1.spice` (footed, size placeholders), Verilog model `voltdom__srdao21_1.v`.
+- Checks (`make test`): Magic drc(full) and the kit deck between taps, LVS against the schematic, OpenROAD pin access, the
+  domino benches (function and charge sharing at tt and ss, hold at ff and tt) on the extraction, abutment, Liberty.
