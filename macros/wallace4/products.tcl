@@ -1,5 +1,5 @@
 # All 256 products of a 4x4 multiplier netlist (voltdom__wallace4 extracted with parasitics, or a damaged copy) in one
-# ngspice session: operands i = 0..255 (A = i mod 16, B = i div 16) presented to the launch registers' D one per cycle,
+# ngspice session: the 256 operand words (a fixed permutation, see word) presented to the launch registers' D one per cycle,
 # CLK low (precharge) then high (evaluate) in each period T, P read a quarter period after the capture edge and
 # compared with A*B. Writes OUTDIR/products.res: one PASS/FAIL line named products-LABEL.
 # Usage: tclsh products.tcl CORNER VDD TEMP PERIOD OUTDIR NETLIST LABEL   (env PDK_ROOT, PDK, NGSPICE_THREADS)
@@ -32,12 +32,15 @@ for {set k 0} {$k < $ncyc} {incr k} {
     append ck " $t 0 [expr {$t + $tr}] $vdd $t2 $vdd [expr {$t2 + $tr}] 0"
 }
 append deck "Vck clk 0 PWL($ck)\n"
+# operand word of step i: a permutation of 0..255 (97 is odd), so any 256 steps give every product and a shorter run
+# (PROD_N) a spread of A and B; A = word mod 16, B = word div 16
+proc word {i} { return [expr {($i * 97 + 13) % 256}] }
 # operand i on D from (i + 0.25) T: launched at (i + 1) T, evaluated in cycle i + 1, captured at (i + 2) T
 foreach {pfx shift} {a 0 b 4} {
     for {set bit 0} {$bit < 4} {incr bit} {
         set pts "0 0"; set prev 0
         for {set i 0} {$i < $n} {incr i} {
-            set v [expr {(($i >> $shift) >> $bit) & 1}]
+            set v [expr {(([word $i] >> $shift) >> $bit) & 1}]
             if {$v != $prev} { set t [expr {($i + 0.25) * $T}]; append pts " $t [expr {$prev * $vdd}] [expr {$t + $tr}] [expr {$v * $vdd}]"; set prev $v }
         }
         append deck "V$pfx$bit $pfx$bit 0 PWL($pts)\n"
@@ -63,15 +66,15 @@ for {set i 0} {$i < $n} {incr i} {
         incr nread
         if {$v > $vdd / 2} { set p [expr {$p | (1 << $k)}]; set vmin [expr {min($vmin, $v)}] } else { set vmax [expr {max($vmax, $v)}] }
     }
-    set e [expr {($i & 15) * ($i >> 4)}]
-    if {!$ok || $p != $e} { lappend bad "[expr {$i & 15}]*[expr {$i >> 4}]=[expr {$ok ? $p : {?}}]" }
+    set w [word $i]; set e [expr {($w & 15) * ($w >> 4)}]
+    if {!$ok || $p != $e} { lappend bad "[expr {$w & 15}]*[expr {$w >> 4}]=[expr {$ok ? $p : {?}}]" }
 }
 set fp [open $outdir/products.res w]
 if {$nread == 0} {
     puts $fp "FAIL products-$label no measurement from ngspice ($outdir/products.log)"
 } elseif {[llength $bad]} {
-    puts $fp "FAIL products-$label [llength $bad] of 256 products wrong at $corner $vdd V $temp C, T=[expr {$T * 1e9}] ns: [lrange $bad 0 7][expr {[llength $bad] > 8 ? " ..." : ""}] (${secs} s)"
+    puts $fp "FAIL products-$label [llength $bad] of $n products wrong at $corner $vdd V $temp C, T=[expr {$T * 1e9}] ns: [lrange $bad 0 7][expr {[llength $bad] > 8 ? " ..." : ""}] (${secs} s)"
 } else {
-    puts $fp "PASS products-$label all 256 products right at $corner $vdd V $temp C, T=[expr {$T * 1e9}] ns (P bits: 1s >= [format %.3f $vmin] V, 0s <= [format %.3f $vmax] V; ${secs} s)"
+    puts $fp "PASS products-$label all $n products right at $corner $vdd V $temp C, T=[expr {$T * 1e9}] ns (P bits: 1s >= [format %.3f $vmin] V, 0s <= [format %.3f $vmax] V; ${secs} s)"
 }
 close $fp
