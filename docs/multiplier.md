@@ -52,8 +52,12 @@ once), from the p = a^b and g = a&b the adder computes anyway.
   between pad levels, or the rails' pads on the router's tracks) would be the next step for area and energy.
 
 ## Implementations and checks
-- Tcl tiling (`macros/wallace4/wallace4.tcl`, lib/tile.tcl with lib/tile_mult.tcl): see the status in the report of
-  this branch (the one-trunk-per-net router of lib/tile.tcl did not find room for every net of 126 cells; see below).
+- Tcl tiling (`macros/wallace4/wallace4.tcl`, lib/tile.tcl with lib/tile_mult.tcl): placement works (126 cells in
+  snaking rows, taps, fill, strap, clock spine), routing does not: lib/tile.tcl routes every net as one met3 trunk
+  with met2 branches, and `tile::routeall` gave up after 40 orderings with rows of 70, 60 and 30 um (the last net
+  without a trunk: b_n_0, b_0, CLK). The partial-product operands (a_i, b_j on both rails) fan out to 4 cells each
+  across the tree and the clock needs one trunk per row; a second trunk layer (met4 columns) or trunks split per
+  row would be the next step. `make mult` reports `mult-tile-sr` FAIL until then (UNMET.md).
 - OpenROAD on our rows (scripts/block_flow.tcl through scripts/block_run.sh, UTIL 50): routed, Magic drc(full) 0, the
   kit deck 0 on Magic's GDS and on the KLayout merge of the cells' own GDS, LVS against the routed netlist (which is
   the flat netlist of the hand-written structure with taps and fill added), taps within tap_pitch.
