@@ -65,8 +65,9 @@ namespace eval tile_mult {
         # the clock: one net per row (pins grouped by the instance's row y), each joined to the spine
         set rows [dict create]
         foreach p [dict get $pins $clknet] {
-            set y [lindex [dict get $tile::insts [lindex $p 0]] 2]
-            dict lappend rows $y $p
+            # the row's bottom edge: an MX row's instances have their origin at its top
+            lassign [dict get $tile::insts [lindex $p 0]] cell x y mx
+            dict lappend rows [tile::g [expr {$mx ? $y - $tile::H : $y}]] $p
         }
         dict for {y ps} $rows { lappend out [list $clknet {*}$ps $spine] }
         return $out

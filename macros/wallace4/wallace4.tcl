@@ -45,7 +45,15 @@ tile::strapover 1.0 {*}[lmap k [lsort -integer [lmap n [dict keys $tile::insts] 
 set spine [tile::spine CLK 2.6]
 set ports {A0 A1 A2 A3 B0 B1 B2 B3 P0 P1 P2 P3 P4 P5 P6 P7}
 set nets [tile_mult::nets $insts CLK $spine $ports]
-puts "wallace4 ($style): [llength $insts] instances in [llength $rows] rows, [llength $nets] nets, routed after [tile::routeall $nets] re-orderings"
+# the clock first, each row's trunk inside its own row (met3 over the row's cells), then every other net
+set sig {}
+foreach n $nets {
+    if {[lindex $n 0] ne "CLK"} { lappend sig $n; continue }
+    lassign [dict get $tile::insts [lindex $n 1 0]] cell x y mx
+    set y0 [expr {$mx ? $y - $tile::H : $y}]
+    tile::route CLK {*}[lrange $n 1 end] -ys [lmap k {0.51 0.68 0.85 1.02 1.19 1.36 1.53 1.70 1.87} {tile::g [expr {$y0 + $k}]}]
+}
+puts "wallace4 ($style): [llength $insts] instances in [llength $rows] rows, [llength $nets] nets, routed after [tile::routeall $sig] re-orderings"
 tile::port CLK input clock
 foreach p $ports { tile::port $p [expr {[string match P* $p] ? "output" : "input"}] signal }
 tile::powerports

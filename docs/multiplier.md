@@ -57,7 +57,8 @@ once), from the p = a^b and g = a&b the adder computes anyway.
   with met2 branches, and `tile::routeall` gave up after 40 orderings with rows of 70, 60 and 30 um (the last net
   without a trunk: b_n_0, b_0, CLK). The partial-product operands (a_i, b_j on both rails) fan out to 4 cells each
   across the tree and the clock needs one trunk per row; a second trunk layer (met4 columns) or trunks split per
-  row would be the next step. `make mult` reports `mult-tile-sr` FAIL until then (UNMET.md).
+  row would be the next step (with each row's clock trunk routed first inside its row, 40 of 148 signal nets were
+  placed after 10 minutes). `make mult` reports `mult-tile-sr` FAIL until then (UNMET.md).
 - OpenROAD on our rows (scripts/block_flow.tcl through scripts/block_run.sh, UTIL 50): routed, Magic drc(full) 0, the
   kit deck 0 on Magic's GDS and on the KLayout merge of the cells' own GDS, LVS against the routed netlist (which is
   the flat netlist of the hand-written structure with taps and fill added), taps within tap_pitch.

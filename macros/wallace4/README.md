@@ -41,5 +41,7 @@ Instances in signal-flow order: the eight launch registers, then for each weight
 stage-1, stage-2 and final-adder gates, its capture register; snaking through rows of about 70 um (ROWW), odd rows
 reversed and MX-flipped (tile::place: taps every tap_pitch, fill to the common length), so a gate sits near the
 gates it feeds. A decap_8 starts every row; the power strap pair runs over them at x 1.0, the clock spine (met2)
-at x 2.6. Every net: met2 branches from its pins to one met3 trunk (tile::routeall); the clock one trunk per row,
-joined by the spine.
+at x 2.6. The clock first: one met3 trunk per row, inside that row, joined by the spine (tile::route -ys); then every
+other net: met2 branches from its pins to one met3 trunk (tile::routeall).
+Status: not routed (docs/multiplier.md, UNMET.md): tile::routeall gave up (rows of 70, 60, 30 um) or, with the clock
+routed first, had placed 40 of 148 nets after 10 minutes.
