@@ -6,13 +6,13 @@
 #   or:   placed and routed by OpenROAD on our rows (scripts/block_run.sh, scripts/block_flow.tcl) with the route checks:
 #         route-wallace4_<s>-{routed,taps,drc_magic,drc_klayout,lvs,drc_merge}.res
 # and on each one's extraction with parasitics all 256 products at tt 1.80 V 25 C and ss 1.60 V 100 C at the measuring
-# clock (PERIOD, SS_PERIOD of make measure; one ngspice session per corner): mult-products-<impl>-<s>-<corner>.res.
+# clock (PERIOD, and SS_PERIOD = 2 x PERIOD at ss, as make measure; one ngspice session per corner): mult-products-<impl>-<s>-<corner>.res.
 # Damage (mult-damage-<s>.res): the sum rails of f2 (f2s, f2s_n) exchanged at the gates they feed must fail LVS (the
 # routed netlist) and the 256-product check (the extracted netlist, tt).
 # Styles: sr; xc once macros/wallace4/xc.v and the cross-coupled cells are in (branch xcmult).
 MULT_STYLES := sr $(if $(and $(wildcard macros/wallace4/xc.v),$(wildcard cells/voltdom__xcd*/layout.tcl)),xc)
 MULT_T      := $(or $(PERIOD),5e-9)
-MULT_TSS    := $(or $(SS_PERIOD),$(MULT_T))
+MULT_TSS    := $(or $(SS_PERIOD),$(shell awk "BEGIN{print 2*$(MULT_T)}"))
 MULT_SWAP   := f2s f2s_n
 MULT_CELLS_V = $(foreach c,$(FOLDERS),cells/$(c)/$(c).v)
 MULT_SRC    := macros/wallace4/flat.py macros/wallace4/wallace4.v
