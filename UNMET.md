@@ -23,3 +23,4 @@ is cut while a row remains. Measured values are from the command in the last col
 | issue 13 additions to `make test` (mk/mult.mk) | < 4 min on 2 cores, 256 products at tt and ss included | OpenROAD place and route of wallace4_sr alone 1250 s wall (detailed route 1249 s, 22.8 min CPU; 126 cells, CLK on 127 pins; machine load ~20 on 8 cores); one 256-product ngspice session on its extraction about 45 min CPU (setup ~90 s of it; ~2 s CPU per simulated ns, tolerances relaxed to reltol 5e-3 only 10 % faster); five such sessions per style (tile and or at tt, ss; damage) (2026-12-16) | issue 13; mk/mult.mk, docs/multiplier.md |
 | Tcl-tiled multiplier (issue 13) | macros/wallace4 tiled by Tcl, all checks | not built: lib/tile.tcl's router (one met3 trunk per net, met2 branches) gives up after 40 orderings on the 126-cell netlist (snaking rows of 70, 60 and 30 um, nets b_n_0, b_0, CLK; 45 um stopped at 900 s; each try 15-25 min of Tcl on this loaded machine); `make mult` reports mult-tile-sr FAIL | issue 13; macros/wallace4/wallace4.tcl |
 | multiplier in the XC style (issue 13) | built and measured like the SR one | not built: macros/wallace4/xc.v and the cross-coupled cells (branch xcmult) not here yet; the generator takes the style | issue 13 |
+| wallace4_sr works at the measuring clock (issue 13) | all 256 products right at tt (5 ns) and ss (10 ns) | OpenROAD implementation's extraction: tt 5 ns 6 of 48 words wrong, tt 10 ns 24 of 24 right, ss 10 ns 1 of 24 wrong (12*11), ss 5 ns 40 of 48 wrong (PROD_N runs of macros/wallace4/products.tcl, 2026-12-16); the full 256-word sessions not run (45+ min CPU each) | issue 13; docs/multiplier.md |

@@ -62,8 +62,25 @@ once), from the p = a^b and g = a&b the adder computes anyway.
 - OpenROAD on our rows (scripts/block_flow.tcl through scripts/block_run.sh, UTIL 50): routed, Magic drc(full) 0, the
   kit deck 0 on Magic's GDS and on the KLayout merge of the cells' own GDS, LVS against the routed netlist (which is
   the flat netlist of the hand-written structure with taps and fill added), taps within tap_pitch.
-- 256 products on each extraction with parasitics, tt 1.80 V 25 C and ss 1.60 V 100 C, at PERIOD (5 ns) and SS_PERIOD.
+- 256 products on each extraction with parasitics, tt 1.80 V 25 C and ss 1.60 V 100 C, at PERIOD (5 ns) and SS_PERIOD
+  (default 2 x PERIOD, as `make measure`), operand words a fixed permutation of 0..255 (macros/wallace4/products.tcl).
 - Damage: f2's sum rails exchanged at the gates they feed: LVS and the 256-product check must both fail.
+
+Measured on the OpenROAD implementation's extraction (2026-12-16, shared machine, load 20-25 on 8 cores; runs of the
+first 24 or 48 words of the permutation, PROD_N, because one full 256-word session takes 45 min of CPU and more here):
+
+| run | corner | T | result |
+|---|---|---|---|
+| 48 words | tt 1.80 V 25 C | 5 ns | 6 of 48 wrong (12*11=4, 14*7=66, 15*13=131, 7*14=66, 11*6=2, 11*7=13: a high bit missing, the carry chain not settled in the 2.5 ns evaluation phase) |
+| 24 words | tt 1.80 V 25 C | 10 ns | all 24 right (1s >= 1.799 V, 0s <= 0.000 V) |
+| 48 words | ss 1.60 V 100 C | 5 ns | 40 of 48 wrong |
+| 24 words | ss 1.60 V 100 C | 10 ns | 1 of 24 wrong (12*11=4) |
+| 48 words, damaged copy (f2s/f2s_n swapped) | tt | 5 ns | 48 of 48 wrong (caught) |
+
+LVS of the routed extraction against the routed netlist with the same swap: "netlists differ" (caught); the real one
+matches uniquely (1880 devices). So the SR multiplier evaluates in more than 2.5 ns at tt (11 domino levels, the keeper
+at L 0.60 slows every evaluation) and more than 5 ns at ss: it does not work at the 5 ns / 10 ns measuring clock
+(UNMET.md). Shorter paths (a Dadda reduction, a faster final adder) or a shorter keeper are the levers.
 
 ## The style choice
 (written by the lead from the measurements of branch multkit)
