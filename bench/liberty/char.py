@@ -30,10 +30,12 @@ TOP = os.path.normpath(os.path.join(HERE, '..', '..'))
 # domino: precharge CLK=0, evaluate CLK=1; outputs rise on the rising edge when their function is true,
 #         fall on the falling edge (precharge). Every dynamic cell is found and its functions read from its
 #         Verilog model by bench/liberty/model.py (any drive or new gate in cells/, no list to keep up to date).
-# dff: negative-edge D flip-flop (Q, Q_N). const: outputs are constants (tie cells, spare gates with strapped
+# dff: negative-edge D flip-flop (Q, Q_N). static: a one-input combinational cell (buffer X = A, inverter
+# Y = !A), NLDM arcs from its input, leakage in both input states. const: outputs are constants (tie cells, spare gates with strapped
 # inputs). phys: power pins only. These are named here.
 SPEC = {
     'voltdom__dfn_1':     ('dff', {'Q': 'IQ', 'Q_N': 'IQN'}),
+    'voltdom__clkdly_1':  ('static', {'X': 'A'}),
     'voltdom__spare_1':   ('const', {'IY': '1', 'NY': '1', 'OY': '1'}),
     'voltdom__tiehi_1':   ('const', {'HI': '1'}),
     'voltdom__tielo_1':   ('const', {'LO': '0'}),
@@ -199,6 +201,8 @@ class Char:
             elif info['kind'] == 'dff':
                 self.dff_tables(d, c, info)
                 self.dff_cons(d, c, info, None)
+            elif info['kind'] == 'static':
+                self.static_tables(d, c, info)
         inc = [x for x in self.includes if any(x.endswith('/%s.sp' % c) for c in cells)]
         s = Session(d.text(self.header(), inc), os.path.join(self.work, 'unit-%s.sp' % unit))
         try:
@@ -248,7 +252,7 @@ class Char:
     def leakage(self, d, c, info):
         """Power from VPWR/VPB and from every input held at VDD, in static states. Dynamic cells: precharge
         and each output fired (both have one DC solution: operating point); evaluation with no input word is
-        not static (the dynamic nodes float) and is not listed. Register: every CLK, D, Q (a transient sets
+        not static (the dynamic nodes float) and is not listed. Static (one input): both input levels. Register: every CLK, D, Q (a transient sets
         the state; the latches' stack nodes settle slowly, so the average is over the last tenth of LEAK_T). Other cells: their one state (operating point)."""
         states = []
         if info['kind'] == 'domino':
@@ -262,6 +266,8 @@ class Char:
                 for ck in (0, 1):
                     for dv in (0, 1):
                         states.append(({'CLK': ck, 'D': dv}, {'Q': q}))
+        elif info['kind'] == 'static':
+            states += [({info['ins'][0]: v}, {}) for v in (0, 1)]     # one input (static_tables checks)
         else:
             states.append(({}, {}))
         lk = []
@@ -383,6 +389,37 @@ class Char:
                         tab[(i, j)] = p
                 data[(o, pin)] = (w, tab)
         self.res[(c, 'data')] = data
+
+    # static NLDM (one input): the input rises at 1 ns and falls at 3.5 ns, every slew x load; the output follows
+    # (buffer) or inverts (inverter); energy of each half minus the load's charge drawn from the supply
+    def static_tables(self, d, c, info):
+        if len(info['ins']) != 1:
+            sys.exit('char.py: static cell %s has %d inputs; the static kind handles one (buffer, inverter)'
+                     % (c, len(info['ins'])))
+        pin = info['ins'][0]
+        t_r, t_f, t_mid, t_end = 1.0, 3.5, 3.0, 6.0
+        arcs = {}
+        for o in info['outs']:
+            sense = 'positive_unate' if lexpr(info['funcs'][o], {pin: 1}) else 'negative_unate'
+            if lexpr(info['funcs'][o], {pin: 0}) == lexpr(info['funcs'][o], {pin: 1}):
+                sys.exit('char.py: static cell %s: output %s does not depend on %s' % (c, o, pin))
+            up, dn = ('RISE', 'FALL') if sense == 'positive_unate' else ('FALL', 'RISE')
+            tab = {}
+            for i, s in enumerate(SLEWS):
+                for j, cl in enumerate(LOADS):
+                    loads = {x: LOADS[MID] for x in info['outs']}
+                    loads[o] = cl
+                    p = d.inst(c, info['ports'], info['pins'], {pin: (0, [(t_r, s), (t_f, s)])}, loads, tstop=t_end)
+                    d.delay('d1_%s' % p, p, pin, 'RISE', o, up)     # input rising
+                    d.slew('s1_%s' % p, p, o, up)
+                    d.delay('d2_%s' % p, p, pin, 'FALL', o, dn)     # input falling
+                    d.slew('s2_%s' % p, p, o, dn)
+                    tr = s / (HI_TH - LO_TH)
+                    d.integ('e1_%s' % p, d.sup(p), t_r - tr, t_mid)
+                    d.integ('e2_%s' % p, d.sup(p), t_mid, t_end)
+                    tab[(i, j)] = p
+            arcs[o] = (pin, sense, tab)
+        self.res[(c, 'arcs')] = arcs
 
     # dff NLDM: CLK 1 -> 0 at 0.5 ns captures !q, rises at 1.5 ns, D -> q at 2 ns, falls at 3 ns (measured),
     # rises at 5.5 ns; energy of the measured edge over 3 ns - ramp .. 5 ns
@@ -675,7 +712,7 @@ class Char:
                     a('      function : "CLK&(%s)" ;' % f)
                 elif f is not None:
                     a('      function : "%s" ;' % f)
-                if info['kind'] in ('domino', 'dff'):
+                if info['kind'] in ('domino', 'dff', 'static'):
                     self.write_arcs(a, c, pin)
             a('    }')
         a('  }')
@@ -703,7 +740,7 @@ class Char:
         info = self.cells[c]
         V = self.vdd
         arcs = self.res[(c, 'arcs')][o]
-        co = self.res[(c, 'clkonly')]
+        co = self.res.get((c, 'clkonly'))   # (the static kind has none)
         ind = '        '
         if info['kind'] == 'domino':
             w, tab = arcs
@@ -737,6 +774,25 @@ class Char:
                 self.table(a, ind, 'cell_rise', get('dd'))
                 self.table(a, ind, 'rise_transition', get('sd'))
                 a('      }')
+        elif info['kind'] == 'static':
+            pin, sense, tab = arcs
+            # input rising = half 1: the output rises for a buffer, falls for an inverter
+            rise, fall = ('1', '2') if sense == 'positive_unate' else ('2', '1')
+            get = lambda pre: {k: self.need(self.v('%s_%s' % (pre, p)), '%s_%s' % (pre, p)) * 1e9 for k, p in tab.items()}
+            en = lambda h, sub: {k: self.need(self.energy('e%s_%s' % (h, p)), p) - (LOADS[k[1]] * V * V if sub else 0)
+                                 for k, p in tab.items()}
+            a('      timing () {')
+            a('        related_pin : "%s" ; timing_sense : %s ; timing_type : combinational ;' % (pin, sense))
+            self.table(a, ind, 'cell_rise', get('d' + rise))
+            self.table(a, ind, 'rise_transition', get('s' + rise))
+            self.table(a, ind, 'cell_fall', get('d' + fall))
+            self.table(a, ind, 'fall_transition', get('s' + fall))
+            a('      }')
+            a('      internal_power () {')
+            a('        related_pin : "%s" ;' % pin)
+            self.table(a, ind, 'rise_power', en(rise, True))
+            self.table(a, ind, 'fall_power', en(fall, False))
+            a('      }')
         else:
             tab = arcs
             a('      timing () {')
@@ -771,13 +827,15 @@ def units(cells):
     """The make units: one per cell with timing arcs, one ('others') for all cells without (their session is a
     few operating points and capacitance ramps, far below the 4 s of model loading a session of its own costs)."""
     spec = specs(cells)
-    act = [c for c in sorted(cells) if spec[c][0] in ('domino', 'dff')]
+    act = [c for c in sorted(cells) if spec[c][0] in ('domino', 'dff', 'static')]
     rest = [c for c in sorted(cells) if c not in act]
     # longest first (make starts them in this order, so the short ones fill the gaps at the end): a rough count
     # of transients, a data pin of a domino cell costing its 3 constraints x (1 + COARSE + NBISECT) runs and a data arc, the
     # register its 4 constraints, 36 table runs and 8 leakage transients of 1 us (about 10 short runs each)
     def cost(c):
         n = len([p for p, d in verilog_pins(c) if d == 'input' and p not in POWER])
+        if spec[c][0] == 'static':
+            return 2 * len(SLEWS) * len(LOADS)
         return (3 * (1 + len(COARSE) + NBISECT) + 9) * (n - 1) if spec[c][0] == 'domino' else 4 * (1 + len(COARSE) + NBISECT) + 36 + 80
     act.sort(key=lambda c: (-cost(c), c))
     return [(c, [c]) for c in act] + ([('others', rest)] if rest else [])
