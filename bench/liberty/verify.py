@@ -7,8 +7,9 @@ Independent of char.py: everything the bench needs is read from the Liberty file
 library name, supply and temperature from nom_voltage / nom_temperature, thresholds, the arc's related pin,
 timing_type and `when` condition, the ff group, the table indices) and from the extracted netlist
 BUILD/spice/<cell>.pex.spice. For every cell with a delay table the first cell_rise / cell_fall table of
-the cell (file order) is checked at its middle input transition and middle load; it must agree within
-TOL with the simulation. One ngspice session (models loaded once), one transient with every cell in it.
+the cell (file order) is checked, a domino cell's first data arc too (<cell>_data), and a static cell's (buffer,
+inverter: no clock pin) cell_fall table of that arc too (<cell>_fall), each at its middle input transition and
+middle load; it must agree within TOL with the simulation. One ngspice session (models loaded once), one transient with every cell in it.
 Writes PASS/FAIL lines `liberty-arc-TAG-<cell>` to RESFILE.
 """
 import os, re, subprocess, sys
@@ -128,6 +129,15 @@ def arc_check(name, inst, pins, ff, clocks, opin, t, tb, templates, work, build,
             ck_pts = [(0, 0), (3 * T - ramp / 2, 0), (3 * T + ramp / 2, vdd)]
             trig = 'TRIG v(%s_%s) VAL=%g RISE=1' % (inst, ck, thr_in * vdd)
             targ_td = 2.5 * T
+        elif ttype == 'combinational' and not clocks and len(ins) == 1:
+            # a static one-input cell (buffer, inverter): the related pin rises at 2 ns and falls at 4 ns with the
+            # table's slew (ck_pts above); the input edge that gives the table's output edge depends on the sense
+            sense = t[2].get('timing_sense', '')
+            if sense not in ('positive_unate', 'negative_unate'):
+                raise SystemExit('verify.py: %s: static arc with timing_sense %r not handled' % (name, sense))
+            in_rise = rise_out == (sense == 'positive_unate')
+            trig = 'TRIG v(%s_%s) VAL=%g %s=1' % (inst, ck, thr_in * vdd, 'RISE' if in_rise else 'FALL')
+            targ_td = 1.5 * T if in_rise else 3.5 * T
         else:
             raise SystemExit('verify.py: %s: timing_type %s not handled' % (name, ttype))
     lines = []
@@ -195,10 +205,14 @@ def main():
                 if len(chosen) > (want_type == 'combinational'):
                     break
         clocks = [p for p, g in pins.items() if g[2].get('clock') == 'true']
+        suffix = '_data'
         if not clocks:
-            chosen = chosen[:1]
+            # a static cell: both output edges of its first arc (the register has a clock pin and one arc here)
+            chosen = chosen[:1] + [(p, t, tb) for p, t, _ in chosen[:1] for tb in t[3] if tb[0] == 'cell_fall'
+                                   and t[2].get('timing_type', 'combinational') == 'combinational'][:1]
+            suffix = '_fall'
         for k, (opin, t, tb) in enumerate(chosen):
-            checks.append(arc_check(name, name if k == 0 else name + '_data', pins, ff, clocks, opin, t, tb,
+            checks.append(arc_check(name, name if k == 0 else name + suffix, pins, ff, clocks, opin, t, tb,
                                     templates, work, build, vdd, lo, hi, thr_in, thr_out, tu, cu))
 
     pdk = '%s/%s' % (os.environ.get('PDK_ROOT', '/opt/pdk'), os.environ.get('PDK', 'sky130A'))
