@@ -50,6 +50,13 @@ make liberty-update   # ... and copy them to views/ (commit them)
 - Register dfn_1: `ff` group clocked on `!CLK`; CLK->Q and CLK->Q_N `falling_edge` arcs (rise and
   fall tables, the other output at 5 fF); `setup_falling` / `hold_falling` on D with the 10 % clock-to-Q
   degradation criterion and a correct captured value.
+- Static cells (kind `static` in `SPEC`, one input: a buffer or an inverter; today the clock-delay buffer
+  clkdly_1, `X = A`): one unit of their own like every cell with arcs. The input rises at 1 ns and falls at 3.5 ns
+  with the table's slew, every slew x load; one `combinational` arc input -> output, `positive_unate` (buffer) or
+  `negative_unate` (inverter, read from the function), `cell_rise`/`rise_transition` and `cell_fall`/`fall_transition`
+  tables; `internal_power` related to the input: the supply energy of each half (1 ns - ramp .. 3 ns, 3 .. 6 ns)
+  minus C_load*VDD^2 in the half whose output rises. No clock pin, no constraints. A static cell with more than one
+  input stops the run (it would need `when` words).
 - Constraint search: a coarse sweep of the data offset (-0.8 .. 1.2 ns, 0.25 ns steps, plus a far
   nominal point that sets the limit), then `NBISECT` = 3 halvings of the bracket the sweep found (0.25 ns
   to 31 ps; one batch per halving, every constraint of the unit in it), then linear interpolation of the
@@ -73,7 +80,8 @@ make liberty-update   # ... and copy them to views/ (commit them)
   operating point (one DC solution) with gmin 1e-18 S (ngspice's default 1e-12 S would swamp pA
   currents) and a Newton limit of `OP_ITL1` = 5000 iterations (ngspice's default is 100); an operating
   point that does not converge is refused (see "Leakage operating points" below); the evaluation with no
-  input word is not a static state (both dynamic nodes float) and is not listed. dfn_1: every CLK, D, Q combination, set by a transient of `LEAK_T` = 1 ms at gmin 1e-18 S
+  input word is not a static state (both dynamic nodes float) and is not listed. Static cells: both input levels,
+  by the same operating points. dfn_1: every CLK, D, Q combination, set by a transient of `LEAK_T` = 1 ms at gmin 1e-18 S
   and averaged over its last tenth; the state is refused unless Q ends at its rail and that average agrees
   within `LEAK_SETTLE` = 5 % with the average over 0.5..0.6 ms (the latches' internal nodes settle slowly,
   see "Leakage operating points"). `cell_leakage_power` is the mean of the states.
@@ -92,6 +100,7 @@ make liberty-update   # ... and copy them to views/ (commit them)
 | `liberty-view-<corner>` | `views/voltdom__<corner>.lib` equals the regenerated file |
 | `liberty-arc-<corner>-<cell>` | `bench/liberty/verify.py` re-simulates the cell's first delay table entry (middle slew and load) from scratch, reading only the Liberty file and the netlist, and agrees within 10 % |
 | `liberty-arc-<corner>-<cell>_data` | the same for a clocked cell's first `combinational` arc (a domino data arc: CLK rises at 1 ns, the pin at 3 ns, the other pins at its `when`) |
+| `liberty-arc-<corner>-<cell>_fall` | for a cell without a clock pin (a static buffer or inverter), the `cell_fall` table of the same arc (the input falls at 4 ns for a buffer, rises at 2 ns for an inverter) |
 | `liberty-sta-<file>` | OpenSTA reads the file with no error or warning and finds all its cells |
 | `damage-liberty-sta` | the same check rejects `tests/cases/liberty_sta_bad.lib` |
 | `damage-liberty-<cell>` | a copy with that cell's checked delay halved (`tests/liberty_halve.py`, cells in `tests/cases/liberty_damage.txt`) fails the arc check (the damaged cell alone is re-simulated) |
