@@ -123,6 +123,9 @@ corners 237 -> 250 s CPU in one noisy pass on a shared machine, +55 s at the +23
 test, besides: the arc re-simulation +1.7 s CPU per corner (6.6 -> 8.2 s at tt), the damage copies 13.7 -> 16.1 s
 (three copies, each re-simulating its damaged cell only, against two whole views), the OpenSTA chain checks 3.3 s
 for both chains (two corners and the damaged copy each): about 66 s CPU added, 33-66 s wall on 2 cores.
+The static clkdly_1 (2026-12-16, `taskset -c 0,1`): its unit 5.0 s per corner (15 s CPU for three), the arc
+re-simulation +0.6 to +1.9 s per corner (tt 16.5-18.2 s without the cell, 18.4-18.8 s with it), its damage copy
+5.0 s: about 23 s CPU added to make test, 12-23 s wall on 2 cores.
 `bench/liberty/model.py` runs at every make parse (`char.py units`): 0.2 s. Each unit prints `[k/18] liberty <corner> <unit> <s> s` when it finishes. Knobs: `SLEWS`,
 `LOADS` (bench/liberty/deck.py), `COARSE`, `NBISECT` in char.py. `python3 bench/liberty/char.py CORNER BUILD
 OUT.lib CELL...` still runs a whole corner without make (units one after the other).
