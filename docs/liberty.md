@@ -50,6 +50,13 @@ make liberty-update   # ... and copy them to views/ (commit them)
 - Register dfn_1: `ff` group clocked on `!CLK`; CLK->Q and CLK->Q_N `falling_edge` arcs (rise and
   fall tables, the other output at 5 fF); `setup_falling` / `hold_falling` on D with the 10 % clock-to-Q
   degradation criterion and a correct captured value.
+- Static cells (kind `static` in `SPEC`, one input: a buffer or an inverter; today the clock-delay buffer
+  clkdly_1, `X = A`): one unit of their own like every cell with arcs. The input rises at 1 ns and falls at 3.5 ns
+  with the table's slew, every slew x load; one `combinational` arc input -> output, `positive_unate` (buffer) or
+  `negative_unate` (inverter, read from the function), `cell_rise`/`rise_transition` and `cell_fall`/`fall_transition`
+  tables; `internal_power` related to the input: the supply energy of each half (1 ns - ramp .. 3 ns, 3 .. 6 ns)
+  minus C_load*VDD^2 in the half whose output rises. No clock pin, no constraints. A static cell with more than one
+  input stops the run (it would need `when` words).
 - Constraint search: a coarse sweep of the data offset (-0.8 .. 1.2 ns, 0.25 ns steps, plus a far
   nominal point that sets the limit), then `NBISECT` = 3 halvings of the bracket the sweep found (0.25 ns
   to 31 ps; one batch per halving, every constraint of the unit in it), then linear interpolation of the
@@ -73,7 +80,8 @@ make liberty-update   # ... and copy them to views/ (commit them)
   operating point (one DC solution) with gmin 1e-18 S (ngspice's default 1e-12 S would swamp pA
   currents) and a Newton limit of `OP_ITL1` = 5000 iterations (ngspice's default is 100); an operating
   point that does not converge is refused (see "Leakage operating points" below); the evaluation with no
-  input word is not a static state (both dynamic nodes float) and is not listed. dfn_1: every CLK, D, Q combination, set by a transient of `LEAK_T` = 1 ms at gmin 1e-18 S
+  input word is not a static state (both dynamic nodes float) and is not listed. Static cells: both input levels,
+  by the same operating points. dfn_1: every CLK, D, Q combination, set by a transient of `LEAK_T` = 1 ms at gmin 1e-18 S
   and averaged over its last tenth; the state is refused unless Q ends at its rail and that average agrees
   within `LEAK_SETTLE` = 5 % with the average over 0.5..0.6 ms (the latches' internal nodes settle slowly,
   see "Leakage operating points"). `cell_leakage_power` is the mean of the states.
@@ -92,6 +100,7 @@ make liberty-update   # ... and copy them to views/ (commit them)
 | `liberty-view-<corner>` | `views/voltdom__<corner>.lib` equals the regenerated file |
 | `liberty-arc-<corner>-<cell>` | `bench/liberty/verify.py` re-simulates the cell's first delay table entry (middle slew and load) from scratch, reading only the Liberty file and the netlist, and agrees within 10 % |
 | `liberty-arc-<corner>-<cell>_data` | the same for a clocked cell's first `combinational` arc (a domino data arc: CLK rises at 1 ns, the pin at 3 ns, the other pins at its `when`) |
+| `liberty-arc-<corner>-<cell>_fall` | for a cell without a clock pin (a static buffer or inverter), the `cell_fall` table of the same arc (the input falls at 4 ns for a buffer, rises at 2 ns for an inverter) |
 | `liberty-sta-<file>` | OpenSTA reads the file with no error or warning and finds all its cells |
 | `damage-liberty-sta` | the same check rejects `tests/cases/liberty_sta_bad.lib` |
 | `damage-liberty-<cell>` | a copy with that cell's checked delay halved (`tests/liberty_halve.py`, cells in `tests/cases/liberty_damage.txt`) fails the arc check (the damaged cell alone is re-simulated) |
@@ -114,6 +123,9 @@ corners 237 -> 250 s CPU in one noisy pass on a shared machine, +55 s at the +23
 test, besides: the arc re-simulation +1.7 s CPU per corner (6.6 -> 8.2 s at tt), the damage copies 13.7 -> 16.1 s
 (three copies, each re-simulating its damaged cell only, against two whole views), the OpenSTA chain checks 3.3 s
 for both chains (two corners and the damaged copy each): about 66 s CPU added, 33-66 s wall on 2 cores.
+The static clkdly_1 (2026-12-16, `taskset -c 0,1`): its unit 5.0 s per corner (15 s CPU for three), the arc
+re-simulation +0.6 to +1.9 s per corner (tt 16.5-18.2 s without the cell, 18.4-18.8 s with it), its damage copy
+5.0 s: about 23 s CPU added to make test, 12-23 s wall on 2 cores.
 `bench/liberty/model.py` runs at every make parse (`char.py units`): 0.2 s. Each unit prints `[k/18] liberty <corner> <unit> <s> s` when it finishes. Knobs: `SLEWS`,
 `LOADS` (bench/liberty/deck.py), `COARSE`, `NBISECT` in char.py. `python3 bench/liberty/char.py CORNER BUILD
 OUT.lib CELL...` still runs a whole corner without make (units one after the other).
@@ -169,6 +181,14 @@ tenth`). Also: ngspice reads a number with an exponent before a unit suffix as s
 `from= 9.000000e+04`), so times with a suffix are written without exponent (`plain` in bench/liberty/deck.py).
 
 ## Notes
+- clkdly_1's `A` state (2026-12-16) fails `liberty-leak`: 0.0101 nW at ff -40 C 1.95 V against 0.006157 nW at tt
+  25 C. Not a fallback operating point (a converged op; the supply current is 5.18 pA against 3.42 pA). In that state
+  the off device that leaks most is INV1's pFET (W 0.42, L 0.2, drain at 0, gate and source at VDD), and its current
+  flows from the n-well into the drain (drain-bulk, GIDL-like: rises with voltage, barely with temperature), not
+  source to drain: the device alone, drain 0, gate/source/bulk at VDD, drain current 3.39 pA at tt 25 C (bulk
+  2.84 pA) and 5.18 pA at ff -40 C (bulk 5.18 pA); at tt -40 C 2.84 pA total. At L 0.15 the subthreshold part
+  dominates (12.6 pA tt 25 C, 2.4 pA ff -40 C), which is why the domino cells and dfn_1 pass. The check's
+  premise (subthreshold dominates) does not hold for this state; the check was not changed (the lead decides; UNMET.md).
 - Negative internal energies are real: a clock edge on a precharged dynamic cell with no evaluation
   returns charge to VPWR through the precharge devices' overlap capacitance (the CLK driver pays).
 - OpenSTA times a register -> XC NAND4 -> register path with these views: the data setup is checked
