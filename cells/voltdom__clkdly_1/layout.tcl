@@ -1,5 +1,5 @@
 # voltdom__clkdly_1: clock-delay buffer X = A after about 150-200 ps (tt): the clock of stage k of a chain in the
-# delayed-clock scheme (docs/clocking.md). INV1 (A -> XB) is slow by its long nFET (L 1.0) with a pFET of L 0.2 so
+# delayed-clock scheme (docs/clocking.md). INV1 (A -> XB) is slow by its long nFET (L 1.0) with a pFET of L 0.15 so
 # that both edges come out of the cell about equally late; INV2 (XB -> X) restores a sharp edge (pFET 0.66).
 # Plan (x in um): INV1 gate at 0.925 (nFET 0.425..1.425, pFET 0.825..1.025), its A poly pad left of the gate in the
 # gap (0.575, 1.15); INV1 drains at 1.57 (n) and 1.17 (p) joined by li through the HIGH band y 1.36; from the n drain
@@ -9,9 +9,9 @@ set HI 1.36
 vd::begin voltdom__clkdly_1 7
 # ---- INV1: A -> XB ----
 vd::nmos 0.925 0.28 0.42 1.0
-vd::pmos 0.925 2.10 0.42 0.2
+vd::pmos 0.925 2.10 0.42
 # one poly from the nFET's gate end cap (y 0.83) to the pFET gate (1.68), the width of the pFET gate
-vd::rect poly 0.825 0.83 1.025 1.68
+vd::rect poly 0.85 0.83 1.0 1.68
 # A: poly pad left of the gate, below the HIGH band
 vd::rect poly 0.41 1.015 1.025 1.285
 vd::rect poly 0.425 0.83 1.025 1.285   ;# (the pad's poly up to the gate and down to the nFET end cap: no notch, poly.2)
@@ -19,11 +19,11 @@ vd::polycon 0.575 1.15 h
 vd::pin A locali 0.41 1.065 0.74 1.235 input clock
 # sources: nFET 0.28 -> VGND, pFET 0.68 -> VPWR
 vd::li 0.28 0.49 0.28 0
-vd::li 0.68 1.89 0.68 2.38
+vd::li 0.705 1.89 0.705 2.38
 # XB: nFET drain 1.57 up to the HIGH band, pFET drain 1.17 down to it, on to INV2's pad
 vd::li 1.57 0.49 1.57 $HI
-vd::li 1.17 1.89 1.17 $HI
-vd::li 1.17 $HI 1.57 $HI
+vd::li 1.145 1.89 1.145 $HI
+vd::li 1.145 $HI 1.57 $HI
 vd::li 1.57 1.10 2.13 1.10
 vd::node XB locali 1.57 1.0
 # ---- INV2: XB -> X ----

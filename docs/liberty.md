@@ -181,14 +181,15 @@ tenth`). Also: ngspice reads a number with an exponent before a unit suffix as s
 `from= 9.000000e+04`), so times with a suffix are written without exponent (`plain` in bench/liberty/deck.py).
 
 ## Notes
-- clkdly_1's `A` state (2026-12-16) fails `liberty-leak`: 0.0101 nW at ff -40 C 1.95 V against 0.006157 nW at tt
+- clkdly_1's `A` state (2026-12-16), drawn with INV1's pFET at L 0.2, failed `liberty-leak`: 0.0101 nW at ff -40 C 1.95 V against 0.006157 nW at tt
   25 C. Not a fallback operating point (a converged op; the supply current is 5.18 pA against 3.42 pA). In that state
   the off device that leaks most is INV1's pFET (W 0.42, L 0.2, drain at 0, gate and source at VDD), and its current
   flows from the n-well into the drain (drain-bulk, GIDL-like: rises with voltage, barely with temperature), not
   source to drain: the device alone, drain 0, gate/source/bulk at VDD, drain current 3.39 pA at tt 25 C (bulk
   2.84 pA) and 5.18 pA at ff -40 C (bulk 5.18 pA); at tt -40 C 2.84 pA total. At L 0.15 the subthreshold part
   dominates (12.6 pA tt 25 C, 2.4 pA ff -40 C), which is why the domino cells and dfn_1 pass. The check's
-  premise (subthreshold dominates) does not hold for this state; the check was not changed (the lead decides; UNMET.md).
+  premise (subthreshold dominates) does not hold for this state. The check was kept and the cell changed: INV1's pFET
+  is L 0.15 now (its A state 0.0047 nW at ff -40 C against 0.0228 nW at tt 25 C; delay edges 25 ps apart, cell.md).
 - Negative internal energies are real: a clock edge on a precharged dynamic cell with no evaluation
   returns charge to VPWR through the precharge devices' overlap capacitance (the CLK driver pays).
 - OpenSTA times a register -> XC NAND4 -> register path with these views: the data setup is checked

@@ -11,15 +11,17 @@ y 0.49..1.89, output, use clock).
 | name | type | D | G | S | B | W | L |
 |---|---|---|---|---|---|---|---|
 | N1 | nfet_01v8 | XB | A | VGND | VNB | 0.42 | 1.0 |
-| P1 | pfet_01v8 | XB | A | VPWR | VPB | 0.42 | 0.2 |
+| P1 | pfet_01v8 | XB | A | VPWR | VPB | 0.42 | 0.15 |
 | N2 | nfet_01v8 | X | XB | VGND | VNB | 0.42 | 0.15 |
 | P2 | pfet_01v8 | X | XB | VPWR | VPB | 0.66 | 0.15 |
 
-**Why these sizes:** INV1 sets the delay: a long nFET (L 1.0) makes XB fall slowly; its pFET gets L 0.2 so that XB
-rises about as slowly, and both edges of the clock come out about equally late (the precharge and the evaluation of a
+**Why these sizes:** INV1 sets the delay: a long nFET (L 1.0) makes XB fall slowly; its pFET (L 0.15) lets XB
+rise a little faster, and both edges of the clock come out about equally late (the precharge and the evaluation of a
 stage both start one delay later). INV2 restores a sharp edge; its 0.66 pFET balances its 0.42 nFET. Tried at tt with
 a 6 fF load (ideal 50 ps input): L 0.5 on both INV1 devices gave 106 / 216 ps (rise / fall), nFET L 1.0 with pFET L 0.15
-142 / 117 ps, nFET 1.0 with pFET 0.2 143 / 140 ps (chosen).
+142 / 117 ps (chosen), nFET 1.0 with pFET 0.2 143 / 140 ps (first drawn; its off pFET leaked more at ff -40 C than at
+tt 25 C through its drain junction, against the library's leakage check, docs/liberty.md Notes, so L 0.15: the
+subthreshold current the check expects dominates again, and the edges differ by 25 ps).
 
 **Delay (stated), extracted netlist with parasitic caps** (`build/spice/voltdom__clkdly_1.pex.spice`), input from
 another clkdly_1 (with 4 fF on that net), 6 fF load (a stage's CLK pin, its wire and the next clkdly_1), A to X at VDD/2:
