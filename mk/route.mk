@@ -9,7 +9,9 @@ ROUTE_SEEDS := 1 2
 ROUTE_UTILS := 40 60
 ROUTE_CHAINS := xc_chain sr_chain
 ROUTE_RANDOM := $(foreach s,$(ROUTE_SEEDS),$(foreach u,$(ROUTE_UTILS),random_s$(s)_u$(u)))
-ROUTE_BLOCKS := $(ROUTE_CHAINS) $(ROUTE_RANDOM)
+# blocks with a hand-written netlist of their own: blocks/<b>/voltdom_<b>.v (xcd_route: the multiplier's dual-rail XC gates)
+ROUTE_OWN := $(patsubst blocks/%/,%,$(dir $(wildcard blocks/*/voltdom_*.v)))
+ROUTE_BLOCKS := $(ROUTE_CHAINS) $(ROUTE_RANDOM) $(ROUTE_OWN)
 ROUTE_CHECKS := routed taps drc_magic drc_klayout lvs drc_merge
 ROUTE_DEPS := scripts/block_run.sh scripts/block_flow.tcl scripts/block_power.tcl scripts/block_stats.tcl scripts/block_magic.tcl scripts/block_lvs.sh \
               scripts/def_merge.py scripts/drc_klayout.sh scripts/schematic.tcl views/voltdom.tlef $(B)/lef/voltdom.lef $(LIB_GDS) \
@@ -29,6 +31,7 @@ $(foreach k,$(ROUTE_CHECKS),$(R)/route-$(1)-$(k).res) &: $(2) $(ROUTE_DEPS)
 endef
 $(foreach c,$(ROUTE_CHAINS),$(eval $(call route_rule,$(c),$(B)/route/$(c).v,voltdom__$(c),40)))
 $(foreach s,$(ROUTE_SEEDS),$(foreach u,$(ROUTE_UTILS),$(eval $(call route_rule,random_s$(s)_u$(u),$(B)/route/random_s$(s).v,voltdom_random_s$(s),$(u)))))
+$(foreach b,$(ROUTE_OWN),$(eval $(call route_rule,$(b),blocks/$(b)/voltdom_$(b).v,voltdom_$(b),40)))
 
 ROUTE_RES := $(foreach b,$(ROUTE_BLOCKS),$(foreach k,$(ROUTE_CHECKS),$(R)/route-$(b)-$(k).res))
 route: $(ROUTE_RES)

@@ -32,6 +32,8 @@ TOP = os.path.normpath(os.path.join(HERE, '..', '..'))
 SPEC = {
     'voltdom__xcnand4_1': ('domino', {'Y': 'A_N|B_N|C_N|D_N', 'Y_N': 'A&B&C&D'}),
     'voltdom__xcnor4_1':  ('domino', {'Y': 'A_N&B_N&C_N&D_N', 'Y_N': 'A|B|C|D'}),
+    'voltdom__xcdand2_1': ('domino', {'Y': 'A&B', 'Y_N': 'A_N|B_N'}),
+    'voltdom__xcdmaj3_1': ('domino', {'Y': 'A&B|B&C|C&A', 'Y_N': 'A_N&B_N|B_N&C_N|C_N&A_N'}),
     'voltdom__srand4_1':  ('domino', {'Y': 'A&B&C&D'}),
     'voltdom__sror4_1':   ('domino', {'Y': 'A|B|C|D'}),
     'voltdom__dfn_1':     ('dff', {'Q': 'IQ', 'Q_N': 'IQN'}),
