@@ -1004,6 +1004,374 @@ MACRO voltdom__tielo_1
   END
 END voltdom__tielo_1
 
+MACRO voltdom__xcdand2_1
+  CLASS CORE ;
+  FOREIGN voltdom__xcdand2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.315 0.890 1.485 1.220 ;
+    END
+  END CLK
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.260 0.365 2.120 ;
+    END
+  END Y_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.835 0.260 3.005 2.120 ;
+      LAYER met1 ;
+        RECT 2.775 0.690 3.065 1.260 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.825 1.305 3.995 1.785 ;
+        RECT 3.745 1.135 4.075 1.305 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.205 1.615 4.535 1.785 ;
+        RECT 4.285 1.135 4.455 1.615 ;
+    END
+  END B
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.745 1.305 4.915 1.785 ;
+        RECT 4.665 1.135 4.995 1.305 ;
+    END
+  END A_N
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.125 1.615 5.455 1.785 ;
+        RECT 5.205 1.135 5.375 1.615 ;
+    END
+  END B_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 0.720 ;
+        RECT 1.075 0.085 1.245 0.720 ;
+        RECT 2.395 0.085 2.565 0.720 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 6.440 2.465 ;
+        RECT 0.635 1.660 0.805 2.295 ;
+        RECT 1.515 1.660 1.685 2.295 ;
+        RECT 2.395 1.660 2.565 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 6.440 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 6.630 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.440 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 1.075 1.585 1.245 2.120 ;
+        RECT 1.955 1.660 2.125 2.120 ;
+        RECT 3.190 1.955 5.955 2.125 ;
+        RECT 3.190 1.690 3.360 1.955 ;
+        RECT 0.995 1.415 1.325 1.585 ;
+        RECT 0.835 0.890 1.005 1.220 ;
+        RECT 2.175 0.890 2.345 1.220 ;
+        RECT 5.785 0.965 5.955 1.955 ;
+        RECT 3.505 0.795 3.835 0.965 ;
+        RECT 4.825 0.795 5.155 0.965 ;
+        RECT 5.705 0.795 6.035 0.965 ;
+        RECT 1.515 0.260 1.685 0.720 ;
+        RECT 3.585 0.260 3.755 0.795 ;
+        RECT 4.025 0.260 4.195 0.720 ;
+        RECT 4.465 0.260 4.635 0.720 ;
+        RECT 4.905 0.260 5.075 0.795 ;
+        RECT 5.345 0.260 5.515 0.720 ;
+      LAYER met1 ;
+        RECT 1.895 1.925 2.185 2.000 ;
+        RECT 3.130 1.925 3.420 2.000 ;
+        RECT 0.495 1.785 3.420 1.925 ;
+        RECT 0.495 1.125 0.635 1.785 ;
+        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 3.130 1.710 3.420 1.785 ;
+        RECT 1.015 1.570 1.305 1.645 ;
+        RECT 1.015 1.430 3.345 1.570 ;
+        RECT 1.015 1.355 1.305 1.430 ;
+        RECT 2.190 1.200 2.330 1.430 ;
+        RECT 0.775 1.125 1.065 1.200 ;
+        RECT 0.495 0.985 1.065 1.125 ;
+        RECT 0.775 0.910 1.065 0.985 ;
+        RECT 2.115 0.910 2.405 1.200 ;
+        RECT 3.205 0.950 3.345 1.430 ;
+        RECT 3.525 0.950 3.815 1.025 ;
+        RECT 3.205 0.810 3.815 0.950 ;
+        RECT 3.525 0.735 3.815 0.810 ;
+        RECT 4.845 0.950 5.135 1.025 ;
+        RECT 5.725 0.950 6.015 1.025 ;
+        RECT 4.845 0.810 6.015 0.950 ;
+        RECT 4.845 0.735 5.135 0.810 ;
+        RECT 5.725 0.735 6.015 0.810 ;
+        RECT 1.455 0.520 1.745 0.670 ;
+        RECT 4.405 0.520 4.695 0.670 ;
+        RECT 5.285 0.520 5.575 0.670 ;
+        RECT 1.455 0.380 5.575 0.520 ;
+  END
+END voltdom__xcdand2_1
+
+MACRO voltdom__xcdmaj3_1
+  CLASS CORE ;
+  FOREIGN voltdom__xcdmaj3_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 9.200 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE voltdom_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.315 0.890 1.485 1.220 ;
+    END
+  END CLK
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.195 0.260 0.365 2.120 ;
+    END
+  END Y_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.243600 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.835 0.260 3.005 2.120 ;
+      LAYER met1 ;
+        RECT 2.775 0.690 3.065 1.260 ;
+    END
+  END Y
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.285 1.305 4.455 1.785 ;
+        RECT 4.205 1.135 4.535 1.305 ;
+    END
+  END C
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.205 1.305 5.375 1.785 ;
+        RECT 5.125 1.135 5.455 1.305 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.665 1.615 4.995 1.785 ;
+        RECT 4.745 1.135 4.915 1.615 ;
+    END
+  END B
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.045 1.305 7.215 1.785 ;
+        RECT 6.965 1.135 7.295 1.305 ;
+    END
+  END A_N
+  PIN C_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.965 1.305 8.135 1.785 ;
+        RECT 7.885 1.135 8.215 1.305 ;
+    END
+  END C_N
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    PORT
+      LAYER li1 ;
+        RECT 7.425 1.615 7.755 1.785 ;
+        RECT 7.505 1.135 7.675 1.615 ;
+    END
+  END B_N
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 0.720 ;
+        RECT 1.075 0.085 1.245 0.720 ;
+        RECT 2.395 0.085 2.565 0.720 ;
+        RECT 0.000 -0.085 9.200 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 9.200 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 2.295 9.200 2.465 ;
+        RECT 0.635 1.660 0.805 2.295 ;
+        RECT 1.515 1.660 1.685 2.295 ;
+        RECT 2.395 1.660 2.565 2.295 ;
+      LAYER met1 ;
+        RECT 0.000 2.140 9.200 2.620 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.130 9.390 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 9.200 1.130 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 1.075 1.585 1.245 2.120 ;
+        RECT 1.955 1.660 2.125 2.120 ;
+        RECT 3.190 1.955 8.845 2.125 ;
+        RECT 3.190 1.690 3.360 1.955 ;
+        RECT 0.995 1.415 1.325 1.585 ;
+        RECT 0.835 0.890 1.005 1.220 ;
+        RECT 2.175 0.890 2.345 1.220 ;
+        RECT 8.675 0.965 8.845 1.955 ;
+        RECT 3.315 0.795 3.645 0.965 ;
+        RECT 5.075 0.795 5.405 0.965 ;
+        RECT 6.835 0.795 7.165 0.965 ;
+        RECT 8.595 0.795 8.925 0.965 ;
+        RECT 1.515 0.260 1.685 0.720 ;
+        RECT 3.395 0.260 3.565 0.795 ;
+        RECT 3.835 0.260 4.005 0.720 ;
+        RECT 4.275 0.260 4.445 0.720 ;
+        RECT 4.715 0.260 4.885 0.720 ;
+        RECT 5.155 0.260 5.325 0.795 ;
+        RECT 5.595 0.260 5.765 0.720 ;
+        RECT 6.035 0.260 6.205 0.720 ;
+        RECT 6.475 0.260 6.645 0.720 ;
+        RECT 6.915 0.260 7.085 0.795 ;
+        RECT 7.355 0.260 7.525 0.720 ;
+        RECT 7.795 0.260 7.965 0.720 ;
+        RECT 8.235 0.260 8.405 0.720 ;
+        RECT 8.675 0.260 8.845 0.795 ;
+      LAYER met1 ;
+        RECT 1.895 1.925 2.185 2.000 ;
+        RECT 3.130 1.925 3.420 2.000 ;
+        RECT 0.495 1.785 3.420 1.925 ;
+        RECT 0.495 1.125 0.635 1.785 ;
+        RECT 1.895 1.710 2.185 1.785 ;
+        RECT 3.130 1.710 3.420 1.785 ;
+        RECT 1.015 1.570 1.305 1.645 ;
+        RECT 1.015 1.430 3.345 1.570 ;
+        RECT 1.015 1.355 1.305 1.430 ;
+        RECT 2.190 1.200 2.330 1.430 ;
+        RECT 0.775 1.125 1.065 1.200 ;
+        RECT 0.495 0.985 1.065 1.125 ;
+        RECT 0.775 0.910 1.065 0.985 ;
+        RECT 2.115 0.910 2.405 1.200 ;
+        RECT 3.205 1.025 3.345 1.430 ;
+        RECT 3.205 0.950 3.625 1.025 ;
+        RECT 5.095 0.950 5.385 1.025 ;
+        RECT 3.205 0.810 5.385 0.950 ;
+        RECT 3.335 0.735 3.625 0.810 ;
+        RECT 5.095 0.735 5.385 0.810 ;
+        RECT 6.855 0.950 7.145 1.025 ;
+        RECT 8.615 0.950 8.905 1.025 ;
+        RECT 6.855 0.810 8.905 0.950 ;
+        RECT 6.855 0.735 7.145 0.810 ;
+        RECT 8.615 0.735 8.905 0.810 ;
+        RECT 1.455 0.520 1.745 0.670 ;
+        RECT 4.215 0.520 4.505 0.670 ;
+        RECT 5.975 0.520 6.265 0.670 ;
+        RECT 7.735 0.520 8.025 0.670 ;
+        RECT 1.455 0.380 8.025 0.520 ;
+  END
+END voltdom__xcdmaj3_1
+
 MACRO voltdom__xcnand4_1
   CLASS CORE ;
   FOREIGN voltdom__xcnand4_1 ;

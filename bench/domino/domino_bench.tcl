@@ -144,6 +144,11 @@ append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\
 append deck "Vdd vdd 0 $vdd\n"
 set meas {}          ;# list of {name check-kind cell detail}
 set tstop 0
+# func mode: the charge-sharing instances (2..3 cycles each) go into a deck of their own with its own, short .tran:
+# in the function deck they would be simulated for the whole length of the longest word list (16 cycles), which
+# multiplied the session's time by the searched networks' many sequences (every pair of words)
+set sdeck ""
+set sstop 0
 set tlong 0          ;# hold: the latest start of a long evaluation phase
 set ics {}
 
@@ -152,6 +157,7 @@ foreach file $netlists {
     set cell [dict get $c name]
     set fp [open $outdir/$cell.sp w]; puts $fp [dict get $c text]; close $fp
     append deck ".include $outdir/$cell.sp\n"
+    append sdeck ".include $outdir/$cell.sp\n"
     set clk CLK
     set dyn [nl::dynamic_nodes $c $clk]
     set outs [lmap x $dyn {nl::driven_output $c $x}]
@@ -202,19 +208,19 @@ foreach file $netlists {
             foreach {how words} [share_seqs $c $x $o $clk $prims $outs $exp $lv 1] {
                 set tag s_${cell}_[llength [lsearch -all $dyn $x]]_$o[expr {$j ? "_$j" : ""}]
                 set L [llength $words]
-                append deck [inst $tag $c]
-                append deck "V${tag}_clk ${tag}_$clk 0 [clock_pwl $L $T $vdd $tr]\n"
+                append sdeck [inst $tag $c]
+                append sdeck "V${tag}_clk ${tag}_$clk 0 [clock_pwl $L $T $vdd $tr]\n"
                 foreach p [dict get $c ports] {
                     if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
-                    append deck "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
+                    append sdeck "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
                 }
-                foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
+                foreach oo $outs { append sdeck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
                 set m [string tolower $tag]
-                append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
-                append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
+                append sdeck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
+                append sdeck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
                 set seq [join [lmap w $words {word_text $w $prims}] " -> "]
                 lappend group [list $m $how $seq]
-                set tstop [expr {max($tstop, $L * $T)}]
+                set sstop [expr {max($sstop, $L * $T)}]
                 incr j
             }
             if {[llength $group] == 1} {
@@ -300,6 +306,17 @@ set fp [open $spfile w]; puts $fp $deck; close $fp
 # run in the output folder: ngspice drops files (bsim4v5.out) into its working directory
 cd $outdir
 catch {exec ngspice -b $spfile 2>@1} log
+if {$sstop > 0} {
+    # the charge-sharing deck: the same header (models, supply, cells), its own length
+    set head [join [lrange [split $deck \n] 0 4] \n]\n
+    append head "* charge-sharing sequences, run apart from the function deck (own .tran length)\n"
+    set sfile $outdir/${mode}_${corner}_share.sp
+    set fp [open $sfile w]
+    puts $fp "$head$sdeck.tran 20p $sstop\n.options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.end"
+    close $fp
+    catch {exec ngspice -b $sfile 2>@1} slog
+    append log \n$slog
+}
 set fp [open $outdir/${mode}_$corner.log w]; puts $fp $log; close $fp
 
 # Parse ".meas" results: "name = value".
