@@ -307,15 +307,27 @@ set fp [open $spfile w]; puts $fp $deck; close $fp
 cd $outdir
 catch {exec ngspice -b $spfile 2>@1} log
 if {$sstop > 0} {
-    # the charge-sharing deck: the same header (models, supply, cells), its own length
+    # the charge-sharing decks: the same header (models, supply, cells), their own length, at most 25 instances
+    # each (ngspice's subcircuit expansion grows faster than the instance count: 10 extracted MAJ3 instances 5 s,
+    # 60 of them 25 s)
     set head [join [lrange [split $deck \n] 0 4] \n]\n
-    append head "* charge-sharing sequences, run apart from the function deck (own .tran length)\n"
-    set sfile $outdir/${mode}_${corner}_share.sp
-    set fp [open $sfile w]
-    puts $fp "$head$sdeck.tran 20p $sstop\n.options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.end"
-    close $fp
-    catch {exec ngspice -b $sfile 2>@1} slog
-    append log \n$slog
+    set incl {}; set chunks {}; set cur ""; set n 0
+    foreach line [split $sdeck \n] {
+        if {[string match .include* $line]} { append incl $line\n; continue }
+        if {[string match X* $line] && [incr n] > 25} { lappend chunks $cur; set cur ""; set n 1 }
+        if {$line ne ""} { append cur $line\n }
+    }
+    if {$cur ne ""} { lappend chunks $cur }
+    set k 0
+    foreach body $chunks {
+        set sfile $outdir/${mode}_${corner}_share$k.sp
+        set fp [open $sfile w]
+        puts $fp "$head* charge-sharing sequences, part $k (apart from the function deck, own .tran length)\n$incl$body.tran 20p $sstop\n.options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.end"
+        close $fp
+        catch {exec ngspice -b $sfile 2>@1} slog
+        append log \n$slog
+        incr k
+    }
 }
 set fp [open $outdir/${mode}_$corner.log w]; puts $fp $log; close $fp
 
