@@ -45,3 +45,17 @@ output, limits of bench/domino/limits.tcl):
   glitch limit): ff 1.80 V 100 C X min 1.692 V, XN 1.755 V, both 1.800 V at the end and above 1.44 V for the whole
   5 us run; tt X min 1.675 V, XN 1.757 V.
 - routed in block `xcd_route` (blocks/xcd_route, route-xcd_route-*).
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__xcdand2_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| CLK | CLOCK | 5 | li1 1.380,1.020; li1 1.380,1.055; li1 1.400,1.020; li1 1.400,1.055; li1 1.400,0.975 |
+| Y_N | SIGNAL | 4 | li1 0.230,1.190; li1 0.230,1.530; li1 0.230,0.510; li1 0.230,0.850 |
+| Y | SIGNAL | 4 | met1 2.920,1.020; met1 2.920,1.100; met1 2.920,0.850; met1 2.920,0.975 |
+| A | SIGNAL | 3 | li1 3.910,1.360; li1 3.910,1.530; li1 3.910,1.700 |
+| B | SIGNAL | 4 | li1 4.370,1.190; li1 4.370,1.360; li1 4.370,1.530; li1 4.370,1.700 |
+| A_N | SIGNAL | 3 | li1 4.830,1.360; li1 4.830,1.530; li1 4.830,1.700 |
+| B_N | SIGNAL | 3 | li1 5.290,1.360; li1 5.290,1.530; li1 5.290,1.700 |

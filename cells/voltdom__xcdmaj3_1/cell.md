@@ -44,3 +44,19 @@ sequence scores higher), then those and every pair of words (32 sequences per no
 ## Checks (measured 2026-12-16)
 Magic drc(full) between taps 0, KLayout sky130A_mr 0, LVS match uniquely; function all 8 words (32 samples) right at
 tt and ss; the charge-sharing and hold figures above; routed in block `xcd_route` (route-xcd_route-*).
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__xcdmaj3_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| CLK | CLOCK | 5 | li1 1.380,1.020; li1 1.380,1.055; li1 1.400,1.020; li1 1.400,1.055; li1 1.400,0.975 |
+| Y_N | SIGNAL | 4 | li1 0.230,1.190; li1 0.230,1.530; li1 0.230,0.510; li1 0.230,0.850 |
+| Y | SIGNAL | 4 | met1 2.920,1.020; met1 2.920,1.100; met1 2.920,0.850; met1 2.920,0.975 |
+| C | SIGNAL | 3 | li1 4.370,1.360; li1 4.370,1.530; li1 4.370,1.700 |
+| A | SIGNAL | 3 | li1 5.290,1.360; li1 5.290,1.530; li1 5.290,1.700 |
+| B | SIGNAL | 3 | li1 4.830,1.360; li1 4.830,1.530; li1 4.830,1.700 |
+| A_N | SIGNAL | 3 | li1 7.130,1.360; li1 7.130,1.530; li1 7.130,1.700 |
+| C_N | SIGNAL | 3 | li1 8.050,1.360; li1 8.050,1.530; li1 8.050,1.700 |
+| B_N | SIGNAL | 3 | li1 7.590,1.360; li1 7.590,1.530; li1 7.590,1.700 |
