@@ -156,6 +156,30 @@ namespace eval xcd {
     proc track {k} { return [g [expr {[vd::tmpl site_width] * ($k + 0.5)}]] }
     proc track_at {x} { return [expr {int(ceil($x / [vd::tmpl site_width] - 0.5 - 1e-6))}] }
 
+    # The track of every pin for a strip whose first column is at r0: {name k ...}, or {} when one does not fit.
+    # A pin's track is the one nearest its gates' middle, moved by n when the pin gives +n/-n. Fits: a single gate
+    # within 0.08 of its track (its jog keeps 0.21 from the next gate line), a pair's 0.33 riser within 0.21 of the
+    # pair's middle (0.21 from the gate lines beside it), every track used once, two contacts of one level (0.33 pads,
+    # 0.13 apart on neighbouring tracks) at least two tracks apart.
+    proc assign {pins r0} {
+        variable chi
+        set pw [vd::tmpl site_width]; set out {}; set lv {}
+        foreach p $pins {
+            lassign $p name kind gl tk level
+            set xs [lmap i $gl {expr {$r0 + 0.22 + 0.44 * $i}}]
+            set xm [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            set k [expr {round($xm / $pw - 0.5) + ([string is integer -strict $tk] ? $tk : 0)}]
+            set off [expr {abs($pw * ($k + 0.5) - $xm)}]
+            if {$kind eq "single" && $off > 0.08 + 1e-6} { return {} }
+            if {$kind eq "pair" && $off > 0.21 + 1e-6} { return {} }
+            set l [expr {$kind eq "outer" ? "hi" : $level}]
+            foreach {n2 k2} $out { if {$k2 == $k} { return {} } }
+            foreach {k2 l2} $lv { if {$l2 eq $l && abs($k2 - $k) < 2} { return {} } }
+            lappend out $name $k; lappend lv $k $l
+        }
+        return $out
+    }
+
     # The cell: front block, then the pull-down strip.
     #   cols: nets of the contact columns (X, XN, F, anything else is an inner node), one more than gates;
     #   gates: input of each gate; shift: extra x of the strip (tunes the gates' phase against the tracks);
@@ -168,32 +192,20 @@ namespace eval xcd {
         set ng [llength $gates]
         if {[llength $cols] != $ng + 1} { vd::fail cols "[llength $cols] columns for $ng gates" }
         set L 0.15; set yn [dict get $s yn]; set dw [dict get $s dw]; set nt [expr {$yn + $dw}]
-        # the strip's phase against the tracks: the smallest extra shift (0.005 steps) that puts every single gate
-        # within 0.08 of its own nearest track (a jog keeps 0.21 from the next gate line), unless the cell gives one
+        # the strip's phase against the tracks: the smallest extra shift (0.005 steps) at which every pin finds its
+        # track (assign), unless the cell gives one
         set base [expr {[dict get $s cN] + 0.56}]
         if {$shift eq "auto"} {
-            set pw [vd::tmpl site_width]
-            for {set k 0} {$k < 93} {incr k} {
-                set shift [expr {$k * 0.005}]; set ok 1; set seen {}
-                foreach p $pins {
-                    lassign $p name kind gl
-                    if {$kind eq "single"} {
-                        set x [expr {$base + $shift + 0.22 + 0.44 * [lindex $gl 0]}]
-                        set tk [expr {round($x / $pw - 0.5)}]
-                        if {abs($x - $pw * ($tk + 0.5)) > 0.08 + 1e-6 || $tk in $seen} { set ok 0; break }
-                        lappend seen $tk
-                    } elseif {$kind eq "pair"} {
-                        # the 0.33 riser between the pair keeps 0.21 from the gate lines on either side
-                        set x [expr {$base + $shift + 0.22 + 0.44 * [lindex $gl 0] + 0.22}]
-                        set tk [expr {round($x / $pw - 0.5)}]
-                        if {abs($x - $pw * ($tk + 0.5)) > 0.21 + 1e-6} { set ok 0; break }
-                    }
-                }
-                if {$ok} break
+            set ok 0
+            for {set k 0} {$k < 93 && !$ok} {incr k} {
+                set shift [expr {$k * 0.005}]
+                set ok [expr {[llength [assign $pins [expr {$base + $shift}]]] > 0}]
             }
-            if {!$ok} { vd::fail shift "no strip position puts every single gate within 0.08 of a track and every pair riser within reach" }
+            if {!$ok} { vd::fail shift "no strip position gives every pin a track (single gates within 0.08, pair risers within 0.21, contacts of one level two tracks apart)" }
         }
         set r0 [g [expr {$base + $shift}]]
+        set tks [assign $pins $r0]
+        if {![llength $tks]} { vd::fail shift "$shift: not every pin finds its track at this strip position" }
         puts "xcd: $cell strip from $r0 (shift $shift)"
         for {set j 0} {$j <= $ng} {incr j} { set r($j) [g [expr {$r0 + 0.44 * $j}]] }
         for {set j 0} {$j < $ng} {incr j} { set h($j) [g [expr {$r($j) + 0.22}]] }
@@ -208,12 +220,7 @@ namespace eval xcd {
         set used {}
         foreach p $pins {
             lassign $p name kind gl tk level
-            # track: a number, or "" / +n / -n: the track nearest the gates' middle, moved by n
-            if {![string is integer -strict $tk] || [string match {+*} $tk]} {
-                set xm [expr {([tcl::mathfunc::min {*}[lmap i $gl {set h($i)}]] + [tcl::mathfunc::max {*}[lmap i $gl {set h($i)}]]) / 2.0}]
-                set tk [expr {round($xm / [vd::tmpl site_width] - 0.5) + ($tk eq "" ? 0 : $tk)}]
-            }
-            set t [track $tk]
+            set t [track [dict get $tks $name]]
             foreach j $gl { if {$j in $used} { vd::fail pins "gate $j used twice" }; lappend used $j
                 if {[lindex $gates $j] ne $name} { vd::fail pins "gate $j is [lindex $gates $j], not $name" } }
             set yc [expr {$level eq "hi" ? $chi : $clo}]
@@ -263,7 +270,15 @@ namespace eval xcd {
             vd::rect locali [expr {$x - 0.085}] [expr {$nt - 0.1}] [expr {$x + 0.085}] [expr {$ystub + 0.085}]
             vd::mcon $x $ystub h
         }
-        if {[llength $xs]} { vd::m1 [dict get $s xsv] $ystub [tcl::mathfunc::max {*}$xs] $ystub }
+        if {[llength $xs]} {
+            vd::m1 [dict get $s xsv] $ystub [tcl::mathfunc::max {*}$xs] $ystub
+            # X's drop beside Y and the first X column's mcon pad apart by less than 0.14: one met1 shape, no notch (m1.2)
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set gap [expr {$x1 - 0.145 - ([dict get $s xsv] + 0.07)}]
+            if {$gap > 1e-6 && $gap < 0.14 - 1e-6} {
+                vd::rect metal1 [expr {[dict get $s xsv] - 0.07}] [expr {$ystub - 0.145}] [expr {$x1 + 0.145}] [expr {$ystub + 0.145}]
+            }
+        }
         if {![llength $ns]} { vd::fail cols "no XN column" }
         vd::m1 [tcl::mathfunc::min {*}$ns] $ystub $xd $ystub
         if {$xd != $r($ng)} { vd::mcon $xd $ystub h }
