@@ -28,6 +28,9 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
   session per chain, corner and pattern with fmax in it, `.save`d vectors, fast settings checked within 1 % of a
   careful run; progress lines per finished unit.
 - Energy plot as SVG with title, axis units and legend (`reports/energy.svg`).
+- XC-Domino dual-rail AND2 and MAJ3 of the Wallace tree (`voltdom__xcdand2_1`, `voltdom__xcdmaj3_1`,
+  `lib/domino/xcd.tcl`): inputs joined in poly only, no met1 over the input band; routing block `blocks/xcd_route`.
+  The domino bench runs the charge-sharing sequences in decks of their own (at most 25 instances, own length).
 - Liberty leakage operating points at gmin 1e-17 (the 17-site xc precharge state at ff -40 C converges there).
 - Liberty dfn_1 leakage: states by a 1 ms transient at gmin 1e-18 (was 1 us at 1e-12, not settled: ff -40 C
   0.1577 -> 0.02022 nW, tt 0.2153 -> 0.0913 nW); a state not settled or not holding Q is refused.

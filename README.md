@@ -85,6 +85,8 @@ the opposite dynamic node), single-rail Domino AND4/OR4 (`voltdom__srand4_1`, `v
 static negative-edge register `voltdom__dfn_1` (launch and capture; clock scheme in `docs/clocking.md`).
 The SR drawing procedures are `lib/domino/sr.tcl`. The dual-rail SR-Domino gates of the Wallace tree (issue 13:
 AND2, XOR2/XNOR2, MAJ3, XOR3) are work in progress in `wip/` (`wip/README.md`): not library cells yet.
+In the XC style, the AND2 and MAJ3 of the tree are library cells (`voltdom__xcdand2_1`, `voltdom__xcdmaj3_1`, drawn by
+`lib/domino/xcd.tcl`: no met1 over the input pins' band); its XOR2 and XOR3 are not drawn yet.
 Every size of the dynamic cells (keepers, precharge, foot, pull-down, inverters) is held in
 `tech/domino.tcl`; layouts read it and schematics carry it as placeholders (`w={xc_keeper_w}`), so after
 changing one value `make` rebuilds the cells and re-measures them, and `make test` checks them again.

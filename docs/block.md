@@ -77,6 +77,10 @@ the cells' port names, power by global connection) at 40 %; `random_s{1,2}_u{40,
 (seeded; reads the library LEF: every cell with an output or input used 5 times, each output drives at least one
 input of another instance, every clock pin on `clk`, remaining inputs from random outputs or block inputs,
 four outputs leave the block; 45 instances) at 40 % and 60 %. Netlists are generated into `build/route/`.
+Blocks with a hand-written netlist of their own: every `blocks/<b>/voltdom_<b>.v` (`ROUTE_OWN` in mk/route.mk), at
+40 %. `xcd_route`: a 2x2 multiplier slice of the XC gates of issue 13 (four `voltdom__xcdand2_1`, two
+`voltdom__xcdmaj3_1` between eight `voltdom__dfn_1`); all six checks pass, 0 violations after the router's second
+iteration, about 35 s for the whole check (2026-12-16, loaded machine).
 
 Measured 2026-12-16 on this 8-core machine shared with two other sessions (load 8..12), `make -j3 route`
 (each OpenROAD run with 2 threads), after `git merge abut` (cells with implants to their edges); every
