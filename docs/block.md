@@ -81,6 +81,13 @@ Blocks with a hand-written netlist of their own: every `blocks/<b>/voltdom_<b>.v
 40 %. `xcd_route`: a 2x2 multiplier slice of the XC gates of issue 13 (four `voltdom__xcdand2_1`, two
 `voltdom__xcdmaj3_1` between eight `voltdom__dfn_1`); all six checks pass, 0 violations after the router's second
 iteration, about 35 s for the whole check (2026-12-16, loaded machine).
+The random blocks take every library cell five times, so with the two XC gates they grew from 45 to 55 netlist cells.
+Measured on this branch (8-core machine at load 20..23, so times only rough): random_s1_u40 and random_s2_u60 pass
+all six checks (1621 s and 471 s of routing); random_s2_u40 was still at 17 violations after 8 iterations when
+this was written. Its violations after iteration 3 (51, from a separate run stopped there, `DRT_ITER=3`): clk
+shorts with the cell obstructions of the xcdand2/xcdmaj3 and xcnand4/xcnor4 instances (4/4/3/3/3 each, the CLK pin
+in the clock/keeper block sits inside that block's X/XN met1, the same block in both drawings), nine xcnor4 Y_N
+against a dfn Q, the rest single.
 
 Measured 2026-12-16 on this 8-core machine shared with two other sessions (load 8..12), `make -j3 route`
 (each OpenROAD run with 2 threads), after `git merge abut` (cells with implants to their edges); every
