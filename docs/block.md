@@ -82,9 +82,9 @@ Blocks with a hand-written netlist of their own: every `blocks/<b>/voltdom_<b>.v
 `voltdom__xcdmaj3_1` between eight `voltdom__dfn_1`); all six checks pass, 0 violations after the router's second
 iteration, about 35 s for the whole check (2026-12-16, loaded machine).
 The random blocks take every library cell five times, so with the two XC gates they grew from 45 to 55 netlist cells.
-Measured on this branch (8-core machine at load 20..23, so times only rough): random_s1_u40 and random_s2_u60 pass
-all six checks (1621 s and 471 s of routing); random_s2_u40 was still at 17 violations after 8 iterations when
-this was written. Its violations after iteration 3 (51, from a separate run stopped there, `DRT_ITER=3`): clk
+Measured on this branch (8-core machine at load 20..23, so times only rough): all four pass all six checks, routing
+random_s1_u40 1621 s, random_s2_u60 471 s, random_s1_u60 2538 s, random_s2_u40 4593 s (it sat at 17 violations
+from the 5th to the 8th iteration; 97 min CPU for the four, `make -j2`). random_s2_u40's violations after iteration 3 (51, from a separate run stopped there, `DRT_ITER=3`): clk
 shorts with the cell obstructions of the xcdand2/xcdmaj3 and xcnand4/xcnor4 instances (4/4/3/3/3 each, the CLK pin
 in the clock/keeper block sits inside that block's X/XN met1, the same block in both drawings), nine xcnor4 Y_N
 against a dfn Q, the rest single.
