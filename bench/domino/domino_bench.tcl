@@ -25,12 +25,18 @@ append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\
 append deck "Vdd vdd 0 $vdd\n"
 set meas {}          ;# list of {name check-kind cell detail}
 set tstop 0
+# func mode: the charge-sharing instances (2..3 cycles each) go into a deck of their own with its own, short .tran:
+# in the function deck they would be simulated for the whole length of the longest word list (16 cycles), which
+# multiplied the session's time by the searched networks' many sequences (every pair of words)
+set sdeck ""
+set sstop 0
 
 foreach file $netlists {
     set c [nl::read $file]
     set cell [dict get $c name]
     set fp [open $outdir/$cell.sp w]; puts $fp [dict get $c text]; close $fp
     append deck ".include $outdir/$cell.sp\n"
+    append sdeck ".include $outdir/$cell.sp\n"
     set clk CLK
     set dyn [nl::dynamic_nodes $c $clk]
     set outs [lmap x $dyn {nl::driven_output $c $x}]
@@ -81,19 +87,19 @@ foreach file $netlists {
             foreach {how words} [share_seqs $c $x $o $clk $prims $outs $exp $lv 1] {
                 set tag s_${cell}_[llength [lsearch -all $dyn $x]]_$o[expr {$j ? "_$j" : ""}]
                 set L [llength $words]
-                append deck [inst $tag $c]
-                append deck "V${tag}_clk ${tag}_$clk 0 [clock_pwl $L $T $vdd $tr]\n"
+                append sdeck [inst $tag $c]
+                append sdeck "V${tag}_clk ${tag}_$clk 0 [clock_pwl $L $T $vdd $tr]\n"
                 foreach p [dict get $c ports] {
                     if {$p in [list $clk VPWR VGND VPB VNB {*}$outs]} continue
-                    append deck "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
+                    append sdeck "V${tag}_$p ${tag}_$p 0 [pwl [lmap w $words {value_of $p $w $prims}] $T $vdd $tr]\n"
                 }
-                foreach oo $outs { append deck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
+                foreach oo $outs { append sdeck "C${tag}_$oo ${tag}_$oo 0 $cload\n" }
                 set m [string tolower $tag]
-                append deck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
-                append deck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
+                append sdeck ".meas tran ${m}_xmin MIN v(x$tag.$x) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
+                append sdeck ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {($L - 0.5)*$T}] TO=[expr {$L*$T - $tr}]\n"
                 set seq [join [lmap w $words {word_text $w $prims}] " -> "]
                 lappend group [list $m $how $seq]
-                set tstop [expr {max($tstop, $L * $T)}]
+                set sstop [expr {max($sstop, $L * $T)}]
                 incr j
             }
             if {[llength $group] == 1} {
@@ -115,6 +121,29 @@ set fp [open $spfile w]; puts $fp $deck; close $fp
 # run in the output folder: ngspice drops files (bsim4v5.out) into its working directory
 cd $outdir
 catch {exec ngspice -b $spfile 2>@1} log
+if {$sstop > 0} {
+    # the charge-sharing decks: the same header (models, supply, cells), their own length, at most 25 instances
+    # each (ngspice's subcircuit expansion grows faster than the instance count: 10 extracted MAJ3 instances 5 s,
+    # 60 of them 25 s)
+    set head [join [lrange [split $deck \n] 0 4] \n]\n
+    set incl {}; set chunks {}; set cur ""; set n 0
+    foreach line [split $sdeck \n] {
+        if {[string match .include* $line]} { append incl $line\n; continue }
+        if {[string match X* $line] && [incr n] > 25} { lappend chunks $cur; set cur ""; set n 1 }
+        if {$line ne ""} { append cur $line\n }
+    }
+    if {$cur ne ""} { lappend chunks $cur }
+    set k 0
+    foreach body $chunks {
+        set sfile $outdir/${mode}_${corner}_share$k.sp
+        set fp [open $sfile w]
+        puts $fp "$head* charge-sharing sequences, part $k (apart from the function deck, own .tran length)\n$incl$body.tran 20p $sstop\n.options num_threads=[expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]\n.end"
+        close $fp
+        catch {exec ngspice -b $sfile 2>@1} slog
+        append log \n$slog
+        incr k
+    }
+}
 set fp [open $outdir/${mode}_$corner.log w]; puts $fp $log; close $fp
 
 # Parse ".meas" results: "name = value".

@@ -86,6 +86,17 @@ the cells' port names, power by global connection) at 40 %; `random_s{1,2}_u{40,
 (seeded; reads the library LEF: every cell with an output or input used 5 times, each output drives at least one
 input of another instance, every clock pin on `clk`, remaining inputs from random outputs or block inputs,
 four outputs leave the block; 45 instances) at 40 % and 60 %. Netlists are generated into `build/route/`.
+Blocks with a hand-written netlist of their own: every `blocks/<b>/voltdom_<b>.v` (`ROUTE_OWN` in mk/route.mk), at
+40 %. `xcd_route`: a 2x2 multiplier slice of the XC gates of issue 13 (four `voltdom__xcdand2_1`, two
+`voltdom__xcdmaj3_1` between eight `voltdom__dfn_1`); all six checks pass, 0 violations after the router's second
+iteration, about 35 s for the whole check (2026-12-16, loaded machine).
+The random blocks take every library cell five times, so with the two XC gates they grew from 45 to 55 netlist cells.
+Measured on this branch (8-core machine at load 20..23, so times only rough): all four pass all six checks, routing
+random_s1_u40 1621 s, random_s2_u60 471 s, random_s1_u60 2538 s, random_s2_u40 4593 s (it sat at 17 violations
+from the 5th to the 8th iteration; 97 min CPU for the four, `make -j2`). random_s2_u40's violations after iteration 3 (51, from a separate run stopped there, `DRT_ITER=3`): clk
+shorts with the cell obstructions of the xcdand2/xcdmaj3 and xcnand4/xcnor4 instances (4/4/3/3/3 each, the CLK pin
+in the clock/keeper block sits inside that block's X/XN met1, the same block in both drawings), nine xcnor4 Y_N
+against a dfn Q, the rest single.
 
 Measured 2026-12-16 on this 8-core machine shared with two other sessions (load 8..12), `make -j3 route`
 (each OpenROAD run with 2 threads), after `git merge abut` (cells with implants to their edges); every
