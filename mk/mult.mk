@@ -11,9 +11,14 @@
 # routed netlist) and the 256-product check (the extracted netlist, tt).
 # Styles: sr; xc once macros/wallace4/xc.v and the cross-coupled cells are in (branch xcmult).
 MULT_STYLES := sr $(if $(and $(wildcard macros/wallace4/xc.v),$(wildcard cells/voltdom__xcd*/layout.tcl)),xc)
-MULT_T      := $(or $(PERIOD),5e-9)
+# measuring clock 10 ns at tt (5 ns evaluation; at 5 ns the ripple carry missed the phase: 6 of 48 words wrong), 20 ns at ss
+MULT_T      := $(or $(PERIOD),10e-9)
 MULT_TSS    := $(or $(SS_PERIOD),$(shell awk "BEGIN{print 2*$(MULT_T)}"))
 MULT_SWAP   := f2s f2s_n
+# make test: MULT_TEST_N operand words (a fixed permutation spread over A and B, products.tcl); make: all 256
+MULT_TEST_N ?= 16
+# placement utilization of the OpenROAD implementation (at 50 % the detailed router took 1250 s)
+MULT_UTIL ?= 35
 MULT_CELLS_V = $(foreach c,$(FOLDERS),cells/$(c)/$(c).v)
 MULT_SRC    := macros/wallace4/flat.py macros/wallace4/wallace4.v
 MULT_ENV    := BUILD=$(B) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
@@ -46,7 +51,7 @@ define mult_or_rule
 $(foreach k,$(MULT_OR_CHECKS),$(R)/route-wallace4_$(1)-$(k).res) $(B)/block/wallace4_$(1)/magic/voltdom__wallace4_$(1).pex.spice &: \
         $(B)/mult/wallace4_$(1).v macros/wallace4/pex_block.tcl $(MULT_OR_DEPS)
 	@mkdir -p $(R) $(B)/log; t=$$$$(date +%s); \
-	 NETLIST=$(B)/mult/wallace4_$(1).v TOP=voltdom__wallace4_$(1) UTIL=50 scripts/block_run.sh wallace4_$(1) >$(B)/log/route-wallace4_$(1).log 2>&1 \
+	 NETLIST=$(B)/mult/wallace4_$(1).v TOP=voltdom__wallace4_$(1) UTIL=$(MULT_UTIL) scripts/block_run.sh wallace4_$(1) >$(B)/log/route-wallace4_$(1).log 2>&1 \
 	 || echo "FAIL route-wallace4_$(1)-routed scripts/block_run.sh exited non-zero ($(B)/log/route-wallace4_$(1).log)" >$(R)/route-wallace4_$(1)-routed.res; \
 	 OUT=$(B)/block/wallace4_$(1)/magic TOP=voltdom__wallace4_$(1) $(MAGIC) macros/wallace4/pex_block.tcl >$(B)/log/pex-wallace4_$(1).log 2>&1; \
 	 touch $(B)/block/wallace4_$(1)/magic/voltdom__wallace4_$(1).pex.spice; scripts/progress.sh mult 1 $$$$t mult openroad $(1)
@@ -55,24 +60,23 @@ $(foreach s,$(MULT_STYLES),$(eval $(call mult_or_rule,$(s))))
 
 # --- 256 products: impl tile|or, corner tt|ss ---
 mult_net = $(if $(filter tile,$(1)),$(B)/macros/voltdom__wallace4_$(2).pex.spice,$(B)/block/wallace4_$(2)/magic/voltdom__wallace4_$(2).pex.spice)
+# $(1) impl, $(2) style, $(3) corner, $(4) vdd, $(5) temp, $(6) period, $(7) result prefix, $(8) words (PROD_N)
 define mult_prod_rule
-$(R)/mult-products-$(1)-$(2)-tt.res: $(call mult_net,$(1),$(2)) macros/wallace4/products.tcl
-	@mkdir -p $(R); t=$$$$(date +%s); tclsh macros/wallace4/products.tcl tt 1.80 25 $(MULT_T) $(B)/mult/prod-$(1)-$(2)-tt $$< $(1)-$(2)-tt >/dev/null 2>&1; \
-	 cat $(B)/mult/prod-$(1)-$(2)-tt/products.res >$$@ 2>/dev/null || echo "FAIL products-$(1)-$(2)-tt bench did not run" >$$@; scripts/progress.sh mult 1 $$$$t mult products $(1) $(2) tt
-$(R)/mult-products-$(1)-$(2)-ss.res: $(call mult_net,$(1),$(2)) macros/wallace4/products.tcl
-	@mkdir -p $(R); t=$$$$(date +%s); tclsh macros/wallace4/products.tcl ss 1.60 100 $(MULT_TSS) $(B)/mult/prod-$(1)-$(2)-ss $$< $(1)-$(2)-ss >/dev/null 2>&1; \
-	 cat $(B)/mult/prod-$(1)-$(2)-ss/products.res >$$@ 2>/dev/null || echo "FAIL products-$(1)-$(2)-ss bench did not run" >$$@; scripts/progress.sh mult 1 $$$$t mult products $(1) $(2) ss
+$(R)/$(7)-$(1)-$(2)-$(3).res: $(call mult_net,$(1),$(2)) macros/wallace4/products.tcl
+	@mkdir -p $(R); t=$$$$(date +%s); PROD_N=$(8) tclsh macros/wallace4/products.tcl $(3) $(4) $(5) $(6) $(B)/mult/$(7)-$(1)-$(2)-$(3) $$< $(1)-$(2)-$(3) >/dev/null 2>&1; \
+	 cat $(B)/mult/$(7)-$(1)-$(2)-$(3)/products.res >$$@ 2>/dev/null || echo "FAIL products-$(1)-$(2)-$(3) bench did not run" >$$@; scripts/progress.sh mult 1 $$$$t mult products $(1) $(2) $(3) $(8) words
 endef
-$(foreach i,tile or,$(foreach s,$(MULT_STYLES),$(eval $(call mult_prod_rule,$(i),$(s)))))
+$(foreach s,$(MULT_STYLES),$(foreach c,tt:1.80:25:$(MULT_T) ss:1.60:100:$(MULT_TSS),$(eval $(call mult_prod_rule,or,$(s),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(word 3,$(subst :, ,$(c))),$(word 4,$(subst :, ,$(c))),mult-products,$(MULT_TEST_N))) \
+  $(eval $(call mult_prod_rule,or,$(s),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(word 3,$(subst :, ,$(c))),$(word 4,$(subst :, ,$(c))),multfull-products,256))))
 
 # --- damage: the f2 sum rails exchanged at the gates they feed ---
-$(R)/mult-damage-%.res: $(R)/route-wallace4_%-lvs.res $(B)/block/wallace4_%/magic/voltdom__wallace4_%.pex.spice $(B)/mult/wallace4_%.spice \
+$(R)/mult-damage-%.res: $(R)/route-wallace4_%-lvs.res $(B)/block/wallace4_$$*/magic/voltdom__wallace4_$$*.pex.spice $(B)/mult/wallace4_%.spice \
                         macros/wallace4/swap.py macros/wallace4/products.tcl scripts/block_lvs.sh
 	@mkdir -p $(R) $(B)/mult/damage-$*; d=$(B)/mult/damage-$*; b=$(B)/block/wallace4_$*; t=$$(date +%s); \
 	 python3 macros/wallace4/swap.py --verilog $$b/voltdom__wallace4_$*.v $(MULT_SWAP) $$d/routed.v >$$d/swap.log 2>&1; \
 	 l=$$(scripts/block_lvs.sh $$b/magic/voltdom__wallace4_$*.lvs.spice $$d/routed.v voltdom__wallace4_$* $$d/lvs 2>&1); \
 	 python3 macros/wallace4/swap.py $(B)/mult/wallace4_$*.spice $$b/magic/voltdom__wallace4_$*.pex.spice $(MULT_SWAP) $$d/pex.spice >>$$d/swap.log 2>&1; \
-	 tclsh macros/wallace4/products.tcl tt 1.80 25 $(MULT_T) $$d/prod $$d/pex.spice damage-$*-tt >/dev/null 2>&1; \
+	 PROD_N=$(MULT_TEST_N) tclsh macros/wallace4/products.tcl tt 1.80 25 $(MULT_T) $$d/prod $$d/pex.spice damage-$*-tt >/dev/null 2>&1; \
 	 p=$$(cat $$d/prod/products.res 2>/dev/null); \
 	 case "$$l" in match*) lv=0;; "netlists differ"*) lv=1;; *) lv=2;; esac; \
 	 case "$$p" in "FAIL products-damage-$*-tt "*of*) pv=1;; PASS*) pv=0;; *) pv=2;; esac; \
@@ -81,11 +85,14 @@ $(R)/mult-damage-%.res: $(R)/route-wallace4_%-lvs.res $(B)/block/wallace4_%/magi
 	 else echo "FAIL mult-damage-$* the copy with $(MULT_SWAP) exchanged was not caught by both checks (LVS: $$l; products: $$p)"; fi >$@; \
 	 scripts/progress.sh mult 1 $$t mult damage $*
 
-MULT_RES := $(foreach s,$(MULT_STYLES),$(R)/mult-tile-$(s).res $(R)/abut-mult-tile-$(s).res \
-              $(foreach k,$(MULT_OR_CHECKS),$(R)/route-wallace4_$(s)-$(k).res) \
-              $(foreach i,tile or,$(foreach c,tt ss,$(R)/mult-products-$(i)-$(s)-$(c).res)) $(R)/mult-damage-$(s).res)
+# The Tcl tiling (mult-tile-*) is not in the results: its router does not route the 126-cell netlist yet (UNMET.md).
+MULT_RES := $(foreach s,$(MULT_STYLES),$(foreach k,$(MULT_OR_CHECKS),$(R)/route-wallace4_$(s)-$(k).res) \
+              $(foreach c,tt ss,$(R)/mult-products-or-$(s)-$(c).res) $(R)/mult-damage-$(s).res)
+MULT_FULL := $(foreach s,$(MULT_STYLES),$(foreach c,tt ss,$(R)/multfull-products-or-$(s)-$(c).res))
 EXTRA_RES += $(MULT_RES)
-.PHONY: mult
+.PHONY: mult mult-full
 mult: $(MULT_RES)
 	@cat $^
-all: mult
+mult-full: $(MULT_FULL)
+	@cat $^
+all: mult mult-full

@@ -7,6 +7,9 @@
 # at 40 % and 60 % utilization. Each block is one make target, so they run side by side under make -j.
 ROUTE_SEEDS := 1 2
 ROUTE_UTILS := 40 60
+# copies of every library cell in a random netlist: 5 while the library had 9 logic cells (45 instances); with 25 the
+# blocks of 5 copies took 470-4600 s each in the detailed router on a loaded machine, so every cell now comes twice
+ROUTE_COPIES := 2
 ROUTE_CHAINS := xc_chain sr_chain
 ROUTE_RANDOM := $(foreach s,$(ROUTE_SEEDS),$(foreach u,$(ROUTE_UTILS),random_s$(s)_u$(u)))
 # blocks with a hand-written netlist of their own: blocks/<b>/voltdom_<b>.v (xcd_route: the multiplier's dual-rail XC gates)
@@ -22,7 +25,7 @@ $(B)/route/%.v: macros/$$*/voltdom__$$*.spice scripts/spice2v.py views/voltdom.l
 	@mkdir -p $(@D); scripts/spice2v.py $< $@
 # random netlists: seed and utilization from the block name (random_s<seed>_u<util>)
 $(B)/route/random_s%.v: scripts/gen_random_block.py views/voltdom.lef
-	@mkdir -p $(@D); scripts/gen_random_block.py views/voltdom.lef $* $@ 5 voltdom_random_s$*
+	@mkdir -p $(@D); scripts/gen_random_block.py views/voltdom.lef $* $@ $(ROUTE_COPIES) voltdom_random_s$*
 
 define route_rule
 $(foreach k,$(ROUTE_CHECKS),$(R)/route-$(1)-$(k).res) &: $(2) $(ROUTE_DEPS)

@@ -83,9 +83,9 @@ wire, and stage times. `scripts/block_run.sh <name>` runs it and the same checks
 
 Blocks: `xc_chain` and `sr_chain` (the macros' hand netlists, `scripts/spice2v.py` writes them as Verilog with
 the cells' port names, power by global connection) at 40 %; `random_s{1,2}_u{40,60}`: `scripts/gen_random_block.py`
-(seeded; reads the library LEF: every cell with an output or input used 5 times, each output drives at least one
-input of another instance, every clock pin on `clk`, remaining inputs from random outputs or block inputs,
-four outputs leave the block; 45 instances) at 40 % and 60 %. Netlists are generated into `build/route/`.
+(seeded; reads the library LEF: every cell with an output or input used `ROUTE_COPIES` = 2 times (5 while the
+library had 9 logic cells: 45 instances), each output drives at least one input of another instance, every clock pin on
+`clk`, remaining inputs from random outputs or block inputs, four outputs leave the block) at 40 % and 60 %. Netlists are generated into `build/route/`.
 Blocks with a hand-written netlist of their own: every `blocks/<b>/voltdom_<b>.v` (`ROUTE_OWN` in mk/route.mk), at
 40 %. `xcd_route`: a 2x2 multiplier slice of the XC gates of issue 13 (four `voltdom__xcdand2_1`, two
 `voltdom__xcdmaj3_1` between eight `voltdom__dfn_1`); all six checks pass, 0 violations after the router's second
