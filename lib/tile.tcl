@@ -25,6 +25,8 @@
 #                                    by its via stack and a short met2 jog: the shortest wire for pins stacked
 #                                    in a column (the chains' CLK: one stage per row, CLK pins lined up)
 #   tile::kit                        tile the kit's sky130_fd_sc_hd cells (its row height, tap, fill, LEF)
+#   tile::decap ROWS ?PREFIX?        ROWS with decap cells appended (shortest row first) up to tech/decap.tcl's
+#                                    figure per clocked cell (call before tile::place)
 #   tile::strapover X INST...        tile::strap, checked to run over the given (pinless) cells
 #   tile::strap X                    vertical met2 strap at X joining every VGND rail and every VPWR rail
 #                                    (two straps side by side, via1 onto each rail)
@@ -737,6 +739,37 @@ namespace eval tile {
         close $fp
         decap_report [file rootname $file].decap
         return [list $rowlen [expr {$nrows * $H}]]
+    }
+
+    # --- decap by tech/decap.tcl's figure: ROWS (as for tile::place) with decap cells of the stated kind appended
+    # until the decap of the rows (cells named *decap*, in units of the stated cell by width) reaches per_stage per
+    # clocked cell (a CLK pin); each goes to the end of the row that is then shortest, so the macro stays as compact as
+    # the decap allows (the longest row sets the width). Names PREFIX1, PREFIX2, ... Returns the new rows.
+    proc decap {rows {prefix dcx}} {
+        variable here
+        source [file join $here .. tech decap.tcl]
+        set unit [dict get $vd::decap cell]; set uw [width $unit]
+        set clocked 0; set dc 0.0; set lens {}
+        foreach row $rows {
+            set len [width voltdom__tap_1]
+            foreach ic $row {
+                lassign $ic name cell at
+                if {$at ne ""} { set len [expr {max($len, $at)}] }
+                set len [expr {$len + [width $cell]}]
+                if {[dict exists [lef $cell] pin,CLK]} { incr clocked }
+                if {[string match *decap* $cell]} { set dc [expr {$dc + [width $cell] / $uw}] }
+            }
+            lappend lens $len
+        }
+        set need [expr {$clocked * [dict get $vd::decap per_stage]}]
+        set k 0
+        while {$dc < $need - 1e-9} {
+            set r 0; for {set i 1} {$i < [llength $lens]} {incr i} { if {[lindex $lens $i] < [lindex $lens $r] - 1e-9} { set r $i } }
+            lset rows $r end+1 [list $prefix[incr k] $unit]
+            lset lens $r [expr {[lindex $lens $r] + $uw}]
+            set dc [expr {$dc + 1.0}]
+        }
+        return $rows
     }
 
     # --- decap against tech/decap.tcl (issue 12, docs/droop.md): clocked voltdom cells (a CLK pin), decap placed (cells

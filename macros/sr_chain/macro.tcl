@@ -27,7 +27,8 @@ for {set k 1} {$k <= 6} {incr k} {
 # register's D delays that fall by its delay (both schemes; clocking the capture register one delay cell earlier in
 # the delayed scheme did not route: CK4 would cross stage 6's CLK pin)
 lappend rows [list {dc7 voltdom__decap_4} {hb voltdom__clkdly_1} [list capture voltdom__dfn_1 [expr {max($xd, 2.30 + [tile::width voltdom__clkdly_1])}]]]
-tile::place $rows
+# decap per clocked cell from tech/decap.tcl (docs/droop.md): decap_8s at the row ends, shortest row first
+tile::place [tile::decap $rows]
 tile::strapover 0.8 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 set nets {}
 if {!$dly} {

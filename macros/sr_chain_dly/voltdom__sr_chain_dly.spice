@@ -2,7 +2,7 @@
 * CLK clocks the launch register, s1 and d1; clock-delay cell dk (voltdom__clkdly_1) makes CKk from CK(k-1) and clocks
 * s(k+1); CK5 also clocks the capture register (docs/clocking.md).
 * launch dfn_1 -> X0 -> six SR-Domino stages (AND4, OR4, AND4, OR4, AND4, OR4) passing the chain signal on A,
-* B C D tied (AND4 high, OR4 low: the gate follows A) -> capture dfn_1 on X6. One tie cell per stage (Tk), a decap_4 per row.
+* B C D tied (AND4 high, OR4 low: the gate follows A) -> capture dfn_1 on X6. One tie cell per stage (Tk), a decap_4 per row and decap_8s up to tech/decap.tcl's figure.
 * Bodies: VNB on VGND, VPB on VPWR (joined by the well taps). Cell subcircuits come from cells/*/<cell>.spice.
 .subckt voltdom__sr_chain_dly CLK D Q VGND VPWR
 Xlaunch  CLK D X0 LQ_N VGND VGND VPWR VPWR voltdom__dfn_1
@@ -28,6 +28,19 @@ Xdc4 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
+* decap by tech/decap.tcl (docs/droop.md): 2 x decap_8 per clocked cell less the decap_4s above, at the row ends (tile::decap)
+Xdcx1 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx2 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx3 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx4 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx5 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx6 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx7 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx8 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx9 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx10 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx11 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx12 VGND VGND VPWR VPWR voltdom__decap_8
 * voltdom__clkdly_1 pins: A X VGND VNB VPB VPWR
 Xd1 CLK CK1 VGND VGND VPWR VPWR voltdom__clkdly_1
 Xd2 CK1 CK2 VGND VGND VPWR VPWR voltdom__clkdly_1

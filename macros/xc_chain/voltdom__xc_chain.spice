@@ -1,7 +1,7 @@
 * voltdom__xc_chain: hand-written structural netlist (from the intended circuit, not the layout).
 * launch dfn_1 -> X0/X0_N -> six XC stages (NAND4, NOR4, NAND4, NOR4, NAND4, NOR4) each inverting the chain
 * signal on A/A_N, the other inputs tied so the gate switches through its full stack -> capture dfn_1 on X6.
-* Stage k+1 takes Y of stage k on A and Y_N on A_N. One tiehi/tielo pair (HIk/LOk) per stage, a decap_4 per row.
+* Stage k+1 takes Y of stage k on A and Y_N on A_N. One tiehi/tielo pair (HIk/LOk) per stage, a decap_4 per row and decap_8s up to tech/decap.tcl's figure.
 * Bodies: VNB on VGND, VPB on VPWR (joined by the well taps). Cell subcircuits come from cells/*/<cell>.spice.
 .subckt voltdom__xc_chain CLK D Q VGND VPWR
 Xlaunch  CLK D  X0 X0_N VGND VGND VPWR VPWR voltdom__dfn_1
@@ -33,6 +33,19 @@ Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc0 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
+* decap by tech/decap.tcl (docs/droop.md): 2 x decap_8 per clocked cell less the decap_4s above, at the row ends (tile::decap)
+Xdcx1 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx2 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx3 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx4 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx5 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx6 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx7 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx8 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx9 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx10 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx11 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx12 VGND VGND VPWR VPWR voltdom__decap_8
 * hold buffer between stage 6 and the capture register (voltdom__clkdly_1 pins: A X VGND VNB VPB VPWR)
 Xhb X6 X6D VGND VGND VPWR VPWR voltdom__clkdly_1
 .ends

@@ -3,7 +3,7 @@
 * s(k+1); CK5 also clocks the capture register (docs/clocking.md).
 * launch dfn_1 -> X0/X0_N -> six XC stages (NAND4, NOR4, NAND4, NOR4, NAND4, NOR4) each inverting the chain
 * signal on A/A_N, the other inputs tied so the gate switches through its full stack -> capture dfn_1 on X6.
-* Stage k+1 takes Y of stage k on A and Y_N on A_N. One tiehi/tielo pair (HIk/LOk) per stage, a decap_4 per row.
+* Stage k+1 takes Y of stage k on A and Y_N on A_N. One tiehi/tielo pair (HIk/LOk) per stage, a decap_4 per row and decap_8s up to tech/decap.tcl's figure.
 * Bodies: VNB on VGND, VPB on VPWR (joined by the well taps). Cell subcircuits come from cells/*/<cell>.spice.
 .subckt voltdom__xc_chain_dly CLK D Q VGND VPWR
 Xlaunch  CLK D  X0 X0_N VGND VGND VPWR VPWR voltdom__dfn_1
@@ -35,6 +35,19 @@ Xdc5 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc6 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc0 VGND VGND VPWR VPWR voltdom__decap_4
 Xdc7 VGND VGND VPWR VPWR voltdom__decap_4
+* decap by tech/decap.tcl (docs/droop.md): 2 x decap_8 per clocked cell less the decap_4s above, at the row ends (tile::decap)
+Xdcx1 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx2 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx3 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx4 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx5 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx6 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx7 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx8 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx9 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx10 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx11 VGND VGND VPWR VPWR voltdom__decap_8
+Xdcx12 VGND VGND VPWR VPWR voltdom__decap_8
 * voltdom__clkdly_1 pins: A X VGND VNB VPB VPWR
 Xd1 CLK CK1 VGND VGND VPWR VPWR voltdom__clkdly_1
 Xd2 CK1 CK2 VGND VGND VPWR VPWR voltdom__clkdly_1

@@ -35,11 +35,11 @@ Thresholds from bench/domino/limits.tcl:
 - Logic levels: a 0 is below 0.1 VDD and a 1 is above 0.9 VDD.
 - Glitch: at most 0.1 VDD.
 - Charge-sharing droop: at most 0.25 VDD.
-- Hold: X stays above 0.8 VDD through the 500 ns phase at the 1 MHz minimum clock, and is back above 0.95 VDD at the end of the phase.
+- Hold: the stated minimum clock is 10 MHz (bench/domino/limits.tcl); measured (reports/cells.md, bench/reliability/hold.tcl): X held >= 0.01 s at ff 1.80 V 100 C (lowest clock < 50 Hz), < 5 kHz under 3 sigma mismatch (held the 100 us run).
 - Function: all 16 words right at tt 1.80 V 25 C and ss 1.60 V 100 C. CLK->Y for word 15 (5 fF load) is 0.37 ns at tt and 0.70 ns at ss; the limit is 1 ns.
   With keeper_l 0.15 the keeper out-drives the five-high stack (X stops at 1.27 V at tt, Y stays low). 0.30 still fails at ss, and 0.40 takes 0.91 ns at ss.
 - Charge sharing (A/B/C/D stack): droop 0.114 V at tt (limit 0.45), 0.108 V at ss (limit 0.40); Y glitch 0.010 / 0.013 V (limits 0.18 / 0.16).
-- Hold at ff 1.80 V 100 C: X stays above 1.44 V for the whole 5 us run, so the lowest clock is 100 kHz or less (the project minimum is 1 MHz).
+- Hold at ff 1.80 V 100 C: X stays above 1.44 V for the whole 5 us run, so the lowest clock is 100 kHz or less (the project minimum is 10 MHz).
   The lowest X level in the 500 ns phase (which opens with the charge-sharing hit) is 1.731 V, and at the end of the phase it is 1.80 V (limit 1.71). Y stays at 0.001 V or below (limit 0.18).
 
 ## Pin access (OpenROAD)

@@ -87,7 +87,8 @@ schematic: match uniquely, no property errors. Domino benches (bench/domino, ext
   0.020 V ss; output glitch at most 0.008 V.
 - keeper hold (the longest evaluation phase opens with the worst charge-sharing word, off inputs at the glitch
   limit, opposite rail discharged, up to 5 us): node above 80 % VDD (1.44 V) through the 500 ns phase (stated minimum
-  clock 1 MHz, 50 % duty) and restored to 95 % VDD (1.71 V) by its end, output below the glitch limit. Measured at
+  clock then 1 MHz, 50 % duty; now 10 MHz, bench/domino/limits.tcl: measured hold 363 ns at sf 1.80 V 100 C with both
+  rails floating, lowest clock 1.38 MHz nominal, 5 MHz at 3 sigma mismatch, reports/cells.md) and restored to 95 % VDD (1.71 V) by its end, output below the glitch limit. Measured at
   ff 1.80 V 100 C: XS min 1.635 V, XP min 1.768 V, both 1.800 V at 500 ns and above 1.44 V past the 5 us run
   (lowest clock below 100 kHz), outputs 0.0 V.
 

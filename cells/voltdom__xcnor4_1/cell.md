@@ -13,7 +13,9 @@ Pins on li1: Y at x 2.92, Y_N at x 0.28; every signal pin has a legal met1 acces
 Checks: Magic DRC between taps 0, KLayout 0, LVS match uniquely without property errors. Benches (limits in
 bench/domino/limits.tcl, same reasons as the NAND): function all 64 samples right at tt 1.80 V 25 C and ss 1.60 V
 100 C; charge-sharing droop (limit 25 % VDD) XS 0.260 V tt / 0.246 V ss, XP 0.026 V tt / 0.020 V ss, output glitch
-<= 0.008 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt (the 500 ns phase of the 1 MHz minimum clock
+<= 0.008 V (limit 10 % VDD); keeper hold at ff 1.80 V 100 C and tt (the 500 ns phase of the former 1 MHz minimum clock; the stated minimum is 10 MHz now, bench/domino/limits.tcl:
+measured hold 363 ns at sf 1.80 V 100 C with both rails floating, lowest clock 1.38 MHz nominal, 10 MHz at 3 sigma
+mismatch, reports/cells.md;
 opens with the charge-sharing hit): XS min 1.635 V, XP min 1.768 V (limit 80 % VDD), both back at 1.80 V by the
 end of the phase (limit 95 % VDD) and above 80 % past the 5 us run.
 
