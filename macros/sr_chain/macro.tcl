@@ -4,7 +4,8 @@
 # clock scheme from chain_clock (macros/sr_chain_dly/macro.tcl sets it to delayed).
 # Floorplan as macros/xc_chain/macro.tcl (why there): one stage per row at one x so the CLK pins line up and CLK is one
 # vertical met2 column; row 0 launch, rows 1..6 the stages (tie cell to the right), row 7 capture, a decap_4 at the
-# start of every row under the VGND/VPWR strap. Delayed scheme: clock-delay cell d(k-1) left of stage k (k >= 2).
+# start of every row under the VGND/VPWR strap, decap_8s to tech/decap.tcl's figure at the row ends (tile::decap: they
+# fit in the fill the launch register's row leaves, the width stays 18.40 um). Delayed scheme: clock-delay cell d(k-1) left of stage k (k >= 2).
 set cellname voltdom__sr_chain
 if {[info exists chain_cell]} { set cellname $chain_cell }
 if {![info exists chain_clock]} { set chain_clock common }

@@ -6,7 +6,8 @@
 # Floorplan (why: the clock switches every cycle and was 21 fF of wire when the stages lay side by side in two rows
 # with a met3 trunk per row): one stage per row, stacked, every stage at the same x, so their CLK pins line up in a
 # column and CLK is one vertical met2 wire (tile::column) with a via stack per pin. Row 0 the launch register, rows 1..6
-# the stages (each with its tie pair and a decap to its right), row 7 the capture register; the registers sit where
+# the stages (each with its tie pair and a decap to its right), row 7 the capture register; decap_8s to tech/decap.tcl's
+# figure at the row ends (tile::decap, shortest row first: xc_chain 18.40 -> 21.16 um wide); the registers sit where
 # their CLK pin meets the column. Delayed scheme: stage k (k >= 2) is clocked by CK(k-1) = the output of clock-delay
 # cell d(k-1), which sits left of stage k in its row; CLK clocks the launch register, stage 1 and d1; CK5 clocks stage
 # 6 and the capture register (docs/clocking.md).
