@@ -14,7 +14,6 @@ is cut while a row remains. Measured values are from the command in the last col
 | fastest style evaluation delay vs kit propagation (issue 11) | <= 0.5x | 0.77x (XC eval 1642 ps / kit 2143 ps, random, tt, `make sweep`; the delayed scheme's evaluation waits for the delayed clocks: 0.79x) | `make measure`, `make sweep`, reports/energy.md |
 | clock-delay cell voltdom__clkdly_1 Liberty view (issue 11) | characterized at three corners like every library cell | not characterized: bench/liberty/char.py has no kind for a buffer (SPEC: domino, dff, const, phys); until its SPEC lists the cell, `make liberty` stops at it | bench/liberty/char.py, cells/voltdom__clkdly_1/cell.md |
 | footless chains in the delayed scheme (issue 11) | LVS clean, measured | measured on macros that fail LVS (the hand schematics keep the foot): tt, DUTY 0.5: SR delayed 522.8 fJ/op, 872 MHz; XC delayed 1818 fJ/op, 952 MHz; stage 1, fed by the static launch register, conducts through precharge (about 500 fJ a cycle of static current); a footed first stage is needed | docs/energy.md, `bench/energy/sweep.sh` on `make B=build/footless FOOTED=0` macros |
-| macros place the decap per clocked cell of docs/droop.md (issue 12) | 2 x decap_8 per clocked cell (tech/decap.tcl; a row of six XC stages all evaluating behind the block's grid and 1 nH / 0.1 ohm per pin, 4 rows per pin pair: 4.88 % droop at ss with 2, 7.75 % with none) | xc_chain and sr_chain place 4.0 x decap_8 for 8 clocked cells each, 16 asked (`make -j2 reliability`, relfull-droop, 2026-12-16); the macros' rows and hand LVS netlists are another branch's files this session | docs/droop.md; `make droop-row` |
 | multiplier area vs kit (issue 13) | <= 1.0x | no multiplier | issue 13 |
 | multiplier delay vs kit (issue 13) | <= 0.5x | no multiplier | issue 13 |
 | multiplier energy/multiplication vs kit (issue 13) | <= 1.2x | no multiplier | issue 13 |
