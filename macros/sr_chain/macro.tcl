@@ -4,7 +4,8 @@
 # clock scheme from chain_clock (macros/sr_chain_dly/macro.tcl sets it to delayed).
 # Floorplan as macros/xc_chain/macro.tcl (why there): one stage per row at one x so the CLK pins line up and CLK is one
 # vertical met2 column; row 0 launch, rows 1..6 the stages (tie cell to the right), row 7 capture, a decap_4 at the
-# start of every row under the VGND/VPWR strap. Delayed scheme: clock-delay cell d(k-1) left of stage k (k >= 2).
+# start of every row under the VGND/VPWR strap, decap_8s to tech/decap.tcl's figure at the row ends (tile::decap: they
+# fit in the fill the launch register's row leaves, the width stays 18.40 um). Delayed scheme: clock-delay cell d(k-1) left of stage k (k >= 2).
 set cellname voltdom__sr_chain
 if {[info exists chain_cell]} { set cellname $chain_cell }
 if {![info exists chain_clock]} { set chain_clock common }
@@ -27,7 +28,8 @@ for {set k 1} {$k <= 6} {incr k} {
 # register's D delays that fall by its delay (both schemes; clocking the capture register one delay cell earlier in
 # the delayed scheme did not route: CK4 would cross stage 6's CLK pin)
 lappend rows [list {dc7 voltdom__decap_4} {hb voltdom__clkdly_1} [list capture voltdom__dfn_1 [expr {max($xd, 2.30 + [tile::width voltdom__clkdly_1])}]]]
-tile::place $rows
+# decap per clocked cell from tech/decap.tcl (docs/droop.md): decap_8s at the row ends, shortest row first
+tile::place [tile::decap $rows]
 tile::strapover 0.8 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 set nets {}
 if {!$dly} {

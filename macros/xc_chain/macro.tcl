@@ -6,7 +6,8 @@
 # Floorplan (why: the clock switches every cycle and was 21 fF of wire when the stages lay side by side in two rows
 # with a met3 trunk per row): one stage per row, stacked, every stage at the same x, so their CLK pins line up in a
 # column and CLK is one vertical met2 wire (tile::column) with a via stack per pin. Row 0 the launch register, rows 1..6
-# the stages (each with its tie pair and a decap to its right), row 7 the capture register; the registers sit where
+# the stages (each with its tie pair and a decap to its right), row 7 the capture register; decap_8s to tech/decap.tcl's
+# figure at the row ends (tile::decap, shortest row first: xc_chain 18.40 -> 21.16 um wide); the registers sit where
 # their CLK pin meets the column. Delayed scheme: stage k (k >= 2) is clocked by CK(k-1) = the output of clock-delay
 # cell d(k-1), which sits left of stage k in its row; CLK clocks the launch register, stage 1 and d1; CK5 clocks stage
 # 6 and the capture register (docs/clocking.md).
@@ -35,7 +36,8 @@ for {set k 1} {$k <= 6} {incr k} {
 # register's D delays that fall by its delay (both schemes; clocking the capture register one delay cell earlier in
 # the delayed scheme did not route: CK4 would cross stage 6's CLK pin)
 lappend rows [list {dc7 voltdom__decap_4} {hb voltdom__clkdly_1} [list capture voltdom__dfn_1 [expr {max($xd, 2.30 + [tile::width voltdom__clkdly_1])}]]]
-tile::place $rows
+# decap per clocked cell from tech/decap.tcl (docs/droop.md): decap_8s at the row ends, shortest row first
+tile::place [tile::decap $rows]
 tile::strapover 0.8 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
 set nets {}
 if {!$dly} {

@@ -14,7 +14,6 @@ is cut while a row remains. Measured values are from the command in the last col
 | fastest style evaluation delay vs kit propagation (issue 11) | <= 0.5x | 0.77x (XC eval 1642 ps / kit 2143 ps, random, tt, `make sweep`; the delayed scheme's evaluation waits for the delayed clocks: 0.79x) | `make measure`, `make sweep`, reports/energy.md |
 | clock-delay cell voltdom__clkdly_1 leakage at ff -40 C (issue 11) | `liberty-leak`: no leakage value at ff -40 C above tt 25 C | state `A`: 0.0101 nW at ff -40 C 1.95 V > 0.006157 nW at tt 25 C (`make liberty-update` then `make build/results/liberty-leak.res`, 2026-12-16); the rest of the view is measured: characterized at the three corners (kind `static`), arcs re-simulated within 0.1 % (liberty-arcs, rise and fall), OpenSTA reads the views, block-sta passes. The leak is INV1's L 0.2 pFET drain-bulk (GIDL-like) current, which rises with voltage and hardly falls with temperature; the check assumes subthreshold leakage dominates. The check was not changed | docs/liberty.md "Notes", bench/liberty/leak_check.py, cells/voltdom__clkdly_1/cell.md |
 | footless chains in the delayed scheme (issue 11) | LVS clean, measured | measured on macros that fail LVS (the hand schematics keep the foot): tt, DUTY 0.5: SR delayed 522.8 fJ/op, 872 MHz; XC delayed 1818 fJ/op, 952 MHz; stage 1, fed by the static launch register, conducts through precharge (about 500 fJ a cycle of static current); a footed first stage is needed | docs/energy.md, `bench/energy/sweep.sh` on `make B=build/footless FOOTED=0` macros |
-| macros place the decap per clocked cell of docs/droop.md (issue 12) | 2 x decap_8 per clocked cell (tech/decap.tcl; a row of six XC stages all evaluating behind the block's grid and 1 nH / 0.1 ohm per pin, 4 rows per pin pair: 4.88 % droop at ss with 2, 7.75 % with none) | xc_chain and sr_chain place 4.0 x decap_8 for 8 clocked cells each, 16 asked (`make -j2 reliability`, relfull-droop, 2026-12-16); the macros' rows and hand LVS netlists are another branch's files this session | docs/droop.md; `make droop-row` |
 | XC drive _4: voltdom__xcnand4_4, voltdom__xcnor4_4 with every check (issue 11) | drawn, all checks pass | not drawn: pd_w x 4 = 1.68 needs two 0.84 fingers per input; in one 2.38 row the series stack's fingers cannot be joined (nested poly or li joins need 4 levels above the diffusion, 2 fit), a double-height cell breaks the single-height abutment, array, access and block flows (2026-12-16) | cells/voltdom__xcnand4_2/cell.md; xc4.tcl |
 | `make route` on 2 cores (issue 11, item 3) | whole stage < 5 min, all route checks passing | 2629 s wall (router CPU 2320 s) for the four random blocks with the xc input band free, against 4850 s (3163 s) before; all 36 checks pass; machine at load 19..25 (`taskset -c 2,3 make -j2 route`, 2026-12-16); with the xc _2 drives in the random netlists two blocks had not finished after 87 min | docs/block.md, mk/route.mk |
 | multiplier area vs kit (issue 13) | <= 1.0x | no multiplier | issue 13 |
