@@ -23,7 +23,7 @@ macros: $(MACRO_RES)
 	@cat $^
 .SECONDEXPANSION:
 $(R)/macro-%.res: macros/%/macro.tcl macros/%/cells macros/$$*/voltdom__$$*.spice lib/tile.tcl scripts/build_macro.tcl \
-                  tests/macro_check.sh scripts/schematic.tcl tech/domino.tcl \
+                  tests/macro_check.sh scripts/schematic.tcl tech/domino.tcl tech/decap.tcl \
                   $$(foreach c,$$(filter voltdom__$$(PCT),$$(call macro_cells,$$*)),$(B)/mag/$$(c).mag $(B)/lef/$$(c).lef) \
                   $$(if $$(filter $(addsuffix _1,$(DYN_CELLS)),$$(shell cat macros/$$*/cells)),$(DRIVE_STAMP)) \
                   $(B)/lef/voltdom__tap_1.lef $(B)/lef/voltdom__fill_1.lef $(B)/lef/voltdom__fill_2.lef | $(STAMP)

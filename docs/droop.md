@@ -88,15 +88,15 @@ PASS droop-row-f-row-sr_chain all stages evaluating at once, ss: with the stated
 PASS droop-bite-f-row-sr_chain the same row without decap droops 5.75 % of VDD, over the limit (the check can fail)
 PASS droop-row-f-row-xc_chain all stages evaluating at once, ss: with the stated 2 decap cells per stage 4.88 % of VDD < 5.0 %; the sweep needs 2 per stage
 PASS droop-bite-f-row-xc_chain the same row without decap droops 7.75 % of VDD, over the limit (the check can fail)
-FAIL decap-voltdom__sr_chain places 4.00 x voltdom__decap_8 for 8 clocked cells; tech/decap.tcl asks 2 per clocked cell = 16
-FAIL decap-voltdom__xc_chain places 4.00 x voltdom__decap_8 for 8 clocked cells; tech/decap.tcl asks 2 per clocked cell = 16
+PASS decap-voltdom__sr_chain places 16.00 x voltdom__decap_8 for 8 clocked cells; tech/decap.tcl asks 2 per clocked cell = 16
+PASS decap-voltdom__xc_chain places 16.00 x voltdom__decap_8 for 8 clocked cells; tech/decap.tcl asks 2 per clocked cell = 16
 ```
 
 ## The macros
 
 The macros are tiled by `lib/tile.tcl` from their own rows (`macros/<m>/macro.tcl`); `tile::decap_report` (a
 separate proc at the end of tile.tcl, called by `tile::write`) counts each macro's clocked voltdom cells and decap and
-writes `$(B)/macros/<macro>.decap`. Measured (2026-12-16): `voltdom__xc_chain` and `voltdom__sr_chain` each place
-4.0 x decap_8 (two decap_8 and four decap_4) for 8 clocked cells (six stages, two registers): **16 are asked for**;
-listed in UNMET.md. Adding them is a change to the macros' rows and their hand-written LVS netlists
-(`macros/<m>/voltdom__<m>.spice`), which another branch is editing this session.
+writes `$(B)/macros/<macro>.decap`. `tile::decap` (called before `tile::place`) adds decap_8 cells to the shortest
+rows until the macro holds `per_stage` x its clocked cells (tech/decap.tcl). Measured (2026-12-16, `make -j2 droop-row`):
+the four chain macros 16.00 of 16 (twelve decap_8 added to eight decap_4), reg_pair 4.00 of 4; energy changed by at
+most 0.2 fJ per operation, xc_chain's area grew from 350.3 to 402.9 um2 (reports/energy.md).
