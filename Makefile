@@ -173,7 +173,7 @@ checks: gate sims
 # `make test` runs the checks in stages, one after the other (each stage itself in parallel), and writes each
 # stage's wall time and the core count to $(B)/reports/ci-times.md. A stage per mk/ fragment (its own results), in
 # the order below first (macros before energy, which measures them), then any other fragment by name.
-FRAG_ORDER := macros liberty kit_xor block energy
+FRAG_ORDER := macros liberty kit_xor block energy mult_kit
 FRAG_STAGES := $(filter $(FRAGS),$(FRAG_ORDER)) $(filter-out $(FRAG_ORDER),$(FRAGS))
 STAGES := build cell-checks damage sims $(FRAG_STAGES) other
 .PHONY: $(addprefix stage-,$(STAGES))
@@ -193,7 +193,7 @@ test: tools
 
 # copy the reports of the last full `make test` (cells, CI stage times) and `make measure` (energy) to reports/;
 # refuses when a report is missing, so a partial run cannot overwrite a tracked report
-REPORTS := cells.md ci-times.md energy.md energy.csv energy.svg
+REPORTS += cells.md ci-times.md energy.md energy.csv energy.svg
 .PHONY: reports-update
 reports-update:
 	@for f in $(REPORTS); do [ -s $(B)/reports/$$f ] || { echo "reports-update: $(B)/reports/$$f missing (run make test and make measure first)"; exit 1; }; done

@@ -3,14 +3,19 @@
 # write_verilog -include_pwr_gnd) with the voltdom cell schematics (cells/*/*.spice, size placeholders
 # filled by scripts/schematic.tcl). Prints one line: "match <devices>" or the reason it failed.
 # Usage: block_lvs.sh layout.lvs.spice block.v top outdir
+#   env CELL_SPICE: a cell library's spice to use instead of the voltdom schematics (the kit-cell multipliers,
+#   blocks/mult_kit, read the kit's sky130_fd_sc_hd.spice from PDK_ROOT)
 set -e
 lay=$1 ver=$2 top=$3 out=$4
 here=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$out"
 raw=$out/cells.raw.spice sch=$out/cells.spice lo=$out/$top.lvs.out
 : >"$raw"
-for f in "$here"/cells/*/layout.tcl; do c=$(basename "$(dirname "$f")"); cat "$here/cells/$c/$c.spice" >>"$raw"; done
-tclsh "$here/scripts/schematic.tcl" "$raw" "$sch"
+if [ -n "$CELL_SPICE" ]; then sch=$CELL_SPICE
+else
+    for f in "$here"/cells/*/layout.tcl; do c=$(basename "$(dirname "$f")"); cat "$here/cells/$c/$c.spice" >>"$raw"; done
+    tclsh "$here/scripts/schematic.tcl" "$raw" "$sch"
+fi
 cat >"$out/lvs.tcl" <<EOT
 set lay [readnet spice $lay]
 set sch [readnet spice $sch]
