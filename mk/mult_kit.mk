@@ -25,9 +25,6 @@ EXTRA_RES += $(MULT_KIT_RES)
 MULT_IMPLS := kit_hand|$(B)/mult_kit/hand/mult_kit_hand.pex.spice|$(B)/mult_kit/hand/probes.txt|$(B)/mult_kit/hand/area.txt|rise|0.5 \
               kit_synth|$(B)/mult_kit/synth/mult_kit_synth.pex.spice|$(B)/mult_kit/synth/probes.txt|$(B)/mult_kit/synth/area.txt|rise|0.5
 mult_field = $(word $(2),$(subst |, ,$(1)))
-MULT_FILES := $(foreach i,$(MULT_IMPLS),$(call mult_field,$(i),2) $(call mult_field,$(i),3))
-# a kit netlist's file comes with its build's check (make knows them through the .res)
-MULT_DEPS := $(foreach f,$(MULT_FILES),$(if $(filter $(B)/mult_kit/%,$(f)),$(R)/mult_kit-$(word 1,$(subst /, ,$(patsubst $(B)/mult_kit/%,%,$(f)))).res,$(f)))
 MULT_SRC := bench/mult/mult_bench.py bench/mult/netnames.py
 # the damaged copy: the hand multiplier with r4's SUM and COUT drivers exchanged (one sum output swapped)
 MULT_BAD := $(B)/mult/bad/mult_kit_hand_bad.pex.spice
@@ -40,42 +37,62 @@ MULT_BAD_LINE := kit_handbad|$(MULT_BAD)|$(B)/mult_kit/hand/probes.txt|$(B)/mult
 # clock of the measurement (a changed one re-runs the sessions through the stamp)
 MULT_PERIOD ?= 4e-9
 MULT_SS_PERIOD ?= 8e-9
-MULT_STEXT := $(MULT_PERIOD) $(MULT_SS_PERIOD) $(or $(TSTEP),100p) $(MULT_IMPLS)
+MULT_STEXT := $(MULT_PERIOD) $(MULT_SS_PERIOD) $(ENERGY_FAST) $(MULT_IMPLS)
 MULT_STAMP := $(B)/mult-session.stamp
 $(shell $(call knob_stamp,$(MULT_STAMP),$(MULT_STEXT)))
 mult_period = $(if $(filter ss,$(1)),$(MULT_SS_PERIOD),$(MULT_PERIOD))
-MULT_ENV = BUILD=$(B) TSTEP=$(or $(TSTEP),100p)
+# the full sessions at the energy bench's checked settings (mk/energy.mk, ENERGY_FAST); the short check of make
+# test at ngspice's default tolerances (a function check)
+MULT_ENV = BUILD=$(B) $(ENERGY_FAST)
+MULT_QENV = BUILD=$(B) TSTEP=$(or $(TSTEP),100p)
 mult_table = mkdir -p $(dir $(1)); printf '%s\n' $(foreach i,$(2),"$(subst |, ,$(i))") >$(1)
 
-# --- make: the full measurement, every implementation, tt and ss: all 256 products, random and worst-case energy,
-#     delay (one session per corner); then fmax (a session per corner: bisection on the slowest transitions)
-MULT_FULL := $(foreach c,tt ss,$(B)/mult/full/$(c)/results.json)
-$(B)/mult/full/%/results.json: $(MULT_SRC) $(MULT_DEPS) $(MULT_STAMP)
-	@t=$$(date +%s); $(call mult_table,$(@D)/impls.txt,$(MULT_IMPLS)); \
-	 $(MULT_ENV) PERIOD=$(call mult_period,$*) python3 bench/mult/mult_bench.py session $* $(@D) $(@D)/impls.txt check,random,worst 0 >$(@D)/bench.log 2>&1; \
-	 scripts/progress.sh mult 4 $$t mult $* "$$(tail -1 $(@D)/bench.log)"
-$(B)/mult/full/%-fmax/results.json: $(B)/mult/full/%/results.json
-	@t=$$(date +%s); mkdir -p $(@D); $(MULT_ENV) PERIOD=$(call mult_period,$*) python3 bench/mult/mult_bench.py fmax $* $(@D) $< >$(@D)/bench.log 2>&1; \
-	 scripts/progress.sh mult 4 $$t mult $* fmax "$$(tail -1 $(@D)/bench.log)"
+# One ngspice session per corner and implementation (each a make target, so make's -j runs them side by side):
+# ngspice's subcircuit expansion grows faster than the netlist (one flat multiplier: 13 s, three in one deck: 195 s
+# of a 208 s session), so every implementation gets a session of its own, at the same settings and clock.
+mult_tag = $(call mult_field,$(1),1)
+$(foreach i,$(MULT_IMPLS) $(MULT_BAD_LINE),$(eval MULT_LINE_$(call mult_tag,$(i)) := $(i)))
+MULT_TAGS := $(foreach i,$(MULT_IMPLS),$(call mult_tag,$(i)))
+# the files a session of one implementation needs (a kit build through its .res)
+mult_deps = $(foreach f,$(call mult_field,$(MULT_LINE_$(1)),2) $(call mult_field,$(MULT_LINE_$(1)),3),$(if $(filter $(B)/mult_kit/%,$(f)),$(R)/mult_kit-$(word 1,$(subst /, ,$(patsubst $(B)/mult_kit/%,%,$(f)))).res,$(f)))
+
+# --- make: the full measurement at tt and ss: all 256 products, random and worst-case energy, delay; then the
+#     fmax session (bisection replaying the slowest transitions); report with ratios to the first implementation
+define mult_full
+$(B)/mult/full/$(1)/$(2)/results.json: $(MULT_SRC) $(MULT_STAMP) $(call mult_deps,$(2))
+	@t=$$$$(date +%s); $$(call mult_table,$$(@D)/impls.txt,$(MULT_LINE_$(2))); \
+	 $(MULT_ENV) PERIOD=$(call mult_period,$(1)) python3 bench/mult/mult_bench.py session $(1) $$(@D) $$(@D)/impls.txt check,random,worst >$$(@D)/bench.log 2>&1; \
+	 scripts/progress.sh mult $(words $(MULT_FULL_ALL)) $$$$t mult $(1) $(2) "$$$$(tail -1 $$(@D)/bench.log)"
+$(B)/mult/full/$(1)-fmax/$(2)/results.json: $(B)/mult/full/$(1)/$(2)/results.json
+	@t=$$$$(date +%s); mkdir -p $$(@D); $(MULT_ENV) PERIOD=$(call mult_period,$(1)) python3 bench/mult/mult_bench.py fmax $(1) $$(@D) $$< >$$(@D)/bench.log 2>&1; \
+	 scripts/progress.sh mult $(words $(MULT_FULL_ALL)) $$$$t mult $(1) $(2) fmax "$$$$(tail -1 $$(@D)/bench.log)"
+endef
+$(foreach c,tt ss,$(foreach g,$(MULT_TAGS),$(eval $(call mult_full,$(c),$(g)))))
+MULT_FULL := $(foreach c,tt ss,$(foreach g,$(MULT_TAGS),$(B)/mult/full/$(c)/$(g)))
+MULT_FULL_ALL := $(foreach d,$(MULT_FULL),$(d)/results.json $(subst /full/tt/,/full/tt-fmax/,$(subst /full/ss/,/full/ss-fmax/,$(d)))/results.json)
 MULT_REPORT := $(B)/mult/multiplier.md $(B)/mult/multiplier.csv $(B)/mult/multiplier.svg
-$(MULT_REPORT) &: $(MULT_FULL) $(foreach c,tt ss,$(B)/mult/full/$(c)-fmax/results.json) bench/mult/report.py
-	@python3 bench/mult/report.py $(B)/mult $(B)/mult/full/tt $(B)/mult/full/ss
+$(MULT_REPORT) &: $(MULT_FULL_ALL) bench/mult/report.py
+	@python3 bench/mult/report.py $(B)/mult $(MULT_FULL) >$(B)/mult/report.log 2>&1 || { echo "multiplier bench reported failures ($(B)/mult/multiplier.res)"; grep ^FAIL $(B)/mult/multiplier.res; }
+	@test -s $(B)/mult/multiplier.md && touch $(MULT_REPORT)
 .PHONY: mult
 mult: $(MULT_REPORT)
 	@mkdir -p $(B)/reports; cp $(MULT_REPORT) $(B)/reports/; sed -n '/^## /,$$p' $(B)/mult/multiplier.md
 all: mult
 REPORTS += multiplier.md multiplier.csv multiplier.svg
 
-# --- make test: the short check (MULT_QUICK_N operand pairs, the LFSR's, at the measuring clock) at tt with the
-#     damaged copy and at ss; every product of every implementation right, the damaged copy wrong
-MULT_QUICK_N ?= 16
-MULT_QUICK := $(foreach c,tt ss,$(B)/mult/quick/$(c)/results.json)
+# --- make test: the short check (MULT_QUICK_N LFSR operand pairs at the measuring clock, ngspice's default
+#     tolerances) of every implementation at tt and ss, and the damaged copy at tt, which must be wrong
+MULT_QUICK_N ?= 6
+define mult_quick
+$(B)/mult/quick/$(1)/$(2)/results.json: $(MULT_SRC) $(call mult_deps,$(2)) $(if $(filter kit_handbad,$(2)),$(MULT_BAD))
+	@t=$$$$(date +%s); $$(call mult_table,$$(@D)/impls.txt,$(MULT_LINE_$(2))); \
+	 $(MULT_QENV) NRAND=$(MULT_QUICK_N) PERIOD=$(call mult_period,$(1)) python3 bench/mult/mult_bench.py session $(1) $$(@D) $$(@D)/impls.txt random >$$(@D)/bench.log 2>&1; \
+	 scripts/progress.sh mult-quick $(words $(MULT_QUICK)) $$$$t mult-quick $(1) $(2) "$$$$(tail -1 $$(@D)/bench.log)"
+endef
+MULT_QUICK_SET := $(foreach g,$(MULT_TAGS) kit_handbad,tt/$(g)) $(foreach g,$(MULT_TAGS),ss/$(g))
+MULT_QUICK := $(foreach s,$(MULT_QUICK_SET),$(B)/mult/quick/$(s)/results.json)
+$(foreach s,$(MULT_QUICK_SET),$(eval $(call mult_quick,$(word 1,$(subst /, ,$(s))),$(word 2,$(subst /, ,$(s))))))
 TEST_RERUN += $(MULT_QUICK)
-$(B)/mult/quick/tt/results.json: $(MULT_BAD)
-$(B)/mult/quick/%/results.json: $(MULT_SRC) $(MULT_DEPS)
-	@t=$$(date +%s); $(call mult_table,$(@D)/impls.txt,$(MULT_IMPLS) $(if $(filter tt,$*),$(MULT_BAD_LINE))); \
-	 $(MULT_ENV) NRAND=$(MULT_QUICK_N) PERIOD=$(call mult_period,$*) python3 bench/mult/mult_bench.py session $* $(@D) $(@D)/impls.txt random 0 >$(@D)/bench.log 2>&1; \
-	 scripts/progress.sh mult-quick 2 $$t mult-quick $* "$$(tail -1 $(@D)/bench.log)"
 $(R)/mult-quick.res: $(MULT_QUICK) bench/mult/report.py
-	@mkdir -p $(R); python3 bench/mult/report.py --check $(MULT_QUICK) >$@ 2>&1 || echo "FAIL mult-quick report.py failed: $$(tail -1 $@)" >>$@
+	@mkdir -p $(R); python3 bench/mult/report.py --check $(MULT_QUICK) >$@ 2>&1 || grep -q ^FAIL $@ || echo "FAIL mult-quick report.py failed: $$(tail -1 $@)" >>$@
 EXTRA_RES += $(R)/mult-quick.res

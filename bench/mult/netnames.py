@@ -5,7 +5,8 @@ of its pins, <instance>.<pin>, whichever Magic kept, so the bench is given every
                                       the register whose Q is port P<k> (where the bench reads 'D settled')
   netnames.py pins GATE.v INST.PIN    the pins on the net of INST.PIN, one line
   netnames.py swap PEX OUT A B        OUT: PEX with the driving (drain/source) terminals of net A and net B exchanged,
-                                      gates and capacitances left: A and B are comma lists of aliases (damage copies)
+                                      gates and capacitances left: A and B are comma lists of aliases (damage copies);
+                                      its subcircuit renamed <name>_bad
 """
 import re
 import sys
@@ -65,7 +66,9 @@ def swap(pex, out, a, b):
         lines.append(line)
     if swapped == 0:
         sys.exit('netnames.py swap: no drain or source on either net')
-    open(out, 'w').write('\n'.join(lines))
+    # a subcircuit of its own name, so a session can hold the damaged copy beside the original
+    text = re.sub(r'^(\.subckt\s+)(\S+)', r'\1\2_bad', '\n'.join(lines), count=1, flags=re.M | re.I)
+    open(out, 'w').write(text)
     print(f'swapped {swapped} drain/source terminals between {na[0]} and {nb[0]}')
 
 

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Tables of the multiplier bench (bench/mult/mult_bench.py), docs/multiplier_kit.md.
-  report.py OUTDIR SESSIONDIR ...   full: each SESSIONDIR/results.json (one corner) with SESSIONDIR-fmax/results.json;
-                                    writes OUTDIR/multiplier.{md,csv,svg,res}; ratios to the first implementation
+  report.py OUTDIR SESSIONDIR ...   full: each SESSIONDIR (<corner>/<tag>: results.json of one implementation) with
+                                    <corner>-fmax/<tag>/results.json; writes OUTDIR/multiplier.{md,csv,svg,res};
+                                    ratios to the first implementation given
   report.py --check RESULTS.json ... the short check of make test: PASS/FAIL lines on stdout; every implementation's
                                     products right, and every damaged copy (tag ending in 'bad') caught
 """
@@ -75,14 +76,36 @@ def ratio(v, ref):
     return '-' if v is None or not ref else f'{v / ref:.2f}'
 
 
+def fmax_dir(d):
+    """<...>/<corner>/<tag> -> <...>/<corner>-fmax/<tag>"""
+    return os.path.join(os.path.dirname(d) + '-fmax', os.path.basename(d))
+
+
+def merged(dirs):
+    """session folders (one implementation each, corner/tag) -> one record per corner, implementations in order"""
+    out = {}
+    for d in dirs:
+        try:
+            m = json.load(open(f'{d}/results.json'))
+        except (OSError, ValueError):
+            sys.exit(f'report.py: no results in {d} (see {d}/bench.log)')
+        try:
+            f = json.load(open(f'{fmax_dir(d)}/results.json'))
+        except (OSError, ValueError):
+            f = {'fmax': {}, 'ngspice_s': None}
+        c = out.setdefault(m['corner'], dict(m, impls={}, results={}, fmax={}, secs=[], fsecs=[]))
+        c['impls'].update(m['impls'])
+        c['results'].update(m['results'])
+        c['fmax'].update(f['fmax'])
+        c['secs'].append(m['ngspice_s'])
+        c['fsecs'].append(f['ngspice_s'])
+    return list(out.values())
+
+
 def full(outdir, dirs):
     rows, md, res, pts = [], [], [], []
-    for d in dirs:
-        m = json.load(open(f'{d}/results.json'))
-        try:
-            fm = json.load(open(f'{d}-fmax/results.json'))['fmax']
-        except (OSError, ValueError):
-            fm = {}
+    for m in merged(dirs):
+        fm = m['fmax']
         c = m['corner']
         tags = list(m['impls'])
         ref = tags[0]
@@ -119,12 +142,11 @@ def full(outdir, dirs):
                       f"{fmt(F['ew'])} | {ratio(F['ew'], R['ew'])} | {fmt(F['ck'])} | {fmt(F['dl'])} | {ratio(F['dl'], R['dl'])} | "
                       f"{F['wp']} | {fmt(F['f'])} | {ratio(F['f'], R['f'])} | {fmt(F['a']['cells'])} | {fmt(F['a']['area'], '{:.1f}')} | "
                       f"{ratio(F['a']['area'], R['a']['area'])} | {fmt(F['a']['box'], '{:.0f}')} |")
-        md += ['', f"ngspice {m['ngspice_s']} s (measurement session), "
-                   f"{json.load(open(d + '-fmax/results.json'))['ngspice_s'] if os.path.exists(d + '-fmax/results.json') else '-'} s (fmax session)", '']
+        md += ['', f"ngspice sessions (one per implementation, in the order above): measurement {m['secs']} s, fmax {m['fsecs']} s", '']
     head = ['# 4x4 multiplier: energy, delay, fmax and area (issue 13)', '',
             'Written by `make mult` (bench/mult, docs/multiplier_kit.md): flat extractions with parasitic capacitances, one '
-            'ngspice session per corner with every implementation (own supply, clock through a kit clock buffer on its own '
-            'supply), then one fmax session per corner. Energy per multiplication = supply + clock driver over the '
+            'ngspice session per corner and implementation (own supply, clock through a kit clock buffer on its own '
+            'supply; every session at the same clock and settings), then an fmax session each. Energy per multiplication = supply + clock driver over the '
             'measured cycles / multiplications; delay = buffered launch clock edge to the last capture D net settled '
             '(90 %/10 % VDD), slowest transition of all runs; fmax = bisection replaying the slowest transitions; '
             'area = the netlist\'s cells (kit blocks: no taps, no fillers; a tiled macro: its box).', '']
