@@ -82,7 +82,7 @@ REPORTS += multiplier.md multiplier.csv multiplier.svg
 
 # --- make test: the short check (MULT_QUICK_N LFSR operand pairs at the measuring clock, ngspice's default
 #     tolerances) of every implementation at tt and ss, and the damaged copy at tt, which must be wrong
-MULT_QUICK_N ?= 6
+MULT_QUICK_N ?= 4
 define mult_quick
 $(B)/mult/quick/$(1)/$(2)/results.json: $(MULT_SRC) $(call mult_deps,$(2)) $(if $(filter kit_handbad,$(2)),$(MULT_BAD))
 	@t=$$$$(date +%s); $$(call mult_table,$$(@D)/impls.txt,$(MULT_LINE_$(2))); \

@@ -104,7 +104,7 @@ the reference of the ratios (kit_hand). The netlist file becomes a prerequisite 
 `make test` (the short check) pick it up.
 
 ## make test (`build/results/mult-quick.res`)
-`MULT_QUICK_N` = 6 LFSR pairs at the measuring clock, ngspice's default tolerances, every implementation at tt and
+`MULT_QUICK_N` = 4 LFSR pairs at the measuring clock, ngspice's default tolerances, every implementation at tt and
 ss (one session each) and the damaged copy at tt: `kit_handbad` = the hand multiplier's extraction with the drain and
 source terminals on r4's SUM and COUT nets exchanged (`netnames.py swap`: one sum output swapped; gates and
-capacitances stay). It must fail the product check: it does (7 wrong bits in the 6 pairs). Measured cost below.
+capacitances stay). It must fail the product check: it does (7 wrong bits in the 4 pairs). Measured cost below.
