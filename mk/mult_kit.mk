@@ -67,9 +67,9 @@ $(B)/mult/full/$(1)-fmax/$(2)/results.json: $(B)/mult/full/$(1)/$(2)/results.jso
 	@t=$$$$(date +%s); mkdir -p $$(@D); $(MULT_ENV) PERIOD=$(call mult_period,$(1)) python3 bench/mult/mult_bench.py fmax $(1) $$(@D) $$< >$$(@D)/bench.log 2>&1; \
 	 scripts/progress.sh mult $(words $(MULT_FULL_ALL)) $$$$t mult $(1) $(2) fmax "$$$$(tail -1 $$(@D)/bench.log)"
 endef
-$(foreach c,tt ss,$(foreach g,$(MULT_TAGS),$(eval $(call mult_full,$(c),$(g)))))
 MULT_FULL := $(foreach c,tt ss,$(foreach g,$(MULT_TAGS),$(B)/mult/full/$(c)/$(g)))
 MULT_FULL_ALL := $(foreach d,$(MULT_FULL),$(d)/results.json $(subst /full/tt/,/full/tt-fmax/,$(subst /full/ss/,/full/ss-fmax/,$(d)))/results.json)
+$(foreach c,tt ss,$(foreach g,$(MULT_TAGS),$(eval $(call mult_full,$(c),$(g)))))
 MULT_REPORT := $(B)/mult/multiplier.md $(B)/mult/multiplier.csv $(B)/mult/multiplier.svg
 $(MULT_REPORT) &: $(MULT_FULL_ALL) bench/mult/report.py
 	@python3 bench/mult/report.py $(B)/mult $(MULT_FULL) >$(B)/mult/report.log 2>&1 || { echo "multiplier bench reported failures ($(B)/mult/multiplier.res)"; grep ^FAIL $(B)/mult/multiplier.res; }
@@ -83,14 +83,14 @@ REPORTS += multiplier.md multiplier.csv multiplier.svg
 # --- make test: the short check (MULT_QUICK_N LFSR operand pairs at the measuring clock, ngspice's default
 #     tolerances) of every implementation at tt and ss, and the damaged copy at tt, which must be wrong
 MULT_QUICK_N ?= 4
+MULT_QUICK_SET := $(foreach g,$(MULT_TAGS) kit_handbad,tt/$(g)) $(foreach g,$(MULT_TAGS),ss/$(g))
+MULT_QUICK := $(foreach s,$(MULT_QUICK_SET),$(B)/mult/quick/$(s)/results.json)
 define mult_quick
 $(B)/mult/quick/$(1)/$(2)/results.json: $(MULT_SRC) $(call mult_deps,$(2)) $(if $(filter kit_handbad,$(2)),$(MULT_BAD))
 	@t=$$$$(date +%s); $$(call mult_table,$$(@D)/impls.txt,$(MULT_LINE_$(2))); \
 	 $(MULT_QENV) NRAND=$(MULT_QUICK_N) PERIOD=$(call mult_period,$(1)) python3 bench/mult/mult_bench.py session $(1) $$(@D) $$(@D)/impls.txt random >$$(@D)/bench.log 2>&1; \
 	 scripts/progress.sh mult-quick $(words $(MULT_QUICK)) $$$$t mult-quick $(1) $(2) "$$$$(tail -1 $$(@D)/bench.log)"
 endef
-MULT_QUICK_SET := $(foreach g,$(MULT_TAGS) kit_handbad,tt/$(g)) $(foreach g,$(MULT_TAGS),ss/$(g))
-MULT_QUICK := $(foreach s,$(MULT_QUICK_SET),$(B)/mult/quick/$(s)/results.json)
 $(foreach s,$(MULT_QUICK_SET),$(eval $(call mult_quick,$(word 1,$(subst /, ,$(s))),$(word 2,$(subst /, ,$(s))))))
 TEST_RERUN += $(MULT_QUICK)
 $(R)/mult-quick.res: $(MULT_QUICK) bench/mult/report.py

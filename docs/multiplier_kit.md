@@ -76,8 +76,9 @@ a period after the active edge. Corners: tt 1.80 V 25 C (clock `MULT_PERIOD` = 4
 - **Delay** = buffered launch clock edge to the last crossing, into its final value, of 90 % (rising) or 10 %
   (falling) VDD by any capture D net; the slowest transition of all runs.
 - **fmax**: a second session per corner (`mult_bench.py fmax`): bisection (`FMAX_STEPS` = 7, geometric, between
-  `FMAX_PMIN` = 0.3 ns and the corner's clock) replaying the 8 slowest transitions of the measurement session (each as
-  its word pair), every product of that sequence checked at each trial. This is the fmax of the critical
+  `FMAX_PMIN` = 0.3 ns and the corner's clock) replaying the 8 slowest transitions of the measurement session's runs (each as
+  its word pair, slowest first; a transition found in two runs may come twice), every product of that sequence
+  checked at each trial. This is the fmax of the critical
   transitions found at the measuring clock, not a re-check of all 256 products at fmax.
 - **Area**: the netlist's cells (kit blocks: taps and fillers excluded, `area.txt`); a tiled macro: its box
   (`size_um` of its `.magic.rpt`). The routed block's box is in the table too.
