@@ -109,3 +109,18 @@ the reference of the ratios (kit_hand). The netlist file becomes a prerequisite 
 ss (one session each) and the damaged copy at tt: `kit_handbad` = the hand multiplier's extraction with the drain and
 source terminals on r4's SUM and COUT nets exchanged (`netnames.py swap`: one sum output swapped; gates and
 capacitances stay). It must fail the product check: it does (7 wrong bits in the 4 pairs). Measured cost below.
+
+## Measured (2026-12-16, `make -j2 mult`; reports/multiplier.md)
+Both kit multipliers compute all 256 products right at tt (4 ns clock) and ss (8 ns), and the random and worst
+runs too. Per multiplication, random operands: hand 1787 fJ at tt (1407 at ss), synth 2019 fJ (1.13x; 1594 at ss);
+worst case 2528 / 2977 fJ (1.18x). Delay (slowest transition, `13x9 -> 14x9` for hand: a long ripple): hand 3155 ps
+at tt (5310 at ss), synth 2649 ps (0.84x; 4325 at ss). Cell area: hand 656.9 um2, synth 723.2 um2 (1.10x). So
+the hand Wallace tree is the smaller and lower-energy reference, yosys/abc's netlist the faster one; the ratios of
+the domino multiplier are given to kit_hand (the same tree), and the synth row shows how far a synthesized design
+differs. fmax: see reports/multiplier.md (the fmax sessions, when the report was last written).
+
+Cost on this shared 8-core machine (load 20 to 23 from the other helpers): each measurement session 25 to 37 min
+wall (about 15 to 20 min CPU; the 256-product run is about 9 min CPU of it at tt). `make test`'s part
+(`taskset -c 0,1 make -j2 B=<empty> stage-mult_kit`, both builds and the five short sessions, 6 pairs then):
+746 s wall, 376 s CPU; with 4 pairs a short session takes about 47 s CPU (of it about 20 s loading and expanding
+the netlist), the hand block's route about 60 s CPU (pin access of fa_1/ha_1), the synth block's about 35 s.
