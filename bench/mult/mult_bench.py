@@ -372,7 +372,10 @@ def fmax(corner, outdir, measured):
     for im in impls:
         for p in INPUTS:
             ctl.append(f"alter @vp_{im['tag']}_{p}[pulse] = [ 0 0 1 {TR} {TR} 1 2 ]")
-    ctl.append(f"option reltol={env('SPICE_RELTOL', 1e-3)} trtol={env('SPICE_TRTOL', 7)}")
+    # SPICE_METHOD=gear: for the fmax trials at ss, where trapezoidal integration aborted ('timestep too small')
+    # near the shortest periods (a capture register resolving a late D)
+    meth = f" method={os.environ['SPICE_METHOD']}" if os.environ.get('SPICE_METHOD') else ''
+    ctl.append(f"option reltol={env('SPICE_RELTOL', 1e-3)} trtol={env('SPICE_TRTOL', 7)}{meth}")
     text = text.replace('quit\n.endc', '\n'.join(ctl + fmax_control(impls, vdd, T)) + '\nquit\n.endc')
     open(f'{outdir}/deck.sp', 'w').write(text)
     t0 = time.time()
@@ -388,10 +391,15 @@ def fmax(corner, outdir, measured):
         if not (mh and ml):
             sys.exit(f'fmax {corner}: no result for {g} in {outdir}/ngspice.log')
         hi, lo = float(mh.group(1)), float(ml.group(1))
-        out['fmax'][g] = {'hi_s': hi, 'lo_s': lo, 'fmax_MHz': 1e-6 / hi, 'below_pmin': lo == float(env('FMAX_PMIN', '0.3e-9')),
+        # a trial whose transient aborted (ngspice: timestep too small) counts as failing in the bisection, which
+        # is not a measured failure: such an fmax is not reported
+        aborted = log.count('simulation(s) aborted')
+        out['fmax'][g] = {'hi_s': hi, 'lo_s': lo, 'fmax_MHz': None if aborted else 1e-6 / hi, 'aborted_trials': aborted,
+                          'below_pmin': lo == float(env('FMAX_PMIN', '0.3e-9')),
                           'sequence': [f'{pair(w)[0]}x{pair(w)[1]}' for w in im['fseq']]}
     json.dump(out, open(f'{outdir}/results.json', 'w'), indent=1)
-    print(f'fmax {corner}: ngspice {secs:.1f} s: ' + ', '.join(f"{g} {v['fmax_MHz']:.0f} MHz" for g, v in out['fmax'].items()))
+    print(f'fmax {corner}: ngspice {secs:.1f} s: ' + ', '.join(
+        f"{g} {v['fmax_MHz']:.0f} MHz" if v['fmax_MHz'] else f"{g} no fmax ({v['aborted_trials']} trials aborted)" for g, v in out['fmax'].items()))
 
 
 if __name__ == '__main__':

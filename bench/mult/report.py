@@ -117,6 +117,8 @@ def full(outdir, dirs):
             dl = max((x['delay_ps'] for x in r.values() if x['delay_ps'] is not None), default=None)
             wp = max(((x['delay_ps'], x['worst_pair']) for x in r.values() if x['delay_ps'] is not None), default=(0, '-'))[1]
             f = fm.get(tag, {}).get('fmax_MHz') if ok else None
+            if fm.get(tag, {}).get('aborted_trials'):
+                res.append(f"FAIL mult-fmax-{tag}-{c} {fm[tag]['aborted_trials']} fmax trials aborted by ngspice (timestep too small): no fmax")
             fig[tag] = dict(ok=ok, r=r, a=a, dl=dl, wp=wp, f=f, er=r.get('random', {}).get('energy_fJ') if ok else None,
                             ew=r.get('worst', {}).get('energy_fJ') if ok else None,
                             ck=r.get('random', {}).get('clock_fJ') if ok else None,
