@@ -228,7 +228,9 @@ def fmax_control(impls, vdd, T):
             v = (f'0 {vdd}' if im['edge'] == 'rise' else f'{vdd} 0')
             c.append(f'alter @vcp_{t}[pulse] = [ {v} $&td_{t} {TR} {TR} $&pw_{t} $&p_{t} ]')
             for j in range(1, len(words)):
-                c += [f'let ta{j}_{t} = {j + 0.5} * p_{t} - {TR / 2}', f'let tb{j}_{t} = {j + 0.5} * p_{t} + {TR / 2}']
+                # data at 0.4 p after the edge: at 0.5 p its PWL corner fell within rounding of the clock's falling
+                # edge (duty 0.5), and two breakpoints a fraction of a ps apart aborted ngspice (timestep too small)
+                c += [f'let ta{j}_{t} = {j + 0.4} * p_{t} - {TR / 2}', f'let tb{j}_{t} = {j + 0.4} * p_{t} + {TR / 2}']
             for n, p in enumerate(INPUTS):
                 pts = [f'0 {((words[0] >> n) & 1) * vdd}']
                 for j in range(1, len(words)):
