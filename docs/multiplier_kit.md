@@ -78,8 +78,10 @@ a period after the active edge. Corners: tt 1.80 V 25 C (clock `MULT_PERIOD` = 4
 - **fmax**: a second session per corner (`mult_bench.py fmax`): bisection (`FMAX_STEPS` = 7, geometric, between
   `FMAX_PMIN` = 0.3 ns and the corner's clock) replaying the 8 slowest transitions of the measurement session's runs (each as
   its word pair, slowest first; a transition found in two runs may come twice), every product of that sequence
-  checked at each trial. This is the fmax of the critical
-  transitions found at the measuring clock, not a re-check of all 256 products at fmax.
+  checked at each trial; data changes 0.4 p after the launch edge (at 0.5 p its PWL corner met the clock's falling
+  edge within rounding and ngspice aborted with "timestep too small"). A trial that ngspice aborts makes no fmax
+  (`FAIL mult-fmax-*`), rather than counting as a failing period. This is the fmax of the critical transitions found
+  at the measuring clock, not a re-check of all 256 products at fmax.
 - **Area**: the netlist's cells (kit blocks: taps and fillers excluded, `area.txt`); a tiled macro: its box
   (`size_um` of its `.magic.rpt`). The routed block's box is in the table too.
 - **Settings**: the random, worst and fmax runs at the energy bench's checked settings (`ENERGY_FAST`: TSTEP=100p,
