@@ -103,6 +103,7 @@ def merged(dirs):
 
 
 def full(outdir, dirs):
+    os.makedirs(outdir, exist_ok=True)
     rows, md, res, pts = [], [], [], []
     for m in merged(dirs):
         fm = m['fmax']
