@@ -119,9 +119,8 @@ worst case 2528 / 2977 fJ (1.18x). Delay (slowest transition, `13x9 -> 14x9` for
 at tt (5310 at ss), synth 2649 ps (0.84x; 4325 at ss). Cell area: hand 656.9 um2, synth 723.2 um2 (1.10x). So
 the hand Wallace tree is the smaller and lower-energy reference, yosys/abc's netlist the faster one; the ratios of
 the domino multiplier are given to kit_hand (the same tree), and the synth row shows how far a synthesized design
-differs. fmax: hand 325 MHz at tt, 188 MHz at ss; synth 382 MHz at tt (1.18x). The tt figures come from trials
-with data at 0.5 p (before the 0.4 p change, which the ss trials needed); the ss figure of synth was still running at
-the deadline (reports/multiplier.md shows "-").
+differs. fmax: hand 325 MHz at tt, 188 MHz at ss; synth 382 MHz at tt (1.18x), 231 MHz at ss (1.23x). The tt
+figures come from trials with data at 0.5 p (before the 0.4 p change, which the ss trials needed).
 
 Cost on this shared 8-core machine (load 20 to 23 from the other helpers): each measurement session 25 to 37 min
 wall (about 15 to 20 min CPU; the 256-product run is about 9 min CPU of it at tt). `make test`'s part

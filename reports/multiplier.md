@@ -16,7 +16,7 @@ ngspice sessions (one per implementation, in the order above): measurement [2055
 | implementation | products | energy random fJ | x | energy worst fJ | x | of which clock fJ | delay ps | x | slowest transition | fmax MHz | x | cells | cell area um2 | x | routed box um2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | kit_hand | PASS 304 | 1407 | 1.00 | 1987 | 1.00 | 171 | 5310 | 1.00 | 13x9 -> 14x9 | 188 | 1.00 | 47 | 656.9 | 1.00 | 2553 |
-| kit_synth | PASS 304 | 1594 | 1.13 | 2363 | 1.19 | 196 | 4325 | 0.81 | 12x15 -> 13x15 | - | - | 71 | 723.2 | 1.10 | 2758 |
+| kit_synth | PASS 304 | 1594 | 1.13 | 2363 | 1.19 | 196 | 4325 | 0.81 | 12x15 -> 13x15 | 231 | 1.23 | 71 | 723.2 | 1.10 | 2758 |
 
-ngspice sessions (one per implementation, in the order above): measurement [1481.4, 1602.4] s, fmax [422.7, None] s
+ngspice sessions (one per implementation, in the order above): measurement [1481.4, 1602.4] s, fmax [422.7, 509.1] s
 
