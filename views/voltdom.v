@@ -189,6 +189,125 @@ module voltdom__srand4_4 (
 endmodule
 `default_nettype wire
 
+// voltdom__srdand2_1: one SR-Domino rail, AND2. Precharge while CLK=0 (Y = 0); evaluate while CLK=1:
+// Y rises once when (A & B) becomes true and, held by the keeper, stays high until CLK falls.
+`default_nettype none
+module voltdom__srdand2_1 (
+    input  wire A,
+    input  wire B,
+    input  wire CLK,
+    output reg  Y,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: the output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK)
+            Y = 1'b0;
+        else if ((A & B))
+            Y = 1'b1;
+    end
+endmodule
+`default_nettype wire
+
+// voltdom__srdao21_1: one SR-Domino rail, AO21. Precharge while CLK=0 (Y = 0); evaluate while CLK=1:
+// Y rises once when ((A & B) | C) becomes true and, held by the keeper, stays high until CLK falls.
+`default_nettype none
+module voltdom__srdao21_1 (
+    input  wire A,
+    input  wire B,
+    input  wire C,
+    input  wire CLK,
+    output reg  Y,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: the output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK)
+            Y = 1'b0;
+        else if (((A & B) | C))
+            Y = 1'b1;
+    end
+endmodule
+`default_nettype wire
+
+// voltdom__srdoa21_1: one SR-Domino rail, OA21. Precharge while CLK=0 (Y = 0); evaluate while CLK=1:
+// Y rises once when ((A | B) & C) becomes true and, held by the keeper, stays high until CLK falls.
+`default_nettype none
+module voltdom__srdoa21_1 (
+    input  wire A,
+    input  wire B,
+    input  wire C,
+    input  wire CLK,
+    output reg  Y,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: the output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK)
+            Y = 1'b0;
+        else if (((A | B) & C))
+            Y = 1'b1;
+    end
+endmodule
+`default_nettype wire
+
+// voltdom__srdor2_1: one SR-Domino rail, OR2. Precharge while CLK=0 (Y = 0); evaluate while CLK=1:
+// Y rises once when (A | B) becomes true and, held by the keeper, stays high until CLK falls.
+`default_nettype none
+module voltdom__srdor2_1 (
+    input  wire A,
+    input  wire B,
+    input  wire CLK,
+    output reg  Y,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: the output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK)
+            Y = 1'b0;
+        else if ((A | B))
+            Y = 1'b1;
+    end
+endmodule
+`default_nettype wire
+
+// voltdom__srdxor2_1: one SR-Domino rail of a dual-rail XOR2; with dual-rail inputs (A_N = !A, B_N = !B) Y = A^B, with A and A_N swapped it is the XNOR rail. Precharge while CLK=0 (Y = 0); evaluate while CLK=1:
+// Y rises once when ((A_N & B) | (A & B_N)) becomes true and, held by the keeper, stays high until CLK falls.
+`default_nettype none
+module voltdom__srdxor2_1 (
+    input  wire A,
+    input  wire A_N,
+    input  wire B,
+    input  wire B_N,
+    input  wire CLK,
+    output reg  Y,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+);
+    // domino: the output can only rise during evaluation, it falls only at precharge
+    always @* begin
+        if (!CLK)
+            Y = 1'b0;
+        else if (((A_N & B) | (A & B_N)))
+            Y = 1'b1;
+    end
+endmodule
+`default_nettype wire
+
 // voltdom__sror4_1: single-rail Domino OR4. Precharge while CLK=0 (output Y = 0); evaluate while CLK=1:
 // Y rises once when (A | B | C | D) becomes true and, held by the keeper, stays high until CLK falls.
 `default_nettype none
