@@ -1,15 +1,14 @@
 # The 4x4 Wallace multiplier (issue 13, macros/wallace4/README.md): the hand-written structure flattened per style
-# (macros/wallace4/flat.py), then two implementations, each checked:
-#   tile: tiled by Tcl (macros/wallace4/wallace4.tcl, lib/tile_mult.tcl) -> tests/macro_check.sh (Magic drc(full), the
-#         kit deck, netgen LVS against the flat hand netlist) and the KLayout sign-off merge of the cells' own GDS
-#         (scripts/abut_check.sh signoff): mult-tile-<s>.res, abut-mult-tile-<s>.res
-#   or:   placed and routed by OpenROAD on our rows (scripts/block_run.sh, scripts/block_flow.tcl) with the route checks:
-#         route-wallace4_<s>-{routed,taps,drc_magic,drc_klayout,lvs,drc_merge}.res
-# and on each one's extraction with parasitics all 256 products at tt 1.80 V 25 C and ss 1.60 V 100 C at the measuring
-# clock (PERIOD, and SS_PERIOD = 2 x PERIOD at ss, as make measure; one ngspice session per corner): mult-products-<impl>-<s>-<corner>.res.
+# (macros/wallace4/flat.py), placed and routed by OpenROAD on our rows (scripts/block_run.sh, scripts/block_flow.tcl)
+# with the route checks route-wallace4_<s>-{routed,taps,drc_magic,drc_klayout,lvs,drc_merge}.res, then on its
+# extraction with parasitics the products at tt 1.80 V 25 C and ss 1.60 V 100 C at the measuring clock (one ngspice
+# session per corner): make test W4_TEST_N operand words (mult-products-or-<s>-<corner>.res), make all 256
+# (multfull-products-or-<s>-<corner>.res, target wallace4-full).
+# The Tcl tiling (macros/wallace4/wallace4.tcl, lib/tile_mult.tcl, rules mult-tile-* below) places the cells but its
+# router does not route the 126-cell netlist: not in the results, a row in UNMET.md.
 # Damage (mult-damage-<s>.res): the sum rails of f2 (f2s, f2s_n) exchanged at the gates they feed must fail LVS (the
-# routed netlist) and the 256-product check (the extracted netlist, tt).
-# Styles: sr; xc once macros/wallace4/xc.v and the cross-coupled cells are in (branch xcmult).
+# routed netlist) and the product check (the extracted netlist, tt).
+# Styles: sr; xc once macros/wallace4/xc.v exists (the XC XOR2/XOR3 are not drawn, UNMET.md).
 W4_STYLES := sr $(if $(and $(wildcard macros/wallace4/xc.v),$(wildcard cells/voltdom__xcd*/layout.tcl)),xc)
 # measuring clock 10 ns at tt (5 ns evaluation; at 5 ns the ripple carry missed the phase: 6 of 48 words wrong), 20 ns at ss
 W4_T      := $(or $(PERIOD),10e-9)
