@@ -12,7 +12,8 @@ export SYNTH_NETLIST_FILES ?= $(VOLTDOM_SHOWCASE)showcase.v
 export SDC_FILE = $(VOLTDOM_SHOWCASE)showcase.sdc
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 
-# 7 rows of 80 sites (36.80 x 16.66 um core; 66 sites until the xc _2 pair joined: at 59 % the router took 10x
+# 10 rows of 96 sites (44.16 x 23.80 um core; 7 x 80 until the SR drives, clkdly_1 and the XC AND2/MAJ3 joined,
+# 66 sites until the xc _2 pair joined: at 59 % the router took 10x
 # longer), a one-row margin above and below and 6 sites left and right for the IO pins: as blocks/showcase/flow.tcl
-export DIE_AREA  = 0 0 42.32 21.42
-export CORE_AREA = 2.76 2.38 39.56 19.04
+export DIE_AREA  = 0 0 49.68 28.56
+export CORE_AREA = 2.76 2.38 46.92 26.18

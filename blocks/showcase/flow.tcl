@@ -16,11 +16,11 @@ read_lef -library $lef
 read_verilog [expr {[info exists env(NETLIST)] ? $env(NETLIST) : "$here/showcase.v"}]
 link_design voltdom_showcase
 
-# --- floorplan: 7 rows of voltdom_site (2.38 um), alternate rows flipped to share rails ---
+# --- floorplan: 10 rows of voltdom_site (2.38 um), alternate rows flipped to share rails ---
 set site_w 0.46
 set row_h 2.38
-set nsites 80
-set nrows 7
+set nsites 96
+set nrows 10
 set mx 2.76   ;# core margin: 6 sites left and right, one row height below and above (room for IO pins)
 set my [expr {$row_h}]
 set core_w [expr {$nsites * $site_w}]

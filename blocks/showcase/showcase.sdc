@@ -7,5 +7,5 @@ set_clock_transition 0.1 [get_clocks clk]
 set_input_delay 1.0 -clock clk -clock_fall [get_ports {a b c d a_n b_n c_n d_n e}]
 set_input_transition 0.1 [get_ports {a b c d a_n b_n c_n d_n e}]
 # outputs go to a register clocked by the next rising edge, with 1 ns of outside logic
-set_output_delay 1.0 -clock clk [get_ports {q0 q1 q0_n q1_n y s z z_n co co_n}]
-set_load 0.005 [get_ports {q0 q1 q0_n q1_n y s z z_n co co_n}]
+set_output_delay 1.0 -clock clk [get_ports {q0 q1 q0_n q1_n y s z z_n co co_n r m m_n}]
+set_load 0.005 [get_ports {q0 q1 q0_n q1_n y s z z_n co co_n r m m_n}]

@@ -3,10 +3,11 @@
 // domino stage of each kind, single-rail domino AND4/OR4, two negative-edge registers, tie cells, a spare
 // cell, an antenna diode and explicit fill/decap cells. The flow adds well taps and more fill.
 // Power pins are left to the flow (global connection: VPWR/VPB -> VPWR, VGND/VNB -> VGND).
-module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy, z, z_n, co, co_n);
+module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q1_n, y, s, ny, oy, z, z_n, co, co_n, r, m, m_n);
     input  clk, a, b, c, d, a_n, b_n, c_n, d_n, e;
-    output q0, q1, q0_n, q1_n, y, s, ny, oy, z, z_n, co, co_n;
+    output q0, q1, q0_n, q1_n, y, s, ny, oy, z, z_n, co, co_n, r, m, m_n;
     wire hi, lo, nand_y_n, nor_y, nor_y_n, and_y, or_y, y2, nand2_y_n, g, g_n, p, p_n;
+    wire clk_d, and2_y, or2_y, and4_y, pp, pp_n;
 
     voltdom__tiehi_1   u_hi   (.HI(hi));
     voltdom__tielo_1   u_lo   (.LO(lo));
@@ -40,6 +41,17 @@ module voltdom_showcase (clk, a, b, c, d, a_n, b_n, c_n, d_n, e, q0, q1, q0_n, q
     voltdom__srdao21_1 u_co   (.CLK(clk), .A(p), .B(c), .C(g), .Y(co));
     voltdom__srdoa21_1 u_con  (.CLK(clk), .A(p_n), .B(c_n), .C(g_n), .Y(co_n));
 
+    // the SR drives _2 and _4 in a chain on a delayed clock (CLOCK=delayed: the clock-delay cell between the
+    // launch clock and the later stages' clock, docs/clocking.md)
+    voltdom__clkdly_1  u_dly  (.A(clk), .X(clk_d));
+    voltdom__srand4_2  u_and2 (.CLK(clk_d), .A(a), .B(b), .C(c), .D(d), .Y(and2_y));
+    voltdom__sror4_2   u_or2  (.CLK(clk_d), .A(and2_y), .B(a), .C(b), .D(c), .Y(or2_y));
+    voltdom__srand4_4  u_and4 (.CLK(clk_d), .A(or2_y), .B(b), .C(c), .D(d), .Y(and4_y));
+    voltdom__sror4_4   u_or4  (.CLK(clk_d), .A(and4_y), .B(a), .C(b), .D(d), .Y(r));
+
+    // the multiplier's XC-Domino gates: a dual-rail partial product and the majority (carry) of it with c, d
+    voltdom__xcdand2_1 u_pp   (.CLK(clk), .A(a), .B(b), .A_N(a_n), .B_N(b_n), .Y(pp), .Y_N(pp_n));
+    voltdom__xcdmaj3_1 u_maj  (.CLK(clk), .A(pp), .B(c), .C(d), .A_N(pp_n), .B_N(c_n), .C_N(d_n), .Y(m), .Y_N(m_n));
 
     // physical-only cells, placed like any other cell
     voltdom__decap_8   u_dc8 ();

@@ -13,8 +13,8 @@
   `scripts/block_verilog.sh` (`make verilog-update`).
 
 ## Block `blocks/showcase`
-`showcase.v` uses every library cell (xc NAND4/NOR4, SR AND4/OR4, two dfn, tie hi/lo, spare, diode, fill,
-decap); `flow.tcl` is a plain OpenROAD script: 7 rows of 80 sites (66 before the xc _2 pair and the multiplier rails joined), taps (`tapcell`, taps at both row ends,
+`showcase.v` uses every library cell (xc NAND4/NOR4 _1/_2, SR AND4/OR4 _1/_2/_4 (the _2/_4 on a clock delayed by clkdly_1), the multiplier rails, XC AND2/MAJ3, two dfn, tie hi/lo, spare, diode, fill,
+decap); `flow.tcl` is a plain OpenROAD script: 10 rows of 96 sites (7 of 80 before the SR drives, clkdly_1 and the XC AND2/MAJ3 joined, 7 of 66 before the xc _2 pair and the multiplier rails), taps (`tapcell`, taps at both row ends,
 gaps measured against `tap_pitch` 25.76), met1 follow-pin rails + met4 straps, IO pins, global/detailed
 placement, filler (decap_8, decap_4, fill_2, fill_1), global and detailed routing (signals met2..met4, met1
 only for pin pads). `scripts/block_run.sh showcase` runs it into `build/block/showcase/`, merges the routed
