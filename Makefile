@@ -175,24 +175,38 @@ $(foreach f,$(FRAGS),$(eval $(call include_frag,$(f))))
 gate: $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES)
 checks: gate sims
 
-# `make test` runs the checks in stages, one after the other (each stage itself in parallel), and writes each
-# stage's wall time and the core count to $(B)/reports/ci-times.md. A stage per mk/ fragment (its own results), in
-# the order below first (macros before energy, which measures them), then any other fragment by name.
-FRAG_ORDER := macros liberty kit_xor block wallace4 energy mult_kit
+# `make test` runs every check in one make -j (scripts/ci_times.sh), started stage by stage in the order below: the
+# cells first, then the stages with the longest single jobs (the multiplier's and the random blocks' routing, the
+# reliability sessions, Liberty), so they overlap the many short checks; each stage's CPU time and the core count go to
+# $(B)/reports/ci-times.md. A stage per mk/ fragment (its own results), then any other fragment by name.
+FRAG_ORDER := wallace4 route reliability liberty macros kit_xor block energy mult_kit
 FRAG_STAGES := $(filter $(FRAGS),$(FRAG_ORDER)) $(filter-out $(FRAG_ORDER),$(FRAGS))
-STAGES := build cell-checks damage sims $(FRAG_STAGES) other
+STAGES := build $(FRAG_STAGES) cell-checks damage sims other
 .PHONY: $(addprefix stage-,$(STAGES))
 stage-build: cells gds $(B)/lef/voltdom.lef $(foreach c,$(CELLS),$(B)/spice/$(c).pex.spice)
 stage-cell-checks: $(CHECK_RES) $(LIB_RES)
 stage-damage: $(DAMAGE_RES)
 stage-sims: sims
 $(foreach f,$(FRAG_STAGES),$(eval stage-$(f): $$(FRAG_RES_$(f))))
-stage-other: $(filter-out $(foreach f,$(FRAGS),$(FRAG_RES_$(f))),$(EXTRA_RES))
+STAGE_OTHER := $(filter-out $(foreach f,$(FRAGS),$(FRAG_RES_$(f))),$(EXTRA_RES))
+stage-other: $(STAGE_OTHER)
+# which stage each result file belongs to ("stage file" lines), for ci_times.sh's table
+define NL
+
+
+endef
+STAGE_MAP = $(foreach f,$(CHECK_RES) $(LIB_RES),cell-checks $(f)$(NL))$(foreach f,$(DAMAGE_RES),damage $(f)$(NL))$(foreach g,$(FRAG_STAGES),$(foreach f,$(FRAG_RES_$(g)),$(g) $(f)$(NL)))$(foreach f,$(STAGE_OTHER),other $(f)$(NL))
+# every recipe line of the run is timed by scripts/timed_sh.sh when ci_times.sh names a log (VD_TIMES)
+ifdef VD_TIMES
+SHELL := $(TOP)/scripts/timed_sh.sh
+.SHELLFLAGS = $@ -c
+endif
 
 test: tools
 	@rm -f $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES) $(TEST_RERUN); rm -rf $(B)/progress
 	@mkdir -p $(B)/reports
-	-@scripts/ci_times.sh $(B)/reports/ci-times.md "$(MAKE) --no-print-directory -k" $(STAGES)
+	$(file >$(shell mkdir -p $(B)/reports)$(B)/reports/stage-map.txt,$(STAGE_MAP))
+	-@scripts/ci_times.sh $(B)/reports/ci-times.md $(B)/reports/stage-map.txt "$(MAKE) --no-print-directory -k" $(STAGES)
 	@tclsh scripts/report_cells.tcl $(B) $(B)/reports/cells.md $(CELLS)
 	@scripts/summary.sh $(CHECK_RES) $(DAMAGE_RES) $(LIB_RES) $(EXTRA_RES) $(DOMINO_RES) -- $(R)/sim*.res $(R)/domino-runner.res
 
