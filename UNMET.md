@@ -12,7 +12,6 @@ is cut while a row remains. Measured values are from the command in the last col
 | XC-Domino energy/op vs kit chain, random, tt (issue 11) | <= 1.3x | 1.86x (484.9 / 260.3 fJ, `make -j2 measure`, 2026-12-16; was 2.05x); best sweep point 2.09x (468.0 / 223.4 fJ, DUTY 0.4, common; the sweep's 6 random words give the kit chain less); registers 114.5, clock driver 97.0, stages 256.5 fJ | `make measure`, `make sweep`, reports/energy.md |
 | fastest style fmax vs kit chain (issue 11) | >= 2.0x | 1.85x (XC, delayed clocks, DUTY 0.4: 952 / 515 MHz, tt, `make -j2 sweep`, 2026-12-16; common clock 0.77x, 395 MHz); footless XC delayed also 952 MHz | `make sweep`, reports/energy.md |
 | fastest style evaluation delay vs kit propagation (issue 11) | <= 0.5x | 0.77x (XC eval 1642 ps / kit 2143 ps, random, tt, `make sweep`; the delayed scheme's evaluation waits for the delayed clocks: 0.79x) | `make measure`, `make sweep`, reports/energy.md |
-| clock-delay cell voltdom__clkdly_1 leakage at ff -40 C (issue 11) | `liberty-leak`: no leakage value at ff -40 C above tt 25 C | state `A`: 0.0101 nW at ff -40 C 1.95 V > 0.006157 nW at tt 25 C (`make liberty-update` then `make build/results/liberty-leak.res`, 2026-12-16); the rest of the view is measured: characterized at the three corners (kind `static`), arcs re-simulated within 0.1 % (liberty-arcs, rise and fall), OpenSTA reads the views, block-sta passes. The leak is INV1's L 0.2 pFET drain-bulk (GIDL-like) current, which rises with voltage and hardly falls with temperature; the check assumes subthreshold leakage dominates. The check was not changed | docs/liberty.md "Notes", bench/liberty/leak_check.py, cells/voltdom__clkdly_1/cell.md |
 | footless chains in the delayed scheme (issue 11) | LVS clean, measured | measured on macros that fail LVS (the hand schematics keep the foot): tt, DUTY 0.5: SR delayed 522.8 fJ/op, 872 MHz; XC delayed 1818 fJ/op, 952 MHz; stage 1, fed by the static launch register, conducts through precharge (about 500 fJ a cycle of static current); a footed first stage is needed | docs/energy.md, `bench/energy/sweep.sh` on `make B=build/footless FOOTED=0` macros |
 | XC drive _4: voltdom__xcnand4_4, voltdom__xcnor4_4 with every check (issue 11) | drawn, all checks pass | not drawn: pd_w x 4 = 1.68 needs two 0.84 fingers per input; in one 2.38 row the series stack's fingers cannot be joined (nested poly or li joins need 4 levels above the diffusion, 2 fit), a double-height cell breaks the single-height abutment, array, access and block flows (2026-12-16) | cells/voltdom__xcnand4_2/cell.md; xc4.tcl |
 | `make route` on 2 cores (issue 11, item 3) | whole stage < 5 min, all route checks passing | 2629 s wall (router CPU 2320 s) for the four random blocks with the xc input band free, against 4850 s (3163 s) before; all 36 checks pass; machine at load 19..25 (`taskset -c 2,3 make -j2 route`, 2026-12-16); with the xc _2 drives in the random netlists two blocks had not finished after 87 min | docs/block.md, mk/route.mk |
