@@ -16,6 +16,9 @@ W4_TSS    := $(or $(SS_PERIOD),$(shell awk "BEGIN{print 2*$(W4_T)}"))
 W4_SWAP   := f2s f2s_n
 # make test: W4_TEST_N operand words (a fixed permutation spread over A and B, products.tcl); make: all 256
 W4_TEST_N ?= 16
+# the damaged copy's product run: exchanging f2's sum rails inverts the weight-2 sum in every evaluation, so every word
+# is wrong (48 of 48 measured, docs/multiplier.md) and 4 words show the check catches it
+W4_DMG_N ?= 4
 # placement utilization of the OpenROAD implementation (at 50 % the detailed router took 1250 s)
 W4_UTIL ?= 35
 W4_CELLS_V = $(foreach c,$(FOLDERS),cells/$(c)/$(c).v)
@@ -75,7 +78,7 @@ $(R)/mult-damage-%.res: $(R)/route-wallace4_%-lvs.res $(B)/block/wallace4_$$*/ma
 	 python3 macros/wallace4/swap.py --verilog $$b/voltdom__wallace4_$*.v $(W4_SWAP) $$d/routed.v >$$d/swap.log 2>&1; \
 	 l=$$(scripts/block_lvs.sh $$b/magic/voltdom__wallace4_$*.lvs.spice $$d/routed.v voltdom__wallace4_$* $$d/lvs 2>&1); \
 	 python3 macros/wallace4/swap.py $(B)/wallace4/wallace4_$*.spice $$b/magic/voltdom__wallace4_$*.pex.spice $(W4_SWAP) $$d/pex.spice >>$$d/swap.log 2>&1; \
-	 PROD_N=$(W4_TEST_N) tclsh macros/wallace4/products.tcl tt 1.80 25 $(W4_T) $$d/prod $$d/pex.spice damage-$*-tt >/dev/null 2>&1; \
+	 PROD_N=$(W4_DMG_N) tclsh macros/wallace4/products.tcl tt 1.80 25 $(W4_T) $$d/prod $$d/pex.spice damage-$*-tt >/dev/null 2>&1; \
 	 p=$$(cat $$d/prod/products.res 2>/dev/null); \
 	 case "$$l" in match*) lv=0;; "netlists differ"*) lv=1;; *) lv=2;; esac; \
 	 case "$$p" in "FAIL products-damage-$*-tt "*of*) pv=1;; PASS*) pv=0;; *) pv=2;; esac; \
