@@ -83,4 +83,10 @@ at L 0.60 slows every evaluation) and more than 5 ns at ss: it does not work at 
 (UNMET.md). Shorter paths (a Dadda reduction, a faster final adder) or a shorter keeper are the levers.
 
 ## The style choice
-(written by the lead from the measurements of branch multkit)
+The user asks for the least energy per operation, so the style is chosen on energy. Measured on the six-stage chains
+(reports/energy.md, `make measure`, tt 1.80 V 25 C, random data, tiled macros with parasitics): SR-Domino 358.7 fJ/op,
+XC-Domino 484.9 fJ/op, the kit chain 260.3 fJ/op; XC is faster (330 against 272 MHz) but pays 35 % more energy, as
+the reference paper's Table I has it (SR 1.52x, XC 3.39x the static power). The multiplier is therefore built in
+SR-Domino first. That SR is also the better multiplier is not yet a measured statement: the XC multiplier needs the
+XC XOR2 (and XOR3) cells, which are not drawn (UNMET.md, "multiplier in the XC style"); the generator takes the style
+(macros/wallace4/<style>.v), so the XC multiplier joins the same checks and bench once its cells exist.
