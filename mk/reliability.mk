@@ -3,7 +3,10 @@
 # droop, input-noise curves beside the kit's nand4_1. Every dynamic cell found in cells/ (a schematic with a CLK
 # port; the benches keep those with a precharged node) and the damaged copies (*_cutkeeper variants).
 # `make test`: reduced length ($(R)/rel-*.res); `make` (target reliability): full length ($(R)/relfull-*.res and
-# $(B)/reports/reliability.md). Each ngspice session is a target of its own, so make's -j spreads them.
+# $(B)/reports/reliability.md). One target per bench x cell ($(RD)/<bench>/<cell>/*.tsv; the kit's nand4_1 of the
+# noise bench as a cell "kit"), so make's -j spreads them and each circuit stays small (the bench runs it as
+# decks of at most 25 instances, rel::sessions: ngspice's cost grows faster than the instance count); the cells'
+# tab files are joined ($(RD)/<bench>/*.tsv, header line first) into the file the judge reads.
 REL_CLK   := $(shell tclsh bench/reliability/dyn_cells.tcl $(wildcard cells/*/voltdom__*.spice) 2>/dev/null)
 REL_CELLS := $(filter $(REL_CLK) $(addsuffix _cutkeeper,$(REL_CLK)),$(CELLS))
 REL_DYN   := $(filter-out %_cutkeeper,$(REL_CELLS))
@@ -21,32 +24,52 @@ REL_MC_HOLD ?= sf_mm
 REL_Q_HOLD ?= sf
 RD := $(B)/rel
 
-# one session: $(call rel_run,DIR,LABEL,COMMAND); a failed run leaves no tab file, so the judge reports it.
+# a session's name: its folder under $(RD) with / as - (q-hold/voltdom__srand4_1 -> q-hold-voltdom__srand4_1)
+rel_name = $(subst /,-,$(patsubst $(RD)/%,%,$(1)))
+# one session: $(call rel_run,DIR,LABEL,COMMAND); a failed run leaves no tab file, so the join and the judge report it.
 # Progress counts the reduced sessions (q-*) and the full ones (f-*) apart.
 define rel_run
-	@rm -rf $(1); mkdir -p $(1) $(B)/log; t=$$(date +%s); $(3) >$(B)/log/rel-$(notdir $(1)).log 2>&1 || true; \
-	 $(if $(filter q-%,$(notdir $(1))),scripts/progress.sh reliability $(REL_NQ) $$t reliability,scripts/progress.sh reliability-full $(REL_NF) $$t reliability full) $(2)
+	@rm -rf $(1); mkdir -p $(1) $(B)/log; t=$$(date +%s); $(3) >$(B)/log/rel-$(call rel_name,$(1)).log 2>&1 || true; \
+	 $(if $(filter q-%,$(call rel_name,$(1))),scripts/progress.sh reliability $(REL_NQ) $$t reliability,scripts/progress.sh reliability-full $(REL_NF) $$t reliability full) $(2)
+endef
+# one bench x cell: $(call rel_cell,DIR,SCRIPT,TSV,LABEL,ARGS BEFORE OUTDIR,ARGS AFTER OUTDIR) defines the pattern rule
+# $(RD)/DIR/<cell>/TSV (the cell's extracted netlist its only netlist) and, for noise.tcl, $(RD)/DIR/kit/TSV (the
+# kit's nand4_1 alone)
+define rel_cell
+$(RD)/$(1)/%/$(3): bench/reliability/$(2) $(REL_SRC) $(B)/spice/%.pex.spice
+	$$(call rel_run,$(RD)/$(1)/$$*,$(4) $$*,tclsh $$< $(5) $(RD)/$(1)/$$* $(6) $(B)/spice/$$*.pex.spice)
+$(if $(filter noise.tcl,$(2)),$(RD)/$(1)/kit/$(3): bench/reliability/$(2) $(REL_SRC)
+	$$(call rel_run,$(RD)/$(1)/kit,$(4) kit nand4_1,tclsh $$< $(5) $(RD)/$(1)/kit $(6) kit))
+endef
+# the cells' tab files joined: $(call rel_join,DIR,TSV,CELLS) defines $(RD)/DIR/TSV: the first part's header line,
+# then every part's rows; a part missing or without rows leaves no joined file (the judge reports a FAIL) and is
+# named in $(B)/log/rel-join-DIR.log
+define rel_join
+$(RD)/$(1)/$(2): $(foreach c,$(3),$(RD)/$(1)/$(c)/$(2))
+	@rm -f $$@ $(B)/log/rel-join-$(1).log; mkdir -p $(B)/log; miss=; for f in $$^; do grep -qv '^#' $$$$f 2>/dev/null || miss="$$$$miss $$$$f"; done; \
+	 if [ -n "$$$$miss" ]; then echo "no rows in:$$$$miss" >$(B)/log/rel-join-$(1).log; \
+	 else { head -1 $$<; grep -hv '^#' $$^; } >$$@; fi
 endef
 # judge: $(call rel_judge,PART,OUT.res,ARGS); a judge error becomes a FAIL line
 define rel_judge
 	@rm -f $(2); mkdir -p $(R) $(B)/log; $(REL_J) $(1) $(2) $(2:.res=.md) $(3) >$(B)/log/rel-judge-$(notdir $(2)).log 2>&1 \
-	 || echo "FAIL $(notdir $(2:.res=)) judge error or missing bench output ($(B)/log/rel-judge-$(notdir $(2)).log)" >>$(2)
+	 || echo "FAIL $(notdir $(2:.res=)) judge error or missing bench output ($(B)/log/rel-judge-$(notdir $(2)).log, $(B)/log/rel-join-*.log)" >>$(2)
 endef
 
 # --- make test: reduced length (100 us hold at sf with two step sizes, 3 mismatch samples of hold and 10 of droop,
-# the noise limit tried at tt, where the cut-keeper copy must fail it) ---
-REL_NQ = 6
-REL_NF = $(words $(REL_HOLD_CORNERS) fine $(REL_DYN) $(REL_DYN) tt ss $(REL_ROWS))
-$(RD)/q-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-hold,hold $(REL_Q_HOLD) 100 us,tclsh $< $(REL_Q_HOLD) 1.80 100 $(RD)/q-hold 100e-6 10e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
-$(RD)/q-hold-fine/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-hold-fine,hold $(REL_Q_HOLD) 100 us fine steps,tclsh $< $(REL_Q_HOLD) 1.80 100 $(RD)/q-hold-fine 100e-6 1e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
-$(RD)/q-mc-hold/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-mc-hold,mismatch hold 3 samples,tclsh $< $(REL_MC_HOLD) 1.80 100 $(RD)/q-mc-hold 20e-6 10e-6 3 1 $(call REL_PEX,$(REL_CELLS)))
-$(RD)/q-mc-share/share.tsv: bench/reliability/share_mc.tcl $(REL_SRC) $(call REL_PEX,$(REL_DYN))
-	$(call rel_run,$(RD)/q-mc-share,mismatch charge sharing 10 samples,tclsh $< ss_mm 1.60 100 $(RD)/q-mc-share 10 1 $(call REL_PEX,$(REL_DYN)))
-$(RD)/q-noise/noise.tsv: bench/reliability/noise.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/q-noise,noise tt at the stated limit,tclsh $< tt 1.80 25 $(RD)/q-noise 0 $(call REL_PEX,$(REL_CELLS)))
+# the noise limit tried at tt, where the cut-keeper copy must fail it); the row droop below is one more session ---
+REL_NQ = $(words $(REL_CELLS) $(REL_CELLS) $(REL_CELLS) $(REL_DYN) $(REL_CELLS) kit q-row)
+REL_NF = $(words $(foreach c,$(REL_HOLD_CORNERS) fine,$(REL_CELLS)) $(REL_DYN) $(REL_DYN) $(REL_CELLS) kit $(REL_CELLS) kit $(REL_ROWS))
+$(eval $(call rel_cell,q-hold,hold.tcl,hold.tsv,hold $(REL_Q_HOLD) 100 us,$(REL_Q_HOLD) 1.80 100,100e-6 10e-6 1 1))
+$(eval $(call rel_cell,q-hold-fine,hold.tcl,hold.tsv,hold $(REL_Q_HOLD) 100 us fine steps,$(REL_Q_HOLD) 1.80 100,100e-6 1e-6 1 1))
+$(eval $(call rel_cell,q-mc-hold,hold.tcl,hold.tsv,mismatch hold 3 samples,$(REL_MC_HOLD) 1.80 100,20e-6 10e-6 3 1))
+$(eval $(call rel_cell,q-mc-share,share_mc.tcl,share.tsv,mismatch charge sharing 10 samples,ss_mm 1.60 100,10 1))
+$(eval $(call rel_cell,q-noise,noise.tcl,noise.tsv,noise tt at the stated limit,tt 1.80 25,0))
+$(eval $(call rel_join,q-hold,hold.tsv,$(REL_CELLS)))
+$(eval $(call rel_join,q-hold-fine,hold.tsv,$(REL_CELLS)))
+$(eval $(call rel_join,q-mc-hold,hold.tsv,$(REL_CELLS)))
+$(eval $(call rel_join,q-mc-share,share.tsv,$(REL_DYN)))
+$(eval $(call rel_join,q-noise,noise.tsv,$(REL_CELLS) kit))
 $(R)/rel-hold.res: bench/reliability/judge.tcl $(RD)/q-hold/hold.tsv
 	$(call rel_judge,hold,$@,$(RD)/q-hold)
 $(R)/rel-steps.res: bench/reliability/judge.tcl $(RD)/q-hold/hold.tsv $(RD)/q-hold-fine/hold.tsv
@@ -60,35 +83,27 @@ EXTRA_RES += $(R)/rel-hold.res $(R)/rel-steps.res $(R)/rel-mc.res $(R)/rel-noise
 # --- make (all): full length. Hold 10 ms at the hot corner of every model corner and once at a tenth of the step;
 # 200 mismatch samples per cell (hold at REL_MC_HOLD 1.80 V 100 C over REL_MC_TSTOP, droop at ss_mm 1.60 V 100 C); noise
 # curves at tt and ss, 4 rounds (about 1.8 V / 4^4 = 7 mV resolution) ---
+$(foreach c,$(REL_HOLD_CORNERS),$(eval $(call rel_cell,f-hold-$(c),hold.tcl,hold.tsv,hold $(c) 10 ms,$(c) 1.80 100,$(REL_TSTOP) $(REL_TMAX) 1 1)))
+$(eval $(call rel_cell,f-hold-fine,hold.tcl,hold.tsv,hold ff 10 ms fine steps,ff 1.80 100,$(REL_TSTOP) 1e-6 1 1))
+$(eval $(call rel_cell,f-mch,hold.tcl,hold.tsv,mismatch hold,$(REL_MC_HOLD) 1.80 100,$(REL_MC_TSTOP) $(REL_TMAX) 20 10))
+$(eval $(call rel_cell,f-mcs,share_mc.tcl,share.tsv,mismatch droop,ss_mm 1.60 100,50 4))
+$(eval $(call rel_cell,f-noise-tt,noise.tcl,noise.tsv,noise tt,tt 1.80 25,4))
+$(eval $(call rel_cell,f-noise-ss,noise.tcl,noise.tsv,noise ss,ss 1.60 100,4))
+$(foreach c,$(REL_HOLD_CORNERS) fine,$(eval $(call rel_join,f-hold-$(c),hold.tsv,$(REL_CELLS))))
+$(eval $(call rel_join,f-mch,hold.tsv,$(REL_DYN)))
+$(eval $(call rel_join,f-mcs,share.tsv,$(REL_DYN)))
+$(eval $(call rel_join,f-noise-tt,noise.tsv,$(REL_CELLS) kit))
+$(eval $(call rel_join,f-noise-ss,noise.tsv,$(REL_CELLS) kit))
 REL_F_HOLD := $(foreach c,$(REL_HOLD_CORNERS),$(RD)/f-hold-$(c)/hold.tsv)
-REL_F_MCH  := $(foreach c,$(REL_DYN),$(RD)/f-mch-$(c)/hold.tsv)
-REL_F_MCS  := $(foreach c,$(REL_DYN),$(RD)/f-mcs-$(c)/share.tsv)
-$(RD)/f-hold-%/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/f-hold-$*,hold $* 10 ms,tclsh $< $* 1.80 100 $(RD)/f-hold-$* $(REL_TSTOP) $(REL_TMAX) 1 1 $(call REL_PEX,$(REL_CELLS)))
-$(RD)/f-hold-fine/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/f-hold-fine,hold ff 10 ms fine steps,tclsh $< ff 1.80 100 $(RD)/f-hold-fine $(REL_TSTOP) 1e-6 1 1 $(call REL_PEX,$(REL_CELLS)))
-$(RD)/f-mch-%/hold.tsv: bench/reliability/hold.tcl $(REL_SRC) $(B)/spice/%.pex.spice
-	$(call rel_run,$(RD)/f-mch-$*,mismatch hold $*,tclsh $< $(REL_MC_HOLD) 1.80 100 $(RD)/f-mch-$* $(REL_MC_TSTOP) $(REL_TMAX) 20 10 $(B)/spice/$*.pex.spice)
-$(RD)/f-mcs-%/share.tsv: bench/reliability/share_mc.tcl $(REL_SRC) $(B)/spice/%.pex.spice
-	$(call rel_run,$(RD)/f-mcs-$*,mismatch droop $*,tclsh $< ss_mm 1.60 100 $(RD)/f-mcs-$* 50 4 $(B)/spice/$*.pex.spice)
-$(RD)/f-noise-tt/noise.tsv: bench/reliability/noise.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/f-noise-tt,noise tt,tclsh $< tt 1.80 25 $(RD)/f-noise-tt 4 $(call REL_PEX,$(REL_CELLS)))
-$(RD)/f-noise-ss/noise.tsv: bench/reliability/noise.tcl $(REL_SRC) $(call REL_PEX,$(REL_CELLS))
-	$(call rel_run,$(RD)/f-noise-ss,noise ss,tclsh $< ss 1.60 100 $(RD)/f-noise-ss 4 $(call REL_PEX,$(REL_CELLS)))
-# the mismatch hold files of all cells as one (the judge reads one hold file)
-$(RD)/f-mch.tsv: $(REL_F_MCH)
-	@head -1 $< >$@; grep -hv '^#' $^ >>$@ || true
 $(R)/relfull-hold.res: bench/reliability/judge.tcl $(REL_F_HOLD)
 	$(call rel_judge,hold,$@,$(dir $(REL_F_HOLD)))
 $(R)/relfull-steps.res: bench/reliability/judge.tcl $(RD)/f-hold-ff/hold.tsv $(RD)/f-hold-fine/hold.tsv
 	$(call rel_judge,steps,$@,$(RD)/f-hold-ff $(RD)/f-hold-fine)
-$(R)/relfull-mc.res: bench/reliability/judge.tcl $(RD)/f-mch.tsv $(REL_F_MCS)
-	$(call rel_judge,mc,$@,$(RD)/f-mch.tsv $(subst $(REL_SP),$(REL_COMMA),$(strip $(REL_F_MCS))))
+$(R)/relfull-mc.res: bench/reliability/judge.tcl $(RD)/f-mch/hold.tsv $(RD)/f-mcs/share.tsv
+	$(call rel_judge,mc,$@,$(RD)/f-mch/hold.tsv $(RD)/f-mcs/share.tsv)
 $(R)/relfull-noise.res: bench/reliability/judge.tcl $(RD)/f-noise-tt/noise.tsv $(RD)/f-noise-ss/noise.tsv
 	$(call rel_judge,noise,$@,$(RD)/f-noise-tt $(RD)/f-noise-ss)
 REL_FULL := $(R)/relfull-hold.res $(R)/relfull-steps.res $(R)/relfull-mc.res $(R)/relfull-noise.res
-REL_COMMA := ,
-REL_SP := $(subst ,, )
 .PHONY: reliability reliability-quick
 reliability: $(REL_FULL)
 	@mkdir -p $(B)/reports; { echo "# voltdom reliability, full length (make reliability; bench/reliability, docs/reliability.md)"; \

@@ -1,6 +1,7 @@
 # Shared parts of the reliability benches (hold, mismatch, noise): the dynamic cells among the netlists given,
-# instances, one ngspice session that loads the models once and repeats the analysis RUNS times with `reset`
-# (which draws new mismatch samples from the kit's AGAUSS parameters), and the parsed .meas values per run.
+# instances, ngspice sessions that load the models once and repeat the analysis RUNS times with `reset`
+# (which draws new mismatch samples from the kit's AGAUSS parameters), a circuit split into decks of at most 25
+# instances (rel::sessions), and the parsed .meas values per run.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. domino netlist.tcl]
 source [file join $here .. domino limits.tcl]
@@ -61,6 +62,34 @@ namespace eval rel {
             if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set cur [string tolower $k] $v }
         }
         if {$started} { lappend res $cur }
+        return $res
+    }
+    # A circuit as decks of at most maxinst instances (ngspice's cost grows faster than the instance count, as
+    # bench/domino found: charge-sharing decks of at most 25 instances). parts: one per instance, {body save ics t}:
+    # its lines (instance, sources, load, .meas), nodes to save, .ic entries, and the time it needs; `mkan T`
+    # returns {lines analysis} for a deck whose parts need up to T (the caller's analysis and any lines that
+    # depend on it). Decks are as even as possible, run one after another, each its own ngspice process (its own
+    # mismatch draws: ngspice seeds from the process id), named name, or name_0, name_1... Returns RUNS dicts (as
+    # `session`), each merged over the decks; a deck that failed leaves its values absent.
+    variable maxinst 25
+    proc sessions {outdir name corner temp head parts mkan {runs 1}} {
+        variable maxinst
+        set res [lrepeat $runs {}]
+        set n [llength $parts]
+        if {!$n} { return $res }
+        set nd [expr {($n + $maxinst - 1) / $maxinst}]
+        set per [expr {($n + $nd - 1) / $nd}]
+        for {set k 0} {$k < $nd} {incr k} {
+            set body $head; set save {}; set ics {}; set t 0
+            foreach p [lrange $parts [expr {$k * $per}] [expr {($k + 1) * $per - 1}]] {
+                lassign $p b s ic tp
+                append body $b; lappend save {*}$s; lappend ics {*}$ic; set t [expr {max($t, $tp)}]
+            }
+            if {[llength $ics]} { append body ".ic [join $ics]\n" }
+            lassign [{*}$mkan $t] extra an
+            set out [session $outdir [expr {$nd > 1 ? "${name}_$k" : $name}] $corner $temp $body$extra $an $runs [lsort -unique $save]]
+            for {set r 0} {$r < $runs} {incr r} { lset res $r [dict merge [lindex $res $r] [lindex $out $r]] }
+        }
         return $res
     }
     proc get {d k} { expr {[dict exists $d $k] ? [dict get $d $k] : ""} }

@@ -24,12 +24,13 @@ set phase [expr {1.0 / (2 * $lim(fmin))}]   ;# the evaluation phase at the state
 set phases [lmap P {2e-9 5e-9 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 1e-5 1e-4 1e-3 1e-2} { expr {$P <= $tstop ? $P : [continue]} }]
 set ip 0
 
-set body "Vdd vdd 0 $vdd\n"; set j 0; set cases {}; set ics {}; set save {}; set t1max 0
+# head: supply and the cell netlists; parts: one per instance (rel::sessions), {lines save ics t1}
+set head "Vdd vdd 0 $vdd\n"; set j 0; set cases {}; set parts {}
 foreach cell [rel::dynamic_cells $files] {
     lassign $cell f c dyn outs prims
     set name [dict get $c name]
     set sp $outdir/$name.sp; set fp [open $sp w]; puts $fp [dict get $c text]; close $fp
-    append body ".include $sp\n"
+    append head ".include $sp\n"
     # case list: {case node output words}; words: the short cycles' input words then the long phase's
     set cl {}
     foreach x $dyn o $outs {
@@ -42,11 +43,11 @@ foreach cell [rel::dynamic_cells $files] {
     foreach cs $cl {
         lassign $cs kind xs os words
         set L [expr {[llength $words] ? [llength $words] : 1}]
-        set t1 [expr {($L - 1) * $T + $T / 2}]; set t1max [expr {max($t1max, $t1)}]
+        set t1 [expr {($L - 1) * $T + $T / 2}]
         incr j
         for {set k 0} {$k < $copies} {incr k} {
             set tag h${j}_$k
-            append body [rel::inst $tag $c]
+            set body [rel::inst $tag $c]; set save {}; set ics {}
             set ck "0 0"
             for {set i 0} {$i < $L - 1} {incr i} {
                 set t0 [expr {$i * $T}]
@@ -79,19 +80,24 @@ foreach cell [rel::dynamic_cells $files] {
                 append body ".meas tran ${m}_ymax MAX v(${tag}_$o) FROM=[expr {$t1 + $lim(settle)}] TO=[expr {$t1 + $phase}]\n"
                 lappend cases [list $name $kind $x $o $m $t1 $k]
             }
+            lappend parts [list $body $save $ics $t1]
         }
     }
 }
-if {[llength $ics]} { append body ".ic [join $ics]\n" }
 # The long phase may take steps up to TMAX, but the short cycles and the charge-sharing hit need picoseconds:
-# a source with a corner every 10 ps until 10 ns into the long phase holds the step down there (ngspice stops
-# at every PWL corner). hold_check.tcl compares a run at TMAX with one at TMAX/10 (the steps stay accurate).
-if {![info exists env(HOLD_NOSTEPS)]} {
-set pts "0 0"
-for {set i 1} {$i < 100 * ($t1max + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
-append body "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n"
+# a source with a corner every 10 ps until 10 ns into the deck's latest long phase (t1max) holds the step down
+# there (ngspice stops at every PWL corner). The judge's steps part compares a run at TMAX with one at TMAX/10.
+proc hold_an {t1max} {
+    global env tstop tmax
+    set lines ""
+    if {![info exists env(HOLD_NOSTEPS)]} {
+        set pts "0 0"
+        for {set i 1} {$i < 100 * ($t1max + 10e-9) / 1e-9} {incr i} { append pts " [format %.2fn [expr {$i * 0.01}]] 0" }
+        set lines "Vsteps steps 0 PWL($pts)\nRsteps steps 0 1k\n"
+    }
+    return [list $lines "tran 1n [expr {$t1max + $tstop}] 0 $tmax"]
 }
-set runs_out [rel::session $outdir hold $corner $temp $body "tran 1n [expr {$t1max + $tstop}] 0 $tmax" $runs [lsort -unique $save]]
+set runs_out [rel::sessions $outdir hold $corner $temp $head $parts hold_an $runs]
 set fp [open $outdir/hold.tsv w]
 puts $fp "# cell case node output hold_s held xmin_phase vx_end ymax_phase v_end_of_run xmin_over:[join $phases ,] sample ($corner $vdd V $temp C, run [format %g $tstop] s, tmax [format %g $tmax] s)"
 set nrun 0

@@ -5,20 +5,24 @@
 # The glitched pin: a pull-down gate at the node's top level (next to the node), with a word whose output is low
 # and in which that one pin completes a path to the foot (switch level on the extracted netlist), so the whole
 # stack below is already conducting: the worst place. The glitch starts 0.5 ns into the evaluation phase, edges
-# of 50 ps, flat for its width. Search: ROUNDS sessions, each trying 3 heights inside every curve's interval.
+# of 50 ps, flat for its width. Search: ROUNDS rounds, each trying 3 heights inside every curve's interval.
 # Usage: tclsh noise.tcl CORNER VDD TEMP OUTDIR ROUNDS NETLIST...   (ROUNDS 0: try the stated limit only)  -> OUTDIR/noise.tsv:
 #   cell node pin width_s largest_passing_height_V first_failing_height_V
+# The word `kit` among the netlists adds the kit's nand4_1 curve (last), so make runs it once beside per-cell
+# sessions. Each round's circuit runs in decks of at most 25 instances (rel::sessions).
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv corner vdd temp outdir rounds
 set outdir [file normalize $outdir]; file mkdir $outdir
 set files [lrange $argv 5 end]
+set kit [expr {"kit" in $files}]
+set files [lsearch -all -inline -not -exact $files kit]
 set T 4e-9
 set widths {5e-11 1e-10 2e-10 5e-10 1e-9}
 set gl [expr {$lim(glitch) * $vdd}]
 set kitcell sky130_fd_sc_hd__nand4_1
 
 # The curves: {cell node pin output word c} per dynamic node; the kit cell as a curve of its own (c empty).
-set curves {}; set incs ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+set curves {}; set incs [expr {$kit ? ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n" : ""}]
 foreach cell [rel::dynamic_cells $files] {
     lassign $cell f c dyn outs prims
     set name [dict get $c name]
@@ -45,7 +49,7 @@ foreach cell [rel::dynamic_cells $files] {
         lappend curves [list $name $x [lindex $found 0] $o [lindex $found 1] $c $prims $outs]
     }
 }
-lappend curves [list $kitcell Y A Y -1 {} {} {}]
+if {$kit} { lappend curves [list $kitcell Y A Y -1 {} {} {}] }
 
 # a glitch PWL on the evaluation phase (clock rises at T/2), height h, flat width wd
 proc glitch {h wd} {
@@ -53,6 +57,7 @@ proc glitch {h wd} {
     set t0 [expr {$T / 2 + 0.5e-9}]
     return "PWL(0 0 $t0 0 [expr {$t0 + $tr}] $h [expr {$t0 + $tr + $wd}] $h [expr {$t0 + 2 * $tr + $wd}] 0)"
 }
+proc noise_an {t} { global T; return [list "" "tran 10p $T"] }
 # interval per curve and width: lo passes, hi fails (hi = VDD + 1 mV counts as "never fails")
 set iv {}
 foreach cv $curves { foreach wd $widths { dict set iv [lindex $cv 0],[lindex $cv 1],$wd [list 0.0 [expr {$vdd + 0.001}]] } }
@@ -60,7 +65,7 @@ foreach cv $curves { foreach wd $widths { dict set iv [lindex $cv 0],[lindex $cv
 set check [expr {$rounds == 0}]
 if {$check} { set rounds 1 }
 for {set r 0} {$r < $rounds} {incr r} {
-    set body "Vdd vdd 0 $vdd\n$incs"; set tests {}; set n 0
+    set parts {}; set tests {}; set n 0
     foreach cv $curves {
         lassign $cv name x p o w c prims outs
         foreach wd $widths {
@@ -70,6 +75,7 @@ for {set r 0} {$r < $rounds} {incr r} {
                 set h [expr {$check ? $lim(noise_h) * $vdd : $a + ($b1 - $a) * $i / 4.0}]
                 if {$r == 0 && $i == 3 && !$check} { set h $vdd }   ;# the first round also tries a full-swing glitch
                 set tag n[incr n]
+                set body ""
                 if {$c eq ""} {
                     # kit nand4_1: A B C D VGND VNB VPB VPWR Y
                     append body "X$tag ${tag}_A vdd vdd vdd 0 0 vdd vdd ${tag}_Y $name\nV${tag}_A ${tag}_A 0 [glitch $h $wd]\n"
@@ -86,10 +92,11 @@ for {set r 0} {$r < $rounds} {incr r} {
                     append body ".meas tran ${tag}_y MAX v(${tag}_$o) FROM=[expr {$T / 2}] TO=[expr {$T - $tr}]\n"
                 }
                 lappend tests [list $name $x $wd $h $tag [expr {$c eq ""}]]
+                lappend parts [list $body {} {} 0]
             }
         }
     }
-    set out [lindex [rel::session $outdir noise_r$r [regsub {_mm$} $corner {}] $temp $body "tran 10p $T"] 0]
+    set out [lindex [rel::sessions $outdir noise_r$r [regsub {_mm$} $corner {}] $temp "Vdd vdd 0 $vdd\n$incs" $parts noise_an] 0]
     foreach t $tests {
         lassign $t name x wd h tag kit
         set y [rel::get $out [string tolower ${tag}_y]]

@@ -15,10 +15,38 @@ Decap and supply droop: docs/droop.md.
 | input noise | the stated limit tried at tt 1.80 V 25 C | curves at tt 1.80 V 25 C and ss 1.60 V 100 C, 4 search rounds |
 | decap (docs/droop.md) | the figure and no decap, one row | sweep 0..8 per stage, every macro's row; each macro's decap |
 
-Cost (2026-12-16, shared machine, load 20+): the reduced checks take 162 s on 2 cores (`taskset -c 0,1 make -j2
-reliability-quick` from clean bench folders); the full run 68 min at -j2 (`make -j2 reliability`; the XC mismatch
-hold sessions, 33 min each, dominate). Results: `$(B)/results/rel-*.res` (test), `$(B)/results/relfull-*.res` and `$(B)/reports/reliability.md` (full);
+Results: `$(B)/results/rel-*.res` (test), `$(B)/results/relfull-*.res` and `$(B)/reports/reliability.md` (full);
 `reports/cells.md` carries each cell's hold time, lowest clock and mismatch-worst droop.
+
+### How it runs (`mk/reliability.mk`)
+
+One make target per bench x cell: `$(B)/rel/<bench>/<cell>/{hold,share,noise}.tsv` (bench `q-hold`, `q-hold-fine`,
+`q-mc-hold`, `q-mc-share`, `q-noise` for `make test`; `f-hold-<corner>`, `f-hold-fine`, `f-mch`, `f-mcs`,
+`f-noise-tt`, `f-noise-ss` for `make reliability`), the kit's nand4_1 of the noise bench as a target `kit` of its
+own. Inside a target the bench runs the cell's circuit as decks of at most 25 instances (`rel::sessions` in
+`common.tcl`, one after another, each deck loading the models once): ngspice's cost grows faster than the instance
+count, as `bench/domino` found (its charge-sharing decks hold at most 25 instances). The cells' tab files are joined,
+header line first, into `$(B)/rel/<bench>/*.tsv`, the files the judge reads as before; a cell whose file is missing
+or has no rows leaves no joined file, so the judge reports a FAIL (the part is named in `$(B)/log/rel-join-<bench>.log`).
+Progress lines count every session: `[k/81] reliability ...` in `make test` (16 cells, the 15 dynamic cells found and
+the cut-keeper copy, x 4 benches, 15 for the droop bench, the kit and the row droop), `[k/164] reliability full ...` in `make reliability`.
+
+Same corners, lengths, steps, sample counts (copies x runs per case) and limits as the one-circuit sessions they
+replace. What changes: mismatch samples are other random draws (every deck is its own ngspice process, seeded by its
+process id: four copies of one deck started at once drew four different values), so mismatch numbers differ by
+sampling only; and ngspice's time-step control now sees one cell's circuit instead of all of them, which moves
+nominal numbers slightly. Measured on `make test`'s hold runs at sf (50 cases, both step sizes) against the
+one-circuit run: every hold time equal to 0.1 % except xcdmaj3_1's float case X (3.06 us before, 2.97 us / 2.96 us
+now at 10 us / 1 us largest step; 3.10 us at 0.1 us), the judged node voltages within 1.3 mV, the noise file
+identical line for line, the same 78 result lines, all PASS.
+
+Cost (2026-12-16, shared 8-core machine, load 11 to 16 from other jobs; cells built, `$(B)/rel` empty, `/usr/bin/time
+-f '%e s wall %U+%S cpu' make -j3 $B/results/rel-hold.res $B/results/rel-steps.res $B/results/rel-mc.res
+$B/results/rel-noise.res`): one circuit per bench (16 cells) 1062 s wall, 1847+13 s CPU (its sessions: mismatch
+charge sharing 852 s, mismatch hold 679 s, hold 212 s and 208 s, noise 150 s); one target per bench x cell 450 s
+wall, 1169+30 s CPU (the longest: mismatch hold of xcdmaj3_1, 27 instances in two decks, 131 s; most targets 7 to
+30 s, of which about 8 s is ngspice loading the kit's models: an empty deck at sf takes 7.9 s). The full run has not been timed since the split (68 min at -j2 with the
+4 cells of the table below, one circuit per bench).
 
 ## Hold run to failure (`hold.tcl`)
 
@@ -43,10 +71,11 @@ hold sessions, 33 min each, dominate). Results: `$(B)/results/rel-*.res` (test),
 ## Mismatch (`hold.tcl`, `share_mc.tcl` on the kit's `*_mm` corners)
 
 The kit's `sky130.lib.spice` corners `tt_mm`, `ss_mm`, `sf_mm`, ... set `MC_MM_SWITCH=1`: every transistor instance
-draws its own threshold shift (`AGAUSS`, scaled by 1/sqrt(W L)) when the circuit is set up. A session loads the models
-once, instantiates COPIES copies of each case (each its own draw) and repeats the analysis RUNS times with `reset`
-between (a reset draws new values; checked: a three-transistor deck gave different currents per instance and per
-reset). Hold runs at sf_mm (the nominal corner with the shortest hold), droop at ss_mm 1.60 V 100 C (the function
+draws its own threshold shift (`AGAUSS`, scaled by 1/sqrt(W L)) when the circuit is set up. Each deck (at most 25
+instances of one cell, see above) loads the models once, holds its share of the COPIES copies of each case (each
+instance its own draw) and repeats the analysis RUNS times with `reset` between (a reset draws new values; checked: a
+three-transistor deck gave different currents per instance and per reset); decks are separate processes with their
+own seeds. Hold runs at sf_mm (the nominal corner with the shortest hold), droop at ss_mm 1.60 V 100 C (the function
 bench's slow corner). Judged: charge-sharing droop mean + 3 sigma under 25 % of VDD and output glitch mean + 3 sigma
 under 10 %; hold: the node's minimum over evaluation phases of 2 ns .. 100 us per sample, the longest phase whose
 mean - 3 sigma stays above hold_thr gives the cell's lowest clock at 3 sigma, which must be at or below the stated
