@@ -44,7 +44,13 @@ namespace eval rel {
         append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n$body"
         # one thread: make's -j gives each session one core
         set th [expr {[info exists env(NGSPICE_THREADS)] ? $env(NGSPICE_THREADS) : 1}]
-        append deck ".options num_threads=$th\n.control\nset noaskquit\n"
+        append deck ".options num_threads=$th\n"
+        # a single run draws its mismatch samples from a fixed seed, so make test's reduced mismatch checks give the same
+        # samples on every machine and run (ngspice seeds from the process id otherwise: the 3-sample hold check of
+        # xcnand4_1 passed in one run and failed in the next). Several runs keep the process-id seed: `reset` re-reads
+        # .options, so a fixed seed would draw the same samples in every run.
+        if {$runs == 1} { append deck ".options seed=1\n" }
+        append deck ".control\nset noaskquit\n"
         if {[llength $save]} { append deck "save [join $save]\n" }
         for {set k 0} {$k < $runs} {incr k} {
             if {$k} { append deck "destroy all\nreset\n" }

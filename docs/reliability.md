@@ -48,6 +48,12 @@ wall, 1169+30 s CPU (the longest: mismatch hold of xcdmaj3_1, 27 instances in tw
 30 s, of which about 8 s is ngspice loading the kit's models: an empty deck at sf takes 7.9 s). The full run has not been timed since the split (68 min at -j2 with the
 4 cells of the table below, one circuit per bench).
 
+Mismatch draws: a session of one run (all of `make test`'s reduced mismatch checks) draws from a fixed seed
+(`.options seed=1`, bench/reliability/common.tcl), so the reduced checks see the same samples on every run; before,
+ngspice seeded from the process id and the 3-sample hold check of xcnand4_1 passed in one fresh-clone run (3 sigma held
+50 ns) and failed in the next (20 ns). Seed 1 was the only one tried. The full runs (several runs per session, `reset`
+between them) keep the process-id seed: a fixed seed would repeat the same samples in every run.
+
 ## Hold run to failure (`hold.tcl`)
 
 - **Rail case** (every node): one short cycle discharges the inner stack nodes, then the long evaluation phase opens
