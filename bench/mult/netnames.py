@@ -13,10 +13,10 @@ import sys
 
 
 def nets(verilog):
-    """net -> [inst.pin] of a structural Verilog netlist (OpenROAD's write_verilog)."""
+    """net -> [inst.pin] of a structural Verilog netlist of kit or voltdom cells (OpenROAD's write_verilog)."""
     text = open(verilog).read()
     out = {}
-    for m in re.finditer(r'^\s*(sky130_\w+)\s+(\S+)\s*\((.*?)\);', text, re.S | re.M):
+    for m in re.finditer(r'^\s*((?:sky130_|voltdom__)\w+)\s+(\S+)\s*\((.*?)\);', text, re.S | re.M):
         inst = m.group(2).lstrip('\\')
         for p in re.finditer(r'\.(\w+)\(\s*([^)]*?)\s*\)', m.group(3)):
             if p.group(2):

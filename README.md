@@ -136,14 +136,16 @@ pattern, fmax in the worst pattern's session, fast settings checked within 1 % o
 `make measure-accuracy`; `docs/energy.md`). The decap droop bench (`make droop`, 10 ohm supply) finds 0.5 % VDD
 with or without the macro's decap.
 
-`make test` runs in stages, one after the other, each with make's own -j: build, cell-checks, damage, sims, then
-one stage per `mk/*.mk` fragment holding that fragment's results (macros, liberty, kit_xor, block, energy, then any
-new fragment by name), then `other`; it writes each stage's wall and CPU time to `reports/ci-times.md`.
+`make test` runs every check in one make -j (`scripts/ci_times.sh`): the stages (build, then one per `mk/*.mk`
+fragment holding that fragment's results, the longest first: wallace4, route, reliability, liberty, ..., then
+cell-checks, damage, sims, other) start in that order and overlap, so a stage's long single job (the multiplier's
+routing, a random block) no longer leaves the other cores idle. Every recipe line is timed (`scripts/timed_sh.sh`) and
+`reports/ci-times.md` gives each stage's CPU time and the whole run's wall and CPU time.
 Every ngspice session is a make target of its own (Liberty: one per cell and corner; sims: one per corner; domino:
 seven; energy: tt, ss, droop), with one OpenMP thread (`NGSPICE_THREADS`, default 1), so `make -jN` never runs more
 than N sessions. Every unit of a long step prints a line with a count as it finishes, e.g.
 `[7/18] liberty ss voltdom__xcnand4_1 41 s`, `[4/9] energy tt xcbad_random capture FAIL (damaged copy: must fail),
-300.13 fJ/op; session 101 s`, and a line per finished stage (`[6/10] stage liberty 178 s (CPU 297 s)`).
+300.13 fJ/op; session 101 s`, and at the end one line for the run (`[stages] ... in one make: W s wall, CPU C s`).
 `.ci/run` first prints `UNMET.md` when the root holds one; its last line stays "N passed, N failed".
 
 ## Times (measured 2026-12-16 on an 8-core machine shared with other jobs; 2 cores by `taskset -c 0,1`)
