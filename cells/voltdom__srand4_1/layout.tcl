@@ -13,10 +13,10 @@ set wb [expr {$footed ? $fw : $pw}]
 vd::li $col0 [sr::g [expr {0.28 + $wb / 2.0}]] $col0 0
 # X column (right end) to the X trunk: on the low met1 track from the pFET X column, below the input pads
 # (no met1 above y=0.60 in the pull-down row, so every input pin has router access)
-set xcol [sr::g [expr {$col0 + 0.44 * [llength $gates]}]]
+set xcol [lindex [sr::pd_cols [llength $gates]] end]
 set lt [sr::get lowtrack]
 vd::mcon $xcol $lt
 sr::xlow $lt $xcol
-foreach {n x y} $pins { sr::padpin $n $x $y input signal }
+sr::inpins $pins
 sr::pins
 vd::finish "CORE"

@@ -13,9 +13,10 @@ set off [expr {$footed ? 1 : 0}]
 set fcols {}; set xcols {}
 set pins [sr::pulldown_row $col0 $gates {A B C D}]
 # contact columns after the foot alternate F, X, F, X, F
-for {set j 0} {$j <= 4} {incr j} {
-    set c [sr::g [expr {$col0 + 0.44 * ($j + $off)}]]
+set j 0
+foreach c [lrange [sr::pd_cols [llength $gates]] $off end] {
     if {$j % 2 == 0} { lappend fcols $c } else { lappend xcols $c }
+    incr j
 }
 set wb [expr {$footed ? $fw : $pw}]
 if {$footed} {
@@ -31,14 +32,13 @@ if {$footed} {
 # pin has router access)
 # (footless: the F columns go to VGND on li, so X takes the low track and stays clear of the CLK pad)
 set xm [expr {$footed ? 0.885 : $lt}]
-foreach c $xcols { vd::mcon $c $xm }
+set raised {}
+foreach c $xcols { vd::mcon $c $xm; lappend raised $c $xm }
 sr::xlow $xm [lindex $xcols end]
-foreach {n x y} $pins { sr::padpin $n $x $y input signal }
+# (the input pins beside the X columns start above their mcons' li)
+sr::inpins $pins $raised
 sr::pins
-# the X track passes under the CLK pin: the foot's gate pad li goes up 0.35 um so the CLK pin keeps room
-# for a router's met1 pad above it
-if {$footed} {
-    set xf [sr::g [expr {$col0 + 0.22}]]; set Lm [sr::get Lmid]
-    vd::li $xf $Lm $xf [sr::g [expr {$Lm + 0.165 + 0.35 - 0.085}]]
-}
+# the X track passes under the CLK pin: the foot's gate pad li goes up (sr::footstub) so the CLK pin keeps
+# room for a router's met1 pad above it
+if {$footed} { sr::footstub }
 vd::finish "CORE"

@@ -57,8 +57,21 @@ namespace eval sr {
         set px [g [expr {$xp + 0.22}]]
         foreach n {c0 kx xc xp px} { dict set d $n [set $n] }
         dict set d c2 [g [expr {$px + 0.22}]]
-        # first pull-down column: its diffusion clears the clock pad (licon.14, poly.4)
-        dict set d col0 [g [expr {$px + 0.42}]]
+        # Pull-down row (drive 1, sr::pd_x): every input gate and its pin on a vertical routing track of li1 and
+        # met2 (x = 0.23 + 0.46 k in the cell: cells sit on the 0.46 site grid and are whole sites wide), one track
+        # apart, so a router's via1 over a pin sits on a met2 track (an off-track via1 blocks two; at the 0.44
+        # shared-column pitch the pins drifted off the tracks, docs/block.md). The first input sits on the first
+        # track right of the front section: footed, the foot is 0.44 left of it (one shared column) and at least
+        # 0.34 right of the precharge gate, so its gate contact keeps licon.2 (0.17) from the CLK pad's and their li
+        # pads leave no notch under li.3 (its poly pad is joined to the CLK pad's: closer than 0.48 they would break
+        # poly.2); footless, the first input's pin keeps li.3 (0.17) from the CLK pin's li stub.
+        set tp [vd::tmpl site_width]
+        dict set d pd_pitch $tp
+        set in0min [expr {[dict get $d footed] ? $px + 0.34 + 0.44 : $px + 0.255 + 0.17 + 0.085}]
+        set in0 [g [expr {$tp / 2.0 + $tp * ceil(($in0min - $tp / 2.0) / $tp - 1e-6)}]]
+        dict set d in0 $in0
+        # first pull-down column (VGND): 0.22 left of the first gate (the foot, or the first input when footless)
+        dict set d col0 [g [expr {$in0 - 0.22 - ([dict get $d footed] ? 0.44 : 0.0)}]]
         if {$drive > 1} { fold_setup }
         return $d
     }
@@ -131,20 +144,56 @@ namespace eval sr {
         return [get col0]
     }
 
-    # Sites needed when the pull-down row has ncol contact columns after col0 (right-most column at
-    # col0 + 0.44*ncol); keeps every diffusion 0.135 from the right edge.
-    # The pull-down row from column col0: the clocked foot (gate CLK) and the input gates in drawing order,
-    # at 0.44 um pitch sharing contact columns; input pads alternate between two heights, the first beside
-    # the foot pad high (low when footless). order lists the inputs in that alternation. Returns the
-    # input pads as {name x y ...} for sr::padpin.
+    # Gate x of a pull-down row of n gates (the foot first when footed): the first input on its track (in0), the
+    # foot 0.44 left of it, the inputs one track (pd_pitch, 0.46) apart.
+    proc pd_x {n} {
+        set footed [get footed]; set xs {}
+        if {$footed} { lappend xs [g [expr {[get in0] - 0.44}]] }
+        for {set i 0} {$i < $n - $footed} {incr i} { lappend xs [g [expr {[get in0] + [get pd_pitch] * $i}]] }
+        return $xs
+    }
+    # Contact column x of that row (n + 1 columns, col0 first): 0.22 outside the end gates, halfway between two
+    # gates. Two inputs 0.46 apart bring their generated contact columns 0.02 apart: the diffusion contact merges
+    # into one 0.19 wide column, which Magic writes as one 0.17 licon cut (licon.1), 0.06 from either gate (licon.11
+    # asks 0.055); the foot and the first input share one column exactly (0.44).
+    proc pd_cols {n} {
+        set xs [pd_x $n]
+        set cols [list [g [expr {[lindex $xs 0] - 0.22}]]]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] { lappend cols [g [expr {($a + $b) / 2.0}]] }
+        lappend cols [g [expr {[lindex $xs end] + 0.22}]]
+        return $cols
+    }
+    # X on a met1 track at y (0.885) passes under the CLK pin: the foot's gate pad li goes up 0.35 um so the CLK pin
+    # has room for a router's mcon and met1 pad above that track (the met1 track at 1.19 keeps m1.2 from it). Less
+    # when the foot sits within 0.34 of the precharge's VPWR column (c2): its li keeps li.3 below that column's li
+    # (the pFET contact li starts 0.02 below its diffusion).
+    proc footstub {} {
+        set xf [lindex [pd_x 1] 0]; set Lm [get Lmid]
+        set top [expr {$Lm + 0.165 + 0.35}]
+        if {abs($xf - [get c2]) < 0.34 - 1e-9} { set top [expr {min($top, 2.10 - [get pre_w] - 0.02 - 0.17)}] }
+        vd::li $xf $Lm $xf [g [expr {$top - 0.085}]]
+    }
+    # Sites needed for a row of n gates: its last diffusion 0.135 from the right edge (diff/tap.3 across abutment).
+    proc sites {n} {
+        set xr [expr {[lindex [pd_cols $n] end] + 0.145 + 0.135}]
+        return [expr {int(ceil($xr / [vd::tmpl site_width] - 1e-6))}]
+    }
+    # The pull-down row from column col0 (sr::pd_x): the clocked foot (gate CLK) and the input gates in drawing
+    # order, sharing contact columns; input pads alternate between two heights (neighbouring pads 0.46 apart
+    # would be 0.19 apart at one height, poly.2 asks 0.21), the first beside the foot pad high (low when
+    # footless). order lists the inputs in that alternation. Returns the input pads as {name x y ...} for
+    # sr::inpins.
     proc pulldown_row {col0 gates order} {
-        set footed [get footed]; set pins {}; set i 0
-        foreach gname $gates {
-            set x [g [expr {$col0 + 0.22 + 0.44 * $i}]]
+        set footed [get footed]; set pins {}
+        if {abs($col0 - [get col0]) > 1e-9} { vd::fail col0 "$col0 is not the row's first column [get col0]" }
+        foreach gname $gates x [pd_x [llength $gates]] {
             if {$gname eq "CLK"} {
                 vd::nmos $x 0.28 [get foot_w]
                 npad $x [get foot_w] [get Lmid]
                 vd::li [get px] [get Lmid] $x [get Lmid]
+                # the foot's pad joins the CLK pad in poly too, over the pads' full height: it may sit closer to
+                # it than poly.2 (0.21) allows, and a narrower bridge would leave notches under poly.2
+                vd::rect poly [get px] [g [expr {[get Lmid] - 0.165}]] $x [g [expr {[get Lmid] + 0.165}]]
             } else {
                 vd::nmos $x 0.28 [get pd_w]
                 set k [lsearch $order $gname]
@@ -152,15 +201,26 @@ namespace eval sr {
                 npad $x [get pd_w] $y
                 lappend pins $gname $x $y
             }
-            incr i
         }
         return $pins
     }
-
-    proc sites {ncol} {
-        set xr [expr {[get col0] + 0.44 * $ncol + 0.145 + 0.135}]
-        return [expr {int(ceil($xr / [vd::tmpl site_width] - 1e-6))}]
+    # Input pins of a pull-down row (pads from sr::pulldown_row): each pad's li carried over the band from y 1.105
+    # to the high pad's top (2.09), the same for every input whatever its pad level, so every pin covers the mcons
+    # of the met1 tracks at y 1.19, 1.53 and 1.87 (0.17 + 0.34 k; ct.4: li encloses mcon) and a router can land
+    # neighbouring pins at different heights (as the xc inputs, docs/block.md). raised: {x y ...} of mcons the
+    # cell puts on contact columns above the diffusion (li top y + 0.165): a pin beside one (0.23 away, its li
+    # 0.06 from the column's) starts 0.17 above that li (li.3), so it loses the 1.19 track.
+    proc inpins {pins {raised {}}} {
+        set top [g [expr {[get hi] + 0.165}]]
+        foreach {name x y} $pins {
+            set bot 1.105
+            foreach {cx cy} $raised {
+                if {abs($cx - $x) < [get pd_pitch] - 1e-9} { set bot [expr {max($bot, $cy + 0.165 + 0.17)}] }
+            }
+            vd::pin $name locali [g [expr {$x - 0.085}]] [g $bot] [g [expr {$x + 0.085}]] $top input signal
+        }
     }
+
     # Pins shared by both cells (Y on the inverter's Y column, CLK on the precharge gate pad).
     proc pins {{out Y}} {
         vd::pin $out locali 0.825 0.5 0.995 1.9 output signal
@@ -173,11 +233,10 @@ namespace eval sr {
 
 # --- dual-rail pairs (cells/voltdom__srd*): two single-rail gates in one cell, the second drawn mirrored ---
 namespace eval sr {
-    # Sites of a dual-rail cell whose two pull-down rows have ncol contact columns after col0 each: the
-    # second rail is the first mirrored about the cell's middle, their last diffusions 0.27 apart (diff/tap.3)
-    # or more.
-    proc pair_sites {ncol} {
-        set xr [expr {[get col0] + 0.44 * $ncol + 0.145}]
+    # Sites of a dual-rail cell whose two pull-down rows have n gates each (sr::pd_cols): the second rail is
+    # the first mirrored about the cell's middle, their last diffusions 0.27 apart (diff/tap.3) or more.
+    proc pair_sites {n} {
+        set xr [expr {[lindex [pd_cols $n] end] + 0.145}]
         return [expr {int(ceil((2 * $xr + 0.27) / [vd::tmpl site_width] - 1e-6))}]
     }
     # Draw what follows as the second rail: mirrored about the cell's middle (x -> width - x).

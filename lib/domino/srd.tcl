@@ -28,9 +28,10 @@ namespace eval srd {
         vd::li $col0 [sr::g [expr {0.28 + $wb / 2.0}]] $col0 0
         set xs {}; array set at {}
         set j 0
+        set pcols [sr::pd_cols [llength $gates]]
         foreach n $cols {
             incr j
-            set c [sr::g [expr {$col0 + 0.44 * $j}]]
+            set c [lindex $pcols $j]
             if {$n eq "VGND"} { vd::li $c [sr::g [expr {0.28 + $pw / 2.0}]] $c 0; continue }
             lappend at($n) $c
         }
@@ -46,14 +47,12 @@ namespace eval srd {
         set xm [expr {$low eq "free" ? $lt : 0.885}]
         vd::mcon $at(X) $xm
         sr::xlow $xm $at(X)
-        foreach {n x y} $pins { sr::padpin $n $x $y input signal }
+        # (X on 0.885: the input pins beside its column start above its mcon's li)
+        sr::inpins $pins [expr {$xm != $lt ? [list $at(X) $xm] : {}}]
         sr::pins
-        # X on 0.885 passes under the CLK pin: the foot's gate pad li goes up 0.35 um so CLK keeps router room above
-        # that track (as voltdom__sror4_1)
-        if {$footed && $xm != $lt} {
-            set xf [sr::g [expr {$col0 + 0.22}]]; set Lm [sr::get Lmid]
-            vd::li $xf $Lm $xf [sr::g [expr {$Lm + 0.165 + 0.35 - 0.085}]]
-        }
+        # X on 0.885 passes under the CLK pin: the foot's gate pad li goes up (sr::footstub) so CLK keeps router room
+        # above that track (as voltdom__sror4_1)
+        if {$footed && $xm != $lt} { sr::footstub }
         vd::finish "CORE"
     }
 }

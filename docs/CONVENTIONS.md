@@ -8,7 +8,10 @@
   Keep every diffusion >= 0.135 um from the left/right cell edge (diff/tap.3 across abutment).
 - Transistors: only `vd::nmos xc ybottom w ?l?` / `vd::pmos xc ytop w ?l?` (kit generator, flattened).
   A generated device is 0.29 (contact column) + L + 0.29 wide; diffusion contact centres at xc +- (L/2 + 0.145).
-  Two devices sharing a contact column sit `vd::gate_pitch` = 0.44 um apart (series stacks, parallel fingers).
+  Two devices sharing a contact column sit `vd::gate_pitch` = 0.44 um apart (series stacks, parallel fingers), or one
+  routing track (0.46) apart when their gates carry input pins that should sit on the li1/met2 tracks (x = 0.23 + 0.46 k;
+  the SR _1 pull-down rows, `sr::pd_x`): their generated contact columns then merge into one 0.19 wide contact that Magic
+  writes as one licon.
   The generator puts li1 (0.17 wide) over each diffusion contact column; wire to it with `vd::li`.
 - Wiring: `vd::rect layer x1 y1 x2 y2`, `vd::li x y x y ...`, `vd::m1 ...`, `vd::polycon x y ?v|h?` (poly+licon+li pad),
   `vd::mcon x y`, `vd::tap n|p x y h`, `vd::pin NAME layer x1 y1 x2 y2 class use` (class input/output/inout, use signal/power/ground/clock),

@@ -19,11 +19,17 @@ Single-Rail Domino AND4 (SR-Domino, reference paper section 2, fig. 1 b): `Y = A
   Drives: voltdom__srand4_2 and _4 are this circuit folded into 2 and 4 fingers (lib/domino/sr_fold.tcl).
 - Layout (left to right): the output inverter (gate pad left, Y column = Y pin), then keeper | X | precharge in one
   pFET diffusion with their gate pads underneath (no nFETs there), then the nFET row VGND | foot | n4 | D | n3 | C | n2 | B | n1 | A | X
-  with no pFETs above it, so the input pads alternate between two heights (1.385 / 1.925). The shared part is
+  with no pFETs above it. The input gates sit one routing track apart (0.46, `sr::pd_x`): D C B A at x 3.45, 3.91,
+  4.37, 4.83, on the li1/met2 tracks x = 0.23 + 0.46 k, the foot 0.44 left of the first (its pad joined to the
+  CLK pad in poly as well as li); two neighbouring inputs share one merged contact column (0.19 wide, one
+  licon cut). The input pads alternate between two heights (1.385 / 1.925: 0.46 apart at one height their poly
+  pads would break poly.2). The shared part is
   drawn by `lib/domino/sr.tcl` (shared by every SR cell). X runs on met1 from the inverter gate up to y=1.80 over the front section (labelled `X` there, `vd::node`, so netlists and benches name it), down the pFET X column and along the low track y=0.53 to the X column at the right end of the nFET row: no met1 above y=0.60 in the pull-down row.
 - Pins on li1: A B C D (input), CLK (input, use clock) on the precharge gate pad, Y (output).
-  Router access (tile::access: mcon + 0.29 x 0.32 met1 pad 0.14 from every other met1): every signal pin has one;
-  the input pads at the high level (1.925) carry their li pin 0.20 um further down, clear of the VPWR rail.
+  Every input pin is a li1 strip on its track from y 1.105 to 2.09 whatever its pad's level
+  (`sr::inpins`), so it covers the mcons of the met1 tracks at 1.19, 1.53 and 1.87 and neighbouring pins can be
+  reached at different heights (before, at the 0.44 gate pitch, the pins sat off the met2 tracks and each covered
+  one met1 track height).
 - Checks run: Magic full DRC between taps 0, KLayout deck 0, netgen LVS against the hand schematic: match uniquely,
   no property errors. Magic DRC, KLayout DRC and LVS also pass (in a scratch copy) for sr_keeper_w/sr_keeper_l
   0.42/{0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.64 0.8 1.0}, 0.64/0.15, 0.64/1.0, 0.5/0.3, 0.55/0.6 (the last four split).

@@ -12,7 +12,10 @@ single-rail cells (docs/multiplier.md: why the two rails are two cells and not o
 - Layout: `lib/domino/srd.tcl` (`srd::rail`): the front of lib/domino/sr.tcl (inverter, keeper, precharge) and one
   pull-down strip VGND | foot | F | C | X | A | n | B | F (F on the low met1 track); X on met1 from the pFET X column along the low track (0.53) or, when that holds a joined node,
   along 0.885, as voltdom__sror4_1. No met1 above y 1.03 in the pull-down row and no met2: every input pad is the
-  router's (input pads alternate between 1.385 and 1.925).
+  router's. The input gates sit one routing track (0.46) apart on the li1/met2 tracks x = 0.23 + 0.46 k from 3.45
+  (`sr::pd_x`; two neighbouring inputs share one merged contact column), their pads alternate between 1.385 and
+  1.925, and every input pin is a li1 strip on its track from y 1.105 (1.22 beside the X column when X is on 0.885)
+  to 2.09 whatever its pad's level (`sr::inpins`), so it covers two or three met1 track heights (1.19, 1.53, 1.87).
 - Pins on li1: inputs, CLK (clock) on the precharge gate pad, Y.
 - Hand schematic `voltdom__srdao21_1.spice` (footed, size placeholders), Verilog model `voltdom__srdao21_1.v`.
 - Checks (`make test`): Magic drc(full) and the kit deck between taps, LVS against the schematic, OpenROAD pin access, the
