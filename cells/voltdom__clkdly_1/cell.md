@@ -43,5 +43,10 @@ access: all pass (2026-12-16). In the four chain macros (hold buffer, delay cell
 SPEC lists domino, dff, const and phys cells); see docs/clocking.md.
 
 ## Pin access (OpenROAD)
-Access points OpenROAD's router finds on each pin, the cell alone on a row (scripts/pin_access_drt.tcl, check
-access-voltdom__clkdly_1: at least 2 per pin): A 3, X 4.
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__clkdly_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| A | CLOCK | 3 | li1 0.460,1.190; li1 0.575,1.190; li1 0.690,1.190 |
+| X | CLOCK | 4 | li1 2.530,1.530; li1 2.530,1.870; li1 2.530,0.510; li1 2.530,0.850 |

@@ -20,3 +20,14 @@ single-rail cells (docs/multiplier.md: why the two rails are two cells and not o
 - Hand schematic `voltdom__srdand2_1.spice` (footed, size placeholders), Verilog model `voltdom__srdand2_1.v`.
 - Checks (`make test`): Magic drc(full) and the kit deck between taps, LVS against the schematic, OpenROAD pin access, the
   domino benches (function and charge sharing at tt and ss, hold at ff and tt) on the extraction, abutment, Liberty.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__srdand2_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| B | SIGNAL | 3 | li1 3.450,1.190; li1 3.450,1.530; li1 3.450,1.870 |
+| A | SIGNAL | 3 | li1 3.910,1.190; li1 3.910,1.530; li1 3.910,1.870 |
+| Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
+| CLK | CLOCK | 6 | li1 2.760,1.065; li1 2.990,1.020; li1 2.990,1.065; li1 2.990,1.190; li1 3.010,1.020; li1 3.010,1.190 |

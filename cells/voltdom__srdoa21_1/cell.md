@@ -20,3 +20,15 @@ single-rail cells (docs/multiplier.md: why the two rails are two cells and not o
 - Hand schematic `voltdom__srdoa21_1.spice` (footed, size placeholders), Verilog model `voltdom__srdoa21_1.v`.
 - Checks (`make test`): Magic drc(full) and the kit deck between taps, LVS against the schematic, OpenROAD pin access, the
   domino benches (function and charge sharing at tt and ss, hold at ff and tt) on the extraction, abutment, Liberty.
+
+## Pin access (OpenROAD)
+Access points OpenROAD's router finds on each pin, the cell alone on a row, signals met1-met5
+(scripts/pin_access_drt.tcl, check access-voltdom__srdoa21_1: at least 2 per pin):
+
+| pin | use | access points | first points (layer x,y, um) |
+|---|---|---|---|
+| C | SIGNAL | 4 | li1 3.450,1.360; li1 3.450,1.530; li1 3.450,1.700; li1 3.450,1.870 |
+| A | SIGNAL | 4 | li1 3.910,1.360; li1 3.910,1.530; li1 3.910,1.700; li1 3.910,1.870 |
+| B | SIGNAL | 4 | li1 4.370,1.360; li1 4.370,1.530; li1 4.370,1.700; li1 4.370,1.870 |
+| Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
+| CLK | CLOCK | 2 | li1 3.010,1.360; li1 3.010,1.405 |

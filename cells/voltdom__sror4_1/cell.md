@@ -8,8 +8,9 @@ Single-Rail Domino OR4 (SR-Domino, reference paper section 2, fig. 1 b): `Y = A|
 - Devices (9; sizes of `tech/domino.tcl`: keeper `sr_keeper_w`/`sr_keeper_l` = 0.42/0.60, all others W=0.42 L=0.15):
   precharge pFET (gate CLK), keeper pFET (gate Y, source VPWR, drain X), pull-down A, B, C, D in parallel from X to the foot node F, foot nFET (gate CLK; left out when `footed` is 0, 8 devices),
   output inverter X -> Y.
-- Size: 12 sites, 5.52 x 2.38 um with the keeper 0.42/0.60 (keeper_l up to 0.64 fits 12 sites, 0.8..1.0 need 13;
-  a keeper wider than pre_w splits the keeper and precharge diffusions and adds a site; one site less footless).
+- Size: 12 sites, 5.52 x 2.38 um with the keeper 0.42/0.60 (keeper_l 0.15..0.2 fits 11 sites, up to 0.64 12, 0.8..1.0
+  13; a keeper wider than pre_w splits the keeper and precharge diffusions: 13 sites at 0.64/0.15 and 0.5/0.3, 14 at
+  0.55/0.6, 0.66/0.6 and 0.64/1.0; footless also 12, as its first input sits on the same track, 3.45).
 - Sizes come from `vd::dsize` (sr_keeper_w, sr_keeper_l, pre_w, foot_w, pd_w, inv_n_w, inv_p_w, footed); the layout
   refuses, with a named parameter, nFETs above 0.51, pFETs above 0.66 and foot_w != pd_w (they share a contact column).
   When sr_keeper_w != pre_w the keeper and the precharge pFET get separate diffusions 0.27 apart, their X columns joined on li.
@@ -33,7 +34,8 @@ Single-Rail Domino OR4 (SR-Domino, reference paper section 2, fig. 1 b): `Y = A|
   one met1 track height).
 - Checks run: Magic full DRC between taps 0, KLayout deck 0, netgen LVS against the hand schematic: match uniquely,
   no property errors. Magic DRC, KLayout DRC and LVS also pass (in a scratch copy) for sr_keeper_w/sr_keeper_l
-  0.42/{0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.64 0.8 1.0}, 0.64/0.15, 0.64/1.0, 0.5/0.3, 0.55/0.6 (the last four split).
+  0.42/{0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.64 0.8 1.0}, 0.64/0.15, 0.64/1.0, 0.5/0.3, 0.55/0.6 (the last four split),
+  and since the inputs moved onto the tracks also 0.66/0.6, pre_w 0.66 and footless, with OpenROAD pin access.
 
 ## Bench results (build/results/domino-*.res, extracted netlist with parasitics)
 Thresholds from bench/domino/limits.tcl:
@@ -44,7 +46,7 @@ Thresholds from bench/domino/limits.tcl:
 - Charge-sharing droop: at most 0.25 VDD.
 - Hold: the stated minimum clock is 10 MHz (bench/domino/limits.tcl); measured (reports/cells.md, bench/reliability/hold.tcl): X held >= 0.01 s at ff 1.80 V 100 C (lowest clock < 50 Hz), < 5 kHz under 3 sigma mismatch (held the 100 us run).
 - Function: all 16 words right at tt 1.80 V 25 C and ss 1.60 V 100 C.
-- Charge sharing (parallel A B C D): droop 0.000 V at tt and ss (limits 0.45 / 0.40); Y glitch 0.009 / 0.012 V (limits 0.18 / 0.16).
+- Charge sharing (parallel A B C D): droop 0.000 V at tt and ss (limits 0.45 / 0.40); Y glitch 0.011 / 0.014 V (limits 0.18 / 0.16).
 - Hold at ff 1.80 V 100 C: X stays above 1.44 V for the whole 5 us run, so the lowest clock is 100 kHz or less. The lowest X level in the 500 ns phase is 1.798 V (tt 1.798 V), and at the end of the phase it is 1.80 V (limit 1.71). Y stays at 0.001 V or below.
 
 ## Pin access (OpenROAD)
@@ -53,9 +55,9 @@ Access points OpenROAD's router finds on each pin, the cell alone on a row, sign
 
 | pin | use | access points | first points (layer x,y, um) |
 |---|---|---|---|
-| A | SIGNAL | 7 | li1 3.660,1.645; li1 3.660,1.700; li1 3.660,1.825; li1 3.660,1.870; li1 3.680,1.700; li1 3.680,1.825 ... |
-| B | SIGNAL | 7 | li1 4.100,1.305; li1 4.100,1.360; li1 4.100,1.385; li1 4.100,1.465; li1 4.100,1.530; li1 4.140,1.360 ... |
-| C | SIGNAL | 7 | li1 4.540,1.645; li1 4.540,1.700; li1 4.540,1.825; li1 4.540,1.870; li1 4.600,1.700; li1 4.600,1.825 ... |
-| D | SIGNAL | 7 | li1 4.980,1.305; li1 4.980,1.360; li1 4.980,1.385; li1 4.980,1.465; li1 4.980,1.530; li1 5.060,1.360 ... |
+| A | SIGNAL | 4 | li1 3.450,1.360; li1 3.450,1.530; li1 3.450,1.700; li1 3.450,1.870 |
+| B | SIGNAL | 4 | li1 3.910,1.360; li1 3.910,1.530; li1 3.910,1.700; li1 3.910,1.870 |
+| C | SIGNAL | 4 | li1 4.370,1.360; li1 4.370,1.530; li1 4.370,1.700; li1 4.370,1.870 |
+| D | SIGNAL | 4 | li1 4.830,1.360; li1 4.830,1.530; li1 4.830,1.700; li1 4.830,1.870 |
 | Y | SIGNAL | 4 | li1 1.380,0.510; li1 1.840,0.510; li1 0.920,1.190; li1 0.920,0.510 |
-| CLK | CLOCK | 3 | li1 3.220,1.240; li1 3.220,1.360; li1 3.220,1.530 |
+| CLK | CLOCK | 2 | li1 3.010,1.360; li1 3.010,1.405 |
