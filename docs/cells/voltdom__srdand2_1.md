@@ -38,24 +38,24 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 10.95 | 10.95 | 10.95 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1949 | 0.005738 |
-| A input capacitance (fF) | 0.8928 | 0.8654 | 0.9129 |
-| B input capacitance (fF) | 0.9905 | 0.9652 | 1.011 |
-| CLK input capacitance (fF) | 1.441 | 1.409 | 1.467 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02819 / -0.1587 | -0.06262 / -0.2751 | -0.009309 / -0.1145 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.2064 | 0.354 | 0.1466 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02076 / -0.1459 | -0.04438 / -0.2555 | -0.004282 / -0.09563 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.2 | 0.3461 | 0.1375 |
-| CLK -> Y rising_edge when `A&B`: cell_rise / rise_transition (ns) | 0.269 / 0.1583 | 0.4481 / 0.2288 | 0.1844 / 0.1184 |
-| CLK -> Y falling_edge when `A&B`: cell_fall / fall_transition (ns) | 0.1857 / 0.06787 | 0.2649 / 0.1106 | 0.1416 / 0.04799 |
-| A -> Y combinational when `CLK&B`: cell_rise / rise_transition (ns) | 0.2605 / 0.1582 | 0.4189 / 0.2288 | 0.1855 / 0.1185 |
-| B -> Y combinational when `CLK&A`: cell_rise / rise_transition (ns) | 0.2666 / 0.1582 | 0.4368 / 0.2289 | 0.1869 / 0.1186 |
+| A input capacitance (fF) | 0.9912 | 0.9638 | 1.011 |
+| B input capacitance (fF) | 1.056 | 1.031 | 1.077 |
+| CLK input capacitance (fF) | 1.434 | 1.402 | 1.46 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02822 / -0.1582 | -0.06266 / -0.2744 | -0.009329 / -0.1144 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.2049 | 0.3534 | 0.1452 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02063 / -0.1458 | -0.04411 / -0.2546 | -0.004194 / -0.09515 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.2 | 0.3452 | 0.1375 |
+| CLK -> Y rising_edge when `A&B`: cell_rise / rise_transition (ns) | 0.2685 / 0.1582 | 0.4471 / 0.2288 | 0.1841 / 0.1185 |
+| CLK -> Y falling_edge when `A&B`: cell_fall / fall_transition (ns) | 0.1853 / 0.06778 | 0.2643 / 0.1105 | 0.1413 / 0.04793 |
+| A -> Y combinational when `CLK&B`: cell_rise / rise_transition (ns) | 0.2599 / 0.1582 | 0.4177 / 0.2288 | 0.1851 / 0.1185 |
+| B -> Y combinational when `CLK&A`: cell_rise / rise_transition (ns) | 0.2661 / 0.1582 | 0.4359 / 0.2288 | 0.1866 / 0.1186 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05 UTC): 24 result lines name this cell, 23 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
 - `PASS access voltdom__srdand2_1 OpenROAD pin_access (met1-met5), access points per pin: B=7 A=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srdand2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/ci8/build/variants/footless/damage/lvs/voltdom__srdand2_1.out)`
+- `PASS damage-footless-lvs voltdom__srdand2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srdand2_1.out)`
 - `PASS share-voltdom__srdand2_1-ss X (Y) stack A/B: droop 0.022 V < 0.400`
 - `PASS glitch-voltdom__srdand2_1-ss Y during charge sharing: 0.011 V < 0.160`
 - `PASS func-voltdom__srdand2_1-ss all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -66,7 +66,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS drc_magic voltdom__srdand2_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_magic voltdom__srdand2_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_klayout voltdom__srdand2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__srdand2_1 netlists differ (see /tmp/ci8/build/variants/footless/lvs/voltdom__srdand2_1.out)`
+- `PASS footless-lvs voltdom__srdand2_1 match uniquely, no property errors, pins [A B CLK VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__srdand2_1-tt all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srdand2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd...`
 - `PASS liberty-arc-tt_025C_1v80-voltdom__srdand2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.269 ns, re-simulated 0.2688 ns (+0.1 %, limit 10 %)`
@@ -76,7 +76,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS lvs voltdom__srdand2_1 match uniquely, no property errors, pins [A B CLK VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srdand2_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srdand2_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum ...`
-- `PASS mc-share-voltdom__srdand2_1-ss_mm X 10 mismatch samples: droop mean 0.0220 V, sigma 0.0015 V, worst 0.0251 V, mean + 3 sigma 0.0264 V < 0.400; output glitch mean + 3 sigma 0.0127 V < 0.160`
+- `PASS mc-share-voltdom__srdand2_1-ss_mm X 10 mismatch samples: droop mean 0.0214 V, sigma 0.0017 V, worst 0.0236 V, mean + 3 sigma 0.0264 V < 0.400; output glitch mean + 3 sigma 0.0132 V < 0.160`
 - `PASS noise-voltdom__srdand2_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

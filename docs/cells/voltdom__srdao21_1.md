@@ -39,28 +39,28 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 12.04 | 12.04 | 12.04 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1948 | 0.005738 |
-| A input capacitance (fF) | 0.9264 | 0.899 | 0.9466 |
-| B input capacitance (fF) | 0.9651 | 0.9401 | 0.986 |
-| C input capacitance (fF) | 1.038 | 1.012 | 1.056 |
-| CLK input capacitance (fF) | 1.498 | 1.466 | 1.524 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03366 / -0.1722 | -0.07035 / -0.285 | -0.01411 / -0.1151 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.2189 | 0.3653 | 0.1587 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02624 / -0.1522 | -0.05179 / -0.2694 | -0.009967 / -0.1078 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.2087 | 0.3546 | 0.1401 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02293 / -0.1338 | -0.04698 / -0.2083 | -0.009585 / -0.08651 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.1688 | 0.2739 | 0.1375 |
-| CLK -> Y rising_edge when `A&B&!C`: cell_rise / rise_transition (ns) | 0.2762 / 0.1583 | 0.4597 / 0.2292 | 0.1889 / 0.1186 |
-| CLK -> Y falling_edge when `A&B&!C`: cell_fall / fall_transition (ns) | 0.1928 / 0.06837 | 0.2749 / 0.1116 | 0.1467 / 0.04897 |
-| A -> Y combinational when `CLK&B&!C`: cell_rise / rise_transition (ns) | 0.2615 / 0.1583 | 0.421 / 0.2293 | 0.186 / 0.1186 |
-| B -> Y combinational when `CLK&A&!C`: cell_rise / rise_transition (ns) | 0.2675 / 0.1584 | 0.4389 / 0.2292 | 0.1874 / 0.1186 |
-| C -> Y combinational when `CLK&!A&!B`: cell_rise / rise_transition (ns) | 0.2256 / 0.1518 | 0.3427 / 0.2155 | 0.164 / 0.1149 |
+| A input capacitance (fF) | 1.026 | 0.9987 | 1.046 |
+| B input capacitance (fF) | 1.022 | 0.9966 | 1.043 |
+| C input capacitance (fF) | 1.096 | 1.071 | 1.115 |
+| CLK input capacitance (fF) | 1.481 | 1.448 | 1.506 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03381 / -0.172 | -0.07058 / -0.2849 | -0.01423 / -0.1151 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.2188 | 0.365 | 0.1585 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02618 / -0.1521 | -0.05161 / -0.2692 | -0.009956 / -0.1074 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.2084 | 0.3544 | 0.1397 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02294 / -0.1334 | -0.04694 / -0.2081 | -0.009615 / -0.08615 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.1688 | 0.2734 | 0.1375 |
+| CLK -> Y rising_edge when `A&B&!C`: cell_rise / rise_transition (ns) | 0.2762 / 0.1584 | 0.4596 / 0.2293 | 0.1888 / 0.1187 |
+| CLK -> Y falling_edge when `A&B&!C`: cell_fall / fall_transition (ns) | 0.1927 / 0.06837 | 0.2748 / 0.1116 | 0.1467 / 0.04896 |
+| A -> Y combinational when `CLK&B&!C`: cell_rise / rise_transition (ns) | 0.2613 / 0.1584 | 0.4206 / 0.2294 | 0.1859 / 0.1186 |
+| B -> Y combinational when `CLK&A&!C`: cell_rise / rise_transition (ns) | 0.2675 / 0.1584 | 0.4389 / 0.2293 | 0.1874 / 0.1187 |
+| C -> Y combinational when `CLK&!A&!B`: cell_rise / rise_transition (ns) | 0.2255 / 0.1519 | 0.3425 / 0.2156 | 0.1639 / 0.115 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05 UTC): 24 result lines name this cell, 23 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
 - `PASS access voltdom__srdao21_1 OpenROAD pin_access (met1-met5), access points per pin: C=7 A=7 B=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srdao21_1 footless layout against the footed schematic fails: netlists differ (see /tmp/ci8/build/variants/footless/damage/lvs/voltdom__srdao21_1.out)`
+- `PASS damage-footless-lvs voltdom__srdao21_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srdao21_1.out)`
 - `PASS share-voltdom__srdao21_1-ss X (Y) worst of 24 sequences: A=1 B=1 C=0 -> A=1 B=0 C=0 (switch-level worst, 2 inner terminals): droop 0.017 V < 0.400; the search's 5 sequence(s): worst droop 0.01...`
 - `PASS glitch-voltdom__srdao21_1-ss X (Y) output during charge sharing, worst of 24 sequences (A=1 B=0 C=0 -> A=1 B=0 C=0): 0.017 V < 0.160`
 - `PASS func-voltdom__srdao21_1-ss all 16 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -71,7 +71,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS drc_magic voltdom__srdao21_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_magic voltdom__srdao21_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_klayout voltdom__srdao21_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__srdao21_1 netlists differ (see /tmp/ci8/build/variants/footless/lvs/voltdom__srdao21_1.out)`
+- `PASS footless-lvs voltdom__srdao21_1 match uniquely, no property errors, pins [A B C CLK VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__srdao21_1-tt all 16 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srdao21_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd...`
 - `PASS liberty-arc-tt_025C_1v80-voltdom__srdao21_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2762 ns, re-simulated 0.2761 ns (+0.1 %, limit 10 %)`
@@ -81,7 +81,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS lvs voltdom__srdao21_1 match uniquely, no property errors, pins [A B C CLK VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srdao21_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srdao21_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum ...`
-- `PASS mc-share-voltdom__srdao21_1-ss_mm X 50 mismatch samples: droop mean 0.0140 V, sigma 0.0025 V, worst 0.0176 V, mean + 3 sigma 0.0214 V < 0.400; output glitch mean + 3 sigma 0.0154 V < 0.160`
+- `PASS mc-share-voltdom__srdao21_1-ss_mm X 50 mismatch samples: droop mean 0.0140 V, sigma 0.0025 V, worst 0.0178 V, mean + 3 sigma 0.0216 V < 0.400; output glitch mean + 3 sigma 0.0155 V < 0.160`
 - `PASS noise-voltdom__srdao21_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -39,28 +39,28 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 12.04 | 12.04 | 12.04 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1948 | 0.005738 |
-| A input capacitance (fF) | 0.9362 | 0.909 | 0.9565 |
-| B input capacitance (fF) | 1.002 | 0.9748 | 1.022 |
-| C input capacitance (fF) | 1.008 | 0.9797 | 1.026 |
-| CLK input capacitance (fF) | 1.494 | 1.462 | 1.52 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03447 / -0.1747 | -0.0734 / -0.2885 | -0.01441 / -0.1152 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.2204 | 0.3706 | 0.1595 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03457 / -0.175 | -0.0736 / -0.2888 | -0.01448 / -0.1152 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.2207 | 0.3712 | 0.1597 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02107 / -0.1493 | -0.04512 / -0.265 | -0.004374 / -0.102 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.2068 | 0.3539 | 0.1393 |
-| CLK -> Y rising_edge when `A&!B&C`: cell_rise / rise_transition (ns) | 0.2773 / 0.1588 | 0.4635 / 0.2304 | 0.1894 / 0.1189 |
-| CLK -> Y falling_edge when `A&!B&C`: cell_fall / fall_transition (ns) | 0.1936 / 0.06847 | 0.2763 / 0.1115 | 0.1472 / 0.049 |
-| A -> Y combinational when `CLK&!B&C`: cell_rise / rise_transition (ns) | 0.2619 / 0.1588 | 0.4213 / 0.2304 | 0.1863 / 0.1188 |
-| B -> Y combinational when `CLK&!A&C`: cell_rise / rise_transition (ns) | 0.2618 / 0.1588 | 0.4211 / 0.2304 | 0.1863 / 0.1188 |
-| C -> Y combinational when `CLK&A&!B`: cell_rise / rise_transition (ns) | 0.2749 / 0.1587 | 0.4532 / 0.2304 | 0.1916 / 0.1188 |
+| A input capacitance (fF) | 1.038 | 1.011 | 1.059 |
+| B input capacitance (fF) | 1.048 | 1.021 | 1.069 |
+| C input capacitance (fF) | 1.081 | 1.053 | 1.1 |
+| CLK input capacitance (fF) | 1.479 | 1.448 | 1.505 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03457 / -0.1744 | -0.07358 / -0.2884 | -0.01449 / -0.1152 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.2202 | 0.3704 | 0.1593 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03471 / -0.175 | -0.07386 / -0.2888 | -0.01459 / -0.1152 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.2206 | 0.3712 | 0.1595 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02099 / -0.149 | -0.04494 / -0.2645 | -0.00431 / -0.1016 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.2065 | 0.3537 | 0.1389 |
+| CLK -> Y rising_edge when `A&!B&C`: cell_rise / rise_transition (ns) | 0.2773 / 0.1589 | 0.4636 / 0.2305 | 0.1894 / 0.1189 |
+| CLK -> Y falling_edge when `A&!B&C`: cell_fall / fall_transition (ns) | 0.1936 / 0.06847 | 0.2763 / 0.1115 | 0.1471 / 0.049 |
+| A -> Y combinational when `CLK&!B&C`: cell_rise / rise_transition (ns) | 0.2618 / 0.1588 | 0.4211 / 0.2305 | 0.1862 / 0.1189 |
+| B -> Y combinational when `CLK&!A&C`: cell_rise / rise_transition (ns) | 0.2616 / 0.1589 | 0.4208 / 0.2305 | 0.1861 / 0.1189 |
+| C -> Y combinational when `CLK&A&!B`: cell_rise / rise_transition (ns) | 0.2751 / 0.1588 | 0.4535 / 0.2305 | 0.1917 / 0.1189 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05 UTC): 24 result lines name this cell, 23 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
 - `PASS access voltdom__srdoa21_1 OpenROAD pin_access (met1-met5), access points per pin: C=7 A=7 B=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srdoa21_1 footless layout against the footed schematic fails: netlists differ (see /tmp/ci8/build/variants/footless/damage/lvs/voltdom__srdoa21_1.out)`
+- `PASS damage-footless-lvs voltdom__srdoa21_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srdoa21_1.out)`
 - `PASS share-voltdom__srdoa21_1-ss X (Y) stack A B/C: droop 0.057 V < 0.400`
 - `PASS glitch-voltdom__srdoa21_1-ss Y during charge sharing: 0.015 V < 0.160`
 - `PASS func-voltdom__srdoa21_1-ss all 16 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -71,7 +71,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS drc_magic voltdom__srdoa21_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_magic voltdom__srdoa21_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_klayout voltdom__srdoa21_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__srdoa21_1 netlists differ (see /tmp/ci8/build/variants/footless/lvs/voltdom__srdoa21_1.out)`
+- `PASS footless-lvs voltdom__srdoa21_1 match uniquely, no property errors, pins [A B C CLK VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__srdoa21_1-tt all 16 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srdoa21_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd...`
 - `PASS liberty-arc-tt_025C_1v80-voltdom__srdoa21_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2773 ns, re-simulated 0.2772 ns (+0.1 %, limit 10 %)`
@@ -81,7 +81,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS lvs voltdom__srdoa21_1 match uniquely, no property errors, pins [A B C CLK VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srdoa21_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srdoa21_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum ...`
-- `PASS mc-share-voltdom__srdoa21_1-ss_mm X 10 mismatch samples: droop mean 0.0576 V, sigma 0.0056 V, worst 0.0701 V, mean + 3 sigma 0.0744 V < 0.400; output glitch mean + 3 sigma 0.0173 V < 0.160`
+- `PASS mc-share-voltdom__srdoa21_1-ss_mm X 10 mismatch samples: droop mean 0.0582 V, sigma 0.0055 V, worst 0.0674 V, mean + 3 sigma 0.0748 V < 0.400; output glitch mean + 3 sigma 0.0175 V < 0.160`
 - `PASS noise-voltdom__srdoa21_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

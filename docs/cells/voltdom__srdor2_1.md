@@ -38,24 +38,24 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 10.95 | 10.95 | 10.95 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1948 | 0.005738 |
-| A input capacitance (fF) | 1.035 | 1.009 | 1.053 |
-| B input capacitance (fF) | 0.9008 | 0.8753 | 0.9191 |
-| CLK input capacitance (fF) | 1.499 | 1.466 | 1.524 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.0218 / -0.1307 | -0.04535 / -0.2074 | -0.008429 / -0.08499 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.1688 | 0.2704 | 0.1375 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.0219 / -0.131 | -0.04554 / -0.2075 | -0.008513 / -0.08509 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.1688 | 0.2713 | 0.1375 |
-| CLK -> Y rising_edge when `A&!B`: cell_rise / rise_transition (ns) | 0.2313 / 0.1519 | 0.3609 / 0.2154 | 0.1651 / 0.1148 |
-| CLK -> Y falling_edge when `A&!B`: cell_fall / fall_transition (ns) | 0.181 / 0.067 | 0.2593 / 0.1093 | 0.1377 / 0.04784 |
-| A -> Y combinational when `CLK&!B`: cell_rise / rise_transition (ns) | 0.2254 / 0.1518 | 0.3423 / 0.2154 | 0.1639 / 0.1149 |
-| B -> Y combinational when `CLK&!A`: cell_rise / rise_transition (ns) | 0.2253 / 0.1518 | 0.3421 / 0.2154 | 0.1639 / 0.1149 |
+| A input capacitance (fF) | 1.095 | 1.07 | 1.113 |
+| B input capacitance (fF) | 0.9803 | 0.9548 | 0.9986 |
+| CLK input capacitance (fF) | 1.481 | 1.449 | 1.506 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02176 / -0.1301 | -0.04525 / -0.2073 | -0.00842 / -0.08483 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.1688 | 0.2697 | 0.1375 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02187 / -0.1305 | -0.04549 / -0.2074 | -0.008511 / -0.08492 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.1688 | 0.2707 | 0.1375 |
+| CLK -> Y rising_edge when `A&!B`: cell_rise / rise_transition (ns) | 0.2311 / 0.152 | 0.3607 / 0.2155 | 0.165 / 0.1149 |
+| CLK -> Y falling_edge when `A&!B`: cell_fall / fall_transition (ns) | 0.1807 / 0.06698 | 0.2589 / 0.1093 | 0.1375 / 0.04782 |
+| A -> Y combinational when `CLK&!B`: cell_rise / rise_transition (ns) | 0.2253 / 0.1519 | 0.3421 / 0.2155 | 0.1639 / 0.115 |
+| B -> Y combinational when `CLK&!A`: cell_rise / rise_transition (ns) | 0.2252 / 0.1519 | 0.3419 / 0.2155 | 0.1638 / 0.115 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05 UTC): 24 result lines name this cell, 23 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
 - `PASS access voltdom__srdor2_1 OpenROAD pin_access (met1-met5), access points per pin: A=7 B=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srdor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/ci8/build/variants/footless/damage/lvs/voltdom__srdor2_1.out)`
+- `PASS damage-footless-lvs voltdom__srdor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srdor2_1.out)`
 - `PASS share-voltdom__srdor2_1-ss X (Y) stack A B: droop 0.000 V < 0.400`
 - `PASS glitch-voltdom__srdor2_1-ss Y during charge sharing: 0.014 V < 0.160`
 - `PASS func-voltdom__srdor2_1-ss all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -66,7 +66,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS drc_magic voltdom__srdor2_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_magic voltdom__srdor2_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_klayout voltdom__srdor2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__srdor2_1 netlists differ (see /tmp/ci8/build/variants/footless/lvs/voltdom__srdor2_1.out)`
+- `PASS footless-lvs voltdom__srdor2_1 match uniquely, no property errors, pins [A B CLK VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__srdor2_1-tt all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srdor2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@...`
 - `PASS liberty-arc-tt_025C_1v80-voltdom__srdor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2313 ns, re-simulated 0.2311 ns (+0.1 %, limit 10 %)`
@@ -76,7 +76,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS lvs voltdom__srdor2_1 match uniquely, no property errors, pins [A B CLK VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srdor2_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srdor2_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum c...`
-- `PASS mc-share-voltdom__srdor2_1-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0156 V < 0.160`
+- `PASS mc-share-voltdom__srdor2_1-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0154 V < 0.160`
 - `PASS noise-voltdom__srdor2_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -40,32 +40,32 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 13.14 | 13.14 | 13.14 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1948 | 0.005738 |
-| A input capacitance (fF) | 1.026 | 0.9989 | 1.047 |
-| A_N input capacitance (fF) | 0.9371 | 0.9098 | 0.9574 |
-| B input capacitance (fF) | 1.004 | 0.9791 | 1.025 |
-| B_N input capacitance (fF) | 0.8638 | 0.8388 | 0.8847 |
-| CLK input capacitance (fF) | 1.496 | 1.463 | 1.521 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03454 / -0.1753 | -0.07149 / -0.2886 | -0.01491 / -0.1152 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.2219 | 0.3705 | 0.1613 |
-| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03441 / -0.1753 | -0.07124 / -0.2882 | -0.01482 / -0.1152 |
-| A_N hold_rising to CLK: fall_constraint (ns) | 0.2216 | 0.3697 | 0.1611 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02699 / -0.1539 | -0.0526 / -0.2711 | -0.0108 / -0.1125 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.2119 | 0.356 | 0.1437 |
-| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02714 / -0.1542 | -0.05291 / -0.2715 | -0.01092 / -0.1126 |
-| B_N hold_rising to CLK: fall_constraint (ns) | 0.2125 | 0.3568 | 0.1443 |
-| CLK -> Y rising_edge when `!A&A_N&B&!B_N`: cell_rise / rise_transition (ns) | 0.2785 / 0.1585 | 0.4638 / 0.2297 | 0.1904 / 0.1187 |
-| CLK -> Y falling_edge when `!A&A_N&B&!B_N`: cell_fall / fall_transition (ns) | 0.1948 / 0.06892 | 0.2776 / 0.1119 | 0.1482 / 0.04926 |
-| A -> Y combinational when `CLK&!A_N&!B&B_N`: cell_rise / rise_transition (ns) | 0.263 / 0.1584 | 0.4241 / 0.2297 | 0.187 / 0.1187 |
-| A_N -> Y combinational when `CLK&!A&B&!B_N`: cell_rise / rise_transition (ns) | 0.2631 / 0.1584 | 0.4242 / 0.2297 | 0.187 / 0.1187 |
-| B -> Y combinational when `CLK&!A&A_N&!B_N`: cell_rise / rise_transition (ns) | 0.2692 / 0.1585 | 0.4422 / 0.2297 | 0.1885 / 0.1187 |
-| B_N -> Y combinational when `CLK&A&!A_N&!B`: cell_rise / rise_transition (ns) | 0.2691 / 0.1585 | 0.442 / 0.2297 | 0.1884 / 0.1187 |
+| A input capacitance (fF) | 1.093 | 1.065 | 1.113 |
+| A_N input capacitance (fF) | 1.038 | 1.011 | 1.058 |
+| B input capacitance (fF) | 1.077 | 1.052 | 1.098 |
+| B_N input capacitance (fF) | 0.9529 | 0.9277 | 0.9738 |
+| CLK input capacitance (fF) | 1.481 | 1.449 | 1.507 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03471 / -0.1753 | -0.07177 / -0.2887 | -0.01506 / -0.1152 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.2219 | 0.3706 | 0.1612 |
+| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03454 / -0.1753 | -0.07142 / -0.2881 | -0.01494 / -0.1152 |
+| A_N hold_rising to CLK: fall_constraint (ns) | 0.2215 | 0.3696 | 0.1609 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02689 / -0.1537 | -0.05235 / -0.271 | -0.01077 / -0.1121 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.2116 | 0.3559 | 0.1434 |
+| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.0271 / -0.1541 | -0.05275 / -0.2714 | -0.01093 / -0.1125 |
+| B_N hold_rising to CLK: fall_constraint (ns) | 0.2124 | 0.3566 | 0.1441 |
+| CLK -> Y rising_edge when `!A&A_N&B&!B_N`: cell_rise / rise_transition (ns) | 0.2785 / 0.1586 | 0.4639 / 0.2298 | 0.1903 / 0.1188 |
+| CLK -> Y falling_edge when `!A&A_N&B&!B_N`: cell_fall / fall_transition (ns) | 0.1948 / 0.06894 | 0.2777 / 0.1119 | 0.1481 / 0.04926 |
+| A -> Y combinational when `CLK&!A_N&!B&B_N`: cell_rise / rise_transition (ns) | 0.2629 / 0.1585 | 0.4238 / 0.2298 | 0.1869 / 0.1188 |
+| A_N -> Y combinational when `CLK&!A&B&!B_N`: cell_rise / rise_transition (ns) | 0.263 / 0.1585 | 0.4241 / 0.2298 | 0.187 / 0.1188 |
+| B -> Y combinational when `CLK&!A&A_N&!B_N`: cell_rise / rise_transition (ns) | 0.2693 / 0.1586 | 0.4425 / 0.2298 | 0.1885 / 0.1188 |
+| B_N -> Y combinational when `CLK&A&!A_N&!B`: cell_rise / rise_transition (ns) | 0.2691 / 0.1586 | 0.4422 / 0.2298 | 0.1884 / 0.1188 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05 UTC): 24 result lines name this cell, 23 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
 - `PASS access voltdom__srdxor2_1 OpenROAD pin_access (met1-met5), access points per pin: B=7 A_N=7 A=7 B_N=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srdxor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/ci8/build/variants/footless/damage/lvs/voltdom__srdxor2_1.out)`
+- `PASS damage-footless-lvs voltdom__srdxor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srdxor2_1.out)`
 - `PASS share-voltdom__srdxor2_1-ss X (Y) worst of 8 sequences: A=0 B=1 -> A=0 B=0 (switch-level worst, 2 inner terminals): droop 0.016 V < 0.400; the search's 4 sequence(s): worst droop 0.016 V (A=0 ...`
 - `PASS glitch-voltdom__srdxor2_1-ss X (Y) output during charge sharing, worst of 8 sequences (A=1 B=1 -> A=1 B=1): 0.018 V < 0.160`
 - `PASS func-voltdom__srdxor2_1-ss all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -76,7 +76,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS drc_magic voltdom__srdxor2_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_magic voltdom__srdxor2_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_klayout voltdom__srdxor2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__srdxor2_1 netlists differ (see /tmp/ci8/build/variants/footless/lvs/voltdom__srdxor2_1.out)`
+- `PASS footless-lvs voltdom__srdxor2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__srdxor2_1-tt all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srdxor2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd...`
 - `PASS liberty-arc-tt_025C_1v80-voltdom__srdxor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2785 ns, re-simulated 0.2783 ns (+0.1 %, limit 10 %)`
@@ -86,7 +86,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS lvs voltdom__srdxor2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srdxor2_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srdxor2_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum ...`
-- `PASS mc-share-voltdom__srdxor2_1-ss_mm X 40 mismatch samples: droop mean 0.0147 V, sigma 0.0020 V, worst 0.0179 V, mean + 3 sigma 0.0206 V < 0.400; output glitch mean + 3 sigma 0.0161 V < 0.160`
+- `PASS mc-share-voltdom__srdxor2_1-ss_mm X 40 mismatch samples: droop mean 0.0150 V, sigma 0.0016 V, worst 0.0175 V, mean + 3 sigma 0.0199 V < 0.400; output glitch mean + 3 sigma 0.0157 V < 0.160`
 - `PASS noise-voltdom__srdxor2_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

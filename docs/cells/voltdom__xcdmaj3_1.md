@@ -75,11 +75,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05 UTC): 31 result lines name this cell, 29 PASS, 2 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcdmaj3_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=5 Y_N=4 Y=4 C=3 A=3 B=3 A_N=3 C_N=3 B_N=3`
-- `FAIL block-cells library cells missing from the block: voltdom__clkdly_1 voltdom__srand4_2 voltdom__srand4_4 voltdom__sror4_2 voltdom__sror4_4 voltdom__xcdand2_1 voltdom__xcdmaj3_1`
-- `PASS damage-footless-lvs voltdom__xcdmaj3_1 footless layout against the footed schematic fails: netlists differ (see /tmp/ci8/build/variants/footless/damage/lvs/voltdom__xcdmaj3_1.out)`
+- `PASS damage-footless-lvs voltdom__xcdmaj3_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__xcdmaj3_1.out)`
 - `PASS share-voltdom__xcdmaj3_1-ss X (Y) worst of 32 sequences: A=1 B=1 C=1 -> A=1 B=0 C=0 (switch-level worst, 4 inner terminals): droop 0.158 V < 0.400; the search's 4 sequence(s): worst droop 0.15...`
 - `PASS glitch-voltdom__xcdmaj3_1-ss X (Y) output during charge sharing, worst of 32 sequences (A=1 B=0 C=0 -> A=1 B=0 C=0): 0.010 V < 0.160`
 - `PASS share-voltdom__xcdmaj3_1-ss XN (Y_N) worst of 32 sequences: A=0 B=0 C=0 -> A=0 B=1 C=1 (switch-level worst, 4 inner terminals): droop 0.111 V < 0.400; the search's 4 sequence(s): worst droop 0...`
@@ -94,7 +93,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS drc_magic voltdom__xcdmaj3_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_magic voltdom__xcdmaj3_1 0 errors, drc(full), tap|cell|tap`
 - `PASS footless-drc_klayout voltdom__xcdmaj3_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__xcdmaj3_1 netlists differ (see /tmp/ci8/build/variants/footless/lvs/voltdom__xcdmaj3_1.out)`
+- `PASS footless-lvs voltdom__xcdmaj3_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N VGND VNB VPB VPWR Y Y_N ]`
 - `PASS footless-func-voltdom__xcdmaj3_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__xcdmaj3_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 20.9301...`
 - `PASS liberty-arc-tt_025C_1v80-voltdom__xcdmaj3_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2784 ns, re-simulated 0.2783 ns (+0.0 %, limit 10 %)`
@@ -103,10 +102,10 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 18:05
 - `PASS liberty-leak-voltdom__xcdmaj3_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06066 nW)`
 - `PASS lvs voltdom__xcdmaj3_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N VGND VNB VPB VPWR Y Y_N ]`
 - `PASS hold-voltdom__xcdmaj3_1-sf holds 3.06e-06 s (lowest clock 1.63e+05 Hz; worst case float X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__xcdmaj3_1-sf_mm 3 mismatch samples: hold mean 2.07e-06 s, sigma 1.52e-06 s, worst 1.08e-06 s; at 3 sigma the node stays above 1.440 V for 5e-07 s (lowest clock 1e+06 Hz), stat...`
-- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm X 40 mismatch samples: droop mean 0.1487 V, sigma 0.0079 V, worst 0.1601 V, mean + 3 sigma 0.1725 V < 0.400; output glitch mean + 3 sigma 0.0081 V < 0.160`
-- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm XN 40 mismatch samples: droop mean 0.1027 V, sigma 0.0059 V, worst 0.1145 V, mean + 3 sigma 0.1203 V < 0.400; output glitch mean + 3 sigma 0.0041 V < 0.160`
+- `PASS mc-hold-voltdom__xcdmaj3_1-sf_mm 3 mismatch samples: hold mean 3.69e-06 s, sigma 2.33e-06 s, worst 1.99e-06 s; at 3 sigma the node stays above 1.440 V for 1e-06 s (lowest clock 5e+05 Hz), stat...`
+- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm X 40 mismatch samples: droop mean 0.1489 V, sigma 0.0071 V, worst 0.1601 V, mean + 3 sigma 0.1701 V < 0.400; output glitch mean + 3 sigma 0.0078 V < 0.160`
+- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm XN 40 mismatch samples: droop mean 0.1031 V, sigma 0.0071 V, worst 0.1133 V, mean + 3 sigma 0.1244 V < 0.400; output glitch mean + 3 sigma 0.0042 V < 0.160`
 - `PASS noise-voltdom__xcdmaj3_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 - `PASS noise-voltdom__xcdmaj3_1-tt XN glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
