@@ -98,3 +98,35 @@ wallace4: $(W4_RES)
 wallace4-full: $(W4_FULL)
 	@cat $^
 all: wallace4 wallace4-full
+
+# --- the multiplier bench (bench/mult, docs/multiplier_kit.md) on the OpenROAD implementation beside the kit's hand
+#     multiplier (the ratios' reference), both at the domino's measuring clock (W4_T at tt, W4_TSS at ss; the kit
+#     tables of `make mult` use 4 / 8 ns, where the domino tree has not settled): random (W4_BENCH_NRAND LFSR pairs)
+#     and worst words, one ngspice session per corner and implementation; `make wallace4-bench` writes
+#     $(B)/wallace4/bench/multiplier.{md,csv,svg}. Area: the netlist's cells without taps, fill and decap (as the kit
+#     blocks'), and the routed die.
+W4_BENCH_NRAND ?= 32
+W4B := $(B)/wallace4/bench
+$(W4B)/%/probes.txt $(W4B)/%/area.txt &: $(R)/route-wallace4_%-routed.res bench/mult/netnames.py
+	@mkdir -p $(W4B)/$*; b=$(B)/block/wallace4_$*; python3 bench/mult/netnames.py probes $$b/voltdom__wallace4_$*.v $(W4B)/$*/probes.txt; \
+	 awk -v lef=$(B)/lef/voltdom.lef 'BEGIN { while ((getline l < lef) > 0) { split(l, w, " "); \
+	     if (w[1] == "MACRO") m = w[2]; if (w[1] == "SIZE" && m != "") { a[m] = w[2] * w[4]; m = "" } } } \
+	   $$1 ~ /^voltdom__/ && $$1 !~ /__(tap|fill|decap)_/ { s += a[$$1]; n++ } \
+	   END { printf "cells %d\ncells_um2 %.2f\n", n, s }' $$b/voltdom__wallace4_$*.v >$(W4B)/$*/area.txt; \
+	 awk '$$1=="UNITS"{u=$$4} $$1=="DIEAREA"{printf "box_um2 %.2f\n", ($$7-$$3)*($$8-$$4)/u/u}' $$b/voltdom__wallace4_$*.def >>$(W4B)/$*/area.txt
+w4b_line = $(if $(filter kit_hand,$(1)),kit_hand|$(B)/mult_kit/hand/mult_kit_hand.pex.spice|$(B)/mult_kit/hand/probes.txt|$(B)/mult_kit/hand/area.txt|rise|0.5,wallace4_$(1)|$(B)/block/wallace4_$(1)/magic/voltdom__wallace4_$(1).pex.spice|$(W4B)/$(1)/probes.txt|$(W4B)/$(1)/area.txt|fall|0.5)
+w4b_deps = $(if $(filter kit_hand,$(1)),$(R)/mult_kit-hand.res,$(W4B)/$(1)/probes.txt $(B)/block/wallace4_$(1)/magic/voltdom__wallace4_$(1).pex.spice)
+define w4_bench_rule
+$(W4B)/$(2)/$(3)/results.json: bench/mult/mult_bench.py $(call w4b_deps,$(3))
+	@mkdir -p $$(@D); t=$$$$(date +%s); printf '%s\n' "$(subst |, ,$(call w4b_line,$(3)))" >$$(@D)/impls.txt; \
+	 BUILD=$(B) $(ENERGY_FAST) NRAND=$(W4_BENCH_NRAND) PERIOD=$(4) python3 bench/mult/mult_bench.py session $(2) $$(@D) $$(@D)/impls.txt random,worst >$$(@D)/bench.log 2>&1; \
+	 scripts/progress.sh wallace4-bench $(words $(W4_BENCH_SESS)) $$$$t wallace4-bench $(2) $(3) "$$$$(tail -1 $$(@D)/bench.log)"
+endef
+W4_BENCH_IMPLS := kit_hand $(W4_STYLES)
+W4_BENCH_SESS := $(foreach c,tt ss,$(foreach i,$(W4_BENCH_IMPLS),$(W4B)/$(c)/$(i)))
+$(foreach i,$(W4_BENCH_IMPLS),$(eval $(call w4_bench_rule,,tt,$(i),$(W4_T))) $(eval $(call w4_bench_rule,,ss,$(i),$(W4_TSS))))
+.PHONY: wallace4-bench
+wallace4-bench: $(addsuffix /results.json,$(W4_BENCH_SESS)) bench/mult/report.py
+	@python3 bench/mult/report.py $(W4B) $(W4_BENCH_SESS) >$(W4B)/report.log 2>&1 || grep ^FAIL $(W4B)/multiplier.res; \
+	 sed -n '/^## /,$$p' $(W4B)/multiplier.md
+all: wallace4-bench
