@@ -4,6 +4,14 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 `UNMET.md` holds a row, so these are development versions.
 
 ## 0.3.0 (in progress)
+- `make test` runs every stage in one make -j (stages started longest first, overlapping); `reports/ci-times.md` gives
+  each stage's CPU time from every recipe line timed by `scripts/timed_sh.sh`.
+- Reliability benches: one session per bench and cell (decks of at most 25 instances) joined for the judge; the
+  reduced mismatch checks draw from a fixed seed (they were flaky with ngspice's process-id seed).
+- The showcase block holds every library cell again (the SR _2/_4 drives on a clock delayed by clkdly_1, XC AND2/MAJ3),
+  10 rows of 96 sites; footless schematics of the multiplier cells (srd*, xcd*).
+- `make wallace4-bench`: the OpenROAD multiplier beside the kit's hand multiplier in the multiplier bench at the
+  domino's measuring clock.
 - SR _1 cells (`voltdom__srand4_1`, `voltdom__sror4_1`, `voltdom__srd{and2,or2,xor2,ao21,oa21}_1`): the input gates sit
   one routing track (0.46) apart on the li1/met2 tracks (`sr::pd_x`, was the 0.44 shared-column pitch, which left
   the pins off the tracks), the foot's pad joined to the CLK pad in poly, and every input pin spans the met1 track
