@@ -7,7 +7,10 @@ voltdom keeps one entry per version; `VERSION` holds the current one. No release
 - SR _1 cells (`voltdom__srand4_1`, `voltdom__sror4_1`, `voltdom__srd{and2,or2,xor2,ao21,oa21}_1`): the input gates sit
   one routing track (0.46) apart on the li1/met2 tracks (`sr::pd_x`, was the 0.44 shared-column pitch, which left
   the pins off the tracks), the foot's pad joined to the CLK pad in poly, and every input pin spans the met1 track
-  heights 1.53 and 1.87 (and 1.19 where no X mcon is beside it, `sr::inpins`). Widths unchanged.
+  heights 1.53 and 1.87 (and 1.19 where no X mcon is beside it, `sr::inpins`). Widths unchanged. The Wallace
+  multiplier (`route-wallace4_sr`, W4_UTIL 35) routes in 6 detailed-route iterations instead of 10, 298/137
+  violations after iterations 0/1 instead of 553/467, droute 579 s instead of 1450 s (same loaded machine);
+  random_s1_u40 5 iterations instead of 7, 352 s instead of 414 s (run side by side).
 - SR-Domino drives: `voltdom__srand4_2/_4`, `voltdom__sror4_2/_4` (sizes `vd::dsize key drive`), every device folded into
   `drive` fingers of the _1 width sharing contact columns, each input's fingers on one poly bar and pad
   (`lib/domino/sr_fold.tcl`, `sr::setup drive`); the _4 cells carry their own well tap (`vd::welltap`). Footless
