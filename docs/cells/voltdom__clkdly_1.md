@@ -21,7 +21,7 @@ Full description: [cells/voltdom__clkdly_1/cell.md](../../cells/voltdom__clkdly_
 
 | pin | direction | use | layers (LEF) | antenna (LEF) |
 |---|---|---|---|---|
-| A | input | clock | li1 | ANTENNAGATEAREA 0.483000 |
+| A | input | clock | li1 | ANTENNAGATEAREA 0.504000 |
 | X | output | clock | li1 | ANTENNADIFFAREA 0.313200 |
 | VGND | inout | ground | li1, met1 | - |
 | VPWR | inout | power | li1, met1 | - |
@@ -35,23 +35,19 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 | figure | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
 | area (um2) | 7.664 | 7.664 | 7.664 |
-| leakage, cell_leakage_power (nW) | 0.1186 | 0.8556 | 0.02199 |
-| A input capacitance (fF) | 3.913 | 3.858 | 3.972 |
-| A -> X combinational: cell_rise / cell_fall / rise_transition / fall_transition (ns) | 0.2005 / 0.1571 / 0.08742 / 0.04894 | 0.3 / 0.2261 / 0.126 / 0.07916 | 0.1453 / 0.1192 / 0.06546 / 0.03487 |
+| leakage, cell_leakage_power (nW) | 0.1103 | 0.7805 | 0.0247 |
+| A input capacitance (fF) | 4.032 | 3.981 | 4.07 |
+| A -> X combinational: cell_rise / cell_fall / rise_transition / fall_transition (ns) | 0.2023 / 0.1856 / 0.08747 / 0.05203 | 0.3032 / 0.264 / 0.1259 / 0.08355 | 0.1465 / 0.1436 / 0.06541 / 0.03777 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 10 result lines name this cell, 10 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 16:05 UTC): 6 result lines name this cell, 4 PASS, 2 FAIL.
 
-- `PASS access voltdom__clkdly_1 OpenROAD pin_access (met1-met5), access points per pin: A=3 X=4`
-- `PASS drc_klayout voltdom__clkdly_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `PASS drc_magic voltdom__clkdly_1 0 errors, drc(full), tap|cell|tap`
-- `PASS kit-xor-voltdom__clkdly_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__clkdly_1 A->X combinational cell_rise at slew 0.1 load 0.005: table 0.2005 ns, re-simulated 0.2005 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__clkdly_1 A->X combinational cell_rise at slew 0.1 load 0.005: table 0.3 ns, re-simulated 0.3 ns (-0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__clkdly_1 A->X combinational cell_rise at slew 0.1 load 0.005: table 0.1453 ns, re-simulated 0.1452 ns (+0.1 %, limit 10 %)`
-- `PASS damage-liberty-voltdom__clkdly_1 copy with voltdom__clkdly_1 cell_rise[1][1] 0.2005 -> 0.10025 is caught: liberty-arc-dmg-voltdom__clkdly_1-voltdom__clkdly_1 A->X combinational cell_rise at sl...`
-- `PASS liberty-leak-voltdom__clkdly_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.02199 nW <= 0.1186 nW)`
-- `PASS lvs voltdom__clkdly_1 match uniquely, no property errors, pins [A VGND VNB VPB VPWR X ]`
+- `FAIL block-cells library cells missing from the block: voltdom__clkdly_1 voltdom__srand4_2 voltdom__srand4_4 voltdom__sror4_2 voltdom__sror4_4`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__clkdly_1 A->X combinational cell_rise at slew 0.1 load 0.005: table 0.2023 ns, re-simulated 0.2023 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__clkdly_1 A->X combinational cell_rise at slew 0.1 load 0.005: table 0.3032 ns, re-simulated 0.3032 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__clkdly_1 A->X combinational cell_rise at slew 0.1 load 0.005: table 0.1465 ns, re-simulated 0.1463 ns (+0.1 %, limit 10 %)`
+- `PASS damage-liberty-voltdom__clkdly_1 copy with voltdom__clkdly_1 cell_rise[1][1] 0.2023 -> 0.10115 is caught: liberty-arc-dmg-voltdom__clkdly_1-voltdom__clkdly_1 A->X combinational cell_rise at sl...`
+- `FAIL liberty-leak-voltdom__clkdly_1 leakage in views/voltdom__ff_n40C_1v95.lib above views/voltdom__tt_025C_1v80.lib: "A" 0.0101 nW > 0.006157 nW`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `block-cells` FAIL (1), `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` FAIL (1), `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS.

@@ -35,7 +35,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 10 result lines name this cell, 10 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:58 UTC): 10 result lines name this cell, 10 PASS, 0 FAIL.
 
 - `PASS access voltdom__decap_4 no signal pins`
 - `PASS drc_klayout voltdom__decap_4 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`

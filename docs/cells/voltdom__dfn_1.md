@@ -47,7 +47,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:58 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
 
 - `PASS access voltdom__dfn_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=3 D=4 Q=5 Q_N=5`
 - `PASS damage-bench-swapq func-voltdom__dfn_1-tt with Q and Q_N swapped is rejected`

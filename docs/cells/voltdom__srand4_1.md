@@ -40,55 +40,47 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 13.14 | 13.14 | 13.14 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1949 | 0.005738 |
-| A input capacitance (fF) | 0.9881 | 0.9614 | 1.01 |
-| B input capacitance (fF) | 1.075 | 1.049 | 1.095 |
-| C input capacitance (fF) | 1.007 | 0.9787 | 1.027 |
-| D input capacitance (fF) | 1.053 | 1.026 | 1.073 |
-| CLK input capacitance (fF) | 1.433 | 1.402 | 1.459 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.06995 / -0.2639 | -0.1447 / -0.5067 | -0.03475 / -0.1692 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.325 | 0.625 | 0.2077 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05073 / -0.2459 | -0.101 / -0.482 | -0.0245 / -0.1524 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.318 | 0.6047 | 0.2 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03768 / -0.2321 | -0.0734 / -0.4589 | -0.01964 / -0.145 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.307 | 0.5896 | 0.1979 |
-| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03565 / -0.217 | -0.07433 / -0.4382 | -0.01852 / -0.132 |
-| D hold_rising to CLK: fall_constraint (ns) | 0.2941 | 0.5722 | 0.1914 |
-| CLK -> Y rising_edge when `A&B&C&D`: cell_rise / rise_transition (ns) | 0.3912 / 0.1785 | 0.7281 / 0.2715 | 0.2514 / 0.13 |
-| CLK -> Y falling_edge when `A&B&C&D`: cell_fall / fall_transition (ns) | 0.2079 / 0.07167 | 0.294 / 0.1161 | 0.1583 / 0.05136 |
-| A -> Y combinational when `CLK&B&C&D`: cell_rise / rise_transition (ns) | 0.3477 / 0.1784 | 0.6283 / 0.2715 | 0.2345 / 0.1302 |
-| B -> Y combinational when `CLK&A&C&D`: cell_rise / rise_transition (ns) | 0.3665 / 0.1785 | 0.6714 / 0.2716 | 0.2438 / 0.1302 |
-| C -> Y combinational when `CLK&A&B&D`: cell_rise / rise_transition (ns) | 0.3784 / 0.1784 | 0.6991 / 0.2716 | 0.2477 / 0.1303 |
-| D -> Y combinational when `CLK&A&B&C`: cell_rise / rise_transition (ns) | 0.3861 / 0.1785 | 0.7162 / 0.2716 | 0.2501 / 0.1302 |
+| A input capacitance (fF) | 0.8945 | 0.8678 | 0.9166 |
+| B input capacitance (fF) | 0.9931 | 0.9665 | 1.013 |
+| C input capacitance (fF) | 0.8871 | 0.8593 | 0.9079 |
+| D input capacitance (fF) | 0.9889 | 0.9625 | 1.009 |
+| CLK input capacitance (fF) | 1.44 | 1.408 | 1.466 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.06946 / -0.2641 | -0.1437 / -0.5071 | -0.03448 / -0.1694 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.325 | 0.6256 | 0.2081 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05057 / -0.246 | -0.1008 / -0.4827 | -0.02438 / -0.1526 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.3182 | 0.6051 | 0.2 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03784 / -0.2327 | -0.07382 / -0.4598 | -0.0197 / -0.145 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.3077 | 0.5909 | 0.1982 |
+| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03578 / -0.2173 | -0.07454 / -0.4389 | -0.01864 / -0.1324 |
+| D hold_rising to CLK: fall_constraint (ns) | 0.2947 | 0.5729 | 0.1916 |
+| CLK -> Y rising_edge when `A&B&C&D`: cell_rise / rise_transition (ns) | 0.3915 / 0.1785 | 0.7288 / 0.2716 | 0.2516 / 0.13 |
+| CLK -> Y falling_edge when `A&B&C&D`: cell_fall / fall_transition (ns) | 0.2079 / 0.07167 | 0.2941 / 0.1161 | 0.1584 / 0.05137 |
+| A -> Y combinational when `CLK&B&C&D`: cell_rise / rise_transition (ns) | 0.3486 / 0.1784 | 0.6304 / 0.2716 | 0.235 / 0.1302 |
+| B -> Y combinational when `CLK&A&C&D`: cell_rise / rise_transition (ns) | 0.3671 / 0.1784 | 0.6726 / 0.2717 | 0.2441 / 0.1302 |
+| C -> Y combinational when `CLK&A&B&D`: cell_rise / rise_transition (ns) | 0.3787 / 0.1784 | 0.6998 / 0.2716 | 0.2479 / 0.1303 |
+| D -> Y combinational when `CLK&A&B&C`: cell_rise / rise_transition (ns) | 0.3862 / 0.1785 | 0.7166 / 0.2716 | 0.2501 / 0.1301 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 26 result lines name this cell, 26 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:58 UTC): 18 result lines name this cell, 18 PASS, 0 FAIL.
 
 - `PASS access-damage voltdom__srand4_1 with met1 OBS over Y fails (OpenROAD pin_access stopped: DRT-0073 (stored points: D=0 C=0 B=0 A=0 Y=0 CLK=0)), the real LEF passes`
-- `PASS access voltdom__srand4_1 OpenROAD pin_access (met1-met5), access points per pin: D=3 C=3 B=3 A=3 Y=4 CLK=6`
-- `PASS damage-footless-lvs voltdom__srand4_1 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__srand4_1.out)`
-- `PASS share-voltdom__srand4_1-ss X (Y) stack A/B/C/D: droop 0.115 V < 0.400`
+- `PASS access voltdom__srand4_1 OpenROAD pin_access (met1-met5), access points per pin: D=7 C=7 B=7 A=7 Y=4 CLK=3`
+- `PASS share-voltdom__srand4_1-ss X (Y) stack A/B/C/D: droop 0.108 V < 0.400`
 - `PASS glitch-voltdom__srand4_1-ss Y during charge sharing: 0.013 V < 0.160`
 - `PASS func-voltdom__srand4_1-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS share-voltdom__srand4_1-tt X (Y) stack A/B/C/D: droop 0.121 V < 0.450`
+- `PASS share-voltdom__srand4_1-tt X (Y) stack A/B/C/D: droop 0.114 V < 0.450`
 - `PASS glitch-voltdom__srand4_1-tt Y during charge sharing: 0.009 V < 0.180`
 - `PASS func-voltdom__srand4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
+- `PASS hold-voltdom__srand4_1-ff X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.731 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__srand4_1-tt X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.699 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS drc_klayout voltdom__srand4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__srand4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__srand4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__srand4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `PASS footless-lvs voltdom__srand4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS footless-func-voltdom__srand4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srand4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@...`
-- `PASS knobs-drive4 refused before building: DRIVE=4: the library has no voltdom__xcnand4_4 voltdom__xcnor4_4 (dynamic cells present: voltdom__srand4_1 voltdom__sran`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3912 ns, re-simulated 0.3911 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.7281 ns, re-simulated 0.7281 ns (-0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2514 ns, re-simulated 0.2513 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3915 ns, re-simulated 0.3913 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.7288 ns, re-simulated 0.7287 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2516 ns, re-simulated 0.2514 ns (+0.1 %, limit 10 %)`
 - `PASS liberty-leak-voltdom__srand4_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.005738 nW <= 0.02326 nW)`
 - `PASS lvs voltdom__srand4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS hold-voltdom__srand4_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__srand4_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum c...`
-- `PASS mc-share-voltdom__srand4_1-ss_mm X 10 mismatch samples: droop mean 0.1128 V, sigma 0.0100 V, worst 0.1229 V, mean + 3 sigma 0.1427 V < 0.400; output glitch mean + 3 sigma 0.0153 V < 0.160`
-- `PASS noise-voltdom__srand4_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
 Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

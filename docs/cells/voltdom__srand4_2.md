@@ -62,31 +62,18 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 14:43 UTC): 11 result lines name this cell, 11 PASS, 0 FAIL.
 
 - `PASS access voltdom__srand4_2 OpenROAD pin_access (met1-met5), access points per pin: D=4 C=4 B=4 A=4 Y=3 CLK=3`
-- `PASS damage-footless-lvs voltdom__srand4_2 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__srand4_2.out)`
 - `PASS share-voltdom__srand4_2-ss X (Y) stack A/B/C/D: droop 0.176 V < 0.400`
 - `PASS glitch-voltdom__srand4_2-ss Y during charge sharing: 0.014 V < 0.160`
 - `PASS func-voltdom__srand4_2-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS share-voltdom__srand4_2-tt X (Y) stack A/B/C/D: droop 0.203 V < 0.450`
 - `PASS glitch-voltdom__srand4_2-tt Y during charge sharing: 0.011 V < 0.180`
 - `PASS func-voltdom__srand4_2-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
+- `PASS hold-voltdom__srand4_2-ff X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.658 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__srand4_2-tt X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.618 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS drc_klayout voltdom__srand4_2 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__srand4_2 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__srand4_2 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__srand4_2 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `PASS footless-lvs voltdom__srand4_2 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS footless-func-voltdom__srand4_2-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS kit-xor-voltdom__srand4_2 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 20.7399 um2`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__srand4_2 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3361 ns, re-simulated 0.336 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__srand4_2 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.634 ns, re-simulated 0.634 ns (-0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_2 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2138 ns, re-simulated 0.2136 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-leak-voltdom__srand4_2 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01148 nW <= 0.04652 nW)`
-- `PASS lvs voltdom__srand4_2 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS hold-voltdom__srand4_2-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__srand4_2-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum c...`
-- `PASS mc-share-voltdom__srand4_2-ss_mm X 10 mismatch samples: droop mean 0.1761 V, sigma 0.0102 V, worst 0.1944 V, mean + 3 sigma 0.2069 V < 0.400; output glitch mean + 3 sigma 0.0161 V < 0.160`
-- `PASS noise-voltdom__srand4_2-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS.

@@ -60,27 +60,19 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 20 result lines name this cell, 20 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 14:43 UTC): 12 result lines name this cell, 12 PASS, 0 FAIL.
 
 - `PASS access voltdom__srand4_4 OpenROAD pin_access (met1-met5), access points per pin: D=4 C=4 B=4 A=3 Y=5 CLK=2`
-- `PASS damage-footless-lvs voltdom__srand4_4 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__srand4_4.out)`
 - `PASS share-voltdom__srand4_4-ss X (Y) stack A/B/C/D: droop 0.164 V < 0.400`
 - `PASS glitch-voltdom__srand4_4-ss Y during charge sharing: 0.015 V < 0.160`
 - `PASS func-voltdom__srand4_4-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS share-voltdom__srand4_4-tt X (Y) stack A/B/C/D: droop 0.186 V < 0.450`
 - `PASS glitch-voltdom__srand4_4-tt Y during charge sharing: 0.012 V < 0.180`
 - `PASS func-voltdom__srand4_4-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
+- `PASS hold-voltdom__srand4_4-ff X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.671 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__srand4_4-tt X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.633 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS drc_klayout voltdom__srand4_4 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__srand4_4 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__srand4_4 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__srand4_4 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `PASS footless-lvs voltdom__srand4_4 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS footless-func-voltdom__srand4_4-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS kit-xor-voltdom__srand4_4 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 37.5985 um2`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__srand4_4 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2992 ns, re-simulated 0.2991 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__srand4_4 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.567 ns, re-simulated 0.567 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_4 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1895 ns, re-simulated 0.1893 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-leak-voltdom__srand4_4 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.02295 nW <= 0.09305 nW)`
 - `PASS lvs voltdom__srand4_4 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS.

@@ -40,54 +40,46 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 13.14 | 13.14 | 13.14 |
 | leakage, cell_leakage_power (nW) | 0.02326 | 0.1956 | 0.005738 |
-| A input capacitance (fF) | 1.097 | 1.071 | 1.117 |
-| B input capacitance (fF) | 1.041 | 1.014 | 1.06 |
-| C input capacitance (fF) | 1.107 | 1.08 | 1.126 |
-| D input capacitance (fF) | 0.9796 | 0.9529 | 0.9989 |
-| CLK input capacitance (fF) | 1.481 | 1.448 | 1.506 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02786 / -0.146 | -0.05461 / -0.2303 | -0.01334 / -0.1073 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.1946 | 0.2956 | 0.1375 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02786 / -0.146 | -0.05462 / -0.2302 | -0.01333 / -0.1073 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.1946 | 0.2955 | 0.1375 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02788 / -0.146 | -0.05464 / -0.2303 | -0.01335 / -0.1073 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.1946 | 0.2956 | 0.1375 |
-| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02799 / -0.1461 | -0.05486 / -0.2307 | -0.01344 / -0.1077 |
-| D hold_rising to CLK: fall_constraint (ns) | 0.1948 | 0.2966 | 0.1375 |
-| CLK -> Y rising_edge when `A&!B&!C&!D`: cell_rise / rise_transition (ns) | 0.2475 / 0.1529 | 0.3917 / 0.2179 | 0.1749 / 0.1154 |
-| CLK -> Y falling_edge when `A&!B&!C&!D`: cell_fall / fall_transition (ns) | 0.2017 / 0.06997 | 0.2918 / 0.1137 | 0.1516 / 0.04989 |
-| A -> Y combinational when `CLK&!B&!C&!D`: cell_rise / rise_transition (ns) | 0.2368 / 0.1529 | 0.365 / 0.218 | 0.1714 / 0.1155 |
-| B -> Y combinational when `CLK&!A&!C&!D`: cell_rise / rise_transition (ns) | 0.2368 / 0.1529 | 0.3649 / 0.218 | 0.1714 / 0.1155 |
-| C -> Y combinational when `CLK&!A&!B&!D`: cell_rise / rise_transition (ns) | 0.2368 / 0.1529 | 0.3649 / 0.218 | 0.1714 / 0.1155 |
-| D -> Y combinational when `CLK&!A&!B&!C`: cell_rise / rise_transition (ns) | 0.2367 / 0.1529 | 0.3647 / 0.218 | 0.1713 / 0.1155 |
+| A input capacitance (fF) | 1.039 | 1.012 | 1.058 |
+| B input capacitance (fF) | 0.9403 | 0.9136 | 0.9595 |
+| C input capacitance (fF) | 1.038 | 1.011 | 1.057 |
+| D input capacitance (fF) | 0.9008 | 0.8741 | 0.9201 |
+| CLK input capacitance (fF) | 1.499 | 1.466 | 1.524 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02775 / -0.146 | -0.05446 / -0.2297 | -0.01324 / -0.107 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.1944 | 0.2948 | 0.1375 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02775 / -0.146 | -0.05446 / -0.2297 | -0.01324 / -0.107 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.1944 | 0.2948 | 0.1375 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02776 / -0.146 | -0.05448 / -0.2298 | -0.01325 / -0.107 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.1945 | 0.2949 | 0.1375 |
+| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02785 / -0.146 | -0.05466 / -0.2301 | -0.01332 / -0.1074 |
+| D hold_rising to CLK: fall_constraint (ns) | 0.1946 | 0.2957 | 0.1375 |
+| CLK -> Y rising_edge when `A&!B&!C&!D`: cell_rise / rise_transition (ns) | 0.2472 / 0.1528 | 0.3911 / 0.2177 | 0.1748 / 0.1153 |
+| CLK -> Y falling_edge when `A&!B&!C&!D`: cell_fall / fall_transition (ns) | 0.2014 / 0.06994 | 0.2912 / 0.1136 | 0.1515 / 0.04988 |
+| A -> Y combinational when `CLK&!B&!C&!D`: cell_rise / rise_transition (ns) | 0.2366 / 0.1528 | 0.3644 / 0.2178 | 0.1713 / 0.1155 |
+| B -> Y combinational when `CLK&!A&!C&!D`: cell_rise / rise_transition (ns) | 0.2366 / 0.1528 | 0.3644 / 0.2178 | 0.1713 / 0.1155 |
+| C -> Y combinational when `CLK&!A&!B&!D`: cell_rise / rise_transition (ns) | 0.2366 / 0.1528 | 0.3644 / 0.2178 | 0.1713 / 0.1155 |
+| D -> Y combinational when `CLK&!A&!B&!C`: cell_rise / rise_transition (ns) | 0.2365 / 0.1528 | 0.3643 / 0.2178 | 0.1712 / 0.1155 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 25 result lines name this cell, 25 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:58 UTC): 17 result lines name this cell, 17 PASS, 0 FAIL.
 
-- `PASS access voltdom__sror4_1 OpenROAD pin_access (met1-met5), access points per pin: A=4 B=4 C=4 D=4 Y=4 CLK=2`
-- `PASS damage-footless-lvs voltdom__sror4_1 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__sror4_1.out)`
+- `PASS access voltdom__sror4_1 OpenROAD pin_access (met1-met5), access points per pin: A=7 B=7 C=7 D=7 Y=4 CLK=3`
 - `PASS share-voltdom__sror4_1-ss X (Y) stack A B C D: droop 0.000 V < 0.400`
 - `PASS glitch-voltdom__sror4_1-ss Y during charge sharing: 0.014 V < 0.160`
 - `PASS func-voltdom__sror4_1-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS share-voltdom__sror4_1-tt X (Y) stack A B C D: droop 0.000 V < 0.450`
 - `PASS glitch-voltdom__sror4_1-tt Y during charge sharing: 0.011 V < 0.180`
 - `PASS func-voltdom__sror4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
+- `PASS hold-voltdom__sror4_1-ff X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.8 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__sror4_1-tt X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.8 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS drc_klayout voltdom__sror4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__sror4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__sror4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__sror4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `PASS footless-lvs voltdom__sror4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS footless-func-voltdom__sror4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__sror4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@5...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2475 ns, re-simulated 0.2473 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3917 ns, re-simulated 0.3916 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1749 ns, re-simulated 0.1749 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2472 ns, re-simulated 0.247 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3911 ns, re-simulated 0.391 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1748 ns, re-simulated 0.1747 ns (+0.0 %, limit 10 %)`
 - `PASS liberty-leak-voltdom__sror4_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.005738 nW <= 0.02326 nW)`
 - `PASS lvs voltdom__sror4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS hold-voltdom__sror4_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__sror4_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum cl...`
-- `PASS mc-share-voltdom__sror4_1-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0162 V < 0.160`
-- `PASS noise-voltdom__sror4_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
-- `PASS damage-sta-sr_chain a copy of views/voltdom__tt_025C_1v80.lib with voltdom__sror4_1 A -> Y halved (3 of the path's 6 data arcs): caught: sta-dmg-sr_chain-tt OpenSTA 1524 ps (u/s1/CLK rising, 7...`
 
 Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

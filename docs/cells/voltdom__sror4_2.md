@@ -62,31 +62,18 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 14:43 UTC): 11 result lines name this cell, 11 PASS, 0 FAIL.
 
 - `PASS access voltdom__sror4_2 OpenROAD pin_access (met1-met5), access points per pin: A=3 B=4 C=4 D=3 Y=3 CLK=3`
-- `PASS damage-footless-lvs voltdom__sror4_2 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__sror4_2.out)`
 - `PASS share-voltdom__sror4_2-ss X (Y) stack A B C D: droop 0.000 V < 0.400`
 - `PASS glitch-voltdom__sror4_2-ss Y during charge sharing: 0.012 V < 0.160`
 - `PASS func-voltdom__sror4_2-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS share-voltdom__sror4_2-tt X (Y) stack A B C D: droop 0.000 V < 0.450`
 - `PASS glitch-voltdom__sror4_2-tt Y during charge sharing: 0.009 V < 0.180`
 - `PASS func-voltdom__sror4_2-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
+- `PASS hold-voltdom__sror4_2-ff X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.8 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__sror4_2-tt X (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.8 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS drc_klayout voltdom__sror4_2 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__sror4_2 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__sror4_2 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__sror4_2 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `PASS footless-lvs voltdom__sror4_2 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS footless-func-voltdom__sror4_2-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS kit-xor-voltdom__sror4_2 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 18.7840 um2`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__sror4_2 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.201 ns, re-simulated 0.2008 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__sror4_2 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3222 ns, re-simulated 0.3221 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__sror4_2 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1411 ns, re-simulated 0.141 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-leak-voltdom__sror4_2 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01148 nW <= 0.04653 nW)`
-- `PASS lvs voltdom__sror4_2 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
-- `PASS hold-voltdom__sror4_2-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__sror4_2-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum cl...`
-- `PASS mc-share-voltdom__sror4_2-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0123 V < 0.160`
-- `PASS noise-voltdom__sror4_2-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS.

@@ -41,19 +41,15 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 15.33 | 15.33 | 15.33 |
 | leakage, cell_leakage_power (nW) | 0.06068 | 0.5179 | 0.01247 |
-| A input capacitance (fF) | 0.9905 | 0.9639 | 1.008 |
-| B input capacitance (fF) | 1.043 | 1.017 | 1.062 |
-| A_N input capacitance (fF) | 1.06 | 1.034 | 1.078 |
-| B_N input capacitance (fF) | 1.14 | 1.113 | 1.158 |
+| A input capacitance (fF) | 0.6376 | 0.6397 | 0.6408 |
+| B input capacitance (fF) | 0.867 | 0.8564 | 0.8772 |
+| A_N input capacitance (fF) | 0.6973 | 0.6979 | 0.7024 |
+| B_N input capacitance (fF) | 0.7371 | 0.7378 | 0.7422 |
 | CLK input capacitance (fF) | 1.883 | 1.838 | 1.918 |
 | CLK -> Y rising_edge when `A&!A_N&B&!B_N`: cell_rise / rise_transition (ns) | 0.2309 / 0.1262 | 0.3712 / 0.1815 | 0.159 / 0.09489 |
 | CLK -> Y falling_edge when `A&!A_N&B&!B_N`: cell_fall / fall_transition (ns) | 0.2043 / 0.05889 | 0.2888 / 0.0933 | 0.1556 / 0.04295 |
-| A -> Y combinational when `CLK&!A_N&B&!B_N`: cell_rise / rise_transition (ns) | 0.2091 / 0.126 | 0.3259 / 0.1812 | 0.149 / 0.09497 |
-| B -> Y combinational when `CLK&A&!A_N&!B_N`: cell_rise / rise_transition (ns) | 0.2154 / 0.126 | 0.3428 / 0.1813 | 0.1517 / 0.0949 |
 | CLK -> Y_N rising_edge when `!A&A_N&B&!B_N`: cell_rise / rise_transition (ns) | 0.2149 / 0.1194 | 0.3359 / 0.1704 | 0.1522 / 0.09027 |
 | CLK -> Y_N falling_edge when `!A&A_N&B&!B_N`: cell_fall / fall_transition (ns) | 0.2238 / 0.06064 | 0.3194 / 0.09482 | 0.1688 / 0.04459 |
-| A_N -> Y_N combinational when `CLK&!A&B&!B_N`: cell_rise / rise_transition (ns) | 0.1951 / 0.1193 | 0.2969 / 0.1702 | 0.1408 / 0.09029 |
-| B_N -> Y_N combinational when `CLK&A&!A_N&!B`: cell_rise / rise_transition (ns) | 0.1959 / 0.1188 | 0.2988 / 0.1693 | 0.1414 / 0.09004 |
 | A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03552 / -0.1179 | -0.06661 / -0.2042 | -0.01906 / -0.08439 |
 | A hold_rising to CLK: fall_constraint (ns) | 0.1836 | 0.2824 | 0.1351 |
 | B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.02771 / -0.1156 | -0.04878 / -0.1788 | -0.01413 / -0.08419 |
@@ -65,37 +61,11 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 30 result lines name this cell, 29 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 14:15 UTC): 4 result lines name this cell, 4 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcdand2_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=5 Y_N=4 Y=4 A=3 B=4 A_N=3 B_N=3`
-- `PASS damage-footless-lvs voltdom__xcdand2_1 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__xcdand2_1.out)`
-- `PASS share-voltdom__xcdand2_1-ss X (Y) stack A/B: droop 0.113 V < 0.400`
-- `PASS glitch-voltdom__xcdand2_1-ss Y during charge sharing: 0.008 V < 0.160`
-- `PASS share-voltdom__xcdand2_1-ss XN (Y_N) stack A_N B_N: droop 0.032 V < 0.400`
-- `PASS glitch-voltdom__xcdand2_1-ss Y_N during charge sharing: 0.004 V < 0.160`
-- `PASS func-voltdom__xcdand2_1-ss all 16 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS share-voltdom__xcdand2_1-tt X (Y) stack A/B: droop 0.127 V < 0.450`
-- `PASS glitch-voltdom__xcdand2_1-tt Y during charge sharing: 0.006 V < 0.180`
-- `PASS share-voltdom__xcdand2_1-tt XN (Y_N) stack A_N B_N: droop 0.042 V < 0.450`
-- `PASS glitch-voltdom__xcdand2_1-tt Y_N during charge sharing: 0.003 V < 0.180`
-- `PASS func-voltdom__xcdand2_1-tt all 16 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS drc_klayout voltdom__xcdand2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__xcdand2_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__xcdand2_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__xcdand2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__xcdand2_1 netlists differ (see /work/wt-srpitch/build/variants/footless/lvs/voltdom__xcdand2_1.out)`
-- `PASS footless-func-voltdom__xcdand2_1-tt all 16 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS kit-xor-voltdom__xcdand2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__xcdand2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2309 ns, re-simulated 0.2306 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__xcdand2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3712 ns, re-simulated 0.3711 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__xcdand2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.159 ns, re-simulated 0.1588 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-leak-voltdom__xcdand2_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06068 nW)`
 - `PASS lvs voltdom__xcdand2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y Y_N ]`
-- `PASS hold-voltdom__xcdand2_1-sf holds 6.38e-07 s (lowest clock 7.84e+05 Hz; worst case float XN) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__xcdand2_1-sf_mm 3 mismatch samples: hold mean 9.46e-07 s, sigma 8.94e-07 s, worst 3.12e-07 s; at 3 sigma the node stays above 1.440 V for 2e-07 s (lowest clock 2.5e+06 Hz), st...`
-- `PASS mc-share-voltdom__xcdand2_1-ss_mm X 10 mismatch samples: droop mean 0.1110 V, sigma 0.0035 V, worst 0.1166 V, mean + 3 sigma 0.1216 V < 0.400; output glitch mean + 3 sigma 0.0095 V < 0.160`
-- `PASS mc-share-voltdom__xcdand2_1-ss_mm XN 10 mismatch samples: droop mean 0.0317 V, sigma 0.0011 V, worst 0.0330 V, mean + 3 sigma 0.0351 V < 0.400; output glitch mean + 3 sigma 0.0039 V < 0.160`
-- `PASS noise-voltdom__xcdand2_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
-- `PASS noise-voltdom__xcdand2_1-tt XN glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS.

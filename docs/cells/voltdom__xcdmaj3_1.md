@@ -12,7 +12,7 @@ Y = AB|BC|CA, Y_N = !MAJ(A,B,C) (= A_N B_N|B_N C_N|C_N A_N, majority is self-dua
 
 Verilog model (`cells/voltdom__xcdmaj3_1/voltdom__xcdmaj3_1.v`): voltdom__xcdmaj3_1: Cross-Coupled Domino MAJ3 (dual rail, carry). Behavioural model of precharge/evaluate. CLK=0: precharge, both outputs 0. CLK=1: evaluate; Y rises when two of A, B, C are 1, Y_N when two of A_N, B_N, C_N are 1; a risen output stays 1 until the next precharge. With dual-rail inputs exactly one output rises: Y = MAJ(A,B,C), Y_N = !MAJ.
 
-Liberty function: `Y = CLK&(A&B|A&C|B&C)`; `Y_N = CLK&(A_N&B_N|A_N&C_N|B_N&C_N)`.
+Liberty function: `Y = CLK&(A&B|B&C|C&A)`; `Y_N = CLK&(A_N&B_N|B_N&C_N|C_N&A_N)`.
 Full description: [cells/voltdom__xcdmaj3_1/cell.md](../../cells/voltdom__xcdmaj3_1/cell.md).
 
 ## Size and pins
@@ -43,23 +43,17 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 21.9 | 21.9 | 21.9 |
 | leakage, cell_leakage_power (nW) | 0.06066 | 0.5204 | 0.01247 |
-| A input capacitance (fF) | 1.768 | 1.715 | 1.806 |
-| B input capacitance (fF) | 2.263 | 2.21 | 2.3 |
-| C input capacitance (fF) | 1.575 | 1.527 | 1.614 |
-| A_N input capacitance (fF) | 1.771 | 1.717 | 1.813 |
-| B_N input capacitance (fF) | 2.229 | 2.179 | 2.268 |
-| C_N input capacitance (fF) | 1.651 | 1.603 | 1.69 |
+| A input capacitance (fF) | 1.053 | 1.057 | 1.06 |
+| B input capacitance (fF) | 1.726 | 1.713 | 1.74 |
+| C input capacitance (fF) | 1.28 | 1.26 | 1.295 |
+| A_N input capacitance (fF) | 1.044 | 1.048 | 1.05 |
+| B_N input capacitance (fF) | 1.734 | 1.72 | 1.748 |
+| C_N input capacitance (fF) | 1.302 | 1.282 | 1.317 |
 | CLK input capacitance (fF) | 1.885 | 1.841 | 1.92 |
 | CLK -> Y rising_edge when `A&!A_N&!B&B_N&C&!C_N`: cell_rise / rise_transition (ns) | 0.2784 / 0.1333 | 0.4533 / 0.1962 | 0.1911 / 0.09892 |
 | CLK -> Y falling_edge when `A&!A_N&!B&B_N&C&!C_N`: cell_fall / fall_transition (ns) | 0.2617 / 0.06663 | 0.3686 / 0.104 | 0.1974 / 0.0496 |
-| A -> Y combinational when `CLK&!A_N&B&!B_N&!C&C_N`: cell_rise / rise_transition (ns) | 0.2441 / 0.1365 | 0.3874 / 0.2029 | 0.1719 / 0.101 |
-| B -> Y combinational when `CLK&A&!A_N&!B_N&!C&C_N`: cell_rise / rise_transition (ns) | 0.251 / 0.1366 | 0.4058 / 0.203 | 0.1745 / 0.101 |
-| C -> Y combinational when `CLK&A&!A_N&!B&B_N&!C_N`: cell_rise / rise_transition (ns) | 0.2469 / 0.1332 | 0.4009 / 0.1961 | 0.1715 / 0.09894 |
 | CLK -> Y_N rising_edge when `!A&A_N&!B&B_N&C&!C_N`: cell_rise / rise_transition (ns) | 0.3091 / 0.137 | 0.5106 / 0.2063 | 0.21 / 0.1005 |
 | CLK -> Y_N falling_edge when `!A&A_N&!B&B_N&C&!C_N`: cell_fall / fall_transition (ns) | 0.2988 / 0.06982 | 0.423 / 0.1075 | 0.2233 / 0.05261 |
-| A_N -> Y_N combinational when `CLK&!A&B&!B_N&!C&C_N`: cell_rise / rise_transition (ns) | 0.2513 / 0.1324 | 0.4036 / 0.1962 | 0.1765 / 0.09784 |
-| B_N -> Y_N combinational when `CLK&A&!A_N&!B&!C&C_N`: cell_rise / rise_transition (ns) | 0.2485 / 0.1287 | 0.4014 / 0.1891 | 0.1743 / 0.09567 |
-| C_N -> Y_N combinational when `CLK&A&!A_N&!B&B_N&!C`: cell_rise / rise_transition (ns) | 0.2549 / 0.1288 | 0.4185 / 0.1891 | 0.1766 / 0.09575 |
 | A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.06031 / -0.15 | -0.1034 / -0.2434 | -0.0378 / -0.1153 |
 | A hold_rising to CLK: fall_constraint (ns) | 0.223 | 0.3526 | 0.1629 |
 | B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05336 / -0.1467 | -0.08488 / -0.2235 | -0.03467 / -0.1135 |
@@ -75,37 +69,11 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 30 result lines name this cell, 29 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 14:15 UTC): 4 result lines name this cell, 4 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcdmaj3_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=5 Y_N=4 Y=4 C=3 A=3 B=3 A_N=3 C_N=3 B_N=3`
-- `PASS damage-footless-lvs voltdom__xcdmaj3_1 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__xcdmaj3_1.out)`
-- `PASS share-voltdom__xcdmaj3_1-ss X (Y) worst of 32 sequences: A=1 B=1 C=1 -> A=1 B=0 C=0 (switch-level worst, 4 inner terminals): droop 0.158 V < 0.400; the search's 4 sequence(s): worst droop 0.15...`
-- `PASS glitch-voltdom__xcdmaj3_1-ss X (Y) output during charge sharing, worst of 32 sequences (A=1 B=0 C=0 -> A=1 B=0 C=0): 0.010 V < 0.160`
-- `PASS share-voltdom__xcdmaj3_1-ss XN (Y_N) worst of 32 sequences: A=0 B=0 C=0 -> A=0 B=1 C=1 (switch-level worst, 4 inner terminals): droop 0.111 V < 0.400; the search's 4 sequence(s): worst droop 0...`
-- `PASS glitch-voltdom__xcdmaj3_1-ss XN (Y_N) output during charge sharing, worst of 32 sequences (A=0 B=1 C=1 -> A=0 B=1 C=1): 0.005 V < 0.160`
-- `PASS func-voltdom__xcdmaj3_1-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS share-voltdom__xcdmaj3_1-tt X (Y) worst of 32 sequences: A=1 B=1 C=0 -> A=1 B=0 C=0 (switch-level worst, 4 inner terminals): droop 0.162 V < 0.450; the search's 4 sequence(s): worst droop 0.16...`
-- `PASS glitch-voltdom__xcdmaj3_1-tt X (Y) output during charge sharing, worst of 32 sequences (A=1 B=0 C=0 -> A=1 B=0 C=0): 0.008 V < 0.180`
-- `PASS share-voltdom__xcdmaj3_1-tt XN (Y_N) worst of 32 sequences: A=0 B=0 C=0 -> A=0 B=1 C=1 (switch-level worst, 4 inner terminals): droop 0.115 V < 0.450; the search's 4 sequence(s): worst droop 0...`
-- `PASS glitch-voltdom__xcdmaj3_1-tt XN (Y_N) output during charge sharing, worst of 32 sequences (A=0 B=1 C=1 -> A=0 B=1 C=1): 0.004 V < 0.180`
-- `PASS func-voltdom__xcdmaj3_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS drc_klayout voltdom__xcdmaj3_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__xcdmaj3_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__xcdmaj3_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__xcdmaj3_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `FAIL footless-lvs voltdom__xcdmaj3_1 netlists differ (see /work/wt-srpitch/build/variants/footless/lvs/voltdom__xcdmaj3_1.out)`
-- `PASS footless-func-voltdom__xcdmaj3_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS kit-xor-voltdom__xcdmaj3_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 20.9301...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__xcdmaj3_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2784 ns, re-simulated 0.2783 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__xcdmaj3_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.4533 ns, re-simulated 0.4533 ns (-0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__xcdmaj3_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1911 ns, re-simulated 0.1909 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-leak-voltdom__xcdmaj3_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06066 nW)`
 - `PASS lvs voltdom__xcdmaj3_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N VGND VNB VPB VPWR Y Y_N ]`
-- `PASS hold-voltdom__xcdmaj3_1-sf holds 3.06e-06 s (lowest clock 1.63e+05 Hz; worst case float X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__xcdmaj3_1-sf_mm 3 mismatch samples: hold mean 2.14e-06 s, sigma 1.73e-06 s, worst 1.07e-06 s; at 3 sigma the node stays above 1.440 V for 5e-07 s (lowest clock 1e+06 Hz), stat...`
-- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm X 40 mismatch samples: droop mean 0.1491 V, sigma 0.0086 V, worst 0.1626 V, mean + 3 sigma 0.1749 V < 0.400; output glitch mean + 3 sigma 0.0080 V < 0.160`
-- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm XN 40 mismatch samples: droop mean 0.1032 V, sigma 0.0055 V, worst 0.1153 V, mean + 3 sigma 0.1198 V < 0.400; output glitch mean + 3 sigma 0.0039 V < 0.160`
-- `PASS noise-voltdom__xcdmaj3_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
-- `PASS noise-voltdom__xcdmaj3_1-tt XN glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS.

@@ -45,87 +45,80 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 |---|---|---|---|
 | area (um2) | 18.61 | 18.61 | 18.61 |
 | leakage, cell_leakage_power (nW) | 0.06072 | 0.5196 | 0.01247 |
-| A input capacitance (fF) | 1.035 | 1.008 | 1.056 |
-| B input capacitance (fF) | 1.053 | 1.026 | 1.073 |
-| C input capacitance (fF) | 0.9744 | 0.9473 | 0.996 |
-| D input capacitance (fF) | 1.033 | 1.008 | 1.054 |
-| A_N input capacitance (fF) | 1.178 | 1.151 | 1.198 |
-| B_N input capacitance (fF) | 1.096 | 1.068 | 1.115 |
-| C_N input capacitance (fF) | 1.147 | 1.119 | 1.166 |
-| D_N input capacitance (fF) | 1.032 | 1.004 | 1.051 |
+| A input capacitance (fF) | 1.024 | 0.9973 | 1.045 |
+| B input capacitance (fF) | 1.076 | 1.049 | 1.096 |
+| C input capacitance (fF) | 0.993 | 0.9659 | 1.015 |
+| D input capacitance (fF) | 1.057 | 1.032 | 1.078 |
+| A_N input capacitance (fF) | 1.181 | 1.154 | 1.201 |
+| B_N input capacitance (fF) | 1.083 | 1.055 | 1.103 |
+| C_N input capacitance (fF) | 1.14 | 1.113 | 1.16 |
+| D_N input capacitance (fF) | 1.057 | 1.029 | 1.077 |
 | CLK input capacitance (fF) | 1.885 | 1.84 | 1.919 |
-| CLK -> Y rising_edge when `!A&A_N&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2403 / 0.1227 | 0.3815 / 0.1772 | 0.1695 / 0.09212 |
-| CLK -> Y falling_edge when `!A&A_N&B&!B_N&C&!C_N&D&!D_N`: cell_fall / fall_transition (ns) | 0.2656 / 0.0669 | 0.379 / 0.1038 | 0.1987 / 0.05 |
-| A_N -> Y combinational when `CLK&!A&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2069 / 0.1221 | 0.3178 / 0.1758 | 0.1489 / 0.09173 |
-| B_N -> Y combinational when `CLK&A&!A_N&!B&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2068 / 0.1216 | 0.3182 / 0.175 | 0.1487 / 0.09145 |
-| C_N -> Y combinational when `CLK&A&!A_N&B&!B_N&!C&D&!D_N`: cell_rise / rise_transition (ns) | 0.2071 / 0.1211 | 0.3192 / 0.174 | 0.1489 / 0.09116 |
-| D_N -> Y combinational when `CLK&A&!A_N&B&!B_N&C&!C_N&!D`: cell_rise / rise_transition (ns) | 0.2069 / 0.1206 | 0.3193 / 0.1731 | 0.1487 / 0.09087 |
-| CLK -> Y_N rising_edge when `A&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.3124 / 0.1388 | 0.5274 / 0.206 | 0.2083 / 0.1025 |
-| CLK -> Y_N falling_edge when `A&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_fall / fall_transition (ns) | 0.2234 / 0.06372 | 0.3107 / 0.1005 | 0.1711 / 0.04688 |
-| A -> Y_N combinational when `CLK&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2524 / 0.1384 | 0.411 / 0.2052 | 0.1759 / 0.1022 |
-| B -> Y_N combinational when `CLK&A&!A_N&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2686 / 0.1386 | 0.4464 / 0.2053 | 0.1845 / 0.1022 |
-| C -> Y_N combinational when `CLK&A&!A_N&B&!B_N&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2804 / 0.1385 | 0.4733 / 0.2053 | 0.1891 / 0.1023 |
-| D -> Y_N combinational when `CLK&A&!A_N&B&!B_N&C&!C_N&!D_N`: cell_rise / rise_transition (ns) | 0.2882 / 0.1386 | 0.4903 / 0.2053 | 0.192 / 0.1021 |
-| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.07273 / -0.1811 | -0.1284 / -0.3077 | -0.04324 / -0.1177 |
-| A hold_rising to CLK: fall_constraint (ns) | 0.252 | 0.4143 | 0.1688 |
-| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05607 / -0.1776 | -0.09239 / -0.2822 | -0.03376 / -0.1157 |
-| B hold_rising to CLK: fall_constraint (ns) | 0.2444 | 0.4085 | 0.1669 |
-| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.0435 / -0.1503 | -0.06515 / -0.2528 | -0.0282 / -0.1145 |
-| C hold_rising to CLK: fall_constraint (ns) | 0.2323 | 0.3954 | 0.1623 |
-| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03454 / -0.1458 | -0.04807 / -0.2248 | -0.0241 / -0.08671 |
-| D hold_rising to CLK: fall_constraint (ns) | 0.2277 | 0.3835 | 0.1559 |
-| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04733 / -0.1467 | -0.08107 / -0.2103 | -0.03065 / -0.1136 |
-| A_N hold_rising to CLK: fall_constraint (ns) | 0.1981 | 0.3011 | 0.1542 |
-| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04395 / -0.1465 | -0.07576 / -0.2096 | -0.02788 / -0.09252 |
-| B_N hold_rising to CLK: fall_constraint (ns) | 0.1968 | 0.2934 | 0.1499 |
-| C_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03902 / -0.1456 | -0.06825 / -0.2088 | -0.02381 / -0.08556 |
-| C_N hold_rising to CLK: fall_constraint (ns) | 0.1944 | 0.2895 | 0.1408 |
-| D_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.0331 / -0.1194 | -0.06033 / -0.193 | -0.01911 / -0.0845 |
-| D_N hold_rising to CLK: fall_constraint (ns) | 0.1903 | 0.2836 | 0.1373 |
+| CLK -> Y rising_edge when `!A&A_N&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2406 / 0.1228 | 0.3821 / 0.1773 | 0.1697 / 0.09218 |
+| CLK -> Y falling_edge when `!A&A_N&B&!B_N&C&!C_N&D&!D_N`: cell_fall / fall_transition (ns) | 0.2661 / 0.06698 | 0.3797 / 0.104 | 0.199 / 0.0501 |
+| A_N -> Y combinational when `CLK&!A&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2072 / 0.1221 | 0.3183 / 0.1759 | 0.1491 / 0.09178 |
+| B_N -> Y combinational when `CLK&A&!A_N&!B&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2069 / 0.1217 | 0.3184 / 0.1751 | 0.1489 / 0.09149 |
+| C_N -> Y combinational when `CLK&A&!A_N&B&!B_N&!C&D&!D_N`: cell_rise / rise_transition (ns) | 0.2072 / 0.1211 | 0.3194 / 0.1741 | 0.149 / 0.0912 |
+| D_N -> Y combinational when `CLK&A&!A_N&B&!B_N&C&!C_N&!D`: cell_rise / rise_transition (ns) | 0.2074 / 0.1206 | 0.3201 / 0.1732 | 0.1491 / 0.09093 |
+| CLK -> Y_N rising_edge when `A&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.3129 / 0.1391 | 0.528 / 0.2066 | 0.2087 / 0.1028 |
+| CLK -> Y_N falling_edge when `A&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_fall / fall_transition (ns) | 0.2237 / 0.06384 | 0.3112 / 0.1007 | 0.1713 / 0.04697 |
+| A -> Y_N combinational when `CLK&!A_N&B&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.253 / 0.1386 | 0.4121 / 0.2057 | 0.1763 / 0.1025 |
+| B -> Y_N combinational when `CLK&A&!A_N&!B_N&C&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2696 / 0.1388 | 0.4483 / 0.2058 | 0.1852 / 0.1025 |
+| C -> Y_N combinational when `CLK&A&!A_N&B&!B_N&!C_N&D&!D_N`: cell_rise / rise_transition (ns) | 0.2814 / 0.1388 | 0.4751 / 0.2058 | 0.1898 / 0.1025 |
+| D -> Y_N combinational when `CLK&A&!A_N&B&!B_N&C&!C_N&!D_N`: cell_rise / rise_transition (ns) | 0.2893 / 0.1388 | 0.4922 / 0.2058 | 0.1927 / 0.1024 |
+| A setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.07277 / -0.1815 | -0.1284 / -0.3081 | -0.04332 / -0.118 |
+| A hold_rising to CLK: fall_constraint (ns) | 0.2529 | 0.4155 | 0.1688 |
+| B setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.05574 / -0.1777 | -0.0916 / -0.2822 | -0.03357 / -0.1157 |
+| B hold_rising to CLK: fall_constraint (ns) | 0.2447 | 0.4088 | 0.1671 |
+| C setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04314 / -0.1504 | -0.06432 / -0.2528 | -0.02805 / -0.1145 |
+| C hold_rising to CLK: fall_constraint (ns) | 0.2328 | 0.3958 | 0.1625 |
+| D setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03412 / -0.1458 | -0.04703 / -0.2246 | -0.02391 / -0.08684 |
+| D hold_rising to CLK: fall_constraint (ns) | 0.2278 | 0.3836 | 0.1561 |
+| A_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04737 / -0.1467 | -0.08123 / -0.2105 | -0.03064 / -0.1139 |
+| A_N hold_rising to CLK: fall_constraint (ns) | 0.1982 | 0.3023 | 0.1547 |
+| B_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.04415 / -0.1465 | -0.07619 / -0.2097 | -0.02797 / -0.09476 |
+| B_N hold_rising to CLK: fall_constraint (ns) | 0.1971 | 0.2942 | 0.1508 |
+| C_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03924 / -0.1458 | -0.06869 / -0.2089 | -0.02391 / -0.08593 |
+| C_N hold_rising to CLK: fall_constraint (ns) | 0.1948 | 0.2901 | 0.142 |
+| D_N setup_rising to CLK: rise_constraint / fall_constraint (ns) | -0.03299 / -0.1197 | -0.06012 / -0.1935 | -0.019 / -0.08451 |
+| D_N hold_rising to CLK: fall_constraint (ns) | 0.1905 | 0.2838 | 0.1374 |
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 20:20 UTC): 40 result lines name this cell, 40 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 11:58 UTC): 33 result lines name this cell, 33 PASS, 0 FAIL.
 
-- `PASS access voltdom__xcnand4_1 OpenROAD pin_access (met1-met5), access points per pin: A=6 B=4 C=6 D=4 D_N=6 C_N=4 B_N=6 A_N=4 CLK=5 Y=4 Y_N=4`
-- `PASS damage-footless-lvs voltdom__xcnand4_1 footless layout against the footed schematic fails: netlists differ (see /work/wt-srpitch/build/variants/footless/damage/lvs/voltdom__xcnand4_1.out)`
-- `PASS share-voltdom__xcnand4_1-ss XP (Y) stack A_N B_N C_N D_N: droop 0.015 V < 0.400`
+- `PASS access voltdom__xcnand4_1 OpenROAD pin_access (met1-met5), access points per pin: A=2 B=3 C=3 D=3 D_N=2 C_N=2 B_N=2 A_N=2 CLK=5 Y=4 Y_N=4`
+- `PASS damage-keeper-voltdom__xcnand4_1 copy with a keeper gate cut fails hold, real cell holds: XS (Y_N): above 1.440 V for 3.77e-09 s (lowest clock 1.33e+08 Hz); in the 500 ns phase min 1.433 V, en...`
+- `PASS share-voltdom__xcnand4_1-ss XP (Y) stack A_N B_N C_N D_N: droop 0.016 V < 0.400`
 - `PASS glitch-voltdom__xcnand4_1-ss Y during charge sharing: 0.003 V < 0.160`
-- `PASS share-voltdom__xcnand4_1-ss XS (Y_N) stack A/B/C/D: droop 0.226 V < 0.400`
-- `PASS glitch-voltdom__xcnand4_1-ss Y_N during charge sharing: 0.008 V < 0.160`
+- `PASS share-voltdom__xcnand4_1-ss XS (Y_N) stack A/B/C/D: droop 0.233 V < 0.400`
+- `PASS glitch-voltdom__xcnand4_1-ss Y_N during charge sharing: 0.009 V < 0.160`
 - `PASS func-voltdom__xcnand4_1-ss all 64 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS share-voltdom__xcnand4_1-tt XP (Y) stack A_N B_N C_N D_N: droop 0.020 V < 0.450`
 - `PASS glitch-voltdom__xcnand4_1-tt Y during charge sharing: 0.003 V < 0.180`
-- `PASS share-voltdom__xcnand4_1-tt XS (Y_N) stack A/B/C/D: droop 0.233 V < 0.450`
-- `PASS glitch-voltdom__xcnand4_1-tt Y_N during charge sharing: 0.005 V < 0.180`
+- `PASS share-voltdom__xcnand4_1-tt XS (Y_N) stack A/B/C/D: droop 0.239 V < 0.450`
+- `PASS glitch-voltdom__xcnand4_1-tt Y_N during charge sharing: 0.006 V < 0.180`
 - `PASS func-voltdom__xcnand4_1-tt all 64 samples right (every word, precharge low, evaluation per the Verilog model)`
+- `PASS hold-voltdom__xcnand4_1-ff XP (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.774 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnand4_1-ff XS (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.648 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnand4_1-tt XP (Y): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.778 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
+- `PASS hold-voltdom__xcnand4_1-tt XS (Y_N): above 1.440 V for 4.99e-06 s (whole run, lowest clock 1e+05 Hz); in the 500 ns phase min 1.591 V, end 1.8 V > 1.710, output max 0.0 V < 0.180`
 - `PASS drc_klayout voltdom__xcnand4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__xcnand4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_magic voltdom__xcnand4_1 0 errors, drc(full), tap|cell|tap`
-- `PASS footless-drc_klayout voltdom__xcnand4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
-- `PASS footless-lvs voltdom__xcnand4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
-- `PASS footless-func-voltdom__xcnand4_1-tt all 64 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-bite-ours-self voltdom__xcnand4_1 vs itself: want equal to voltdom__xcnand4_1, got: equal to voltdom__xcnand4_1 (ll+vgnd@0)`
 - `PASS kit-xor-bite-outside voltdom__xcnand4_1 with met1 added outside its area (still equal): want equal to voltdom__xcnand4_1, got: equal to voltdom__xcnand4_1 (ll+vgnd@0)`
 - `PASS kit-xor-bite-changed-diff voltdom__xcnand4_1 with one diff shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom...`
 - `PASS kit-xor-bite-changed-poly voltdom__xcnand4_1 with one poly shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom...`
 - `PASS kit-xor-bite-changed-li1 voltdom__xcnand4_1 with one li1 shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom__...`
 - `PASS kit-xor-bite-changed-met1 voltdom__xcnand4_1 with one met1 shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom...`
-- `PASS kit-xor-voltdom__xcnand4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 17.7063...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2403 ns, re-simulated 0.2402 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3815 ns, re-simulated 0.3815 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1695 ns, re-simulated 0.1693 ns (+0.1 %, limit 10 %)`
-- `PASS damage-liberty-voltdom__xcnand4_1 copy with voltdom__xcnand4_1 cell_rise[1][1] 0.2403 -> 0.12015 is caught: liberty-arc-dmg-voltdom__xcnand4_1-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise a...`
-- `PASS damage-liberty-voltdom__xcnand4_1_data copy with voltdom__xcnand4_1 A_N -> Y: 1 delay table(s) halved is caught: liberty-arc-dmg-voltdom__xcnand4_1_data-voltdom__xcnand4_1_data A_N->Y combinat...`
+- `PASS kit-xor-voltdom__xcnand4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hdll__muxb16to1_2 (vgnd@5.44), XOR 18.0630...`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2406 ns, re-simulated 0.2405 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3821 ns, re-simulated 0.382 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1697 ns, re-simulated 0.1695 ns (+0.1 %, limit 10 %)`
+- `PASS damage-liberty-voltdom__xcnand4_1 copy with voltdom__xcnand4_1 cell_rise[1][1] 0.2406 -> 0.1203 is caught: liberty-arc-dmg-voltdom__xcnand4_1-voltdom__xcnand4_1 CLK->Y rising_edge cell_rise at...`
 - `PASS liberty-leak-voltdom__xcnand4_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06072 nW)`
-- `PASS liberty-op-fallback-flagged voltdom__xcnand4_1 ff_n40C_1v95 !CLK at gmin 1e-18: ngspice fell back to a transient op, the session flags it (it read 638.1 nW)`
+- `PASS liberty-op-fallback-flagged voltdom__xcnand4_1 ff_n40C_1v95 !CLK at gmin 1e-18: ngspice fell back to a transient op, the session flags it (it read 647.4 nW)`
 - `PASS liberty-op-converged voltdom__xcnand4_1 ff_n40C_1v95 !CLK at gmin 1e-17 itl1 5000: DC solution, 0.009352 nW <= tt 0.04545 nW`
 - `PASS lvs voltdom__xcnand4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
-- `PASS hold-voltdom__xcnand4_1-sf holds 3.61e-07 s (lowest clock 1.38e+06 Hz; worst case float XP) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__xcnand4_1-sf_mm 3 mismatch samples: hold mean 2.29e-07 s, sigma 7.14e-08 s, worst 1.58e-07 s; at 3 sigma the node stays above 1.440 V for 1e-07 s (lowest clock 5e+06 Hz), stat...`
-- `PASS mc-share-voltdom__xcnand4_1-ss_mm XP 10 mismatch samples: droop mean 0.0150 V, sigma 0.0004 V, worst 0.0160 V, mean + 3 sigma 0.0162 V < 0.400; output glitch mean + 3 sigma 0.0038 V < 0.160`
-- `PASS mc-share-voltdom__xcnand4_1-ss_mm XS 10 mismatch samples: droop mean 0.2272 V, sigma 0.0210 V, worst 0.2598 V, mean + 3 sigma 0.2902 V < 0.400; output glitch mean + 3 sigma 0.0086 V < 0.160`
-- `PASS noise-voltdom__xcnand4_1-tt XP glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
-- `PASS noise-voltdom__xcnand4_1-tt XS glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
 Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
