@@ -55,7 +55,7 @@ for {set i 0} {$i < $n} {incr i} {
 append deck ".tran 100p [expr {($ncyc + 0.5) * $T}]\n.end\n"
 set fp [open $outdir/products.sp w]; puts $fp $deck; close $fp
 set t0 [clock seconds]
-catch {exec ngspice -b $outdir/products.sp >$outdir/products.log 2>&1}
+catch {exec ngspice -b $outdir/products.sp >$outdir/products.log 2>@1}
 set secs [expr {[clock seconds] - $t0}]
 set fp [open $outdir/products.log]; set log [read $fp]; close $fp
 set bad {}; set nread 0; set vmin 9; set vmax -9
