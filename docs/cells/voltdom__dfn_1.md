@@ -47,7 +47,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
 
 - `PASS access voltdom__dfn_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=3 D=4 Q=5 Q_N=5`
 - `PASS damage-bench-swapq func-voltdom__dfn_1-tt with Q and Q_N swapped is rejected`
@@ -65,4 +65,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS liberty-op-register-settled voltdom__dfn_1 !CLK&!D&!Q 1e+06 ns (gmin 1e-17): 0.02154 nW over 0.5..0.6, 0.02156 nW over the last tenth: settled`
 - `PASS lvs voltdom__dfn_1 match uniquely, no property errors, pins [CLK D Q Q_N VGND VNB VPB VPWR ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

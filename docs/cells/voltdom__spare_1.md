@@ -40,7 +40,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 8 result lines name this cell, 8 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 8 result lines name this cell, 8 PASS, 0 FAIL.
 
 - `PASS access voltdom__spare_1 OpenROAD pin_access (met1-met5), access points per pin: IY=5 NY=6 OY=4`
 - `PASS drc_klayout voltdom__spare_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
@@ -51,4 +51,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS sim.voltdom__spare_1.tied.tt inputs tied low inside, pulled to VDD by 1GOhm outside; IY=1.800V(exp 1) NY=1.800V(exp 1) OY=1.800V(exp 1)`
 - `PASS sim.voltdom__spare_1.tied.ss inputs tied low inside, pulled to VDD by 1GOhm outside; IY=1.600V(exp 1) NY=1.600V(exp 1) OY=1.600V(exp 1)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -62,15 +62,15 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 26 result lines name this cell, 26 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 26 result lines name this cell, 26 PASS, 0 FAIL.
 
 - `PASS access-damage voltdom__srand4_1 with met1 OBS over Y fails (OpenROAD pin_access stopped: DRT-0073 (stored points: D=0 C=0 B=0 A=0 Y=0 CLK=0)), the real LEF passes`
-- `PASS access voltdom__srand4_1 OpenROAD pin_access (met1-met5), access points per pin: D=7 C=7 B=7 A=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srand4_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srand4_1.out)`
-- `PASS share-voltdom__srand4_1-ss X (Y) stack A/B/C/D: droop 0.108 V < 0.400`
+- `PASS access voltdom__srand4_1 OpenROAD pin_access (met1-met5), access points per pin: D=3 C=3 B=3 A=3 Y=4 CLK=6`
+- `PASS damage-footless-lvs voltdom__srand4_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__srand4_1.out)`
+- `PASS share-voltdom__srand4_1-ss X (Y) stack A/B/C/D: droop 0.115 V < 0.400`
 - `PASS glitch-voltdom__srand4_1-ss Y during charge sharing: 0.013 V < 0.160`
 - `PASS func-voltdom__srand4_1-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS share-voltdom__srand4_1-tt X (Y) stack A/B/C/D: droop 0.114 V < 0.450`
+- `PASS share-voltdom__srand4_1-tt X (Y) stack A/B/C/D: droop 0.121 V < 0.450`
 - `PASS glitch-voltdom__srand4_1-tt Y during charge sharing: 0.009 V < 0.180`
 - `PASS func-voltdom__srand4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS drc_klayout voltdom__srand4_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
@@ -81,14 +81,14 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS footless-func-voltdom__srand4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srand4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@...`
 - `PASS knobs-drive4 refused before building: DRIVE=4: the library has no voltdom__xcnand4_4 voltdom__xcnor4_4 (dynamic cells present: voltdom__srand4_1 voltdom__sran`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3915 ns, re-simulated 0.3913 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.7288 ns, re-simulated 0.7287 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2516 ns, re-simulated 0.2514 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3912 ns, re-simulated 0.3911 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.7281 ns, re-simulated 0.7281 ns (-0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__srand4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2514 ns, re-simulated 0.2513 ns (+0.1 %, limit 10 %)`
 - `PASS liberty-leak-voltdom__srand4_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.005738 nW <= 0.02326 nW)`
 - `PASS lvs voltdom__srand4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srand4_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srand4_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum c...`
-- `PASS mc-share-voltdom__srand4_1-ss_mm X 10 mismatch samples: droop mean 0.1010 V, sigma 0.0067 V, worst 0.1089 V, mean + 3 sigma 0.1212 V < 0.400; output glitch mean + 3 sigma 0.0148 V < 0.160`
+- `PASS mc-share-voltdom__srand4_1-ss_mm X 10 mismatch samples: droop mean 0.1155 V, sigma 0.0078 V, worst 0.1241 V, mean + 3 sigma 0.1390 V < 0.400; output glitch mean + 3 sigma 0.0148 V < 0.160`
 - `PASS noise-voltdom__srand4_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

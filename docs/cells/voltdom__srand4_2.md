@@ -62,10 +62,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
 - `PASS access voltdom__srand4_2 OpenROAD pin_access (met1-met5), access points per pin: D=4 C=4 B=4 A=4 Y=3 CLK=3`
-- `PASS damage-footless-lvs voltdom__srand4_2 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srand4_2.out)`
+- `PASS damage-footless-lvs voltdom__srand4_2 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__srand4_2.out)`
 - `PASS share-voltdom__srand4_2-ss X (Y) stack A/B/C/D: droop 0.176 V < 0.400`
 - `PASS glitch-voltdom__srand4_2-ss Y during charge sharing: 0.014 V < 0.160`
 - `PASS func-voltdom__srand4_2-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -86,7 +86,7 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS lvs voltdom__srand4_2 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srand4_2-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srand4_2-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum c...`
-- `PASS mc-share-voltdom__srand4_2-ss_mm X 10 mismatch samples: droop mean 0.1735 V, sigma 0.0064 V, worst 0.1861 V, mean + 3 sigma 0.1927 V < 0.400; output glitch mean + 3 sigma 0.0154 V < 0.160`
+- `PASS mc-share-voltdom__srand4_2-ss_mm X 10 mismatch samples: droop mean 0.1773 V, sigma 0.0042 V, worst 0.1861 V, mean + 3 sigma 0.1900 V < 0.400; output glitch mean + 3 sigma 0.0157 V < 0.160`
 - `PASS noise-voltdom__srand4_2-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

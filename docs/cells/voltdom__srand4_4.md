@@ -60,10 +60,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 20 result lines name this cell, 20 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 20 result lines name this cell, 20 PASS, 0 FAIL.
 
 - `PASS access voltdom__srand4_4 OpenROAD pin_access (met1-met5), access points per pin: D=4 C=4 B=4 A=3 Y=5 CLK=2`
-- `PASS damage-footless-lvs voltdom__srand4_4 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srand4_4.out)`
+- `PASS damage-footless-lvs voltdom__srand4_4 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__srand4_4.out)`
 - `PASS share-voltdom__srand4_4-ss X (Y) stack A/B/C/D: droop 0.164 V < 0.400`
 - `PASS glitch-voltdom__srand4_4-ss Y during charge sharing: 0.015 V < 0.160`
 - `PASS func-voltdom__srand4_4-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -83,4 +83,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS liberty-leak-voltdom__srand4_4 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.02295 nW <= 0.09305 nW)`
 - `PASS lvs voltdom__srand4_4 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -52,10 +52,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
-- `PASS access voltdom__srdor2_1 OpenROAD pin_access (met1-met5), access points per pin: A=7 B=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srdor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srdor2_1.out)`
+- `PASS access voltdom__srdor2_1 OpenROAD pin_access (met1-met5), access points per pin: A=4 B=4 Y=4 CLK=2`
+- `PASS damage-footless-lvs voltdom__srdor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__srdor2_1.out)`
 - `PASS share-voltdom__srdor2_1-ss X (Y) stack A B: droop 0.000 V < 0.400`
 - `PASS glitch-voltdom__srdor2_1-ss Y during charge sharing: 0.014 V < 0.160`
 - `PASS func-voltdom__srdor2_1-ss all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -69,14 +69,14 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS footless-lvs voltdom__srdor2_1 match uniquely, no property errors, pins [A B CLK VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__srdor2_1-tt all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srdor2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__srdor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2313 ns, re-simulated 0.2311 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__srdor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3609 ns, re-simulated 0.3608 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__srdor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1651 ns, re-simulated 0.165 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__srdor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2311 ns, re-simulated 0.231 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__srdor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3607 ns, re-simulated 0.3606 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__srdor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.165 ns, re-simulated 0.1649 ns (+0.1 %, limit 10 %)`
 - `PASS liberty-leak-voltdom__srdor2_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.005738 nW <= 0.02326 nW)`
 - `PASS lvs voltdom__srdor2_1 match uniquely, no property errors, pins [A B CLK VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srdor2_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srdor2_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum c...`
-- `PASS mc-share-voltdom__srdor2_1-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0154 V < 0.160`
+- `PASS mc-share-voltdom__srdor2_1-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0152 V < 0.160`
 - `PASS noise-voltdom__srdor2_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

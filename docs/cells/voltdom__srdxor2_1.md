@@ -62,14 +62,14 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
-- `PASS access voltdom__srdxor2_1 OpenROAD pin_access (met1-met5), access points per pin: B=7 A_N=7 A=7 B_N=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__srdxor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__srdxor2_1.out)`
-- `PASS share-voltdom__srdxor2_1-ss X (Y) worst of 8 sequences: A=0 B=1 -> A=0 B=0 (switch-level worst, 2 inner terminals): droop 0.016 V < 0.400; the search's 4 sequence(s): worst droop 0.016 V (A=0 ...`
-- `PASS glitch-voltdom__srdxor2_1-ss X (Y) output during charge sharing, worst of 8 sequences (A=1 B=1 -> A=1 B=1): 0.018 V < 0.160`
+- `PASS access voltdom__srdxor2_1 OpenROAD pin_access (met1-met5), access points per pin: B=4 A_N=4 A=4 B_N=3 Y=4 CLK=2`
+- `PASS damage-footless-lvs voltdom__srdxor2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__srdxor2_1.out)`
+- `PASS share-voltdom__srdxor2_1-ss X (Y) worst of 8 sequences: A=0 B=1 -> A=0 B=0 (switch-level worst, 2 inner terminals): droop 0.019 V < 0.400; the search's 4 sequence(s): worst droop 0.019 V (A=0 ...`
+- `PASS glitch-voltdom__srdxor2_1-ss X (Y) output during charge sharing, worst of 8 sequences (A=1 B=1 -> A=1 B=1): 0.019 V < 0.160`
 - `PASS func-voltdom__srdxor2_1-ss all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
-- `PASS share-voltdom__srdxor2_1-tt X (Y) worst of 8 sequences: A=0 B=1 -> A=0 B=0 (switch-level worst, 2 inner terminals): droop 0.014 V < 0.450; the search's 4 sequence(s): worst droop 0.014 V (A=0 ...`
+- `PASS share-voltdom__srdxor2_1-tt X (Y) worst of 8 sequences: A=0 B=1 -> A=0 B=0 (switch-level worst, 2 inner terminals): droop 0.017 V < 0.450; the search's 4 sequence(s): worst droop 0.017 V (A=0 ...`
 - `PASS glitch-voltdom__srdxor2_1-tt X (Y) output during charge sharing, worst of 8 sequences (A=1 B=1 -> A=1 B=1): 0.014 V < 0.180`
 - `PASS func-voltdom__srdxor2_1-tt all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS drc_klayout voltdom__srdxor2_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
@@ -79,14 +79,14 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS footless-lvs voltdom__srdxor2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__srdxor2_1-tt all 8 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__srdxor2_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__srdxor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2785 ns, re-simulated 0.2783 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__srdxor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.4638 ns, re-simulated 0.4637 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__srdxor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1904 ns, re-simulated 0.1902 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__srdxor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2785 ns, re-simulated 0.2784 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__srdxor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.4639 ns, re-simulated 0.4638 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__srdxor2_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1903 ns, re-simulated 0.1902 ns (+0.1 %, limit 10 %)`
 - `PASS liberty-leak-voltdom__srdxor2_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.005738 nW <= 0.02326 nW)`
 - `PASS lvs voltdom__srdxor2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__srdxor2_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__srdxor2_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum ...`
-- `PASS mc-share-voltdom__srdxor2_1-ss_mm X 40 mismatch samples: droop mean 0.0150 V, sigma 0.0016 V, worst 0.0175 V, mean + 3 sigma 0.0199 V < 0.400; output glitch mean + 3 sigma 0.0157 V < 0.160`
+- `PASS mc-share-voltdom__srdxor2_1-ss_mm X 40 mismatch samples: droop mean 0.0179 V, sigma 0.0019 V, worst 0.0207 V, mean + 3 sigma 0.0234 V < 0.400; output glitch mean + 3 sigma 0.0155 V < 0.160`
 - `PASS noise-voltdom__srdxor2_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

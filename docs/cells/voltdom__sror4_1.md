@@ -62,10 +62,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 25 result lines name this cell, 25 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 25 result lines name this cell, 25 PASS, 0 FAIL.
 
-- `PASS access voltdom__sror4_1 OpenROAD pin_access (met1-met5), access points per pin: A=7 B=7 C=7 D=7 Y=4 CLK=3`
-- `PASS damage-footless-lvs voltdom__sror4_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__sror4_1.out)`
+- `PASS access voltdom__sror4_1 OpenROAD pin_access (met1-met5), access points per pin: A=4 B=4 C=4 D=4 Y=4 CLK=2`
+- `PASS damage-footless-lvs voltdom__sror4_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__sror4_1.out)`
 - `PASS share-voltdom__sror4_1-ss X (Y) stack A B C D: droop 0.000 V < 0.400`
 - `PASS glitch-voltdom__sror4_1-ss Y during charge sharing: 0.014 V < 0.160`
 - `PASS func-voltdom__sror4_1-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -79,15 +79,15 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS footless-lvs voltdom__sror4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 - `PASS footless-func-voltdom__sror4_1-tt all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
 - `PASS kit-xor-voltdom__sror4_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 (vgnd@5...`
-- `PASS liberty-arc-tt_025C_1v80-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2472 ns, re-simulated 0.247 ns (+0.1 %, limit 10 %)`
-- `PASS liberty-arc-ss_100C_1v60-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3911 ns, re-simulated 0.391 ns (+0.0 %, limit 10 %)`
-- `PASS liberty-arc-ff_n40C_1v95-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1748 ns, re-simulated 0.1747 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-tt_025C_1v80-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.2475 ns, re-simulated 0.2473 ns (+0.1 %, limit 10 %)`
+- `PASS liberty-arc-ss_100C_1v60-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.3917 ns, re-simulated 0.3916 ns (+0.0 %, limit 10 %)`
+- `PASS liberty-arc-ff_n40C_1v95-voltdom__sror4_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1749 ns, re-simulated 0.1749 ns (+0.0 %, limit 10 %)`
 - `PASS liberty-leak-voltdom__sror4_1 3 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.005738 nW <= 0.02326 nW)`
 - `PASS lvs voltdom__sror4_1 match uniquely, no property errors, pins [A B C CLK D VGND VNB VPB VPWR Y ]`
 - `PASS hold-voltdom__sror4_1-sf held the whole 0.0001 s run (lowest clock < 5e+03 Hz; worst case rail X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
 - `PASS mc-hold-voltdom__sror4_1-sf_mm 3 mismatch samples: hold mean 2e-05 s, sigma 0 s, worst 2e-05 s; at 3 sigma the node stays above 1.440 V for 1e-05 s (lowest clock < 5e+04 Hz), stated minimum cl...`
-- `PASS mc-share-voltdom__sror4_1-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0155 V < 0.160`
+- `PASS mc-share-voltdom__sror4_1-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0159 V < 0.160`
 - `PASS noise-voltdom__sror4_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
-- `PASS damage-sta-sr_chain a copy of views/voltdom__tt_025C_1v80.lib with voltdom__sror4_1 A -> Y halved (3 of the path's 6 data arcs): caught: sta-dmg-sr_chain-tt OpenSTA 1523 ps (u/s1/CLK rising, 7...`
+- `PASS damage-sta-sr_chain a copy of views/voltdom__tt_025C_1v80.lib with voltdom__sror4_1 A -> Y halved (3 of the path's 6 data arcs): caught: sta-dmg-sr_chain-tt OpenSTA 1524 ps (u/s1/CLK rising, 7...`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -62,10 +62,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 24 result lines name this cell, 24 PASS, 0 FAIL.
 
 - `PASS access voltdom__sror4_2 OpenROAD pin_access (met1-met5), access points per pin: A=3 B=4 C=4 D=3 Y=3 CLK=3`
-- `PASS damage-footless-lvs voltdom__sror4_2 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__sror4_2.out)`
+- `PASS damage-footless-lvs voltdom__sror4_2 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__sror4_2.out)`
 - `PASS share-voltdom__sror4_2-ss X (Y) stack A B C D: droop 0.000 V < 0.400`
 - `PASS glitch-voltdom__sror4_2-ss Y during charge sharing: 0.012 V < 0.160`
 - `PASS func-voltdom__sror4_2-ss all 32 samples right (every word, precharge low, evaluation per the Verilog model)`
@@ -89,4 +89,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS mc-share-voltdom__sror4_2-ss_mm X 10 mismatch samples: droop mean 0.0000 V, sigma 0.0000 V, worst 0.0000 V, mean + 3 sigma 0.0000 V < 0.400; output glitch mean + 3 sigma 0.0127 V < 0.160`
 - `PASS noise-voltdom__sror4_2-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -33,13 +33,13 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 15 result lines name this cell, 15 PASS, 0 FAIL.
 
 - `PASS access voltdom__tap_1 no signal pins`
-- `PASS damage-contact-tap tap without its substrate contact: FAIL lvs voltdom__tap_1 netlists differ (see /tmp/u1/build/damage/contact_tap/lvs/voltdom__tap_1.out) | `
+- `PASS damage-contact-tap tap without its substrate contact: FAIL lvs voltdom__tap_1 netlists differ (see /tmp/u2/build/damage/contact_tap/lvs/voltdom__tap_1.out) | `
 - `PASS damage-spacing-control m1 at 0.14 from the rail is legal: PASS drc_magic voltdom__tap_1 0 errors, drc(full), tap|cell|tap | PASS drc_klayout voltdom__tap_1 0 violations, sky130A_mr.drc feol be...`
 - `PASS damage-spacing-magic m1 at 0.10 from the rail: FAIL drc_magic voltdom__tap_1 2 errors: Metal1 spacing < 0.14um (met1.2): 2 {0 40 276 48} {0 68 276 76};errors 2; | `
-- `PASS damage-spacing-klayout m1 at 0.10 from the rail: FAIL drc_klayout voltdom__tap_1 1 violations in /tmp/u1/build/damage/spacing/drc/voltdom__tap_1.lyrdb:  1 m1.2  | `
+- `PASS damage-spacing-klayout m1 at 0.10 from the rail: FAIL drc_klayout voltdom__tap_1 1 violations in /tmp/u2/build/damage/spacing/drc/voltdom__tap_1.lyrdb:  1 m1.2  | `
 - `PASS drc_klayout voltdom__tap_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__tap_1 0 errors, drc(full), tap|cell|tap`
 - `PASS kit-xor-bite-changed-tap voltdom__tap_1 with one tap shape moved 5 nm (not equal): want no equal cell, got: differs from all 1 kit cells (extra 1), 1 translations (both); closest voltdom__tap_...`
@@ -51,4 +51,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS sim.voltdom__tap_1.tap_VPWR-VPB.ss |dV|=0V, limit 1mV with 1MOhm load`
 - `PASS sim.voltdom__tap_1.tap_VGND-VNB.ss |dV|=0V, limit 1mV with 1MOhm load`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

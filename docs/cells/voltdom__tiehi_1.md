@@ -38,11 +38,11 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 11 result lines name this cell, 11 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 11 result lines name this cell, 11 PASS, 0 FAIL.
 
 - `PASS access voltdom__tiehi_1 OpenROAD pin_access (met1-met5), access points per pin: HI=4`
-- `PASS damage-contact-tiehi tiehi without N1's poly contact: FAIL lvs voltdom__tiehi_1 netlists differ (see /tmp/u1/build/damage/contact_tiehi/lvs/voltdom__tiehi_1.out) | `
-- `PASS damage-inner-tiehi tiehi with inner node LO cut: FAIL lvs voltdom__tiehi_1 netlists differ (see /tmp/u1/build/damage/inner_tiehi/lvs/voltdom__tiehi_1.out) | `
+- `PASS damage-contact-tiehi tiehi without N1's poly contact: FAIL lvs voltdom__tiehi_1 netlists differ (see /tmp/u2/build/damage/contact_tiehi/lvs/voltdom__tiehi_1.out) | `
+- `PASS damage-inner-tiehi tiehi with inner node LO cut: FAIL lvs voltdom__tiehi_1 netlists differ (see /tmp/u2/build/damage/inner_tiehi/lvs/voltdom__tiehi_1.out) | `
 - `PASS drc_klayout voltdom__tiehi_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
 - `PASS drc_magic voltdom__tiehi_1 0 errors, drc(full), tap|cell|tap`
 - `PASS kit-xor-voltdom__tiehi_1 differs from all 780 kit cells (sky130_fd_sc_hd 446, sky130_fd_sc_hdll 334), 792 translations (both); closest sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (ll+vgnd@0), X...`
@@ -52,4 +52,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS sim.voltdom__tiehi_1.tie.tt HI=1.7548V, rail 1.80V, limit 100mV, load 10uA, off rail by 45.2mV`
 - `PASS sim.voltdom__tiehi_1.tie.ss HI=1.5394V, rail 1.60V, limit 100mV, load 10uA, off rail by 60.6mV`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

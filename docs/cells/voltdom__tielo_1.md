@@ -38,7 +38,7 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 8 result lines name this cell, 8 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 8 result lines name this cell, 8 PASS, 0 FAIL.
 
 - `PASS access voltdom__tielo_1 OpenROAD pin_access (met1-met5), access points per pin: LO=4`
 - `PASS drc_klayout voltdom__tielo_1 0 violations, sky130A_mr.drc feol beol offgrid, tap|cell|tap`
@@ -49,4 +49,4 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS sim.voltdom__tielo_1.tie.tt LO=0.0230V, rail 0.00V, limit 100mV, load 10uA, off rail by 23.0mV`
 - `PASS sim.voltdom__tielo_1.tie.ss LO=0.0392V, rail 0.00V, limit 100mV, load 10uA, off rail by 39.2mV`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -65,10 +65,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcdand2_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=5 Y_N=4 Y=4 A=3 B=4 A_N=3 B_N=3`
-- `PASS damage-footless-lvs voltdom__xcdand2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__xcdand2_1.out)`
+- `PASS damage-footless-lvs voltdom__xcdand2_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__xcdand2_1.out)`
 - `PASS share-voltdom__xcdand2_1-ss X (Y) stack A/B: droop 0.113 V < 0.400`
 - `PASS glitch-voltdom__xcdand2_1-ss Y during charge sharing: 0.008 V < 0.160`
 - `PASS share-voltdom__xcdand2_1-ss XN (Y_N) stack A_N B_N: droop 0.032 V < 0.400`
@@ -92,10 +92,10 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS liberty-leak-voltdom__xcdand2_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06068 nW)`
 - `PASS lvs voltdom__xcdand2_1 match uniquely, no property errors, pins [A A_N B B_N CLK VGND VNB VPB VPWR Y Y_N ]`
 - `PASS hold-voltdom__xcdand2_1-sf holds 6.38e-07 s (lowest clock 7.84e+05 Hz; worst case float XN) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__xcdand2_1-sf_mm 3 mismatch samples: hold mean 3.29e-07 s, sigma 3.13e-07 s, worst 1.48e-07 s; at 3 sigma the node stays above 1.440 V for 1e-07 s (lowest clock 5e+06 Hz), stat...`
-- `PASS mc-share-voltdom__xcdand2_1-ss_mm X 10 mismatch samples: droop mean 0.1106 V, sigma 0.0054 V, worst 0.1164 V, mean + 3 sigma 0.1268 V < 0.400; output glitch mean + 3 sigma 0.0089 V < 0.160`
-- `PASS mc-share-voltdom__xcdand2_1-ss_mm XN 10 mismatch samples: droop mean 0.0312 V, sigma 0.0005 V, worst 0.0317 V, mean + 3 sigma 0.0329 V < 0.400; output glitch mean + 3 sigma 0.0040 V < 0.160`
+- `PASS mc-hold-voltdom__xcdand2_1-sf_mm 3 mismatch samples: hold mean 1.13e-06 s, sigma 1.31e-06 s, worst 3.64e-07 s; at 3 sigma the node stays above 1.440 V for 2e-07 s (lowest clock 2.5e+06 Hz), st...`
+- `PASS mc-share-voltdom__xcdand2_1-ss_mm X 10 mismatch samples: droop mean 0.1113 V, sigma 0.0046 V, worst 0.1177 V, mean + 3 sigma 0.1251 V < 0.400; output glitch mean + 3 sigma 0.0095 V < 0.160`
+- `PASS mc-share-voltdom__xcdand2_1-ss_mm XN 10 mismatch samples: droop mean 0.0311 V, sigma 0.0008 V, worst 0.0327 V, mean + 3 sigma 0.0336 V < 0.400; output glitch mean + 3 sigma 0.0039 V < 0.160`
 - `PASS noise-voltdom__xcdand2_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 - `PASS noise-voltdom__xcdand2_1-tt XN glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

@@ -75,10 +75,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcdmaj3_1 OpenROAD pin_access (met1-met5), access points per pin: CLK=5 Y_N=4 Y=4 C=3 A=3 B=3 A_N=3 C_N=3 B_N=3`
-- `PASS damage-footless-lvs voltdom__xcdmaj3_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__xcdmaj3_1.out)`
+- `PASS damage-footless-lvs voltdom__xcdmaj3_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__xcdmaj3_1.out)`
 - `PASS share-voltdom__xcdmaj3_1-ss X (Y) worst of 32 sequences: A=1 B=1 C=1 -> A=1 B=0 C=0 (switch-level worst, 4 inner terminals): droop 0.158 V < 0.400; the search's 4 sequence(s): worst droop 0.15...`
 - `PASS glitch-voltdom__xcdmaj3_1-ss X (Y) output during charge sharing, worst of 32 sequences (A=1 B=0 C=0 -> A=1 B=0 C=0): 0.010 V < 0.160`
 - `PASS share-voltdom__xcdmaj3_1-ss XN (Y_N) worst of 32 sequences: A=0 B=0 C=0 -> A=0 B=1 C=1 (switch-level worst, 4 inner terminals): droop 0.111 V < 0.400; the search's 4 sequence(s): worst droop 0...`
@@ -101,11 +101,11 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS liberty-arc-ff_n40C_1v95-voltdom__xcdmaj3_1 CLK->Y rising_edge cell_rise at slew 0.1 load 0.005: table 0.1911 ns, re-simulated 0.1909 ns (+0.1 %, limit 10 %)`
 - `PASS liberty-leak-voltdom__xcdmaj3_1 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.01247 nW <= 0.06066 nW)`
 - `PASS lvs voltdom__xcdmaj3_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N VGND VNB VPB VPWR Y Y_N ]`
-- `PASS hold-voltdom__xcdmaj3_1-sf holds 3.06e-06 s (lowest clock 1.63e+05 Hz; worst case float X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__xcdmaj3_1-sf_mm 3 mismatch samples: hold mean 3.69e-06 s, sigma 2.33e-06 s, worst 1.99e-06 s; at 3 sigma the node stays above 1.440 V for 1e-06 s (lowest clock 5e+05 Hz), stat...`
-- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm X 40 mismatch samples: droop mean 0.1489 V, sigma 0.0071 V, worst 0.1601 V, mean + 3 sigma 0.1701 V < 0.400; output glitch mean + 3 sigma 0.0078 V < 0.160`
-- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm XN 40 mismatch samples: droop mean 0.1031 V, sigma 0.0071 V, worst 0.1133 V, mean + 3 sigma 0.1244 V < 0.400; output glitch mean + 3 sigma 0.0042 V < 0.160`
+- `PASS hold-voltdom__xcdmaj3_1-sf holds 2.97e-06 s (lowest clock 1.68e+05 Hz; worst case float X) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
+- `PASS mc-hold-voltdom__xcdmaj3_1-sf_mm 3 mismatch samples: hold mean 2.49e-06 s, sigma 1.05e-06 s, worst 1.55e-06 s; at 3 sigma the node stays above 1.440 V for 1e-06 s (lowest clock 5e+05 Hz), stat...`
+- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm X 40 mismatch samples: droop mean 0.1487 V, sigma 0.0082 V, worst 0.1631 V, mean + 3 sigma 0.1734 V < 0.400; output glitch mean + 3 sigma 0.0080 V < 0.160`
+- `PASS mc-share-voltdom__xcdmaj3_1-ss_mm XN 40 mismatch samples: droop mean 0.1042 V, sigma 0.0058 V, worst 0.1154 V, mean + 3 sigma 0.1215 V < 0.400; output glitch mean + 3 sigma 0.0040 V < 0.160`
 - `PASS noise-voltdom__xcdmaj3_1-tt X glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 - `PASS noise-voltdom__xcdmaj3_1-tt XN glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

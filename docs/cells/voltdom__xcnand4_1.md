@@ -85,10 +85,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 40 result lines name this cell, 39 PASS, 1 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 40 result lines name this cell, 40 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcnand4_1 OpenROAD pin_access (met1-met5), access points per pin: A=6 B=4 C=6 D=4 D_N=6 C_N=4 B_N=6 A_N=4 CLK=5 Y=4 Y_N=4`
-- `PASS damage-footless-lvs voltdom__xcnand4_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__xcnand4_1.out)`
+- `PASS damage-footless-lvs voltdom__xcnand4_1 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__xcnand4_1.out)`
 - `PASS share-voltdom__xcnand4_1-ss XP (Y) stack A_N B_N C_N D_N: droop 0.015 V < 0.400`
 - `PASS glitch-voltdom__xcnand4_1-ss Y during charge sharing: 0.003 V < 0.160`
 - `PASS share-voltdom__xcnand4_1-ss XS (Y_N) stack A/B/C/D: droop 0.226 V < 0.400`
@@ -122,10 +122,10 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS liberty-op-converged voltdom__xcnand4_1 ff_n40C_1v95 !CLK at gmin 1e-17 itl1 5000: DC solution, 0.009352 nW <= tt 0.04545 nW`
 - `PASS lvs voltdom__xcnand4_1 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
 - `PASS hold-voltdom__xcnand4_1-sf holds 3.61e-07 s (lowest clock 1.38e+06 Hz; worst case float XP) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `FAIL mc-hold-voltdom__xcnand4_1-sf_mm 3 mismatch samples: hold mean 2.33e-07 s, sigma 1.84e-07 s, worst 3.05e-08 s; at 3 sigma the node stays above 1.440 V for 2e-08 s (lowest clock 2.5e+07 Hz), st...`
-- `PASS mc-share-voltdom__xcnand4_1-ss_mm XP 10 mismatch samples: droop mean 0.0152 V, sigma 0.0004 V, worst 0.0158 V, mean + 3 sigma 0.0165 V < 0.400; output glitch mean + 3 sigma 0.0036 V < 0.160`
-- `PASS mc-share-voltdom__xcnand4_1-ss_mm XS 10 mismatch samples: droop mean 0.2290 V, sigma 0.0195 V, worst 0.2607 V, mean + 3 sigma 0.2874 V < 0.400; output glitch mean + 3 sigma 0.0092 V < 0.160`
+- `PASS mc-hold-voltdom__xcnand4_1-sf_mm 3 mismatch samples: hold mean 4.3e-07 s, sigma 2.87e-07 s, worst 2.46e-07 s; at 3 sigma the node stays above 1.440 V for 2e-07 s (lowest clock 2.5e+06 Hz), sta...`
+- `PASS mc-share-voltdom__xcnand4_1-ss_mm XP 10 mismatch samples: droop mean 0.0154 V, sigma 0.0003 V, worst 0.0159 V, mean + 3 sigma 0.0163 V < 0.400; output glitch mean + 3 sigma 0.0035 V < 0.160`
+- `PASS mc-share-voltdom__xcnand4_1-ss_mm XS 10 mismatch samples: droop mean 0.2180 V, sigma 0.0209 V, worst 0.2561 V, mean + 3 sigma 0.2806 V < 0.400; output glitch mean + 3 sigma 0.0092 V < 0.160`
 - `PASS noise-voltdom__xcnand4_1-tt XP glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 - `PASS noise-voltdom__xcnand4_1-tt XS glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.

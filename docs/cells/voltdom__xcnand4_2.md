@@ -85,10 +85,10 @@ From views/voltdom__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib; delay and tran
 
 ## Checks
 
-From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
+From build/results/*.res of the last `make test` (newest result 2026-12-16 20:39 UTC): 30 result lines name this cell, 30 PASS, 0 FAIL.
 
 - `PASS access voltdom__xcnand4_2 OpenROAD pin_access (met1-met5), access points per pin: A=3 B=3 C=3 D=3 D_N=3 C_N=3 B_N=3 A_N=3 CLK=5 Y=4 Y_N=4`
-- `PASS damage-footless-lvs voltdom__xcnand4_2 footless layout against the footed schematic fails: netlists differ (see /tmp/u1/build/variants/footless/damage/lvs/voltdom__xcnand4_2.out)`
+- `PASS damage-footless-lvs voltdom__xcnand4_2 footless layout against the footed schematic fails: netlists differ (see /tmp/u2/build/variants/footless/damage/lvs/voltdom__xcnand4_2.out)`
 - `PASS share-voltdom__xcnand4_2-ss XP (Y) stack A_N B_N C_N D_N: droop 0.026 V < 0.400`
 - `PASS glitch-voltdom__xcnand4_2-ss Y during charge sharing: 0.004 V < 0.160`
 - `PASS share-voltdom__xcnand4_2-ss XS (Y_N) stack A/B/C/D: droop 0.289 V < 0.400`
@@ -112,10 +112,10 @@ From build/results/*.res of the last `make test` (newest result 2026-12-16 19:13
 - `PASS liberty-leak-voltdom__xcnand4_2 4 values in views/voltdom__ff_n40C_1v95.lib not above views/voltdom__tt_025C_1v80.lib (cell 0.02496 nW <= 0.1218 nW)`
 - `PASS lvs voltdom__xcnand4_2 match uniquely, no property errors, pins [A A_N B B_N C CLK C_N D D_N VGND VNB VPB VPWR Y Y_N ]`
 - `PASS hold-voltdom__xcnand4_2-sf holds 5.02e-07 s (lowest clock 9.95e+05 Hz; worst case float XP) at 1.80 V 100 C, stated minimum 10 MHz with a 2x margin`
-- `PASS mc-hold-voltdom__xcnand4_2-sf_mm 3 mismatch samples: hold mean 3.91e-07 s, sigma 5.86e-08 s, worst 3.23e-07 s; at 3 sigma the node stays above 1.440 V for 2e-07 s (lowest clock 2.5e+06 Hz), st...`
-- `PASS mc-share-voltdom__xcnand4_2-ss_mm XP 10 mismatch samples: droop mean 0.0260 V, sigma 0.0007 V, worst 0.0273 V, mean + 3 sigma 0.0280 V < 0.400; output glitch mean + 3 sigma 0.0041 V < 0.160`
-- `PASS mc-share-voltdom__xcnand4_2-ss_mm XS 10 mismatch samples: droop mean 0.2885 V, sigma 0.0108 V, worst 0.3078 V, mean + 3 sigma 0.3208 V < 0.400; output glitch mean + 3 sigma 0.0060 V < 0.160`
+- `PASS mc-hold-voltdom__xcnand4_2-sf_mm 3 mismatch samples: hold mean 4.18e-07 s, sigma 8.44e-08 s, worst 3.24e-07 s; at 3 sigma the node stays above 1.440 V for 2e-07 s (lowest clock 2.5e+06 Hz), st...`
+- `PASS mc-share-voltdom__xcnand4_2-ss_mm XP 10 mismatch samples: droop mean 0.0261 V, sigma 0.0006 V, worst 0.0270 V, mean + 3 sigma 0.0278 V < 0.400; output glitch mean + 3 sigma 0.0045 V < 0.160`
+- `PASS mc-share-voltdom__xcnand4_2-ss_mm XS 10 mismatch samples: droop mean 0.2851 V, sigma 0.0084 V, worst 0.2937 V, mean + 3 sigma 0.3103 V < 0.400; output glitch mean + 3 sigma 0.0059 V < 0.160`
 - `PASS noise-voltdom__xcnand4_2-tt XP glitch on A_N up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 - `PASS noise-voltdom__xcnand4_2-tt XS glitch on A up to 1000 ps wide: largest passing 0.900 V >= stated 0.900 V (50 % of VDD)`
 
-Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` FAIL (3), `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
+Library-wide checks that include this cell: `abut-klayout` PASS, `abut-magic` PASS, `abut-npc4` PASS, `block-cells` PASS, `block-drc_klayout` PASS, `block-lvs` PASS, `block-routed` PASS, `kit-xor-bite` PASS, `kit-xor` PASS, `lef-pins` PASS, `lef-tlef` PASS, `lef-views` PASS, `liberty-arcs` PASS, `liberty-damage` PASS, `liberty-leak` PASS, `liberty-op` PASS, `liberty-sta` PASS, `liberty-views` PASS, `orfs-drc_klayout` PASS, `orfs-lvs` PASS, `orfs-route` PASS, `verilog-views` PASS.
