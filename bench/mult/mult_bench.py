@@ -57,6 +57,8 @@ def read_subckt(path):
     """First .subckt of a flat extraction: name, ports, text ('#' in Magic's net names made printable)."""
     text = open(path).read().replace('#', '_h')
     text = re.sub(r'\n\+', ' ', text)
+    # Magic marks a capacitor on a net without device terminals '**FLOATING': a comment ngspice does not take
+    text = re.sub(r'\*\*FLOATING', '', text, flags=re.I)
     m = re.search(r'^\.subckt\s+(\S+)\s+(.*)$', text, re.M | re.I)
     if not m:
         sys.exit(f'{path}: no .subckt')

@@ -2,8 +2,9 @@
 
 ```sh
 make          # check tools and PDK, build every cell (.mag .gds .lef .spice) and the library views, the chain
-              # macros (checked), and measure them: build/reports/cells.md and the energy table build/reports/energy.md
-make test     # every check on every cell, macro and block; ends with "N passed, N failed"
+              # macros (checked), and measure them: build/reports/cells.md and the energy table build/reports/energy.md;
+              # the multiplier (routed, all 256 products at tt and ss) against the kit's, full reliability (hours)
+make test     # every check on every cell, macro and block; ends with "N passed, N failed" (about an hour on 8 cores)
 ```
 
 voltdom is an open library of dynamic-logic (Domino) standard cells for the SkyWater SKY130 process at 1.8 V:
@@ -148,19 +149,21 @@ than N sessions. Every unit of a long step prints a line with a count as it fini
 300.13 fJ/op; session 101 s`, and at the end one line for the run (`[stages] ... in one make: W s wall, CPU C s`).
 `.ci/run` first prints `UNMET.md` when the root holds one; its last line stays "N passed, N failed".
 
-## Times (measured 2026-12-16 on an 8-core machine shared with other jobs; 2 cores by `taskset -c 0,1`)
+## Times (measured 2026-12-16 on an 8-core machine shared with other jobs)
 
 | command | cores | wall time |
 |---|---|---|
-| `.ci/run` on a fresh clone (`git clone /work/main /tmp/ci-A; cd /tmp/ci-A; taskset -c 0,1 .ci/run`; `reports/ci-times.md`) | 2 | 39 min 49 s (370 passed, 2 failed, both fixed after); the four random routing blocks 1 417 s of it |
-| `.ci/run` in the working tree (cells built, `make -j8 test`) | 8 | 11 min 36 s (373 passed, 1 failed: the datasheets, regenerated after) |
-| `make` (fresh clone: cells, macros, measure) | 2 | 4 min 45 s (`git clone /work/main /tmp/mk2; cd /tmp/mk2; taskset -c 0,1 make -j2`) |
+| `.ci/run` on a fresh clone (`git clone /work/main /tmp/u2; cd /tmp/u2; .ci/run`, main at cd95140; `reports/ci-times.md`) | 8, shared (load 15 to 20) | 63 min 24 s (909 passed, 0 failed); 12 464 s of CPU |
+| `.ci/run` on 2 cores | 2 | not measured since the multiplier, reliability and SR drives joined; at least the CPU time over two cores, about 104 min (`UNMET.md`) |
+| `make` (everything: cells, macros, measure, the multiplier's 256-product sessions, the kit multipliers, full reliability) | 2 | not measured; its parts: the two 256-product sessions about 45 and 90 min of CPU (docs/multiplier.md), the kit multiplier sessions 15 to 20 min of CPU each (docs/multiplier_kit.md), full reliability 68 min at -j2 before its split (docs/reliability.md): several hours |
 | `make measure` after a full `make measure` | 8 | 1 min 50 s |
 | `make measure CORNERS=tt FMAX=0 XC_KEEPER_W=0.5` after a full `make measure` (the keeper loop, tt table) | 2 | 45 s (load 6 to 7), 55 s and 74 s under load 11 to 14 |
 | `make measure XC_KEEPER_W=0.54` (both corners, fmax) | 2 | 1 min 38 s |
 
-On 2 cores every stage but one fits the 20-minute target (together 19.5 min on the shared cores): the four random
-blocks of the routing check take 401 to 904 s each, nearly all of it the detailed router clearing shorts at the xc
-cells' eight inputs (`docs/block.md`; `UNMET.md`). ngspice runs one OpenMP thread per session (its default of two,
+Where `make test`'s time goes (`reports/ci-times.md`, CPU s): routing 3 989 (the four random blocks 867 to 1 565 s each
+on the loaded machine, nearly all of it the detailed router), the multiplier 1 818 (its OpenROAD route 1 039 s, the
+16-word product sessions at tt and ss), Liberty 1 747, reliability 1 236, abutment 850, energy 812. The stages overlap
+in one make, so on 8 cores the wall time follows the longest chain (the cells, then the slowest random block or the
+multiplier's route and its ss product session). ngspice runs one OpenMP thread per session (its default of two,
 with sessions side by side, slowed the 2-core run 10 to 20 times before).
 `make gate` runs the DRC/LVS/LEF/damage checks without the benches.
