@@ -27,9 +27,10 @@ own. Inside a target the bench runs the cell's circuit as decks of at most 25 in
 `common.tcl`, one after another, each deck loading the models once): ngspice's cost grows faster than the instance
 count, as `bench/domino` found (its charge-sharing decks hold at most 25 instances). The cells' tab files are joined,
 header line first, into `$(B)/rel/<bench>/*.tsv`, the files the judge reads as before; a cell whose file is missing
-or has no rows leaves no joined file, so the judge reports a FAIL (the part is named in `$(B)/log/rel-join-<bench>.log`).
-Progress lines count every session: `[k/81] reliability ...` in `make test` (16 cells, the 15 dynamic cells found and
-the cut-keeper copy, x 4 benches, 15 for the droop bench, the kit and the row droop), `[k/164] reliability full ...` in `make reliability`.
+or has no rows leaves no joined file, so the judge reports a FAIL (the part is named in
+`$(B)/log/rel-join-<bench>.log`). Progress lines count every session: `[k/81] reliability ...` in `make test` (16
+cells, the 15 dynamic cells found and the cut-keeper copy, x 4 benches, 15 for the droop bench, the kit and the row
+droop), `[k/164] reliability full ...` in `make reliability`.
 
 Same corners, lengths, steps, sample counts (copies x runs per case) and limits as the one-circuit sessions they
 replace. What changes: mismatch samples are other random draws (every deck is its own ngspice process, seeded by its
@@ -45,8 +46,14 @@ Cost (2026-12-16, shared 8-core machine, load 11 to 16 from other jobs; cells bu
 $B/results/rel-noise.res`): one circuit per bench (16 cells) 1062 s wall, 1847+13 s CPU (its sessions: mismatch
 charge sharing 852 s, mismatch hold 679 s, hold 212 s and 208 s, noise 150 s); one target per bench x cell 450 s
 wall, 1169+30 s CPU (the longest: mismatch hold of xcdmaj3_1, 27 instances in two decks, 131 s; most targets 7 to
-30 s, of which about 8 s is ngspice loading the kit's models: an empty deck at sf takes 7.9 s). The full run has not been timed since the split (68 min at -j2 with the
-4 cells of the table below, one circuit per bench).
+30 s, of which about 8 s is ngspice loading the kit's models: an empty deck at sf takes 7.9 s).
+
+The full run, `/usr/bin/time -f '%e s wall %U+%S cpu' make -j3 reliability` from the same build (164 sessions, and
+the four macro checks the row droop needs), load 5 to 20: 6931 s wall, 19122+162 s CPU, all 180 result lines PASS.
+Its longest target, the mismatch hold of xcdmaj3_1 (9 cases x 20 copies = 180 instances in 8 decks of 10 runs),
+took 5025 s and is the critical path; the mismatch hold of the XC NAND4/NOR4 cells (60 instances in 3 decks) took
+1129 to 1822 s (one circuit of 60 took 33 min before the split, at -j2 and load 20+). No full run of the
+one-circuit layout with all 16 cells was timed to compare.
 
 Mismatch draws: a session of one run (all of `make test`'s reduced mismatch checks) draws from a fixed seed
 (`.options seed=1`, bench/reliability/common.tcl), so the reduced checks see the same samples on every run; before,
@@ -98,6 +105,11 @@ glitched with B, C, D high, its output must stay within the same 10 % of VDD of 
 output correct at tt and ss; `make test` tries exactly that at tt; the cut-keeper copy must fail it on XS at one corner at least (it does at tt: 0.78 V; at ss it survives 0.825 V, 52 %).
 
 ## Measured (full run, `make -j2 reliability`, 2026-12-16; 68 min at -j2 on a shared 8-core machine, load 20+)
+
+(The tables below are from the run with the first four dynamic cells, one circuit per bench. The run of all 16 after
+the split agrees on them: XC's float case at sf 361 ns (363 ns below); within sampling, xcnand4_1's mismatch hold
+mean 290 ns, sigma 208 ns (288 / 218 ns below) and XS droop mean 0.2221 V (0.2272 V below). Every cell's numbers
+are in `$(B)/reports/reliability.md` after `make reliability`.)
 
 ### Hold run to failure (10 ms, hot corners, nominal)
 
