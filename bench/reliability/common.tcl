@@ -38,7 +38,7 @@ namespace eval rel {
     # Run one session: models of `corner` loaded once, the body (instances, sources, .meas), then `runs` times
     # the analysis `an` (a reset between runs draws new mismatch samples). Returns a list (one per run) of dicts
     # meas-name -> value; a failed measurement is absent. Deck and log go to outdir/name.{sp,log}.
-    proc session {outdir name corner temp body an {runs 1} {save {}}} {
+    proc session {outdir name corner temp body an {runs 1} {save {}} {seed 1}} {
         global pdk env
         set deck "* voltdom reliability bench $name: $corner, $temp C (generated)\n"
         append deck ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner\n.temp $temp\n.option scale=1.0u\n$body"
@@ -48,8 +48,10 @@ namespace eval rel {
         # a single run draws its mismatch samples from a fixed seed, so make test's reduced mismatch checks give the same
         # samples on every machine and run (ngspice seeds from the process id otherwise: the 3-sample hold check of
         # xcnand4_1 passed in one run and failed in the next). Several runs keep the process-id seed: `reset` re-reads
-        # .options, so a fixed seed would draw the same samples in every run.
-        if {$runs == 1} { append deck ".options seed=1\n" }
+        # .options, so a fixed seed would draw the same samples in every run. `sessions` gives each deck of a circuit
+        # its own seed (1, 2, ...): decks of one seed drew the same samples (share_mc of srand4_1, 50 copies in two
+        # decks: the second deck's 25 droops equal the first's, value for value).
+        if {$runs == 1} { append deck ".options seed=$seed\n" }
         append deck ".control\nset noaskquit\n"
         if {[llength $save]} { append deck "save [join $save]\n" }
         for {set k 0} {$k < $runs} {incr k} {
@@ -74,9 +76,10 @@ namespace eval rel {
     # bench/domino found: charge-sharing decks of at most 25 instances). parts: one per instance, {body save ics t}:
     # its lines (instance, sources, load, .meas), nodes to save, .ic entries, and the time it needs; `mkan T`
     # returns {lines analysis} for a deck whose parts need up to T (the caller's analysis and any lines that
-    # depend on it). Decks are as even as possible, run one after another, each its own ngspice process (its own
-    # mismatch draws: ngspice seeds from the process id), named name, or name_0, name_1... Returns RUNS dicts (as
-    # `session`), each merged over the decks; a deck that failed leaves its values absent.
+    # depend on it). Decks are as even as possible, run one after another, each its own ngspice process with its own
+    # mismatch draws (a single run: seed 1 for the first deck, 2 for the next...; several runs: ngspice's process-id
+    # seed), named name, or name_0, name_1... Returns RUNS dicts (as `session`), each merged over the decks; a deck
+    # that failed leaves its values absent.
     variable maxinst 25
     proc sessions {outdir name corner temp head parts mkan {runs 1}} {
         variable maxinst
@@ -93,7 +96,7 @@ namespace eval rel {
             }
             if {[llength $ics]} { append body ".ic [join $ics]\n" }
             lassign [{*}$mkan $t] extra an
-            set out [session $outdir [expr {$nd > 1 ? "${name}_$k" : $name}] $corner $temp $body$extra $an $runs [lsort -unique $save]]
+            set out [session $outdir [expr {$nd > 1 ? "${name}_$k" : $name}] $corner $temp $body$extra $an $runs [lsort -unique $save] [expr {$k + 1}]]
             for {set r 0} {$r < $runs} {incr r} { lset res $r [dict merge [lindex $res $r] [lindex $out $r]] }
         }
         return $res

@@ -33,22 +33,24 @@ cells, the 15 dynamic cells found and the cut-keeper copy, x 4 benches, 15 for t
 droop), `[k/164] reliability full ...` in `make reliability`.
 
 Same corners, lengths, steps, sample counts (copies x runs per case) and limits as the one-circuit sessions they
-replace. What changes: mismatch samples are other random draws (every deck is its own ngspice process, seeded by its
-process id: four copies of one deck started at once drew four different values), so mismatch numbers differ by
-sampling only; and ngspice's time-step control now sees one cell's circuit instead of all of them, which moves
-nominal numbers slightly. Measured on `make test`'s hold runs at sf (50 cases, both step sizes) against the
-one-circuit run: every hold time equal to 0.1 % except xcdmaj3_1's float case X (3.06 us before, 2.97 us / 2.96 us
-now at 10 us / 1 us largest step; 3.10 us at 0.1 us), the judged node voltages within 1.3 mV, the noise file
-identical line for line, the same 78 result lines, all PASS.
+replace. What changes: mismatch samples are other random draws (every deck is its own ngspice process with its own
+seed, see "Mismatch draws" below), so mismatch numbers differ by sampling only; and ngspice's time-step control now
+sees one cell's circuit instead of all of them, which moves nominal numbers slightly. Measured on `make test`'s hold
+runs at sf (50 cases, both step sizes) against the one-circuit run: every hold time within 0.1 % except xcdmaj3_1's
+float case X (3.06 us before, 2.97 us / 2.96 us now at 10 us / 1 us largest step; 3.10 us at 0.1 us), the judged node
+voltages within 1.3 mV, the noise file identical line for line, the same 78 result lines, all PASS (cells of a9d307e,
+mismatch decks seeded by process id).
 
 Cost (2026-12-16, shared 8-core machine, load 11 to 16 from other jobs; cells built, `$(B)/rel` empty, `/usr/bin/time
 -f '%e s wall %U+%S cpu' make -j3 $B/results/rel-hold.res $B/results/rel-steps.res $B/results/rel-mc.res
 $B/results/rel-noise.res`): one circuit per bench (16 cells) 1062 s wall, 1847+13 s CPU (its sessions: mismatch
 charge sharing 852 s, mismatch hold 679 s, hold 212 s and 208 s, noise 150 s); one target per bench x cell 450 s
 wall, 1169+30 s CPU (the longest: mismatch hold of xcdmaj3_1, 27 instances in two decks, 131 s; most targets 7 to
-30 s, of which about 8 s is ngspice loading the kit's models: an empty deck at sf takes 7.9 s).
+30 s, of which about 8 s is ngspice loading the kit's models: an empty deck at sf takes 7.9 s). Both on the cells of
+a9d307e. Again after merging main (7a7dfdb: the SR _1 track pitch, fixed seeds) with each deck's own seed, load 5 to
+10: 368 s wall, 1016+25 s CPU, the same 78 result lines, all PASS.
 
-The full run, `/usr/bin/time -f '%e s wall %U+%S cpu' make -j3 reliability` from the same build (164 sessions, and
+The full run, `/usr/bin/time -f '%e s wall %U+%S cpu' make -j3 reliability` on a9d307e's cells (164 sessions, and
 the four macro checks the row droop needs), load 5 to 20: 6931 s wall, 19122+162 s CPU, all 180 result lines PASS.
 Its longest target, the mismatch hold of xcdmaj3_1 (9 cases x 20 copies = 180 instances in 8 decks of 10 runs),
 took 5025 s and is the critical path; the mismatch hold of the XC NAND4/NOR4 cells (60 instances in 3 decks) took
@@ -59,7 +61,13 @@ Mismatch draws: a session of one run (all of `make test`'s reduced mismatch chec
 (`.options seed=1`, bench/reliability/common.tcl), so the reduced checks see the same samples on every run; before,
 ngspice seeded from the process id and the 3-sample hold check of xcnand4_1 passed in one fresh-clone run (3 sigma held
 50 ns) and failed in the next (20 ns). Seed 1 was the only one tried. The full runs (several runs per session, `reset`
-between them) keep the process-id seed: a fixed seed would repeat the same samples in every run.
+between them) keep the process-id seed: a fixed seed would repeat the same samples in every run (four copies of one
+deck started at once drew four different values). A cell's circuit of more than 25 instances runs as several decks
+(`rel::sessions`), and each deck has its own seed, 1, 2, ... in that order: with seed 1 in every deck the decks of one
+cell drew the same samples (share_mc of srand4_1 with 50 copies, one run, in two decks of 25: the second deck's 25
+droops equal the first's value for value; with seeds 1 and 2 they differ). In `make test` that concerns xcdmaj3_1
+(mismatch hold in 2 decks, charge sharing in 4), srdao21_1 and srdxor2_1 (charge sharing, 2 decks each); every other
+cell's reduced mismatch run is one deck with seed 1. Rerunning srdao21_1's charge-sharing target gives the same file.
 
 ## Hold run to failure (`hold.tcl`)
 
