@@ -107,7 +107,10 @@ def clock_pulse(vdd, T, edge, duty):
     """PULSE source of a clock whose active edges cross mid-swing at k T (k >= 1)."""
     if edge == 'rise':
         return f'0 {vdd} {T - TR / 2:.6g} {TR} {TR} {duty * T - TR:.6g} {T:.6g}'
-    return f'{vdd} 0 {T - TR / 2:.6g} {TR} {TR} {(1 - duty) * T - TR:.6g} {T:.6g}'
+    # falling edges: low (a domino macro precharges) until duty T before the first edge, so the initial operating
+    # point has every dynamic node precharged (starting high, in evaluation with the inputs low, left the nodes of the
+    # domino multiplier to their keepers and ngspice's gmin stepping did not converge)
+    return f'0 {vdd} {T - duty * T - TR / 2:.6g} {TR} {TR} {duty * T - TR:.6g} {T:.6g}'
 
 
 def count_pulse(vdd, T, n):
