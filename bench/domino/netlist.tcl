@@ -7,20 +7,25 @@ namespace eval nl {
     proc read {file} {
         set fp [open $file]; set text [::read $fp]; close $fp
         set text [string map {# _h} [regsub -all {\n\+} $text " "]]
-        set ports {}; set devs {}; set name ""; set lines {}
+        set ports {}; set devs {}; set name ""; set lines {}; set joined {}
         foreach line [split $text \n] {
             set w [regexp -all -inline {\S+} $line]
             if {[string tolower [lindex $w 0]] eq ".subckt" && $name eq ""} {
                 set name [lindex $w 1]; set ports [lrange $w 2 end]
             } elseif {[regexp {^X} [lindex $w 0]] && [regexp {sky130_fd_pr__[np]fet} [lindex $w 5]]} {
                 lappend devs [lrange $w 0 5]
+            } elseif {[regexp {^[Rr]} [lindex $w 0]] && [llength $w] == 4 && [lindex $w 3] == 0} {
+                lappend joined [lsort [lrange $w 1 2]]
             }
             lappend lines $line
         }
         # a cell with its own well tap (vd::welltap) has VPWR joined to VPB and VGND to VNB: the extraction names
-        # the joined nets after the body ports and drops VPWR/VGND, so its devices are read with the rail names
+        # the joined nets after the body ports and drops VPWR/VGND, and the hand schematic joins them by a 0-ohm
+        # resistor with its devices on the body nets (voltdom__srand4_4), so its devices are read with the rail names
         set map {}
-        foreach {rail body} {VPWR VPB VGND VNB} { if {$rail ni $ports && $body in $ports} { lappend map $body $rail } }
+        foreach {rail body} {VPWR VPB VGND VNB} {
+            if {$body in $ports && ($rail ni $ports || [lsort [list $rail $body]] in $joined)} { lappend map $body $rail }
+        }
         if {[llength $map]} {
             set devs [lmap dv $devs {concat [lindex $dv 0] [lmap t [lrange $dv 1 4] {expr {[dict exists $map $t] ? [dict get $map $t] : $t}}] [lindex $dv 5]}]
         }
