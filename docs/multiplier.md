@@ -82,6 +82,18 @@ matches uniquely (1880 devices). So the SR multiplier evaluates in more than 2.5
 at L 0.60 slows every evaluation) and more than 5 ns at ss: it does not work at the 5 ns / 10 ns measuring clock
 (UNMET.md). Shorter paths (a Dadda reduction, a faster final adder) or a shorter keeper are the levers.
 
+## Against the kit (`make wallace4-bench`)
+The OpenROAD implementation joins the multiplier bench (bench/mult, docs/multiplier_kit.md) beside the kit's hand
+multiplier, both at the domino's measuring clock (10 ns at tt, 20 ns at ss; the kit tables of `make mult` use 4 and
+8 ns, where the domino tree has not settled), random (32 LFSR pairs) and worst words, one ngspice session per corner
+and implementation; area from the netlist's cells without taps, fill and decap, as the kit blocks'.
+
+Area (2026-12-16, routed netlists of the fresh-clone `.ci/run` of cd95140): 126 cells, 1 773.6 um2 (473.0 of it the
+16 dfn_1 registers) against the kit's 47 cells, 656.9 um2: **2.70x** (routed die 5 825 against 2 553 um2, 2.28x).
+Each dual-rail signal is two SR cells with their own precharge, keeper and inverter, and a full adder is eight cells
+(41.4 um of row), where the kit has one fa_1; the reference paper's "about equal area" came from DCVS pull-downs
+shared between the rails, which this library's routable single-rail cells do not share.
+
 ## The style choice
 The user asks for the least energy per operation, so the style is chosen on energy. Measured on the six-stage chains
 (reports/energy.md, `make measure`, tt 1.80 V 25 C, random data, tiled macros with parasitics): SR-Domino 358.7 fJ/op,
