@@ -119,10 +119,11 @@ def count_pulse(vdd, T, n):
     return f'0 {vdd} {w * T + T / 2 - TR / 2:.6g} {TR} {TR} {w * T - TR:.6g} {2 * w * T:.6g}'
 
 
-def data_pwl(words, n, vdd, T):
+def data_pwl(words, n, vdd, T, at=0.5):
+    """bit n of word j from E(j) + at T (pair j launched at E(j+1))."""
     pts = [f'0 {((words[0] >> n) & 1) * vdd}']
     for j in range(1, len(words)):
-        t = j * T + T / 2
+        t = j * T + at * T
         pts.append(f'{t - TR / 2:.6g} {((words[j - 1] >> n) & 1) * vdd} {t + TR / 2:.6g} {((words[j] >> n) & 1) * vdd}')
     return ' '.join(pts)
 
@@ -199,7 +200,11 @@ def deck(corner, outdir, impls, runs, T):
                 for n, p in enumerate(INPUTS):
                     if counting:
                         d.append(f"alter @vp_{im['tag']}_{p}[pulse] = [ 0 0 1 {TR} {TR} 1 2 ]")
-                    d.append(f"alter @vw_{im['tag']}_{p}[pwl] = [ {data_pwl(words, n, vdd, T)} ]")
+                    # a falling-edge (domino) design's clock rises at E(j) + T/2 (duty 0.5): its data change a
+                    # quarter period after the edge, in precharge (at T/2 the two PWL corners met within rounding and
+                    # ngspice stopped, timestep too small, as the fmax trials did before, docs/multiplier_kit.md)
+                    at = 0.25 if im['edge'] == 'fall' else 0.5
+                    d.append(f"alter @vw_{im['tag']}_{p}[pwl] = [ {data_pwl(words, n, vdd, T, at)} ]")
             counting = False
         stop = (len(words) + 2) * T
         # the energy runs at SPICE_RELTOL/SPICE_TRTOL (mk/mult_kit.mk: the energy bench's checked settings); the
