@@ -16,8 +16,8 @@ is cut while a row remains. Measured values are from the command in the last col
 | XC drive _4: voltdom__xcnand4_4, voltdom__xcnor4_4 with every check (issue 11) | drawn, all checks pass | not drawn: pd_w x 4 = 1.68 needs two 0.84 fingers per input; in one 2.38 row the series stack's fingers cannot be joined (nested poly or li joins need 4 levels above the diffusion, 2 fit), a double-height cell breaks the single-height abutment, array, access and block flows (2026-12-16) | cells/voltdom__xcnand4_2/cell.md; xc4.tcl |
 | `make route` on 2 cores (issue 11, item 3) | whole stage < 5 min, all route checks passing | all 42 route checks pass; CPU of the detailed router per random block 309, 327, 1 312 and 1 938 s (s1_u40, s2_u40, s2_u60, s1_u60; fresh-clone `.ci/run`, 8 shared cores, 2026-12-16), so the stage needs about 65 min of CPU; the SR _1 inputs moved onto the router's tracks took random_s1_u40 from 415 to 352 s (helper run, load 7 to 13) but the 60 % blocks still end in a long 'stubborn tiles' iteration | docs/block.md, mk/route.mk |
 | multiplier area vs kit (issue 13) | <= 1.0x | 2.70x: 1 773.6 um2 of cells in the OpenROAD wallace4_sr (126 cells without taps, fill, decap; 473.0 of it the 16 registers) against 656.9 um2 in the kit's hand multiplier (47 cells); routed die 5 825 against 2 553 um2 (2.28x) (`make wallace4-bench`'s area files from the fresh-clone run's routed netlists, 2026-12-16) | issue 13; docs/multiplier.md |
-| multiplier delay vs kit (issue 13) | <= 0.5x | no multiplier | issue 13 |
-| multiplier energy/multiplication vs kit (issue 13) | <= 1.2x | no multiplier | issue 13 |
+| multiplier delay vs kit (issue 13) | <= 0.5x | not measured by the bench yet (`make wallace4-bench`'s first tt session stopped at 38.8 ns, timestep too small, data edges on the clock's rising edge; fixed, rerun not finished this session); bound from the product checks: wallace4_sr gets 6 of 48 words wrong with a 5 ns clock at tt and all right at 10 ns, while the kit's hand multiplier runs at 325 MHz (3.1 ns, reports/multiplier.md), so its delay is above 1x | issue 13; docs/multiplier.md |
+| multiplier energy/multiplication vs kit (issue 13) | <= 1.2x | not measured yet (same bench session as the delay row); the kit's hand multiplier at the domino's 10 ns clock: 1 787 fJ random, 2 531 fJ worst (`make wallace4-bench` kit session, tt, 2026-12-16) | issue 13; docs/multiplier.md |
 | CI cost of the SR drive cells srand4/sror4 _2/_4 (issue 11, helper budget) | < 3 min added to `make test` on 2 cores | about 9 min: Liberty units +295 s, domino benches +104 s, abutment pairs +50 s, arrays +54 s, cell checks +35 s, kit-xor +3 s (`taskset -c 0,1 make -j2`, with and without the four cells, shared machine, 2026-12-16) | srdrive report; mk/liberty.mk, bench/domino |
 | issue 13 additions to `make test` (mk/wallace4.mk) | < 4 min on 2 cores, 256 products at tt and ss included | 1 818 s of CPU (fresh-clone `.ci/run`, 2026-12-16): OpenROAD route of wallace4_sr 390 s CPU (1 451 s before the SR inputs moved onto the tracks), 16-word product sessions 491 s (tt, 10 ns) and 672 s (ss, 20 ns), the damaged copy 265 s; the 256-word sessions (about 45 and 90 min of CPU) run only in `make` | issue 13; mk/wallace4.mk, docs/multiplier.md |
 | Tcl-tiled multiplier (issue 13) | macros/wallace4 tiled by Tcl, all checks | not built: lib/tile.tcl's router (one met3 trunk per net, met2 branches) gives up after 40 orderings on the 126-cell netlist (snaking rows of 70, 60 and 30 um, nets b_n_0, b_0, CLK; 45 um stopped at 900 s; each try 15-25 min of Tcl on this loaded machine); `make mult` reports mult-tile-sr FAIL | issue 13; macros/wallace4/wallace4.tcl |
