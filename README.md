@@ -4,7 +4,7 @@
 make          # check tools and PDK, build every cell (.mag .gds .lef .spice) and the library views, the chain
               # macros (checked), and measure them: build/reports/cells.md and the energy table build/reports/energy.md;
               # the multiplier (routed, all 256 products at tt and ss) against the kit's, full reliability (hours)
-make test     # every check on every cell, macro and block; ends with "N passed, N failed" (about an hour on 8 cores)
+make test     # every check on every cell, macro and block; ends with "N passed, N failed" (about 31 min on 8 cores)
 ```
 
 voltdom is an open library of dynamic-logic (Domino) standard cells for the SkyWater SKY130 process at 1.8 V:
@@ -153,7 +153,8 @@ than N sessions. Every unit of a long step prints a line with a count as it fini
 
 | command | cores | wall time |
 |---|---|---|
-| `.ci/run` on a fresh clone (`git clone /work/main /tmp/u2; cd /tmp/u2; .ci/run`, main at cd95140; `reports/ci-times.md`) | 8, shared (load 15 to 20) | 63 min 24 s (909 passed, 0 failed); 12 464 s of CPU |
+| `.ci/run` on a fresh clone (`git clone /work/main /tmp/u3; cd /tmp/u3; .ci/run`, main at 72595b2) | 8 (one other ngspice job) | 30 min 41 s (917 passed, 0 failed); 11 436 s of CPU |
+| the same at cd95140 (`reports/ci-times.md`) | 8, shared (load 15 to 20) | 63 min 24 s (909 passed, 0 failed); 12 464 s of CPU |
 | `.ci/run` on 2 cores | 2 | not measured since the multiplier, reliability and SR drives joined; at least the CPU time over two cores, about 104 min (`UNMET.md`) |
 | `make` (everything: cells, macros, measure, the multiplier's 256-product sessions, the kit multipliers, full reliability) | 2 | not measured; its parts: the two 256-product sessions about 45 and 90 min of CPU (docs/multiplier.md), the kit multiplier sessions 15 to 20 min of CPU each (docs/multiplier_kit.md), full reliability 68 min at -j2 before its split (docs/reliability.md): several hours |
 | `make measure` after a full `make measure` | 8 | 1 min 50 s |
